@@ -1,0 +1,697 @@
+# drawing procedures, sourced inside magic by the build driver
+#
+# A converter is drawn as groups stacked down the slice. Each group is one guard ring
+# holding one kind of transistor (thin or thick oxide, n or p), one transistor a row,
+# turned so that its width runs along x. Gates are contacted left of the diffusion,
+# source and drain strips run right. Every net has one or more vertical Metal2 columns
+# at x positions that the recipe gives; vias join each terminal to its net's column,
+# Metal1 bridges in the gaps between rows join two columns of one net.
+
+namespace eval frl {
+    variable slice {}
+    variable circuit {}
+    variable cell ""
+    variable columns {}
+    variable groups {}
+    variable bridges {}
+    variable links {}
+}
+
+# um to magic's internal units (0.005 um)
+proc frl::i {um} {
+    return [expr {int(round($um * 200.0))}]
+}
+
+proc frl::size {key} {
+    variable slice
+    return [dict get $slice sizes $key]
+}
+
+proc frl::paint_box {layer x0 y0 x1 y1} {
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    paint $layer
+}
+
+proc frl::stop {message} {
+    variable cell
+    return -code error "cells/$cell/layout.tcl: $message"
+}
+
+# recipe commands
+
+proc frl::column {net args} {
+    variable columns
+    foreach x $args {
+        if {![string is double -strict $x]} {
+            stop "column $net: '$x' is not a number"
+        }
+        dict for {other places} $columns {
+            foreach place $places {
+                if {abs($place - $x) < [size column] + 0.21 - 1e-6} {
+                    stop "column $net at $x is too close to column $other at $place"
+                }
+            }
+        }
+        dict lappend columns $net $x
+    }
+}
+
+proc frl::group {name kind devices args} {
+    variable groups
+    variable circuit
+    if {$kind ni {nmos pmos}} {
+        stop "group $name: kind must be nmos or pmos"
+    }
+    set group [dict create name $name kind $kind devices $devices top ""]
+    foreach {option value} $args {
+        switch -- $option {
+            -top { dict set group top $value }
+            default { stop "group $name: unknown option $option" }
+        }
+    }
+    set oxide ""
+    foreach device $devices {
+        if {![dict exists $circuit devices $device]} {
+            stop "group $name: the CDL has no transistor $device"
+        }
+        set model [dict get $circuit devices $device model]
+        regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model -> thickness type
+        if {$type ne $kind} {
+            stop "group $name holds $kind, but $device is $model"
+        }
+        if {$oxide ne "" && $oxide ne $thickness} {
+            stop "group $name mixes thin and thick oxide"
+        }
+        set oxide $thickness
+    }
+    dict set group oxide $oxide
+    lappend groups $group
+}
+
+proc frl::bridge {net below} {
+    variable bridges
+    lappend bridges [list $net $below]
+}
+
+# geometry of one transistor row, with the transistor turned so that w runs along x
+
+proc frl::row_length {device} {
+    set nf [dict get $device nf]
+    set l [dict get $device l]
+    return [expr {$nf * $l + ($nf - 1) * 0.38 + 0.68}]
+}
+
+# the column of a net that a terminal takes: the leftmost one at or right of limit
+proc frl::column_of {net {limit -1e9} {upto 1e9}} {
+    variable columns
+    if {![dict exists $columns $net]} {
+        stop "net $net has no column"
+    }
+    foreach x [lsort -real [dict get $columns $net]] {
+        if {$x >= $limit - 1e-6 && $x <= $upto + 1e-6} {
+            return $x
+        }
+    }
+    return ""
+}
+
+# connectivity of the drawn wiring, to stop on a net left in pieces
+proc frl::link {a b} {
+    variable links
+    lappend links [list $a $b]
+}
+
+proc frl::check_nets {} {
+    variable links
+    variable circuit
+    set parent {}
+    proc find {parentVar node} {
+        upvar 1 $parentVar parent
+        while {[dict exists $parent $node] && [dict get $parent $node] ne $node} {
+            set node [dict get $parent $node]
+        }
+        return $node
+    }
+    foreach pair $links {
+        lassign $pair a b
+        foreach node [list $a $b] {
+            if {![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+        }
+        set root_a [find parent $a]
+        set root_b [find parent $b]
+        if {$root_a ne $root_b} {
+            dict set parent $root_a $root_b
+        }
+    }
+    set terminals {}
+    dict for {name device} [dict get $circuit devices] {
+        foreach terminal {d g s} {
+            dict lappend terminals [dict get $device $terminal] "$name.$terminal"
+        }
+    }
+    dict for {net list} $terminals {
+        set roots {}
+        foreach terminal $list {
+            if {![dict exists $parent $terminal]} {
+                stop "terminal $terminal of net $net is not wired"
+            }
+            set root [find parent $terminal]
+            if {$root ni $roots} {
+                lappend roots $root
+            }
+        }
+        if {[llength $roots] > 1} {
+            stop "net $net is drawn in [llength $roots] pieces; give it a bridge"
+        }
+    }
+}
+
+# layout of every group: rings, rows and the places of vias
+
+proc frl::margin {group} {
+    return [size margin_[dict get $group kind]_[dict get $group oxide]]
+}
+
+proc frl::ring_net {group} {
+    variable slice
+    variable circuit
+    if {[dict get $group kind] eq "nmos"} {
+        set net [dict get $slice taps substrate]
+    } else {
+        set net ""
+    }
+    foreach name [dict get $group devices] {
+        set bulk [dict get $circuit devices $name b]
+        if {$net eq ""} {
+            set net $bulk
+        }
+        if {$bulk ne $net} {
+            stop "group [dict get $group name]: $name has its bulk on $bulk, the ring is on $net"
+        }
+    }
+    return $net
+}
+
+proc frl::place_groups {} {
+    variable groups
+    variable slice
+    variable circuit
+    set width [dict get $slice width]
+    set keepout [dict get $slice keepout]
+    set ring [size ring]
+    set clear [size clear]
+    set previous ""
+    set placed {}
+    foreach group $groups {
+        set margin [margin $group]
+        set net [ring_net $group]
+        dict set group net $net
+
+        # outer edge: well for p groups, implant or thick oxide for n groups
+        if {[dict get $group top] ne ""} {
+            set top [dict get $group top]
+        } elseif {$previous eq ""} {
+            set top [size top]
+        } else {
+            set gap [size group_gap]
+            if {[dict get $group kind] eq "pmos" && [dict get $previous kind] eq "pmos"
+                && [dict get $group net] ne [dict get $previous net]} {
+                set gap [size well_gap]
+            }
+            set top [expr {[dict get $previous bottom] - $gap}]
+        }
+
+        # a well keeps clear of the pads' wells that cross the side edges, which reach
+        # into the slice; as a different net, vertically only
+        if {[dict get $group kind] eq "pmos"} {
+            set height [expr {2 * ($margin + $ring + $clear) - [size row_gap]}]
+            foreach name [dict get $group devices] {
+                set height [expr {$height + [row_length [dict get $circuit devices $name]] + [size row_gap]}]
+            }
+            set moved 1
+            while {$moved} {
+                set moved 0
+                foreach edge [dict get $slice edges] {
+                    lassign $edge layer low high
+                    if {$layer ne "nwell"} {
+                        continue
+                    }
+                    set low [expr {$low - [size edge_well_clear]}]
+                    set high [expr {$high + [size edge_well_clear]}]
+                    if {$top > $low && $top - $height < $high} {
+                        set top $low
+                        set moved 1
+                    }
+                }
+            }
+        }
+        set ring_x0 [expr {$keepout + $margin}]
+        set ring_x1 [expr {$width - $keepout - $margin}]
+        set ring_top [expr {$top - $margin}]
+        set inner_x0 [expr {$ring_x0 + $ring}]
+        set inner_x1 [expr {$ring_x1 - $ring}]
+
+        set y [expr {$ring_top - $ring - $clear}]
+        set rows {}
+        foreach name [dict get $group devices] {
+            set device [dict get $circuit devices $name]
+            set length [row_length $device]
+            set finger [expr {[dict get $device w] / [dict get $device nf]}]
+
+            # gate column, then the diffusion right of it
+            set gate_x [column_of [dict get $device g]]
+            set pad [expr {[size gate_pad] / 2.0}]
+            if {$gate_x - $pad - 0.18 < $inner_x0 - 1e-6} {
+                stop "$name: gate column [dict get $device g] at $gate_x is too close to the ring"
+            }
+            set left [expr {$gate_x + [size gate_to_diff]}]
+            set right [expr {$left + $finger}]
+            if {$right > $inner_x1 - $clear + 1e-6} {
+                stop "$name: [format %.2f $finger] um of finger does not fit right of its gate column; use more fingers"
+            }
+            lappend rows [dict create name $name top $y bottom [expr {$y - $length}] \
+                left $left right $right length $length finger $finger]
+            set y [expr {$y - $length - [size row_gap]}]
+        }
+        set ring_bottom [expr {$y + [size row_gap] - $clear - $ring}]
+        dict set group rows $rows
+        dict set group ring [list $ring_x0 $ring_bottom $ring_x1 $ring_top]
+        dict set group outer [list [expr {$ring_x0 - $margin}] [expr {$ring_bottom - $margin}] \
+            [expr {$ring_x1 + $margin}] $top]
+        dict set group bottom [expr {$ring_bottom - $margin}]
+        lappend placed $group
+        set previous $group
+    }
+    set groups $placed
+}
+
+# drawing
+
+proc frl::draw_ring {group} {
+    lassign [dict get $group ring] x0 y0 x1 y1
+    set ring [size ring]
+    set cut [size cut]
+    set inset [expr {($ring - $cut) / 2.0}]
+    set hv [expr {[dict get $group oxide] eq "hv" ? "hv" : ""}]
+    if {[dict get $group kind] eq "nmos"} {
+        set diffusion ${hv}psd
+        set contact ${hv}psc
+    } else {
+        set diffusion ${hv}nsd
+        set contact ${hv}nsc
+    }
+    foreach side [list \
+            [list $x0 $y0 $x1 [expr {$y0 + $ring}]] \
+            [list $x0 [expr {$y1 - $ring}] $x1 $y1] \
+            [list $x0 $y0 [expr {$x0 + $ring}] $y1] \
+            [list [expr {$x1 - $ring}] $y0 $x1 $y1]] {
+        lassign $side a b c d
+        paint_box $diffusion $a $b $c $d
+        paint_box metal1 $a $b $c $d
+    }
+    foreach side [list \
+            [list [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $inset + $cut}]] \
+            [list [expr {$x0 + $inset}] [expr {$y1 - $inset - $cut}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]] \
+            [list [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $inset + $cut}] [expr {$y1 - $inset}]] \
+            [list [expr {$x1 - $inset - $cut}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]]] {
+        paint_box $contact {*}$side
+    }
+    if {[dict get $group kind] eq "pmos"} {
+        paint_box nwell {*}[dict get $group outer]
+    }
+}
+
+proc frl::via1 {x y} {
+    set half [expr {[size column] / 2.0}]
+    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc frl::via2 {x y} {
+    set half [expr {[size column] / 2.0}]
+    paint_box via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# remember a via on a column, so that the column spans it
+proc frl::on_column {net x y} {
+    variable spans
+    set key [list $net $x]
+    if {![dict exists $spans $key]} {
+        dict set spans $key [list $y $y]
+    }
+    lassign [dict get $spans $key] low high
+    dict set spans $key [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+proc frl::draw_device {name device x y} {
+    set model [dict get $device model]
+    set nf [dict get $device nf]
+    set finger [expr {[dict get $device w] / $nf}]
+    box values [i $x] [i $y] [i $x] [i $y]
+    magic::gencell sg13g2::$model $name w [format %.3f $finger] l [format %.3f [dict get $device l]] \
+        nf $nf m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    select cell $name
+    clockwise 90
+    lassign [box values] a b c d
+    move to [expr {[i $x] - ($c - $a) / 2}] [expr {[i $y] - ($d - $b) / 2}]
+    select clear
+}
+
+proc frl::draw_rows {group} {
+    variable circuit
+    set net [dict get $group net]
+    lassign [dict get $group ring] ring_x0 ring_y0 ring_x1 ring_y1
+    set ring_inner [expr {$ring_x1 - [size ring]}]
+    set pad [expr {[size gate_pad] / 2.0}]
+    foreach row [dict get $group rows] {
+        set name [dict get $row name]
+        set device [dict get $circuit devices $name]
+        set l [dict get $device l]
+        set nf [dict get $device nf]
+        set left [dict get $row left]
+        set right [dict get $row right]
+        set bottom [dict get $row bottom]
+        draw_device $name $device [expr {($left + $right) / 2.0}] [expr {$bottom + [dict get $row length] / 2.0}]
+
+        # gates: poly to the left, contact under the gate column
+        set gate [dict get $device g]
+        set gate_x [column_of $gate]
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set gy [expr {$bottom + 0.34 + $l / 2.0 + $finger * ($l + 0.38)}]
+            set half_l [expr {$l / 2.0}]
+            paint_box poly [expr {$gate_x - 0.15}] [expr {$gy - $half_l}] [expr {$left - 0.1}] [expr {$gy + $half_l}]
+            paint_box poly [expr {$gate_x - 0.15}] [expr {$gy - 0.15}] [expr {$gate_x + 0.15}] [expr {$gy + 0.15}]
+            paint_box pc [expr {$gate_x - 0.08}] [expr {$gy - 0.08}] [expr {$gate_x + 0.08}] [expr {$gy + 0.08}]
+            paint_box metal1 [expr {$gate_x - $pad}] [expr {$gy - $pad}] [expr {$gate_x + $pad}] [expr {$gy + $pad}]
+            via1 $gate_x $gy
+            on_column $gate $gate_x $gy
+            link "$name.g" [list $gate $gate_x]
+        }
+
+        # source and drain strips: even strips are the source, odd ones the drain
+        for {set strip 0} {$strip <= $nf} {incr strip} {
+            set terminal [expr {$strip % 2 ? "d" : "s"}]
+            set strip_net [dict get $device $terminal]
+            set sy [expr {$bottom + 0.15 + $strip * ($l + 0.38)}]
+            set y0 [expr {$sy - 0.13}]
+            set y1 [expr {$sy + 0.13}]
+            if {$strip_net eq $net} {
+                paint_box metal1 [expr {$right - 0.07}] $y0 $ring_inner $y1
+                link "$name.$terminal" [list ring [dict get $group name]]
+                continue
+            }
+            set x [column_of $strip_net [expr {$left + 0.22}] [expr {$ring_inner - 0.33}]]
+            if {$x eq ""} {
+                stop "$name: net $strip_net has no column between [format %.2f [expr {$left + 0.22}]] and [format %.2f [expr {$ring_inner - 0.33}]]"
+            }
+            if {$x + 0.15 > $right - 0.07} {
+                paint_box metal1 [expr {$right - 0.07}] $y0 [expr {$x + 0.15}] $y1
+            }
+            via1 $x $sy
+            on_column $strip_net $x $sy
+            link "$name.$terminal" [list $strip_net $x]
+        }
+    }
+}
+
+proc frl::draw_bridges {} {
+    variable bridges
+    variable groups
+    set used {}
+    foreach bridge $bridges {
+        lassign $bridge net below
+        set found 0
+        foreach group $groups {
+            set rows [dict get $group rows]
+            for {set index 0} {$index < [llength $rows]} {incr index} {
+                if {[dict get [lindex $rows $index] name] eq $below} {
+                    set found 1
+                    if {$index == [llength $rows] - 1} {
+                        stop "bridge $net: $below is the last row of its group, with no gap below it"
+                    }
+                    set y [expr {[dict get [lindex $rows $index] bottom] - [size row_gap] / 2.0}]
+                }
+            }
+        }
+        if {!$found} {
+            stop "bridge $net: no row $below"
+        }
+        variable columns
+        set places [lsort -real [dict get $columns $net]]
+        if {[llength $places] < 2} {
+            stop "bridge $net: the net has one column"
+        }
+        set x0 [lindex $places 0]
+        set x1 [lindex $places end]
+        if {![dict exists $used $y]} {
+            dict set used $y {}
+        }
+        foreach other [dict get $used $y] {
+            lassign $other a b
+            if {$x0 < $b + 0.5 && $x1 > $a - 0.5} {
+                stop "bridge $net below $below crosses another bridge in the same gap"
+            }
+        }
+        dict lappend used $y [list $x0 $x1]
+        paint_box metal1 [expr {$x0 - 0.15}] [expr {$y - 0.13}] [expr {$x1 + 0.15}] [expr {$y + 0.13}]
+        foreach x $places {
+            via1 $x $y
+            on_column $net $x $y
+            link [list $net $x0] [list $net $x]
+        }
+    }
+}
+
+# each ring reaches the nearest Metal3 shape of its net's rail through its net's column
+proc frl::draw_supplies {} {
+    variable groups
+    variable slice
+    foreach group $groups {
+        set net [dict get $group net]
+        lassign [dict get $group ring] x0 y0 x1 y1
+        set x [column_of $net [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]]
+        if {$x eq ""} {
+            stop "group [dict get $group name]: net $net has no column over its ring"
+        }
+        set best ""
+        foreach shape [dict get $slice rails $net] {
+            lassign $shape layer a b c d
+            if {$layer ne "metal3"} {
+                continue
+            }
+            set distance [expr {$b > $y1 ? $b - $y1 : ($d < $y0 ? $y0 - $d : 0)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $b $d]
+            }
+        }
+        if {$best eq ""} {
+            stop "net $net has no Metal3 rail"
+        }
+        lassign $best distance rail_y0 rail_y1
+        set inset [size rail_via_inset]
+        set half [expr {[size ring] / 2.0}]
+        if {$rail_y0 >= $y1 - $half} {
+            set ring_y [expr {$y1 - $half}]
+        } elseif {$rail_y1 <= $y0 + $half} {
+            set ring_y [expr {$y0 + $half}]
+        } else {
+            set ring_y [expr {$y1 - $half}]
+        }
+        set rail_y [expr {min(max($ring_y, $rail_y0 + $inset), $rail_y1 - $inset)}]
+        if {abs($rail_y - $ring_y) < 0.5} {
+            set rail_y [expr {$ring_y - 0.5 >= $rail_y0 + $inset ? $ring_y - 0.5 : $ring_y + 0.5}]
+        }
+        via1 $x $ring_y
+        via2 $x $rail_y
+        on_column $net $x $ring_y
+        on_column $net $x $rail_y
+        link [list ring [dict get $group name]] [list $net $x]
+    }
+}
+
+proc frl::draw_columns {} {
+    variable spans
+    set half [expr {[size column] / 2.0}]
+    dict for {key span} $spans {
+        lassign $key net x
+        lassign $span low high
+        set low [expr {$low - 0.15}]
+        set high [expr {$high + 0.15}]
+        if {$high - $low < 0.8} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [expr {$middle - 0.4}]
+            set high [expr {$middle + 0.4}]
+        }
+        paint_box metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+}
+
+# frame: rails on the upper metals, signal pins at the top edge, port labels
+
+# magic keeps one label of a name per rectangle, whatever its layer, and a point label's
+# port is all that connects to it; so a rail takes a rectangle label, and a point label
+# only where its net has labelled that rectangle on a lower layer, which no via joins
+proc frl::port_label {name layer x0 y0 x1 y1 index direction use} {
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    label $name c $layer
+    port make $index
+    port class $direction
+    port use $use
+}
+
+proc frl::draw_frame {} {
+    variable slice
+    variable circuit
+    variable labels {}
+    set labelled {}
+    set index 0
+    foreach port [dict get $circuit ports] {
+        incr index
+        if {[dict exists $slice rails $port]} {
+            set use [expr {[string match *SS $port] ? "ground" : "power"}]
+            foreach shape [dict get $slice rails $port] {
+                lassign $shape layer x0 y0 x1 y1
+                paint_box $layer $x0 $y0 $x1 $y1
+                set key [list $port $x0 $y0 $x1 $y1]
+                if {[dict exists $labelled $key]} {
+                    set x [expr {0.3 + 0.3 * ([llength $labels] % 30)}]
+                    set y [expr {($y0 + $y1) / 2.0}]
+                    lappend labels [list $port $layer $x $y $x $y $index inout $use]
+                } else {
+                    dict set labelled $key 1
+                    lappend labels [list $port $layer $x0 $y0 $x1 $y1 $index inout $use]
+                }
+            }
+        } elseif {[dict exists $slice pins $port]} {
+            set x [dict get $slice pins $port]
+            if {[column_of $port $x $x] eq ""} {
+                stop "pin $port needs a column at the template's x = $x"
+            }
+            set height [dict get $slice height]
+            set shape [dict get $slice pinshape]
+            set stub [dict get $slice pinstub]
+            set half [expr {[dict get $shape width] / 2.0}]
+            set stub_half [expr {[dict get $stub width] / 2.0}]
+            paint_box [dict get $shape layer] [expr {$x - $half}] [dict get $shape bottom] [expr {$x + $half}] $height
+            paint_box [dict get $stub layer] [expr {$x - $stub_half}] [dict get $stub bottom] [expr {$x + $stub_half}] $height
+            set via_y [expr {([dict get $stub bottom] + $height) / 2.0}]
+            via2 $x $via_y
+            on_column $port $x [dict get $shape bottom]
+            link [list pin $port] [list $port $x]
+            set direction [expr {$port in {Y} ? "output" : "input"}]
+            lappend labels [list $port [dict get $shape layer] [expr {$x - $half}] [dict get $shape bottom] [expr {$x + $half}] $height $index $direction signal]
+            lappend labels [list $port [dict get $stub layer] [expr {$x - $stub_half}] [dict get $stub bottom] [expr {$x + $stub_half}] $height $index $direction signal]
+        } else {
+            stop "port $port is neither a rail nor a pin of the template"
+        }
+    }
+}
+
+# converter area: bounding box of the groups' rings and wells
+proc frl::converter_box {} {
+    variable groups
+    set box ""
+    foreach group $groups {
+        lassign [dict get $group outer] x0 y0 x1 y1
+        if {$box eq ""} {
+            set box [list $x0 $y0 $x1 $y1]
+        } else {
+            lassign $box a b c d
+            set box [list [expr {min($a, $x0)}] [expr {min($b, $y0)}] [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
+        }
+    }
+    return $box
+}
+
+proc frl::draw_cell {name slice_dict circuit_dict recipe} {
+    variable slice $slice_dict
+    variable circuit $circuit_dict
+    variable cell $name
+    variable spans {}
+    namespace eval ::frl [list source $recipe]
+
+    units internal
+    load ${name}_draft
+    place_groups
+    variable groups
+    foreach group $groups {
+        draw_ring $group
+        draw_rows $group
+    }
+    draw_bridges
+    draw_supplies
+    draw_frame
+    draw_columns
+    check_nets
+}
+
+# flatten the generated transistors into the cell, label the ports and write the views
+proc frl::write_views {name folder} {
+    variable slice
+    variable labels
+    flatten $name
+    load $name
+    foreach entry $labels {
+        port_label {*}$entry
+    }
+    set width [i [dict get $slice width]]
+    set height [i [dict get $slice height]]
+    property FIXED_BBOX "0 0 $width $height"
+    property LEFclass BLOCK
+    property LEFsymmetry "X Y R90"
+    cd $folder
+    save $name
+    gds write $name.gds
+    lef write $name.lef -hide
+}
+
+# an array of kit pad cells and slices, abutted at y = 0
+proc frl::draw_array {name slice_dict plan folder} {
+    variable slice $slice_dict
+    units internal
+
+    # kit cells stay as the kit ships them: readonly cells are written from its own GDS
+    gds readonly true
+    gds read [dict get $slice gds]
+    foreach master [dict get $plan masters] {
+        if {[file exists [file join $::root build mag $master.mag]]} {
+            load [file join $::root build mag $master]
+        }
+    }
+
+    cellname create $name
+    load $name
+    foreach instance [dict get $plan instances] {
+        set master [dict get $instance master]
+        load $master -silent
+        if {[catch {property FIXED_BBOX} abutment] || $abutment eq ""} {
+            set abutment [box values]
+        }
+        lassign $abutment x0 y0 x1 y1
+        load $name
+        set x [i [dict get $instance x]]
+        box values $x 0 $x 0
+
+        # placed by the abutment box: the kit pads' NWell reaches past their edges
+        if {[dict get $instance mirrored]} {
+            getcell $master h child $x1 $y0 parent $x 0
+        } else {
+            getcell $master child $x0 $y0 parent $x 0
+        }
+        identify [dict get $instance name]
+        select clear
+    }
+
+    # labels sit on small patches wholly inside a placed cell's metal
+    foreach label [dict get $plan labels] {
+        lassign $label port layer x0 y0 x1 y1 index
+        paint_box $layer $x0 $y0 $x1 $y1
+        label $port c $layer
+        port make $index
+        port class inout
+    }
+    property FIXED_BBOX "0 0 [i [dict get $plan width]] [i [dict get $plan height]]"
+    cd $folder
+    gds write $name.gds
+}

@@ -1,0 +1,70 @@
+namespace eval frlevel {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable version 0.1
+}
+
+# stop with a message that names the file and the problem
+proc frlevel::fail {file message} {
+    return -code error -errorcode [list FRLEVEL $file] "$file: $message"
+}
+
+proc frlevel::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+proc frlevel::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail PDK_ROOT "is not set; it must name the folder that holds the process kits"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc frlevel::kit_dir {kit} {
+    set dir [file join [pdk_root] $kit]
+    if {![file isdirectory $dir]} {
+        fail $dir "kit $kit is not installed under PDK_ROOT"
+    }
+    return $dir
+}
+
+proc frlevel::read_file {file} {
+    if {![file readable $file]} {
+        fail $file "cannot be read"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc frlevel::usage {} {
+    return "usage: frlevel build CELL"
+}
+
+proc frlevel::main {argv} {
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    switch -- $command {
+        build {
+            if {[llength $arguments] != 1} {
+                puts stderr [usage]
+                return 2
+            }
+            set action [list build [lindex $arguments 0]]
+        }
+        default {
+            puts stderr [usage]
+            return 2
+        }
+    }
+    if {[catch {{*}$action} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "FRLEVEL"} {
+            puts stderr "frlevel: $message"
+        } else {
+            puts stderr "frlevel: internal error: [dict get $options -errorinfo]"
+        }
+        return 1
+    }
+    return 0
+}

@@ -1,0 +1,6 @@
+package ifneeded frlevel 0.1 [list apply {{dir} {
+    foreach part {frlevel template cdl corners build} {
+        source [file join $dir $part.tcl]
+    }
+    package provide frlevel 0.1
+}} $dir]

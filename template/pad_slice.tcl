@@ -1,0 +1,69 @@
+# slice frame of the converters, read by frlevel at build time
+
+kit ihp-sg13g2
+lef libs.ref/sg13g2_io/lef/sg13g2_io.lef
+gds libs.ref/sg13g2_io/gds/sg13g2_io.gds
+netlist libs.ref/sg13g2_io/spice/sg13g2_io.spi
+
+# width, height and rails come from this macro; a wider one can be named if a converter does not fit
+macro sg13g2_Filler2000
+
+# slice port and the ring pin whose shapes it takes
+rail VDDL vdd
+rail VDDH iovdd
+rail VSS vss
+rail IOVSS iovss
+
+# kit layers and their magic names
+layer Metal1 metal1
+layer Metal2 metal2
+layer Metal3 metal3
+layer Metal4 metal4
+layer Metal5 metal5
+layer TopMetal1 metal6
+layer TopMetal2 metal7
+
+# signal pins on the core side: x of the centre line, drawn as a pad's c2p is
+pin A 2.60
+pin EN 3.10
+pin Y 6.02
+pinshape metal2 0.29 167.00
+pinstub metal3 0.50 179.71
+
+# LEF obstructions over the whole slice, as on the pad cells
+obstruct Metal1 Metal2 Via1 Via2
+
+# every front-end shape keeps this far from the side edges
+keepout 1.24
+
+# front-end strips of the pad cells that cross the side edges (y ranges)
+edge nwell 5.38 61.62
+edge nwell 147.73 149.27
+edge nwell 166.23 167.77
+edge psd 64.82 140.35
+edge psd 156.67 157.33
+
+# guard rings and taps
+tap substrate VSS
+tap nmos ring
+tap pmos ring
+tap well source
+
+# drawing dimensions in um
+size ring 0.34
+size cut 0.16
+size clear 0.60
+size row_gap 0.70
+size group_gap 1.00
+size well_gap 2.00
+size top 166.00
+size column 0.20
+size gate_pad 0.32
+size gate_clear 0.30
+size rail_via_inset 0.40
+size gate_to_diff 0.45
+size margin_nmos_lv 0.06
+size margin_nmos_hv 0.30
+size margin_pmos_lv 0.31
+size margin_pmos_hv 0.62
+size edge_well_clear 2.20

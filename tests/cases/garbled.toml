@@ -1,0 +1,3 @@
+# not TOML: a table header without its closing bracket
+[[corner]
+name = "tt"

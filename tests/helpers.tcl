@@ -1,0 +1,50 @@
+# shared set-up of the tests: the package, and scratch copies of the kit and the repository
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require frlevel
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+set ::cases [file join $::root tests cases]
+
+proc scratch {} {
+    return [tcltest::makeDirectory scratch[incr ::scratch_count]]
+}
+
+# a kit folder whose IO LEF is the given file
+proc fake_kit {lef} {
+    set pdk [scratch]
+    set dir [file join $pdk ihp-sg13g2 libs.ref sg13g2_io lef]
+    file mkdir $dir
+    file copy $lef [file join $dir sg13g2_io.lef]
+    return $pdk
+}
+
+# the template with some lines replaced
+proc template_with {args} {
+    set text [frlevel::read_file [file join $::root template pad_slice.tcl]]
+    foreach {from to} $args {
+        if {[string first $from $text] < 0} {
+            error "template has no '$from'"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set file [file join [scratch] pad_slice.tcl]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+proc with_pdk_root {value script} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    if {$value eq ""} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $value
+    }
+    set failed [catch {uplevel 1 $script} result options]
+    if {$saved ne ""} {
+        set ::env(PDK_ROOT) $saved
+    }
+    return -options $options $result
+}
