@@ -107,6 +107,12 @@ proc frlevel::build {cell} {
         file rename -force [file join $folder [file tail $view]] $view
     }
     puts "built [join $views {, }]"
+    set area [file join $folder $cell.area]
+    if {[file exists $area]} {
+        lassign [read_file $area] x0 y0 x1 y1
+        puts [format "converter %.2f um by %.2f um, %.1f um2 (rings and wells included)" \
+            [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
+    }
 }
 
 # an array cell: its instances abutted left to right in the recipe's order, and a

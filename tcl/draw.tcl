@@ -644,6 +644,9 @@ proc frl::write_views {name folder} {
     save $name
     gds write $name.gds
     lef write $name.lef -hide
+    set channel [open $name.area w]
+    puts $channel [converter_box]
+    close $channel
 }
 
 # an array of kit pad cells and slices, abutted at y = 0

@@ -39,7 +39,7 @@ proc frlevel::read_file {file} {
 }
 
 proc frlevel::usage {} {
-    return "usage: frlevel build CELL"
+    return "usage: frlevel build CELL\n       frlevel size CELL ?-j JOBS? ?CONDITION ...?"
 }
 
 proc frlevel::main {argv} {
@@ -53,12 +53,20 @@ proc frlevel::main {argv} {
             }
             set action [list build [lindex $arguments 0]]
         }
+        size {
+            if {[llength $arguments] < 1} {
+                puts stderr [usage]
+                return 2
+            }
+            set action [list size {*}$arguments]
+        }
         default {
             puts stderr [usage]
             return 2
         }
     }
-    if {[catch {{*}$action} message options]} {
+    if {[catch {{*}$action} result options]} {
+        set message $result
         if {[lindex [dict get $options -errorcode] 0] eq "FRLEVEL"} {
             puts stderr "frlevel: $message"
         } else {
@@ -66,5 +74,5 @@ proc frlevel::main {argv} {
         }
         return 1
     }
-    return 0
+    return [expr {[string is integer -strict $result] ? $result : 0}]
 }

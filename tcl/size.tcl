@@ -1,98 +1,94 @@
-set usage "usage: tclsh tcl/size.tcl CELL ?-j JOBS? ?CONDITION ...?"
-if {[llength $argv] < 1} {
-    puts stderr $usage
-    exit 2
+# frlevel size CELL: schematic delays, static currents and thin-oxide stress at every
+# corner and study condition, one single-threaded ngspice run each
+
+namespace eval frlevel::size {
+    namespace path ::frlevel
+
+    # 125 ps rail to rail (100 ps from 10 to 90%) for the delays, then 20 ps edges
+    variable edges {{lh1 1 125} {hl1 21 125} {lh2 41 125} {hl2 61 125} {fast_lh 81 20} {fast_hl 101 20}}
+    variable stop 121n
 }
-set cell [lindex $argv 0]
-set jobs [exec nproc]
-set only {}
-for {set i 1} {$i < [llength $argv]} {incr i} {
-    set arg [lindex $argv $i]
-    if {$arg eq "-j"} {
-        set jobs [expr {min($jobs, [lindex $argv [incr i]])}]
-    } else {
-        lappend only $arg
+
+proc frlevel::size {cell args} {
+    set jobs [exec nproc]
+    set only {}
+    for {set index 0} {$index < [llength $args]} {incr index} {
+        set word [lindex $args $index]
+        if {$word eq "-j"} {
+            set jobs [expr {min($jobs, [lindex $args [incr index]])}]
+        } else {
+            lappend only $word
+        }
     }
-}
 
-# input and output rails
-switch -glob $cell {
-    frl_lsup* { lassign {vddl vddh} in_rail out_rail }
-    frl_lsdn* { lassign {vddh vddl} in_rail out_rail }
-    default { puts stderr "no bench for $cell"; exit 2 }
-}
+    switch -glob -- $cell {
+        frl_lsup* { set rails {vddl vddh} }
+        frl_lsdn* { set rails {vddh vddl} }
+        default { fail $cell "has no sizing bench" }
+    }
 
-# conditions
-set order {}
-proc corner {name args} {
-    set ::setting($name) $args
-    lappend ::order $name
-}
-proc condition {name args} {
-    set changes [dict create {*}$args]
-    set base [dict get $changes corner]
-    dict unset changes corner
-    set ::setting($name) [dict merge $::setting($base) $changes]
-    lappend ::order $name
-}
-proc bias {args} {}
-set reader [interp create]
-foreach command {corner condition bias} {
-    interp alias $reader $command {} $command
-}
-$reader eval [list source corners.tcl]
-interp delete $reader
-if {[llength $only]} {
+    # the corners, then the study conditions
+    set settings [corners::read]
+    set conditions [dict merge [dict get $settings corners] [dict get $settings conditions]]
     foreach name $only {
-        if {![info exists setting($name)]} { puts stderr "unknown condition $name"; exit 2 }
-    }
-    set order $only
-}
-
-# device netlist, flattened onto the bench nets
-set file [open cells/$cell/$cell.cdl]
-set text [string map {"\n+" " "} [read $file]]
-close $file
-set devices {}
-set thin_nets {}
-set inside 0
-foreach line [split [string tolower $text] \n] {
-    set words [regexp -all -inline {\S+} $line]
-    if {![llength $words] || [string index $line 0] eq "*"} continue
-    switch -glob [lindex $words 0] {
-        .subckt {
-            if {[lrange $words 1 end] ne [list $cell a y vddl vddh vss iovss]} {
-                puts stderr "$cell: unexpected subcircuit line: $line"
-                exit 1
-            }
-            set inside 1
+        if {![dict exists $conditions $name]} {
+            fail [path corners.tcl] "has no corner or condition $name"
         }
-        .ends { set inside 0 }
-        m* {
-            if {!$inside} continue
-            lappend devices "x$line"
-            if {[string match sg13_lv_* [lindex $words 5]]} {
-                lappend thin_nets [lrange $words 1 4]
-            }
-        }
-        default { if {$inside} { lappend devices $line } }
     }
-}
-set inner {}
-foreach nets $thin_nets {
-    set gate [lindex $nets 1]
-    if {$gate ni {a y vddl vddh vss iovss} && $gate ni $inner} { lappend inner $gate }
+    if {[llength $only]} {
+        set conditions [dict filter $conditions script {name values} {expr {$name in $only}}]
+    }
+
+    # transistors of the CDL on lower-case nets, as ngspice names them
+    set cdl [path cells $cell $cell.cdl]
+    set circuit [cdl::read $cdl $cell]
+    if {[dict get $circuit ports] ne {A Y VDDL VDDH VSS IOVSS}} {
+        fail $cdl "ports are not A Y VDDL VDDH VSS IOVSS"
+    }
+    set devices {}
+    set thin {}
+    dict for {name device} [dict get $circuit devices] {
+        set nets [string tolower [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]]
+        lappend devices [format "x%s %s %s w=%gu l=%gu ng=%d m=1" [string tolower $name] $nets \
+            [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device nf]]
+        if {[string match sg13_lv_* [dict get $device model]]} {
+            lappend thin $nets
+        }
+    }
+
+    # inner nets that drive a thin-oxide gate
+    set inner {}
+    foreach nets $thin {
+        set gate [lindex $nets 1]
+        if {$gate ni {a y vddl vddh vss iovss} && $gate ni $inner} {
+            lappend inner $gate
+        }
+    }
+
+    set ::env(PDK) ihp-sg13g2
+    set spiceinit "[read_file [file join [kit_dir ihp-sg13g2] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+    dict for {name values} $conditions {
+        set folder [path build size $cell $name]
+        file delete -force $folder
+        file mkdir $folder
+        foreach {target body} [list .spiceinit $spiceinit deck.sp \
+                [size::deck "$cell $name" $values $rails $devices $thin $inner]] {
+            set channel [open [file join $folder $target] w]
+            puts -nonewline $channel $body
+            close $channel
+        }
+    }
+    set folders [dict map {name values} $conditions {path build size $cell $name}]
+    set failed [size::simulate [dict values $folders] $jobs]
+    return [size::report $conditions $folders $rails $inner $failed]
 }
 
-# stimulus: 100 ps edges (10 to 90 %) for delay, then 20 ps edges rail to rail
-set edges {{lh1 1 125} {hl1 21 125} {lh2 41 125} {hl2 61 125} {fast_lh 81 20} {fast_hl 101 20}}
-set stop 121n
-
-proc deck {name} {
-    global setting cell devices thin_nets inner in_rail out_rail edges stop
-    set s $setting($name)
-    set vin [dict get $s $in_rail]
-    set vout [dict get $s $out_rail]
+proc frlevel::size::deck {title values rails devices thin inner} {
+    variable edges
+    variable stop
+    lassign $rails in_rail out_rail
+    set vin [dict get $values $in_rail]
+    set vout [dict get $values $out_rail]
     set level 0
     set wave "0 0"
     foreach edge $edges {
@@ -101,13 +97,13 @@ proc deck {name} {
         append wave " ${start}n [expr {$vin - $level}] [expr {$start * 1000 + $ramp}]p $level"
     }
 
-    set lines [list "$cell $name" \
-        ".lib cornerMOSlv.lib mos_[dict get $s process]" \
-        ".lib cornerMOShv.lib mos_[dict get $s process]" \
-        ".temp [dict get $s temp]" \
+    set lines [list $title \
+        ".lib cornerMOSlv.lib mos_[dict get $values process]" \
+        ".lib cornerMOShv.lib mos_[dict get $values process]" \
+        ".temp [dict get $values temp]" \
         {*}$devices \
-        "vddl vddl 0 [dict get $s vddl]" \
-        "vddh vddh 0 [dict get $s vddh]" \
+        "vddl vddl 0 [dict get $values vddl]" \
+        "vddh vddh 0 [dict get $values vddh]" \
         "vss vss 0 0" \
         "viovss iovss 0 0" \
         "va a 0 dc 0 pwl($wave)" \
@@ -117,20 +113,22 @@ proc deck {name} {
 
     foreach edge [lrange $edges 0 3] {
         lassign $edge label start
-        set dir [expr {[string match lh* $label] ? "rise" : "fall"}]
-        lappend lines "meas tran $label trig v(a) val=[expr {$vin / 2.0}] $dir=1 td=${start}n\
-            targ v(y) val=[expr {$vout / 2.0}] $dir=1 td=${start}n"
+        set sense [expr {[string match lh* $label] ? "rise" : "fall"}]
+        lappend lines "meas tran $label trig v(a) val=[expr {$vin / 2.0}] $sense=1 td=${start}n\
+            targ v(y) val=[expr {$vout / 2.0}] $sense=1 td=${start}n"
         lappend lines "echo frl $label \$&$label"
     }
 
-    # largest voltage across any two terminals of a thin-oxide device
+    # largest voltage between any two terminals of a thin-oxide device
     lappend lines "let lv_max = 0"
     set pairs {}
-    foreach nets $thin_nets {
+    foreach nets $thin {
         foreach {one two} {0 1 0 2 0 3 1 2 1 3 2 3} {
             set p [lindex $nets $one]
             set q [lindex $nets $two]
-            if {$p eq $q || [list $p $q] in $pairs || [list $q $p] in $pairs} continue
+            if {$p eq $q || [list $p $q] in $pairs || [list $q $p] in $pairs} {
+                continue
+            }
             lappend pairs [list $p $q]
             lappend lines "let pair = vecmax(abs(v($p) - v($q)))" "if pair > lv_max" "let lv_max = pair" end
         }
@@ -152,111 +150,119 @@ proc deck {name} {
     return [join $lines \n]\n
 }
 
-# run folders
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set env(PDK) ihp-sg13g2
-set file [open $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
-set spiceinit "[read $file]\nset num_threads=1\n"
-close $file
-
-foreach name $order {
-    set dir build/size/$cell/$name
-    file delete -force $dir
-    file mkdir $dir
-    foreach {target body} [list .spiceinit $spiceinit deck.sp [deck $name]] {
-        set file [open $dir/$target w]
-        puts -nonewline $file $body
-        close $file
+# ngspice in each folder, up to jobs at once; returns the folders whose run failed
+proc frlevel::size::simulate {folders jobs} {
+    variable running 0
+    variable failed {}
+    if {[auto_execok ngspice] eq ""} {
+        fail ngspice "is not on PATH"
     }
-}
-
-# ngspice, one process per condition
-set running 0
-proc launch {name} {
-    set dir build/size/$::cell/$name
-    set here [pwd]
-    cd $dir
-    set channel [open |[list ngspice -b deck.sp 2>@1] r]
-    cd $here
-    set log [open $dir/ngspice.log w]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $name $channel $log]
-    incr ::running
-}
-proc collect {name channel log} {
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set ::failed($name) [catch {close $channel}]
-    close $log
-    incr ::running -1
-}
-set queue $order
-while {[llength $queue] || $running} {
-    while {$running < $jobs && [llength $queue]} {
-        launch [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait running
-}
-
-# results
-set status 0
-set keys {lh1 hl1 lh2 hl2 lv_max lo_vddl lo_vddh lo_y hi_vddl hi_vddh hi_y}
-foreach net $inner { lappend keys ${net}_max ${net}_min }
-set heading [list condition tpLH_ps tpHL_ps mismatch_ps mismatch_% \
-    Alo_IVDDL_nA Alo_IVDDH_nA Ahi_IVDDL_nA Ahi_IVDDH_nA switched lv_max_V]
-foreach net $inner { lappend heading ${net}_max_V ${net}_min_V }
-puts [join [lmap word $heading {format %-14s $word}] ""]
-
-proc get {key format {scale 1}} {
-    upvar value value
-    if {![dict exists $value $key]} { return missing }
-    return [format $format [expr {[dict get $value $key] * $scale}]]
-}
-
-foreach name $order {
-    set dir build/size/$cell/$name
-    if {$failed($name)} {
-        puts stderr "$name: ngspice failed, see $dir/ngspice.log"
-        set status 1
-    }
-    set value [dict create]
-    set file [open $dir/ngspice.log]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^frl (\S+) (\S+)$} $line -> key number] && [string is double -strict $number]} {
-            dict set value $key $number
+    set queue $folders
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set folder [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set here [pwd]
+            cd $folder
+            set channel [open |[list ngspice -b deck.sp 2>@1] r]
+            cd $here
+            set log [open [file join $folder ngspice.log] w]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list frlevel::size::collect $folder $channel $log]
+            incr running
         }
+        vwait frlevel::size::running
     }
-    close $file
-    set missing {}
-    foreach key $keys {
-        if {![dict exists $value $key]} { lappend missing $key }
-    }
-    if {[llength $missing]} {
-        puts stderr "$name: missing [join $missing {, }], see $dir/ngspice.log"
-        set status 1
-    }
-    set vout [dict get $setting($name) $out_rail]
-    set switched yes
-    foreach key {lh1 hl1 lh2 hl2} {
-        if {![dict exists $value $key] || [dict get $value $key] > 10e-9} { set switched no }
-    }
-    if {![dict exists $value lo_y] || [dict get $value lo_y] > 0.1 * $vout} { set switched no }
-    if {![dict exists $value hi_y] || [dict get $value hi_y] < 0.9 * $vout} { set switched no }
-
-    set row [list $name [get lh2 %.0f 1e12] [get hl2 %.0f 1e12]]
-    if {[dict exists $value lh2] && [dict exists $value hl2]} {
-        set rise [dict get $value lh2]
-        set fall [dict get $value hl2]
-        lappend row [format %.0f [expr {($rise - $fall) * 1e12}]] \
-            [format %.1f [expr {abs($rise - $fall) / (($rise + $fall) / 2) * 100}]]
-    } else {
-        lappend row missing missing
-    }
-    foreach key {lo_vddl lo_vddh hi_vddl hi_vddh} { lappend row [get $key %.3f 1e9] }
-    lappend row $switched [get lv_max %.3f]
-    foreach net $inner { lappend row [get ${net}_max %.3f] [get ${net}_min %.3f] }
-    puts [join [lmap word $row {format %-14s $word}] ""]
+    return $failed
 }
-exit $status
+
+proc frlevel::size::collect {folder channel log} {
+    variable running
+    variable failed
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        lappend failed $folder
+    }
+    close $log
+    incr running -1
+}
+
+# one row a condition; a figure that a run did not give is printed as missing and fails
+proc frlevel::size::report {conditions folders rails inner failed {out stdout}} {
+    set out_rail [lindex $rails 1]
+    set status 0
+    set keys {lh1 hl1 lh2 hl2 lv_max lo_vddl lo_vddh lo_y hi_vddl hi_vddh hi_y}
+    set heading {condition tpLH_ps tpHL_ps mismatch_ps mismatch_% Alo_IVDDL_nA Alo_IVDDH_nA
+        Ahi_IVDDL_nA Ahi_IVDDH_nA switched lv_max_V}
+    foreach net $inner {
+        lappend keys ${net}_max ${net}_min
+        lappend heading ${net}_max_V ${net}_min_V
+    }
+    puts $out [join [lmap word $heading {format %-14s $word}] ""]
+
+    dict for {name values} $conditions {
+        set folder [dict get $folders $name]
+        if {$folder in $failed} {
+            puts stderr "$name: ngspice failed, see $folder/ngspice.log"
+            set status 1
+        }
+        set figures [dict create]
+        set log [file join $folder ngspice.log]
+        set text [expr {[file exists $log] ? [read_file $log] : ""}]
+        foreach line [split $text \n] {
+            if {[regexp {^frl (\S+) (\S+)$} $line -> key number] && [string is double -strict $number]} {
+                dict set figures $key $number
+            }
+        }
+        set missing [lmap key $keys {expr {[dict exists $figures $key] ? [continue] : $key}}]
+        if {[llength $missing]} {
+            puts stderr "$name: missing [join $missing {, }], see $folder/ngspice.log"
+            set status 1
+        }
+
+        set vout [dict get $values $out_rail]
+        set switched yes
+        foreach key {lh1 hl1 lh2 hl2} {
+            if {![dict exists $figures $key] || [dict get $figures $key] > 10e-9} {
+                set switched no
+            }
+        }
+        if {![dict exists $figures lo_y] || [dict get $figures lo_y] > 0.1 * $vout} {
+            set switched no
+        }
+        if {![dict exists $figures hi_y] || [dict get $figures hi_y] < 0.9 * $vout} {
+            set switched no
+        }
+
+        set row [list $name [figure $figures lh2 %.0f 1e12] [figure $figures hl2 %.0f 1e12]]
+        if {[dict exists $figures lh2] && [dict exists $figures hl2]} {
+            set rise [dict get $figures lh2]
+            set fall [dict get $figures hl2]
+            lappend row [format %.0f [expr {($rise - $fall) * 1e12}]] \
+                [format %.1f [expr {abs($rise - $fall) / (($rise + $fall) / 2) * 100}]]
+        } else {
+            lappend row missing missing
+        }
+        foreach key {lo_vddl lo_vddh hi_vddl hi_vddh} {
+            lappend row [figure $figures $key %.3f 1e9]
+        }
+        lappend row $switched [figure $figures lv_max %.3f]
+        foreach net $inner {
+            lappend row [figure $figures ${net}_max %.3f] [figure $figures ${net}_min %.3f]
+        }
+        puts $out [join [lmap word $row {format %-14s $word}] ""]
+    }
+    return $status
+}
+
+proc frlevel::size::figure {figures key format {scale 1}} {
+    if {![dict exists $figures $key]} {
+        return missing
+    }
+    set number [expr {[dict get $figures $key] * $scale}]
+    return [format $format [expr {$number == 0 ? 0.0 : $number}]]
+}

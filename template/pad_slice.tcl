@@ -53,7 +53,7 @@ tap well source
 size ring 0.34
 size cut 0.16
 size clear 0.60
-size row_gap 0.70
+size row_gap 0.80
 size group_gap 1.00
 size well_gap 2.00
 size top 166.00

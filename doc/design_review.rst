@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn. The findings below are
+the project's own record of that review: each one names the case that fails, how serious
+it is, what was changed, and the test or run that covers it. A test that does not exist
+yet is marked *planned*, and the item stands in ``signoff/pending`` until it does.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One well policy for every thick-oxide PMOS breaks the down-converter. With its well
+       on VDDH, the VDDL-sourced PMOS of frl_lsdn conducts 9 nA/um instead of 13.9 uA/um,
+       its inner node stays near -0.2 V and Y never falls; with VDDL up before VDDH the
+       source junction is forward biased.
+     - serious
+     - Every NWell is tied to the supply of the PMOS sources it holds. frl_lsdn has only
+       VDDL wells; VDDH passes through it on the rails.
+     - The CDL gives both PMOS of frl_lsdn their bulk on VDDL, and the lvs item of
+       ``signoff run signoff/central.toml`` matches the extracted wells to it. Planned:
+       logic of frl_lsdn at tt and ss, and the power-sequence bench with VDDH off.
+   * - 2
+     - The fault "split-control gates on one node" escapes the static-current row: the
+       mirror it forms leaks 1 to 2 pA from VDDH at tt, far under the 1 nA limit, and the
+       logic stays correct.
+     - serious
+     - The fault is planted in both CDL and layout, rebuilt as layout only, and caught by
+       the arcs check against the committed Liberty.
+     - Planned: ``[[fault]]`` with ``fails = "arcs"``.
+   * - 3
+     - Stress limits equal to the fast corner's supplies fail every good cell: the input
+       inverter overshoots to 1.34 V on a 1.32 V supply at ff, and ripple puts VDDH at
+       3.78 V.
+     - serious
+     - The thin-oxide limit is the process specification's 1.65 V between any two
+       terminals in a transient and 1.32 V in DC states. Ripple benches run at tt and ss
+       only. Thick-oxide devices whose gate reaches VDDH are drawn 0.6 um (NMOS) and
+       0.5 um (PMOS) long.
+     - The CDL lengths of both cells, held by lvs. Planned: the stress check with cases at
+       1.64 V and 1.66 V, and stress rows at tt, ss and ff.
+   * - 4
+     - "VDDL 10% low" at ss would be 0.972 V, 19% under nominal, where the first DCVS
+       takes 6 to 10 ns or sticks; and ss was only run hot.
+     - serious
+     - VDDL low means 1.08 V at tt. The slow corner already sits at 1.08 V and is also run
+       at -20 C for every up-converter.
+     - The schematic sizing runs of ``doc/sizing.rst`` at tt with VDDL at 1.08 V and at
+       ss at -20 C. Planned: spec rows at tt with VDDL at 1.08 V, and at ss with
+       ``at = {temp = [-20, 125]}``.
+   * - 5
+     - The split-control converter's delay depends on how long A was held, because n2
+       recharges through the diode's subthreshold current: 129 ps of spread at tt with a
+       clean supply.
+     - serious
+     - A history bench reports the spread, which counts in the jitter figure. The ripple
+       bench starts from a settled periodic state, and characterisation from the state
+       that signoff's arcs check uses.
+     - Planned: the history bench figure, and arcs within 5%.
+   * - 6
+     - In the split-control converter the device turning off leads on the rising edge
+       only. On a falling A both output devices conduct for 0.35 to 0.9 ns.
+     - moderate
+     - The falling-edge crowbar charge is a reported figure, and the diode is sized
+       against the output NMOS gate.
+     - Planned: bench figure ``crowbar_fall_fc``.
+   * - 7
+     - The 5% jitter target lies 2 to 5 times below every figure measured so far.
+     - moderate
+     - 5% stays as a stretch row, with every miss listed. The binding row for the chosen
+       topology is "no worse than the kit's level-up in the same bench".
+     - Planned: goal rows comparing the chosen cell with the kit cell.
+   * - 8
+     - CI does not fit in 60 minutes if benches run twice and the central cells are signed
+       off twice.
+     - moderate
+     - Comparison and datasheets read signoff's ``spec/values.csv``, so every bench runs
+       once, and ``library.toml`` lists only the cells that ``central.toml`` does not.
+     - The CI log of each landing, which records the wall time.
+   * - 9
+     - Agreement of ``.meas`` with a second reader of the same points says nothing about
+       resolution, and the time step was unstated: a 50 ps step moved jitter from 60.1
+       to 67.0 ps.
+     - moderate
+     - Every bench uses a 20 ps maximum step, a no-ripple run must stay under 0.5 ps
+       peak-to-peak, one test halves the step, and each run measures and writes its raw
+       file from a ``.control`` block.
+     - Planned: jitter floor figure and the step-halving test. The schematic sizing runs
+       already use the 20 ps step and a ``.control`` block.
+   * - 10
+     - frl_lsdn couples its 3.3 V input edge onto the thin-oxide gate: the inner node swings
+       from -0.31 to 1.46 V at tt and to 1.58 V at ff with a 100 ps edge.
+     - serious
+     - Held to the 1.65 V limit of finding 3 at the fastest characterised slew; the second
+       stage is sized to keep the margin.
+     - The schematic sizing runs report the inner node at ff with a 20 ps edge. Planned:
+       the stress check on the extracted netlist at 20 ps input slew at ff.
+   * - 11
+     - A fault whose build fails is no catch: ``signoff extract`` stops on a mismatch and
+       characterisation of an inverted cell fails.
+     - moderate
+     - Fault builds regenerate the layout only. "Guard-ring contact removed" removes every
+       contact of the ring, the only tap of its well.
+     - Planned: each ``[[fault]]`` entry.
+   * - 12
+     - LVS of a strip of slices and pad cells cannot tell VSS from IOVSS: the pad cells tap
+       the substrate from both grounds.
+     - minor
+     - Stated here and in the strip's documentation. Each slice is also signed off alone,
+       where VSS is its only substrate tap.
+     - None. The abutment array ``frl_abut`` has the same property: its schematic states
+       the pad cells' two ``ptap1`` ties, so VSS and IOVSS are one net in its LVS.
+
+The review also found three things sound: the isolation cell with VDDL off holds Y near
+0 V at every corner, the converters fit a 10 um slice with 1.24 um keep-outs, and the
+kit's level-up and one split-control sizing still switch at ss, 125 C with VDDL 10% low.
+Case 5 below questions the first of these for a cell that starts with Y high.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised five cases. Each is kept here with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Case
+     - Rule taken into the plan
+     - State
+   * - 1
+     - Every corner moves both supplies together, so no run combines low VDDL with high
+       VDDH, the worst case for an up-converter: a weak pull-down against a strong load,
+       which the Liberty voltage ranges still allow.
+     - Every up-converter must switch within 10 ns at VDDL 1.08 V, VDDH 3.60 V, slow NMOS
+       with fast PMOS, at -40 C and 125 C. ``corners.tcl`` states the two conditions.
+     - Held in the schematic: ``./frlevel size frl_lsup_dcvs`` switches at both
+       conditions (774/891 ps at -40 C, 1033/1134 ps at 125 C). The binding row on the
+       extracted netlists is not built yet; listed as ``frlevel:target:function_wide``.
+   * - 2
+     - The only binding jitter row compares the chosen topology with the kit's level-up,
+       so a chosen cell with more jitter than a matched rival still passes; and a row in
+       percent rewards a slower cell.
+     - Jitter is compared in ps. The chosen topology's jitter at tt and ss must be no
+       greater than that of any rival that meets the mismatch target, as goal rows.
+     - Not built yet; listed in ``signoff/pending`` as ``frlevel:target:least_jitter``.
+   * - 3
+     - The function row binds only the chosen topology, so a released DCVS or
+       down-converter that sticks at ss, -20 C would reach a release.
+     - The function row (both edges within 10 ns at ss, -20 C and 125 C) is binding for
+       every released logic cell; only performance rows are stretch for rivals.
+     - Not built yet; listed as ``frlevel:target:function``.
+   * - 4
+     - The delay definition does not fix how long A was held, which moves the
+       split-control mismatch by twice the limit.
+     - Mismatch is judged as the worst over the three history conditions (20 ns, 2 us and
+       a DC start), and characterisation and the delay benches state one hold time.
+     - Not built yet; listed as ``frlevel:target:mismatch_history``.
+   * - 5
+     - Once VDDL collapses, every pull-down driven at VDDL is off, so the isolation cell
+       cannot pull Y low; a PMOS clamp gated by EN conducts at EN = 1.2 V from 3.3 V.
+     - The isolation cell needs a clamp powered from VDDH that acts at EN = 0 without
+       VDDL and meets the static limit. Its bench ramps VDDL, A and EN down from Y high and
+       requires Y low.
+     - Not built yet; the rule stands in the pending row of ``frl_lsup_slc_iso``.

@@ -1,0 +1,111 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# a copy of the tool with the given cells, and no build folder
+proc workspace {args} {
+    set folder [scratch]
+    foreach part {frlevel tcl template corners.tcl} {
+        file copy [file join $::root $part] $folder
+    }
+    file mkdir [file join $folder cells]
+    foreach cell $args {
+        file copy [file join $::cases $cell] [file join $folder cells $cell]
+    }
+    return $folder
+}
+
+proc run_frlevel {folder args} {
+    set status [catch {exec tclsh [file join $folder frlevel] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } else {
+        set code 0
+    }
+    return [list $code $output]
+}
+
+proc stale_views {folder cell} {
+    foreach {kind extension} {mag mag gds gds lef lef} {
+        file mkdir [file join $folder build $kind]
+        set channel [open [file join $folder build $kind $cell.$extension] w]
+        puts $channel "left by an earlier build"
+        close $channel
+    }
+}
+
+proc views_left {folder cell} {
+    set left {}
+    foreach {kind extension} {mag mag gds gds lef lef} {
+        if {[file exists [file join $folder build $kind $cell.$extension]]} {
+            lappend left $kind
+        }
+    }
+    return $left
+}
+
+test build-good {a good cell gives its three views} -body {
+    set folder [workspace frl_case_inv]
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [views_left $folder frl_case_inv]
+} -result {0 {mag gds lef}}
+
+test build-no-cdl {a cell without its CDL stops the build and leaves no view} -body {
+    set folder [workspace frl_case_inv]
+    file delete [file join $folder cells frl_case_inv frl_case_inv.cdl]
+    stale_views $folder frl_case_inv
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [string match "*cells/frl_case_inv/frl_case_inv.cdl: the cell has no CDL*" $output] \
+        [views_left $folder frl_case_inv]
+} -result {1 1 {}}
+
+test build-no-recipe {a cell without a layout recipe stops the build and leaves no view} -body {
+    set folder [workspace frl_case_inv]
+    file delete [file join $folder cells frl_case_inv layout.tcl]
+    stale_views $folder frl_case_inv
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [string match "*cells/frl_case_inv/layout.tcl: the cell has no layout recipe*" $output] \
+        [views_left $folder frl_case_inv]
+} -result {1 1 {}}
+
+test build-no-macro {a template naming a macro that the LEF lacks stops the build} -body {
+    set folder [workspace frl_case_inv]
+    set template [file join $folder template pad_slice.tcl]
+    set text [frlevel::read_file $template]
+    set channel [open $template w]
+    puts -nonewline $channel [string map {"macro sg13g2_Filler2000" "macro sg13g2_Filler2001"} $text]
+    close $channel
+    stale_views $folder frl_case_inv
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [string match "*sg13g2_io.lef: has no macro sg13g2_Filler2001*" $output] \
+        [views_left $folder frl_case_inv]
+} -result {1 1 {}}
+
+test build-no-pdk-root {an unset PDK_ROOT stops the build} -body {
+    set folder [workspace frl_case_inv]
+    stale_views $folder frl_case_inv
+    with_pdk_root "" {
+        lassign [run_frlevel $folder build frl_case_inv] code output
+    }
+    list $code [string match "*PDK_ROOT: is not set*" $output] [views_left $folder frl_case_inv]
+} -result {1 1 {}}
+
+test build-bad-recipe {a recipe error inside magic stops the build and names the recipe} -body {
+    set folder [workspace frl_case_inv]
+    set recipe [file join $folder cells frl_case_inv layout.tcl]
+    set channel [open $recipe a]
+    puts $channel "column A2 2.80"
+    close $channel
+    stale_views $folder frl_case_inv
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [string match "*cells/frl_case_inv/layout.tcl: column A2 at 2.80 is too close to column A at 2.60*" $output] \
+        [views_left $folder frl_case_inv]
+} -result {1 1 {}}
+
+test build-no-cell {an unknown cell stops the build} -body {
+    set folder [workspace]
+    lassign [run_frlevel $folder build frl_none] code output
+    list $code [string match "*cells/frl_none: no such cell*" $output]
+} -result {1 1}
+
+cleanupTests
