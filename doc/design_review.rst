@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before any cell was drawn. The findings below are
-the project's own record of that review: each one names the case that fails, how serious
-it is, what was changed, and the test or run that covers it. A test that does not exist
+The findings below come from the plan's design review, made before any cell was drawn.
+Each one names the case that fails, how serious it is, what was changed, and the test or
+run that covers it. A test that does not exist
 yet is marked *planned*, and the item stands in ``signoff/pending`` until it does.
 
 Findings of the first review
@@ -26,8 +26,9 @@ Findings of the first review
      - serious
      - Every NWell is tied to the supply of the PMOS sources it holds. frl_lsdn has only
        VDDL wells; VDDH passes through it on the rails.
-     - The CDL gives both PMOS of frl_lsdn their bulk on VDDL, and the lvs item of
-       ``signoff run signoff/central.toml`` matches the extracted wells to it. Planned:
+     - The CDL gives both PMOS of frl_lsdn their bulk on VDDL; ``frlevel build`` stops on
+       a well that is not on its PMOS's source, and the lvs item of
+       ``signoff run signoff/central.toml`` matches the extracted wells to the CDL. Planned:
        logic of frl_lsdn at tt and ss, and the power-sequence bench with VDDH off.
    * - 2
      - The fault "split-control gates on one node" escapes the static-current row: the

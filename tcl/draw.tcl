@@ -121,17 +121,18 @@ proc frl::link {a b} {
     lappend links [list $a $b]
 }
 
+proc frl::find {parentVar node} {
+    upvar 1 $parentVar parent
+    while {[dict exists $parent $node] && [dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
 proc frl::check_nets {} {
     variable links
     variable circuit
     set parent {}
-    proc find {parentVar node} {
-        upvar 1 $parentVar parent
-        while {[dict exists $parent $node] && [dict get $parent $node] ne $node} {
-            set node [dict get $parent $node]
-        }
-        return $node
-    }
     foreach pair $links {
         lassign $pair a b
         foreach node [list $a $b] {
@@ -183,12 +184,19 @@ proc frl::ring_net {group} {
         set net ""
     }
     foreach name [dict get $group devices] {
-        set bulk [dict get $circuit devices $name b]
+        set device [dict get $circuit devices $name]
+        set bulk [dict get $device b]
         if {$net eq ""} {
             set net $bulk
         }
         if {$bulk ne $net} {
             stop "group [dict get $group name]: $name has its bulk on $bulk, the ring is on $net"
+        }
+
+        # a well sits on the supply of the sources it holds
+        if {[dict get $group kind] eq "pmos" && [dict get $slice taps well] eq "source"
+            && $bulk ni [list [dict get $device s] [dict get $device d]]} {
+            stop "group [dict get $group name]: the well of $name is on $bulk, which is not its source"
         }
     }
     return $net

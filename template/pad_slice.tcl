@@ -43,10 +43,10 @@ edge nwell 166.23 167.77
 edge psd 64.82 140.35
 edge psd 156.67 157.33
 
-# guard rings and taps
+# guard rings and taps: a p+ ring around each NMOS group on the one net that taps the
+# substrate, an n+ ring as the only tap of each PMOS group's well, and that well on the
+# supply of the sources it holds
 tap substrate VSS
-tap nmos ring
-tap pmos ring
 tap well source
 
 # drawing dimensions in um

@@ -102,6 +102,19 @@ test build-bad-recipe {a recipe error inside magic stops the build and names the
         [views_left $folder frl_case_inv]
 } -result {1 1 {}}
 
+test build-well-not-on-source {a PMOS well on another net than its source stops the build} -body {
+    set folder [workspace frl_case_well]
+    lassign [run_frlevel $folder build frl_case_well] code output
+    list $code [string match "*cells/frl_case_well/layout.tcl: group pull_up: the well of MP1 is on VDDH, which is not its source*" $output] \
+        [views_left $folder frl_case_well]
+} -result {1 1 {}}
+
+test build-garbled-cdl {a CDL value that cannot be read stops the build and names the line} -body {
+    set folder [workspace frl_case_garbled]
+    lassign [run_frlevel $folder build frl_case_garbled] code output
+    list $code [string match "*frl_case_garbled.cdl: line 3: unknown unit in '1x'*" $output]
+} -result {1 1}
+
 test build-no-cell {an unknown cell stops the build} -body {
     set folder [workspace]
     lassign [run_frlevel $folder build frl_none] code output
