@@ -8,16 +8,15 @@ proc frlevel::build::views {cell} {
     return [list [path build mag $cell.mag] [path build gds $cell.gds] [path build lef $cell.lef]]
 }
 
-proc frlevel::magic {script folder log} {
-    set kit [kit_dir ihp-sg13g2]
-    set rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+proc frlevel::magic {kit script log} {
+    set rcfile [file join [kit_dir $kit] libs.tech magic $kit.magicrc]
     if {![file readable $rcfile]} {
         fail $rcfile "cannot be read"
     }
     if {[auto_execok magic] eq ""} {
         fail magic "is not on PATH"
     }
-    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK) $kit
     set failed [catch {
         exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile $script \
             >& $log </dev/null
@@ -82,7 +81,7 @@ proc frlevel::build {cell} {
     close $channel
 
     set log [file join $folder magic.log]
-    set finished [magic $driver $folder $log]
+    set finished [magic [dict get $slice kit] $driver $log]
     set text [read_file $log]
     if {[regexp {FRLEVEL-ERROR: ([^\n]*)} $text -> message]} {
         if {[regexp {^(cells/[^:]+): (.*)$} $message -> file problem]} {

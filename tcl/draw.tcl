@@ -1,11 +1,4 @@
-# drawing procedures, sourced inside magic by the build driver
-#
-# A converter is drawn as groups stacked down the slice. Each group is one guard ring
-# holding one kind of transistor (thin or thick oxide, n or p), one transistor a row,
-# turned so that its width runs along x. Gates are contacted left of the diffusion,
-# source and drain strips run right. Every net has one or more vertical Metal2 columns
-# at x positions that the recipe gives; vias join each terminal to its net's column,
-# Metal1 bridges in the gaps between rows join two columns of one net.
+# drawing procedures, sourced inside magic by the build driver (doc/layout.rst)
 
 namespace eval frl {
     variable slice {}
@@ -73,6 +66,11 @@ proc frl::group {name kind devices args} {
     foreach device $devices {
         if {![dict exists $circuit devices $device]} {
             stop "group $name: the CDL has no transistor $device"
+        }
+        foreach other $groups {
+            if {$device in [dict get $other devices]} {
+                stop "group $name: $device is already in group [dict get $other name]"
+            }
         }
         set model [dict get $circuit devices $device model]
         regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model -> thickness type
