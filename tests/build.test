@@ -2,7 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# a copy of the tool with the given cells, and no build folder
+# a copy of the tool with the given cells, and no build folder; a case without a
+# recipe of its own takes the inverter's
 proc workspace {args} {
     set folder [scratch]
     foreach part {frlevel tcl template corners.tcl} {
@@ -10,7 +11,11 @@ proc workspace {args} {
     }
     file mkdir [file join $folder cells]
     foreach cell $args {
-        file copy [file join $::cases $cell] [file join $folder cells $cell]
+        set target [file join $folder cells $cell]
+        file copy [file join $::cases $cell] $target
+        if {![file exists [file join $target layout.tcl]]} {
+            file copy [file join $::cases frl_case_inv layout.tcl] $target
+        }
     }
     return $folder
 }
