@@ -15,7 +15,11 @@ proc frlevel::size {cell args} {
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
         if {$word eq "-j"} {
-            set jobs [expr {min($jobs, [lindex $args [incr index]])}]
+            set count [lindex $args [incr index]]
+            if {![string is integer -strict $count] || $count < 1} {
+                fail -j "takes a count of runs at once, not '$count'"
+            }
+            set jobs [expr {min($jobs, $count)}]
         } else {
             lappend only $word
         }
@@ -65,8 +69,9 @@ proc frlevel::size {cell args} {
         }
     }
 
-    set ::env(PDK) ihp-sg13g2
-    set spiceinit "[read_file [file join [kit_dir ihp-sg13g2] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+    set kit [dict get [template::read [path template pad_slice.tcl]] kit]
+    set ::env(PDK) $kit
+    set spiceinit "[read_file [file join [kit_dir $kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
     dict for {name values} $conditions {
         set folder [path build size $cell $name]
         file delete -force $folder

@@ -70,4 +70,8 @@ test size-unknown-condition {a condition that corners.tcl lacks stops the bench}
     frlevel::size frl_lsup_dcvs nocondition
 } -returnCodes error -match glob -result "*corners.tcl: has no corner or condition nocondition"
 
+test size-bad-count {a count of runs that is not a number stops the bench} -body {
+    frlevel::size frl_lsup_dcvs -j many
+} -returnCodes error -result "-j: takes a count of runs at once, not 'many'"
+
 cleanupTests
