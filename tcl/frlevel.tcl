@@ -39,7 +39,7 @@ proc frlevel::read_file {file} {
 }
 
 proc frlevel::usage {} {
-    return "usage: frlevel build CELL\n       frlevel size CELL ?-j JOBS? ?CONDITION ...?"
+    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
 }
 
 proc frlevel::main {argv} {

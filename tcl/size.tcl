@@ -1,5 +1,5 @@
-# frlevel size CELL: schematic delays, static currents and thin-oxide stress at every
-# corner and study condition, one single-threaded ngspice run each
+# frlevel size CELL: delays, static currents and thin-oxide stress at every corner and
+# study condition on the extracted netlist (or the CDL), one single-threaded ngspice run each
 
 namespace eval frlevel::size {
     namespace path ::frlevel
@@ -7,11 +7,16 @@ namespace eval frlevel::size {
     # 125 ps rail to rail (100 ps from 10 to 90%) for the delays, then 20 ps edges
     variable edges {{lh1 1 125} {hl1 21 125} {lh2 41 125} {hl2 61 125} {fast_lh 81 20} {fast_hl 101 20}}
     variable stop 121n
+
+    # kit cells benched for comparison from the kit's netlist: their ports as ours
+    variable kit_ports {sg13g2_LevelUp {i A o Y vdd VDDL iovdd VDDH vss VSS}}
 }
 
 proc frlevel::size {cell args} {
+    variable size::kit_ports
     set jobs [exec nproc]
     set only {}
+    set netlist extracted
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
         if {$word eq "-j"} {
@@ -20,13 +25,15 @@ proc frlevel::size {cell args} {
                 fail -j "takes a count of runs at once, not '$count'"
             }
             set jobs [expr {min($jobs, $count)}]
+        } elseif {$word eq "-schematic"} {
+            set netlist schematic
         } else {
             lappend only $word
         }
     }
 
     switch -glob -- $cell {
-        frl_lsup* { set rails {vddl vddh} }
+        frl_lsup* - sg13g2_LevelUp { set rails {vddl vddh} }
         frl_lsdn* { set rails {vddh vddl} }
         default { fail $cell "has no sizing bench" }
     }
@@ -43,52 +50,182 @@ proc frlevel::size {cell args} {
         set conditions [dict filter $conditions script {name values} {expr {$name in $only}}]
     }
 
-    # transistors of the CDL on lower-case nets, as ngspice names them
-    set cdl [path cells $cell $cell.cdl]
-    set circuit [cdl::read $cdl $cell]
-    if {[dict get $circuit ports] ne {A Y VDDL VDDH VSS IOVSS}} {
-        fail $cdl "ports are not A Y VDDL VDDH VSS IOVSS"
+    set slice [template::read [path template pad_slice.tcl]]
+    set times {}
+    if {[dict exists $kit_ports $cell]} {
+        set source [dict get $slice netlist]
+        set circuit [size::kit_elements $source $cell [dict get $kit_ports $cell]]
+        set netlist kit
+    } elseif {$netlist eq "schematic"} {
+        set source [path cells $cell $cell.cdl]
+        set circuit [size::cdl_elements $source $cell]
+    } else {
+        set start [clock milliseconds]
+        build $cell
+        lappend times build [expr {[clock milliseconds] - $start}]
+        set start [clock milliseconds]
+        set source [size::extract $cell]
+        lappend times extraction [expr {[clock milliseconds] - $start}]
+        set parsed [extracted::read $source $cell]
+        set circuit [size::extracted_elements $parsed]
+        puts [extracted::report $parsed]
     }
-    set devices {}
-    set thin {}
-    dict for {name device} [dict get $circuit devices] {
-        set nets [string tolower [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]]
-        lappend devices [format "x%s %s %s w=%gu l=%gu ng=%d m=1" [string tolower $name] $nets \
-            [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device nf]]
-        if {[string match sg13_lv_* [dict get $device model]]} {
-            lappend thin $nets
-        }
+    set ports [dict get $circuit ports]
+    if {$ports ne {A Y VDDL VDDH VSS IOVSS} && $netlist ne "kit"} {
+        fail $source "ports are not A Y VDDL VDDH VSS IOVSS"
     }
 
     # inner nets that drive a thin-oxide gate
     set inner {}
-    foreach nets $thin {
+    foreach nets [dict get $circuit thin] {
         set gate [lindex $nets 1]
         if {$gate ni {a y vddl vddh vss iovss} && $gate ni $inner} {
             lappend inner $gate
         }
     }
 
-    set kit [dict get [template::read [path template pad_slice.tcl]] kit]
+    set kit [dict get $slice kit]
     set ::env(PDK) $kit
     set spiceinit "[read_file [file join [kit_dir $kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+    set folders {}
     dict for {name values} $conditions {
-        set folder [path build size $cell $name]
+        set folder [path build size $cell $netlist $name]
+        dict set folders $name $folder
         file delete -force $folder
         file mkdir $folder
         foreach {target body} [list .spiceinit $spiceinit deck.sp \
-                [size::deck "$cell $name" $values $rails $devices $thin $inner]] {
+                [size::deck "$cell $netlist $name" $values $rails [dict get $circuit lines] \
+                    [dict get $circuit thin] $inner]] {
             set channel [open [file join $folder $target] w]
             puts -nonewline $channel $body
             close $channel
         }
     }
-    set folders [dict map {name values} $conditions {path build size $cell $name}]
+    set start [clock milliseconds]
     set failed [size::simulate [dict values $folders] $jobs]
-    return [size::report $conditions $folders $rails $inner $failed]
+    lappend times simulation [expr {[clock milliseconds] - $start}]
+    puts "netlist: [string map [list [path]/ {}] $source] ($netlist)"
+    set status [size::report $conditions $folders $rails $inner $failed]
+    puts "wall time: [join [lmap {step ms} $times {format "%s %.1f s" $step [expr {$ms / 1000.0}]}] {, }]"
+    return $status
 }
 
-proc frlevel::size::deck {title values rails devices thin inner} {
+# signoff's extraction of the cell, through the configuration that lists it
+proc frlevel::size::extract {cell} {
+    set config ""
+    foreach file [lsort [glob -nocomplain [path signoff *.toml]]] {
+        set settings [corners::read_toml $file]
+        if {[dict exists $settings library cells] && $cell in [dict get $settings library cells]} {
+            set config $file
+            break
+        }
+    }
+    if {$config eq ""} {
+        fail [path signoff] "no configuration lists $cell"
+    }
+    if {[auto_execok signoff] eq ""} {
+        fail signoff "is not on PATH"
+    }
+    set netlist [path build extracted $cell.spice]
+    file delete -force $netlist
+    set here [pwd]
+    cd [path]
+    set failed [catch {exec signoff extract [file join signoff [file tail $config]] $cell 2>@1} output]
+    cd $here
+    if {$failed} {
+        set tail [join [lrange [split [string trim $output] \n] end-9 end] \n]
+        fail "signoff extract" "failed on $cell:\n$tail"
+    }
+    return $netlist
+}
+
+# transistors of the CDL on lower-case nets, as ngspice names them
+proc frlevel::size::cdl_elements {cdl cell} {
+    set circuit [cdl::read $cdl $cell]
+    set lines {}
+    set thin {}
+    dict for {name device} [dict get $circuit devices] {
+        set nets [string tolower [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]]
+        lappend lines [format "x%s %s %s w=%gu l=%gu ng=%d m=1" [string tolower $name] $nets \
+            [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device nf]]
+        if {[string match sg13_lv_* [dict get $device model]]} {
+            lappend thin $nets
+        }
+    }
+    return [dict create ports [dict get $circuit ports] lines $lines thin $thin]
+}
+
+# the extracted transistors and wiring, flattened into the bench with names of their own
+proc frlevel::size::extracted_elements {netlist} {
+    set lines {}
+    set thin {}
+    dict for {name words} [dict get $netlist devices] {
+        set nets [string tolower [lrange $words 0 3]]
+        set model [lindex $words 4]
+        lappend lines [join [list [dut_name $name] {*}$nets $model {*}[lrange $words 5 end]]]
+        if {[string match sg13_lv_* $model]} {
+            lappend thin $nets
+        }
+    }
+    foreach kind {capacitors resistors} {
+        foreach element [dict get $netlist $kind] {
+            lassign $element name a b value
+            lappend lines "[dut_name $name] [string tolower $a] [string tolower $b] $value"
+        }
+    }
+    return [dict create ports [dict get $netlist ports] lines $lines thin $thin]
+}
+
+proc frlevel::size::dut_name {name} {
+    return [string tolower "[string index $name 0]dut_[string range $name 1 end]"]
+}
+
+# a kit cell's transistors from the kit netlist, its ports renamed to the bench's
+proc frlevel::size::kit_elements {file cell ports} {
+    set text [read_file $file]
+    set inside 0
+    set lines {}
+    set thin {}
+    set map {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            foreach port [lrange $words 2 end] {
+                if {![dict exists $ports $port]} {
+                    fail $file "port $port of $cell has no place in the bench"
+                }
+                dict set map $port [string tolower [dict get $ports $port]]
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$head eq ".ends"} {
+            break
+        }
+        if {$head eq "" || [string index $head 0] eq "*"} {
+            continue
+        }
+        set model [lindex $words 5]
+        if {![string match x* $head] || ![string match sg13_* $model]} {
+            fail $file "$cell: cannot bench '$line'"
+        }
+        set nets [lmap net [lrange $words 1 4] {expr {[dict exists $map $net] ? [dict get $map $net] : "k_$net"}}]
+        lappend lines [join [list [dut_name [lindex $words 0]] {*}$nets {*}[lrange $words 5 end]]]
+        if {[string match sg13_lv_* $model]} {
+            lappend thin $nets
+        }
+    }
+    if {!$inside} {
+        fail $file "has no subcircuit $cell"
+    }
+    return [dict create ports [dict values $ports] lines $lines thin $thin]
+}
+
+proc frlevel::size::deck {title values rails elements thin inner} {
     variable edges
     variable stop
     lassign $rails in_rail out_rail
@@ -106,7 +243,7 @@ proc frlevel::size::deck {title values rails devices thin inner} {
         ".lib cornerMOSlv.lib mos_[dict get $values process]" \
         ".lib cornerMOShv.lib mos_[dict get $values process]" \
         ".temp [dict get $values temp]" \
-        {*}$devices \
+        {*}$elements \
         "vddl vddl 0 [dict get $values vddl]" \
         "vddh vddh 0 [dict get $values vddh]" \
         "vss vss 0 0" \
