@@ -32,10 +32,13 @@ proc frlevel::size {cell args} {
         }
     }
 
-    switch -glob -- $cell {
-        frl_lsup* - sg13g2_LevelUp { set rails {vddl vddh} }
-        frl_lsdn* { set rails {vddh vddl} }
-        default { fail $cell "has no sizing bench" }
+    # the down-converter takes A at VDDH; every other cell takes it at VDDL
+    set rails [expr {[string match frl_lsdn* $cell] ? {vddh vddl} : {vddl vddh}}]
+    if {![dict exists $kit_ports $cell]} {
+        set cdl [path cells $cell $cell.cdl]
+        if {[cdl::ports $cdl $cell] ne {A Y VDDL VDDH VSS IOVSS}} {
+            fail $cdl "ports are not A Y VDDL VDDH VSS IOVSS, so the sizing bench cannot drive it"
+        }
     }
 
     # the corners, then the study conditions
@@ -60,18 +63,18 @@ proc frlevel::size {cell args} {
         set source [path cells $cell $cell.cdl]
         set circuit [size::cdl_elements $source $cell]
     } else {
+        set config [size::config $cell]
         set start [clock milliseconds]
         build $cell
         lappend times build [expr {[clock milliseconds] - $start}]
         set start [clock milliseconds]
-        set source [size::extract $cell]
+        set source [size::extract $config $cell]
         lappend times extraction [expr {[clock milliseconds] - $start}]
         set parsed [extracted::read $source $cell]
         set circuit [size::extracted_elements $parsed]
         puts [extracted::report $parsed]
     }
-    set ports [dict get $circuit ports]
-    if {$ports ne {A Y VDDL VDDH VSS IOVSS} && $netlist ne "kit"} {
+    if {$netlist eq "extracted" && [dict get $circuit ports] ne {A Y VDDL VDDH VSS IOVSS}} {
         fail $source "ports are not A Y VDDL VDDH VSS IOVSS"
     }
 
@@ -110,19 +113,19 @@ proc frlevel::size {cell args} {
     return $status
 }
 
-# signoff's extraction of the cell, through the configuration that lists it
-proc frlevel::size::extract {cell} {
-    set config ""
+# the signoff configuration that lists the cell
+proc frlevel::size::config {cell} {
     foreach file [lsort [glob -nocomplain [path signoff *.toml]]] {
         set settings [corners::read_toml $file]
         if {[dict exists $settings library cells] && $cell in [dict get $settings library cells]} {
-            set config $file
-            break
+            return $file
         }
     }
-    if {$config eq ""} {
-        fail [path signoff] "no configuration lists $cell"
-    }
+    fail [path signoff] "no configuration lists $cell"
+}
+
+# signoff's extraction of the cell
+proc frlevel::size::extract {config cell} {
     if {[auto_execok signoff] eq ""} {
         fail signoff "is not on PATH"
     }
@@ -133,6 +136,7 @@ proc frlevel::size::extract {cell} {
     set failed [catch {exec signoff extract [file join signoff [file tail $config]] $cell 2>@1} output]
     cd $here
     if {$failed} {
+        regsub {\n?child process exited abnormally$} $output {} output
         set tail [join [lrange [split [string trim $output] \n] end-9 end] \n]
         fail "signoff extract" "failed on $cell:\n$tail"
     }
@@ -152,7 +156,7 @@ proc frlevel::size::cdl_elements {cdl cell} {
             lappend thin $nets
         }
     }
-    return [dict create ports [dict get $circuit ports] lines $lines thin $thin]
+    return [dict create lines $lines thin $thin]
 }
 
 # the extracted transistors and wiring, flattened into the bench with names of their own
@@ -222,7 +226,7 @@ proc frlevel::size::kit_elements {file cell ports} {
     if {!$inside} {
         fail $file "has no subcircuit $cell"
     }
-    return [dict create ports [dict values $ports] lines $lines thin $thin]
+    return [dict create lines $lines thin $thin]
 }
 
 proc frlevel::size::deck {title values rails elements thin inner} {

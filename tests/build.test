@@ -2,34 +2,6 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# a copy of the tool with the given cells, and no build folder; a case without a
-# recipe of its own takes the inverter's
-proc workspace {args} {
-    set folder [scratch]
-    foreach part {frlevel tcl template corners.tcl} {
-        file copy [file join $::root $part] $folder
-    }
-    file mkdir [file join $folder cells]
-    foreach cell $args {
-        set target [file join $folder cells $cell]
-        file copy [file join $::cases $cell] $target
-        if {![file exists [file join $target layout.tcl]]} {
-            file copy [file join $::cases frl_case_inv layout.tcl] $target
-        }
-    }
-    return $folder
-}
-
-proc run_frlevel {folder args} {
-    set status [catch {exec tclsh [file join $folder frlevel] {*}$args 2>@1} output options]
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-    } else {
-        set code 0
-    }
-    return [list $code $output]
-}
-
 proc stale_views {folder cell} {
     foreach {kind extension} {mag mag gds gds lef lef} {
         file mkdir [file join $folder build $kind]

@@ -48,3 +48,35 @@ proc with_pdk_root {value script} {
     }
     return -options $options $result
 }
+
+# a copy of the tool with the given cells (test cases, else the project's own), and no
+# build folder; a case without a recipe of its own takes the inverter's
+proc workspace {args} {
+    set folder [scratch]
+    foreach part {frlevel tcl template corners.tcl} {
+        file copy [file join $::root $part] $folder
+    }
+    file mkdir [file join $folder cells]
+    foreach cell $args {
+        set target [file join $folder cells $cell]
+        set source [file join $::cases $cell]
+        if {![file isdirectory $source]} {
+            set source [file join $::root cells $cell]
+        }
+        file copy $source $target
+        if {![file exists [file join $target layout.tcl]]} {
+            file copy [file join $::cases frl_case_inv layout.tcl] $target
+        }
+    }
+    return $folder
+}
+
+proc run_frlevel {folder args} {
+    set status [catch {exec tclsh [file join $folder frlevel] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } else {
+        set code 0
+    }
+    return [list $code $output]
+}

@@ -74,4 +74,92 @@ test size-bad-count {a count of runs that is not a number stops the bench} -body
     frlevel::size frl_lsup_dcvs -j many
 } -returnCodes error -result "-j: takes a count of runs at once, not 'many'"
 
+# a signoff configuration in the workspace that lists the given cells, with the schematic
+# of one of them replaced by the given text
+proc signoff_config {folder cells {replace {}}} {
+    file mkdir [file join $folder signoff]
+    file copy [file join $::root signoff frlevel.limits.toml] [file join $folder signoff]
+    set schematic "cells/{cell}/{cell}.cdl"
+    if {[llength $replace]} {
+        lassign $replace cell text
+        set channel [open [file join $folder cells $cell other.cdl] w]
+        puts -nonewline $channel $text
+        close $channel
+        set schematic "cells/{cell}/other.cdl"
+    }
+    set channel [open [file join $folder signoff case.toml] w]
+    puts $channel "include = \"signoff/frlevel.limits.toml\""
+    puts $channel "\[library\]"
+    puts $channel "cells = \[[join [lmap cell $cells {format {"%s"} $cell}] {, }]\]"
+    puts $channel "layout = \"build/gds/{cell}.gds\""
+    puts $channel "schematic = \"$schematic\""
+    puts $channel "lef = \[\"build/lef/{cell}.lef\"\]"
+    puts $channel "row = false"
+    puts $channel "joined = \[\"VDDL\", \"VDDH\", \"VSS\", \"IOVSS\"\]"
+    puts $channel "bias = {VDDL = \"vdd\", VDDH = \"vddh\", IOVSS = \"0\"}"
+    close $channel
+}
+
+test size-extracted {the bench runs on the netlist that signoff extract writes and prints its wiring} -body {
+    set folder [workspace frl_lsup_dcvs]
+    signoff_config $folder frl_lsup_dcvs
+    lassign [run_frlevel $folder size frl_lsup_dcvs -j 1 tt] code output
+    list $code [regexp -line {^netlist: build/extracted/frl_lsup_dcvs.spice \(extracted\)$} $output] \
+        [regexp -line {^  h_n +[0-9.]+$} $output] [regexp -line {^largest coupling between signal nets: } $output] \
+        [regexp -line {^tt +[0-9]+ +[0-9]+ } $output]
+} -result {0 1 1 1 1}
+
+test size-build-fails {a build that fails stops the bench with the build's message} -body {
+    set folder [workspace frl_case_well]
+    signoff_config $folder frl_case_well
+    run_frlevel $folder size frl_case_well tt
+} -match glob -result {1 {*frl_case_well/layout.tcl: group pull_up: the well of MP1 is on VDDH, which is not its source*}}
+
+test size-extraction-fails {an extraction that fails stops the bench with signoff's message} -body {
+    set folder [workspace frl_case_inv]
+    set text [frlevel::read_file [file join $::cases frl_case_inv frl_case_inv.cdl]]
+    signoff_config $folder frl_case_inv [list frl_case_inv [string map {w=1u w=3u} $text]]
+    lassign [run_frlevel $folder size frl_case_inv tt] code output
+    list $code [string match "*frlevel: signoff extract: failed on frl_case_inv:*" $output] \
+        [file exists [file join $folder build extracted frl_case_inv.spice]] [string match *netlist:* $output]
+} -result {1 1 0 0}
+
+test size-unlisted {a cell that no signoff configuration lists is not extracted} -body {
+    set folder [workspace frl_case_inv]
+    signoff_config $folder frl_lsup_dcvs
+    lassign [run_frlevel $folder size frl_case_inv tt] code output
+    list $code [string match "*signoff: no configuration lists frl_case_inv*" $output] \
+        [file exists [file join $folder build gds frl_case_inv.gds]]
+} -result {1 1 0}
+
+test size-ports {a cell without the bench's ports stops before it is built} -body {
+    set folder [workspace frl_case_inv]
+    set file [file join $folder cells frl_case_inv frl_case_inv.cdl]
+    set text [string map {"Y VDDL" "Z VDDL"} [frlevel::read_file $file]]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [run_frlevel $folder size frl_case_inv tt] code output
+    list $code [string match "*ports are not A Y VDDL VDDH VSS IOVSS*" $output] \
+        [file exists [file join $folder build gds frl_case_inv.gds]]
+} -result {1 1 0}
+
+test size-kit {the kit's level-up is benched from the kit's netlist with its ports as ours} -body {
+    lassign [run_frlevel $::root size sg13g2_LevelUp -j 1 tt] code output
+    list $code [regexp -line {^netlist: .*/libs.ref/sg13g2_io/spice/sg13g2_io.spi \(kit\)$} $output] \
+        [regexp -line {^tt +[0-9]+ +[0-9]+ .* yes } $output]
+} -result {0 1 1}
+
+test size-kit-port {a kit port that the bench has no place for stops it} -body {
+    frlevel::size::kit_elements [file join $::cases kit_levelup.spi] case_levelup {i A o Y vdd VDDL iovdd VDDH vss VSS}
+} -returnCodes error -match glob -result "*kit_levelup.spi: port out of case_levelup has no place in the bench"
+
+test size-kit-element {a kit element that is not a transistor stops the bench} -body {
+    frlevel::size::kit_elements [file join $::cases kit_levelup.spi] case_resistor {i A o Y vdd VDDL iovdd VDDH vss VSS}
+} -returnCodes error -match glob -result "*kit_levelup.spi: case_resistor: cannot bench 'Xr i o rppd w=0.5e-6 l=2e-6'"
+
+test size-kit-missing {a kit cell that the netlist lacks stops the bench} -body {
+    frlevel::size::kit_elements [file join $::cases kit_levelup.spi] sg13g2_LevelUp {i A o Y vdd VDDL iovdd VDDH vss VSS}
+} -returnCodes error -match glob -result "*kit_levelup.spi: has no subcircuit sg13g2_LevelUp"
+
 cleanupTests
