@@ -2,7 +2,6 @@
 
 namespace eval frlevel::extracted {
     namespace path ::frlevel
-    variable supplies {VDDL VDDH VSS IOVSS}
 }
 
 # returns a dict: ports, devices (name -> line words), capacitors (name a b farads),
@@ -84,9 +83,8 @@ proc frlevel::extracted::read {file cell} {
 }
 
 # wiring capacitance of each net (the sum of the C lines that touch it) and the largest
-# coupling between two signal nets (the sum of the C lines between the two)
-proc frlevel::extracted::wiring {netlist} {
-    variable supplies
+# coupling between two nets that are not supplies (the sum of the C lines between the two)
+proc frlevel::extracted::wiring {netlist {supplies {VDDL VDDH VSS IOVSS}}} {
     set totals [dict create]
     set pairs [dict create]
     foreach capacitor [dict get $netlist capacitors] {
@@ -116,9 +114,8 @@ proc frlevel::extracted::wiring {netlist} {
 }
 
 # the wiring figures as lines of text, signal nets first, in fF
-proc frlevel::extracted::report {netlist} {
-    variable supplies
-    set wiring [wiring $netlist]
+proc frlevel::extracted::report {netlist {supplies {VDDL VDDH VSS IOVSS}}} {
+    set wiring [wiring $netlist $supplies]
     set totals [dict get $wiring totals]
     set signal [lsort -dictionary [lmap net [dict keys $totals] {expr {$net in $supplies ? [continue] : $net}}]]
     set power [lmap net $supplies {expr {[dict exists $totals $net] ? $net : [continue]}}]

@@ -55,27 +55,37 @@ proc frlevel::size {cell args} {
 
     set slice [template::read [path template pad_slice.tcl]]
     set times {}
-    if {[dict exists $kit_ports $cell]} {
+    set kit [dict exists $kit_ports $cell]
+    set map [expr {$kit ? [dict get $kit_ports $cell] : {}}]
+    if {$netlist eq "schematic" && $kit} {
         set source [dict get $slice netlist]
-        set circuit [size::kit_elements $source $cell [dict get $kit_ports $cell]]
-        set netlist kit
+        set circuit [size::kit_elements $source $cell $map]
     } elseif {$netlist eq "schematic"} {
         set source [path cells $cell $cell.cdl]
         set circuit [size::cdl_elements $source $cell]
     } else {
-        set config [size::config $cell]
-        set start [clock milliseconds]
-        build $cell
-        lappend times build [expr {[clock milliseconds] - $start}]
+        if {$kit} {
+            set config [size::kit_config $cell $slice]
+        } else {
+            set config [size::config $cell]
+            set start [clock milliseconds]
+            build $cell
+            lappend times build [expr {[clock milliseconds] - $start}]
+        }
         set start [clock milliseconds]
         set source [size::extract $config $cell]
         lappend times extraction [expr {[clock milliseconds] - $start}]
         set parsed [extracted::read $source $cell]
-        set circuit [size::extracted_elements $parsed]
-        puts [extracted::report $parsed]
-    }
-    if {$netlist eq "extracted" && [dict get $circuit ports] ne {A Y VDDL VDDH VSS IOVSS}} {
-        fail $source "ports are not A Y VDDL VDDH VSS IOVSS"
+        set ports [lmap port [dict get $parsed ports] {expr {[dict exists $map $port] ? [dict get $map $port] : $port}}]
+        set wanted [expr {$kit ? [dict values $map] : {A Y VDDL VDDH VSS IOVSS}}]
+        if {[lsort $ports] ne [lsort $wanted]} {
+            fail $source "ports of $cell are not [join $wanted]"
+        }
+        set circuit [size::extracted_elements $parsed $map]
+        set supplies [lmap port [dict get $parsed ports] mapped $ports {
+            expr {$mapped in {VDDL VDDH VSS IOVSS} ? $port : [continue]}
+        }]
+        puts [extracted::report $parsed $supplies]
     }
 
     # inner nets that drive a thin-oxide gate
@@ -107,7 +117,7 @@ proc frlevel::size {cell args} {
     set start [clock milliseconds]
     set failed [size::simulate [dict values $folders] $jobs]
     lappend times simulation [expr {[clock milliseconds] - $start}]
-    puts "netlist: [string map [list [path]/ {}] $source] ($netlist)"
+    puts "netlist: [string map [list [path]/ {} [pdk_root] {$PDK_ROOT}] $source] ($netlist)"
     set status [size::report $conditions $folders $rails $inner $failed]
     puts "wall time: [join [lmap {step ms} $times {format "%s %.1f s" $step [expr {$ms / 1000.0}]}] {, }]"
     return $status
@@ -124,6 +134,27 @@ proc frlevel::size::config {cell} {
     fail [path signoff] "no configuration lists $cell"
 }
 
+# a kit cell is extracted from the kit's GDS and netlist through a configuration of its own
+proc frlevel::size::kit_config {cell slice} {
+    foreach key {gds netlist} {
+        if {![dict exists $slice $key]} {
+            fail [dict get $slice file] "names no kit $key, so $cell cannot be extracted"
+        }
+    }
+    set folder [path build size $cell]
+    file mkdir $folder
+    set config [file join $folder signoff.toml]
+    set channel [open $config w]
+    puts $channel "include = \"signoff/frlevel.limits.toml\""
+    puts $channel {[library]}
+    puts $channel "cells = \[\"$cell\"\]"
+    puts $channel "layout = \"[dict get $slice gds]\""
+    puts $channel "schematic = \"[dict get $slice netlist]\""
+    puts $channel "row = false"
+    close $channel
+    return $config
+}
+
 # signoff's extraction of the cell
 proc frlevel::size::extract {config cell} {
     if {[auto_execok signoff] eq ""} {
@@ -133,7 +164,7 @@ proc frlevel::size::extract {config cell} {
     file delete -force $netlist
     set here [pwd]
     cd [path]
-    set failed [catch {exec signoff extract [file join signoff [file tail $config]] $cell 2>@1} output]
+    set failed [catch {exec signoff extract [string map [list [path]/ {}] $config] $cell 2>@1} output]
     cd $here
     if {$failed} {
         regsub {\n?child process exited abnormally$} $output {} output
@@ -160,11 +191,11 @@ proc frlevel::size::cdl_elements {cdl cell} {
 }
 
 # the extracted transistors and wiring, flattened into the bench with names of their own
-proc frlevel::size::extracted_elements {netlist} {
+proc frlevel::size::extracted_elements {netlist {map {}}} {
     set lines {}
     set thin {}
     dict for {name words} [dict get $netlist devices] {
-        set nets [string tolower [lrange $words 0 3]]
+        set nets [lmap net [lrange $words 0 3] {bench_net $map $net}]
         set model [lindex $words 4]
         lappend lines [join [list [dut_name $name] {*}$nets $model {*}[lrange $words 5 end]]]
         if {[string match sg13_lv_* $model]} {
@@ -174,10 +205,22 @@ proc frlevel::size::extracted_elements {netlist} {
     foreach kind {capacitors resistors} {
         foreach element [dict get $netlist $kind] {
             lassign $element name a b value
-            lappend lines "[dut_name $name] [string tolower $a] [string tolower $b] $value"
+            lappend lines "[dut_name $name] [bench_net $map $a] [bench_net $map $b] $value"
         }
     }
-    return [dict create ports [dict get $netlist ports] lines $lines thin $thin]
+    return [dict create lines $lines thin $thin]
+}
+
+# a net as the bench names it: a cell's own nets in lower case; a kit cell's ports as
+# ours, and its inner nets apart from the bench's
+proc frlevel::size::bench_net {map net} {
+    if {![llength $map]} {
+        return [string tolower $net]
+    }
+    if {[dict exists $map $net]} {
+        return [string tolower [dict get $map $net]]
+    }
+    return "k_[string tolower $net]"
 }
 
 proc frlevel::size::dut_name {name} {
@@ -190,7 +233,6 @@ proc frlevel::size::kit_elements {file cell ports} {
     set inside 0
     set lines {}
     set thin {}
-    set map {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
@@ -200,7 +242,6 @@ proc frlevel::size::kit_elements {file cell ports} {
                 if {![dict exists $ports $port]} {
                     fail $file "port $port of $cell has no place in the bench"
                 }
-                dict set map $port [string tolower [dict get $ports $port]]
             }
             continue
         }
@@ -217,7 +258,7 @@ proc frlevel::size::kit_elements {file cell ports} {
         if {![string match x* $head] || ![string match sg13_* $model]} {
             fail $file "$cell: cannot bench '$line'"
         }
-        set nets [lmap net [lrange $words 1 4] {expr {[dict exists $map $net] ? [dict get $map $net] : "k_$net"}}]
+        set nets [lmap net [lrange $words 1 4] {bench_net $ports $net}]
         lappend lines [join [list [dut_name [lindex $words 0]] {*}$nets {*}[lrange $words 5 end]]]
         if {[string match sg13_lv_* $model]} {
             lappend thin $nets

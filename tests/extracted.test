@@ -51,6 +51,12 @@ test extracted-supply-pair {a coupling to a supply is no signal coupling} -body 
     dict get [frlevel::extracted::wiring [dict create capacitors {{C1 VDDH h 9e-15} {C2 VSS VDDL 9e-15}}]] largest
 } -result {}
 
+test extracted-kit-supplies {a kit cell's supplies go by the names it is given} -body {
+    set netlist [dict create capacitors {{C1 iovdd lvld 9e-15} {C2 lvld lvld_n 1e-15}}]
+    lassign [dict get [frlevel::extracted::wiring $netlist {vdd iovdd vss}] largest] a b value
+    list $a $b [femto $value]
+} -result {lvld lvld_n 1.00}
+
 test extracted-report {the report gives signal nets, then supplies, and names the largest pair} -body {
     frlevel::extracted::report [frlevel::extracted::read [file join $wiring frl_case_wiring.spice] frl_case_wiring]
 } -result {wiring capacitance (sum of C lines, fF)

@@ -144,9 +144,19 @@ test size-ports {a cell without the bench's ports stops before it is built} -bod
         [file exists [file join $folder build gds frl_case_inv.gds]]
 } -result {1 1 0}
 
-test size-kit {the kit's level-up is benched from the kit's netlist with its ports as ours} -body {
-    lassign [run_frlevel $::root size sg13g2_LevelUp -j 1 tt] code output
-    list $code [regexp -line {^netlist: .*/libs.ref/sg13g2_io/spice/sg13g2_io.spi \(kit\)$} $output] \
+test size-kit {the kit's level-up is extracted from the kit's layout and benched with its ports as ours} -body {
+    set folder [workspace]
+    signoff_config $folder {}
+    lassign [run_frlevel $folder size sg13g2_LevelUp -j 1 tt] code output
+    list $code [regexp -line {^netlist: build/extracted/sg13g2_LevelUp.spice \(extracted\)$} $output] \
+        [regexp -line {^  lvld_n +[0-9.]+$} $output] [regexp -line {^  iovdd +[0-9.]+$} $output] \
+        [regexp -line {^tt +[0-9]+ +[0-9]+ .* yes } $output]
+} -result {0 1 1 1 1}
+
+test size-kit-schematic {the kit's level-up is benched from the kit's netlist} -body {
+    set folder [workspace]
+    lassign [run_frlevel $folder size sg13g2_LevelUp -schematic -j 1 tt] code output
+    list $code [regexp -line {^netlist: \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi \(schematic\)$} $output] \
         [regexp -line {^tt +[0-9]+ +[0-9]+ .* yes } $output]
 } -result {0 1 1}
 
