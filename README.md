@@ -39,6 +39,13 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 `./frlevel build CELL` builds one cell from `cells/CELL/CELL.cdl` and the layout recipe
 `cells/CELL/layout.tcl`. `doc/layout.rst` describes how a recipe places a cell.
 
+`./frlevel size CELL` builds the cell, extracts it with `signoff extract`, prints the
+wiring capacitance of each net of the extracted netlist and benches that netlist at every
+corner and study condition of `corners.tcl`. `-schematic` benches the CDL instead, for
+comparison. `./frlevel size sg13g2_LevelUp` benches the kit's level-up on the same bench,
+extracted from the kit's layout (or from the kit's netlist with `-schematic`).
+`doc/sizing.rst` gives the bench and the figures that chose the sizes.
+
 ## Requirements
 
 - `signoff`, the machine's sign-off command. It is the project's sign-off: the project
@@ -63,5 +70,7 @@ covers; CI prints the whole file. No release is cut while it holds a row.
 Signoff judges the layouts in the kit's KLayout DRC deck, matches them to their CDL with
 Magic and Netgen, checks the LEF against the layout, and extracts the netlists. The unit
 tests (`make test`, tcltest) cover the template reader against the kit's LEF, the corner
-settings against signoff's limits file, and the build's handling of bad input. Delays,
+settings against signoff's limits file, the build's handling of bad input, the sizing
+bench's arithmetic and failing steps, and the wiring sums against a netlist whose sums
+were worked by hand. Delays,
 Liberty, benches and the comparison are not built yet; `signoff/pending` lists them.
