@@ -28,8 +28,8 @@ that the template lists (NW.b1, NBL.d).
 Groups and rows
 ---------------
 
-A converter is a stack of groups from y = 166 um down. A group is one guard ring around
-transistors of one kind:
+A converter is a stack of groups from y = 166 um down, each group below the one before
+it. A group is one guard ring around transistors of one kind:
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +44,11 @@ transistors of one kind:
      - n+ tap ring, the well's only tap
      - NWell on the supply of the sources it holds
 
+A PMOS group's well keeps 2.2 um in y from the pad wells that cross the side edges, so a
+PMOS group that would reach one is moved down below it. ``-top Y`` places a group's top
+edge at y = Y um instead, to put its rows where no Metal3 rail runs above them; the build
+stops if that is above the room that the group before it leaves.
+
 Inside a ring each transistor takes a row of its own, turned so that its width runs
 along x. The kit's generator draws the transistor. The build extends its gates to the left
 to a contact, and its source and drain strips to the right. A strip on the ring's net runs
@@ -52,33 +57,42 @@ into the ring; any other strip ends under its net's column.
 Columns
 -------
 
-Every net has one or more Metal2 columns at x positions that the recipe gives, 0.42 um
-apart or more. A gate is contacted under the leftmost column of its net, so the diffusion
-of a row starts 0.45 um right of that column; a source or drain takes its net's first
-column right of that. A net whose columns are not joined through its terminals gets a
-Metal1 bridge in the gap below a named row. Each ring reaches the nearest Metal3 rail of
+Every net has one or more Metal2 columns at x positions that the recipe gives, 0.41 um
+apart or more (a 0.20 um column and the 0.21 um Metal2 space). A column's x belongs to its
+net over the whole height of the slice. A gate is contacted under the leftmost column of
+its net, so the diffusion of a row starts 0.45 um right of that column; a source or drain
+takes its net's first column right of that. A net whose columns are not joined through
+its terminals gets a Metal1 bridge, from its leftmost to its rightmost column, in the gap
+below a named row. Each ring reaches the nearest Metal3 rail of
 its net through its net's column. The build stops if a net is drawn in pieces.
 
-A recipe for the DCVS up-converter reads:
+The recipe of the DCVS up-converter reads:
 
 .. code-block:: tcl
 
    column A 2.60
-   column Ab 3.30
-   column n2 3.72 5.22
-   column n1 4.14 4.80
+   column A_N 3.30
+   column H 3.72 6.92
+   column H_N 4.60
    column Y 6.02
    column VDDH 6.50
    column VDDL 7.40
    column VSS 7.82
 
-   group input_p pmos {MP0}
+   group input_p pmos {MP0} -top 158.3
    group input_n nmos {MN0}
-   group pulldown nmos {MN1 MN2 MN3}
+   group pulldown nmos {MN1 MN3 MN2}
    group load pmos {MP1 MP2 MP3}
 
-   bridge n2 MP1
-   bridge n1 MP2
+   bridge H MP1
+
+The pull-down MN2 and the cross-coupled loads MP1 and MP2 are adjacent rows, so H spans
+three rows, and the one column of H_N keeps at least 0.88 um from both columns of H. The
+stack starts at 158.3 um so that the load rows lie between the Metal3 rails of VSS and
+IOVSS (y = 134 to 140 um), where H and H_N pass under no rail. On the extracted netlist
+this gave 2.91 fF of wiring on H, 3.53 fF on H_N and 0.20 fF between them, against
+5.12, 6.97 and 2.99 fF for the first recipe, whose two columns of each net ran side by
+side through both groups (``doc/sizing.rst``).
 
 Arrays
 ------

@@ -216,17 +216,24 @@ proc frl::place_groups {} {
         dict set group net $net
 
         # outer edge: well for p groups, implant or thick oxide for n groups
-        if {[dict get $group top] ne ""} {
-            set top [dict get $group top]
-        } elseif {$previous eq ""} {
-            set top [size top]
-        } else {
+        if {$previous ne ""} {
             set gap [size group_gap]
             if {[dict get $group kind] eq "pmos" && [dict get $previous kind] eq "pmos"
                 && [dict get $group net] ne [dict get $previous net]} {
                 set gap [size well_gap]
             }
-            set top [expr {[dict get $previous bottom] - $gap}]
+            set lowest [expr {[dict get $previous bottom] - $gap}]
+        }
+        if {[dict get $group top] ne ""} {
+            set top [dict get $group top]
+            if {$previous ne "" && $top > $lowest + 1e-6} {
+                stop [format "group %s: its top at %.2f is above %.2f, where group %s leaves room" \
+                    [dict get $group name] $top $lowest [dict get $previous name]]
+            }
+        } elseif {$previous eq ""} {
+            set top [size top]
+        } else {
+            set top $lowest
         }
 
         # a well keeps clear of the pads' wells that cross the side edges, which reach

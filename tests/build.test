@@ -86,6 +86,24 @@ test build-well-not-on-source {a PMOS well on another net than its source stops 
         [views_left $folder frl_case_well]
 } -result {1 1 {}}
 
+test build-top-over {a group placed 0.01 um over the room that the group above leaves stops the build} -body {
+    set folder [workspace frl_case_top]
+    lassign [run_frlevel $folder build frl_case_top] code output
+    list $code [string match "*cells/frl_case_top/layout.tcl: group pull_up: its top at 161.25 is above 161.24, where group pull_down leaves room*" $output] \
+        [views_left $folder frl_case_top]
+} -result {1 1 {}}
+
+test build-top-within {a group placed exactly where the group above leaves room is built} -body {
+    set folder [workspace frl_case_top]
+    set recipe [file join $folder cells frl_case_top layout.tcl]
+    set text [string map {161.25 161.24} [frlevel::read_file $recipe]]
+    set channel [open $recipe w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [run_frlevel $folder build frl_case_top] code output
+    list $code [views_left $folder frl_case_top]
+} -result {0 {mag gds lef}}
+
 test build-garbled-cdl {a CDL value that cannot be read stops the build and names the line} -body {
     set folder [workspace frl_case_garbled]
     lassign [run_frlevel $folder build frl_case_garbled] code output
