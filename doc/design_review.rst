@@ -126,6 +126,38 @@ The review also found three things sound: the isolation cell with VDDL off holds
 kit's level-up and one split-control sizing still switch at ss, 125 C with VDDL 10% low.
 Case 5 below questions the first of these for a cell that starts with Y high.
 
+Findings after the first cells
+------------------------------
+
+The first two cells were built, extracted with ``signoff extract`` and run through a
+second implementation of the sizing bench, which reproduced the CDL figures within 1 ps
+and showed that the extracted netlists do not keep them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Sizes chosen on the CDL do not hold after extraction. The first frl_lsup_dcvs gave
+       565/576 ps (1.9%) on its CDL and 783/1067 ps (30.7%) extracted at tt, with 7.0 fF
+       of wiring on H_N, 5.1 fF on H and 3.0 fF between them from two pairs of parallel
+       Metal2 columns. A sweep of 64 width sets on that layout found nothing under 14.8%
+       worst over the four target conditions.
+     - serious
+     - Sizes are chosen on the netlist that ``signoff extract`` writes, and the recipe keeps
+       H and H_N short and apart: one column of H_N clear of both columns of H, MN2 next to
+       the cross-coupled pair, the load rows between the Metal3 rails.
+     - ``./frlevel size CELL`` builds, extracts and benches the extracted netlist, and
+       prints the wiring of every net; its tests cover the wiring sums against a netlist
+       worked by hand and the failing steps. The runs of 2026-12-20 in the manual's
+       Level-converter sizing chapter give frl_lsup_dcvs 2.91 fF on H, 3.53 fF on H_N,
+       0.20 fF between them and a worst mismatch of 1.2% extracted. LSDN_FIGURES
+
 Cases from the second review
 ----------------------------
 

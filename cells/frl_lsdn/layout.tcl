@@ -1,7 +1,7 @@
 column A 2.60
 
-# a_n keeps clear of A, because a 20 ps edge on A couples onto the thin-oxide gates
-column A_N 4.50
+# a_n keeps clear of A, because a 20 ps edge on A couples onto the thin-oxide gate of MN2
+column A_N 4.20
 column Y 6.02
 column VDDL 7.40
 column VSS 7.82
