@@ -72,6 +72,11 @@ proc frl::group {name kind devices args} {
                 stop "group $name: $device is already in group [dict get $other name]"
             }
         }
+        # a finger off the drawing grid gives pieces that extraction cannot join
+        set finger [expr {[dict get $circuit devices $device w] / [dict get $circuit devices $device nf]}]
+        if {abs($finger * 200.0 - round($finger * 200.0)) > 1e-6} {
+            stop [format "group %s: %s has fingers of %.4f um, off the 0.005 um grid; choose w and ng so that w/ng is a multiple of 0.005 um" $name $device $finger]
+        }
         set model [dict get $circuit devices $device model]
         regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model -> thickness type
         if {$type ne $kind} {

@@ -104,6 +104,24 @@ test build-top-within {a group placed exactly where the group above leaves room 
     list $code [views_left $folder frl_case_top]
 } -result {0 {mag gds lef}}
 
+test build-off-grid {a finger 1 nm off the 5 nm grid stops the build} -body {
+    set folder [workspace frl_case_grid]
+    lassign [run_frlevel $folder build frl_case_grid] code output
+    list $code [string match "*cells/frl_case_grid/layout.tcl: group pull_up: MP1 has fingers of 2.0010 um, off the 0.005 um grid*" $output] \
+        [views_left $folder frl_case_grid]
+} -result {1 1 {}}
+
+test build-on-grid {a finger on the 5 nm grid, split in three, is built} -body {
+    set folder [workspace frl_case_grid]
+    set cdl [file join $folder cells frl_case_grid frl_case_grid.cdl]
+    set text [string map {"w=2.001u l=0.5u ng=1" "w=2.01u l=0.5u ng=3"} [frlevel::read_file $cdl]]
+    set channel [open $cdl w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [run_frlevel $folder build frl_case_grid] code output
+    list $code [views_left $folder frl_case_grid]
+} -result {0 {mag gds lef}}
+
 test build-garbled-cdl {a CDL value that cannot be read stops the build and names the line} -body {
     set folder [workspace frl_case_garbled]
     lassign [run_frlevel $folder build frl_case_garbled] code output
