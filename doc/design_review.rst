@@ -55,9 +55,9 @@ Findings of the first review
      - serious
      - VDDL low means 1.08 V at tt. The slow corner already sits at 1.08 V and is also run
        at -20 C for every up-converter.
-     - The schematic sizing runs of ``doc/sizing.rst`` at tt with VDDL at 1.08 V and at
-       ss at -20 C. Planned: spec rows at tt with VDDL at 1.08 V, and at ss with
-       ``at = {temp = [-20, 125]}``.
+     - The sizing runs of ``doc/sizing.rst`` on the extracted netlists at tt with VDDL at
+       1.08 V and at ss at -20 C. Planned: spec rows at tt with VDDL at 1.08 V, and at ss
+       with ``at = {temp = [-20, 125]}``.
    * - 5
      - The split-control converter's delay depends on how long A was held, because n2
        recharges through the diode's subthreshold current: 129 ps of spread at tt with a
@@ -103,8 +103,9 @@ Findings of the first review
      - serious
      - Held to the 1.65 V limit of finding 3 at the fastest characterised slew; the second
        stage is sized to keep the margin.
-     - The schematic sizing runs report the inner node at ff with a 20 ps edge. Planned:
-       the stress check on the extracted netlist at 20 ps input slew at ff.
+     - ``./frlevel size frl_lsdn`` reports the largest thin-oxide voltage of the extracted
+       netlist at ff with 20 ps edges: 1.560 V, and 1.588 V on the CDL, which has no wiring
+       on the inner node. Planned: the stress check of every bench.
    * - 11
      - A fault whose build fails is no catch: ``signoff extract`` stops on a mismatch and
        characterisation of an inverted cell fails.
@@ -156,7 +157,9 @@ and showed that the extracted netlists do not keep them.
        prints the wiring of every net; its tests cover the wiring sums against a netlist
        worked by hand and the failing steps. The runs of 2026-12-20 in the manual's
        Level-converter sizing chapter give frl_lsup_dcvs 2.91 fF on H, 3.53 fF on H_N,
-       0.20 fF between them and a worst mismatch of 1.2% extracted. LSDN_FIGURES
+       0.20 fF between them and a worst mismatch of 1.2% extracted. frl_lsdn, whose first sizing put 1.681 V
+       across a thin-oxide device once extracted, has a thick-oxide output PMOS, a worst
+       mismatch of 3.5% and 1.560 V at ff.
 
 Cases from the second review
 ----------------------------

@@ -1,28 +1,44 @@
 Level-converter sizing
 ======================
 
-The device sizes of ``frl_lsup_dcvs`` and ``frl_lsdn`` were chosen by
-schematic simulation. The netlists are ``cells/frl_lsup_dcvs/frl_lsup_dcvs.cdl``
-and ``cells/frl_lsdn/frl_lsdn.cdl``. Both cells have the pin order
-``A Y VDDL VDDH VSS IOVSS``, Y follows A, IOVSS connects to nothing inside and
-every NMOS bulk is on VSS. No layout exists yet, so every figure below is from
-the schematic without parasitics.
+The device sizes of ``frl_lsup_dcvs`` and ``frl_lsdn`` are chosen on the netlist
+that ``signoff extract`` writes from the layout, because a few femtofarads of
+wiring on a converter's inner nodes move its delays by tens of percent. The
+CDL figures are given beside the extracted ones for comparison only. Both cells
+have the pin order ``A Y VDDL VDDH VSS IOVSS``, Y follows A, IOVSS connects to
+nothing inside and every NMOS bulk is on VSS.
+
+Unless a table says otherwise, its figures come from ``./frlevel size CELL``
+(extracted) and ``./frlevel size CELL -schematic`` (CDL), run on 2026-12-20
+with ngspice-45, signoff 1.6c and the SG13G2 models installed under
+``$PDK_ROOT/ihp-sg13g2``, on the cells as committed.
 
 Testbench
 ---------
 
-``./frlevel size CELL`` is run from the repository root. It reads the
-devices from ``cells/CELL/CELL.cdl`` and the conditions from ``corners.tcl``,
-writes one ngspice run per condition under ``build/size/CELL/CONDITION/`` and
-prints one row per condition. Up to ``nproc`` runs go in parallel (``-j N``
-lowers the limit), each single-threaded. Condition names given after the cell
-restrict the run to those conditions. The script exits non-zero if an ngspice
-run fails or a measurement is missing, and prints ``missing`` in its place.
+``./frlevel size CELL`` is run from the repository root. It builds the cell,
+extracts it with ``signoff extract`` through the signoff configuration that
+lists it, prints the wiring capacitance of every net of
+``build/extracted/CELL.spice`` and benches that netlist. ``-schematic`` benches
+the transistors of ``cells/CELL/CELL.cdl`` instead, with no layout.
+``./frlevel size sg13g2_LevelUp`` runs the kit's level-up on the same bench,
+extracted by signoff from the kit's IO layout, or from the kit's IO netlist
+with ``-schematic``; its ports i, o, vdd, iovdd and vss take the places of A,
+Y, VDDL, VDDH and VSS.
+
+The conditions come from ``corners.tcl``. One ngspice run per condition is
+written under ``build/size/CELL/NETLIST/CONDITION/`` and the script prints one
+row per condition. Up to ``nproc`` runs go in parallel (``-j N`` lowers the
+limit), each single-threaded. Condition names given after the cell restrict
+the run to those conditions. A failed build or extraction stops the script
+with that step's message. It exits non-zero if an ngspice run fails or a
+measurement is missing, and prints ``missing`` in its place. The last line
+gives the wall time of each step.
 
 The bench drives A from an ideal source with ramps of 125 ps rail to rail
 (100 ps from 10 to 90 %), toggling every 20 ns from a DC operating point with A
 low, followed by one pair of 20 ps rail-to-rail edges. A swings to VDDL for
-``frl_lsup_dcvs`` and to VDDH for ``frl_lsdn``. Y is loaded with 30 fF. The
+the up-converters and to VDDH for ``frl_lsdn``. Y is loaded with 30 fF. The
 maximum time step is 20 ps.
 
 .. list-table:: Measurements
@@ -30,11 +46,19 @@ maximum time step is 20 ps.
 
    * - Column
      - Definition
+   * - wiring capacitance
+     - sum of the capacitors of the extracted netlist that touch the net, in
+       fF; junctions are in the transistors' ``ad``, ``as``, ``pd`` and ``ps``
+       and not in this sum
+   * - largest coupling
+     - the pair of nets other than supplies with the largest sum of
+       capacitors between them
    * - tpLH, tpHL
      - A crossing half its rail to Y crossing half its rail, on the second
        rising and second falling 125 ps edge
    * - mismatch
-     - tpLH - tpHL in ps, and its magnitude in % of (tpLH + tpHL) / 2
+     - tpLH - tpHL in ps, and its magnitude in % of (tpLH + tpHL) / 2; the
+       tables below give it signed
    * - I(VDDL), I(VDDH)
      - supply current at the DC operating point with A low and with A high
    * - switched
@@ -47,80 +71,31 @@ maximum time step is 20 ps.
      - extremes of a non-port net that drives a thin-oxide gate
        (``frl_lsdn`` only)
 
-The supplies come from the ``vddl`` and ``vddh`` keys of each condition.
+The delays come from ngspice's ``.meas`` alone. No second reader checks them
+yet, which ``signoff/pending`` lists.
 
-.. list-table:: Conditions
-   :header-rows: 1
+.. csv-table:: Conditions
+   :header: Condition, MOS models, VDDL (V), VDDH (V), Temperature (C)
 
-   * - Condition
-     - MOS models
-     - VDDL (V)
-     - VDDH (V)
-     - Temperature (C)
-   * - tt
-     - mos_tt
-     - 1.20
-     - 3.30
-     - 25
-   * - ss
-     - mos_ss
-     - 1.08
-     - 3.00
-     - 125
-   * - ff
-     - mos_ff
-     - 1.32
-     - 3.60
-     - -40
-   * - tt_vddl_low
-     - mos_tt
-     - 1.08
-     - 3.30
-     - 25
-   * - ss_cold
-     - mos_ss
-     - 1.08
-     - 3.00
-     - -20
-   * - sf_wide_cold
-     - mos_sf (slow NMOS, fast PMOS)
-     - 1.08
-     - 3.60
-     - -40
-   * - sf_wide_hot
-     - mos_sf (slow NMOS, fast PMOS)
-     - 1.08
-     - 3.60
-     - 125
+   tt, mos_tt, 1.20, 3.30, 25
+   ss, mos_ss, 1.08, 3.00, 125
+   ff, mos_ff, 1.32, 3.60, -40
+   tt_vddl_low, mos_tt, 1.08, 3.30, 25
+   ss_cold, mos_ss, 1.08, 3.00, -20
+   sf_wide_cold, "mos_sf (slow NMOS, fast PMOS)", 1.08, 3.60, -40
+   sf_wide_hot, "mos_sf (slow NMOS, fast PMOS)", 1.08, 3.60, 125
 
-.. list-table:: Targets
-   :header-rows: 1
+.. csv-table:: Targets
+   :header: Quantity, Limit, Conditions
 
-   * - Quantity
-     - Limit
-     - Conditions
-   * - abs(mismatch)
-     - 5 % of the mean delay
-     - tt, ss, ss_cold, tt_vddl_low
-   * - switched
-     - yes
-     - all
-   * - static current per supply
-     - 1 nA at tt, 50 nA at ss
-     - tt, ss
-   * - voltage across a thin-oxide device
-     - 1.65 V
-     - all, checked at ff with the 20 ps edges
+   abs(mismatch), 5 % of the mean delay, "tt, ss, ss_cold, tt_vddl_low"
+   switched, yes, all
+   static current per supply, "1 nA at tt, 50 nA at ss", "tt, ss"
+   voltage across a thin-oxide device, 1.65 V, "all, checked at ff with the 20 ps edges"
 
 Thick-oxide devices whose gate can reach VDDH are at least 0.6 um (NMOS) and
 0.5 um (PMOS) long. The thick-oxide pull-downs of ``frl_lsup_dcvs`` have gates
 that swing only to VDDL and use 0.45 um.
-
-The figures in the two result tables were produced by
-``./frlevel size frl_lsup_dcvs`` and ``./frlevel size frl_lsdn``
-(schematic, ngspice-45, the SG13G2 MOS corner libraries installed under
-``$PDK_ROOT/ihp-sg13g2``, run on 2026-12-19) with the netlists as committed.
-The search figures come from the same bench run on trial netlists.
 
 frl_lsup_dcvs
 -------------
@@ -130,490 +105,312 @@ A and A_N, pull down H_N and H against two cross-coupled thick-oxide PMOS
 loads on VDDH. H_N drives the output inverter on VDDH. The rising output
 follows one pull-down fight (MN1 against MP1) and the output PMOS. The falling
 output follows the input inverter, the other fight (MN2 against MP2), the
-weak load MP1 charging H_N, and the output NMOS. MN1 is wider than MN2 because
+load MP1 charging H_N, and the output NMOS. MN1 is wider than MN2 because
 H_N also carries the output inverter's gate.
 
-.. list-table:: frl_lsup_dcvs devices
-   :header-rows: 1
+.. csv-table:: frl_lsup_dcvs devices (W and L in um)
+   :header: Device, Type, W / L, First sizing, Role
 
-   * - Device
-     - Type
-     - W (um)
-     - L (um)
-     - Role
-   * - MN0
-     - sg13_lv_nmos
-     - 1.0
-     - 0.13
-     - input inverter, A to A_N
-   * - MP0
-     - sg13_lv_pmos
-     - 2.0
-     - 0.13
-     - input inverter, A to A_N
-   * - MN1
-     - sg13_hv_nmos
-     - 3.0
-     - 0.45
-     - pull-down of H_N, gate A
-   * - MN2
-     - sg13_hv_nmos
-     - 2.0
-     - 0.45
-     - pull-down of H, gate A_N
-   * - MP1
-     - sg13_hv_pmos
-     - 0.4
-     - 0.5
-     - load of H_N, gate H
-   * - MP2
-     - sg13_hv_pmos
-     - 0.3
-     - 0.5
-     - load of H, gate H_N
-   * - MN3
-     - sg13_hv_nmos
-     - 0.8
-     - 0.6
-     - output inverter, H_N to Y
-   * - MP3
-     - sg13_hv_pmos
-     - 0.8
-     - 0.5
-     - output inverter, H_N to Y
+   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
+   MP0, sg13_lv_pmos, 3 / 0.13, 2 / 0.13, "input inverter, A to A_N"
+   MN1, sg13_hv_nmos, "5 / 0.45, 2 fingers", 3 / 0.45, "pull-down of H_N, gate A"
+   MN2, sg13_hv_nmos, 2.35 / 0.45, 2 / 0.45, "pull-down of H, gate A_N"
+   MP1, sg13_hv_pmos, 0.6 / 0.5, 0.4 / 0.5, "load of H_N, gate H"
+   MP2, sg13_hv_pmos, 0.3 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
+   MN3, sg13_hv_nmos, 2.1 / 0.6, 0.8 / 0.6, "output inverter, H_N to Y"
+   MP3, sg13_hv_pmos, 1.1 / 0.5, 0.8 / 0.5, "output inverter, H_N to Y"
 
-The total gate area is 3.87 um2. The kit's ``sg13g2_LevelUp`` has 5.57 um2 of
-gate area. Its bounding box (about 95 um2) can only be compared once a layout
-exists.
+The total gate area is 6.09 um2 (3.87 um2 in the first sizing), against
+5.57 um2 in the kit's ``sg13g2_LevelUp``. A drives 0.52 um2 of thin-oxide gate
+and 2.25 um2 of thick-oxide gate (MN1), where the kit's level-up input drives
+0.98 um2 and 0.86 um2, so the source of A sees a larger load than the kit's.
+The converter, measured over its rings and wells, is 7.52 by 25.83 um
+(194.2 um2, from ``./frlevel build frl_lsup_dcvs``); the first layout was
+7.52 by 26.76 um (201.2 um2) and the kit's level-up cell is 4.75 by 20.04 um
+(95.2 um2, its bounding box in the kit's IO GDS, without guard rings).
 
-.. list-table:: frl_lsup_dcvs results (``./frlevel size frl_lsup_dcvs``)
-   :header-rows: 1
+Layout and wiring
+~~~~~~~~~~~~~~~~~
 
-   * - Condition
-     - tpLH (ps)
-     - tpHL (ps)
-     - Mismatch (ps)
-     - Mismatch (%)
-     - A low I(VDDL), I(VDDH) (nA)
-     - A high I(VDDL), I(VDDH) (nA)
-     - Switched
-     - lv max (V)
-   * - tt
-     - 566
-     - 577
-     - -11
-     - 1.8
-     - 0.057, 0.001
-     - 0.072, 0.000
-     - yes
-     - 1.319
-   * - ss
-     - 1065
-     - 1081
-     - -16
-     - 1.5
-     - 0.187, 0.047
-     - 0.765, 0.029
-     - yes
-     - 1.225
-   * - ff
-     - 363
-     - 370
-     - -8
-     - 2.1
-     - 0.104, 0.002
-     - 0.032, 0.001
-     - yes
-     - 1.397
-   * - tt_vddl_low
-     - 715
-     - 718
-     - -2
-     - 0.3
-     - 0.044, 0.001
-     - 0.064, 0.000
-     - yes
-     - 1.214
-   * - ss_cold
-     - 832
-     - 821
-     - 11
-     - 1.3
-     - 0.006, 0.000
-     - 0.000, 0.000
-     - yes
-     - 1.243
-   * - sf_wide_cold
-     - 774
-     - 891
-     - -117
-     - 14.1
-     - 0.028, 0.000
-     - 0.006, 0.000
-     - yes
-     - 1.223
-   * - sf_wide_hot
-     - 1033
-     - 1134
-     - -101
-     - 9.3
-     - 0.594, 0.186
-     - 10.234, 0.102
-     - yes
-     - 1.208
+In the first layout the two Metal2 columns of H and the two of H_N ran side by
+side through the pull-down and load groups, and the load group sat apart from
+the pull-downs, below the clearance that its well keeps from the pad wells. The present recipe
+(``doc/layout.rst``) puts MN2 next to the cross-coupled pair, gives H_N one
+column clear of both columns of H, and starts the stack at 158.3 um so that
+the load rows lie between the VSS and IOVSS rails on Metal3, where H and H_N
+pass under no rail. MN1 is folded in two fingers, which shares its drain and
+halves the junction on H_N.
 
-Every target is met. The mismatch at sf_wide_cold and sf_wide_hot has no
-target and is given for reference.
+.. csv-table:: frl_lsup_dcvs wiring capacitance (fF, sum of C lines of the extracted netlist)
+   :header: Net, First layout and sizing, Present
 
-Search
-~~~~~~
+   h, 5.12, 2.91
+   h_n, 6.97, 3.53
+   a_n, 3.52, 3.98
+   A, 5.23, 6.56
+   Y, 6.92, 7.38
+   h to h_n, 2.99, 0.20
+   largest coupling, "h to h_n, 2.99", "A to a_n, 0.92"
 
-The first trial (pull-downs 2.0/0.45 both, loads 0.4/0.5 both, output inverter
-1.9/0.6 and 3.9/0.5, input inverter 1/2) gave 724/778 ps at tt and a mismatch
-of 7.3 % at tt, 7.7 % at ss, 12.9 % at tt_vddl_low and 23.9 % at ss_cold. The
-fights depend on VDDL and temperature much more than the load and output
-stages do, so the rising delay moves against the falling one across
-conditions.
+A and A_N grew because they now run from the input inverter down to the
+lowered pull-downs, and MP0 is wider.
 
-A grid of 864 points (MN1 3 to 6 um, MN2 2 to 4 um, MP1 0.4 to 1.0 um, MP2 0.3
-and 0.4 um, MN3 and MP3 1 to 3 um, input inverter 1/2) gave at best 6.5 % over
-the four mismatch conditions. A finer grid of 1152 points (MN1 2.5 to 4 um,
-MN2 1.5 to 2.5 um, MP1 0.3 to 0.5 um, MP2 0.3 um, load length 0.5 and 0.7 um,
-MN3 0.8 to 1.6 um, MP3 0.6 to 1.3 um) found several points within 5 %.
+Results
+~~~~~~~
 
-.. list-table:: frl_lsup_dcvs candidates (W in um, worst of the four mismatch conditions)
-   :header-rows: 1
+.. csv-table:: frl_lsup_dcvs delays (tpLH/tpHL in ps, signed mismatch in %)
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
 
-   * - Name
-     - MN1, MN2
-     - MP1, MP2 (L)
-     - MN3, MP3
-     - tt tpLH/tpHL (ps)
-     - Worst mismatch (%)
-     - Gate area (um2)
-     - Kept
-   * - A
-     - 3, 1.5
-     - 0.5, 0.3 (0.7)
-     - 1.6, 0.8
-     - 636/624
-     - 1.9
-     - 4.33
-     - no
-   * - B
-     - 3, 2
-     - 0.4, 0.3 (0.5)
-     - 0.8, 0.8
-     - 566/577
-     - 1.8
-     - 3.87
-     - yes
-   * - C
-     - 2.5, 1.5
-     - 0.4, 0.3 (0.7)
-     - 1.6, 0.8
-     - 662/655
-     - 2.1
-     - 4.04
-     - no
-   * - D
-     - 2.5, 2
-     - 0.3, 0.3 (0.5)
-     - 1.0, 0.8
-     - 593/597
-     - 3.5
-     - 3.71
-     - no
-   * - E
-     - 3.5, 2
-     - 0.4, 0.3 (0.5)
-     - 1.6, 1.0
-     - 539/555
-     - 4.2
-     - 4.68
-     - no
+   tt, 487/458, +6.2, 547/548, -0.1
+   ss, 926/843, +9.4, 1035/1039, -0.4
+   ff, 312/292, +6.6, 351/343, +2.2
+   tt_vddl_low, 626/558, +11.4, 693/686, +1.1
+   ss_cold, 709/641, +10.1, 781/791, -1.2
+   sf_wide_cold, 661/606, +8.6, 722/739, -2.3
+   sf_wide_hot, 936/812, +14.2, 1053/999, +5.3
 
-B is kept. Of the two candidates under 4 um2 it is the faster and has the
-lower mismatch, and it keeps switching at the lowered VDDL described below. D
-is 0.16 um2 smaller. The same bench run on the kit's
-``sg13g2_LevelUp`` devices (sub! on VSS) gave 619/709 ps at tt and a mismatch
-of 13.6 % at tt, 5.7 % at ss, 13.0 % at tt_vddl_low and 19.9 % at ss_cold.
+.. csv-table:: frl_lsup_dcvs extracted static currents (nA) and thin-oxide stress (V)
+   :header: Condition, "A low I(VDDL), I(VDDH)", "A high I(VDDL), I(VDDH)", Switched, lv max
 
-The mismatch of B is sensitive to the ratio of the pull-downs to the loads.
-Changing one device width by 10 % at a time moves the worst mismatch of the
-four conditions as follows.
+   tt, "0.067, 0.001", "0.102, 0.000", yes, 1.318
+   ss, "0.190, 0.069", "1.130, 0.039", yes, 1.214
+   ff, "0.135, 0.001", "0.043, 0.000", yes, 1.403
+   tt_vddl_low, "0.052, 0.001", "0.091, 0.000", yes, 1.205
+   ss_cold, "0.007, 0.000", "0.000, 0.000", yes, 1.229
+   sf_wide_cold, "0.037, 0.000", "0.008, 0.000", yes, 1.210
+   sf_wide_hot, "0.611, 0.236", "14.754, 0.121", yes, 1.199
 
-.. list-table:: frl_lsup_dcvs width sensitivity (worst mismatch, %)
-   :header-rows: 1
+Every target is met on the extracted netlist: the worst mismatch of the four
+target conditions is 1.2 % (ss_cold), the static currents are at most 0.10 nA
+at tt and 1.13 nA at ss, and the largest thin-oxide voltage is 1.403 V. The
+mismatch at sf_wide_cold and sf_wide_hot has no target. The sizes were
+balanced on the extracted netlist, so the CDL alone shows 6 to 14 % and must
+not be used to re-balance them.
 
-   * - Device
-     - W - 10 %
-     - W + 10 %
-   * - MN0
-     - 1.8
-     - 1.9
-   * - MP0
-     - 2.3
-     - 1.8
-   * - MN1
-     - 10.8
-     - 8.0
-   * - MN2
-     - 9.7
-     - 8.0
-   * - MP1
-     - 9.1
-     - 8.8
-   * - MP2
-     - 7.2
-     - 7.7
-   * - MN3
-     - 5.4
-     - 4.1
-   * - MP3
-     - 6.4
-     - 7.8
+With the first layout and sizing the same bench gave the following, which
+was the starting point of the present sizing.
 
-The extracted netlist must be run through the same bench, because parasitic
-capacitance on H and H_N changes the same ratios.
+.. csv-table:: frl_lsup_dcvs first layout and sizing (tpLH/tpHL in ps, signed mismatch in %), run on 2026-12-19 and again on 2026-12-20
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
 
-With VDDL lowered by 10 % to 0.972 V (ss at -20 C, and mos_sf at VDDH 3.60 V,
--40 C and 125 C, extra conditions in a copy of ``corners.tcl``), B still
-switches within 10 ns. The slowest edge is tpHL of 9.95 ns with mos_sf at
--40 C, close to the limit. Candidates A, C and E do not switch within 10 ns
-there.
+   tt, 566/577, -1.8, 784/1069, -30.8
+   ss, 1065/1081, -1.5, 1701/2221, -26.5
+   ff, 363/370, -2.1, 468/643, -31.5
+   tt_vddl_low, 715/718, -0.3, 1167/1485, -24.0
+   ss_cold, 832/821, +1.3, 1356/1729, -24.2
+   sf_wide_cold, 774/891, -14.1, 1530/1984, -25.9
+   sf_wide_hot, 1033/1134, -9.3, 2002/2468, -20.9
+
+The kit's level-up on the same bench (``./frlevel size sg13g2_LevelUp``, its
+wiring from signoff's extraction of the kit's layout: 1.17 fF on lvld and
+2.24 fF on lvld_n) is faster on one edge only, tpLH at ff (324 against
+351 ps). At every condition the slower edge of ``frl_lsup_dcvs`` is faster
+than the slower edge of the kit's cell.
+
+.. csv-table:: sg13g2_LevelUp on the same bench (tpLH/tpHL in ps, signed mismatch in %)
+   :header: Condition, Kit netlist, Mismatch, Extracted, Mismatch
+
+   tt, 619/709, -13.6, 608/690, -12.7
+   ss, 1446/1366, +5.7, 1472/1388, +5.9
+   ff, 337/469, -32.9, 324/447, -31.8
+   tt_vddl_low, 1041/914, +13.0, 1063/930, +13.3
+   ss_cold, 1253/1026, +19.9, 1268/1056, +18.3
+   sf_wide_cold, 1535/1504, +2.1, 1603/1511, +5.9
+   sf_wide_hot, 1700/1906, -11.4, 1798/1905, -5.8
+
+Options tried on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+About 400 runs of ``./frlevel size`` on trial recipes and netlists, each
+built and extracted, chose the layout and then the sizes. The sweeps ran the
+four target conditions; the last sweep and the candidates ran all seven.
+"First" sizes are those of the first sizing; P0 is MN1 3.5, MN2 1.8, MP1 0.5,
+MN3 2.0, MP3 1.0 um; F3 is MN1 4.8 (2 fingers), MN2 2.2, MP1 0.6, MN3 2.3,
+MP3 1.1 um. Mismatch is signed, in % at tt, ss, tt_vddl_low and ss_cold.
+
+.. csv-table:: frl_lsup_dcvs layouts tried
+   :header: Layout, Sizes, tt tpLH/tpHL (ps), Mismatch (%), Worst (%), Kept
+
+   first recipe, first, 784/1069, "-30.8, -26.5, -24.0, -24.2", 30.8, "no, the starting point"
+   first recipe, present, 608/743, "-20.0, -15.6, -13.2, -16.7", 20.0, "no, shows the layout's share"
+   "S1: pull-downs {MN3 MN1 MN2} just above loads {MP1 MP2 MP3}, H at 3.72 and 6.92, H_N at 4.60", first, 667/756, "-12.5, -13.5, -12.2, -12.2", 13.5, "no, but the four conditions came within 1.3 points"
+   "S1 with pull-downs {MN1 MN3 MN2}, loads {MP2 MP1 MP3}", first, 674/768, "-13.1, -13.8, -12.4, -12.4", 13.8, no
+   "S1 with H at 3.72 and 5.40", P0, 685/693, "-1.2, -1.9, +0.3, +0.8", 1.9, "no, 0.70 fF from h to h_n and slower"
+   "S1 with pull-downs {MN2 MN1 MN3}", P0, 663/695, "-4.7, -8.4, -6.2, -6.4", 8.4, no
+   "S1, stack 4 um lower", P0, 668/660, "+1.2, -0.9, +1.0, +1.5", 1.5, taken into the present recipe
+   "S1, stack 6 and 8 um lower", P0, "669/657, 672/658", about +2, "2.2, 2.5", "no, longer A"
+   "S1, loads {MP2 MP1 MP3}", P0, 674/678, "-0.7, -2.8, -0.7, -0.3", 2.8, no
+   "output PMOS in a group of its own above the pull-downs", P0, 672/701, "-4.2, -6.3, -4.0, -3.7", 6.3, "no, longer H_N"
+   "both output devices in groups of their own below the loads", P0, 707/703, "+0.5, -1.5, +0.5, +1.1", 1.5, "no, slower, 4.71 fF on h_n"
+   "S1, MN1 folded; MN1 and MN2 folded", P0, "654/659, 657/667", "ss_cold -6.6; -11.6", "6.6, 11.6", "MN1 folded after re-sizing"
+   "present recipe with pull-downs {MN3 MN1 MN2}", F3, 566/569, "-0.5, -0.4, +0.5, -2.6", 2.6, "no, longer A"
+   present recipe, F3, 565/567, "-0.3, -0.3, +0.5, -2.5", 2.5, yes
+
+.. csv-table:: frl_lsup_dcvs sweeps (W in um; devices not named keep the first sizes)
+   :header: Layout, Grid, Points, Best (worst mismatch %, tt tpLH/tpHL ps)
+
+   S1, one device at a time, 13, "2.4, 696/703 (MN3 1.2)"
+   S1, "MP3 1.2 to 2.0, MN3 1.2 to 2.4", 12, "4.5, 658/688"
+   S1, "MN1 3 and 4, MN2 2 and 3, MP1 0.4 to 0.8, MP3 1.2 and 1.6, MN3 1.6 to 2.4", 72, "4.5; 8.3 at 587/630"
+   S1, "MN1 3.5 and 4.4, MP1 0.4 and 0.5, MN2 2 and 2.5, MP3 1.0 to 1.6, MN3 2.4 to 4.0", 72, "6.2, 662/704"
+   "stack lowered, input raised", "MN1 3.5 and 4.4, MP1 0.5 and 0.6, MN2 1.8 and 2.2, MP3 1.0 to 1.8, MN3 2 to 4", 72, "2.2, 668/655; 5.4 at 633/634"
+   "same, all seven conditions", "MN1 3.9 to 4.4, MN2 1.9 to 2.1, MP3 1.0 and 1.1, MN3 1.8 to 2.2, MP1 0.5", 54, "3.5, 650/643"
+   "same, MN1 folded", "MN1 3.9 to 5.0, MN2 2.0 and 2.2, MP1 0.5 and 0.6, MN3 2.0 and 2.2, MP3 1.1", 24, "3.2, 589/599"
+   present, "MN1 4.6 and 5.0, MN2 2.1 and 2.3, MN3 2.2 and 2.5, MP3 1.0 and 1.2, MP0 2 and 3, MP1 0.6", 32, "2.2, 564/574"
+   present, five points fitted to the last sweep, 5, "1.2, 547/548 (kept); 1.4, 552/551; 1.5, 560/558"
+
+The first sweep of 64 width sets on the first layout had found no sizing under
+14.8 % worst, because 10 % less VDDL moved the mismatch by about 27 points
+(design review finding 13). That swing came with the wiring of the first
+layout. With the present layout the four target conditions lie within 2 to 3
+points of each other at every sizing tried.
+
+The kept sizing stays sensitive to the ratio of the pull-downs to the loads.
+Changing one width by 10 % at a time, on the extracted netlist, takes the
+worst mismatch of the four target conditions to 7.3 to 11.2 % for MN1, MN2 or
+MP1, to about 6 % for MP3 and to 3.6 to 5.5 % for MP2 and MN3; the input
+inverter moves it by less than 0.5 point.
+
+First sizing on the CDL
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizing was chosen on the CDL before any layout existed (run on
+2026-12-19). A first trial (pull-downs 2.0/0.45 both, loads 0.4/0.5 both,
+output inverter 1.9/0.6 and 3.9/0.5, input inverter 1/2) gave 724/778 ps at tt
+and a worst mismatch of 23.9 % (ss_cold). A grid of 864 points and a finer one
+of 1152 points then found several points within 5 %, of which this one was
+kept (first sizing above: 566/577 ps at tt, worst 1.8 % on the CDL). The
+same CDL bench on the kit's level-up gave 619/709 ps at tt and a worst of
+19.9 % (ss_cold).
 
 frl_lsdn
 --------
 
-A thick-oxide inverter on VDDL (MN1, MP1) turns A into A_N, and a thin-oxide
-inverter on VDDL (MN2, MP2) drives Y. VDDH is a port only. MP1 has its source
-and well on VDDL. A_N falls through MN1, whose gate reaches VDDH, and rises
-through MP1, whose gate drive is only VDDL.
+A thick-oxide inverter on VDDL (MN1, MP1) turns A into A_N, and a second
+inverter on VDDL (MN2, MP2) drives Y. VDDH is a port only. Every PMOS has its
+source and well on VDDL. A_N falls through MN1, whose gate reaches VDDH, and
+rises through MP1, whose gate drive is only VDDL. MN2 is the one thin-oxide
+device. MP2 is a thick-oxide PMOS, whose gate, like MP1's, sees only the
+VDDL swing (so 0.45 um long), which makes both edges of Y depend on a
+thick-oxide PMOS driven at VDDL and puts no thin gate between A_N and VDDL.
 
-.. list-table:: frl_lsdn devices
-   :header-rows: 1
+.. csv-table:: frl_lsdn devices (W and L in um)
+   :header: Device, Type, W / L, First sizing, Role
 
-   * - Device
-     - Type
-     - W (um)
-     - L (um)
-     - Role
-   * - MN1
-     - sg13_hv_nmos
-     - 0.3
-     - 0.6
-     - first inverter, A to A_N
-   * - MP1
-     - sg13_hv_pmos
-     - 2.0
-     - 0.5
-     - first inverter, A to A_N
-   * - MN2
-     - sg13_lv_nmos
-     - 2.5
-     - 0.3
-     - second inverter, A_N to Y
-   * - MP2
-     - sg13_lv_pmos
-     - 1.0
-     - 0.8
-     - second inverter, A_N to Y
+   MN1, sg13_hv_nmos, 0.3 / 0.6, 0.3 / 0.6, "first inverter, A to A_N"
+   MP1, sg13_hv_pmos, 3 / 0.5, 2 / 0.5, "first inverter, A to A_N"
+   MN2, sg13_lv_nmos, 1 / 1, 2.5 / 0.3, "second inverter, A_N to Y"
+   MP2, sg13_hv_pmos, "4.4 / 0.45, 2 fingers", "1 / 0.8, sg13_lv_pmos", "second inverter, A_N to Y"
 
-The total gate area is 2.73 um2. The thin-oxide devices are longer than the
-minimum to add gate capacitance on A_N. A fast edge on A couples through the
-gate capacitance of MN1 and MP1 into A_N, and the extra capacitance keeps the
-overshoot and undershoot of A_N within the thin-oxide limit. MP2 is also long
-to slow the rising output, which otherwise runs far ahead of the falling one.
+The total gate area is 4.66 um2 (2.73 um2 in the first sizing). The converter
+is 7.52 by 19.82 um (149.0 um2, from ``./frlevel build frl_lsdn``); the first
+layout was 7.52 by 22.80 um (171.5 um2). The kit's ``sg13g2_LevelDown`` is
+7.97 by 27.78 um (221.4 um2) in the kit's IO GDS, including its secondary
+protection. The recipe stacks the two PMOS groups above the pad wells that
+cross the slice near y = 148 um, then the two NMOS groups, and moves the A_N
+column from 0.92 to 1.60 um away from the A column.
 
-.. list-table:: frl_lsdn results (``./frlevel size frl_lsdn``)
-   :header-rows: 1
+.. csv-table:: frl_lsdn wiring capacitance (fF, sum of C lines of the extracted netlist)
+   :header: Net, First layout and sizing, Present
 
-   * - Condition
-     - tpLH (ps)
-     - tpHL (ps)
-     - Mismatch (ps)
-     - Mismatch (%)
-     - A low I(VDDL), I(VDDH) (nA)
-     - A high I(VDDL), I(VDDH) (nA)
-     - Switched
-     - lv max (V)
-     - A_N max, min (V)
-   * - tt
-     - 910
-     - 719
-     - 191
-     - 23.4
-     - 0.368, 0.000
-     - 0.526, 0.000
-     - yes
-     - 1.406
-     - 1.374, -0.206
-   * - ss
-     - 1402
-     - 1094
-     - 309
-     - 24.7
-     - 0.273, 0.000
-     - 6.487, 0.000
-     - yes
-     - 1.267
-     - 1.254, -0.187
-   * - ff
-     - 634
-     - 456
-     - 178
-     - 32.7
-     - 1.448, 0.000
-     - 0.246, 0.000
-     - yes
-     - 1.551
-     - 1.500, -0.231
-   * - tt_vddl_low
-     - 1031
-     - 987
-     - 44
-     - 4.4
-     - 0.198, 0.000
-     - 0.475, 0.000
-     - yes
-     - 1.282
-     - 1.243, -0.202
-   * - ss_cold
-     - 1063
-     - 1402
-     - -339
-     - 27.5
-     - 0.035, 0.000
-     - 0.014, 0.000
-     - yes
-     - 1.254
-     - 1.220, -0.174
-   * - sf_wide_cold
-     - 838
-     - 962
-     - -123
-     - 13.7
-     - 0.061, 0.000
-     - 0.052, 0.000
-     - yes
-     - 1.298
-     - 1.243, -0.218
-   * - sf_wide_hot
-     - 1150
-     - 848
-     - 302
-     - 30.2
-     - 0.807, 0.000
-     - 13.607, 0.000
-     - yes
-     - 1.306
-     - 1.290, -0.226
+   A, 6.68, 5.32
+   a_n, 4.36, 4.52
+   Y, 4.06, 5.79
+   A to a_n, 1.17, 0.46
+   A to Y, 0.24, 0.25
+   largest coupling, "A to a_n, 1.17", "Y to a_n, 0.58"
 
-The cell switches at every condition, the static currents are within their
-limits, and the largest voltage across a thin-oxide device is 1.551 V at ff
-with the 20 ps edges (A_N at -0.231 V against VDDL at 1.32 V, across MP2). The
-mismatch target is missed at tt (23.4 %), ss (24.7 %) and ss_cold (27.5 %). It
-is met at tt_vddl_low (4.4 %).
+Results
+~~~~~~~
 
-Mismatch and search
-~~~~~~~~~~~~~~~~~~~
+.. csv-table:: frl_lsdn delays (tpLH/tpHL in ps, signed mismatch in %)
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
 
-The miss comes from MP1. Its gate drive is VDDL, close to its threshold, so
-its current depends strongly on VDDL, process and temperature, while MN1 is
-driven at VDDH and changes little. Operating points of single 1 um devices
-(scratch decks, not part of the bench) gave the following drain currents.
+   tt, 786/770, +2.1, 853/824, +3.5
+   ss, 1205/1219, -1.2, 1314/1322, -0.7
+   ff, 516/500, +3.3, 555/526, +5.4
+   tt_vddl_low, 958/996, -3.9, 1042/1073, -3.0
+   ss_cold, 1270/1254, +1.3, 1398/1379, +1.4
+   sf_wide_cold, 830/910, -9.2, 902/979, -8.2
+   sf_wide_hot, 896/1010, -11.9, 964/1079, -11.3
 
-.. list-table:: Drain current per um of width (uA)
-   :header-rows: 1
+.. csv-table:: frl_lsdn extracted static currents (nA) and thin-oxide stress (V)
+   :header: Condition, "A low I(VDDL), I(VDDH)", "A high I(VDDL), I(VDDH)", Switched, lv max, "A_N max, min"
 
-   * - Device and bias
-     - tt, 1.20 V, 25 C
-     - tt, 1.08 V, 25 C
-     - ss, 1.08 V, 125 C
-     - ss, 1.08 V, -20 C
-   * - sg13_hv_pmos L 0.5, Vgs = Vds = -VDDL, well on VDDL
-     - 12.0
-     - 7.6
-     - 6.7
-     - 5.0
-   * - sg13_hv_nmos L 0.6, Vgs = 3.3 V, Vds = 1.2 V
-     - 361
-     - 361
-     - 245
-     - 371
+   tt, "0.509, 0.000", "0.250, 0.000", yes, 1.415, "1.374, -0.258"
+   ss, "0.190, 0.000", "3.519, 0.000", yes, 1.276, "1.249, -0.235"
+   ff, "1.871, 0.000", "0.037, 0.000", yes, 1.560, "1.501, -0.286"
+   tt_vddl_low, "0.277, 0.000", "0.238, 0.000", yes, 1.292, "1.244, -0.255"
+   ss_cold, "0.050, 0.000", "0.003, 0.000", yes, 1.265, "1.224, -0.223"
+   sf_wide_cold, "0.084, 0.000", "0.002, 0.000", yes, 1.302, "1.248, -0.268"
+   sf_wide_hot, "0.500, 0.000", "6.548, 0.000", yes, 1.316, "1.284, -0.283"
 
-From tt to ss_cold the MP1 current falls to about 0.42 of its value while the
-MN1 current does not fall, so the falling output slows much more than the
-rising output. In every grid below, the signed mismatch at ss_cold differed
-from that at tt by at least 13 percentage points, and by at least 19 points
-among the points that meet the 1.65 V limit.
+Every target is met on the extracted netlist: the worst mismatch of the four
+target conditions is 3.5 % (tt), the static currents are at most 0.51 nA at
+tt and 3.5 nA at ss, and the largest thin-oxide voltage is 1.560 V, at ff with
+the 20 ps edges, across MN2. The extracted netlist is extracted once, with
+typical capacitance, and ff is benched on it. Less capacitance on A_N raises
+the stress, so the CDL, which has no wiring at all, bounds it: 1.588 V, still
+within 1.65 V.
 
-.. list-table:: frl_lsdn options (W/L in um, worst of the four mismatch conditions, lv max at ff)
-   :header-rows: 1
+.. csv-table:: frl_lsdn first layout and sizing (tpLH/tpHL in ps, signed mismatch in %), run on 2026-12-19 and again on 2026-12-20
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch, "Extracted lv max (V)"
 
-   * - MN1
-     - MP1
-     - MN2
-     - MP2
-     - tt tpLH/tpHL (ps)
-     - Worst mismatch (%)
-     - lv max (V)
-     - Kept
-   * - 1/0.6
-     - 2/0.5
-     - 1/0.13
-     - 2/0.13
-     - 120/502
-     - 144.9
-     - 2.095
-     - no, first trial
-   * - 0.3/0.6
-     - 6/0.5
-     - 0.5/0.13
-     - 0.5/0.13
-     - 340/309
-     - 12.2
-     - 2.722
-     - no, exceeds 1.65 V
-   * - 0.3/0.6
-     - 5/0.5
-     - 1/1.0
-     - 2/1.5
-     - 1320/1080
-     - 22.5
-     - 1.597
-     - no, slow and 6.68 um2
-   * - 0.3/0.6
-     - 1.5/0.5
-     - 2.5/0.3
-     - 0.8/0.8
-     - 1015/785
-     - 26.6
-     - 1.550
-     - no, slower
-   * - 0.3/0.6
-     - 2/0.5
-     - 2.5/0.3
-     - 1/0.8
-     - 910/719
-     - 27.5
-     - 1.551
-     - yes
+   tt, 910/719, +23.4, 1019/895, +12.9, 1.537
+   ss, 1402/1094, +24.7, 1576/1396, +12.2, 1.388
+   ff, 634/456, +32.7, 707/550, +25.1, 1.681
+   tt_vddl_low, 1031/987, +4.4, 1150/1256, -8.8, 1.413
+   ss_cold, 1063/1402, -27.5, 1189/1809, -41.4, 1.380
+   sf_wide_cold, 838/962, -13.7, 935/1223, -26.7, 1.435
+   sf_wide_hot, 1150/848, +30.2, 1289/1072, +18.4, 1.451
 
-The grids covered MN1 0.3 to 0.8 um, MP1 1 to 8 um, MN2 0.5 to 4 um at
-0.13 to 1.0 um length and MP2 0.5 to 4 um at 0.13 to 1.5 um length, in
-about 2400 points. No point met the mismatch target at all four conditions,
-with or without the thin-oxide limit. The lowest worst-case mismatch found
-among points that meet the limit with 0.05 V to spare is 22.5 %. The kept
-point is 5 points above it at less than half its gate area (2.73 against
-6.68 um2) and faster.
+The first sizing broke the thin-oxide limit once extracted: at ff the 3.6 V
+edge of A coupled onto A_N (-0.361 to 1.640 V) and put 1.681 V across the
+thin-oxide PMOS. Its mismatch at ss_cold grew from 27.5 % to 41.4 %.
 
-Two more options were run on the same bench and not kept. The kit's
-``sg13g2_LevelDown`` widths (thick-oxide inverter 2.65 and 4.65 um, thin-oxide
-inverter 2.75 and 4.75 um at 0.13 um), at this project's thick-oxide lengths and
-without the kit's secondary protection, gave 88/479 ps at tt (138 % mismatch)
-and put 1.954 V across a thin-oxide device. A thick-oxide cascode with its gate
-on VDDL under MN1, meant to make the falling edge of A_N track the weak rising
-one, gave a worst mismatch of 30 to 47 % over the four conditions in three
-sizings.
+Options tried on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+About 810 runs of ``./frlevel size`` on trial recipes and netlists chose the
+sizes, first with a thin-oxide MP2 as in the first sizing. The reason for the
+miss is MP1: its gate drive is VDDL, close to its threshold, so A_N rises
+(and Y falls) with a speed that depends strongly on VDDL, process and
+temperature, while MN1 is driven at VDDH. Two things then pull against each
+other. The thin-oxide gates of the second inverter must be large to hold A_N's
+overshoot and undershoot within 1.65 V, which slows both edges, and a thin-oxide
+PMOS tracks VDDL and temperature differently from MP1, so tt and ss stayed
+about 13 points apart in every thin-oxide sizing that kept a margin. A thick
+MP2 tracks MP1, and the stress on MP2's gate is gone.
+
+.. csv-table:: frl_lsdn options (W/L in um, MN1 0.3/0.6 unless stated; mismatch signed, in % at tt, ss, tt_vddl_low, ss_cold; lv max at ff)
+   :header: MP1, MN2, MP2, Layout, tt tpLH/tpHL (ps), Mismatch, Worst, lv max (V), Kept
+
+   2/0.5, 2.5/0.3, 1/0.8 lv, first, 1019/895, "+13.0, +12.1, -8.8, -41.4", 41.4, 1.681, "no, the starting point"
+   2/0.5, 2.5/0.3, 1/0.8 lv, "first, A_N at 4.80", 997/806, "+21.2, +21.5, +1.0, -32.1", 32.1, 1.541, "no, layout only"
+   2/0.5, 2.5/0.3, 1/0.8 lv, "inputs on top, A_N at 4.20", 1013/776, "tt +26.5, ss_cold -25.8", 27.3, 1.508, "no, the layout moves the stress, not the mismatch"
+   4/0.5, 2/1, 1/0.3 lv, inputs on top, 767/637, "+18.5, +14.7, -1.1, -23.8", 23.8, 1.608, no
+   "6/0.5, 2 fingers", 0.5/2, 1/1 lv, inputs on top, 1435/1299, "+9.9, -1.2, +2.7, -8.7", 9.9, 1.574, "no, best of a 324-point grid"
+   8/0.5, 0.5/1, 0.5/0.2 lv, inputs on top, 631/587, "+7.2, -3.9, +0.6, -4.9", 7.2, 2.030, "no, a short second stage breaks the limit"
+   8/0.5, 0.5/3, 0.85/1 lv, inputs on top, 1757/1664, "+5.4, -7.9, +0.6, -5.1", 7.9, 1.618, "no, 0.032 V of margin"
+   8/0.5, 0.5/4, 1.7/3 lv, inputs on top, 3664/3438, "+6.4, -6.0, +2.0, -4.2", 6.4, 1.796, "no, Y overshoots through MP2's gate"
+   "8/0.5, 2 fingers", 0.5/3, 1.2/1.5 lv, "PMOS on top, A_N at 4.50", 1996/1871, "+6.5, -6.4, +1.1, -6.1", 6.5, 1.577, "no, best thin-oxide point, twice as slow"
+   2/0.5, 1/1, "3.15/0.45 hv", "PMOS on top, A_N at 4.20", 982/963, "+2.0, -1.7, -2.6, +3.4", 3.4, 1.571, "no, slower"
+   3/0.5, 1/1, "4.4/0.45 hv, 2 fingers", "PMOS on top, A_N at 4.20", 853/824, "+3.5, -0.6, -2.9, +1.4", 3.5, 1.560, yes
+
+The grids with a thin-oxide MP2 covered MP1 2 to 12 um, MN2 0.3 to 2 um wide
+at 0.3 to 4 um long, MP2 0.5 to 3 um wide at 0.2 to 3 um long, and MN1 0.6
+and 1.2 um long: a coarse grid of 324 points, a second of 108, about 240
+points that solved MP2's width for the least worst mismatch, and 22 layout
+variants. The best thin-oxide point that kept 0.05 V of margin had a worst
+of 6.5 %. With a thick-oxide MP2, 49 points were run.
+
+First sizing on the CDL
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizing was chosen on the CDL before any layout existed (run on
+2026-12-19), over about 2400 points with a thin-oxide second inverter. No point
+met 5 % at all four conditions; the one kept had a worst of 27.5 % on the CDL
+and 1.551 V at ff. The kit's ``sg13g2_LevelDown`` widths on the same CDL bench,
+at this project's thick-oxide lengths and without the kit's secondary
+protection, gave 88/479 ps at tt (138 % mismatch) and put 1.954 V across a
+thin-oxide device.
