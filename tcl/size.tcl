@@ -55,16 +55,16 @@ proc frlevel::size {cell args} {
 
     set slice [template::read [path template pad_slice.tcl]]
     set times {}
-    set kit [dict exists $kit_ports $cell]
-    set map [expr {$kit ? [dict get $kit_ports $cell] : {}}]
-    if {$netlist eq "schematic" && $kit} {
+    set from_kit [dict exists $kit_ports $cell]
+    set map [expr {$from_kit ? [dict get $kit_ports $cell] : {}}]
+    if {$netlist eq "schematic" && $from_kit} {
         set source [dict get $slice netlist]
         set circuit [size::kit_elements $source $cell $map]
     } elseif {$netlist eq "schematic"} {
         set source [path cells $cell $cell.cdl]
         set circuit [size::cdl_elements $source $cell]
     } else {
-        if {$kit} {
+        if {$from_kit} {
             set config [size::kit_config $cell $slice]
         } else {
             set config [size::config $cell]
@@ -77,7 +77,7 @@ proc frlevel::size {cell args} {
         lappend times extraction [expr {[clock milliseconds] - $start}]
         set parsed [extracted::read $source $cell]
         set ports [lmap port [dict get $parsed ports] {expr {[dict exists $map $port] ? [dict get $map $port] : $port}}]
-        set wanted [expr {$kit ? [dict values $map] : {A Y VDDL VDDH VSS IOVSS}}]
+        set wanted [expr {$from_kit ? [dict values $map] : {A Y VDDL VDDH VSS IOVSS}}]
         if {[lsort $ports] ne [lsort $wanted]} {
             fail $source "ports of $cell are not [join $wanted]"
         }
