@@ -127,7 +127,7 @@ and 2.25 um2 of thick-oxide gate (MN1), where the kit's level-up input drives
 The converter, measured over its rings and wells, is 7.52 by 25.83 um
 (194.2 um2, from ``./frlevel build frl_lsup_dcvs``); the first layout was
 7.52 by 26.76 um (201.2 um2) and the kit's level-up cell is 4.75 by 20.04 um
-(95.2 um2, its bounding box in the kit's IO GDS, without guard rings).
+(95.2 um2, its bounding box in the kit's IO GDS).
 
 Layout and wiring
 ~~~~~~~~~~~~~~~~~
