@@ -18,11 +18,9 @@ proc frlevel::cdl::value {text file where} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
-# returns a dict: name, ports, devices (name -> model d g s b w l nf, lengths in um), instances
-proc frlevel::cdl::read {file cell} {
+# the lines of a netlist with continuations joined, each with the number of its first
+proc frlevel::cdl::lines {file} {
     set text [frlevel::read_file $file]
-
-    # join continuation lines, keeping the number of the first
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -36,6 +34,12 @@ proc frlevel::cdl::read {file cell} {
             lappend lines [list $number $line]
         }
     }
+    return $lines
+}
+
+# returns a dict: name, ports, devices (name -> model d g s b w l nf, lengths in um), instances
+proc frlevel::cdl::read {file cell} {
+    set lines [lines $file]
 
     variable models
     set circuit ""

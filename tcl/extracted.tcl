@@ -10,29 +10,14 @@ proc frlevel::extracted::read {file cell} {
     if {![file exists $file]} {
         fail $file "no extracted netlist; run signoff extract first"
     }
-    set text [frlevel::read_file $file]
-
-    # continuation lines join the line above
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                fail $file "line $number: continuation with nothing before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } else {
-            lappend lines [list $number $line]
-        }
-    }
+    set lines [cdl::lines $file]
 
     set netlist ""
     set inside 0
     foreach entry $lines {
         lassign $entry number line
         set where "line $number"
+        set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
