@@ -18,7 +18,8 @@ proc frlevel::cdl::value {text file where} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
-# the lines of a netlist with continuations joined, each with the number of its first
+# the statements of a netlist, continuations joined, blanks and comments left out: each
+# as the number of its first line, its text and its words
 proc frlevel::cdl::lines {file} {
     set text [frlevel::read_file $file]
     set lines {}
@@ -34,7 +35,15 @@ proc frlevel::cdl::lines {file} {
             lappend lines [list $number $line]
         }
     }
-    return $lines
+    set statements {}
+    foreach entry $lines {
+        lassign $entry number line
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            lappend statements [list $number $line [regexp -all -inline {\S+} $line]]
+        }
+    }
+    return $statements
 }
 
 # returns a dict: name, ports, devices (name -> model d g s b w l nf, lengths in um), instances
@@ -45,13 +54,8 @@ proc frlevel::cdl::read {file cell} {
     set circuit ""
     set found {}
     foreach entry $lines {
-        lassign $entry number line
+        lassign $entry number line words
         set where "line $number"
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
             if {$circuit ne ""} {

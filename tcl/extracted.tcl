@@ -10,18 +10,11 @@ proc frlevel::extracted::read {file cell} {
     if {![file exists $file]} {
         fail $file "no extracted netlist; run signoff extract first"
     }
-    set lines [cdl::lines $file]
-
     set netlist ""
     set inside 0
-    foreach entry $lines {
-        lassign $entry number line
+    foreach entry [cdl::lines $file] {
+        lassign $entry number line words
         set where "line $number"
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
             if {[lindex $words 1] eq $cell} {
