@@ -229,12 +229,11 @@ proc frlevel::size::dut_name {name} {
 
 # a kit cell's transistors from the kit netlist, its ports renamed to the bench's
 proc frlevel::size::kit_elements {file cell ports} {
-    set text [read_file $file]
     set inside 0
     set lines {}
     set thin {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach entry [cdl::lines $file] {
+        lassign $entry number line words
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1
@@ -250,9 +249,6 @@ proc frlevel::size::kit_elements {file cell ports} {
         }
         if {$head eq ".ends"} {
             break
-        }
-        if {$head eq "" || [string index $head 0] eq "*"} {
-            continue
         }
         set model [lindex $words 5]
         if {![string match x* $head] || ![string match sg13_* $model]} {

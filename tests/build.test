@@ -95,11 +95,7 @@ test build-top-over {a group placed 0.01 um over the room that the group above l
 
 test build-top-within {a group placed exactly where the group above leaves room is built} -body {
     set folder [workspace frl_case_top]
-    set recipe [file join $folder cells frl_case_top layout.tcl]
-    set text [string map {161.25 161.24} [frlevel::read_file $recipe]]
-    set channel [open $recipe w]
-    puts -nonewline $channel $text
-    close $channel
+    rewrite [file join $folder cells frl_case_top layout.tcl] 161.25 161.24
     lassign [run_frlevel $folder build frl_case_top] code output
     list $code [views_left $folder frl_case_top]
 } -result {0 {mag gds lef}}
@@ -113,11 +109,7 @@ test build-off-grid {a finger 1 nm off the 5 nm grid stops the build} -body {
 
 test build-on-grid {a finger on the 5 nm grid, split in three, is built} -body {
     set folder [workspace frl_case_grid]
-    set cdl [file join $folder cells frl_case_grid frl_case_grid.cdl]
-    set text [string map {"w=2.001u l=0.5u ng=1" "w=2.01u l=0.5u ng=3"} [frlevel::read_file $cdl]]
-    set channel [open $cdl w]
-    puts -nonewline $channel $text
-    close $channel
+    rewrite [file join $folder cells frl_case_grid frl_case_grid.cdl] "w=2.001u l=0.5u ng=1" "w=2.01u l=0.5u ng=3"
     lassign [run_frlevel $folder build frl_case_grid] code output
     list $code [views_left $folder frl_case_grid]
 } -result {0 {mag gds lef}}

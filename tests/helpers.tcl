@@ -80,3 +80,14 @@ proc run_frlevel {folder args} {
     }
     return [list $code $output]
 }
+
+# a file of the workspace with one text replaced by another
+proc rewrite {file from to} {
+    set text [frlevel::read_file $file]
+    if {[string first $from $text] < 0} {
+        error "$file has no '$from'"
+    }
+    set channel [open $file w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+}

@@ -134,11 +134,7 @@ test size-unlisted {a cell that no signoff configuration lists is not extracted}
 
 test size-ports {a cell without the bench's ports stops before it is built} -body {
     set folder [workspace frl_case_inv]
-    set file [file join $folder cells frl_case_inv frl_case_inv.cdl]
-    set text [string map {"Y VDDL" "Z VDDL"} [frlevel::read_file $file]]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
+    rewrite [file join $folder cells frl_case_inv frl_case_inv.cdl] "Y VDDL" "Z VDDL"
     lassign [run_frlevel $folder size frl_case_inv tt] code output
     list $code [string match "*ports are not A Y VDDL VDDH VSS IOVSS*" $output] \
         [file exists [file join $folder build gds frl_case_inv.gds]]

@@ -72,5 +72,5 @@ Magic and Netgen, checks the LEF against the layout, and extracts the netlists. 
 tests (`make test`, tcltest) cover the template reader against the kit's LEF, the corner
 settings against signoff's limits file, the build's handling of bad input, the sizing
 bench's arithmetic and failing steps, and the wiring sums against a netlist whose sums
-were worked by hand. Delays,
-Liberty, benches and the comparison are not built yet; `signoff/pending` lists them.
+were worked by hand. Delays, Liberty, benches and the comparison are not built yet;
+`signoff/pending` lists them.
