@@ -39,7 +39,7 @@ proc frlevel::read_file {file} {
 }
 
 proc frlevel::usage {} {
-    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
+    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?\n       frlevel char CELL CORNER ?-j JOBS?"
 }
 
 proc frlevel::main {argv} {
@@ -59,6 +59,13 @@ proc frlevel::main {argv} {
                 return 2
             }
             set action [list size {*}$arguments]
+        }
+        char {
+            if {[llength $arguments] < 2} {
+                puts stderr [usage]
+                return 2
+            }
+            set action [list char {*}$arguments]
         }
         default {
             puts stderr [usage]

@@ -1,0 +1,355 @@
+# frlevel char CELL CORNER: delay, slew and energy tables, pin capacitance and leakage of
+# the extracted netlist, one single-threaded ngspice run for each input slew and edge
+
+namespace eval frlevel::char {
+    namespace path ::frlevel
+
+    # 10% to 90% input slews in ns and loads in pF
+    variable slews {0.02 0.05 0.1 0.2 0.5 1.0}
+    variable loads {0.002 0.005 0.01 0.03 0.06 0.1}
+
+    # the datasheet point, where the pin capacitance is taken
+    variable point {0.1 0.03}
+
+    # the input ramp starts after a settled DC state and the output has this long to settle
+    variable start_ns 0.2
+    variable settle_ns 20
+}
+
+proc frlevel::char {cell corner args} {
+    set jobs [exec nproc]
+    for {set index 0} {$index < [llength $args]} {incr index} {
+        set word [lindex $args $index]
+        if {$word eq "-j"} {
+            set count [lindex $args [incr index]]
+            if {![string is integer -strict $count] || $count < 1} {
+                fail -j "takes a count of runs at once, not '$count'"
+            }
+            set jobs [expr {min($jobs, $count)}]
+        } else {
+            fail $word "is not an option of frlevel char"
+        }
+    }
+
+    set settings [corners::read]
+    if {![dict exists $settings corners $corner]} {
+        fail [path corners.tcl] "has no corner $corner"
+    }
+    set values [dict get $settings corners $corner]
+    set pins [char::pins $cell]
+
+    set source [path build extracted $cell.spice]
+    set parsed [extracted::read $source $cell]
+    if {[lsort [dict get $parsed ports]] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
+        fail $source "ports of $cell are not A Y VDDL VDDH VSS IOVSS"
+    }
+    set circuit [size::extracted_elements $parsed]
+
+    set slice [template::read [path template pad_slice.tcl]]
+    set kit [dict get $slice kit]
+    set ::env(PDK) $kit
+    set spiceinit "[read_file [file join [kit_dir $kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+
+    # a folder for the DC states and one for each slew and edge
+    set top [path build char $corner $cell]
+    file delete -force $top
+    set decks [dict create states [char::states_deck "$cell $corner states" $values $pins \
+        [dict get $circuit lines]]]
+    foreach slew $char::slews {
+        foreach edge {rise fall} {
+            dict set decks ${edge}_$slew [char::edge_deck "$cell $corner $edge $slew ns" $values $pins \
+                [dict get $circuit lines] $edge $slew]
+        }
+    }
+    set folders {}
+    dict for {name body} $decks {
+        set folder [file join $top $name]
+        file mkdir $folder
+        foreach {target text} [list .spiceinit $spiceinit deck.sp $body] {
+            set channel [open [file join $folder $target] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        lappend folders $folder
+    }
+
+    set start [clock milliseconds]
+    set failed [size::simulate $folders $jobs]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    foreach folder $failed {
+        fail [file join $folder ngspice.log] "ngspice failed"
+    }
+
+    set results [dict create]
+    foreach folder $folders {
+        dict set results [file tail $folder] [char::figures [file join $folder ngspice.log]]
+    }
+    set tables [char::tables $results $values $pins]
+    set file [path build char $corner $cell.json]
+    set channel [open $file w]
+    puts $channel [char::json $cell $corner $values $pins \
+        [string map [list [path]/ {}] $source] $tables]
+    close $channel
+    puts [format "characterised %s at %s: %d runs of ngspice, %.1f s, %s" $cell $corner \
+        [llength $folders] $seconds [string map [list [path]/ {}] $file]]
+    return 0
+}
+
+# input and output pins and the supply of each, from the cell's Liberty settings
+proc frlevel::char::pins {cell} {
+    set settings [liberty::cell_settings $cell]
+    set pins [dict create]
+    dict for {pin attributes} [dict get $settings pins] {
+        dict set pins [dict get $attributes direction] [dict create name $pin \
+            rail [dict get $attributes power]]
+    }
+    foreach direction {input output} {
+        if {![dict exists $pins $direction]} {
+            fail [path cells $cell liberty.tcl] "names no $direction pin"
+        }
+    }
+    return $pins
+}
+
+# supplies, input source and load around the extracted cell
+proc frlevel::char::circuit {title values pins elements source} {
+    return [list $title \
+        ".lib cornerMOSlv.lib mos_[dict get $values process]" \
+        ".lib cornerMOShv.lib mos_[dict get $values process]" \
+        ".temp [dict get $values temp]" \
+        {*}$elements \
+        "vvddl vddl 0 [dict get $values vddl]" \
+        "vvddh vddh 0 [dict get $values vddh]" \
+        "vvss vss 0 0" \
+        "viovss iovss 0 0" \
+        "vin [string tolower [dict get $pins input name]] 0 $source" \
+        "cload [string tolower [dict get $pins output name]] 0 2f"]
+}
+
+proc frlevel::char::rail {values pins direction} {
+    return [dict get $values [string tolower [dict get $pins $direction rail]]]
+}
+
+# output level and supply currents with the input held low and high
+proc frlevel::char::states_deck {title values pins elements} {
+    set vin [rail $values $pins input]
+    set output [string tolower [dict get $pins output name]]
+    set lines [circuit $title $values $pins $elements "dc 0"]
+    lappend lines .control
+    foreach {state level} [list low 0 high $vin] {
+        lappend lines "alter vin dc=$level" op
+        foreach supply {vddl vddh} {
+            lappend lines "let current = -i(v$supply)" "echo frl ${state}_$supply \$&current"
+        }
+        lappend lines "let level = v($output)" "echo frl ${state}_output \$&level"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# one input edge from a DC state at every load: delay, output slew, charge from each
+# supply and from the input source
+proc frlevel::char::edge_deck {title values pins elements edge slew} {
+    variable loads
+    variable start_ns
+    variable settle_ns
+    set vin [rail $values $pins input]
+    set vout [rail $values $pins output]
+    set input [string tolower [dict get $pins input name]]
+    set output [string tolower [dict get $pins output name]]
+
+    # a straight ramp whose 10% to 90% time is the slew
+    set ramp [expr {$slew / 0.8}]
+    lassign [expr {$edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] from to
+    set stop [expr {$start_ns + $ramp + $settle_ns}]
+    set source [format "dc %g pulse(%g %g %gn %gn %gn 1 2)" $from $from $to $start_ns $ramp $ramp]
+    set lines [circuit $title $values $pins $elements $source]
+    lappend lines .control "foreach load [lmap load $loads {format %gp $load}]" "alter cload \$load" \
+        "tran 20p ${stop}n 0 20p" \
+        "meas tran delay trig v($input) val=[expr {$vin / 2.0}] cross=1 targ v($output) val=[expr {$vout / 2.0}] cross=1" \
+        "meas tran low trig at=0 targ v($output) val=[expr {0.1 * $vout}] cross=1" \
+        "meas tran high trig at=0 targ v($output) val=[expr {0.9 * $vout}] cross=1" \
+        "meas tran settled find v($output) at=[expr {$stop - 0.1}]n" \
+        "meas tran q_vddl integ i(vvddl) from=0 to=${stop}n" \
+        "meas tran q_vddh integ i(vvddh) from=0 to=${stop}n" \
+        "meas tran q_input integ i(vin) from=0 to=${stop}n" \
+        "echo frl \$load delay \$&delay low \$&low high \$&high settled \$&settled q_vddl \$&q_vddl q_vddh \$&q_vddh q_input \$&q_input" \
+        end .endc .end
+    return [join $lines \n]\n
+}
+
+# the frl lines of a run: states give key value pairs, edges one line per load
+proc frlevel::char::figures {log} {
+    set figures [dict create]
+    set count 0
+    foreach line [split [read_file $log] \n] {
+        if {![string match "frl *" $line]} {
+            continue
+        }
+        incr count
+        set words [lrange $line 1 end]
+        if {[llength $words] % 2 == 1} {
+            set load [lindex $words 0]
+            set words [lrange $words 1 end]
+        } else {
+            set load ""
+        }
+        foreach {key value} $words {
+            if {![string is double -strict $value]} {
+                fail $log "cannot read $key '$value' in '$line'"
+            }
+            if {$load eq ""} {
+                dict set figures $key $value
+            } else {
+                dict set figures $load $key $value
+            }
+        }
+    }
+    if {!$count} {
+        fail $log "has no figures"
+    }
+    return $figures
+}
+
+# tables from the runs: rows by slew, columns by load
+proc frlevel::char::tables {results values pins} {
+    variable slews
+    variable loads
+    variable point
+    variable start_ns
+    variable settle_ns
+    set vin [rail $values $pins input]
+    set vout [rail $values $pins output]
+    set output_supply [string tolower [dict get $pins output rail]]
+
+    # function and leakage from the DC states
+    set states [dict get $results states]
+    foreach key {low_output high_output low_vddl low_vddh high_vddl high_vddh} {
+        if {![dict exists $states $key]} {
+            fail states "has no $key"
+        }
+    }
+    set low [dict get $states low_output]
+    set high [dict get $states high_output]
+    set input_name [dict get $pins input name]
+    if {$low < 0.1 * $vout && $high > 0.9 * $vout} {
+        set function $input_name
+    } elseif {$low > 0.9 * $vout && $high < 0.1 * $vout} {
+        set function "!$input_name"
+    } else {
+        fail states "output is [format %.3f $low] V with the input low and [format %.3f $high] V with it high, which is no logic level"
+    }
+    set leakage [dict create]
+    set current [dict create]
+    foreach state {low high} {
+        foreach supply {vddl vddh} {
+            set amps [dict get $states ${state}_$supply]
+            dict set current $state $supply $amps
+            dict set leakage $state [string toupper $supply] [expr {$amps * [dict get $values $supply] * 1e12}]
+        }
+    }
+
+    set tables [dict create function $function leakage_pw $leakage]
+    foreach edge {rise fall} {
+        set initial [expr {$edge eq "rise" ? "low" : "high"}]
+        set final [expr {$edge eq "rise" ? "high" : "low"}]
+        set output_edge [expr {($edge eq "rise") == ([string index $function 0] ne "!") ? "rise" : "fall"}]
+        set delays {}
+        set transitions {}
+        set energy [dict create VDDL {} VDDH {}]
+        foreach slew $slews {
+            set run ${edge}_$slew
+            if {![dict exists $results $run]} {
+                fail $run "did not run"
+            }
+            set ramp [expr {$slew / 0.8}]
+            set middle [expr {($start_ns + $ramp / 2) * 1e-9}]
+            set stop [expr {($start_ns + $ramp + $settle_ns) * 1e-9}]
+            set delay_row {}
+            set transition_row {}
+            set energy_row [dict create VDDL {} VDDH {}]
+            foreach load $loads {
+                set key [format %gp $load]
+                foreach figure {delay low high settled q_vddl q_vddh q_input} {
+                    if {![dict exists $results $run $key $figure]} {
+                        fail $run "has no $figure at [format %g $load] pF"
+                    }
+                }
+                set run_figures [dict get $results $run $key]
+                set final_level [dict get $run_figures settled]
+                if {abs($final_level - ($output_edge eq "rise" ? $vout : 0)) > 0.1 * $vout} {
+                    fail $run "output ends at [format %.3f $final_level] V at [format %g $load] pF"
+                }
+                lappend delay_row [expr {[dict get $run_figures delay] * 1e9}]
+                lappend transition_row [expr {abs([dict get $run_figures high] - [dict get $run_figures low]) * 1e9}]
+                foreach supply {vddl vddh} {
+                    set volts [dict get $values $supply]
+                    set joules [expr {-[dict get $run_figures q_$supply] * $volts \
+                        - [dict get $current $initial $supply] * $volts * $middle \
+                        - [dict get $current $final $supply] * $volts * ($stop - $middle)}]
+                    if {$supply eq $output_supply && $output_edge eq "rise"} {
+                        set joules [expr {$joules - $load * 1e-12 * $volts * $volts}]
+                    }
+                    dict lappend energy_row [string toupper $supply] [expr {$joules * 1e12}]
+                }
+                if {$slew == [lindex $point 0] && $load == [lindex $point 1]} {
+                    dict set tables capacitance_pf $edge [expr {abs([dict get $run_figures q_input]) / $vin * 1e12}]
+                }
+            }
+            lappend delays $delay_row
+            lappend transitions $transition_row
+            foreach supply {VDDL VDDH} {
+                dict lappend energy $supply [dict get $energy_row $supply]
+            }
+        }
+        dict set tables cell_${output_edge}_ns $delays
+        dict set tables ${output_edge}_transition_ns $transitions
+        dict set tables ${output_edge}_energy_pj $energy
+    }
+    return $tables
+}
+
+proc frlevel::char::json {cell corner values pins netlist tables} {
+    variable slews
+    variable loads
+    package require json::write
+    json::write indented true
+    set number {apply {{value} {format %.6g $value}}}
+    set table [list apply {{number rows} {
+        json::write array {*}[lmap row $rows {json::write array {*}[lmap value $row {{*}$number $value}]}]
+    }} $number]
+    set fields [list \
+        cell [json::write string $cell] \
+        corner [json::write string $corner] \
+        process [json::write string [dict get $values process]] \
+        temp [{*}$number [dict get $values temp]] \
+        vddl [{*}$number [dict get $values vddl]] \
+        vddh [{*}$number [dict get $values vddh]] \
+        netlist [json::write string $netlist] \
+        input [json::write string [dict get $pins input name]] \
+        output [json::write string [dict get $pins output name]] \
+        input_rail [json::write string [dict get $pins input rail]] \
+        output_rail [json::write string [dict get $pins output rail]] \
+        function [json::write string [dict get $tables function]] \
+        slews_ns [json::write array {*}[lmap value $slews {{*}$number $value}]] \
+        loads_pf [json::write array {*}[lmap value $loads {{*}$number $value}]]]
+    foreach key {cell_rise_ns cell_fall_ns rise_transition_ns fall_transition_ns} {
+        lappend fields $key [{*}$table [dict get $tables $key]]
+    }
+    foreach key {rise_energy_pj fall_energy_pj} {
+        lappend fields $key [json::write object \
+            VDDL [{*}$table [dict get $tables $key VDDL]] \
+            VDDH [{*}$table [dict get $tables $key VDDH]]]
+    }
+    lappend fields capacitance_pf [json::write object \
+        rise [{*}$number [dict get $tables capacitance_pf rise]] \
+        fall [{*}$number [dict get $tables capacitance_pf fall]]]
+    set states {}
+    foreach state {low high} {
+        lappend states $state [json::write object \
+            VDDL [{*}$number [dict get $tables leakage_pw $state VDDL]] \
+            VDDH [{*}$number [dict get $tables leakage_pw $state VDDH]]]
+    }
+    lappend fields leakage_pw [json::write object {*}$states]
+    return [json::write object {*}$fields]
+}
