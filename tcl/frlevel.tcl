@@ -39,7 +39,10 @@ proc frlevel::read_file {file} {
 }
 
 proc frlevel::usage {} {
-    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
+    return [join {
+        "usage: frlevel build CELL"
+        "       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
+        "       frlevel liberty CORNER"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -52,6 +55,13 @@ proc frlevel::main {argv} {
                 return 2
             }
             set action [list build [lindex $arguments 0]]
+        }
+        liberty {
+            if {[llength $arguments] != 1} {
+                puts stderr [usage]
+                return 2
+            }
+            set action [list $command [lindex $arguments 0]]
         }
         size {
             if {[llength $arguments] < 1} {
