@@ -42,7 +42,8 @@ proc frlevel::usage {} {
     return [join {
         "usage: frlevel build CELL"
         "       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
-        "       frlevel liberty CORNER"} \n]
+        "       frlevel liberty CORNER"
+        "       frlevel verilog CELL"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -56,7 +57,7 @@ proc frlevel::main {argv} {
             }
             set action [list build [lindex $arguments 0]]
         }
-        liberty {
+        liberty - verilog {
             if {[llength $arguments] != 1} {
                 puts stderr [usage]
                 return 2

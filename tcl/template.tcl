@@ -2,7 +2,7 @@
 
 namespace eval frlevel::template {
     namespace path ::frlevel
-    variable commands {kit lef gds netlist macro rail layer pin pinshape pinstub keepout edge tap size obstruct}
+    variable commands {kit lef gds netlist verilog macro rail layer pin pinshape pinstub keepout edge tap size obstruct}
 }
 
 proc frlevel::template::read {file} {
@@ -41,7 +41,7 @@ proc frlevel::template::read {file} {
     set kit [dict get $slice kit]
     set lef [file join [frlevel::kit_dir $kit] [dict get $slice lef]]
     dict set slice lef $lef
-    foreach key {gds netlist} {
+    foreach key {gds netlist verilog} {
         if {[dict exists $slice $key]} {
             dict set slice $key [file join [frlevel::kit_dir $kit] [dict get $slice $key]]
         }
@@ -84,7 +84,7 @@ proc frlevel::template::number {value what} {
 proc frlevel::template::statement {name args} {
     variable current
     switch -- $name {
-        kit - lef - gds - netlist - macro {
+        kit - lef - gds - netlist - verilog - macro {
             if {[llength $args] != 1} {
                 return -code error "$name takes one value"
             }

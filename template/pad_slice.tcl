@@ -4,6 +4,7 @@ kit ihp-sg13g2
 lef libs.ref/sg13g2_io/lef/sg13g2_io.lef
 gds libs.ref/sg13g2_io/gds/sg13g2_io.gds
 netlist libs.ref/sg13g2_io/spice/sg13g2_io.spi
+verilog libs.ref/sg13g2_io/verilog/sg13g2_io.v
 
 # width, height and rails come from this macro; a wider one can be named if a converter does not fit
 macro sg13g2_Filler2000
