@@ -156,11 +156,12 @@ proc frlevel::verilog::groups {body kind {name ""}} {
 # the one group of a kind, or a failure naming what lacks it
 proc frlevel::verilog::group {file body kind name what} {
     set found [groups $body $kind $name]
+    set label [expr {$name eq "" ? $kind : "$kind ($name)"}]
     if {[llength $found] == 0} {
-        fail $file "$what has no $kind [expr {$name eq "" ? "" : "($name)"}]"
+        fail $file "$what has no $label"
     }
     if {[llength $found] > 1} {
-        fail $file "$what has [llength $found] $kind groups [expr {$name eq "" ? "" : "($name)"}]"
+        fail $file "$what has [llength $found] groups $label"
     }
     return [lindex $found 0]
 }
@@ -282,12 +283,12 @@ proc frlevel::verilog::delay {file cell input output kind {library ""}} {
     if {[llength $timing] != 1} {
         fail $file "pin $output of $cell has [llength $timing] timing groups from $input"
     }
-    set what "$kind of $cell, $input to $output"
-    set table [table $file $library [lindex $timing 0] $kind $what]
-    set value [interpolate $file $what $table $slew $load]
+    set arc "the arc $input to $output of $cell"
+    set table [table $file $library [lindex $timing 0] $kind $arc]
+    set value [interpolate $file "$kind of $arc" $table $slew $load]
     set rounded [format %.3f [expr {round($value * 1000) / 1000.0}]]
     if {$rounded <= 0} {
-        fail $file "$what: $rounded ns at the datasheet point is no delay"
+        fail $file "$kind of $arc: $rounded ns at the datasheet point is no delay"
     }
     return $rounded
 }
