@@ -91,3 +91,20 @@ proc rewrite {file from to} {
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
 }
+
+# a workspace holding the converters and, as its build folder, made-up characterisation
+# and LEF sizes
+proc made_up_workspace {args} {
+    set folder [workspace frl_lsup_dcvs frl_lsdn {*}$args]
+    file copy [file join $::cases made_up_build] [file join $folder build]
+    return $folder
+}
+
+# a tool's output; a tool that is not on PATH fails the test
+proc run_tool {tool args} {
+    if {[auto_execok $tool] eq ""} {
+        error "$tool is not on PATH"
+    }
+    catch {exec $tool {*}$args 2>@1} output
+    return $output
+}

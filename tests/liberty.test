@@ -1,0 +1,294 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+proc settings_file {text} {
+    set file [file join [scratch] liberty.tcl]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+set up_settings "pin A input VDDL VSS\npin Y output VDDH VSS\nlevel_shifter_type LH\n\
+    input_voltage_range 1.08 1.32\noutput_voltage_range 3.00 3.60\n"
+
+# the library of a corner written in a made-up workspace: exit code, output and text
+proc write_library {folder corner} {
+    lassign [run_frlevel $folder liberty $corner] code output
+    set name [dict get [frlevel::corners::read] corners $corner library]
+    set file [file join $folder build lib $name.lib]
+    set text [expr {[file exists $file] ? [frlevel::read_file $file] : ""}]
+    return [list $code $output $text]
+}
+
+# a made-up workspace with one file of it rewritten, and the output of frlevel liberty tt
+proc refused {file from to} {
+    set folder [made_up_workspace]
+    rewrite [file join $folder $file] $from $to
+    lassign [write_library $folder tt] code output text
+    return [list $code [lindex [split [string trim $output] \n] 0] [expr {$text ne ""}]]
+}
+
+# lines of OpenSTA's and Yosys's output on reading the file that warn or fail
+proc readers_complain {file} {
+    set script [file join [scratch] read.tcl]
+    set channel [open $script w]
+    puts $channel [list read_liberty $file]
+    puts $channel {puts "frl cells [llength [get_lib_cells */*]]"}
+    close $channel
+    set complaints {}
+    set output [run_tool sta -no_init -no_splash -exit $script]
+    if {![regexp {frl cells 2} $output]} {
+        lappend complaints "sta did not read two cells: $output"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend complaints "sta: $line"
+        }
+    }
+    set output [run_tool yosys -p "read_liberty -lib $file"]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend complaints "yosys: $line"
+        }
+    }
+    if {![regexp -line {^End of script} $output]} {
+        lappend complaints "yosys did not finish: [lindex [split [string trim $output] \n] end]"
+    }
+    return $complaints
+}
+
+test liberty-settings-up {the up-converter's settings: A on VDDL, Y on VDDH, low to high} -body {
+    set settings [frlevel::liberty::cell_settings frl_lsup_dcvs]
+    lmap key {input input_rail input_ground output output_rail output_ground level_shifter_type
+        input_voltage_range output_voltage_range supplies} {dict get $settings $key}
+} -result {A VDDL VSS Y VDDH VSS LH {1.08 1.32} {3.0 3.6} {VDDL VDDH VSS IOVSS}}
+
+test liberty-settings-down {the down-converter's settings: A on VDDH, Y on VDDL, high to low} -body {
+    set settings [frlevel::liberty::cell_settings frl_lsdn]
+    lmap key {input_rail output_rail level_shifter_type input_voltage_range output_voltage_range} {
+        dict get $settings $key
+    }
+} -result {VDDH VDDL HL {3.0 3.6} {1.08 1.32}}
+
+test liberty-settings-comments {comments after a statement and on lines of their own are read past} -body {
+    set file [settings_file "# up\npin A input VDDL VSS ;# the input\n[string map {"pin A input VDDL VSS\n" ""} $up_settings]"]
+    dict get [frlevel::liberty::read_settings $file] pins A
+} -result {direction input power VDDL ground VSS}
+
+test liberty-settings-unknown {an unknown statement stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file "$up_settings\ndrive_strength 2\n"]
+} -returnCodes error -match glob -result "*liberty.tcl: line 7: unknown statement 'drive_strength'"
+
+test liberty-settings-garbled {a garbled voltage stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {1.32 1.3x2} $up_settings]]
+} -returnCodes error -match glob -result "*liberty.tcl: line 4: input_voltage_range: '1.3x2' is not a number"
+
+test liberty-settings-missing {a settings file without an output range stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {"output_voltage_range 3.00 3.60" ""} $up_settings]]
+} -returnCodes error -match glob -result "*liberty.tcl: states no output_voltage_range"
+
+test liberty-settings-type {a type other than LH and HL stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {"type LH" "type LL"} $up_settings]]
+} -returnCodes error -match glob -result "*liberty.tcl: line 3: level_shifter_type is LH or HL, not 'LL'"
+
+test liberty-settings-no-file {a cell without a liberty.tcl has no settings} -body {
+    frlevel::liberty::cell_settings frl_abut
+} -returnCodes error -match glob -result "*cells/frl_abut/liberty.tcl: is missing: the cell has no Liberty settings"
+
+test liberty-settings-rail {a pin whose power pin is a ground stops the writer} -body {
+    refused cells/frl_lsup_dcvs/liberty.tcl "pin Y output VDDH VSS" "pin Y output IOVSS VSS"
+} -match glob -result {1 {*frl_lsup_dcvs/liberty.tcl: pin Y: IOVSS is not a primary_power port of frl_lsup_dcvs} 0}
+
+test liberty-write {every corner's library holds both converters and is named as corners.tcl says} -body {
+    set folder [made_up_workspace]
+    set result {}
+    foreach corner {tt ss ff} {
+        lassign [write_library $folder $corner] code output text
+        lappend result $code [string trim $output] [lindex [split $text \n] 0] \
+            [regexp -all -line {^  cell \((frl_lsup_dcvs|frl_lsdn)\) \{$} $text]
+    }
+    set result
+} -result {0 {wrote build/lib/frlevel_typ_1p20V_3p30V_25C.lib (frl_lsdn, frl_lsup_dcvs)} {/* written by frlevel: frlevel liberty tt */} 2\
+    0 {wrote build/lib/frlevel_slow_1p08V_3p00V_125C.lib (frl_lsdn, frl_lsup_dcvs)} {/* written by frlevel: frlevel liberty ss */} 2\
+    0 {wrote build/lib/frlevel_fast_1p32V_3p60V_m40C.lib (frl_lsdn, frl_lsup_dcvs)} {/* written by frlevel: frlevel liberty ff */} 2}
+
+test liberty-readers {OpenSTA and Yosys read every corner's library with no warning} -body {
+    set folder [made_up_workspace]
+    set complaints {}
+    foreach corner {tt ss ff} {
+        write_library $folder $corner
+        set name [dict get [frlevel::corners::read] corners $corner library]
+        lappend complaints {*}[readers_complain [file join $folder build lib $name.lib]]
+    }
+    set complaints
+} -result {}
+
+test liberty-header {the slow library states the slow corner's supplies and temperature} -body {
+    lassign [write_library [made_up_workspace] ss] code output text
+    regexp -all -inline -line {^  (?:nom_\w+|voltage_map|default_operating_conditions|\w+_unit)\M.*$} $text
+} -result {{  time_unit : "1ns";} {  voltage_unit : "1V";} {  current_unit : "1uA";}\
+    {  pulling_resistance_unit : "1kohm";} {  leakage_power_unit : "1pW";} {  capacitive_load_unit (1, pf);}\
+    {  nom_process : 1;} {  nom_temperature : 125;} {  nom_voltage : 1.08;}\
+    {  default_operating_conditions : frlevel_slow_1p08V_3p00V_125C;}\
+    {  voltage_map (VDDL, 1.08);} {  voltage_map (VDDH, 3);} {  voltage_map (VSS, 0);}}
+
+test liberty-cell {the down-converter's level-shifter attributes, supplies and leakage} -body {
+    lassign [write_library [made_up_workspace] tt] code output text
+    set start [string first "    area" $text [string first "  cell (frl_lsdn)" $text]]
+    set cell [string range $text $start [expr {[string first "    pin (Y)" $text $start] - 1}]]
+    regsub -all {\s+} [string trim $cell] " "
+} -result [regsub -all {\s+} {area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    pg_pin (VDDL) { pg_type : primary_power; voltage_name : VDDL; }
+    pg_pin (VDDH) { pg_type : primary_power; voltage_name : VDDH; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pg_pin (IOVSS) { pg_type : primary_ground; voltage_name : VSS; }
+    cell_leakage_power : 260;
+    leakage_power () { when : "!A"; related_pg_pin : VDDL; value : 480; }
+    leakage_power () { when : "!A"; related_pg_pin : VDDH; value : 2; }
+    leakage_power () { when : "A"; related_pg_pin : VDDL; value : 35; }
+    leakage_power () { when : "A"; related_pg_pin : VDDH; value : 3; }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      input_signal_level : VDDH;
+      level_shifter_data_pin : true;
+      capacitance : 0.00115;
+      rise_capacitance : 0.0012;
+      fall_capacitance : 0.0011;
+    }} " "]
+
+test liberty-arcs {the up-converter's output: function, arc, tables and one internal power group per supply} -body {
+    lassign [write_library [made_up_workspace] tt] code output text
+    set start [string first "  cell (frl_lsup_dcvs)" $text]
+    set pin [string range $text [string first "    pin (Y)" $text $start] end]
+    list [regexp -all -inline -line {^      (?:function|related_\w+|output_signal_level) .*$} $pin] \
+        [regexp -all -inline -line {^        (?:related_pin|related_pg_pin|timing_sense|timing_type) .*$} $pin] \
+        [lmap {line kind template} [regexp -all -inline -line {^        (\w+) \((\w+)\) \{$} $pin] {list $kind $template}] \
+        [regexp -line -inline {^          index_2 .*$} $pin] \
+        [regexp -line {^            "0.454, 0.4675, 0.49, 0.58, 0.715, 0.895", \\$} $pin]
+} -result {{{      function : "A";} {      related_power_pin : VDDH;} {      related_ground_pin : VSS;}\
+    {      output_signal_level : VDDH;}}\
+    {{        related_pin : "A";} {        timing_sense : positive_unate;} {        timing_type : combinational;}\
+    {        related_pin : "A";} {        related_pg_pin : VDDL;} {        related_pin : "A";} {        related_pg_pin : VDDH;}}\
+    {{cell_rise delay_template_6x6} {cell_fall delay_template_6x6} {rise_transition delay_template_6x6}\
+    {fall_transition delay_template_6x6} {rise_power energy_template_6x6} {fall_power energy_template_6x6}\
+    {rise_power energy_template_6x6} {fall_power energy_template_6x6}}\
+    {{          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");}} 1}
+
+test liberty-inverting {a characterisation that gives !A makes the arc negative unate} -body {
+    set folder [made_up_workspace]
+    rewrite [file join $folder build char tt frl_lsdn.json] {"function": "A"} {"function": "!A"}
+    lassign [write_library $folder tt] code output text
+    set start [string first "  cell (frl_lsdn)" $text]
+    set cell [string range $text $start [string first "  cell (frl_lsup_dcvs)" $text]]
+    list $code [regexp -all -inline -line {^      function .*$|^        timing_sense .*$} $cell]
+} -result {0 {{      function : "!A";} {        timing_sense : negative_unate;}}}
+
+# voltage ranges just past each end: ss has VDDL 1.08 and VDDH 3.00, ff 1.32 and 3.60
+test liberty-input-range-high {an input range ending 0.1 mV below ff's VDDL is refused for tt too} -body {
+    refused cells/frl_lsup_dcvs/liberty.tcl "input_voltage_range 1.08 1.32" "input_voltage_range 1.08 1.3199"
+} -match glob -result {1 {*frl_lsup_dcvs/liberty.tcl: cell frl_lsup_dcvs, corner ff: input_voltage_range 1.08 to 1.3199 V does not hold VDDL at 1.32 V} 0}
+
+test liberty-input-range-low {an input range starting 0.1 mV above ss's VDDL is refused} -body {
+    refused cells/frl_lsup_dcvs/liberty.tcl "input_voltage_range 1.08 1.32" "input_voltage_range 1.0801 1.32"
+} -match glob -result {1 {*frl_lsup_dcvs/liberty.tcl: cell frl_lsup_dcvs, corner ss: input_voltage_range 1.0801 to 1.32 V does not hold VDDL at 1.08 V} 0}
+
+test liberty-output-range-high {an output range ending 0.1 mV below ff's VDDH is refused} -body {
+    refused cells/frl_lsup_dcvs/liberty.tcl "output_voltage_range 3.00 3.60" "output_voltage_range 3.00 3.5999"
+} -match glob -result {1 {*frl_lsup_dcvs/liberty.tcl: cell frl_lsup_dcvs, corner ff: output_voltage_range 3.0 to 3.5999 V does not hold VDDH at 3.60 V} 0}
+
+test liberty-output-range-low {an output range starting 0.1 mV above ss's VDDH is refused} -body {
+    refused cells/frl_lsup_dcvs/liberty.tcl "output_voltage_range 3.00 3.60" "output_voltage_range 3.0001 3.60"
+} -match glob -result {1 {*frl_lsup_dcvs/liberty.tcl: cell frl_lsup_dcvs, corner ss: output_voltage_range 3.0001 to 3.6 V does not hold VDDH at 3.00 V} 0}
+
+test liberty-type-lh-down {LH given to the down-converter is refused} -body {
+    refused cells/frl_lsdn/liberty.tcl "level_shifter_type HL" "level_shifter_type LH"
+} -match glob -result {1 {*frl_lsdn/liberty.tcl: cell frl_lsdn, corner tt: level_shifter_type LH, but the input rail VDDH (3.30 V) is not below the output rail VDDL (1.20 V)} 0}
+
+test liberty-type-hl-up {HL given to the up-converter is refused} -body {
+    refused cells/frl_lsup_dcvs/liberty.tcl "level_shifter_type LH" "level_shifter_type HL"
+} -match glob -result {1 {*frl_lsup_dcvs/liberty.tcl: cell frl_lsup_dcvs, corner tt: level_shifter_type HL, but the input rail VDDL (1.20 V) is not above the output rail VDDH (3.30 V)} 0}
+
+test liberty-stale {a refused library leaves no library of an earlier run} -body {
+    set folder [made_up_workspace]
+    write_library $folder tt
+    rewrite [file join $folder cells frl_lsdn liberty.tcl] "level_shifter_type HL" "level_shifter_type LH"
+    lassign [write_library $folder tt] code output text
+    list $code [glob -nocomplain -tails -directory [file join $folder build lib] *]
+} -result {1 {}}
+
+test liberty-json-missing {a cell without characterisation at the corner stops the writer} -body {
+    set folder [made_up_workspace]
+    file delete [file join $folder build char tt frl_lsdn.json]
+    lassign [write_library $folder tt] code output text
+    list $code [lindex [split [string trim $output] \n] 0]
+} -match glob -result {1 {*build/char/tt/frl_lsdn.json: is missing: run frlevel char frl_lsdn tt}}
+
+test liberty-json-garbled {a JSON file cut short stops the writer} -body {
+    set folder [made_up_workspace]
+    set file [file join $folder build char tt frl_lsdn.json]
+    set text [frlevel::read_file $file]
+    set channel [open $file w]
+    puts -nonewline $channel [string range $text 0 [string first {"leakage_pw"} $text]]
+    close $channel
+    lassign [write_library $folder tt] code output text
+    list $code [lindex [split [string trim $output] \n] 0]
+} -match glob -result {1 {*build/char/tt/frl_lsdn.json: is not a JSON object}}
+
+test liberty-json-short-row {a delay row of five loads stops the writer} -body {
+    refused build/char/tt/frl_lsup_dcvs.json {[[0.434, 0.4475, 0.47, 0.56, 0.695, 0.875],} \
+        {[[0.434, 0.4475, 0.47, 0.56, 0.695],}
+} -match glob -result {1 {*build/char/tt/frl_lsup_dcvs.json: cell_rise_ns: row 1 must have 6 values, one for each load} 0}
+
+test liberty-json-rows {an energy table of five slews stops the writer} -body {
+    refused build/char/tt/frl_lsup_dcvs.json {,
+    [0.073008, 0.07332, 0.07384, 0.07592, 0.07904, 0.0832]]} "\]"
+} -match glob -result {1 {*build/char/tt/frl_lsup_dcvs.json: rise_energy_pj VDDH must have 6 rows, one for each slew} 0}
+
+test liberty-json-number {a table entry that is not a number stops the writer} -body {
+    refused build/char/tt/frl_lsup_dcvs.json {0.4475, 0.47,} {0.4475, "0.4x7",}
+} -match glob -result {1 {*build/char/tt/frl_lsup_dcvs.json: cell_rise_ns, row 1: '0.4x7' is not a number} 0}
+
+test liberty-json-key {a JSON file without the function stops the writer} -body {
+    refused build/char/tt/frl_lsup_dcvs.json {"function": "A",} ""
+} -match glob -result {1 {*build/char/tt/frl_lsup_dcvs.json: has no function} 0}
+
+test liberty-json-corner {a JSON file of another corner stops the writer} -body {
+    refused build/char/tt/frl_lsup_dcvs.json {"corner": "tt"} {"corner": "ss"}
+} -match glob -result {1 {*build/char/tt/frl_lsup_dcvs.json: corner is 'ss', but corners.tcl gives 'tt'} 0}
+
+test liberty-json-voltage {a JSON file of another VDDH stops the writer} -body {
+    refused build/char/tt/frl_lsdn.json {"vddh": 3.3} {"vddh": 3.0}
+} -match glob -result {1 {*build/char/tt/frl_lsdn.json: vddh is 3.0, but corner tt of corners.tcl has 3.30} 0}
+
+test liberty-json-rails {a JSON file whose input rail disagrees with liberty.tcl stops the writer} -body {
+    refused build/char/tt/frl_lsdn.json {"input_rail": "VDDH"} {"input_rail": "VDDL"}
+} -match glob -result {1 {*build/char/tt/frl_lsdn.json: input_rail is 'VDDL', but the cell's liberty.tcl gives 'VDDH'} 0}
+
+test liberty-json-supplies {energies of a supply that the cell lacks stop the writer} -body {
+    refused build/char/tt/frl_lsdn.json "\"fall_energy_pj\": \{\"VDDL\"" "\"fall_energy_pj\": \{\"VDDX\""
+} -match glob -result {1 {*build/char/tt/frl_lsdn.json: fall_energy_pj must hold exactly VDDL, VDDH} 0}
+
+test liberty-json-capacitance {an input capacitance of zero stops the writer} -body {
+    refused build/char/tt/frl_lsdn.json {"fall": 0.0011} {"fall": 0}
+} -match glob -result {1 {*build/char/tt/frl_lsdn.json: capacitance_pf fall: 0.0 is not above zero} 0}
+
+test liberty-no-lef {a cell without its LEF has no area, and stops the writer} -body {
+    set folder [made_up_workspace]
+    file delete [file join $folder build lef frl_lsup_dcvs.lef]
+    lassign [write_library $folder tt] code output text
+    list $code [lindex [split [string trim $output] \n] 0]
+} -match glob -result {1 {*build/lef/frl_lsup_dcvs.lef: is missing: run frlevel build frl_lsup_dcvs}}
+
+test liberty-corner {a corner that corners.tcl lacks stops the writer} -body {
+    run_frlevel [made_up_workspace] liberty nocorner
+} -match glob -result {1 {*corners.tcl: has no corner nocorner*}}
+
+cleanupTests
