@@ -46,6 +46,13 @@ comparison. `./frlevel size sg13g2_LevelUp` benches the kit's level-up on the sa
 extracted from the kit's layout (or from the kit's netlist with `-schematic`).
 `doc/sizing.rst` gives the bench and the figures that chose the sizes.
 
+`./frlevel liberty CORNER` writes `build/lib/LIBRARY.lib`, LIBRARY being the corner's
+`library` in `corners.tcl`, for every cell with a `cells/CELL/liberty.tcl`, from its
+characterisation `build/char/CORNER/CELL.json` and its LEF. `./frlevel verilog CELL`
+writes `build/verilog/CELL.v`: a converter's model with `specify` delays from the
+typical library, or an array's netlist of kit cells and converters. `doc/views.rst`
+gives the attributes of both views.
+
 ## Requirements
 
 - `signoff`, the machine's sign-off command. It is the project's sign-off: the project
@@ -53,7 +60,8 @@ extracted from the kit's layout (or from the kit's netlist with `-schematic`).
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending
   list, and is not a sign-off.
 - Magic and Netgen, KLayout with its Python module, ngspice, Tcl 8.6 with tcllib, and
-  python3 (3.11 or newer, for `tomllib`).
+  python3 (3.11 or newer, for `tomllib`). The tests also need OpenSTA (`sta`), Yosys and
+  Icarus Verilog.
 - `PDK_ROOT` naming the folder that holds `ihp-sg13g2`.
 
 `.ci/run` installs the Debian packages it needs, runs `make check` and prints the pending
@@ -71,6 +79,8 @@ Signoff judges the layouts in the kit's KLayout DRC deck, matches them to their 
 Magic and Netgen, checks the LEF against the layout, and extracts the netlists. The unit
 tests (`make test`, tcltest) cover the template reader against the kit's LEF, the corner
 settings against signoff's limits file, the build's handling of bad input, the sizing
-bench's arithmetic and failing steps, and the wiring sums against a netlist whose sums
-were worked by hand. Delays, Liberty, benches and the comparison are not built yet;
-`signoff/pending` lists them.
+bench's arithmetic and failing steps, the wiring sums against a netlist whose sums
+were worked by hand, the Liberty and Verilog writers on made-up characterisation (read
+by OpenSTA, Yosys and Icarus Verilog) and the delay reader against tables worked by
+hand. Characterisation, benches and the comparison are not built yet; `signoff/pending`
+lists them.
