@@ -39,7 +39,12 @@ proc frlevel::read_file {file} {
 }
 
 proc frlevel::usage {} {
-    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?\n       frlevel char CELL CORNER ?-j JOBS?"
+    return [join {
+        "usage: frlevel build CELL"
+        "       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
+        "       frlevel char CELL CORNER ?-j JOBS?"
+        "       frlevel liberty CORNER"
+        "       frlevel verilog CELL"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -52,6 +57,13 @@ proc frlevel::main {argv} {
                 return 2
             }
             set action [list build [lindex $arguments 0]]
+        }
+        liberty - verilog {
+            if {[llength $arguments] != 1} {
+                puts stderr [usage]
+                return 2
+            }
+            set action [list $command [lindex $arguments 0]]
         }
         size {
             if {[llength $arguments] < 1} {
