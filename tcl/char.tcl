@@ -98,17 +98,9 @@ proc frlevel::char {cell corner args} {
 # input and output pins and the supply of each, from the cell's Liberty settings
 proc frlevel::char::pins {cell} {
     set settings [liberty::cell_settings $cell]
-    set pins [dict create]
-    dict for {pin attributes} [dict get $settings pins] {
-        dict set pins [dict get $attributes direction] [dict create name $pin \
-            rail [dict get $attributes power]]
-    }
-    foreach direction {input output} {
-        if {![dict exists $pins $direction]} {
-            fail [path cells $cell liberty.tcl] "names no $direction pin"
-        }
-    }
-    return $pins
+    return [dict create \
+        input [dict create name [dict get $settings input] rail [dict get $settings input_rail]] \
+        output [dict create name [dict get $settings output] rail [dict get $settings output_rail]]]
 }
 
 # supplies, input source and load around the extracted cell
