@@ -39,7 +39,7 @@ proc frlevel::read_file {file} {
 }
 
 proc frlevel::usage {} {
-    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
+    return "usage: frlevel build CELL\n       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?\n       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"
 }
 
 proc frlevel::main {argv} {
@@ -59,6 +59,13 @@ proc frlevel::main {argv} {
                 return 2
             }
             set action [list size {*}$arguments]
+        }
+        onepoint {
+            if {[llength $arguments] < 2} {
+                puts stderr [usage]
+                return 2
+            }
+            set action [list onepoint {*}$arguments]
         }
         default {
             puts stderr [usage]

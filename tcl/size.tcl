@@ -97,9 +97,7 @@ proc frlevel::size {cell args} {
         }
     }
 
-    set kit [dict get $slice kit]
-    set ::env(PDK) $kit
-    set spiceinit "[read_file [file join [kit_dir $kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+    set spiceinit [size::spiceinit [dict get $slice kit]]
     set folders {}
     dict for {name values} $conditions {
         set folder [path build size $cell $netlist $name]
@@ -333,6 +331,12 @@ proc frlevel::size::deck {title values rails elements thin inner} {
     return [join $lines \n]\n
 }
 
+# the kit's .spiceinit with one thread a run; PDK names the kit for the model paths
+proc frlevel::size::spiceinit {kit} {
+    set ::env(PDK) $kit
+    return "[read_file [file join [kit_dir $kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+}
+
 # ngspice in each folder, up to jobs at once; returns the folders whose run failed
 proc frlevel::size::simulate {folders jobs} {
     variable running 0
@@ -393,14 +397,7 @@ proc frlevel::size::report {conditions folders rails inner failed {out stdout}} 
             puts stderr "$name: ngspice failed, see $folder/ngspice.log"
             set status 1
         }
-        set figures [dict create]
-        set log [file join $folder ngspice.log]
-        set text [expr {[file exists $log] ? [read_file $log] : ""}]
-        foreach line [split $text \n] {
-            if {[regexp {^frl (\S+) (\S+)$} $line -> key number] && [string is double -strict $number]} {
-                dict set figures $key $number
-            }
-        }
+        set figures [figures $folder]
         set missing [lmap key $keys {expr {[dict exists $figures $key] ? [continue] : $key}}]
         if {[llength $missing]} {
             puts stderr "$name: missing [join $missing {, }], see $folder/ngspice.log"
@@ -440,6 +437,19 @@ proc frlevel::size::report {conditions folders rails inner failed {out stdout}} 
         puts $out [join [lmap word $row {format %-14s $word}] ""]
     }
     return $status
+}
+
+# the "frl KEY NUMBER" lines of a run's log; a line whose number is garbled is left out
+proc frlevel::size::figures {folder} {
+    set figures [dict create]
+    set log [file join $folder ngspice.log]
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    foreach line [split $text \n] {
+        if {[regexp {^frl (\S+) (\S+)$} $line -> key number] && [string is double -strict $number]} {
+            dict set figures $key $number
+        }
+    }
+    return $figures
 }
 
 proc frlevel::size::figure {figures key format {scale 1}} {

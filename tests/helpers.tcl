@@ -91,3 +91,29 @@ proc rewrite {file from to} {
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
 }
+
+# a signoff configuration in the workspace that lists the given cells, with the schematic
+# of one of them replaced by the given text
+proc signoff_config {folder cells {replace {}}} {
+    file mkdir [file join $folder signoff]
+    file copy [file join $::root signoff frlevel.limits.toml] [file join $folder signoff]
+    set schematic "cells/{cell}/{cell}.cdl"
+    if {[llength $replace]} {
+        lassign $replace cell text
+        set channel [open [file join $folder cells $cell other.cdl] w]
+        puts -nonewline $channel $text
+        close $channel
+        set schematic "cells/{cell}/other.cdl"
+    }
+    set channel [open [file join $folder signoff case.toml] w]
+    puts $channel "include = \"signoff/frlevel.limits.toml\""
+    puts $channel "\[library\]"
+    puts $channel "cells = \[[join [lmap cell $cells {format {"%s"} $cell}] {, }]\]"
+    puts $channel "layout = \"build/gds/{cell}.gds\""
+    puts $channel "schematic = \"$schematic\""
+    puts $channel "lef = \[\"build/lef/{cell}.lef\"\]"
+    puts $channel "row = false"
+    puts $channel "joined = \[\"VDDL\", \"VDDH\", \"VSS\", \"IOVSS\"\]"
+    puts $channel "bias = {VDDL = \"vdd\", VDDH = \"vddh\", IOVSS = \"0\"}"
+    close $channel
+}

@@ -1,0 +1,545 @@
+# frlevel onepoint CELL CORNER: figures of the characterisation that signoff does not
+# simulate again, checked at one table point (doc/characterisation.rst)
+
+namespace eval frlevel::onepoint {
+    namespace path ::frlevel
+
+    # table point: input slew (10 to 90%) in ns and load in pF
+    variable slew 0.1
+    variable load 0.03
+    variable tolerance 0.05
+
+    # input capacitance over the hand figure from gate areas and wiring
+    variable band {0.6 1.6}
+
+    # toggle run: period and maximum step, in s
+    variable period 10e-9
+    variable step 5e-12
+
+    # leakage run: supplies and A ramp up over the first ns; the current is averaged
+    # over the second half, whose two quarters must agree within settle
+    variable hold 1e-6
+    variable settle 0.01
+
+    variable epsilon0 8.854e-12
+    variable oxide_permittivity 3.9
+}
+
+proc frlevel::onepoint {cell corner args} {
+    set jobs [exec nproc]
+    set file [path build char $corner $cell.json]
+    for {set index 0} {$index < [llength $args]} {incr index} {
+        set word [lindex $args $index]
+        if {$word eq "-j"} {
+            set count [lindex $args [incr index]]
+            if {![string is integer -strict $count] || $count < 1} {
+                fail -j "takes a count of runs at once, not '$count'"
+            }
+            set jobs [expr {min($jobs, $count)}]
+        } elseif {$word eq "-json"} {
+            set file [file normalize [lindex $args [incr index]]]
+        } else {
+            fail $word "is no option of frlevel onepoint"
+        }
+    }
+    set char [onepoint::read_char $file]
+    foreach {key value} [list cell $cell corner $corner] {
+        if {[dict get $char $key] ne $value} {
+            fail $file "is for $key [dict get $char $key], not $value"
+        }
+    }
+    return [onepoint::check $file $jobs]
+}
+
+# the characterisation at the table point against the second simulation, and the input
+# capacitance against the hand figure; prints a table and returns 1 if any row fails
+proc frlevel::onepoint::check {file {jobs 2} {out stdout}} {
+    variable slew
+    variable load
+    set char [read_char $file]
+    set cell [dict get $char cell]
+    set corner [dict get $char corner]
+
+    # the run's conditions are the corner's, never the file's alone
+    set settings [corners::read]
+    if {![dict exists $settings corners $corner]} {
+        fail [path corners.tcl] "has no corner $corner"
+    }
+    set values [dict get $settings corners $corner]
+    foreach key {process vddl vddh temp} {
+        if {![corners::same [dict get $char $key] [dict get $values $key]]} {
+            fail $file "$key is [dict get $char $key], but corner $corner has [dict get $values $key]"
+        }
+    }
+    if {[list [dict get $char input] [dict get $char output]] ne {A Y}} {
+        fail $file "input and output are not A and Y"
+    }
+    set rails [list [dict get $char input_rail] [dict get $char output_rail]]
+    if {$rails ni {{VDDL VDDH} {VDDH VDDL}}} {
+        fail $file "rails [join $rails] are not VDDL and VDDH"
+    }
+
+    set netlist [extracted::read [path [dict get $char netlist]] $cell]
+    if {[lsort [dict get $netlist ports]] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
+        fail [path [dict get $char netlist]] "ports of $cell are not A Y VDDL VDDH VSS IOVSS"
+    }
+    set kit [dict get [template::read [path template pad_slice.tcl]] kit]
+    set hand [hand [path cells $cell $cell.cdl] $cell A $netlist $kit [dict get $values process]]
+
+    set folder [path build onepoint $corner $cell]
+    set second [simulate $netlist $kit $values $rails $folder $jobs]
+
+    puts $out "one-point check of $cell at $corner: slew $slew ns, load $load pF"
+    puts $out "netlist: [dict get $char netlist], characterisation: [string map [list [path]/ {}] $file]"
+    set status [report $char $second $hand $out]
+    return $status
+}
+
+# reading the characterisation
+
+# the figures of a characterisation file at the table point, in volts, watts, joules and
+# farads
+proc frlevel::onepoint::read_char {file} {
+    variable slew
+    variable load
+    package require json
+    if {![file readable $file]} {
+        fail $file "cannot be read; run frlevel char first"
+    }
+    set text [read_file $file]
+
+    # tcllib's reader takes 1.2x as 1.2, so every word outside a string must be a JSON
+    # number or literal first
+    regsub -all {"(?:[^"\\]|\\.)*"} $text {""} bare
+    foreach word [regexp -all -inline {[^\s\[\]{}:,]+} $bare] {
+        if {$word ne {""} && $word ni {true false null}
+                && ![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $word]} {
+            fail $file "holds '$word', which is not a JSON number"
+        }
+    }
+    if {[catch {json::json2dict $text} data]} {
+        fail $file "cannot be read as JSON: $data"
+    }
+
+    set char [dict create]
+    foreach key {cell corner process netlist input output input_rail output_rail function} {
+        dict set char $key [entry $data $file $key]
+    }
+    foreach key {temp vddl vddh} {
+        dict set char $key [number $data $file $key]
+    }
+    if {[dict get $char function] ni {A !A}} {
+        fail $file "function is '[dict get $char function]', not A or !A"
+    }
+
+    set row [grid_index $data $file slews_ns $slew]
+    set column [grid_index $data $file loads_pf $load]
+    set rows [llength [entry $data $file slews_ns]]
+    set columns [llength [entry $data $file loads_pf]]
+    foreach supply {VDDL VDDH} {
+        set sum 0.0
+        foreach edge {rise fall} {
+            set table [entry $data $file ${edge}_energy_pj $supply]
+            if {[llength $table] != $rows || [lsearch -not -exact [lmap line $table {llength $line}] $columns] >= 0} {
+                fail $file "${edge}_energy_pj.$supply is not $rows rows of $columns"
+            }
+            set value [lindex $table $row $column]
+            if {![string is double -strict $value]} {
+                fail $file "${edge}_energy_pj.$supply at slew $slew ns, load $load pF is not a number: '$value'"
+            }
+            set sum [expr {$sum + $value * 1e-12}]
+        }
+        dict set char energy $supply $sum
+        foreach state {low high} {
+            dict set char leakage $state $supply [expr {[number $data $file leakage_pw $state $supply] * 1e-12}]
+        }
+    }
+    foreach edge {rise fall} {
+        dict set char capacitance $edge [expr {[number $data $file capacitance_pf $edge] * 1e-12}]
+    }
+    return $char
+}
+
+proc frlevel::onepoint::entry {data file args} {
+    set value $data
+    foreach key $args {
+        if {[catch {dict exists $value $key} found] || !$found} {
+            fail $file "has no [join $args .]"
+        }
+        set value [dict get $value $key]
+    }
+    return $value
+}
+
+proc frlevel::onepoint::number {data file args} {
+    set value [entry $data $file {*}$args]
+    if {![string is double -strict $value]} {
+        fail $file "[join $args .] is not a number: '$value'"
+    }
+    return $value
+}
+
+proc frlevel::onepoint::grid_index {data file key wanted} {
+    set index 0
+    foreach value [entry $data $file $key] {
+        if {![string is double -strict $value]} {
+            fail $file "$key holds '$value', which is not a number"
+        }
+        if {abs($value - $wanted) < 1e-9} {
+            return $index
+        }
+        incr index
+    }
+    fail $file "$key has no point at $wanted"
+}
+
+# hand figure of the input capacitance
+
+# oxide thickness of a kit device at a process corner, in m: the model card's toxo times
+# the corner's factor
+proc frlevel::onepoint::oxide {kit model process} {
+    if {![regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model -> thickness type]} {
+        fail $model "is not a kit transistor"
+    }
+    set models [file join [kit_dir $kit] libs.tech ngspice models]
+    set card sg13g2_${thickness}_${type}_psp
+    set file [file join $models sg13g2_mos${thickness}_parm.lib]
+    set base ""
+    foreach entry [cdl::lines $file] {
+        lassign $entry number line words
+        if {[string tolower [lindex $words 0]] eq ".model" && [lindex $words 1] eq $card} {
+            if {![regexp {\mtoxo\s*=\s*'?\s*([0-9.eE+-]+)\s*\*\s*(\w+)\s*'} $line -> base factor_name]
+                || ![string is double -strict $base]} {
+                fail $file "line $number: cannot read toxo of $card"
+            }
+            break
+        }
+    }
+    if {$base eq ""} {
+        fail $file "has no model $card"
+    }
+
+    set file [file join $models cornerMOS${thickness}.lib]
+    set inside 0
+    foreach entry [cdl::lines $file] {
+        lassign $entry number line words
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".lib"} {
+            set inside [expr {[lindex $words 1] eq "mos_$process"}]
+        } elseif {$head eq ".endl"} {
+            set inside 0
+        } elseif {$inside && $head eq ".param" && [regexp {^\S+\s+(\w+)\s*=\s*(\S+)} $line -> name value]
+                && $name eq $factor_name} {
+            if {![string is double -strict $value]} {
+                fail $file "line $number: $name is not a number: '$value'"
+            }
+            return [expr {$base * $value}]
+        }
+    }
+    fail $file "section mos_$process has no $factor_name"
+}
+
+# every gate on the net, as W L m times the oxide capacitance per area, and the net's
+# wiring capacitance in the extracted netlist
+proc frlevel::onepoint::hand {cdl cell net netlist kit process} {
+    variable epsilon0
+    variable oxide_permittivity
+    set devices {}
+    set gates 0.0
+    dict for {name device} [dict get [cdl::read $cdl $cell] devices] {
+        if {[dict get $device g] ne $net} {
+            continue
+        }
+        set model [dict get $device model]
+        set tox [oxide $kit $model $process]
+        set cox [expr {$oxide_permittivity * $epsilon0 / $tox}]
+        set area [expr {[dict get $device w] * [dict get $device l] * [dict get $device m]}]
+        set capacitance [expr {$area * 1e-12 * $cox}]
+        lappend devices [dict create name $name model $model area $area tox $tox cox $cox capacitance $capacitance]
+        set gates [expr {$gates + $capacitance}]
+    }
+    if {![llength $devices]} {
+        fail $cdl "$cell has no gate on $net"
+    }
+    set totals [dict get [extracted::wiring $netlist] totals]
+    if {![dict exists $totals $net]} {
+        fail $net "has no wiring capacitance in the extracted netlist"
+    }
+    set wiring [dict get $totals $net]
+    return [dict create devices $devices gates $gates wiring $wiring total [expr {$gates + $wiring}]]
+}
+
+# the second simulation
+
+proc frlevel::onepoint::simulate {netlist kit values rails folder jobs} {
+    set elements [dict get [size::extracted_elements $netlist] lines]
+    set folders [dict create]
+    foreach {name body} [list \
+            leakage_low [leakage_deck $elements $values $rails 0] \
+            leakage_high [leakage_deck $elements $values $rails 1] \
+            toggle [toggle_deck $elements $values $rails]] {
+        set run [file join $folder $name]
+        file delete -force $run
+        file mkdir $run
+        foreach {target text} [list .spiceinit [size::spiceinit $kit] deck.sp $body] {
+            set channel [open [file join $run $target] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        dict set folders $name $run
+    }
+    set failed [size::simulate [dict values $folders] $jobs]
+    foreach run $failed {
+        fail [file join $run ngspice.log] "ngspice failed"
+    }
+    return [measure $folders $values $rails]
+}
+
+proc frlevel::onepoint::header {title elements values} {
+    variable load
+    return [list $title \
+        ".lib cornerMOSlv.lib mos_[dict get $values process]" \
+        ".lib cornerMOShv.lib mos_[dict get $values process]" \
+        ".temp [dict get $values temp]" \
+        {*}$elements \
+        "cl y 0 [format %g [expr {$load * 1e-12}]]" \
+        "vss vss 0 0" \
+        "viovss iovss 0 0"]
+}
+
+# the supplies and A rise together from 0, and the cell settles into the state that A
+# holds; gear integration, because trapezoidal ringing puts nA of noise on a pA current
+proc frlevel::onepoint::leakage_deck {elements values rails high} {
+    variable hold
+    set in [dict get $values [string tolower [lindex $rails 0]]]
+    set state [expr {$high ? "high" : "low"}]
+    set lines [header "one-point leakage, A $state" $elements $values]
+    foreach supply {vddl vddh} {
+        lappend lines "$supply $supply 0 pwl(0 0 1n [dict get $values $supply])"
+    }
+    set half [expr {$hold / 2}]
+    set quarter [expr {$hold * 3 / 4}]
+    lappend lines "va a 0 pwl(0 0 1n [expr {$high ? $in : 0}])" \
+        .option\ method=gear .control "tran 5n [format %g $hold] 0 5n"
+    foreach supply {vddl vddh} {
+        lappend lines \
+            "meas tran first_$supply integ i($supply) from=[format %g $half] to=[format %g $quarter]" \
+            "meas tran second_$supply integ i($supply) from=[format %g $quarter] to=[format %g $hold]" \
+            "echo frl first_$supply \$&first_$supply" "echo frl second_$supply \$&second_$supply"
+    }
+    lappend lines "meas tran y_end find v(y) at=[format %g $hold]" "echo frl y_end \$&y_end" .endc .end
+    return [join $lines \n]\n
+}
+
+# A toggles from a settled low; the second period is measured, one ns before its rising
+# edge to one ns before the next period's
+proc frlevel::onepoint::toggle_deck {elements values rails} {
+    variable slew
+    variable period
+    variable step
+    set in [dict get $values [string tolower [lindex $rails 0]]]
+    set ramp [expr {$slew * 1e-9 / 0.8}]
+    set start [expr {$period + 1e-9}]
+    set middle [expr {$start + $period / 2}]
+    set stop [expr {$start + $period}]
+    set lines [header "one-point energy, A toggled" $elements $values]
+    foreach supply {vddl vddh} {
+        lappend lines "$supply $supply 0 [dict get $values $supply]"
+    }
+    lappend lines [format "va a 0 pulse(0 %g 2n %g %g %g %g)" $in $ramp $ramp [expr {$period / 2 - $ramp}] $period] \
+        .control [format "tran %g %g 0 %g" $step [expr {$stop + 1e-9}] $step]
+    foreach supply {vddl vddh} {
+        lappend lines "meas tran charge_$supply integ i($supply) from=[format %g $start] to=[format %g $stop]" \
+            "echo frl charge_$supply \$&charge_$supply"
+    }
+    lappend lines \
+        "meas tran charge_rise integ i(va) from=[format %g $start] to=[format %g $middle]" \
+        "meas tran charge_fall integ i(va) from=[format %g $middle] to=[format %g $stop]" \
+        "meas tran y_rise find v(y) at=[format %g $middle]" \
+        "meas tran y_fall find v(y) at=[format %g $stop]"
+    foreach key {charge_rise charge_fall y_rise y_fall} {
+        lappend lines "echo frl $key \$&$key"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# figures of the three runs: a supply current is -i(source); energies less leakage and,
+# on the output's rail, less C V^2 of the load
+proc frlevel::onepoint::measure {folders values rails} {
+    variable hold
+    variable settle
+    variable period
+    variable load
+    lassign $rails in_rail out_rail
+    set in [dict get $values [string tolower $in_rail]]
+    set out [dict get $values [string tolower $out_rail]]
+    set result [dict create]
+
+    set levels {}
+    foreach state {low high} {
+        set folder [dict get $folders leakage_$state]
+        set figures [figures $folder {first_vddl second_vddl first_vddh second_vddh y_end}]
+        foreach supply {VDDL VDDH} {
+            set name [string tolower $supply]
+            set first [expr {-[dict get $figures first_$name] / ($hold / 4)}]
+            set second [expr {-[dict get $figures second_$name] / ($hold / 4)}]
+            if {abs($first - $second) > $settle * max(abs($first), abs($second)) + 1e-15} {
+                fail [file join $folder ngspice.log] [format "%s has not settled: %.4g A, then %.4g A" \
+                    $supply $first $second]
+            }
+            dict set result leakage $state $supply [expr {($first + $second) / 2 * [dict get $values $name]}]
+        }
+        lappend levels [level [dict get $figures y_end] $out]
+    }
+    dict set result function [logic {*}$levels]
+
+    set folder [dict get $folders toggle]
+    set figures [figures $folder {charge_vddl charge_vddh charge_rise charge_fall y_rise y_fall}]
+    dict set result toggled [logic [level [dict get $figures y_fall] $out] [level [dict get $figures y_rise] $out]]
+    foreach supply {VDDL VDDH} {
+        set name [string tolower $supply]
+        set voltage [dict get $values $name]
+        set leakage [expr {([dict get $result leakage low $supply] + [dict get $result leakage high $supply]) / 2}]
+        set energy [expr {-[dict get $figures charge_$name] * $voltage - $leakage * $period}]
+        if {$supply eq $out_rail} {
+            set energy [expr {$energy - $load * 1e-12 * $out * $out}]
+        }
+        dict set result energy $supply $energy
+    }
+    dict set result capacitance rise [expr {-[dict get $figures charge_rise] / $in}]
+    dict set result capacitance fall [expr {[dict get $figures charge_fall] / $in}]
+    return $result
+}
+
+# the wanted figures of a run's log, each a number
+proc frlevel::onepoint::figures {folder keys} {
+    set figures [size::figures $folder]
+    set missing [lmap key $keys {expr {[dict exists $figures $key] ? [continue] : $key}}]
+    if {[llength $missing]} {
+        fail [file join $folder ngspice.log] "gives no number for [join $missing {, }]"
+    }
+    return $figures
+}
+
+proc frlevel::onepoint::level {voltage rail} {
+    if {$voltage < 0.1 * $rail} {
+        return 0
+    }
+    if {$voltage > 0.9 * $rail} {
+        return 1
+    }
+    return x
+}
+
+# Y's function of A from Y with A low and with A high
+proc frlevel::onepoint::logic {low high} {
+    switch -- "$low$high" {
+        01 { return A }
+        10 { return !A }
+        default { return none }
+    }
+}
+
+# comparison and report
+
+# rows of figure, supply, characterisation, second run, difference and verdict; the
+# difference is taken over the second run's figure
+proc frlevel::onepoint::compare {char second} {
+    variable tolerance
+    set rows {}
+    foreach {label key} {"leakage, A low" {leakage low} "leakage, A high" {leakage high} "energy, rise + fall" energy} {
+        foreach supply {VDDL VDDH} {
+            set theirs [dict get $char {*}$key $supply]
+            set ours [dict get $second {*}$key $supply]
+            if {$ours == 0} {
+                set difference Inf
+            } else {
+                set difference [expr {($theirs - $ours) / abs($ours)}]
+            }
+            set verdict [expr {$difference ne "Inf" && abs($difference) <= $tolerance ? "pass" : "fail"}]
+            lappend rows [list $label $supply $theirs $ours $difference $verdict]
+        }
+    }
+    return $rows
+}
+
+# the row whose difference is largest in magnitude
+proc frlevel::onepoint::worst {rows} {
+    set worst {}
+    foreach row $rows {
+        set difference [lindex $row 4]
+        if {$worst eq "" || $difference eq "Inf" || ([lindex $worst 4] ne "Inf" && abs($difference) > abs([lindex $worst 4]))} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+# the input capacitance of each edge over the hand figure, from the characterisation and
+# from the second run
+proc frlevel::onepoint::ratios {char second hand} {
+    variable band
+    lassign $band low high
+    set rows {}
+    foreach {source figures} [list characterisation $char "second run" $second] {
+        foreach edge {rise fall} {
+            set value [dict get $figures capacitance $edge]
+            set ratio [expr {$value / [dict get $hand total]}]
+            lappend rows [list $source $edge $value $ratio [expr {$ratio >= $low && $ratio <= $high ? "pass" : "fail"}]]
+        }
+    }
+    return $rows
+}
+
+proc frlevel::onepoint::report {char second hand out} {
+    variable tolerance
+    variable band
+    set status 0
+    puts $out [format "%-20s %-6s %14s %14s %11s  %s" figure supply characterisation "second run" difference verdict]
+    set rows [compare $char $second]
+    foreach row $rows {
+        lassign $row label supply theirs ours difference verdict
+        set unit [expr {[string match energy* $label] ? "fJ" : "pW"}]
+        set scale [expr {$unit eq "fJ" ? 1e15 : 1e12}]
+        puts $out [format "%-20s %-6s %11.3f %s %11.3f %s %10s  %s" $label $supply [expr {$theirs * $scale}] $unit \
+            [expr {$ours * $scale}] $unit [percent $difference] $verdict]
+        if {$verdict ne "pass"} {
+            set status 1
+        }
+    }
+    lassign [worst $rows] label supply theirs ours difference
+    puts $out "largest difference: [percent $difference] ($label, $supply), limit [format %g [expr {$tolerance * 100}]]%"
+
+    foreach {label key} {function function "Y toggled as" toggled} {
+        set verdict [expr {[dict get $second $key] eq [dict get $char function] ? "pass" : "fail"}]
+        puts $out [format "%-20s %-6s %14s %14s %11s  %s" $label "" [dict get $char function] [dict get $second $key] "" $verdict]
+        if {$verdict ne "pass"} {
+            set status 1
+        }
+    }
+
+    puts $out "input capacitance of A by hand (fF):"
+    foreach device [dict get $hand devices] {
+        puts $out [format "  %-4s %-13s %6.3f um2 x %6.3f fF/um2 (tox %.4g nm) = %6.3f" [dict get $device name] \
+            [dict get $device model] [dict get $device area] [expr {[dict get $device cox] * 1e3}] \
+            [expr {[dict get $device tox] * 1e9}] [expr {[dict get $device capacitance] * 1e15}]]
+    }
+    puts $out [format "  wiring %.3f, total %.3f" [expr {[dict get $hand wiring] * 1e15}] [expr {[dict get $hand total] * 1e15}]]
+    foreach row [ratios $char $second $hand] {
+        lassign $row source edge value ratio verdict
+        puts $out [format "  %-16s %-4s %7.3f fF, %.3f of the hand figure (band %s to %s)  %s" \
+            $source $edge [expr {$value * 1e15}] $ratio {*}$band $verdict]
+        if {$verdict ne "pass"} {
+            set status 1
+        }
+    }
+    return $status
+}
+
+proc frlevel::onepoint::percent {difference} {
+    if {$difference eq "Inf"} {
+        return "no figure"
+    }
+    return [format %+.2f%% [expr {$difference * 100}]]
+}

@@ -1,0 +1,319 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set onepoint [file join $::cases onepoint]
+set base [file join $onepoint frl_lsup_dcvs_tt.json]
+
+# the base case with one text replaced, as read
+proc char_with {from to} {
+    set file [file join [scratch] frl_lsup_dcvs_tt.json]
+    file copy $::base $file
+    rewrite $file $from $to
+    return [frlevel::onepoint::read_char $file]
+}
+
+# second-run figures equal to the base case's, with some scaled: key path, then factor
+set base_char [frlevel::onepoint::read_char $base]
+proc second {args} {
+    set char $::base_char
+    set second [dict create function A toggled A]
+    foreach key {leakage energy capacitance} {
+        dict set second $key [dict get $char $key]
+    }
+    foreach {key factor} $args {
+        dict set second {*}$key [expr {[dict get $second {*}$key] * $factor}]
+    }
+    return $second
+}
+
+proc verdict {rows label supply} {
+    foreach row $rows {
+        if {[lindex $row 0] eq $label && [lindex $row 1] eq $supply} {
+            return [lindex $row 5]
+        }
+    }
+    error "no row $label $supply"
+}
+
+test onepoint-read {the point is slew 0.1 ns, load 0.03 pF; energy is rise plus fall: 9 + 8 fJ on VDDL, 300 + 200 fJ on VDDH} -body {
+    set char $base_char
+    list [format %.1f [expr {[dict get $char energy VDDL] * 1e15}]] [format %.1f [expr {[dict get $char energy VDDH] * 1e15}]] \
+        [format %.1f [expr {[dict get $char leakage low VDDL] * 1e12}]] [format %.1f [expr {[dict get $char leakage high VDDH] * 1e12}]] \
+        [format %.1f [expr {[dict get $char capacitance fall] * 1e15}]] [dict get $char function]
+} -result {17.0 500.0 100.0 1.0 21.0 A}
+
+# 5.01% over and under the second run's 2 pW, 100 pW, 17 fJ and 500 fJ, and 4.99% within
+foreach {name from to label supply result} {
+    leakage-vddh-over {"VDDH": 2.000} {"VDDH": 2.1002} {leakage, A low} VDDH fail
+    leakage-vddh-under {"VDDH": 2.000} {"VDDH": 1.8998} {leakage, A low} VDDH fail
+    leakage-vddh-within {"VDDH": 2.000} {"VDDH": 2.0998} {leakage, A low} VDDH pass
+    leakage-vddl-over {"VDDL": 100.0} {"VDDL": 105.01} {leakage, A low} VDDL fail
+    leakage-vddl-under {"VDDL": 100.0} {"VDDL": 94.99} {leakage, A low} VDDL fail
+    leakage-vddl-within {"VDDL": 100.0} {"VDDL": 95.01} {leakage, A low} VDDL pass
+    energy-vddl-over 0.0090 0.0098517 {energy, rise + fall} VDDL fail
+    energy-vddl-under 0.0090 0.0081483 {energy, rise + fall} VDDL fail
+    energy-vddl-within 0.0090 0.0081517 {energy, rise + fall} VDDL pass
+    energy-vddh-over 0.2000 0.22505 {energy, rise + fall} VDDH fail
+    energy-vddh-under 0.2000 0.17495 {energy, rise + fall} VDDH fail
+    energy-vddh-within 0.2000 0.17505 {energy, rise + fall} VDDH pass
+} {
+    test onepoint-$name "the characterisation's $label on $supply read as $to in place of $from: $result" -body {
+        set rows [frlevel::onepoint::compare [char_with $from $to] [second]]
+        list [verdict $rows $label $supply] [lsort -unique [lmap row $rows {
+            expr {[lindex $row 0] eq $label && [lindex $row 1] eq $supply ? [continue] : [lindex $row 5]}
+        }]]
+    } -result [list $result pass]
+}
+
+test onepoint-leakage-high {each state is compared: VDDH with A high 5.01% over its 1 pW fails} -body {
+    verdict [frlevel::onepoint::compare [char_with {"VDDH": 1.000} {"VDDH": 1.0501}] [second]] {leakage, A high} VDDH
+} -result fail
+
+test onepoint-worst-vddh {VDDL 3% and VDDH 4% apart: VDDH is the largest difference} -body {
+    set rows [frlevel::onepoint::compare $base_char [second {energy VDDL} 1.03 {energy VDDH} 0.96]]
+    lrange [frlevel::onepoint::worst $rows] 0 1
+} -result {{energy, rise + fall} VDDH}
+
+test onepoint-worst-vddl {VDDL 4% and VDDH 3% apart: VDDL is the largest difference} -body {
+    set rows [frlevel::onepoint::compare $base_char [second {energy VDDL} 0.96 {energy VDDH} 1.03]]
+    lrange [frlevel::onepoint::worst $rows] 0 1
+} -result {{energy, rise + fall} VDDL}
+
+test onepoint-zero-second {a second-run figure of zero cannot be compared and fails} -body {
+    set rows [frlevel::onepoint::compare $base_char [second {leakage high VDDL} 0]]
+    list [verdict $rows {leakage, A high} VDDL] [lrange [frlevel::onepoint::worst $rows] 0 1]
+} -result {fail {{leakage, A high} VDDL}}
+
+test onepoint-missing-key {a characterisation without the VDDH leakage with A high fails} -body {
+    frlevel::onepoint::read_char [file join $onepoint missing_key.json]
+} -returnCodes error -match glob -result "*missing_key.json: has no leakage_pw.high.VDDH"
+
+test onepoint-garbled-number {a garbled number fails, although tcllib's reader would take 2.0x0 as 2.0} -body {
+    frlevel::onepoint::read_char [file join $onepoint garbled_number.json]
+} -returnCodes error -match glob -result "*garbled_number.json: holds '2.0x0', which is not a JSON number"
+
+test onepoint-cut-short {a file cut short fails} -body {
+    char_with "1.000\}\}" "1.000\}"
+} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: cannot be read as JSON: *"
+
+test onepoint-quoted-number {a table entry that is text, not a number, fails} -body {
+    char_with 0.3000 {"0,3"}
+} -returnCodes error -match glob -result "*rise_energy_pj.VDDH at slew 0.1 ns, load 0.03 pF is not a number: '0,3'"
+
+test onepoint-no-point {a grid without the 0.1 ns slew fails} -body {
+    char_with {[0.02, 0.05, 0.1, 0.2} {[0.02, 0.05, 0.12, 0.2}
+} -returnCodes error -match glob -result "*slews_ns has no point at 0.1"
+
+test onepoint-short-table {a table with a row short fails} -body {
+    char_with {0.0061, 0.0073, 0.0085, 0.0098, 0.0110, 0.0122} {0.0061, 0.0073, 0.0085, 0.0098, 0.0110}
+} -returnCodes error -match glob -result "*rise_energy_pj.VDDL is not 6 rows of 6"
+
+test onepoint-missing-file {a characterisation that does not exist fails} -body {
+    frlevel::onepoint::read_char [file join $onepoint nothing.json]
+} -returnCodes error -match glob -result "*nothing.json: cannot be read; run frlevel char first"
+
+test onepoint-corner-differs {a characterisation whose VDDL is not the corner's fails before any run} -body {
+    set file [file join [scratch] frl_lsup_dcvs_tt.json]
+    file copy $base $file
+    rewrite $file {"vddl": 1.2} {"vddl": 1.32}
+    frlevel::onepoint::check $file
+} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: vddl is 1.32, but corner tt has 1.20"
+
+# the input capacitance band, against a hand figure of 20 fF
+foreach {name value result} {low-past 11.99 fail low-within 12.01 pass high-within 31.99 pass high-past 32.01 fail} {
+    test onepoint-band-$name "an input capacitance of $value fF is [expr {$value / 20}] of a 20 fF hand figure: $result" -body {
+        set char [dict create capacitance [dict create rise [expr {$value * 1e-15}] fall 20e-15]]
+        set rows [frlevel::onepoint::ratios $char [second] [dict create total 20e-15]]
+        list [lindex $rows 0 4] [lindex $rows 1 4]
+    } -result [list $result pass]
+}
+
+test onepoint-oxide {tox of sg13_lv_nmos is the card's 2.2404 nm at tt and 1.04 times that at ss} -body {
+    list [format %.4f [expr {[frlevel::onepoint::oxide ihp-sg13g2 sg13_lv_nmos tt] * 1e9}]] \
+        [format %.4f [expr {[frlevel::onepoint::oxide ihp-sg13g2 sg13_lv_nmos ss] * 1e9}]] \
+        [format %.4f [expr {[frlevel::onepoint::oxide ihp-sg13g2 sg13_hv_nmos tt] * 1e9}]]
+} -result {2.2404 2.3300 7.4256}
+
+test onepoint-oxide-model {a model that is no kit transistor fails} -body {
+    frlevel::onepoint::oxide ihp-sg13g2 sg13_mv_nmos tt
+} -returnCodes error -result "sg13_mv_nmos: is not a kit transistor"
+
+test onepoint-oxide-process {a process the corner file lacks fails} -body {
+    frlevel::onepoint::oxide ihp-sg13g2 sg13_hv_pmos xx
+} -returnCodes error -match glob -result "*cornerMOShv.lib: section mos_xx has no sg13g2_hv_pmos_toxo"
+
+test onepoint-hand {gates on A: MN0 1 x 0.13 um2 x 3.4531e-11 / 2.2404e-9 = 2.004 fF, MP0 3 x 0.13 x 3.4531e-11 / 1.9704e-9 = 6.835 fF,
+        MN1 5 x 0.45 x 3.4531e-11 / 7.4256e-9 = 10.463 fF; with the wiring case's 7.00 fF on A, 26.301 fF} -body {
+    set netlist [frlevel::extracted::read [file join $::cases wiring frl_case_wiring.spice] frl_case_wiring]
+    set hand [frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A $netlist ihp-sg13g2 tt]
+    list [lmap device [dict get $hand devices] {format "%s %.2f %.3f" [dict get $device name] [dict get $device area] \
+        [expr {[dict get $device capacitance] * 1e15}]}] [format %.3f [expr {[dict get $hand total] * 1e15}]]
+} -result {{{MN0 0.13 2.004} {MP0 0.39 6.835} {MN1 2.25 10.463}} 26.301}
+
+test onepoint-hand-no-wiring {an input with no capacitor in the extracted netlist fails} -body {
+    set netlist [frlevel::extracted::read [file join $::cases wiring frl_case_wiring.spice] frl_case_wiring]
+    frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A_N $netlist ihp-sg13g2 tt
+} -returnCodes error -result "A_N: has no wiring capacitance in the extracted netlist"
+
+# logs of the three runs: 50 and 100 pA on VDDL, 1 and 2 pA on VDDH with A low and high,
+# 10 fC from VDDL, 250 fC from VDDH and 24 fC into A on each edge
+proc logs {args} {
+    set values [dict create \
+        leakage_low {first_vddl -1.25e-17 second_vddl -1.25e-17 first_vddh -2.5e-19 second_vddh -2.5e-19 y_end 0.0} \
+        leakage_high {first_vddl -2.5e-17 second_vddl -2.5e-17 first_vddh -5e-19 second_vddh -5e-19 y_end 3.3} \
+        toggle {charge_vddl -1e-14 charge_vddh -2.5e-13 charge_rise -2.4e-14 charge_fall 2.4e-14 y_rise 3.3 y_fall 0.0}]
+    foreach {run key value} $args {
+        if {$value eq ""} {
+            dict unset values $run $key
+        } else {
+            dict set values $run $key $value
+        }
+    }
+    set folders [dict create]
+    dict for {run figures} $values {
+        set folder [file join [scratch] $run]
+        file mkdir $folder
+        set channel [open [file join $folder ngspice.log] w]
+        puts $channel "Note: no compatibility mode selected!"
+        dict for {key value} $figures {
+            puts $channel "frl $key $value"
+        }
+        close $channel
+        dict set folders $run $folder
+    }
+    return [frlevel::onepoint::measure $folders {process tt vddl 1.20 vddh 3.30 temp 25} {VDDL VDDH}]
+}
+
+test onepoint-measure {leakage 50 pA x 1.2 V = 60 pW; VDDH energy 250 fC x 3.3 V - 30 fF x 3.3^2 - 4.95 pW x 10 ns = 498.29995 fJ;
+        VDDL 10 fC x 1.2 V - 90 pW x 10 ns = 11.99910 fJ; 24 fC / 1.2 V = 20 fF} -body {
+    set figures [logs]
+    list [format %.3f [expr {[dict get $figures leakage low VDDL] * 1e12}]] [format %.3f [expr {[dict get $figures leakage high VDDH] * 1e12}]] \
+        [format %.5f [expr {[dict get $figures energy VDDH] * 1e15}]] [format %.5f [expr {[dict get $figures energy VDDL] * 1e15}]] \
+        [format %.3f [expr {[dict get $figures capacitance rise] * 1e15}]] [format %.3f [expr {[dict get $figures capacitance fall] * 1e15}]] \
+        [dict get $figures function] [dict get $figures toggled]
+} -result {60.000 6.600 498.29995 11.99910 20.000 20.000 A A}
+
+test onepoint-inverted {Y high with A low and low with A high reads as !A} -body {
+    dict get [logs leakage_low y_end 3.3 leakage_high y_end 0.0] function
+} -result !A
+
+test onepoint-midrail {Y at half its rail at the end of the hold is no logic level} -body {
+    dict get [logs leakage_high y_end 1.65] function
+} -result none
+
+test onepoint-unsettled {100 pA, then 101.02 pA: just past 1% apart, the leakage run has not settled} -body {
+    logs leakage_high second_vddl -2.5255e-17
+} -returnCodes error -match glob -result "*leakage_high/ngspice.log: VDDL has not settled: 1e-10 A, then 1.01e-10 A"
+
+test onepoint-settled {100 pA, then 101.0 pA: within 1%} -body {
+    format %.2f [expr {[dict get [logs leakage_high second_vddl -2.525e-17] leakage high VDDL] * 1e12}]
+} -result 120.60
+
+test onepoint-missing-figure {a figure the run did not give fails} -body {
+    logs toggle charge_vddh {}
+} -returnCodes error -match glob -result "*toggle/ngspice.log: gives no number for charge_vddh"
+
+test onepoint-garbled-figure {a figure that is not a number fails} -body {
+    logs leakage_low first_vddh 2.5e-19.1
+} -returnCodes error -match glob -result "*leakage_low/ngspice.log: gives no number for first_vddh"
+
+test onepoint-report {equal figures pass, and a second run that reads Y as !A fails the report} -body {
+    set char [frlevel::onepoint::read_char $base]
+    set hand [dict create devices {} wiring 6e-15 total 25e-15]
+    set out [open [file join [scratch] report.txt] w]
+    set first [frlevel::onepoint::report $char [second] $hand $out]
+    set inverted [second]
+    dict set inverted function !A
+    set failed [frlevel::onepoint::report $char $inverted $hand $out]
+    close $out
+    list $first $failed
+} -result {0 1}
+
+# the real cell: built and extracted in a workspace, then the second run on its netlist;
+# the run sets PDK, which the tests leave as they found it
+set saved_pdk [array get ::env PDK]
+proc restore_pdk {} {
+    unset -nocomplain ::env(PDK)
+    array set ::env $::saved_pdk
+}
+
+proc extracted_workspace {} {
+    if {![info exists ::extracted_folder]} {
+        set folder [workspace frl_lsup_dcvs]
+        signoff_config $folder frl_lsup_dcvs
+        lassign [run_frlevel $folder build frl_lsup_dcvs] code output
+        if {$code} {
+            error "build failed: $output"
+        }
+        set here [pwd]
+        cd $folder
+        set failed [catch {exec signoff extract signoff/case.toml frl_lsup_dcvs 2>@1} output]
+        cd $here
+        if {$failed} {
+            error "extraction failed: $output"
+        }
+        set ::extracted_folder $folder
+    }
+    return $::extracted_folder
+}
+
+# a characterisation file in the workspace with the given figures, rise and fall split 3 to 2
+proc write_char {folder figures} {
+    set text [frlevel::read_file $::base]
+    set map {}
+    foreach {old supply edge share} {0.0090 VDDL rise 0.6 0.0080 VDDL fall 0.4 0.3000 VDDH rise 0.6 0.2000 VDDH fall 0.4} {
+        lappend map $old [format %.8g [expr {[dict get $figures energy $supply] * $share * 1e12}]]
+    }
+    foreach {old state supply} {{"VDDL": 100.0} low VDDL {"VDDH": 2.000} low VDDH {"VDDL": 120.0} high VDDL {"VDDH": 1.000} high VDDH} {
+        lappend map $old [format {"%s": %.8g} $supply [expr {[dict get $figures leakage $state $supply] * 1e12}]]
+    }
+    foreach edge {rise fall} old {0.0220 0.0210} {
+        lappend map "\"$edge\": $old" [format {"%s": %.8g} $edge [expr {[dict get $figures capacitance $edge] * 1e12}]]
+    }
+    set file [file join $folder build char tt frl_lsup_dcvs.json]
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+    return $file
+}
+
+test onepoint-simulated {the second run on the extracted cell: Y follows A and both edges' input capacitance lie in the band} -body {
+    set folder [extracted_workspace]
+    set netlist [frlevel::extracted::read [file join $folder build extracted frl_lsup_dcvs.spice] frl_lsup_dcvs]
+    set values [dict get [frlevel::corners::read] corners tt]
+    set ::simulated [frlevel::onepoint::simulate $netlist ihp-sg13g2 $values {VDDL VDDH} [scratch] 2]
+    set hand [frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A $netlist ihp-sg13g2 tt]
+    set positive [lsort -unique [lmap value [list {*}[dict values [dict get $::simulated leakage low]] \
+        {*}[dict values [dict get $::simulated leakage high]] {*}[dict values [dict get $::simulated energy]]] {expr {$value > 0}}]]
+    list [dict get $::simulated function] [dict get $::simulated toggled] $positive \
+        [lsort -unique [lmap row [frlevel::onepoint::ratios $::simulated $::simulated $hand] {lindex $row 4}]]
+} -cleanup {
+    restore_pdk
+} -result {A A 1 pass}
+
+test onepoint-command {frlevel onepoint on the workspace: figures 2% off pass, the VDDH energy 6% off fails alone} -body {
+    set folder [extracted_workspace]
+    if {![info exists ::simulated]} {
+        error "onepoint-simulated gave no figures"
+    }
+    set figures $::simulated
+    foreach key {{leakage low VDDL} {leakage low VDDH} {leakage high VDDL} {leakage high VDDH} {energy VDDL}} {
+        dict set figures {*}$key [expr {[dict get $figures {*}$key] * 1.02}]
+    }
+    dict set figures energy VDDH [expr {[dict get $figures energy VDDH] * 1.06}]
+    write_char $folder $figures
+    lassign [run_frlevel $folder onepoint frl_lsup_dcvs tt -j 2] code output
+    list $code [lsort [regexp -all -inline -line {^\S.* (?:pass|fail)$} $output]]
+} -match glob -result {1 {{Y toggled as * A * A * pass} {energy, rise + fall  VDDH * fail} {energy, rise + fall  VDDL * pass} {function * A * A * pass} {leakage, A high * VDDH * pass} {leakage, A high * VDDL * pass} {leakage, A low * VDDH * pass} {leakage, A low * VDDL * pass}}}
+
+test onepoint-wrong-cell {a characterisation of another corner than the one asked for fails} -body {
+    set folder [workspace]
+    set file [file join $folder build char ss frl_lsup_dcvs.json]
+    file mkdir [file dirname $file]
+    file copy $base $file
+    run_frlevel $folder onepoint frl_lsup_dcvs ss
+} -match glob -result "1 {*frl_lsup_dcvs.json: is for corner tt, not ss*}"
+
+cleanupTests
