@@ -10,7 +10,7 @@ namespace eval frlevel::onepoint {
     variable tolerance 0.05
 
     # input capacitance over the hand figure from gate areas and wiring
-    variable band {0.6 1.6}
+    variable band {0.6 1.4}
 
     # toggle run: period and maximum step, in s
     variable period 10e-9
@@ -144,7 +144,7 @@ proc frlevel::onepoint::read_char {file} {
                 fail $file "${edge}_energy_pj.$supply is not $rows rows of $columns"
             }
             set value [lindex $table $row $column]
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 fail $file "${edge}_energy_pj.$supply at slew $slew ns, load $load pF is not a number: '$value'"
             }
             set sum [expr {$sum + $value * 1e-12}]
@@ -160,6 +160,11 @@ proc frlevel::onepoint::read_char {file} {
     return $char
 }
 
+# a finite number: Tcl takes NaN and Inf as doubles, and expr stops on NaN
+proc frlevel::onepoint::finite {value} {
+    return [expr {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value] && abs($value) < 1e300}]
+}
+
 proc frlevel::onepoint::entry {data file args} {
     set value $data
     foreach key $args {
@@ -173,7 +178,7 @@ proc frlevel::onepoint::entry {data file args} {
 
 proc frlevel::onepoint::number {data file args} {
     set value [entry $data $file {*}$args]
-    if {![string is double -strict $value]} {
+    if {![finite $value]} {
         fail $file "[join $args .] is not a number: '$value'"
     }
     return $value
@@ -182,7 +187,7 @@ proc frlevel::onepoint::number {data file args} {
 proc frlevel::onepoint::grid_index {data file key wanted} {
     set index 0
     foreach value [entry $data $file $key] {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             fail $file "$key holds '$value', which is not a number"
         }
         if {abs($value - $wanted) < 1e-9} {
@@ -209,7 +214,7 @@ proc frlevel::onepoint::oxide {kit model process} {
         lassign $entry number line words
         if {[string tolower [lindex $words 0]] eq ".model" && [lindex $words 1] eq $card} {
             if {![regexp {\mtoxo\s*=\s*'?\s*([0-9.eE+-]+)\s*\*\s*(\w+)\s*'} $line -> base factor_name]
-                || ![string is double -strict $base]} {
+                || ![finite $base]} {
                 fail $file "line $number: cannot read toxo of $card"
             }
             break
@@ -230,7 +235,7 @@ proc frlevel::onepoint::oxide {kit model process} {
             set inside 0
         } elseif {$inside && $head eq ".param" && [regexp {^\S+\s+(\w+)\s*=\s*(\S+)} $line -> name value]
                 && $name eq $factor_name} {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 fail $file "line $number: $name is not a number: '$value'"
             }
             return [expr {$base * $value}]
@@ -412,10 +417,10 @@ proc frlevel::onepoint::measure {folders values rails} {
     return $result
 }
 
-# the wanted figures of a run's log, each a number
+# the wanted figures of a run's log, each a finite number
 proc frlevel::onepoint::figures {folder keys} {
     set figures [size::figures $folder]
-    set missing [lmap key $keys {expr {[dict exists $figures $key] ? [continue] : $key}}]
+    set missing [lmap key $keys {expr {[dict exists $figures $key] && [finite [dict get $figures $key]] ? [continue] : $key}}]
     if {[llength $missing]} {
         fail [file join $folder ngspice.log] "gives no number for [join $missing {, }]"
     }
@@ -452,24 +457,23 @@ proc frlevel::onepoint::compare {char second} {
         foreach supply {VDDL VDDH} {
             set theirs [dict get $char {*}$key $supply]
             set ours [dict get $second {*}$key $supply]
-            if {$ours == 0} {
-                set difference Inf
-            } else {
-                set difference [expr {($theirs - $ours) / abs($ours)}]
-            }
-            set verdict [expr {$difference ne "Inf" && abs($difference) <= $tolerance ? "pass" : "fail"}]
+            set difference [expr {$ours == 0 ? "" : ($theirs - $ours) / abs($ours)}]
+            set verdict [expr {$difference ne "" && abs($difference) <= $tolerance ? "pass" : "fail"}]
             lappend rows [list $label $supply $theirs $ours $difference $verdict]
         }
     }
     return $rows
 }
 
-# the row whose difference is largest in magnitude
+# the row whose difference is largest in magnitude, or the first that has none
 proc frlevel::onepoint::worst {rows} {
     set worst {}
     foreach row $rows {
         set difference [lindex $row 4]
-        if {$worst eq "" || $difference eq "Inf" || ([lindex $worst 4] ne "Inf" && abs($difference) > abs([lindex $worst 4]))} {
+        if {$difference eq ""} {
+            return $row
+        }
+        if {$worst eq "" || abs($difference) > abs([lindex $worst 4])} {
             set worst $row
         }
     }
@@ -538,7 +542,7 @@ proc frlevel::onepoint::report {char second hand out} {
 }
 
 proc frlevel::onepoint::percent {difference} {
-    if {$difference eq "Inf"} {
+    if {$difference eq ""} {
         return "no figure"
     }
     return [format %+.2f%% [expr {$difference * 100}]]

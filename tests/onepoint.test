@@ -93,6 +93,14 @@ test onepoint-garbled-number {a garbled number fails, although tcllib's reader w
     frlevel::onepoint::read_char [file join $onepoint garbled_number.json]
 } -returnCodes error -match glob -result "*garbled_number.json: holds '2.0x0', which is not a JSON number"
 
+test onepoint-not-finite {a number too large for a double fails} -body {
+    char_with {"VDDL": 120.0} {"VDDL": 1e400}
+} -returnCodes error -match glob -result "*leakage_pw.high.VDDL is not a number: '1e400'"
+
+test onepoint-nan {NaN, which Tcl would take as a double, fails} -body {
+    char_with {"VDDL": 120.0} {"VDDL": NaN}
+} -returnCodes error -match glob -result "*holds 'NaN', which is not a JSON number"
+
 test onepoint-cut-short {a file cut short fails} -body {
     char_with "1.000\}\}" "1.000\}"
 } -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: cannot be read as JSON: *"
@@ -121,7 +129,7 @@ test onepoint-corner-differs {a characterisation whose VDDL is not the corner's 
 } -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: vddl is 1.32, but corner tt has 1.20"
 
 # the input capacitance band, against a hand figure of 20 fF
-foreach {name value result} {low-past 11.99 fail low-within 12.01 pass high-within 31.99 pass high-past 32.01 fail} {
+foreach {name value result} {low-past 11.99 fail low-within 12.01 pass high-within 27.99 pass high-past 28.01 fail} {
     test onepoint-band-$name "an input capacitance of $value fF is [expr {$value / 20}] of a 20 fF hand figure: $result" -body {
         set char [dict create capacitance [dict create rise [expr {$value * 1e-15}] fall 20e-15]]
         set rows [frlevel::onepoint::ratios $char [second] [dict create total 20e-15]]
@@ -217,6 +225,10 @@ test onepoint-missing-figure {a figure the run did not give fails} -body {
 test onepoint-garbled-figure {a figure that is not a number fails} -body {
     logs leakage_low first_vddh 2.5e-19.1
 } -returnCodes error -match glob -result "*leakage_low/ngspice.log: gives no number for first_vddh"
+
+test onepoint-nan-figure {a run that prints nan for a figure fails} -body {
+    logs toggle charge_rise nan
+} -returnCodes error -match glob -result "*toggle/ngspice.log: gives no number for charge_rise"
 
 test onepoint-report {equal figures pass, and a second run that reads Y as !A fails the report} -body {
     set char [frlevel::onepoint::read_char $base]

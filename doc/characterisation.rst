@@ -1,0 +1,275 @@
+Characterisation
+================
+
+One-point checks
+----------------
+
+Signoff re-simulates delays and slews from the Liberty tables, but it does not check how
+leakage and internal energy are split between VDDL and VDDH, nor the input pin
+capacitance. ``./frlevel onepoint CELL CORNER`` checks these figures in
+``build/char/CORNER/CELL.json`` at one point of the table, an input slew of 0.1 ns and a
+load of 0.03 pF. The leakage and the energy are compared with a second ngspice
+simulation of the same extracted netlist. The input capacitance is compared with a hand
+figure from gate areas and wiring. ``-json FILE`` reads another file and ``-j N`` limits
+the number of concurrent runs. The command prints one row per figure and exits with 1 if
+any row fails.
+
+The supply voltages, process and temperature come from ``corners.tcl``. A file whose
+``process``, ``vddl``, ``vddh`` or ``temp`` differs from the corner fails before any run,
+as does a file for another cell or corner than the one asked for.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+Three single-threaded runs are written under ``build/onepoint/CORNER/CELL/``. The
+extracted transistors and capacitors are flattened into each deck, as for
+``frlevel size``, and Y is loaded with 0.03 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stimulus
+     - figure
+   * - ``leakage_low``, ``leakage_high``
+     - supplies and A ramp from 0 over 1 ns, A to 0 or to its rail, and are held for
+       1 us; gear integration, 5 ns steps
+     - the supply current averaged from 0.5 to 1 us, times the supply voltage; the two
+       quarters of that window must agree within 1% (plus 1 fA), or the run fails as
+       unsettled
+   * - ``toggle``
+     - A toggles with a 10 ns period from a settled low, ramps of 0.125 ns (0.1 ns from
+       10 to 90%); trapezoidal integration, 5 ps maximum step
+     - charge from each supply over one whole period (11 to 21 ns), and charge from the
+       A source over its rising half (11 to 16 ns) and falling half (16 to 21 ns)
+
+A supply current is ``-i(source)``, because ngspice gives a source's current as
+positive when it flows into the source. The internal energy per supply over one period
+is
+
+.. math::
+
+   E = V \cdot Q - \frac{P_{low} + P_{high}}{2} \cdot T - C_{load} V_{out}^2
+
+where the last term applies only on the output's supply. Over a whole period every
+node returns to its starting voltage, so this equals the sum of the rising-edge and
+falling-edge internal energies that the characterisation gives (each edge less leakage,
+and the rising edge less the load's :math:`C V^2`). The input capacitance of each edge
+is the charge from the A source over the input rail.
+
+Leakage runs use gear integration because trapezoidal integration rings. On a 1 us
+hold at 20 ps steps the VDDH current showed spikes of 6 nA either way around a true
+value of 0.78 pA, and two ways of averaging the same 50 ns window gave 0.78 and 1.15 pA.
+Gear integration with 5 ns steps gave 0.7766 pA, the operating-point figure to within
+0.01%. The energy runs use a 5 ps step after this study on the extracted
+``frl_lsup_dcvs`` at tt (``frlevel::onepoint::simulate`` with the step and period
+changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - period
+     - VDDL energy (fJ)
+     - VDDH energy (fJ)
+     - C rise (fF)
+     - C fall (fF)
+     - wall time
+   * - 20 ps
+     - 10 ns
+     - 17.429
+     - 498.194
+     - 21.901
+     - 21.839
+     - 0.9 s
+   * - 5 ps
+     - 10 ns
+     - 17.611
+     - 497.666
+     - 21.919
+     - 21.922
+     - 1.5 s
+   * - 5 ps
+     - 20 ns
+     - 17.610
+     - 497.666
+     - 21.919
+     - 21.922
+     - 2.9 s
+   * - 1 ps
+     - 10 ns
+     - 17.600
+     - 497.696
+     - 21.924
+     - 21.925
+     - 5.9 s
+
+At a 20 ps step the VDDL energy is 1.0% low with trapezoidal integration. A
+hand-written deck with the same stimulus and gear integration at 20 ps gave 16.82 fJ,
+4.5% low, which is most of the 5% tolerance, so a characterisation run at 20 ps must not
+use gear integration.
+
+Comparison
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - passes when
+   * - leakage with A low and with A high, VDDL and VDDH
+     - the file's figure lies within 5% of the second run's
+   * - energy, rise plus fall, VDDL and VDDH
+     - the file's sum of ``rise_energy_pj`` and ``fall_energy_pj`` at the point lies
+       within 5% of the second run's
+   * - function
+     - Y at the end of the two leakage runs gives the file's ``function``
+   * - toggled as
+     - Y at the end of each half period of the toggle run gives the same function
+   * - input capacitance, rise and fall, from the file and from the second run
+     - 0.6 to 1.4 times the hand figure
+
+The difference is taken over the second run's figure, and the largest is printed. A
+second-run figure of zero cannot be compared and fails. The check fails, and never
+passes by default, when the file is missing, lacks a key, holds a garbled or non-finite
+number (tcllib's JSON reader takes ``1.2x`` as 1.2, so every bare word is checked first),
+has no 0.1 ns slew or 0.03 pF load in its grid, or has a table of the wrong shape, and
+when a run fails, leaves out a figure, prints one that is not a number or has not
+settled.
+
+Input capacitance by hand
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hand figure is the gate area of every transistor whose gate is on A in the CDL,
+times the oxide capacitance per area of its model, plus the sum of the capacitors on A
+in the extracted netlist. The area is ``w * l * m``, because the kit's ``w`` is the
+total width over all ``ng`` fingers. The oxide capacitance is
+:math:`C_{ox} = 3.9 \cdot 8.854 \times 10^{-12} / t_{ox}`, with :math:`t_{ox}` the
+``toxo`` of the model card in ``sg13g2_moslv_parm.lib`` or ``sg13g2_moshv_parm.lib``
+times the corner's factor in ``cornerMOSlv.lib`` or ``cornerMOShv.lib`` (1.0 at tt, 1.04
+at ss, 0.96 at ff). For ``frl_lsup_dcvs`` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - W x L (um2)
+     - tox (nm)
+     - Cox (fF/um2)
+     - C (fF)
+   * - MN0
+     - sg13_lv_nmos
+     - 1 x 0.13 = 0.13
+     - 2.2404
+     - 15.413
+     - 2.004
+   * - MP0
+     - sg13_lv_pmos
+     - 3 x 0.13 = 0.39
+     - 1.9704
+     - 17.525
+     - 6.835
+   * - MN1
+     - sg13_hv_nmos
+     - 5 x 0.45 = 2.25
+     - 7.4256
+     - 4.650
+     - 10.463
+   * - wiring on A
+     -
+     -
+     -
+     -
+     - 6.564
+   * - total
+     -
+     -
+     -
+     -
+     - 25.865
+
+The wiring is the sum of the 11 capacitors on A, mostly to VSS (3.392 fF) and VDDL
+(1.830 fF) from the A column, which runs the height of the converter.
+
+The band follows from a one-off run on the extracted netlist that gave each gate on A
+its own source with the toggle run's ramp, once in the cell and once with each
+transistor alone, its drain and source on its bulk:
+
+.. list-table:: Charge over VDDL on the rising edge, tt
+   :header-rows: 1
+
+   * - part
+     - hand (fF)
+     - alone (fF)
+     - in the cell (fF)
+   * - MN0
+     - 2.004
+     - 1.275
+     - 1.725
+   * - MP0
+     - 6.835
+     - 2.772
+     - 3.713
+   * - MN1
+     - 10.463
+     - 7.138
+     - 9.614
+   * - wiring
+     - 6.564
+     -
+     - 6.867
+   * - total
+     - 25.865
+     -
+     - 21.919
+
+Alone, a gate takes 0.41 (thin-oxide PMOS) to 0.68 (thick-oxide NMOS) of its hand figure
+over a 0 to VDDL swing. Below threshold only depletion charge moves, and in the thin
+oxide the inversion layer and the gate's own depletion add series capacitance. In the
+cell the drains of MN1 (H_N, 3.3 V) and of the input inverter (A_N) swing against A, so
+their overlap capacitance counts several times over (Miller), which adds 3.9 fF on the
+gates. The couplings of A to A_N and H_N, less the one to Y, add 0.3 fF on the wiring.
+With no Miller charge at all the ratio would be (11.18 + 6.56) / 25.87 = 0.69. The
+drain-side overlap of a thick-oxide gate is about 12% of its area (54 nm of 450 nm), so
+even a drain swinging 3.3 V against a 1.2 V input raises a device's ratio by about 0.33,
+and no device here can come much above 1.0. The band of 0.6 to 1.4 holds every ratio
+measured (0.837 to 0.866 below) and still fails a figure that is half or twice what it
+should be (0.42 to 0.43, 1.67 to 1.73). A band up to 1.6 would catch a doubled figure by
+only 4 to 8%.
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+No file from ``frlevel char`` existed when this section was written, so the comparison
+with a characterisation has not been run. The comparison logic is tested on synthetic
+files in ``tests/cases/onepoint/``. The figures below are the second run's, from
+``./frlevel build frl_lsup_dcvs``, ``signoff extract signoff/central.toml frl_lsup_dcvs``
+and ``./frlevel onepoint frl_lsup_dcvs tt -json tests/cases/onepoint/frl_lsup_dcvs_tt.json
+-j 2`` at commit e3653ed, run on 2026-12-20 with ngspice-45 and signoff 1.6c. The case
+file only stands in for the characterisation, and the second run reads none of its
+figures. The run took 2.2 s.
+
+.. list-table:: frl_lsup_dcvs at tt, extracted, slew 0.1 ns, load 0.03 pF
+   :header-rows: 1
+
+   * - figure
+     - VDDL
+     - VDDH
+   * - leakage, A low
+     - 80.355 pW
+     - 2.563 pW
+   * - leakage, A high
+     - 122.802 pW
+     - 1.342 pW
+   * - internal energy, rise plus fall
+     - 17.611 fJ
+     - 497.666 fJ
+
+The VDDH supply delivered 824.4 fJ per period, of which 326.7 fJ is the load's
+:math:`C V^2`. The input capacitance of A was 21.919 fF rising and 21.922 fF falling,
+0.847 of the hand figure of 25.865 fF. The same command with placeholder files at the
+other corners gave 21.029 and 21.016 fF at ss (0.837 of 25.123 fF) and 23.088 and
+23.054 fF at ff (0.866 and 0.864 of 26.670 fF), on the same extracted netlist, whose
+wiring is extracted at typical corners. The leakage and energy of ss and ff were not
+checked against anything.

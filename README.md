@@ -46,6 +46,11 @@ comparison. `./frlevel size sg13g2_LevelUp` benches the kit's level-up on the sa
 extracted from the kit's layout (or from the kit's netlist with `-schematic`).
 `doc/sizing.rst` gives the bench and the figures that chose the sizes.
 
+`./frlevel onepoint CELL CORNER` checks `build/char/CORNER/CELL.json` at one table point
+(0.1 ns, 0.03 pF): leakage and internal energy of each supply against a second
+simulation of the extracted netlist, within 5%, and the input capacitance of A against a
+hand figure from gate areas and wiring. `doc/characterisation.rst` describes it.
+
 ## Requirements
 
 - `signoff`, the machine's sign-off command. It is the project's sign-off: the project
@@ -71,6 +76,8 @@ Signoff judges the layouts in the kit's KLayout DRC deck, matches them to their 
 Magic and Netgen, checks the LEF against the layout, and extracts the netlists. The unit
 tests (`make test`, tcltest) cover the template reader against the kit's LEF, the corner
 settings against signoff's limits file, the build's handling of bad input, the sizing
-bench's arithmetic and failing steps, and the wiring sums against a netlist whose sums
-were worked by hand. Delays, Liberty, benches and the comparison are not built yet;
+bench's arithmetic and failing steps, the wiring sums against a netlist whose sums
+were worked by hand, and the one-point check's limits, readers and hand figures, with
+its second simulation run on the extracted DCVS. `tests/faults/` holds the deliberate
+faults that signoff plants in a copy. Delays, Liberty, benches and the comparison are not built yet;
 `signoff/pending` lists them.
