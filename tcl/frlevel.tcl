@@ -44,7 +44,8 @@ proc frlevel::usage {} {
         "       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
         "       frlevel char CELL CORNER ?-j JOBS?"
         "       frlevel liberty CORNER"
-        "       frlevel verilog CELL"} \n]
+        "       frlevel verilog CELL"
+        "       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -72,12 +73,12 @@ proc frlevel::main {argv} {
             }
             set action [list size {*}$arguments]
         }
-        char {
+        char - onepoint {
             if {[llength $arguments] < 2} {
                 puts stderr [usage]
                 return 2
             }
-            set action [list char {*}$arguments]
+            set action [list $command {*}$arguments]
         }
         default {
             puts stderr [usage]

@@ -53,6 +53,11 @@ writes `build/verilog/CELL.v`: a converter's model with `specify` delays from th
 typical library, or an array's netlist of kit cells and converters. `doc/views.rst`
 gives the attributes of both views.
 
+`./frlevel onepoint CELL CORNER` checks `build/char/CORNER/CELL.json` at one table point
+(0.1 ns, 0.03 pF): leakage and internal energy of each supply against a second
+simulation of the extracted netlist, within 5%, and the input capacitance of A against a
+hand figure from gate areas and wiring. `doc/characterisation.rst` describes it.
+
 ## Requirements
 
 - `signoff`, the machine's sign-off command. It is the project's sign-off: the project
@@ -84,3 +89,8 @@ were worked by hand, the Liberty and Verilog writers on made-up characterisation
 by OpenSTA, Yosys and Icarus Verilog) and the delay reader against tables worked by
 hand. Characterisation, benches and the comparison are not built yet; `signoff/pending`
 lists them.
+
+were worked by hand, and the one-point check's limits, readers and hand figures, with
+its second simulation run on the extracted DCVS. `tests/faults/` holds the deliberate
+faults that signoff plants in a copy. Delays, Liberty, benches and the comparison are not built yet;
+`signoff/pending` lists them.
