@@ -1,10 +1,11 @@
 CELLS := frl_lsup_dcvs frl_lsdn
 ARRAYS := frl_abut
+CORNERS := tt ss ff
 FRLEVEL := ./frlevel
 
-.PHONY: all build extract test check clean
+.PHONY: all build extract char views update test check clean
 
-all: build
+all: views
 
 build:
 	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) build $$cell || exit 1; done
@@ -12,10 +13,26 @@ build:
 extract: build
 	signoff extract signoff/central.toml $(CELLS)
 
+char: extract
+	@for corner in $(CORNERS); do \
+		for cell in $(CELLS); do $(FRLEVEL) char $$cell $$corner || exit 1; done; \
+	done
+
+views: char
+	@for corner in $(CORNERS); do $(FRLEVEL) liberty $$corner || exit 1; done
+	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) verilog $$cell || exit 1; done
+
+# the committed views, equal to the ones just built
+update: views
+	mkdir -p lef lib verilog
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
 test:
 	tclsh tests/all.tcl
 
-check: test build
+check: test views
 	signoff run signoff/central.toml
 
 clean:

@@ -1,6 +1,144 @@
 Characterisation
 ================
 
+``frlevel char CELL CORNER`` characterises the netlist that ``signoff extract`` writes,
+``build/extracted/CELL.spice``, at one corner of ``corners.tcl``, and leaves the tables in
+``build/char/CORNER/CELL.json``. The Liberty writer reads that file (doc/views.rst).
+The input and output pins and their rails come from ``cells/CELL/liberty.tcl``, so
+frl_lsdn's A is driven at VDDH and every other input at VDDL. ``make`` extracts and
+characterises every converter at tt, ss and ff before it writes the views.
+
+Runs
+----
+
+The extracted transistors and capacitors are flattened into each deck, as for
+``frlevel size``, with the corner's MOS models, temperature and supplies. VSS and IOVSS
+are at 0 V. Each deck sits in its own folder under ``build/char/CORNER/CELL/`` beside a
+``.spiceinit`` that copies the kit's and adds ``set num_threads=1``, and the runs go in
+parallel across processes, as many as ``nproc`` gives (``-j N`` fewer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - folder
+     - stimulus
+     - figures
+   * - ``states``
+     - the input held at 0 and at its rail, ``op`` each
+     - output level, current from VDDL and VDDH
+   * - ``rise_SLEW``, ``fall_SLEW``
+     - a DC operating point with the input at its starting level, then a straight ramp
+       at 0.2 ns whose 10 % to 90 % time is SLEW, then 20 ns to settle; one transient for
+       each load, 20 ps maximum step
+     - delay, output slew, output level at the end, charge from VDDL, VDDH and the input
+       source over the whole transient
+
+Each edge starts from the DC state with the input at its starting level, and the input
+is a straight ramp. This is the start and the driver waveform of signoff's arcs check.
+
+The grid is the six input slews 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns (10 % to 90 % of the
+input rail) by the six loads 2, 5, 10, 30, 60 and 100 fF. It holds the datasheet point
+of 0.1 ns and 30 fF, so the Verilog delays are table entries.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input at 50 % of its rail to output at 50 % of its rail
+   * - output slew
+     - 10 % to 90 % of the output rail, in either order, so a falling output is measured
+       the same way
+   * - function
+     - ``A`` when the output is below 10 % of its rail with A low and above 90 % with A
+       high, ``!A`` the other way round; any other pair of levels stops the command
+   * - internal energy
+     - per supply and edge: the supply voltage times the charge it gives over the
+       transient, less the leakage of the starting state up to the input's 50 % point and
+       of the final state after it, and, on the output's supply when the output rises,
+       less the load's :math:`C V^2`
+   * - input capacitance
+     - charge from the input source over the rail, at 0.1 ns and 30 fF, rising and
+       falling
+   * - leakage
+     - per supply and input state, the supply voltage times its DC current
+
+The command stops when a run fails, a figure is missing or not a number, or the output
+ends more than 10 % of its rail away from where the edge should leave it.
+Leakage counts only VDDL and VDDH. With A held high the A source itself delivers current
+into the cell's gates, 37 pW at tt and 182 pW at ff for frl_lsup_dcvs, which the
+library does not list, because it comes from the driving cell's supply.
+
+Results
+-------
+
+Figures at the datasheet point (0.1 ns, 30 fF) from ``make views`` on main, 2026-12-20,
+on the extracted netlists that ``signoff extract`` wrote from that commit's layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - tpLH (ps)
+     - tpHL (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+     - C of A (fF)
+     - leakage, A low / high (pW)
+   * - frl_lsup_dcvs
+     - tt
+     - 547
+     - 548
+     - 659
+     - 229
+     - 21.9
+     - 82.9 / 124.1
+   * - frl_lsup_dcvs
+     - ss
+     - 1035
+     - 1039
+     - 1066
+     - 365
+     - 20.9
+     - 411.3 / 1338
+   * - frl_lsup_dcvs
+     - ff
+     - 351
+     - 343
+     - 445
+     - 161
+     - 23.0
+     - 180.7 / 57.7
+   * - frl_lsdn
+     - tt
+     - 853
+     - 824
+     - 746
+     - 496
+     - 9.9
+     - 611.3 / 299.8
+   * - frl_lsdn
+     - ss
+     - 1314
+     - 1322
+     - 1184
+     - 885
+     - 9.7
+     - 204.9 / 3801
+   * - frl_lsdn
+     - ff
+     - 555
+     - 526
+     - 453
+     - 314
+     - 10.2
+     - 2470 / 49.3
+
 One-point checks
 ----------------
 

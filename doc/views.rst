@@ -190,7 +190,11 @@ by name. A kit cell's ports are taken by position from the netlist that the CDL
 includes and renamed to the ports of the kit's IO Verilog, whose file the slice
 template names. A converter's ports are its CDL's. An array port is an ``output`` if it
 reaches an output, an ``input`` if it reaches only inputs, and an ``inout`` otherwise.
-Substrate ties (``ptap1``, ``ntap1``) have no Verilog model and are left out, which a
+A ``*.PININFO`` line in the subcircuit (``pad:I``, with ``I``, ``O`` or ``B``) may state
+the direction of an ``inout`` port. ``frl_abut`` states its pad as an input, because the
+kit models the pad of ``sg13g2_IOPadIn`` as ``inout`` and signoff's logic check expects
+an ``inout`` that nothing drives in the model to float. A stated direction against an
+input or output that the instances give stops the writer. Substrate ties (``ptap1``, ``ntap1``) have no Verilog model and are left out, which a
 comment line of the model states.
 
 The tests read every corner's library of made-up characterisation with OpenSTA's

@@ -437,6 +437,34 @@ proc frlevel::verilog::subcircuit_ports {files master} {
 }
 
 # an array: kit cells by the kit's Verilog port names, converters by their own
+# port directions that the CDL states in a *.PININFO line of the subcircuit
+proc frlevel::verilog::pininfo {cdl cell ports} {
+    set directions [dict create]
+    set inside 0
+    set number 0
+    foreach line [split [read_file $cdl] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$head eq ".ends"} {
+            set inside 0
+        } elseif {$inside && $head eq "*.pininfo"} {
+            foreach word [lrange $words 1 end] {
+                if {![regexp {^([^:]+):([IOB])$} $word -> port letter]} {
+                    fail $cdl "line $number: cannot read the pin '$word'"
+                }
+                if {$port ni $ports} {
+                    fail $cdl "line $number: $port is no port of $cell"
+                }
+                dict set directions $port [dict get {I input O output B inout} $letter]
+            }
+        }
+    }
+    return $directions
+}
+
 proc frlevel::verilog::structural {cell circuit cdl} {
     variable substrate
     set slice [template::read [path template pad_slice.tcl]]
@@ -447,6 +475,8 @@ proc frlevel::verilog::structural {cell circuit cdl} {
     set kit [modules $kit_verilog]
     set included [includes $cdl]
     set ports [dict get $circuit ports]
+
+    set stated [pininfo $cdl $cell $ports]
 
     set ties {}
     set lines {}
@@ -511,6 +541,15 @@ proc frlevel::verilog::structural {cell circuit cdl} {
             set direction input
         } else {
             set direction inout
+        }
+
+        # a kit pad's inout may be stated as what the array uses it for
+        if {[dict exists $stated $port]} {
+            set wanted [dict get $stated $port]
+            if {$direction ne "inout" && $wanted ne $direction} {
+                fail $cdl "$port is stated as $wanted, but the instances make it an $direction"
+            }
+            set direction $wanted
         }
         append text "    $direction [name $port];\n"
     }

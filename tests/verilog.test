@@ -107,8 +107,8 @@ test verilog-no-library {a converter without the typical library has no model} -
 
 test verilog-array {the array instantiates the kit's cells by their Verilog port names, and leaves out the substrate ties} -body {
     lassign [model [made_up_workspace frl_abut] frl_abut] code output text
-    list $code [lindex [split $text \n] 0] [regexp -all -inline -line {^    (?://|sg13g2|frl_|inout pad|output p2c|input A1).*$} $text]
-} -result {0 {// written by frlevel: frlevel verilog frl_abut} {{    inout pad;} {    output p2c;} {    input A1;}\
+    list $code [lindex [split $text \n] 0] [regexp -all -inline -line {^    (?://|sg13g2|frl_|input pad|output p2c|input A1).*$} $text]
+} -result {0 {// written by frlevel: frlevel verilog frl_abut} {{    input pad;} {    output p2c;} {    input A1;}\
 {    // the substrate ties Xtap_vss, Xtap_iovss of the CDL have no Verilog model and are left out}\
 {    sg13g2_IOPadIn Xpad (.iovdd(VDDH), .iovss(IOVSS), .vdd(VDDL), .vss(VSS), .pad(pad), .p2c(p2c));}\
 {    frl_lsup_dcvs X1 (.A(A1), .Y(Y1), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));}\
@@ -116,6 +116,34 @@ test verilog-array {the array instantiates the kit's cells by their Verilog port
 {    frl_lsdn X3 (.A(A3), .Y(Y3), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));}\
 {    frl_lsdn X4 (.A(A4), .Y(Y4), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));}\
 {    sg13g2_Filler2000 Xfill (.iovdd(VDDH), .iovss(IOVSS), .vdd(VDDL), .vss(VSS));}}}
+
+test verilog-array-unstated {without a PININFO line the pad keeps the kit's inout} -body {
+    set folder [made_up_workspace frl_abut]
+    rewrite [file join $folder cells frl_abut frl_abut.cdl] "*.PININFO pad:I\n" ""
+    lassign [model $folder frl_abut] code output text
+    list $code [regexp -inline -line {^    \S+ pad;$} $text]
+} -result {0 {{    inout pad;}}}
+
+test verilog-array-stated-against {a PININFO direction against the instances' stops the array} -body {
+    set folder [made_up_workspace frl_abut]
+    rewrite [file join $folder cells frl_abut frl_abut.cdl] "*.PININFO pad:I" "*.PININFO pad:I p2c:I"
+    lassign [model $folder frl_abut] code output text
+    list $code $output
+} -match glob -result {1 {*frl_abut.cdl: p2c is stated as input, but the instances make it an output}}
+
+test verilog-array-stated-garbled {a PININFO pin that cannot be read stops the array} -body {
+    set folder [made_up_workspace frl_abut]
+    rewrite [file join $folder cells frl_abut frl_abut.cdl] "*.PININFO pad:I" "*.PININFO pad:X"
+    lassign [model $folder frl_abut] code output text
+    list $code $output
+} -match glob -result {1 {*frl_abut.cdl: line 8: cannot read the pin 'pad:X'}}
+
+test verilog-array-stated-unknown {a PININFO pin that is no port stops the array} -body {
+    set folder [made_up_workspace frl_abut]
+    rewrite [file join $folder cells frl_abut frl_abut.cdl] "*.PININFO pad:I" "*.PININFO pads:I"
+    lassign [model $folder frl_abut] code output text
+    list $code $output
+} -match glob -result {1 {*frl_abut.cdl: line 8: pads is no port of frl_abut}}
 
 test verilog-readers {Yosys elaborates the array over the kit's and the converters' models, and Icarus compiles them} -body {
     set folder [made_up_workspace frl_abut]

@@ -1,9 +1,11 @@
 * abutment array: the kit's input pad, each converter both ways round, the kit's filler
+* the pad is the array's input, although the kit models it as inout
 * the kit's pad cells tap the substrate from vss and from iovss, which their netlist leaves
 * out; the two ptap1 ties state it, so VSS and IOVSS are one net here
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
 
 .SUBCKT frl_abut pad p2c A1 Y1 A2 Y2 A3 Y3 A4 Y4 VDDL VDDH VSS IOVSS
+*.PININFO pad:I
 Xpad VSS VDDL IOVSS VDDH p2c pad sg13g2_IOPadIn
 X1 A1 Y1 VDDL VDDH VSS IOVSS frl_lsup_dcvs
 X2 A2 Y2 VDDL VDDH VSS IOVSS frl_lsup_dcvs
