@@ -3,7 +3,7 @@ ARRAYS := frl_abut
 CORNERS := tt ss ff
 FRLEVEL := ./frlevel
 
-.PHONY: all build extract char views update test check clean
+.PHONY: all build extract char views onepoint update test check clean
 
 all: views
 
@@ -22,6 +22,10 @@ views: char
 	@for corner in $(CORNERS); do $(FRLEVEL) liberty $$corner || exit 1; done
 	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) verilog $$cell || exit 1; done
 
+# leakage and energy split and input capacitance against a second run and a hand figure
+onepoint: char
+	$(FRLEVEL) onepoint frl_lsup_dcvs tt
+
 # the committed views, equal to the ones just built
 update: views
 	mkdir -p lef lib verilog
@@ -32,7 +36,7 @@ update: views
 test:
 	tclsh tests/all.tcl
 
-check: test views
+check: test views onepoint
 	signoff run signoff/central.toml
 
 clean:

@@ -113,4 +113,20 @@ test char-figures-missing {a missing log fails} -body {
     frlevel::char::figures [file join [scratch] ngspice.log]
 } -returnCodes error -match glob -result {*cannot be read}
 
+test char-no-netlist {a cell that was never extracted is not characterised} -body {
+    set folder [workspace frl_lsup_dcvs]
+    run_frlevel $folder char frl_lsup_dcvs tt
+} -match glob -result {1 {*build/extracted/frl_lsup_dcvs.spice: no extracted netlist; run signoff extract first*}}
+
+test char-unknown-corner {a corner that corners.tcl does not hold fails} -body {
+    set folder [workspace frl_lsup_dcvs]
+    run_frlevel $folder char frl_lsup_dcvs hot
+} -match glob -result {1 {*corners.tcl: has no corner hot*}}
+
+test char-no-settings {a cell without Liberty settings has no pins to drive} -body {
+    set folder [workspace frl_lsup_dcvs]
+    file delete [file join $folder cells frl_lsup_dcvs liberty.tcl]
+    run_frlevel $folder char frl_lsup_dcvs tt
+} -match glob -result {1 {*liberty.tcl*}}
+
 cleanupTests
