@@ -76,8 +76,9 @@ library does not list, because it comes from the driving cell's supply.
 Results
 -------
 
-Figures at the datasheet point (0.1 ns, 30 fF) from ``make views`` on main, 2026-12-20,
-on the extracted netlists that ``signoff extract`` wrote from that commit's layouts.
+Figures at the datasheet point (0.1 ns, 30 fF) from ``make views`` at commit 2bf1541,
+2026-12-20, on the extracted netlists that ``signoff extract`` wrote from that commit's
+layouts. The committed libraries in ``lib/`` hold the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -139,12 +140,33 @@ on the extracted netlists that ``signoff extract`` wrote from that commit's layo
      - 10.2
      - 2470 / 49.3
 
+Each characterisation is 13 ngspice runs (the DC states and twelve edges of six
+transients each). The times below are from ``.ci/run`` on a fresh clone of commit
+6268d3d with eight cores, so all 13 runs of a cell went at once.
+
+.. list-table:: Wall time of ``frlevel char``, seconds
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - frl_lsup_dcvs
+     - 4.1
+     - 4.3
+     - 3.6
+   * - frl_lsdn
+     - 2.8
+     - 2.4
+     - 2.4
+
 One-point checks
 ----------------
 
-Signoff re-simulates delays and slews from the Liberty tables, but it does not check how
-leakage and internal energy are split between VDDL and VDDH, nor the input pin
-capacitance. ``./frlevel onepoint CELL CORNER`` checks these figures in
+Signoff's arcs check re-simulates points of the delay and slew tables, and compares the
+pin capacitance, the leakage of each state and each pin's energy summed over the
+supplies within a factor of 1.35. It does not check how leakage and internal energy
+are split between VDDL and VDDH. ``./frlevel onepoint CELL CORNER`` checks these figures in
 ``build/char/CORNER/CELL.json`` at one point of the table, an input slew of 0.1 ns and a
 load of 0.03 pF. The leakage and the energy are compared with a second ngspice
 simulation of the same extracted netlist. The input capacitance is compared with a hand
@@ -379,35 +401,55 @@ only 4 to 8%.
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-No file from ``frlevel char`` existed when this section was written, so the comparison
-with a characterisation has not been run. The comparison logic is tested on synthetic
-files in ``tests/cases/onepoint/``. The figures below are the second run's, from
-``./frlevel build frl_lsup_dcvs``, ``signoff extract signoff/central.toml frl_lsup_dcvs``
-and ``./frlevel onepoint frl_lsup_dcvs tt -json tests/cases/onepoint/frl_lsup_dcvs_tt.json
--j 2`` at commit e3653ed, run on 2026-12-20 with ngspice-45 and signoff 1.6c. The case
-file only stands in for the characterisation, and the second run reads none of its
-figures. The run took 2.2 s.
+``./frlevel onepoint frl_lsup_dcvs tt`` on the characterisation of the extracted
+``frl_lsup_dcvs`` at tt (``make views`` and the check at commit 2bf1541, 2026-12-20,
+ngspice-45, signoff 1.6c). ``make check`` runs the same command in CI.
 
 .. list-table:: frl_lsup_dcvs at tt, extracted, slew 0.1 ns, load 0.03 pF
    :header-rows: 1
 
    * - figure
-     - VDDL
-     - VDDH
+     - supply
+     - characterisation
+     - second run
+     - difference
    * - leakage, A low
+     - VDDL
      - 80.355 pW
+     - 80.355 pW
+     - 0.00 %
+   * - leakage, A low
+     - VDDH
      - 2.563 pW
+     - 2.563 pW
+     - 0.00 %
    * - leakage, A high
+     - VDDL
      - 122.802 pW
+     - 122.802 pW
+     - 0.00 %
+   * - leakage, A high
+     - VDDH
      - 1.342 pW
+     - 1.342 pW
+     - 0.00 %
    * - internal energy, rise plus fall
+     - VDDL
+     - 17.428 fJ
      - 17.611 fJ
+     - -1.04 %
+   * - internal energy, rise plus fall
+     - VDDH
+     - 498.092 fJ
      - 497.666 fJ
+     - +0.09 %
 
-The VDDH supply delivered 824.4 fJ per period, of which 326.7 fJ is the load's
-:math:`C V^2`. The input capacitance of A was 21.919 fF rising and 21.922 fF falling,
-0.847 of the hand figure of 25.865 fF. The same command with placeholder files at the
-other corners gave 21.029 and 21.016 fF at ss (0.837 of 25.123 fF) and 23.088 and
-23.054 fF at ff (0.866 and 0.864 of 26.670 fF), on the same extracted netlist, whose
-wiring is extracted at typical corners. The leakage and energy of ss and ff were not
-checked against anything.
+The VDDH supply delivered 824.4 fJ per period in the second run, of which 326.7 fJ is
+the load's :math:`C V^2`. The input capacitance of A was 21.904 fF rising and 21.836 fF
+falling in the characterisation and 21.919 and 21.922 fF in the second run, 0.84 to
+0.85 of the hand figure of 25.865 fF. The characterisation's VDDL energy is 1.0 % below
+the second run's, the step effect that the study above shows for 20 ps steps.
+
+At ss and ff the same netlist gave 21.029 and 21.016 fF (0.837 of 25.123 fF) and
+23.088 and 23.054 fF (0.866 and 0.864 of 26.670 fF) in the second run, on placeholder
+characterisation files. The leakage and energy split at ss and ff was not compared.

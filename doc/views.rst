@@ -201,3 +201,20 @@ The tests read every corner's library of made-up characterisation with OpenSTA's
 ``read_liberty`` (no warning allowed) and Yosys's ``read_liberty -lib``, elaborate the
 array over the kit's and the converters' models in Yosys, and compile them with Icarus
 Verilog.
+
+Committed views
+---------------
+
+``lef/``, ``lib/`` and ``verilog/`` hold the views that the library ships. They are
+generated: ``make`` writes them under ``build/`` and ``make update`` copies them. Signoff
+judges the committed files (``signoff/central.toml`` names each corner's library and
+each cell's model) and its rebuilt check compares them with the ones just built, with
+Liberty figures allowed to differ by 1 % or 0.5 ps. A change to a layout, a CDL or the
+characterisation is therefore followed by ``make update`` and a commit of the three
+folders.
+
+``frl_abut``'s model names the kit's IO Verilog and the converters' models beside its
+own. Its logic vectors hold the pad low and switch each converter both ways. With a pad
+edge, signoff's logic transient of the kit's pad stalled at tt and ss, so p2c is listed
+as pending and the ``abut_pad`` bench checks p2c with the pad held at 0 and at VDDH in
+DC at every corner.
