@@ -21,11 +21,7 @@ proc frlevel::char {cell corner args} {
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
         if {$word eq "-j"} {
-            set count [lindex $args [incr index]]
-            if {![string is integer -strict $count] || $count < 1} {
-                fail -j "takes a count of runs at once, not '$count'"
-            }
-            set jobs [expr {min($jobs, $count)}]
+            set jobs [job_count [lindex $args [incr index]]]
         } else {
             fail $word "is not an option of frlevel char"
         }
@@ -65,11 +61,8 @@ proc frlevel::char {cell corner args} {
     dict for {name body} $decks {
         set folder [file join $top $name]
         file mkdir $folder
-        foreach {target text} [list .spiceinit $spiceinit deck.sp $body] {
-            set channel [open [file join $folder $target] w]
-            puts -nonewline $channel $text
-            close $channel
-        }
+        write_file [file join $folder .spiceinit] $spiceinit
+        write_file [file join $folder deck.sp] $body
         lappend folders $folder
     }
 
@@ -86,10 +79,8 @@ proc frlevel::char {cell corner args} {
     }
     set tables [char::tables $results $values $pins]
     set file [path build char $corner $cell.json]
-    set channel [open $file w]
-    puts $channel [char::json $cell $corner $values $pins \
-        [string map [list [path]/ {}] $source] $tables]
-    close $channel
+    write_file $file "[char::json $cell $corner $values $pins \
+        [string map [list [path]/ {}] $source] $tables]\n"
     puts [format "characterised %s at %s: %d runs of ngspice, %.1f s, %s" $cell $corner \
         [llength $folders] $seconds [string map [list [path]/ {}] $file]]
     return 0

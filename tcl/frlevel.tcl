@@ -38,6 +38,23 @@ proc frlevel::read_file {file} {
     return $text
 }
 
+# a whole file at once, so that a failed run leaves no half-written view
+proc frlevel::write_file {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $file.part $file
+}
+
+# the runs at once that -j allows, at most the cores that nproc gives
+proc frlevel::job_count {count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        fail -j "takes a count of runs at once, not '$count'"
+    }
+    return [expr {min([exec nproc], $count)}]
+}
+
 proc frlevel::usage {} {
     return [join {
         "usage: frlevel build CELL"

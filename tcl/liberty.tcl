@@ -506,10 +506,6 @@ proc frlevel::liberty {name} {
     }
     append text "\}\n"
 
-    file mkdir [file dirname $target]
-    set channel [open $target.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $target.part $target
+    write_file $target $text
     puts "wrote [file join build lib [file tail $target]] ([join $cells {, }])"
 }

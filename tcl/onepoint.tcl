@@ -31,11 +31,7 @@ proc frlevel::onepoint {cell corner args} {
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
         if {$word eq "-j"} {
-            set count [lindex $args [incr index]]
-            if {![string is integer -strict $count] || $count < 1} {
-                fail -j "takes a count of runs at once, not '$count'"
-            }
-            set jobs [expr {min($jobs, $count)}]
+            set jobs [job_count [lindex $args [incr index]]]
         } elseif {$word eq "-json"} {
             set file [file normalize [lindex $args [incr index]]]
         } else {

@@ -588,10 +588,6 @@ proc frlevel::verilog {cell} {
         set text [verilog::converter $cell $circuit]
     }
 
-    file mkdir [file dirname $target]
-    set channel [open $target.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $target.part $target
+    write_file $target $text
     puts "wrote [file join build verilog $cell.v]"
 }
