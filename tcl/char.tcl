@@ -178,7 +178,7 @@ proc frlevel::char::figures {log} {
             set load ""
         }
         foreach {key value} $words {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 fail $log "cannot read $key '$value' in '$line'"
             }
             if {$load eq ""} {

@@ -38,6 +38,11 @@ proc frlevel::read_file {file} {
     return $text
 }
 
+# a finite number: Tcl takes NaN and Inf as doubles, and expr stops on NaN
+proc frlevel::finite {value} {
+    return [expr {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value] && abs($value) < 1e300}]
+}
+
 # a whole file at once, so that a failed run leaves no half-written view
 proc frlevel::write_file {file text} {
     file mkdir [file dirname $file]

@@ -156,11 +156,6 @@ proc frlevel::onepoint::read_char {file} {
     return $char
 }
 
-# a finite number: Tcl takes NaN and Inf as doubles, and expr stops on NaN
-proc frlevel::onepoint::finite {value} {
-    return [expr {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value] && abs($value) < 1e300}]
-}
-
 proc frlevel::onepoint::entry {data file args} {
     set value $data
     foreach key $args {

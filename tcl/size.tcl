@@ -441,7 +441,7 @@ proc frlevel::size::figures {folder} {
     set log [file join $folder ngspice.log]
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
     foreach line [split $text \n] {
-        if {[regexp {^frl (\S+) (\S+)$} $line -> key number] && [string is double -strict $number]} {
+        if {[regexp {^frl (\S+) (\S+)$} $line -> key number] && [finite $number]} {
             dict set figures $key $number
         }
     }

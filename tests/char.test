@@ -105,6 +105,10 @@ test char-figures-garbled {a figure that is not a number fails} -body {
     frlevel::char::figures [log "frl 0.03p delay 5.47E-10 low\n"]
 } -returnCodes error -match glob -result {*cannot read*}
 
+test char-figures-nan {a figure that ngspice gives as nan fails} -body {
+    frlevel::char::figures [log "frl 0.03p delay nan low 1e-9\n"]
+} -returnCodes error -match glob -result {*cannot read delay 'nan'*}
+
 test char-figures-empty {a log without figures fails} -body {
     frlevel::char::figures [log "Error: no such vector\n"]
 } -returnCodes error -match glob -result {*has no figures}

@@ -61,6 +61,11 @@ test size-garbled-figure {a figure that is not a number fails the report} -body 
     list $status [lindex $words 10]
 } -result {1 missing}
 
+test size-nan-figure {a figure that ngspice gives as nan fails the report} -body {
+    lassign [row [good lh2 nan]] status words
+    list $status [lindex $words 1]
+} -result {1 missing}
+
 test size-failed-run {a run that ngspice ended with an error fails the report} -body {
     lassign [row [good] 1] status words
     set status
