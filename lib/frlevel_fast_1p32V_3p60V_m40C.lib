@@ -85,9 +85,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.0102019;
-      rise_capacitance : 0.010186;
-      fall_capacitance : 0.0102178;
+      capacitance : 0.0102;
+      rise_capacitance : 0.0101844;
+      fall_capacitance : 0.0102157;
     }
     pin (Y) {
       direction : output;
@@ -103,48 +103,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.341118, 0.366306, 0.405072, 0.542949, 0.733695, 0.981237", \
-            "0.345757, 0.37091, 0.409717, 0.547718, 0.738532, 0.986056", \
-            "0.353098, 0.37825, 0.417026, 0.55507, 0.746095, 0.993746", \
-            "0.366936, 0.391867, 0.43036, 0.568232, 0.759684, 1.00774", \
-            "0.396914, 0.421471, 0.459438, 0.596793, 0.789455, 1.03907", \
-            "0.394509, 0.42018, 0.459554, 0.600745, 0.796509, 1.04723" \
+            "0.34121, 0.366366, 0.405142, 0.542997, 0.733776, 0.981352", \
+            "0.345816, 0.37099, 0.409799, 0.54782, 0.738668, 0.986235", \
+            "0.353235, 0.378375, 0.417164, 0.55528, 0.746317, 0.993985", \
+            "0.366923, 0.391875, 0.430385, 0.56831, 0.759787, 1.00788", \
+            "0.396818, 0.421371, 0.45934, 0.596734, 0.789418, 1.03906", \
+            "0.394439, 0.420108, 0.459466, 0.600614, 0.796464, 1.04718" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.365643, 0.384615, 0.41148, 0.493339, 0.590528, 0.708214", \
-            "0.371752, 0.390762, 0.417732, 0.499692, 0.596968, 0.714717", \
-            "0.397899, 0.416852, 0.443724, 0.525815, 0.623213, 0.740987", \
-            "0.445371, 0.464297, 0.491178, 0.573201, 0.670688, 0.788542", \
-            "0.599522, 0.618353, 0.645244, 0.727124, 0.824654, 0.942613", \
-            "0.86556, 0.884409, 0.911143, 0.992941, 1.09061, 1.20877" \
+            "0.365376, 0.384294, 0.411174, 0.492912, 0.590065, 0.707771", \
+            "0.377344, 0.396299, 0.423199, 0.505107, 0.602377, 0.72013", \
+            "0.399156, 0.418073, 0.444953, 0.526933, 0.62431, 0.742113", \
+            "0.446524, 0.465385, 0.49223, 0.574157, 0.671609, 0.789468", \
+            "0.59999, 0.618821, 0.645573, 0.727379, 0.82493, 0.942934", \
+            "0.865878, 0.884655, 0.911361, 0.993057, 1.09068, 1.20885" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.1508, 0.182085, 0.236273, 0.452991, 0.784017, 1.22823", \
-            "0.150863, 0.182776, 0.236181, 0.452813, 0.783932, 1.22822", \
-            "0.150383, 0.18259, 0.236081, 0.452902, 0.783993, 1.22826", \
-            "0.15099, 0.183017, 0.236299, 0.453208, 0.784021, 1.22823", \
-            "0.155025, 0.186449, 0.239593, 0.454834, 0.784699, 1.22849", \
-            "0.1681, 0.19938, 0.25337, 0.46814, 0.79446, 1.23532" \
+            "0.149586, 0.181693, 0.235253, 0.452633, 0.783792, 1.22809", \
+            "0.149397, 0.181808, 0.235344, 0.452679, 0.78381, 1.22812", \
+            "0.149757, 0.181769, 0.235356, 0.452613, 0.783775, 1.22813", \
+            "0.149796, 0.181822, 0.235533, 0.45281, 0.783844, 1.22814", \
+            "0.153894, 0.185771, 0.238582, 0.454419, 0.784509, 1.22838", \
+            "0.16647, 0.19893, 0.2523, 0.46784, 0.79436, 1.23522" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.149204, 0.169254, 0.198915, 0.314186, 0.485023, 0.718013", \
-            "0.149076, 0.168825, 0.199516, 0.313911, 0.484818, 0.718012", \
-            "0.149093, 0.169263, 0.199194, 0.314055, 0.484836, 0.717877", \
-            "0.149094, 0.16886, 0.199436, 0.313684, 0.484458, 0.717766", \
-            "0.14941, 0.16912, 0.20027, 0.31372, 0.4846, 0.71732", \
-            "0.14924, 0.16909, 0.19981, 0.31407, 0.48452, 0.7176" \
+            "0.147735, 0.167821, 0.198606, 0.313405, 0.484562, 0.717624", \
+            "0.147599, 0.167674, 0.198748, 0.313353, 0.48446, 0.71758", \
+            "0.147575, 0.16766, 0.198752, 0.313267, 0.484329, 0.717498", \
+            "0.147871, 0.167924, 0.198538, 0.313096, 0.484203, 0.717332", \
+            "0.14754, 0.16769, 0.19889, 0.3133, 0.48409, 0.71724", \
+            "0.14801, 0.16816, 0.19904, 0.31359, 0.48427, 0.71721" \
           );
         }
       }
@@ -155,24 +155,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0023798, -0.00203626, -0.00137537, 0.000299185, 0.00132601, 0.00187157", \
-            "-0.00314406, -0.00249913, -0.00187358, -0.000281926, 0.000705698, 0.00122472", \
-            "-0.0033132, -0.00286321, -0.00219706, -0.000486473, 0.000586951, 0.0011494", \
-            "-0.00344842, -0.00302953, -0.00240314, -0.000739014, 0.00038853, 0.00100801", \
-            "-0.00439454, -0.00408937, -0.00361339, -0.00215347, -0.000911879, -9.46665e-5", \
-            "-0.00504837, -0.00482431, -0.00445396, -0.00323864, -0.00202595, -0.00109337" \
+            "-0.003003, -0.00255913, -0.00189967, -0.000221687, 0.000814117, 0.00136073", \
+            "-0.00319115, -0.00274559, -0.00207963, -0.000370894, 0.00068009, 0.00122736", \
+            "-0.00324954, -0.00280555, -0.00213845, -0.000411629, 0.000675127, 0.00124312", \
+            "-0.00361121, -0.00320752, -0.00259612, -0.000939258, 0.000190266, 0.000812646", \
+            "-0.0043634, -0.00406087, -0.00358673, -0.0021272, -0.000884291, -6.56265e-5", \
+            "-0.00504679, -0.00482458, -0.00446193, -0.0032393, -0.00202239, -0.00108941" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0662167, 0.0663134, 0.0666825, 0.0672838, 0.0674596, 0.0675331", \
-            "0.0662747, 0.0664377, 0.0667065, 0.0673022, 0.0675469, 0.0675872", \
-            "0.0656183, 0.065793, 0.066061, 0.0666921, 0.066975, 0.0670266", \
-            "0.0649769, 0.0651339, 0.0653922, 0.0660472, 0.0663651, 0.0664362", \
-            "0.0642834, 0.0644343, 0.0646842, 0.065313, 0.0656869, 0.0658211", \
-            "0.0638262, 0.0639845, 0.0641983, 0.0647989, 0.0652006, 0.0653975" \
+            "0.0666968, 0.0668684, 0.0671231, 0.0677174, 0.0679574, 0.0679881", \
+            "0.0662284, 0.0664046, 0.0666704, 0.0672924, 0.0675498, 0.0675913", \
+            "0.0655972, 0.0657677, 0.0660303, 0.0666739, 0.0669575, 0.0670083", \
+            "0.0650869, 0.0652525, 0.0655097, 0.0661623, 0.0664875, 0.0665616", \
+            "0.0642808, 0.0644416, 0.064687, 0.065327, 0.0657038, 0.0658394", \
+            "0.0638369, 0.0639839, 0.064207, 0.064808, 0.0652111, 0.065409" \
           );
         }
       }
@@ -183,24 +183,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "3.42001e-16, 2.09205e-15, 2.39497e-15, 6.45008e-16, 1.32466e-15, 2.35085e-15", \
-            "2.13389e-15, -1.29166e-15, -1.31016e-15, 1.9816e-15, 6.81152e-16, 7.73701e-16", \
-            "1.67532e-15, 1.67532e-15, 1.67532e-15, 1.67532e-15, 1.67532e-15, 1.67532e-15", \
-            "1.62224e-15, 1.62224e-15, 1.62224e-15, 1.62224e-15, 1.62224e-15, 1.62224e-15", \
-            "1.96884e-15, 1.96884e-15, 1.96884e-15, 1.96884e-15, 1.96884e-15, 1.96884e-15", \
-            "1.80959e-15, 1.80959e-15, 1.80959e-15, 1.80959e-15, 1.80959e-15, 1.80959e-15" \
+            "1.20213e-15, -4.15004e-16, 1.02047e-15, 1.28462e-15, 2.60852e-15, 5.55782e-16", \
+            "1.84956e-15, 1.84956e-15, 1.84956e-15, 1.84956e-15, 1.84956e-15, 1.84956e-15", \
+            "2.00777e-15, 2.00777e-15, 2.00777e-15, 2.00777e-15, 2.00777e-15, 2.00777e-15", \
+            "1.87454e-15, 1.87454e-15, 1.87454e-15, 1.87454e-15, 1.87454e-15, 1.87454e-15", \
+            "1.72466e-15, 1.72466e-15, 1.72466e-15, 1.72466e-15, 1.72466e-15, 1.72466e-15", \
+            "1.86205e-15, 1.86205e-15, 1.86205e-15, 1.86205e-15, 1.86205e-15, 1.86205e-15" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.03347e-16, 2.08947e-16, 5.45796e-16, 1.6381e-15, 2.24583e-15, 1.24248e-15", \
-            "1.63912e-15, 1.56867e-15, 1.39419e-15, 1.22535e-15, 1.26512e-15, 1.6105e-15", \
-            "1.67532e-15, 1.67532e-15, 1.67532e-15, 1.67532e-15, 1.67532e-15, 1.67532e-15", \
-            "1.62224e-15, 1.62224e-15, 1.62224e-15, 1.62224e-15, 1.62224e-15, 1.62224e-15", \
-            "1.96884e-15, 1.96884e-15, 1.96884e-15, 1.96884e-15, 1.96884e-15, 1.96884e-15", \
-            "1.80959e-15, 1.80959e-15, 1.80959e-15, 1.80959e-15, 1.80959e-15, 1.80959e-15" \
+            "1.4938e-15, -2.89034e-17, 1.00246e-15, 1.00987e-15, 2.05026e-15, 2.04332e-15", \
+            "1.84956e-15, 1.84956e-15, 1.84956e-15, 1.84956e-15, 1.84956e-15, 1.84956e-15", \
+            "2.00777e-15, 2.00777e-15, 2.00777e-15, 2.00777e-15, 2.00777e-15, 2.00777e-15", \
+            "1.87454e-15, 1.87454e-15, 1.87454e-15, 1.87454e-15, 1.87454e-15, 1.87454e-15", \
+            "1.72466e-15, 1.72466e-15, 1.72466e-15, 1.72466e-15, 1.72466e-15, 1.72466e-15", \
+            "1.86205e-15, 1.86205e-15, 1.86205e-15, 1.86205e-15, 1.86205e-15, 1.86205e-15" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0229821;
-      rise_capacitance : 0.0229519;
-      fall_capacitance : 0.0230122;
+      capacitance : 0.0230833;
+      rise_capacitance : 0.0231798;
+      fall_capacitance : 0.0229868;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.165945, 0.182537, 0.210311, 0.322173, 0.491202, 0.714951", \
-            "0.176257, 0.192908, 0.220553, 0.332487, 0.501476, 0.725295", \
-            "0.194202, 0.210859, 0.238815, 0.350574, 0.519559, 0.743354", \
-            "0.232904, 0.249544, 0.277105, 0.388198, 0.556586, 0.780253", \
-            "0.352798, 0.368715, 0.39538, 0.503667, 0.669814, 0.892127", \
-            "0.528572, 0.543945, 0.56999, 0.67607, 0.839689, 1.05981" \
+            "0.165692, 0.182418, 0.210264, 0.322196, 0.491256, 0.715042", \
+            "0.176215, 0.192956, 0.220807, 0.332715, 0.501778, 0.725573", \
+            "0.194213, 0.210899, 0.238685, 0.350428, 0.519374, 0.743179", \
+            "0.232819, 0.249396, 0.277071, 0.38814, 0.556581, 0.78025", \
+            "0.352719, 0.368693, 0.395439, 0.503892, 0.670028, 0.892352", \
+            "0.528328, 0.543882, 0.569821, 0.676056, 0.839668, 1.05983" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.264101, 0.273619, 0.287034, 0.329721, 0.380063, 0.438327", \
-            "0.267955, 0.277203, 0.290644, 0.333283, 0.383782, 0.442013", \
-            "0.277604, 0.286684, 0.3002, 0.342784, 0.393287, 0.451506", \
-            "0.286711, 0.29627, 0.30945, 0.352075, 0.402487, 0.460755", \
-            "0.302078, 0.311384, 0.324857, 0.367444, 0.417955, 0.476269", \
-            "0.311921, 0.321197, 0.334647, 0.37746, 0.428163, 0.486586" \
+            "0.264986, 0.274194, 0.287745, 0.330185, 0.380524, 0.438732", \
+            "0.268995, 0.278201, 0.291614, 0.334104, 0.384453, 0.442665", \
+            "0.276646, 0.285773, 0.299205, 0.341622, 0.391972, 0.450191", \
+            "0.286574, 0.295715, 0.309178, 0.351573, 0.401913, 0.460129", \
+            "0.30167, 0.310833, 0.32431, 0.36691, 0.41734, 0.475596", \
+            "0.311759, 0.320971, 0.334386, 0.377038, 0.427602, 0.486005" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.129946, 0.16092, 0.217401, 0.445035, 0.788595, 1.2471", \
-            "0.129518, 0.16211, 0.217656, 0.445149, 0.788623, 1.24719", \
-            "0.129726, 0.162148, 0.216682, 0.445241, 0.788709, 1.24721", \
-            "0.129551, 0.162177, 0.217331, 0.445175, 0.788671, 1.24724", \
-            "0.13039, 0.16251, 0.218022, 0.445287, 0.788734, 1.24725", \
-            "0.13722, 0.16937, 0.22373, 0.4467, 0.78899, 1.2474" \
+            "0.128073, 0.160192, 0.216445, 0.444969, 0.788525, 1.24707", \
+            "0.12798, 0.160389, 0.216359, 0.444922, 0.788517, 1.24709", \
+            "0.127822, 0.160123, 0.216372, 0.444969, 0.788548, 1.24712", \
+            "0.127484, 0.160385, 0.216284, 0.444935, 0.788516, 1.24713", \
+            "0.129338, 0.161535, 0.217233, 0.44497, 0.788566, 1.24716", \
+            "0.13607, 0.16747, 0.22168, 0.44618, 0.78883, 1.2473" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.089896, 0.098809, 0.112055, 0.160792, 0.228301, 0.318758", \
-            "0.089749, 0.096952, 0.11129, 0.160912, 0.228692, 0.318954", \
-            "0.089489, 0.097178, 0.1116, 0.160599, 0.228749, 0.318842", \
-            "0.089936, 0.098347, 0.111965, 0.161198, 0.228197, 0.318963", \
-            "0.089225, 0.099021, 0.113163, 0.160576, 0.229214, 0.318478", \
-            "0.0907, 0.09761, 0.11203, 0.16174, 0.22936, 0.31941" \
+            "0.08668, 0.095398, 0.109127, 0.158784, 0.227331, 0.317781", \
+            "0.08632, 0.095515, 0.109392, 0.158683, 0.227215, 0.317881", \
+            "0.086667, 0.095373, 0.108973, 0.158766, 0.227311, 0.317782", \
+            "0.086817, 0.095606, 0.109518, 0.159015, 0.227457, 0.317894", \
+            "0.087039, 0.096681, 0.110336, 0.15962, 0.22786, 0.318288", \
+            "0.08717, 0.0963, 0.11011, 0.15937, 0.22792, 0.31864" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0131869, -0.0131755, -0.0131644, -0.0131438, -0.0131328, -0.013127", \
-            "-0.01349, -0.0135032, -0.0135147, -0.013526, -0.0135268, -0.0135259", \
-            "-0.0132717, -0.0132775, -0.0132816, -0.0132857, -0.0132865, -0.0132865", \
-            "-0.0126885, -0.0126681, -0.0126507, -0.0126306, -0.0126249, -0.0126228", \
-            "-0.00836457, -0.0083895, -0.00841083, -0.00843544, -0.00844348, -0.00844676", \
-            "-0.000429995, -0.000426742, -0.000420176, -0.000424447, -0.000426773, -0.000427912" \
+            "-0.0132037, -0.0131997, -0.0131958, -0.0131902, -0.0131883, -0.0131875", \
+            "-0.013592, -0.0135853, -0.013579, -0.0135708, -0.0135677, -0.0135662", \
+            "-0.0133117, -0.0133109, -0.0133105, -0.0133111, -0.0133118, -0.0133119", \
+            "-0.0124881, -0.012491, -0.0124943, -0.012499, -0.0125, -0.0125", \
+            "-0.00845704, -0.00845848, -0.00846043, -0.00846522, -0.00846829, -0.00846996", \
+            "-0.000416092, -0.000415806, -0.000415352, -0.000416601, -0.000417234, -0.000417441" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0359176, 0.0357771, 0.0358253, 0.0358413, 0.0358691, 0.0358552", \
-            "0.0359101, 0.0358942, 0.0360199, 0.0359977, 0.0359972, 0.0359986", \
-            "0.0358046, 0.0357235, 0.0356186, 0.0356756, 0.0356825, 0.035683", \
-            "0.0377143, 0.0375713, 0.037568, 0.0376073, 0.0376122, 0.037613", \
-            "0.041713, 0.0417037, 0.0418361, 0.041862, 0.0418636, 0.0418631", \
-            "0.0507194, 0.0506027, 0.0505343, 0.050585, 0.0505932, 0.0505919" \
+            "0.0357658, 0.0357703, 0.0357725, 0.0357769, 0.0357783, 0.0357791", \
+            "0.0355212, 0.035518, 0.0355192, 0.0355196, 0.0355201, 0.0355204", \
+            "0.0360572, 0.036043, 0.0360497, 0.0360496, 0.0360504, 0.0360509", \
+            "0.0372933, 0.0372918, 0.037293, 0.0372941, 0.0372945, 0.0372947", \
+            "0.0418819, 0.0419163, 0.0419161, 0.04192, 0.0419206, 0.0419207", \
+            "0.0505832, 0.0505702, 0.0505753, 0.0505737, 0.0505735, 0.0505734" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.299808, 0.301054, 0.302893, 0.308502, 0.313621, 0.317322", \
-            "0.300634, 0.301792, 0.303556, 0.309071, 0.314179, 0.317916", \
-            "0.300544, 0.301792, 0.303606, 0.308959, 0.313906, 0.317635", \
-            "0.309434, 0.310525, 0.312034, 0.316368, 0.320656, 0.324227", \
-            "0.356317, 0.35658, 0.356857, 0.357538, 0.358888, 0.360817", \
-            "0.430952, 0.430423, 0.429484, 0.427082, 0.425293, 0.424573" \
+            "0.30015, 0.30141, 0.303264, 0.308858, 0.313963, 0.317675", \
+            "0.299808, 0.301057, 0.302897, 0.308466, 0.31356, 0.31729", \
+            "0.300099, 0.301291, 0.303019, 0.308228, 0.313139, 0.316854", \
+            "0.309527, 0.310604, 0.312106, 0.316386, 0.320641, 0.324205", \
+            "0.356954, 0.357224, 0.357512, 0.358236, 0.3596, 0.36153", \
+            "0.431201, 0.430758, 0.429991, 0.427622, 0.425851, 0.425156" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.290471, 0.288054, 0.285216, 0.278551, 0.274414, 0.271451", \
-            "0.284836, 0.282611, 0.279717, 0.272978, 0.268789, 0.265978", \
-            "0.28436, 0.281789, 0.278746, 0.271941, 0.267731, 0.264995", \
-            "0.281569, 0.278939, 0.275922, 0.269085, 0.264935, 0.262192", \
-            "0.280752, 0.278302, 0.275383, 0.26836, 0.264167, 0.261441", \
-            "0.281874, 0.279214, 0.276093, 0.269275, 0.265232, 0.262603" \
+            "0.290761, 0.288535, 0.285558, 0.278991, 0.274802, 0.272006", \
+            "0.286056, 0.283695, 0.280697, 0.274042, 0.269865, 0.267095", \
+            "0.2829, 0.28052, 0.277471, 0.270779, 0.266614, 0.263864", \
+            "0.281406, 0.279041, 0.275914, 0.269173, 0.265026, 0.262303", \
+            "0.280453, 0.278022, 0.274834, 0.268018, 0.26389, 0.2612", \
+            "0.281237, 0.278799, 0.275658, 0.268936, 0.264924, 0.262314" \
           );
         }
       }

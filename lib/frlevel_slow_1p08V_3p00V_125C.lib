@@ -85,9 +85,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.00972853;
-      rise_capacitance : 0.00971467;
-      fall_capacitance : 0.0097424;
+      capacitance : 0.00972882;
+      rise_capacitance : 0.00970417;
+      fall_capacitance : 0.00975347;
     }
     pin (Y) {
       direction : output;
@@ -103,48 +103,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.773069, 0.837973, 0.937737, 1.29548, 1.80124, 2.46524", \
-            "0.77945, 0.844438, 0.94431, 1.3023, 1.808, 2.47188", \
-            "0.790079, 0.855155, 0.955262, 1.31364, 1.81935, 2.48311", \
-            "0.810392, 0.875473, 0.975676, 1.33475, 1.84082, 2.50458", \
-            "0.865971, 0.930369, 1.03011, 1.39067, 1.89895, 2.56397", \
-            "0.945382, 1.00902, 1.10819, 1.47046, 1.98261, 2.65062" \
+            "0.773086, 0.837999, 0.937779, 1.29564, 1.80142, 2.46541", \
+            "0.779737, 0.844729, 0.944652, 1.30269, 1.8084, 2.47228", \
+            "0.790371, 0.855449, 0.955541, 1.31398, 1.81972, 2.48346", \
+            "0.810478, 0.87558, 0.97581, 1.33495, 1.84103, 2.50479", \
+            "0.865951, 0.930367, 1.03013, 1.39072, 1.89903, 2.56405", \
+            "0.945323, 1.00898, 1.10816, 1.47045, 1.98264, 2.65066" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.944297, 0.995126, 1.06735, 1.28984, 1.56359, 1.90527", \
-            "0.953622, 1.00459, 1.07691, 1.29966, 1.57359, 1.91528", \
-            "0.975892, 1.02687, 1.09933, 1.32245, 1.59656, 1.93833", \
-            "1.019, 1.06994, 1.1424, 1.36583, 1.64024, 1.98214", \
-            "1.1612, 1.21198, 1.28427, 1.50772, 1.78254, 2.12471", \
-            "1.41629, 1.46698, 1.53915, 1.76242, 2.03752, 2.38003" \
+            "0.944693, 0.995523, 1.06771, 1.29017, 1.56396, 1.90565", \
+            "0.95699, 1.00791, 1.08024, 1.303, 1.57693, 1.91867", \
+            "0.977095, 1.02808, 1.1005, 1.3236, 1.59773, 1.93954", \
+            "1.0201, 1.07104, 1.14347, 1.36687, 1.64129, 1.98321", \
+            "1.1616, 1.21238, 1.28464, 1.50806, 1.78292, 2.12508", \
+            "1.4165, 1.46721, 1.53934, 1.76258, 2.0377, 2.38021" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.964953, 0.46069, 0.60365, 1.18415, 2.06458, 3.24333", \
-            "0.374891, 0.46063, 0.603572, 1.18412, 2.06463, 3.24335", \
-            "0.374959, 0.460663, 0.603566, 1.18412, 2.06464, 3.24338", \
-            "0.375108, 0.460725, 0.60362, 1.18411, 2.06462, 3.24335", \
-            "0.37593, 0.46137, 0.60437, 1.18439, 2.06463, 3.24338", \
-            "0.38039, 0.46525, 0.60762, 1.18599, 2.06519, 3.24352" \
+            "0.964995, 0.460157, 0.603274, 1.18402, 2.06442, 3.24314", \
+            "0.374716, 0.460207, 0.603295, 1.18404, 2.06461, 3.24335", \
+            "0.374708, 0.460184, 0.603247, 1.18399, 2.06459, 3.24335", \
+            "0.374718, 0.460249, 0.60329, 1.18398, 2.06457, 3.24334", \
+            "0.37541, 0.46098, 0.60408, 1.18434, 2.06464, 3.24336", \
+            "0.37977, 0.46502, 0.60746, 1.18585, 2.06511, 3.24348" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.15633, 0.473026, 0.5576, 0.88577, 1.38985, 2.08053", \
-            "0.419029, 0.47287, 0.55725, 0.88553, 1.38983, 2.08061", \
-            "0.41922, 0.47301, 0.55753, 0.88539, 1.38958, 2.08045", \
-            "0.41924, 0.47299, 0.55746, 0.88507, 1.38926, 2.08028", \
-            "0.41887, 0.47288, 0.55734, 0.88478, 1.38873, 2.07979", \
-            "0.41916, 0.4731, 0.55763, 0.88488, 1.3885, 2.07955" \
+            "1.15646, 0.472456, 0.55714, 0.88549, 1.38976, 2.08058", \
+            "0.418618, 0.47249, 0.55708, 0.8853, 1.38961, 2.08048", \
+            "0.4186, 0.47245, 0.55702, 0.88507, 1.3894, 2.08035", \
+            "0.4186, 0.47245, 0.55696, 0.88477, 1.38908, 2.08016", \
+            "0.41858, 0.4725, 0.55694, 0.88446, 1.38855, 2.07977", \
+            "0.41855, 0.47252, 0.55713, 0.88456, 1.38829, 2.07944" \
           );
         }
       }
@@ -155,24 +155,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00124215, -0.000935013, -0.000519775, 0.000270677, 0.000653321, 0.000814889", \
-            "-0.00166974, -0.00134681, -0.000927982, -0.000110746, 0.000266498, 0.000434654", \
-            "-0.00172178, -0.00139628, -0.000969125, -0.000134739, 0.000245529, 0.000410769", \
-            "-0.00174744, -0.00142321, -0.000993967, -0.000135637, 0.000258887, 0.000425639", \
-            "-0.00203268, -0.00174035, -0.00134124, -0.000456932, 1.01677e-5, 0.000220768", \
-            "-0.00245434, -0.00221061, -0.00186038, -0.000968268, -0.000383772, -7.42441e-5" \
+            "-0.00166386, -0.00134554, -0.000932875, -0.000126547, 0.000249293, 0.000420689", \
+            "-0.00169086, -0.00136837, -0.000948404, -0.000129322, 0.000248138, 0.000416294", \
+            "-0.00169284, -0.00136566, -0.000937719, -9.97468e-5, 0.000282033, 0.000447489", \
+            "-0.00182766, -0.00150259, -0.00107298, -0.000213289, 0.000181451, 0.000347879", \
+            "-0.00202535, -0.00173304, -0.00133417, -0.000449588, 1.75117e-5, 0.000228328", \
+            "-0.00245568, -0.00221181, -0.00186149, -0.000969132, -0.000384636, -7.42441e-5" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0416975, 0.0418026, 0.0419531, 0.0422588, 0.0423577, 0.0423422", \
-            "0.0418763, 0.0419806, 0.0421313, 0.0424429, 0.0425348, 0.0425187", \
-            "0.0416234, 0.0417295, 0.0418842, 0.0422144, 0.0423175, 0.0423036", \
-            "0.0413915, 0.041496, 0.0416511, 0.0419984, 0.0421183, 0.0421091", \
-            "0.0409047, 0.0410066, 0.041159, 0.0415237, 0.0416812, 0.0416915", \
-            "0.0405261, 0.0406254, 0.0407726, 0.0411347, 0.041322, 0.041363" \
+            "0.0420175, 0.0421197, 0.0422655, 0.0425675, 0.0426533, 0.0426362", \
+            "0.0418379, 0.041943, 0.0420946, 0.0424102, 0.0425031, 0.0424876", \
+            "0.0416534, 0.0417591, 0.0419135, 0.0422438, 0.0423466, 0.0423328", \
+            "0.0413954, 0.041501, 0.0416574, 0.0420073, 0.0421282, 0.0421195", \
+            "0.0409104, 0.0410126, 0.0411652, 0.0415309, 0.0416886, 0.041699", \
+            "0.0405295, 0.0406287, 0.0407757, 0.0411386, 0.0413259, 0.0413671" \
           );
         }
       }
@@ -183,24 +183,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.5549e-13, 1.55268e-13, 1.57014e-13, 1.56013e-13, 1.56204e-13, 1.56069e-13", \
-            "1.573e-13, 1.57361e-13, 1.57213e-13, 1.57325e-13, 1.5759e-13, 1.57269e-13", \
-            "1.57672e-13, 1.57672e-13, 1.57672e-13, 1.57672e-13, 1.57672e-13, 1.57672e-13", \
-            "1.58803e-13, 1.58803e-13, 1.58803e-13, 1.58803e-13, 1.58803e-13, 1.58803e-13", \
-            "1.61734e-13, 1.61734e-13, 1.61734e-13, 1.61734e-13, 1.61734e-13, 1.61734e-13", \
-            "1.66687e-13, 1.66687e-13, 1.66687e-13, 1.66687e-13, 1.66687e-13, 1.66687e-13" \
+            "3.14091e-13, 3.14217e-13, 3.14517e-13, 3.14868e-13, 3.15105e-13, 3.14661e-13", \
+            "3.15489e-13, 3.15489e-13, 3.15489e-13, 3.15489e-13, 3.15489e-13, 3.15489e-13", \
+            "3.16611e-13, 3.16611e-13, 3.16611e-13, 3.16611e-13, 3.16611e-13, 3.16611e-13", \
+            "3.18504e-13, 3.18504e-13, 3.18504e-13, 3.18504e-13, 3.18504e-13, 3.18504e-13", \
+            "3.24408e-13, 3.24408e-13, 3.24408e-13, 3.24408e-13, 3.24408e-13, 3.24408e-13", \
+            "3.34284e-13, 3.34284e-13, 3.34284e-13, 3.34284e-13, 3.34284e-13, 3.34284e-13" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.56275e-13, 1.54865e-13, 1.55911e-13, 1.55379e-13, 1.56839e-13, 1.56582e-13", \
-            "1.57274e-13, 1.56936e-13, 1.56876e-13, 1.57141e-13, 1.57153e-13, 1.57141e-13", \
-            "1.57672e-13, 1.57672e-13, 1.57672e-13, 1.57672e-13, 1.57672e-13, 1.57672e-13", \
-            "1.58803e-13, 1.58803e-13, 1.58803e-13, 1.58803e-13, 1.58803e-13, 1.58803e-13", \
-            "1.61734e-13, 1.61734e-13, 1.61734e-13, 1.61734e-13, 1.61734e-13, 1.61734e-13", \
-            "1.66687e-13, 1.66687e-13, 1.66687e-13, 1.66687e-13, 1.66687e-13, 1.66687e-13" \
+            "3.14865e-13, 3.15462e-13, 3.15405e-13, 3.14325e-13, 3.14271e-13, 3.14991e-13", \
+            "3.15489e-13, 3.15489e-13, 3.15489e-13, 3.15489e-13, 3.15489e-13, 3.15489e-13", \
+            "3.16611e-13, 3.16611e-13, 3.16611e-13, 3.16611e-13, 3.16611e-13, 3.16611e-13", \
+            "3.18504e-13, 3.18504e-13, 3.18504e-13, 3.18504e-13, 3.18504e-13, 3.18504e-13", \
+            "3.24408e-13, 3.24408e-13, 3.24408e-13, 3.24408e-13, 3.24408e-13, 3.24408e-13", \
+            "3.34284e-13, 3.34284e-13, 3.34284e-13, 3.34284e-13, 3.34284e-13, 3.34284e-13" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0209316;
-      rise_capacitance : 0.0209292;
-      fall_capacitance : 0.020934;
+      capacitance : 0.0210285;
+      rise_capacitance : 0.0210253;
+      fall_capacitance : 0.0210316;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.655747, 0.694728, 0.75672, 1.00363, 1.38378, 1.89467", \
-            "0.667256, 0.706241, 0.768253, 1.01515, 1.39533, 1.90626", \
-            "0.686989, 0.725941, 0.787928, 1.03488, 1.41515, 1.92614", \
-            "0.725859, 0.764729, 0.826684, 1.07374, 1.45415, 1.96525", \
-            "0.856141, 0.894905, 0.956812, 1.20392, 1.58423, 2.09523", \
-            "1.09382, 1.13248, 1.19432, 1.44129, 1.82098, 2.33133" \
+            "0.656898, 0.695858, 0.757849, 1.00471, 1.38484, 1.89572", \
+            "0.669273, 0.708228, 0.770226, 1.01711, 1.39727, 1.90818", \
+            "0.687834, 0.72673, 0.788702, 1.03567, 1.41595, 1.92693", \
+            "0.726309, 0.765124, 0.827057, 1.07415, 1.45458, 1.96566", \
+            "0.856348, 0.895056, 0.956941, 1.2041, 1.58441, 2.09539", \
+            "1.09393, 1.13256, 1.1944, 1.44135, 1.82105, 2.33142" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.882082, 0.903148, 0.933909, 1.02997, 1.14247, 1.27176", \
-            "0.883294, 0.904365, 0.935053, 1.03122, 1.14377, 1.27308", \
-            "0.891534, 0.912645, 0.943253, 1.03946, 1.15204, 1.28137", \
-            "0.911004, 0.932076, 0.962737, 1.05893, 1.1715, 1.30086", \
-            "0.957233, 0.978219, 1.00883, 1.10491, 1.21747, 1.34685", \
-            "1.00734, 1.02828, 1.0589, 1.1549, 1.26744, 1.39683" \
+            "0.882808, 0.903868, 0.934562, 1.0306, 1.14306, 1.27234", \
+            "0.884862, 0.905959, 0.936673, 1.03275, 1.14525, 1.27455", \
+            "0.892206, 0.913284, 0.94401, 1.04014, 1.15267, 1.282", \
+            "0.911013, 0.932028, 0.962706, 1.05881, 1.17136, 1.3007", \
+            "0.957257, 0.978193, 1.00878, 1.10476, 1.21732, 1.34667", \
+            "1.00739, 1.02831, 1.05885, 1.15476, 1.26731, 1.39669" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.366617, 0.436798, 0.557607, 1.06597, 1.85559, 2.92538", \
-            "0.366897, 0.436104, 0.557111, 1.06576, 1.85549, 2.92542", \
-            "0.36602, 0.436151, 0.557177, 1.06564, 1.85551, 2.92538", \
-            "0.364909, 0.434717, 0.55606, 1.06493, 1.85532, 2.92542", \
-            "0.36283, 0.43338, 0.5548, 1.06432, 1.85517, 2.92541", \
-            "0.36194, 0.43204, 0.55352, 1.06391, 1.85509, 2.92539" \
+            "0.366273, 0.436137, 0.557269, 1.06574, 1.85549, 2.92537", \
+            "0.366145, 0.436027, 0.557066, 1.06568, 1.85546, 2.92537", \
+            "0.365458, 0.435348, 0.556547, 1.06532, 1.85537, 2.92538", \
+            "0.364097, 0.434135, 0.555444, 1.06471, 1.85519, 2.92537", \
+            "0.36253, 0.43257, 0.55414, 1.06398, 1.85503, 2.92538", \
+            "0.36104, 0.43144, 0.55318, 1.06356, 1.85495, 2.92538" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.201237, 0.22086, 0.25275, 0.36546, 0.52162, 0.72657", \
-            "0.20139, 0.2203, 0.253, 0.3653, 0.5216, 0.72655", \
-            "0.20116, 0.22112, 0.25295, 0.36531, 0.52146, 0.72673", \
-            "0.20059, 0.22173, 0.25262, 0.36562, 0.52128, 0.72684", \
-            "0.20035, 0.22203, 0.25283, 0.36593, 0.52146, 0.72689", \
-            "0.2007, 0.22231, 0.25324, 0.36625, 0.52182, 0.72692" \
+            "0.199225, 0.21984, 0.25142, 0.36467, 0.52084, 0.72628", \
+            "0.19957, 0.22003, 0.25162, 0.36468, 0.52098, 0.72628", \
+            "0.19931, 0.21999, 0.25168, 0.36485, 0.52098, 0.72636", \
+            "0.19974, 0.22014, 0.25197, 0.36496, 0.52116, 0.72638", \
+            "0.19997, 0.22041, 0.25211, 0.3651, 0.52124, 0.72643", \
+            "0.2001, 0.22065, 0.25218, 0.36529, 0.52127, 0.72652" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00795742, -0.00795562, -0.00795332, -0.00794924, -0.00794751, -0.00794668", \
-            "-0.00840464, -0.0084042, -0.00840326, -0.00840073, -0.00839938, -0.00839871", \
-            "-0.00865448, -0.00865435, -0.008654, -0.00865257, -0.00865151, -0.00865094", \
-            "-0.0086749, -0.00867505, -0.00867525, -0.00867553, -0.00867547, -0.0086753", \
-            "-0.00842949, -0.00842932, -0.00842918, -0.00842907, -0.00842897, -0.00842884", \
-            "-0.00756181, -0.00756176, -0.00756164, -0.00756152, -0.00756155, -0.00756153" \
+            "-0.00800382, -0.00800229, -0.0080006, -0.00799794, -0.00799682, -0.0079963", \
+            "-0.0083613, -0.00836053, -0.00835957, -0.00835772, -0.00835677, -0.00835629", \
+            "-0.00859603, -0.0085958, -0.00859544, -0.00859454, -0.0085939, -0.00859352", \
+            "-0.0087027, -0.0087027, -0.00870269, -0.00870255, -0.00870237, -0.0087022", \
+            "-0.00842977, -0.00842975, -0.00842973, -0.0084297, -0.00842968, -0.00842966", \
+            "-0.00756197, -0.00756197, -0.00756196, -0.00756195, -0.00756196, -0.00756197" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0228183, 0.0228212, 0.0228215, 0.0228228, 0.0228234, 0.0228237", \
-            "0.0227916, 0.0227912, 0.0227922, 0.0227935, 0.0227942, 0.0227944", \
-            "0.0226177, 0.0226179, 0.022619, 0.02262, 0.0226206, 0.0226209", \
-            "0.022765, 0.0227631, 0.022764, 0.022765, 0.0227655, 0.0227658", \
-            "0.0230144, 0.0230149, 0.0230149, 0.023015, 0.0230153, 0.0230154", \
-            "0.0239112, 0.0239125, 0.0239121, 0.0239124, 0.0239125, 0.0239125" \
+            "0.0231911, 0.0231924, 0.0231937, 0.0231955, 0.0231963, 0.0231967", \
+            "0.0228108, 0.0228117, 0.0228123, 0.0228135, 0.0228141, 0.0228143", \
+            "0.0227361, 0.0227369, 0.0227377, 0.022739, 0.0227396, 0.0227399", \
+            "0.0227186, 0.022719, 0.0227195, 0.0227206, 0.0227212, 0.0227215", \
+            "0.0230103, 0.0230103, 0.0230104, 0.0230108, 0.0230111, 0.0230112", \
+            "0.023905, 0.023905, 0.023905, 0.023905, 0.0239051, 0.0239052" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.257429, 0.25723, 0.25693, 0.25633, 0.25666, 0.257557", \
-            "0.257004, 0.256801, 0.256501, 0.25591, 0.256252, 0.257158", \
-            "0.256081, 0.255874, 0.255571, 0.254998, 0.255361, 0.256288", \
-            "0.254107, 0.253896, 0.253594, 0.253051, 0.253453, 0.25441", \
-            "0.255302, 0.255094, 0.2548, 0.254248, 0.254575, 0.255487", \
-            "0.266312, 0.266109, 0.265812, 0.265161, 0.265233, 0.265905" \
+            "0.257938, 0.257734, 0.257428, 0.256816, 0.257128, 0.258019", \
+            "0.257557, 0.257353, 0.25705, 0.256447, 0.256774, 0.257671", \
+            "0.256148, 0.25594, 0.255637, 0.255061, 0.255424, 0.256348", \
+            "0.254146, 0.253937, 0.253639, 0.253093, 0.253489, 0.254449", \
+            "0.25535, 0.255145, 0.254851, 0.254296, 0.25462, 0.255532", \
+            "0.266341, 0.266139, 0.265842, 0.265188, 0.265254, 0.265926" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.203259, 0.202172, 0.200861, 0.198188, 0.196354, 0.195016", \
-            "0.201275, 0.200191, 0.198877, 0.196193, 0.194362, 0.193033", \
-            "0.199213, 0.198107, 0.196786, 0.194084, 0.192255, 0.190934", \
-            "0.196754, 0.195644, 0.194301, 0.191571, 0.189743, 0.188435", \
-            "0.194381, 0.193233, 0.191856, 0.189062, 0.187231, 0.185936", \
-            "0.193206, 0.192052, 0.190637, 0.187782, 0.185951, 0.184678" \
+            "0.203174, 0.202088, 0.200778, 0.19811, 0.196282, 0.194947", \
+            "0.201402, 0.200315, 0.199003, 0.196326, 0.194501, 0.193176", \
+            "0.199214, 0.19812, 0.196798, 0.194104, 0.192282, 0.190966", \
+            "0.196734, 0.195622, 0.194279, 0.191554, 0.189732, 0.188427", \
+            "0.194339, 0.193198, 0.191819, 0.189031, 0.187205, 0.185914", \
+            "0.193192, 0.19203, 0.190619, 0.18777, 0.185945, 0.184675" \
           );
         }
       }

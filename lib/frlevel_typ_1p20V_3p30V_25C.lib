@@ -85,9 +85,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.00992255;
-      rise_capacitance : 0.00990855;
-      fall_capacitance : 0.00993655;
+      capacitance : 0.00991965;
+      rise_capacitance : 0.00987933;
+      fall_capacitance : 0.00995997;
     }
     pin (Y) {
       direction : output;
@@ -103,48 +103,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.504037, 0.545402, 0.609227, 0.837718, 1.15779, 1.57601", \
-            "0.509591, 0.550966, 0.614886, 0.843627, 1.16376, 1.58193", \
-            "0.518691, 0.560081, 0.624028, 0.853044, 1.17338, 1.59155", \
-            "0.536085, 0.577281, 0.641072, 0.870357, 1.19128, 1.60976", \
-            "0.581175, 0.621515, 0.684392, 0.913724, 1.23688, 1.65731", \
-            "0.626865, 0.668917, 0.732785, 0.962999, 1.28805, 1.71077" \
+            "0.504131, 0.54545, 0.609289, 0.837833, 1.15797, 1.57621", \
+            "0.509813, 0.551185, 0.615103, 0.843881, 1.16406, 1.58223", \
+            "0.518953, 0.560331, 0.624295, 0.853391, 1.17376, 1.59194", \
+            "0.53617, 0.577378, 0.641158, 0.870507, 1.19146, 1.60996", \
+            "0.581129, 0.621489, 0.684362, 0.913722, 1.2369, 1.65734", \
+            "0.626807, 0.668882, 0.732744, 0.962953, 1.28803, 1.71077" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.59041, 0.620777, 0.663512, 0.792339, 0.94522, 1.13122", \
-            "0.597643, 0.628025, 0.670853, 0.799897, 0.952925, 1.13894", \
-            "0.621472, 0.651905, 0.694758, 0.824014, 0.977183, 1.16328", \
-            "0.666665, 0.697027, 0.739794, 0.869112, 1.02246, 1.20863", \
-            "0.816248, 0.846502, 0.889148, 1.01831, 1.17183, 1.35816", \
-            "1.08046, 1.1106, 1.15321, 1.28227, 1.43588, 1.62246" \
+            "0.590392, 0.620682, 0.663391, 0.792165, 0.945044, 1.13105", \
+            "0.602098, 0.632457, 0.675273, 0.804287, 0.957298, 1.14335", \
+            "0.62276, 0.65311, 0.695951, 0.825166, 0.978331, 1.16444", \
+            "0.667865, 0.698132, 0.740899, 0.870162, 1.0235, 1.20968", \
+            "0.816755, 0.846933, 0.889559, 1.01866, 1.17217, 1.35851", \
+            "1.08075, 1.11088, 1.15343, 1.28243, 1.43606, 1.62262" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.236183, 0.29048, 0.380399, 0.745439, 1.30005, 2.04227", \
-            "0.236332, 0.290471, 0.380425, 0.745487, 1.30006, 2.04228", \
-            "0.236806, 0.290445, 0.38002, 0.745629, 1.30001, 2.04236", \
-            "0.237042, 0.290275, 0.380551, 0.745684, 1.29999, 2.04236", \
-            "0.238038, 0.291692, 0.38183, 0.74628, 1.30023, 2.04242", \
-            "0.25208, 0.30529, 0.39361, 0.75291, 1.3026, 2.04315" \
+            "0.236, 0.289875, 0.379846, 0.74543, 1.29992, 2.04213", \
+            "0.235881, 0.289833, 0.379952, 0.745411, 1.29994, 2.04228", \
+            "0.235978, 0.289765, 0.379941, 0.745386, 1.29994, 2.04228", \
+            "0.236107, 0.290047, 0.380031, 0.745491, 1.29998, 2.0423", \
+            "0.237077, 0.291107, 0.38132, 0.74612, 1.30016, 2.04234", \
+            "0.25156, 0.3047, 0.39309, 0.75285, 1.30247, 2.04307" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.239723, 0.270255, 0.318367, 0.496313, 0.763803, 1.1293", \
-            "0.239028, 0.270527, 0.317702, 0.495996, 0.763524, 1.12929", \
-            "0.239725, 0.270229, 0.318302, 0.496036, 0.763509, 1.12916", \
-            "0.239351, 0.27048, 0.318166, 0.495834, 0.76323, 1.12895", \
-            "0.23896, 0.27061, 0.31807, 0.49571, 0.76287, 1.12864", \
-            "0.24, 0.27059, 0.31855, 0.49591, 0.76294, 1.12854" \
+            "0.238657, 0.269802, 0.317528, 0.495729, 0.763429, 1.12911", \
+            "0.238548, 0.269719, 0.317383, 0.495606, 0.763283, 1.12906", \
+            "0.238522, 0.269741, 0.317383, 0.49545, 0.763106, 1.12894", \
+            "0.238706, 0.269563, 0.317324, 0.495264, 0.76284, 1.12878", \
+            "0.23878, 0.26964, 0.3174, 0.49522, 0.76256, 1.12848", \
+            "0.23884, 0.26987, 0.31768, 0.49543, 0.76256, 1.12831" \
           );
         }
       }
@@ -155,24 +155,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00195301, -0.00156155, -0.00100141, 0.00024071, 0.00088787, 0.00120827", \
-            "-0.00250558, -0.00209538, -0.00152079, -0.000257787, 0.000398733, 0.000710253", \
-            "-0.00260432, -0.00219643, -0.0016233, -0.000340016, 0.000333064, 0.000646624", \
-            "-0.00261815, -0.00222635, -0.00167087, -0.000382553, 0.000329887, 0.000666967", \
-            "-0.00321423, -0.00289222, -0.00242352, -0.00119176, -0.000348284, 0.000117196", \
-            "-0.00382472, -0.0035612, -0.0031662, -0.00202509, -0.00109149, -0.000483088" \
+            "-0.00244421, -0.00203753, -0.00147265, -0.00023161, 0.00041771, 0.00073187", \
+            "-0.00255282, -0.00214264, -0.00157071, -0.000307827, 0.000351573, 0.000663453", \
+            "-0.00252056, -0.00210931, -0.00153354, -0.000245456, 0.000430864, 0.000747424", \
+            "-0.00278451, -0.00238768, -0.00182987, -0.000539153, 0.000173767, 0.000510967", \
+            "-0.00321092, -0.00288757, -0.00241807, -0.00118552, -0.000341564, 0.000124396", \
+            "-0.00382437, -0.00356076, -0.00316542, -0.00202233, -0.00108885, -0.000480688" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0526747, 0.0527813, 0.0530212, 0.0534843, 0.0535678, 0.0536093", \
-            "0.0527936, 0.0529389, 0.0531515, 0.0536042, 0.0537549, 0.0537549", \
-            "0.0523711, 0.0525184, 0.0527358, 0.0532157, 0.0533881, 0.0533923", \
-            "0.0520246, 0.0521646, 0.0523772, 0.0528716, 0.0530703, 0.0530842", \
-            "0.0513266, 0.051466, 0.0516726, 0.0521741, 0.0524219, 0.0524735", \
-            "0.0509172, 0.0510549, 0.0512516, 0.0517397, 0.0520178, 0.0521162" \
+            "0.0530738, 0.0532183, 0.0534263, 0.053863, 0.0540062, 0.0540028", \
+            "0.0527592, 0.052908, 0.0531226, 0.053582, 0.0537386, 0.0537378", \
+            "0.0524495, 0.0525966, 0.0528121, 0.0532905, 0.0534643, 0.0534677", \
+            "0.0520294, 0.0521739, 0.052388, 0.0528859, 0.0530889, 0.0531038", \
+            "0.051344, 0.0514844, 0.0516911, 0.0521927, 0.052443, 0.0524952", \
+            "0.0509247, 0.0510603, 0.0512582, 0.0517461, 0.0520261, 0.0521249" \
           );
         }
       }
@@ -183,24 +183,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "2.35117e-15, 1.51673e-16, 1.73218e-15, 1.67262e-15, 1.86483e-15, 1.93917e-15", \
-            "-9.78483e-16, 1.38737e-15, 1.57199e-15, 1.48431e-15, 1.00567e-15, 3.9042e-16", \
-            "2.46253e-15, 2.46253e-15, 2.46253e-15, 2.46253e-15, 2.46253e-15, 2.46253e-15", \
-            "2.44535e-15, 2.44535e-15, 2.44535e-15, 2.44535e-15, 2.44535e-15, 2.44535e-15", \
-            "2.49401e-15, 2.49401e-15, 2.49401e-15, 2.49401e-15, 2.49401e-15, 2.49401e-15", \
-            "2.61709e-15, 2.61709e-15, 2.61709e-15, 2.61709e-15, 2.61709e-15, 2.61709e-15" \
+            "9.48816e-16, 2.09531e-15, 3.59878e-16, 6.87212e-16, 1.02463e-15, 1.95665e-15", \
+            "2.34975e-15, 2.34975e-15, 2.34975e-15, 2.34975e-15, 2.34975e-15, 2.34975e-15", \
+            "2.5129e-15, 2.5129e-15, 2.5129e-15, 2.5129e-15, 2.5129e-15, 2.5129e-15", \
+            "2.52435e-15, 2.52435e-15, 2.52435e-15, 2.52435e-15, 2.52435e-15, 2.52435e-15", \
+            "2.45566e-15, 2.45566e-15, 2.45566e-15, 2.45566e-15, 2.45566e-15, 2.45566e-15", \
+            "2.5587e-15, 2.5587e-15, 2.5587e-15, 2.5587e-15, 2.5587e-15, 2.5587e-15" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.22165e-15, 2.08521e-15, 4.47889e-17, 5.41299e-16, 1.64412e-15, 1.98383e-16", \
-            "2.35218e-15, 2.38866e-15, 2.68784e-15, 2.3924e-15, 2.59484e-15, 2.55837e-15", \
-            "2.46253e-15, 2.46253e-15, 2.46253e-15, 2.46253e-15, 2.46253e-15, 2.46253e-15", \
-            "2.44535e-15, 2.44535e-15, 2.44535e-15, 2.44535e-15, 2.44535e-15, 2.44535e-15", \
-            "2.49401e-15, 2.49401e-15, 2.49401e-15, 2.49401e-15, 2.49401e-15, 2.49401e-15", \
-            "2.61709e-15, 2.61709e-15, 2.61709e-15, 2.61709e-15, 2.61709e-15, 2.61709e-15" \
+            "2.44093e-15, 2.5659e-15, 2.57637e-15, 2.76904e-15, 2.69085e-15, 2.50864e-15", \
+            "2.34975e-15, 2.34975e-15, 2.34975e-15, 2.34975e-15, 2.34975e-15, 2.34975e-15", \
+            "2.5129e-15, 2.5129e-15, 2.5129e-15, 2.5129e-15, 2.5129e-15, 2.5129e-15", \
+            "2.52435e-15, 2.52435e-15, 2.52435e-15, 2.52435e-15, 2.52435e-15, 2.52435e-15", \
+            "2.45566e-15, 2.45566e-15, 2.45566e-15, 2.45566e-15, 2.45566e-15, 2.45566e-15", \
+            "2.5587e-15, 2.5587e-15, 2.5587e-15, 2.5587e-15, 2.5587e-15, 2.5587e-15" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0218701;
-      rise_capacitance : 0.0219039;
-      fall_capacitance : 0.0218364;
+      capacitance : 0.0219353;
+      rise_capacitance : 0.0219108;
+      fall_capacitance : 0.0219599;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.290199, 0.31431, 0.354468, 0.516087, 0.762039, 1.08908", \
-            "0.301363, 0.325616, 0.365764, 0.527364, 0.773277, 1.10031", \
-            "0.321255, 0.345379, 0.385501, 0.547077, 0.792989, 1.12008", \
-            "0.362059, 0.386184, 0.426281, 0.587717, 0.83347, 1.16053", \
-            "0.495097, 0.519095, 0.559027, 0.719549, 0.96423, 1.29073", \
-            "0.72863, 0.752122, 0.791279, 0.949405, 1.19166, 1.51635" \
+            "0.290599, 0.314789, 0.354969, 0.516568, 0.762485, 1.08953", \
+            "0.302298, 0.32646, 0.366639, 0.528274, 0.774213, 1.10128", \
+            "0.32143, 0.345593, 0.385755, 0.547372, 0.793332, 1.12041", \
+            "0.362032, 0.386197, 0.426333, 0.58781, 0.833604, 1.16065", \
+            "0.494968, 0.519038, 0.55899, 0.71954, 0.964245, 1.29074", \
+            "0.728544, 0.752105, 0.791254, 0.949381, 1.19166, 1.51638" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.441057, 0.454527, 0.47389, 0.534635, 0.60617, 0.688606", \
-            "0.443891, 0.457047, 0.476398, 0.537244, 0.608853, 0.691305", \
-            "0.454632, 0.467722, 0.487053, 0.547886, 0.61951, 0.701968", \
-            "0.472043, 0.485134, 0.504457, 0.565259, 0.636917, 0.719365", \
-            "0.503367, 0.516306, 0.535575, 0.596338, 0.667989, 0.750463", \
-            "0.531516, 0.544954, 0.564237, 0.625204, 0.697025, 0.779618" \
+            "0.441934, 0.455203, 0.474529, 0.535263, 0.606799, 0.689202", \
+            "0.445612, 0.458815, 0.478146, 0.538873, 0.610424, 0.692845", \
+            "0.45506, 0.468302, 0.487606, 0.5483, 0.619852, 0.702281", \
+            "0.471748, 0.484888, 0.504157, 0.564846, 0.636415, 0.718852", \
+            "0.503106, 0.516284, 0.535494, 0.596138, 0.667711, 0.750156", \
+            "0.531444, 0.544608, 0.563929, 0.624876, 0.696692, 0.779268" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.201119, 0.246871, 0.327212, 0.658952, 1.16374, 1.83898", \
-            "0.20113, 0.246727, 0.326902, 0.659051, 1.16383, 1.83904", \
-            "0.199838, 0.246947, 0.326711, 0.658665, 1.1638, 1.83906", \
-            "0.199079, 0.246682, 0.326351, 0.65869, 1.16381, 1.8391", \
-            "0.199806, 0.245862, 0.326539, 0.658636, 1.16376, 1.83908", \
-            "0.19973, 0.24593, 0.32692, 0.6586, 1.16382, 1.83913" \
+            "0.199722, 0.246034, 0.326383, 0.658767, 1.16371, 1.83897", \
+            "0.199307, 0.246039, 0.326281, 0.658726, 1.16373, 1.839", \
+            "0.199235, 0.245724, 0.326123, 0.65867, 1.1637, 1.83901", \
+            "0.198963, 0.245413, 0.325872, 0.658589, 1.16369, 1.83903", \
+            "0.198208, 0.245008, 0.325625, 0.658542, 1.16369, 1.83904", \
+            "0.19848, 0.2452, 0.32592, 0.65861, 1.16369, 1.83907" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.124492, 0.137266, 0.158353, 0.228633, 0.326651, 0.455404", \
-            "0.125422, 0.137655, 0.158219, 0.228651, 0.326793, 0.455779", \
-            "0.125599, 0.137904, 0.158179, 0.228667, 0.326808, 0.455822", \
-            "0.126224, 0.138969, 0.157101, 0.228775, 0.326549, 0.455779", \
-            "0.126023, 0.138509, 0.158039, 0.228679, 0.32679, 0.45588", \
-            "0.12551, 0.1381, 0.15879, 0.22952, 0.32787, 0.45635" \
+            "0.123268, 0.13603, 0.156004, 0.2275, 0.325753, 0.455019", \
+            "0.12311, 0.136079, 0.156018, 0.227385, 0.325779, 0.455053", \
+            "0.122979, 0.13601, 0.156113, 0.22749, 0.325814, 0.45505", \
+            "0.123431, 0.136377, 0.156379, 0.227651, 0.325829, 0.455078", \
+            "0.123473, 0.136373, 0.156428, 0.227831, 0.32596, 0.45514", \
+            "0.12444, 0.13757, 0.15742, 0.22886, 0.3268, 0.45587" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0104866, -0.0104844, -0.0104823, -0.0104793, -0.010478, -0.0104773", \
-            "-0.0108561, -0.010854, -0.0108516, -0.0108471, -0.0108451, -0.0108442", \
-            "-0.011012, -0.0110084, -0.0110046, -0.0109988, -0.0109966, -0.0109955", \
-            "-0.010832, -0.0108374, -0.0108425, -0.0108478, -0.0108477, -0.0108468", \
-            "-0.0098244, -0.00983008, -0.00983409, -0.00983525, -0.00983368, -0.00983277", \
-            "-0.00746922, -0.00746839, -0.00746742, -0.00746571, -0.00746494, -0.00746458" \
+            "-0.0103434, -0.0103413, -0.0103386, -0.0103342, -0.0103325, -0.0103317", \
+            "-0.0108646, -0.0108642, -0.0108631, -0.0108589, -0.0108567, -0.0108559", \
+            "-0.0110087, -0.0110093, -0.0110101, -0.0110103, -0.0110094, -0.0110088", \
+            "-0.0109111, -0.0109118, -0.0109119, -0.0109112, -0.010911, -0.010911", \
+            "-0.00985958, -0.00985953, -0.00985919, -0.00985841, -0.00985836, -0.0098585", \
+            "-0.00746583, -0.00746598, -0.00746601, -0.0074659, -0.00746581, -0.00746572" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.028965, 0.0290302, 0.0290079, 0.029016, 0.0290289, 0.0290272", \
-            "0.0287148, 0.0287482, 0.0287514, 0.0287535, 0.0287549, 0.0287555", \
-            "0.028442, 0.0284094, 0.028428, 0.0284267, 0.028428, 0.0284285", \
-            "0.0288537, 0.0288699, 0.0288844, 0.0288826, 0.0288839, 0.0288846", \
-            "0.0301397, 0.0301485, 0.0301271, 0.0301319, 0.0301314, 0.0301313", \
-            "0.0328023, 0.032811, 0.0327573, 0.0327542, 0.0327575, 0.032758" \
+            "0.0288022, 0.0288039, 0.0288051, 0.0288069, 0.0288077, 0.0288081", \
+            "0.0284777, 0.0284778, 0.0284787, 0.0284799, 0.0284805, 0.0284807", \
+            "0.0287136, 0.0287151, 0.0287157, 0.0287171, 0.028718, 0.0287183", \
+            "0.0287867, 0.0287863, 0.0287869, 0.0287879, 0.0287884, 0.0287887", \
+            "0.0300677, 0.0300681, 0.0300683, 0.0300684, 0.0300686, 0.0300687", \
+            "0.0327484, 0.0327504, 0.0327471, 0.0327459, 0.0327464, 0.0327465" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.268573, 0.269171, 0.270055, 0.273042, 0.276335, 0.279055", \
-            "0.268335, 0.268947, 0.269844, 0.272798, 0.276061, 0.278767", \
-            "0.267369, 0.26797, 0.268851, 0.271801, 0.275081, 0.277807", \
-            "0.267723, 0.268299, 0.269145, 0.27193, 0.275075, 0.277781", \
-            "0.283718, 0.284245, 0.284962, 0.287011, 0.289334, 0.291637", \
-            "0.325136, 0.325284, 0.3254, 0.325548, 0.326103, 0.327162" \
+            "0.269372, 0.269994, 0.2709, 0.27387, 0.277141, 0.279853", \
+            "0.268434, 0.269048, 0.269947, 0.27292, 0.276193, 0.278916", \
+            "0.267089, 0.267684, 0.268564, 0.271498, 0.274768, 0.277497", \
+            "0.267872, 0.268456, 0.269306, 0.272072, 0.275194, 0.277893", \
+            "0.283761, 0.284278, 0.284971, 0.286968, 0.289281, 0.291588", \
+            "0.325288, 0.325426, 0.325532, 0.325667, 0.326218, 0.327281" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.239942, 0.238597, 0.236593, 0.232549, 0.229912, 0.228036", \
-            "0.236256, 0.234814, 0.232846, 0.228762, 0.22608, 0.224226", \
-            "0.233856, 0.232291, 0.230415, 0.226291, 0.223606, 0.221767", \
-            "0.231455, 0.229958, 0.227967, 0.223804, 0.221141, 0.219323", \
-            "0.229896, 0.228241, 0.226181, 0.221992, 0.219349, 0.217559", \
-            "0.229437, 0.227723, 0.225597, 0.221375, 0.218753, 0.216997" \
+            "0.240358, 0.238868, 0.236991, 0.232968, 0.230286, 0.228417", \
+            "0.236829, 0.23532, 0.233415, 0.229358, 0.226687, 0.224839", \
+            "0.233692, 0.232159, 0.230226, 0.226136, 0.223475, 0.221646", \
+            "0.231548, 0.229978, 0.228009, 0.223876, 0.221222, 0.219409", \
+            "0.229743, 0.228132, 0.226111, 0.22191, 0.219281, 0.217506", \
+            "0.22925, 0.227607, 0.225535, 0.221282, 0.218679, 0.216939" \
           );
         }
       }

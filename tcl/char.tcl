@@ -14,6 +14,10 @@ namespace eval frlevel::char {
     # the input ramp starts after a settled DC state and the output has this long to settle
     variable start_ns 0.2
     variable settle_ns 20
+
+    # a 20 ps step read the fastest output slew (95 ps at ff) 4.6% high against a 2 ps
+    # step; 10 ps reads it 1.0% high
+    variable step_ps 10
 }
 
 proc frlevel::char {cell corner args} {
@@ -136,6 +140,7 @@ proc frlevel::char::edge_deck {title values pins elements edge slew} {
     variable loads
     variable start_ns
     variable settle_ns
+    variable step_ps
     set vin [rail $values $pins input]
     set vout [rail $values $pins output]
     set input [string tolower [dict get $pins input name]]
@@ -148,7 +153,7 @@ proc frlevel::char::edge_deck {title values pins elements edge slew} {
     set source [format "dc %g pulse(%g %g %gn %gn %gn 1 2)" $from $from $to $start_ns $ramp $ramp]
     set lines [circuit $title $values $pins $elements $source]
     lappend lines .control "foreach load [lmap load $loads {format %gp $load}]" "alter cload \$load" \
-        "tran 20p ${stop}n 0 20p" \
+        "tran ${step_ps}p ${stop}n 0 ${step_ps}p" \
         "meas tran delay trig v($input) val=[expr {$vin / 2.0}] cross=1 targ v($output) val=[expr {$vout / 2.0}] cross=1" \
         "meas tran low trig at=0 targ v($output) val=[expr {0.1 * $vout}] cross=1" \
         "meas tran high trig at=0 targ v($output) val=[expr {0.9 * $vout}] cross=1" \

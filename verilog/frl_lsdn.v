@@ -12,7 +12,7 @@ module frl_lsdn (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (0.853, 0.824);
+        (A => Y) = (0.853, 0.825);
     endspecify
 endmodule
 `endcelldefine
