@@ -29,12 +29,17 @@ parallel across processes, as many as ``nproc`` gives (``-j N`` fewer).
    * - ``rise_SLEW``, ``fall_SLEW``
      - a DC operating point with the input at its starting level, then a straight ramp
        at 0.2 ns whose 10 % to 90 % time is SLEW, then 20 ns to settle; one transient for
-       each load, 20 ps maximum step
+       each load, 10 ps maximum step
      - delay, output slew, output level at the end, charge from VDDL, VDDH and the input
        source over the whole transient
 
 Each edge starts from the DC state with the input at its starting level, and the input
 is a straight ramp. This is the start and the driver waveform of signoff's arcs check.
+
+The step is finer than the benches' 20 ps because the output slew is read from two
+crossings. On frl_lsup_dcvs at ff, with a 20 ps input slew and 5 fF, the falling output
+slew was 98.8 ps at a 20 ps step, 95.4 ps at 10 ps, 94.5 ps at 5 ps and 94.4 ps at 2 ps.
+The 20 ps figure was 4.4 % above signoff's arcs run of the same point (94.65 ps).
 
 The grid is the six input slews 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns (10 % to 90 % of the
 input rail) by the six loads 2, 5, 10, 30, 60 and 100 fF. It holds the datasheet point
@@ -76,7 +81,7 @@ library does not list, because it comes from the driving cell's supply.
 Results
 -------
 
-Figures at the datasheet point (0.1 ns, 30 fF) from ``make views`` at commit 2bf1541,
+Figures at the datasheet point (0.1 ns, 30 fF) from ``make views`` at commit 0a1e7e0,
 2026-12-20, on the extracted netlists that ``signoff extract`` wrote from that commit's
 layouts. The committed libraries in ``lib/`` hold the same tables.
 
@@ -96,37 +101,37 @@ layouts. The committed libraries in ``lib/`` hold the same tables.
      - 547
      - 548
      - 659
-     - 229
+     - 227
      - 21.9
      - 82.9 / 124.1
    * - frl_lsup_dcvs
      - ss
-     - 1035
-     - 1039
-     - 1066
+     - 1036
+     - 1040
+     - 1065
      - 365
-     - 20.9
+     - 21.0
      - 411.3 / 1338
    * - frl_lsup_dcvs
      - ff
-     - 351
-     - 343
+     - 350
+     - 342
      - 445
-     - 161
-     - 23.0
+     - 159
+     - 23.2
      - 180.7 / 57.7
    * - frl_lsdn
      - tt
      - 853
-     - 824
-     - 746
-     - 496
+     - 825
+     - 745
+     - 495
      - 9.9
      - 611.3 / 299.8
    * - frl_lsdn
      - ss
      - 1314
-     - 1322
+     - 1324
      - 1184
      - 885
      - 9.7
@@ -134,9 +139,9 @@ layouts. The committed libraries in ``lib/`` hold the same tables.
    * - frl_lsdn
      - ff
      - 555
-     - 526
+     - 527
      - 453
-     - 314
+     - 313
      - 10.2
      - 2470 / 49.3
 
@@ -402,7 +407,7 @@ Measured figures
 ~~~~~~~~~~~~~~~~
 
 ``./frlevel onepoint frl_lsup_dcvs tt`` on the characterisation of the extracted
-``frl_lsup_dcvs`` at tt (``make views`` and the check at commit 2bf1541, 2026-12-20,
+``frl_lsup_dcvs`` at tt (``make views`` and the check at commit 0a1e7e0, 2026-12-20,
 ngspice-45, signoff 1.6c). ``make check`` runs the same command in CI.
 
 .. list-table:: frl_lsup_dcvs at tt, extracted, slew 0.1 ns, load 0.03 pF
@@ -435,20 +440,20 @@ ngspice-45, signoff 1.6c). ``make check`` runs the same command in CI.
      - 0.00 %
    * - internal energy, rise plus fall
      - VDDL
-     - 17.428 fJ
+     - 17.707 fJ
      - 17.611 fJ
-     - -1.04 %
+     - +0.55 %
    * - internal energy, rise plus fall
      - VDDH
-     - 498.092 fJ
+     - 497.634 fJ
      - 497.666 fJ
-     - +0.09 %
+     - -0.01 %
 
 The VDDH supply delivered 824.4 fJ per period in the second run, of which 326.7 fJ is
-the load's :math:`C V^2`. The input capacitance of A was 21.904 fF rising and 21.836 fF
-falling in the characterisation and 21.919 and 21.922 fF in the second run, 0.84 to
-0.85 of the hand figure of 25.865 fF. The characterisation's VDDL energy is 1.0 % below
-the second run's, the step effect that the study above shows for 20 ps steps.
+the load's :math:`C V^2`. The input capacitance of A was 21.911 fF rising and 21.960 fF
+falling in the characterisation and 21.919 and 21.922 fF in the second run, 0.85 of the
+hand figure of 25.865 fF. With a 20 ps step the characterisation's VDDL energy was
+1.0 % below the second run's (17.428 fJ), the step effect that the study above shows.
 
 At ss and ff the same netlist gave 21.029 and 21.016 fF (0.837 of 25.123 fF) and
 23.088 and 23.054 fF (0.866 and 0.864 of 26.670 fF) in the second run, on placeholder
