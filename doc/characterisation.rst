@@ -146,10 +146,11 @@ layouts. The committed libraries in ``lib/`` hold the same tables.
      - 2470 / 49.3
 
 Each characterisation is 13 ngspice runs (the DC states and twelve edges of six
-transients each). The times below are from ``.ci/run`` on a fresh clone of commit
-6268d3d with eight cores, so all 13 runs of a cell went at once.
+transients each). The times below are from ``.ci/run`` on fresh clones of commit
+8335a01, once with all eight cores of the machine, so all 13 runs of a cell went at
+once, and once held to two cores with ``taskset -c 0,1``, the CI machine of the plan.
 
-.. list-table:: Wall time of ``frlevel char``, seconds
+.. list-table:: Wall time of ``frlevel char``, seconds, eight cores and two cores
    :header-rows: 1
 
    * - cell
@@ -157,13 +158,13 @@ transients each). The times below are from ``.ci/run`` on a fresh clone of commi
      - ss
      - ff
    * - frl_lsup_dcvs
-     - 4.1
-     - 4.3
-     - 3.6
+     - 7.4 / 22.6
+     - 7.4 / 24.0
+     - 7.6 / 22.8
    * - frl_lsdn
-     - 2.8
-     - 2.4
-     - 2.4
+     - 4.5 / 15.9
+     - 4.3 / 14.9
+     - 4.8 / 15.0
 
 One-point checks
 ----------------
