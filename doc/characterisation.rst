@@ -296,11 +296,12 @@ Comparison
      - 0.6 to 1.4 times the hand figure
 
 The difference is taken over the second run's figure, and the largest is printed. A
-second-run figure of zero cannot be compared and fails. The check fails, and never
-passes by default, when the file is missing, lacks a key, holds a garbled or non-finite
-number (tcllib's JSON reader takes ``1.2x`` as 1.2, so every bare word is checked first),
-has no 0.1 ns slew or 0.03 pF load in its grid, or has a table of the wrong shape, and
-when a run fails, leaves out a figure, prints one that is not a number or has not
+second-run figure of zero cannot be compared and fails. The file is read through the
+Liberty writer's reader, so it is refused for the same faults as there (doc/views.rst):
+a missing file or key, invalid JSON, a garbled or non-finite number, a table of the wrong
+shape, or a cell, corner or rail that disagrees with ``corners.tcl`` and
+``liberty.tcl``. The check also fails when the grid has no 0.1 ns slew or 0.03 pF load,
+and when a run fails, leaves out a figure, prints one that is not a number or has not
 settled.
 
 Input capacitance by hand

@@ -47,8 +47,7 @@ proc frlevel::char {cell corner args} {
 
     set slice [template::read [path template pad_slice.tcl]]
     set kit [dict get $slice kit]
-    set ::env(PDK) $kit
-    set spiceinit "[read_file [file join [kit_dir $kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+    set spiceinit [size::spiceinit $kit]
 
     # a folder for the DC states and one for each slew and edge
     set top [path build char $corner $cell]

@@ -270,7 +270,7 @@ proc frlevel::liberty::read_char {file cell name corner settings} {
         fail $file "function '[dict get $data function]' is neither $input nor !$input"
     }
 
-    set char [dict create function [dict get $data function]]
+    set char [dict create function [dict get $data function] netlist [dict get $data netlist]]
     dict set char slews [vector $file slews_ns [dict get $data slews_ns]]
     dict set char loads [vector $file loads_pf [dict get $data loads_pf]]
     foreach key {cell_rise_ns cell_fall_ns} {

@@ -38,41 +38,19 @@ proc frlevel::onepoint {cell corner args} {
             fail $word "is no option of frlevel onepoint"
         }
     }
-    set char [onepoint::read_char $file]
-    foreach {key value} [list cell $cell corner $corner] {
-        if {[dict get $char $key] ne $value} {
-            fail $file "is for $key [dict get $char $key], not $value"
-        }
-    }
-    return [onepoint::check $file $jobs]
+    return [onepoint::check $cell $corner $file $jobs]
 }
 
 # the characterisation at the table point against the second simulation, and the input
 # capacitance against the hand figure; prints a table and returns 1 if any row fails
-proc frlevel::onepoint::check {file {jobs 2} {out stdout}} {
+proc frlevel::onepoint::check {cell corner file {jobs 2} {out stdout}} {
     variable slew
     variable load
-    set char [read_char $file]
-    set cell [dict get $char cell]
-    set corner [dict get $char corner]
-
-    # the run's conditions are the corner's, never the file's alone
-    set settings [corners::read]
-    if {![dict exists $settings corners $corner]} {
-        fail [path corners.tcl] "has no corner $corner"
-    }
-    set values [dict get $settings corners $corner]
-    foreach key {process vddl vddh temp} {
-        if {![corners::same [dict get $char $key] [dict get $values $key]]} {
-            fail $file "$key is [dict get $char $key], but corner $corner has [dict get $values $key]"
-        }
-    }
+    set char [read_char $file $cell $corner]
+    set values [dict get [corners::read] corners $corner]
+    set rails [list [dict get $char input_rail] [dict get $char output_rail]]
     if {[list [dict get $char input] [dict get $char output]] ne {A Y}} {
         fail $file "input and output are not A and Y"
-    }
-    set rails [list [dict get $char input_rail] [dict get $char output_rail]]
-    if {$rails ni {{VDDL VDDH} {VDDH VDDL}}} {
-        fail $file "rails [join $rails] are not VDDL and VDDH"
     }
 
     set netlist [extracted::read [path [dict get $char netlist]] $cell]
@@ -87,106 +65,51 @@ proc frlevel::onepoint::check {file {jobs 2} {out stdout}} {
 
     puts $out "one-point check of $cell at $corner: slew $slew ns, load $load pF"
     puts $out "netlist: [dict get $char netlist], characterisation: [string map [list [path]/ {}] $file]"
-    set status [report $char $second $hand $out]
-    return $status
+    return [report $char $second $hand $out]
 }
 
 # reading the characterisation
 
-# the figures of a characterisation file at the table point, in volts, watts, joules and
-# farads
-proc frlevel::onepoint::read_char {file} {
+# the characterisation as the Liberty writer reads and checks it, at the table point, in
+# volts, watts, joules and farads
+proc frlevel::onepoint::read_char {file cell corner} {
     variable slew
     variable load
-    package require json
-    if {![file readable $file]} {
-        fail $file "cannot be read; run frlevel char first"
+    set settings [corners::read]
+    if {![dict exists $settings corners $corner]} {
+        fail [path corners.tcl] "has no corner $corner"
     }
-    set text [read_file $file]
+    set cell_settings [liberty::cell_settings $cell]
+    set tables [liberty::read_char $file $cell $corner [dict get $settings corners $corner] $cell_settings]
 
-    # tcllib's reader takes 1.2x as 1.2, so every word outside a string must be a JSON
-    # number or literal first
-    regsub -all {"(?:[^"\\]|\\.)*"} $text {""} bare
-    foreach word [regexp -all -inline {[^\s\[\]{}:,]+} $bare] {
-        if {$word ne {""} && $word ni {true false null}
-                && ![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $word]} {
-            fail $file "holds '$word', which is not a JSON number"
-        }
+    set char [dict create function [dict get $tables function] netlist [dict get $tables netlist]]
+    foreach key {input output input_rail output_rail} {
+        dict set char $key [dict get $cell_settings $key]
     }
-    if {[catch {json::json2dict $text} data]} {
-        fail $file "cannot be read as JSON: $data"
-    }
-
-    set char [dict create]
-    foreach key {cell corner process netlist input output input_rail output_rail function} {
-        dict set char $key [entry $data $file $key]
-    }
-    foreach key {temp vddl vddh} {
-        dict set char $key [number $data $file $key]
-    }
-    if {[dict get $char function] ni {A !A}} {
-        fail $file "function is '[dict get $char function]', not A or !A"
-    }
-
-    set row [grid_index $data $file slews_ns $slew]
-    set column [grid_index $data $file loads_pf $load]
-    set rows [llength [entry $data $file slews_ns]]
-    set columns [llength [entry $data $file loads_pf]]
+    set row [grid_index $file slews_ns [dict get $tables slews] $slew]
+    set column [grid_index $file loads_pf [dict get $tables loads] $load]
     foreach supply {VDDL VDDH} {
         set sum 0.0
         foreach edge {rise fall} {
-            set table [entry $data $file ${edge}_energy_pj $supply]
-            if {[llength $table] != $rows || [lsearch -not -exact [lmap line $table {llength $line}] $columns] >= 0} {
-                fail $file "${edge}_energy_pj.$supply is not $rows rows of $columns"
-            }
-            set value [lindex $table $row $column]
-            if {![finite $value]} {
-                fail $file "${edge}_energy_pj.$supply at slew $slew ns, load $load pF is not a number: '$value'"
-            }
-            set sum [expr {$sum + $value * 1e-12}]
+            set sum [expr {$sum + [lindex [dict get $tables ${edge}_energy_pj $supply] $row $column] * 1e-12}]
         }
         dict set char energy $supply $sum
         foreach state {low high} {
-            dict set char leakage $state $supply [expr {[number $data $file leakage_pw $state $supply] * 1e-12}]
+            dict set char leakage $state $supply [expr {[dict get $tables leakage $state $supply] * 1e-12}]
         }
     }
     foreach edge {rise fall} {
-        dict set char capacitance $edge [expr {[number $data $file capacitance_pf $edge] * 1e-12}]
+        dict set char capacitance $edge [expr {[dict get $tables capacitance $edge] * 1e-12}]
     }
     return $char
 }
 
-proc frlevel::onepoint::entry {data file args} {
-    set value $data
-    foreach key $args {
-        if {[catch {dict exists $value $key} found] || !$found} {
-            fail $file "has no [join $args .]"
-        }
-        set value [dict get $value $key]
+proc frlevel::onepoint::grid_index {file key values wanted} {
+    set index [lsearch -exact -real $values $wanted]
+    if {$index < 0} {
+        fail $file "$key has no point at $wanted"
     }
-    return $value
-}
-
-proc frlevel::onepoint::number {data file args} {
-    set value [entry $data $file {*}$args]
-    if {![finite $value]} {
-        fail $file "[join $args .] is not a number: '$value'"
-    }
-    return $value
-}
-
-proc frlevel::onepoint::grid_index {data file key wanted} {
-    set index 0
-    foreach value [entry $data $file $key] {
-        if {![finite $value]} {
-            fail $file "$key holds '$value', which is not a number"
-        }
-        if {abs($value - $wanted) < 1e-9} {
-            return $index
-        }
-        incr index
-    }
-    fail $file "$key has no point at $wanted"
+    return $index
 }
 
 # hand figure of the input capacitance
@@ -277,11 +200,8 @@ proc frlevel::onepoint::simulate {netlist kit values rails folder jobs} {
         set run [file join $folder $name]
         file delete -force $run
         file mkdir $run
-        foreach {target text} [list .spiceinit [size::spiceinit $kit] deck.sp $body] {
-            set channel [open [file join $run $target] w]
-            puts -nonewline $channel $text
-            close $channel
-        }
+        write_file [file join $run .spiceinit] [size::spiceinit $kit]
+        write_file [file join $run deck.sp] $body
         dict set folders $name $run
     }
     set failed [size::simulate [dict values $folders] $jobs]
@@ -411,7 +331,7 @@ proc frlevel::onepoint::measure {folders values rails} {
 # the wanted figures of a run's log, each a finite number
 proc frlevel::onepoint::figures {folder keys} {
     set figures [size::figures $folder]
-    set missing [lmap key $keys {expr {[dict exists $figures $key] && [finite [dict get $figures $key]] ? [continue] : $key}}]
+    set missing [lmap key $keys {expr {[dict exists $figures $key] ? [continue] : $key}}]
     if {[llength $missing]} {
         fail [file join $folder ngspice.log] "gives no number for [join $missing {, }]"
     }

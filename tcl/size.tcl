@@ -99,14 +99,9 @@ proc frlevel::size {cell args} {
         set folder [path build size $cell $netlist $name]
         dict set folders $name $folder
         file delete -force $folder
-        file mkdir $folder
-        foreach {target body} [list .spiceinit $spiceinit deck.sp \
-                [size::deck "$cell $netlist $name" $values $rails [dict get $circuit lines] \
-                    [dict get $circuit thin] $inner]] {
-            set channel [open [file join $folder $target] w]
-            puts -nonewline $channel $body
-            close $channel
-        }
+        write_file [file join $folder .spiceinit] $spiceinit
+        write_file [file join $folder deck.sp] [size::deck "$cell $netlist $name" $values $rails \
+            [dict get $circuit lines] [dict get $circuit thin] $inner]
     }
     set start [clock milliseconds]
     set failed [size::simulate [dict values $folders] $jobs]

@@ -10,11 +10,11 @@ proc char_with {from to} {
     set file [file join [scratch] frl_lsup_dcvs_tt.json]
     file copy $::base $file
     rewrite $file $from $to
-    return [frlevel::onepoint::read_char $file]
+    return [frlevel::onepoint::read_char $file frl_lsup_dcvs tt]
 }
 
 # second-run figures equal to the base case's, with some scaled: key path, then factor
-set base_char [frlevel::onepoint::read_char $base]
+set base_char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
 proc second {args} {
     set char $::base_char
     set second [dict create function A toggled A]
@@ -86,28 +86,28 @@ test onepoint-zero-second {a second-run figure of zero cannot be compared and fa
 } -result {fail {{leakage, A high} VDDL}}
 
 test onepoint-missing-key {a characterisation without the VDDH leakage with A high fails} -body {
-    frlevel::onepoint::read_char [file join $onepoint missing_key.json]
-} -returnCodes error -match glob -result "*missing_key.json: has no leakage_pw.high.VDDH"
+    frlevel::onepoint::read_char [file join $onepoint missing_key.json] frl_lsup_dcvs tt
+} -returnCodes error -match glob -result "*missing_key.json: leakage_pw high must hold exactly VDDL, VDDH"
 
-test onepoint-garbled-number {a garbled number fails, although tcllib's reader would take 2.0x0 as 2.0} -body {
-    frlevel::onepoint::read_char [file join $onepoint garbled_number.json]
-} -returnCodes error -match glob -result "*garbled_number.json: holds '2.0x0', which is not a JSON number"
+test onepoint-garbled-number {a garbled number fails, although tcllib's json2dict alone would take 2.0x0 as 2.0} -body {
+    frlevel::onepoint::read_char [file join $onepoint garbled_number.json] frl_lsup_dcvs tt
+} -returnCodes error -match glob -result "*garbled_number.json: is not a JSON object"
 
 test onepoint-not-finite {a number too large for a double fails} -body {
     char_with {"VDDL": 120.0} {"VDDL": 1e400}
-} -returnCodes error -match glob -result "*leakage_pw.high.VDDL is not a number: '1e400'"
+} -returnCodes error -match glob -result "*leakage_pw high VDDL: '1e400' is not a number"
 
 test onepoint-nan {NaN, which Tcl would take as a double, fails} -body {
     char_with {"VDDL": 120.0} {"VDDL": NaN}
-} -returnCodes error -match glob -result "*holds 'NaN', which is not a JSON number"
+} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: is not a JSON object"
 
 test onepoint-cut-short {a file cut short fails} -body {
     char_with "1.000\}\}" "1.000\}"
-} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: cannot be read as JSON: *"
+} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: is not a JSON object"
 
 test onepoint-quoted-number {a table entry that is text, not a number, fails} -body {
     char_with 0.3000 {"0,3"}
-} -returnCodes error -match glob -result "*rise_energy_pj.VDDH at slew 0.1 ns, load 0.03 pF is not a number: '0,3'"
+} -returnCodes error -match glob -result "*rise_energy_pj VDDH, row 3: '0,3' is not a number"
 
 test onepoint-no-point {a grid without the 0.1 ns slew fails} -body {
     char_with {[0.02, 0.05, 0.1, 0.2} {[0.02, 0.05, 0.12, 0.2}
@@ -115,18 +115,18 @@ test onepoint-no-point {a grid without the 0.1 ns slew fails} -body {
 
 test onepoint-short-table {a table with a row short fails} -body {
     char_with {0.0061, 0.0073, 0.0085, 0.0098, 0.0110, 0.0122} {0.0061, 0.0073, 0.0085, 0.0098, 0.0110}
-} -returnCodes error -match glob -result "*rise_energy_pj.VDDL is not 6 rows of 6"
+} -returnCodes error -match glob -result "*rise_energy_pj VDDL: row 1 must have 6 values, one for each load"
 
 test onepoint-missing-file {a characterisation that does not exist fails} -body {
-    frlevel::onepoint::read_char [file join $onepoint nothing.json]
-} -returnCodes error -match glob -result "*nothing.json: cannot be read; run frlevel char first"
+    frlevel::onepoint::read_char [file join $onepoint nothing.json] frl_lsup_dcvs tt
+} -returnCodes error -match glob -result "*nothing.json: is missing: run frlevel char frl_lsup_dcvs tt"
 
 test onepoint-corner-differs {a characterisation whose VDDL is not the corner's fails before any run} -body {
     set file [file join [scratch] frl_lsup_dcvs_tt.json]
     file copy $base $file
     rewrite $file {"vddl": 1.2} {"vddl": 1.32}
-    frlevel::onepoint::check $file
-} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: vddl is 1.32, but corner tt has 1.20"
+    frlevel::onepoint::check frl_lsup_dcvs tt $file
+} -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: vddl is 1.32, but corner tt of corners.tcl has 1.20"
 
 # the input capacitance band, against a hand figure of 20 fF
 foreach {name value result} {low-past 11.99 fail low-within 12.01 pass high-within 27.99 pass high-past 28.01 fail} {
@@ -231,7 +231,7 @@ test onepoint-nan-figure {a run that prints nan for a figure fails} -body {
 } -returnCodes error -match glob -result "*toggle/ngspice.log: gives no number for charge_rise"
 
 test onepoint-report {equal figures pass, and a second run that reads Y as !A fails the report} -body {
-    set char [frlevel::onepoint::read_char $base]
+    set char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
     set hand [dict create devices {} wiring 6e-15 total 25e-15]
     set out [open [file join [scratch] report.txt] w]
     set first [frlevel::onepoint::report $char [second] $hand $out]
@@ -321,11 +321,11 @@ test onepoint-command {frlevel onepoint on the workspace: figures 2% off pass, t
 } -match glob -result {1 {{Y toggled as * A * A * pass} {energy, rise + fall  VDDH * fail} {energy, rise + fall  VDDL * pass} {function * A * A * pass} {leakage, A high * VDDH * pass} {leakage, A high * VDDL * pass} {leakage, A low * VDDH * pass} {leakage, A low * VDDL * pass}}}
 
 test onepoint-wrong-cell {a characterisation of another corner than the one asked for fails} -body {
-    set folder [workspace]
+    set folder [workspace frl_lsup_dcvs]
     set file [file join $folder build char ss frl_lsup_dcvs.json]
     file mkdir [file dirname $file]
     file copy $base $file
     run_frlevel $folder onepoint frl_lsup_dcvs ss
-} -match glob -result "1 {*frl_lsup_dcvs.json: is for corner tt, not ss*}"
+} -match glob -result "1 {*frl_lsup_dcvs.json: corner is 'tt', but corners.tcl gives 'ss'*}"
 
 cleanupTests
