@@ -196,11 +196,22 @@ proc frl::ring_net {group} {
             stop "group [dict get $group name]: $name has its bulk on $bulk, the ring is on $net"
         }
 
-        # a well sits on the supply of the sources it holds
+        # a well sits on the supply of the sources it holds; a PMOS between two inner
+        # nets (a diode above a pull-down) takes the well of the group it is placed in
         if {[dict get $group kind] eq "pmos" && [dict get $slice taps well] eq "source"
             && $bulk ni [list [dict get $device s] [dict get $device d]]} {
-            stop "group [dict get $group name]: the well of $name is on $bulk, which is not its source"
+            if {[dict get $device s] in [dict get $circuit ports] || [dict get $device d] in [dict get $circuit ports]} {
+                stop "group [dict get $group name]: the well of $name is on $bulk, which is not its source"
+            }
+            lappend inner $name
+        } elseif {[dict get $group kind] eq "pmos"} {
+            set sourced 1
         }
+    }
+
+    # so the well must also be the source of a device of its own group
+    if {[info exists inner] && ![info exists sourced]} {
+        stop "group [dict get $group name]: the well of [join $inner {, }] is on $net, which no PMOS of the group takes as its source"
     }
     return $net
 }

@@ -4,9 +4,20 @@
 namespace eval frlevel::size {
     namespace path ::frlevel
 
-    # 125 ps rail to rail (100 ps from 10 to 90%) for the delays, then 20 ps edges
+    # 125 ps rail to rail (100 ps from 10 to 90%) for the delays, then 20 ps edges; lh1
+    # starts from the DC state with A low, lh2 after 20 ns low
     variable edges {{lh1 1 125} {hl1 21 125} {lh2 41 125} {hl2 61 125} {fast_lh 81 20} {fast_hl 101 20}}
     variable stop 121n
+
+    # with -history, a rising edge after A was held low for 2 us, which takes the run
+    # from 121 ns to 2.121 us
+    variable history_edge {lh_2us 2101.02 125}
+    variable history_stop 2121n
+
+    # the windows of the second 125 ps rising and falling edges, for the charge from the
+    # output supply, and the load on Y
+    variable windows {{q_rise 41 60.9} {q_fall 61 80.9}}
+    variable load 30e-15
 
     # kit cells benched for comparison from the kit's netlist: their ports as ours
     variable kit_ports {sg13g2_LevelUp {i A o Y vdd VDDL iovdd VDDH vss VSS}}
@@ -17,12 +28,15 @@ proc frlevel::size {cell args} {
     set jobs [exec nproc]
     set only {}
     set netlist extracted
+    set history 0
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
         if {$word eq "-j"} {
             set jobs [job_count [lindex $args [incr index]]]
         } elseif {$word eq "-schematic"} {
             set netlist schematic
+        } elseif {$word eq "-history"} {
+            set history 1
         } else {
             lappend only $word
         }
@@ -101,13 +115,13 @@ proc frlevel::size {cell args} {
         file delete -force $folder
         write_file [file join $folder .spiceinit] $spiceinit
         write_file [file join $folder deck.sp] [size::deck "$cell $netlist $name" $values $rails \
-            [dict get $circuit lines] [dict get $circuit thin] $inner]
+            [dict get $circuit lines] [dict get $circuit thin] $inner $history]
     }
     set start [clock milliseconds]
     set failed [size::simulate [dict values $folders] $jobs]
     lappend times simulation [expr {[clock milliseconds] - $start}]
     puts "netlist: [string map [list [path]/ {} [pdk_root] {$PDK_ROOT}] $source] ($netlist)"
-    set status [size::report $conditions $folders $rails $inner $failed]
+    set status [size::report $conditions $folders $rails $inner $failed stdout $history]
     puts "wall time: [join [lmap {step ms} $times {format "%s %.1f s" $step [expr {$ms / 1000.0}]}] {, }]"
     return $status
 }
@@ -255,9 +269,21 @@ proc frlevel::size::kit_elements {file cell ports} {
     return [dict create lines $lines thin $thin]
 }
 
-proc frlevel::size::deck {title values rails elements thin inner} {
+proc frlevel::size::deck {title values rails elements thin inner {history 0}} {
     variable edges
     variable stop
+    variable windows
+    variable load
+    variable history_edge
+    variable history_stop
+    if {$history} {
+        lappend edges $history_edge
+        set stop $history_stop
+    }
+    set measured [lrange $edges 0 3]
+    if {$history} {
+        lappend measured $history_edge
+    }
     lassign $rails in_rail out_rail
     set vin [dict get $values $in_rail]
     set vout [dict get $values $out_rail]
@@ -279,16 +305,23 @@ proc frlevel::size::deck {title values rails elements thin inner} {
         "vss vss 0 0" \
         "viovss iovss 0 0" \
         "va a 0 dc 0 pwl($wave)" \
-        "cl y 0 30f" \
+        "cl y 0 $load" \
         .control \
         "tran 20p $stop 0 20p"]
 
-    foreach edge [lrange $edges 0 3] {
+    foreach edge $measured {
         lassign $edge label start
         set sense [expr {[string match lh* $label] ? "rise" : "fall"}]
         lappend lines "meas tran $label trig v(a) val=[expr {$vin / 2.0}] $sense=1 td=${start}n\
             targ v(y) val=[expr {$vout / 2.0}] $sense=1 td=${start}n"
         lappend lines "echo frl $label \$&$label"
+    }
+
+    # charge drawn from the output supply over each window
+    foreach window $windows {
+        lassign $window label from to
+        lappend lines "meas tran $label integ i($out_rail) from=${from}n to=${to}n" \
+            "echo frl $label \$&$label"
     }
 
     # largest voltage between any two terminals of a thin-oxide device
@@ -370,12 +403,19 @@ proc frlevel::size::collect {folder channel log} {
 }
 
 # one row a condition; a figure that a run did not give is printed as missing and fails
-proc frlevel::size::report {conditions folders rails inner failed {out stdout}} {
+proc frlevel::size::report {conditions folders rails inner failed {out stdout} {history 0}} {
+    variable load
     set out_rail [lindex $rails 1]
     set status 0
-    set keys {lh1 hl1 lh2 hl2 lv_max lo_vddl lo_vddh lo_y hi_vddl hi_vddh hi_y}
+    set keys {lh1 hl1 lh2 hl2 q_rise q_fall lv_max lo_vddl lo_vddh lo_y hi_vddl hi_vddh hi_y}
     set heading {condition tpLH_ps tpHL_ps mismatch_ps mismatch_% Alo_IVDDL_nA Alo_IVDDH_nA
-        Ahi_IVDDL_nA Ahi_IVDDH_nA switched lv_max_V}
+        Ahi_IVDDL_nA Ahi_IVDDH_nA switched lv_max_V Qfall_fC Qrise_over_fC}
+    set held {lh1 lh2}
+    if {$history} {
+        lappend keys lh_2us
+        lappend held lh_2us
+        lappend heading tpLH_DC_ps tpLH_2us_ps history_ps
+    }
     foreach net $inner {
         lappend keys ${net}_max ${net}_min
         lappend heading ${net}_max_V ${net}_min_V
@@ -397,7 +437,7 @@ proc frlevel::size::report {conditions folders rails inner failed {out stdout}} 
 
         set vout [dict get $values $out_rail]
         set switched yes
-        foreach key {lh1 hl1 lh2 hl2} {
+        foreach key [list hl1 hl2 {*}$held] {
             if {![dict exists $figures $key] || [dict get $figures $key] > 10e-9} {
                 set switched no
             }
@@ -422,6 +462,26 @@ proc frlevel::size::report {conditions folders rails inner failed {out stdout}} 
             lappend row [figure $figures $key %.3f 1e9]
         }
         lappend row $switched [figure $figures lv_max %.3f]
+
+        # charge from the output supply: all of it on the falling edge, and beyond the
+        # load's C times V on the rising edge
+        lappend row [figure $figures q_fall %.1f -1e15]
+        if {[dict exists $figures q_rise]} {
+            lappend row [format %.1f [expr {(-[dict get $figures q_rise] - $load * $vout) * 1e15}]]
+        } else {
+            lappend row missing
+        }
+
+        # spread of tpLH over the three times A was held low: from the DC state, 20 ns, 2 us
+        if {$history} {
+            lappend row [figure $figures lh1 %.0f 1e12] [figure $figures lh_2us %.0f 1e12]
+            if {[llength [lmap key $held {expr {[dict exists $figures $key] ? $key : [continue]}}]] == 3} {
+                set delays [lmap key $held {dict get $figures $key}]
+                lappend row [format %.0f [expr {([tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]) * 1e12}]]
+            } else {
+                lappend row missing
+            }
+        }
         foreach net $inner {
             lappend row [figure $figures ${net}_max %.3f] [figure $figures ${net}_min %.3f]
         }
