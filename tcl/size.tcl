@@ -270,19 +270,15 @@ proc frlevel::size::kit_elements {file cell ports} {
 }
 
 proc frlevel::size::deck {title values rails elements thin inner {history 0}} {
-    variable edges
-    variable stop
     variable windows
     variable load
-    variable history_edge
-    variable history_stop
-    if {$history} {
-        lappend edges $history_edge
-        set stop $history_stop
-    }
+    set edges [set [namespace current]::edges]
+    set stop [set [namespace current]::stop]
     set measured [lrange $edges 0 3]
     if {$history} {
-        lappend measured $history_edge
+        lappend edges [set [namespace current]::history_edge]
+        lappend measured [lindex $edges end]
+        set stop [set [namespace current]::history_stop]
     }
     lassign $rails in_rail out_rail
     set vin [dict get $values $in_rail]
