@@ -86,6 +86,42 @@ test build-well-not-on-source {a PMOS well on another net than its source stops 
         [views_left $folder frl_case_well]
 } -result {1 1 {}}
 
+test build-diode-inner {a diode-connected PMOS between two inner nets takes the VDDH well of the PMOS sourced from VDDH} -body {
+    set folder [workspace frl_case_diode]
+    lassign [run_frlevel $folder build frl_case_diode] code output
+    list $code [views_left $folder frl_case_diode]
+} -result {0 {mag gds lef}}
+
+test build-diode-inner-last {the diode may come after the PMOS sourced from VDDH in its group} -body {
+    set folder [workspace frl_case_diode]
+    rewrite [file join $folder cells frl_case_diode layout.tcl] "{MP2 MP1 MP3}" "{MP1 MP3 MP2}"
+    lassign [run_frlevel $folder build frl_case_diode] code output
+    list $code [views_left $folder frl_case_diode]
+} -result {0 {mag gds lef}}
+
+test build-diode-apart {a group of PMOS between inner nets alone has no source for its well} -body {
+    set folder [workspace frl_case_diode_apart]
+    stale_views $folder frl_case_diode_apart
+    lassign [run_frlevel $folder build frl_case_diode_apart] code output
+    list $code [string match "*cells/frl_case_diode_apart/layout.tcl: group diode: the well of MP2 is on VDDH, which no PMOS of the group takes as its source*" $output] \
+        [views_left $folder frl_case_diode_apart]
+} -result {1 1 {}}
+
+test build-stack-drain-port {a PMOS with its drain on the port Y and its well off its source stops the build} -body {
+    set folder [workspace frl_case_stack]
+    lassign [run_frlevel $folder build frl_case_stack] code output
+    list $code [string match "*cells/frl_case_stack/layout.tcl: group pull_up: the well of MP2 is on VDDH, which is not its source*" $output] \
+        [views_left $folder frl_case_stack]
+} -result {1 1 {}}
+
+test build-stack-source-port {a PMOS with its source on the port Y and its well on VDDH stops the build} -body {
+    set folder [workspace frl_case_stack]
+    rewrite [file join $folder cells frl_case_stack frl_case_stack.cdl] "MP2 Y A N1 VDDH" "MP2 N1 A Y VDDH"
+    lassign [run_frlevel $folder build frl_case_stack] code output
+    list $code [string match "*cells/frl_case_stack/layout.tcl: group pull_up: the well of MP2 is on VDDH, which is not its source*" $output] \
+        [views_left $folder frl_case_stack]
+} -result {1 1 {}}
+
 test build-top-over {a group placed 0.01 um over the room that the group above leaves stops the build} -body {
     set folder [workspace frl_case_top]
     lassign [run_frlevel $folder build frl_case_top] code output
