@@ -44,6 +44,15 @@ it. A group is one guard ring around transistors of one kind:
      - n+ tap ring, the well's only tap
      - NWell on the supply of the sources it holds
 
+Every transistor of a group has its bulk on the net of the group's ring. A PMOS has its
+bulk on its source or drain, with one exception. A PMOS whose source and drain are both
+inner nets of the cell, not ports, takes the well of the group it is placed in, as the
+diode-connected PMOS above each pull-down of ``frl_lsup_slc`` does. Such a group must also
+hold at least one PMOS whose bulk is on its source or drain, so that the well is on the
+supply of a source it holds. The build stops on a PMOS that has a port on its source or
+drain and its bulk elsewhere, and on a group in which every PMOS lies between inner nets
+with its bulk elsewhere.
+
 A PMOS group's well keeps 2.2 um in y from the pad wells that cross the side edges, so a
 PMOS group that would reach one is moved down below it. ``-top Y`` places a group's top
 edge at y = Y um instead, to put its rows where no Metal3 rail runs above them; the build
