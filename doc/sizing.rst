@@ -11,7 +11,8 @@ nothing inside and every NMOS bulk is on VSS.
 Unless a table says otherwise, its figures come from ``./frlevel size CELL``
 (extracted) and ``./frlevel size CELL -schematic`` (CDL), run on 2026-12-20
 with ngspice-45, signoff 1.6c and the SG13G2 models installed under
-``$PDK_ROOT/ihp-sg13g2``, on the cells as committed.
+``$PDK_ROOT/ihp-sg13g2``, on the cells as committed. They were run before the
+bench reported the supply charge and the ``-history`` columns, so they give neither.
 
 Testbench
 ---------
@@ -24,7 +25,8 @@ the transistors of ``cells/CELL/CELL.cdl`` instead, with no layout.
 ``./frlevel size sg13g2_LevelUp`` runs the kit's level-up on the same bench,
 extracted by signoff from the kit's IO layout, or from the kit's IO netlist
 with ``-schematic``; its ports i, o, vdd, iovdd and vss take the places of A,
-Y, VDDL, VDDH and VSS.
+Y, VDDL, VDDH and VSS. ``-history`` adds one rising edge after A was held low
+for 2 us, and its columns.
 
 The conditions come from ``corners.tcl``. One ngspice run per condition is
 written under ``build/size/CELL/NETLIST/CONDITION/`` and the script prints one
@@ -37,9 +39,17 @@ gives the wall time of each step.
 
 The bench drives A from an ideal source with ramps of 125 ps rail to rail
 (100 ps from 10 to 90 %), toggling every 20 ns from a DC operating point with A
-low, followed by one pair of 20 ps rail-to-rail edges. A swings to VDDL for
-the up-converters and to VDDH for ``frl_lsdn``. Y is loaded with 30 fF. The
-maximum time step is 20 ps.
+low, followed by one pair of 20 ps rail-to-rail edges. The 125 ps edges start
+at 1, 21, 41 and 61 ns, the 20 ps edges at 81 and 101 ns, and the run ends at
+121 ns. With ``-history``, A stays low for 2 us after the end of the 20 ps
+falling edge and then rises once more with a 125 ps ramp, at 2101.02 ns, and
+the run ends at 2121 ns. A swings to VDDL for the up-converters and to VDDH
+for ``frl_lsdn``. Y is loaded with 30 fF. The maximum time step is 20 ps.
+
+The output supply is VDDH for the up-converters and VDDL for ``frl_lsdn``.
+Its charge is the integral of its current over a window that starts with an
+edge and ends 0.1 ns before the next one: 41 to 60.9 ns for the second rising
+125 ps edge and 61 to 80.9 ns for the second falling one.
 
 .. list-table:: Measurements
    :header-rows: 1
@@ -63,10 +73,23 @@ maximum time step is 20 ps.
      - supply current at the DC operating point with A low and with A high
    * - switched
      - yes if Y crosses half its rail within 10 ns of each of the four
-       125 ps edges and the DC levels of Y are within 10 % of the rails
+       125 ps edges, and of the edge after 2 us with ``-history``, and the
+       DC levels of Y are within 10 % of the rails
    * - lv max
      - largest voltage between any two terminals of any thin-oxide device
        over the whole transient, including the 20 ps edges
+   * - Qfall
+     - charge drawn from the output supply over the falling window, in fC
+   * - Qrise over
+     - charge drawn from the output supply over the rising window, less the
+       charge of the load (30 fF times the output supply's voltage), in fC.
+       It is negative if the supply gave less than the load took.
+   * - tpLH DC, tpLH 2us
+     - tpLH on the first rising edge, from the DC operating point with A
+       low, and on the edge after 2 us low (``-history`` only)
+   * - history
+     - the greatest less the least of tpLH DC, tpLH (after 20 ns low) and
+       tpLH 2us, in ps (``-history`` only)
    * - A_N max, min
      - extremes of a non-port net that drives a thin-oxide gate
        (``frl_lsdn`` only)
