@@ -63,7 +63,7 @@ proc frlevel::job_count {count} {
 proc frlevel::usage {} {
     return [join {
         "usage: frlevel build CELL"
-        "       frlevel size CELL ?-schematic? ?-j JOBS? ?CONDITION ...?"
+        "       frlevel size CELL ?-schematic? ?-history? ?-j JOBS? ?CONDITION ...?"
         "       frlevel char CELL CORNER ?-j JOBS?"
         "       frlevel liberty CORNER"
         "       frlevel verilog CELL"

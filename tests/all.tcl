@@ -7,7 +7,8 @@ tcltest::configure -testdir [file dirname [file normalize [info script]]] -tmpdi
 set failures 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::failures $numTests(Failed)
+    # tcltest keeps the counts over all files run in this process
+    set ::failures $numTests(Failed)
 }
 tcltest::runAllTests
 file delete -force $scratch
