@@ -3,6 +3,9 @@ ARRAYS := frl_abut
 CORNERS := tt ss ff
 FRLEVEL := ./frlevel
 
+# for example CHARFLAGS="-j 2"; char runs as many ngspice processes as nproc by default
+CHARFLAGS :=
+
 .PHONY: all build extract char views onepoint update test check clean
 
 all: views
@@ -15,7 +18,7 @@ extract: build
 
 char: extract
 	@for corner in $(CORNERS); do \
-		for cell in $(CELLS); do $(FRLEVEL) char $$cell $$corner || exit 1; done; \
+		for cell in $(CELLS); do $(FRLEVEL) char $$cell $$corner $(CHARFLAGS) || exit 1; done; \
 	done
 
 views: char
