@@ -1,4 +1,4 @@
-CELLS := frl_lsup_dcvs frl_lsdn
+CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn
 ARRAYS := frl_abut
 CORNERS := tt ss ff
 FRLEVEL := ./frlevel

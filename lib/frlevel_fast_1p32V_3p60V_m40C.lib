@@ -376,4 +376,174 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+  cell (frl_lsup_slc) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 118.822;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 177.772;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 3.16394;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 56.4742;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 0.233661;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0196247;
+      rise_capacitance : 0.0198107;
+      fall_capacitance : 0.0194386;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.820831, 0.893547, 0.99395, 1.29626, 1.67539, 2.13873", \
+            "0.830754, 0.903328, 1.00356, 1.30565, 1.68471, 2.14799", \
+            "0.846019, 0.918106, 1.01774, 1.31896, 1.69766, 2.16078", \
+            "0.878267, 0.949666, 1.04838, 1.34804, 1.72623, 2.18936", \
+            "0.981654, 1.05176, 1.14907, 1.44625, 1.82394, 2.28777", \
+            "1.16197, 1.23173, 1.32867, 1.6248, 2.00187, 2.46586" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.13772, 1.16101, 1.19492, 1.3001, 1.42138, 1.55774", \
+            "1.1299, 1.15325, 1.18719, 1.29239, 1.41364, 1.54993", \
+            "1.12688, 1.15018, 1.18404, 1.28922, 1.41041, 1.54667", \
+            "1.12887, 1.15214, 1.18595, 1.29103, 1.41217, 1.5484", \
+            "1.12715, 1.15044, 1.1844, 1.28981, 1.41119, 1.54757", \
+            "1.10705, 1.1303, 1.16412, 1.26937, 1.39069, 1.52707" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.536433, 0.587467, 0.670682, 1.01039, 1.54291, 2.27972", \
+            "0.535616, 0.586614, 0.669862, 1.00976, 1.54258, 2.27958", \
+            "0.533173, 0.584175, 0.667359, 1.00808, 1.54165, 2.27909", \
+            "0.530832, 0.581822, 0.665397, 1.00715, 1.54123, 2.27885", \
+            "0.53408, 0.58598, 0.66994, 1.01154, 1.54399, 2.28002", \
+            "0.54356, 0.59562, 0.67901, 1.01785, 1.54797, 2.28193" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.21902, 0.23966, 0.27043, 0.37794, 0.52277, 0.7066", \
+            "0.21934, 0.23969, 0.27067, 0.37806, 0.52272, 0.70662", \
+            "0.21901, 0.2396, 0.27039, 0.37797, 0.52284, 0.70668", \
+            "0.21904, 0.23954, 0.27045, 0.37801, 0.52285, 0.70668", \
+            "0.21902, 0.23964, 0.27039, 0.378, 0.52293, 0.70678", \
+            "0.21926, 0.23946, 0.27064, 0.3782, 0.52302, 0.70688" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0131211, -0.0131201, -0.0131183, -0.013114, -0.0131132, -0.0131159", \
+            "-0.0134875, -0.0134873, -0.0134866, -0.0134838, -0.0134835, -0.0134866", \
+            "-0.0132372, -0.013238, -0.0132388, -0.0132397, -0.0132413, -0.013245", \
+            "-0.0124671, -0.0124673, -0.0124676, -0.0124679, -0.0124694, -0.0124732", \
+            "-0.00850808, -0.00850749, -0.0085069, -0.00850646, -0.00850774, -0.00851157", \
+            "-0.000525256, -0.000525486, -0.000525743, -0.000526221, -0.000527712, -0.000531635" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0377305, 0.0377317, 0.0377322, 0.0377342, 0.0377339, 0.0377343", \
+            "0.0375048, 0.0375058, 0.0375069, 0.0375081, 0.0375082, 0.0375086", \
+            "0.0380572, 0.0380584, 0.0380601, 0.0380621, 0.0380634, 0.0380642", \
+            "0.0392954, 0.0392957, 0.0392961, 0.039297, 0.0392973, 0.0392976", \
+            "0.0439407, 0.0439406, 0.0439406, 0.04394, 0.04394, 0.0439401", \
+            "0.0526045, 0.0526045, 0.0526046, 0.0526041, 0.0526041, 0.0526042" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.581245, 0.587275, 0.594148, 0.607316, 0.615143, 0.620172", \
+            "0.580561, 0.586559, 0.593395, 0.606514, 0.614329, 0.619348", \
+            "0.578736, 0.584651, 0.591376, 0.604256, 0.611939, 0.616892", \
+            "0.576738, 0.582476, 0.588938, 0.601175, 0.608634, 0.613627", \
+            "0.582138, 0.587372, 0.593183, 0.604073, 0.611158, 0.6165", \
+            "0.612439, 0.617468, 0.623002, 0.633157, 0.639756, 0.645091" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.467845, 0.467806, 0.467896, 0.468695, 0.469292, 0.46895", \
+            "0.460494, 0.460458, 0.460562, 0.461369, 0.461909, 0.461502", \
+            "0.45436, 0.454327, 0.454414, 0.455206, 0.455706, 0.455256", \
+            "0.450353, 0.450299, 0.450356, 0.451091, 0.451544, 0.451055", \
+            "0.442433, 0.442393, 0.442508, 0.443372, 0.443873, 0.443401", \
+            "0.429606, 0.429527, 0.429592, 0.43033, 0.430697, 0.43016" \
+          );
+        }
+      }
+    }
+  }
 }

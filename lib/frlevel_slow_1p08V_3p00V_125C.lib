@@ -376,4 +376,174 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       }
     }
   }
+  cell (frl_lsup_slc) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 948.01;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 205.472;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 264.7;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 1220.01;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 205.837;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0182053;
+      rise_capacitance : 0.0183169;
+      fall_capacitance : 0.0180937;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "3.13783, 3.34032, 3.61674, 4.4303, 5.44148, 6.66561", \
+            "3.14977, 3.35212, 3.62837, 4.44178, 5.453, 6.6771", \
+            "3.1663, 3.36799, 3.64351, 4.45613, 5.46708, 6.69101", \
+            "3.19956, 3.39996, 3.67404, 4.48497, 5.4953, 6.7189", \
+            "3.31249, 3.51104, 3.78301, 4.59098, 5.59992, 6.823", \
+            "3.51355, 3.71075, 3.98103, 4.78583, 5.79263, 7.01491" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "3.57224, 3.63295, 3.72078, 3.99128, 4.30035, 4.64439", \
+            "3.56817, 3.62894, 3.71683, 3.98745, 4.29655, 4.64059", \
+            "3.5656, 3.62639, 3.7143, 3.98501, 4.29415, 4.63819", \
+            "3.56809, 3.62885, 3.71675, 3.98747, 4.29662, 4.64065", \
+            "3.58664, 3.6473, 3.73508, 4.00563, 4.31471, 4.65868", \
+            "3.62138, 3.68198, 3.76971, 4.04009, 4.34904, 4.69295" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.65032, 1.7468, 1.91674, 2.72435, 4.0573, 5.9187", \
+            "1.6492, 1.74569, 1.91564, 2.72351, 4.05684, 5.91845", \
+            "1.64503, 1.74146, 1.91147, 2.72028, 4.05504, 5.91768", \
+            "1.63733, 1.7335, 1.90359, 2.71417, 4.05179, 5.91614", \
+            "1.62687, 1.72271, 1.89282, 2.70596, 4.04764, 5.91426", \
+            "1.61979, 1.71538, 1.88578, 2.70149, 4.04618, 5.91375" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.58345, 0.63552, 0.71499, 0.99123, 1.3606, 1.82453", \
+            "0.58341, 0.63553, 0.71498, 0.99125, 1.36059, 1.82456", \
+            "0.58338, 0.63555, 0.71496, 0.9912, 1.36061, 1.82459", \
+            "0.58338, 0.63555, 0.71496, 0.99121, 1.36064, 1.82464", \
+            "0.58339, 0.63554, 0.71498, 0.99123, 1.36067, 1.82471", \
+            "0.58342, 0.63554, 0.71499, 0.99127, 1.36069, 1.82475" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00797575, -0.00797467, -0.00797357, -0.00797217, -0.00797284, -0.00797479", \
+            "-0.00831359, -0.00831287, -0.00831204, -0.00831082, -0.00831146, -0.00831337", \
+            "-0.00854521, -0.00854499, -0.00854465, -0.00854414, -0.00854501, -0.008547", \
+            "-0.00865201, -0.00865201, -0.00865199, -0.00865211, -0.00865329, -0.00865543", \
+            "-0.00838809, -0.00838809, -0.0083881, -0.00838841, -0.00838978, -0.00839205", \
+            "-0.00753131, -0.00753131, -0.00753133, -0.00753166, -0.00753306, -0.00753536" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0243002, 0.0243008, 0.0243015, 0.0243025, 0.0243031, 0.0243035", \
+            "0.0239377, 0.0239381, 0.0239386, 0.0239402, 0.0239406, 0.0239409", \
+            "0.0238776, 0.0238781, 0.0238787, 0.0238796, 0.0238803, 0.0238807", \
+            "0.0238606, 0.0238609, 0.0238612, 0.0238621, 0.0238627, 0.0238631", \
+            "0.0241581, 0.0241581, 0.0241583, 0.0241587, 0.0241589, 0.0241593", \
+            "0.0250597, 0.0250597, 0.0250597, 0.0250598, 0.0250599, 0.0250603" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.515672, 0.520361, 0.525551, 0.535163, 0.541025, 0.544787", \
+            "0.51539, 0.520079, 0.525266, 0.534881, 0.540758, 0.54452", \
+            "0.514325, 0.518993, 0.524165, 0.533759, 0.539627, 0.543383", \
+            "0.512387, 0.517013, 0.52214, 0.531665, 0.537506, 0.541241", \
+            "0.50972, 0.514274, 0.519317, 0.528656, 0.534374, 0.538079", \
+            "0.508202, 0.512696, 0.517652, 0.526697, 0.532148, 0.535748" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.356011, 0.356134, 0.356365, 0.357232, 0.358015, 0.358237", \
+            "0.354493, 0.354622, 0.354859, 0.355735, 0.356515, 0.356731", \
+            "0.352234, 0.352366, 0.352606, 0.353494, 0.354271, 0.354478", \
+            "0.34915, 0.349279, 0.349519, 0.350404, 0.351178, 0.35137", \
+            "0.344995, 0.345109, 0.345334, 0.346198, 0.346948, 0.347113", \
+            "0.342879, 0.342987, 0.343203, 0.344046, 0.344772, 0.344916" \
+          );
+        }
+      }
+    }
+  }
 }

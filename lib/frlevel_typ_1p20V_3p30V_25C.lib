@@ -376,4 +376,174 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       }
     }
   }
+  cell (frl_lsup_slc) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 103.17;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 80.3548;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 1.77888;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 122.802;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 1.40442;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.018839;
+      rise_capacitance : 0.0189182;
+      fall_capacitance : 0.0187597;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.61176, 1.73499, 1.90294, 2.39977, 3.02085, 3.77713", \
+            "1.62243, 1.74538, 1.91299, 2.40947, 3.03042, 3.78657", \
+            "1.63826, 1.7604, 1.92715, 2.42255, 3.04307, 3.79897", \
+            "1.67208, 1.79316, 1.95863, 2.45227, 3.07211, 3.82777", \
+            "1.78391, 1.90347, 2.067, 2.55702, 3.17528, 3.93084", \
+            "1.98477, 2.10272, 2.26439, 2.75117, 3.36825, 4.12418" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "2.03766, 2.07396, 2.12659, 2.28921, 2.47597, 2.68493", \
+            "2.02863, 2.06498, 2.11762, 2.28033, 2.46712, 2.67607", \
+            "2.02343, 2.05976, 2.11239, 2.2751, 2.46189, 2.67081", \
+            "2.02406, 2.06033, 2.11289, 2.27551, 2.46226, 2.67115", \
+            "2.04024, 2.07645, 2.12893, 2.29138, 2.47804, 2.68688", \
+            "2.05672, 2.09292, 2.14543, 2.30798, 2.4947, 2.70358" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.95251, 1.02168, 1.13831, 1.65689, 2.49906, 3.6756", \
+            "0.95085, 1.01994, 1.13657, 1.65552, 2.49834, 3.67519", \
+            "0.94681, 1.01577, 1.13232, 1.65219, 2.49656, 3.67439", \
+            "0.94155, 1.01021, 1.12675, 1.64798, 2.49436, 3.67339", \
+            "0.93577, 1.00455, 1.12168, 1.64547, 2.49366, 3.6731", \
+            "0.93977, 1.00986, 1.12816, 1.65118, 2.49762, 3.67495" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.34421, 0.3754, 0.42291, 0.58848, 0.81097, 1.09208", \
+            "0.34422, 0.37537, 0.42281, 0.58848, 0.81094, 1.09213", \
+            "0.34422, 0.37536, 0.4229, 0.58839, 0.81103, 1.0922", \
+            "0.34425, 0.37539, 0.42286, 0.58845, 0.81101, 1.09223", \
+            "0.34424, 0.37537, 0.42282, 0.58849, 0.81101, 1.09224", \
+            "0.34419, 0.37534, 0.42292, 0.58841, 0.81112, 1.09233" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0102772, -0.0102756, -0.0102738, -0.0102708, -0.0102708, -0.010273", \
+            "-0.0107988, -0.0107976, -0.0107961, -0.0107936, -0.0107936, -0.0107957", \
+            "-0.0109509, -0.010951, -0.010951, -0.0109509, -0.0109518, -0.0109545", \
+            "-0.0108579, -0.010858, -0.0108582, -0.0108585, -0.0108598, -0.0108626", \
+            "-0.00982365, -0.00982365, -0.00982366, -0.00982385, -0.00982524, -0.00982815", \
+            "-0.00745862, -0.00745861, -0.00745862, -0.00745886, -0.00746028, -0.0074632" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0302946, 0.0302952, 0.0302958, 0.0302968, 0.0302973, 0.0302975", \
+            "0.0299801, 0.0299807, 0.0299813, 0.0299822, 0.0299826, 0.0299829", \
+            "0.0302016, 0.0302021, 0.0302027, 0.0302038, 0.0302044, 0.0302048", \
+            "0.0303037, 0.0303039, 0.030304, 0.0303046, 0.0303051, 0.0303053", \
+            "0.0315909, 0.0315909, 0.0315909, 0.0315911, 0.0315913, 0.0315915", \
+            "0.0342819, 0.0342819, 0.034282, 0.034282, 0.034282, 0.0342822" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.578322, 0.584146, 0.590631, 0.602646, 0.609652, 0.614044", \
+            "0.577424, 0.583232, 0.589693, 0.601686, 0.608688, 0.613041", \
+            "0.5755, 0.581232, 0.587618, 0.599478, 0.606415, 0.610728", \
+            "0.57288, 0.57851, 0.58477, 0.596363, 0.603184, 0.607471", \
+            "0.570379, 0.57582, 0.5818, 0.592624, 0.599062, 0.603349", \
+            "0.57489, 0.580005, 0.585568, 0.595511, 0.601573, 0.605939" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.425812, 0.425987, 0.426304, 0.427462, 0.428455, 0.428683", \
+            "0.421331, 0.421506, 0.421829, 0.423001, 0.423987, 0.424192", \
+            "0.416519, 0.416694, 0.417018, 0.418192, 0.419166, 0.419341", \
+            "0.412018, 0.41218, 0.412483, 0.413638, 0.414589, 0.414737", \
+            "0.407989, 0.408131, 0.408418, 0.409527, 0.410437, 0.410553", \
+            "0.40495, 0.405095, 0.405385, 0.406507, 0.407411, 0.407514" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -1,0 +1,18 @@
+// written by frlevel: frlevel verilog frl_lsup_slc
+`timescale 1ns/1ps
+`celldefine
+module frl_lsup_slc (A, Y, VDDL, VDDH, VSS, IOVSS);
+    input A;
+    output Y;
+    inout VDDL;
+    inout VDDH;
+    inout VSS;
+    inout IOVSS;
+
+    assign Y = A;
+
+    specify
+        (A => Y) = (2.423, 2.275);
+    endspecify
+endmodule
+`endcelldefine
