@@ -44,6 +44,12 @@ converter has exactly one input and one output pin.
      - LH
      - 1.08 to 1.32
      - 3.00 to 3.60
+   * - frl_lsup_slc
+     - VDDL, VSS
+     - VDDH, VSS
+     - LH
+     - 1.08 to 1.32
+     - 3.00 to 3.60
    * - frl_lsdn
      - VDDH, VSS
      - VDDL, VSS
@@ -206,9 +212,36 @@ Committed views
 ---------------
 
 ``lef/``, ``lib/`` and ``verilog/`` hold the views that the library ships. They are
-generated: ``make`` writes them under ``build/`` and ``make update`` copies them. Signoff
-judges the committed files (``signoff/central.toml`` names each corner's library and
-each cell's model) and its rebuilt check compares them with the ones just built, with
+generated: ``make`` writes them under ``build/`` and ``make update`` copies them. The
+three converters are the central cells of the first release, and each library holds all
+three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - LEF
+     - Liberty
+     - Verilog
+   * - frl_lsup_dcvs
+     - ``lef/frl_lsup_dcvs.lef``
+     - each library in ``lib/``
+     - ``verilog/frl_lsup_dcvs.v``
+   * - frl_lsup_slc
+     - ``lef/frl_lsup_slc.lef``
+     - each library in ``lib/``
+     - ``verilog/frl_lsup_slc.v``
+   * - frl_lsdn
+     - ``lef/frl_lsdn.lef``
+     - each library in ``lib/``
+     - ``verilog/frl_lsdn.v``
+   * - frl_abut
+     - none
+     - none
+     - ``verilog/frl_abut.v``, a netlist
+
+Signoff judges the committed files (``signoff/central.toml`` names each corner's library
+and each cell's model) and its rebuilt check compares them with the ones just built, with
 Liberty figures allowed to differ by 1 % or 0.5 ps. A change to a layout, a CDL or the
 characterisation is therefore followed by ``make update`` and a commit of the three
 folders.
