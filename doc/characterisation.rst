@@ -6,7 +6,8 @@ Characterisation
 ``build/char/CORNER/CELL.json``. The Liberty writer reads that file (doc/views.rst).
 The input and output pins and their rails come from ``cells/CELL/liberty.tcl``, so
 frl_lsdn's A is driven at VDDH and every other input at VDDL. ``make`` extracts and
-characterises every converter at tt, ss and ff before it writes the views.
+characterises the three central cells, frl_lsup_dcvs, frl_lsup_slc and frl_lsdn, at tt,
+ss and ff before it writes the views.
 
 Runs
 ----
@@ -15,7 +16,9 @@ The extracted transistors and capacitors are flattened into each deck, as for
 ``frlevel size``, with the corner's MOS models, temperature and supplies. VSS and IOVSS
 are at 0 V. Each deck sits in its own folder under ``build/char/CORNER/CELL/`` beside a
 ``.spiceinit`` that copies the kit's and adds ``set num_threads=1``, and the runs go in
-parallel across processes, as many as ``nproc`` gives (``-j N`` fewer).
+parallel across processes, as many as ``nproc`` gives (``-j N`` fewer). ``make`` passes
+``CHARFLAGS`` to every characterisation, so ``make update CHARFLAGS="-j 2"`` holds it to
+two runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +84,29 @@ library does not list, because it comes from the driving cell's supply.
 Results
 -------
 
-Figures at the datasheet point (0.1 ns, 30 fF) from ``make views`` at commit 0a1e7e0,
-2026-12-20, on the extracted netlists that ``signoff extract`` wrote from that commit's
-layouts. The committed libraries in ``lib/`` hold the same tables.
+The tables below give each cell at the datasheet point, an input slew of 0.1 ns and a
+load of 30 fF. Every figure is read from the cell's group in the corner's library, so a
+table is refilled from ``lib/`` after ``make update``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source in the library
+   * - tpLH, tpHL
+     - ``cell_rise`` and ``cell_fall`` of Y at index 0.1 and 0.03 (third row, fourth
+       column)
+   * - rise slew, fall slew
+     - ``rise_transition`` and ``fall_transition`` at the same entry
+   * - C of A
+     - ``rise_capacitance`` of A
+   * - leakage
+     - the ``leakage_power`` values on VDDL and VDDH summed, for ``when : "!A"`` (A low)
+       and ``when : "A"`` (A high)
+
+Figures of frl_lsup_dcvs and frl_lsdn from ``make views`` at commit 0a1e7e0, 2026-12-20,
+on the extracted netlists that ``signoff extract`` wrote from that commit's layouts. The
+committed libraries in ``lib/`` hold the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +168,48 @@ layouts. The committed libraries in ``lib/`` hold the same tables.
      - 10.2
      - 2470 / 49.3
 
+frl_lsup_slc has its first sizing, and its table is refilled whenever its sizes change.
+The figures below are from ``make update CHARFLAGS="-j 2"`` under ``taskset -c 6,7`` on
+the tree of commit 1bd42eb, 2026-12-20, ngspice-45, on the netlist that ``signoff
+extract`` wrote from that tree's layout. Every edge starts from a DC state, so tpLH is
+the one after A was held low indefinitely (design_review.rst, finding 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - tpLH (ps)
+     - tpHL (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+     - C of A (fF)
+     - leakage, A low / high (pW)
+   * - frl_lsup_slc
+     - tt
+     - 2423
+     - 2275
+     - 1652
+     - 588
+     - 18.9
+     - 82.1 / 124.2
+   * - frl_lsup_slc
+     - ss
+     - 4456
+     - 3985
+     - 2720
+     - 991
+     - 18.3
+     - 470.2 / 1426
+   * - frl_lsup_slc
+     - ff
+     - 1319
+     - 1289
+     - 1008
+     - 378
+     - 19.8
+     - 180.9 / 56.7
+
 Each characterisation is 13 ngspice runs (the DC states and twelve edges of six
 transients each). The times below are from ``.ci/run`` on fresh clones of commit
 8335a01, once with all eight cores of the machine, so all 13 runs of a cell went at
@@ -165,6 +230,29 @@ once, and once held to two cores with ``taskset -c 0,1``, the CI machine of the 
      - 4.5 / 15.9
      - 4.3 / 14.9
      - 4.8 / 15.0
+
+The run that made frl_lsup_slc's figures above was held to two cores, with two ngspice
+runs at once. Its times are refilled with that table.
+
+.. list-table:: Wall time of ``frlevel char -j 2`` on two cores, seconds, ``make update`` at commit 1bd42eb
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - frl_lsup_dcvs
+     - 20.5
+     - 18.1
+     - 17.5
+   * - frl_lsup_slc
+     - 22.3
+     - 24.7
+     - 21.7
+   * - frl_lsdn
+     - 13.5
+     - 10.3
+     - 12.2
 
 One-point checks
 ----------------
