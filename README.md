@@ -16,10 +16,12 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | cell | function | state |
 |---|---|---|
 | frl_lsup_dcvs | DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog |
+| frl_lsup_slc | split-control up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, first sizing |
 | frl_lsdn | down-converter, A at VDDH to Y at VDDL | layout, LEF, Liberty at tt, ss and ff, Verilog |
-| frl_abut | abutment array: kit input pad, both converters each way round, kit filler | layout, structural Verilog |
+| frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
 
-The other cells of the plan are listed in `signoff/pending` until they are built.
+The three converters are the central cells of the first release. The other cells of the
+plan are listed in `signoff/pending` until they are built.
 
 | port | direction | level |
 |---|---|---|
@@ -34,6 +36,7 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 
     make            # builds, extracts and characterises every cell, and writes the views in build/
     make update     # copies the views just built into lef/, lib/ and verilog/
+    make update CHARFLAGS="-j 2"    # the same, two ngspice runs at a time
     make check      # unit tests, the views, then sign-off of signoff/central.toml
     make extract    # only the layouts and the extracted netlists
 
