@@ -37,7 +37,11 @@ Findings of the first review
      - serious
      - The fault is planted in both CDL and layout, rebuilt as layout only, and caught by
        the arcs check against the committed Liberty.
-     - Planned: ``[[fault]]`` with ``fails = "arcs"``.
+     - ``[[fault]]`` slc_gates_one_node_simulated in ``signoff/central.toml``, with
+       ``fails = "arcs"``. On the extracted netlist (``./frlevel size frl_lsup_slc`` on
+       the patched copy) tpLH falls from 1875 to 602 ps at tt, the falling edge's VDDH
+       charge rises from 109.7 to 183.8 fC, and the VDDH current with A low stays at
+       0.001 nA. The layout-only form, slc_gates_one_node, is caught by lvs.
    * - 3
      - Stress limits equal to the fast corner's supplies fail every good cell: the input
        inverter overshoots to 1.34 V on a 1.32 V supply at ff, and ripple puts VDDH at
@@ -65,15 +69,23 @@ Findings of the first review
      - serious
      - A history bench reports the spread, which counts in the jitter figure. The ripple
        bench starts from a settled periodic state, and characterisation from the state
-       that signoff's arcs check uses.
-     - Planned: the history bench figure, and arcs within 5%.
+       that signoff's arcs check uses. A keeper that defines the high level of N1 and N2
+       was tried and not kept (``doc/sizing.rst``, frl_lsup_slc, The two weaknesses).
+     - ``./frlevel size frl_lsup_slc -history``: the spread of tpLH after 20 ns, 2 us
+       and from the DC state is 266 ps at tt and 990 ps at ss_cold on the extracted
+       netlist (commit 597d08c). Signoff's arcs check of frl_lsup_slc, which starts
+       from the DC state as characterisation does, passes within 5%. Planned: the
+       history figure of ``frlevel bench`` in the jitter rows.
    * - 6
      - In the split-control converter the device turning off leads on the rising edge
        only. On a falling A both output devices conduct for 0.35 to 0.9 ns.
      - moderate
      - The falling-edge crowbar charge is a reported figure, and the diode is sized
        against the output NMOS gate.
-     - Planned: bench figure ``crowbar_fall_fc``.
+     - The Qfall column of ``./frlevel size``: 109.7 fC at tt on the extracted
+       frl_lsup_slc, with diodes of 2, 3 and 4 um and MN5 of 2 and 3.25 um run against
+       it (``doc/sizing.rst``). tpHL is 1.04 times tpLH at tt. Planned: bench figure
+       ``crowbar_fall_fc``.
    * - 7
      - The 5% jitter target lies 2 to 5 times below every figure measured so far.
      - moderate
@@ -112,7 +124,11 @@ Findings of the first review
      - moderate
      - Fault builds regenerate the layout only. "Guard-ring contact removed" removes every
        contact of the ring, the only tap of its well.
-     - Planned: each ``[[fault]]`` entry.
+     - Each ``[[fault]]`` entry of ``signoff/central.toml`` builds with ``./frlevel
+       build`` alone: dcvs_inputs_exchanged (logic), slc_gates_one_node (lvs),
+       slc_gates_one_node_simulated (arcs) and guard_ring_contact_removed (lvs), whose
+       patch leaves every contact out of frl_lsup_slc's VDDH ring, the only tap of the
+       well of MP1 to MP5.
    * - 12
      - LVS of a strip of slices and pad cells cannot tell VSS from IOVSS: the pad cells tap
        the substrate from both grounds.

@@ -1,18 +1,20 @@
 Level-converter sizing
 ======================
 
-The device sizes of ``frl_lsup_dcvs`` and ``frl_lsdn`` are chosen on the netlist
-that ``signoff extract`` writes from the layout, because a few femtofarads of
-wiring on a converter's inner nodes move its delays by tens of percent. The
-CDL figures are given beside the extracted ones for comparison only. Both cells
-have the pin order ``A Y VDDL VDDH VSS IOVSS``, Y follows A, IOVSS connects to
+The device sizes of ``frl_lsup_dcvs``, ``frl_lsup_slc`` and ``frl_lsdn`` are
+chosen on the netlist that ``signoff extract`` writes from the layout, because a
+few femtofarads of wiring on a converter's inner nodes move its delays by tens of
+percent. The CDL figures are given beside the extracted ones for comparison only.
+The three cells have the pin order ``A Y VDDL VDDH VSS IOVSS``, Y follows A, IOVSS connects to
 nothing inside and every NMOS bulk is on VSS.
 
 Unless a table says otherwise, its figures come from ``./frlevel size CELL``
 (extracted) and ``./frlevel size CELL -schematic`` (CDL), run on 2026-12-20
 with ngspice-45, signoff 1.6c and the SG13G2 models installed under
-``$PDK_ROOT/ihp-sg13g2``, on the cells as committed. They were run before the
-bench reported the supply charge and the ``-history`` columns, so they give neither.
+``$PDK_ROOT/ihp-sg13g2``, on the cells as committed. The tables of
+``frl_lsup_dcvs`` and ``frl_lsdn`` were run before the bench reported the supply
+charge and the ``-history`` columns, so they give neither; the tables of
+``frl_lsup_slc`` name their runs.
 
 Testbench
 ---------
@@ -305,6 +307,232 @@ of 1152 points then found several points within 5 %, of which this one was
 kept (first sizing above: 566/577 ps at tt, worst 1.8 % on the CDL). The
 same CDL bench on the kit's level-up gave 619/709 ps at tt and a worst of
 19.9 % (ss_cold).
+
+frl_lsup_slc
+------------
+
+The split-control converter of the paper's section II. A thin-oxide inverter on
+VDDL makes A_N. Two thick-oxide pull-downs, gated by A_N and A, pull down N1 and
+N2. Above each pull-down a diode-connected thick-oxide PMOS (MP3, MP4) limits the
+current from N3 and N4, and a cross-coupled thick-oxide PMOS pair (MP1, MP2) on
+VDDH takes N3 and N4 as its gates, so it turns fully off. The output PMOS MP5 takes
+N4 and the output NMOS MN5 takes N2. On a rising A, N2 falls at once and turns MN5
+off; N4 then falls through MP4 against MP2 and turns MP5 on. On a falling A, N1
+falls, N3 follows through MP3 against MP1, N4 rises through MP2, and N2 follows N4
+through MP4 one diode drop lower, so MN5 turns on while MP5 is still on (the
+crowbar of design review finding 6). The diodes' wells are on VDDH with the rest
+of the converter's thick-oxide PMOS: their sources and drains are inner nets that
+the VDDH devices charge (``doc/layout.rst``).
+
+.. csv-table:: frl_lsup_slc devices (W and L in um)
+   :header: Device, Type, W / L, First guess, Role
+
+   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
+   MP0, sg13_lv_pmos, 3 / 0.13, 3 / 0.13, "input inverter, A to A_N"
+   MN1, sg13_hv_nmos, 3.5 / 0.45, 2 / 0.45, "pull-down of N1, gate A_N"
+   MN2, sg13_hv_nmos, 3.5 / 0.45, 2 / 0.45, "pull-down of N2, gate A"
+   MP1, sg13_hv_pmos, 0.63 / 0.5, 0.6 / 0.5, "VDDH to N3, gate N4"
+   MP2, sg13_hv_pmos, 0.63 / 0.5, 0.6 / 0.5, "VDDH to N4, gate N3"
+   MP3, sg13_hv_pmos, 3 / 0.5, 0.6 / 0.5, "diode, N3 to N1"
+   MP4, sg13_hv_pmos, "3 / 0.5, 2 fingers", 0.6 / 0.5, "diode, N4 to N2"
+   MN5, sg13_hv_nmos, "3.25 / 0.6, 2 fingers", 1 / 0.6, "output NMOS, gate N2"
+   MP5, sg13_hv_pmos, 1.35 / 0.5, 2 / 0.5, "output PMOS, gate N4"
+
+The only thin-oxide devices are the input inverter on VDDL. The pull-downs' drains
+reach VDDH less a diode drop, so they are thick-oxide devices driven at VDDL, as in
+``frl_lsup_dcvs``; their gates swing only to VDDL and use 0.45 um. Every other
+thick-oxide gate reaches VDDH, or VDDH less a diode drop, and is drawn at 0.5 um
+(PMOS) and 0.6 um (NMOS). The total gate area is 9.93 um2, against 6.09 um2 in
+``frl_lsup_dcvs``. The converter, over its rings and wells, is 7.52 by 30.82 um
+(231.8 um2, from ``./frlevel build frl_lsup_slc``), against 194.2 um2.
+
+Layout
+~~~~~~
+
+.. code-block:: tcl
+
+   column VSS 2.19
+   column A 2.60
+   column A_N 3.30
+   column N1 3.71 6.84
+   column N2 4.12 5.61
+   column N3 4.53 6.43
+   column N4 5.20
+   column Y 6.02
+   column VDDH 7.25
+   column VDDL 7.66
+
+   group input_p pmos {MP0} -top 158.3
+   group input_n nmos {MN0}
+   group pulldown nmos {MN1 MN5 MN2}
+   group load pmos {MP3 MP1 MP2 MP4 MP5}
+
+   bridge N1 MP3
+   bridge N3 MP1
+   bridge N2 MP4
+
+A diode's gate and drain are one net, so N1 and N2 each take a column left of the
+diffusion they gate and one right of it. MP1's drain on N3 lies right of N4's gate
+column, so N3 has a second column too. That makes thirteen columns 0.41 um apart or more;
+right of VDDL a VSS column would lie outside the thick-oxide NMOS ring, so VSS
+takes the column left of A, where it joins only the NMOS groups' rings to the VSS
+rail. One VDDH well holds MP1 to MP5; its n+ ring is the
+well's only tap. Wiring on the extracted netlist of the present sizing: A 7.70,
+A_N 3.24, N1 4.61, N2 6.46, N3 3.25, N4 2.94 and Y 9.04 fF; the largest coupling
+between signal nets is N2 to N4, 1.02 fF.
+
+Sizing runs
+~~~~~~~~~~~
+
+The sizes were found in three steps, all with the bench of this page:
+
+1. A sweep on the CDL: 70 width sets and options, each written as a CDL variant
+   with every device in one finger and benched through ``frlevel::size::deck``, the
+   deck of ``./frlevel size -schematic``, at tt, tt_vddl_low, ss and ss_cold; the
+   last twelve also with the history edge, at tt and ss_cold. Run on 2026-12-20.
+2. A sweep on the extracted netlist: 56 width sets, each written into the CDL of a
+   copy of the tree at commit dd7bdbb and benched there by ``./frlevel size
+   frl_lsup_slc`` at the four target conditions, which builds and extracts it; then
+   seven sets and options with ``-history`` in copies of commit 81babbc. A device
+   wider than its row allows is folded into as many fingers as it needs. Run on
+   2026-12-20.
+3. ``./frlevel size frl_lsup_slc -history`` and ``-schematic -history`` on the
+   present CDL and recipe (commit 597d08c).
+
+Mismatch is signed, tpLH - tpHL in % of the mean. Qfall is the charge from VDDH over
+the falling edge, all of which is crowbar or inner-node charge since the load
+draws none from VDDH then. History is the spread of tpLH after A was held low for
+20 ns, 2 us and from the DC state.
+
+.. csv-table:: frl_lsup_slc on the CDL (W in um: pull-downs, MP1 and MP2, diodes, MN5, MP5)
+   :header: Sizes, tt tpLH/tpHL (ps), "Mismatch, tt / tt_vddl_low / ss / ss_cold (%)", tt Qfall (fC), Kept
+
+   "2, 0.6, 0.6, 1, 2 (first guess)", 2850/3176, "-10.8, -4.9, -11.7, no switch at ss_cold", 92.8, no
+   "4, 0.6, 0.3, 1, 2", none, "no switch at any condition", , "no, diodes too narrow"
+   "4, 0.3, 0.6, 1, 2", 1615/2705, "-50.4, -48.8, -57.1, -32.3", 50, no
+   "4, 0.6, 1.2, 1, 2", 1457/1980, "-30.4, -28.2, -33.6, -15.5", 63, no
+   "3, 0.5, 1.2, 2.5, 1.5", 1602/1797, "-11.5, -7.4, -13.2, -0.8", 64, no
+   "3, 0.8, 1.5, 1.5, 1.5", 1676/1660, "+0.9, +4.3, +0.5, +13.9", 72, no
+   "3, 0.8, 2.5, 1.5, 1.5", 1405/1426, "-1.5, +2.8, -1.2, +7.5", 68, "best on the CDL; +0.9, +7.5, +3.2, +15.3 extracted"
+   "3.5, 0.63, 3, 3.25, 1.35 (present)", 1401/1428, "-1.9, +3.2, -2.5, +4.8", 76.3, "yes, chosen extracted"
+
+Wider diodes speed both edges; stronger cross-coupled devices slow tpLH and speed
+tpHL; a stronger output PMOS speeds tpLH and slows tpHL against it. The best CDL
+sizing moved by up to 7.8 points when extracted, and most at ss_cold.
+
+.. csv-table:: frl_lsup_slc on the extracted netlist (W in um as above)
+   :header: Sizes, tt tpLH/tpHL (ps), "Mismatch, tt / tt_vddl_low / ss / ss_cold (%)", Worst (%), Kept
+
+   "3, 0.8, 2.5, 1.5, 1.5", 1979/1961, "+0.9, +7.5, +3.2, +15.3", 15.3, no
+   "3, 0.6, 2.5, 1.5, 1.3", 1952/2055, "-5.1, -1.0, -5.6, +5.4", 5.6, no
+   "2.5, 0.55, 3, 3, 1.3", 1984/2055, "-3.5, +4.7, -1.2, +5.1", 5.1, no
+   "2.5, 0.55, 3, 3.25, 1.35", 1969/2060, "-4.6, +4.3, -1.9, +4.0", 4.6, no
+   "MN2 4, MN1 2.5; 0.55, 3, 3.25, 1.35", 1788/2152, "-18.5, -16.5, -22.6, -11.2", 22.6, "no, a wider MN2 alone"
+   "MN1 4, MN2 2.5; 0.55, 3, 3.25, 1.35", 1993/1962, "+1.6, +13.7, +7.1, +11.3", 13.7, "no, a wider MN1 alone"
+   "3.5, 0.6, 3, 3.25, 1.35", 1862/1989, "-6.6, -1.1, -6.6, +1.4", 6.6, no
+   "3.5, 0.63, 3, 3.25, 1.35", 1875/1958, "-4.3, +1.2, -4.1, +3.9", 4.3, yes
+   "3.5, 0.66, 3, 3.25, 1.35", 1889/1931, "-2.2, +3.5, -1.7, +6.3", 6.3, no
+   "4.5, 0.7, 3, 3.25, 1.35", 1818/1866, "-2.6, +0.4, -3.6, +4.5", 4.5, "no, larger for 0.2 points"
+   "2.5, 0.55 at 0.6 um long, 3, 3.25, 1.35", 1972/2333, "-16.8, -8.6, -15.2, -8.3", 16.8, no
+
+The four target conditions keep a spread of about 8 points at every sizing tried
+on the extracted netlist (tt most negative, tt_vddl_low and ss_cold most
+positive), so 4.3 % is close to the least worst that these five widths give. A
+lower VDDL slows tpLH more than tpHL: tpLH's first stage is the VDDL-driven MN2
+fighting MP2 through MP4, while after MN1's first stage tpHL runs on VDDH-driven
+devices.
+
+The two weaknesses
+~~~~~~~~~~~~~~~~~~
+
+Finding 6, the falling-edge overlap, and finding 5, tpLH against the time A was
+held low, were run with ``-history`` on the extracted netlist, with the diode
+width against the output NMOS gate, and with a defined high level for N1 and N2.
+
+.. csv-table:: Diode width against the output NMOS gate, extracted (present sizes but the column named)
+   :header: Diodes / MN5 (um), "Mismatch, tt / tt_vddl_low / ss / ss_cold (%)", "Qfall, tt / ss_cold (fC)", "History, tt / ss / tt_vddl_low / ss_cold (ps)", Kept
+
+   2 / 3.25, "+2.4, +7.2, +1.5, +13.9", "108.1 / 92.7", "428 / 688 / 550 / 2023", no
+   3 / 3.25, "-4.3, +1.2, -4.1, +3.9", "109.7 / 92.9", "266 / 467 / 370 / 990", yes
+   4 / 3.25, "-7.4, -0.6, -6.7, +0.8", "118.1 / 99.9", "264 / 487 / 392 / 1026", no
+   3 / 2, "-7.3, -3.2, -7.7, +1.6", "97.8 / 84.2", "253 / 431 / 344 / 953", no
+
+A wider diode against the same output NMOS gate shortens the history spread up to
+3 um, then adds inner-node charge; a smaller MN5 gate lowers Qfall by 12 fC but
+moves the mismatch by 3 points. 2 um diodes lengthen the spread by 60 % at tt and
+put ss_cold at 13.9 %.
+
+A defined high level for N1 and N2 was tried as a keeper on each side: a
+thick-oxide PMOS from N4 to N2 with its gate on N1 (MK1), and from N3 to N1 with
+its gate on N2 (MK2), in the VDDH well. With A low, N1 is at 0 and MK1 holds N2 at
+N4, that is VDDH, instead of a diode drop below it reached through the diode's
+subthreshold current; with A high, N1 is high and N4 low, so MK1 is off. Two other
+forms were run on the CDL only: a keeper from VDDH to N2 gated by N3 (and to N1 by
+N4), and a thick-oxide NMOS clamp from N3 to N1 gated by A_N (and N4 to N2 by A),
+which defines the low level of N3 and N4 instead.
+
+.. csv-table:: Defined levels for the inner nodes
+   :header: Option, Netlist, tt tpLH/tpHL (ps), "Mismatch, tt / ss_cold (%)", "Qfall, tt (fC)", "History, tt / ss_cold (ps)", Kept
+
+   none (present), CDL, 1442/1478, "-2.5, +3.7", 78, "109 / 326", yes
+   "MK1, MK2 0.3 / 0.5", CDL, 1510/1585, "-4.9, +3.7", 98, "62 / 224", no
+   "MK1, MK2 0.3 / 2", CDL, 1699/2056, "-19.0, -10.2", 122, "65 / 236", no
+   "VDDH keepers gated by N3 and N4, 0.3 / 2", CDL, 1656/1694, "-2.3, +5.4", 107, "172 / 609", no
+   "NMOS clamps, 0.3 / 0.6", CDL, 1781/2274, "-24.3, -23.9", 163, "34 / 74", "no, 290 fC at ss_cold"
+   "NMOS clamps, 0.3 / 2", CDL, 2007/2557, "-24.1, -21.9", 178, "34 / 75", no
+   none (present), extracted, 1875/1958, "-4.3, +3.9", 109.7, "266 / 990", yes
+   "MK1, MK2 0.3 / 0.5", extracted, 2138/2509, "-16.0, -9.3", 165.2, "176 / 743", no
+   "MK1, MK2 0.3 / 1", extracted, 2308/2754, "-17.6, -10.6", 174.8, "215 / 985", no
+   "MK1, MK2 0.5 / 0.5", extracted, 2084/2476, "-17.2, -10.9", 171.6, "155 / 643", no
+
+The CDL rows have the present widths with every device in one finger (the present
+CDL folds MP4 and MN5 in two, which gives 1401/1428 ps at tt), the extracted rows
+the present recipe with MK2 after MP3 and MK1 after MP4 in the load group. On the
+extracted netlist the 0.3 / 0.5 um keeper shortened the history spread by 34 % at
+tt and 25 % at ss_cold, slowed tpLH by 14 % and tpHL by 28 %, and drew 55 fC more
+on the falling edge. It was not kept; with it the mismatch would need a new
+balance. The clamps remove
+most of the history but make the cell a DCVS with diodes: 24 % mismatch and
+up to 317 fC. The history spread of the present cell is a listed weakness: at
+ss_cold tpLH is 4146 ps from the DC state, 3156 ps after 20 ns and 3413 ps after
+2 us. Liberty and signoff's arcs check start every edge from the DC state, so the
+committed tables give the slowest tpLH.
+
+Results
+~~~~~~~
+
+.. csv-table:: frl_lsup_slc delays (tpLH/tpHL in ps after A was held 20 ns, signed mismatch in %), commit 597d08c
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
+
+   tt, 1401/1428, -1.9, 1875/1958, -4.3
+   ss, 2459/2522, -2.5, 3336/3475, -4.1
+   ff, 848/852, -0.5, 1117/1157, -3.5
+   tt_vddl_low, 1559/1510, +3.2, 2105/2079, +1.2
+   ss_cold, 2269/2163, +4.8, 3156/3034, +3.9
+   sf_wide_cold, 1349/1153, +15.7, 1878/1602, +15.9
+   sf_wide_hot, 1757/1590, +10.0, 2405/2194, +9.2
+
+.. csv-table:: frl_lsup_slc extracted charge, history, static currents (nA) and thin-oxide stress (V), commit 597d08c
+   :header: Condition, "Qfall, Qrise over (fC)", "tpLH DC, 2 us (ps)", History (ps), "A low I(VDDL), I(VDDH)", "A high I(VDDL), I(VDDH)", lv max
+
+   tt, "109.7, 117.6", "2142, 1975", 266, "0.067, 0.001", "0.102, 0.000", 1.304
+   ss, "102.0, 112.7", "3803, 3660", 467, "0.190, 0.091", "1.130, 0.080", 1.200
+   ff, "122.6, 125.2", "1216, 1152", 98, "0.135, 0.001", "0.043, 0.000", 1.409
+   tt_vddl_low, "112.8, 125.0", "2474, 2242", 370, "0.052, 0.001", "0.091, 0.000", 1.189
+   ss_cold, "92.9, 112.7", "4146, 3413", 990, "0.007, 0.000", "0.000, 0.000", 1.215
+   sf_wide_cold, "132.2, 160.5", "2366, 2016", 488, "0.037, 0.000", "0.008, 0.000", 1.194
+   sf_wide_hot, "143.9, 158.6", "2693, 2638", 288, "0.611, 0.246", "14.754, 0.180", 1.184
+
+Every target condition meets 5 %: the worst is 4.3 % at tt. The static currents are
+at most 0.10 nA at tt and 1.13 nA at ss, and the largest thin-oxide voltage is
+1.409 V. The CDL rows came from ``./frlevel size frl_lsup_slc -schematic -history``.
+
+Beside ``frl_lsup_dcvs`` on the same bench, extracted: the split-control converter
+is 3.4 to 3.6 times slower at tt (1875/1958 against 547/548 ps), its worst target mismatch
+is 4.3 % against 1.2 %, it is 19 % larger (231.8 against 194.2 um2) and has 63 %
+more gate area, and its tpLH depends on the time A was held by 266 ps at tt and
+990 ps at ss_cold. Its static currents are the same within 0.01 nA at tt.
+
 
 frl_lsdn
 --------

@@ -398,7 +398,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 118.822;
+    cell_leakage_power : 118.653;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -407,7 +407,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 3.16394;
+      value : 2.84137;
     }
     leakage_power () {
       when : "A";
@@ -417,7 +417,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 0.233661;
+      value : 0.218816;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0196247;
-      rise_capacitance : 0.0198107;
-      fall_capacitance : 0.0194386;
+      capacitance : 0.0209271;
+      rise_capacitance : 0.0211284;
+      fall_capacitance : 0.0207258;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.820831, 0.893547, 0.99395, 1.29626, 1.67539, 2.13873", \
-            "0.830754, 0.903328, 1.00356, 1.30565, 1.68471, 2.14799", \
-            "0.846019, 0.918106, 1.01774, 1.31896, 1.69766, 2.16078", \
-            "0.878267, 0.949666, 1.04838, 1.34804, 1.72623, 2.18936", \
-            "0.981654, 1.05176, 1.14907, 1.44625, 1.82394, 2.28777", \
-            "1.16197, 1.23173, 1.32867, 1.6248, 2.00187, 2.46586" \
+            "0.709541, 0.777264, 0.876317, 1.19185, 1.60184, 2.11033", \
+            "0.719844, 0.787444, 0.886359, 1.20163, 1.61152, 2.11994", \
+            "0.736052, 0.803286, 0.901725, 1.21627, 1.62575, 2.13388", \
+            "0.769564, 0.836381, 0.934274, 1.2478, 1.65643, 2.16383", \
+            "0.876285, 0.942334, 1.03909, 1.34965, 1.75536, 2.26054", \
+            "1.05387, 1.11914, 1.21497, 1.52339, 1.92708, 2.43064" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.13772, 1.16101, 1.19492, 1.3001, 1.42138, 1.55774", \
-            "1.1299, 1.15325, 1.18719, 1.29239, 1.41364, 1.54993", \
-            "1.12688, 1.15018, 1.18404, 1.28922, 1.41041, 1.54667", \
-            "1.12887, 1.15214, 1.18595, 1.29103, 1.41217, 1.5484", \
-            "1.12715, 1.15044, 1.1844, 1.28981, 1.41119, 1.54757", \
-            "1.10705, 1.1303, 1.16412, 1.26937, 1.39069, 1.52707" \
+            "1.12401, 1.1441, 1.17319, 1.2611, 1.35582, 1.4539", \
+            "1.11534, 1.13541, 1.16448, 1.25238, 1.34708, 1.44515", \
+            "1.11197, 1.13199, 1.16103, 1.24888, 1.34353, 1.44158", \
+            "1.11368, 1.13365, 1.16264, 1.2504, 1.34499, 1.44302", \
+            "1.11803, 1.13808, 1.16716, 1.25512, 1.34987, 1.448", \
+            "1.10375, 1.12374, 1.15281, 1.24091, 1.33584, 1.43414" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.536433, 0.587467, 0.670682, 1.01039, 1.54291, 2.27972", \
-            "0.535616, 0.586614, 0.669862, 1.00976, 1.54258, 2.27958", \
-            "0.533173, 0.584175, 0.667359, 1.00808, 1.54165, 2.27909", \
-            "0.530832, 0.581822, 0.665397, 1.00715, 1.54123, 2.27885", \
-            "0.53408, 0.58598, 0.66994, 1.01154, 1.54399, 2.28002", \
-            "0.54356, 0.59562, 0.67901, 1.01785, 1.54797, 2.28193" \
+            "0.503368, 0.569067, 0.672955, 1.07506, 1.67179, 2.47977", \
+            "0.502755, 0.568405, 0.672219, 1.07439, 1.67136, 2.47959", \
+            "0.500814, 0.566388, 0.670117, 1.0724, 1.67013, 2.479", \
+            "0.498778, 0.564155, 0.667718, 1.07025, 1.66896, 2.47848", \
+            "0.49679, 0.56207, 0.66587, 1.06984, 1.66992, 2.4796", \
+            "0.50119, 0.56691, 0.67106, 1.07465, 1.67402, 2.4824" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.21902, 0.23966, 0.27043, 0.37794, 0.52277, 0.7066", \
-            "0.21934, 0.23969, 0.27067, 0.37806, 0.52272, 0.70662", \
-            "0.21901, 0.2396, 0.27039, 0.37797, 0.52284, 0.70668", \
-            "0.21904, 0.23954, 0.27045, 0.37801, 0.52285, 0.70668", \
-            "0.21902, 0.23964, 0.27039, 0.378, 0.52293, 0.70678", \
-            "0.21926, 0.23946, 0.27064, 0.3782, 0.52302, 0.70688" \
+            "0.22809, 0.24322, 0.26543, 0.33716, 0.42355, 0.52351", \
+            "0.2282, 0.24323, 0.26538, 0.33725, 0.42358, 0.52361", \
+            "0.22823, 0.24314, 0.26533, 0.33715, 0.4236, 0.5236", \
+            "0.22828, 0.24314, 0.26531, 0.33718, 0.42363, 0.52368", \
+            "0.22831, 0.24316, 0.26541, 0.3373, 0.42367, 0.52378", \
+            "0.22829, 0.24316, 0.26535, 0.3373, 0.42387, 0.52386" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0131211, -0.0131201, -0.0131183, -0.013114, -0.0131132, -0.0131159", \
-            "-0.0134875, -0.0134873, -0.0134866, -0.0134838, -0.0134835, -0.0134866", \
-            "-0.0132372, -0.013238, -0.0132388, -0.0132397, -0.0132413, -0.013245", \
-            "-0.0124671, -0.0124673, -0.0124676, -0.0124679, -0.0124694, -0.0124732", \
-            "-0.00850808, -0.00850749, -0.0085069, -0.00850646, -0.00850774, -0.00851157", \
-            "-0.000525256, -0.000525486, -0.000525743, -0.000526221, -0.000527712, -0.000531635" \
+            "-0.0130054, -0.0130061, -0.013006, -0.013003, -0.0130014, -0.0130036", \
+            "-0.0134258, -0.0134246, -0.0134231, -0.0134212, -0.0134213, -0.0134244", \
+            "-0.0132142, -0.0132141, -0.0132154, -0.0132189, -0.0132208, -0.0132245", \
+            "-0.012429, -0.0124275, -0.0124267, -0.0124277, -0.0124295, -0.0124333", \
+            "-0.00860356, -0.0086032, -0.00860254, -0.00860192, -0.0086031, -0.00860697", \
+            "-0.000737837, -0.000738405, -0.000739078, -0.000739796, -0.000740742, -0.000744247" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0377305, 0.0377317, 0.0377322, 0.0377342, 0.0377339, 0.0377343", \
-            "0.0375048, 0.0375058, 0.0375069, 0.0375081, 0.0375082, 0.0375086", \
-            "0.0380572, 0.0380584, 0.0380601, 0.0380621, 0.0380634, 0.0380642", \
-            "0.0392954, 0.0392957, 0.0392961, 0.039297, 0.0392973, 0.0392976", \
-            "0.0439407, 0.0439406, 0.0439406, 0.04394, 0.04394, 0.0439401", \
-            "0.0526045, 0.0526045, 0.0526046, 0.0526041, 0.0526041, 0.0526042" \
+            "0.0395816, 0.0395828, 0.0395839, 0.0395857, 0.0395865, 0.0395869", \
+            "0.0393776, 0.0393786, 0.0393794, 0.0393805, 0.039381, 0.0393813", \
+            "0.0399163, 0.0399176, 0.0399189, 0.0399215, 0.039923, 0.0399238", \
+            "0.0411466, 0.041147, 0.0411475, 0.0411487, 0.0411494, 0.0411498", \
+            "0.0457441, 0.045744, 0.0457441, 0.045744, 0.0457443, 0.0457435", \
+            "0.0543619, 0.0543619, 0.0543618, 0.0543617, 0.0543617, 0.0543617" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.581245, 0.587275, 0.594148, 0.607316, 0.615143, 0.620172", \
-            "0.580561, 0.586559, 0.593395, 0.606514, 0.614329, 0.619348", \
-            "0.578736, 0.584651, 0.591376, 0.604256, 0.611939, 0.616892", \
-            "0.576738, 0.582476, 0.588938, 0.601175, 0.608634, 0.613627", \
-            "0.582138, 0.587372, 0.593183, 0.604073, 0.611158, 0.6165", \
-            "0.612439, 0.617468, 0.623002, 0.633157, 0.639756, 0.645091" \
+            "0.498863, 0.503453, 0.508954, 0.520956, 0.530816, 0.539536", \
+            "0.498222, 0.50278, 0.508241, 0.520171, 0.529999, 0.538704", \
+            "0.49666, 0.501167, 0.50657, 0.518404, 0.528131, 0.536742", \
+            "0.494572, 0.499003, 0.504317, 0.515898, 0.525262, 0.533527", \
+            "0.497819, 0.502042, 0.50701, 0.51732, 0.525146, 0.532156", \
+            "0.518134, 0.522011, 0.526543, 0.53568, 0.542354, 0.548384" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.467845, 0.467806, 0.467896, 0.468695, 0.469292, 0.46895", \
-            "0.460494, 0.460458, 0.460562, 0.461369, 0.461909, 0.461502", \
-            "0.45436, 0.454327, 0.454414, 0.455206, 0.455706, 0.455256", \
-            "0.450353, 0.450299, 0.450356, 0.451091, 0.451544, 0.451055", \
-            "0.442433, 0.442393, 0.442508, 0.443372, 0.443873, 0.443401", \
-            "0.429606, 0.429527, 0.429592, 0.43033, 0.430697, 0.43016" \
+            "0.499738, 0.498906, 0.497952, 0.496465, 0.495508, 0.494039", \
+            "0.492952, 0.492109, 0.491152, 0.489654, 0.488632, 0.487112", \
+            "0.487436, 0.486587, 0.485618, 0.484096, 0.483034, 0.481475", \
+            "0.483566, 0.482688, 0.481694, 0.480118, 0.478998, 0.477403", \
+            "0.47858, 0.477731, 0.476773, 0.475254, 0.474138, 0.472543", \
+            "0.469098, 0.468234, 0.467258, 0.465707, 0.464548, 0.462956" \
           );
         }
       }

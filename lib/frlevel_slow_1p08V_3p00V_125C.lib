@@ -398,7 +398,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 948.01;
+    cell_leakage_power : 969.268;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -407,7 +407,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 264.7;
+      value : 273.371;
     }
     leakage_power () {
       when : "A";
@@ -417,7 +417,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 205.837;
+      value : 239.682;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0182053;
-      rise_capacitance : 0.0183169;
-      fall_capacitance : 0.0180937;
+      capacitance : 0.0193615;
+      rise_capacitance : 0.0195068;
+      fall_capacitance : 0.0192161;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "3.13783, 3.34032, 3.61674, 4.4303, 5.44148, 6.66561", \
-            "3.14977, 3.35212, 3.62837, 4.44178, 5.453, 6.6771", \
-            "3.1663, 3.36799, 3.64351, 4.45613, 5.46708, 6.69101", \
-            "3.19956, 3.39996, 3.67404, 4.48497, 5.4953, 6.7189", \
-            "3.31249, 3.51104, 3.78301, 4.59098, 5.59992, 6.823", \
-            "3.51355, 3.71075, 3.98103, 4.78583, 5.79263, 7.01491" \
+            "2.46313, 2.65047, 2.92348, 3.77603, 4.86453, 6.20428", \
+            "2.47571, 2.66291, 2.93575, 3.78806, 4.8765, 6.21622", \
+            "2.49432, 2.681, 2.95315, 3.8044, 4.89251, 6.23204", \
+            "2.53133, 2.71697, 2.98776, 3.83684, 4.92422, 6.26331", \
+            "2.64958, 2.83377, 3.10265, 3.94868, 5.03486, 6.37297", \
+            "2.85397, 3.03717, 3.30473, 4.1486, 5.23355, 6.57015" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "3.57224, 3.63295, 3.72078, 3.99128, 4.30035, 4.64439", \
-            "3.56817, 3.62894, 3.71683, 3.98745, 4.29655, 4.64059", \
-            "3.5656, 3.62639, 3.7143, 3.98501, 4.29415, 4.63819", \
-            "3.56809, 3.62885, 3.71675, 3.98747, 4.29662, 4.64065", \
-            "3.58664, 3.6473, 3.73508, 4.00563, 4.31471, 4.65868", \
-            "3.62138, 3.68198, 3.76971, 4.04009, 4.34904, 4.69295" \
+            "3.44987, 3.50486, 3.58368, 3.81701, 4.06341, 4.31598", \
+            "3.44733, 3.50237, 3.58124, 3.81468, 4.06112, 4.3137", \
+            "3.4465, 3.50156, 3.58048, 3.814, 4.06048, 4.31307", \
+            "3.45113, 3.50619, 3.5851, 3.81866, 4.06515, 4.31775", \
+            "3.47212, 3.52708, 3.60588, 3.8393, 4.08573, 4.33828", \
+            "3.5082, 3.56309, 3.64181, 3.87504, 4.12137, 4.37387" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.65032, 1.7468, 1.91674, 2.72435, 4.0573, 5.9187", \
-            "1.6492, 1.74569, 1.91564, 2.72351, 4.05684, 5.91845", \
-            "1.64503, 1.74146, 1.91147, 2.72028, 4.05504, 5.91768", \
-            "1.63733, 1.7335, 1.90359, 2.71417, 4.05179, 5.91614", \
-            "1.62687, 1.72271, 1.89282, 2.70596, 4.04764, 5.91426", \
-            "1.61979, 1.71538, 1.88578, 2.70149, 4.04618, 5.91375" \
+            "1.47351, 1.63802, 1.89511, 2.91154, 4.43057, 6.47409", \
+            "1.47273, 1.63717, 1.89427, 2.91081, 4.43001, 6.47378", \
+            "1.46989, 1.63403, 1.89091, 2.90767, 4.42786, 6.47261", \
+            "1.46424, 1.62783, 1.88433, 2.90142, 4.42358, 6.47029", \
+            "1.45653, 1.61931, 1.8753, 2.89271, 4.41763, 6.46719", \
+            "1.45131, 1.61353, 1.8692, 2.88681, 4.41383, 6.46549" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.58345, 0.63552, 0.71499, 0.99123, 1.3606, 1.82453", \
-            "0.58341, 0.63553, 0.71498, 0.99125, 1.36059, 1.82456", \
-            "0.58338, 0.63555, 0.71496, 0.9912, 1.36061, 1.82459", \
-            "0.58338, 0.63555, 0.71496, 0.99121, 1.36064, 1.82464", \
-            "0.58339, 0.63554, 0.71498, 0.99123, 1.36067, 1.82471", \
-            "0.58342, 0.63554, 0.71499, 0.99127, 1.36069, 1.82475" \
+            "0.62155, 0.66065, 0.71805, 0.90072, 1.12013, 1.3751", \
+            "0.62151, 0.66061, 0.71805, 0.90076, 1.12017, 1.37514", \
+            "0.62154, 0.66057, 0.71803, 0.90078, 1.12024, 1.3752", \
+            "0.62152, 0.66061, 0.71805, 0.90077, 1.12025, 1.37525", \
+            "0.6216, 0.66067, 0.71801, 0.90076, 1.12035, 1.37539", \
+            "0.62157, 0.66061, 0.71799, 0.90083, 1.12043, 1.37546" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00797575, -0.00797467, -0.00797357, -0.00797217, -0.00797284, -0.00797479", \
-            "-0.00831359, -0.00831287, -0.00831204, -0.00831082, -0.00831146, -0.00831337", \
-            "-0.00854521, -0.00854499, -0.00854465, -0.00854414, -0.00854501, -0.008547", \
-            "-0.00865201, -0.00865201, -0.00865199, -0.00865211, -0.00865329, -0.00865543", \
-            "-0.00838809, -0.00838809, -0.0083881, -0.00838841, -0.00838978, -0.00839205", \
-            "-0.00753131, -0.00753131, -0.00753133, -0.00753166, -0.00753306, -0.00753536" \
+            "-0.00792399, -0.00792319, -0.00792221, -0.00792062, -0.00792094, -0.00792273", \
+            "-0.00825814, -0.00825773, -0.0082572, -0.00825618, -0.00825661, -0.0082584", \
+            "-0.00848822, -0.00848813, -0.00848799, -0.00848775, -0.00848851, -0.00849043", \
+            "-0.00861705, -0.00861707, -0.00861708, -0.0086173, -0.00861841, -0.00862052", \
+            "-0.00837303, -0.00837302, -0.00837302, -0.00837323, -0.00837441, -0.00837661", \
+            "-0.00754107, -0.00754107, -0.00754107, -0.0075413, -0.00754249, -0.00754469" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0243002, 0.0243008, 0.0243015, 0.0243025, 0.0243031, 0.0243035", \
-            "0.0239377, 0.0239381, 0.0239386, 0.0239402, 0.0239406, 0.0239409", \
-            "0.0238776, 0.0238781, 0.0238787, 0.0238796, 0.0238803, 0.0238807", \
-            "0.0238606, 0.0238609, 0.0238612, 0.0238621, 0.0238627, 0.0238631", \
-            "0.0241581, 0.0241581, 0.0241583, 0.0241587, 0.0241589, 0.0241593", \
-            "0.0250597, 0.0250597, 0.0250597, 0.0250598, 0.0250599, 0.0250603" \
+            "0.0254017, 0.0254024, 0.0254031, 0.0254042, 0.0254048, 0.025405", \
+            "0.0250431, 0.0250435, 0.025044, 0.0250457, 0.025046, 0.0250463", \
+            "0.0249576, 0.0249581, 0.0249579, 0.024959, 0.0249595, 0.0249598", \
+            "0.0249489, 0.0249493, 0.0249497, 0.0249507, 0.0249512, 0.0249516", \
+            "0.0252289, 0.0252289, 0.0252291, 0.0252295, 0.0252298, 0.0252299", \
+            "0.0261137, 0.0261137, 0.0261137, 0.0261138, 0.026114, 0.0261141" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.515672, 0.520361, 0.525551, 0.535163, 0.541025, 0.544787", \
-            "0.51539, 0.520079, 0.525266, 0.534881, 0.540758, 0.54452", \
-            "0.514325, 0.518993, 0.524165, 0.533759, 0.539627, 0.543383", \
-            "0.512387, 0.517013, 0.52214, 0.531665, 0.537506, 0.541241", \
-            "0.50972, 0.514274, 0.519317, 0.528656, 0.534374, 0.538079", \
-            "0.508202, 0.512696, 0.517652, 0.526697, 0.532148, 0.535748" \
+            "0.398791, 0.401995, 0.405739, 0.413332, 0.419035, 0.423997", \
+            "0.398602, 0.4018, 0.405541, 0.413128, 0.418825, 0.42379", \
+            "0.397804, 0.400987, 0.404704, 0.412264, 0.417949, 0.422908", \
+            "0.396328, 0.399475, 0.40315, 0.410638, 0.41629, 0.421234", \
+            "0.39427, 0.397366, 0.400978, 0.408358, 0.413938, 0.418807", \
+            "0.393067, 0.396124, 0.399694, 0.406987, 0.412462, 0.417154" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.356011, 0.356134, 0.356365, 0.357232, 0.358015, 0.358237", \
-            "0.354493, 0.354622, 0.354859, 0.355735, 0.356515, 0.356731", \
-            "0.352234, 0.352366, 0.352606, 0.353494, 0.354271, 0.354478", \
-            "0.34915, 0.349279, 0.349519, 0.350404, 0.351178, 0.35137", \
-            "0.344995, 0.345109, 0.345334, 0.346198, 0.346948, 0.347113", \
-            "0.342879, 0.342987, 0.343203, 0.344046, 0.344772, 0.344916" \
+            "0.349635, 0.34944, 0.349278, 0.34935, 0.349512, 0.349152", \
+            "0.348546, 0.348354, 0.348195, 0.348273, 0.348435, 0.348066", \
+            "0.346848, 0.346659, 0.346506, 0.34659, 0.346746, 0.346368", \
+            "0.3444, 0.344208, 0.344058, 0.344145, 0.344289, 0.343896", \
+            "0.341004, 0.340803, 0.340638, 0.340704, 0.340821, 0.340401", \
+            "0.339189, 0.338982, 0.338811, 0.33885, 0.338943, 0.338502" \
           );
         }
       }

@@ -398,7 +398,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 103.17;
+    cell_leakage_power : 103.22;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -407,7 +407,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 1.77888;
+      value : 1.7553;
     }
     leakage_power () {
       when : "A";
@@ -417,7 +417,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.40442;
+      value : 1.52738;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.018839;
-      rise_capacitance : 0.0189182;
-      fall_capacitance : 0.0187597;
+      capacitance : 0.0200527;
+      rise_capacitance : 0.0201631;
+      fall_capacitance : 0.0199423;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.61176, 1.73499, 1.90294, 2.39977, 3.02085, 3.77713", \
-            "1.62243, 1.74538, 1.91299, 2.40947, 3.03042, 3.78657", \
-            "1.63826, 1.7604, 1.92715, 2.42255, 3.04307, 3.79897", \
-            "1.67208, 1.79316, 1.95863, 2.45227, 3.07211, 3.82777", \
-            "1.78391, 1.90347, 2.067, 2.55702, 3.17528, 3.93084", \
-            "1.98477, 2.10272, 2.26439, 2.75117, 3.36825, 4.12418" \
+            "1.31709, 1.43128, 1.59706, 2.11634, 2.787, 3.61681", \
+            "1.32839, 1.44234, 1.60779, 2.12658, 2.7971, 3.62682", \
+            "1.34592, 1.4593, 1.624, 2.14165, 2.81173, 3.64119", \
+            "1.38189, 1.49444, 1.65805, 2.174, 2.84333, 3.67225", \
+            "1.49648, 1.6081, 1.77044, 2.28425, 2.95191, 3.77909", \
+            "1.69766, 1.80846, 1.9696, 2.48019, 3.14445, 3.96871" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "2.03766, 2.07396, 2.12659, 2.28921, 2.47597, 2.68493", \
-            "2.02863, 2.06498, 2.11762, 2.28033, 2.46712, 2.67607", \
-            "2.02343, 2.05976, 2.11239, 2.2751, 2.46189, 2.67081", \
-            "2.02406, 2.06033, 2.11289, 2.27551, 2.46226, 2.67115", \
-            "2.04024, 2.07645, 2.12893, 2.29138, 2.47804, 2.68688", \
-            "2.05672, 2.09292, 2.14543, 2.30798, 2.4947, 2.70358" \
+            "1.98633, 2.01858, 2.06498, 2.20337, 2.35053, 2.50214", \
+            "1.97877, 2.01105, 2.0575, 2.19597, 2.34315, 2.49477", \
+            "1.97466, 2.00693, 2.05335, 2.19182, 2.33902, 2.49063", \
+            "1.97591, 2.00811, 2.05447, 2.19287, 2.34003, 2.49164", \
+            "1.99248, 2.02461, 2.07088, 2.20911, 2.35617, 2.50774", \
+            "2.01314, 2.04527, 2.09157, 2.22981, 2.37685, 2.52841" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.95251, 1.02168, 1.13831, 1.65689, 2.49906, 3.6756", \
-            "0.95085, 1.01994, 1.13657, 1.65552, 2.49834, 3.67519", \
-            "0.94681, 1.01577, 1.13232, 1.65219, 2.49656, 3.67439", \
-            "0.94155, 1.01021, 1.12675, 1.64798, 2.49436, 3.67339", \
-            "0.93577, 1.00455, 1.12168, 1.64547, 2.49366, 3.6731", \
-            "0.93977, 1.00986, 1.12816, 1.65118, 2.49762, 3.67495" \
+            "0.87153, 0.97324, 1.13345, 1.76748, 2.71942, 4.01011", \
+            "0.87025, 0.97179, 1.13198, 1.7661, 2.71845, 4.00959", \
+            "0.86743, 0.96868, 1.12858, 1.76292, 2.71641, 4.0085", \
+            "0.86327, 0.96406, 1.1237, 1.75826, 2.71337, 4.00696", \
+            "0.85861, 0.95884, 1.11825, 1.75316, 2.71053, 4.00591", \
+            "0.85586, 0.95611, 1.1157, 1.75216, 2.71144, 4.00728" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.34421, 0.3754, 0.42291, 0.58848, 0.81097, 1.09208", \
-            "0.34422, 0.37537, 0.42281, 0.58848, 0.81094, 1.09213", \
-            "0.34422, 0.37536, 0.4229, 0.58839, 0.81103, 1.0922", \
-            "0.34425, 0.37539, 0.42286, 0.58845, 0.81101, 1.09223", \
-            "0.34424, 0.37537, 0.42282, 0.58849, 0.81101, 1.09224", \
-            "0.34419, 0.37534, 0.42292, 0.58841, 0.81112, 1.09233" \
+            "0.36345, 0.38665, 0.42104, 0.5309, 0.66291, 0.81647", \
+            "0.36334, 0.38667, 0.42098, 0.5309, 0.66299, 0.81657", \
+            "0.36343, 0.38669, 0.42108, 0.53086, 0.66297, 0.81659", \
+            "0.36339, 0.38672, 0.42109, 0.53081, 0.66302, 0.81665", \
+            "0.36339, 0.38673, 0.42107, 0.53086, 0.66312, 0.81674", \
+            "0.36335, 0.38669, 0.421, 0.53095, 0.66318, 0.81682" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0102772, -0.0102756, -0.0102738, -0.0102708, -0.0102708, -0.010273", \
-            "-0.0107988, -0.0107976, -0.0107961, -0.0107936, -0.0107936, -0.0107957", \
-            "-0.0109509, -0.010951, -0.010951, -0.0109509, -0.0109518, -0.0109545", \
-            "-0.0108579, -0.010858, -0.0108582, -0.0108585, -0.0108598, -0.0108626", \
-            "-0.00982365, -0.00982365, -0.00982366, -0.00982385, -0.00982524, -0.00982815", \
-            "-0.00745862, -0.00745861, -0.00745862, -0.00745886, -0.00746028, -0.0074632" \
+            "-0.0101937, -0.010193, -0.0101919, -0.0101894, -0.010189, -0.010191", \
+            "-0.0107073, -0.0107067, -0.010706, -0.0107043, -0.0107042, -0.0107062", \
+            "-0.0109017, -0.0109018, -0.010902, -0.010902, -0.0109029, -0.0109055", \
+            "-0.0108289, -0.0108291, -0.0108294, -0.0108298, -0.010831, -0.0108339", \
+            "-0.00983306, -0.00983308, -0.00983307, -0.00983319, -0.00983436, -0.00983721", \
+            "-0.00751777, -0.00751778, -0.00751783, -0.00751797, -0.00751908, -0.00752187" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0302946, 0.0302952, 0.0302958, 0.0302968, 0.0302973, 0.0302975", \
-            "0.0299801, 0.0299807, 0.0299813, 0.0299822, 0.0299826, 0.0299829", \
-            "0.0302016, 0.0302021, 0.0302027, 0.0302038, 0.0302044, 0.0302048", \
-            "0.0303037, 0.0303039, 0.030304, 0.0303046, 0.0303051, 0.0303053", \
-            "0.0315909, 0.0315909, 0.0315909, 0.0315911, 0.0315913, 0.0315915", \
-            "0.0342819, 0.0342819, 0.034282, 0.034282, 0.034282, 0.0342822" \
+            "0.0317489, 0.0317496, 0.0317502, 0.0317513, 0.0317517, 0.031752", \
+            "0.0314078, 0.0314082, 0.0314087, 0.0314097, 0.0314099, 0.0314102", \
+            "0.0316544, 0.0316551, 0.0316559, 0.0316574, 0.0316581, 0.0316584", \
+            "0.0317305, 0.0317309, 0.0317311, 0.031732, 0.0317326, 0.0317327", \
+            "0.0329877, 0.0329877, 0.0329877, 0.0329883, 0.0329886, 0.0329886", \
+            "0.0356517, 0.0356517, 0.0356517, 0.0356516, 0.0356518, 0.0356518" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.578322, 0.584146, 0.590631, 0.602646, 0.609652, 0.614044", \
-            "0.577424, 0.583232, 0.589693, 0.601686, 0.608688, 0.613041", \
-            "0.5755, 0.581232, 0.587618, 0.599478, 0.606415, 0.610728", \
-            "0.57288, 0.57851, 0.58477, 0.596363, 0.603184, 0.607471", \
-            "0.570379, 0.57582, 0.5818, 0.592624, 0.599062, 0.603349", \
-            "0.57489, 0.580005, 0.585568, 0.595511, 0.601573, 0.605939" \
+            "0.46564, 0.469828, 0.474735, 0.484895, 0.492776, 0.499636", \
+            "0.464854, 0.469022, 0.473903, 0.484024, 0.491888, 0.498742", \
+            "0.463366, 0.467478, 0.472299, 0.482311, 0.490116, 0.496934", \
+            "0.461195, 0.465237, 0.469976, 0.47983, 0.487519, 0.494238", \
+            "0.45899, 0.46295, 0.467593, 0.477206, 0.484539, 0.490832", \
+            "0.461439, 0.465303, 0.469781, 0.478738, 0.485182, 0.490647" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.425812, 0.425987, 0.426304, 0.427462, 0.428455, 0.428683", \
-            "0.421331, 0.421506, 0.421829, 0.423001, 0.423987, 0.424192", \
-            "0.416519, 0.416694, 0.417018, 0.418192, 0.419166, 0.419341", \
-            "0.412018, 0.41218, 0.412483, 0.413638, 0.414589, 0.414737", \
-            "0.407989, 0.408131, 0.408418, 0.409527, 0.410437, 0.410553", \
-            "0.40495, 0.405095, 0.405385, 0.406507, 0.407411, 0.407514" \
+            "0.427254, 0.426977, 0.426749, 0.426845, 0.427053, 0.426584", \
+            "0.423769, 0.423496, 0.423274, 0.423377, 0.423571, 0.423083", \
+            "0.41978, 0.419503, 0.419285, 0.41939, 0.419569, 0.419057", \
+            "0.416014, 0.415724, 0.415493, 0.415576, 0.415724, 0.415186", \
+            "0.412384, 0.412081, 0.411827, 0.411866, 0.411969, 0.411394", \
+            "0.410299, 0.409999, 0.409744, 0.409774, 0.40985, 0.409253" \
           );
         }
       }

@@ -12,7 +12,7 @@ module frl_lsup_slc (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (2.423, 2.275);
+        (A => Y) = (2.142, 2.192);
     endspecify
 endmodule
 `endcelldefine

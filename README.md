@@ -16,7 +16,7 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | cell | function | state |
 |---|---|---|
 | frl_lsup_dcvs | DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog |
-| frl_lsup_slc | split-control up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, first sizing |
+| frl_lsup_slc | split-control up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog |
 | frl_lsdn | down-converter, A at VDDH to Y at VDDL | layout, LEF, Liberty at tt, ss and ff, Verilog |
 | frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
 
