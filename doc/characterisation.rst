@@ -168,11 +168,12 @@ committed libraries in ``lib/`` hold the same tables.
      - 10.2
      - 2470 / 49.3
 
-frl_lsup_slc has its first sizing, and its table is refilled whenever its sizes change.
-The figures below are from ``make update CHARFLAGS="-j 2"`` under ``taskset -c 6,7`` on
-the tree of commit 1bd42eb, 2026-12-20, ngspice-45, on the netlist that ``signoff
-extract`` wrote from that tree's layout. Every edge starts from a DC state, so tpLH is
-the one after A was held low indefinitely (design_review.rst, finding 5).
+frl_lsup_slc's figures are from ``make update`` with all eight cores on the tree of
+commit 3576047, 2026-12-20, ngspice-45, on the netlist that ``signoff extract`` wrote
+from that tree's layout. Every edge starts from a DC state, so tpLH is the one after A
+was held low indefinitely and tpHL the one after A was held high indefinitely: both are
+slower than after 20 ns (1875/1958 ps at tt on the sizing bench), design review
+finding 5.
 
 .. list-table::
    :header-rows: 1
@@ -187,28 +188,32 @@ the one after A was held low indefinitely (design_review.rst, finding 5).
      - leakage, A low / high (pW)
    * - frl_lsup_slc
      - tt
-     - 2423
-     - 2275
-     - 1652
-     - 588
-     - 18.9
-     - 82.1 / 124.2
+     - 2142
+     - 2192
+     - 1763
+     - 531
+     - 20.2
+     - 82.1 / 124.3
    * - frl_lsup_slc
      - ss
-     - 4456
-     - 3985
-     - 2720
-     - 991
-     - 18.3
-     - 470.2 / 1426
+     - 3804
+     - 3814
+     - 2908
+     - 901
+     - 19.5
+     - 478.8 / 1460
    * - frl_lsup_slc
      - ff
-     - 1319
-     - 1289
-     - 1008
-     - 378
-     - 19.8
-     - 180.9 / 56.7
+     - 1216
+     - 1249
+     - 1072
+     - 337
+     - 21.1
+     - 180.6 / 56.7
+
+The rising output slew of frl_lsup_slc, 1763 ps at tt into 30 fF, is 3.3 times its
+falling slew: the output PMOS is 1.35 um wide and its gate, N4, falls only to a diode
+drop above N2. A stronger output stage is the cell frl_lsup_slc_x4, not built yet.
 
 Each characterisation is 13 ngspice runs (the DC states and twelve edges of six
 transients each). The times below are from ``.ci/run`` on fresh clones of commit
@@ -231,28 +236,8 @@ once, and once held to two cores with ``taskset -c 0,1``, the CI machine of the 
      - 4.3 / 14.9
      - 4.8 / 15.0
 
-The run that made frl_lsup_slc's figures above was held to two cores, with two ngspice
-runs at once. Its times are refilled with that table.
-
-.. list-table:: Wall time of ``frlevel char -j 2`` on two cores, seconds, ``make update`` at commit 1bd42eb
-   :header-rows: 1
-
-   * - cell
-     - tt
-     - ss
-     - ff
-   * - frl_lsup_dcvs
-     - 20.5
-     - 18.1
-     - 17.5
-   * - frl_lsup_slc
-     - 22.3
-     - 24.7
-     - 21.7
-   * - frl_lsdn
-     - 13.5
-     - 10.3
-     - 12.2
+frl_lsup_slc took 9.9, 9.1 and 8.9 s at tt, ss and ff with eight cores, in the
+``make update`` of commit 3576047 (frl_lsup_dcvs 6.8, 6.9 and 7.2 s in the same run).
 
 One-point checks
 ----------------
