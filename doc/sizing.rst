@@ -493,7 +493,15 @@ tt and 25 % at ss_cold, slowed tpLH by 14 % and tpHL by 28 %, and drew 55 fC mor
 on the falling edge. It was not kept; with it the mismatch would need a new
 balance. The clamps remove
 most of the history but make the cell a DCVS with diodes: 24 % mismatch and
-up to 317 fC. The history spread of the present cell is a listed weakness: at
+up to 317 fC. One more option was run on the CDL only (2026-12-20, same sweep): each diode with
+its bulk on its own source instead of VDDH, which removes the body effect from the
+diode drop. At the present widths it gave 988/992 ps at tt (-0.4 %), but +12.1 % at
+tt_vddl_low and +12.7 % at ss_cold, and a history spread of 135 ps at tt and 558 ps
+at ss_cold against 109 and 326 ps. It needs a well of its own on N3 and on N4, each
+with a ring tapped from its inner net, which the layout generator does not draw (a
+ring reaches a supply rail), and whose junction adds to N3 and N4. It was not kept.
+
+The history spread of the present cell is a listed weakness: at
 ss_cold tpLH is 4146 ps from the DC state, 3156 ps after 20 ns and 3413 ps after
 2 us. Liberty and signoff's arcs check start every edge from the DC state, so the
 committed tables give the slowest tpLH.
