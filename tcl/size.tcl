@@ -270,22 +270,28 @@ proc frlevel::size::kit_elements {file cell ports} {
 }
 
 proc frlevel::size::deck {title values rails elements thin inner {history 0}} {
+    variable edges
+    variable stop
+    variable history_edge
+    variable history_stop
     variable windows
     variable load
-    set edges [set [namespace current]::edges]
-    set stop [set [namespace current]::stop]
+
+    # the namespace's lists stay as they are for the next deck
+    set driven $edges
     set measured [lrange $edges 0 3]
+    set end $stop
     if {$history} {
-        lappend edges [set [namespace current]::history_edge]
-        lappend measured [lindex $edges end]
-        set stop [set [namespace current]::history_stop]
+        lappend driven $history_edge
+        lappend measured $history_edge
+        set end $history_stop
     }
     lassign $rails in_rail out_rail
     set vin [dict get $values $in_rail]
     set vout [dict get $values $out_rail]
     set level 0
     set wave "0 0"
-    foreach edge $edges {
+    foreach edge $driven {
         lassign $edge label start ramp
         set level [expr {$level ? 0 : $vin}]
         append wave " ${start}n [expr {$vin - $level}] [expr {$start * 1000 + $ramp}]p $level"
@@ -303,7 +309,7 @@ proc frlevel::size::deck {title values rails elements thin inner {history 0}} {
         "va a 0 dc 0 pwl($wave)" \
         "cl y 0 $load" \
         .control \
-        "tran 20p $stop 0 20p"]
+        "tran 20p $end 0 20p"]
 
     foreach edge $measured {
         lassign $edge label start
