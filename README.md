@@ -96,6 +96,14 @@ Magic and Netgen, checks the LEF against the layout, extracts the netlists, simu
 every cell's logic against its Verilog and Liberty function, reads the libraries with
 OpenSTA and Yosys, re-simulates points of the delay and slew tables, the pin
 capacitance, leakage and energy, and plants the faults of `tests/faults/` in a copy.
+Each fault is rebuilt with `./frlevel build` alone and must fail the check named:
+
+| fault | what the patch changes | caught by |
+|---|---|---|
+| dcvs_inputs_exchanged | A and A_N exchanged on frl_lsup_dcvs's pull-downs, in CDL and so layout | logic |
+| slc_gates_one_node | frl_lsup_slc's output PMOS gate on N2 in the layout recipe only | lvs |
+| slc_gates_one_node_simulated | the same in the CDL, and so in the layout | arcs, against the committed Liberty |
+| guard_ring_contact_removed | no contact on frl_lsup_slc's VDDH n+ ring, its well's only tap | lvs |
 
 The unit tests (`make test`, tcltest) cover the template reader against the kit's LEF,
 the corner settings against signoff's limits file, the build's handling of bad input,
