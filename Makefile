@@ -38,6 +38,7 @@ update: views
 
 test:
 	tclsh tests/all.tcl
+	python3 -m pytest -q -p no:cacheprovider tests
 
 check: test views onepoint
 	signoff run signoff/central.toml

@@ -4,8 +4,10 @@ namespace eval frlevel::build {
     namespace path ::frlevel
 }
 
+# the converter's box (x0 y0 x1 y1 in um, rings and wells included) is read by the benches
 proc frlevel::build::views {cell} {
-    return [list [path build mag $cell.mag] [path build gds $cell.gds] [path build lef $cell.lef]]
+    return [list [path build mag $cell.mag] [path build gds $cell.gds] [path build lef $cell.lef] \
+        [path build area $cell.area]]
 }
 
 proc frlevel::magic {kit script log} {
@@ -105,9 +107,9 @@ proc frlevel::build {cell} {
         file mkdir [file dirname $view]
         file rename -force [file join $folder [file tail $view]] $view
     }
-    puts "built [join $views {, }]"
-    set area [file join $folder $cell.area]
-    if {[file exists $area]} {
+    puts "built [join [lmap view $views {expr {[file extension $view] eq ".area" ? [continue] : $view}}] {, }]"
+    set area [path build area $cell.area]
+    if {$area in $views} {
         lassign [read_file $area] x0 y0 x1 y1
         puts [format "converter %.2f um by %.2f um, %.1f um2 (rings and wells included)" \
             [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]

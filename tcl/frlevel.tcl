@@ -67,7 +67,8 @@ proc frlevel::usage {} {
         "       frlevel char CELL CORNER ?-j JOBS?"
         "       frlevel liberty CORNER"
         "       frlevel verilog CELL"
-        "       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"} \n]
+        "       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"
+        "       frlevel bench CELL ?-corner CORNER? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-only RUN,...? ?-j JOBS?"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -88,12 +89,12 @@ proc frlevel::main {argv} {
             }
             set action [list $command [lindex $arguments 0]]
         }
-        size {
+        size - bench {
             if {[llength $arguments] < 1} {
                 puts stderr [usage]
                 return 2
             }
-            set action [list size {*}$arguments]
+            set action [list $command {*}$arguments]
         }
         char - onepoint {
             if {[llength $arguments] < 2} {

@@ -53,7 +53,7 @@ proc with_pdk_root {value script} {
 # build folder; a case without a recipe of its own takes the inverter's
 proc workspace {args} {
     set folder [scratch]
-    foreach part {frlevel tcl template corners.tcl} {
+    foreach part {frlevel tcl python template corners.tcl} {
         file copy [file join $::root $part] $folder
     }
     file mkdir [file join $folder cells]
@@ -133,4 +133,32 @@ proc signoff_config {folder cells {replace {}}} {
     puts $channel "joined = \[\"VDDL\", \"VDDH\", \"VSS\", \"IOVSS\"\]"
     puts $channel "bias = {VDDL = \"vdd\", VDDH = \"vddh\", IOVSS = \"0\"}"
     close $channel
+}
+
+# the real frl_lsup_dcvs, built and extracted in a workspace that lasts as long as the
+# test file; a run sets PDK, which the tests leave as they found it
+set saved_pdk [array get ::env PDK]
+proc restore_pdk {} {
+    unset -nocomplain ::env(PDK)
+    array set ::env $::saved_pdk
+}
+
+proc extracted_workspace {} {
+    if {![info exists ::extracted_folder] || ![file isdirectory $::extracted_folder]} {
+        set folder [workspace frl_lsup_dcvs]
+        signoff_config $folder frl_lsup_dcvs
+        lassign [run_frlevel $folder build frl_lsup_dcvs] code output
+        if {$code} {
+            error "build failed: $output"
+        }
+        set here [pwd]
+        cd $folder
+        set failed [catch {exec signoff extract signoff/case.toml frl_lsup_dcvs 2>@1} output]
+        cd $here
+        if {$failed} {
+            error "extraction failed: $output"
+        }
+        set ::extracted_folder $folder
+    }
+    return $::extracted_folder
 }

@@ -242,34 +242,6 @@ test onepoint-report {equal figures pass, and a second run that reads Y as !A fa
     list $first $failed
 } -result {0 1}
 
-# the real cell: built and extracted in a workspace, then the second run on its netlist;
-# the run sets PDK, which the tests leave as they found it
-set saved_pdk [array get ::env PDK]
-proc restore_pdk {} {
-    unset -nocomplain ::env(PDK)
-    array set ::env $::saved_pdk
-}
-
-proc extracted_workspace {} {
-    if {![info exists ::extracted_folder]} {
-        set folder [workspace frl_lsup_dcvs]
-        signoff_config $folder frl_lsup_dcvs
-        lassign [run_frlevel $folder build frl_lsup_dcvs] code output
-        if {$code} {
-            error "build failed: $output"
-        }
-        set here [pwd]
-        cd $folder
-        set failed [catch {exec signoff extract signoff/case.toml frl_lsup_dcvs 2>@1} output]
-        cd $here
-        if {$failed} {
-            error "extraction failed: $output"
-        }
-        set ::extracted_folder $folder
-    }
-    return $::extracted_folder
-}
-
 # a characterisation file in the workspace with the given figures, rise and fall split 3 to 2
 proc write_char {folder figures} {
     set text [frlevel::read_file $::base]

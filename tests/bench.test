@@ -1,0 +1,305 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set pins {input {name A rail VDDL} output {name Y rail VDDH}}
+set settings {corner tt values {process tt vddl 1.2 vddh 3.3 temp 25}}
+
+# a plan with every run, and the states of an up-converter
+proc full_plan {} {
+    return [dict create history {window {20.5e-9 60.5e-9}} high_start {} ripple {} floor {} \
+        vddl_low {vddl 1.08} states [list states [list {static_low "" 0} {static_high "" 1.2} \
+        {off_vddl_low vddl 0} {off_vddh_low vddh 0} {off_vddh_high vddh 1.2}]]]
+}
+
+# printed values of the runs: delays in s, charges in C, currents in A
+proc run_values {args} {
+    set values [dict create history [dict create lh_dc 500e-12 hl_20n 520e-12 lh_20n 510e-12 \
+        lh_2us 530e-12 hl_2us 515e-12 q_vddl -2e-15 q_vddh -200e-15 q_out_fall -60e-15 \
+        q_out_rise -160e-15 q_load 99e-15] \
+        high_start {hl_dc 525e-12} \
+        vddl_low {low_lh 600e-12 low_hl 650e-12} \
+        states {static_low_vddl 1e-10 static_low_vddh 2e-12 static_high_vddl 3e-10 static_high_vddh 1e-12
+            off_vddl_low_vddh 5e-12 off_vddh_low_vddl 2e-8 off_vddh_high_vddl -7e-8} \
+        fo4 {fo4_lh 70e-12 fo4_hl 90e-12}]
+    foreach name {ripple floor} {
+        set run {}
+        for {set index 4} {$index < 36} {incr index} {
+            dict set run ${name}_r$index 510e-12
+            dict set run ${name}_f$index 520e-12
+        }
+        dict set values $name $run
+    }
+    foreach {run key value} $args {
+        dict set values $run $key $value
+    }
+    return $values
+}
+
+proc bench_figures {values {plan ""}} {
+    if {$plan eq ""} {
+        set plan [full_plan]
+    }
+    return [frlevel::bench::figures $::settings $::pins $plan $values]
+}
+
+proc pick {figures args} {
+    set picked {}
+    foreach key $args {
+        if {[dict exists $figures $key]} {
+            lappend picked [dict get $figures $key]
+        } else {
+            lappend picked missing
+        }
+    }
+    return $picked
+}
+
+# figures from made-up runs
+
+test bench-delays {tpLH and tpHL after 20 ns, their signed difference and its share of the mean} -body {
+    pick [bench_figures [run_values]] tplh_ps tphl_ps mismatch_ps mismatch_pct slowest_edge_ns
+} -result {510.000 520.000 -10.000 1.942 0.5300}
+
+test bench-history {each edge's spread over the DC start, 20 ns and 2 us, the larger, and the worst hold's mismatch} -body {
+    pick [bench_figures [run_values]] history_lh_ps history_hl_ps history_ps mismatch_history_pct
+} -result {30.000 10.000 30.000 4.878}
+
+test bench-history-fall-larger {the falling edge's spread, when it is the larger, is the history figure} -body {
+    pick [bench_figures [run_values high_start hl_dc 560e-12]] history_lh_ps history_hl_ps history_ps
+} -result {30.000 45.000 45.000}
+
+test bench-jitter-rise-larger {the rising edge's peak-to-peak, when larger, is the jitter, over the mean of both edges} -body {
+    set values [run_values ripple ripple_r10 530e-12 ripple ripple_r20 505e-12 ripple ripple_f7 523e-12]
+    pick [bench_figures $values] jitter_rise_ps jitter_fall_ps jitter_ps jitter_pct jitter_total_ps
+} -result {25.000 3.000 25.000 4.852 55.000}
+
+test bench-jitter-fall-larger {the falling edge's peak-to-peak, when larger, is the jitter} -body {
+    set values [run_values ripple ripple_r10 513e-12 ripple ripple_f7 560e-12 ripple ripple_f30 519e-12]
+    pick [bench_figures $values] jitter_rise_ps jitter_fall_ps jitter_ps jitter_total_ps
+} -result {3.000 41.000 41.000 51.000}
+
+test bench-jitter-total-per-edge {ripple jitter and history are added edge by edge: the rise's sum wins here} -body {
+    set values [run_values ripple ripple_f7 535e-12 high_start hl_dc 521e-12]
+    pick [bench_figures $values] jitter_fall_ps history_hl_ps history_lh_ps jitter_total_ps
+} -result {15.000 6.000 30.000 30.000}
+
+test bench-jitter-missing-edge {a ripple edge whose measure failed leaves the jitter figures out} -body {
+    set values [run_values]
+    dict unset values ripple ripple_r17
+    pick [bench_figures $values] jitter_ps jitter_pct jitter_total_pct jitter_floor_ps
+} -result {missing missing missing 0.000}
+
+test bench-floor {the floor is the larger edge's peak-to-peak without ripple} -body {
+    pick [bench_figures [run_values floor floor_f9 520.4e-12 floor floor_r9 510.1e-12]] floor_rise_ps floor_fall_ps jitter_floor_ps
+} -result {0.100 0.400 0.400}
+
+test bench-vddl-low {VDDL low: delays, mismatch and the larger change of an edge against nominal} -body {
+    pick [bench_figures [run_values]] tplh_vddl_low_ps tphl_vddl_low_ps mismatch_vddl_low_pct delay_change_vddl_low_pct
+} -result {600.000 650.000 8.000 25.000}
+
+test bench-vddl-low-rise-larger {the rising edge's change, when larger, is the figure} -body {
+    pick [bench_figures [run_values vddl_low low_lh 700e-12]] delay_change_vddl_low_pct
+} -result 37.255
+
+test bench-static {each supply's worse state, as a magnitude} -body {
+    pick [bench_figures [run_values]] static_low_vddl_na static_high_vddl_na static_vddl_na static_vddh_na
+} -result {0.1 0.3 0.3 0.002}
+
+test bench-static-low-larger {A low, when worse, gives the figure} -body {
+    pick [bench_figures [run_values states static_low_vddl 4e-10]] static_vddl_na
+} -result 0.4
+
+test bench-power-sequence {each supply off in turn: the largest current from the other, in either sign} -body {
+    pick [bench_figures [run_values]] powerseq_vddl_off_ua powerseq_vddh_off_ua
+} -result {5e-06 0.07}
+
+test bench-power-sequence-first-larger {the first state, when worse, gives the figure} -body {
+    pick [bench_figures [run_values states off_vddh_low_vddl 9e-8]] powerseq_vddh_off_ua
+} -result 0.09
+
+test bench-power-sequence-missing {a state that printed no current leaves its figure out} -body {
+    set values [run_values]
+    dict unset values states off_vddh_high_vddl
+    pick [bench_figures $values] powerseq_vddh_off_ua powerseq_vddl_off_ua
+} -result {missing 5e-06}
+
+# energy by hand: 2 fC at 1.2 V and 200 fC at 3.3 V over the period is 662.4 fJ; leakage
+# is the mean of 0.1 nA x 1.2 V + 2 pA x 3.3 V and 0.3 nA x 1.2 V + 1 pA x 3.3 V over 40 ns,
+# 0.0098 fJ; halved, 331.1951 fJ; the load's 30 fF x 3.3 V^2 / 2 is 163.35 fJ
+test bench-energy {energy per transition, without the load's share, and the charge beyond the load on each edge} -body {
+    pick [bench_figures [run_values]] energy_fj energy_noload_fj load_energy_fj crowbar_rise_fc crowbar_fall_fc
+} -result {331.1951 167.8451 163.3500 61.0000 60.0000}
+
+test bench-energy-missing {no energy without the charge of the period} -body {
+    set values [run_values]
+    dict unset values history q_vddh
+    pick [bench_figures $values] energy_fj crowbar_rise_fc
+} -result {missing missing}
+
+test bench-fo4 {the kit inverter's FO4 delay is the mean of its edges, and each converter edge is given in it} -body {
+    pick [bench_figures [run_values]] fo4_ps tplh_fo4 tphl_fo4
+} -result {80.000 6.375 6.500}
+
+test bench-ff {at a corner without history or ripple runs, those figures are absent and the rest stand} -body {
+    set plan [full_plan]
+    dict unset plan ripple
+    dict unset plan floor
+    set values [run_values]
+    dict unset values ripple
+    dict unset values floor
+    dict unset values history lh_2us
+    dict unset values history hl_2us
+    pick [bench_figures $values $plan] tplh_ps history_ps jitter_ps jitter_floor_ps slowest_edge_ns
+} -result {510.000 missing missing missing 0.5250}
+
+test bench-worst-order {the largest magnitude, wherever it stands} -body {
+    list [frlevel::bench::worst {1 -5 3}] [frlevel::bench::worst {-5 1 3}] [frlevel::bench::worst {1 3 -5}]
+} -result {-5 -5 -5}
+
+test bench-spread-order {spread is largest less least in any order} -body {
+    list [frlevel::bench::spread {3 1 2}] [frlevel::bench::spread {1 2 3}] [frlevel::bench::spread {2 3 1}]
+} -result {2 2 2}
+
+test bench-spread-empty {a spread of nothing is an error} -body {
+    frlevel::bench::spread {}
+} -returnCodes error -result {spread of no value}
+
+# .meas against the numpy reader
+
+proc excess {pair} {
+    return [format %.3f [dict get [frlevel::bench::compare [list $pair]] meas_numpy_excess]]
+}
+
+test bench-compare-small {under 50 ps a difference of 0.05 ps is the limit: 0.0499 ps passes, 0.0501 ps does not} -body {
+    list [excess {a 10e-12 10.0499e-12}] [excess {a 10e-12 10.0501e-12}] [excess {a 10.0501e-12 10e-12}]
+} -result {0.998 1.002 1.002}
+
+test bench-compare-large {over 50 ps the limit is 0.1%: 0.999 ps on 1 ns passes, 1.001 ps does not} -body {
+    list [excess {a 1e-9 1.000999e-9}] [excess {a 1e-9 1.001001e-9}]
+} -result {0.999 1.001}
+
+test bench-compare-worst {the worst pair gives both figures, first or last} -body {
+    set one [frlevel::bench::compare {{a 1e-9 1.00001e-9} {b 1e-9 1.0000001e-9}}]
+    set two [frlevel::bench::compare {{b 1e-9 1.0000001e-9} {a 1e-9 1.00001e-9}}]
+    list [dict get $one meas_numpy_diff_ps] [dict get $two meas_numpy_diff_ps] [dict get $two meas_numpy_compared]
+} -result {0.010000 0.010000 2}
+
+test bench-compare-garbled {a value that is no number fails} -body {
+    frlevel::bench::compare {{a 1e-9 nan}}
+} -returnCodes error -result {a: 'nan' is not a number}
+
+test bench-compare-none {nothing to compare fails} -body {
+    frlevel::bench::compare {}
+} -returnCodes error -result {compare: no delay to compare}
+
+test bench-agreement-one-sided {a delay that one reader found and the other did not fails} -body {
+    frlevel::bench::agreement {{name lh run history}} {history {}} {} {delays {lh 5e-10} spreads {}}
+} -returnCodes error -result {lh: is missing by .meas and 5e-10 by the numpy reader}
+
+# reading the runs
+
+test bench-printed {print lines are read, a garbled number and other lines are not} -body {
+    set file [makeFile "lh_dc = 5.467880000000e-10\nhl_dc = nan\nlh_dc2               =  5.4e-10 targ=  1e-9\nq = -1.5e-15\n" printed.log]
+    frlevel::bench::printed $file
+} -result {lh_dc 5.467880000000e-10 q -1.5e-15}
+
+test bench-log-errors {a failed run is found in the log, a failed measure is not} -body {
+    set good [makeFile "Error: measure  lh_dc  :  failed!\nError: no such vector lh_dc\n" good.log]
+    set bad [makeFile "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" bad.log]
+    set unknown [makeFile "Error: unknown subckt: xdut a y\n" unknown.log]
+    list [frlevel::bench::log_errors $good] [frlevel::bench::log_errors $bad] [frlevel::bench::log_errors $unknown]
+} -result {{} {ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-9} {ngspice: Error: unknown subckt: xdut a y}}
+
+test bench-pwl {the input starts low or high and toggles at each start} -body {
+    list [frlevel::bench::pwl 1.2 {1e-9 21e-9} 125e-12] [frlevel::bench::pwl 1.2 {1e-9} 125e-12 1]
+} -result {{pwl(0 0 1e-09 0 1.125e-09 1.2 2.1e-08 1.2 2.1125e-08 0)} {pwl(0 1.2 1e-09 1.2 1.125e-09 0)}}
+
+test bench-area {the converter box and the slice} -body {
+    frlevel::bench::area [makeFile "0.5 1 8.02 26.83" box.area] {width 10 height 180}
+} -result {converter_width_um 7.520 converter_height_um 25.830 converter_area_um2 194.24 slice_area_um2 1800.00}
+
+test bench-area-garbled {a converter box that is not four numbers fails} -body {
+    frlevel::bench::area [makeFile "0 0 7.52" short.area] {width 10 height 180}
+} -returnCodes error -match glob -result {*short.area: is not a box of four numbers: '0 0 7.52'}
+
+test bench-area-missing {a missing converter box fails} -body {
+    frlevel::bench::area [file join [scratch] none.area] {width 10 height 180}
+} -returnCodes error -match glob -result {*none.area: cannot be read}
+
+# the command
+
+test bench-no-corner {outside signoff, with no corner, the bench stops} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set folder [workspace frl_lsup_dcvs]
+    set result [run_frlevel $folder bench frl_lsup_dcvs]
+    array set ::env $saved
+    set result
+} -match glob -result {1 {frlevel: SIGNOFF_CORNER: is not set: run the bench from signoff, or give -corner*}}
+
+test bench-garbled-supply {a supply from signoff that is no number stops the bench} -body {
+    set folder [workspace frl_lsup_dcvs]
+    set saved [array get ::env SIGNOFF_*]
+    set file [makeFile "" empty.spice]
+    array set ::env [list SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 1.2 SIGNOFF_VDDH 3.3x \
+        SIGNOFF_TEMP 25 SIGNOFF_NETLIST $file SIGNOFF_HEADER $file SIGNOFF_DIR [scratch]]
+    set result [run_frlevel $folder bench frl_lsup_dcvs]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    set result
+} -match glob -result {1 {frlevel: SIGNOFF_VDDH: is not a number: '3.3x'*}}
+
+test bench-step {the step must be above 0 and at most the bench's 20 ps} -body {
+    set folder [workspace frl_lsup_dcvs]
+    list [run_frlevel $folder bench frl_lsup_dcvs -corner tt -step 25] [run_frlevel $folder bench frl_lsup_dcvs -corner tt -step]
+} -match glob -result {{1 {frlevel: -step: takes a maximum step in ps, above 0 and at most 20, not '25'*}} {1 {frlevel: -step: needs a value*}}}
+
+test bench-missing-netlist {a netlist that is not there stops the bench} -body {
+    set folder [workspace frl_lsup_dcvs]
+    run_frlevel $folder bench frl_lsup_dcvs -corner tt
+} -match glob -result {1 {frlevel: */build/extracted/frl_lsup_dcvs.spice: cannot be read*}}
+
+test bench-unknown-run {a run that the corner does not make stops the bench} -body {
+    set folder [extracted_workspace]
+    run_frlevel $folder bench frl_lsup_dcvs -corner ff -only ripple
+} -match glob -result {1 {frlevel: ripple: is no run of frlevel bench at ff; there are history, high_start, fast, states, fo4*}}
+
+# one-point checks on the extracted frl_lsup_dcvs at tt: the energy of the load alone
+# against C VDDH^2 by hand, and the static current of the DC operating points against
+# the settled currents of a long transient on the same netlist (the one-point check's
+# leakage runs)
+test bench-onepoint {load energy within 1% of C VDDH^2 / 2, static current within 5% of a settled transient} -body {
+    set folder [extracted_workspace]
+    lassign [run_frlevel $folder bench frl_lsup_dcvs -corner tt -only history,high_start,states -j 3] code output
+    if {$code} {
+        error $output
+    }
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    set hand [expr {30e-15 * 3.3 * 3.3 / 2 * 1e15}]
+    set rows [list [format "load %.4f" [expr {[dict get $figures load_energy_fj] / $hand}]]]
+
+    set netlist [frlevel::extracted::read [file join $folder build extracted frl_lsup_dcvs.spice] frl_lsup_dcvs]
+    set values [dict get [frlevel::corners::read] corners tt]
+    set second [frlevel::onepoint::simulate $netlist ihp-sg13g2 $values {VDDL VDDH} [scratch] 3]
+    foreach state {low high} {
+        foreach supply {VDDL VDDH} {
+            set name [string tolower $supply]
+            set settled [expr {[dict get $second leakage $state $supply] / [dict get $values $name] * 1e9}]
+            set ratio [expr {[dict get $figures static_${state}_${name}_na] / $settled}]
+            lappend rows [format "%s %s %s" $state $supply [expr {abs($ratio - 1) <= 0.05 ? "pass" : "fail $ratio"}]]
+        }
+    }
+    set rows
+} -cleanup {
+    restore_pdk
+} -match glob -result {{load 1.00*} {low VDDL pass} {low VDDH pass} {high VDDL pass} {high VDDH pass}}
+
+cleanupTests
