@@ -28,8 +28,11 @@ Findings of the first review
        VDDL wells; VDDH passes through it on the rails.
      - The CDL gives both PMOS of frl_lsdn their bulk on VDDL; ``frlevel build`` stops on
        a well that is not on its PMOS's source, and the lvs item of
-       ``signoff run signoff/central.toml`` matches the extracted wells to the CDL. Planned:
-       logic of frl_lsdn at tt and ss, and the power-sequence bench with VDDH off.
+       ``signoff run signoff/central.toml`` matches the extracted wells to the CDL. Its
+       logic check switches frl_lsdn at tt, ss and ff. The ``states`` run of
+       ``frlevel bench`` holds VDDH at 0 with VDDL on, and ``lsdn_powerseq_vddh_off``
+       bounds the current from VDDL at 1 uA: 0.0019 uA at ff in the signoff run of the
+       benches' commit.
    * - 2
      - The fault "split-control gates on one node" escapes the static-current row: the
        mirror it forms leaks 1 to 2 pA from VDDH at tt, far under the 1 nA limit, and the
@@ -51,8 +54,13 @@ Findings of the first review
        terminals in a transient and 1.32 V in DC states. Ripple benches run at tt and ss
        only. Thick-oxide devices whose gate reaches VDDH are drawn 0.6 um (NMOS) and
        0.5 um (PMOS) long.
-     - The CDL lengths of both cells, held by lvs. Planned: the stress check with cases at
-       1.64 V and 1.66 V, and stress rows at tt, ss and ff.
+     - The CDL lengths of both cells, held by lvs. ``python/stress.py`` checks every run
+       of ``frlevel bench``; ``tests/test_stress.py`` has transient cases at 1.64 V and
+       1.66 V and DC cases at 1.31 V and 1.33 V. The rows ``*_stress_transient`` and
+       ``*_stress_dc`` of ``signoff/central.toml`` hold every converter at tt, ss and ff;
+       the signoff run of the benches' commit gave at most 1.504 V in a transient
+       (frl_lsdn, ff) and 1.32 V, the fast corner's VDDL, in DC states. Ripple runs are
+       made at tt and ss only.
    * - 4
      - "VDDL 10% low" at ss would be 0.972 V, 19% under nominal, where the first DCVS
        takes 6 to 10 ns or sticks; and ss was only run hot.
@@ -60,8 +68,11 @@ Findings of the first review
      - VDDL low means 1.08 V at tt. The slow corner already sits at 1.08 V and is also run
        at -20 C for every up-converter.
      - The sizing runs of ``doc/sizing.rst`` on the extracted netlists at tt with VDDL at
-       1.08 V and at ss at -20 C. Planned: spec rows at tt with VDDL at 1.08 V, and at ss
-       with ``at = {temp = [-20, 125]}``.
+       1.08 V and at ss at -20 C. ``frlevel bench`` runs VDDL at 1.08 V at tt only
+       (``vddl_low``); the rows ``top_mismatch_vddl_low`` and ``*_mismatch_vddl_low`` judge
+       it, and the mismatch and function rows at ss carry ``at = {temp = [-20, 125]}``.
+       In the signoff run of the benches' commit the worst mismatch of frl_lsup_dcvs over
+       these is 1.24% (ss, -20 C).
    * - 5
      - The split-control converter's delay depends on how long A was held, because n2
        recharges through the diode's subthreshold current: 129 ps of spread at tt with a
@@ -74,8 +85,13 @@ Findings of the first review
      - ``./frlevel size frl_lsup_slc -history``: the spread of tpLH after 20 ns, 2 us
        and from the DC state is 266 ps at tt and 990 ps at ss_cold on the extracted
        netlist (commit 597d08c). Signoff's arcs check of frl_lsup_slc, which starts
-       from the DC state as characterisation does, passes within 5%. Planned: the
-       history figure of ``frlevel bench`` in the jitter rows.
+       from the DC state as characterisation does, passes within 5%. The ``history`` run
+       of ``frlevel bench`` gives each edge's spread, which ``jitter_total_pct`` adds to
+       the ripple jitter, and ``mismatch_history_pct``. The ripple run discards four
+       periods. In the signoff run of the benches' commit frl_lsup_slc's spread is
+       266.3 ps (rise) at tt and 990.0 ps at ss, -20 C; the stretch row
+       ``slc_mismatch_history_ss`` misses with 11.3% at -20 C, listed in
+       ``signoff/pending``.
    * - 6
      - In the split-control converter the device turning off leads on the rising edge
        only. On a falling A both output devices conduct for 0.35 to 0.9 ns.
@@ -84,8 +100,9 @@ Findings of the first review
        against the output NMOS gate.
      - The Qfall column of ``./frlevel size``: 109.7 fC at tt on the extracted
        frl_lsup_slc, with diodes of 2, 3 and 4 um and MN5 of 2 and 3.25 um run against
-       it (``doc/sizing.rst``). tpHL is 1.04 times tpLH at tt. Planned: bench figure
-       ``crowbar_fall_fc``.
+       it (``doc/sizing.rst``). tpHL is 1.04 times tpLH at tt. The bench figure
+       ``crowbar_fall_fc`` gives 109.7 fC at tt and 101.9 fC at ss in the signoff run of
+       the benches' commit.
    * - 7
      - The 5% jitter target lies 2 to 5 times below every figure measured so far.
      - moderate
@@ -107,8 +124,14 @@ Findings of the first review
      - Every bench uses a 20 ps maximum step, a no-ripple run must stay under 0.5 ps
        peak-to-peak, one test halves the step, and each run measures and writes its raw
        file from a ``.control`` block.
-     - Planned: jitter floor figure and the step-halving test. The schematic sizing runs
-       already use the 20 ps step and a ``.control`` block.
+     - Every deck of ``frlevel bench`` has a 20 ps maximum step and measures and writes
+       its raw file from a ``.control`` block. The rows ``*_jitter_floor`` bound the floor
+       at 0.5 ps (0 ps for every converter in the signoff run of the benches' commit).
+       ``tests/test_step.py`` halves the step of the ripple run on the extracted
+       frl_lsup_dcvs at tt and bounds the change at 0.5 ps (0.09 ps on a jitter, 0.39 ps
+       on a mean delay); it halves to 9.99 ps, because ngspice stops at 10 ps exactly.
+       ``python/raw.py`` measures every delay again, and the ``*_meas_numpy`` rows hold it
+       to ``.meas`` within 0.05 ps or 0.1%.
    * - 10
      - frl_lsdn couples its 3.3 V input edge onto the thin-oxide gate: the inner node swings
        from -0.31 to 1.46 V at tt and to 1.58 V at ff with a 100 ps edge.
@@ -117,7 +140,10 @@ Findings of the first review
        stage is sized to keep the margin.
      - ``./frlevel size frl_lsdn`` reports the largest thin-oxide voltage of the extracted
        netlist at ff with 20 ps edges: 1.560 V, and 1.588 V on the CDL, which has no wiring
-       on the inner node. Planned: the stress check of every bench.
+       on the inner node. The ``fast`` run of ``frlevel bench`` drives A with the fastest
+       characterised slew (20 ps from 10% to 90%) into 2 fF at every corner, and the
+       stress check reads it: 1.504 V at ff in the signoff run of the benches' commit,
+       under ``lsdn_stress_transient``'s 1.65 V.
    * - 11
      - A fault whose build fails is no catch: ``signoff extract`` stops on a mismatch and
        characterisation of an inverted cell fails.
@@ -211,13 +237,17 @@ A second reading of the plan raised five cases. Each is kept here with what was 
        down-converter that sticks at ss, -20 C would reach a release.
      - The function row (both edges within 10 ns at ss, -20 C and 125 C) is binding for
        every released logic cell; only performance rows are stretch for rivals.
-     - Not built yet; listed as ``frlevel:target:function``.
+     - The rows ``*_function_ss`` hold ``slowest_edge_ns`` of every converter to 10 ns at
+       ss, -20 C and 125 C: 1.04 ns (frl_lsup_dcvs), 4.15 ns (frl_lsup_slc) and 1.40 ns
+       (frl_lsdn) in the signoff run of the benches' commit.
    * - 4
      - The delay definition does not fix how long A was held, which moves the
        split-control mismatch by twice the limit.
      - Mismatch is judged as the worst over the three history conditions (20 ns, 2 us and
        a DC start), and characterisation and the delay benches state one hold time.
-     - Not built yet; listed as ``frlevel:target:mismatch_history``.
+     - ``mismatch_history_pct`` of ``frlevel bench``, binding for the chosen topology
+       (``top_mismatch_history_tt`` and ``_ss``) and stretch for the others. The benches
+       and characterisation still hold A for different times (20 ns and a DC start).
    * - 5
      - Once VDDL collapses, every pull-down driven at VDDL is off, so the isolation cell
        cannot pull Y low; a PMOS clamp gated by EN conducts at EN = 1.2 V from 3.3 V.

@@ -1,0 +1,344 @@
+Benches
+=======
+
+``frlevel bench CELL`` measures the figures that the topology study rests on, on the
+netlist that ``signoff extract`` writes. Signoff runs it as a ``[[bench]]`` command of
+``signoff/central.toml``, once for each converter at every corner and condition that a
+``[[spec]]`` row names: tt, ss at 125 C and at -20 C, and ff. The command reads the
+extracted netlist from ``$SIGNOFF_NETLIST`` and the models, temperature and parameters
+from ``$SIGNOFF_HEADER``, takes VDDL from ``$SIGNOFF_VDD`` and VDDH from
+``$SIGNOFF_VDDH``, works in ``$SIGNOFF_DIR/bench`` and prints every figure as
+``name = number``. It exits non-zero when ngspice fails, when a run writes no raw file,
+or when the second reader or the stress check cannot run. A measure that finds no
+crossing is not a failed simulation: its figure is left out, so the row that needs it
+fails.
+
+Outside signoff, ``-corner CORNER`` takes the corner of ``corners.tcl``, the netlist of
+``build/extracted`` (``-netlist`` another) and the folder ``build/bench/CELL/CORNER``
+(``-dir`` another). ``-only RUN,...`` makes some runs alone, ``-step PS`` sets another
+maximum step and ``-j N`` runs N decks at once. Under signoff the runs are made one
+after another, because signoff gives each bench command one core.
+
+Runs
+----
+
+Every deck instantiates the cell as ``xdut a y vddl vddh vss iovss CELL`` with ideal
+supplies, VSS and IOVSS at 0 V, and 30 fF on Y through a 0 V source, so that the load's
+charge is measured. A is an ideal ramp at its rail: VDDL for the up-converters, VDDH for
+frl_lsdn. The ramp takes 125 ps from rail to rail, 100 ps from 10 % to 90 %. Each deck
+has its own folder beside a ``.spiceinit`` that copies the kit's and adds
+``set num_threads=1``, measures from a ``.control`` block and writes its raw file there,
+because ``ngspice -b -r`` refuses ``.meas``. The maximum step is 20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stimulus
+     - corners
+   * - ``history``
+     - A rises from a DC state at 1 ns, then toggles every 20 ns to 61 ns; at tt and ss it
+       is then held low for 2 us, rises, is held high for 2 us and falls
+     - all; the holds at tt and ss
+   * - ``high_start``
+     - A falls from a DC state at 1 ns
+     - all
+   * - ``ripple``
+     - A at 25 MHz; VDDH is the corner's VDDH plus a sine of 5 % of it at 0.618034 times
+       25 MHz; edges 5 to 36 are measured, the first four periods settle
+     - tt, ss
+   * - ``floor``
+     - the ripple run with the sine off
+     - tt, ss
+   * - ``vddl_low``
+     - the first 80 ns of ``history`` with VDDL at 1.08 V, the ``tt_vddl_low`` condition of
+       ``corners.tcl``
+     - tt
+   * - ``fast``
+     - A rises at 1 ns and falls at 11 ns in 25 ps (20 ps from 10 % to 90 %, the fastest
+       characterised slew) into 2 fF, 5 ps maximum step
+     - all
+   * - ``states``
+     - ``op`` with A low and high, then with VDDL at 0 and with VDDH at 0, A at every level
+       that the supply still on can drive
+     - all
+   * - ``fo4``
+     - four of the kit's ``sg13g2_inv_1`` in a chain, each loaded by the next and three
+       more, at the corner's VDDL and temperature; the third is measured
+     - all
+
+The ripple and history runs are made at tt and ss only, because 5 % ripple on the fast
+corner's 3.6 V would exceed the thick-oxide rating. The output threshold stays at half
+of the corner's nominal output rail while VDDH moves.
+
+Figures
+-------
+
+Delays run from A at half its rail to Y at half its rail. Currents are those drawn from
+the supply. Energies and charges come from ``.meas ... integ`` over the second period of
+``history``, from 0.5 ns before its falling edge to 0.5 ns before the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``tplh_ps``, ``tphl_ps``
+     - tpLH and tpHL after A was held for 20 ns
+   * - ``mismatch_ps``, ``mismatch_pct``
+     - tpLH minus tpHL, and its magnitude over their mean
+   * - ``slowest_edge_ns``
+     - the slowest edge of ``history`` and ``high_start``, for the function rows
+   * - ``tplh_dc_ps``, ``tphl_dc_ps``, ``tplh_2us_ps``, ``tphl_2us_ps``
+     - each edge from a DC state and after a 2 us hold
+   * - ``history_lh_ps``, ``history_hl_ps``, ``history_ps``
+     - the spread of each edge over the DC start, 20 ns and 2 us, and the larger
+   * - ``mismatch_history_pct``
+     - the worst mismatch over the three holds
+   * - ``jitter_rise_ps``, ``jitter_fall_ps``, ``jitter_ps``
+     - peak-to-peak of tpLH over the 32 rising edges of ``ripple``, of tpHL over the 32
+       falling edges, and the larger
+   * - ``jitter_tplh_mean_ps``, ``jitter_tphl_mean_ps``, ``jitter_pct``
+     - the mean delays under ripple, and the larger peak-to-peak over their mean
+   * - ``jitter_total_ps``, ``jitter_total_pct``
+     - each edge's peak-to-peak plus its history spread, the larger, and over the mean
+   * - ``floor_rise_ps``, ``floor_fall_ps``, ``jitter_floor_ps``
+     - the same peak-to-peak in ``floor``, and the larger
+   * - ``tplh_vddl_low_ps``, ``tphl_vddl_low_ps``, ``mismatch_vddl_low_pct``
+     - delays and mismatch after 20 ns with VDDL at 1.08 V
+   * - ``delay_change_vddl_low_pct``
+     - the larger change of an edge's delay against nominal VDDL, as a magnitude
+   * - ``crowbar_rise_fc``, ``crowbar_fall_fc``
+     - charge from the output's supply on each edge beyond C times the rail taken by the
+       load (VDDH for the up-converters, VDDL for frl_lsdn)
+   * - ``static_STATE_SUPPLY_na``, ``static_vddl_na``, ``static_vddh_na``
+     - current from each supply with A low and high, and the worse state's magnitude
+   * - ``energy_fj``
+     - energy from VDDL and VDDH over the period, less the leakage power of the two states
+       over 40 ns, halved
+   * - ``energy_noload_fj``
+     - ``energy_fj`` less C times the output rail squared over 2
+   * - ``load_energy_fj``
+     - the output rail times the load's charge on the rising edge, over 2, from the
+       current of the load's source
+   * - ``powerseq_vddl_off_ua``, ``powerseq_vddh_off_ua``
+     - the largest current from the supply still on, with VDDL or VDDH at 0
+   * - ``fo4_ps``, ``tplh_fo4``, ``tphl_fo4``
+     - the mean of the kit inverter's two FO4 delays, and tpLH and tpHL over it
+   * - ``converter_width_um``, ``converter_height_um``, ``converter_area_um2``
+     - the box of the converter's rings and wells, which ``frlevel build`` writes to
+       ``build/area/CELL.area``
+   * - ``slice_area_um2``
+     - width times height of the slice frame
+   * - ``meas_numpy_diff_ps``, ``meas_numpy_excess``, ``meas_numpy_compared``
+     - the second reader's largest difference from ``.meas``, the largest difference over
+       the one allowed, and the number of delays and spreads compared
+   * - ``lv_transient_max_v``, ``lv_dc_max_v``
+     - the stress check's largest voltage between two terminals of a thin-oxide device
+   * - ``hv_transient_max_v``, ``hv_dc_max_v``, ``hv_vgs_max_v``
+     - the same for the thick-oxide devices, and their largest gate-source voltage
+
+Second reader
+-------------
+
+``python/raw.py`` reads ngspice raw files, binary and ASCII, and finds each crossing by
+linear interpolation between the two samples that straddle it, counting a sample at the
+level as ngspice's ``.meas`` does. The bench writes every measure of its decks to
+``measures.json`` (raw file, vector, level, edge and start time of trigger and target),
+and the reader recomputes every delay and every spread (both jitters, the floor and the
+history of each edge). Each pair must agree within 0.05 ps or 0.1 % of the delay,
+whichever is larger. A delay that one reader finds and the other does not stops the
+bench.
+
+The agreement shows only that the two readers take the same points. The resolution of
+the points is bounded by the floor and by the step-halving test, ``tests/test_step.py``,
+which runs ``ripple`` on the extracted frl_lsup_dcvs at tt at 20 ps and at 9.99 ps and
+requires both jitters and both mean delays to move by at most 0.5 ps. A 10 ps step
+stops ngspice 45 with "timestep too small" at the breakpoint of the falling edge at
+61 ns, hence 9.99 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ripple run, frl_lsup_dcvs, tt
+     - jitter rise
+     - jitter fall
+     - mean tpLH
+     - mean tpHL
+   * - 20 ps step
+     - 43.657 ps
+     - 5.193 ps
+     - 549.073 ps
+     - 548.480 ps
+   * - 9.99 ps step
+     - 43.667 ps
+     - 5.104 ps
+     - 549.380 ps
+     - 548.870 ps
+
+Stress check
+------------
+
+``python/stress.py`` reads the transistors of the cell's subcircuit in the extracted
+netlist and the raw files of every run but ``fo4``. Ports map to the bench's top nets
+and inner nets to ``xdut.NET``. For every pair of terminals of every thin-oxide device
+it takes the largest voltage, and fails if it exceeds 1.65 V in a transient or 1.32 V in
+an operating point. It prints the largest thin-oxide and thick-oxide voltages and where
+each thin-oxide worst lies. It exits 1 over a limit, which the bench passes on for the
+rows to judge, and 2 when it cannot run (an unreadable netlist line, a net missing from
+a raw file, no transient), which stops the bench.
+
+One-point checks
+----------------
+
+Two figures that signoff does not simulate again are compared at one point,
+frl_lsup_dcvs at tt, by ``bench-onepoint`` in ``tests/bench.test``:
+
+- ``load_energy_fj``, from the simulated current into the load, against 30 fF times
+  3.3 V squared over 2 by hand (163.35 fJ); it must lie within 1 %,
+- each ``static_STATE_SUPPLY_na`` from the operating points against the settled current
+  of a 1 us transient with gear integration on the same netlist, the leakage run of
+  ``frlevel onepoint``; each must lie within 5 %.
+
+The delay and jitter figures have the second reader, and ``tests/bench.test`` works the
+arithmetic of every other figure by hand on made-up run values.
+
+Results
+-------
+
+The figures below are those of ``signoff run signoff/central.toml`` on the tree of the
+commit that added the benches. ss is 125 C unless -20 C is stated. The sizes are those
+chosen in the sizing chapter, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - frl_lsup_dcvs tt
+     - frl_lsup_dcvs ss
+     - frl_lsup_slc tt
+     - frl_lsup_slc ss
+     - frl_lsdn tt
+     - frl_lsdn ss
+   * - tpLH / tpHL, ps
+     - 547.1 / 547.9
+     - 1034.9 / 1039.5
+     - 1875.2 / 1958.1
+     - 3336.3 / 3473.3
+     - 853.0 / 824.0
+     - 1313.6 / 1322.4
+   * - mismatch, %
+     - 0.15
+     - 0.44 (-20 C 1.24)
+     - 4.33
+     - 4.03 (-20 C 4.01)
+     - 3.46
+     - 0.67 (-20 C 1.38)
+   * - history spread rise / fall, ps
+     - 0 / 0
+     - 0 / 0 (-20 C 0 / 0)
+     - 266.3 / 233.3
+     - 467.0 / 340.3 (-20 C 990.0 / 670.9)
+     - 0 / 0
+     - 0 / 0
+   * - jitter p-p rise / fall, ps
+     - 43.66 / 5.19
+     - 22.05 / 23.90
+     - 498.0 / 432.6
+     - 780.2 / 731.2
+     - 0 / 0
+     - 0 / 0
+   * - jitter with history, %
+     - 7.96
+     - 2.30
+     - 39.35
+     - 36.20
+     - 0
+     - 0
+   * - jitter floor, ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VDDL 1.08 V: tpLH / tpHL, ps; change
+     - 693.4 / 685.8; 26.7 %
+     -
+     - 2104.9 / 2078.4; 12.2 %
+     -
+     - 1041.5 / 1073.1; 30.2 %
+     -
+   * - crowbar rise / fall, fC
+     - 82.4 / 68.6
+     - 85.0 / 64.7
+     - 117.6 / 109.7
+     - 112.7 / 101.9
+     - -0.3 / 44.4
+     - -0.1 / 39.1
+   * - static VDDL / VDDH, nA
+     - 0.102 / 0.0008
+     - 1.130 / 0.069
+     - 0.102 / 0.0005
+     - 1.130 / 0.091
+     - 0.509 / 0
+     - 3.519 / 0
+   * - energy per transition, without the load, fJ
+     - 421.1, 257.8
+     - 366.5, 231.5
+     - 548.4, 385.1
+     - 465.0, 330.0
+     - 48.0, 26.4
+     - 38.5, 21.0
+   * - power sequence, VDDL off / VDDH off, uA
+     - 1.5e-6 / 1.0e-4
+     - 1.3e-4 / 1.1e-3
+     - 5.3e-7 / 1.0e-4
+     - 1.2e-4 / 1.1e-3
+     - 0 / 5.1e-4
+     - 0 / 1.9e-4
+   * - delay in FO4 (FO4 78.4 ps at tt, 121.3 ps at ss)
+     - 6.98 / 6.99
+     - 8.53 / 8.57
+     - 23.91 / 24.97
+     - 27.50 / 28.63
+     - 10.88 / 10.51
+     - 10.83 / 10.90
+   * - thin-oxide transient / DC, V
+     - 1.312 / 1.200
+     - 1.213 / 1.080
+     - 1.299 / 1.200
+     - 1.199 / 1.080
+     - 1.382 / 1.200
+     - 1.264 / 1.080
+   * - converter area, um2
+     - 194.24
+     -
+     - 231.77
+     -
+     - 149.05
+     -
+
+At ff the largest thin-oxide voltages are 1.404 V (frl_lsup_dcvs), 1.396 V
+(frl_lsup_slc) and 1.504 V (frl_lsdn, in ``fast``), and 1.32 V, the supply itself, in
+the operating points. The largest thick-oxide voltage is 4.07 V, on frl_lsup_slc at ff,
+where an inner node undershoots below VSS while VDDH is at 3.6 V. Every ``.meas`` delay
+agreed with the second reader within 0.001 ps.
+
+frl_lsup_dcvs reproduces the jitter that the plan's Study section gives for the same
+netlist (43.8 / 5.7 ps at tt, 22.4 / 23.8 ps at ss) within 0.6 ps, and frl_lsup_slc
+(498.4 / 432.2 and 781.0 / 734.4 ps) within 3.3 ps. frl_lsdn shows no jitter because its
+A is an ideal source at the nominal VDDH and VDDH reaches nothing else in the cell. The
+floor is 0 ps because the circuit repeats each period exactly and ngspice takes the same
+steps after each breakpoint.
+
+Rows
+----
+
+``signoff/central.toml`` names the chosen topology as ``top`` in ``[vars]``. Its rows of
+mismatch (after 20 ns at tt and at ss, -20 C and 125 C; with VDDL at 1.08 V; the worst
+over the three holds) are binding. Function at ss, -20 C and 125 C, static current,
+power sequence, thin-oxide stress, jitter floor and the agreement of the two readers are
+binding for every converter. Mismatch, jitter with the history spread, and the delay
+change at VDDL 1.08 V are stretch rows of every cell. A stretch row that a cell misses is
+listed in ``signoff/pending`` with its figure.
