@@ -206,9 +206,9 @@ arithmetic of every other figure by hand on made-up run values.
 Results
 -------
 
-The figures below are those of ``signoff run signoff/central.toml`` on the tree of the
-commit that added the benches. ss is 125 C unless -20 C is stated. The sizes are those
-chosen in the sizing chapter, on the extracted netlists.
+The figures below are those of the spec check of ``signoff run signoff/central.toml`` in
+the CI run of commit e1ca88b on a clean clone, on eight cores. ss is 125 C unless -20 C
+is stated. The sizes are those chosen in the sizing chapter, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1

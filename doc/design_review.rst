@@ -31,8 +31,8 @@ Findings of the first review
        ``signoff run signoff/central.toml`` matches the extracted wells to the CDL. Its
        logic check switches frl_lsdn at tt, ss and ff. The ``states`` run of
        ``frlevel bench`` holds VDDH at 0 with VDDL on, and ``lsdn_powerseq_vddh_off``
-       bounds the current from VDDL at 1 uA: 0.0019 uA at ff in the signoff run of the
-       benches' commit.
+       bounds the current from VDDL at 1 uA: 0.0019 uA at ff in the CI run of commit
+       e1ca88b.
    * - 2
      - The fault "split-control gates on one node" escapes the static-current row: the
        mirror it forms leaks 1 to 2 pA from VDDH at tt, far under the 1 nA limit, and the
@@ -58,7 +58,7 @@ Findings of the first review
        of ``frlevel bench``; ``tests/test_stress.py`` has transient cases at 1.64 V and
        1.66 V and DC cases at 1.31 V and 1.33 V. The rows ``*_stress_transient`` and
        ``*_stress_dc`` of ``signoff/central.toml`` hold every converter at tt, ss and ff;
-       the signoff run of the benches' commit gave at most 1.504 V in a transient
+       the CI run of commit e1ca88b gave at most 1.504 V in a transient
        (frl_lsdn, ff) and 1.32 V, the fast corner's VDDL, in DC states. Ripple runs are
        made at tt and ss only.
    * - 4
@@ -71,7 +71,7 @@ Findings of the first review
        1.08 V and at ss at -20 C. ``frlevel bench`` runs VDDL at 1.08 V at tt only
        (``vddl_low``); the rows ``top_mismatch_vddl_low`` and ``*_mismatch_vddl_low`` judge
        it, and the mismatch and function rows at ss carry ``at = {temp = [-20, 125]}``.
-       In the signoff run of the benches' commit the worst mismatch of frl_lsup_dcvs over
+       In the CI run of commit e1ca88b the worst mismatch of frl_lsup_dcvs over
        these is 1.24% (ss, -20 C).
    * - 5
      - The split-control converter's delay depends on how long A was held, because n2
@@ -88,7 +88,7 @@ Findings of the first review
        from the DC state as characterisation does, passes within 5%. The ``history`` run
        of ``frlevel bench`` gives each edge's spread, which ``jitter_total_pct`` adds to
        the ripple jitter, and ``mismatch_history_pct``. The ripple run discards four
-       periods. In the signoff run of the benches' commit frl_lsup_slc's spread is
+       periods. In the CI run of commit e1ca88b frl_lsup_slc's spread is
        266.3 ps (rise) at tt and 990.0 ps at ss, -20 C; the stretch row
        ``slc_mismatch_history_ss`` misses with 11.3% at -20 C, listed in
        ``signoff/pending``.
@@ -101,8 +101,8 @@ Findings of the first review
      - The Qfall column of ``./frlevel size``: 109.7 fC at tt on the extracted
        frl_lsup_slc, with diodes of 2, 3 and 4 um and MN5 of 2 and 3.25 um run against
        it (``doc/sizing.rst``). tpHL is 1.04 times tpLH at tt. The bench figure
-       ``crowbar_fall_fc`` gives 109.7 fC at tt and 101.9 fC at ss in the signoff run of
-       the benches' commit.
+       ``crowbar_fall_fc`` gives 109.7 fC at tt and 101.9 fC at ss in the CI run of commit
+       e1ca88b.
    * - 7
      - The 5% jitter target lies 2 to 5 times below every figure measured so far.
      - moderate
@@ -126,7 +126,7 @@ Findings of the first review
        file from a ``.control`` block.
      - Every deck of ``frlevel bench`` has a 20 ps maximum step and measures and writes
        its raw file from a ``.control`` block. The rows ``*_jitter_floor`` bound the floor
-       at 0.5 ps (0 ps for every converter in the signoff run of the benches' commit).
+       at 0.5 ps (0 ps for every converter in the CI run of commit e1ca88b).
        ``tests/test_step.py`` halves the step of the ripple run on the extracted
        frl_lsup_dcvs at tt and bounds the change at 0.5 ps (0.09 ps on a jitter, 0.39 ps
        on a mean delay); it halves to 9.99 ps, because ngspice stops at 10 ps exactly.
@@ -142,7 +142,7 @@ Findings of the first review
        netlist at ff with 20 ps edges: 1.560 V, and 1.588 V on the CDL, which has no wiring
        on the inner node. The ``fast`` run of ``frlevel bench`` drives A with the fastest
        characterised slew (20 ps from 10% to 90%) into 2 fF at every corner, and the
-       stress check reads it: 1.504 V at ff in the signoff run of the benches' commit,
+       stress check reads it: 1.504 V at ff in the CI run of commit e1ca88b,
        under ``lsdn_stress_transient``'s 1.65 V.
    * - 11
      - A fault whose build fails is no catch: ``signoff extract`` stops on a mismatch and
@@ -239,7 +239,7 @@ A second reading of the plan raised five cases. Each is kept here with what was 
        every released logic cell; only performance rows are stretch for rivals.
      - The rows ``*_function_ss`` hold ``slowest_edge_ns`` of every converter to 10 ns at
        ss, -20 C and 125 C: 1.04 ns (frl_lsup_dcvs), 4.15 ns (frl_lsup_slc) and 1.40 ns
-       (frl_lsdn) in the signoff run of the benches' commit.
+       (frl_lsdn) in the CI run of commit e1ca88b.
    * - 4
      - The delay definition does not fix how long A was held, which moves the
        split-control mismatch by twice the limit.
