@@ -191,17 +191,22 @@ a raw file, no transient), which stops the bench.
 One-point checks
 ----------------
 
-Two figures that signoff does not simulate again are compared at one point,
-frl_lsup_dcvs at tt, by ``bench-onepoint`` in ``tests/bench.test``:
+Figures that signoff does not simulate again are compared at one point, frl_lsup_dcvs
+at tt, by ``bench-onepoint`` and ``bench-fo4-ring`` in ``tests/bench.test``:
 
 - ``load_energy_fj``, from the simulated current into the load, against 30 fF times
-  3.3 V squared over 2 by hand (163.35 fJ); it must lie within 1 %,
+  3.3 V squared over 2 by hand (163.35 fJ), within 1 %,
 - each ``static_STATE_SUPPLY_na`` from the operating points against the settled current
   of a 1 us transient with gear integration on the same netlist, the leakage run of
-  ``frlevel onepoint``; each must lie within 5 %.
+  ``frlevel onepoint``, within 5 %,
+- ``energy_noload_fj`` against half the energy of a 10 ns toggle with a 5 ps step, less
+  leakage and the load, the toggle run of ``frlevel onepoint``, within 5 %,
+- ``fo4_ps`` against a ring of five ``sg13g2_inv_1``, each loaded by three more, whose
+  period over ten stage delays gives the mean FO4 delay, within 2 %.
 
-The delay and jitter figures have the second reader, and ``tests/bench.test`` works the
-arithmetic of every other figure by hand on made-up run values.
+The delays and jitters have the second reader, and ``tests/bench.test`` works the
+arithmetic of every figure by hand on made-up run values, with unequal values in both
+orders wherever a worst or a largest is taken.
 
 Results
 -------

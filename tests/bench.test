@@ -270,19 +270,21 @@ test bench-unknown-run {a run that the corner does not make stops the bench} -bo
 } -match glob -result {1 {frlevel: ripple: is no run of frlevel bench at ff; there are history, high_start, fast, states, fo4*}}
 
 # one-point checks on the extracted frl_lsup_dcvs at tt: the energy of the load alone
-# against C VDDH^2 by hand, and the static current of the DC operating points against
-# the settled currents of a long transient on the same netlist (the one-point check's
-# leakage runs)
-test bench-onepoint {load energy within 1% of C VDDH^2 / 2, static current within 5% of a settled transient} -body {
+# against C VDDH^2 by hand; the static current of the DC operating points against the
+# settled currents of a long transient on the same netlist, and the energy without the
+# load against a 10 ns toggle with a 5 ps step (both the one-point check's runs); the
+# kit inverter's FO4 delay against a ring of five such inverters, each loaded by three more
+test bench-onepoint {load energy within 1% of C VDDH^2 / 2; static current and energy within 5% of second runs} -body {
     set folder [extracted_workspace]
-    lassign [run_frlevel $folder bench frl_lsup_dcvs -corner tt -only history,high_start,states -j 3] code output
+    lassign [run_frlevel $folder bench frl_lsup_dcvs -corner tt -only history,high_start,states,fo4 -j 4] code output
     if {$code} {
         error $output
     }
-    set figures [dict create]
+    set ::onepoint_figures [dict create]
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set figures $name $value
+        dict set ::onepoint_figures $name $value
     }
+    set figures $::onepoint_figures
     set hand [expr {30e-15 * 3.3 * 3.3 / 2 * 1e15}]
     set rows [list [format "load %.4f" [expr {[dict get $figures load_energy_fj] / $hand}]]]
 
@@ -297,9 +299,40 @@ test bench-onepoint {load energy within 1% of C VDDH^2 / 2, static current withi
             lappend rows [format "%s %s %s" $state $supply [expr {abs($ratio - 1) <= 0.05 ? "pass" : "fail $ratio"}]]
         }
     }
-    set rows
+    set toggled [expr {([dict get $second energy VDDL] + [dict get $second energy VDDH]) / 2 * 1e15}]
+    set ratio [expr {[dict get $figures energy_noload_fj] / $toggled}]
+    lappend rows [format "energy %s" [expr {abs($ratio - 1) <= 0.05 ? "pass" : "fail $ratio"}]]
 } -cleanup {
     restore_pdk
-} -match glob -result {{load 1.00*} {low VDDL pass} {low VDDH pass} {high VDDL pass} {high VDDH pass}}
+} -match glob -result {{load 1.00*} {low VDDL pass} {low VDDH pass} {high VDDL pass} {high VDDH pass} {energy pass}}
+
+test bench-fo4-ring {the FO4 delay within 2% of a ring's period over twice its five stages} -body {
+    if {![info exists ::onepoint_figures]} {
+        error "bench-onepoint gave no figures"
+    }
+    set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set lines [list "fo4 ring" ".lib cornerMOSlv.lib mos_tt" ".lib cornerMOShv.lib mos_tt" ".temp 25" \
+        ".include \"$library\"" "vvddl vddl 0 1.2" "vvss vss 0 0"]
+    for {set stage 0} {$stage < 5} {incr stage} {
+        set out n[expr {($stage + 1) % 5}]
+        lappend lines "x$stage $out n$stage vddl vss sg13g2_inv_1"
+        for {set load 0} {$load < 3} {incr load} {
+            lappend lines "xload${stage}_$load dummy${stage}_$load $out vddl vss sg13g2_inv_1"
+        }
+    }
+    lappend lines ".ic v(n0)=0 v(n1)=1.2" .control "set numdgt=12" "tran 1p 20n 0 1p" \
+        "meas tran period trig v(n0) val=0.6 rise=5 targ v(n0) val=0.6 rise=15" "print period" .endc .end
+    set folder [scratch]
+    frlevel::write_file [file join $folder .spiceinit] [frlevel::size::spiceinit ihp-sg13g2]
+    frlevel::write_file [file join $folder deck.sp] [join $lines \n]\n
+    if {[llength [frlevel::size::simulate [list $folder] 1]]} {
+        error "the ring did not run"
+    }
+    set stage [expr {[dict get [frlevel::bench::printed [file join $folder ngspice.log]] period] / 10 / 2 / 5 * 1e12}]
+    set ratio [expr {[dict get $::onepoint_figures fo4_ps] / $stage}]
+    expr {abs($ratio - 1) <= 0.02 ? "pass" : "fail: bench [dict get $::onepoint_figures fo4_ps] ps, ring $stage ps"}
+} -cleanup {
+    restore_pdk
+} -result pass
 
 cleanupTests

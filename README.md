@@ -126,7 +126,8 @@ reader against tables worked by hand, and the one-point check's limits, readers 
 hand figures, with its second simulation run on the extracted DCVS, and the bench's
 arithmetic on made-up runs, its options and failures, and its one-point checks on the
 extracted DCVS (the load's energy against C VDDH squared, the static current against a
-settled transient). The pytest files cover the raw-file reader against waveforms whose
+settled transient, the energy against a toggle run, the FO4 delay against a ring of kit
+inverters). The pytest files cover the raw-file reader against waveforms whose
 crossings were worked by hand and against ngspice's `.meas`, cut-short and garbled raw
 files, the stress check at cases just past each limit, and one ripple run at half the
 time step. The comparison with the kit's converters is not built yet; `signoff/pending`
