@@ -107,8 +107,9 @@ proc frlevel::bench {cell args} {
     }
     set figures [bench::figures $settings $pins $plan $values]
     if {[llength $measures]} {
-        set second [bench::remeasure $folder $measures [bench::spreads $plan]]
-        set figures [dict merge $figures [bench::agreement $measures $values [bench::spreads $plan] $second]]
+        set spreads [bench::spreads $plan]
+        set second [bench::remeasure $folder $measures $spreads]
+        set figures [dict merge $figures [bench::agreement $measures $values $spreads $second]]
     }
     set figures [dict merge $figures [bench::area [path build area $cell.area] $slice]]
 
@@ -491,7 +492,8 @@ proc frlevel::bench::states_run {context} {
     set lines [circuit $context "[dict get $context cell] states" "dc [dict get $values vddl]" \
         "dc [dict get $values vddh]" "dc 0" $load]
     lappend lines .control "set numdgt=12"
-    foreach state [states $context] {
+    set states [states $context]
+    foreach state $states {
         lassign $state name off level
         foreach supply {vddl vddh} {
             lappend lines "alter v$supply dc=[expr {$supply eq $off ? 0 : [dict get $values $supply]}]"
@@ -503,7 +505,7 @@ proc frlevel::bench::states_run {context} {
         }
     }
     lappend lines .endc .end
-    return [dict create deck [join $lines \n]\n measures {} stress 1 states [states $context]]
+    return [dict create deck [join $lines \n]\n measures {} stress 1 states $states]
 }
 
 # the kit's sg13g2_inv_1 at fanout 4, at the corner's VDDL and temperature: the third of
