@@ -39,8 +39,16 @@ namespace eval frlevel::bench {
     variable agree_ps 0.05
     variable agree_share 0.001
 
+    # ripple frequencies as (n + ripple_ratio) / period; n = 0 is the bench's own, the
+    # study adds faster ones with -ripple
+    variable harmonics {0}
+
+    # static pair: VDDH at nominal less and plus the ripple's amplitude, no ripple, the
+    # output threshold held at half of nominal VDDH
+    variable pair_corner tt
+
     # every run of a bench, in the order they are made
-    variable runs {history high_start ripple floor vddl_low fast states fo4}
+    variable runs {history high_start ripple floor vddl_low pair_low pair_high fast states fo4}
 }
 
 proc frlevel::bench {cell args} {
@@ -49,7 +57,7 @@ proc frlevel::bench {cell args} {
     set folder [dict get $settings folder]
     file mkdir $folder
 
-    set pins [char::pins $cell]
+    set pins [kit::pins $cell]
     set netlist [extracted::read [dict get $settings netlist] $cell]
     set ports [dict get $netlist ports]
     if {[lsort $ports] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
@@ -132,7 +140,9 @@ proc frlevel::bench {cell args} {
 }
 
 proc frlevel::bench::options {arguments} {
-    set options [dict create jobs 1 corner "" netlist "" header "" dir "" step "" only {}]
+    variable harmonics
+    set options [dict create jobs 1 corner "" netlist "" header "" dir "" step "" only {} \
+        temp "" harmonics $harmonics]
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
         set value [lindex $arguments [incr index]]
@@ -149,6 +159,21 @@ proc frlevel::bench::options {arguments} {
                 dict set options step [expr {$value * 1e-12}]
             }
             -only { dict set options only [split $value ,] }
+            -temp {
+                if {![finite $value]} {
+                    fail -temp "takes a temperature in C, not '$value'"
+                }
+                dict set options temp $value
+            }
+            -ripple {
+                set numbers [split $value ,]
+                foreach number $numbers {
+                    if {![string is digit -strict $number] || $number > 99} {
+                        fail -ripple "takes whole numbers n from 0 to 99, the ripple at (n + 0.618034) times 25 MHz, not '$value'"
+                    }
+                }
+                dict set options harmonics [lsort -integer -unique [lmap number $numbers {scan $number %d}]]
+            }
             default { fail $word "is no option of frlevel bench" }
         }
     }
@@ -158,7 +183,7 @@ proc frlevel::bench::options {arguments} {
 # corner, supplies, files and folder: signoff's where it runs the bench, else -corner
 proc frlevel::bench::settings {cell options} {
     variable step
-    set settings [dict create step $step]
+    set settings [dict create step $step harmonics [dict get $options harmonics]]
     if {[dict get $options step] ne ""} {
         dict set settings step [dict get $options step]
     }
@@ -169,17 +194,25 @@ proc frlevel::bench::settings {cell options} {
             fail [path corners.tcl] "has no corner $corner"
         }
         set values [dict get $all corners $corner]
+        set suffix ""
+        if {[dict get $options temp] ne ""} {
+            dict set values temp [dict get $options temp]
+            set suffix _[string map {- m} [dict get $options temp]]C
+        }
         set header [dict get $options header]
         set netlist [dict get $options netlist]
         if {$netlist eq ""} {
-            set netlist [path build extracted $cell.spice]
+            set netlist [expr {[kit::known $cell] ? [path build kit $cell.spice] : [path build extracted $cell.spice]}]
         }
         set folder [dict get $options dir]
         if {$folder eq ""} {
-            set folder [path build bench $cell $corner]
+            set folder [path build bench $cell $corner$suffix]
         }
-        set description "corners.tcl, $netlist"
+        set description "corners.tcl, [dict get $values temp] C, $netlist"
     } else {
+        if {[dict get $options temp] ne ""} {
+            fail -temp "is for a bench outside signoff, with -corner"
+        }
         foreach name {CORNER PROCESS VDD VDDH TEMP NETLIST HEADER DIR} {
             if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
                 fail SIGNOFF_$name "is not set: run the bench from signoff, or give -corner"
@@ -211,6 +244,7 @@ proc frlevel::bench::settings {cell options} {
 
 # the runs at this corner: deck, measures, and whether the stress check reads its raw file
 proc frlevel::bench::plan {cell settings pins netlist kit} {
+    variable pair_corner
     variable ripple_corners
     variable low_condition
     variable low_corner
@@ -221,12 +255,19 @@ proc frlevel::bench::plan {cell settings pins netlist kit} {
     dict set plan history [history_run $context $history]
     dict set plan high_start [high_start_run $context]
     if {$history} {
-        dict set plan ripple [ripple_run $context 1]
+        foreach harmonic [dict get $settings harmonics] {
+            dict set plan [ripple_name $harmonic] [ripple_run $context 1 $harmonic]
+        }
         dict set plan floor [ripple_run $context 0]
     }
     if {$corner eq $low_corner} {
         set low [dict get [corners::read] conditions $low_condition vddl]
         dict set plan vddl_low [low_run $context $low]
+    }
+    if {$corner eq $pair_corner && [dict get $context out_rail] eq "vddh"} {
+        foreach level {low high} {
+            dict set plan pair_$level [pair_run $context $level]
+        }
     }
     dict set plan fast [fast_run $context]
     dict set plan states [states_run $context]
@@ -401,9 +442,14 @@ proc frlevel::bench::high_start_run {context} {
     return [dict create deck [join $lines \n]\n measures $measures stress 1]
 }
 
+proc frlevel::bench::ripple_name {harmonic} {
+    return [expr {$harmonic == 0 ? "ripple" : "ripple_n$harmonic"}]
+}
+
 # A toggling at 25 MHz; with ripple, VDDH carries the sine, without it the run gives the
 # jitter floor; the output threshold stays at half of the corner's output rail
-proc frlevel::bench::ripple_run {context ripple} {
+
+proc frlevel::bench::ripple_run {context ripple {harmonic 0}} {
     variable ramp
     variable load
     variable period
@@ -414,7 +460,7 @@ proc frlevel::bench::ripple_run {context ripple} {
     set settings [dict get $context settings]
     set values [dict get $context values]
     set vddh [dict get $values vddh]
-    set name [expr {$ripple ? "ripple" : "floor"}]
+    set name [expr {$ripple ? [ripple_name $harmonic] : "floor"}]
     set measures {}
     for {set index $settle} {$index < $settle + $count} {incr index} {
         set rise [expr {1e-9 + $index * $period}]
@@ -426,13 +472,37 @@ proc frlevel::bench::ripple_run {context ripple} {
         [number $ramp] [number [expr {$period / 2 - $ramp}]] [number $period]]
     if {$ripple} {
         set supply [format "dc %s sin(%s %s %s)" $vddh $vddh [number [expr {$ripple_share * $vddh}]] \
-            [number [expr {$ripple_ratio / $period}]]]
+            [number [expr {($harmonic + $ripple_ratio) / $period}]]]
     } else {
         set supply $vddh
     }
     set lines [circuit $context "[dict get $context cell] $name" [dict get $values vddl] $supply $source $load]
     lappend lines {*}[control $name [dict get $settings step] $stop $measures {} [dict get $context vectors]]
-    return [dict create deck [join $lines \n]\n measures $measures stress 1]
+    return [dict create deck [join $lines \n]\n measures $measures stress 1 \
+        frequency [expr {$ripple ? ($harmonic + $ripple_ratio) / $period : 0}]]
+}
+
+# edges after 20 ns with VDDH held at nominal less or plus the ripple's amplitude, and
+# the output threshold at half of nominal VDDH, as in the ripple run
+proc frlevel::bench::pair_run {context level} {
+    variable ramp
+    variable load
+    variable period
+    variable ripple_share
+    set settings [dict get $context settings]
+    set values [dict get $context values]
+    set sign [expr {$level eq "low" ? -1 : 1}]
+    set vddh [expr {[dict get $values vddh] * (1 + $sign * $ripple_share)}]
+    set half [expr {$period / 2}]
+    set starts [list 1e-9 [expr {1e-9 + $half}] [expr {1e-9 + 2 * $half}] [expr {1e-9 + 3 * $half}]]
+    set measures [list \
+        [delay pair_${level}_hl [lindex $starts 1] fall $context] \
+        [delay pair_${level}_lh [lindex $starts 2] rise $context]]
+    set lines [circuit $context "[dict get $context cell] VDDH [number $vddh] V" [dict get $values vddl] \
+        [number $vddh] [pwl [dict get $context vin] $starts $ramp] $load]
+    lappend lines {*}[control pair_$level [dict get $settings step] [expr {[lindex $starts 3] + $half}] \
+        $measures {} [dict get $context vectors]]
+    return [dict create deck [join $lines \n]\n measures $measures stress 1 vddh $vddh]
 }
 
 # edges after 20 ns with VDDL low; on an up-converter A's rail is VDDL, on the
@@ -569,8 +639,8 @@ proc frlevel::bench::spreads {plan} {
     variable settle
     variable count
     set spreads {}
-    foreach name {ripple floor} {
-        if {[dict exists $plan $name]} {
+    foreach name [dict keys $plan] {
+        if {[ripple_run_name $name]} {
             foreach {edge letter} {rise r fall f} {
                 set members {}
                 for {set index $settle} {$index < $settle + $count} {incr index} {
@@ -709,9 +779,9 @@ proc frlevel::bench::figures {settings pins plan values} {
         dict set figures mismatch_history_pct [format %.3f $worst]
     }
 
-    # jitter under ripple and its floor
-    foreach name {ripple floor} {
-        if {![dict exists $plan $name]} {
+    # jitter under ripple at each frequency, and its floor
+    foreach name [dict keys $plan] {
+        if {![ripple_run_name $name]} {
             continue
         }
         set rises [collect $found ${name}_r $settle $count]
@@ -719,7 +789,7 @@ proc frlevel::bench::figures {settings pins plan values} {
         if {[llength $rises] != $count || [llength $falls] != $count} {
             continue
         }
-        set label [expr {$name eq "ripple" ? "jitter" : "floor"}]
+        set label [string map {ripple jitter} $name]
         set rise_pp [spread $rises]
         set fall_pp [spread $falls]
         set mean [expr {([mean $rises] + [mean $falls]) / 2}]
@@ -729,14 +799,15 @@ proc frlevel::bench::figures {settings pins plan values} {
             dict set figures jitter_floor_ps [ps [expr {max($rise_pp, $fall_pp)}]]
             continue
         }
-        dict set figures jitter_tplh_mean_ps [ps [mean $rises]]
-        dict set figures jitter_tphl_mean_ps [ps [mean $falls]]
-        dict set figures jitter_ps [ps [expr {max($rise_pp, $fall_pp)}]]
-        dict set figures jitter_pct [format %.3f [expr {max($rise_pp, $fall_pp) / $mean * 100}]]
+        dict set figures ${label}_tplh_mean_ps [ps [mean $rises]]
+        dict set figures ${label}_tphl_mean_ps [ps [mean $falls]]
+        dict set figures ${label}_ps [ps [expr {max($rise_pp, $fall_pp)}]]
+        dict set figures ${label}_pct [format %.3f [expr {max($rise_pp, $fall_pp) / $mean * 100}]]
         if {[dict exists $figures history_lh_ps]} {
             set total [expr {max($rise_pp + $history_lh, $fall_pp + $history_hl)}]
-            dict set figures jitter_total_ps [ps $total]
-            dict set figures jitter_total_pct [format %.3f [expr {$total / $mean * 100}]]
+            set suffix [string range $label [string length jitter] end]
+            dict set figures jitter_total${suffix}_ps [ps $total]
+            dict set figures jitter_total${suffix}_pct [format %.3f [expr {$total / $mean * 100}]]
         }
     }
 
@@ -751,6 +822,23 @@ proc frlevel::bench::figures {settings pins plan values} {
         set change [worst [list [expr {$rise / [dict get $found lh_20n] - 1}] \
             [expr {$fall / [dict get $found hl_20n] - 1}]]]
         dict set figures delay_change_vddl_low_pct [format %.3f [expr {abs($change) * 100}]]
+    }
+
+    # static pair: each edge's change between VDDH low and high, and its slope
+    if {[has $found pair_low_lh pair_low_hl pair_high_lh pair_high_hl]} {
+        set low [dict get $plan pair_low vddh]
+        set high [dict get $plan pair_high vddh]
+        dict set figures pair_vddh_low_v [format %.4f $low]
+        dict set figures pair_vddh_high_v [format %.4f $high]
+        foreach {edge key} {lh tplh hl tphl} {
+            dict set figures pair_${key}_low_ps [ps [dict get $found pair_low_$edge]]
+            dict set figures pair_${key}_high_ps [ps [dict get $found pair_high_$edge]]
+        }
+        foreach {edge side} {lh rise hl fall} {
+            set change [expr {[dict get $found pair_high_$edge] - [dict get $found pair_low_$edge]}]
+            dict set figures pair_${side}_ps [ps [expr {abs($change)}]]
+            dict set figures pair_${side}_slope_ps_per_v [format %.3f [expr {$change / ($high - $low) * 1e12}]]
+        }
     }
 
     # static current from the DC states, each supply's worst state
@@ -822,6 +910,11 @@ proc frlevel::bench::figures {settings pins plan values} {
         }
     }
     return $figures
+}
+
+# a ripple run at any frequency, or the floor
+proc frlevel::bench::ripple_run_name {name} {
+    return [regexp {^(ripple(_n\d+)?|floor)$} $name]
 }
 
 proc frlevel::bench::has {found args} {

@@ -68,7 +68,10 @@ proc frlevel::usage {} {
         "       frlevel liberty CORNER"
         "       frlevel verilog CELL"
         "       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"
-        "       frlevel bench CELL ?-corner CORNER? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-only RUN,...? ?-j JOBS?"} \n]
+        "       frlevel bench CELL ?-corner CORNER? ?-temp C? ?-ripple N,...? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-only RUN,...? ?-j JOBS?"
+        "       frlevel kit CELL"
+        "       frlevel sweep CELL ?-file SWEEP? ?-j JOBS? ?-sets SET,...? ?-benches BENCH,...? ?-only RUN,...? ?-kit BOOLEAN? ?-out FILE? ?-dir DIR?"
+        "       frlevel select CELL ?-table FILE? ?-adopt?"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -82,14 +85,14 @@ proc frlevel::main {argv} {
             }
             set action [list build [lindex $arguments 0]]
         }
-        liberty - verilog {
+        liberty - verilog - kit {
             if {[llength $arguments] != 1} {
                 puts stderr [usage]
                 return 2
             }
             set action [list $command [lindex $arguments 0]]
         }
-        size - bench {
+        size - bench - sweep - select {
             if {[llength $arguments] < 1} {
                 puts stderr [usage]
                 return 2

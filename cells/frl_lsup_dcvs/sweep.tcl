@@ -1,0 +1,3 @@
+# the cross-coupled load MP1 against its pull-down MN1, which set how tpLH moves with
+# VDDH, against the output PMOS MP3, which sets the balance of the edges
+grid base MP1 {0.6 0.8 1.0 1.2} MN1 {4 5 6} MP3 {0.9 1.1 1.4 1.8}

@@ -1,0 +1,1 @@
+grid base MP1 {0.8 1.2}

@@ -1,0 +1,1 @@
+grid base MP1 {0.6 1.2}

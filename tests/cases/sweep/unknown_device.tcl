@@ -1,0 +1,1 @@
+grid base MP9 {0.6}

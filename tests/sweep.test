@@ -1,0 +1,81 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+package require csv
+package require sha256
+
+
+proc sweep_rows {file} {
+    set lines [lmap line [split [frlevel::read_file $file] \n] {
+        expr {$line eq "" || [string index $line 0] eq "#" ? [continue] : $line}
+    }]
+    set header [csv::split [lindex $lines 0]]
+    return [lmap line [lrange $lines 1 end] {
+        set row {}
+        foreach column $header value [csv::split $line] {
+            dict set row $column $value
+        }
+        set row
+    }]
+}
+
+test sweep-grid {a grid gives every combination, joined devices taking one width, named by variant and number} -body {
+    set sweep [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep joined.tcl]]
+    lmap entry [dict get $sweep sets] {list [dict get $entry name] [dict get $entry widths]}
+} -result {{base-01 {MN1 5 MP1 0.3 MP2 0.3}} {base-02 {MN1 5 MP1 0.6 MP2 0.6}}}
+
+test sweep-committed {the set with the committed widths is found} -body {
+    frlevel::sweep::committed [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep two_sets.tcl]]
+} -result base-01
+
+test sweep-no-committed {a list without the committed widths fails} -body {
+    frlevel::sweep::committed [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep no_committed.tcl]]
+} -returnCodes error -match glob -result {*has no set with the committed sizes*}
+
+test sweep-unknown-device {a grid on a device the CDL does not have fails} -body {
+    frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep unknown_device.tcl]
+} -returnCodes error -match glob -result {*no device MP9*}
+
+test sweep-sized-cdl {a set's CDL changes the widths it names and nothing else} -body {
+    set cdl [frlevel::path cells frl_lsup_dcvs frl_lsup_dcvs.cdl]
+    set sized [frlevel::sweep::sized_cdl $cdl {MP1 1.2 MN3 1.6}]
+    set original [split [frlevel::read_file $cdl] \n]
+    set changed {}
+    foreach old $original new [split $sized \n] {
+        if {$old ne $new} {
+            lappend changed $new
+        }
+    }
+    set changed
+} -result {{MP1 H_N H VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1} {MN3 Y H_N VSS VSS sg13_hv_nmos w=1.6u l=0.6u ng=1 m=1}}
+
+# two sets of one cell at once: each row's checksum is that of its own tree's netlist,
+# which has the set's width of MP1; a third set, too narrow to draw, fails alone
+test sweep-parallel {two sets of one cell benched in parallel keep their own netlists} -body {
+    set folder [scratch]
+    set out [file join $folder two.csv]
+    set status [frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep two_sets.tcl] -kit 0 \
+        -benches tt -only states,pair_low -j 2 -dir $folder -out $out]
+    set result [list $status]
+    foreach row [sweep_rows $out] width {0.6 1.2} {
+        set netlist [file join $folder [dict get $row set] tree build extracted frl_lsup_dcvs.spice]
+        set text [frlevel::read_file $netlist]
+        lappend result [dict get $row status] \
+            [expr {[dict get $row checksum] eq [sha2::sha256 -hex -filename $netlist]}] \
+            [regexp " w=${width}u l=0.5u" $text] [expr {[dict get $row tt_static_vddl_na] > 0}]
+    }
+    set rows [sweep_rows $out]
+    lappend result [expr {[dict get [lindex $rows 0] checksum] ne [dict get [lindex $rows 1] checksum]}]
+} -result {0 ok 1 1 1 ok 1 1 1 1}
+
+test sweep-failed-set {a set whose build or extraction fails stays in the table with its message, and the sweep fails} -body {
+    set folder [scratch]
+    set out [file join $folder failing.csv]
+    set status [frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep failing_set.tcl] -kit 0 \
+        -benches tt -only states,pair_low -j 2 -dir $folder -out $out]
+    set rows [sweep_rows $out]
+    list $status [lmap row $rows {dict get $row status}] \
+        [string match {*failed: ?*} [dict get [lindex $rows 1] message]]
+} -result {1 {ok failed} 1}
+
+cleanupTests
