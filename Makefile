@@ -1,12 +1,14 @@
 CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn
+UPS := frl_lsup_dcvs frl_lsup_slc
 ARRAYS := frl_abut
 CORNERS := tt ss ff
 FRLEVEL := ./frlevel
 
 # for example CHARFLAGS="-j 2"; char runs as many ngspice processes as nproc by default
 CHARFLAGS :=
+SWEEPFLAGS :=
 
-.PHONY: all build extract char views onepoint update test check clean
+.PHONY: all build extract char views onepoint update test check sweeps plots clean
 
 all: views
 
@@ -42,6 +44,28 @@ test:
 
 check: test views onepoint
 	signoff run signoff/central.toml
+
+# the study: every width set of each up-converter, with the kit's level-up, then the rule;
+# hours of ngspice, so not part of check
+sweeps:
+	@for cell in $(UPS); do $(FRLEVEL) sweep $$cell $(SWEEPFLAGS) || exit 1; done
+	@for cell in $(UPS); do $(FRLEVEL) select $$cell; done
+
+# jitter against mismatch and energy per width set, and the edges and jitter of each
+# converter at tt
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	mkdir -p build/plots
+	@for cell in $(UPS); do \
+		rm -f build/plots/$${cell}_figures.csv; \
+		$(FRLEVEL) select $$cell -figures build/plots/$${cell}_figures.csv; \
+		test -f build/plots/$${cell}_figures.csv || exit 1; \
+		python3 python/plots.py front build/plots/$${cell}_figures.csv build/plots/$${cell}_front.png $$cell || exit 1; \
+	done
+	@for cell in $(CELLS); do \
+		python3 python/plots.py edges build/bench/$$cell/tt/ripple/ripple.raw \
+			build/plots/$${cell}_edges.png build/plots/$${cell}_jitter.png $$cell || exit 1; \
+	done
 
 clean:
 	rm -rf build

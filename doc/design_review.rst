@@ -81,7 +81,7 @@ Findings of the first review
      - A history bench reports the spread, which counts in the jitter figure. The ripple
        bench starts from a settled periodic state, and characterisation from the state
        that signoff's arcs check uses. A keeper that defines the high level of N1 and N2
-       was tried and not kept (``doc/sizing.rst``, frl_lsup_slc, The two weaknesses).
+       was tried and not kept (Earlier sizing runs, frl_lsup_slc, The two weaknesses).
      - ``./frlevel size frl_lsup_slc -history``: the spread of tpLH after 20 ns, 2 us
        and from the DC state is 266 ps at tt and 990 ps at ss_cold on the extracted
        netlist (commit 597d08c). Signoff's arcs check of frl_lsup_slc, which starts

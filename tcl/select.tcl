@@ -283,11 +283,13 @@ proc frlevel::select::rank {table gates} {
 proc frlevel::select {cell args} {
     set file [path results sweep $cell.csv]
     set adopt 0
+    set figures ""
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
         switch -- $word {
             -table { set file [file normalize [lindex $args [incr index]]] }
             -adopt { set adopt 1 }
+            -figures { set figures [file normalize [lindex $args [incr index]]] }
             default { fail $word "is no option of frlevel select" }
         }
     }
@@ -297,13 +299,15 @@ proc frlevel::select {cell args} {
     set ranking [select::rank $table [dict get $found gates]]
     set report [select::report $cell $table $found $ranking]
     puts $report
+    if {$figures ne ""} {
+        select::figures $figures $table $ranking
+    }
     if {[dict get $ranking tier] eq "none" || ![llength [dict get $ranking order]]} {
         return 1
     }
     if {!$adopt} {
         return 0
     }
-    set root [file join [file dirname [file dirname [file dirname $file]]] build sweep $cell]
     foreach name [dict get $ranking order] {
         set tree [path build sweep $cell $name tree]
         if {![file isdirectory $tree]} {
@@ -418,4 +422,31 @@ proc frlevel::select::adopt {cell tree} {
     foreach file [list $cell.cdl layout.tcl] {
         file copy -force [file join $tree cells $cell $file] [path cells $cell $file]
     }
+}
+
+# each set's figures as the rule sees them, for the plots of the front
+proc frlevel::select::figures {file table ranking} {
+    package require csv
+    set order [dict get $ranking order]
+    set lines [list "# written by frlevel select from [file tail [dict get $table file]]" \
+        [csv::join {set variant jitter_ps jitter_tt_ps jitter_ss_ps worst_mismatch_pct energy_fj gated rank}]]
+    foreach entry [dict get $ranking sets] {
+        set row [lindex [lmap row [dict get $table rows] {expr {[dict get $row set] eq [dict get $entry set] ? $row : [continue]}}] 0]
+        set gated [expr {[dict get $ranking tier] eq "all" ? ![llength [dict get $entry own]] && ![llength [dict get $entry chosen]]
+            : ![llength [dict get $entry own]]}]
+        set rank [lsearch $order [dict get $entry set]]
+        lappend lines [csv::join [list [dict get $entry set] [dict get $row variant] \
+            {*}[lmap key {jitter_ps jitter_tt_ps jitter_ss_ps worst_mismatch_pct energy_fj} {format %.3f [dict get $entry $key]}] \
+            $gated [expr {$rank < 0 ? "" : $rank + 1}]]]
+    }
+    foreach row [dict get $table rows] {
+        if {[dict get $row set] eq "kit"} {
+            set kit [derived $row]
+            lappend lines [csv::join [list kit kit \
+                {*}[lmap key {jitter_ps jitter_tt_ps jitter_ss_ps worst_mismatch_pct energy_fj} {format %.3f [dict get $kit $key]}] \
+                "" ""]]
+        }
+    }
+    file mkdir [file dirname $file]
+    write_file $file [join $lines \n]\n
 }

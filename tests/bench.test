@@ -141,6 +141,50 @@ test bench-fo4 {the kit inverter's FO4 delay is the mean of its edges, and each 
     pick [bench_figures [run_values]] fo4_ps tplh_fo4 tphl_fo4
 } -result {80.000 6.375 6.500}
 
+test bench-pair {static pair: each edge's change between VDDH low and high, as a magnitude and a signed slope} -body {
+    set plan [dict merge [full_plan] {pair_low {vddh 3.135} pair_high {vddh 3.465}}]
+    set values [run_values pair_low pair_low_lh 560e-12 pair_low pair_low_hl 550e-12 \
+        pair_high pair_high_lh 520e-12 pair_high pair_high_hl 552e-12]
+    pick [bench_figures $values $plan] pair_rise_ps pair_fall_ps pair_rise_slope_ps_per_v pair_fall_slope_ps_per_v
+} -result {40.000 2.000 -121.212 6.061}
+
+test bench-pair-fall-larger {the falling edge's change, when larger, is its own figure, and the rise's stays} -body {
+    set plan [dict merge [full_plan] {pair_low {vddh 3.135} pair_high {vddh 3.465}}]
+    set values [run_values pair_low pair_low_lh 520e-12 pair_low pair_low_hl 600e-12 \
+        pair_high pair_high_lh 521e-12 pair_high pair_high_hl 550e-12]
+    pick [bench_figures $values $plan] pair_rise_ps pair_fall_ps
+} -result {1.000 50.000}
+
+test bench-pair-missing {a pair whose high run measured nothing gives no pair figure} -body {
+    set plan [dict merge [full_plan] {pair_low {vddh 3.135} pair_high {vddh 3.465}}]
+    set values [run_values pair_low pair_low_lh 520e-12 pair_low pair_low_hl 600e-12]
+    pick [bench_figures $values $plan] pair_rise_ps pair_fall_ps
+} -result {missing missing}
+
+test bench-ripple-harmonic {a faster ripple gives figures of its own, and the 15.5 MHz figures stay} -body {
+    set plan [dict merge [full_plan] {ripple_n6 {}}]
+    set values [run_values]
+    set run {}
+    for {set index 4} {$index < 36} {incr index} {
+        dict set run ripple_n6_r$index [expr {500e-12 + $index * 1e-12}]
+        dict set run ripple_n6_f$index 520e-12
+    }
+    dict set values ripple_n6 $run
+    pick [bench_figures $values $plan] jitter_n6_rise_ps jitter_n6_fall_ps jitter_n6_ps jitter_total_n6_ps jitter_rise_ps
+} -result {31.000 0.000 31.000 61.000 0.000}
+
+test bench-ripple-option {-ripple takes whole numbers, sorted and once each} -body {
+    dict get [frlevel::bench::options {-ripple 24,0,6,6}] harmonics
+} -result {0 6 24}
+
+test bench-ripple-option-bad {-ripple refuses a number that is not whole} -body {
+    frlevel::bench::options {-ripple 0,6.5}
+} -returnCodes error -match glob -result {*takes whole numbers*}
+
+test bench-temp-option-bad {-temp refuses a word} -body {
+    frlevel::bench::options {-temp warm}
+} -returnCodes error -match glob -result {*takes a temperature*}
+
 test bench-ff {at a corner without history or ripple runs, those figures are absent and the rest stand} -body {
     set plan [full_plan]
     dict unset plan ripple
@@ -305,6 +349,32 @@ test bench-onepoint {load energy within 1% of C VDDH^2 / 2; static current and e
 } -cleanup {
     restore_pdk
 } -match glob -result {{load 1.00*} {low VDDL pass} {low VDDH pass} {high VDDL pass} {high VDDH pass} {energy pass}}
+
+# the static pair is the jitter figure's second simulation: at 15.5 MHz the ripple is slow
+# against the delays, so each edge's peak-to-peak is close to its change between VDDH
+# 3.135 and 3.465 V; 15% and 1 ps apart at most, which a factor of 2 or a swapped edge
+# exceeds (about 43.8 and 5 ps, rise and fall, on frl_lsup_dcvs)
+test bench-static-pair {the static pair within 15% and 1 ps of the ripple jitter, edge by edge} -body {
+    set folder [extracted_workspace]
+    lassign [run_frlevel $folder bench frl_lsup_dcvs -corner tt -only ripple,pair_low,pair_high -j 3] code output
+    if {$code} {
+        error $output
+    }
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    set rows {}
+    foreach edge {rise fall} {
+        set ripple [dict get $figures jitter_${edge}_ps]
+        set pair [dict get $figures pair_${edge}_ps]
+        set allowed [expr {0.15 * $ripple + 1}]
+        lappend rows [expr {abs($pair - $ripple) <= $allowed ? "$edge pass" : "$edge fail: ripple $ripple ps, pair $pair ps"}]
+    }
+    lappend rows [expr {[dict get $figures jitter_rise_ps] > 4 * [dict get $figures jitter_fall_ps] ? "rise larger" : "rise not larger"}]
+} -cleanup {
+    restore_pdk
+} -result {{rise pass} {fall pass} {rise larger}}
 
 test bench-fo4-ring {the FO4 delay within 2% of a ring's period over twice its five stages} -body {
     if {![info exists ::onepoint_figures]} {
