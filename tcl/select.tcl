@@ -409,12 +409,11 @@ proc frlevel::select::drc {tree cell} {
     if {[catch {json::json2dict [read_file $report]} answer]} {
         return "no report at $report"
     }
-    foreach check [dict get $answer checks] {
-        if {[dict get $check name] eq "drc"} {
-            return [expr {[dict get $check status] eq "pass" ? "" : "drc [dict get $check status]"}]
-        }
+    if {![dict exists $answer checks drc status]} {
+        return "the report has no drc check"
     }
-    return "the report has no drc check"
+    set status [dict get $answer checks drc status]
+    return [expr {$status eq "pass" ? "" : "drc $status"}]
 }
 
 # the set's CDL and recipe into the project

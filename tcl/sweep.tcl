@@ -198,6 +198,7 @@ proc frlevel::sweep {cell args} {
     set out [path results sweep $cell.csv]
     set root [path build sweep $cell]
     set kit 1
+    set keep 0
     set list ""
     for {set index 0} {$index < [llength $args]} {incr index} {
         set word [lindex $args $index]
@@ -218,6 +219,12 @@ proc frlevel::sweep {cell args} {
                 }
             }
             -kit { set kit [string is true -strict $value] }
+            -keep {
+                set keep [string is true -strict $value]
+                if {!$keep && ![string is false -strict $value]} {
+                    fail -keep "takes a boolean, not '$value'"
+                }
+            }
             -out { set out [file normalize $value] }
             -file { set list [file normalize $value] }
             -dir { set root [file normalize $value] }
@@ -240,9 +247,22 @@ proc frlevel::sweep {cell args} {
         lappend sets [dict create name kit variant kit widths {}]
     }
 
+    # rows of the table that this run does not make, kept where the set is unchanged
+    set kept {}
+    set earlier ""
+    if {$keep} {
+        if {![llength $names]} {
+            fail -keep "needs -sets, the sets to run again"
+        }
+        lassign [sweep::earlier $out $sweep $names] kept earlier
+    }
+
     # a tree, a script and a folder for each set
     set started [clock milliseconds]
-    file delete -force $root
+    set commit [sweep::run_name]
+    foreach entry $sets {
+        file delete -force [file join $root [dict get $entry name]]
+    }
     set scripts {}
     foreach entry $sets {
         set folder [file join $root [dict get $entry name]]
@@ -255,17 +275,19 @@ proc frlevel::sweep {cell args} {
 
     # one row a set
     set rows {}
-    set failures 0
     foreach entry $sets folder $scripts {
         set row [sweep::row $entry $folder $chosen_benches]
-        if {[dict get $row status] ne "ok"} {
-            incr failures
-        }
         dict set row committed [expr {[dict get $entry name] eq $committed}]
         lappend rows $row
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    sweep::write $out $sweep $rows $jobs $seconds
+    set rows [sweep::order $sweep [concat $kept $rows]]
+    set failures [llength [lmap row $rows {expr {[dict get $row status] eq "ok" ? [continue] : 1}}]]
+    set note "[llength $sets] sets at $commit on $jobs workers in [format %.0f $seconds] s"
+    if {[llength $kept]} {
+        append note "; [llength $kept] rows kept from $earlier"
+    }
+    sweep::write $out $sweep $rows $note
     puts "sweep of $cell: [llength $rows] rows, $failures failed, [format %.0f $seconds] s on $jobs workers; $out"
     return [expr {$failures ? 1 : 0}]
 }
@@ -390,7 +412,7 @@ proc frlevel::sweep::row {entry folder chosen} {
 }
 
 # the table: a comment line naming the run, then a header and one line a set
-proc frlevel::sweep::write {file sweep rows jobs seconds} {
+proc frlevel::sweep::write {file sweep rows note} {
     package require csv
     set widths {}
     foreach row $rows {
@@ -402,11 +424,18 @@ proc frlevel::sweep::write {file sweep rows jobs seconds} {
     }
     set columns [columns]
     set header [list set variant status committed checksum {*}$widths {*}$columns message]
-    set commit [run_name]
-    set lines [list "# written by frlevel sweep [dict get $sweep cell] from [file tail [dict get $sweep file]] at $commit,\
-        [llength $rows] sets on $jobs workers in [format %.0f $seconds] s; not edited by hand" \
+    foreach row $rows {
+        if {[dict exists $row header] && [dict get $row header] ne $header} {
+            fail $file "the kept rows have other columns than this run writes"
+        }
+    }
+    set lines [list "# written by frlevel sweep [dict get $sweep cell] from [file tail [dict get $sweep file]]: $note; not edited by hand" \
         [csv::join $header]]
     foreach row $rows {
+        if {[dict exists $row line]} {
+            lappend lines [dict get $row line]
+            continue
+        }
         set values [list [dict get $row set] [dict get $row variant] [dict get $row status] \
             [dict get $row committed] [dict get $row checksum]]
         foreach column $widths {
@@ -436,4 +465,64 @@ proc frlevel::sweep::run_name {} {
         return "an unknown commit"
     }
     return [expr {$changes eq "" ? "commit $commit" : "commit $commit with changes"}]
+}
+
+# the rows of an earlier table for the sets not run again, each as it was written; a set
+# whose variant or widths differ from the sweep file's is not kept
+proc frlevel::sweep::earlier {file sweep names} {
+    package require csv
+    if {![file readable $file]} {
+        fail $file "cannot be read, so no row can be kept"
+    }
+    set text [read_file $file]
+    set lines [split $text \n]
+    set comment [lindex $lines 0]
+    if {![regexp {^# written by frlevel sweep \S+ from \S+: (.*); not edited by hand$} $comment -> earlier]} {
+        fail $file "does not begin with the sweep's comment line"
+    }
+    set header [csv::split [lindex $lines 1]]
+    if {$header ne [list set variant status committed checksum {*}[lsearch -all -inline $header w_*] {*}[columns] message]} {
+        fail $file "has other columns than this sweep writes"
+    }
+    set defined [dict create]
+    foreach entry [dict get $sweep sets] {
+        dict set defined [dict get $entry name] $entry
+    }
+    dict set defined kit [dict create name kit variant kit widths {}]
+    set kept {}
+    foreach line [lrange $lines 2 end] {
+        if {$line eq ""} {
+            continue
+        }
+        set row [dict create]
+        foreach column $header value [csv::split $line] {
+            dict set row $column $value
+        }
+        set name [dict get $row set]
+        if {$name in $names || ![dict exists $defined $name]} {
+            continue
+        }
+        set entry [dict get $defined $name]
+        set same [expr {[dict get $row variant] eq [dict get $entry variant]}]
+        foreach column [lsearch -all -inline $header w_*] {
+            set device [string range $column 2 end]
+            set want [expr {[dict exists $entry widths $device] ? [dict get $entry widths $device] : ""}]
+            if {$want ne "" && ($want ne [dict get $row $column])} {
+                set same 0
+            }
+        }
+        if {$same} {
+            lappend kept [dict create set $name status [dict get $row status] line $line \
+                widths [dict get $entry widths] header $header]
+        }
+    }
+    return [list $kept $earlier]
+}
+
+# rows in the order of the sweep file, the kit's last
+proc frlevel::sweep::order {sweep rows} {
+    set order [concat [lmap entry [dict get $sweep sets] {dict get $entry name}] kit]
+    return [lsort -command [list apply {{order a b} {
+        expr {[lsearch $order [dict get $a set]] - [lsearch $order [dict get $b set]]}
+    }} $order] $rows]
 }

@@ -194,4 +194,11 @@ test select-missing-table {a table that is not there fails} -body {
     frlevel::select::table [file join [temporaryDirectory] none.csv]
 } -returnCodes error -match glob -result {*cannot be read}
 
+test select-drc-no-layout {signoff's drc on a tree without the cell's layout is no pass} -body {
+    set tree [scratch]
+    file mkdir [file join $tree signoff]
+    file copy [frlevel::path signoff frlevel.limits.toml] [file join $tree signoff]
+    expr {[frlevel::select::drc $tree frl_lsup_dcvs] ne ""}
+} -result 1
+
 cleanupTests

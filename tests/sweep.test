@@ -22,7 +22,7 @@ proc sweep_rows {file} {
 test sweep-grid {a grid gives every combination, joined devices taking one width, named by variant and number} -body {
     set sweep [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep joined.tcl]]
     lmap entry [dict get $sweep sets] {list [dict get $entry name] [dict get $entry widths]}
-} -result {{base-01 {MN1 5 MP1 0.3 MP2 0.3}} {base-02 {MN1 5 MP1 0.6 MP2 0.6}}}
+} -result {{base-01 {MN3 2.1 MP1 0.3 MP2 0.3}} {base-02 {MN3 2.1 MP1 0.45 MP2 0.45}}}
 
 test sweep-committed {the set with the committed widths is found} -body {
     frlevel::sweep::committed [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep two_sets.tcl]]
@@ -38,7 +38,7 @@ test sweep-unknown-device {a grid on a device the CDL does not have fails} -body
 
 test sweep-sized-cdl {a set's CDL changes the widths it names and nothing else} -body {
     set cdl [frlevel::path cells frl_lsup_dcvs frl_lsup_dcvs.cdl]
-    set sized [frlevel::sweep::sized_cdl $cdl {MP1 1.2 MN3 1.6}]
+    set sized [frlevel::sweep::sized_cdl $cdl {MP2 0.45 MN0 1.5}]
     set original [split [frlevel::read_file $cdl] \n]
     set changed {}
     foreach old $original new [split $sized \n] {
@@ -47,17 +47,17 @@ test sweep-sized-cdl {a set's CDL changes the widths it names and nothing else} 
         }
     }
     set changed
-} -result {{MP1 H_N H VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1} {MN3 Y H_N VSS VSS sg13_hv_nmos w=1.6u l=0.6u ng=1 m=1}}
+} -result {{MN0 A_N A VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1} {MP2 H H_N VDDH VDDH sg13_hv_pmos w=0.45u l=0.5u ng=1 m=1}}
 
 # two sets of one cell at once: each row's checksum is that of its own tree's netlist,
-# which has the set's width of MP1; a third set, too narrow to draw, fails alone
+# which has the set's width of MP2; a set too narrow to draw fails alone
 test sweep-parallel {two sets of one cell benched in parallel keep their own netlists} -body {
     set folder [scratch]
     set out [file join $folder two.csv]
     set status [frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep two_sets.tcl] -kit 0 \
         -benches tt -only states,pair_low -j 2 -dir $folder -out $out]
     set result [list $status]
-    foreach row [sweep_rows $out] width {0.6 1.2} {
+    foreach row [sweep_rows $out] width {0.3 0.45} {
         set netlist [file join $folder [dict get $row set] tree build extracted frl_lsup_dcvs.spice]
         set text [frlevel::read_file $netlist]
         lappend result [dict get $row status] \
@@ -77,5 +77,29 @@ test sweep-failed-set {a set whose build or extraction fails stays in the table 
     list $status [lmap row $rows {dict get $row status}] \
         [string match {*failed: ?*} [dict get [lindex $rows 1] message]]
 } -result {1 {ok failed} 1}
+
+# a set run again replaces its row; the other row is kept as it was written, unless the
+# sweep file now gives its set other widths
+test sweep-keep {-keep carries the rows of sets not run again, where their widths are unchanged} -body {
+    set folder [scratch]
+    set out [file join $folder keep.csv]
+    set list [file join $::cases sweep two_sets.tcl]
+    frlevel::sweep frl_lsup_dcvs -file $list -kit 0 -benches tt -only states,pair_low -j 2 -dir $folder -out $out
+    set first [split [frlevel::read_file $out] \n]
+    frlevel::sweep frl_lsup_dcvs -file $list -kit 0 -benches tt -only states,pair_low -sets base-02 -keep 1 \
+        -dir $folder -out $out
+    set second [split [frlevel::read_file $out] \n]
+    set changed [file join $::cases sweep two_sets_changed.tcl]
+    frlevel::sweep frl_lsup_dcvs -file $changed -kit 0 -benches tt -only states,pair_low -sets base-02 -keep 1 \
+        -dir $folder -out $out
+    set third [lmap row [sweep_rows $out] {dict get $row set}]
+    list [expr {[lindex $first 2] eq [lindex $second 2]}] [llength [sweep_rows $out]] \
+        [string match {*1 rows kept from 2 sets at *} [lindex $second 0]] $third
+} -result {1 1 1 base-02}
+
+test sweep-keep-needs-sets {-keep without -sets fails} -body {
+    frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep two_sets.tcl] -keep 1 -dir [scratch] \
+        -out [file join [scratch] none.csv]
+} -returnCodes error -match glob -result {*needs -sets*}
 
 cleanupTests

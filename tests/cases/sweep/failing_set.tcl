@@ -1,1 +1,1 @@
-grid base MP1 {0.6 0.05}
+grid base MP2 {0.3 0.05}

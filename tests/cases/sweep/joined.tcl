@@ -1,1 +1,1 @@
-grid base MN1 {5} MP1,MP2 {0.3 0.6}
+grid base MN3 {2.1} MP1,MP2 {0.3 0.45}

@@ -1,1 +1,1 @@
-grid base MP1 {0.8 1.2}
+grid base MP2 {0.45 0.6}
