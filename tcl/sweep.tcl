@@ -452,13 +452,15 @@ proc frlevel::sweep::write {file sweep rows note} {
     write_file $file [join $lines \n]\n
 }
 
-# the commit of the tree, with a mark where it has changes
+# the commit of the parts of the tree that a set copies, with a mark where they differ
+# from it
 proc frlevel::sweep::run_name {} {
+    variable tree
     set here [pwd]
     cd [path]
     set failed [catch {
         set commit [exec git rev-parse --short HEAD]
-        set changes [exec git status --porcelain --untracked-files=no]
+        set changes [exec git status --porcelain --untracked-files=no -- {*}$tree]
     }]
     cd $here
     if {$failed} {
