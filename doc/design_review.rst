@@ -203,6 +203,78 @@ and showed that the extracted netlists do not keep them.
        across a thin-oxide device once extracted, has a thick-oxide output PMOS, a worst
        mismatch of 3.5% and 1.560 V at ff.
 
+Findings after the split-control cell
+-------------------------------------
+
+The three central cells were extracted and run through a second bench with VDDH ripple,
+which is finding 14; findings 15 to 19 came from a reading of the study that it led to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Rivals sized for mismatch alone are compared on accidents of sizing. Under 5% VDDH
+       ripple at 15.5 MHz frl_lsup_dcvs showed 43.8/5.7 ps peak-to-peak at tt, frl_lsup_slc
+       498/432 ps and the kit's level-up 43.9/11.8 ps, and the DCVS's and the kit's tpLH
+       move with VDDH in opposite senses (-133 and +133 ps/V).
+     - serious
+     - Each topology is compared at its own least-jitter sizing, chosen by one rule from a
+       sweep of width sets on extracted netlists, and the static pair (VDDH 3.135 and
+       3.465 V, threshold held at 1.65 V) is the jitter figure's second simulation.
+     - ``frlevel sweep`` and its tables of both up-converters (Level-converter sizing,
+       section Study); the bench's ``pair_*`` figures at tt in every CI run, and the test
+       ``bench-static-pair``, which holds each edge's static change within 15% and 1 ps of
+       its ripple jitter on the extracted DCVS.
+   * - 15
+     - A fallback to the least-mismatch set, should no set reach 5%, drops jitter, stress
+       and static limits from the choice.
+     - serious
+     - With no set at 5%, the same choice is made among the gated sets within 2 points of
+       the least worst mismatch, and the miss is reported.
+     - ``select-no-set-at-target`` (sets at 7.00, 8.90 and 9.01% compete within 9.00%).
+   * - 16
+     - ``frlevel build`` and ``signoff extract`` write one file a cell name, so two
+       workers on one cell can bench each other's netlist with no error.
+     - serious
+     - Each set is built, extracted and benched in a copy of the project tree of its own,
+       and its row records the SHA-256 of the netlist benched, read before and after the
+       benches.
+     - ``sweep-parallel``: two sets of one cell at once, each row's checksum that of its
+       own tree's netlist, which carries its own width, and the two checksums differ.
+   * - 17
+     - The selection figure left out the history spread, which the split-control cell has
+       and a keeper variant would remove.
+     - serious
+     - A set's jitter is its ripple jitter plus history spread, edge by edge, with history
+       run at tt and at ss at -20 C and 125 C.
+     - ``select-history-counts``; the sweep tables' ``history_*`` columns at tt, ss and
+       ssm20.
+   * - 18
+     - The gate left out binding rows, including those against the kit's level-up, and the
+       sweep ran no DRC, so a set that breaks a keep-out could be adopted.
+     - serious
+     - The gate reads every binding ``[[spec]]`` row of ``signoff/central.toml`` that judges
+       the cell or ``$top``, at the sweep's benches, and compares mismatch, jitter and
+       energy at tt and ss with the kit's level-up, benched in the same sweep. Signoff's
+       drc runs on a set before it is adopted.
+     - ``select-binding-row``, ``select-versus-kit``, ``select-own-rows-only``,
+       ``select-drc-no-layout``; the rows at ff are not run in the sweep, which the
+       selection report lists.
+   * - 19
+     - One ripple frequency decided, and numerical scatter ranked the sets.
+     - serious
+     - A set's jitter is the worst over tt and ss and over ripple at 15.5, 165.5 and
+       615.5 MHz; jitters within the step-halving bound of 0.5 ps are tied, and the tie
+       goes to the lower energy.
+     - ``select-jitter-worst-frequency``, ``select-tie-first-cheaper``,
+       ``select-tie-second-cheaper``, ``select-tie-just-outside``.
+
 Cases from the second review
 ----------------------------
 

@@ -407,7 +407,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.84137;
+      value : 2.84161;
     }
     leakage_power () {
       when : "A";
@@ -417,7 +417,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 0.218816;
+      value : 0.218038;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0209271;
-      rise_capacitance : 0.0211284;
-      fall_capacitance : 0.0207258;
+      capacitance : 0.020926;
+      rise_capacitance : 0.021125;
+      fall_capacitance : 0.020727;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.709541, 0.777264, 0.876317, 1.19185, 1.60184, 2.11033", \
-            "0.719844, 0.787444, 0.886359, 1.20163, 1.61152, 2.11994", \
-            "0.736052, 0.803286, 0.901725, 1.21627, 1.62575, 2.13388", \
-            "0.769564, 0.836381, 0.934274, 1.2478, 1.65643, 2.16383", \
-            "0.876285, 0.942334, 1.03909, 1.34965, 1.75536, 2.26054", \
-            "1.05387, 1.11914, 1.21497, 1.52339, 1.92708, 2.43064" \
+            "0.683301, 0.751901, 0.852053, 1.16935, 1.57901, 2.0854", \
+            "0.693625, 0.76209, 0.862079, 1.1791, 1.58865, 2.09499", \
+            "0.709855, 0.777967, 0.877452, 1.19358, 1.60266, 2.10874", \
+            "0.743509, 0.811189, 0.910058, 1.22478, 1.63281, 2.13837", \
+            "0.85007, 0.916698, 1.01409, 1.32529, 1.7307, 2.2351", \
+            "1.02451, 1.09046, 1.18708, 1.49647, 1.90022, 2.40356" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.12401, 1.1441, 1.17319, 1.2611, 1.35582, 1.4539", \
-            "1.11534, 1.13541, 1.16448, 1.25238, 1.34708, 1.44515", \
-            "1.11197, 1.13199, 1.16103, 1.24888, 1.34353, 1.44158", \
-            "1.11368, 1.13365, 1.16264, 1.2504, 1.34499, 1.44302", \
-            "1.11803, 1.13808, 1.16716, 1.25512, 1.34987, 1.448", \
-            "1.10375, 1.12374, 1.15281, 1.24091, 1.33584, 1.43414" \
+            "1.12156, 1.14316, 1.17449, 1.26963, 1.37326, 1.48262", \
+            "1.11266, 1.13426, 1.16559, 1.2607, 1.36432, 1.47363", \
+            "1.10934, 1.13086, 1.16213, 1.25723, 1.36079, 1.47008", \
+            "1.11124, 1.13272, 1.16393, 1.25892, 1.36243, 1.4717", \
+            "1.11429, 1.13588, 1.16724, 1.26247, 1.36619, 1.47558", \
+            "1.09879, 1.12031, 1.15157, 1.24684, 1.35068, 1.46021" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.503368, 0.569067, 0.672955, 1.07506, 1.67179, 2.47977", \
-            "0.502755, 0.568405, 0.672219, 1.07439, 1.67136, 2.47959", \
-            "0.500814, 0.566388, 0.670117, 1.0724, 1.67013, 2.479", \
-            "0.498778, 0.564155, 0.667718, 1.07025, 1.66896, 2.47848", \
-            "0.49679, 0.56207, 0.66587, 1.06984, 1.66992, 2.4796", \
-            "0.50119, 0.56691, 0.67106, 1.07465, 1.67402, 2.4824" \
+            "0.497973, 0.563909, 0.667686, 1.0694, 1.66673, 2.47538", \
+            "0.497296, 0.563208, 0.666913, 1.06874, 1.66628, 2.47519", \
+            "0.495398, 0.561085, 0.664663, 1.06678, 1.66509, 2.47459", \
+            "0.493375, 0.558804, 0.662304, 1.06493, 1.6642, 2.47415", \
+            "0.49254, 0.55837, 0.66236, 1.06632, 1.66625, 2.47561", \
+            "0.49765, 0.5638, 0.66798, 1.07121, 1.67019, 2.4781" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.22809, 0.24322, 0.26543, 0.33716, 0.42355, 0.52351", \
-            "0.2282, 0.24323, 0.26538, 0.33725, 0.42358, 0.52361", \
-            "0.22823, 0.24314, 0.26533, 0.33715, 0.4236, 0.5236", \
-            "0.22828, 0.24314, 0.26531, 0.33718, 0.42363, 0.52368", \
-            "0.22831, 0.24316, 0.26541, 0.3373, 0.42367, 0.52378", \
-            "0.22829, 0.24316, 0.26535, 0.3373, 0.42387, 0.52386" \
+            "0.23121, 0.24816, 0.27336, 0.3556, 0.45735, 0.57867", \
+            "0.23101, 0.24801, 0.27323, 0.35568, 0.45745, 0.57875", \
+            "0.23129, 0.24821, 0.27341, 0.3557, 0.45738, 0.57869", \
+            "0.23129, 0.2482, 0.27339, 0.35571, 0.45744, 0.57875", \
+            "0.23098, 0.248, 0.27326, 0.35577, 0.4576, 0.57892", \
+            "0.23117, 0.24804, 0.27336, 0.3559, 0.45773, 0.57904" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0130054, -0.0130061, -0.013006, -0.013003, -0.0130014, -0.0130036", \
-            "-0.0134258, -0.0134246, -0.0134231, -0.0134212, -0.0134213, -0.0134244", \
-            "-0.0132142, -0.0132141, -0.0132154, -0.0132189, -0.0132208, -0.0132245", \
-            "-0.012429, -0.0124275, -0.0124267, -0.0124277, -0.0124295, -0.0124333", \
-            "-0.00860356, -0.0086032, -0.00860254, -0.00860192, -0.0086031, -0.00860697", \
-            "-0.000737837, -0.000738405, -0.000739078, -0.000739796, -0.000740742, -0.000744247" \
+            "-0.0130052, -0.0130044, -0.0130034, -0.0130011, -0.0130005, -0.013003", \
+            "-0.0134249, -0.013425, -0.0134248, -0.0134232, -0.0134227, -0.0134253", \
+            "-0.013217, -0.0132161, -0.0132158, -0.0132177, -0.0132197, -0.0132236", \
+            "-0.0124318, -0.01243, -0.0124282, -0.012427, -0.0124283, -0.0124321", \
+            "-0.00860117, -0.00860213, -0.00860306, -0.0086034, -0.00860401, -0.00860737", \
+            "-0.000737673, -0.000737531, -0.000737582, -0.000738141, -0.000739478, -0.000743245" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0395816, 0.0395828, 0.0395839, 0.0395857, 0.0395865, 0.0395869", \
-            "0.0393776, 0.0393786, 0.0393794, 0.0393805, 0.039381, 0.0393813", \
-            "0.0399163, 0.0399176, 0.0399189, 0.0399215, 0.039923, 0.0399238", \
-            "0.0411466, 0.041147, 0.0411475, 0.0411487, 0.0411494, 0.0411498", \
-            "0.0457441, 0.045744, 0.0457441, 0.045744, 0.0457443, 0.0457435", \
-            "0.0543619, 0.0543619, 0.0543618, 0.0543617, 0.0543617, 0.0543617" \
+            "0.0395815, 0.0395826, 0.0395836, 0.0395853, 0.0395861, 0.0395865", \
+            "0.0393774, 0.0393784, 0.0393792, 0.0393803, 0.0393809, 0.039381", \
+            "0.0399159, 0.0399172, 0.0399186, 0.0399213, 0.0399226, 0.0399234", \
+            "0.0411463, 0.0411467, 0.0411473, 0.0411485, 0.041149, 0.0411496", \
+            "0.0457437, 0.0457437, 0.0457439, 0.0457439, 0.045744, 0.0457432", \
+            "0.0543617, 0.0543617, 0.0543615, 0.0543614, 0.0543614, 0.0543617" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.498863, 0.503453, 0.508954, 0.520956, 0.530816, 0.539536", \
-            "0.498222, 0.50278, 0.508241, 0.520171, 0.529999, 0.538704", \
-            "0.49666, 0.501167, 0.50657, 0.518404, 0.528131, 0.536742", \
-            "0.494572, 0.499003, 0.504317, 0.515898, 0.525262, 0.533527", \
-            "0.497819, 0.502042, 0.50701, 0.51732, 0.525146, 0.532156", \
-            "0.518134, 0.522011, 0.526543, 0.53568, 0.542354, 0.548384" \
+            "0.49122, 0.496019, 0.501768, 0.514285, 0.523883, 0.53141", \
+            "0.490543, 0.495324, 0.501059, 0.513518, 0.523055, 0.530546", \
+            "0.488992, 0.4937, 0.499338, 0.511567, 0.520927, 0.528332", \
+            "0.487012, 0.491641, 0.497164, 0.508954, 0.517835, 0.524984", \
+            "0.491198, 0.495497, 0.500522, 0.510754, 0.51827, 0.524743", \
+            "0.512662, 0.516636, 0.521244, 0.530392, 0.536929, 0.542732" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.499738, 0.498906, 0.497952, 0.496465, 0.495508, 0.494039", \
-            "0.492952, 0.492109, 0.491152, 0.489654, 0.488632, 0.487112", \
-            "0.487436, 0.486587, 0.485618, 0.484096, 0.483034, 0.481475", \
-            "0.483566, 0.482688, 0.481694, 0.480118, 0.478998, 0.477403", \
-            "0.47858, 0.477731, 0.476773, 0.475254, 0.474138, 0.472543", \
-            "0.469098, 0.468234, 0.467258, 0.465707, 0.464548, 0.462956" \
+            "0.471895, 0.471218, 0.470513, 0.469692, 0.469087, 0.467806", \
+            "0.46494, 0.46426, 0.46355, 0.462715, 0.462042, 0.460703", \
+            "0.45936, 0.458669, 0.457952, 0.457096, 0.456383, 0.455", \
+            "0.455508, 0.454792, 0.45405, 0.453139, 0.452365, 0.45095", \
+            "0.449982, 0.449298, 0.448603, 0.447768, 0.447008, 0.445601", \
+            "0.439931, 0.439218, 0.438491, 0.437591, 0.436759, 0.435341" \
           );
         }
       }

@@ -398,7 +398,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 969.268;
+    cell_leakage_power : 965.041;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -417,7 +417,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 239.682;
+      value : 231.229;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0193615;
-      rise_capacitance : 0.0195068;
-      fall_capacitance : 0.0192161;
+      capacitance : 0.0193649;
+      rise_capacitance : 0.0195066;
+      fall_capacitance : 0.0192233;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "2.46313, 2.65047, 2.92348, 3.77603, 4.86453, 6.20428", \
-            "2.47571, 2.66291, 2.93575, 3.78806, 4.8765, 6.21622", \
-            "2.49432, 2.681, 2.95315, 3.8044, 4.89251, 6.23204", \
-            "2.53133, 2.71697, 2.98776, 3.83684, 4.92422, 6.26331", \
-            "2.64958, 2.83377, 3.10265, 3.94868, 5.03486, 6.37297", \
-            "2.85397, 3.03717, 3.30473, 4.1486, 5.23355, 6.57015" \
+            "2.35664, 2.54658, 2.82272, 3.68064, 4.77107, 6.10966", \
+            "2.36923, 2.55904, 2.83502, 3.69269, 4.7831, 6.12166", \
+            "2.38791, 2.57718, 2.85245, 3.70904, 4.79911, 6.13748", \
+            "2.42504, 2.61324, 2.8871, 3.74146, 4.83077, 6.1687", \
+            "2.54357, 2.73029, 3.00218, 3.85328, 4.94112, 6.27799", \
+            "2.74859, 2.93429, 3.20481, 4.05339, 5.13925, 6.47425" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "3.44987, 3.50486, 3.58368, 3.81701, 4.06341, 4.31598", \
-            "3.44733, 3.50237, 3.58124, 3.81468, 4.06112, 4.3137", \
-            "3.4465, 3.50156, 3.58048, 3.814, 4.06048, 4.31307", \
-            "3.45113, 3.50619, 3.5851, 3.81866, 4.06515, 4.31775", \
-            "3.47212, 3.52708, 3.60588, 3.8393, 4.08573, 4.33828", \
-            "3.5082, 3.56309, 3.64181, 3.87504, 4.12137, 4.37387" \
+            "3.43956, 3.49816, 3.58216, 3.83235, 4.10075, 4.38137", \
+            "3.43614, 3.49477, 3.57885, 3.82915, 4.09759, 4.37821", \
+            "3.43431, 3.49298, 3.57711, 3.8275, 4.09596, 4.37659", \
+            "3.43804, 3.4967, 3.58082, 3.83124, 4.09971, 4.38033", \
+            "3.45873, 3.51729, 3.60128, 3.85155, 4.11996, 4.40053", \
+            "3.49506, 3.55355, 3.63749, 3.88759, 4.15588, 4.43641" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.47351, 1.63802, 1.89511, 2.91154, 4.43057, 6.47409", \
-            "1.47273, 1.63717, 1.89427, 2.91081, 4.43001, 6.47378", \
-            "1.46989, 1.63403, 1.89091, 2.90767, 4.42786, 6.47261", \
-            "1.46424, 1.62783, 1.88433, 2.90142, 4.42358, 6.47029", \
-            "1.45653, 1.61931, 1.8753, 2.89271, 4.41763, 6.46719", \
-            "1.45131, 1.61353, 1.8692, 2.88681, 4.41383, 6.46549" \
+            "1.45825, 1.62374, 1.88088, 2.8961, 4.41516, 6.45986", \
+            "1.45751, 1.6229, 1.87999, 2.89536, 4.41459, 6.45953", \
+            "1.45465, 1.61976, 1.87666, 2.89221, 4.41244, 6.45833", \
+            "1.44905, 1.61354, 1.87006, 2.88591, 4.40814, 6.45599", \
+            "1.44139, 1.60503, 1.86095, 2.8772, 4.40238, 6.453", \
+            "1.43624, 1.5993, 1.85485, 2.87156, 4.39917, 6.45177" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.62155, 0.66065, 0.71805, 0.90072, 1.12013, 1.3751", \
-            "0.62151, 0.66061, 0.71805, 0.90076, 1.12017, 1.37514", \
-            "0.62154, 0.66057, 0.71803, 0.90078, 1.12024, 1.3752", \
-            "0.62152, 0.66061, 0.71805, 0.90077, 1.12025, 1.37525", \
-            "0.6216, 0.66067, 0.71801, 0.90076, 1.12035, 1.37539", \
-            "0.62157, 0.66061, 0.71799, 0.90083, 1.12043, 1.37546" \
+            "0.62854, 0.67226, 0.73699, 0.94666, 1.20598, 1.51504", \
+            "0.62853, 0.67224, 0.73698, 0.94669, 1.20602, 1.51509", \
+            "0.62844, 0.67233, 0.73694, 0.94671, 1.20606, 1.51513", \
+            "0.62849, 0.6723, 0.73692, 0.94671, 1.20611, 1.51521", \
+            "0.62854, 0.67227, 0.737, 0.94671, 1.20618, 1.51532", \
+            "0.62845, 0.67233, 0.73696, 0.94678, 1.20622, 1.5154" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00792399, -0.00792319, -0.00792221, -0.00792062, -0.00792094, -0.00792273", \
-            "-0.00825814, -0.00825773, -0.0082572, -0.00825618, -0.00825661, -0.0082584", \
-            "-0.00848822, -0.00848813, -0.00848799, -0.00848775, -0.00848851, -0.00849043", \
-            "-0.00861705, -0.00861707, -0.00861708, -0.0086173, -0.00861841, -0.00862052", \
-            "-0.00837303, -0.00837302, -0.00837302, -0.00837323, -0.00837441, -0.00837661", \
-            "-0.00754107, -0.00754107, -0.00754107, -0.0075413, -0.00754249, -0.00754469" \
+            "-0.00792435, -0.00792338, -0.0079223, -0.00792067, -0.00792102, -0.00792283", \
+            "-0.00825882, -0.00825829, -0.00825762, -0.00825643, -0.00825682, -0.0082586", \
+            "-0.00848878, -0.00848864, -0.00848843, -0.008488, -0.00848868, -0.00849057", \
+            "-0.00861732, -0.00861734, -0.00861735, -0.00861752, -0.00861856, -0.00862064", \
+            "-0.00837312, -0.00837311, -0.00837311, -0.00837332, -0.00837449, -0.00837667", \
+            "-0.00754111, -0.00754111, -0.00754111, -0.00754133, -0.00754251, -0.0075447" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0254017, 0.0254024, 0.0254031, 0.0254042, 0.0254048, 0.025405", \
-            "0.0250431, 0.0250435, 0.025044, 0.0250457, 0.025046, 0.0250463", \
-            "0.0249576, 0.0249581, 0.0249579, 0.024959, 0.0249595, 0.0249598", \
-            "0.0249489, 0.0249493, 0.0249497, 0.0249507, 0.0249512, 0.0249516", \
-            "0.0252289, 0.0252289, 0.0252291, 0.0252295, 0.0252298, 0.0252299", \
-            "0.0261137, 0.0261137, 0.0261137, 0.0261138, 0.026114, 0.0261141" \
+            "0.0254012, 0.025402, 0.0254026, 0.0254038, 0.0254044, 0.0254047", \
+            "0.0250427, 0.0250432, 0.0250436, 0.0250452, 0.0250457, 0.0250458", \
+            "0.0249573, 0.0249569, 0.0249575, 0.0249586, 0.024959, 0.0249594", \
+            "0.0249484, 0.0249488, 0.0249493, 0.0249504, 0.0249509, 0.0249512", \
+            "0.0252285, 0.0252285, 0.0252286, 0.0252292, 0.0252294, 0.0252296", \
+            "0.0261134, 0.0261134, 0.0261134, 0.0261135, 0.0261136, 0.0261138" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.398791, 0.401995, 0.405739, 0.413332, 0.419035, 0.423997", \
-            "0.398602, 0.4018, 0.405541, 0.413128, 0.418825, 0.42379", \
-            "0.397804, 0.400987, 0.404704, 0.412264, 0.417949, 0.422908", \
-            "0.396328, 0.399475, 0.40315, 0.410638, 0.41629, 0.421234", \
-            "0.39427, 0.397366, 0.400978, 0.408358, 0.413938, 0.418807", \
-            "0.393067, 0.396124, 0.399694, 0.406987, 0.412462, 0.417154" \
+            "0.391213, 0.394576, 0.398494, 0.406426, 0.412282, 0.417007", \
+            "0.391027, 0.394384, 0.398299, 0.406228, 0.412081, 0.416812", \
+            "0.390226, 0.393565, 0.397459, 0.405361, 0.411202, 0.41593", \
+            "0.38875, 0.392053, 0.395902, 0.403732, 0.40954, 0.41425", \
+            "0.386713, 0.389962, 0.393745, 0.401452, 0.407149, 0.411769", \
+            "0.385606, 0.388816, 0.392551, 0.400126, 0.405613, 0.410005" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.349635, 0.34944, 0.349278, 0.34935, 0.349512, 0.349152", \
-            "0.348546, 0.348354, 0.348195, 0.348273, 0.348435, 0.348066", \
-            "0.346848, 0.346659, 0.346506, 0.34659, 0.346746, 0.346368", \
-            "0.3444, 0.344208, 0.344058, 0.344145, 0.344289, 0.343896", \
-            "0.341004, 0.340803, 0.340638, 0.340704, 0.340821, 0.340401", \
-            "0.339189, 0.338982, 0.338811, 0.33885, 0.338943, 0.338502" \
+            "0.334029, 0.333903, 0.333837, 0.334098, 0.334359, 0.33405", \
+            "0.332835, 0.332715, 0.332655, 0.332919, 0.333177, 0.332859", \
+            "0.331014, 0.330897, 0.33084, 0.331113, 0.331365, 0.331035", \
+            "0.328443, 0.328326, 0.328269, 0.328542, 0.328782, 0.328437", \
+            "0.324963, 0.324834, 0.324765, 0.325017, 0.32523, 0.324855", \
+            "0.32313, 0.322995, 0.322917, 0.323148, 0.323334, 0.322941" \
           );
         }
       }

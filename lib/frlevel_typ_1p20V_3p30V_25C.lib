@@ -398,7 +398,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 103.22;
+    cell_leakage_power : 103.195;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -417,7 +417,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.52738;
+      value : 1.47832;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0200527;
-      rise_capacitance : 0.0201631;
-      fall_capacitance : 0.0199423;
+      capacitance : 0.0200543;
+      rise_capacitance : 0.0201629;
+      fall_capacitance : 0.0199458;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.31709, 1.43128, 1.59706, 2.11634, 2.787, 3.61681", \
-            "1.32839, 1.44234, 1.60779, 2.12658, 2.7971, 3.62682", \
-            "1.34592, 1.4593, 1.624, 2.14165, 2.81173, 3.64119", \
-            "1.38189, 1.49444, 1.65805, 2.174, 2.84333, 3.67225", \
-            "1.49648, 1.6081, 1.77044, 2.28425, 2.95191, 3.77909", \
-            "1.69766, 1.80846, 1.9696, 2.48019, 3.14445, 3.96871" \
+            "1.26791, 1.38364, 1.55127, 2.07362, 2.74457, 3.57208", \
+            "1.27923, 1.39472, 1.56202, 2.08387, 2.7547, 3.58213", \
+            "1.29682, 1.41172, 1.57825, 2.0989, 2.76925, 3.59644", \
+            "1.3329, 1.44696, 1.61235, 2.13115, 2.80063, 3.62732", \
+            "1.44799, 1.56105, 1.72508, 2.24101, 2.90815, 3.73331", \
+            "1.65028, 1.76217, 1.9245, 2.43625, 3.10001, 3.92319" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "1.98633, 2.01858, 2.06498, 2.20337, 2.35053, 2.50214", \
-            "1.97877, 2.01105, 2.0575, 2.19597, 2.34315, 2.49477", \
-            "1.97466, 2.00693, 2.05335, 2.19182, 2.33902, 2.49063", \
-            "1.97591, 2.00811, 2.05447, 2.19287, 2.34003, 2.49164", \
-            "1.99248, 2.02461, 2.07088, 2.20911, 2.35617, 2.50774", \
-            "2.01314, 2.04527, 2.09157, 2.22981, 2.37685, 2.52841" \
+            "1.98101, 2.01556, 2.06528, 2.21424, 2.37499, 2.54393", \
+            "1.97256, 2.00714, 2.0569, 2.20593, 2.36669, 2.53564", \
+            "1.96788, 2.0024, 2.05214, 2.20118, 2.36194, 2.53088", \
+            "1.96899, 2.00346, 2.05314, 2.2021, 2.36282, 2.53176", \
+            "1.98583, 2.02023, 2.06983, 2.21862, 2.37924, 2.54813", \
+            "2.00587, 2.04032, 2.08994, 2.23876, 2.39941, 2.5683" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.87153, 0.97324, 1.13345, 1.76748, 2.71942, 4.01011", \
-            "0.87025, 0.97179, 1.13198, 1.7661, 2.71845, 4.00959", \
-            "0.86743, 0.96868, 1.12858, 1.76292, 2.71641, 4.0085", \
-            "0.86327, 0.96406, 1.1237, 1.75826, 2.71337, 4.00696", \
-            "0.85861, 0.95884, 1.11825, 1.75316, 2.71053, 4.00591", \
-            "0.85586, 0.95611, 1.1157, 1.75216, 2.71144, 4.00728" \
+            "0.862992, 0.9651, 1.12513, 1.75829, 2.71069, 4.00228", \
+            "0.861703, 0.96368, 1.12364, 1.7569, 2.70973, 4.00174", \
+            "0.85888, 0.96051, 1.12023, 1.7537, 2.70763, 4.00063", \
+            "0.85475, 0.95591, 1.11532, 1.7491, 2.70473, 3.99911", \
+            "0.85011, 0.95076, 1.10999, 1.74462, 2.70263, 3.99841", \
+            "0.84872, 0.9498, 1.1097, 1.74613, 2.70517, 4.00044" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.36345, 0.38665, 0.42104, 0.5309, 0.66291, 0.81647", \
-            "0.36334, 0.38667, 0.42098, 0.5309, 0.66299, 0.81657", \
-            "0.36343, 0.38669, 0.42108, 0.53086, 0.66297, 0.81659", \
-            "0.36339, 0.38672, 0.42109, 0.53081, 0.66302, 0.81665", \
-            "0.36339, 0.38673, 0.42107, 0.53086, 0.66312, 0.81674", \
-            "0.36335, 0.38669, 0.421, 0.53095, 0.66318, 0.81682" \
+            "0.36791, 0.39407, 0.43286, 0.55876, 0.71489, 0.90122", \
+            "0.3679, 0.39401, 0.43288, 0.55886, 0.71489, 0.90134", \
+            "0.36777, 0.39407, 0.43278, 0.55887, 0.71497, 0.90137", \
+            "0.36779, 0.39405, 0.4328, 0.5589, 0.715, 0.90146", \
+            "0.36781, 0.39405, 0.43284, 0.55892, 0.71502, 0.90153", \
+            "0.36791, 0.39398, 0.43289, 0.55889, 0.7151, 0.90157" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0101937, -0.010193, -0.0101919, -0.0101894, -0.010189, -0.010191", \
-            "-0.0107073, -0.0107067, -0.010706, -0.0107043, -0.0107042, -0.0107062", \
-            "-0.0109017, -0.0109018, -0.010902, -0.010902, -0.0109029, -0.0109055", \
-            "-0.0108289, -0.0108291, -0.0108294, -0.0108298, -0.010831, -0.0108339", \
-            "-0.00983306, -0.00983308, -0.00983307, -0.00983319, -0.00983436, -0.00983721", \
-            "-0.00751777, -0.00751778, -0.00751783, -0.00751797, -0.00751908, -0.00752187" \
+            "-0.0101951, -0.010194, -0.0101926, -0.0101899, -0.0101894, -0.0101914", \
+            "-0.0107082, -0.0107075, -0.0107066, -0.0107045, -0.0107042, -0.0107063", \
+            "-0.0109023, -0.0109024, -0.0109024, -0.0109023, -0.0109031, -0.0109056", \
+            "-0.0108288, -0.0108291, -0.0108293, -0.0108297, -0.0108309, -0.0108338", \
+            "-0.00983307, -0.00983306, -0.00983303, -0.00983322, -0.00983442, -0.00983724", \
+            "-0.00751772, -0.00751776, -0.00751779, -0.00751786, -0.00751897, -0.00752176" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0317489, 0.0317496, 0.0317502, 0.0317513, 0.0317517, 0.031752", \
-            "0.0314078, 0.0314082, 0.0314087, 0.0314097, 0.0314099, 0.0314102", \
-            "0.0316544, 0.0316551, 0.0316559, 0.0316574, 0.0316581, 0.0316584", \
-            "0.0317305, 0.0317309, 0.0317311, 0.031732, 0.0317326, 0.0317327", \
-            "0.0329877, 0.0329877, 0.0329877, 0.0329883, 0.0329886, 0.0329886", \
-            "0.0356517, 0.0356517, 0.0356517, 0.0356516, 0.0356518, 0.0356518" \
+            "0.0317487, 0.0317494, 0.0317499, 0.031751, 0.0317513, 0.0317516", \
+            "0.0314074, 0.031408, 0.0314085, 0.0314093, 0.0314096, 0.0314098", \
+            "0.0316541, 0.0316548, 0.0316556, 0.031657, 0.0316577, 0.0316581", \
+            "0.0317303, 0.0317305, 0.0317309, 0.0317317, 0.0317322, 0.0317325", \
+            "0.0329875, 0.0329875, 0.0329877, 0.032988, 0.0329882, 0.0329883", \
+            "0.0356514, 0.0356513, 0.0356513, 0.0356513, 0.0356514, 0.0356516" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.46564, 0.469828, 0.474735, 0.484895, 0.492776, 0.499636", \
-            "0.464854, 0.469022, 0.473903, 0.484024, 0.491888, 0.498742", \
-            "0.463366, 0.467478, 0.472299, 0.482311, 0.490116, 0.496934", \
-            "0.461195, 0.465237, 0.469976, 0.47983, 0.487519, 0.494238", \
-            "0.45899, 0.46295, 0.467593, 0.477206, 0.484539, 0.490832", \
-            "0.461439, 0.465303, 0.469781, 0.478738, 0.485182, 0.490647" \
+            "0.458179, 0.462558, 0.467679, 0.478256, 0.48609, 0.492231", \
+            "0.457387, 0.461739, 0.466841, 0.477381, 0.485209, 0.491344", \
+            "0.455895, 0.460195, 0.465227, 0.475655, 0.48342, 0.489525", \
+            "0.453737, 0.457964, 0.462911, 0.473147, 0.480764, 0.486783", \
+            "0.451727, 0.455862, 0.46069, 0.470504, 0.477579, 0.483219", \
+            "0.455159, 0.459106, 0.463637, 0.472497, 0.478665, 0.483724" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.427254, 0.426977, 0.426749, 0.426845, 0.427053, 0.426584", \
-            "0.423769, 0.423496, 0.423274, 0.423377, 0.423571, 0.423083", \
-            "0.41978, 0.419503, 0.419285, 0.41939, 0.419569, 0.419057", \
-            "0.416014, 0.415724, 0.415493, 0.415576, 0.415724, 0.415186", \
-            "0.412384, 0.412081, 0.411827, 0.411866, 0.411969, 0.411394", \
-            "0.410299, 0.409999, 0.409744, 0.409774, 0.40985, 0.409253" \
+            "0.407128, 0.406956, 0.40687, 0.407236, 0.40757, 0.407164", \
+            "0.403412, 0.403243, 0.403164, 0.403537, 0.403854, 0.403425", \
+            "0.399247, 0.399079, 0.399, 0.399376, 0.399676, 0.399221", \
+            "0.395403, 0.395221, 0.395129, 0.395485, 0.395752, 0.395271", \
+            "0.391766, 0.391568, 0.391459, 0.391773, 0.391994, 0.391476", \
+            "0.389522, 0.389327, 0.389218, 0.389529, 0.389727, 0.389189" \
           );
         }
       }

@@ -308,7 +308,7 @@ proc frlevel::sweep::prepare {sweep entry folder} {
     }
     set variant [dict get $sweep variants [dict get $entry variant]]
     set cdl [sized_cdl [dict get $variant cdl] [dict get $entry widths]]
-    write_file [file join $copy cells $cell $cell.cdl] $cdl\n
+    write_file [file join $copy cells $cell $cell.cdl] [string trimright $cdl \n]\n
     file copy -force [dict get $variant layout] [file join $copy cells $cell layout.tcl]
 }
 

@@ -12,7 +12,7 @@ module frl_lsup_slc (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (2.142, 2.192);
+        (A => Y) = (2.099, 2.201);
     endspecify
 endmodule
 `endcelldefine

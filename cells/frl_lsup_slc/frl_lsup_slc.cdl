@@ -12,6 +12,6 @@ MP1 N3 N4 VDDH VDDH sg13_hv_pmos w=0.63u l=0.5u ng=1 m=1
 MP2 N4 N3 VDDH VDDH sg13_hv_pmos w=0.63u l=0.5u ng=1 m=1
 MP3 N1 N1 N3 VDDH sg13_hv_pmos w=3u l=0.5u ng=1 m=1
 MP4 N2 N2 N4 VDDH sg13_hv_pmos w=3u l=0.5u ng=2 m=1
-MN5 Y N2 VSS VSS sg13_hv_nmos w=3.25u l=0.6u ng=2 m=1
+MN5 Y N2 VSS VSS sg13_hv_nmos w=2.5u l=0.6u ng=2 m=1
 MP5 Y N4 VDDH VDDH sg13_hv_pmos w=1.35u l=0.5u ng=1 m=1
 .ENDS
