@@ -51,9 +51,10 @@ sweeps:
 	@for cell in $(UPS); do $(FRLEVEL) sweep $$cell $(SWEEPFLAGS) || exit 1; done
 	@for cell in $(UPS); do $(FRLEVEL) select $$cell; done
 
-# jitter against mismatch and energy per width set, and the edges and jitter of each
-# converter at tt
-plots:
+# jitter against mismatch and energy per width set from the committed sweep tables; the
+# edges and jitter of each converter, and each up-converter's delays against VDDH at the
+# three ripple frequencies, from ripple runs at tt
+plots: extract
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	mkdir -p build/plots
 	@for cell in $(UPS); do \
@@ -63,8 +64,13 @@ plots:
 		python3 python/plots.py front build/plots/$${cell}_figures.csv build/plots/$${cell}_front.png $$cell || exit 1; \
 	done
 	@for cell in $(CELLS); do \
+		$(FRLEVEL) bench $$cell -corner tt -ripple 0,6,24 -only ripple,ripple_n6,ripple_n24 > /dev/null || exit 1; \
 		python3 python/plots.py edges build/bench/$$cell/tt/ripple/ripple.raw \
 			build/plots/$${cell}_edges.png build/plots/$${cell}_jitter.png $$cell || exit 1; \
+	done
+	@for cell in $(UPS); do \
+		python3 python/plots.py ripple build/plots/$${cell}_ripple.png $$cell \
+			$(foreach run,ripple ripple_n6 ripple_n24,build/bench/$$cell/tt/$(run)/$(run).raw) || exit 1; \
 	done
 
 clean:

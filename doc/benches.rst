@@ -16,7 +16,10 @@ fails.
 Outside signoff, ``-corner CORNER`` takes the corner of ``corners.tcl``, the netlist of
 ``build/extracted`` (``-netlist`` another) and the folder ``build/bench/CELL/CORNER``
 (``-dir`` another). ``-only RUN,...`` makes some runs alone, ``-step PS`` sets another
-maximum step and ``-j N`` runs N decks at once. Under signoff the runs are made one
+maximum step and ``-j N`` runs N decks at once. ``-temp C`` sets another temperature,
+``-ripple N,...`` adds ripple runs at (N + 0.618034) times 25 MHz, which the study uses
+with N = 0, 6 and 24, and a kit converter that ``frlevel kit`` has written
+(``sg13g2_LevelUp``) is benched from ``build/kit`` with its ports renamed to the bench's. Under signoff the runs are made one
 after another, because signoff gives each bench command one core.
 
 Runs
@@ -47,9 +50,16 @@ because ``ngspice -b -r`` refuses ``.meas``. The maximum step is 20 ps.
      - A at 25 MHz; VDDH is the corner's VDDH plus a sine of 5 % of it at 0.618034 times
        25 MHz; edges 5 to 36 are measured, the first four periods settle
      - tt, ss
+   * - ``ripple_nN``
+     - the ripple run with the sine at (N + 0.618034) times 25 MHz, with ``-ripple``
+     - tt, ss
    * - ``floor``
      - the ripple run with the sine off
      - tt, ss
+   * - ``pair_low``, ``pair_high``
+     - the first 80 ns of ``history`` with VDDH held at 5 % below and above the corner's,
+       3.135 and 3.465 V at tt; the output threshold stays at 1.65 V (up-converters only)
+     - tt
    * - ``vddl_low``
      - the first 80 ns of ``history`` with VDDL at 1.08 V, the ``tt_vddl_low`` condition of
        ``corners.tcl``
@@ -102,6 +112,14 @@ the supply. Energies and charges come from ``.meas ... integ`` over the second p
      - the mean delays under ripple, and the larger peak-to-peak over their mean
    * - ``jitter_total_ps``, ``jitter_total_pct``
      - each edge's peak-to-peak plus its history spread, the larger, and over the mean
+   * - ``jitter_nN_rise_ps``, ``jitter_nN_fall_ps``, ``jitter_nN_ps``, ``jitter_total_nN_ps``
+     - the same figures for the ripple at (N + 0.618034) times 25 MHz
+   * - ``pair_tplh_low_ps``, ``pair_tplh_high_ps``, ``pair_tphl_low_ps``, ``pair_tphl_high_ps``
+     - each edge after 20 ns with VDDH held low and high
+   * - ``pair_rise_ps``, ``pair_fall_ps``, ``pair_rise_slope_ps_per_v``, ``pair_fall_slope_ps_per_v``
+     - each edge's change between the two, as a magnitude, and signed over the change of
+       VDDH; the static pair is the second simulation of ``jitter_rise_ps`` and
+       ``jitter_fall_ps``
    * - ``floor_rise_ps``, ``floor_fall_ps``, ``jitter_floor_ps``
      - the same peak-to-peak in ``floor``, and the larger
    * - ``tplh_vddl_low_ps``, ``tphl_vddl_low_ps``, ``mismatch_vddl_low_pct``
@@ -202,7 +220,12 @@ at tt, by ``bench-onepoint`` and ``bench-fo4-ring`` in ``tests/bench.test``:
 - ``energy_noload_fj`` against half the energy of a 10 ns toggle with a 5 ps step, less
   leakage and the load, the toggle run of ``frlevel onepoint``, within 5 %,
 - ``fo4_ps`` against a ring of five ``sg13g2_inv_1``, each loaded by three more, whose
-  period over ten stage delays gives the mean FO4 delay, within 2 %.
+  period over ten stage delays gives the mean FO4 delay, within 2 %,
+- ``jitter_rise_ps`` and ``jitter_fall_ps`` against ``pair_rise_ps`` and
+  ``pair_fall_ps``, edge by edge, within 15 % of the ripple figure and 1 ps, by
+  ``bench-static-pair``: at 15.5 MHz the ripple is slow against the delays, so an edge's
+  peak-to-peak is close to its change between VDDH 3.135 and 3.465 V. A factor of 2 or
+  an exchange of the edges, whose figures differ eightfold on this cell, exceeds it.
 
 The delays and jitters have the second reader, and ``tests/bench.test`` works the
 arithmetic of every figure by hand on made-up run values, with unequal values in both

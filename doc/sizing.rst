@@ -443,3 +443,47 @@ edge of A coupled onto A_N (-0.361 to 1.640 V) and put 1.681 V across the
 thin-oxide PMOS. Its mismatch at ss_cold grew from 27.5 % to 41.4 %.
 
 Earlier runs, which chose the sizes above, are in the chapter Earlier sizing runs.
+
+Study
+-----
+
+Each up-converter is compared at its own least-jitter sizing after extraction, chosen by
+one rule from a sweep of width sets, never at a sizing chosen for mismatch alone.
+``./frlevel sweep CELL`` builds, extracts and benches every set of
+``cells/CELL/sweep.tcl``, each in a copy of the project tree of its own, and the kit's
+level-up in the same run (extracted by signoff from the kit's IO layout). Every set is
+benched by ``frlevel bench`` three times: at tt with ripple at 15.5, 165.5 and
+615.5 MHz, VDDL at 1.08 V and the static pair; at ss, 125 C with the same ripples; and
+at ss, -20 C for the delays and the history. The table ``results/sweep/CELL.csv`` has one
+row a set, with the SHA-256 of the netlist benched, and names its run in its first
+line.
+
+.. csv-table:: Width sets (um; devices not named keep the cell's widths)
+   :header: Cell, Variant, Widths, Sets
+
+   frl_lsup_dcvs, base, "MP1 0.6, 0.8, 1.0, 1.2; MN1 4, 5, 6; MP3 0.9, 1.1, 1.4, 1.8", 48
+   frl_lsup_dcvs, base, "MP1 0.55, 0.6, 0.65; MN1 5.5, 6, 6.5, 7; MP3 0.8, 0.9, 1.0, 1.1", 48
+   frl_lsup_slc, base, "MP3 = MP4 1.5, 2.25, 3; MN5 2.5, 3.25, 4.5, 5.5; MN1 = MN2 2.5, 3.5", 24
+   frl_lsup_slc, keeper, "MK1 = MK2 0.6, 1.2, 2.0; MP3 = MP4 1.5, 3; MN5 2.5, 3.25, 4.5, 5.5", 24
+
+The DCVS sets span the cross-coupled load MP1 against its pull-down MN1, which sets the
+sign of tpLH's change with VDDH, against the output PMOS MP3, which balances the edges.
+The split-control sets span the diodes against the output NMOS with the pull-downs, and
+a variant with a cross-coupled keeper (``cells/frl_lsup_slc/sweep/keeper.cdl`` and its
+recipe): MK1 ties N1 to N3 while N2 is low and MK2 ties N2 to N4 while N1 is low, so
+that the released pull-down node has a defined high level. MP3 and MN1 of the
+split-control cell take one finger and fit up to about 3.0 and 3.8 um.
+
+The rule is ``frlevel select CELL``. A set's jitter is the worst over tt and ss and over
+the three ripple frequencies of each edge's peak-to-peak plus its history spread (at ss
+the larger of 125 C and -20 C), in ps. Its worst mismatch is the largest of the history
+mismatch at tt, ss and ss at -20 C and the mismatch at VDDL 1.08 V. The gate is every
+binding ``[[spec]]`` row of ``signoff/central.toml`` that judges the cell or ``$top``, at
+the sweep's benches (the rows at ff are not run in the sweep), and mismatch, jitter and
+energy at tt and ss no worse than the kit's level-up. Among the gated sets with a worst
+mismatch of at most 5 %, the least jitter wins, and jitters within 0.5 ps, the
+step-halving bound, tie and go to the lower energy. With no set at 5 %, the same choice
+is made among the gated sets within 2 points of the least worst mismatch. A topology none
+of whose sets meets the rows of the chosen topology is ranked on the rows binding for
+every converter, and cannot be the chosen topology. Signoff's drc runs on a set before
+``-adopt`` copies its CDL and recipe into the cell.
