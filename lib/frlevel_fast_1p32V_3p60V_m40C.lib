@@ -228,7 +228,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 119.214;
+    cell_leakage_power : 119.174;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -237,7 +237,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.90953;
+      value : 2.73231;
     }
     leakage_power () {
       when : "A";
@@ -247,7 +247,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.27242;
+      value : 1.37025;
     }
     pin (A) {
       direction : input;
@@ -255,9 +255,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0230833;
-      rise_capacitance : 0.0231798;
-      fall_capacitance : 0.0229868;
+      capacitance : 0.0252928;
+      rise_capacitance : 0.0254121;
+      fall_capacitance : 0.0251736;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.165692, 0.182418, 0.210264, 0.322196, 0.491256, 0.715042", \
-            "0.176215, 0.192956, 0.220807, 0.332715, 0.501778, 0.725573", \
-            "0.194213, 0.210899, 0.238685, 0.350428, 0.519374, 0.743179", \
-            "0.232819, 0.249396, 0.277071, 0.38814, 0.556581, 0.78025", \
-            "0.352719, 0.368693, 0.395439, 0.503892, 0.670028, 0.892352", \
-            "0.528328, 0.543882, 0.569821, 0.676056, 0.839668, 1.05983" \
+            "0.157228, 0.17583, 0.206724, 0.330409, 0.515842, 0.760589", \
+            "0.167935, 0.186467, 0.217347, 0.34096, 0.526387, 0.771168", \
+            "0.186044, 0.204583, 0.235367, 0.358693, 0.544022, 0.788831", \
+            "0.224748, 0.243051, 0.273482, 0.395738, 0.580468, 0.825244", \
+            "0.339395, 0.356924, 0.38626, 0.505489, 0.687798, 0.931321", \
+            "0.503062, 0.520058, 0.548623, 0.665524, 0.845219, 1.08657" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.264986, 0.274194, 0.287745, 0.330185, 0.380524, 0.438732", \
-            "0.268995, 0.278201, 0.291614, 0.334104, 0.384453, 0.442665", \
-            "0.276646, 0.285773, 0.299205, 0.341622, 0.391972, 0.450191", \
-            "0.286574, 0.295715, 0.309178, 0.351573, 0.401913, 0.460129", \
-            "0.30167, 0.310833, 0.32431, 0.36691, 0.41734, 0.475596", \
-            "0.311759, 0.320971, 0.334386, 0.377038, 0.427602, 0.486005" \
+            "0.260473, 0.269583, 0.282813, 0.324641, 0.374306, 0.431986", \
+            "0.264127, 0.273164, 0.28647, 0.328209, 0.377872, 0.43555", \
+            "0.271566, 0.280614, 0.293814, 0.335599, 0.385261, 0.442949", \
+            "0.281522, 0.290557, 0.303678, 0.345427, 0.395104, 0.452798", \
+            "0.296134, 0.305227, 0.31856, 0.360476, 0.410263, 0.468006", \
+            "0.306025, 0.315097, 0.328413, 0.370422, 0.420312, 0.478193" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.128073, 0.160192, 0.216445, 0.444969, 0.788525, 1.24707", \
-            "0.12798, 0.160389, 0.216359, 0.444922, 0.788517, 1.24709", \
-            "0.127822, 0.160123, 0.216372, 0.444969, 0.788548, 1.24712", \
-            "0.127484, 0.160385, 0.216284, 0.444935, 0.788516, 1.24713", \
-            "0.129338, 0.161535, 0.217233, 0.44497, 0.788566, 1.24716", \
-            "0.13607, 0.16747, 0.22168, 0.44618, 0.78883, 1.2473" \
+            "0.135689, 0.17181, 0.23401, 0.484698, 0.860419, 1.36168", \
+            "0.135754, 0.171924, 0.234025, 0.484738, 0.860418, 1.36169", \
+            "0.135503, 0.171738, 0.233963, 0.484713, 0.860439, 1.36171", \
+            "0.135514, 0.171945, 0.234083, 0.484758, 0.860439, 1.36172", \
+            "0.137684, 0.173697, 0.234985, 0.48482, 0.860462, 1.36173", \
+            "0.14357, 0.17851, 0.23882, 0.48567, 0.86074, 1.36187" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.08668, 0.095398, 0.109127, 0.158784, 0.227331, 0.317781", \
-            "0.08632, 0.095515, 0.109392, 0.158683, 0.227215, 0.317881", \
-            "0.086667, 0.095373, 0.108973, 0.158766, 0.227311, 0.317782", \
-            "0.086817, 0.095606, 0.109518, 0.159015, 0.227457, 0.317894", \
-            "0.087039, 0.096681, 0.110336, 0.15962, 0.22786, 0.318288", \
-            "0.08717, 0.0963, 0.11011, 0.15937, 0.22792, 0.31864" \
+            "0.083295, 0.091904, 0.105934, 0.155158, 0.223787, 0.314447", \
+            "0.083379, 0.09247, 0.106033, 0.155358, 0.223766, 0.314478", \
+            "0.083202, 0.092296, 0.106219, 0.155252, 0.223805, 0.31449", \
+            "0.083688, 0.091987, 0.105916, 0.15545, 0.223912, 0.314557", \
+            "0.084695, 0.093235, 0.107251, 0.156423, 0.224586, 0.314953", \
+            "0.08422, 0.09341, 0.10714, 0.1563, 0.22461, 0.31538" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0132037, -0.0131997, -0.0131958, -0.0131902, -0.0131883, -0.0131875", \
-            "-0.013592, -0.0135853, -0.013579, -0.0135708, -0.0135677, -0.0135662", \
-            "-0.0133117, -0.0133109, -0.0133105, -0.0133111, -0.0133118, -0.0133119", \
-            "-0.0124881, -0.012491, -0.0124943, -0.012499, -0.0125, -0.0125", \
-            "-0.00845704, -0.00845848, -0.00846043, -0.00846522, -0.00846829, -0.00846996", \
-            "-0.000416092, -0.000415806, -0.000415352, -0.000416601, -0.000417234, -0.000417441" \
+            "-0.0132132, -0.0132132, -0.0132111, -0.0132033, -0.0131986, -0.0131962", \
+            "-0.0135388, -0.0135527, -0.0135642, -0.0135729, -0.0135731, -0.0135725", \
+            "-0.0133193, -0.013316, -0.0133144, -0.0133142, -0.013314, -0.0133138", \
+            "-0.012489, -0.0124914, -0.0124932, -0.012495, -0.0124956, -0.012496", \
+            "-0.00846047, -0.00846438, -0.00846735, -0.00847009, -0.00847062, -0.00847074", \
+            "-0.000409178, -0.000410005, -0.000410482, -0.000412243, -0.000413009, -0.000413281" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0357658, 0.0357703, 0.0357725, 0.0357769, 0.0357783, 0.0357791", \
-            "0.0355212, 0.035518, 0.0355192, 0.0355196, 0.0355201, 0.0355204", \
-            "0.0360572, 0.036043, 0.0360497, 0.0360496, 0.0360504, 0.0360509", \
-            "0.0372933, 0.0372918, 0.037293, 0.0372941, 0.0372945, 0.0372947", \
-            "0.0418819, 0.0419163, 0.0419161, 0.04192, 0.0419206, 0.0419207", \
-            "0.0505832, 0.0505702, 0.0505753, 0.0505737, 0.0505735, 0.0505734" \
+            "0.0357782, 0.0357663, 0.0357753, 0.0357775, 0.0357791, 0.0357799", \
+            "0.0355077, 0.0355233, 0.0355175, 0.0355197, 0.0355203, 0.0355205", \
+            "0.0360551, 0.0360504, 0.036052, 0.0360524, 0.0360531, 0.0360535", \
+            "0.0373048, 0.0372884, 0.0372955, 0.0372943, 0.0372947, 0.037295", \
+            "0.041872, 0.0419052, 0.0419161, 0.0419205, 0.0419211, 0.0419214", \
+            "0.0505849, 0.0505741, 0.0505768, 0.0505746, 0.0505745, 0.0505742" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.30015, 0.30141, 0.303264, 0.308858, 0.313963, 0.317675", \
-            "0.299808, 0.301057, 0.302897, 0.308466, 0.31356, 0.31729", \
-            "0.300099, 0.301291, 0.303019, 0.308228, 0.313139, 0.316854", \
-            "0.309527, 0.310604, 0.312106, 0.316386, 0.320641, 0.324205", \
-            "0.356954, 0.357224, 0.357512, 0.358236, 0.3596, 0.36153", \
-            "0.431201, 0.430758, 0.429991, 0.427622, 0.425851, 0.425156" \
+            "0.297582, 0.299448, 0.302094, 0.309251, 0.314863, 0.318575", \
+            "0.297078, 0.298876, 0.301424, 0.308426, 0.314032, 0.317776", \
+            "0.298617, 0.300362, 0.302792, 0.309348, 0.314766, 0.318546", \
+            "0.309564, 0.311015, 0.312959, 0.318164, 0.322906, 0.326639", \
+            "0.358718, 0.359237, 0.359834, 0.361336, 0.363323, 0.365674", \
+            "0.432504, 0.432292, 0.431831, 0.430268, 0.42926, 0.429203" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.290761, 0.288535, 0.285558, 0.278991, 0.274802, 0.272006", \
-            "0.286056, 0.283695, 0.280697, 0.274042, 0.269865, 0.267095", \
-            "0.2829, 0.28052, 0.277471, 0.270779, 0.266614, 0.263864", \
-            "0.281406, 0.279041, 0.275914, 0.269173, 0.265026, 0.262303", \
-            "0.280453, 0.278022, 0.274834, 0.268018, 0.26389, 0.2612", \
-            "0.281237, 0.278799, 0.275658, 0.268936, 0.264924, 0.262314" \
+            "0.293654, 0.291668, 0.289078, 0.283303, 0.279582, 0.277096", \
+            "0.288264, 0.286222, 0.283546, 0.277692, 0.273988, 0.271536", \
+            "0.284855, 0.282726, 0.280036, 0.274142, 0.270452, 0.268025", \
+            "0.283156, 0.281012, 0.278264, 0.272332, 0.268665, 0.266261", \
+            "0.28172, 0.27959, 0.276751, 0.270772, 0.267143, 0.264773", \
+            "0.282349, 0.28014, 0.277375, 0.271493, 0.267982, 0.265697" \
           );
         }
       }

@@ -228,7 +228,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 874.458;
+    cell_leakage_power : 884.549;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -237,7 +237,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 205.801;
+      value : 223.874;
     }
     leakage_power () {
       when : "A";
@@ -247,7 +247,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 117.633;
+      value : 119.743;
     }
     pin (A) {
       direction : input;
@@ -255,9 +255,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0210285;
-      rise_capacitance : 0.0210253;
-      fall_capacitance : 0.0210316;
+      capacitance : 0.0229055;
+      rise_capacitance : 0.0229036;
+      fall_capacitance : 0.0229073;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.656898, 0.695858, 0.757849, 1.00471, 1.38484, 1.89572", \
-            "0.669273, 0.708228, 0.770226, 1.01711, 1.39727, 1.90818", \
-            "0.687834, 0.72673, 0.788702, 1.03567, 1.41595, 1.92693", \
-            "0.726309, 0.765124, 0.827057, 1.07415, 1.45458, 1.96566", \
-            "0.856348, 0.895056, 0.956941, 1.2041, 1.58441, 2.09539", \
-            "1.09393, 1.13256, 1.1944, 1.44135, 1.82105, 2.33142" \
+            "0.57474, 0.616412, 0.684812, 0.960182, 1.3819, 1.94512", \
+            "0.587303, 0.628979, 0.69737, 0.972771, 1.39453, 1.95778", \
+            "0.606591, 0.648235, 0.716625, 0.992098, 1.41394, 1.97724", \
+            "0.646397, 0.687997, 0.756377, 1.03192, 1.45382, 2.01719", \
+            "0.778356, 0.819911, 0.888249, 1.16362, 1.58511, 2.14828", \
+            "1.01724, 1.05871, 1.12695, 1.4016, 1.8219, 2.38421" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.882808, 0.903868, 0.934562, 1.0306, 1.14306, 1.27234", \
-            "0.884862, 0.905959, 0.936673, 1.03275, 1.14525, 1.27455", \
-            "0.892206, 0.913284, 0.94401, 1.04014, 1.15267, 1.282", \
-            "0.911013, 0.932028, 0.962706, 1.05881, 1.17136, 1.3007", \
-            "0.957257, 0.978193, 1.00878, 1.10476, 1.21732, 1.34667", \
-            "1.00739, 1.02831, 1.05885, 1.15476, 1.26731, 1.39669" \
+            "0.877616, 0.898357, 0.928538, 1.02287, 1.13362, 1.26156", \
+            "0.87764, 0.89841, 0.928623, 1.02303, 1.13382, 1.26179", \
+            "0.883204, 0.903976, 0.93419, 1.02863, 1.13945, 1.26744", \
+            "0.90066, 0.921363, 0.951527, 1.04592, 1.15677, 1.28478", \
+            "0.945948, 0.966585, 0.996662, 1.09095, 1.20181, 1.32984", \
+            "0.99542, 1.01602, 1.04605, 1.14031, 1.25117, 1.37921" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.366273, 0.436137, 0.557269, 1.06574, 1.85549, 2.92537", \
-            "0.366145, 0.436027, 0.557066, 1.06568, 1.85546, 2.92537", \
-            "0.365458, 0.435348, 0.556547, 1.06532, 1.85537, 2.92538", \
-            "0.364097, 0.434135, 0.555444, 1.06471, 1.85519, 2.92537", \
-            "0.36253, 0.43257, 0.55414, 1.06398, 1.85503, 2.92538", \
-            "0.36104, 0.43144, 0.55318, 1.06356, 1.85495, 2.92538" \
+            "0.367705, 0.446806, 0.583823, 1.1537, 2.02976, 3.20611", \
+            "0.367544, 0.446813, 0.583726, 1.15369, 2.02975, 3.20611", \
+            "0.367044, 0.446312, 0.583337, 1.15348, 2.02971, 3.20613", \
+            "0.366125, 0.445441, 0.582679, 1.15318, 2.02967, 3.20617", \
+            "0.36492, 0.44437, 0.58174, 1.15286, 2.02961, 3.20619", \
+            "0.36388, 0.44345, 0.58111, 1.15266, 2.02962, 3.2062" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.199225, 0.21984, 0.25142, 0.36467, 0.52084, 0.72628", \
-            "0.19957, 0.22003, 0.25162, 0.36468, 0.52098, 0.72628", \
-            "0.19931, 0.21999, 0.25168, 0.36485, 0.52098, 0.72636", \
-            "0.19974, 0.22014, 0.25197, 0.36496, 0.52116, 0.72638", \
-            "0.19997, 0.22041, 0.25211, 0.3651, 0.52124, 0.72643", \
-            "0.2001, 0.22065, 0.25218, 0.36529, 0.52127, 0.72652" \
+            "0.192681, 0.212977, 0.24426, 0.35662, 0.51255, 0.71803", \
+            "0.192884, 0.21314, 0.24444, 0.35672, 0.51258, 0.71811", \
+            "0.19286, 0.21302, 0.24464, 0.35691, 0.51267, 0.71818", \
+            "0.19315, 0.21343, 0.24475, 0.35698, 0.51278, 0.71819", \
+            "0.19325, 0.21354, 0.24496, 0.35725, 0.51291, 0.71823", \
+            "0.19349, 0.21371, 0.24527, 0.35741, 0.51295, 0.71837" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00800382, -0.00800229, -0.0080006, -0.00799794, -0.00799682, -0.0079963", \
-            "-0.0083613, -0.00836053, -0.00835957, -0.00835772, -0.00835677, -0.00835629", \
-            "-0.00859603, -0.0085958, -0.00859544, -0.00859454, -0.0085939, -0.00859352", \
-            "-0.0087027, -0.0087027, -0.00870269, -0.00870255, -0.00870237, -0.0087022", \
-            "-0.00842977, -0.00842975, -0.00842973, -0.0084297, -0.00842968, -0.00842966", \
-            "-0.00756197, -0.00756197, -0.00756196, -0.00756195, -0.00756196, -0.00756197" \
+            "-0.00800705, -0.00800536, -0.00800349, -0.00800055, -0.00799932, -0.00799874", \
+            "-0.00836473, -0.00836388, -0.00836283, -0.00836081, -0.00835977, -0.00835925", \
+            "-0.00859926, -0.00859899, -0.00859857, -0.00859757, -0.00859687, -0.00859644", \
+            "-0.00870523, -0.00870522, -0.00870521, -0.00870504, -0.00870485, -0.00870468", \
+            "-0.00843161, -0.0084316, -0.00843157, -0.00843152, -0.00843151, -0.00843149", \
+            "-0.0075634, -0.00756337, -0.00756334, -0.00756334, -0.00756335, -0.00756337" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0231911, 0.0231924, 0.0231937, 0.0231955, 0.0231963, 0.0231967", \
-            "0.0228108, 0.0228117, 0.0228123, 0.0228135, 0.0228141, 0.0228143", \
-            "0.0227361, 0.0227369, 0.0227377, 0.022739, 0.0227396, 0.0227399", \
-            "0.0227186, 0.022719, 0.0227195, 0.0227206, 0.0227212, 0.0227215", \
-            "0.0230103, 0.0230103, 0.0230104, 0.0230108, 0.0230111, 0.0230112", \
-            "0.023905, 0.023905, 0.023905, 0.023905, 0.0239051, 0.0239052" \
+            "0.0231908, 0.0231921, 0.0231933, 0.0231952, 0.023196, 0.0231964", \
+            "0.0228101, 0.0228108, 0.0228116, 0.0228128, 0.0228133, 0.0228135", \
+            "0.0227355, 0.0227363, 0.0227371, 0.0227384, 0.0227391, 0.0227394", \
+            "0.0227187, 0.0227192, 0.0227197, 0.0227208, 0.0227215, 0.0227217", \
+            "0.0230109, 0.023011, 0.0230111, 0.0230114, 0.0230117, 0.0230119", \
+            "0.0239057, 0.0239057, 0.0239057, 0.0239058, 0.023906, 0.0239061" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.257938, 0.257734, 0.257428, 0.256816, 0.257128, 0.258019", \
-            "0.257557, 0.257353, 0.25705, 0.256447, 0.256774, 0.257671", \
-            "0.256148, 0.25594, 0.255637, 0.255061, 0.255424, 0.256348", \
-            "0.254146, 0.253937, 0.253639, 0.253093, 0.253489, 0.254449", \
-            "0.25535, 0.255145, 0.254851, 0.254296, 0.25462, 0.255532", \
-            "0.266341, 0.266139, 0.265842, 0.265188, 0.265254, 0.265926" \
+            "0.24768, 0.247937, 0.248275, 0.249466, 0.251206, 0.252922", \
+            "0.247346, 0.247601, 0.247939, 0.249139, 0.250891, 0.252616", \
+            "0.246085, 0.246335, 0.24667, 0.247882, 0.249652, 0.251395", \
+            "0.244423, 0.244666, 0.244996, 0.246202, 0.247978, 0.249736", \
+            "0.246841, 0.247079, 0.247395, 0.24849, 0.250101, 0.25179", \
+            "0.260516, 0.260739, 0.261015, 0.261825, 0.263007, 0.264396" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.203174, 0.202088, 0.200778, 0.19811, 0.196282, 0.194947", \
-            "0.201402, 0.200315, 0.199003, 0.196326, 0.194501, 0.193176", \
-            "0.199214, 0.19812, 0.196798, 0.194104, 0.192282, 0.190966", \
-            "0.196734, 0.195622, 0.194279, 0.191554, 0.189732, 0.188427", \
-            "0.194339, 0.193198, 0.191819, 0.189031, 0.187205, 0.185914", \
-            "0.193192, 0.19203, 0.190619, 0.18777, 0.185945, 0.184675" \
+            "0.207209, 0.206296, 0.205199, 0.202909, 0.201261, 0.200047", \
+            "0.204913, 0.203998, 0.202894, 0.200592, 0.198949, 0.197746", \
+            "0.202247, 0.201321, 0.200203, 0.197878, 0.196238, 0.195048", \
+            "0.19938, 0.198432, 0.19729, 0.194931, 0.193292, 0.192114", \
+            "0.196695, 0.195716, 0.194534, 0.192113, 0.190475, 0.189313", \
+            "0.195367, 0.194363, 0.193146, 0.190669, 0.189038, 0.187901" \
           );
         }
       }

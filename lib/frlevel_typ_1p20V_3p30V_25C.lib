@@ -228,7 +228,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 103.531;
+    cell_leakage_power : 103.695;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -237,7 +237,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.56285;
+      value : 2.8807;
     }
     leakage_power () {
       when : "A";
@@ -247,7 +247,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.34168;
+      value : 1.35342;
     }
     pin (A) {
       direction : input;
@@ -255,9 +255,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0219353;
-      rise_capacitance : 0.0219108;
-      fall_capacitance : 0.0219599;
+      capacitance : 0.0239427;
+      rise_capacitance : 0.0239198;
+      fall_capacitance : 0.0239655;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.290599, 0.314789, 0.354969, 0.516568, 0.762485, 1.08953", \
-            "0.302298, 0.32646, 0.366639, 0.528274, 0.774213, 1.10128", \
-            "0.32143, 0.345593, 0.385755, 0.547372, 0.793332, 1.12041", \
-            "0.362032, 0.386197, 0.426333, 0.58781, 0.833604, 1.16065", \
-            "0.494968, 0.519038, 0.55899, 0.71954, 0.964245, 1.29074", \
-            "0.728544, 0.752105, 0.791254, 0.949381, 1.19166, 1.51638" \
+            "0.267343, 0.294169, 0.338741, 0.517804, 0.788459, 1.14691", \
+            "0.27922, 0.305991, 0.350589, 0.529664, 0.800346, 1.15882", \
+            "0.298666, 0.325452, 0.37001, 0.549039, 0.819713, 1.17821", \
+            "0.339722, 0.366499, 0.41097, 0.589685, 0.86013, 1.21863", \
+            "0.472977, 0.499486, 0.543532, 0.720547, 0.989527, 1.34748", \
+            "0.701835, 0.727576, 0.770472, 0.944354, 1.21046, 1.56652" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.441934, 0.455203, 0.474529, 0.535263, 0.606799, 0.689202", \
-            "0.445612, 0.458815, 0.478146, 0.538873, 0.610424, 0.692845", \
-            "0.45506, 0.468302, 0.487606, 0.5483, 0.619852, 0.702281", \
-            "0.471748, 0.484888, 0.504157, 0.564846, 0.636415, 0.718852", \
-            "0.503106, 0.516284, 0.535494, 0.596138, 0.667711, 0.750156", \
-            "0.531444, 0.544608, 0.563929, 0.624876, 0.696692, 0.779268" \
+            "0.436779, 0.449807, 0.468832, 0.528522, 0.59901, 0.680615", \
+            "0.439386, 0.452417, 0.471419, 0.531128, 0.601649, 0.683272", \
+            "0.448373, 0.461333, 0.480317, 0.540004, 0.610529, 0.692161", \
+            "0.464714, 0.477703, 0.496634, 0.556293, 0.626828, 0.708467", \
+            "0.495835, 0.508783, 0.527698, 0.587303, 0.657838, 0.739487", \
+            "0.523609, 0.536617, 0.555623, 0.615576, 0.686432, 0.768234" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.199722, 0.246034, 0.326383, 0.658767, 1.16371, 1.83897", \
-            "0.199307, 0.246039, 0.326281, 0.658726, 1.16373, 1.839", \
-            "0.199235, 0.245724, 0.326123, 0.65867, 1.1637, 1.83901", \
-            "0.198963, 0.245413, 0.325872, 0.658589, 1.16369, 1.83903", \
-            "0.198208, 0.245008, 0.325625, 0.658542, 1.16369, 1.83904", \
-            "0.19848, 0.2452, 0.32592, 0.65861, 1.16369, 1.83907" \
+            "0.207884, 0.259958, 0.349974, 0.717725, 1.27152, 2.01104", \
+            "0.2079, 0.260054, 0.349965, 0.717727, 1.27153, 2.01106", \
+            "0.207693, 0.259851, 0.349886, 0.717698, 1.27154, 2.01109", \
+            "0.207396, 0.259596, 0.349768, 0.717657, 1.27154, 2.01111", \
+            "0.207012, 0.259555, 0.349693, 0.717666, 1.27155, 2.01111", \
+            "0.2095, 0.2613, 0.35082, 0.71773, 1.27156, 2.0111" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.123268, 0.13603, 0.156004, 0.2275, 0.325753, 0.455019", \
-            "0.12311, 0.136079, 0.156018, 0.227385, 0.325779, 0.455053", \
-            "0.122979, 0.13601, 0.156113, 0.22749, 0.325814, 0.45505", \
-            "0.123431, 0.136377, 0.156379, 0.227651, 0.325829, 0.455078", \
-            "0.123473, 0.136373, 0.156428, 0.227831, 0.32596, 0.45514", \
-            "0.12444, 0.13757, 0.15742, 0.22886, 0.3268, 0.45587" \
+            "0.118453, 0.131336, 0.151413, 0.222593, 0.320651, 0.45009", \
+            "0.119105, 0.131807, 0.151579, 0.222447, 0.320744, 0.450192", \
+            "0.118987, 0.131559, 0.151412, 0.22272, 0.320804, 0.450199", \
+            "0.119213, 0.13207, 0.151914, 0.222665, 0.320771, 0.450205", \
+            "0.118858, 0.131997, 0.152054, 0.22296, 0.32078, 0.45014", \
+            "0.12048, 0.13324, 0.15284, 0.224, 0.32191, 0.45112" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0103434, -0.0103413, -0.0103386, -0.0103342, -0.0103325, -0.0103317", \
-            "-0.0108646, -0.0108642, -0.0108631, -0.0108589, -0.0108567, -0.0108559", \
-            "-0.0110087, -0.0110093, -0.0110101, -0.0110103, -0.0110094, -0.0110088", \
-            "-0.0109111, -0.0109118, -0.0109119, -0.0109112, -0.010911, -0.010911", \
-            "-0.00985958, -0.00985953, -0.00985919, -0.00985841, -0.00985836, -0.0098585", \
-            "-0.00746583, -0.00746598, -0.00746601, -0.0074659, -0.00746581, -0.00746572" \
+            "-0.0103486, -0.0103459, -0.0103428, -0.0103383, -0.0103367, -0.0103359", \
+            "-0.0108719, -0.0108693, -0.0108665, -0.0108623, -0.0108604, -0.0108593", \
+            "-0.011012, -0.0110118, -0.0110117, -0.0110124, -0.0110122, -0.0110118", \
+            "-0.0109132, -0.0109148, -0.0109159, -0.0109153, -0.0109142, -0.0109138", \
+            "-0.0098637, -0.00986274, -0.00986163, -0.00986018, -0.00986001, -0.00986006", \
+            "-0.00746594, -0.00746625, -0.00746629, -0.00746596, -0.00746594, -0.00746608" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0288022, 0.0288039, 0.0288051, 0.0288069, 0.0288077, 0.0288081", \
-            "0.0284777, 0.0284778, 0.0284787, 0.0284799, 0.0284805, 0.0284807", \
-            "0.0287136, 0.0287151, 0.0287157, 0.0287171, 0.028718, 0.0287183", \
-            "0.0287867, 0.0287863, 0.0287869, 0.0287879, 0.0287884, 0.0287887", \
-            "0.0300677, 0.0300681, 0.0300683, 0.0300684, 0.0300686, 0.0300687", \
-            "0.0327484, 0.0327504, 0.0327471, 0.0327459, 0.0327464, 0.0327465" \
+            "0.028801, 0.028803, 0.028804, 0.0288059, 0.0288068, 0.0288071", \
+            "0.028477, 0.028477, 0.0284781, 0.0284794, 0.0284799, 0.0284802", \
+            "0.028715, 0.0287151, 0.028716, 0.0287177, 0.0287186, 0.0287189", \
+            "0.0287861, 0.0287873, 0.0287877, 0.0287886, 0.0287892, 0.0287895", \
+            "0.0300689, 0.0300696, 0.0300695, 0.0300697, 0.0300699, 0.0300701", \
+            "0.0327477, 0.0327507, 0.0327506, 0.032747, 0.0327474, 0.0327476" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.269372, 0.269994, 0.2709, 0.27387, 0.277141, 0.279853", \
-            "0.268434, 0.269048, 0.269947, 0.27292, 0.276193, 0.278916", \
-            "0.267089, 0.267684, 0.268564, 0.271498, 0.274768, 0.277497", \
-            "0.267872, 0.268456, 0.269306, 0.272072, 0.275194, 0.277893", \
-            "0.283761, 0.284278, 0.284971, 0.286968, 0.289281, 0.291588", \
-            "0.325288, 0.325426, 0.325532, 0.325667, 0.326218, 0.327281" \
+            "0.264628, 0.265737, 0.267303, 0.271828, 0.275883, 0.278824", \
+            "0.263812, 0.264914, 0.266472, 0.270993, 0.275058, 0.278008", \
+            "0.262644, 0.263714, 0.265231, 0.269666, 0.273712, 0.276679", \
+            "0.264207, 0.265251, 0.266709, 0.270864, 0.274725, 0.277685", \
+            "0.28325, 0.284117, 0.285239, 0.288159, 0.291053, 0.293667", \
+            "0.32834, 0.32867, 0.329013, 0.329723, 0.330739, 0.332135" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.240358, 0.238868, 0.236991, 0.232968, 0.230286, 0.228417", \
-            "0.236829, 0.23532, 0.233415, 0.229358, 0.226687, 0.224839", \
-            "0.233692, 0.232159, 0.230226, 0.226136, 0.223475, 0.221646", \
-            "0.231548, 0.229978, 0.228009, 0.223876, 0.221222, 0.219409", \
-            "0.229743, 0.228132, 0.226111, 0.22191, 0.219281, 0.217506", \
-            "0.22925, 0.227607, 0.225535, 0.221282, 0.218679, 0.216939" \
+            "0.244297, 0.24303, 0.241418, 0.237902, 0.235488, 0.233804", \
+            "0.240051, 0.238747, 0.237103, 0.23355, 0.23115, 0.229491", \
+            "0.236477, 0.235148, 0.23347, 0.229884, 0.227498, 0.22586", \
+            "0.234081, 0.232718, 0.231003, 0.227375, 0.225, 0.223381", \
+            "0.232004, 0.230599, 0.228828, 0.225146, 0.222805, 0.221227", \
+            "0.231253, 0.229811, 0.227998, 0.224274, 0.221969, 0.220428" \
           );
         }
       }

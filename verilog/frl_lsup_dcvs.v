@@ -12,7 +12,7 @@ module frl_lsup_dcvs (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (0.547, 0.548);
+        (A => Y) = (0.549, 0.540);
     endspecify
 endmodule
 `endcelldefine
