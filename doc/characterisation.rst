@@ -387,7 +387,9 @@ total width over all ``ng`` fingers. The oxide capacitance is
 :math:`C_{ox} = 3.9 \cdot 8.854 \times 10^{-12} / t_{ox}`, with :math:`t_{ox}` the
 ``toxo`` of the model card in ``sg13g2_moslv_parm.lib`` or ``sg13g2_moshv_parm.lib``
 times the corner's factor in ``cornerMOSlv.lib`` or ``cornerMOShv.lib`` (1.0 at tt, 1.04
-at ss, 0.96 at ff). For ``frl_lsup_dcvs`` at tt:
+at ss, 0.96 at ff). For ``frl_lsup_dcvs`` at tt, as sized before the study (MN1 5 um;
+the study's set has MN1 6 um, 2.70 um2 and 12.556 fF by the same rule, which the test
+``onepoint-hand`` works):
 
 .. list-table::
    :header-rows: 1

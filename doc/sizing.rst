@@ -134,16 +134,19 @@ load MP1 charging H_N, and the output NMOS. MN1 is wider than MN2 because
 H_N also carries the output inverter's gate.
 
 .. csv-table:: frl_lsup_dcvs devices (W and L in um)
-   :header: Device, Type, W / L, First sizing, Role
+   :header: Device, Type, W / L, Before the study, First sizing, Role
 
-   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
-   MP0, sg13_lv_pmos, 3 / 0.13, 2 / 0.13, "input inverter, A to A_N"
-   MN1, sg13_hv_nmos, "5 / 0.45, 2 fingers", 3 / 0.45, "pull-down of H_N, gate A"
-   MN2, sg13_hv_nmos, 2.35 / 0.45, 2 / 0.45, "pull-down of H, gate A_N"
-   MP1, sg13_hv_pmos, 0.6 / 0.5, 0.4 / 0.5, "load of H_N, gate H"
-   MP2, sg13_hv_pmos, 0.3 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
-   MN3, sg13_hv_nmos, 2.1 / 0.6, 0.8 / 0.6, "output inverter, H_N to Y"
-   MP3, sg13_hv_pmos, 1.1 / 0.5, 0.8 / 0.5, "output inverter, H_N to Y"
+   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
+   MP0, sg13_lv_pmos, 3 / 0.13, 3 / 0.13, 2 / 0.13, "input inverter, A to A_N"
+   MN1, sg13_hv_nmos, "6 / 0.45, 2 fingers", "5 / 0.45, 2 fingers", 3 / 0.45, "pull-down of H_N, gate A"
+   MN2, sg13_hv_nmos, 2.35 / 0.45, 2.35 / 0.45, 2 / 0.45, "pull-down of H, gate A_N"
+   MP1, sg13_hv_pmos, 0.65 / 0.5, 0.6 / 0.5, 0.4 / 0.5, "load of H_N, gate H"
+   MP2, sg13_hv_pmos, 0.3 / 0.5, 0.3 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
+   MN3, sg13_hv_nmos, 2.1 / 0.6, 2.1 / 0.6, 0.8 / 0.6, "output inverter, H_N to Y"
+   MP3, sg13_hv_pmos, 1.0 / 0.5, 1.1 / 0.5, 0.8 / 0.5, "output inverter, H_N to Y"
+
+The widths are set base-87 of the study (section Study below). The rest of this section
+describes the sizing before the study, whose figures it gives.
 
 The total gate area is 6.09 um2 (3.87 um2 in the first sizing), against
 5.57 um2 in the kit's ``sg13g2_LevelUp``. A drives 0.52 um2 of thin-oxide gate
@@ -273,8 +276,12 @@ the VDDH devices charge (``doc/layout.rst``).
    MP2, sg13_hv_pmos, 0.63 / 0.5, 0.6 / 0.5, "VDDH to N4, gate N3"
    MP3, sg13_hv_pmos, 3 / 0.5, 0.6 / 0.5, "diode, N3 to N1"
    MP4, sg13_hv_pmos, "3 / 0.5, 2 fingers", 0.6 / 0.5, "diode, N4 to N2"
-   MN5, sg13_hv_nmos, "3.25 / 0.6, 2 fingers", 1 / 0.6, "output NMOS, gate N2"
+   MN5, sg13_hv_nmos, "2.5 / 0.6, 2 fingers (3.25 before the study)", 1 / 0.6, "output NMOS, gate N2"
    MP5, sg13_hv_pmos, 1.35 / 0.5, 2 / 0.5, "output PMOS, gate N4"
+
+The widths are set base-18 of the study (section Study below), which narrows MN5 from
+3.25 um; the figures of the rest of this section are those of the sizing before the
+study.
 
 The only thin-oxide devices are the input inverter on VDDL. The pull-downs' drains
 reach VDDH less a diode drop, so they are thick-oxide devices driven at VDDL, as in
@@ -487,3 +494,90 @@ is made among the gated sets within 2 points of the least worst mismatch. A topo
 of whose sets meets the rows of the chosen topology is ranked on the rows binding for
 every converter, and cannot be the chosen topology. Signoff's drc runs on a set before
 ``-adopt`` copies its CDL and recipe into the cell.
+
+The tables below come from ``results/sweep/frl_lsup_dcvs.csv`` (96 sets and the kit's
+level-up, from commit 9ceb51a, 3880 s on eight workers) and
+``results/sweep/frl_lsup_slc.csv`` (48 sets and the kit's level-up, from the tree of
+commit 30d8b2a with the sweep's present column list, 3088 s on eight workers, six of
+them from the 7th to the 24th minute), with their selection reports beside them. The 49 sets
+that the DCVS table shares with an earlier run of the first grid, from commit 56982f0,
+gave the same checksums and figures to the last digit, and so did the sets that the two
+DCVS grids share. Jitter is ripple peak-to-peak plus history spread, the worse edge, in
+ps and in % of the mean delay.
+
+.. csv-table:: Selected sets beside the sizing before the study and the kit's level-up (widths in um, extracted)
+   :header: Cell, Set, Widths, tt tpLH/tpHL (ps), Worst mismatch (%), "Jitter tt, ps (%)", "Jitter ss, ps (%)", "Energy tt, ss (fJ)", Area (um2)
+
+   frl_lsup_dcvs, "base-87, selected", "MP1 0.65, MN1 6, MP3 1.0", 549/540, 4.45, 69.0 (12.7), 133.0 (13.1), "422.0, 364.8", 194.24
+   frl_lsup_dcvs, "base-06, before", "MP1 0.6, MN1 5, MP3 1.1", 547/548, 1.24, 64.6 (11.8), 141.4 (13.6), "421.1, 366.5", 194.24
+   frl_lsup_slc, "base-18, selected", "MP3 = MP4 3, MN5 2.5, MN1 = MN2 3.5", 1840/1967, 9.16, 771.9 (40.0), 1755.4 (51.4), "535.7, 454.6", 231.77
+   frl_lsup_slc, "base-20, before", "MP3 = MP4 3, MN5 3.25, MN1 = MN2 3.5", 1875/1958, 11.29, 782.1 (40.3), 1770.2 (51.4), "548.4, 465.0", 231.77
+   frl_lsup_slc, "keeper-21, least jitter", "MK1 = MK2 2.0, MP3 = MP4 3, MN5 2.5", 1814/2398, 28.26, 564.3 (26.5), 1118.5 (29.4), "821.3, 697.6", 261.55
+   sg13g2_LevelUp, kit, extracted from the kit's layout, 608/690, 18.26, 95.0 (14.6), 229.9 (16.1), "470.9, 436.6", 95.19
+
+.. csv-table:: Ripple peak-to-peak rise/fall (ps) at each frequency, and with the history spread over the mean delay (%)
+   :header: Cell, Set, Corner, 15.5 MHz, 165.5 MHz, 615.5 MHz
+
+   frl_lsup_dcvs, base-87, tt, "57.0/4.4 (10.4)", "58.6/14.7 (10.7)", "69.0/42.6 (12.7)"
+   frl_lsup_dcvs, base-87, ss, "53.4/25.0 (5.3)", "78.1/53.9 (7.7)", "133.0/100.5 (13.1)"
+   frl_lsup_dcvs, base-06, tt, "43.7/5.2 (8.0)", "46.4/15.6 (8.5)", "64.6/44.7 (11.8)"
+   frl_lsup_dcvs, base-06, ss, "22.0/23.9 (2.3)", "69.7/55.6 (6.7)", "141.4/103.7 (13.6)"
+   frl_lsup_slc, base-18, tt, "499.4/428.9 (39.3)", "513.2/480.4 (40.0)", "113.5/170.2 (20.9)"
+   frl_lsup_slc, base-18, ss, "786.2/726.6 (51.4)", "745.6/750.5 (50.2)", "233.1/239.7 (35.2)"
+   frl_lsup_slc, base-20, tt, "498.0/432.6 (39.3)", "515.8/485.2 (40.3)", "112.7/168.7 (20.7)"
+   frl_lsup_slc, base-20, ss, "780.2/731.2 (51.4)", "750.2/758.6 (50.5)", "221.2/236.3 (35.2)"
+   sg13g2_LevelUp, kit, tt, "51.4/5.3 (7.9)", "52.1/31.7 (8.0)", "54.8/95.0 (14.6)"
+   sg13g2_LevelUp, kit, ss, "166.4/118.1 (11.6)", "170.2/195.6 (13.7)", "112.8/229.9 (16.1)"
+
+.. csv-table:: Static pair at tt: tpLH/tpHL (ps) with VDDH held at 3.135 and 3.465 V, threshold 1.65 V, beside the ripple peak-to-peak at 15.5 MHz
+   :header: Cell, Set, VDDH 3.135 V, VDDH 3.465 V, Change rise/fall, Ripple rise/fall, tpLH slope (ps/V)
+
+   frl_lsup_dcvs, base-87, 581.2/542.6, 524.0/538.7, 57.2/3.9, 57.0/4.4, -173
+   frl_lsup_dcvs, base-06, 572.6/551.4, 528.8/546.6, 43.8/4.8, 43.7/5.2, -133
+   frl_lsup_slc, base-18, 2096.5/2169.3, 1647.7/1808.8, 448.8/360.5, 499.4/428.9, -1360
+   frl_lsup_slc, base-20, 2130.8/2162.0, 1684.3/1797.8, 446.5/364.2, 498.0/432.6, -1353
+   sg13g2_LevelUp, kit, 582.9/694.0, 634.5/691.7, 51.6/2.3, 51.4/5.3, +156
+
+frl_lsup_dcvs. All 96 sets were built, extracted and benched. 21 meet every binding
+row, the comparisons with the kit's level-up included, and five of them have a worst
+mismatch of at most 5 %. The rule chose base-87 (MP1 0.65, MN1 6, MP3 1.0 um), whose
+jitter of 133.0 ps is set by the rising edge at ss under the 615.5 MHz ripple, 8.4 ps
+less than the sizing before the study, at 0.9 fJ more energy and a worst mismatch of
+4.45 % against 1.24 %. Its 15.5 MHz jitter at tt is larger (57.0 against 43.7 ps),
+because the rule ranks on the worst frequency. The static slope of tpLH crosses zero in
+the sweep where MP1 is strong against MN1 and MP3 is wide (+4.8 ps/V for MP1 0.6, MN1 4,
+MP3 1.8 um; -5.6 ps/V for MP1 0.8, MN1 5, MP3 1.8 um), but those sets have a worst
+mismatch of 9 to 11 % and 145 to 158 ps of jitter at ss and 615.5 MHz, so a rising edge
+that barely moves with a static VDDH does not make a set with less jitter.
+
+frl_lsup_slc. All 48 sets ran. No set meets the rows of the chosen topology: every set
+has more jitter and more energy than the kit's level-up at tt and ss, and four base sets
+with 1.5 um diodes and 2.5 um pull-downs miss the function row at ss, -20 C. The cell is
+ranked on the rows binding for every converter, and cannot be the chosen topology. No
+set reaches 5 %: the least worst mismatch is 9.16 %, set by the history mismatch at ss,
+-20 C, so the sets within 11.16 % competed, and base-18 (MN5 2.5 um) won with 1755 ps
+against 1770 ps before the study. The keeper variant lowers the jitter to 1118 ps with
+2 um keepers (keeper-21), mostly by shortening the history spread (378 against 969 ps
+at ss, -20 C), but slows tpHL, so its
+worst mismatch is at least 12.1 % and its energy 698 to 992 fJ.
+
+What the faster ripple adds, read from the raw files of the selected sets by ``python3
+python/plots.py ripple``, which fits each edge's delay against VDDH at the moment A
+crosses its threshold and at the moment Y crosses 1.65 V: at 15.5 MHz both fits hold
+(DCVS tpLH at tt: -174 ps/V, r = -0.997 against VDDH at A), so the jitter is the static
+pair's change. At 165.5 MHz VDDH moves by up to 0.09 V within one 550 ps DCVS delay;
+VDDH at A no longer explains the delay (tpLH r = -0.88, tpHL r = -0.13), VDDH at the
+output's crossing does (tpLH r = -0.996), and the falling edge, which moves by 3.9 ps
+between the static VDDH levels, reaches 14.7 ps. At 615.5 MHz the falling edge follows VDDH
+at Y's crossing with -129 ps/V (r = -0.998), ten times its static slope, so its jitter
+reaches 42.6 ps at tt; at ss, where the delay is 0.62 of the ripple period, both edges
+follow VDDH at A's crossing with positive slopes (+432 and +335 ps/V), and the rising
+edge reaches 133.0 ps. The split-control cell's delays (1.8 to 2.0 ns at tt) are longer
+than the 1.62 ns period at 615.5 MHz, so each edge averages the ripple and its jitter
+falls from 499/429 ps at 15.5 MHz to 114/170 ps. The kit's level-up shows the same
+dynamic part on its falling edge (5.3 ps at 15.5 MHz, 95.0 ps at 615.5 MHz at tt).
+
+The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs``, the only
+one whose selected set meets every binding row; ``top`` in ``signoff/central.toml``
+names it. The sweeps are not part of CI, which benches the committed sizes only; the
+rule's tests run in ``make check``.
