@@ -235,8 +235,9 @@ Results
 -------
 
 The figures below are those of the spec check of ``signoff run signoff/central.toml`` in
-the CI run of commit e1ca88b on a clean clone, on eight cores. ss is 125 C unless -20 C
-is stated. The sizes are those chosen in the sizing chapter, on the extracted netlists.
+the CI run of commit d6fcf06 on a clean clone, on eight cores. ss is 125 C unless -20 C
+is stated. The up-converters have the sets that the study selected (Level-converter
+sizing, section Study), frl_lsdn the sizes of that chapter.
 
 .. list-table::
    :header-rows: 1
@@ -249,38 +250,38 @@ is stated. The sizes are those chosen in the sizing chapter, on the extracted ne
      - frl_lsdn tt
      - frl_lsdn ss
    * - tpLH / tpHL, ps
-     - 547.1 / 547.9
-     - 1034.9 / 1039.5
-     - 1875.2 / 1958.1
-     - 3336.3 / 3473.3
+     - 548.8 / 539.6
+     - 991.4 / 1027.9
+     - 1840.0 / 1967.4
+     - 3260.8 / 3487.3
      - 853.0 / 824.0
      - 1313.6 / 1322.4
    * - mismatch, %
-     - 0.15
-     - 0.44 (-20 C 1.24)
-     - 4.33
-     - 4.03 (-20 C 4.01)
+     - 1.70
+     - 3.62 (-20 C 4.45)
+     - 6.69
+     - 6.71 (-20 C 1.95)
      - 3.46
      - 0.67 (-20 C 1.38)
    * - history spread rise / fall, ps
      - 0 / 0
      - 0 / 0 (-20 C 0 / 0)
-     - 266.3 / 233.3
-     - 467.0 / 340.3 (-20 C 990.0 / 670.9)
+     - 258.7 / 233.2
+     - 447.1 / 339.8 (-20 C 969.2 / 672.9)
      - 0 / 0
-     - 0 / 0
+     - 0 / 0 (-20 C 0 / 0)
    * - jitter p-p rise / fall, ps
-     - 43.66 / 5.19
-     - 22.05 / 23.90
-     - 498.0 / 432.6
-     - 780.2 / 731.2
+     - 57.00 / 4.39
+     - 53.43 / 24.95
+     - 499.36 / 428.91
+     - 786.21 / 726.61
      - 0 / 0
      - 0 / 0
    * - jitter with history, %
-     - 7.96
-     - 2.30
-     - 39.35
-     - 36.20
+     - 10.45
+     - 5.28
+     - 39.30
+     - 36.12
      - 0
      - 0
    * - jitter floor, ps
@@ -290,54 +291,61 @@ is stated. The sizes are those chosen in the sizing chapter, on the extracted ne
      - 0
      - 0
      - 0
-   * - VDDL 1.08 V: tpLH / tpHL, ps; change
-     - 693.4 / 685.8; 26.7 %
+   * - static pair change rise / fall, ps
+     - 57.2 / 3.9
      -
-     - 2104.9 / 2078.4; 12.2 %
+     - 448.8 / 360.5
+     -
+     -
+     -
+   * - VDDL 1.08 V: tpLH / tpHL, ps; change
+     - 659.8 / 679.2; 25.9 %
+     -
+     - 2049.7 / 2088.3; 11.4 %
      -
      - 1041.5 / 1073.1; 30.2 %
      -
    * - crowbar rise / fall, fC
-     - 82.4 / 68.6
-     - 85.0 / 64.7
-     - 117.6 / 109.7
-     - 112.7 / 101.9
+     - 81.8 / 69.7
+     - 82.6 / 66.0
+     - 116.0 / 103.6
+     - 110.9 / 96.8
      - -0.3 / 44.4
      - -0.1 / 39.1
    * - static VDDL / VDDH, nA
-     - 0.102 / 0.0008
-     - 1.130 / 0.069
-     - 0.102 / 0.0005
+     - 0.102 / 0.00087
+     - 1.130 / 0.075
+     - 0.102 / 0.00053
      - 1.130 / 0.091
      - 0.509 / 0
      - 3.519 / 0
    * - energy per transition, without the load, fJ
-     - 421.1, 257.8
-     - 366.5, 231.5
-     - 548.4, 385.1
-     - 465.0, 330.0
+     - 422.0, 258.6
+     - 364.8, 229.8
+     - 535.7, 372.3
+     - 454.6, 319.6
      - 48.0, 26.4
      - 38.5, 21.0
    * - power sequence, VDDL off / VDDH off, uA
-     - 1.5e-6 / 1.0e-4
-     - 1.3e-4 / 1.1e-3
-     - 5.3e-7 / 1.0e-4
-     - 1.2e-4 / 1.1e-3
-     - 0 / 5.1e-4
-     - 0 / 1.9e-4
+     - 1.6e-06 / 1.0e-04
+     - 1.3e-04 / 1.1e-03
+     - 5.0e-07 / 1.0e-04
+     - 1.2e-04 / 1.1e-03
+     - 0 / 5.1e-04
+     - 0 / 1.9e-04
    * - delay in FO4 (FO4 78.4 ps at tt, 121.3 ps at ss)
-     - 6.98 / 6.99
-     - 8.53 / 8.57
-     - 23.91 / 24.97
-     - 27.50 / 28.63
+     - 7.00 / 6.88
+     - 8.17 / 8.47
+     - 23.46 / 25.09
+     - 26.88 / 28.75
      - 10.88 / 10.51
      - 10.83 / 10.90
    * - thin-oxide transient / DC, V
      - 1.312 / 1.200
-     - 1.213 / 1.080
-     - 1.299 / 1.200
+     - 1.214 / 1.080
+     - 1.298 / 1.200
      - 1.199 / 1.080
-     - 1.382 / 1.200
+     - 1.381 / 1.200
      - 1.264 / 1.080
    * - converter area, um2
      - 194.24
@@ -353,9 +361,10 @@ the operating points. The largest thick-oxide voltage is 4.07 V, on frl_lsup_slc
 where an inner node undershoots below VSS while VDDH is at 3.6 V. Every ``.meas`` delay
 agreed with the second reader within 0.001 ps.
 
-frl_lsup_dcvs reproduces the jitter that the plan's Study section gives for the same
-netlist (43.8 / 5.7 ps at tt, 22.4 / 23.8 ps at ss) within 0.6 ps, and frl_lsup_slc
-(498.4 / 432.2 and 781.0 / 734.4 ps) within 3.3 ps. frl_lsdn shows no jitter because its
+On the sizes before the study (CI run of commit e1ca88b), frl_lsup_dcvs reproduced the
+jitter that the plan's Study section gives for the same netlist (43.8 / 5.7 ps at tt,
+22.4 / 23.8 ps at ss) within 0.6 ps, and frl_lsup_slc (498.4 / 432.2 and 781.0 /
+734.4 ps) within 3.3 ps. frl_lsdn shows no jitter because its
 A is an ideal source at the nominal VDDH and VDDH reaches nothing else in the cell. The
 floor is 0 ps because the circuit repeats each period exactly and ngspice takes the same
 steps after each breakpoint.
