@@ -384,6 +384,12 @@ proc frlevel::bench::control {name step stop measures {integrals {}} {vectors {}
     return $lines
 }
 
+# A's first four edges, 20 ns apart from 1 ns
+proc frlevel::bench::toggles {} {
+    variable period
+    return [lmap index {0 1 2 3} {expr {1e-9 + $index * $period / 2}}]
+}
+
 # edges from a DC state with A low, after 20 ns, and, where history runs, after A was
 # held low and then high for 2 us; the second period gives energy and supply charge
 proc frlevel::bench::history_run {context history} {
@@ -392,7 +398,7 @@ proc frlevel::bench::history_run {context history} {
     variable period
     variable hold
     set half [expr {$period / 2}]
-    set starts [list 1e-9 [expr {1e-9 + $half}] [expr {1e-9 + 2 * $half}] [expr {1e-9 + 3 * $half}]]
+    set starts [toggles]
     set measures [list \
         [delay lh_dc 1e-9 rise $context] \
         [delay hl_20n [lindex $starts 1] fall $context] \
@@ -494,7 +500,7 @@ proc frlevel::bench::pair_run {context level} {
     set sign [expr {$level eq "low" ? -1 : 1}]
     set vddh [expr {[dict get $values vddh] * (1 + $sign * $ripple_share)}]
     set half [expr {$period / 2}]
-    set starts [list 1e-9 [expr {1e-9 + $half}] [expr {1e-9 + 2 * $half}] [expr {1e-9 + 3 * $half}]]
+    set starts [toggles]
     set measures [list \
         [delay pair_${level}_hl [lindex $starts 1] fall $context] \
         [delay pair_${level}_lh [lindex $starts 2] rise $context]]
@@ -517,7 +523,7 @@ proc frlevel::bench::low_run {context vddl} {
     set vin [dict get $low [dict get $context in_rail]]
     set vout [dict get $low [dict get $context out_rail]]
     set half [expr {$period / 2}]
-    set starts [list 1e-9 [expr {1e-9 + $half}] [expr {1e-9 + 2 * $half}] [expr {1e-9 + 3 * $half}]]
+    set starts [toggles]
     set measures [list \
         [delay low_hl [lindex $starts 1] fall $context $vin $vout] \
         [delay low_lh [lindex $starts 2] rise $context $vin $vout]]
