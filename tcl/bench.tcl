@@ -46,9 +46,6 @@ namespace eval frlevel::bench {
     # static pair: VDDH at nominal less and plus the ripple's amplitude, no ripple, the
     # output threshold held at half of nominal VDDH
     variable pair_corner tt
-
-    # every run of a bench, in the order they are made
-    variable runs {history high_start ripple floor vddl_low pair_low pair_high fast states fo4}
 }
 
 proc frlevel::bench {cell args} {
@@ -448,13 +445,13 @@ proc frlevel::bench::high_start_run {context} {
     return [dict create deck [join $lines \n]\n measures $measures stress 1]
 }
 
+# the ripple run at (harmonic + ripple_ratio) / period
 proc frlevel::bench::ripple_name {harmonic} {
     return [expr {$harmonic == 0 ? "ripple" : "ripple_n$harmonic"}]
 }
 
 # A toggling at 25 MHz; with ripple, VDDH carries the sine, without it the run gives the
 # jitter floor; the output threshold stays at half of the corner's output rail
-
 proc frlevel::bench::ripple_run {context ripple {harmonic 0}} {
     variable ramp
     variable load
@@ -484,8 +481,7 @@ proc frlevel::bench::ripple_run {context ripple {harmonic 0}} {
     }
     set lines [circuit $context "[dict get $context cell] $name" [dict get $values vddl] $supply $source $load]
     lappend lines {*}[control $name [dict get $settings step] $stop $measures {} [dict get $context vectors]]
-    return [dict create deck [join $lines \n]\n measures $measures stress 1 \
-        frequency [expr {$ripple ? ($harmonic + $ripple_ratio) / $period : 0}]]
+    return [dict create deck [join $lines \n]\n measures $measures stress 1]
 }
 
 # edges after 20 ns with VDDH held at nominal less or plus the ripple's amplitude, and

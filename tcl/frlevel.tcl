@@ -70,7 +70,7 @@ proc frlevel::usage {} {
         "       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"
         "       frlevel bench CELL ?-corner CORNER? ?-temp C? ?-ripple N,...? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-only RUN,...? ?-j JOBS?"
         "       frlevel kit CELL"
-        "       frlevel sweep CELL ?-file SWEEP? ?-j JOBS? ?-sets SET,...? ?-benches BENCH,...? ?-only RUN,...? ?-kit BOOLEAN? ?-out FILE? ?-dir DIR?"
+        "       frlevel sweep CELL ?-file SWEEP? ?-j JOBS? ?-sets SET,...? ?-benches BENCH,...? ?-only RUN,...? ?-kit BOOLEAN? ?-keep BOOLEAN? ?-out FILE? ?-dir DIR?"
         "       frlevel select CELL ?-table FILE? ?-figures FILE? ?-adopt?"} \n]
 }
 

@@ -18,13 +18,9 @@ namespace eval frlevel::size {
     # output supply, and the load on Y
     variable windows {{q_rise 41 60.9} {q_fall 61 80.9}}
     variable load 30e-15
-
-    # kit cells benched for comparison from the kit's netlist: their ports as ours
-    variable kit_ports {sg13g2_LevelUp {i A o Y vdd VDDL iovdd VDDH vss VSS}}
 }
 
 proc frlevel::size {cell args} {
-    variable size::kit_ports
     set jobs [exec nproc]
     set only {}
     set netlist extracted
@@ -44,7 +40,7 @@ proc frlevel::size {cell args} {
 
     # the down-converter takes A at VDDH; every other cell takes it at VDDL
     set rails [expr {[string match frl_lsdn* $cell] ? {vddh vddl} : {vddl vddh}}]
-    if {![dict exists $kit_ports $cell]} {
+    if {![kit::known $cell]} {
         set cdl [path cells $cell $cell.cdl]
         if {[cdl::ports $cdl $cell] ne {A Y VDDL VDDH VSS IOVSS}} {
             fail $cdl "ports are not A Y VDDL VDDH VSS IOVSS, so the sizing bench cannot drive it"
@@ -65,8 +61,8 @@ proc frlevel::size {cell args} {
 
     set slice [template::read [path template pad_slice.tcl]]
     set times {}
-    set from_kit [dict exists $kit_ports $cell]
-    set map [expr {$from_kit ? [dict get $kit_ports $cell] : {}}]
+    set from_kit [kit::known $cell]
+    set map [expr {$from_kit ? [dict get $kit::cells $cell ports] : {}}]
     if {$netlist eq "schematic" && $from_kit} {
         set source [dict get $slice netlist]
         set circuit [size::kit_elements $source $cell $map]

@@ -218,13 +218,8 @@ proc frlevel::sweep {cell args} {
                     }
                 }
             }
-            -kit { set kit [string is true -strict $value] }
-            -keep {
-                set keep [string is true -strict $value]
-                if {!$keep && ![string is false -strict $value]} {
-                    fail -keep "takes a boolean, not '$value'"
-                }
-            }
+            -kit { set kit [sweep::boolean -kit $value] }
+            -keep { set keep [sweep::boolean -keep $value] }
             -out { set out [file normalize $value] }
             -file { set list [file normalize $value] }
             -dir { set root [file normalize $value] }
@@ -254,7 +249,7 @@ proc frlevel::sweep {cell args} {
         if {![llength $names]} {
             fail -keep "needs -sets, the sets to run again"
         }
-        lassign [sweep::earlier $out $sweep $names] kept earlier
+        lassign [sweep::earlier $out $sweep [lmap entry $sets {dict get $entry name}]] kept earlier
     }
 
     # a tree, a script and a folder for each set
@@ -290,6 +285,13 @@ proc frlevel::sweep {cell args} {
     sweep::write $out $sweep $rows $note
     puts "sweep of $cell: [llength $rows] rows, $failures failed, [format %.0f $seconds] s on $jobs workers; $out"
     return [expr {$failures ? 1 : 0}]
+}
+
+proc frlevel::sweep::boolean {option value} {
+    if {![string is boolean -strict $value]} {
+        fail $option "takes a boolean, not '$value'"
+    }
+    return [string is true -strict $value]
 }
 
 # the project tree of one set, its CDL and recipe those of the set
@@ -469,8 +471,8 @@ proc frlevel::sweep::run_name {} {
     return [expr {$changes eq "" ? "commit $commit" : "commit $commit with changes"}]
 }
 
-# the rows of an earlier table for the sets not run again, each as it was written; a set
-# whose variant or widths differ from the sweep file's is not kept
+# the rows of an earlier table for the sets this run does not make, each as it was
+# written; a set whose variant or widths differ from the sweep file's is not kept
 proc frlevel::sweep::earlier {file sweep names} {
     package require csv
     if {![file readable $file]} {

@@ -102,4 +102,20 @@ test sweep-keep-needs-sets {-keep without -sets fails} -body {
         -out [file join [scratch] none.csv]
 } -returnCodes error -match glob -result {*needs -sets*}
 
+# the kit's level-up, run again, replaces its kept row rather than adding a second one
+test sweep-keep-kit {-keep with the kit benched again leaves one kit row} -body {
+    set folder [scratch]
+    set out [file join $folder kit.csv]
+    set list [file join $::cases sweep two_sets.tcl]
+    frlevel::sweep frl_lsup_dcvs -file $list -sets base-01 -benches tt -only states,pair_low -j 2 -dir $folder -out $out
+    frlevel::sweep frl_lsup_dcvs -file $list -sets base-02 -keep 1 -benches tt -only states,pair_low -j 2 \
+        -dir $folder -out $out
+    lmap row [sweep_rows $out] {dict get $row set}
+} -result {base-01 base-02 kit}
+
+test sweep-kit-not-boolean {-kit with a word that is no boolean fails} -body {
+    frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep two_sets.tcl] -kit maybe -dir [scratch] \
+        -out [file join [scratch] none.csv]
+} -returnCodes error -match glob -result {*-kit: takes a boolean, not 'maybe'}
+
 cleanupTests
