@@ -1,16 +1,19 @@
 CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn
 UPS := frl_lsup_dcvs frl_lsup_slc
 ARRAYS := frl_abut
+KITS := sg13g2_LevelUp sg13g2_LevelDown
 CORNERS := tt ss ff
+TEMPS := -20,0,20,25,40,60,80,100
 FRLEVEL := ./frlevel
+JOBS := $(shell nproc)
 
 # for example CHARFLAGS="-j 2"; char runs as many ngspice processes as nproc by default
 CHARFLAGS :=
 SWEEPFLAGS :=
 
-.PHONY: all build extract char views onepoint update test check sweeps plots clean
+.PHONY: all build extract kit char views bench compare datasheets temps onepoint update test check sweeps plots clean
 
-all: views
+all: views compare datasheets
 
 build:
 	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) build $$cell || exit 1; done
@@ -27,6 +30,28 @@ views: char
 	@for corner in $(CORNERS); do $(FRLEVEL) liberty $$corner || exit 1; done
 	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) verilog $$cell || exit 1; done
 
+# the kit's converters with the bench's ports, and their bounding boxes
+kit:
+	@for cell in $(KITS); do $(FRLEVEL) kit $$cell || exit 1; done
+
+# the [[bench]] entries of signoff's configurations, run as signoff run would run them; the
+# kit's down-converter on its schematic, which signoff cannot extract
+bench: extract kit
+	signoff sim signoff/central.toml $(CELLS) sg13g2_LevelUp -j $(JOBS) --out build/sim/central
+	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic -j $(JOBS) --out build/sim/kit
+
+compare: bench
+	$(FRLEVEL) compare
+
+datasheets: bench
+	@for cell in $(CELLS); do $(FRLEVEL) datasheet $$cell || exit 1; done
+
+# the same benches at tt from -20 C to 100 C
+temps: extract kit
+	signoff sim signoff/central.toml $(CELLS) sg13g2_LevelUp --corner tt --at temp=$(TEMPS) -j $(JOBS) --out build/sim/temps
+	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic --corner tt --at temp=$(TEMPS) -j $(JOBS) --out build/sim/temps_kit
+	$(FRLEVEL) temps
+
 # leakage and energy split and input capacitance against a second run and a hand figure
 onepoint: char
 	$(FRLEVEL) onepoint frl_lsup_dcvs tt
@@ -42,7 +67,7 @@ test:
 	tclsh tests/all.tcl
 	python3 -m pytest -q -p no:cacheprovider tests
 
-check: test views onepoint
+check: test views onepoint kit
 	signoff run signoff/central.toml
 
 # the study: every width set of each up-converter, with the kit's level-up, then the rule;

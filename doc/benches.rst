@@ -18,9 +18,73 @@ Outside signoff, ``-corner CORNER`` takes the corner of ``corners.tcl``, the net
 (``-dir`` another). ``-only RUN,...`` makes some runs alone, ``-step PS`` sets another
 maximum step and ``-j N`` runs N decks at once. ``-temp C`` sets another temperature,
 ``-ripple N,...`` adds ripple runs at (N + 0.618034) times 25 MHz, which the study uses
-with N = 0, 6 and 24, and a kit converter that ``frlevel kit`` has written
-(``sg13g2_LevelUp``) is benched from ``build/kit`` with its ports renamed to the bench's. Under signoff the runs are made one
-after another, because signoff gives each bench command one core.
+with N = 0, 6 and 24, and a kit converter is benched from the file that ``frlevel kit``
+has written in ``build/kit`` (see Kit converters below). Under signoff the runs are made
+one after another, because signoff gives each bench command one core.
+
+Kit converters
+--------------
+
+The kit's ``sg13g2_LevelUp`` and ``sg13g2_LevelDown`` are benched like the project's
+cells, on a flat subcircuit with the bench's ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - A
+     - Y
+     - VDDL
+     - VDDH
+     - VSS
+     - IOVSS
+     - A's rail
+   * - ``sg13g2_LevelUp``
+     - ``i``
+     - ``o``
+     - ``vdd``
+     - ``iovdd``
+     - ``vss``
+     - unused
+     - VDDL
+   * - ``sg13g2_LevelDown``
+     - ``pad``
+     - ``core``
+     - ``vdd``
+     - ``iovdd``
+     - ``vss``
+     - ``iovss``
+     - VDDH
+
+``frlevel kit CELL`` writes ``build/kit/CELL.spice`` from signoff's extraction of the
+kit's layout and, where that extraction fails, from the kit's schematic. It fails for
+``sg13g2_LevelDown``, because signoff finds vss and iovss shorted through the substrate,
+so that cell is benched on its schematic. With ``-corner`` the bench reads the file as it
+is. Under signoff, ``$SIGNOFF_NETLIST`` has the kit's own port names (for
+``sg13g2_LevelDown`` it is the kit's schematic), and the bench writes the renamed, flat
+copy to ``$SIGNOFF_DIR/bench/CELL.spice`` and simulates that.
+
+Flattening opens every instance of a subcircuit that the same netlist defines, at any
+depth. An instance's inner nets and devices are named after it with a dot, as ngspice
+names them (``Xsecondprot.n1``, ``X.Xsecondprot.XR``). The substrate terminal ``sub!``
+of the kit's resistors is tied to VSS. An instance of a subcircuit that the netlist does
+not define, or of a device model that frlevel does not know, stops the bench. The known
+models are the four MOS models, ``rppd``, ``rsil`` and ``rhigh`` (three nets) and
+``dantenna`` and ``dpantenna`` (two nets). With ``-corner``, a cell that holds resistors
+gets ``cornerRES.lib`` at the corner's ``res`` and a cell that holds diodes gets
+``cornerDIO.lib`` at its process.
+
+ngspice 45 stops the transient runs of the whole ``sg13g2_LevelDown`` schematic at tt
+and ss with "Timestep too small" on the ``darea`` diode inside ``dantenna``, once A has
+settled at 0 V. The same happens with that diode alone behind a resistor. It needs the
+model's ``tt``, ``rs`` and breakdown parameters together, and no integration or tolerance
+option avoids it. The flat copy therefore leaves out the two antenna diodes of the cell's
+secondary protection (``XDN`` and ``XDP``) and says so in its second line. Both are
+reverse biased while A stays within its rails, so only their junction capacitance on
+``padres`` is lost. At ff, where the whole schematic runs, leaving them out shortens tpLH
+from 52.3 to 51.7 ps and tpHL from 283.9 to 274.7 ps, and the energy by 0.1% (runs
+``history`` and ``states`` of this commit's bench). A test bounds that change to 5% at
+ff. Figures of ``sg13g2_LevelDown`` therefore read a few percent fast.
 
 Runs
 ----
@@ -198,7 +262,8 @@ Stress check
 ------------
 
 ``python/stress.py`` reads the transistors of the cell's subcircuit in the extracted
-netlist and the raw files of every run but ``fo4``. Ports map to the bench's top nets
+netlist and the raw files of every run but ``fo4``. The kit's resistors and diodes are
+read and left out. Ports map to the bench's top nets
 and inner nets to ``xdut.NET``. For every pair of terminals of every thin-oxide device
 it takes the largest voltage, and fails if it exceeds 1.65 V in a transient or 1.32 V in
 an operating point. It prints the largest thin-oxide and thick-oxide voltages and where

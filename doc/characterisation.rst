@@ -388,7 +388,7 @@ total width over all ``ng`` fingers. The oxide capacitance is
 ``toxo`` of the model card in ``sg13g2_moslv_parm.lib`` or ``sg13g2_moshv_parm.lib``
 times the corner's factor in ``cornerMOSlv.lib`` or ``cornerMOShv.lib`` (1.0 at tt, 1.04
 at ss, 0.96 at ff). For ``frl_lsup_dcvs`` at tt, as sized before the study (MN1 5 um;
-the study's set has MN1 6 um, 2.70 um2 and 12.556 fF by the same rule, which the test
+the study's set has MN1 5.5 um, 2.475 um2 and 11.509 fF by the same rule, which the test
 ``onepoint-hand`` works):
 
 .. list-table::

@@ -207,7 +207,8 @@ Findings after the split-control cell
 -------------------------------------
 
 The three central cells were extracted and run through a second bench with VDDH ripple,
-which is finding 14; findings 15 to 19 came from a reading of the study that it led to.
+which is finding 14; findings 15 to 19 came from a reading of the study that it led to,
+and finding 20 from the first sign-off run with the kit's level-up benched beside it.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,16 @@ which is finding 14; findings 15 to 19 came from a reading of the study that it 
        goes to the lower energy.
      - ``select-jitter-worst-frequency``, ``select-tie-first-cheaper``,
        ``select-tie-second-cheaper``, ``select-tie-just-outside``.
+   * - 20
+     - The rule compared the kit's level-up with a set on the study's jitter figure only,
+       while the goal of the sign-off run compares the bench's own edge jitter (15.5 MHz
+       ripple and history spread). The first selected DCVS set, base-87, moves 57.0 ps on
+       its rising edge at tt against the kit's 51.4 ps, and the goal failed.
+     - serious
+     - The rule compares both figures with the kit's at tt and ss. Set base-84 (46.5 ps at
+       tt) was adopted in place of base-87.
+     - ``select-versus-kit-bench-jitter``, ``select-versus-kit-bench-history``; the goals
+       ``versus_kit_jitter_tt_ps`` and ``_ss_ps`` of every sign-off run.
 
 Cases from the second review
 ----------------------------
@@ -303,7 +314,9 @@ A second reading of the plan raised five cases. Each is kept here with what was 
        percent rewards a slower cell.
      - Jitter is compared in ps. The chosen topology's jitter at tt and ss must be no
        greater than that of any rival that meets the mismatch target, as goal rows.
-     - Not built yet; listed in ``signoff/pending`` as ``frlevel:target:least_jitter``.
+     - The goals ``versus_dcvs_jitter_*`` and ``versus_slc_jitter_*`` hold the chosen
+       topology's jitter in ps to that of each up-converter at tt and ss, whether or not the
+       rival meets the mismatch target, which is stricter than the rule.
    * - 3
      - The function row binds only the chosen topology, so a released DCVS or
        down-converter that sticks at ss, -20 C would reach a release.

@@ -138,14 +138,14 @@ H_N also carries the output inverter's gate.
 
    MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
    MP0, sg13_lv_pmos, 3 / 0.13, 3 / 0.13, 2 / 0.13, "input inverter, A to A_N"
-   MN1, sg13_hv_nmos, "6 / 0.45, 2 fingers", "5 / 0.45, 2 fingers", 3 / 0.45, "pull-down of H_N, gate A"
+   MN1, sg13_hv_nmos, "5.5 / 0.45, 2 fingers", "5 / 0.45, 2 fingers", 3 / 0.45, "pull-down of H_N, gate A"
    MN2, sg13_hv_nmos, 2.35 / 0.45, 2.35 / 0.45, 2 / 0.45, "pull-down of H, gate A_N"
    MP1, sg13_hv_pmos, 0.65 / 0.5, 0.6 / 0.5, 0.4 / 0.5, "load of H_N, gate H"
    MP2, sg13_hv_pmos, 0.3 / 0.5, 0.3 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
    MN3, sg13_hv_nmos, 2.1 / 0.6, 2.1 / 0.6, 0.8 / 0.6, "output inverter, H_N to Y"
-   MP3, sg13_hv_pmos, 1.0 / 0.5, 1.1 / 0.5, 0.8 / 0.5, "output inverter, H_N to Y"
+   MP3, sg13_hv_pmos, 1.1 / 0.5, 1.1 / 0.5, 0.8 / 0.5, "output inverter, H_N to Y"
 
-The widths are set base-87 of the study (section Study below). The rest of this section
+The widths are set base-84 of the study (section Study below). The rest of this section
 describes the sizing before the study, whose figures it gives.
 
 The total gate area is 6.09 um2 (3.87 um2 in the first sizing), against
@@ -487,7 +487,10 @@ the larger of 125 C and -20 C), in ps. Its worst mismatch is the largest of the 
 mismatch at tt, ss and ss at -20 C and the mismatch at VDDL 1.08 V. The gate is every
 binding ``[[spec]]`` row of ``signoff/central.toml`` that judges the cell or ``$top``, at
 the sweep's benches (the rows at ff are not run in the sweep), and mismatch, jitter and
-energy at tt and ss no worse than the kit's level-up. Among the gated sets with a worst
+energy at tt and ss no worse than the kit's level-up. Jitter is compared twice: as the
+set's jitter figure at each corner, and as the bench's own edge jitter (15.5 MHz ripple
+and the history spread of the same bench), which the goals of the signoff configuration
+judge in every sign-off run. Among the gated sets with a worst
 mismatch of at most 5 %, the least jitter wins, and jitters within 0.5 ps, the
 step-halving bound, tie and go to the lower energy. With no set at 5 %, the same choice
 is made among the gated sets within 2 points of the least worst mismatch. A topology none
@@ -508,7 +511,8 @@ ps and in % of the mean delay.
 .. csv-table:: Selected sets beside the sizing before the study and the kit's level-up (widths in um, extracted)
    :header: Cell, Set, Widths, tt tpLH/tpHL (ps), Worst mismatch (%), "Jitter tt, ps (%)", "Jitter ss, ps (%)", "Energy tt, ss (fJ)", Area (um2)
 
-   frl_lsup_dcvs, "base-87, selected", "MP1 0.65, MN1 6, MP3 1.0", 549/540, 4.45, 69.0 (12.7), 133.0 (13.1), "422.0, 364.8", 194.24
+   frl_lsup_dcvs, "base-84, selected", "MP1 0.65, MN1 5.5, MP3 1.1", 534/538, 3.99, 63.4 (11.8), 137.1 (13.5), "424.6, 369.3", 194.24
+   frl_lsup_dcvs, "base-87, first selected", "MP1 0.65, MN1 6, MP3 1.0", 549/540, 4.45, 69.0 (12.7), 133.0 (13.1), "422.0, 364.8", 194.24
    frl_lsup_dcvs, "base-06, before", "MP1 0.6, MN1 5, MP3 1.1", 547/548, 1.24, 64.6 (11.8), 141.4 (13.6), "421.1, 366.5", 194.24
    frl_lsup_slc, "base-18, selected", "MP3 = MP4 3, MN5 2.5, MN1 = MN2 3.5", 1840/1967, 9.16, 771.9 (40.0), 1755.4 (51.4), "535.7, 454.6", 231.77
    frl_lsup_slc, "base-20, before", "MP3 = MP4 3, MN5 3.25, MN1 = MN2 3.5", 1875/1958, 11.29, 782.1 (40.3), 1770.2 (51.4), "548.4, 465.0", 231.77
@@ -518,6 +522,8 @@ ps and in % of the mean delay.
 .. csv-table:: Ripple peak-to-peak rise/fall (ps) at each frequency, and with the history spread over the mean delay (%)
    :header: Cell, Set, Corner, 15.5 MHz, 165.5 MHz, 615.5 MHz
 
+   frl_lsup_dcvs, base-84, tt, "46.5/4.2 (8.7)", "48.7/14.5 (9.1)", "63.4/42.5 (11.8)"
+   frl_lsup_dcvs, base-84, ss, "28.6/24.9 (2.8)", "67.2/53.8 (6.6)", "137.1/100.5 (13.5)"
    frl_lsup_dcvs, base-87, tt, "57.0/4.4 (10.4)", "58.6/14.7 (10.7)", "69.0/42.6 (12.7)"
    frl_lsup_dcvs, base-87, ss, "53.4/25.0 (5.3)", "78.1/53.9 (7.7)", "133.0/100.5 (13.1)"
    frl_lsup_dcvs, base-06, tt, "43.7/5.2 (8.0)", "46.4/15.6 (8.5)", "64.6/44.7 (11.8)"
@@ -532,19 +538,23 @@ ps and in % of the mean delay.
 .. csv-table:: Static pair at tt: tpLH/tpHL (ps) with VDDH held at 3.135 and 3.465 V, threshold 1.65 V, beside the ripple peak-to-peak at 15.5 MHz
    :header: Cell, Set, VDDH 3.135 V, VDDH 3.465 V, Change rise/fall, Ripple rise/fall, tpLH slope (ps/V)
 
+   frl_lsup_dcvs, base-84, 560.7/541.0, 514.0/537.3, 46.7/3.7, 46.5/4.2, -142
    frl_lsup_dcvs, base-87, 581.2/542.6, 524.0/538.7, 57.2/3.9, 57.0/4.4, -173
    frl_lsup_dcvs, base-06, 572.6/551.4, 528.8/546.6, 43.8/4.8, 43.7/5.2, -133
    frl_lsup_slc, base-18, 2096.5/2169.3, 1647.7/1808.8, 448.8/360.5, 499.4/428.9, -1360
    frl_lsup_slc, base-20, 2130.8/2162.0, 1684.3/1797.8, 446.5/364.2, 498.0/432.6, -1353
    sg13g2_LevelUp, kit, 582.9/694.0, 634.5/691.7, 51.6/2.3, 51.4/5.3, +156
 
-frl_lsup_dcvs. All 96 sets were built, extracted and benched. 21 meet every binding
-row, the comparisons with the kit's level-up included, and five of them have a worst
-mismatch of at most 5 %. The rule chose base-87 (MP1 0.65, MN1 6, MP3 1.0 um), whose
-jitter of 133.0 ps is set by the rising edge at ss under the 615.5 MHz ripple, 8.4 ps
-less than the sizing before the study, at 0.9 fJ more energy and a worst mismatch of
-4.45 % against 1.24 %. Its 15.5 MHz jitter at tt is larger (57.0 against 43.7 ps),
-because the rule ranks on the worst frequency. The static slope of tpLH crosses zero in
+frl_lsup_dcvs. All 96 sets were built, extracted and benched. The rule first compared
+only the jitter figure with the kit's and chose base-87 (MP1 0.65, MN1 6, MP3 1.0 um),
+whose jitter of 133.0 ps is set by the rising edge at ss under the 615.5 MHz ripple. Its
+rising edge at tt moves 57.0 ps under the bench's 15.5 MHz ripple, more than the kit's
+51.4 ps, and the goal that compares the two in the sign-off run failed. With the bench's
+own jitter in the comparison, five sets meet every binding row and two of them have a
+worst mismatch of at most 5 %. The rule chose base-84 (MP1 0.65, MN1 5.5, MP3 1.1 um):
+137.1 ps of jitter, 4.1 ps more than base-87 and 4.3 ps less than the sizing before the
+study, 46.5 ps at 15.5 MHz at tt, a worst mismatch of 3.99 % and 424.6 fJ at tt.
+The static slope of tpLH crosses zero in
 the sweep where MP1 is strong against MN1 and MP3 is wide (+4.8 ps/V for MP1 0.6, MN1 4,
 MP3 1.8 um; -5.6 ps/V for MP1 0.8, MN1 5, MP3 1.8 um), but those sets have a worst
 mismatch of 9 to 11 % and 145 to 158 ps of jitter at ss and 615.5 MHz, so a rising edge
@@ -577,7 +587,7 @@ than the 1.62 ns period at 615.5 MHz, so each edge averages the ripple and its j
 falls from 499/429 ps at 15.5 MHz to 114/170 ps. The kit's level-up shows the same
 dynamic part on its falling edge (5.3 ps at 15.5 MHz, 95.0 ps at 615.5 MHz at tt).
 
-The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs``, the only
-one whose selected set meets every binding row; ``top`` in ``signoff/central.toml``
+The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs`` with set
+base-84, the only one whose selected set meets every binding row; ``top`` in ``signoff/central.toml``
 names it. The sweeps are not part of CI, which benches the committed sizes only; the
 rule's tests run in ``make check``.

@@ -228,7 +228,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 119.174;
+    cell_leakage_power : 119.269;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -237,7 +237,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.73231;
+      value : 2.9224;
     }
     leakage_power () {
       when : "A";
@@ -247,7 +247,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.37025;
+      value : 1.37021;
     }
     pin (A) {
       direction : input;
@@ -255,9 +255,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0252928;
-      rise_capacitance : 0.0254121;
-      fall_capacitance : 0.0251736;
+      capacitance : 0.0241563;
+      rise_capacitance : 0.0242308;
+      fall_capacitance : 0.0240817;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.157228, 0.17583, 0.206724, 0.330409, 0.515842, 0.760589", \
-            "0.167935, 0.186467, 0.217347, 0.34096, 0.526387, 0.771168", \
-            "0.186044, 0.204583, 0.235367, 0.358693, 0.544022, 0.788831", \
-            "0.224748, 0.243051, 0.273482, 0.395738, 0.580468, 0.825244", \
-            "0.339395, 0.356924, 0.38626, 0.505489, 0.687798, 0.931321", \
-            "0.503062, 0.520058, 0.548623, 0.665524, 0.845219, 1.08657" \
+            "0.158728, 0.17559, 0.203696, 0.316111, 0.485349, 0.709145", \
+            "0.16934, 0.18615, 0.214264, 0.326631, 0.495866, 0.719688", \
+            "0.187356, 0.204221, 0.23223, 0.344381, 0.513506, 0.737332", \
+            "0.226167, 0.242867, 0.270619, 0.381948, 0.550519, 0.774257", \
+            "0.344353, 0.360388, 0.387145, 0.495702, 0.661948, 0.884361", \
+            "0.515437, 0.530972, 0.557019, 0.663318, 0.827056, 1.04734" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.260473, 0.269583, 0.282813, 0.324641, 0.374306, 0.431986", \
-            "0.264127, 0.273164, 0.28647, 0.328209, 0.377872, 0.43555", \
-            "0.271566, 0.280614, 0.293814, 0.335599, 0.385261, 0.442949", \
-            "0.281522, 0.290557, 0.303678, 0.345427, 0.395104, 0.452798", \
-            "0.296134, 0.305227, 0.31856, 0.360476, 0.410263, 0.468006", \
-            "0.306025, 0.315097, 0.328413, 0.370422, 0.420312, 0.478193" \
+            "0.259934, 0.268963, 0.282083, 0.323698, 0.373212, 0.430772", \
+            "0.263858, 0.272816, 0.286028, 0.327568, 0.377073, 0.434628", \
+            "0.271449, 0.280416, 0.293514, 0.335085, 0.384596, 0.442164", \
+            "0.281518, 0.290473, 0.303496, 0.345028, 0.394548, 0.452119", \
+            "0.296366, 0.30537, 0.318596, 0.360274, 0.409893, 0.467508", \
+            "0.306467, 0.315445, 0.32866, 0.370422, 0.420137, 0.47788" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.135689, 0.17181, 0.23401, 0.484698, 0.860419, 1.36168", \
-            "0.135754, 0.171924, 0.234025, 0.484738, 0.860418, 1.36169", \
-            "0.135503, 0.171738, 0.233963, 0.484713, 0.860439, 1.36171", \
-            "0.135514, 0.171945, 0.234083, 0.484758, 0.860439, 1.36172", \
-            "0.137684, 0.173697, 0.234985, 0.48482, 0.860462, 1.36173", \
-            "0.14357, 0.17851, 0.23882, 0.48567, 0.86074, 1.36187" \
+            "0.126988, 0.159873, 0.215879, 0.44483, 0.78841, 1.24701", \
+            "0.126962, 0.159867, 0.21584, 0.444848, 0.788442, 1.24702", \
+            "0.126998, 0.159678, 0.215828, 0.444772, 0.78843, 1.24704", \
+            "0.126904, 0.159478, 0.215882, 0.44484, 0.788463, 1.24706", \
+            "0.129002, 0.161278, 0.216853, 0.444863, 0.788467, 1.24706", \
+            "0.13555, 0.16669, 0.22146, 0.44599, 0.78872, 1.2472" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.083295, 0.091904, 0.105934, 0.155158, 0.223787, 0.314447", \
-            "0.083379, 0.09247, 0.106033, 0.155358, 0.223766, 0.314478", \
-            "0.083202, 0.092296, 0.106219, 0.155252, 0.223805, 0.31449", \
-            "0.083688, 0.091987, 0.105916, 0.15545, 0.223912, 0.314557", \
-            "0.084695, 0.093235, 0.107251, 0.156423, 0.224586, 0.314953", \
-            "0.08422, 0.09341, 0.10714, 0.1563, 0.22461, 0.31538" \
+            "0.083576, 0.091933, 0.105774, 0.155041, 0.223552, 0.314229", \
+            "0.083522, 0.092579, 0.105996, 0.155164, 0.223484, 0.314219", \
+            "0.083409, 0.092309, 0.106156, 0.15504, 0.223579, 0.314204", \
+            "0.083845, 0.092096, 0.105917, 0.155263, 0.223644, 0.314301", \
+            "0.084778, 0.093208, 0.107143, 0.156159, 0.224257, 0.314657", \
+            "0.08438, 0.09342, 0.10702, 0.15602, 0.22426, 0.31503" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0132132, -0.0132132, -0.0132111, -0.0132033, -0.0131986, -0.0131962", \
-            "-0.0135388, -0.0135527, -0.0135642, -0.0135729, -0.0135731, -0.0135725", \
-            "-0.0133193, -0.013316, -0.0133144, -0.0133142, -0.013314, -0.0133138", \
-            "-0.012489, -0.0124914, -0.0124932, -0.012495, -0.0124956, -0.012496", \
-            "-0.00846047, -0.00846438, -0.00846735, -0.00847009, -0.00847062, -0.00847074", \
-            "-0.000409178, -0.000410005, -0.000410482, -0.000412243, -0.000413009, -0.000413281" \
+            "-0.0132194, -0.0132142, -0.0132082, -0.0131972, -0.013192, -0.0131897", \
+            "-0.0135846, -0.0135871, -0.0135863, -0.0135776, -0.0135725, -0.01357", \
+            "-0.0132983, -0.0133022, -0.0133056, -0.0133093, -0.0133102, -0.0133105", \
+            "-0.0124991, -0.0124975, -0.0124963, -0.012496, -0.0124966, -0.012497", \
+            "-0.0084679, -0.008468, -0.00846752, -0.00846658, -0.00846665, -0.00846706", \
+            "-0.00041901, -0.000417942, -0.000416308, -0.000414989, -0.000414912, -0.000415203" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0357782, 0.0357663, 0.0357753, 0.0357775, 0.0357791, 0.0357799", \
-            "0.0355077, 0.0355233, 0.0355175, 0.0355197, 0.0355203, 0.0355205", \
-            "0.0360551, 0.0360504, 0.036052, 0.0360524, 0.0360531, 0.0360535", \
-            "0.0373048, 0.0372884, 0.0372955, 0.0372943, 0.0372947, 0.037295", \
-            "0.041872, 0.0419052, 0.0419161, 0.0419205, 0.0419211, 0.0419214", \
-            "0.0505849, 0.0505741, 0.0505768, 0.0505746, 0.0505745, 0.0505742" \
+            "0.0357795, 0.0357667, 0.0357757, 0.0357775, 0.035779, 0.0357797", \
+            "0.0355064, 0.0355229, 0.0355168, 0.0355195, 0.03552, 0.0355203", \
+            "0.0360543, 0.0360504, 0.0360513, 0.0360517, 0.0360524, 0.0360527", \
+            "0.0373051, 0.0372884, 0.0372954, 0.0372937, 0.0372939, 0.0372942", \
+            "0.041871, 0.0419042, 0.0419152, 0.0419194, 0.0419201, 0.0419204", \
+            "0.0505842, 0.0505727, 0.0505758, 0.0505735, 0.0505734, 0.0505731" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.297582, 0.299448, 0.302094, 0.309251, 0.314863, 0.318575", \
-            "0.297078, 0.298876, 0.301424, 0.308426, 0.314032, 0.317776", \
-            "0.298617, 0.300362, 0.302792, 0.309348, 0.314766, 0.318546", \
-            "0.309564, 0.311015, 0.312959, 0.318164, 0.322906, 0.326639", \
-            "0.358718, 0.359237, 0.359834, 0.361336, 0.363323, 0.365674", \
-            "0.432504, 0.432292, 0.431831, 0.430268, 0.42926, 0.429203" \
+            "0.304921, 0.306493, 0.308772, 0.315259, 0.320684, 0.324443", \
+            "0.30434, 0.305878, 0.30811, 0.314489, 0.319889, 0.323662", \
+            "0.305188, 0.306634, 0.3087, 0.314626, 0.319838, 0.323622", \
+            "0.31574, 0.317023, 0.318773, 0.323557, 0.328068, 0.331726", \
+            "0.36666, 0.367081, 0.367542, 0.368626, 0.37021, 0.372272", \
+            "0.443887, 0.443549, 0.442908, 0.440791, 0.439214, 0.438678" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.293654, 0.291668, 0.289078, 0.283303, 0.279582, 0.277096", \
-            "0.288264, 0.286222, 0.283546, 0.277692, 0.273988, 0.271536", \
-            "0.284855, 0.282726, 0.280036, 0.274142, 0.270452, 0.268025", \
-            "0.283156, 0.281012, 0.278264, 0.272332, 0.268665, 0.266261", \
-            "0.28172, 0.27959, 0.276751, 0.270772, 0.267143, 0.264773", \
-            "0.282349, 0.28014, 0.277375, 0.271493, 0.267982, 0.265697" \
+            "0.29191, 0.289814, 0.287104, 0.281128, 0.277268, 0.274666", \
+            "0.28689, 0.284747, 0.281954, 0.275894, 0.272049, 0.269477", \
+            "0.28365, 0.281414, 0.278607, 0.272499, 0.268665, 0.266118", \
+            "0.28208, 0.279831, 0.276965, 0.270813, 0.266995, 0.26447", \
+            "0.280893, 0.278663, 0.275702, 0.269484, 0.265698, 0.263206", \
+            "0.281651, 0.279337, 0.276446, 0.270319, 0.266648, 0.264246" \
           );
         }
       }

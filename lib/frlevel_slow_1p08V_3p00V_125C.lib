@@ -228,7 +228,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 884.549;
+    cell_leakage_power : 881.663;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -237,7 +237,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 223.874;
+      value : 218.101;
     }
     leakage_power () {
       when : "A";
@@ -255,9 +255,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0229055;
-      rise_capacitance : 0.0229036;
-      fall_capacitance : 0.0229073;
+      capacitance : 0.0219694;
+      rise_capacitance : 0.0219669;
+      fall_capacitance : 0.0219719;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.57474, 0.616412, 0.684812, 0.960182, 1.3819, 1.94512", \
-            "0.587303, 0.628979, 0.69737, 0.972771, 1.39453, 1.95778", \
-            "0.606591, 0.648235, 0.716625, 0.992098, 1.41394, 1.97724", \
-            "0.646397, 0.687997, 0.756377, 1.03192, 1.45382, 2.01719", \
-            "0.778356, 0.819911, 0.888249, 1.16362, 1.58511, 2.14828", \
-            "1.01724, 1.05871, 1.12695, 1.4016, 1.8219, 2.38421" \
+            "0.616537, 0.655361, 0.717654, 0.966071, 1.34752, 1.85929", \
+            "0.628992, 0.667808, 0.730112, 0.978544, 1.36004, 1.87182", \
+            "0.647822, 0.686587, 0.748868, 0.997372, 1.37897, 1.89082", \
+            "0.686818, 0.72551, 0.787753, 1.03636, 1.41807, 1.93001", \
+            "0.817926, 0.856517, 0.918721, 1.16729, 1.54881, 2.06061", \
+            "1.05686, 1.09538, 1.15751, 1.40574, 1.78645, 2.29756" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.877616, 0.898357, 0.928538, 1.02287, 1.13362, 1.26156", \
-            "0.87764, 0.89841, 0.928623, 1.02303, 1.13382, 1.26179", \
-            "0.883204, 0.903976, 0.93419, 1.02863, 1.13945, 1.26744", \
-            "0.90066, 0.921363, 0.951527, 1.04592, 1.15677, 1.28478", \
-            "0.945948, 0.966585, 0.996662, 1.09095, 1.20181, 1.32984", \
-            "0.99542, 1.01602, 1.04605, 1.14031, 1.25117, 1.37921" \
+            "0.871297, 0.891827, 0.921762, 1.01561, 1.12598, 1.25361", \
+            "0.872574, 0.893134, 0.923097, 1.01701, 1.12742, 1.25507", \
+            "0.879318, 0.899858, 0.929816, 1.02374, 1.13418, 1.26186", \
+            "0.897655, 0.918156, 0.94807, 1.04197, 1.15242, 1.28012", \
+            "0.943667, 0.964084, 0.993913, 1.08772, 1.19817, 1.32588", \
+            "0.993628, 1.01401, 1.04379, 1.13751, 1.24797, 1.37571" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.367705, 0.446806, 0.583823, 1.1537, 2.02976, 3.20611", \
-            "0.367544, 0.446813, 0.583726, 1.15369, 2.02975, 3.20611", \
-            "0.367044, 0.446312, 0.583337, 1.15348, 2.02971, 3.20613", \
-            "0.366125, 0.445441, 0.582679, 1.15318, 2.02967, 3.20617", \
-            "0.36492, 0.44437, 0.58174, 1.15286, 2.02961, 3.20619", \
-            "0.36388, 0.44345, 0.58111, 1.15266, 2.02962, 3.2062" \
+            "0.359435, 0.429549, 0.551388, 1.06253, 1.85462, 2.92505", \
+            "0.359121, 0.429602, 0.551347, 1.06243, 1.85461, 2.92505", \
+            "0.358579, 0.428871, 0.550792, 1.06215, 1.85452, 2.92506", \
+            "0.357365, 0.427733, 0.549688, 1.0616, 1.85437, 2.92506", \
+            "0.3557, 0.42633, 0.54859, 1.06098, 1.85425, 2.92506", \
+            "0.35445, 0.42517, 0.54755, 1.0606, 1.85418, 2.92506" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.192681, 0.212977, 0.24426, 0.35662, 0.51255, 0.71803", \
-            "0.192884, 0.21314, 0.24444, 0.35672, 0.51258, 0.71811", \
-            "0.19286, 0.21302, 0.24464, 0.35691, 0.51267, 0.71818", \
-            "0.19315, 0.21343, 0.24475, 0.35698, 0.51278, 0.71819", \
-            "0.19325, 0.21354, 0.24496, 0.35725, 0.51291, 0.71823", \
-            "0.19349, 0.21371, 0.24527, 0.35741, 0.51295, 0.71837" \
+            "0.192572, 0.212644, 0.24381, 0.35576, 0.51145, 0.7171", \
+            "0.192458, 0.21254, 0.244, 0.35588, 0.51156, 0.71715", \
+            "0.19282, 0.21294, 0.24405, 0.35598, 0.51167, 0.71714", \
+            "0.19272, 0.21291, 0.24426, 0.35616, 0.51175, 0.71723", \
+            "0.19294, 0.21303, 0.24448, 0.35628, 0.5118, 0.71731", \
+            "0.19334, 0.21346, 0.24467, 0.35647, 0.51194, 0.71735" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00800705, -0.00800536, -0.00800349, -0.00800055, -0.00799932, -0.00799874", \
-            "-0.00836473, -0.00836388, -0.00836283, -0.00836081, -0.00835977, -0.00835925", \
-            "-0.00859926, -0.00859899, -0.00859857, -0.00859757, -0.00859687, -0.00859644", \
-            "-0.00870523, -0.00870522, -0.00870521, -0.00870504, -0.00870485, -0.00870468", \
-            "-0.00843161, -0.0084316, -0.00843157, -0.00843152, -0.00843151, -0.00843149", \
-            "-0.0075634, -0.00756337, -0.00756334, -0.00756334, -0.00756335, -0.00756337" \
+            "-0.00800511, -0.00800349, -0.00800172, -0.00799893, -0.00799775, -0.00799719", \
+            "-0.00836272, -0.00836191, -0.00836091, -0.00835899, -0.00835799, -0.00835749", \
+            "-0.00859738, -0.00859713, -0.00859675, -0.0085958, -0.00859514, -0.00859473", \
+            "-0.00870369, -0.00870369, -0.00870366, -0.00870353, -0.00870334, -0.00870318", \
+            "-0.00843041, -0.00843039, -0.00843035, -0.00843032, -0.0084303, -0.00843029", \
+            "-0.00756241, -0.00756241, -0.0075624, -0.00756239, -0.0075624, -0.00756241" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0231908, 0.0231921, 0.0231933, 0.0231952, 0.023196, 0.0231964", \
-            "0.0228101, 0.0228108, 0.0228116, 0.0228128, 0.0228133, 0.0228135", \
-            "0.0227355, 0.0227363, 0.0227371, 0.0227384, 0.0227391, 0.0227394", \
-            "0.0227187, 0.0227192, 0.0227197, 0.0227208, 0.0227215, 0.0227217", \
-            "0.0230109, 0.023011, 0.0230111, 0.0230114, 0.0230117, 0.0230119", \
-            "0.0239057, 0.0239057, 0.0239057, 0.0239058, 0.023906, 0.0239061" \
+            "0.0231908, 0.0231921, 0.0231934, 0.0231952, 0.0231961, 0.0231965", \
+            "0.0228104, 0.022811, 0.0228118, 0.0228131, 0.0228136, 0.0228138", \
+            "0.0227357, 0.0227365, 0.0227372, 0.0227385, 0.0227392, 0.0227395", \
+            "0.0227186, 0.022719, 0.0227195, 0.0227206, 0.0227212, 0.0227215", \
+            "0.0230104, 0.0230105, 0.0230106, 0.023011, 0.0230112, 0.0230114", \
+            "0.0239052, 0.0239052, 0.0239052, 0.0239053, 0.0239053, 0.0239054" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.24768, 0.247937, 0.248275, 0.249466, 0.251206, 0.252922", \
-            "0.247346, 0.247601, 0.247939, 0.249139, 0.250891, 0.252616", \
-            "0.246085, 0.246335, 0.24667, 0.247882, 0.249652, 0.251395", \
-            "0.244423, 0.244666, 0.244996, 0.246202, 0.247978, 0.249736", \
-            "0.246841, 0.247079, 0.247395, 0.24849, 0.250101, 0.25179", \
-            "0.260516, 0.260739, 0.261015, 0.261825, 0.263007, 0.264396" \
+            "0.260561, 0.260545, 0.260506, 0.260617, 0.261496, 0.26272", \
+            "0.260193, 0.260176, 0.260137, 0.26026, 0.261151, 0.262384", \
+            "0.25879, 0.258769, 0.25873, 0.258871, 0.259792, 0.261046", \
+            "0.256849, 0.256825, 0.256786, 0.256945, 0.257893, 0.259174", \
+            "0.258669, 0.258645, 0.258603, 0.25872, 0.259557, 0.260781", \
+            "0.271348, 0.271323, 0.271269, 0.271221, 0.271734, 0.272691" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.207209, 0.206296, 0.205199, 0.202909, 0.201261, 0.200047", \
-            "0.204913, 0.203998, 0.202894, 0.200592, 0.198949, 0.197746", \
-            "0.202247, 0.201321, 0.200203, 0.197878, 0.196238, 0.195048", \
-            "0.19938, 0.198432, 0.19729, 0.194931, 0.193292, 0.192114", \
-            "0.196695, 0.195716, 0.194534, 0.192113, 0.190475, 0.189313", \
-            "0.195367, 0.194363, 0.193146, 0.190669, 0.189038, 0.187901" \
+            "0.204865, 0.203884, 0.202716, 0.200348, 0.198676, 0.197431", \
+            "0.20287, 0.201887, 0.200713, 0.198336, 0.196666, 0.195431", \
+            "0.200477, 0.199484, 0.198299, 0.1959, 0.194232, 0.193008", \
+            "0.197834, 0.196822, 0.195614, 0.193179, 0.19151, 0.190297", \
+            "0.195324, 0.194282, 0.193035, 0.190535, 0.188862, 0.187664", \
+            "0.194103, 0.193039, 0.191759, 0.189196, 0.187525, 0.18635" \
           );
         }
       }

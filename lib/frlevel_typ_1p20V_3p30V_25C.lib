@@ -228,7 +228,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 103.695;
+    cell_leakage_power : 103.64;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -237,7 +237,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.8807;
+      value : 2.76908;
     }
     leakage_power () {
       when : "A";
@@ -247,7 +247,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.35342;
+      value : 1.35348;
     }
     pin (A) {
       direction : input;
@@ -255,9 +255,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0239427;
-      rise_capacitance : 0.0239198;
-      fall_capacitance : 0.0239655;
+      capacitance : 0.0229391;
+      rise_capacitance : 0.0229129;
+      fall_capacitance : 0.0229652;
     }
     pin (Y) {
       direction : output;
@@ -273,48 +273,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.267343, 0.294169, 0.338741, 0.517804, 0.788459, 1.14691", \
-            "0.27922, 0.305991, 0.350589, 0.529664, 0.800346, 1.15882", \
-            "0.298666, 0.325452, 0.37001, 0.549039, 0.819713, 1.17821", \
-            "0.339722, 0.366499, 0.41097, 0.589685, 0.86013, 1.21863", \
-            "0.472977, 0.499486, 0.543532, 0.720547, 0.989527, 1.34748", \
-            "0.701835, 0.727576, 0.770472, 0.944354, 1.21046, 1.56652" \
+            "0.275735, 0.300115, 0.340619, 0.503043, 0.749397, 1.07661", \
+            "0.287493, 0.311873, 0.352368, 0.514794, 0.761189, 1.08841", \
+            "0.306753, 0.331127, 0.371606, 0.534016, 0.780406, 1.10765", \
+            "0.347639, 0.371973, 0.412413, 0.57462, 0.820821, 1.14805", \
+            "0.481148, 0.505336, 0.545499, 0.706488, 0.951485, 1.27815", \
+            "0.713973, 0.737535, 0.77676, 0.935025, 1.17743, 1.50228" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.436779, 0.449807, 0.468832, 0.528522, 0.59901, 0.680615", \
-            "0.439386, 0.452417, 0.471419, 0.531128, 0.601649, 0.683272", \
-            "0.448373, 0.461333, 0.480317, 0.540004, 0.610529, 0.692161", \
-            "0.464714, 0.477703, 0.496634, 0.556293, 0.626828, 0.708467", \
-            "0.495835, 0.508783, 0.527698, 0.587303, 0.657838, 0.739487", \
-            "0.523609, 0.536617, 0.555623, 0.615576, 0.686432, 0.768234" \
+            "0.434762, 0.447746, 0.466597, 0.525989, 0.596254, 0.677674", \
+            "0.438078, 0.450965, 0.469836, 0.529255, 0.599542, 0.680981", \
+            "0.447462, 0.460291, 0.47914, 0.53853, 0.608819, 0.690264", \
+            "0.464028, 0.476884, 0.495681, 0.555047, 0.62535, 0.706806", \
+            "0.495391, 0.50824, 0.526997, 0.586296, 0.656602, 0.738066", \
+            "0.52349, 0.536368, 0.555223, 0.614837, 0.685429, 0.767037" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.207884, 0.259958, 0.349974, 0.717725, 1.27152, 2.01104", \
-            "0.2079, 0.260054, 0.349965, 0.717727, 1.27153, 2.01106", \
-            "0.207693, 0.259851, 0.349886, 0.717698, 1.27154, 2.01109", \
-            "0.207396, 0.259596, 0.349768, 0.717657, 1.27154, 2.01111", \
-            "0.207012, 0.259555, 0.349693, 0.717666, 1.27155, 2.01111", \
-            "0.2095, 0.2613, 0.35082, 0.71773, 1.27156, 2.0111" \
+            "0.197213, 0.243992, 0.324641, 0.658206, 1.16356, 1.83883", \
+            "0.197206, 0.243919, 0.324532, 0.658248, 1.16352, 1.83883", \
+            "0.196907, 0.24371, 0.324409, 0.658156, 1.16353, 1.83887", \
+            "0.196476, 0.243408, 0.324248, 0.658086, 1.16354, 1.83889", \
+            "0.196, 0.243006, 0.324057, 0.658112, 1.16352, 1.83889", \
+            "0.19705, 0.24389, 0.32483, 0.65811, 1.16352, 1.8389" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.118453, 0.131336, 0.151413, 0.222593, 0.320651, 0.45009", \
-            "0.119105, 0.131807, 0.151579, 0.222447, 0.320744, 0.450192", \
-            "0.118987, 0.131559, 0.151412, 0.22272, 0.320804, 0.450199", \
-            "0.119213, 0.13207, 0.151914, 0.222665, 0.320771, 0.450205", \
-            "0.118858, 0.131997, 0.152054, 0.22296, 0.32078, 0.45014", \
-            "0.12048, 0.13324, 0.15284, 0.224, 0.32191, 0.45112" \
+            "0.118667, 0.13164, 0.151452, 0.2221, 0.319938, 0.449527", \
+            "0.119089, 0.131543, 0.151152, 0.222176, 0.320236, 0.449658", \
+            "0.118828, 0.131401, 0.151403, 0.222327, 0.320214, 0.44962", \
+            "0.119302, 0.131966, 0.151619, 0.222143, 0.320298, 0.449716", \
+            "0.11891, 0.131999, 0.151883, 0.222471, 0.32015, 0.44961", \
+            "0.12042, 0.13304, 0.15252, 0.2234, 0.32133, 0.45054" \
           );
         }
       }
@@ -325,24 +325,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0103486, -0.0103459, -0.0103428, -0.0103383, -0.0103367, -0.0103359", \
-            "-0.0108719, -0.0108693, -0.0108665, -0.0108623, -0.0108604, -0.0108593", \
-            "-0.011012, -0.0110118, -0.0110117, -0.0110124, -0.0110122, -0.0110118", \
-            "-0.0109132, -0.0109148, -0.0109159, -0.0109153, -0.0109142, -0.0109138", \
-            "-0.0098637, -0.00986274, -0.00986163, -0.00986018, -0.00986001, -0.00986006", \
-            "-0.00746594, -0.00746625, -0.00746629, -0.00746596, -0.00746594, -0.00746608" \
+            "-0.010343, -0.0103423, -0.0103409, -0.010337, -0.0103345, -0.0103333", \
+            "-0.0108667, -0.0108652, -0.0108632, -0.0108601, -0.0108586, -0.0108577", \
+            "-0.0110133, -0.0110133, -0.0110124, -0.0110101, -0.0110097, -0.0110096", \
+            "-0.0109122, -0.0109109, -0.0109106, -0.0109122, -0.0109126, -0.0109125", \
+            "-0.00985781, -0.00985821, -0.00985877, -0.00985942, -0.00985932, -0.00985917", \
+            "-0.00746265, -0.00746349, -0.00746433, -0.00746535, -0.00746563, -0.00746572" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.028801, 0.028803, 0.028804, 0.0288059, 0.0288068, 0.0288071", \
-            "0.028477, 0.028477, 0.0284781, 0.0284794, 0.0284799, 0.0284802", \
-            "0.028715, 0.0287151, 0.028716, 0.0287177, 0.0287186, 0.0287189", \
-            "0.0287861, 0.0287873, 0.0287877, 0.0287886, 0.0287892, 0.0287895", \
-            "0.0300689, 0.0300696, 0.0300695, 0.0300697, 0.0300699, 0.0300701", \
-            "0.0327477, 0.0327507, 0.0327506, 0.032747, 0.0327474, 0.0327476" \
+            "0.0288017, 0.0288034, 0.0288044, 0.0288062, 0.028807, 0.0288074", \
+            "0.0284768, 0.0284771, 0.0284782, 0.0284795, 0.0284801, 0.0284804", \
+            "0.0287151, 0.0287148, 0.0287158, 0.0287174, 0.0287181, 0.0287186", \
+            "0.0287857, 0.0287869, 0.0287872, 0.028788, 0.0287886, 0.0287889", \
+            "0.0300684, 0.030069, 0.0300689, 0.030069, 0.0300692, 0.0300693", \
+            "0.0327468, 0.0327498, 0.0327498, 0.0327461, 0.0327467, 0.0327468" \
           );
         }
       }
@@ -353,24 +353,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.264628, 0.265737, 0.267303, 0.271828, 0.275883, 0.278824", \
-            "0.263812, 0.264914, 0.266472, 0.270993, 0.275058, 0.278008", \
-            "0.262644, 0.263714, 0.265231, 0.269666, 0.273712, 0.276679", \
-            "0.264207, 0.265251, 0.266709, 0.270864, 0.274725, 0.277685", \
-            "0.28325, 0.284117, 0.285239, 0.288159, 0.291053, 0.293667", \
-            "0.32834, 0.32867, 0.329013, 0.329723, 0.330739, 0.332135" \
+            "0.272995, 0.273857, 0.275098, 0.278857, 0.282529, 0.285377", \
+            "0.272108, 0.272951, 0.274171, 0.277909, 0.281602, 0.284434", \
+            "0.270766, 0.271589, 0.272781, 0.276431, 0.280087, 0.282949", \
+            "0.271998, 0.272796, 0.273936, 0.277388, 0.280889, 0.283737", \
+            "0.290141, 0.290836, 0.291763, 0.294254, 0.296865, 0.299323", \
+            "0.335379, 0.335613, 0.335838, 0.33623, 0.33696, 0.338138" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.244297, 0.24303, 0.241418, 0.237902, 0.235488, 0.233804", \
-            "0.240051, 0.238747, 0.237103, 0.23355, 0.23115, 0.229491", \
-            "0.236477, 0.235148, 0.23347, 0.229884, 0.227498, 0.22586", \
-            "0.234081, 0.232718, 0.231003, 0.227375, 0.225, 0.223381", \
-            "0.232004, 0.230599, 0.228828, 0.225146, 0.222805, 0.221227", \
-            "0.231253, 0.229811, 0.227998, 0.224274, 0.221969, 0.220428" \
+            "0.242066, 0.24072, 0.239028, 0.235416, 0.232944, 0.231198", \
+            "0.238229, 0.236848, 0.235127, 0.231477, 0.229015, 0.227293", \
+            "0.2349, 0.233495, 0.231741, 0.228056, 0.225604, 0.223901", \
+            "0.232647, 0.23121, 0.22942, 0.225687, 0.223243, 0.221559", \
+            "0.23073, 0.229254, 0.227408, 0.223608, 0.221192, 0.219547", \
+            "0.230123, 0.228611, 0.22672, 0.222869, 0.220484, 0.218877" \
           );
         }
       }

@@ -11,6 +11,13 @@ import raw
 
 THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
 THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# kit device models that an X line may name, and the nets each takes
+MODELS = {
+    "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
+    "rppd": 3, "rsil": 3, "rhigh": 3,
+    "dantenna": 2, "dpantenna": 2,
+}
 TERMINALS = "dgsb"
 PAIRS = ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))
 GATE_SOURCE = (1, 2)
@@ -106,25 +113,32 @@ def read_netlist(path, cell):
         if word == ".ends":
             return ports, devices
         if word.startswith("x"):
-            devices.append(transistor(where, number, tokens))
+            device = kit_device(where, number, tokens)
+            if device.model in THIN + THICK:
+                devices.append(device)
         elif word[0] in "cr":
             passive(where, tokens)
         else:
-            raise StressError(f"{where}: not a transistor, C or R line: {text}")
+            raise StressError(f"{where}: not a kit device, C or R line: {text}")
 
     if not inside:
         raise StressError(f"{path} has no subckt {cell}")
     raise StressError(f"{path}: subckt {cell} has no .ends")
 
 
-def transistor(where, number, tokens):
-    if len(tokens) < 6 or not all(NAME.fullmatch(token) for token in tokens[:6]):
-        raise StressError(f"{where}: a transistor needs four nets and a model: {' '.join(tokens)}")
-    model = tokens[5].lower()
-    if model not in THIN + THICK:
-        raise StressError(f"{where}: {tokens[5]} is not a transistor model of ihp-sg13g2")
-    parameters(where, tokens[6:])
-    return Device(tokens[0].lower(), tuple(token.lower() for token in tokens[1:5]), model, number)
+def kit_device(where, number, tokens):
+    # the model is the last word before the parameters
+    first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    if first < 2 or not all(NAME.fullmatch(token) for token in tokens[:first]):
+        raise StressError(f"{where}: a device needs nets and a model: {' '.join(tokens)}")
+    model = tokens[first - 1].lower()
+    if model not in MODELS:
+        raise StressError(f"{where}: {tokens[first - 1]} is not a device model of ihp-sg13g2")
+    nets = tokens[1:first - 1]
+    if len(nets) != MODELS[model]:
+        raise StressError(f"{where}: {model} takes {MODELS[model]} nets, not {len(nets)}: {' '.join(tokens)}")
+    parameters(where, tokens[first:])
+    return Device(tokens[0].lower(), tuple(token.lower() for token in nets), model, number)
 
 
 def passive(where, tokens):

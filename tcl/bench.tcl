@@ -55,6 +55,9 @@ proc frlevel::bench {cell args} {
     file mkdir $folder
 
     set pins [kit::pins $cell]
+    if {[kit::known $cell]} {
+        dict set settings netlist [kit::bench_netlist $cell [dict get $settings netlist] $folder]
+    }
     set netlist [extracted::read [dict get $settings netlist] $cell]
     set ports [dict get $netlist ports]
     if {[lsort $ports] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
@@ -85,10 +88,10 @@ proc frlevel::bench {cell args} {
     }
     set failed [size::simulate $folders [dict get $options jobs]]
     foreach run_folder $folders {
-        if {$run_folder in $failed} {
+        set problem [bench::log_errors [file join $run_folder ngspice.log]]
+        if {$run_folder in $failed && $problem eq ""} {
             fail [file join $run_folder ngspice.log] "ngspice failed"
         }
-        set problem [bench::log_errors [file join $run_folder ngspice.log]]
         if {$problem ne ""} {
             fail [file join $run_folder ngspice.log] $problem
         }
@@ -279,12 +282,15 @@ proc frlevel::bench::context {cell settings pins netlist} {
     set out_rail [string tolower [dict get $pins output rail]]
     set ports [dict get $netlist ports]
     set nets {}
+    set models {}
     dict for {name words} [dict get $netlist devices] {
-        foreach net [lrange $words 0 3] {
+        set device [extracted::device $words]
+        foreach net [dict get $device nets] {
             if {$net ni $ports && $net ni $nets} {
                 lappend nets $net
             }
         }
+        lappend models [string tolower [dict get $device model]]
     }
     set vectors [lmap port $ports {format v(%s) [string tolower $port]}]
     foreach net [lsort $nets] {
@@ -292,7 +298,7 @@ proc frlevel::bench::context {cell settings pins netlist} {
     }
     lappend vectors i(vvddl) i(vvddh) i(vload)
     return [dict create cell $cell settings $settings values $values \
-        in_rail $in_rail out_rail $out_rail \
+        models [lsort -unique $models] in_rail $in_rail out_rail $out_rail \
         vin [dict get $values $in_rail] vout [dict get $values $out_rail] \
         ports [string tolower $ports] vectors $vectors]
 }
@@ -304,9 +310,31 @@ proc frlevel::bench::header {context} {
     if {[dict get $settings header] ne ""} {
         return [list ".include \"[dict get $settings header]\""]
     }
-    return [list ".lib cornerMOSlv.lib mos_[dict get $values process]" \
-        ".lib cornerMOShv.lib mos_[dict get $values process]" \
-        ".temp [dict get $values temp]"]
+    set lines [list ".lib cornerMOSlv.lib mos_[dict get $values process]" \
+        ".lib cornerMOShv.lib mos_[dict get $values process]"]
+
+    # the kit's resistors and diodes
+    set models [dict get $context models]
+    if {[uses $models {rppd rsil rhigh}]} {
+        if {![dict exists $values res]} {
+            fail [path corners.tcl] "gives no resistor corner (res) for [dict get $context cell]"
+        }
+        lappend lines ".lib cornerRES.lib res_[dict get $values res]"
+    }
+    if {[uses $models {dantenna dpantenna}]} {
+        lappend lines ".lib cornerDIO.lib dio_[dict get $values process]"
+    }
+    lappend lines ".temp [dict get $values temp]"
+    return $lines
+}
+
+proc frlevel::bench::uses {models wanted} {
+    foreach model $wanted {
+        if {$model in $models} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # header, cell, supplies, input source and load; vddh and vddl as given

@@ -21,7 +21,11 @@ proc frlevel::cdl::value {text file where} {
 # the statements of a netlist, continuations joined, blanks and comments left out: each
 # as the number of its first line, its text and its words
 proc frlevel::cdl::lines {file} {
-    set text [frlevel::read_file $file]
+    return [statements [frlevel::read_file $file] $file]
+}
+
+# the same for a netlist given as text; file names it in a message
+proc frlevel::cdl::statements {text {file netlist}} {
     set lines {}
     set number 0
     foreach line [split $text \n] {

@@ -2,10 +2,17 @@
 
 namespace eval frlevel::extracted {
     namespace path ::frlevel
+
+    # kit device models that an X line may name, and the nets each takes
+    variable models {
+        sg13_lv_nmos 4 sg13_lv_pmos 4 sg13_hv_nmos 4 sg13_hv_pmos 4
+        rppd 3 rsil 3 rhigh 3
+        dantenna 2 dpantenna 2
+    }
 }
 
-# returns a dict: ports, devices (name -> line words), capacitors (name a b farads),
-# resistors (name a b ohms)
+# returns a dict: ports, devices (name -> line words, kit models only), capacitors
+# (name a b farads), resistors (name a b ohms)
 proc frlevel::extracted::read {file cell} {
     if {![file exists $file]} {
         fail $file "no extracted netlist; run signoff extract first"
@@ -32,8 +39,8 @@ proc frlevel::extracted::read {file cell} {
         }
         switch -glob -- $head {
             x* {
-                if {[llength $words] < 6} {
-                    fail $file "$where: cannot read the transistor '$line'"
+                if {[catch {device [lrange $words 1 end]} problem]} {
+                    fail $file "$where: $problem: '$line'"
                 }
                 dict set netlist devices [lindex $words 0] [lrange $words 1 end]
             }
@@ -58,6 +65,42 @@ proc frlevel::extracted::read {file cell} {
         fail $file "subcircuit $cell has no .ends"
     }
     return $netlist
+}
+
+# the words of an X line after its name as nets, model and parameters: the model is the
+# last word before the first key=value
+proc frlevel::extracted::instance {words} {
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} [join $words] =]]
+    set first [lsearch -glob $words *=*]
+    if {$first < 0} {
+        set first [llength $words]
+    }
+    return [dict create nets [lrange $words 0 [expr {$first - 2}]] \
+        model [lindex $words [expr {$first - 1}]] parameters [lrange $words $first end]]
+}
+
+# the same for a kit device, its model and net count checked
+proc frlevel::extracted::device {words} {
+    variable models
+    set device [instance $words]
+    set model [dict get $device model]
+    if {$model eq ""} {
+        return -code error "no nets and model"
+    }
+    if {![dict exists $models [string tolower $model]]} {
+        return -code error "$model is no kit device model that frlevel knows"
+    }
+    set count [dict get $models [string tolower $model]]
+    set nets [dict get $device nets]
+    if {[llength $nets] != $count} {
+        return -code error "$model takes $count nets, not [llength $nets]"
+    }
+    foreach parameter [dict get $device parameters] {
+        if {![regexp {^[A-Za-z_]\w*=\S+$} $parameter]} {
+            return -code error "'$parameter' is no key=value parameter"
+        }
+    }
+    return $device
 }
 
 # wiring capacitance of each net (the sum of the C lines that touch it) and the largest

@@ -71,7 +71,10 @@ proc frlevel::usage {} {
         "       frlevel bench CELL ?-corner CORNER? ?-temp C? ?-ripple N,...? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-only RUN,...? ?-j JOBS?"
         "       frlevel kit CELL"
         "       frlevel sweep CELL ?-file SWEEP? ?-j JOBS? ?-sets SET,...? ?-benches BENCH,...? ?-only RUN,...? ?-kit BOOLEAN? ?-keep BOOLEAN? ?-out FILE? ?-dir DIR?"
-        "       frlevel select CELL ?-table FILE? ?-figures FILE? ?-adopt?"} \n]
+        "       frlevel select CELL ?-table FILE? ?-figures FILE? ?-adopt?"
+        "       frlevel compare ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"
+        "       frlevel datasheet CELL ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"
+        "       frlevel temps ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -92,11 +95,14 @@ proc frlevel::main {argv} {
             }
             set action [list $command [lindex $arguments 0]]
         }
-        size - bench - sweep - select {
+        size - bench - sweep - select - datasheet {
             if {[llength $arguments] < 1} {
                 puts stderr [usage]
                 return 2
             }
+            set action [list $command {*}$arguments]
+        }
+        compare - temps {
             set action [list $command {*}$arguments]
         }
         char - onepoint {

@@ -17,8 +17,10 @@ namespace eval frlevel::select {
     # the sweep's benches of each corner and temperature that a spec row can name
     variable benches {tt {tt {}} ss {ss 125 ssm20 -20}}
 
-    # figures no worse than the kit's level-up, at tt and ss, binding for the chosen topology
-    variable versus_kit {mismatch_pct jitter energy_fj}
+    # figures no worse than the kit's level-up, at tt and ss, binding for the chosen topology:
+    # the study's jitter figure, and the bench's own (its ripple frequency and the history
+    # of the same bench), which the goals of the signoff configuration judge
+    variable versus_kit {mismatch_pct jitter bench_jitter energy_fj}
 }
 
 # the rows of a sweep table; a row that the sweep marked ok must give every column that
@@ -100,6 +102,9 @@ proc frlevel::select::derived {row} {
         }
         dict set figures jitter_${corner}_ps $worst_here
         set jitter [expr {max($jitter, $worst_here)}]
+        dict set figures bench_jitter_${corner}_ps [expr {max(
+            [value $row ${corner}_jitter_rise_ps] + [value $row ${corner}_history_lh_ps],
+            [value $row ${corner}_jitter_fall_ps] + [value $row ${corner}_history_hl_ps])}]
     }
     dict set figures jitter_ps $jitter
     return $figures
@@ -194,10 +199,10 @@ proc frlevel::select::misses {row gates kit} {
     set theirs [derived $kit]
     foreach corner $corners {
         foreach figure $versus_kit {
-            if {$figure eq "jitter"} {
-                set mine [dict get $ours jitter_${corner}_ps]
-                set kits [dict get $theirs jitter_${corner}_ps]
-                set label jitter_${corner}_ps
+            if {$figure in {jitter bench_jitter}} {
+                set mine [dict get $ours ${figure}_${corner}_ps]
+                set kits [dict get $theirs ${figure}_${corner}_ps]
+                set label ${figure}_${corner}_ps
             } else {
                 set mine [value $row ${corner}_$figure]
                 set kits [value $kit ${corner}_$figure]
@@ -331,7 +336,7 @@ proc frlevel::select::report {cell table found ranking} {
     set comment [lindex [split [read_file [dict get $table file]] \n] 0]
     set lines [list "selection of $cell from [file tail [dict get $table file]] ([string trimleft $comment {# }])"]
     lappend lines "gates: [llength [dict get $found gates]] of the binding spec rows of signoff/central.toml\
-        at the sweep's benches, and mismatch, jitter and energy against the kit's level-up at tt and ss"
+        at the sweep's benches, and mismatch, jitter (the study's figure and the bench's own) and energy against the kit's level-up at tt and ss"
     if {[llength [dict get $found left]]} {
         lappend lines "not run in the sweep, so not judged here: [join [lsort -unique [dict get $found left]] {, }]"
     }

@@ -194,9 +194,10 @@ proc frlevel::size::extracted_elements {netlist {map {}}} {
     set lines {}
     set thin {}
     dict for {name words} [dict get $netlist devices] {
-        set nets [lmap net [lrange $words 0 3] {bench_net $map $net}]
-        set model [lindex $words 4]
-        lappend lines [join [list [dut_name $name] {*}$nets $model {*}[lrange $words 5 end]]]
+        set device [extracted::device $words]
+        set nets [lmap net [dict get $device nets] {bench_net $map $net}]
+        set model [dict get $device model]
+        lappend lines [join [list [dut_name $name] {*}$nets $model {*}[dict get $device parameters]]]
         if {[string match sg13_lv_* $model]} {
             lappend thin $nets
         }

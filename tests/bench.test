@@ -271,6 +271,80 @@ test bench-area-missing {a missing converter box fails} -body {
     frlevel::bench::area [file join [scratch] none.area] {width 10 height 180}
 } -returnCodes error -match glob -result {*none.area: cannot be read}
 
+# the kit's level-down, its resistor and diodes among the devices
+
+proc leveldown_context {settings} {
+    set netlist [frlevel::extracted::read [file join $::cases kit leveldown_flat.spice] sg13g2_LevelDown]
+    return [frlevel::bench::context sg13g2_LevelDown $settings [frlevel::kit::pins sg13g2_LevelDown] $netlist]
+}
+
+test bench-context-kit-devices {the nets of the resistor and diodes are saved, their models and sizes are not} -body {
+    set context [leveldown_context $::settings]
+    list [dict get $context vectors] [dict get $context models] [dict get $context vin] [dict get $context vout]
+} -result {{v(a) v(y) v(vddl) v(vddh) v(vss) v(iovss) v(xdut.padres) v(xdut.padres_n) i(vvddl) i(vvddh) i(vload)} {dantenna dpantenna rppd sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos} 3.3 1.2}
+
+test bench-header-kit-devices {with -corner the corner's resistor and diode libraries are added only for a cell that has such devices} -body {
+    set context [leveldown_context {corner ss header "" values {process ss vddl 1.08 vddh 3.0 temp 125 res wcs}}]
+    list [frlevel::bench::header $context] [frlevel::bench::header [dict replace $context models {sg13_lv_nmos}]]
+} -result {{{.lib cornerMOSlv.lib mos_ss} {.lib cornerMOShv.lib mos_ss} {.lib cornerRES.lib res_wcs} {.lib cornerDIO.lib dio_ss} {.temp 125}} {{.lib cornerMOSlv.lib mos_ss} {.lib cornerMOShv.lib mos_ss} {.temp 125}}}
+
+# signoff gives the kit's schematic with the kit's ports; the bench flattens it into its
+# folder with its own, the antenna diodes left out, and the stress check reads that copy
+test bench-kit-signoff {the level-down on signoff's schematic: a flat copy with the bench's ports, delays, static currents and stress} -body {
+    set folder [workspace]
+    frlevel::write_file [file join $folder build area sg13g2_LevelDown.area] "-0.62 -8.51 7.35 19.27\n"
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set header [makeFile [join [list "* ff" ".lib $models/cornerMOSlv.lib mos_ff" ".lib $models/cornerMOShv.lib mos_ff" \
+        ".lib $models/cornerRES.lib res_bcs" ".lib $models/cornerDIO.lib dio_ff" ".temp -40"] \n] ff.hdr]
+    set dir [scratch]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER ff SIGNOFF_PROCESS ff SIGNOFF_VDD 1.32 SIGNOFF_VDDH 3.6 SIGNOFF_TEMP -40 \
+        SIGNOFF_NETLIST [file join $::fixtures kit leveldown.spi] SIGNOFF_HEADER $header SIGNOFF_DIR $dir]
+    lassign [run_frlevel $folder bench sg13g2_LevelDown -only history,states -j 2] code output
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    if {$code} {
+        error $output
+    }
+    set copy [file join $dir bench sg13g2_LevelDown.spice]
+    list [lrange [split [frlevel::read_file $copy] \n] 1 2] \
+        [regexp -line {^tphl_ps = \S+$} $output] [regexp -line {^static_vddl_na = \S+$} $output] \
+        [regexp -line {^lv_transient_max_v at xdut\.x[np]_lvinv } $output] \
+        [regexp -line {^converter_area_um2 = 221.41$} $output]
+} -result {{{* left out: X.Xsecondprot.XDN (dantenna), X.Xsecondprot.XDP (dpantenna)} {.subckt sg13g2_LevelDown A Y VDDL VDDH VSS IOVSS}} 1 1 1 1}
+
+# at ff, where the kit's dantenna model lets the transient run, the level-down with its
+# antenna diodes and without them: the diodes' junctions load padres, so leaving them out
+# shortens the delays; 1.2% and 3.2% when this case was written
+test bench-kit-diodes {the level-down without its antenna diodes is within 5% of the whole schematic at ff} -body {
+    set folder [workspace]
+    frlevel::write_file [file join $folder build area sg13g2_LevelDown.area] "-0.62 -8.51 7.35 19.27\n"
+    set text [frlevel::read_file [file join $::fixtures kit leveldown.spi]]
+    set ports [dict get $frlevel::kit::cells sg13g2_LevelDown ports]
+    set without [makeFile [frlevel::kit::rename $text sg13g2_LevelDown $ports case {dantenna dpantenna}] without.spice]
+    set delays {}
+    foreach netlist [list [file join $::cases kit leveldown_flat.spice] $without] {
+        lassign [run_frlevel $folder bench sg13g2_LevelDown -corner ff -netlist $netlist -only history,states \
+            -dir [scratch]] code output
+        if {$code} {
+            error $output
+        }
+        foreach name {tplh_ps tphl_ps} {
+            if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+                error "no $name in:\n$output"
+            }
+            dict set delays $netlist $name $value
+        }
+    }
+    lassign [dict values $delays] whole left
+    lmap name {tplh_ps tphl_ps} {
+        set change [expr {([dict get $whole $name] - [dict get $left $name]) / [dict get $whole $name]}]
+        expr {$change > 0 && $change < 0.05}
+    }
+} -result {1 1}
+
 # the command
 
 test bench-no-corner {outside signoff, with no corner, the bench stops} -body {

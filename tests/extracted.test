@@ -67,6 +67,30 @@ test extracted-report {the report gives signal nets, then supplies, and names th
   VSS            1.50
 largest coupling between signal nets: A to Y, 3.00 fF}
 
+test extracted-kit-devices {the kit's resistor and diodes are read with their own nets} -body {
+    set netlist [frlevel::extracted::read [file join $::cases kit leveldown_flat.spice] sg13g2_LevelDown]
+    lmap name {X.Xsecondprot.XR X.Xsecondprot.XDN X.Xsecondprot.XDP Xn_lvinv} {
+        set device [frlevel::extracted::device [dict get $netlist devices $name]]
+        list [dict get $device model] [dict get $device nets]
+    }
+} -result {{rppd {A padres VSS}} {dantenna {IOVSS padres}} {dpantenna {padres VDDH}} {sg13_lv_nmos {Y padres_n VSS VSS}}}
+
+test extracted-spaced-parameters {a parameter written with spaces around its = is read as one} -body {
+    frlevel::extracted::device {a b sub! rppd l = 2.0um w= 1.0um}
+} -result {nets {a b sub!} model rppd parameters {l=2.0um w=1.0um}}
+
+test extracted-unknown-model {an X line whose model the kit does not have fails and names it} -body {
+    frlevel::extracted::read [file join $::cases kit undefined.spice] sg13g2_LevelDown
+} -returnCodes error -match glob -result "*undefined.spice: line 4: sg13g2_SecondaryProtection is no kit device model that frlevel knows: 'Xsecondprot *"
+
+test extracted-garbled-device {a kit diode with one net fails} -body {
+    frlevel::extracted::read [file join $::cases kit garbled_diode.spice] case_protection
+} -returnCodes error -match glob -result "*garbled_diode.spice: line 3: dantenna takes 2 nets, not 1: 'XDN core*"
+
+test extracted-garbled-parameter {a word after the parameters that is no key=value fails} -body {
+    frlevel::extracted::device {a b c d sg13_lv_nmos w=1u 2u}
+} -returnCodes error -result {'2u' is no key=value parameter}
+
 test extracted-garbled-value {a capacitor value that is not a number fails} -body {
     frlevel::extracted::read [file join $wiring garbled_value.spice] frl_case_wiring
 } -returnCodes error -match glob -result "*garbled_value.spice: line 10: cannot read the value '2,5e-15'"

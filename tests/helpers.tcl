@@ -5,6 +5,7 @@ package require frlevel
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 set ::cases [file join $::root tests cases]
+set ::fixtures [file join $::root tests fixtures]
 
 proc scratch {} {
     return [tcltest::makeDirectory scratch[incr ::scratch_count]]

@@ -152,12 +152,12 @@ test onepoint-oxide-process {a process the corner file lacks fails} -body {
 } -returnCodes error -match glob -result "*cornerMOShv.lib: section mos_xx has no sg13g2_hv_pmos_toxo"
 
 test onepoint-hand {gates on A: MN0 1 x 0.13 um2 x 3.4531e-11 / 2.2404e-9 = 2.004 fF, MP0 3 x 0.13 x 3.4531e-11 / 1.9704e-9 = 6.835 fF,
-        MN1 6 x 0.45 x 3.4531e-11 / 7.4256e-9 = 12.556 fF; with the wiring case's 7.00 fF on A, 28.394 fF} -body {
+        MN1 5.5 x 0.45 x 3.4531e-11 / 7.4256e-9 = 11.509 fF; with the wiring case's 7.00 fF on A, 27.348 fF} -body {
     set netlist [frlevel::extracted::read [file join $::cases wiring frl_case_wiring.spice] frl_case_wiring]
     set hand [frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A $netlist ihp-sg13g2 tt]
     list [lmap device [dict get $hand devices] {format "%s %.2f %.3f" [dict get $device name] [dict get $device area] \
         [expr {[dict get $device capacitance] * 1e15}]}] [format %.3f [expr {[dict get $hand total] * 1e15}]]
-} -result {{{MN0 0.13 2.004} {MP0 0.39 6.835} {MN1 2.70 12.556}} 28.394}
+} -result {{{MN0 0.13 2.004} {MP0 0.39 6.835} {MN1 2.47 11.509}} 27.348}
 
 test onepoint-hand-no-wiring {an input with no capacitor in the extracted netlist fails} -body {
     set netlist [frlevel::extracted::read [file join $::cases wiring frl_case_wiring.spice] frl_case_wiring]

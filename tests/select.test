@@ -149,6 +149,31 @@ test select-versus-kit {a set whose energy at ss exceeds the kit's is out while 
     order [list [good_set a {*}[jitter 10] ss_energy_fj 400.1] [good_set b {*}[jitter 20]]]
 } -result {b}
 
+# the kit's jitter is 50 ps at the bench's own ripple frequency and 100 ps at the next:
+# set a is lower in the study's figure (the worst over the frequencies), but over the kit
+# at the bench's frequency, so b wins
+proc kit_ranking {rows} {
+    set kit [kit_set]
+    foreach bench {tt ss} {
+        dict set kit ${bench}_jitter_n6_rise_ps 100
+    }
+    set table [frlevel::select::table [write_table [concat $rows [list $kit]]]]
+    set gates [dict get [frlevel::select::gates [frlevel::path signoff central.toml] frl_lsup_dcvs] gates]
+    return [dict get [frlevel::select::rank $table $gates] order]
+}
+
+test select-versus-kit-bench-jitter {a set whose jitter at the bench's frequency exceeds the kit's at tt is out} -body {
+    set a [good_set a {*}[jitter 50.1]]
+    set b [good_set b {*}[jitter 50] tt_jitter_n6_rise_ps 70 ss_jitter_n6_rise_ps 70]
+    list [kit_ranking [list $a $b]] [kit_ranking [list $b $a]] [kit_ranking [list [dict replace $a tt_jitter_rise_ps 50 ss_jitter_rise_ps 50] $b]]
+} -result {b b {a b}}
+
+test select-versus-kit-bench-history {the history spread counts in the jitter at the bench's frequency, at ss} -body {
+    set a [good_set a {*}[jitter 45] ss_history_hl_ps 5.1 ss_jitter_fall_ps 45]
+    set b [good_set b {*}[jitter 50] tt_jitter_n6_rise_ps 70 ss_jitter_n6_rise_ps 70]
+    list [kit_ranking [list $a $b]] [kit_ranking [list [dict replace $a ss_history_hl_ps 5.0] $b]]
+} -result {b {a b}}
+
 test select-own-rows-only {when no set meets the rows of the chosen topology, those that meet the cell's own rows compete, and the tier says so} -body {
     set ranked [ranking [list [good_set a {*}[jitter 60]] [good_set b {*}[jitter 70] tt_static_vddl_na 2]]]
     list [dict get $ranked tier] [dict get $ranked order]

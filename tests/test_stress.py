@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "python" / "stress.py"
 CASES = ROOT / "tests" / "cases" / "stress"
 NETLIST = CASES / "frl_case_stress.spice"
+LEVELDOWN = ROOT / "tests" / "cases" / "kit" / "leveldown_flat.spice"
 FIGURE = re.compile(r"(\w+) = (-?\d+\.\d{4})")
 
 
@@ -153,6 +154,26 @@ def test_instance_option():
 
 def test_default_instance_needs_xdut_nets():
     cannot_run(run("tran_xi1.ascii"), "v(xdut.p)")
+
+
+# the kit's level-down: its resistor and diodes are read and left out
+
+def test_kit_leveldown_schematic():
+    result = run("tran_leveldown.ascii", netlist=LEVELDOWN, cell="sg13g2_LevelDown")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["lv_transient_max_v"] == 1.55
+    assert values["hv_vgs_max_v"] == 3.6
+    assert " xdut.xn_lvinv sg13_lv_nmos d-g in " in worst_line(result, "lv_transient_max_v")
+    assert "xsecondprot" not in result.stdout
+
+
+def test_diode_of_another_kit():
+    cannot_run(run("tran_pass.ascii", netlist=CASES / "nokit_diode.spice"), "line 5", "nokit_diode")
+
+
+def test_resistor_without_substrate():
+    cannot_run(run("tran_pass.ascii", netlist=CASES / "short_resistor.spice"), "line 5", "rppd takes 3 nets, not 2")
 
 
 # checks that cannot run

@@ -12,7 +12,7 @@ module frl_lsup_dcvs (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (0.549, 0.540);
+        (A => Y) = (0.534, 0.539);
     endspecify
 endmodule
 `endcelldefine

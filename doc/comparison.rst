@@ -1,0 +1,109 @@
+Comparison with the kit
+=======================
+
+The project's converters are compared with the kit's own level converters on the same
+bench, after extraction where signoff can extract the kit's cell. Signoff's figures are
+the only source: ``frlevel compare``, ``frlevel datasheet`` and ``frlevel temps`` read the
+``spec/values.csv`` that ``signoff run`` or ``signoff sim`` leaves, with the ``[[spec]]``
+rows of the configurations to tell which cell and figure each row holds.
+
+Kit cells
+---------
+
+``frlevel compare`` searches the kit's ``sg13g2_stdcell`` and ``sg13g2_io`` netlists
+for level shifters, by name and by structure, and lists every cell found with the views
+that name it. The IO library holds three converters, ``sg13g2_LevelUp``,
+``sg13g2_LevelUpInv`` and ``sg13g2_LevelDown``, which the kit ships as SPICE, CDL and GDS
+only, with no LEF, Liberty or Verilog. ``sg13g2_GateLevelUpInv``, ``sg13g2_GateDecode``
+and the IO pads hold them as instances. The standard cells hold none. The report gives
+the whole list.
+
+``sg13g2_LevelUp`` is a ``[[cell]]`` of ``signoff/central.toml`` with the kit's layout
+and schematic, so that signoff extracts it and its ``[[bench]]`` runs on the extracted
+netlist in every sign-off run. Signoff judges it like the library's cells, and it passes
+drc, lvs, pex and original. Its lef item fails because the kit has no LEF of the cell;
+that item is pending as a fault of the tool, since signoff gives a bench only the
+netlist of a listed cell and then asks for a LEF of it.
+
+``sg13g2_LevelDown`` cannot be extracted by signoff, which finds vss and iovss shorted
+through the substrate in the kit's layout. It is listed in ``signoff/kit.toml`` with no
+layout and benched on the kit's schematic by ``signoff sim --schematic``. That file is
+never signed off. The bench leaves out the two antenna diodes of the cell's secondary
+protection, because ngspice stops on the kit's ``dantenna`` model at tt and ss (the
+Benches chapter, section Kit converters, gives the cause and the bound of the change).
+
+Rows and goals
+--------------
+
+The rows of each converter and of ``sg13g2_LevelUp`` that have no bound record a figure
+for the reports: tpLH and tpHL, mismatch in ps, energy, the slowest edge at every corner,
+jitter in ps at tt and at ss, the converter area, the delays with VDDL at 1.08 V, the
+delay in FO4 at tt, and the static currents at ff. The kit level-up's own rows of jitter
+floor, reader agreement and function at ss are binding, because the comparison is only
+sound if the bench resolves that cell and the cell switches. Its targets are stretch
+rows, as for a rival. ``sg13g2_LevelDown`` has the same rows in ``signoff/kit.toml``.
+
+The ``[[goal]]`` entries of ``signoff/central.toml`` compare the chosen topology
+(``top``) with the kit's level-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - goal
+     - formula
+     - bound
+   * - ``versus_kit_mismatch_tt_pct``, ``_ss_pct``
+     - mismatch of ``top`` less that of ``sg13g2_LevelUp``; at ss the worse of -20 C and
+       125 C on each side
+     - at most 0
+   * - ``versus_kit_jitter_tt_ps``, ``_ss_ps``
+     - jitter with the history spread, in ps
+     - at most 0
+   * - ``versus_kit_energy_tt_fj``, ``_ss_fj``
+     - energy per transition
+     - at most 0
+   * - ``versus_dcvs_jitter_*``, ``versus_slc_jitter_*``
+     - jitter of ``top`` less that of each up-converter, at tt and ss
+     - at most 0
+   * - ``versus_kit_tplh_tt_ps``, ``versus_kit_tphl_tt_ps``, ``versus_kit_area_um2``
+     - delay and converter area against the kit's level-up, a stretch target
+     - none, recorded
+
+The jitter goals are stricter than the target, which asks for the least jitter only
+among the rivals that meet the mismatch target. Jitter is the bench's edge jitter, with
+the ripple at 15.5 MHz. The study's selection figure, the worst over 15.5, 165.5 and
+615.5 MHz, is not run in CI.
+
+Reports
+-------
+
+``make`` runs the whole main job: it builds, extracts and characterises every cell,
+writes the views, runs the ``[[bench]]`` entries of both configurations through
+``signoff sim`` into ``build/sim/central`` and ``build/sim/kit``, and writes
+``results/comparison.md`` and ``datasheet/CELL.md``. ``make temps`` runs the same benches
+at tt from -20 C to 100 C into ``build/sim/temps`` and ``build/sim/temps_kit`` and writes
+``results/temperature.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - writes
+     - from
+   * - ``./frlevel compare``
+     - ``results/comparison.md``: the table of every converter beside the kit's at tt, ss
+       and tt with VDDL at 1.08 V, the cells that miss each target, the comparison with
+       the kit, the recommendation, the paper's figures as context and the kit search
+     - ``build/sim/central/spec/values.csv``, ``build/sim/kit/spec/values.csv``
+   * - ``./frlevel datasheet CELL``
+     - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
+       Liberty summary and area
+     - ``build/sim/central/spec/values.csv``, ``lib/*.lib``
+   * - ``./frlevel temps``
+     - ``results/temperature.md``: each figure over temperature and its spread
+     - ``build/sim/temps/spec/values.csv``, ``build/sim/temps_kit/spec/values.csv``
+
+``-values`` and ``-configs`` name other files, ``-out`` another report. Each report names
+the values files it read, the netlist of each cell's figures and the commit of the work
+tree. A figure that a report needs and the values lack stops the command, and nothing is
+written.

@@ -1,0 +1,1058 @@
+namespace eval frlevel::compare {
+    namespace path ::frlevel
+
+    variable values_files {build/sim/central/spec/values.csv build/sim/kit/spec/values.csv}
+    variable config_files {signoff/central.toml signoff/kit.toml}
+    variable out_file results/comparison.md
+
+    # kit search
+    variable libraries {sg13g2_stdcell sg13g2_io}
+    variable name_pattern {level|lvl|shift|translat}
+    variable views {cdl cdl gds gds lef lef lib lib verilog v doc celllist}
+
+    # figures that a missing value has named while the document is written
+    variable missing {}
+}
+
+proc frlevel::compare {args} {
+    set values [lmap file $compare::values_files {path $file}]
+    set configs [lmap file $compare::config_files {path $file}]
+    set out [path $compare::out_file]
+    for {set index 0} {$index < [llength $args]} {incr index} {
+        set word [lindex $args $index]
+        if {$word ni {-values -configs -out}} {
+            fail $word "is no option of frlevel compare"
+        }
+        if {$index + 1 >= [llength $args]} {
+            fail $word "needs a value"
+        }
+        set given [lindex $args [incr index]]
+        switch -- $word {
+            -values { set values [lmap file [split $given ,] {file normalize $file}] }
+            -configs { set configs [lmap file [split $given ,] {file normalize $file}] }
+            -out { set out [file normalize $given] }
+        }
+    }
+
+    set setup [compare::setup $configs]
+    set figures [compare::figures $configs $values]
+    set kit [kit_dir ihp-sg13g2]
+    set search [compare::search $kit]
+    set search [compare::views $search]
+    set run [compare::run $values $configs $out]
+
+    set document [compare::document $setup $figures $search $run]
+    set missing [dict get $document missing]
+    if {[llength $missing]} {
+        puts [dict get $document text]
+        fail $out "not written: the comparison needs [join $missing {, }]"
+    }
+    write_file $out [dict get $document text]
+    puts "[compare::shown $out]: [llength [dict get $setup cells]] cells, [dict get $document misses] values over a bound,\
+        recommended [dict get $document recommended]"
+    return 0
+}
+
+# a path under the project as the project names it
+proc frlevel::compare::shown {file} {
+    set root [path]
+    set file [file normalize $file]
+    if {[string first $root/ $file] == 0} {
+        return [string range $file [string length $root/] end]
+    }
+    return $file
+}
+
+# the values files, the configurations and the commit that the document comes from
+proc frlevel::compare::run {values configs out} {
+    set root [path]
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        fail $root "git cannot name the commit: $commit"
+    }
+
+    # the document itself is left out, so that writing it twice gives the same text
+    set exclude {}
+    set relative [shown $out]
+    if {$relative ne [file normalize $out]} {
+        set exclude [list ":(exclude)$relative"]
+    }
+    if {[catch {exec git -C $root status --porcelain -- . {*}$exclude} changes]} {
+        fail $root "git cannot tell the state of the work tree: $changes"
+    }
+    return [dict create values [lmap file $values {shown $file}] configs [lmap file $configs {shown $file}] \
+        commit $commit changed [expr {[string trim $changes] ne ""}]]
+}
+
+# the chosen up-converter, the cells of the table and their direction, the kit's
+# converters, and every [[spec]] row
+proc frlevel::compare::setup {configs} {
+    set top ""
+    set library {}
+    set benched {}
+    set down {}
+    set specs {}
+    foreach config $configs {
+        set settings [corners::read_toml $config]
+        if {[dict exists $settings vars top]} {
+            if {$top ne "" && $top ne [dict get $settings vars top]} {
+                fail $config "names top [dict get $settings vars top], another configuration $top"
+            }
+            set top [dict get $settings vars top]
+            set top_config [file tail $config]
+        }
+        if {[dict exists $settings library cells]} {
+            foreach cell [dict get $settings library cells] {
+                if {$cell ni $library} {
+                    lappend library $cell
+                }
+            }
+        }
+
+        # a cell whose configuration drives an input at VDDH converts down
+        foreach entry [expr {[dict exists $settings cell] ? [dict get $settings cell] : {}}] {
+            set name [dict get $entry name]
+            if {[dict exists $entry bench] && $name ni $benched} {
+                lappend benched $name
+            }
+            if {[dict exists $entry levels]} {
+                dict for {port level} [dict get $entry levels] {
+                    if {"vddh" in $level && $name ni $down} {
+                        lappend down $name
+                    }
+                }
+            }
+        }
+
+        foreach row [expr {[dict exists $settings spec] ? [dict get $settings spec] : {}}] {
+            if {![regexp {^([$]top|\w+)\.(\w+)$} [dict get $row figure] -> owner figure]} {
+                fail $config "row [dict get $row name]: figure [dict get $row figure] is not CELL.NAME"
+            }
+            set spec [dict create name [dict get $row name] cell $owner figure $figure \
+                top [expr {$owner eq {$top}}] config $config \
+                stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}] \
+                unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}] \
+                corners [expr {[dict exists $row corners] ? [dict get $row corners] : ""}] \
+                temps [expr {[dict exists $row at temp] ? [dict get $row at temp] : ""}]]
+            foreach bound {max min} {
+                if {[dict exists $row $bound]} {
+                    dict set spec bound $bound
+                    dict set spec limit [dict get $row $bound]
+                }
+            }
+            lappend specs $spec
+        }
+    }
+    if {$top eq ""} {
+        fail [join $configs ,] "no \[vars\] top names the chosen up-converter"
+    }
+    set specs [lmap spec $specs {
+        expr {[dict get $spec top] ? [dict replace $spec cell $top] : $spec}
+    }]
+
+    # the project's cells with figures, then the kit's converters benched beside them
+    set owners [lsort -unique [lmap spec $specs {dict get $spec cell}]]
+    set cells [lmap cell $library {expr {$cell in $owners ? $cell : [continue]}}]
+    set kit [lmap cell $benched {expr {$cell in $owners && $cell ni $library ? $cell : [continue]}}]
+    lappend cells {*}$kit
+    if {$top ni $cells || $top in $down} {
+        fail [join $configs ,] "top $top is no up-converter with figures"
+    }
+    set kinds [dict create]
+    foreach cell $cells {
+        dict set kinds $cell [expr {$cell in $down ? "down" : "up"}]
+    }
+    return [dict create top $top top_config $top_config cells $cells kit $kit kinds $kinds specs $specs \
+        corners [corners::read]]
+}
+
+# the figures of the values files; a condition at its corner's own temperature is the
+# corner (signoff writes "ss temp=125" for a row that lists temperatures, "ss" otherwise)
+proc frlevel::compare::figures {configs files} {
+    set corners [dict get [corners::read] corners]
+    set figures [dict create]
+    dict for {cell by_figure} [values::read $configs $files] {
+        dict for {figure by_where} $by_figure {
+            dict for {where entry} $by_where {
+                set where [place $corners $where]
+                if {[dict exists $figures $cell $figure $where]} {
+                    set other [dict get $figures $cell $figure $where value]
+                    if {![values::same $other [dict get $entry value]]} {
+                        fail [dict get $entry file] "$cell.$figure at $where is [dict get $entry value] in row\
+                            [dict get $entry row] and $other in another row"
+                    }
+                    continue
+                }
+                dict set figures $cell $figure $where $entry
+            }
+        }
+    }
+    return $figures
+}
+
+proc frlevel::compare::place {corners where} {
+    if {[regexp {^(\w+) temp=(\S+)$} $where -> corner temp] && [dict exists $corners $corner]
+            && [string is double -strict $temp] && $temp == [dict get $corners $corner temp]} {
+        return $corner
+    }
+    return $where
+}
+
+# the conditions that a row judges: its corners, or every corner, at its temperatures
+proc frlevel::compare::wheres {setup spec} {
+    set corners [dict get $setup corners corners]
+    set names [dict get $spec corners]
+    if {$names eq ""} {
+        set names [dict keys $corners]
+    }
+    set wheres {}
+    foreach corner $names {
+        if {[dict get $spec temps] eq ""} {
+            lappend wheres $corner
+            continue
+        }
+        foreach temp [dict get $spec temps] {
+            lappend wheres [place $corners "$corner temp=$temp"]
+        }
+    }
+    return $wheres
+}
+
+proc frlevel::compare::label {where} {
+    if {[regexp {^(\w+) temp=(\S+)$} $where -> corner temp]} {
+        return "$corner at $temp C"
+    }
+    return $where
+}
+
+# one value, or "" after noting it as missing
+proc frlevel::compare::value {figures cell figure where} {
+    variable missing
+    set value [values::get $figures $cell $figure $where]
+    if {$value eq ""} {
+        lappend missing "$cell.$figure at [label $where]"
+    }
+    return $value
+}
+
+# four significant digits, whole numbers from 10000 up
+proc frlevel::compare::number {value} {
+    if {$value eq ""} {
+        return missing
+    }
+    if {abs($value) >= 1e4} {
+        return [format %.0f $value]
+    }
+    return [format %.4g $value]
+}
+
+proc frlevel::compare::bound_text {spec} {
+    set unit [expr {[dict get $spec unit] eq "" ? "" : " [dict get $spec unit]"}]
+    set word [expr {[dict get $spec bound] eq "max" ? "at most" : "at least"}]
+    return "$word [dict get $spec limit]$unit"
+}
+
+proc frlevel::compare::over {spec value} {
+    if {[dict get $spec bound] eq "max"} {
+        return [expr {$value > [dict get $spec limit]}]
+    }
+    return [expr {$value < [dict get $spec limit]}]
+}
+
+proc frlevel::compare::netlist_text {setup figures cell} {
+    set names [lmap netlist [values::netlists $figures $cell] {
+        switch -- $netlist {
+            layout { string cat "extracted layout" }
+            schematic { expr {$cell in [dict get $setup kit] ? "kit schematic" : "schematic"} }
+            default { string cat $netlist }
+        }
+    }]
+    return [expr {[llength $names] ? [join $names " and "] : "missing"}]
+}
+
+proc frlevel::compare::join_words {words {last and}} {
+    if {[llength $words] < 3} {
+        return [join $words " $last "]
+    }
+    return "[join [lrange $words 0 end-1] {, }] $last [lindex $words end]"
+}
+
+# the whole document as text, the figures it lacked, the count of values over a bound
+# and the recommended up-converter
+proc frlevel::compare::document {setup figures search run} {
+    variable missing
+    set missing {}
+    set targets [targets $setup $figures]
+    set versus [versus $setup $figures]
+    set recommendation [recommend $setup $figures]
+    set sections [list \
+        "# Converter comparison" \
+        [introduction $setup $figures $run] \
+        "## Figures" \
+        [table $setup $figures] \
+        "## Targets" \
+        [dict get $targets text] \
+        "### Against the kit" \
+        [dict get $versus text] \
+        "## Recommendation" \
+        [dict get $recommendation text] \
+        "## Published figures" \
+        [paper $setup $figures] \
+        "## Level shifters in the kit" \
+        [kit_text $search]]
+    return [dict create text [join $sections \n\n]\n missing [lsort -unique $missing] \
+        misses [dict get $targets count] recommended [dict get $recommendation cell]]
+}
+
+proc frlevel::compare::introduction {setup figures run} {
+    set groups [dict create]
+    foreach cell [dict get $setup cells] {
+        dict lappend groups [netlist_text $setup $figures $cell] $cell
+    }
+    set parts {}
+    set lacking {}
+    dict for {netlist cells} $groups {
+        if {$netlist eq "missing"} {
+            set lacking $cells
+        } elseif {![llength $parts]} {
+            lappend parts "The figures of [join_words $cells] were measured on the $netlist"
+        } else {
+            lappend parts "those of [join_words $cells] on the $netlist"
+        }
+    }
+    set state [expr {[dict get $run changed] ? "with changes in the work tree" : "with a clean work tree"}]
+    set text "This document compares the project's level converters with the kit's, from the bench figures in\
+        [join_words [dict get $run values]], judged by the rows of [join_words [dict get $run configs]]. It was\
+        written at commit [dict get $run commit] $state."
+    if {[llength $parts]} {
+        append text " [join $parts {, and }]."
+    }
+    if {[llength $lacking]} {
+        append text " No figures were found for [join_words $lacking]."
+    }
+    return $text
+}
+
+# section 2: one row a cell and condition
+proc frlevel::compare::table {setup figures} {
+    set lines [list \
+        "Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The difference is tpLH minus\
+        tpHL, and the mismatch is its magnitude as a percentage of their mean. The bench runs neither the ripple\
+        nor the static and energy runs with VDDL low." \
+        "" \
+        "| cell | condition | tpLH (ps) | tpHL (ps) | difference (ps) | mismatch (%) | jitter (ps) | jitter (%) | static VDDL (nA) | static VDDH (nA) | energy (fJ) | area (um2) | netlist |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach cell [dict get $setup cells] {
+        set netlist [netlist_text $setup $figures $cell]
+        set area [number [value $figures $cell converter_area_um2 tt]]
+        foreach {condition label} {tt tt ss ss low "tt, VDDL low"} {
+            if {$condition eq "low"} {
+                set rise [value $figures $cell tplh_vddl_low_ps tt]
+                set fall [value $figures $cell tphl_vddl_low_ps tt]
+                set mismatch [value $figures $cell mismatch_vddl_low_pct tt]
+                set others [lrepeat 5 "not run"]
+            } else {
+                set rise [value $figures $cell tplh_ps $condition]
+                set fall [value $figures $cell tphl_ps $condition]
+                set mismatch [value $figures $cell mismatch_pct $condition]
+                set others [lmap figure {jitter_total_ps jitter_total_pct static_vddl_na static_vddh_na energy_fj} {
+                    number [value $figures $cell $figure $condition]
+                }]
+            }
+            set difference [expr {$rise ne "" && $fall ne "" ? $rise - $fall : ""}]
+            lappend lines "| $cell | $label | [number $rise] | [number $fall] | [number $difference] |\
+                [number $mismatch] | [join $others { | }] | $area | $netlist |"
+        }
+    }
+    return [join $lines \n]
+}
+
+# section 3: the values over each bound, grouped by the figure the bound judges
+proc frlevel::compare::targets {setup figures} {
+    set groups [dict create]
+    foreach spec [dict get $setup specs] {
+        if {![dict exists $spec bound] || [dict get $spec cell] ni [dict get $setup cells]} {
+            continue
+        }
+        set key [list [dict get $spec figure] [bound_text $spec]]
+        dict lappend groups $key $spec
+    }
+
+    set misses {}
+    set met {}
+    set count 0
+    dict for {key specs} $groups {
+        lassign $key figure bound
+        set found [dict create]
+        foreach spec $specs {
+            set kind [expr {[dict get $spec stretch] ? "stretch" : "binding"}]
+            foreach where [wheres $setup $spec] {
+                set value [value $figures [dict get $spec cell] $figure $where]
+                if {$value eq "" || [over $spec $value]} {
+                    dict lappend found [list [dict get $spec cell] $where $value] "[dict get $spec name] ($kind)"
+                }
+            }
+        }
+        if {![dict size $found]} {
+            lappend met "$figure $bound"
+            continue
+        }
+        dict for {place rows} $found {
+            lassign $place cell where value
+            lappend misses "| $figure | $bound | $cell | [label $where] | [number $value] | [join $rows {, }] |"
+            if {$value ne ""} {
+                incr count
+            }
+        }
+    }
+
+    set lines [list "Every row of the configurations with a bound is a target of the converter it names. A row is binding, or a stretch\
+        target, as its configuration marks it. The table lists each cell and condition over a bound, or with no\
+        value, and the rows that judge it."]
+    if {[llength $misses]} {
+        lappend lines "" "| figure | bound | cell | condition | value | rows |" "|---|---|---|---|---|---|" {*}$misses
+    } else {
+        lappend lines "" "No cell is over a bound."
+    }
+    if {[llength $met]} {
+        lappend lines "" "Every cell meets [join_words $met]."
+    }
+    return [dict create text [join $lines \n] count $count]
+}
+
+# the kit's converter that a cell is measured against
+proc frlevel::compare::reference {setup cell} {
+    set kind [dict get $setup kinds $cell]
+    foreach kit [dict get $setup kit] {
+        if {[dict get $setup kinds $kit] eq $kind} {
+            return $kit
+        }
+    }
+    return ""
+}
+
+# the figures compared with the kit's converter at a corner, ss as the worse of its two
+# temperatures for mismatch, as the goals of central.toml take them
+proc frlevel::compare::worse_of {figures cell figure wheres} {
+    set worst ""
+    foreach where $wheres {
+        set value [value $figures $cell $figure $where]
+        if {$value eq ""} {
+            return ""
+        }
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc frlevel::compare::against {figures cell kit} {
+    set comparisons {}
+    foreach {figure condition wheres kind} {
+        mismatch_pct tt {tt} target
+        mismatch_pct ss {ss {ss temp=-20}} target
+        jitter_total_ps tt {tt} target
+        jitter_total_ps ss {ss} target
+        energy_fj tt {tt} target
+        energy_fj ss {ss} target
+        tplh_ps tt {tt} stretch
+        tphl_ps tt {tt} stretch
+        converter_area_um2 tt {tt} stretch
+    } {
+        set ours [worse_of $figures $cell $figure $wheres]
+        set theirs [worse_of $figures $kit $figure $wheres]
+        set worse ""
+        if {$ours ne "" && $theirs ne ""} {
+            set worse [expr {$ours > $theirs ? $cell : $ours < $theirs ? $kit : "neither"}]
+        }
+        lappend comparisons [dict create figure $figure condition $condition kind $kind \
+            ours $ours theirs $theirs worse $worse]
+    }
+    return $comparisons
+}
+
+proc frlevel::compare::versus {setup figures} {
+    variable missing
+    set lines [list "Each up-converter is compared with the kit's level-up, and each down-converter with its\
+        level-down, as the goals of central.toml compute it. Mismatch at ss is the worse of 125 C and -20 C on\
+        both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the\
+        others, and delay and area are stretch targets for every cell." \
+        "" \
+        "| cell | kit cell | figure | condition | cell's value | kit's value | worse | kind |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set count 0
+    foreach cell [dict get $setup cells] {
+        if {$cell in [dict get $setup kit]} {
+            continue
+        }
+        set kit [reference $setup $cell]
+        if {$kit eq ""} {
+            lappend missing "a kit [dict get $setup kinds $cell]-converter to compare $cell with"
+            continue
+        }
+        incr count
+        foreach comparison [against $figures $cell $kit] {
+            dict with comparison {
+                if {$kind eq "target"} {
+                    set kind [expr {$cell eq [dict get $setup top] ? "binding" : "stretch"}]
+                }
+                set worse [expr {$worse eq "" ? "missing" : $worse}]
+                lappend lines "| $cell | $kit | $figure | $condition | [number $ours] | [number $theirs] | $worse | $kind |"
+            }
+        }
+    }
+    if {!$count} {
+        set lines [list "No configuration benches a kit converter, so no cell was compared with one."]
+    }
+    return [dict create text [join $lines \n]]
+}
+
+# the binding targets of the chosen topology that an up-converter misses: its own binding
+# rows, the rows of $top, and no worse than the kit's level-up
+proc frlevel::compare::judge {setup figures cell} {
+    set misses {}
+    foreach spec [dict get $setup specs] {
+        if {![dict exists $spec bound] || [dict get $spec stretch]} {
+            continue
+        }
+        if {[dict get $spec top]} {
+            dict set spec cell $cell
+        } elseif {[dict get $spec cell] ne $cell} {
+            continue
+        }
+        foreach where [wheres $setup $spec] {
+            set value [value $figures $cell [dict get $spec figure] $where]
+            if {$value eq ""} {
+                lappend misses "[dict get $spec figure] at [label $where] (missing)"
+            } elseif {[over $spec $value]} {
+                set unit [expr {[dict get $spec unit] eq "" ? "" : " [dict get $spec unit]"}]
+                lappend misses "[dict get $spec figure] at [label $where] ([number $value]$unit, [bound_text $spec])"
+            }
+        }
+    }
+    set kit [reference $setup $cell]
+    if {$kit eq ""} {
+        lappend misses "the comparison with a kit level-up, which no configuration benches"
+    } else {
+        foreach comparison [against $figures $cell $kit] {
+            dict with comparison {
+                if {$kind ne "target"} {
+                    continue
+                }
+                if {$worse eq ""} {
+                    lappend misses "$figure at $condition against $kit (missing)"
+                } elseif {$worse eq $cell} {
+                    lappend misses "$figure at $condition ([number $ours] against $kit's [number $theirs])"
+                }
+            }
+        }
+    }
+    set jitter [worse_of $figures $cell jitter_total_ps {tt ss}]
+    set energy [value $figures $cell energy_fj tt]
+    return [dict create cell $cell misses [lsort -unique $misses] jitter $jitter energy $energy]
+}
+
+# section 4: among the up-converters that meet every binding target of the chosen
+# topology, the least jitter, ties to the lower energy
+proc frlevel::compare::recommend {setup figures} {
+    set top [dict get $setup top]
+    set judged {}
+    foreach cell [dict get $setup cells] {
+        if {$cell ni [dict get $setup kit] && [dict get $setup kinds $cell] eq "up"} {
+            lappend judged [judge $setup $figures $cell]
+        }
+    }
+    set order [lsort -command [list apply {{a b} {
+        foreach key {misses jitter energy} {
+            set x [dict get $a $key]
+            set y [dict get $b $key]
+            if {$key eq "misses"} {
+                set x [llength $x]
+                set y [llength $y]
+            }
+
+            # a missing value sorts last
+            if {($x eq "") != ($y eq "")} {
+                return [expr {$x eq "" ? 1 : -1}]
+            }
+            if {$x ne "" && $x != $y} {
+                return [expr {$x < $y ? -1 : 1}]
+            }
+        }
+        return 0
+    }}] $judged]
+
+    set best [lindex $order 0]
+    set cell [dict get $best cell]
+    set qualified [expr {![llength [dict get $best misses]]}]
+    set kit [reference $setup $cell]
+    set worst [worse_of $figures $cell mismatch_pct {tt ss {ss temp=-20}}]
+    set low [value $figures $cell mismatch_vddl_low_pct tt]
+    if {$worst ne "" && $low ne ""} {
+        set worst [expr {max($worst, $low)}]
+    }
+    set slowest [worse_of $figures $cell slowest_edge_ns {ss {ss temp=-20}}]
+    set figures_text "a worst mismatch of [number $worst]% over tt, ss at both temperatures and tt with\
+        VDDL low, a slowest edge of [number $slowest] ns at ss, a jitter of\
+        [number [value $figures $cell jitter_total_ps tt]] ps at tt and\
+        [number [value $figures $cell jitter_total_ps ss]] ps at ss, against\
+        [number [value $figures $kit jitter_total_ps tt]] ps and [number [value $figures $kit jitter_total_ps ss]] ps\
+        for $kit, and an energy of [number [value $figures $cell energy_fj tt]] fJ at tt against\
+        [number [value $figures $kit energy_fj tt]] fJ"
+    if {$qualified} {
+        set text "$cell is recommended for the pad-ring slices. It meets every binding target of the chosen\
+            topology, with $figures_text."
+    } else {
+        set text "No up-converter meets every binding target of the chosen topology. The nearest is $cell,\
+            which is recommended for the pad-ring slices until its miss is closed. It misses\
+            [join_words [dict get $best misses]], and has $figures_text."
+    }
+    foreach other [lrange $order 1 end] {
+        set name [dict get $other cell]
+        set jitter [number [dict get $other jitter]]
+        if {![llength [dict get $other misses]]} {
+            append text " $name also meets them, with a larger jitter of $jitter ps."
+        } else {
+            append text " $name, with a jitter of $jitter ps, misses [join_words [dict get $other misses]]."
+        }
+    }
+    set config [dict get $setup top_config]
+    if {$cell eq $top} {
+        append text " $cell is the top of $config."
+    } else {
+        append text " The top of $config is $top, not $cell."
+    }
+    return [dict create text $text cell [expr {$qualified ? $cell : "none"}]]
+}
+
+# section 5: the paper's figures beside the delays in FO4 measured here
+proc frlevel::compare::paper {setup figures} {
+    set lines [list \
+        "The paper \"SLC: Split-Control Level Converter for Dense and Stable Wide-Range Voltage Conversion\"\
+        (Kim, Lee, Sylvester and Blaauw) gives these figures in Table I of section III, Measurements and\
+        Comparisons, for a conversion from 0.3 V to 2.5 V in 130 nm CMOS. They are context and no pass marks,\
+        because the conversion here is from 1.2 V to 3.3 V in SG13G2." \
+        "" \
+        "| figure | SLC | SLC against the conventional DCVS |" \
+        "|---|---|---|" \
+        "| delay | 58.78 ns (3.37 FO4 at 25 C) | 2.3 times faster |" \
+        "| static power | 724 pW | 9.9 times lower |" \
+        "| energy per transition | 191 fJ | 5.9 times lower |" \
+        "| area | 71.94 um2 | 35% smaller |" \
+        "| delay with VDDL 10% low | 5.6% longer | the DCVS delay grows 7.7 times |" \
+        "" \
+        "The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDDL and temperature, and\
+        the delay change with VDDL 10% low are:" \
+        "" \
+        "| cell | tpLH (FO4) | tpHL (FO4) | delay change, VDDL low (%) |" \
+        "|---|---|---|---|"]
+    foreach cell [dict get $setup cells] {
+        lappend lines "| $cell | [number [value $figures $cell tplh_fo4 tt]] | [number [value $figures $cell tphl_fo4 tt]] |\
+            [number [value $figures $cell delay_change_vddl_low_pct tt]] |"
+    }
+    return [join $lines \n]
+}
+
+# section 6
+proc frlevel::compare::kit_text {search} {
+    variable name_pattern
+    set lines [list "The kit's SPICE netlists were searched for level-shifting cells, by name (a subcircuit name\
+        that contains [join_words [split $name_pattern |] or], in any case) and by structure, each subcircuit\
+        flattened through its instances. An up-shifter is a cross-coupled PMOS pair, each gate on the other's\
+        drain and both sources on one net, whose drains are pulled to ground by NMOS gated by other nets. A\
+        down-shifter is a thick-oxide input inverter whose PMOS supply also feeds thin-oxide PMOS and whose\
+        output drives thin-oxide gates. A cell whose only such structure lies inside one of its instances is\
+        listed as holding that cell."]
+    set rows {}
+    foreach library [dict get $search libraries] {
+        set name [dict get $library library]
+        set files [join_words [lmap file [dict get $library files] {file tail $file}]]
+        set cells [dict get $library cells]
+        set shifters [lmap cell $cells {expr {[llength [dict get $cell kinds]] ? [dict get $cell name] : [continue]}}]
+        set named [lmap cell $cells {
+            expr {[dict get $cell named] && ![llength [dict get $cell kinds]] ? [dict get $cell name] : [continue]}
+        }]
+        set holders [lmap cell $cells {
+            expr {[llength [dict get $cell holds]] && ![llength [dict get $cell kinds]] ? [dict get $cell name] : [continue]}
+        }]
+        set sentence "$name ([dict get $library count] subcircuits in $files)"
+        if {![llength $cells]} {
+            append sentence " has no level-shifting cell, by name or by structure."
+        } else {
+            set parts {}
+            if {[llength $shifters]} {
+                lappend parts "[llength $shifters] level-shifting [expr {[llength $shifters] > 1 ? "cells" : "cell"}]\
+                    ([join_words $shifters])"
+            } else {
+                lappend parts "no level-shifting cell by structure"
+            }
+            if {[llength $named]} {
+                lappend parts "[llength $named] more found by name only ([join_words $named])"
+            }
+            if {[llength $holders]} {
+                lappend parts "[llength $holders] [expr {[llength $holders] > 1 ? "cells that hold" : "cell that holds"}] one"
+            }
+            append sentence " has [join_words $parts]."
+        }
+        lappend lines "" $sentence
+        foreach cell $cells {
+            set found {}
+            if {[dict get $cell named]} {
+                lappend found name
+            }
+            foreach kind [dict get $cell kinds] {
+                lappend found "structure ($kind-shifter)"
+            }
+            if {[llength [dict get $cell holds]]} {
+                lappend found "holds [join [dict get $cell holds] {, }]"
+            }
+            set views [dict get $cell views]
+            lappend rows "| [dict get $cell name] | $name | [join $found {, }] | [dict get $views spice] |\
+                [dict get $views cdl] | [dict get $views gds] | [dict get $views lef] | [dict get $views lib] |\
+                [dict get $views verilog] | [dict get $views doc] |"
+        }
+    }
+    if {[llength $rows]} {
+        lappend lines "" "Each view names the cell as a subcircuit (spice, cdl), a GDS structure, a LEF macro, a Liberty\
+            cell, a Verilog module, or a line of the cell list in the library's doc folder." \
+            "" \
+            "| cell | library | found by | spice | cdl | gds | lef | lib | verilog | cell list |" \
+            "|---|---|---|---|---|---|---|---|---|---|" {*}$rows
+    }
+    return [join $lines \n]
+}
+
+# the kit search: each library's subcircuits by name and by structure; a library folder,
+# a netlist or a line that cannot be read stops it
+proc frlevel::compare::search {kit} {
+    variable libraries
+    variable name_pattern
+    set result {}
+    foreach library $libraries {
+        set dir [file join $kit libs.ref $library]
+        if {![file isdirectory $dir]} {
+            fail $dir "library folder is missing"
+        }
+        set files [lsort [glob -nocomplain -directory [file join $dir spice] *.spi *.spice]]
+        if {![llength $files]} {
+            fail [file join $dir spice] "holds no .spi or .spice netlist"
+        }
+        set circuits [dict create]
+        foreach file $files {
+            if {[catch {kit::subcircuits [read_file $file]} found]} {
+                fail $file $found
+            }
+            dict for {key circuit} $found {
+                if {[dict exists $circuits $key]} {
+                    fail $file "defines [dict get $circuit name] again"
+                }
+                dict set circuits $key [dict merge $circuit [dict create file $file]]
+            }
+        }
+        set circuits [dict map {key circuit} $circuits {elements $circuits $circuit}]
+
+        set kinds [dict create]
+        dict for {key circuit} $circuits {
+            set devices [flatten $circuits $key]
+            dict set kinds $key [shapes $devices]
+        }
+        set cells {}
+        dict for {key circuit} $circuits {
+            set held [lmap name [held $circuits $kinds $key] {dict get $circuits $name name}]
+            set named [regexp -nocase $name_pattern [dict get $circuit name]]
+            if {$named || [llength [dict get $kinds $key]] || [llength $held]} {
+                lappend cells [dict create name [dict get $circuit name] file [dict get $circuit file] \
+                    named $named kinds [dict get $kinds $key] holds $held]
+            }
+        }
+
+        # level shifters first, then the cells found by name, then those that hold one
+        set cells [lsort -command [list apply {{a b} {
+            set rank [lmap cell [list $a $b] {
+                expr {[llength [dict get $cell kinds]] ? 0 : [dict get $cell named] ? 1 : 2}
+            }]
+            return [expr {[lindex $rank 0] - [lindex $rank 1]}]
+        }}] $cells]
+        lappend result [dict create library $library dir $dir files $files count [dict size $circuits] cells $cells]
+    }
+    return [dict create libraries $result]
+}
+
+# a subcircuit's statements as elements: instance, model or subcircuit (lower case), nets,
+# and where it was read; kit devices are checked against their net counts
+proc frlevel::compare::elements {circuits circuit} {
+    set name [dict get $circuit name]
+    set file [dict get $circuit file]
+    set elements {}
+    foreach entry [dict get $circuit statements] {
+        lassign $entry number line words
+        set where "$name line $number"
+        switch -glob -- [string tolower [lindex $words 0]] {
+            x* {
+                set fields [extracted::instance [lrange $words 1 end]]
+                set model [string tolower [dict get $fields model]]
+                set nets [dict get $fields nets]
+                if {[dict exists $circuits $model]} {
+                    set ports [dict get $circuits $model ports]
+                    if {[llength $nets] != [llength $ports]} {
+                        fail $file "$where: [lindex $words 0] gives [llength $nets] nets to $model, which has\
+                            [llength $ports] ports"
+                    }
+                } elseif {[dict exists $::frlevel::extracted::models $model]} {
+                    if {[catch {extracted::device [lrange $words 1 end]} problem]} {
+                        fail $file "$where: $problem: '$line'"
+                    }
+                } else {
+                    fail $file "$where: [lindex $words 0] is an instance of '[dict get $fields model]', which is\
+                        neither a subcircuit of the library nor a kit device"
+                }
+                lappend elements [list [lindex $words 0] $model $nets $where]
+            }
+            c* - r* {
+                if {[llength $words] < 4} {
+                    fail $file "$where: cannot read '$line'"
+                }
+            }
+            default {
+                fail $file "$where: cannot read '$line'"
+            }
+        }
+    }
+    return [dict replace $circuit elements $elements]
+}
+
+# the MOS of a subcircuit with every instance opened: path, oxide (lv, hv), type (n, p)
+# and its four nets; a path names the instances it lies in, joined by /
+proc frlevel::compare::flatten {circuits key {map {}} {prefix ""} {open {}}} {
+    if {$key in $open} {
+        fail [dict get $circuits $key file] "[dict get $circuits $key name] holds itself"
+    }
+    lappend open $key
+    set devices {}
+    foreach element [dict get $circuits $key elements] {
+        lassign $element instance model nets
+        set nets [lmap net $nets {
+            expr {[dict exists $map $net] ? [dict get $map $net] : [string index $net end] eq "!" ? $net : "$prefix$net"}
+        }]
+        if {[regexp {^sg13_(lv|hv)_(n|p)mos$} $model -> oxide type]} {
+            lappend devices [list $prefix$instance $oxide $type {*}$nets]
+        } elseif {[dict exists $circuits $model]} {
+            set inner [dict create]
+            foreach port [dict get $circuits $model ports] net $nets {
+                dict set inner $port $net
+            }
+            lappend devices {*}[flatten $circuits $model $inner $prefix$instance/ $open]
+        }
+    }
+    return $devices
+}
+
+# the instance of the subcircuit that a device lies in, "" for its own devices
+proc frlevel::compare::outer {path} {
+    return [expr {[string first / $path] < 0 ? "" : [lindex [split $path /] 0]}]
+}
+
+# devices in the given instance first, so that a match inside one instance is found
+# as such
+proc frlevel::compare::nearest {devices instance} {
+    set near {}
+    set far {}
+    foreach device $devices {
+        if {[outer [lindex $device 0]] eq $instance} {
+            lappend near $device
+        } else {
+            lappend far $device
+        }
+    }
+    return [concat $near $far]
+}
+
+# the kinds of level shifter whose devices are not all inside one instance
+proc frlevel::compare::shapes {devices} {
+    set kinds {}
+    foreach kind {up down} {
+        foreach match [${kind}_matches $devices] {
+            set instances [lsort -unique [lmap path $match {outer $path}]]
+            if {[llength $instances] > 1 || [lindex $instances 0] eq ""} {
+                lappend kinds $kind
+                break
+            }
+        }
+    }
+    return $kinds
+}
+
+# the other of a device's channel nets, or "" when net is neither
+proc frlevel::compare::across {device net} {
+    lassign $device path oxide type drain gate source
+    if {$drain eq $source} {
+        return ""
+    }
+    return [expr {$drain eq $net ? $source : $source eq $net ? $drain : ""}]
+}
+
+# cross-coupled PMOS pairs on one supply, each drain pulled down by an NMOS gated by
+# neither PMOS gate; each match as the paths of its devices
+proc frlevel::compare::up_matches {devices} {
+    set pmos [lmap device $devices {expr {[lindex $device 2] eq "p" ? $device : [continue]}}]
+    set nmos [lmap device $devices {expr {[lindex $device 2] eq "n" ? $device : [continue]}}]
+    set grounds [lsort -unique [lmap device $nmos {lindex $device 6}]]
+    set matches {}
+    for {set first 0} {$first < [llength $pmos]} {incr first} {
+        for {set second [expr {$first + 1}]} {$second < [llength $pmos]} {incr second} {
+            set one [lindex $pmos $first]
+            set two [lindex $pmos $second]
+            set gates [list [lindex $one 4] [lindex $two 4]]
+            if {[lindex $gates 0] eq [lindex $gates 1]} {
+                continue
+            }
+            set supply [across $one [lindex $gates 1]]
+            if {$supply eq "" || $supply ne [across $two [lindex $gates 0]] || $supply in $gates} {
+                continue
+            }
+            set match [list [lindex $one 0] [lindex $two 0]]
+            set candidates [nearest $nmos [outer [lindex $one 0]]]
+            foreach drain $gates {
+                set pull [pulldown $candidates $grounds $drain $gates [list {*}$gates $supply]]
+                if {$pull eq ""} {
+                    set match ""
+                    break
+                }
+                lappend match $pull
+            }
+            if {$match ne ""} {
+                lappend matches $match
+            }
+        }
+    }
+    return $matches
+}
+
+# an NMOS from node, gated by none of gates, with a path through NMOS channels to a net
+# that is an NMOS bulk, never through a blocked net
+proc frlevel::compare::pulldown {nmos grounds node gates blocked} {
+    foreach device $nmos {
+        set next [across $device $node]
+        if {$next eq "" || [lindex $device 4] in $gates} {
+            continue
+        }
+        set seen $blocked
+        set queue [list $next]
+        while {[llength $queue]} {
+            set queue [lassign $queue net]
+            if {$net in $grounds} {
+                return [lindex $device 0]
+            }
+            if {$net in $seen} {
+                continue
+            }
+            lappend seen $net
+            foreach other $nmos {
+                set far [across $other $net]
+                if {$far ne "" && $far ni $seen} {
+                    lappend queue $far
+                }
+            }
+        }
+    }
+    return ""
+}
+
+# thick-oxide inverters whose PMOS supply also feeds a thin-oxide PMOS and whose output
+# drives a thin-oxide gate; without the load, the RC clamp inverter of a VDD pad would count
+# wherever thin-oxide logic shares its supply
+proc frlevel::compare::down_matches {devices} {
+    set matches {}
+    foreach pmos $devices {
+        lassign $pmos path oxide type drain gate source
+        if {$oxide ne "hv" || $type ne "p"} {
+            continue
+        }
+        set candidates [nearest $devices [outer $path]]
+        foreach {supply output} [list $drain $source $source $drain] {
+            set nmos [lmap device $candidates {
+                expr {[lrange $device 1 2] eq {hv n} && [lindex $device 4] eq $gate
+                    && [across $device $output] ne "" ? [lindex $device 0] : [continue]}
+            }]
+            set thin [lmap device $candidates {
+                expr {[lrange $device 1 2] eq {lv p} && [across $device $supply] ne "" ? [lindex $device 0] : [continue]}
+            }]
+            set load [lmap device $candidates {
+                expr {[lindex $device 1] eq "lv" && [lindex $device 4] eq $output ? [lindex $device 0] : [continue]}
+            }]
+            if {[llength $nmos] && [llength $thin] && [llength $load]} {
+                lappend matches [list $path [lindex $nmos 0] [lindex $thin 0] [lindex $load 0]]
+            }
+        }
+    }
+    return $matches
+}
+
+# the level shifters that a subcircuit's instances hold, however deep
+proc frlevel::compare::held {circuits kinds key} {
+    set found {}
+    foreach element [dict get $circuits $key elements] {
+        set model [lindex $element 1]
+        if {![dict exists $circuits $model]} {
+            continue
+        }
+        if {[llength [dict get $kinds $model]]} {
+            lappend found $model
+        }
+        lappend found {*}[held $circuits $kinds $model]
+    }
+    return [lsort -unique $found]
+}
+
+# the kit's views that name each cell found; a view folder with no file of its kind stops it
+proc frlevel::compare::views {search} {
+    variable views
+    set libraries {}
+    foreach library [dict get $search libraries] {
+        set dir [dict get $library dir]
+        set cells [dict get $library cells]
+        if {[llength $cells]} {
+            set names [dict create]
+            foreach {view extension} $views {
+                set files [lsort [glob -nocomplain -directory [file join $dir $view] *.$extension]]
+                if {![llength $files]} {
+                    fail [file join $dir $view] "holds no .$extension file, so the $view view cannot be checked"
+                }
+                dict set names $view [lmap file $files {view_names $view $file}]
+            }
+            set cells [lmap cell $cells {
+                set name [dict get $cell name]
+                set found [dict create spice yes]
+                dict for {view lists} $names {
+                    set count [llength [lmap list $lists {expr {$name in $list ? 1 : [continue]}}]]
+                    if {$view eq "lib"} {
+                        dict set found $view "$count of [llength $lists]"
+                    } else {
+                        dict set found $view [expr {$count ? "yes" : "no"}]
+                    }
+                }
+                dict replace $cell views $found
+            }]
+        }
+        lappend libraries [dict replace $library cells $cells]
+    }
+    return [dict replace $search libraries $libraries]
+}
+
+proc frlevel::compare::view_names {view file} {
+    if {$view eq "gds"} {
+        if {[catch {exec python3 [path python gdscells.py] $file 2>@1} text]} {
+            fail $file "cannot be read: [lindex [split $text \n] end]"
+        }
+        return [split [string trim $text] \n]
+    }
+    set text [read_file $file]
+    switch -- $view {
+        cdl { set pattern {(?in)^\s*\.subckt\s+(\S+)} }
+        lef { set pattern {(?n)^\s*MACRO\s+(\S+)} }
+        lib { set pattern {\mcell\s*\(\s*"?([^")\s]+)"?\s*\)} }
+        verilog { set pattern {(?n)^\s*module\s+(\w+)} }
+        doc { set pattern {(?n)^\s*(\S+)\s*$} }
+    }
+    return [lmap {all name} [regexp -all -inline $pattern $text] {set name}]
+}

@@ -1,0 +1,485 @@
+namespace eval frlevel::datasheet {
+    namespace path ::frlevel
+
+    # measured table: figure, label, and the corners the bench runs it at (every corner,
+    # or only those of the ripple run)
+    variable measured {
+        tplh_ps {tpLH} every
+        tphl_ps {tpHL} every
+        mismatch_pct {mismatch, share of the mean delay} every
+        jitter_total_ps {edge jitter with history spread} ripple
+        jitter_total_pct {edge jitter, share of the mean delay} ripple
+        static_vddl_na {static current from VDDL} every
+        static_vddh_na {static current from VDDH} every
+        energy_fj {energy per transition} every
+        powerseq_vddl_off_ua {current from VDDH, VDDL off} every
+        powerseq_vddh_off_ua {current from VDDL, VDDH off} every
+        slowest_edge_ns {slowest edge over the three holds} every
+    }
+
+    # a figure's unit from the end of its name
+    variable units {ps ps pct % na nA ua uA fj fJ ns ns um2 um2}
+
+    variable supplies {
+        VDDL {core supply} VDDH {IO supply} VSS {core ground} IOVSS {IO ground}
+    }
+}
+
+# -values, -configs and -out of a command, each file from the working folder
+proc frlevel::datasheet::options {command arguments defaults} {
+    set options $defaults
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {$word ni {-values -configs -out}} {
+            fail $word "is no option of frlevel $command"
+        }
+        if {$index + 1 >= [llength $arguments]} {
+            fail $word "takes a value"
+        }
+        set value [lindex $arguments [incr index]]
+        set key [string range $word 1 end]
+        if {$key eq "out"} {
+            dict set options out [file normalize $value]
+        } else {
+            set files [lmap file [split $value ,] {expr {$file eq "" ? [continue] : [file normalize $file]}}]
+            if {![llength $files]} {
+                fail $word "takes one file or more, with commas between them"
+            }
+            dict set options $key $files
+        }
+    }
+    return $options
+}
+
+# a file as the page names it: from the project's root where it lies inside it
+proc frlevel::datasheet::shown {file} {
+    set root [path]/
+    if {[string first $root $file] == 0} {
+        return [string range $file [string length $root] end]
+    }
+    return $file
+}
+
+proc frlevel::datasheet::temperature {value} {
+    if {$value == round($value)} {
+        return [expr {int(round($value))}]
+    }
+    return [format %g $value]
+}
+
+# signoff's where as "CORNER TEMPERATURE", or "" for a condition that is not a corner at
+# some temperature
+proc frlevel::datasheet::condition {where corners} {
+    if {[regexp {^(\w+)$} $where -> corner]} {
+        if {![dict exists $corners $corner]} {
+            return ""
+        }
+        set temp [dict get $corners $corner temp]
+    } elseif {![regexp {^(\w+) temp=(\S+)$} $where -> corner temp] || ![finite $temp]
+            || ![dict exists $corners $corner]} {
+        return ""
+    }
+    return [list $corner [temperature $temp]]
+}
+
+proc frlevel::datasheet::heading {key} {
+    lassign $key corner temp
+    return "$corner, $temp C"
+}
+
+# cell -> figure -> the conditions at which a [[spec]] row of the configurations records it
+proc frlevel::datasheet::asked {configs corners} {
+    set asked [dict create]
+    foreach config $configs {
+        set settings [corners::read_toml $config]
+        set top [expr {[dict exists $settings vars top] ? [dict get $settings vars top] : ""}]
+        foreach row [expr {[dict exists $settings spec] ? [dict get $settings spec] : {}}] {
+            if {![regexp {^([$]top|\w+)\.(\w+)$} [dict get $row figure] -> cell figure]} {
+                continue
+            }
+            if {$cell eq {$top}} {
+                set cell $top
+            }
+            set names [expr {[dict exists $row corners] ? [dict get $row corners] : [dict keys $corners]}]
+            set temps {}
+            if {[dict exists $row at]} {
+                if {[dict keys [dict get $row at]] ne "temp"} {
+                    continue
+                }
+                set temps [dict get $row at temp]
+            }
+            set keys [expr {[dict exists $asked $cell $figure] ? [dict get $asked $cell $figure] : {}}]
+            foreach corner $names {
+                if {![dict exists $corners $corner]} {
+                    continue
+                }
+                foreach temp [expr {[llength $temps] ? $temps : [list [dict get $corners $corner temp]]}] {
+                    if {[finite $temp]} {
+                        lappend keys [list $corner [temperature $temp]]
+                    }
+                }
+            }
+            dict set asked $cell $figure $keys
+        }
+    }
+    return $asked
+}
+
+# a figure's entry at one corner and temperature; signoff writes the corner's own
+# temperature either bare or as temp=, and the two must agree
+proc frlevel::datasheet::entry {figures cell figure key corners} {
+    if {![dict exists $figures $cell $figure]} {
+        return ""
+    }
+    set found ""
+    dict for {where entry} [dict get $figures $cell $figure] {
+        if {[condition $where $corners] ne $key} {
+            continue
+        }
+        if {$found ne "" && ![values::same [dict get $found value] [dict get $entry value]]} {
+            fail [dict get $entry file] "$cell.$figure at [heading $key] is [dict get $entry value] in\
+                row [dict get $entry row] and [dict get $found value] in row [dict get $found row]\
+                of [shown [dict get $found file]]"
+        }
+        set found $entry
+    }
+    return $found
+}
+
+proc frlevel::datasheet::unit {figure} {
+    variable units
+    set suffix [lindex [split $figure _] end]
+    return [expr {[dict exists $units $suffix] ? [dict get $units $suffix] : ""}]
+}
+
+# the measured table's columns: the corners at their own temperatures, then any other
+# temperature at which a row records or the values hold one of the figures
+proc frlevel::datasheet::columns {figures asked cell corners} {
+    variable measured
+    set columns [lmap corner [dict keys $corners] {list $corner [temperature [dict get $corners $corner temp]]}]
+    set extra {}
+    foreach {figure label runs} $measured {
+        set keys [expr {[dict exists $asked $cell $figure] ? [dict get $asked $cell $figure] : {}}]
+        if {[dict exists $figures $cell $figure]} {
+            foreach where [dict keys [dict get $figures $cell $figure]] {
+                lappend keys [condition $where $corners]
+            }
+        }
+        foreach key $keys {
+            if {$key ne "" && $key ni $columns && $key ni $extra} {
+                lappend extra $key
+            }
+        }
+    }
+    set order [dict keys $corners]
+    set extra [lsort -command [list apply {{order a b} {
+        set first [expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}]
+        return [expr {$first ? $first : [lindex $a 1] < [lindex $b 1] ? -1 : [lindex $a 1] > [lindex $b 1]}]
+    }} $order] $extra]
+    return [concat $columns $extra]
+}
+
+# rows of the measured table, and the figures that a row of the configurations records
+# but the values lack
+proc frlevel::datasheet::measured_rows {figures asked cell corners columns} {
+    variable measured
+    set ripple $::frlevel::bench::ripple_corners
+    set rows {}
+    set missing {}
+    foreach {figure label runs} $measured {
+        set unit [unit $figure]
+        set cells [list $label $unit]
+        set keys [expr {[dict exists $asked $cell $figure] ? [dict get $asked $cell $figure] : {}}]
+        foreach key $columns {
+            set entry [entry $figures $cell $figure $key $corners]
+            if {$entry ne ""} {
+                if {[dict get $entry unit] ni [list $unit ""]} {
+                    fail [dict get $entry file] "$cell.$figure at [heading $key] is in\
+                        '[dict get $entry unit]', not $unit"
+                }
+                lappend cells [dict get $entry value]
+            } elseif {$key in $keys} {
+                lappend missing "$figure at [heading $key]"
+                lappend cells ""
+            } elseif {$runs eq "ripple" && [lindex $key 0] ni $ripple} {
+                lappend cells "not run"
+            } else {
+                lappend cells "not recorded"
+            }
+        }
+        lappend rows $cells
+    }
+    return [dict create rows $rows missing $missing]
+}
+
+# what the Liberty of one corner gives the cell: area, pin capacitance, both delays of the
+# arc at the datasheet point, and leakage
+proc frlevel::datasheet::library {file cell settings} {
+    lassign $::frlevel::char::point slew load
+    set parsed [verilog::read_liberty $file]
+    if {[verilog::attribute [lindex $parsed 3] leakage_power_unit] ne "1pW"} {
+        fail $file "leakage_power_unit is not 1pW"
+    }
+    set group [verilog::cell_group $file $parsed $cell]
+    set body [lindex $group 3]
+    set summary [dict create file $file]
+    foreach key {area cell_leakage_power} {
+        set text [verilog::attribute $body $key]
+        if {$text eq ""} {
+            fail $file "cell $cell has no $key"
+        }
+        dict set summary $key [verilog::number $file "$key of $cell" $text]
+    }
+
+    set input [dict get $settings input]
+    set output [dict get $settings output]
+    dict set summary capacitance {}
+    foreach pin [verilog::groups $body pin] {
+        set name [lindex $pin 2 0]
+        if {[verilog::attribute [lindex $pin 3] direction] ne "input"} {
+            continue
+        }
+        set text [verilog::attribute [lindex $pin 3] capacitance]
+        if {$text eq ""} {
+            fail $file "pin $name of $cell has no capacitance"
+        }
+        dict set summary capacitance $name [verilog::number $file "capacitance of $cell pin $name" $text]
+    }
+    if {![dict exists $summary capacitance $input]} {
+        fail $file "cell $cell has no input pin $input"
+    }
+
+    set pin [verilog::group $file $body pin $output "cell $cell"]
+    dict set summary function [verilog::attribute [lindex $pin 3] function]
+    set timing [lmap group [verilog::groups [lindex $pin 3] timing] {
+        expr {[verilog::attribute [lindex $group 3] related_pin] eq $input ? $group : [continue]}
+    }]
+    if {[llength $timing] != 1} {
+        fail $file "pin $output of $cell has [llength $timing] timing groups from $input"
+    }
+    set arc "the arc $input to $output of $cell"
+    set exact 1
+    foreach {kind key} {cell_rise rise cell_fall fall} {
+        set table [verilog::table $file $parsed [lindex $timing 0] $kind $arc]
+        dict set summary $key [verilog::interpolate $file "$kind of $arc" $table $slew $load]
+        foreach index {index_1 index_2} x [list $slew $load] {
+            if {![llength [lmap value [dict get $table $index] {expr {abs($value - $x) < 1e-9 ? 1 : [continue]}}]]} {
+                set exact 0
+            }
+        }
+    }
+    dict set summary exact $exact
+    return $summary
+}
+
+# slice port -> the ring pin whose tracks it takes, as the template states them
+proc frlevel::datasheet::rails {file} {
+    set rails [dict create]
+    foreach line [split [read_file $file] \n] {
+        if {[regexp {^\s*rail\s+(\S+)\s+(\S+)\s*$} $line -> port pin]} {
+            dict set rails $port $pin
+        }
+    }
+    return $rails
+}
+
+# the function in a sentence, from the Liberty's function of the output
+proc frlevel::datasheet::follows {function input} {
+    if {$function eq $input} {
+        return "following $input"
+    }
+    return "inverting $input"
+}
+
+# commit of the tree and whether it differs from it; the pages written are left out of
+# the comparison, so that writing one page does not mark the next
+proc frlevel::datasheet::commit {} {
+    set failed [catch {
+        set commit [exec git -C [path] rev-parse --short HEAD 2>@1]
+        set changes [exec git -C [path] status --porcelain -- . :(exclude)datasheet :(exclude)results 2>@1]
+    }]
+    if {$failed} {
+        return "The project's folder is no git work tree, so no commit is named."
+    }
+    if {$changes eq ""} {
+        return "The tree was at commit $commit, without changes."
+    }
+    return "The tree was at commit $commit, with changes that are not committed."
+}
+
+proc frlevel::datasheet::netlist_text {kinds} {
+    set words {}
+    foreach kind $kinds {
+        switch -- $kind {
+            layout { lappend words "the netlist extracted from the layout" }
+            schematic { lappend words "the schematic's netlist" }
+            default { lappend words "the $kind netlist" }
+        }
+    }
+    return [join $words " and "]
+}
+
+proc frlevel::datasheet::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc frlevel::datasheet {cell args} {
+    set options [datasheet::options datasheet $args [dict create \
+        values [list [path build sim central spec values.csv]] \
+        configs [list [path signoff central.toml]] \
+        out [path datasheet $cell.md]]]
+    set cells [liberty::cells]
+    if {$cell ni $cells} {
+        fail $cell "is no cell of the library; there are [join $cells {, }]"
+    }
+    set page [datasheet::page $cell [dict get $options values] [dict get $options configs]]
+    write_file [dict get $options out] $page
+    puts "wrote [datasheet::shown [dict get $options out]]"
+    return 0
+}
+
+proc frlevel::datasheet::page {cell files configs} {
+    variable supplies
+    set corners [dict get [corners::read] corners]
+    set settings [liberty::cell_settings $cell]
+    set template [path template pad_slice.tcl]
+    set slice [template::read $template]
+    set rails [rails $template]
+    set figures [values::read $configs $files]
+    set asked [asked $configs $corners]
+    set input [dict get $settings input]
+    set output [dict get $settings output]
+
+    # measured figures, all missing ones named at once
+    set columns [columns $figures $asked $cell $corners]
+    set measured [measured_rows $figures $asked $cell $corners $columns]
+    set missing [dict get $measured missing]
+    set area ""
+    foreach key $columns {
+        set entry [entry $figures $cell converter_area_um2 $key $corners]
+        if {$entry ne ""} {
+            set area [dict get $entry value]
+            break
+        }
+    }
+    if {$area eq ""} {
+        lappend missing converter_area_um2
+    }
+    if {[llength $missing]} {
+        fail $cell "the values lack [join $missing {, }]"
+    }
+    set kinds [values::netlists $figures $cell]
+
+    # Liberty of every corner
+    set libraries [dict create]
+    dict for {name corner} $corners {
+        set file [path lib [dict get $corner library].lib]
+        dict set libraries $name [library $file $cell $settings]
+    }
+    set function [dict get $libraries tt function]
+
+    set type [dict get $settings level_shifter_type]
+    set in_rail [dict get $settings input_rail]
+    set out_rail [dict get $settings output_rail]
+    set lines [list "# $cell" ""]
+    set text "$cell is [expr {$type eq "LH" ? "an up-converter" : "a down-converter"}] slice of the pad ring."
+    set described [lindex [split [read_file [path cells $cell $cell.cdl]] \n] 0]
+    if {[regexp "^\\*\\s*$cell:\\s*(\[^,\]+)" $described -> phrase]} {
+        append text " Its schematic describes it as a [string trim $phrase]."
+    }
+    append text " $input is driven from 0 to $in_rail, and $output swings from 0 to $out_rail, [follows $function $input]."
+    lappend lines $text ""
+
+    # ports
+    set tt [dict get $corners tt]
+    set rows {}
+    foreach port [dict get $settings ports] {
+        if {[dict exists $settings pins $port]} {
+            set pin [dict get $settings pins $port]
+            set rail [dict get $pin power]
+            if {[dict get $pin direction] eq "input"} {
+                set description "data input, 0 to $rail"
+            } else {
+                set description "output, 0 to $rail, [follows $function $input]"
+            }
+            lappend rows [list $port [dict get $pin direction] $rail $description]
+            continue
+        }
+        lassign [dict get $::frlevel::liberty::supplies $port] kind
+        set direction [expr {$kind eq "primary_power" ? "power" : "ground"}]
+        set description [expr {[dict exists $supplies $port] ? [dict get $supplies $port] : $direction}]
+        if {[dict exists $rails $port]} {
+            append description ", on the ring's [dict get $rails $port] tracks"
+        }
+        set key [string tolower $port]
+        if {[dict exists $tt $key]} {
+            append description ", [format %.2f [dict get $tt $key]] V at tt"
+        }
+        if {[dict exists $slice taps substrate] && [dict get $slice taps substrate] eq $port} {
+            append description ", the one net that taps the substrate"
+        }
+        lappend rows [list $port $direction [string map {_ " "} $kind] $description]
+    }
+    lappend lines "## Ports" "" [table {port direction {rail or kind} description} $rows] ""
+
+    # measured
+    set voltages [join [lmap name [dict keys $corners] {
+        format "%s %.2f and %.2f V" $name [dict get $corners $name vddl] [dict get $corners $name vddh]
+    }] ", "]
+    lappend lines "## Measured" ""
+    lappend lines "The benches drive $input with a [format %.0f [expr {$::frlevel::bench::ramp * 0.8 * 1e12}]] ps ramp\
+        (10% to 90%) and load $output with [format %.0f [expr {$::frlevel::bench::load * 1e15}]] fF.\
+        VDDL and VDDH are $voltages. \"Not run\" marks a figure that the\
+        bench does not measure at that corner, and \"not recorded\" one that it measures but no\
+        row of the signoff configuration keeps." ""
+    set header [list figure unit {*}[lmap key $columns {heading $key}]]
+    lappend lines [table $header [dict get $measured rows]] ""
+
+    # liberty
+    lassign $::frlevel::char::point slew load
+    set exact [expr {[llength [lmap name [dict keys $libraries] {expr {[dict get $libraries $name exact] ? [continue] : 0}}]] == 0}]
+    lappend lines "## Liberty" ""
+    lappend lines "Delays are those of the arc $input to $output at [format %.0f [expr {$slew * 1000}]] ps\
+        input slew and [format %.0f [expr {$load * 1000}]] fF load,\
+        [expr {$exact ? "a point of every table" : "interpolated between the points of the tables"}].\
+        Leakage is cell_leakage_power, the mean over the input states summed over the supplies." ""
+    set names [dict keys $libraries]
+    set rows [list [list library {} {*}[lmap name $names {file tail [dict get $libraries $name file]}]]]
+    lappend rows [list area um2 {*}[lmap name $names {format %g [dict get $libraries $name area]}]]
+    foreach pin [dict keys [dict get $libraries tt capacitance]] {
+        lappend rows [list "$pin capacitance" fF {*}[lmap name $names {
+            if {![dict exists $libraries $name capacitance $pin]} {
+                fail [dict get $libraries $name file] "cell $cell has no input pin $pin"
+            }
+            format %.2f [expr {[dict get $libraries $name capacitance $pin] * 1000}]
+        }]]
+    }
+    lappend rows [list "$input to $output, $output rising" ps {*}[lmap name $names {
+        format %.1f [expr {[dict get $libraries $name rise] * 1000}]
+    }]]
+    lappend rows [list "$input to $output, $output falling" ps {*}[lmap name $names {
+        format %.1f [expr {[dict get $libraries $name fall] * 1000}]
+    }]]
+    lappend rows [list leakage pW {*}[lmap name $names {format %g [dict get $libraries $name cell_leakage_power]}]]
+    lappend lines [table [list figure unit {*}$names] $rows] ""
+
+    # area
+    set width [dict get $slice width]
+    set height [dict get $slice height]
+    lappend lines "## Area" ""
+    lappend lines "The slice is [format %g $width] um wide and [format %g $height] um tall\
+        ([format %g [expr {$width * $height}]] um2). The converter, the bounding box of its devices,\
+        wells and rings, takes $area um2 of it." ""
+
+    # run
+    lappend lines "## Run" ""
+    lappend lines "The measured figures are signoff's values in [join [lmap file $files {shown $file}] {, }],\
+        kept by the rows of [join [lmap file $configs {shown $file}] {, }], and were simulated on\
+        [netlist_text $kinds]. The Liberty figures are read\
+        from [join [lmap name $names {shown [dict get $libraries $name file]}] {, }]. [commit]"
+    return [join $lines \n]\n
+}

@@ -1,0 +1,117 @@
+# the figures of signoff's spec/values.csv, by cell, figure and condition, with the
+# [[spec]] rows of the configurations that name them
+
+namespace eval frlevel::values {
+    namespace path ::frlevel
+    variable header {row where value unit netlist}
+}
+
+# row name -> cell and figure, from every [[spec]] row of the configurations
+proc frlevel::values::rows {configs} {
+    set rows [dict create]
+    foreach config $configs {
+        set settings [corners::read_toml $config]
+        set top ""
+        if {[dict exists $settings vars top]} {
+            set top [dict get $settings vars top]
+        }
+        foreach row [expr {[dict exists $settings spec] ? [dict get $settings spec] : {}}] {
+            set name [dict get $row name]
+            if {![regexp {^([$]top|\w+)\.(\w+)$} [dict get $row figure] -> cell figure]} {
+                fail $config "row $name: figure [dict get $row figure] is not CELL.NAME"
+            }
+            if {$cell eq {$top}} {
+                if {$top eq ""} {
+                    fail $config "row $name names \$top, but \[vars\] has no top"
+                }
+                set cell $top
+            }
+            set entry [dict create cell $cell figure $figure config $config]
+            if {[dict exists $rows $name]} {
+                set other [dict get $rows $name]
+                if {[dict get $other cell] ne $cell || [dict get $other figure] ne $figure} {
+                    fail $config "row $name is also in [dict get $other config] with another figure"
+                }
+                continue
+            }
+            dict set rows $name $entry
+        }
+    }
+    return $rows
+}
+
+# cell -> figure -> condition -> {value unit netlist row file}; a condition is signoff's
+# "where" (tt, ss, ss temp=-20, tt temp=40); two rows that give the same figure at the
+# same condition must agree
+proc frlevel::values::read {configs files} {
+    package require csv
+    variable header
+    set rows [rows $configs]
+    set figures [dict create]
+    foreach file $files {
+        set lines [split [string trimright [read_file $file] \n] \n]
+        if {[csv::split [lindex $lines 0]] ne $header} {
+            fail $file "does not begin with the header [join $header ,]"
+        }
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set fields [csv::split $line]
+            if {[llength $fields] != [llength $header]} {
+                fail $file "line $number has [llength $fields] fields, not [llength $header]: $line"
+            }
+            lassign $fields row where value unit netlist
+            if {![dict exists $rows $row]} {
+                fail $file "line $number: row $row is in no configuration read"
+            }
+            if {![finite $value]} {
+                fail $file "line $number: '$value' is not a number"
+            }
+            if {$where eq ""} {
+                fail $file "line $number: row $row has no condition"
+            }
+            set cell [dict get $rows $row cell]
+            set figure [dict get $rows $row figure]
+            set entry [dict create value $value unit $unit netlist $netlist row $row file $file]
+            if {[dict exists $figures $cell $figure $where]} {
+                set other [dict get $figures $cell $figure $where]
+                if {![same [dict get $other value] $value]} {
+                    fail $file "line $number: $cell.$figure at $where is $value in row $row and\
+                        [dict get $other value] in row [dict get $other row] of [dict get $other file]"
+                }
+                continue
+            }
+            dict set figures $cell $figure $where $entry
+        }
+    }
+    return $figures
+}
+
+proc frlevel::values::same {a b} {
+    return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-30)}]
+}
+
+# one figure's value, or "" where it was not measured
+proc frlevel::values::get {figures cell figure where} {
+    if {![dict exists $figures $cell $figure $where]} {
+        return ""
+    }
+    return [dict get $figures $cell $figure $where value]
+}
+
+# the netlists that the figures of a cell came from (layout, schematic)
+proc frlevel::values::netlists {figures cell} {
+    set found {}
+    if {![dict exists $figures $cell]} {
+        return $found
+    }
+    dict for {figure conditions} [dict get $figures $cell] {
+        dict for {where entry} $conditions {
+            set netlist [dict get $entry netlist]
+            if {$netlist ni $found} {
+                lappend found $netlist
+            }
+        }
+    }
+    return [lsort $found]
+}

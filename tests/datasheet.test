@@ -1,0 +1,146 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set sheet_cases [file join $::cases datasheet]
+
+# a workspace of the up-converter with the small libraries, configuration and values
+proc sheet_workspace {} {
+    set folder [workspace frl_lsup_dcvs frl_lsdn]
+    file copy [file join $::sheet_cases lib] [file join $folder lib]
+    file mkdir [file join $folder signoff]
+    file copy [file join $::sheet_cases config.toml] [file join $folder signoff case.toml]
+    foreach file [glob -directory $::sheet_cases *.csv] {
+        file copy $file $folder
+    }
+    return $folder
+}
+
+# exit code and message of a run, without Tcl's note on the exit code
+proc frlevel_run {folder args} {
+    lassign [run_frlevel $folder {*}$args] code output
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $code $output]
+}
+
+proc sheet {folder values args} {
+    return [frlevel_run $folder datasheet {*}$args -values [file join $folder $values] \
+        -configs [file join $folder signoff case.toml]]
+}
+
+# the cells of the table row whose first cell is the label
+proc row_of {text label} {
+    foreach line [split $text \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[lindex $cells 0] eq $label} {
+            return [lrange $cells 1 end]
+        }
+    }
+    return "no row $label"
+}
+
+test datasheet-1 {the measured table holds each value at its corner, and says where the bench makes no run} -body {
+    set folder [sheet_workspace]
+    lassign [sheet $folder values.csv frl_lsup_dcvs] code output
+    set text [frlevel::read_file [file join $folder datasheet frl_lsup_dcvs.md]]
+    list $code [row_of $text figure] [row_of $text tpLH] [row_of $text tpHL] \
+        [row_of $text "mismatch, share of the mean delay"] \
+        [row_of $text "edge jitter with history spread"] \
+        [row_of $text "static current from VDDH"] \
+        [row_of $text "current from VDDL, VDDH off"] \
+        [row_of $text "slowest edge over the three holds"]
+} -result [list 0 {unit {tt, 25 C} {ss, 125 C} {ff, -40 C} {ss, -20 C}} \
+    {ps 511.1 922.2 333.3 {not recorded}} \
+    {ps 499.4 988.5 301.6 {not recorded}} \
+    {% 2.3 3.6 {not recorded} 4.4} \
+    {ps 57.5 53.25 {not run} {not recorded}} \
+    {nA 0.00087 0.0746 {not recorded} {not recorded}} \
+    {uA 0.000102 0.00113 0.000135 {not recorded}} \
+    {ns {not recorded} 1.0279 {not recorded} 0.7851}]
+
+test datasheet-2 {the Liberty summary gives each library's figures at the datasheet point} -body {
+    set folder [sheet_workspace]
+    lassign [sheet $folder values.csv frl_lsup_dcvs] code output
+    set text [frlevel::read_file [file join $folder datasheet frl_lsup_dcvs.md]]
+    list $code [row_of $text library] [row_of $text area] [row_of $text "A capacitance"] \
+        [row_of $text "A to Y, Y rising"] [row_of $text "A to Y, Y falling"] [row_of $text leakage] \
+        [string match "*100 ps input slew and 30 fF load, a point of every table*" $text]
+} -result [list 0 \
+    {{} frlevel_typ_1p20V_3p30V_25C.lib frlevel_slow_1p08V_3p00V_125C.lib frlevel_fast_1p32V_3p60V_m40C.lib} \
+    {um2 1800 1800 1800} {fF 23.10 22.20 24.40} {ps 512.3 934.5 321.1} {ps 498.7 987.6 301.2} \
+    {pW 101.5 880.25 117.75} 1]
+
+test datasheet-3 {ports, function, area and the run are stated} -body {
+    set folder [sheet_workspace]
+    lassign [sheet $folder values.csv frl_lsup_dcvs -out [file join $folder page.md]] code output
+    set text [frlevel::read_file [file join $folder page.md]]
+    list $code [row_of $text A] [row_of $text VDDH] \
+        [string match "*an up-converter slice*A is driven from 0 to VDDL, and Y swings from 0 to VDDH, following A.*" $text] \
+        [string match "*takes 194.24 um2 of it.*" $text] \
+        [string match "*values in values.csv, kept by the rows of signoff/case.toml, and were simulated on the netlist extracted from the layout.*" $text] \
+        [regexp {The tree was at commit \w+, with|no git work tree} $text] \
+        [file exists [file join $folder datasheet]]
+} -result {0 {input VDDL {data input, 0 to VDDL}} {power {primary power} {IO supply, on the ring's iovdd tracks, 3.30 V at tt}} 1 1 1 1 0}
+
+test datasheet-4 {every figure that the values lack is named at once} -body {
+    set folder [sheet_workspace]
+    set values [file join $folder values.csv]
+    lassign [frlevel_run $folder datasheet frl_lsdn -values $values -configs [file join $folder signoff case.toml]] code output
+    list $code $output
+} -result {1 {frlevel: frl_lsdn: the values lack tplh_ps at ss, 125 C, tplh_ps at ff, -40 C, converter_area_um2}}
+
+test datasheet-5 {a figure that a row records but the values lack fails, and no page is written} -body {
+    set folder [sheet_workspace]
+    lassign [sheet $folder values_missing.csv frl_lsup_dcvs] code output
+    list $code $output [file exists [file join $folder datasheet frl_lsup_dcvs.md]]
+} -result {1 {frlevel: frl_lsup_dcvs: the values lack tphl_ps at ff, -40 C} 0}
+
+test datasheet-6 {an unknown cell fails} -body {
+    set folder [sheet_workspace]
+    sheet $folder values.csv frl_nocell
+} -result {1 {frlevel: frl_nocell: is no cell of the library; there are frl_lsdn, frl_lsup_dcvs}}
+
+test datasheet-7 {garbled Liberty fails, naming the file, and no page is written} -body {
+    set folder [sheet_workspace]
+    set lib [file join $folder lib frlevel_slow_1p08V_3p00V_125C.lib]
+    rewrite $lib {"0.5607, 0.9345,} {"0.5607, 0.93.45,}
+    lassign [sheet $folder values.csv frl_lsup_dcvs] code output
+    list $code $output [file exists [file join $folder datasheet frl_lsup_dcvs.md]]
+} -match glob -result {1 {frlevel: */lib/frlevel_slow_1p08V_3p00V_125C.lib: line *: cell_rise of the arc A to Y of frl_lsup_dcvs, values: cannot read the number '0.93.45'} 0}
+
+test datasheet-8 {an unclosed group fails} -body {
+    set folder [sheet_workspace]
+    set lib [file join $folder lib frlevel_fast_1p32V_3p60V_m40C.lib]
+    set text [frlevel::read_file $lib]
+    frlevel::write_file $lib [string range $text 0 [string last "\}" $text]-1]
+    sheet $folder values.csv frl_lsup_dcvs
+} -match glob -result {1 {frlevel: */lib/frlevel_fast_1p32V_3p60V_m40C.lib: ends inside a group}}
+
+test datasheet-9 {a figure that the Liberty lacks fails, naming it} -body {
+    set folder [sheet_workspace]
+    rewrite [file join $folder lib frlevel_typ_1p20V_3p30V_25C.lib] "    cell_leakage_power : 101.5;\n" ""
+    sheet $folder values.csv frl_lsup_dcvs
+} -match glob -result {1 {frlevel: */lib/frlevel_typ_1p20V_3p30V_25C.lib: cell frl_lsup_dcvs has no cell_leakage_power}}
+
+test datasheet-10 {a library without the cell fails} -body {
+    set folder [sheet_workspace]
+    rewrite [file join $folder lib frlevel_typ_1p20V_3p30V_25C.lib] "cell (frl_lsup_dcvs)" "cell (frl_other)"
+    sheet $folder values.csv frl_lsup_dcvs
+} -match glob -result {1 {frlevel: */lib/frlevel_typ_1p20V_3p30V_25C.lib: library frlevel_typ_1p20V_3p30V_25C has no cell (frl_lsup_dcvs)}}
+
+test datasheet-11 {the corner's own temperature, bare and as temp=, must agree} -body {
+    set folder [sheet_workspace]
+    sheet $folder values_temp.csv frl_lsup_dcvs
+} -match glob -result {1 {frlevel: */values_temp.csv: frl_lsup_dcvs.tplh_ps at ss, 125 C is * in row dcvs_tplh and * in row dcvs_tplh of *values_temp.csv}}
+
+test datasheet-12 {a missing values file fails} -body {
+    set folder [sheet_workspace]
+    sheet $folder none.csv frl_lsup_dcvs
+} -match glob -result {1 {frlevel: */none.csv: cannot be read}}
+
+test datasheet-13 {an option that takes no value fails} -body {
+    set folder [sheet_workspace]
+    frlevel_run $folder datasheet frl_lsup_dcvs -out
+} -result {1 {frlevel: -out: takes a value}}
+
+cleanupTests

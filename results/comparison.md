@@ -1,0 +1,150 @@
+# Converter comparison
+
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml and signoff/kit.toml. It was written at commit 98a1ee0 with changes in the work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+
+## Figures
+
+Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The difference is tpLH minus tpHL, and the mismatch is its magnitude as a percentage of their mean. The bench runs neither the ripple nor the static and energy runs with VDDL low.
+
+| cell | condition | tpLH (ps) | tpHL (ps) | difference (ps) | mismatch (%) | jitter (ps) | jitter (%) | static VDDL (nA) | static VDDH (nA) | energy (fJ) | area (um2) | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| frl_lsup_dcvs | tt | 533.7 | 538.1 | -4.401 | 0.821 | 46.54 | 8.663 | 0.1023 | 0.0008391 | 424.6 | 194.2 | extracted layout |
+| frl_lsup_dcvs | ss | 996.6 | 1023 | -26.44 | 2.618 | 28.61 | 2.827 | 1.13 | 0.0727 | 369.3 | 194.2 | extracted layout |
+| frl_lsup_dcvs | tt, VDDL low | 665.9 | 676.6 | -10.7 | 1.594 | not run | not run | not run | not run | not run | 194.2 | extracted layout |
+| frl_lsup_slc | tt | 1840 | 1967 | -127.4 | 6.693 | 758.1 | 39.3 | 0.1023 | 0.0005319 | 535.7 | 231.8 | extracted layout |
+| frl_lsup_slc | ss | 3261 | 3487 | -226.5 | 6.713 | 1233 | 36.12 | 1.13 | 0.09112 | 454.6 | 231.8 | extracted layout |
+| frl_lsup_slc | tt, VDDL low | 2050 | 2088 | -38.58 | 1.865 | not run | not run | not run | not run | not run | 231.8 | extracted layout |
+| frl_lsdn | tt | 853 | 824 | 29.03 | 3.462 | 0 | 0 | 0.5094 | 0 | 48.04 | 149.1 | extracted layout |
+| frl_lsdn | ss | 1314 | 1322 | -8.865 | 0.673 | 0 | 0 | 3.519 | 0 | 38.53 | 149.1 | extracted layout |
+| frl_lsdn | tt, VDDL low | 1042 | 1073 | -31.55 | 2.984 | not run | not run | not run | not run | not run | 149.1 | extracted layout |
+| sg13g2_LevelUp | tt | 607.9 | 690.5 | -82.59 | 12.72 | 51.41 | 7.912 | 0.1584 | 0.000706 | 470.9 | 95.19 | extracted layout |
+| sg13g2_LevelUp | ss | 1472 | 1388 | 84.32 | 5.896 | 166.4 | 11.62 | 1.761 | 0.09136 | 436.6 | 95.19 | extracted layout |
+| sg13g2_LevelUp | tt, VDDL low | 1063 | 930 | 132.8 | 13.33 | not run | not run | not run | not run | not run | 95.19 | extracted layout |
+| sg13g2_LevelDown | tt | 79.43 | 419.2 | -339.8 | 136.3 | 0 | 0 | 0.2507 | 0 | 45.24 | 221.4 | kit schematic |
+| sg13g2_LevelDown | ss | 121.4 | 641.1 | -519.7 | 136.3 | 0 | 0 | 1.792 | 0 | 37.38 | 221.4 | kit schematic |
+| sg13g2_LevelDown | tt, VDDL low | 87.22 | 571.4 | -484.1 | 147 | not run | not run | not run | not run | not run | 221.4 | kit schematic |
+
+## Targets
+
+Every row of the configurations with a bound is a target of the converter it names. A row is binding, or a stretch target, as its configuration marks it. The table lists each cell and condition over a bound, or with no value, and the rows that judge it.
+
+| figure | bound | cell | condition | value | rows |
+|---|---|---|---|---|---|
+| mismatch_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_slc | ss | 6.713 | slc_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_ss (stretch) |
+| mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelUp | tt | 13.33 | kitup_mismatch_vddl_low (stretch) |
+| mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelDown | tt | 147 | kitdown_mismatch_vddl_low (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_slc | ss at -20 C | 9.158 | slc_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_slc | ss | 6.713 | slc_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_history_ss (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_dcvs | tt | 8.663 | dcvs_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_slc | tt | 39.3 | slc_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_slc | ss | 36.12 | slc_jitter (stretch) |
+| jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
+| jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelDown | tt | 36.3 | kitdown_vddl_low_change (stretch) |
+
+Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, static_vddh_na at most 1 nA, static_vddl_na at most 50 nA, static_vddh_na at most 50 nA, powerseq_vddl_off_ua at most 1 uA, powerseq_vddh_off_ua at most 1 uA, lv_transient_max_v at most 1.65 V, lv_dc_max_v at most 1.32 V, jitter_floor_ps at most 0.5 ps and meas_numpy_excess at most 1.
+
+### Against the kit
+
+Each up-converter is compared with the kit's level-up, and each down-converter with its level-down, as the goals of central.toml compute it. Mismatch at ss is the worse of 125 C and -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the others, and delay and area are stretch targets for every cell.
+
+| cell | kit cell | figure | condition | cell's value | kit's value | worse | kind |
+|---|---|---|---|---|---|---|---|
+| frl_lsup_dcvs | sg13g2_LevelUp | mismatch_pct | tt | 0.821 | 12.72 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | mismatch_pct | ss | 3.987 | 18.26 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | jitter_total_ps | tt | 46.54 | 51.41 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | jitter_total_ps | ss | 28.61 | 166.4 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | energy_fj | tt | 424.6 | 470.9 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | energy_fj | ss | 369.3 | 436.6 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | tplh_ps | tt | 533.7 | 607.9 | sg13g2_LevelUp | stretch |
+| frl_lsup_dcvs | sg13g2_LevelUp | tphl_ps | tt | 538.1 | 690.5 | sg13g2_LevelUp | stretch |
+| frl_lsup_dcvs | sg13g2_LevelUp | converter_area_um2 | tt | 194.2 | 95.19 | frl_lsup_dcvs | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | mismatch_pct | tt | 6.693 | 12.72 | sg13g2_LevelUp | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | mismatch_pct | ss | 6.713 | 18.26 | sg13g2_LevelUp | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | jitter_total_ps | tt | 758.1 | 51.41 | frl_lsup_slc | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | jitter_total_ps | ss | 1233 | 166.4 | frl_lsup_slc | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | energy_fj | tt | 535.7 | 470.9 | frl_lsup_slc | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | energy_fj | ss | 454.6 | 436.6 | frl_lsup_slc | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | tplh_ps | tt | 1840 | 607.9 | frl_lsup_slc | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | tphl_ps | tt | 1967 | 690.5 | frl_lsup_slc | stretch |
+| frl_lsup_slc | sg13g2_LevelUp | converter_area_um2 | tt | 231.8 | 95.19 | frl_lsup_slc | stretch |
+| frl_lsdn | sg13g2_LevelDown | mismatch_pct | tt | 3.462 | 136.3 | sg13g2_LevelDown | stretch |
+| frl_lsdn | sg13g2_LevelDown | mismatch_pct | ss | 1.377 | 155.1 | sg13g2_LevelDown | stretch |
+| frl_lsdn | sg13g2_LevelDown | jitter_total_ps | tt | 0 | 0 | neither | stretch |
+| frl_lsdn | sg13g2_LevelDown | jitter_total_ps | ss | 0 | 0 | neither | stretch |
+| frl_lsdn | sg13g2_LevelDown | energy_fj | tt | 48.04 | 45.24 | frl_lsdn | stretch |
+| frl_lsdn | sg13g2_LevelDown | energy_fj | ss | 38.53 | 37.38 | frl_lsdn | stretch |
+| frl_lsdn | sg13g2_LevelDown | tplh_ps | tt | 853 | 79.43 | frl_lsdn | stretch |
+| frl_lsdn | sg13g2_LevelDown | tphl_ps | tt | 824 | 419.2 | frl_lsdn | stretch |
+| frl_lsdn | sg13g2_LevelDown | converter_area_um2 | tt | 149.1 | 221.4 | sg13g2_LevelDown | stretch |
+
+## Recommendation
+
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a jitter of 46.54 ps at tt and 28.61 ps at ss, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_slc, with a jitter of 1233 ps, misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dcvs is the top of central.toml.
+
+## Published figures
+
+The paper "SLC: Split-Control Level Converter for Dense and Stable Wide-Range Voltage Conversion" (Kim, Lee, Sylvester and Blaauw) gives these figures in Table I of section III, Measurements and Comparisons, for a conversion from 0.3 V to 2.5 V in 130 nm CMOS. They are context and no pass marks, because the conversion here is from 1.2 V to 3.3 V in SG13G2.
+
+| figure | SLC | SLC against the conventional DCVS |
+|---|---|---|
+| delay | 58.78 ns (3.37 FO4 at 25 C) | 2.3 times faster |
+| static power | 724 pW | 9.9 times lower |
+| energy per transition | 191 fJ | 5.9 times lower |
+| area | 71.94 um2 | 35% smaller |
+| delay with VDDL 10% low | 5.6% longer | the DCVS delay grows 7.7 times |
+
+The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDDL and temperature, and the delay change with VDDL 10% low are:
+
+| cell | tpLH (FO4) | tpHL (FO4) | delay change, VDDL low (%) |
+|---|---|---|---|
+| frl_lsup_dcvs | 6.805 | 6.861 | 25.74 |
+| frl_lsup_slc | 23.46 | 25.09 | 11.4 |
+| frl_lsdn | 10.88 | 10.51 | 30.23 |
+| sg13g2_LevelUp | 7.751 | 8.804 | 74.84 |
+| sg13g2_LevelDown | 1.013 | 5.345 | 36.3 |
+
+## Level shifters in the kit
+
+The kit's SPICE netlists were searched for level-shifting cells, by name (a subcircuit name that contains level, lvl, shift or translat, in any case) and by structure, each subcircuit flattened through its instances. An up-shifter is a cross-coupled PMOS pair, each gate on the other's drain and both sources on one net, whose drains are pulled to ground by NMOS gated by other nets. A down-shifter is a thick-oxide input inverter whose PMOS supply also feeds thin-oxide PMOS and whose output drives thin-oxide gates. A cell whose only such structure lies inside one of its instances is listed as holding that cell.
+
+sg13g2_stdcell (84 subcircuits in sg13g2_stdcell.spice) has no level-shifting cell, by name or by structure.
+
+sg13g2_io (60 subcircuits in sg13g2_io.spi) has 3 level-shifting cells (sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_LevelUpInv), 1 more found by name only (sg13g2_GateLevelUpInv) and 13 cells that hold one.
+
+Each view names the cell as a subcircuit (spice, cdl), a GDS structure, a LEF macro, a Liberty cell, a Verilog module, or a line of the cell list in the library's doc folder.
+
+| cell | library | found by | spice | cdl | gds | lef | lib | verilog | cell list |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_LevelUp | sg13g2_io | name, structure (up-shifter) | yes | yes | yes | no | 0 of 7 | no | yes |
+| sg13g2_LevelDown | sg13g2_io | name, structure (down-shifter) | yes | yes | yes | no | 0 of 7 | no | yes |
+| sg13g2_LevelUpInv | sg13g2_io | name, structure (up-shifter) | yes | yes | yes | no | 0 of 7 | no | yes |
+| sg13g2_GateLevelUpInv | sg13g2_io | name, holds sg13g2_LevelUpInv | yes | yes | yes | no | 0 of 7 | no | yes |
+| sg13g2_GateDecode | sg13g2_io | holds sg13g2_LevelUp | yes | yes | yes | no | 0 of 7 | no | yes |
+| sg13g2_IOPadIn | sg13g2_io | holds sg13g2_LevelDown | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadOut4mA | sg13g2_io | holds sg13g2_LevelUpInv | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadOut16mA | sg13g2_io | holds sg13g2_LevelUpInv | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadOut30mA | sg13g2_io | holds sg13g2_LevelUpInv | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadTriOut4mA | sg13g2_io | holds sg13g2_LevelUp | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadTriOut16mA | sg13g2_io | holds sg13g2_LevelUp | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadTriOut30mA | sg13g2_io | holds sg13g2_LevelUp | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadInOut4mA | sg13g2_io | holds sg13g2_LevelDown, sg13g2_LevelUp | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadInOut16mA | sg13g2_io | holds sg13g2_LevelDown, sg13g2_LevelUp | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_IOPadInOut30mA | sg13g2_io | holds sg13g2_LevelDown, sg13g2_LevelUp | yes | yes | yes | yes | 7 of 7 | yes | yes |
+| sg13g2_Gallery | sg13g2_io | holds sg13g2_LevelDown, sg13g2_LevelUp, sg13g2_LevelUpInv | yes | no | no | no | 0 of 7 | no | no |
