@@ -15,24 +15,13 @@ namespace eval frlevel::compare {
 }
 
 proc frlevel::compare {args} {
-    set values [lmap file $compare::values_files {path $file}]
-    set configs [lmap file $compare::config_files {path $file}]
-    set out [path $compare::out_file]
-    for {set index 0} {$index < [llength $args]} {incr index} {
-        set word [lindex $args $index]
-        if {$word ni {-values -configs -out}} {
-            fail $word "is no option of frlevel compare"
-        }
-        if {$index + 1 >= [llength $args]} {
-            fail $word "needs a value"
-        }
-        set given [lindex $args [incr index]]
-        switch -- $word {
-            -values { set values [lmap file [split $given ,] {file normalize $file}] }
-            -configs { set configs [lmap file [split $given ,] {file normalize $file}] }
-            -out { set out [file normalize $given] }
-        }
-    }
+    set options [values::options compare $args [dict create \
+        values [lmap file $compare::values_files {path $file}] \
+        configs [lmap file $compare::config_files {path $file}] \
+        out [path $compare::out_file]]]
+    set values [dict get $options values]
+    set configs [dict get $options configs]
+    set out [dict get $options out]
 
     set setup [compare::setup $configs]
     set figures [compare::figures $configs $values]
@@ -48,19 +37,9 @@ proc frlevel::compare {args} {
         fail $out "not written: the comparison needs [join $missing {, }]"
     }
     write_file $out [dict get $document text]
-    puts "[compare::shown $out]: [llength [dict get $setup cells]] cells, [dict get $document misses] values over a bound,\
+    puts "[values::shown $out]: [llength [dict get $setup cells]] cells, [dict get $document misses] values over a bound,\
         recommended [dict get $document recommended]"
     return 0
-}
-
-# a path under the project as the project names it
-proc frlevel::compare::shown {file} {
-    set root [path]
-    set file [file normalize $file]
-    if {[string first $root/ $file] == 0} {
-        return [string range $file [string length $root/] end]
-    }
-    return $file
 }
 
 # the values files, the configurations and the commit that the document comes from
@@ -72,14 +51,14 @@ proc frlevel::compare::run {values configs out} {
 
     # the document itself is left out, so that writing it twice gives the same text
     set exclude {}
-    set relative [shown $out]
+    set relative [values::shown $out]
     if {$relative ne [file normalize $out]} {
         set exclude [list ":(exclude)$relative"]
     }
     if {[catch {exec git -C $root status --porcelain -- . {*}$exclude} changes]} {
         fail $root "git cannot tell the state of the work tree: $changes"
     }
-    return [dict create values [lmap file $values {shown $file}] configs [lmap file $configs {shown $file}] \
+    return [dict create values [lmap file $values {values::shown $file}] configs [lmap file $configs {values::shown $file}] \
         commit $commit changed [expr {[string trim $changes] ne ""}]]
 }
 

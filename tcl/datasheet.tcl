@@ -25,41 +25,6 @@ namespace eval frlevel::datasheet {
     }
 }
 
-# -values, -configs and -out of a command, each file from the working folder
-proc frlevel::datasheet::options {command arguments defaults} {
-    set options $defaults
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {$word ni {-values -configs -out}} {
-            fail $word "is no option of frlevel $command"
-        }
-        if {$index + 1 >= [llength $arguments]} {
-            fail $word "takes a value"
-        }
-        set value [lindex $arguments [incr index]]
-        set key [string range $word 1 end]
-        if {$key eq "out"} {
-            dict set options out [file normalize $value]
-        } else {
-            set files [lmap file [split $value ,] {expr {$file eq "" ? [continue] : [file normalize $file]}}]
-            if {![llength $files]} {
-                fail $word "takes one file or more, with commas between them"
-            }
-            dict set options $key $files
-        }
-    }
-    return $options
-}
-
-# a file as the page names it: from the project's root where it lies inside it
-proc frlevel::datasheet::shown {file} {
-    set root [path]/
-    if {[string first $root $file] == 0} {
-        return [string range $file [string length $root] end]
-    }
-    return $file
-}
-
 proc frlevel::datasheet::temperature {value} {
     if {$value == round($value)} {
         return [expr {int(round($value))}]
@@ -139,7 +104,7 @@ proc frlevel::datasheet::entry {figures cell figure key corners} {
         if {$found ne "" && ![values::same [dict get $found value] [dict get $entry value]]} {
             fail [dict get $entry file] "$cell.$figure at [heading $key] is [dict get $entry value] in\
                 row [dict get $entry row] and [dict get $found value] in row [dict get $found row]\
-                of [shown [dict get $found file]]"
+                of [values::shown [dict get $found file]]"
         }
         set found $entry
     }
@@ -328,7 +293,7 @@ proc frlevel::datasheet::table {header rows} {
 }
 
 proc frlevel::datasheet {cell args} {
-    set options [datasheet::options datasheet $args [dict create \
+    set options [values::options datasheet $args [dict create \
         values [list [path build sim central spec values.csv]] \
         configs [list [path signoff central.toml]] \
         out [path datasheet $cell.md]]]
@@ -338,7 +303,7 @@ proc frlevel::datasheet {cell args} {
     }
     set page [datasheet::page $cell [dict get $options values] [dict get $options configs]]
     write_file [dict get $options out] $page
-    puts "wrote [datasheet::shown [dict get $options out]]"
+    puts "wrote [values::shown [dict get $options out]]"
     return 0
 }
 
@@ -477,9 +442,9 @@ proc frlevel::datasheet::page {cell files configs} {
 
     # run
     lappend lines "## Run" ""
-    lappend lines "The measured figures are signoff's values in [join [lmap file $files {shown $file}] {, }],\
-        kept by the rows of [join [lmap file $configs {shown $file}] {, }], and were simulated on\
+    lappend lines "The measured figures are signoff's values in [join [lmap file $files {values::shown $file}] {, }],\
+        kept by the rows of [join [lmap file $configs {values::shown $file}] {, }], and were simulated on\
         [netlist_text $kinds]. The Liberty figures are read\
-        from [join [lmap name $names {shown [dict get $libraries $name file]}] {, }]. [commit]"
+        from [join [lmap name $names {values::shown [dict get $libraries $name file]}] {, }]. [commit]"
     return [join $lines \n]\n
 }

@@ -19,13 +19,13 @@ namespace eval frlevel::temps {
 }
 
 proc frlevel::temps {args} {
-    set options [datasheet::options temps $args [dict create \
+    set options [values::options temps $args [dict create \
         values [list [path build sim temps spec values.csv] [path build sim temps_kit spec values.csv]] \
         configs [list [path signoff central.toml] [path signoff kit.toml]] \
         out [path results temperature.md]]]
     set page [temps::page [dict get $options values] [dict get $options configs]]
     write_file [dict get $options out] $page
-    puts "wrote [datasheet::shown [dict get $options out]]"
+    puts "wrote [values::shown [dict get $options out]]"
     return 0
 }
 
@@ -79,7 +79,7 @@ proc frlevel::temps::page {files configs} {
     set cells [concat [liberty::cells] [dict keys $::frlevel::kit::cells]]
 
     # every temperature of any cell, and each cell's columns
-    set sources [join [lmap file $files {datasheet::shown $file}] {, }]
+    set sources [join [lmap file $files {values::shown $file}] {, }]
     set temps {}
     set columns [dict create]
     foreach cell $cells {
@@ -140,7 +140,7 @@ proc frlevel::temps::page {files configs} {
 
     lappend lines "## Run" ""
     lappend lines "The figures are signoff's values in $sources,\
-        kept by the rows of [join [lmap file $configs {datasheet::shown $file}] {, }]. Their netlist\
+        kept by the rows of [join [lmap file $configs {values::shown $file}] {, }]. Their netlist\
         column gives [join [lmap {kind names} $kinds {format "%s for %s" $kind [join $names { and }]}] {, and }].\
         [datasheet::commit]"
     return [join $lines \n]\n

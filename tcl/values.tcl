@@ -115,3 +115,38 @@ proc frlevel::values::netlists {figures cell} {
     }
     return [lsort $found]
 }
+
+# -values, -configs and -out of a command, each file from the working folder
+proc frlevel::values::options {command arguments defaults} {
+    set options $defaults
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {$word ni {-values -configs -out}} {
+            fail $word "is no option of frlevel $command"
+        }
+        if {$index + 1 >= [llength $arguments]} {
+            fail $word "takes a value"
+        }
+        set value [lindex $arguments [incr index]]
+        set key [string range $word 1 end]
+        if {$key eq "out"} {
+            dict set options out [file normalize $value]
+        } else {
+            set files [lmap file [split $value ,] {expr {$file eq "" ? [continue] : [file normalize $file]}}]
+            if {![llength $files]} {
+                fail $word "takes one file or more, with commas between them"
+            }
+            dict set options $key $files
+        }
+    }
+    return $options
+}
+
+# a file as the page names it: from the project's root where it lies inside it
+proc frlevel::values::shown {file} {
+    set root [path]/
+    if {[string first $root $file] == 0} {
+        return [string range $file [string length $root] end]
+    }
+    return $file
+}
