@@ -299,10 +299,13 @@ orders wherever a worst or a largest is taken.
 Results
 -------
 
-The figures below are those of the spec check of ``signoff run signoff/central.toml`` in
-the CI run of commit d6fcf06 on a clean clone, on eight cores. ss is 125 C unless -20 C
-is stated. The up-converters have the sets that the study selected (Level-converter
-sizing, section Study), frl_lsdn the sizes of that chapter.
+The figures of frl_lsup_dcvs below are those of ``make`` on the sources of commit 83d1f81
+(``signoff sim`` of the same benches, eight cores), with set base-84 of the study. Those of
+frl_lsup_slc and frl_lsdn are from the spec check of ``signoff run signoff/central.toml``
+in the CI run of commit d6fcf06 on a clean clone, and the run of 83d1f81 gave the same
+figures. ss is 125 C unless -20 C is stated. The up-converters have the sets that the
+study selected (Level-converter sizing, section Study), frl_lsdn the sizes of that
+chapter.
 
 .. list-table::
    :header-rows: 1
@@ -315,15 +318,15 @@ sizing, section Study), frl_lsdn the sizes of that chapter.
      - frl_lsdn tt
      - frl_lsdn ss
    * - tpLH / tpHL, ps
-     - 548.8 / 539.6
-     - 991.4 / 1027.9
+     - 533.7 / 538.1
+     - 996.6 / 1023.0
      - 1840.0 / 1967.4
      - 3260.8 / 3487.3
      - 853.0 / 824.0
      - 1313.6 / 1322.4
    * - mismatch, %
-     - 1.70
-     - 3.62 (-20 C 4.45)
+     - 0.82
+     - 2.62 (-20 C 3.99)
      - 6.69
      - 6.71 (-20 C 1.95)
      - 3.46
@@ -336,15 +339,15 @@ sizing, section Study), frl_lsdn the sizes of that chapter.
      - 0 / 0
      - 0 / 0 (-20 C 0 / 0)
    * - jitter p-p rise / fall, ps
-     - 57.00 / 4.39
-     - 53.43 / 24.95
+     - 46.54 / 4.18
+     - 28.61 / 24.93
      - 499.36 / 428.91
      - 786.21 / 726.61
      - 0 / 0
      - 0 / 0
    * - jitter with history, %
-     - 10.45
-     - 5.28
+     - 8.66
+     - 2.83
      - 39.30
      - 36.12
      - 0
@@ -357,36 +360,36 @@ sizing, section Study), frl_lsdn the sizes of that chapter.
      - 0
      - 0
    * - static pair change rise / fall, ps
-     - 57.2 / 3.9
+     - 46.7 / 3.7
      -
      - 448.8 / 360.5
      -
      -
      -
    * - VDDL 1.08 V: tpLH / tpHL, ps; change
-     - 659.8 / 679.2; 25.9 %
+     - 665.9 / 676.6; 25.7 %
      -
      - 2049.7 / 2088.3; 11.4 %
      -
      - 1041.5 / 1073.1; 30.2 %
      -
    * - crowbar rise / fall, fC
-     - 81.8 / 69.7
-     - 82.6 / 66.0
+     - 83.9 / 69.2
+     - 86.3 / 65.3
      - 116.0 / 103.6
      - 110.9 / 96.8
      - -0.3 / 44.4
      - -0.1 / 39.1
    * - static VDDL / VDDH, nA
-     - 0.102 / 0.00087
-     - 1.130 / 0.075
+     - 0.102 / 0.00084
+     - 1.130 / 0.073
      - 0.102 / 0.00053
      - 1.130 / 0.091
      - 0.509 / 0
      - 3.519 / 0
    * - energy per transition, without the load, fJ
-     - 422.0, 258.6
-     - 364.8, 229.8
+     - 424.6, 261.2
+     - 369.3, 234.3
      - 535.7, 372.3
      - 454.6, 319.6
      - 48.0, 26.4
@@ -399,15 +402,15 @@ sizing, section Study), frl_lsdn the sizes of that chapter.
      - 0 / 5.1e-04
      - 0 / 1.9e-04
    * - delay in FO4 (FO4 78.4 ps at tt, 121.3 ps at ss)
-     - 7.00 / 6.88
-     - 8.17 / 8.47
+     - 6.81 / 6.86
+     - 8.22 / 8.43
      - 23.46 / 25.09
      - 26.88 / 28.75
      - 10.88 / 10.51
      - 10.83 / 10.90
    * - thin-oxide transient / DC, V
      - 1.312 / 1.200
-     - 1.214 / 1.080
+     - 1.213 / 1.080
      - 1.298 / 1.200
      - 1.199 / 1.080
      - 1.381 / 1.200

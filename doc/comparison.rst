@@ -107,3 +107,68 @@ at tt from -20 C to 100 C into ``build/sim/temps`` and ``build/sim/temps_kit`` a
 the values files it read, the netlist of each cell's figures and the commit of the work
 tree. A figure that a report needs and the values lack stops the command, and nothing is
 written.
+
+Results
+-------
+
+The figures below are those of ``results/comparison.md``, from ``make`` on the sources of
+commit 83d1f81 (eight cores). ss is 125 C unless -20 C is stated. The converters were
+measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
+signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tpLH / tpHL at tt, ps
+     - worst mismatch, %
+     - jitter tt / ss, ps
+     - energy tt / ss, fJ
+     - static VDDL tt / ss, nA
+     - area, um2
+   * - frl_lsup_dcvs
+     - 533.7 / 538.1
+     - 3.99 (ss, -20 C)
+     - 46.5 / 28.6
+     - 424.6 / 369.3
+     - 0.10 / 1.13
+     - 194.2
+   * - frl_lsup_slc
+     - 1840 / 1967
+     - 9.16 (history, ss, -20 C)
+     - 758.1 / 1233.3
+     - 535.7 / 454.6
+     - 0.10 / 1.13
+     - 231.8
+   * - sg13g2_LevelUp
+     - 607.9 / 690.5
+     - 18.26 (ss, -20 C)
+     - 51.4 / 166.4
+     - 470.9 / 436.6
+     - 0.16 / 1.76
+     - 95.2
+   * - frl_lsdn
+     - 853.0 / 824.0
+     - 3.46 (tt)
+     - 0 / 0
+     - 48.0 / 38.5
+     - 0.51 / 3.52
+     - 149.1
+   * - sg13g2_LevelDown
+     - 79.4 / 419.2
+     - 155.1 (ss, -20 C)
+     - 0 / 0
+     - 45.2 / 37.4
+     - 0.25 / 1.79
+     - 221.4
+
+``frl_lsup_dcvs`` is the converter for the pad-ring slices. It meets every binding target
+of the chosen topology and beats the kit's level-up on mismatch (0.82 % against 12.7 % at
+tt), on jitter (46.5 against 51.4 ps at tt, 28.6 against 166.4 ps at ss) and on energy
+(424.6 against 470.9 fJ at tt), and is faster on both edges. It takes twice the kit
+cell's area, because its rings and wells keep a slice's spacings. ``frl_lsup_slc`` meets
+no mismatch target and has sixteen times the jitter of the DCVS at tt, because the high
+level of its inner nodes follows VDDH only through subthreshold current. The kit's
+level-down is fast on the rising edge and slow on the falling one, since its thick-oxide
+input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches its edges
+within 3.5 % at the cost of a slower rising edge.
