@@ -20,10 +20,11 @@ the whole list.
 
 ``sg13g2_LevelUp`` is a ``[[cell]]`` of ``signoff/central.toml`` with the kit's layout
 and schematic, so that signoff extracts it and its ``[[bench]]`` runs on the extracted
-netlist in every sign-off run. Signoff judges it like the library's cells, and it passes
-drc, lvs, pex and original. Its lef item fails because the kit has no LEF of the cell;
-that item is pending as a fault of the tool, since signoff gives a bench only the
-netlist of a listed cell and then asks for a LEF of it.
+netlist in every sign-off run, because signoff gives a bench the extracted netlist only
+of a cell that the configuration lists. Signoff judges it with the library's cells: it
+passes drc, lvs, pex and original, its ``[[cell]]`` names no LEF and no Verilog (the kit
+ships neither), and its bench stands in for the logic and arcs checks, as signoff's
+notes of every run say.
 
 ``sg13g2_LevelDown`` cannot be extracted by signoff, which finds vss and iovss shorted
 through the substrate in the kit's layout. It is listed in ``signoff/kit.toml`` with no
@@ -172,3 +173,11 @@ level of its inner nodes follows VDDH only through subthreshold current. The kit
 level-down is fast on the rising edge and slow on the falling one, since its thick-oxide
 input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches its edges
 within 3.5 % at the cost of a slower rising edge.
+
+Over temperature at tt (``results/temperature.md``, from ``make temps`` on the sources of
+commit 897d3c7), the DCVS keeps its edges within 1.6 % of each other from -20 C to
+100 C, and its jitter grows from 43.6 to 52.0 ps, while the kit's level-up stays between
+12.6 and 16.2 % of mismatch and its jitter grows from 43.6 to 60.3 ps. At -20 C the two
+jitters are equal within 0.1 ps. The split-control cell's mismatch grows from 4.4 % at
+-20 C to 10.3 % at 100 C. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
+(the up-converters and the kit's cells) upwards; the 1 nA target holds at 25 C only.
