@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml and signoff/kit.toml. It was written at commit 83d1f81 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml and signoff/kit.toml. It was written at commit 047c53c with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
