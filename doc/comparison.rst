@@ -112,8 +112,9 @@ written.
 Results
 -------
 
-The figures below are those of ``results/comparison.md``, from ``make`` on the sources of
-commit 83d1f81 (eight cores). ss is 125 C unless -20 C is stated. The converters were
+The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
+commit 047c53c (6 min 48 s on eight cores), which gave the same figures as the first run
+on the sources of commit 83d1f81. ss is 125 C unless -20 C is stated. The converters were
 measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
 signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
 
