@@ -28,7 +28,7 @@ proc frlevel::compare {args} {
     set kit [kit_dir ihp-sg13g2]
     set search [compare::search $kit]
     set search [compare::views $search]
-    set run [compare::run $values $configs $out]
+    set run [compare::run $values $configs]
 
     set document [compare::document $setup $figures $search $run]
     set missing [dict get $document missing]
@@ -43,23 +43,9 @@ proc frlevel::compare {args} {
 }
 
 # the values files, the configurations and the commit that the document comes from
-proc frlevel::compare::run {values configs out} {
-    set root [path]
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        fail $root "git cannot name the commit: $commit"
-    }
-
-    # the document itself is left out, so that writing it twice gives the same text
-    set exclude {}
-    set relative [values::shown $out]
-    if {$relative ne [file normalize $out]} {
-        set exclude [list ":(exclude)$relative"]
-    }
-    if {[catch {exec git -C $root status --porcelain -- . {*}$exclude} changes]} {
-        fail $root "git cannot tell the state of the work tree: $changes"
-    }
-    return [dict create values [lmap file $values {values::shown $file}] configs [lmap file $configs {values::shown $file}] \
-        commit $commit changed [expr {[string trim $changes] ne ""}]]
+proc frlevel::compare::run {values configs} {
+    return [dict merge [values::commit] [dict create values [lmap file $values {values::shown $file}] \
+        configs [lmap file $configs {values::shown $file}]]]
 }
 
 # the chosen up-converter, the cells of the table and their direction, the kit's

@@ -256,20 +256,10 @@ proc frlevel::datasheet::follows {function input} {
     return "inverting $input"
 }
 
-# commit of the tree and whether it differs from it; the pages written are left out of
-# the comparison, so that writing one page does not mark the next
 proc frlevel::datasheet::commit {} {
-    set failed [catch {
-        set commit [exec git -C [path] rev-parse --short HEAD 2>@1]
-        set changes [exec git -C [path] status --porcelain -- . :(exclude)datasheet :(exclude)results 2>@1]
-    }]
-    if {$failed} {
-        return "The project's folder is no git work tree, so no commit is named."
-    }
-    if {$changes eq ""} {
-        return "The tree was at commit $commit, without changes."
-    }
-    return "The tree was at commit $commit, with changes that are not committed."
+    set run [values::commit]
+    set state [expr {[dict get $run changed] ? "with changes that are not committed" : "without changes"}]
+    return "The tree was at commit [dict get $run commit], $state."
 }
 
 proc frlevel::datasheet::netlist_text {kinds} {

@@ -150,3 +150,16 @@ proc frlevel::values::shown {file} {
     }
     return $file
 }
+
+# the commit of the project's tree and whether the tree differs from it; the reports'
+# own folders are left out, so that writing one report does not mark the next
+proc frlevel::values::commit {} {
+    set root [path]
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
+        fail $root "git cannot name the commit of the reports' run: $commit"
+    }
+    if {[catch {exec git -C $root status --porcelain -- . :(exclude)datasheet :(exclude)results 2>@1} changes]} {
+        fail $root "git cannot tell the state of the work tree: $changes"
+    }
+    return [dict create commit $commit changed [expr {[string trim $changes] ne ""}]]
+}

@@ -5,13 +5,18 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set sheet_cases [file join $::cases datasheet]
 
 # a workspace of the up-converter with the small libraries, configuration and values
-proc sheet_workspace {} {
+proc sheet_workspace {{git 1}} {
     set folder [workspace frl_lsup_dcvs frl_lsdn]
     file copy [file join $::sheet_cases lib] [file join $folder lib]
     file mkdir [file join $folder signoff]
     file copy [file join $::sheet_cases config.toml] [file join $folder signoff case.toml]
     foreach file [glob -directory $::sheet_cases *.csv] {
         file copy $file $folder
+    }
+    if {$git} {
+        exec git -C $folder init -q
+        exec git -C $folder add -A
+        exec git -C $folder -c user.name=test -c user.email=test@example.invalid commit -q -m case
     }
     return $folder
 }
@@ -78,7 +83,7 @@ test datasheet-3 {ports, function, area and the run are stated} -body {
         [string match "*an up-converter slice*A is driven from 0 to VDDL, and Y swings from 0 to VDDH, following A.*" $text] \
         [string match "*takes 194.24 um2 of it.*" $text] \
         [string match "*values in values.csv, kept by the rows of signoff/case.toml, and were simulated on the netlist extracted from the layout.*" $text] \
-        [regexp {The tree was at commit \w+, with|no git work tree} $text] \
+        [regexp {The tree was at commit \w+, without changes\.} $text] \
         [file exists [file join $folder datasheet]]
 } -result {0 {input VDDL {data input, 0 to VDDL}} {power {primary power} {IO supply, on the ring's iovdd tracks, 3.30 V at tt}} 1 1 1 1 0}
 
@@ -142,5 +147,13 @@ test datasheet-13 {an option that takes no value fails} -body {
     set folder [sheet_workspace]
     frlevel_run $folder datasheet frl_lsup_dcvs -out
 } -result {1 {frlevel: -out: takes a value}}
+
+test datasheet-no-git {a folder that is no git work tree names no run, so no page is written} -body {
+    set folder [sheet_workspace 0]
+    set ::env(GIT_CEILING_DIRECTORIES) [file dirname $folder]
+    lassign [sheet $folder values.csv frl_lsup_dcvs] code output
+    unset ::env(GIT_CEILING_DIRECTORIES)
+    list $code [string match "*git cannot name the commit*" $output] [file exists [file join $folder datasheet frl_lsup_dcvs.md]]
+} -result {1 1 0}
 
 cleanupTests
