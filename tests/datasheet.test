@@ -14,9 +14,7 @@ proc sheet_workspace {{git 1}} {
         file copy $file $folder
     }
     if {$git} {
-        exec git -C $folder init -q
-        exec git -C $folder add -A
-        exec git -C $folder -c user.name=test -c user.email=test@example.invalid commit -q -m case
+        committed $folder
     }
     return $folder
 }

@@ -163,3 +163,11 @@ proc extracted_workspace {} {
     }
     return $::extracted_folder
 }
+
+# a folder made a git work tree with one commit, so that a report can name its run
+proc committed {folder} {
+    exec git -C $folder init -q
+    exec git -C $folder add -A
+    exec git -C $folder -c user.name=test -c user.email=test@example.invalid commit -q -m case
+    return $folder
+}

@@ -6,7 +6,7 @@ set temps_cases [file join $::cases temps]
 
 # a workspace of one converter; the kit's two converters come with the tool
 proc temps_workspace {} {
-    return [workspace frl_lsup_dcvs]
+    return [committed [workspace frl_lsup_dcvs]]
 }
 
 proc temps_run {folder files args} {
