@@ -328,8 +328,9 @@ proc frlevel::sweep::script {cell entry folder chosen only} {
     } else {
         set target $cell
         set netlist build/extracted/$cell.spice
+        set config [file join signoff [file tail [size::config $cell]]]
         lappend lines "step build ./frlevel build $cell" \
-            "step extract signoff extract signoff/central.toml $cell"
+            "step extract signoff extract $config $cell"
     }
     lappend lines "step checksum sha256sum $netlist"
     foreach bench $chosen {
