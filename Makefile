@@ -1,5 +1,8 @@
-CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn
-UPS := frl_lsup_dcvs frl_lsup_slc
+# the cells that signoff/central.toml lists, and those that signoff/library.toml lists
+CENTRAL := frl_lsup_dcvs frl_lsup_slc frl_lsdn
+LIBRARY := frl_lsup_idcvs
+CELLS := $(CENTRAL) $(LIBRARY)
+UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs
 ARRAYS := frl_abut
 KITS := sg13g2_LevelUp sg13g2_LevelDown
 CORNERS := tt ss ff
@@ -11,7 +14,7 @@ JOBS := $(shell nproc)
 CHARFLAGS :=
 SWEEPFLAGS :=
 
-.PHONY: all build extract kit char views bench compare datasheets temps onepoint update test check sweeps plots clean
+.PHONY: all build extract kit char views bench compare datasheets temps interrupt onepoint update test check sweeps plots clean
 
 all: views compare datasheets
 
@@ -19,7 +22,8 @@ build:
 	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) build $$cell || exit 1; done
 
 extract: build
-	signoff extract signoff/central.toml $(CELLS)
+	signoff extract signoff/central.toml $(CENTRAL)
+	signoff extract signoff/library.toml $(LIBRARY)
 
 char: extract
 	@for corner in $(CORNERS); do \
@@ -37,7 +41,8 @@ kit:
 # the [[bench]] entries of signoff's configurations, run as signoff run would run them; the
 # kit's down-converter on its schematic, which signoff cannot extract
 bench: extract kit
-	signoff sim signoff/central.toml $(CELLS) sg13g2_LevelUp -j $(JOBS) --out build/sim/central
+	signoff sim signoff/central.toml $(CENTRAL) sg13g2_LevelUp -j $(JOBS) --out build/sim/central
+	signoff sim signoff/library.toml $(LIBRARY) -j $(JOBS) --out build/sim/library
 	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic -j $(JOBS) --out build/sim/kit
 
 compare: bench
@@ -50,11 +55,20 @@ datasheets: bench
 # bound at a temperature that the row is not written for (the static current at 100 C),
 # so its 1 passes here, and frlevel temps fails on any figure that a bench did not give
 temps: extract kit
-	signoff sim signoff/central.toml $(CELLS) sg13g2_LevelUp --corner tt --at temp=$(TEMPS) -j $(JOBS) \
+	signoff sim signoff/central.toml $(CENTRAL) sg13g2_LevelUp --corner tt --at temp=$(TEMPS) -j $(JOBS) \
 		--out build/sim/temps || test $$? -eq 1
+	signoff sim signoff/library.toml $(LIBRARY) --corner tt --at temp=$(TEMPS) -j $(JOBS) \
+		--out build/sim/temps_library || test $$? -eq 1
 	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic --corner tt --at temp=$(TEMPS) -j $(JOBS) \
 		--out build/sim/temps_kit || test $$? -eq 1
 	$(FRLEVEL) temps
+
+# the interrupted DCVS's load path with MP4's gate at VDDL and at VSS, at tt (doc/sizing.rst)
+interrupt:
+	mkdir -p build/interrupt
+	(cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo "set num_threads=1") > build/interrupt/.spiceinit
+	cd build/interrupt && PDK=ihp-sg13g2 ngspice -b ../../benches/idcvs_interrupt.sp > ngspice.log 2>&1
+	grep -E '^\w+ = ' build/interrupt/ngspice.log
 
 # leakage and energy split and input capacitance against a second run and a hand figure
 onepoint: char
@@ -71,8 +85,10 @@ test:
 	tclsh tests/all.tcl
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# the library's run follows only when the central run exits 0 (SIGNOFF PASS or OPEN)
 check: test views onepoint kit
 	signoff run signoff/central.toml
+	signoff run signoff/library.toml
 
 # the study: every width set of each up-converter, with the kit's level-up, then the rule;
 # hours of ngspice, so not part of check

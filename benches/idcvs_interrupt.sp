@@ -1,7 +1,7 @@
 frl_lsup_idcvs: the H_N-side load path at tt, MP4 in series with MP1, MP4's gate at VDDL and at VSS
 * MP4 and MP1 take the widths of cells/frl_lsup_idcvs/frl_lsup_idcvs.cdl (tests/interrupt.test)
 * H is held at VSS, as it is while MN1 starts to pull H_N down, and H_N at VDDH/2; a lone
-* copy of MP4 with its drain at VDDH/2 gives the device's own ratio
+* copy of MP4 with its drain at VDDH/2 gives the device's own ratio and its threshold
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param w_mp4=2u w_mp1=1u
@@ -29,5 +29,12 @@ echo "interrupt_ratio = $&path_ratio"
 echo "mp4_on_ua = $&lone_on"
 echo "mp4_interrupted_ua = $&lone_off"
 echo "mp4_ratio = $&lone_ratio"
+
+* threshold: |VGS| at 100 nA times W/L
+dc vg 3.3 0 -0.005
+let lone = i(vd)
+meas dc gate_at when lone=4e-7
+let mp4_vth_v = 3.3 - gate_at
+echo "mp4_vth_v = $&mp4_vth_v"
 .endc
 .end

@@ -67,17 +67,49 @@ proc frlevel::corners::statement {kind name args} {
     return
 }
 
-# a TOML file as a dict, through python's tomllib
+# a TOML file as a dict, through python's tomllib, with the files that it includes: paths
+# are the project root's, tables add up and arrays of tables follow one another, as signoff
+# reads them, and a key that two files set differently stops the reader
 proc frlevel::corners::read_toml {file} {
     package require json
     if {![file readable $file]} {
         fail $file "cannot be read"
     }
-    set script {import json, sys, tomllib
-with open(sys.argv[1], "rb") as f:
-    print(json.dumps(tomllib.load(f)))}
-    if {[catch {exec python3 -c $script $file 2>@1} text]} {
-        fail $file "cannot be read as TOML: [lindex [split $text \n] end]"
+    set script {import json, os, sys, tomllib
+def load(path, seen):
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except OSError as error:
+        raise ValueError(f"{path} cannot be read ({error.strerror})")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}")
+    names = data.pop("include", [])
+    if isinstance(names, str):
+        names = [names]
+    for name in names:
+        merge(data, load(os.path.join(sys.argv[2], name), seen + [path]), name)
+    return data
+def merge(into, other, name):
+    for key, value in other.items():
+        if key not in into:
+            into[key] = value
+        elif isinstance(into[key], list) and isinstance(value, list):
+            into[key] = value + into[key]
+        elif isinstance(into[key], dict) and isinstance(value, dict):
+            merge(into[key], value, name)
+        elif into[key] != value:
+            raise ValueError(f"{key} is set here and in the included {name}")
+try:
+    print(json.dumps(load(sys.argv[1], [])))
+except ValueError as error:
+    print(error)
+    sys.exit(1)}
+    if {[catch {exec python3 -c $script $file [path] 2>@1} text]} {
+        regsub {\n?child process exited abnormally$} $text {} text
+        fail $file "cannot be read as TOML: [lindex [split [string trim $text] \n] end]"
     }
     return [json::json2dict $text]
 }

@@ -50,3 +50,36 @@ test corners-bias {the bias of corners.tcl is the library's bias in central.toml
 } -result {}
 
 cleanupTests
+
+test corners-include {an included file's vars reach the configuration, and its rows come first} -body {
+    set settings [frlevel::corners::read_toml [file join $cases config including.toml]]
+    list [dict get $settings vars top] [lmap row [dict get $settings spec] {dict get $row name}] \
+        [llength [dict get $settings corner]] [dict exists $settings include]
+} -result {frl_up_a {included_row own_row} 3 0}
+
+test corners-include-missing {a missing included file stops the reader} -body {
+    frlevel::corners::read_toml [file join $cases config missing.toml]
+} -returnCodes error -match glob -result "*missing.toml: cannot be read as TOML: *absent.toml cannot be read*"
+
+test corners-include-conflict {a key that the configuration and its include set differently stops the reader} -body {
+    frlevel::corners::read_toml [file join $cases config conflict.toml]
+} -returnCodes error -match glob -result "*conflict.toml: cannot be read as TOML: top is set here and in the included tests/cases/config/top.toml"
+
+test corners-include-garbled {an included file that is not TOML stops the reader} -body {
+    frlevel::corners::read_toml [file join $cases config garbled_include.toml]
+} -returnCodes error -match glob -result "*garbled_include.toml: cannot be read as TOML: *garbled.toml: *"
+
+test corners-include-itself {a file that includes itself stops the reader} -body {
+    frlevel::corners::read_toml [file join $cases config itself.toml]
+} -returnCodes error -match glob -result "*itself.toml: cannot be read as TOML: *includes itself"
+
+test corners-top-once {the chosen topology is set in signoff/top.toml alone, and both sign-off configurations read it} -body {
+    set tops {}
+    foreach name {central library} {
+        set file [file join $root signoff $name.toml]
+        set text [frlevel::read_file $file]
+        lappend tops [regexp -line {^top\s*=} $text] [dict get [frlevel::corners::read_toml $file] vars top]
+    }
+    set own [dict get [frlevel::corners::read_toml [file join $root signoff top.toml]] vars top]
+    list $own $tops
+} -result {frl_lsup_dcvs {0 frl_lsup_dcvs 0 frl_lsup_dcvs}}

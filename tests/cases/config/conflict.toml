@@ -1,0 +1,4 @@
+include = "tests/cases/config/top.toml"
+
+[vars]
+top = "frl_up_b"
