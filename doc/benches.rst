@@ -122,8 +122,9 @@ because ``ngspice -b -r`` refuses ``.meas``. The maximum step is 20 ps.
      - tt, ss
    * - ``pair_low``, ``pair_high``
      - the first 80 ns of ``history`` with VDDH held at 5 % below and above the corner's,
-       3.135 and 3.465 V at tt; the output threshold stays at 1.65 V (up-converters only)
-     - tt
+       3.135 and 3.465 V at tt and 2.85 and 3.15 V at ss; the output threshold stays at
+       half the corner's VDDH (up-converters only)
+     - tt, ss
    * - ``vddl_low``
      - the first 80 ns of ``history`` with VDDL at 1.08 V, the ``tt_vddl_low`` condition of
        ``corners.tcl``

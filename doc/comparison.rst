@@ -7,6 +7,16 @@ the only source: ``frlevel compare``, ``frlevel datasheet`` and ``frlevel temps`
 ``spec/values.csv`` that ``signoff run`` or ``signoff sim`` leaves, with the ``[[spec]]``
 rows of the configurations to tell which cell and figure each row holds.
 
+Three configurations are read. ``signoff/central.toml`` signs off the first release,
+``signoff/library.toml`` signs off the cells that central.toml does not list
+(``frl_lsup_idcvs``), and ``signoff/kit.toml`` benches the kit's level-down. The chosen
+topology is ``top`` in the ``[vars]`` of ``signoff/top.toml``, which central.toml and
+library.toml both include, and the comparison names that file where it names the top. A
+row that two configurations both hold, such as the kit level-up's rows in central.toml
+and library.toml, is one row in every table and count. It must have the same figure,
+bounds, unit, corners, temperatures and stretch mark in each, and its values must agree,
+or the report stops.
+
 Kit cells
 ---------
 
@@ -24,7 +34,8 @@ netlist in every sign-off run, because signoff gives a bench the extracted netli
 of a cell that the configuration lists. Signoff judges it with the library's cells: it
 passes drc, lvs, pex and original, its ``[[cell]]`` names no LEF and no Verilog (the kit
 ships neither), and its bench stands in for the logic and arcs checks, as signoff's
-notes of every run say.
+notes of every run say. ``signoff/library.toml`` lists and benches it too, with the chosen
+topology, because a goal sees only the figures of its own run.
 
 ``sg13g2_LevelDown`` cannot be extracted by signoff, which finds vss and iovss shorted
 through the substrate in the kit's layout. It is listed in ``signoff/kit.toml`` with no
@@ -43,31 +54,48 @@ delay in FO4 at tt, and the static currents at ff. The kit level-up's own rows o
 floor, reader agreement and function at ss are binding, because the comparison is only
 sound if the bench resolves that cell and the cell switches. Its targets are stretch
 rows, as for a rival. ``sg13g2_LevelDown`` has the same rows in ``signoff/kit.toml``.
+``frl_lsup_idcvs`` has the rows of the DCVS in ``signoff/library.toml``, as stretch rows
+where those of the DCVS bind only because it is the chosen topology.
 
-The ``[[goal]]`` entries of ``signoff/central.toml`` compare the chosen topology
-(``top``) with the kit's level-up:
+The ``[[goal]]`` entries compare the chosen topology (``top``) with the kit's level-up
+and with every up-converter, and ``frl_lsup_idcvs`` with the kit's level-up:
 
 .. list-table::
    :header-rows: 1
 
    * - goal
+     - configuration
      - formula
      - bound
    * - ``versus_kit_mismatch_tt_pct``, ``_ss_pct``
+     - central.toml
      - mismatch of ``top`` less that of ``sg13g2_LevelUp``; at ss the worse of -20 C and
        125 C on each side
      - at most 0
    * - ``versus_kit_jitter_tt_ps``, ``_ss_ps``
+     - central.toml
      - jitter with the history spread, in ps
      - at most 0
    * - ``versus_kit_energy_tt_fj``, ``_ss_fj``
+     - central.toml
      - energy per transition
      - at most 0
    * - ``versus_dcvs_jitter_*``, ``versus_slc_jitter_*``
+     - central.toml
      - jitter of ``top`` less that of each up-converter, at tt and ss
      - at most 0
+   * - ``versus_idcvs_jitter_tt_ps``, ``_ss_ps``
+     - library.toml
+     - jitter of ``top`` less that of ``frl_lsup_idcvs``, at tt and ss
+     - at most 0
    * - ``versus_kit_tplh_tt_ps``, ``versus_kit_tphl_tt_ps``, ``versus_kit_area_um2``
+     - central.toml
      - delay and converter area against the kit's level-up, a stretch target
+     - none, recorded
+   * - ``idcvs_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
+     - library.toml
+     - mismatch, jitter and energy of ``frl_lsup_idcvs`` less those of
+       ``sg13g2_LevelUp``, at tt and ss, a stretch target
      - none, recorded
 
 The jitter goals are stricter than the target, which asks for the least jitter only
@@ -75,14 +103,49 @@ among the rivals that meet the mismatch target. Jitter is the bench's edge jitte
 the ripple at 15.5 MHz. The study's selection figure, the worst over 15.5, 165.5 and
 615.5 MHz, is not run in CI.
 
+Recommendation
+--------------
+
+``frlevel compare`` judges every up-converter with figures, from any of the
+configurations, against the binding targets of the chosen topology. These are the
+cell's own binding rows, the binding rows written for ``top``, and no more mismatch,
+jitter or energy than the kit's level-up at tt and ss. The cells are ranked by the
+number of targets missed, then by jitter (the worse of tt and ss), then by energy at tt.
+The first is recommended. When every cell misses a target, the first is named as the
+nearest and the command reports the recommendation as none. The paragraph ends by
+naming the file that sets ``top`` and whether the recommended cell is that topology.
+
+Each up-converter that ranks below the recommended one is set beside it in a table with
+these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - taken as
+   * - jitter at tt, jitter at ss (ps)
+     - the bench's edge jitter with the history spread
+   * - worst mismatch (%)
+     - the largest of tt, ss at 125 C and -20 C, and tt with VDDL at 1.08 V, with the
+       condition that gives it
+   * - energy at tt (fJ)
+     - energy per transition
+   * - area (um2)
+     - the converter's bounding box
+
+The difference is the cell's value less that of the recommended cell, so a positive
+difference is a loss on every figure, and a last column names the cell that is worse.
+A figure missing on either side is shown as missing, and the comparison is not written.
+
 Reports
 -------
 
 ``make`` runs the whole main job: it builds, extracts and characterises every cell,
-writes the views, runs the ``[[bench]]`` entries of both configurations through
-``signoff sim`` into ``build/sim/central`` and ``build/sim/kit``, and writes
-``results/comparison.md`` and ``datasheet/CELL.md``. ``make temps`` runs the same benches
-at tt from -20 C to 100 C into ``build/sim/temps`` and ``build/sim/temps_kit`` and writes
+writes the views, runs the ``[[bench]]`` entries of the three configurations through
+``signoff sim`` into ``build/sim/central``, ``build/sim/library`` and ``build/sim/kit``,
+and writes ``results/comparison.md`` and ``datasheet/CELL.md``. ``make temps`` runs the
+same benches at tt from -20 C to 100 C into ``build/sim/temps``,
+``build/sim/temps_library`` and ``build/sim/temps_kit`` and writes
 ``results/temperature.md``.
 
 .. list-table::
@@ -94,17 +157,23 @@ at tt from -20 C to 100 C into ``build/sim/temps`` and ``build/sim/temps_kit`` a
    * - ``./frlevel compare``
      - ``results/comparison.md``: the table of every converter beside the kit's at tt, ss
        and tt with VDDL at 1.08 V, the cells that miss each target, the comparison with
-       the kit, the recommendation, the paper's figures as context and the kit search
-     - ``build/sim/central/spec/values.csv``, ``build/sim/kit/spec/values.csv``
+       the kit, the recommendation with what each other up-converter loses by, the
+       paper's figures as context and the kit search
+     - ``build/sim/central/spec/values.csv``, ``build/sim/library/spec/values.csv``,
+       ``build/sim/kit/spec/values.csv``, read with central.toml, library.toml and
+       kit.toml
    * - ``./frlevel datasheet CELL``
      - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
        Liberty summary and area
-     - ``build/sim/central/spec/values.csv``, ``lib/*.lib``
+     - ``build/sim/central/spec/values.csv``, ``build/sim/library/spec/values.csv``,
+       read with central.toml and library.toml, and ``lib/*.lib``
    * - ``./frlevel temps``
      - ``results/temperature.md``: each figure over temperature and its spread
-     - ``build/sim/temps/spec/values.csv``, ``build/sim/temps_kit/spec/values.csv``
+     - ``build/sim/temps/spec/values.csv``, ``build/sim/temps_library/spec/values.csv``,
+       ``build/sim/temps_kit/spec/values.csv``, read with the three configurations
 
-``-values`` and ``-configs`` name other files, ``-out`` another report. Each report names
+``-values`` and ``-configs`` name other files, each a list with commas between the
+files, and ``-out`` another report. Each report names
 the values files it read, the netlist of each cell's figures and the commit of the work
 tree. A figure that a report needs and the values lack stops the command, and nothing is
 written.

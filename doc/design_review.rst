@@ -208,7 +208,8 @@ Findings after the split-control cell
 
 The three central cells were extracted and run through a second bench with VDDH ripple,
 which is finding 14; findings 15 to 19 came from a reading of the study that it led to,
-and finding 20 from the first sign-off run with the kit's level-up benched beside it.
+and finding 25 from the first sign-off run with the kit's level-up benched beside it. It
+is numbered after the plan's review of the later cells, whose findings are 20 to 24.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +276,7 @@ and finding 20 from the first sign-off run with the kit's level-up benched besid
        goes to the lower energy.
      - ``select-jitter-worst-frequency``, ``select-tie-first-cheaper``,
        ``select-tie-second-cheaper``, ``select-tie-just-outside``.
-   * - 20
+   * - 25
      - The rule compared the kit's level-up with a set on the study's jitter figure only,
        while the goal of the sign-off run compares the bench's own edge jitter (15.5 MHz
        ripple and history spread). The first selected DCVS set, base-87, moves 57.0 ps on
@@ -285,6 +286,76 @@ and finding 20 from the first sign-off run with the kit's level-up benched besid
        tt) was adopted in place of base-87.
      - ``select-versus-kit-bench-jitter``, ``select-versus-kit-bench-history``; the goals
        ``versus_kit_jitter_tt_ps`` and ``_ss_ps`` of every sign-off run.
+
+Findings on the later cells
+---------------------------
+
+The plan's section on the later cells was read by one reviewer before any of them was
+drawn, with single-device ngspice runs and one kit pad read and written in Magic. A
+finding whose cell is not built yet is marked *planned*, with the cell whose work
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Thin-oxide decoupling in the fill slice breaks the static limit: a thin-oxide gate
+       on VDDL draws 0.39 nA per um2 at tt (1.41 at ff), so 2.6 um2 (32 fF) reaches 1 nA;
+       a thick-oxide ring tapped on IOVSS would also join VSS and IOVSS in extraction.
+     - serious
+     - All decoupling is thick-oxide, only VSS taps the substrate, and the fill slice has
+       static rows at tt and ss.
+     - *Planned* with frl_slice_fill: its stated bench of static current at tt and ss and
+       of capacitance per supply against a hand figure.
+   * - 21
+     - An up-converter's Y has no legal sink among the kit's pads: ``c2p`` of
+       ``sg13g2_IOPadOut4mA`` drives thin-oxide devices on vdd, and no check judges
+       which supply a pin is on, so a strip with Y on ``c2p`` would pass.
+     - serious
+     - The strip chains ``p2c``, an up-converter, frl_lsdn and ``c2p``; other
+       up-converter outputs are labelled pins. A level check reads the Liberty ranges and
+       the strip's netlist. The bench load of 30 fF stands for thick-oxide gates.
+     - *Planned* with frl_strip: the level check and its tests, among them Y on ``c2p``,
+       which must fail.
+   * - 22
+     - Magic's rewrite of ``sg13g2_IOPadIn`` gives 3 pSD.a errors at its edge and drops
+       EXTBlock.
+     - serious for the strip
+     - Kit cells are read with ``gds readonly true``, as the array builder already does.
+     - The drc item of frl_abut in every sign-off run of ``signoff/central.toml``.
+       *Planned* with frl_strip: a test that each kit cell in the strip's GDS equals the
+       kit's.
+   * - 23
+     - Goals in a second configuration would name figures that only the central run
+       produces, the stronger output would be fixed to the DCVS before the four
+       topologies are ranked, and "when the central run passes" never holds while a
+       'tool:' row leaves it OPEN.
+     - serious
+     - ``signoff/library.toml`` benches the kit's level-up and the chosen topology in its
+       own run, the chosen topology is set once in ``signoff/top.toml``, which both
+       configurations include, the stronger output is built after the ranking, and
+       ``make check`` runs ``library.toml`` when the central run exits 0.
+     - ``signoff/library.toml``: its ``[[bench]]`` entries of ``sg13g2_LevelUp`` and
+       ``$top``, and the goals ``versus_idcvs_jitter_tt_ps`` and ``_ss_ps`` and
+       ``idcvs_versus_kit_*``, which name only rows of that file. ``corners-top-once``
+       (top is set in ``signoff/top.toml`` alone and both configurations read it),
+       ``corners-include`` and its failing cases. The Makefile's ``check`` target runs
+       ``signoff run signoff/library.toml`` after the central run, which exits 0 with
+       its one 'tool:' row open: CI_RUN_23.
+   * - 24
+     - The guard slice's bench cannot fail: its extraction holds rails only, so a band
+       without contacts or off the pads' heights passes drc, lvs, lef and original.
+     - moderate
+     - The guard slice's stated check is the project's own band check on its GDS and on
+       the strip's extraction.
+     - *Planned* with frl_slice_guard: band-check tests, one with the band's contacts
+       removed, which must fail.
 
 Cases from the second review
 ----------------------------

@@ -376,6 +376,176 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+  cell (frl_lsup_idcvs) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 119.611;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 177.772;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 2.92238;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 56.4742;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 2.05407;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0308554;
+      rise_capacitance : 0.0308603;
+      fall_capacitance : 0.0308505;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.167739, 0.184789, 0.213226, 0.326237, 0.494214, 0.717853", \
+            "0.178235, 0.195222, 0.22365, 0.336621, 0.504609, 0.728278", \
+            "0.196028, 0.213048, 0.241425, 0.354209, 0.522095, 0.745779", \
+            "0.234063, 0.250903, 0.279053, 0.391034, 0.558428, 0.782031", \
+            "0.351095, 0.367267, 0.394434, 0.503403, 0.668429, 0.890722", \
+            "0.522896, 0.538643, 0.565014, 0.671321, 0.833683, 1.05365" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.272985, 0.281926, 0.295132, 0.337417, 0.388229, 0.44736", \
+            "0.278044, 0.286975, 0.300075, 0.34231, 0.393151, 0.452295", \
+            "0.287708, 0.296549, 0.309663, 0.351857, 0.402694, 0.461844", \
+            "0.301432, 0.310327, 0.323376, 0.365564, 0.416406, 0.475556", \
+            "0.324976, 0.333873, 0.347139, 0.389433, 0.44034, 0.499529", \
+            "0.341883, 0.350945, 0.364258, 0.407178, 0.458682, 0.518381" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.136779, 0.169254, 0.224879, 0.453073, 0.797362, 1.25559", \
+            "0.136816, 0.169327, 0.224896, 0.453062, 0.797361, 1.25559", \
+            "0.136562, 0.169453, 0.224798, 0.453066, 0.797362, 1.25561", \
+            "0.136619, 0.169475, 0.224852, 0.453061, 0.797359, 1.25559", \
+            "0.139128, 0.171415, 0.226096, 0.453193, 0.797324, 1.25562", \
+            "0.14765, 0.17868, 0.23189, 0.45522, 0.79785, 1.25583" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.088641, 0.097383, 0.111501, 0.161874, 0.231747, 0.323246", \
+            "0.088157, 0.09757, 0.111388, 0.161621, 0.231557, 0.323259", \
+            "0.088435, 0.097287, 0.111118, 0.161709, 0.2316, 0.32322", \
+            "0.088281, 0.097624, 0.11142, 0.161702, 0.231605, 0.323262", \
+            "0.090188, 0.099005, 0.112737, 0.162925, 0.232482, 0.323718", \
+            "0.09072, 0.10049, 0.11434, 0.16483, 0.23465, 0.32614" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0134239, -0.0134178, -0.013411, -0.0134008, -0.0133965, -0.0133945", \
+            "-0.0140749, -0.0140675, -0.0140594, -0.0140473, -0.0140423, -0.0140396", \
+            "-0.0139884, -0.0139897, -0.0139908, -0.0139924, -0.0139933, -0.0139937", \
+            "-0.0132556, -0.0132554, -0.013256, -0.0132578, -0.013259, -0.0132597", \
+            "-0.00953379, -0.00953357, -0.00953313, -0.00953281, -0.00953355, -0.00953433", \
+            "-0.00182559, -0.00182438, -0.0018229, -0.00182221, -0.00182258, -0.00182311" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0423034, 0.0423164, 0.0423142, 0.0423196, 0.0423208, 0.0423217", \
+            "0.0419613, 0.0419541, 0.0419588, 0.0419598, 0.0419605, 0.0419609", \
+            "0.042419, 0.0424283, 0.0424257, 0.0424285, 0.0424295, 0.0424299", \
+            "0.0434593, 0.0434569, 0.0434566, 0.043456, 0.0434561, 0.0434563", \
+            "0.0477823, 0.0477889, 0.0477887, 0.04779, 0.0477895, 0.0477893", \
+            "0.0561571, 0.0561504, 0.0561533, 0.0561527, 0.0561529, 0.0561523" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.332286, 0.334321, 0.3375, 0.346561, 0.353678, 0.358445", \
+            "0.331719, 0.333745, 0.33691, 0.345942, 0.353074, 0.357862", \
+            "0.332976, 0.334962, 0.338047, 0.346774, 0.353732, 0.35852", \
+            "0.342252, 0.344099, 0.346889, 0.354546, 0.360828, 0.365483", \
+            "0.390762, 0.391788, 0.393286, 0.397015, 0.400194, 0.403186", \
+            "0.469836, 0.470128, 0.470473, 0.470603, 0.470214, 0.470297" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.301565, 0.299649, 0.297051, 0.290908, 0.286655, 0.283725", \
+            "0.297605, 0.295631, 0.292978, 0.28677, 0.282535, 0.279635", \
+            "0.295019, 0.293048, 0.290348, 0.284119, 0.279903, 0.277032", \
+            "0.293845, 0.291773, 0.289068, 0.282788, 0.278589, 0.275734", \
+            "0.29406, 0.291978, 0.289143, 0.282718, 0.278487, 0.27563", \
+            "0.295677, 0.293531, 0.290668, 0.284127, 0.279856, 0.276982" \
+          );
+        }
+      }
+    }
+  }
   cell (frl_lsup_slc) {
     area : 1800;
     is_level_shifter : true;

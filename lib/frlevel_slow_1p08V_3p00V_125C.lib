@@ -376,6 +376,176 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       }
     }
   }
+  cell (frl_lsup_idcvs) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 889.328;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 205.472;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 218.101;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 1220.01;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 135.073;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0283305;
+      rise_capacitance : 0.0283374;
+      fall_capacitance : 0.0283237;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.632006, 0.67203, 0.736526, 0.990984, 1.37169, 1.88322", \
+            "0.644504, 0.684525, 0.74903, 1.00349, 1.38421, 1.89577", \
+            "0.664371, 0.704375, 0.768859, 1.0233, 1.40406, 1.91566", \
+            "0.704837, 0.744793, 0.809231, 1.0636, 1.44435, 1.956", \
+            "0.835723, 0.875594, 0.939961, 1.19404, 1.57446, 2.08593", \
+            "1.07217, 1.11196, 1.17623, 1.42973, 1.80926, 2.31999" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.822391, 0.842574, 0.87231, 0.967103, 1.08005, 1.21079", \
+            "0.827594, 0.847782, 0.877531, 0.972335, 1.08532, 1.21608", \
+            "0.838821, 0.859005, 0.888753, 0.983576, 1.09659, 1.22736", \
+            "0.864283, 0.884449, 0.91418, 1.00902, 1.12205, 1.25284", \
+            "0.92503, 0.945149, 0.974831, 1.06963, 1.18267, 1.31348", \
+            "0.991884, 1.01198, 1.04164, 1.13639, 1.24945, 1.38028" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.38498, 0.456828, 0.578652, 1.08882, 1.88205, 2.95014", \
+            "0.384971, 0.456741, 0.578591, 1.08886, 1.88207, 2.95013", \
+            "0.384722, 0.456534, 0.578373, 1.08871, 1.88199, 2.95011", \
+            "0.384176, 0.456008, 0.577881, 1.08834, 1.88178, 2.95001", \
+            "0.3831, 0.45499, 0.57693, 1.08785, 1.88151, 2.94984", \
+            "0.38234, 0.45417, 0.57628, 1.08753, 1.88137, 2.94976" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.200928, 0.221469, 0.253451, 0.368788, 0.52778, 0.73523", \
+            "0.200939, 0.221434, 0.253688, 0.36891, 0.52782, 0.73528", \
+            "0.201087, 0.221592, 0.25383, 0.36901, 0.52788, 0.73532", \
+            "0.20126, 0.22183, 0.25394, 0.36915, 0.52795, 0.73534", \
+            "0.20166, 0.22219, 0.25414, 0.36915, 0.52814, 0.73541", \
+            "0.20155, 0.22211, 0.2544, 0.36948, 0.52814, 0.73547" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00808196, -0.00808013, -0.00807807, -0.00807465, -0.00807311, -0.00807235", \
+            "-0.00851488, -0.00851394, -0.00851276, -0.00851034, -0.008509, -0.00850829", \
+            "-0.00884206, -0.00884176, -0.0088413, -0.00884008, -0.00883919, -0.00883863", \
+            "-0.00905704, -0.00905698, -0.00905691, -0.00905665, -0.00905635, -0.00905609", \
+            "-0.00889975, -0.00889974, -0.00889972, -0.00889972, -0.00889973, -0.00889972", \
+            "-0.0081277, -0.00812769, -0.00812769, -0.00812769, -0.00812771, -0.00812773" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0277126, 0.0277143, 0.0277159, 0.0277184, 0.0277194, 0.02772", \
+            "0.0272872, 0.0272883, 0.0272895, 0.0272914, 0.0272923, 0.0272927", \
+            "0.0270394, 0.0270402, 0.0270411, 0.0270428, 0.0270435, 0.0270439", \
+            "0.0269701, 0.026971, 0.0269716, 0.0269729, 0.0269737, 0.026974", \
+            "0.0271335, 0.0271335, 0.0271337, 0.027134, 0.0271343, 0.0271345", \
+            "0.0279103, 0.0279103, 0.0279103, 0.0279103, 0.0279104, 0.0279105" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.281808, 0.282255, 0.283074, 0.285711, 0.288282, 0.290496", \
+            "0.281529, 0.281976, 0.282792, 0.285435, 0.288015, 0.290238", \
+            "0.280757, 0.281202, 0.282018, 0.284661, 0.28725, 0.289482", \
+            "0.279494, 0.279939, 0.280755, 0.283383, 0.285957, 0.288192", \
+            "0.280912, 0.281364, 0.282174, 0.284709, 0.287121, 0.289263", \
+            "0.292242, 0.292695, 0.293487, 0.295809, 0.297849, 0.299688" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.199337, 0.198473, 0.197371, 0.194805, 0.192831, 0.191373", \
+            "0.198224, 0.197354, 0.196245, 0.193669, 0.191702, 0.190256", \
+            "0.196815, 0.195935, 0.194813, 0.192224, 0.190264, 0.188831", \
+            "0.195083, 0.194187, 0.193049, 0.190438, 0.188486, 0.187067", \
+            "0.193341, 0.192423, 0.191256, 0.188606, 0.186664, 0.185265", \
+            "0.192651, 0.191716, 0.190524, 0.187836, 0.185906, 0.184531" \
+          );
+        }
+      }
+    }
+  }
   cell (frl_lsup_slc) {
     area : 1800;
     is_level_shifter : true;

@@ -376,6 +376,176 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       }
     }
   }
+  cell (frl_lsup_idcvs) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 103.685;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 80.3548;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 2.76897;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 122.802;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 1.44345;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0294378;
+      rise_capacitance : 0.0294107;
+      fall_capacitance : 0.0294649;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.287352, 0.312081, 0.353348, 0.517855, 0.762759, 1.0897", \
+            "0.299139, 0.323832, 0.365091, 0.529618, 0.774538, 1.10151", \
+            "0.318587, 0.343298, 0.384548, 0.548996, 0.793913, 1.12091", \
+            "0.359093, 0.383794, 0.425008, 0.589184, 0.833919, 1.1609", \
+            "0.490494, 0.515041, 0.555966, 0.718837, 0.962349, 1.28878", \
+            "0.720955, 0.744893, 0.784826, 0.944632, 1.18547, 1.51004" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.442975, 0.455819, 0.474693, 0.535024, 0.607182, 0.690778", \
+            "0.44807, 0.460843, 0.479729, 0.540061, 0.612232, 0.695845", \
+            "0.459541, 0.472295, 0.491162, 0.55148, 0.623656, 0.707278", \
+            "0.480678, 0.493387, 0.512231, 0.572518, 0.644696, 0.728324", \
+            "0.522236, 0.534981, 0.553777, 0.614046, 0.68624, 0.769875", \
+            "0.562839, 0.575688, 0.594685, 0.655487, 0.72802, 0.811823" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.210972, 0.258318, 0.338359, 0.67127, 1.17787, 1.85245", \
+            "0.211092, 0.2582, 0.338422, 0.671302, 1.17787, 1.85247", \
+            "0.21098, 0.258144, 0.338301, 0.67125, 1.17784, 1.85246", \
+            "0.210697, 0.258155, 0.338251, 0.671249, 1.17782, 1.85243", \
+            "0.210738, 0.25791, 0.338208, 0.67122, 1.17779, 1.85243", \
+            "0.21267, 0.25974, 0.33953, 0.67147, 1.17773, 1.8524" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.125694, 0.138559, 0.158902, 0.23167, 0.331705, 0.462263", \
+            "0.125974, 0.139071, 0.159251, 0.231698, 0.331622, 0.462224", \
+            "0.126058, 0.139163, 0.159358, 0.231788, 0.331684, 0.462258", \
+            "0.126218, 0.139256, 0.159388, 0.231729, 0.331676, 0.462247", \
+            "0.126125, 0.1391, 0.159482, 0.23203, 0.33188, 0.46236", \
+            "0.12837, 0.1415, 0.16186, 0.23411, 0.33359, 0.46373" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0104955, -0.0104945, -0.0104925, -0.0104873, -0.0104846, -0.0104833", \
+            "-0.011083, -0.0110821, -0.0110811, -0.0110792, -0.0110773, -0.011076", \
+            "-0.0114193, -0.0114176, -0.0114158, -0.0114148, -0.0114148, -0.0114144", \
+            "-0.0114098, -0.0114103, -0.0114115, -0.011413, -0.0114127, -0.0114123", \
+            "-0.0105401, -0.0105408, -0.0105414, -0.0105418, -0.0105416, -0.0105414", \
+            "-0.00831296, -0.00831363, -0.00831435, -0.00831537, -0.0083157, -0.00831582" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.034446, 0.0344478, 0.0344496, 0.0344525, 0.0344538, 0.0344544", \
+            "0.033843, 0.0338436, 0.0338442, 0.0338457, 0.0338463, 0.0338466", \
+            "0.034034, 0.0340356, 0.0340368, 0.0340392, 0.0340403, 0.034041", \
+            "0.0340374, 0.0340374, 0.0340377, 0.0340385, 0.034039, 0.0340393", \
+            "0.035085, 0.0350852, 0.0350851, 0.0350851, 0.0350852, 0.0350853", \
+            "0.0375762, 0.0375665, 0.0375646, 0.037568, 0.0375682, 0.0375683" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.296121, 0.297452, 0.299594, 0.305956, 0.311296, 0.315107", \
+            "0.295551, 0.296878, 0.299013, 0.305375, 0.310741, 0.314569", \
+            "0.294853, 0.296172, 0.298287, 0.30457, 0.309906, 0.313741", \
+            "0.295836, 0.297148, 0.299237, 0.305332, 0.3105, 0.314299", \
+            "0.311467, 0.312695, 0.314576, 0.319678, 0.323908, 0.327291", \
+            "0.35443, 0.355202, 0.356357, 0.359198, 0.361419, 0.363455" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.24466, 0.24341, 0.241765, 0.237905, 0.235079, 0.233064", \
+            "0.242264, 0.24099, 0.239313, 0.235419, 0.232606, 0.230616", \
+            "0.239692, 0.238395, 0.236697, 0.232777, 0.22998, 0.228011", \
+            "0.237946, 0.236625, 0.234895, 0.230942, 0.228159, 0.22621", \
+            "0.23668, 0.235329, 0.23356, 0.229565, 0.226809, 0.224893", \
+            "0.236946, 0.23551, 0.233674, 0.229562, 0.226783, 0.224868" \
+          );
+        }
+      }
+    }
+  }
   cell (frl_lsup_slc) {
     area : 1800;
     is_level_shifter : true;

@@ -44,8 +44,8 @@ namespace eval frlevel::bench {
     variable harmonics {0}
 
     # static pair: VDDH at nominal less and plus the ripple's amplitude, no ripple, the
-    # output threshold held at half of nominal VDDH
-    variable pair_corner tt
+    # output threshold held at half of nominal VDDH; at the corners of the ripple run
+    variable pair_corners {tt ss}
 }
 
 proc frlevel::bench {cell args} {
@@ -244,7 +244,7 @@ proc frlevel::bench::settings {cell options} {
 
 # the runs at this corner: deck, measures, and whether the stress check reads its raw file
 proc frlevel::bench::plan {cell settings pins netlist kit} {
-    variable pair_corner
+    variable pair_corners
     variable ripple_corners
     variable low_condition
     variable low_corner
@@ -264,7 +264,7 @@ proc frlevel::bench::plan {cell settings pins netlist kit} {
         set low [dict get [corners::read] conditions $low_condition vddl]
         dict set plan vddl_low [low_run $context $low]
     }
-    if {$corner eq $pair_corner && [dict get $context out_rail] eq "vddh"} {
+    if {$corner in $pair_corners && [dict get $context out_rail] eq "vddh"} {
         foreach level {low high} {
             dict set plan pair_$level [pair_run $context $level]
         }

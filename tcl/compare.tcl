@@ -1,8 +1,9 @@
 namespace eval frlevel::compare {
     namespace path ::frlevel
 
-    variable values_files {build/sim/central/spec/values.csv build/sim/kit/spec/values.csv}
-    variable config_files {signoff/central.toml signoff/kit.toml}
+    variable values_files {build/sim/central/spec/values.csv build/sim/library/spec/values.csv
+        build/sim/kit/spec/values.csv}
+    variable config_files {signoff/central.toml signoff/library.toml signoff/kit.toml}
     variable out_file results/comparison.md
 
     # kit search
@@ -48,22 +49,26 @@ proc frlevel::compare::run {values configs} {
         configs [lmap file $configs {values::shown $file}]]]
 }
 
-# the chosen up-converter, the cells of the table and their direction, the kit's
-# converters, and every [[spec]] row
+# the chosen up-converter and the file that sets it, the cells of the table and their
+# direction, the kit's converters, and every [[spec]] row, once however many
+# configurations repeat it
 proc frlevel::compare::setup {configs} {
+    values::rows $configs
     set top ""
     set library {}
     set benched {}
     set down {}
-    set specs {}
+    set specs [dict create]
     foreach config $configs {
         set settings [corners::read_toml $config]
         if {[dict exists $settings vars top]} {
             if {$top ne "" && $top ne [dict get $settings vars top]} {
                 fail $config "names top [dict get $settings vars top], another configuration $top"
             }
+            if {$top eq ""} {
+                set top_config [top_file $config]
+            }
             set top [dict get $settings vars top]
-            set top_config [file tail $config]
         }
         if {[dict exists $settings library cells]} {
             foreach cell [dict get $settings library cells] {
@@ -89,6 +94,9 @@ proc frlevel::compare::setup {configs} {
         }
 
         foreach row [expr {[dict exists $settings spec] ? [dict get $settings spec] : {}}] {
+            if {[dict exists $specs [dict get $row name]]} {
+                continue
+            }
             if {![regexp {^([$]top|\w+)\.(\w+)$} [dict get $row figure] -> owner figure]} {
                 fail $config "row [dict get $row name]: figure [dict get $row figure] is not CELL.NAME"
             }
@@ -104,13 +112,13 @@ proc frlevel::compare::setup {configs} {
                     dict set spec limit [dict get $row $bound]
                 }
             }
-            lappend specs $spec
+            dict set specs [dict get $spec name] $spec
         }
     }
     if {$top eq ""} {
         fail [join $configs ,] "no \[vars\] top names the chosen up-converter"
     }
-    set specs [lmap spec $specs {
+    set specs [lmap spec [dict values $specs] {
         expr {[dict get $spec top] ? [dict replace $spec cell $top] : $spec}
     }]
 
@@ -128,6 +136,38 @@ proc frlevel::compare::setup {configs} {
     }
     return [dict create top $top top_config $top_config cells $cells kit $kit kinds $kinds specs $specs \
         corners [corners::read]]
+}
+
+# the file whose own [vars] sets top, as the page names it: the configuration itself or a
+# file that it includes, however deep
+proc frlevel::compare::top_file {config} {
+    set script {import os, sys, tomllib
+def find(path, seen):
+    if path in seen:
+        return None
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    if "top" in data.get("vars", {}):
+        return path
+    names = data.get("include", [])
+    for name in [names] if isinstance(names, str) else names:
+        found = find(os.path.join(sys.argv[2], name), seen + [path])
+        if found:
+            return found
+    return None
+try:
+    print(find(sys.argv[1], []) or "")
+except (OSError, ValueError) as error:
+    print(error)
+    sys.exit(1)}
+    if {[catch {exec python3 -c $script $config [path] 2>@1} found]} {
+        regsub {\n?child process exited abnormally$} $found {} found
+        fail $config "cannot tell which file sets top: [lindex [split [string trim $found] \n] end]"
+    }
+    if {$found eq ""} {
+        fail $config "has a top, but neither it nor a file that it includes sets one"
+    }
+    return [values::shown [file normalize $found]]
 }
 
 # the figures of the values files; a condition at its corner's own temperature is the
@@ -396,7 +436,7 @@ proc frlevel::compare::reference {setup cell} {
 }
 
 # the figures compared with the kit's converter at a corner, ss as the worse of its two
-# temperatures for mismatch, as the goals of central.toml take them
+# temperatures for mismatch, as the goals take them
 proc frlevel::compare::worse_of {figures cell figure wheres} {
     set worst ""
     foreach where $wheres {
@@ -439,9 +479,9 @@ proc frlevel::compare::against {figures cell kit} {
 proc frlevel::compare::versus {setup figures} {
     variable missing
     set lines [list "Each up-converter is compared with the kit's level-up, and each down-converter with its\
-        level-down, as the goals of central.toml compute it. Mismatch at ss is the worse of 125 C and -20 C on\
-        both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the\
-        others, and delay and area are stretch targets for every cell." \
+        level-down, as the goals of the configurations compute it. Mismatch at ss is the worse of 125 C and\
+        -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets\
+        for the others, and delay and area are stretch targets for every cell." \
         "" \
         "| cell | kit cell | figure | condition | cell's value | kit's value | worse | kind |" \
         "|---|---|---|---|---|---|---|---|"]
@@ -551,11 +591,7 @@ proc frlevel::compare::recommend {setup figures} {
     set cell [dict get $best cell]
     set qualified [expr {![llength [dict get $best misses]]}]
     set kit [reference $setup $cell]
-    set worst [worse_of $figures $cell mismatch_pct {tt ss {ss temp=-20}}]
-    set low [value $figures $cell mismatch_vddl_low_pct tt]
-    if {$worst ne "" && $low ne ""} {
-        set worst [expr {max($worst, $low)}]
-    }
+    set worst [lindex [worst_mismatch $figures $cell] 0]
     set slowest [worse_of $figures $cell slowest_edge_ns {ss {ss temp=-20}}]
     set figures_text "a worst mismatch of [number $worst]% over tt, ss at both temperatures and tt with\
         VDDL low, a slowest edge of [number $slowest] ns at ss, a jitter of\
@@ -575,10 +611,15 @@ proc frlevel::compare::recommend {setup figures} {
     foreach other [lrange $order 1 end] {
         set name [dict get $other cell]
         set jitter [number [dict get $other jitter]]
-        if {![llength [dict get $other misses]]} {
-            append text " $name also meets them, with a larger jitter of $jitter ps."
-        } else {
+        if {[llength [dict get $other misses]]} {
             append text " $name, with a jitter of $jitter ps, misses [join_words [dict get $other misses]]."
+        } elseif {[dict get $other jitter] != [dict get $best jitter]} {
+            append text " $name also meets them, with a larger jitter of $jitter ps."
+        } elseif {[dict get $other energy] != [dict get $best energy]} {
+            append text " $name also meets them, with the same jitter and a larger energy of\
+                [number [dict get $other energy]] fJ at tt."
+        } else {
+            append text " $name also meets them, with the same jitter and energy."
         }
     }
     set config [dict get $setup top_config]
@@ -587,7 +628,79 @@ proc frlevel::compare::recommend {setup figures} {
     } else {
         append text " The top of $config is $top, not $cell."
     }
-    return [dict create text $text cell [expr {$qualified ? $cell : "none"}]]
+
+    set lines [list $text]
+    set others [lmap other [lrange $order 1 end] {dict get $other cell}]
+    if {[llength $others]} {
+        lappend lines "" [losses $figures $cell $others]
+    }
+    return [dict create text [join $lines \n] cell [expr {$qualified ? $cell : "none"}]]
+}
+
+# the largest mismatch over tt, ss at both temperatures and tt with VDDL low, and where it
+# occurs (the first condition on a tie); "" when a value is missing
+proc frlevel::compare::worst_mismatch {figures cell} {
+    set worst ""
+    set place ""
+    set complete 1
+    foreach {figure where} {mismatch_pct tt mismatch_pct ss mismatch_pct {ss temp=-20} mismatch_vddl_low_pct tt} {
+        set value [value $figures $cell $figure $where]
+        if {$value eq ""} {
+            set complete 0
+        } elseif {$worst eq "" || $value > $worst} {
+            set worst $value
+            set place [expr {$figure eq "mismatch_vddl_low_pct" ? "tt, VDDL low" : [label $where]}]
+        }
+    }
+    return [expr {$complete ? [list $worst $place] : {{} {}}}]
+}
+
+# each up-converter that ranks below the recommended one, beside it on the figures of the
+# rule and the area
+proc frlevel::compare::losses {figures best others} {
+    set lines [list "Each up-converter that ranks below $best is set beside it in the table below. The\
+        difference is the cell's value less ${best}'s, so a positive difference is a loss on every figure, and\
+        the worse column names the cell that loses it. The worst mismatch is the largest of tt, ss at both\
+        temperatures and tt with VDDL low, with the condition that gives it." \
+        "" \
+        "| cell | figure | cell's value | ${best}'s value | difference | worse |" \
+        "|---|---|---|---|---|---|"]
+    foreach cell $others {
+        foreach {label figure where} {
+            "jitter at tt (ps)" jitter_total_ps tt
+            "jitter at ss (ps)" jitter_total_ps ss
+            "worst mismatch (%)" {} {}
+            "energy at tt (fJ)" energy_fj tt
+            "area (um2)" converter_area_um2 tt
+        } {
+            set pair {}
+            foreach name [list $cell $best] {
+                if {$figure eq ""} {
+                    lappend pair {*}[worst_mismatch $figures $name]
+                } else {
+                    lappend pair [value $figures $name $figure $where] ""
+                }
+            }
+            lassign $pair ours our_place theirs their_place
+            set difference missing
+            set worse missing
+            if {$ours ne "" && $theirs ne ""} {
+                set change [expr {$ours - $theirs}]
+                set difference [number $change]
+                if {$change > 0} {
+                    set difference +$difference
+                }
+                set worse [expr {$ours > $theirs ? $cell : $ours < $theirs ? $best : "neither"}]
+            }
+            lappend lines "| $cell | $label | [placed $ours $our_place] | [placed $theirs $their_place] |\
+                $difference | $worse |"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc frlevel::compare::placed {value place} {
+    return [expr {$place eq "" ? [number $value] : "[number $value] ($place)"}]
 }
 
 # section 5: the paper's figures beside the delays in FO4 measured here

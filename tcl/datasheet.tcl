@@ -284,8 +284,8 @@ proc frlevel::datasheet::table {header rows} {
 
 proc frlevel::datasheet {cell args} {
     set options [values::options datasheet $args [dict create \
-        values [list [path build sim central spec values.csv]] \
-        configs [list [path signoff central.toml]] \
+        values [list [path build sim central spec values.csv] [path build sim library spec values.csv]] \
+        configs [list [path signoff central.toml] [path signoff library.toml]] \
         out [path datasheet $cell.md]]]
     set cells [liberty::cells]
     if {$cell ni $cells} {
@@ -390,7 +390,7 @@ proc frlevel::datasheet::page {cell files configs} {
         (10% to 90%) and load $output with [format %.0f [expr {$::frlevel::bench::load * 1e15}]] fF.\
         VDDL and VDDH are $voltages. \"Not run\" marks a figure that the\
         bench does not measure at that corner, and \"not recorded\" one that it measures but no\
-        row of the signoff configuration keeps." ""
+        row of the signoff configurations keeps." ""
     set header [list figure unit {*}[lmap key $columns {heading $key}]]
     lappend lines [table $header [dict get $measured rows]] ""
 

@@ -509,3 +509,36 @@ proc frlevel::liberty {name} {
     write_file $target $text
     puts "wrote [file join build lib [file tail $target]] ([join $cells {, }])"
 }
+
+# the cells of each library against the [library] cells of the sign-off configurations:
+# signoff judges a library's cells only in a run that lists them all, and the library's
+# cells are split over two configurations, so every cell must be listed by exactly one
+proc frlevel::liberty::listed {libraries configs} {
+    set owners [dict create]
+    foreach config $configs {
+        set settings [corners::read_toml $config]
+        if {![dict exists $settings library cells]} {
+            fail $config "has no \[library\] cells"
+        }
+        foreach cell [dict get $settings library cells] {
+            dict lappend owners $cell [file tail $config]
+        }
+    }
+    set problems {}
+    foreach library $libraries {
+        set names [regexp -all -inline {(?:^|\n)\s*cell\s*\(\s*"?([A-Za-z_][\w]*)"?\s*\)} [read_file $library]]
+        set names [lmap {match name} $names {set name}]
+        if {![llength $names]} {
+            fail $library "holds no cell"
+        }
+        foreach cell $names {
+            set listed [expr {[dict exists $owners $cell] ? [dict get $owners $cell] : {}}]
+            if {[llength $listed] == 0} {
+                lappend problems "[file tail $library]: $cell is listed by no configuration"
+            } elseif {[llength $listed] > 1} {
+                lappend problems "[file tail $library]: $cell is listed by [join $listed { and }]"
+            }
+        }
+    }
+    return $problems
+}

@@ -298,11 +298,11 @@ proc frlevel::select {cell args} {
             default { fail $word "is no option of frlevel select" }
         }
     }
-    set config [path signoff central.toml]
+    set config [size::config $cell]
     set table [select::table $file]
     set found [select::gates $config $cell]
     set ranking [select::rank $table [dict get $found gates]]
-    set report [select::report $cell $table $found $ranking]
+    set report [select::report $cell $table $found $ranking $config]
     puts $report
     if {$figures ne ""} {
         select::figures $figures $table $ranking
@@ -331,11 +331,14 @@ proc frlevel::select {cell args} {
 }
 
 # the rule's answer, written beside the table
-proc frlevel::select::report {cell table found ranking} {
+proc frlevel::select::report {cell table found ranking {config ""}} {
     variable mismatch_target
     set comment [lindex [split [read_file [dict get $table file]] \n] 0]
     set lines [list "selection of $cell from [file tail [dict get $table file]] ([string trimleft $comment {# }])"]
-    lappend lines "gates: [llength [dict get $found gates]] of the binding spec rows of signoff/central.toml\
+    if {$config eq ""} {
+        set config [size::config $cell]
+    }
+    lappend lines "gates: [llength [dict get $found gates]] of the binding spec rows of signoff/[file tail $config]\
         at the sweep's benches, and mismatch, jitter (the study's figure and the bench's own) and energy against the kit's level-up at tt and ss"
     if {[llength [dict get $found left]]} {
         lappend lines "not run in the sweep, so not judged here: [join [lsort -unique [dict get $found left]] {, }]"

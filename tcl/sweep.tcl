@@ -18,9 +18,9 @@ namespace eval frlevel::sweep {
     variable rippled {jitter_rise_ps jitter_fall_ps jitter_n6_rise_ps jitter_n6_fall_ps
         jitter_n24_rise_ps jitter_n24_fall_ps jitter_tplh_mean_ps jitter_tphl_mean_ps jitter_floor_ps
         energy_fj static_vddl_na static_vddh_na powerseq_vddl_off_ua powerseq_vddh_off_ua}
-    variable typical {mismatch_vddl_low_pct delay_change_vddl_low_pct pair_tplh_low_ps pair_tplh_high_ps
-        pair_tphl_low_ps pair_tphl_high_ps pair_rise_ps pair_fall_ps pair_rise_slope_ps_per_v
-        pair_fall_slope_ps_per_v converter_area_um2}
+    variable typical {mismatch_vddl_low_pct delay_change_vddl_low_pct converter_area_um2}
+    variable paired {pair_tplh_low_ps pair_tplh_high_ps pair_tphl_low_ps pair_tphl_high_ps pair_rise_ps
+        pair_fall_ps pair_rise_slope_ps_per_v pair_fall_slope_ps_per_v}
 
     # what a set's tree needs of the project
     variable tree {frlevel tcl python cells template signoff corners.tcl lef lib verilog}
@@ -34,11 +34,12 @@ proc frlevel::sweep::columns {} {
     variable common
     variable rippled
     variable typical
+    variable paired
     set columns {}
     foreach bench [dict keys $benches] {
         set names $common
         if {$bench in {tt ss}} {
-            lappend names {*}$rippled
+            lappend names {*}$rippled {*}$paired
         }
         if {$bench eq "tt"} {
             lappend names {*}$typical

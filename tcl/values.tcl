@@ -6,7 +6,9 @@ namespace eval frlevel::values {
     variable header {row where value unit netlist}
 }
 
-# row name -> cell and figure, from every [[spec]] row of the configurations
+# row name -> cell and figure, from every [[spec]] row of the configurations; a row name
+# that two configurations both use is one row, and must agree in every field that the
+# reports read
 proc frlevel::values::rows {configs} {
     set rows [dict create]
     foreach config $configs {
@@ -26,11 +28,16 @@ proc frlevel::values::rows {configs} {
                 }
                 set cell $top
             }
-            set entry [dict create cell $cell figure $figure config $config]
+            set entry [dict create cell $cell figure $figure config $config fields [fields $row]]
             if {[dict exists $rows $name]} {
                 set other [dict get $rows $name]
+                set keys [differences [dict get $other fields] [dict get $entry fields]]
                 if {[dict get $other cell] ne $cell || [dict get $other figure] ne $figure} {
-                    fail $config "row $name is also in [dict get $other config] with another figure"
+                    set keys [linsert [lsearch -all -inline -not $keys figure] 0 figure]
+                }
+                if {[llength $keys]} {
+                    fail $config "row $name is also in [shown [dict get $other config]] with another\
+                        [join $keys {, }]"
                 }
                 continue
             }
@@ -38,6 +45,30 @@ proc frlevel::values::rows {configs} {
         }
     }
     return $rows
+}
+
+# the fields of a row that the reports read, with a missing stretch as false
+proc frlevel::values::fields {row} {
+    set fields [dict create stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]]
+    foreach key {figure min max unit corners at} {
+        dict set fields $key [expr {[dict exists $row $key] ? [dict get $row $key] : ""}]
+    }
+    return $fields
+}
+
+# the keys whose values differ; bounds are compared as numbers (5 and 5.0 agree)
+proc frlevel::values::differences {a b} {
+    set keys {}
+    dict for {key value} $a {
+        set other [dict get $b $key]
+        if {$key in {min max} && [finite $value] && [finite $other] && [same $value $other]} {
+            continue
+        }
+        if {$value ne $other} {
+            lappend keys $key
+        }
+    }
+    return $keys
 }
 
 # cell -> figure -> condition -> {value unit netlist row file}; a condition is signoff's

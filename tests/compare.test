@@ -6,11 +6,11 @@ set compare_dir [file join $::cases compare]
 set compare_configs [list [file join $compare_dir central.toml] [file join $compare_dir kit.toml]]
 set compare_kit [file join $compare_dir pdk ihp-sg13g2]
 
-# the central values with some lines changed: each edit is row, condition and value, and
-# an empty value drops the line
-proc values_with {args} {
+# a values file of the cases with some lines changed: each edit is row, condition and
+# value, and an empty value drops the line
+proc edited {name args} {
     set lines {}
-    foreach line [split [string trimright [frlevel::read_file [file join $::compare_dir central.csv]] \n] \n] {
+    foreach line [split [string trimright [frlevel::read_file [file join $::compare_dir $name]] \n] \n] {
         lassign [split $line ,] row where value unit netlist
         foreach {edit_row edit_where edit_value} $args {
             if {$row eq $edit_row && $where eq $edit_where} {
@@ -21,11 +21,15 @@ proc values_with {args} {
             lappend lines [join [list $row $where $value $unit $netlist] ,]
         }
     }
-    set file [file join [scratch] central.csv]
+    set file [file join [scratch] $name]
     set channel [open $file w]
     puts $channel [join $lines \n]
     close $channel
     return $file
+}
+
+proc values_with {args} {
+    return [edited central.csv {*}$args]
 }
 
 proc compared {args} {
@@ -42,6 +46,35 @@ proc targets_text {args} {
 proc recommended {args} {
     lassign [compared {*}$args] setup figures
     return [frlevel::compare::recommend $setup $figures]
+}
+
+# central.toml and library.toml in the given order, then kit.toml, each values file with
+# its own edits
+proc with_library {order {central {}} {library {}}} {
+    set files [dict create central [values_with {*}$central] library [edited library.csv {*}$library]]
+    set configs [lmap name $order {file join $::compare_dir $name.toml}]
+    set values [lmap name $order {dict get $files $name}]
+    lappend configs [file join $::compare_dir kit.toml]
+    lappend values [file join $::compare_dir kit.csv]
+    set setup [frlevel::compare::setup $configs]
+    return [list $setup [frlevel::compare::figures $configs $values]]
+}
+
+proc recommended_with {order {central {}} {library {}}} {
+    lassign [with_library $order $central $library] setup figures
+    return [frlevel::compare::recommend $setup $figures]
+}
+
+# the cells of the rows of a table whose first cells are those given
+proc rows_of {text args} {
+    set found {}
+    foreach line [split $text \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[lrange $cells 0 [llength $args]-1] eq $args} {
+            lappend found [lrange $cells [llength $args] end]
+        }
+    }
+    return $found
 }
 
 # a copy of the case kit with a GDS of some of its cells, under a folder to use as PDK_ROOT
@@ -108,12 +141,12 @@ test compare-bound-met {a target that every cell meets is named as met} -body {
 test compare-recommend-least {of two qualifying up-converters the lesser jitter wins} -body {
     set answer [recommended]
     list [dict get $answer cell] [string match {*frl_up_b also meets them, with a larger jitter of 80 ps.*} [dict get $answer text]] \
-        [string match {*frl_up_a is the top of central.toml.} [dict get $answer text]]
+        [string match "*frl_up_a is the top of tests/cases/compare/top.toml.\n*" [dict get $answer text]]
 } -result {frl_up_a 1 1}
 
 test compare-recommend-other-order {with the jitters the other way the other cell wins} -body {
     set answer [recommended b_jitter_ps tt 30 b_jitter_ps ss 25]
-    list [dict get $answer cell] [string match {*The top of central.toml is frl_up_a, not frl_up_b.} [dict get $answer text]]
+    list [dict get $answer cell] [string match "*The top of tests/cases/compare/top.toml is frl_up_a, not frl_up_b.\n*" [dict get $answer text]]
 } -result {frl_up_b 1}
 
 test compare-recommend-mismatch {less jitter does not win when the mismatch target is missed} -body {
@@ -130,6 +163,111 @@ test compare-recommend-none {with no qualifying up-converter the nearest is name
     set answer [recommended a_mismatch_vddl_low tt 5.5 top_mismatch_vddl_low tt 5.5 b_mismatch_vddl_low tt 6]
     list [dict get $answer cell] [string match {No up-converter meets every binding target of the chosen topology. The nearest is frl_up_a,*} [dict get $answer text]]
 } -result {none 1}
+
+# a second configuration
+
+test compare-library-cells {the second configuration's up-converter joins the table, and a row that both configurations hold is one row} -body {
+    lassign [with_library {central library}] setup figures
+    set names [lmap spec [dict get $setup specs] {dict get $spec name}]
+    list [dict get $setup cells] [dict get $setup kit] [expr {[llength $names] - [llength [lsort -unique $names]]}] \
+        [llength [lsearch -all $names kitup_mismatch_tt]] [dict get $setup top_config]
+} -result {{frl_up_a frl_up_b frl_dn frl_up_c sg13g2_LevelUp sg13g2_LevelDown} {sg13g2_LevelUp sg13g2_LevelDown} 0 1 tests/cases/compare/top.toml}
+
+test compare-library-once {a miss of a row that both configurations hold is listed and counted once} -body {
+    lassign [compared] setup figures
+    set alone [frlevel::compare::targets $setup $figures]
+    lassign [with_library {central library}] setup figures
+    set both [frlevel::compare::targets $setup $figures]
+    lassign [with_library {library central} {} {c_jitter tt 5.001}] setup figures
+    set more [frlevel::compare::targets $setup $figures]
+    list [dict get $alone count] [dict get $both count] [dict get $more count] \
+        [rows_of [dict get $both text] mismatch_pct {at most 5 %} sg13g2_LevelUp tt] \
+        [rows_of [dict get $more text] jitter_total_pct {at most 5 %} frl_up_c tt]
+} -result {8 8 9 {{5.505 {kitup_mismatch_tt (stretch)}}} {{5.001 {c_jitter (stretch)}}}}
+
+test compare-library-clash {a row that another configuration repeats with another figure fails, in either order} -body {
+    set central [file join $compare_dir central.toml]
+    set clash [file join $compare_dir library_clash.toml]
+    list [catch {frlevel::compare::setup [list $central $clash]} first] $first \
+        [catch {frlevel::compare::setup [list $clash $central]} second] $second
+} -match glob -result {1 {*library_clash.toml: row kitup_energy is also in tests/cases/compare/central.toml with another figure} 1 {*central.toml: row kitup_energy is also in tests/cases/compare/library_clash.toml with another figure}}
+
+test compare-library-wins {the second configuration's up-converter with the least jitter wins, whichever configuration comes first} -body {
+    lmap order {{central library} {library central}} {
+        set answer [recommended_with $order {} {c_jitter_ps tt 45 c_jitter_ps ss 35}]
+        list [dict get $answer cell] \
+            [string match "*frl_up_a also meets them, with a larger jitter of 50 ps.*The top of tests/cases/compare/top.toml is frl_up_a, not frl_up_c.\n*" [dict get $answer text]]
+    }
+} -result {{frl_up_c 1} {frl_up_c 1}}
+
+test compare-library-loses {the second configuration's up-converter with more jitter loses, whichever configuration comes first} -body {
+    lmap order {{central library} {library central}} {
+        set answer [recommended_with $order]
+        list [dict get $answer cell] \
+            [string match {*frl_up_c also meets them, with a larger jitter of 70 ps.*frl_up_b also meets them, with a larger jitter of 80 ps.*} [dict get $answer text]] \
+            [llength [rows_of [dict get $answer text] frl_up_c]] [llength [rows_of [dict get $answer text] frl_up_b]]
+    }
+} -result {{frl_up_a 1 5 5} {frl_up_a 1 5 5}}
+
+test compare-library-tie {with equal jitter the lower energy wins, either way} -body {
+    set first [recommended_with {central library} {} {c_jitter_ps tt 50 c_jitter_ps ss 40}]
+    set second [recommended_with {library central} {} {c_jitter_ps tt 50 c_jitter_ps ss 40 c_energy tt 390}]
+    list [dict get $first cell] \
+        [string match {*frl_up_c also meets them, with the same jitter and a larger energy of 420 fJ at tt.*} [dict get $first text]] \
+        [dict get $second cell] \
+        [string match {*frl_up_a also meets them, with the same jitter and a larger energy of 400 fJ at tt.*} [dict get $second text]]
+} -result {frl_up_a 1 frl_up_c 1}
+
+test compare-library-missing-file {a second values file that is not there fails} -body {
+    frlevel::compare::figures [list [file join $compare_dir central.toml] [file join $compare_dir library.toml] \
+        [file join $compare_dir kit.toml]] [list [file join $compare_dir central.csv] \
+        [file join $compare_dir library_absent.csv] [file join $compare_dir kit.csv]]
+} -returnCodes error -match glob -result {*library_absent.csv: cannot be read}
+
+# what a losing up-converter loses by
+
+test compare-loses-by {a losing up-converter is set beside the recommended one, better on some figures and worse on others} -body {
+    set text [dict get [recommended b_energy tt 380] text]
+    set swapped [dict get [recommended b_energy tt 380 b_jitter_ps tt 30 b_jitter_ps ss 25] text]
+    list [string match "*\n| cell | figure | cell's value | frl_up_a's value | difference | worse |\n*" $text] \
+        [rows_of $text frl_up_b] [rows_of $swapped frl_up_a]
+} -result [list 1 \
+    [list {{jitter at tt (ps)} 80 50 +30 frl_up_b} {{jitter at ss (ps)} 60 40 +20 frl_up_b} \
+        {{worst mismatch (%)} {3 (tt, VDDL low)} {2.5 (tt, VDDL low)} +0.5 frl_up_b} \
+        {{energy at tt (fJ)} 380 400 -20 frl_up_a} {{area (um2)} 200 190 +10 frl_up_b}] \
+    [list {{jitter at tt (ps)} 50 30 +20 frl_up_a} {{jitter at ss (ps)} 40 25 +15 frl_up_a} \
+        {{worst mismatch (%)} {2.5 (tt, VDDL low)} {3 (tt, VDDL low)} -0.5 frl_up_b} \
+        {{energy at tt (fJ)} 400 380 +20 frl_up_a} {{area (um2)} 190 200 -10 frl_up_b}]]
+
+test compare-loses-by-missing {a losing up-converter without a figure of the table leaves it missing and is noted} -body {
+    lassign [compared b_area tt ""] setup figures
+    set frlevel::compare::missing {}
+    set text [dict get [frlevel::compare::recommend $setup $figures] text]
+    list [lindex [rows_of $text frl_up_b {area (um2)}] 0] [lsort -unique $frlevel::compare::missing]
+} -result {{missing 190 missing missing} {{frl_up_b.converter_area_um2 at tt}}}
+
+test compare-worst-mismatch {the worst mismatch is the largest of the four conditions, wherever it lies} -body {
+    lmap edits {
+        {}
+        {a_mismatch_ss {ss temp=-20} 2.6 top_mismatch_ss {ss temp=-20} 2.6}
+        {a_mismatch_ss {ss temp=125} 2.7 top_mismatch_ss {ss temp=125} 2.7}
+        {a_mismatch_tt tt 2.9 top_mismatch_tt tt 2.9}
+        {a_mismatch_tt tt 2.5 top_mismatch_tt tt 2.5}
+    } {
+        lassign [compared {*}$edits] setup figures
+        frlevel::compare::worst_mismatch $figures frl_up_a
+    }
+} -result {{2.5 {tt, VDDL low}} {2.6 {ss at -20 C}} {2.7 ss} {2.9 tt} {2.5 tt}}
+
+test compare-top-file {the file named as setting top is the one whose own vars set it} -body {
+    list [frlevel::compare::top_file [file join $::cases config including.toml]] \
+        [frlevel::compare::top_file [file join $::cases values config.toml]] \
+        [frlevel::compare::top_file [file join $compare_dir library.toml]]
+} -result {tests/cases/config/top.toml tests/cases/values/config.toml tests/cases/compare/top.toml}
+
+test compare-top-file-missing {an included file that is not there fails} -body {
+    frlevel::compare::top_file [file join $::cases config missing.toml]
+} -returnCodes error -match glob -result {*missing.toml: cannot tell which file sets top: *absent.toml*}
 
 # against the kit
 
@@ -173,6 +311,54 @@ test compare-missing-figure {a missing figure shows as missing and fails, and no
     list $code [string match {*| frl_up_b | tt | missing | 690 | missing |*} $output] \
         [string match "*not written: the comparison needs frl_up_b.tplh_ps at tt\n*" $output] [file exists $out]
 } -result {1 1 1 0}
+
+test compare-library-not-given {with the second configuration read and its values left out, the comparison fails and nothing is written} -body {
+    set pdk [kit_copy]
+    set out [file join [scratch] comparison.md]
+    set configs [lmap name {central library kit} {file join $compare_dir $name.toml}]
+    with_pdk_root $pdk {
+        lassign [run_frlevel $::root compare -values [file join $compare_dir central.csv],[file join $compare_dir kit.csv] \
+            -configs [join $configs ,] -out $out] code output
+    }
+    list $code [string match "*not written: the comparison needs *frl_up_c.tplh_ps at tt*" $output] [file exists $out]
+} -result {1 1 0}
+
+# a workspace whose signoff folder holds the case configurations under the project's
+# names, with the second configuration's values only when asked for
+proc default_workspace {library} {
+    set folder [workspace]
+    file mkdir [file join $folder signoff]
+    file copy [file join $::root signoff frlevel.limits.toml] [file join $folder signoff]
+    file copy [file join $::compare_dir top.toml] [file join $folder signoff]
+    file copy [file join $::compare_dir kit.toml] [file join $folder signoff]
+    foreach name {central library} {
+        set text [frlevel::read_file [file join $::compare_dir $name.toml]]
+        frlevel::write_file [file join $folder signoff $name.toml] [string map {tests/cases/compare/ signoff/} $text]
+    }
+    foreach name [expr {$library ? {central library kit} : {central kit}}] {
+        set target [file join $folder build sim $name spec values.csv]
+        file mkdir [file dirname $target]
+        file copy [file join $::compare_dir $name.csv] $target
+    }
+    return [committed $folder]
+}
+
+test compare-defaults {by default the three configurations and their values are read, and the file that sets top is named} -body {
+    set pdk [kit_copy]
+    with_pdk_root $pdk {
+        set folder [default_workspace 0]
+        lassign [run_frlevel $folder compare] code output
+        set written [file exists [file join $folder results comparison.md]]
+        set folder [default_workspace 1]
+        lassign [run_frlevel $folder compare] again summary
+    }
+    set text [expr {[file exists [file join $folder results comparison.md]] ? [frlevel::read_file [file join $folder results comparison.md]] : ""}]
+    list $code $written [string match "*build/sim/library/spec/values.csv: cannot be read*" $output] $again $summary \
+        [string match "*from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and\
+            build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and\
+            signoff/kit.toml.*" $text] \
+        [string match "*frl_up_a is the top of signoff/top.toml.*" $text]
+} -match glob -result {1 0 1 0 {*comparison.md: 6 cells, 8 values over a bound, recommended frl_up_a} 1 1}
 
 test compare-garbled {a values file with a value that is no number fails} -body {
     set values [values_with a_tplh tt 5O0]

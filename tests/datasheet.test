@@ -4,12 +4,15 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set sheet_cases [file join $::cases datasheet]
 
-# a workspace of the up-converter with the small libraries, configuration and values
-proc sheet_workspace {{git 1}} {
-    set folder [workspace frl_lsup_dcvs frl_lsdn]
+# a workspace of the converters with the small libraries, configurations and values
+proc sheet_workspace {{git 1} {cells {frl_lsup_dcvs frl_lsdn}}} {
+    set folder [workspace {*}$cells]
     file copy [file join $::sheet_cases lib] [file join $folder lib]
     file mkdir [file join $folder signoff]
     file copy [file join $::sheet_cases config.toml] [file join $folder signoff case.toml]
+    foreach name {library library_clash top} {
+        file copy [file join $::sheet_cases $name.toml] [file join $folder signoff]
+    }
     foreach file [glob -directory $::sheet_cases *.csv] {
         file copy $file $folder
     }
@@ -29,6 +32,21 @@ proc frlevel_run {folder args} {
 proc sheet {folder values args} {
     return [frlevel_run $folder datasheet {*}$args -values [file join $folder $values] \
         -configs [file join $folder signoff case.toml]]
+}
+
+# a page from the central case and a second configuration, each with its values file
+proc sheet_with {folder library values cell args} {
+    lassign [frlevel_run $folder datasheet $cell {*}$args \
+        -values [file join $folder values.csv],[file join $folder $values] \
+        -configs [file join $folder signoff case.toml],[file join $folder signoff $library.toml]] code output
+    set file [file join $folder datasheet $cell.md]
+    return [list $code $output [expr {[file exists $file] ? [frlevel::read_file $file] : ""}]]
+}
+
+# the tables of the page's section Measured
+proc measured_of {text} {
+    regexp {## Measured\n(.*?)\n## } $text -> section
+    return [expr {[info exists section] ? $section : ""}]
 }
 
 # the cells of the table row whose first cell is the label
@@ -145,6 +163,58 @@ test datasheet-13 {an option that takes no value fails} -body {
     set folder [sheet_workspace]
     frlevel_run $folder datasheet frl_lsup_dcvs -out
 } -result {1 {frlevel: -out: takes a value}}
+
+test datasheet-library-1 {a cell of the second configuration has its page from that configuration's values} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    lassign [sheet_with $folder library values_library.csv frl_lsup_idcvs] code output text
+    list $code [row_of $text figure] [row_of $text tpLH] [row_of $text "mismatch, share of the mean delay"] \
+        [row_of $text "A capacitance"] [row_of $text leakage] [string match "*takes 201.5 um2 of it.*" $text] \
+        [string match "*values in values.csv, values_library.csv, kept by the rows of signoff/case.toml,\
+            signoff/library.toml, and were simulated*" $text]
+} -result [list 0 {unit {tt, 25 C} {ss, 125 C} {ff, -40 C} {ss, -20 C}} {ps 530.5 940.25 340.75 {not recorded}} \
+    {% 1.7 1.1 {not recorded} 2.9} {fF 24.10 23.20 25.40} {pW 50.75 440.125 58.875} 1 1]
+
+test datasheet-library-2 {rows that both configurations hold, through its own top, leave the page of a central cell as it was} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    lassign [sheet $folder values.csv frl_lsup_dcvs] alone
+    set before [frlevel::read_file [file join $folder datasheet frl_lsup_dcvs.md]]
+    lassign [sheet_with $folder library values_library.csv frl_lsup_dcvs] code output after
+    list $alone $code [expr {[measured_of $before] ne "" && [measured_of $before] eq [measured_of $after]}] \
+        [string match "*takes 194.24 um2 of it.*" $after]
+} -result {0 0 1 1}
+
+test datasheet-library-3 {a row that the second configuration repeats with another figure fails, and no page is written} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    lassign [sheet_with $folder library_clash values_library.csv frl_lsup_idcvs] code output
+    list $code $output [file exists [file join $folder datasheet frl_lsup_idcvs.md]]
+} -match glob -result {1 {frlevel: */signoff/library_clash.toml: row dcvs_tplh is also in signoff/case.toml with another figure} 0}
+
+test datasheet-library-4 {a second values file that is not there fails} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    lassign [sheet_with $folder library none.csv frl_lsup_idcvs] code output
+    list $code $output
+} -match glob -result {1 {frlevel: */none.csv: cannot be read}}
+
+test datasheet-library-5 {a cell of the second configuration without its values fails, naming what it lacks} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    lassign [sheet_with $folder library values.csv frl_lsup_idcvs] code output
+    list $code $output
+} -match glob -result {1 {frlevel: frl_lsup_idcvs: the values lack tplh_ps at tt, 25 C, *converter_area_um2}}
+
+test datasheet-defaults {by default the central and library configurations and both values files are read} -body {
+    set folder [sheet_workspace 0 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    file rename [file join $folder signoff case.toml] [file join $folder signoff central.toml]
+    file mkdir [file join $folder build sim central spec]
+    file copy [file join $folder values.csv] [file join $folder build sim central spec values.csv]
+    committed $folder
+    lassign [frlevel_run $folder datasheet frl_lsup_idcvs] code output
+    file mkdir [file join $folder build sim library spec]
+    file copy [file join $folder values_library.csv] [file join $folder build sim library spec values.csv]
+    lassign [frlevel_run $folder datasheet frl_lsup_idcvs] again
+    set text [frlevel::read_file [file join $folder datasheet frl_lsup_idcvs.md]]
+    list $code $output $again [string match "*values in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv,\
+        kept by the rows of signoff/central.toml, signoff/library.toml, and*" $text]
+} -match glob -result {1 {frlevel: */build/sim/library/spec/values.csv: cannot be read} 0 1}
 
 test datasheet-no-git {a folder that is no git work tree names no run, so no page is written} -body {
     set folder [sheet_workspace 0]

@@ -291,4 +291,39 @@ test liberty-corner {a corner that corners.tcl lacks stops the writer} -body {
     run_frlevel [made_up_workspace] liberty nocorner
 } -match glob -result {1 {*corners.tcl: has no corner nocorner*}}
 
+set listed_cases [file join $cases listed]
+
+test liberty-listed {each cell of a library is listed by exactly one configuration} -body {
+    frlevel::liberty::listed [list [file join $listed_cases one.lib]] \
+        [list [file join $listed_cases central.toml] [file join $listed_cases library.toml]]
+} -result {}
+
+test liberty-listed-nowhere {a cell that neither configuration lists is a problem} -body {
+    frlevel::liberty::listed [list [file join $listed_cases one.lib]] [list [file join $listed_cases central.toml]]
+} -result {{one.lib: frl_up_b is listed by no configuration}}
+
+test liberty-listed-twice {a cell listed by two configurations is a problem, in either order} -body {
+    set configs [list [file join $listed_cases central.toml] [file join $listed_cases library.toml] \
+        [file join $listed_cases twice.toml]]
+    list [frlevel::liberty::listed [list [file join $listed_cases one.lib]] $configs] \
+        [frlevel::liberty::listed [list [file join $listed_cases one.lib]] [lreverse $configs]]
+} -result {{{one.lib: frl_up_a is listed by central.toml and twice.toml}} {{one.lib: frl_up_a is listed by twice.toml and central.toml}}}
+
+test liberty-listed-empty {a library with no cell stops the check} -body {
+    frlevel::liberty::listed [list [file join $listed_cases empty.lib]] [list [file join $listed_cases central.toml]]
+} -returnCodes error -match glob -result {*empty.lib: holds no cell}
+
+test liberty-listed-missing {a missing library stops the check} -body {
+    frlevel::liberty::listed [list [file join $listed_cases absent.lib]] [list [file join $listed_cases central.toml]]
+} -returnCodes error -match glob -result {*absent.lib: cannot be read}
+
+test liberty-listed-no-cells {a configuration without [library] cells stops the check} -body {
+    frlevel::liberty::listed [list [file join $listed_cases one.lib]] [list [file join $listed_cases no_cells.toml]]
+} -returnCodes error -match glob -result {*no_cells.toml: has no \[library\] cells}
+
+test liberty-listed-project {every cell of the committed libraries is listed by central.toml or library.toml alone} -body {
+    frlevel::liberty::listed [lsort [glob [file join $root lib *.lib]]] \
+        [list [file join $root signoff central.toml] [file join $root signoff library.toml]]
+} -result {}
+
 cleanupTests

@@ -97,6 +97,13 @@ test select-gates {binding rows of the configuration reach the sweep's benches; 
         [expr {[llength [lsearch -all -glob [dict get $found left] {* at ff}]] > 0}]
 } -result {1 1 1 0 1}
 
+test select-gates-library {a cell of library.toml takes that configuration's binding rows, the chosen topology's among them, and none of its stretch rows} -body {
+    set config [frlevel::size::config frl_lsup_idcvs]
+    set found [frlevel::select::gates $config frl_lsup_idcvs]
+    set names [lsort -unique [lmap gate [dict get $found gates] {dict get $gate name}]]
+    list [file tail $config] [file tail [frlevel::size::config frl_lsup_dcvs]] $names
+} -result {library.toml central.toml {idcvs_function_ss idcvs_jitter_floor idcvs_meas_numpy idcvs_powerseq_vddh_off idcvs_powerseq_vddl_off idcvs_static_ss idcvs_static_tt idcvs_static_vddh_ss idcvs_static_vddh_tt idcvs_stress_dc idcvs_stress_transient top_function_ss top_stress_transient}}
+
 test select-jitter-first-lower {the lower jitter wins, first in the table} -body {
     order [list [good_set a {*}[jitter 10]] [good_set b {*}[jitter 30]]]
 } -result {a b}

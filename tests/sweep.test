@@ -36,6 +36,14 @@ test sweep-unknown-device {a grid on a device the CDL does not have fails} -body
     frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep unknown_device.tcl]
 } -returnCodes error -match glob -result {*no device MP9*}
 
+test sweep-script-config {a set is extracted through the configuration that lists its cell} -body {
+    set entry [dict create name base-01 variant base widths {}]
+    lmap cell {frl_lsup_dcvs frl_lsup_idcvs} {
+        regexp -line {signoff extract (\S+) } [frlevel::sweep::script $cell $entry /tmp/unused {tt} ""] -> config
+        set config
+    }
+} -result {signoff/central.toml signoff/library.toml}
+
 test sweep-sized-cdl {a set's CDL changes the widths it names and nothing else} -body {
     set cdl [frlevel::path cells frl_lsup_dcvs frl_lsup_dcvs.cdl]
     set sized [frlevel::sweep::sized_cdl $cdl {MP2 0.45 MN0 1.5}]

@@ -1,7 +1,4 @@
-include = "signoff/frlevel.limits.toml"
-
-[vars]
-top = "frl_up_a"
+include = ["signoff/frlevel.limits.toml", "tests/cases/compare/top.toml"]
 
 [library]
 cells = ["frl_up_a", "frl_up_b", "frl_dn", "frl_array"]

@@ -57,4 +57,47 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+  cell (frl_lsup_idcvs) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    cell_leakage_power : 58.875;
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      capacitance : 0.0254;
+      rise_capacitance : 0.0243;
+      fall_capacitance : 0.0245;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.01, 0.03, 0.1");
+          values ( \
+            "0.154128, 0.25688, 0.488072", \
+            "0.19266, 0.3211, 0.61009", \
+            "0.250458, 0.41743, 0.793117" \
+          );
+        }
+        cell_fall (delay_template_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.01, 0.03, 0.1");
+          values ( \
+            "0.144576, 0.24096, 0.457824", \
+            "0.18072, 0.3012, 0.57228", \
+            "0.234936, 0.39156, 0.743964" \
+          );
+        }
+      }
+    }
+  }
 }

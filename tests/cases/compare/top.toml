@@ -1,0 +1,2 @@
+[vars]
+top = "frl_up_a"

@@ -1,0 +1,2 @@
+[library]
+cells = ["frl_up_a", "frl_array"]

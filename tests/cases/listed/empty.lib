@@ -1,0 +1,2 @@
+library (frlevel_empty) {
+}

@@ -18,12 +18,16 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | frl_lsup_dcvs | DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_slc | split-control up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsdn | down-converter, A at VDDH to Y at VDDL | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| frl_lsup_idcvs | interrupted DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
 
-The three converters are the central cells of the first release. The other cells of the
-plan are listed in `signoff/pending` until they are built. `results/comparison.md`
-compares them with the kit's own level converters and gives the recommendation for the
-pad-ring slices, and `datasheet/CELL.md` is each cell's datasheet.
+The first three converters are the central cells of the first release, signed off by
+`signoff/central.toml`. The later cells are signed off by `signoff/library.toml`, and those
+of the plan not built yet are listed in `signoff/pending`. Every converter is in the same
+Liberty library of each corner. `results/comparison.md` compares the converters with the
+kit's own level converters and gives the recommendation for the pad-ring slices, and
+`datasheet/CELL.md` is each cell's datasheet. The chosen up-converter, whose rows are
+binding, is `top` in `signoff/top.toml`, which both configurations include.
 
 | port | direction | level |
 |---|---|---|
@@ -41,7 +45,9 @@ pad-ring slices, and `datasheet/CELL.md` is each cell's datasheet.
     make temps      # the benches at tt from -20 C to 100 C, then results/temperature.md
     make update     # copies the views just built into lef/, lib/ and verilog/
     make update CHARFLAGS="-j 2"    # the same, two ngspice runs at a time
-    make check      # unit tests, the views, then sign-off of signoff/central.toml
+    make check      # unit tests, the views, then sign-off of signoff/central.toml and, when
+                    # that run exits 0, of signoff/library.toml
+    make interrupt  # the interrupted DCVS's load path with MP4's gate at VDDL and at VSS
     make extract    # only the layouts and the extracted netlists
 
 | step | command | writes |
@@ -81,26 +87,27 @@ delays and mismatch, edge jitter under 5% VDDH ripple, VDDL at 1.08 V, the histo
 each edge, crowbar charge, static current, energy per transition, both power-sequence
 orders, the jitter floor, delay in FO4 of the kit's `sg13g2_inv_1`, area, and the
 thin-oxide stress check of every run (doc/benches.rst). Signoff runs it at each corner
-as a `[[bench]]` command, and the `[[spec]]` rows of `signoff/central.toml` judge its
-figures; `-corner CORNER` runs it alone. A NumPy reader (`python/raw.py`) measures every
+as a `[[bench]]` command, and the `[[spec]]` rows of the configuration that lists the
+cell judge its figures; `-corner CORNER` runs it alone. A NumPy reader (`python/raw.py`) measures every
 delay and jitter again from the raw files, and `python/stress.py` is the stress check.
 
 `./frlevel sweep CELL` builds, extracts and benches every width set that
 `cells/CELL/sweep.tcl` lists, each in a copy of the project tree of its own under
 `build/sweep/CELL/`, with the kit's level-up in the same run, and writes one row a set
 with a checksum of the netlist benched. `./frlevel select CELL` applies the study's rule
-to that table: the binding rows of `signoff/central.toml` and the comparison with the
-kit's level-up gate the sets, worst mismatch at most 5%, then the least jitter, with ties
+to that table: the binding rows of the configuration that lists the cell and the
+comparison with the kit's level-up gate the sets, worst mismatch at most 5%, then the least jitter, with ties
 inside 0.5 ps going to the lower energy. `-adopt` runs signoff's drc on the winner and
-copies its CDL and recipe into `cells/CELL/`. `make sweeps` runs both up-converters, for
+copies its CDL and recipe into `cells/CELL/`. `make sweeps` runs every up-converter, for
 hours, and is not part of `make check`; `make plots` draws each topology's front, the
 waveforms of one edge and the jitter histogram of each converter into `build/plots/`
 (it installs matplotlib if missing). The manual's Level-converter sizing chapter, section
 Study, gives the result.
 
-`make bench` runs the `[[bench]]` entries of `signoff/central.toml` through `signoff sim`,
-as `signoff run` would, and the kit's `sg13g2_LevelDown` through `signoff/kit.toml` on its
-schematic, which signoff cannot extract. `./frlevel compare` reads the `spec/values.csv`
+`make bench` runs the `[[bench]]` entries of `signoff/central.toml` and those of the cells
+of `signoff/library.toml` through `signoff sim`, as `signoff run` would, and the kit's
+`sg13g2_LevelDown` through `signoff/kit.toml` on its schematic, which signoff cannot
+extract. `./frlevel compare` reads the `spec/values.csv`
 that those runs leave: a table of every converter beside the kit's `sg13g2_LevelUp` and
 `sg13g2_LevelDown` at tt, ss and tt with VDDL at 1.08 V, the cells that miss each target,
 the comparison with the kit, the recommendation, the paper's 130 nm figures as context,
@@ -138,10 +145,16 @@ Signoff judges the layouts in the kit's KLayout DRC deck, matches them to their 
 Magic and Netgen, checks the LEF against the layout, extracts the netlists, simulates
 every cell's logic against its Verilog and Liberty function, reads the libraries with
 OpenSTA and Yosys, re-simulates points of the delay and slew tables, the pin
-capacitance, leakage and energy, runs the benches of the three converters and of the
+capacitance, leakage and energy, runs the benches of the converters and of the
 kit's `sg13g2_LevelUp` at tt, ss (125 C and -20 C) and ff, judges their figures by the
-`[[spec]]` rows and the chosen topology against the kit's level-up by `[[goal]]`
-formulas, and plants the faults of `tests/faults/` in a copy.
+`[[spec]]` rows and the chosen topology against the kit's level-up and every other
+up-converter by `[[goal]]` formulas, and plants the faults of `tests/faults/` in a copy.
+`signoff/library.toml` benches the kit's level-up and the chosen topology again in its
+own run, because a goal sees only the figures of its run. Signoff judges a library only
+in a run that lists all its cells, and each corner's library holds the cells of both
+configurations, so that item stays open in both runs as a 'tool:' row of
+`signoff/pending`; the unit test `liberty-listed-project` holds every cell of each
+committed library to exactly one configuration.
 Each fault is rebuilt with `./frlevel build` alone and must fail the check named:
 
 | fault | what the patch changes | caught by |
