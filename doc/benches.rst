@@ -125,6 +125,9 @@ because ``ngspice -b -r`` refuses ``.meas``. The maximum step is 20 ps.
        3.135 and 3.465 V at tt and 2.85 and 3.15 V at ss; the output threshold stays at
        half the corner's VDDH (up-converters only)
      - tt, ss
+   * - ``pair_low_mid``, ``pair_mid``, ``pair_high_mid``
+     - the same with VDDH held at 2.5 % below, at and 2.5 % above the corner's
+     - tt, ss
    * - ``vddl_low``
      - the first 80 ns of ``history`` with VDDL at 1.08 V, the ``tt_vddl_low`` condition of
        ``corners.tcl``
@@ -183,8 +186,11 @@ the supply. Energies and charges come from ``.meas ... integ`` over the second p
      - each edge after 20 ns with VDDH held low and high
    * - ``pair_rise_ps``, ``pair_fall_ps``, ``pair_rise_slope_ps_per_v``, ``pair_fall_slope_ps_per_v``
      - each edge's change between the two, as a magnitude, and signed over the change of
-       VDDH; the static pair is the second simulation of ``jitter_rise_ps`` and
-       ``jitter_fall_ps``
+       VDDH
+   * - ``static_rise_ps``, ``static_fall_ps``
+     - each edge's peak-to-peak over the five VDDH levels of the pair runs; the second
+       simulation of ``jitter_rise_ps`` and ``jitter_fall_ps``, which holds where the delay
+       turns with VDDH inside the ripple's range and the pair's change does not
    * - ``floor_rise_ps``, ``floor_fall_ps``, ``jitter_floor_ps``
      - the same peak-to-peak in ``floor``, and the larger
    * - ``tplh_vddl_low_ps``, ``tphl_vddl_low_ps``, ``mismatch_vddl_low_pct``
@@ -287,11 +293,13 @@ at tt, by ``bench-onepoint`` and ``bench-fo4-ring`` in ``tests/bench.test``:
   leakage and the load, the toggle run of ``frlevel onepoint``, within 5 %,
 - ``fo4_ps`` against a ring of five ``sg13g2_inv_1``, each loaded by three more, whose
   period over ten stage delays gives the mean FO4 delay, within 2 %,
-- ``jitter_rise_ps`` and ``jitter_fall_ps`` against ``pair_rise_ps`` and
-  ``pair_fall_ps``, edge by edge, within 15 % of the ripple figure and 1 ps, by
-  ``bench-static-pair``: at 15.5 MHz the ripple is slow against the delays, so an edge's
-  peak-to-peak is close to its change between VDDH 3.135 and 3.465 V. A factor of 2 or
-  an exchange of the edges, whose figures differ eightfold on this cell, exceeds it.
+- ``jitter_rise_ps`` and ``jitter_fall_ps`` against ``static_rise_ps`` and
+  ``static_fall_ps``, edge by edge, within 15 % of the ripple figure and 1 ps, by
+  ``bench-static-pair`` (the DCVS at tt) and ``bench-static-pair-idcvs`` (the interrupted
+  DCVS at tt and ss): at 15.5 MHz the ripple is slow against the delays, so an edge's
+  peak-to-peak is close to its peak-to-peak over five VDDH levels from 3.135 to 3.465 V
+  held still. A factor of 2 or an exchange of the edges, whose figures differ eightfold
+  on the DCVS, exceeds it.
 
 The delays and jitters have the second reader, and ``tests/bench.test`` works the
 arithmetic of every figure by hand on made-up run values, with unequal values in both

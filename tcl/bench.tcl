@@ -44,8 +44,11 @@ namespace eval frlevel::bench {
     variable harmonics {0}
 
     # static pair: VDDH at nominal less and plus the ripple's amplitude, no ripple, the
-    # output threshold held at half of nominal VDDH; at the corners of the ripple run
+    # output threshold held at half of nominal VDDH; at the corners of the ripple run. Three
+    # levels between them give the static peak-to-peak, which a delay that turns with VDDH
+    # inside the ripple's range needs
     variable pair_corners {tt ss}
+    variable pair_levels {low -1 low_mid -0.5 mid 0 high_mid 0.5 high 1}
 }
 
 proc frlevel::bench {cell args} {
@@ -245,6 +248,7 @@ proc frlevel::bench::settings {cell options} {
 # the runs at this corner: deck, measures, and whether the stress check reads its raw file
 proc frlevel::bench::plan {cell settings pins netlist kit} {
     variable pair_corners
+    variable pair_levels
     variable ripple_corners
     variable low_condition
     variable low_corner
@@ -265,8 +269,8 @@ proc frlevel::bench::plan {cell settings pins netlist kit} {
         dict set plan vddl_low [low_run $context $low]
     }
     if {$corner in $pair_corners && [dict get $context out_rail] eq "vddh"} {
-        foreach level {low high} {
-            dict set plan pair_$level [pair_run $context $level]
+        foreach {level share} $pair_levels {
+            dict set plan pair_$level [pair_run $context $level $share]
         }
     }
     dict set plan fast [fast_run $context]
@@ -512,17 +516,16 @@ proc frlevel::bench::ripple_run {context ripple {harmonic 0}} {
     return [dict create deck [join $lines \n]\n measures $measures stress 1]
 }
 
-# edges after 20 ns with VDDH held at nominal less or plus the ripple's amplitude, and
-# the output threshold at half of nominal VDDH, as in the ripple run
-proc frlevel::bench::pair_run {context level} {
+# edges after 20 ns with VDDH held at nominal plus a share of the ripple's amplitude (-1
+# to 1), and the output threshold at half of nominal VDDH, as in the ripple run
+proc frlevel::bench::pair_run {context level share} {
     variable ramp
     variable load
     variable period
     variable ripple_share
     set settings [dict get $context settings]
     set values [dict get $context values]
-    set sign [expr {$level eq "low" ? -1 : 1}]
-    set vddh [expr {[dict get $values vddh] * (1 + $sign * $ripple_share)}]
+    set vddh [expr {[dict get $values vddh] * (1 + $share * $ripple_share)}]
     set half [expr {$period / 2}]
     set starts [toggles]
     set measures [list \
@@ -868,6 +871,17 @@ proc frlevel::bench::figures {settings pins plan values} {
             set change [expr {[dict get $found pair_high_$edge] - [dict get $found pair_low_$edge]}]
             dict set figures pair_${side}_ps [ps [expr {abs($change)}]]
             dict set figures pair_${side}_slope_ps_per_v [format %.3f [expr {$change / ($high - $low) * 1e12}]]
+        }
+    }
+
+    # static peak-to-peak over every VDDH level of the pair runs
+    variable pair_levels
+    set levels [dict keys $pair_levels]
+    set wanted [concat {*}[lmap level $levels {list pair_${level}_lh pair_${level}_hl}]]
+    if {[has $found {*}$wanted]} {
+        foreach {edge side} {lh rise hl fall} {
+            set delays [lmap level $levels {dict get $found pair_${level}_$edge}]
+            dict set figures static_${side}_ps [ps [spread $delays]]
         }
     }
 

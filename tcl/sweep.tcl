@@ -20,7 +20,7 @@ namespace eval frlevel::sweep {
         energy_fj static_vddl_na static_vddh_na powerseq_vddl_off_ua powerseq_vddh_off_ua}
     variable typical {mismatch_vddl_low_pct delay_change_vddl_low_pct converter_area_um2}
     variable paired {pair_tplh_low_ps pair_tplh_high_ps pair_tphl_low_ps pair_tphl_high_ps pair_rise_ps
-        pair_fall_ps pair_rise_slope_ps_per_v pair_fall_slope_ps_per_v}
+        pair_fall_ps pair_rise_slope_ps_per_v pair_fall_slope_ps_per_v static_rise_ps static_fall_ps}
 
     # what a set's tree needs of the project
     variable tree {frlevel tcl python cells template signoff corners.tcl lef lib verilog}

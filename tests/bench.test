@@ -161,6 +161,45 @@ test bench-pair-missing {a pair whose high run measured nothing gives no pair fi
     pick [bench_figures $values $plan] pair_rise_ps pair_fall_ps
 } -result {missing missing}
 
+proc pair_plan {} {
+    return [dict merge [full_plan] {pair_low {vddh 3.135} pair_high {vddh 3.465}}]
+}
+
+# five VDDH levels from low to high; the rise turns inside the range, 30 ps peak-to-peak
+# against 15 ps between the ends
+proc static_levels {rises falls} {
+    set values {}
+    foreach level {low low_mid mid high_mid high} rise $rises fall $falls {
+        if {$rise ne ""} {
+            lappend values pair_$level pair_${level}_lh $rise
+        }
+        if {$fall ne ""} {
+            lappend values pair_$level pair_${level}_hl $fall
+        }
+    }
+    return [run_values {*}$values]
+}
+
+test bench-static-levels {the static peak-to-peak is taken over all five levels, not the ends alone} -body {
+    set values [static_levels {560e-12 540e-12 530e-12 535e-12 545e-12} {550e-12 551e-12 552e-12 553e-12 554e-12}]
+    pick [bench_figures $values [pair_plan]] static_rise_ps pair_rise_ps static_fall_ps pair_fall_ps
+} -result {30.000 15.000 4.000 4.000}
+
+test bench-static-levels-greatest-first {the greatest delay at the first level and the least inside give the figure} -body {
+    set values [static_levels {590e-12 540e-12 530e-12 535e-12 545e-12} {550e-12 549e-12 552e-12 553e-12 551e-12}]
+    pick [bench_figures $values [pair_plan]] static_rise_ps static_fall_ps
+} -result {60.000 4.000}
+
+test bench-static-levels-greatest-last {the greatest delay at the last level gives the figure} -body {
+    set values [static_levels {560e-12 540e-12 530e-12 535e-12 595e-12} {553e-12 549e-12 552e-12 550e-12 551e-12}]
+    pick [bench_figures $values [pair_plan]] static_rise_ps static_fall_ps
+} -result {65.000 4.000}
+
+test bench-static-levels-missing {a level that measured nothing leaves the static figures out} -body {
+    set values [static_levels {560e-12 540e-12 "" 535e-12 545e-12} {550e-12 551e-12 552e-12 553e-12 554e-12}]
+    pick [bench_figures $values [pair_plan]] static_rise_ps static_fall_ps
+} -result {missing missing}
+
 test bench-ripple-harmonic {a faster ripple gives figures of its own, and the 15.5 MHz figures stay} -body {
     set plan [dict merge [full_plan] {ripple_n6 {}}]
     set values [run_values]
@@ -428,9 +467,13 @@ test bench-onepoint {load energy within 1% of C VDDH^2 / 2; static current and e
 # against the delays, so each edge's peak-to-peak is close to its change between VDDH
 # 3.135 and 3.465 V; 15% and 1 ps apart at most, which a factor of 2 or a swapped edge
 # exceeds (about 43.8 and 5 ps, rise and fall, on frl_lsup_dcvs)
-test bench-static-pair {the static pair within 15% and 1 ps of the ripple jitter, edge by edge} -body {
-    set folder [extracted_workspace]
-    lassign [run_frlevel $folder bench frl_lsup_dcvs -corner tt -only ripple,pair_low,pair_high -j 3] code output
+# the static levels as the second simulation of the ripple jitter: at 15.5 MHz the ripple
+# is slow against the delays, so each edge's peak-to-peak is close to its peak-to-peak over
+# five VDDH levels held still
+proc static_pair {cell corner} {
+    set folder [extracted_workspace $cell]
+    lassign [run_frlevel $folder bench $cell -corner $corner \
+        -only ripple,pair_low,pair_low_mid,pair_mid,pair_high_mid,pair_high -j 3] code output
     if {$code} {
         error $output
     }
@@ -441,14 +484,25 @@ test bench-static-pair {the static pair within 15% and 1 ps of the ripple jitter
     set rows {}
     foreach edge {rise fall} {
         set ripple [dict get $figures jitter_${edge}_ps]
-        set pair [dict get $figures pair_${edge}_ps]
+        set static [dict get $figures static_${edge}_ps]
         set allowed [expr {0.15 * $ripple + 1}]
-        lappend rows [expr {abs($pair - $ripple) <= $allowed ? "$edge pass" : "$edge fail: ripple $ripple ps, pair $pair ps"}]
+        lappend rows [expr {abs($static - $ripple) <= $allowed ? "$edge pass" : "$edge fail: ripple $ripple ps, static $static ps"}]
     }
+    return [list $rows $figures]
+}
+
+test bench-static-pair {the static peak-to-peak within 15% and 1 ps of the ripple jitter, edge by edge} -body {
+    lassign [static_pair frl_lsup_dcvs tt] rows figures
     lappend rows [expr {[dict get $figures jitter_rise_ps] > 4 * [dict get $figures jitter_fall_ps] ? "rise larger" : "rise not larger"}]
 } -cleanup {
     restore_pdk
 } -result {{rise pass} {fall pass} {rise larger}}
+
+test bench-static-pair-idcvs {the interrupted DCVS's static peak-to-peak within 15% and 1 ps of its ripple jitter at tt and ss} -body {
+    concat [lindex [static_pair frl_lsup_idcvs tt] 0] [lindex [static_pair frl_lsup_idcvs ss] 0]
+} -cleanup {
+    restore_pdk
+} -result {{rise pass} {fall pass} {rise pass} {fall pass}}
 
 test bench-fo4-ring {the FO4 delay within 2% of a ring's period over twice its five stages} -body {
     if {![info exists ::onepoint_figures]} {

@@ -144,24 +144,24 @@ proc restore_pdk {} {
     array set ::env $::saved_pdk
 }
 
-proc extracted_workspace {} {
-    if {![info exists ::extracted_folder] || ![file isdirectory $::extracted_folder]} {
-        set folder [workspace frl_lsup_dcvs]
-        signoff_config $folder frl_lsup_dcvs
-        lassign [run_frlevel $folder build frl_lsup_dcvs] code output
+proc extracted_workspace {{cell frl_lsup_dcvs}} {
+    if {![info exists ::extracted_folders($cell)] || ![file isdirectory $::extracted_folders($cell)]} {
+        set folder [workspace $cell]
+        signoff_config $folder $cell
+        lassign [run_frlevel $folder build $cell] code output
         if {$code} {
             error "build failed: $output"
         }
         set here [pwd]
         cd $folder
-        set failed [catch {exec signoff extract signoff/case.toml frl_lsup_dcvs 2>@1} output]
+        set failed [catch {exec signoff extract signoff/case.toml $cell 2>@1} output]
         cd $here
         if {$failed} {
             error "extraction failed: $output"
         }
-        set ::extracted_folder $folder
+        set ::extracted_folders($cell) $folder
     }
-    return $::extracted_folder
+    return $::extracted_folders($cell)
 }
 
 # a folder made a git work tree with one commit, so that a report can name its run
