@@ -398,7 +398,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 119.611;
+    cell_leakage_power : 119.416;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -407,7 +407,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.92238;
+      value : 2.92219;
     }
     leakage_power () {
       when : "A";
@@ -417,7 +417,7 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 2.05407;
+      value : 1.66325;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0308554;
-      rise_capacitance : 0.0308603;
-      fall_capacitance : 0.0308505;
+      capacitance : 0.0327554;
+      rise_capacitance : 0.0327593;
+      fall_capacitance : 0.0327514;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.167739, 0.184789, 0.213226, 0.326237, 0.494214, 0.717853", \
-            "0.178235, 0.195222, 0.22365, 0.336621, 0.504609, 0.728278", \
-            "0.196028, 0.213048, 0.241425, 0.354209, 0.522095, 0.745779", \
-            "0.234063, 0.250903, 0.279053, 0.391034, 0.558428, 0.782031", \
-            "0.351095, 0.367267, 0.394434, 0.503403, 0.668429, 0.890722", \
-            "0.522896, 0.538643, 0.565014, 0.671321, 0.833683, 1.05365" \
+            "0.167448, 0.184522, 0.212952, 0.32579, 0.493777, 0.717431", \
+            "0.177929, 0.19494, 0.223355, 0.33614, 0.504145, 0.727829", \
+            "0.195694, 0.212714, 0.241066, 0.353651, 0.521557, 0.745262", \
+            "0.233689, 0.25052, 0.278635, 0.390365, 0.557782, 0.781403", \
+            "0.350249, 0.366424, 0.393529, 0.502261, 0.667309, 0.88961", \
+            "0.520239, 0.536013, 0.562301, 0.668459, 0.830903, 1.05091" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.272985, 0.281926, 0.295132, 0.337417, 0.388229, 0.44736", \
-            "0.278044, 0.286975, 0.300075, 0.34231, 0.393151, 0.452295", \
-            "0.287708, 0.296549, 0.309663, 0.351857, 0.402694, 0.461844", \
-            "0.301432, 0.310327, 0.323376, 0.365564, 0.416406, 0.475556", \
-            "0.324976, 0.333873, 0.347139, 0.389433, 0.44034, 0.499529", \
-            "0.341883, 0.350945, 0.364258, 0.407178, 0.458682, 0.518381" \
+            "0.277333, 0.286397, 0.299805, 0.342674, 0.393962, 0.453349", \
+            "0.282056, 0.291138, 0.304577, 0.347436, 0.398706, 0.458096", \
+            "0.291565, 0.300635, 0.314007, 0.356871, 0.408143, 0.467528", \
+            "0.305244, 0.314291, 0.327673, 0.370506, 0.421768, 0.48116", \
+            "0.328165, 0.337267, 0.350625, 0.393554, 0.444914, 0.504346", \
+            "0.344033, 0.353212, 0.366755, 0.410146, 0.461923, 0.521769" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.136779, 0.169254, 0.224879, 0.453073, 0.797362, 1.25559", \
-            "0.136816, 0.169327, 0.224896, 0.453062, 0.797361, 1.25559", \
-            "0.136562, 0.169453, 0.224798, 0.453066, 0.797362, 1.25561", \
-            "0.136619, 0.169475, 0.224852, 0.453061, 0.797359, 1.25559", \
-            "0.139128, 0.171415, 0.226096, 0.453193, 0.797324, 1.25562", \
-            "0.14765, 0.17868, 0.23189, 0.45522, 0.79785, 1.25583" \
+            "0.137288, 0.169759, 0.225195, 0.453373, 0.797473, 1.25566", \
+            "0.137347, 0.169686, 0.22522, 0.453361, 0.797467, 1.25566", \
+            "0.137006, 0.169871, 0.225104, 0.453352, 0.797464, 1.2557", \
+            "0.137107, 0.169759, 0.225124, 0.453349, 0.797462, 1.25568", \
+            "0.139315, 0.171583, 0.226206, 0.453437, 0.797436, 1.25571", \
+            "0.14749, 0.17839, 0.23194, 0.45527, 0.79786, 1.25592" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.088641, 0.097383, 0.111501, 0.161874, 0.231747, 0.323246", \
-            "0.088157, 0.09757, 0.111388, 0.161621, 0.231557, 0.323259", \
-            "0.088435, 0.097287, 0.111118, 0.161709, 0.2316, 0.32322", \
-            "0.088281, 0.097624, 0.11142, 0.161702, 0.231605, 0.323262", \
-            "0.090188, 0.099005, 0.112737, 0.162925, 0.232482, 0.323718", \
-            "0.09072, 0.10049, 0.11434, 0.16483, 0.23465, 0.32614" \
+            "0.090869, 0.099728, 0.113847, 0.164284, 0.233997, 0.325198", \
+            "0.091243, 0.100002, 0.114076, 0.164506, 0.234123, 0.325192", \
+            "0.091042, 0.100282, 0.114214, 0.164526, 0.234145, 0.32524", \
+            "0.091284, 0.100217, 0.114247, 0.164603, 0.234182, 0.325211", \
+            "0.092208, 0.101571, 0.11552, 0.165491, 0.234784, 0.325671", \
+            "0.093, 0.10231, 0.11622, 0.16665, 0.23632, 0.3275" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0134239, -0.0134178, -0.013411, -0.0134008, -0.0133965, -0.0133945", \
-            "-0.0140749, -0.0140675, -0.0140594, -0.0140473, -0.0140423, -0.0140396", \
-            "-0.0139884, -0.0139897, -0.0139908, -0.0139924, -0.0139933, -0.0139937", \
-            "-0.0132556, -0.0132554, -0.013256, -0.0132578, -0.013259, -0.0132597", \
-            "-0.00953379, -0.00953357, -0.00953313, -0.00953281, -0.00953355, -0.00953433", \
-            "-0.00182559, -0.00182438, -0.0018229, -0.00182221, -0.00182258, -0.00182311" \
+            "-0.013431, -0.0134248, -0.0134179, -0.0134068, -0.0134023, -0.0134001", \
+            "-0.0140783, -0.0140721, -0.0140648, -0.0140528, -0.0140478, -0.0140453", \
+            "-0.0139933, -0.0139952, -0.0139965, -0.0139981, -0.0139989, -0.0139991", \
+            "-0.0132618, -0.0132613, -0.0132614, -0.0132628, -0.0132639, -0.0132644", \
+            "-0.00954022, -0.00954013, -0.00953972, -0.00953911, -0.00953939, -0.00954002", \
+            "-0.00183045, -0.00182954, -0.00182819, -0.00182745, -0.00182757, -0.00182791" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0423034, 0.0423164, 0.0423142, 0.0423196, 0.0423208, 0.0423217", \
-            "0.0419613, 0.0419541, 0.0419588, 0.0419598, 0.0419605, 0.0419609", \
-            "0.042419, 0.0424283, 0.0424257, 0.0424285, 0.0424295, 0.0424299", \
-            "0.0434593, 0.0434569, 0.0434566, 0.043456, 0.0434561, 0.0434563", \
-            "0.0477823, 0.0477889, 0.0477887, 0.04779, 0.0477895, 0.0477893", \
-            "0.0561571, 0.0561504, 0.0561533, 0.0561527, 0.0561529, 0.0561523" \
+            "0.0423127, 0.0423154, 0.0423171, 0.0423206, 0.0423224, 0.0423234", \
+            "0.0419553, 0.0419588, 0.0419594, 0.0419615, 0.0419623, 0.0419625", \
+            "0.042422, 0.0424318, 0.042428, 0.0424302, 0.0424313, 0.0424318", \
+            "0.0434732, 0.0434627, 0.0434665, 0.0434656, 0.0434657, 0.0434659", \
+            "0.0477812, 0.0477928, 0.0477895, 0.0477903, 0.0477897, 0.0477896", \
+            "0.0561542, 0.0561536, 0.0561538, 0.0561538, 0.0561542, 0.0561534" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.332286, 0.334321, 0.3375, 0.346561, 0.353678, 0.358445", \
-            "0.331719, 0.333745, 0.33691, 0.345942, 0.353074, 0.357862", \
-            "0.332976, 0.334962, 0.338047, 0.346774, 0.353732, 0.35852", \
-            "0.342252, 0.344099, 0.346889, 0.354546, 0.360828, 0.365483", \
-            "0.390762, 0.391788, 0.393286, 0.397015, 0.400194, 0.403186", \
-            "0.469836, 0.470128, 0.470473, 0.470603, 0.470214, 0.470297" \
+            "0.320703, 0.322963, 0.326358, 0.335635, 0.342752, 0.347468", \
+            "0.319817, 0.322056, 0.325422, 0.334634, 0.341748, 0.346478", \
+            "0.320238, 0.322405, 0.325649, 0.334465, 0.34137, 0.34609", \
+            "0.328404, 0.330386, 0.33327, 0.34087, 0.347044, 0.351616", \
+            "0.374832, 0.375934, 0.377446, 0.381006, 0.384026, 0.386903", \
+            "0.450162, 0.450475, 0.450781, 0.450706, 0.450169, 0.450158" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.301565, 0.299649, 0.297051, 0.290908, 0.286655, 0.283725", \
-            "0.297605, 0.295631, 0.292978, 0.28677, 0.282535, 0.279635", \
-            "0.295019, 0.293048, 0.290348, 0.284119, 0.279903, 0.277032", \
-            "0.293845, 0.291773, 0.289068, 0.282788, 0.278589, 0.275734", \
-            "0.29406, 0.291978, 0.289143, 0.282718, 0.278487, 0.27563", \
-            "0.295677, 0.293531, 0.290668, 0.284127, 0.279856, 0.276982" \
+            "0.308326, 0.306267, 0.303546, 0.297038, 0.29256, 0.289476", \
+            "0.304363, 0.302312, 0.299499, 0.292931, 0.288465, 0.285415", \
+            "0.30178, 0.299677, 0.296843, 0.290245, 0.2858, 0.282771", \
+            "0.300583, 0.298413, 0.295566, 0.288919, 0.284486, 0.281477", \
+            "0.300653, 0.298459, 0.295487, 0.288712, 0.284261, 0.281257", \
+            "0.301801, 0.299598, 0.296624, 0.289819, 0.285381, 0.282396" \
           );
         }
       }

@@ -398,7 +398,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 889.328;
+    cell_leakage_power : 884.903;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -417,7 +417,7 @@ library (frlevel_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 135.073;
+      value : 126.223;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0283305;
-      rise_capacitance : 0.0283374;
-      fall_capacitance : 0.0283237;
+      capacitance : 0.0300779;
+      rise_capacitance : 0.0300846;
+      fall_capacitance : 0.0300712;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.632006, 0.67203, 0.736526, 0.990984, 1.37169, 1.88322", \
-            "0.644504, 0.684525, 0.74903, 1.00349, 1.38421, 1.89577", \
-            "0.664371, 0.704375, 0.768859, 1.0233, 1.40406, 1.91566", \
-            "0.704837, 0.744793, 0.809231, 1.0636, 1.44435, 1.956", \
-            "0.835723, 0.875594, 0.939961, 1.19404, 1.57446, 2.08593", \
-            "1.07217, 1.11196, 1.17623, 1.42973, 1.80926, 2.31999" \
+            "0.638079, 0.678265, 0.742699, 0.995938, 1.37603, 1.88744", \
+            "0.65043, 0.690614, 0.755036, 1.00829, 1.38841, 1.89985", \
+            "0.669806, 0.709948, 0.774342, 1.02756, 1.40774, 1.91923", \
+            "0.709239, 0.749283, 0.813603, 1.06674, 1.44696, 1.95852", \
+            "0.838836, 0.87874, 0.942936, 1.19578, 1.57572, 2.08713", \
+            "1.07472, 1.11451, 1.17856, 1.43084, 1.8099, 2.32058" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.822391, 0.842574, 0.87231, 0.967103, 1.08005, 1.21079", \
-            "0.827594, 0.847782, 0.877531, 0.972335, 1.08532, 1.21608", \
-            "0.838821, 0.859005, 0.888753, 0.983576, 1.09659, 1.22736", \
-            "0.864283, 0.884449, 0.91418, 1.00902, 1.12205, 1.25284", \
-            "0.92503, 0.945149, 0.974831, 1.06963, 1.18267, 1.31348", \
-            "0.991884, 1.01198, 1.04164, 1.13639, 1.24945, 1.38028" \
+            "0.833905, 0.854547, 0.884915, 0.981314, 1.0955, 1.22698", \
+            "0.838846, 0.85949, 0.889871, 0.986321, 1.10052, 1.23203", \
+            "0.84981, 0.870448, 0.900826, 0.997293, 1.11152, 1.24304", \
+            "0.874999, 0.895616, 0.925976, 1.02243, 1.13668, 1.26822", \
+            "0.935457, 0.95603, 0.98634, 1.08273, 1.197, 1.32856", \
+            "1.00213, 1.02267, 1.05295, 1.14932, 1.2636, 1.39518" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.38498, 0.456828, 0.578652, 1.08882, 1.88205, 2.95014", \
-            "0.384971, 0.456741, 0.578591, 1.08886, 1.88207, 2.95013", \
-            "0.384722, 0.456534, 0.578373, 1.08871, 1.88199, 2.95011", \
-            "0.384176, 0.456008, 0.577881, 1.08834, 1.88178, 2.95001", \
-            "0.3831, 0.45499, 0.57693, 1.08785, 1.88151, 2.94984", \
-            "0.38234, 0.45417, 0.57628, 1.08753, 1.88137, 2.94976" \
+            "0.389392, 0.460522, 0.581667, 1.09037, 1.88169, 2.94938", \
+            "0.389217, 0.460554, 0.581688, 1.09031, 1.88166, 2.94939", \
+            "0.388836, 0.460036, 0.58125, 1.09007, 1.88154, 2.94933", \
+            "0.387734, 0.458973, 0.580157, 1.08943, 1.88124, 2.94921", \
+            "0.38597, 0.45729, 0.57872, 1.08854, 1.88083, 2.94904", \
+            "0.38466, 0.45611, 0.57763, 1.08798, 1.88063, 2.94896" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.200928, 0.221469, 0.253451, 0.368788, 0.52778, 0.73523", \
-            "0.200939, 0.221434, 0.253688, 0.36891, 0.52782, 0.73528", \
-            "0.201087, 0.221592, 0.25383, 0.36901, 0.52788, 0.73532", \
-            "0.20126, 0.22183, 0.25394, 0.36915, 0.52795, 0.73534", \
-            "0.20166, 0.22219, 0.25414, 0.36915, 0.52814, 0.73541", \
-            "0.20155, 0.22211, 0.2544, 0.36948, 0.52814, 0.73547" \
+            "0.206827, 0.227496, 0.259911, 0.375312, 0.53394, 0.74062", \
+            "0.206961, 0.227729, 0.259723, 0.37536, 0.53397, 0.74062", \
+            "0.207067, 0.22785, 0.25985, 0.37548, 0.53403, 0.74066", \
+            "0.20727, 0.228, 0.26024, 0.37561, 0.53415, 0.74071", \
+            "0.20729, 0.22801, 0.26053, 0.3758, 0.5342, 0.74081", \
+            "0.20753, 0.22837, 0.26047, 0.37593, 0.5343, 0.74082" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.00808196, -0.00808013, -0.00807807, -0.00807465, -0.00807311, -0.00807235", \
-            "-0.00851488, -0.00851394, -0.00851276, -0.00851034, -0.008509, -0.00850829", \
-            "-0.00884206, -0.00884176, -0.0088413, -0.00884008, -0.00883919, -0.00883863", \
-            "-0.00905704, -0.00905698, -0.00905691, -0.00905665, -0.00905635, -0.00905609", \
-            "-0.00889975, -0.00889974, -0.00889972, -0.00889972, -0.00889973, -0.00889972", \
-            "-0.0081277, -0.00812769, -0.00812769, -0.00812769, -0.00812771, -0.00812773" \
+            "-0.00808625, -0.00808438, -0.00808229, -0.0080788, -0.00807723, -0.00807645", \
+            "-0.00851841, -0.00851745, -0.00851625, -0.00851378, -0.00851244, -0.00851171", \
+            "-0.0088449, -0.00884459, -0.00884412, -0.00884287, -0.00884196, -0.00884139", \
+            "-0.00905998, -0.00905993, -0.00905986, -0.00905959, -0.00905928, -0.00905901", \
+            "-0.0089032, -0.00890318, -0.00890317, -0.00890316, -0.00890317, -0.00890317", \
+            "-0.00813111, -0.00813111, -0.0081311, -0.00813111, -0.00813113, -0.00813115" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.0277126, 0.0277143, 0.0277159, 0.0277184, 0.0277194, 0.02772", \
-            "0.0272872, 0.0272883, 0.0272895, 0.0272914, 0.0272923, 0.0272927", \
-            "0.0270394, 0.0270402, 0.0270411, 0.0270428, 0.0270435, 0.0270439", \
-            "0.0269701, 0.026971, 0.0269716, 0.0269729, 0.0269737, 0.026974", \
-            "0.0271335, 0.0271335, 0.0271337, 0.027134, 0.0271343, 0.0271345", \
-            "0.0279103, 0.0279103, 0.0279103, 0.0279103, 0.0279104, 0.0279105" \
+            "0.027715, 0.0277166, 0.0277183, 0.0277208, 0.0277219, 0.0277225", \
+            "0.0272894, 0.0272906, 0.0272917, 0.0272938, 0.0272947, 0.0272951", \
+            "0.0270418, 0.0270425, 0.0270434, 0.0270451, 0.0270459, 0.0270463", \
+            "0.0269733, 0.0269739, 0.0269745, 0.0269759, 0.0269767, 0.0269771", \
+            "0.0271365, 0.0271365, 0.0271366, 0.027137, 0.0271373, 0.0271375", \
+            "0.0279133, 0.0279133, 0.0279133, 0.0279133, 0.0279134, 0.0279135" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.281808, 0.282255, 0.283074, 0.285711, 0.288282, 0.290496", \
-            "0.281529, 0.281976, 0.282792, 0.285435, 0.288015, 0.290238", \
-            "0.280757, 0.281202, 0.282018, 0.284661, 0.28725, 0.289482", \
-            "0.279494, 0.279939, 0.280755, 0.283383, 0.285957, 0.288192", \
-            "0.280912, 0.281364, 0.282174, 0.284709, 0.287121, 0.289263", \
-            "0.292242, 0.292695, 0.293487, 0.295809, 0.297849, 0.299688" \
+            "0.275253, 0.275835, 0.276753, 0.279348, 0.281766, 0.283854", \
+            "0.274837, 0.275418, 0.276336, 0.278934, 0.281364, 0.283461", \
+            "0.273677, 0.274254, 0.275163, 0.277758, 0.280197, 0.282303", \
+            "0.271658, 0.272226, 0.273123, 0.275685, 0.278106, 0.280218", \
+            "0.272175, 0.272736, 0.273615, 0.276054, 0.278307, 0.280326", \
+            "0.283089, 0.283641, 0.284487, 0.286695, 0.288564, 0.29028" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.199337, 0.198473, 0.197371, 0.194805, 0.192831, 0.191373", \
-            "0.198224, 0.197354, 0.196245, 0.193669, 0.191702, 0.190256", \
-            "0.196815, 0.195935, 0.194813, 0.192224, 0.190264, 0.188831", \
-            "0.195083, 0.194187, 0.193049, 0.190438, 0.188486, 0.187067", \
-            "0.193341, 0.192423, 0.191256, 0.188606, 0.186664, 0.185265", \
-            "0.192651, 0.191716, 0.190524, 0.187836, 0.185906, 0.184531" \
+            "0.203528, 0.202602, 0.201418, 0.198671, 0.196581, 0.195042", \
+            "0.202405, 0.201474, 0.200283, 0.197526, 0.195442, 0.193914", \
+            "0.200984, 0.200044, 0.198841, 0.196068, 0.193992, 0.192476", \
+            "0.199233, 0.198278, 0.197057, 0.194262, 0.192193, 0.190692", \
+            "0.197477, 0.196499, 0.195248, 0.192414, 0.190355, 0.188874", \
+            "0.196781, 0.195785, 0.194511, 0.191637, 0.18959, 0.188133" \
           );
         }
       }

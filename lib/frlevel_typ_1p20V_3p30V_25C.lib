@@ -398,7 +398,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 103.685;
+    cell_leakage_power : 103.658;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDL;
@@ -407,7 +407,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 2.76897;
+      value : 2.76891;
     }
     leakage_power () {
       when : "A";
@@ -417,7 +417,7 @@ library (frlevel_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.44345;
+      value : 1.39089;
     }
     pin (A) {
       direction : input;
@@ -425,9 +425,9 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
-      capacitance : 0.0294378;
-      rise_capacitance : 0.0294107;
-      fall_capacitance : 0.0294649;
+      capacitance : 0.0312615;
+      rise_capacitance : 0.0312343;
+      fall_capacitance : 0.0312887;
     }
     pin (Y) {
       direction : output;
@@ -443,48 +443,48 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.287352, 0.312081, 0.353348, 0.517855, 0.762759, 1.0897", \
-            "0.299139, 0.323832, 0.365091, 0.529618, 0.774538, 1.10151", \
-            "0.318587, 0.343298, 0.384548, 0.548996, 0.793913, 1.12091", \
-            "0.359093, 0.383794, 0.425008, 0.589184, 0.833919, 1.1609", \
-            "0.490494, 0.515041, 0.555966, 0.718837, 0.962349, 1.28878", \
-            "0.720955, 0.744893, 0.784826, 0.944632, 1.18547, 1.51004" \
+            "0.288267, 0.313018, 0.354245, 0.518307, 0.763099, 1.09006", \
+            "0.299971, 0.324683, 0.365901, 0.529981, 0.774794, 1.10178", \
+            "0.319269, 0.343992, 0.385191, 0.549172, 0.793992, 1.121", \
+            "0.359537, 0.384253, 0.425398, 0.589076, 0.833725, 1.16073", \
+            "0.490875, 0.515409, 0.556241, 0.718572, 0.962, 1.28845", \
+            "0.721028, 0.744941, 0.78477, 0.944049, 1.18481, 1.50938" \
           );
         }
         cell_fall (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.442975, 0.455819, 0.474693, 0.535024, 0.607182, 0.690778", \
-            "0.44807, 0.460843, 0.479729, 0.540061, 0.612232, 0.695845", \
-            "0.459541, 0.472295, 0.491162, 0.55148, 0.623656, 0.707278", \
-            "0.480678, 0.493387, 0.512231, 0.572518, 0.644696, 0.728324", \
-            "0.522236, 0.534981, 0.553777, 0.614046, 0.68624, 0.769875", \
-            "0.562839, 0.575688, 0.594685, 0.655487, 0.72802, 0.811823" \
+            "0.449512, 0.462565, 0.481825, 0.543101, 0.615966, 0.699977", \
+            "0.454334, 0.467416, 0.486667, 0.547912, 0.620778, 0.704804", \
+            "0.465627, 0.478684, 0.497913, 0.559142, 0.632018, 0.716051", \
+            "0.486566, 0.49963, 0.518803, 0.580035, 0.652903, 0.736943", \
+            "0.528037, 0.540977, 0.560151, 0.621344, 0.694237, 0.778286", \
+            "0.56743, 0.580571, 0.599904, 0.661554, 0.734736, 0.818934" \
           );
         }
         rise_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.210972, 0.258318, 0.338359, 0.67127, 1.17787, 1.85245", \
-            "0.211092, 0.2582, 0.338422, 0.671302, 1.17787, 1.85247", \
-            "0.21098, 0.258144, 0.338301, 0.67125, 1.17784, 1.85246", \
-            "0.210697, 0.258155, 0.338251, 0.671249, 1.17782, 1.85243", \
-            "0.210738, 0.25791, 0.338208, 0.67122, 1.17779, 1.85243", \
-            "0.21267, 0.25974, 0.33953, 0.67147, 1.17773, 1.8524" \
+            "0.212511, 0.259602, 0.33931, 0.671762, 1.17789, 1.8524", \
+            "0.212576, 0.259477, 0.339375, 0.671786, 1.17788, 1.85242", \
+            "0.212377, 0.259314, 0.339134, 0.671706, 1.17783, 1.85239", \
+            "0.211925, 0.259191, 0.339006, 0.671634, 1.17779, 1.85238", \
+            "0.211771, 0.258708, 0.338798, 0.671573, 1.17774, 1.85237", \
+            "0.21338, 0.26029, 0.33992, 0.67176, 1.17767, 1.85235" \
           );
         }
         fall_transition (delay_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.125694, 0.138559, 0.158902, 0.23167, 0.331705, 0.462263", \
-            "0.125974, 0.139071, 0.159251, 0.231698, 0.331622, 0.462224", \
-            "0.126058, 0.139163, 0.159358, 0.231788, 0.331684, 0.462258", \
-            "0.126218, 0.139256, 0.159388, 0.231729, 0.331676, 0.462247", \
-            "0.126125, 0.1391, 0.159482, 0.23203, 0.33188, 0.46236", \
-            "0.12837, 0.1415, 0.16186, 0.23411, 0.33359, 0.46373" \
+            "0.12944, 0.142557, 0.162855, 0.235425, 0.33516, 0.465259", \
+            "0.129675, 0.142494, 0.162751, 0.23554, 0.335232, 0.465307", \
+            "0.129759, 0.142585, 0.16286, 0.235624, 0.335275, 0.465333", \
+            "0.129647, 0.142554, 0.162872, 0.23559, 0.335279, 0.465323", \
+            "0.129943, 0.14298, 0.163252, 0.23582, 0.3354, 0.46536", \
+            "0.13147, 0.14483, 0.16523, 0.23772, 0.33697, 0.46663" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "-0.0104955, -0.0104945, -0.0104925, -0.0104873, -0.0104846, -0.0104833", \
-            "-0.011083, -0.0110821, -0.0110811, -0.0110792, -0.0110773, -0.011076", \
-            "-0.0114193, -0.0114176, -0.0114158, -0.0114148, -0.0114148, -0.0114144", \
-            "-0.0114098, -0.0114103, -0.0114115, -0.011413, -0.0114127, -0.0114123", \
-            "-0.0105401, -0.0105408, -0.0105414, -0.0105418, -0.0105416, -0.0105414", \
-            "-0.00831296, -0.00831363, -0.00831435, -0.00831537, -0.0083157, -0.00831582" \
+            "-0.0105002, -0.0104992, -0.0104972, -0.0104921, -0.0104894, -0.0104882", \
+            "-0.0110867, -0.0110856, -0.0110845, -0.0110824, -0.0110804, -0.011079", \
+            "-0.011423, -0.0114213, -0.0114197, -0.0114186, -0.0114186, -0.0114182", \
+            "-0.0114145, -0.0114148, -0.0114157, -0.0114171, -0.0114167, -0.0114163", \
+            "-0.0105445, -0.0105451, -0.0105457, -0.0105461, -0.0105458, -0.0105457", \
+            "-0.00831732, -0.00831792, -0.00831859, -0.00831957, -0.0083199, -0.00832002" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.034446, 0.0344478, 0.0344496, 0.0344525, 0.0344538, 0.0344544", \
-            "0.033843, 0.0338436, 0.0338442, 0.0338457, 0.0338463, 0.0338466", \
-            "0.034034, 0.0340356, 0.0340368, 0.0340392, 0.0340403, 0.034041", \
-            "0.0340374, 0.0340374, 0.0340377, 0.0340385, 0.034039, 0.0340393", \
-            "0.035085, 0.0350852, 0.0350851, 0.0350851, 0.0350852, 0.0350853", \
-            "0.0375762, 0.0375665, 0.0375646, 0.037568, 0.0375682, 0.0375683" \
+            "0.0344492, 0.0344502, 0.0344522, 0.0344552, 0.0344565, 0.0344572", \
+            "0.0338459, 0.0338471, 0.0338477, 0.0338492, 0.0338499, 0.0338502", \
+            "0.034038, 0.0340389, 0.0340403, 0.0340427, 0.0340439, 0.0340445", \
+            "0.0340408, 0.0340415, 0.0340416, 0.0340423, 0.0340429, 0.0340434", \
+            "0.0350875, 0.035088, 0.0350879, 0.0350879, 0.035088, 0.0350881", \
+            "0.0375785, 0.0375676, 0.0375693, 0.0375719, 0.0375722, 0.0375723" \
           );
         }
       }
@@ -523,24 +523,24 @@ library (frlevel_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.296121, 0.297452, 0.299594, 0.305956, 0.311296, 0.315107", \
-            "0.295551, 0.296878, 0.299013, 0.305375, 0.310741, 0.314569", \
-            "0.294853, 0.296172, 0.298287, 0.30457, 0.309906, 0.313741", \
-            "0.295836, 0.297148, 0.299237, 0.305332, 0.3105, 0.314299", \
-            "0.311467, 0.312695, 0.314576, 0.319678, 0.323908, 0.327291", \
-            "0.35443, 0.355202, 0.356357, 0.359198, 0.361419, 0.363455" \
+            "0.287741, 0.289261, 0.291575, 0.298063, 0.303366, 0.307121", \
+            "0.286884, 0.288397, 0.2907, 0.297181, 0.302508, 0.306273", \
+            "0.285586, 0.287077, 0.289341, 0.29571, 0.300986, 0.304748", \
+            "0.285648, 0.287113, 0.289318, 0.295419, 0.300495, 0.304214", \
+            "0.300542, 0.301884, 0.303834, 0.308847, 0.312942, 0.316232", \
+            "0.342589, 0.343441, 0.344626, 0.347312, 0.349364, 0.351282" \
           );
         }
         fall_power (energy_template_6x6) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
           values ( \
-            "0.24466, 0.24341, 0.241765, 0.237905, 0.235079, 0.233064", \
-            "0.242264, 0.24099, 0.239313, 0.235419, 0.232606, 0.230616", \
-            "0.239692, 0.238395, 0.236697, 0.232777, 0.22998, 0.228011", \
-            "0.237946, 0.236625, 0.234895, 0.230942, 0.228159, 0.22621", \
-            "0.23668, 0.235329, 0.23356, 0.229565, 0.226809, 0.224893", \
-            "0.236946, 0.23551, 0.233674, 0.229562, 0.226783, 0.224868" \
+            "0.2499, 0.24857, 0.246821, 0.242722, 0.239749, 0.237632", \
+            "0.247488, 0.246136, 0.244356, 0.240218, 0.237258, 0.235164", \
+            "0.244923, 0.243546, 0.241742, 0.237579, 0.234633, 0.232561", \
+            "0.243155, 0.241756, 0.239921, 0.235724, 0.23279, 0.230736", \
+            "0.241882, 0.24045, 0.238576, 0.234334, 0.231425, 0.229405", \
+            "0.241976, 0.240475, 0.238543, 0.2342, 0.231282, 0.229271" \
           );
         }
       }

@@ -12,7 +12,7 @@ module frl_lsup_idcvs (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (0.549, 0.551);
+        (A => Y) = (0.549, 0.559);
     endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,8 @@ MN0 A_N A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 MP0 A_N A VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 MN1 H_N A VSS VSS sg13_hv_nmos w=5.5u l=0.45u ng=2 m=1
 MN2 H A_N VSS VSS sg13_hv_nmos w=2.35u l=0.45u ng=1 m=1
-MP4 I_N A VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-MP1 H_N H I_N VDDH sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+MP4 I_N A VDDH VDDH sg13_hv_pmos w=3.0u l=0.5u ng=1 m=1
+MP1 H_N H I_N VDDH sg13_hv_pmos w=0.8u l=0.5u ng=1 m=1
 MP5 I A_N VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 MP2 H H_N I VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
 MN3 Y H_N VSS VSS sg13_hv_nmos w=2.1u l=0.6u ng=1 m=1
