@@ -106,14 +106,32 @@ the ripple at 15.5 MHz. The study's selection figure, the worst over 15.5, 165.5
 Recommendation
 --------------
 
-``frlevel compare`` judges every up-converter with figures, from any of the
-configurations, against the binding targets of the chosen topology. These are the
-cell's own binding rows, the binding rows written for ``top``, and no more mismatch,
-jitter or energy than the kit's level-up at tt and ss. The cells are ranked by the
-number of targets missed, then by jitter (the worse of tt and ss), then by energy at tt.
-The first is recommended. When every cell misses a target, the first is named as the
-nearest and the command reports the recommendation as none. The paragraph ends by
-naming the file that sets ``top`` and whether the recommended cell is that topology.
+``frlevel compare`` ranks the up-converters that the configurations bench by the study's
+rule, the one that ``frlevel select`` applies to the width sets of a cell, and recommends
+the first. Each cell is judged against the binding targets of the chosen topology. These
+are the cell's own binding rows, the binding rows written for ``top``, and no more
+mismatch, jitter or energy than the kit's level-up at tt and ss. The cells are ranked by
+the number of targets missed, then by the study's jitter of the set selected from the
+cell's sweep, and then by that set's energy at tt. Jitters within the study's tie bound
+are tied, so the lower energy decides between them. The Level-converter sizing chapter,
+section Study, defines the jitter figure (the worst over tt, ss and the three ripple
+frequencies) and the bound. The bench's own jitter, with the ripple at 15.5 MHz only, is
+reported beside the study's and does not rank.
+
+Each cell's selected set is read from its sweep table ``results/sweep/CELL.csv`` and the
+``selected:`` line of ``results/sweep/CELL.selection.txt``, and ``-sweeps`` names another
+folder. The selected set must be the committed cell, so its tpLH and tpHL at tt must be
+within 0.5 ps of the bench's. A missing table or selection file, a selection that names
+no set, a set that the table lacks or that did not run, and delays further apart stop the
+command, and nothing is written.
+
+When every cell misses a target, the first is named as the nearest and the command
+reports the recommendation as none. The paragraph gives each cell's study jitter and the
+bench's, says when the recommended cell and the next are tied and that the tie went to
+the lower energy, and ends by naming the file that sets ``top`` and whether the
+recommended cell is that topology. A table then lists the cells in rank order with the
+selected set, the study's jitter with the corner and ripple frequency that give it, the
+bench's jitter at tt and ss and the energy.
 
 Each up-converter that ranks below the recommended one is set beside it in a table with
 these figures:
@@ -123,6 +141,8 @@ these figures:
 
    * - figure
      - taken as
+   * - study jitter (ps)
+     - the study's jitter of the cell's selected set
    * - jitter at tt, jitter at ss (ps)
      - the bench's edge jitter with the history spread
    * - worst mismatch (%)
@@ -161,7 +181,8 @@ same benches at tt from -20 C to 100 C into ``build/sim/temps``,
        paper's figures as context and the kit search
      - ``build/sim/central/spec/values.csv``, ``build/sim/library/spec/values.csv``,
        ``build/sim/kit/spec/values.csv``, read with central.toml, library.toml and
-       kit.toml
+       kit.toml, and each up-converter's ``results/sweep/CELL.csv`` and
+       ``CELL.selection.txt``
    * - ``./frlevel datasheet CELL``
      - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
        Liberty summary and area
@@ -173,7 +194,8 @@ same benches at tt from -20 C to 100 C into ``build/sim/temps``,
        ``build/sim/temps_kit/spec/values.csv``, read with the three configurations
 
 ``-values`` and ``-configs`` name other files, each a list with commas between the
-files, and ``-out`` another report. Each report names
+files, ``-out`` another report, and ``-sweeps`` another folder of sweep tables for
+``frlevel compare``. Each report names
 the values files it read, the netlist of each cell's figures and the commit of the work
 tree. A figure that a report needs and the values lack stops the command, and nothing is
 written.

@@ -1,11 +1,11 @@
 Level-converter sizing
 ======================
 
-The device sizes of ``frl_lsup_dcvs``, ``frl_lsup_slc`` and ``frl_lsdn`` are
-chosen on the netlist that ``signoff extract`` writes from the layout, because a
+The device sizes of ``frl_lsup_dcvs``, ``frl_lsup_slc``, ``frl_lsdn`` and
+``frl_lsup_idcvs`` are chosen on the netlist that ``signoff extract`` writes from the layout, because a
 few femtofarads of wiring on a converter's inner nodes move its delays by tens of
 percent. The CDL figures are given beside the extracted ones for comparison only.
-The three cells have the pin order ``A Y VDDL VDDH VSS IOVSS``, Y follows A, IOVSS connects to
+The cells have the pin order ``A Y VDDL VDDH VSS IOVSS``, Y follows A, IOVSS connects to
 nothing inside and every NMOS bulk is on VSS.
 
 Unless a table says otherwise, its figures come from ``./frlevel size CELL``
@@ -485,7 +485,8 @@ The rule is ``frlevel select CELL``. A set's jitter is the worst over tt and ss 
 the three ripple frequencies of each edge's peak-to-peak plus its history spread (at ss
 the larger of 125 C and -20 C), in ps. Its worst mismatch is the largest of the history
 mismatch at tt, ss and ss at -20 C and the mismatch at VDDL 1.08 V. The gate is every
-binding ``[[spec]]`` row of ``signoff/central.toml`` that judges the cell or ``$top``, at
+binding ``[[spec]]`` row of the configuration that lists the cell (``signoff/central.toml``
+or ``signoff/library.toml``) that judges the cell or ``$top``, at
 the sweep's benches (the rows at ff are not run in the sweep), and mismatch, jitter and
 energy at tt and ss no worse than the kit's level-up. Jitter is compared twice: as the
 set's jitter figure at each corner, and as the bench's own edge jitter (15.5 MHz ripple
@@ -588,6 +589,196 @@ falls from 499/429 ps at 15.5 MHz to 114/170 ps. The kit's level-up shows the sa
 dynamic part on its falling edge (5.3 ps at 15.5 MHz, 95.0 ps at 615.5 MHz at tt).
 
 The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs`` with set
-base-84, the only one whose selected set meets every binding row; ``top`` in ``signoff/central.toml``
-names it. The sweeps are not part of CI, which benches the committed sizes only; the
+base-84, the only one of these two whose selected set meets every binding row; the
+interrupted DCVS, studied later (section frl_lsup_idcvs), ties it and loses the tie on
+energy. ``top`` in ``signoff/top.toml`` names it. The sweeps are not part of CI, which benches the committed sizes only; the
 rule's tests run in ``make check``.
+
+frl_lsup_idcvs
+--------------
+
+The interrupted DCVS is the DCVS with one thick-oxide PMOS in series with each
+cross-coupled load, between VDDH and the load. MP4, gated by A, feeds MP1 on the
+H_N side through the node I_N, and MP5, gated by A_N, feeds MP2 on the H side
+through I. While A rises and MN1 pulls H_N down against MP1, MP4's gate is at
+VDDL, so its VGS is VDDL - VDDH (-2.1 V at tt) instead of -3.3 V and the load
+that MN1 fights is weaker. Once A has settled low, MP4's gate is at VSS and the
+load pulls H_N fully to VDDH. MP4 and MP5 see VDDH across their oxide when
+their gate is low, so they are 0.5 um long. MP1 and MP2 have both source and
+drain on inner nets and take the well of the load group, which MP4, MP5 and
+MP3 tie to VDDH.
+
+.. csv-table:: frl_lsup_idcvs devices (W and L in um), set base-59 of the study
+   :header: Device, Type, W / L, First sizing, Role
+
+   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
+   MP0, sg13_lv_pmos, 3 / 0.13, 3 / 0.13, "input inverter, A to A_N"
+   MN1, sg13_hv_nmos, "5.5 / 0.45, 2 fingers", "5.5 / 0.45, 2 fingers", "pull-down of H_N, gate A"
+   MN2, sg13_hv_nmos, 2.35 / 0.45, 2.35 / 0.45, "pull-down of H, gate A_N"
+   MP4, sg13_hv_pmos, 3 / 0.5, 2 / 0.5, "series PMOS of the H_N side, gate A"
+   MP1, sg13_hv_pmos, 0.8 / 0.5, 1 / 0.5, "load of H_N, gate H"
+   MP5, sg13_hv_pmos, 0.6 / 0.5, 0.6 / 0.5, "series PMOS of the H side, gate A_N"
+   MP2, sg13_hv_pmos, 0.3 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
+   MN3, sg13_hv_nmos, 2.1 / 0.6, 2.1 / 0.6, "output NMOS, gate H_N"
+   MP3, sg13_hv_pmos, 1.1 / 0.5, 1.1 / 0.5, "output PMOS, gate H_N"
+
+The first sizing took the DCVS's set base-84 and added MP4 and MP5. Seven sets
+picked before the sweep were benched on the extracted netlist with a scratch
+script that is not committed: with MP4 at 1.3 um and MP1 at 0.65 um the mismatch
+was 21.3 % at tt, because the series stack slowed H_N's rise and so tpHL, and
+MP4 at 2 um with MP1 at 1 um balanced the edges (0.5 % at tt), which became the
+first sizing.
+The total gate area is 8.21 um2 (6.09 um2 in the DCVS). A drives 0.52 um2 of
+thin-oxide gate and 3.98 um2 of thick-oxide gate (MN1 and MP4), so its pin
+capacitance in the typical library is 31.3 fF against the DCVS's 22.9 fF. The converter is
+7.52 by 29.79 um (224.0 um2, from ``./frlevel build frl_lsup_idcvs``), two rows
+taller than the DCVS.
+
+Layout
+~~~~~~
+
+The recipe is the DCVS's with two more columns, I_N at 5.10 um and I at 5.55 um,
+between H_N and Y, and two more rows in the load group, which reads MP4, MP1,
+MP2, MP5 and MP3 from the top. MP4's drain and MP1's source meet on the I_N
+column, and MP5's drain and MP2's source on the I column, so both series nodes
+stay short.
+
+.. csv-table:: frl_lsup_idcvs wiring capacitance (fF, sum of C lines of the extracted netlist), set base-59
+   :header: Net, Wiring
+
+   A, 8.88
+   a_n, 6.29
+   h, 3.23
+   h_n, 4.74
+   i, 0.76
+   i_n, 1.49
+   Y, 8.28
+   largest coupling, "A to a_n, 1.71"
+
+Load interruption at tt
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan estimates from the square law that the interruption leaves about 0.3 of
+the load's current. ``make interrupt`` runs ``benches/idcvs_interrupt.sp``, a DC
+deck of MP4 in series with MP1 at the cell's widths, at tt: H (MP1's gate) at
+VSS, as it is while MN1 starts to pull H_N down, H_N held at VDDH/2, and MP4's
+gate at VSS and then at VDDL. A lone copy of MP4 with its drain at VDDH/2 gives
+the device's own ratio, and a 1/0.5 um thick-oxide PMOS its threshold (|VGS| at
+100 nA times W/L, with |VDS| of 1.65 V).
+
+.. csv-table:: Current of the H_N-side load path and of MP4 alone with MP4's gate at VDDL over the same with its gate at VSS, tt, H_N at 1.65 V
+   :header: Widths, "Path at VSS, VDDL (uA)", Path ratio, "MP4 at VSS, VDDL (uA)", MP4 ratio
+
+   "first sizing, MP4 2, MP1 1 um (before the sweep)", "117.2, 94.0", 0.802, "330.0, 135.0", 0.409
+   "set base-59, MP4 3, MP1 0.8 um", "110.7, 98.6", 0.891, "485.6, 198.3", 0.408
+
+The threshold is 0.633 V, so the square law gives ((3.3 - 1.2 - 0.633) / (3.3 -
+0.633))^2 = 0.303 for MP4 alone, and a fully velocity-saturated device would keep
+the first power, 0.550. MP4 alone keeps 0.41, between the two, which
+``interrupt-hand`` (``tests/interrupt.test``) holds. In the cell the interruption
+is weaker still, because MP1 in series limits the current when MP4 is fully on:
+the path keeps 0.80 of its current at the first sizing and 0.89 at the selected
+set.
+
+Results
+~~~~~~~
+
+.. csv-table:: frl_lsup_idcvs delays, set base-59 (tpLH/tpHL in ps, signed mismatch in %), commit cf33fdf
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
+
+   tt, 475/452, +5.0, 549/559, -1.8
+   ss, 887/784, +12.4, 1027/997, +2.9
+   ff, 308/295, +4.3, 354/357, -1.1
+   tt_vddl_low, 596/515, +14.7, 684/651, +4.8
+   ss_cold, 669/589, +12.8, 766/750, +2.1
+   sf_wide_cold, 628/466, +29.6, 707/598, +16.8
+   sf_wide_hot, 909/654, +32.7, 1055/843, +22.3
+
+.. csv-table:: frl_lsup_idcvs extracted charge, history, static currents (nA) and thin-oxide stress (V), set base-59, commit cf33fdf
+   :header: Condition, "Qfall, Qrise over (fC)", History (ps), "A low I(VDDL), I(VDDH)", "A high I(VDDL), I(VDDH)", lv max
+
+   tt, "72.1, 89.7", 0, "0.067, 0.001", "0.102, 0.000", 1.339
+   ss, "65.4, 92.5", 0, "0.190, 0.073", "1.130, 0.042", 1.245
+   ff, "80.9, 93.1", 0, "0.135, 0.001", "0.043, 0.000", 1.435
+   tt_vddl_low, "73.8, 102.4", 0, "0.052, 0.001", "0.091, 0.000", 1.225
+   ss_cold, "64.5, 87.2", 0, "0.007, 0.000", "0.000, 0.000", 1.251
+   sf_wide_cold, "85.0, 138.5", 0, "0.037, 0.000", "0.008, 0.000", 1.232
+   sf_wide_hot, "85.0, 149.3", 0, "0.611, 0.246", "14.754, 0.129", 1.222
+
+The rows come from ``./frlevel size frl_lsup_idcvs -history`` and its
+``-schematic`` form. Every target condition meets 5 % on the extracted netlist,
+the worst being 4.8 % at tt with VDDL at 1.08 V. The CDL reaches 5.0 % at tt and
+misses it at the other three, so the sizes hold only with the wiring. tpLH does not depend on how long A
+was held, as in the DCVS. Both wide conditions switch.
+
+Study
+~~~~~
+
+The width sets of ``cells/frl_lsup_idcvs/sweep.tcl`` span the series PMOS MP4
+(1, 1.5, 2 and 3 um) against the load MP1 (0.8, 1 and 1.3 um), the pull-down MN1
+(4.5 and 5.5 um) and the output PMOS MP3 (0.9, 1.1 and 1.4 um); MP5 and MP2 keep
+the first sizing's widths. All 72 sets and the kit's level-up were built,
+extracted and benched (``results/sweep/frl_lsup_idcvs.csv``, commit f8c0dfc,
+4956 s on six workers). Twelve sets meet every binding row of
+``signoff/library.toml`` and the comparison with the kit's level-up, and one of
+them, base-59, has a worst mismatch of at most 5 % (4.83 %, at tt with VDDL at
+1.08 V). The rule selects it (``results/sweep/frl_lsup_idcvs.selection.txt``),
+and signoff's drc passed on its layout before it was adopted.
+
+.. csv-table:: Selected sets and the kit's level-up (widths in um, extracted; jitter is the study's figure, the worse edge's ripple peak-to-peak plus history spread over the three ripple frequencies)
+   :header: Cell, Set, Widths, tt tpLH/tpHL (ps), Worst mismatch (%), "Jitter tt, ps (%)", "Jitter ss, ps (%)", "Energy tt, ss (fJ)", Area (um2)
+
+   frl_lsup_idcvs, base-59, "MP4 3, MP1 0.8, MN1 5.5, MP3 1.1", 549/559, 4.83, 65.9 (11.9), 137.1 (13.5), "441.5, 380.8", 224.02
+   frl_lsup_dcvs, base-84, "MP1 0.65, MN1 5.5, MP3 1.1", 534/538, 3.99, 63.4 (11.8), 137.1 (13.5), "424.6, 369.3", 194.24
+   sg13g2_LevelUp, kit, extracted from the kit's layout, 608/690, 18.26, 95.0 (14.6), 229.9 (16.1), "470.9, 436.6", 95.19
+
+.. csv-table:: Ripple peak-to-peak rise/fall (ps) at each frequency, and with the history spread over the mean delay (%)
+   :header: Cell, Set, Corner, 15.5 MHz, 165.5 MHz, 615.5 MHz
+
+   frl_lsup_idcvs, base-59, tt, "45.9/12.7 (8.3)", "48.7/20.1 (8.8)", "65.9/48.5 (11.9)"
+   frl_lsup_idcvs, base-59, ss, "20.2/8.3 (2.0)", "67.3/48.2 (6.6)", "137.1/99.0 (13.5)"
+   frl_lsup_dcvs, base-84, tt, "46.5/4.2 (8.7)", "48.7/14.5 (9.1)", "63.4/42.5 (11.8)"
+   frl_lsup_dcvs, base-84, ss, "28.6/24.9 (2.8)", "67.2/53.8 (6.6)", "137.1/100.5 (13.5)"
+   sg13g2_LevelUp, kit, tt, "51.4/5.3 (7.9)", "52.1/31.7 (8.0)", "54.8/95.0 (14.6)"
+   sg13g2_LevelUp, kit, ss, "166.4/118.1 (11.6)", "170.2/195.6 (13.7)", "112.8/229.9 (16.1)"
+
+.. csv-table:: Static slope of tpLH with VDDH (ps/V), VDDH held at the corner's less and plus 5 %, output threshold at half the corner's VDDH
+   :header: Cell, Set, tt (3.135 and 3.465 V), ss (2.85 and 3.15 V)
+
+   frl_lsup_idcvs, base-59, -139.8, -51.7
+   frl_lsup_dcvs, base-84, -141.6, -90.6
+   sg13g2_LevelUp, kit, +156.4, +556.9
+
+The slopes at tt come from the sweep tables; those at ss from
+``./frlevel bench CELL -corner ss -only pair_low,pair_high`` on the extracted
+netlists of commit cf33fdf (frl_lsup_dcvs and the kit's level-up at commit ebdfc01,
+with the same netlists). The static peak-to-peak over five VDDH levels, the second
+simulation of the 15.5 MHz jitter, gives 46.1/12.6 ps at tt and 17.2/6.1 ps at ss
+for base-59, against 45.9/12.7 and 20.2/8.3 ps under ripple
+(``bench-static-pair-idcvs``). At ss the delay turns with VDDH inside the ripple's
+range: tpLH is 1042.1 ps at 2.85 V, 1026.6 ps at 3.15 V and lower between them,
+so the two ends alone (15.5 ps) miss part of it.
+
+The interruption does what the plan expects of it at ss, and not at tt. Among the
+sets with MP4 at 1 um, the strongest interruption of the grid, the 15.5 MHz rising
+jitter at ss stays between 10.8 and 81.2 ps, where the sets with MP4 at 3 um reach
+421 ps; but tpLH's static slope at tt stays between -207 and -77 ps/V, because
+the weaker load leaves the output stage's speed-up with VDDH alone. The sets
+whose slope at tt crosses zero (base-51, base-63 and base-67, +4.7, +0.2 and
++1.0 ps/V) have 183 to 376 ps of jitter at ss and 15.5 MHz and a worst mismatch of
+31 to 68 %, as the DCVS's sets that null the slope at tt do. The selected set has
+the widest MP4 of the grid, whose path keeps 0.89 of the load's current, so it is
+nearly a DCVS: its study jitter of 137.076 ps is 0.012 ps above the DCVS's
+137.064 ps, a tie inside the 0.5 ps bound, and the tie goes to the DCVS's lower
+energy (424.6 against 441.5 fJ at tt). The interrupted DCVS is 15 % larger,
+takes 4 % more energy and has a worse worst mismatch (4.83 against 3.99 %). Under
+the bench's 15.5 MHz ripple it has 0.6 ps less jitter at tt and 8.4 ps less at
+ss, which the goals ``versus_idcvs_jitter_tt_ps`` and ``_ss_ps`` of
+``signoff/library.toml`` hold against the chosen topology and which
+``signoff/pending`` lists. The chosen topology stays ``frl_lsup_dcvs``.
+
+Read from the raw files of ``make plots`` by ``python3 python/plots.py ripple``, the
+selected set's edges follow VDDH as the DCVS's do: at 15.5 MHz tpLH fits VDDH at A's
+crossing with -140 ps/V (r = -0.995), and at 615.5 MHz the falling edge follows VDDH at
+Y's crossing with -145 ps/V (r = -0.977) against the DCVS's -128 ps/V, so the series
+PMOS changes neither the quasi-static slope nor the dynamic part at tt.

@@ -213,8 +213,8 @@ Committed views
 
 ``lef/``, ``lib/`` and ``verilog/`` hold the views that the library ships. They are
 generated: ``make`` writes them under ``build/`` and ``make update`` copies them. The
-three converters are the central cells of the first release, and each library holds all
-three.
+first three converters are the central cells of the first release, and each library
+holds every converter, the later ones too.
 
 .. list-table::
    :header-rows: 1
@@ -235,13 +235,17 @@ three.
      - ``lef/frl_lsdn.lef``
      - each library in ``lib/``
      - ``verilog/frl_lsdn.v``
+   * - frl_lsup_idcvs
+     - ``lef/frl_lsup_idcvs.lef``
+     - each library in ``lib/``
+     - ``verilog/frl_lsup_idcvs.v``
    * - frl_abut
      - none
      - none
      - ``verilog/frl_abut.v``, a netlist
 
-Signoff judges the committed files (``signoff/central.toml`` names each corner's library
-and each cell's model) and its rebuilt check compares them with the ones just built, with
+Signoff judges the committed files (``signoff/central.toml`` and ``signoff/library.toml``
+name each corner's library and each cell's model) and its rebuilt check compares them with the ones just built, with
 Liberty figures allowed to differ by 1 % or 0.5 ps. A change to a layout, a CDL or the
 characterisation is therefore followed by ``make update`` and a commit of the three
 folders.

@@ -5,6 +5,11 @@ namespace eval frlevel::compare {
         build/sim/kit/spec/values.csv}
     variable config_files {signoff/central.toml signoff/library.toml signoff/kit.toml}
     variable out_file results/comparison.md
+    variable sweeps_dir results/sweep
+
+    # a sweep's selected set is taken for the committed cell only if its delays at tt are
+    # this close to the bench's
+    variable delay_agree_ps 0.5
 
     # kit search
     variable libraries {sg13g2_stdcell sg13g2_io}
@@ -19,7 +24,8 @@ proc frlevel::compare {args} {
     set options [values::options compare $args [dict create \
         values [lmap file $compare::values_files {path $file}] \
         configs [lmap file $compare::config_files {path $file}] \
-        out [path $compare::out_file]]]
+        out [path $compare::out_file] sweeps [path $compare::sweeps_dir]]]
+    set sweeps [dict get $options sweeps]
     set values [dict get $options values]
     set configs [dict get $options configs]
     set out [dict get $options out]
@@ -31,7 +37,7 @@ proc frlevel::compare {args} {
     set search [compare::views $search]
     set run [compare::run $values $configs]
 
-    set document [compare::document $setup $figures $search $run]
+    set document [compare::document $setup $figures $search $run $sweeps]
     set missing [dict get $document missing]
     if {[llength $missing]} {
         puts [dict get $document text]
@@ -283,12 +289,12 @@ proc frlevel::compare::join_words {words {last and}} {
 
 # the whole document as text, the figures it lacked, the count of values over a bound
 # and the recommended up-converter
-proc frlevel::compare::document {setup figures search run} {
+proc frlevel::compare::document {setup figures search run sweeps} {
     variable missing
     set missing {}
     set targets [targets $setup $figures]
     set versus [versus $setup $figures]
-    set recommendation [recommend $setup $figures]
+    set recommendation [recommend $setup $figures $sweeps]
     set sections [list \
         "# Converter comparison" \
         [introduction $setup $figures $run] \
@@ -554,38 +560,22 @@ proc frlevel::compare::judge {setup figures cell} {
     }
     set jitter [worse_of $figures $cell jitter_total_ps {tt ss}]
     set energy [value $figures $cell energy_fj tt]
-    return [dict create cell $cell misses [lsort -unique $misses] jitter $jitter energy $energy]
+    return [dict create cell $cell misses [lsort -unique $misses] jitter $jitter energy $energy \
+        bench_tt [value $figures $cell jitter_total_ps tt] bench_ss [value $figures $cell jitter_total_ps ss]]
 }
 
-# section 4: among the up-converters that meet every binding target of the chosen
-# topology, the least jitter, ties to the lower energy
-proc frlevel::compare::recommend {setup figures} {
+# section 4: the study's rule over the up-converters that the configurations bench
+proc frlevel::compare::recommend {setup figures sweeps} {
     set top [dict get $setup top]
     set judged {}
     foreach cell [dict get $setup cells] {
         if {$cell ni [dict get $setup kit] && [dict get $setup kinds $cell] eq "up"} {
-            lappend judged [judge $setup $figures $cell]
+            set entry [judge $setup $figures $cell]
+            dict set entry study [study $sweeps $cell $figures]
+            lappend judged $entry
         }
     }
-    set order [lsort -command [list apply {{a b} {
-        foreach key {misses jitter energy} {
-            set x [dict get $a $key]
-            set y [dict get $b $key]
-            if {$key eq "misses"} {
-                set x [llength $x]
-                set y [llength $y]
-            }
-
-            # a missing value sorts last
-            if {($x eq "") != ($y eq "")} {
-                return [expr {$x eq "" ? 1 : -1}]
-            }
-            if {$x ne "" && $x != $y} {
-                return [expr {$x < $y ? -1 : 1}]
-            }
-        }
-        return 0
-    }}] $judged]
+    set order [rank $judged]
 
     set best [lindex $order 0]
     set cell [dict get $best cell]
@@ -593,10 +583,13 @@ proc frlevel::compare::recommend {setup figures} {
     set kit [reference $setup $cell]
     set worst [lindex [worst_mismatch $figures $cell] 0]
     set slowest [worse_of $figures $cell slowest_edge_ns {ss {ss temp=-20}}]
-    set figures_text "a worst mismatch of [number $worst]% over tt, ss at both temperatures and tt with\
-        VDDL low, a slowest edge of [number $slowest] ns at ss, a jitter of\
+    set bench_mhz [ripple_mhz [lindex $::frlevel::select::ripples 0]]
+    set figures_text "a study jitter of [picoseconds [dict get $best study jitter_ps]] ps (set\
+        [dict get $best study set], [study_where [dict get $best study]]), a worst mismatch of [number $worst]%\
+        over tt, ss at both temperatures and tt with VDDL low, a slowest edge of [number $slowest] ns at ss, a\
+        bench jitter of\
         [number [value $figures $cell jitter_total_ps tt]] ps at tt and\
-        [number [value $figures $cell jitter_total_ps ss]] ps at ss, against\
+        [number [value $figures $cell jitter_total_ps ss]] ps at ss with the ripple at $bench_mhz MHz, against\
         [number [value $figures $kit jitter_total_ps tt]] ps and [number [value $figures $kit jitter_total_ps ss]] ps\
         for $kit, and an energy of [number [value $figures $cell energy_fj tt]] fJ at tt against\
         [number [value $figures $kit energy_fj tt]] fJ"
@@ -608,18 +601,32 @@ proc frlevel::compare::recommend {setup figures} {
             which is recommended for the pad-ring slices until its miss is closed. It misses\
             [join_words [dict get $best misses]], and has $figures_text."
     }
+
+    # the least study jitter among the cells with as many misses as the recommended one
+    set peers [lmap entry $order {
+        expr {[llength [dict get $entry misses]] == [llength [dict get $best misses]] ? $entry : [continue]}
+    }]
+    set least $best
+    foreach entry $peers {
+        if {[dict get $entry study jitter_ps] < [dict get $least study jitter_ps]} {
+            set least $entry
+        }
+    }
+
     foreach other [lrange $order 1 end] {
         set name [dict get $other cell]
-        set jitter [number [dict get $other jitter]]
+        set jitters "[picoseconds [dict get $other study jitter_ps]] ps ([number [dict get $other jitter]] ps on\
+            the bench at $bench_mhz MHz)"
+        set tie ""
+        if {[llength [dict get $other misses]] == [llength [dict get $best misses]]} {
+            set tie [tie_text $other $best $least]
+        }
         if {[llength [dict get $other misses]]} {
-            append text " $name, with a jitter of $jitter ps, misses [join_words [dict get $other misses]]."
-        } elseif {[dict get $other jitter] != [dict get $best jitter]} {
-            append text " $name also meets them, with a larger jitter of $jitter ps."
-        } elseif {[dict get $other energy] != [dict get $best energy]} {
-            append text " $name also meets them, with the same jitter and a larger energy of\
-                [number [dict get $other energy]] fJ at tt."
+            append text " $name, with a study jitter of $jitters, misses [join_words [dict get $other misses]].$tie"
+        } elseif {$tie eq ""} {
+            append text " $name also meets them, with a larger study jitter of $jitters."
         } else {
-            append text " $name also meets them, with the same jitter and energy."
+            append text " $name also meets them, with a study jitter of $jitters.$tie"
         }
     }
     set config [dict get $setup top_config]
@@ -629,12 +636,165 @@ proc frlevel::compare::recommend {setup figures} {
         append text " The top of $config is $top, not $cell."
     }
 
-    set lines [list $text]
+    set lines [list $text "" [ranking_text $order $sweeps]]
     set others [lmap other [lrange $order 1 end] {dict get $other cell}]
     if {[llength $others]} {
-        lappend lines "" [losses $figures $cell $others]
+        set studies [dict create]
+        foreach entry $order {
+            dict set studies [dict get $entry cell] [dict get $entry study]
+        }
+        lappend lines "" [losses $figures $cell $others $studies]
     }
     return [dict create text [join $lines \n] cell [expr {$qualified ? $cell : "none"}]]
+}
+
+# fewest binding misses first; among as many misses, the least study jitter, ties inside
+# the bound going to the lower energy, then the next in the same way
+proc frlevel::compare::rank {judged} {
+    set tie $::frlevel::select::tie_ps
+    set order {}
+    foreach count [lsort -integer -unique [lmap entry $judged {llength [dict get $entry misses]}]] {
+        set pool [lmap entry $judged {expr {[llength [dict get $entry misses]] == $count ? $entry : [continue]}}]
+        while {[llength $pool]} {
+            set lowest [tcl::mathfunc::min {*}[lmap entry $pool {dict get $entry study jitter_ps}]]
+            set best -1
+            set index -1
+            foreach entry $pool {
+                incr index
+                if {[dict get $entry study jitter_ps] - $lowest > $tie} {
+                    continue
+                }
+                if {$best < 0 || [dict get $entry study energy_fj] < [dict get [lindex $pool $best] study energy_fj]} {
+                    set best $index
+                }
+            }
+            lappend order [lindex $pool $best]
+            set pool [lreplace $pool $best $best]
+        }
+    }
+    return $order
+}
+
+# an up-converter with as many misses as the recommended one, tied with it on the study's
+# jitter: what decided between them; "" when its jitter is more than the bound above
+proc frlevel::compare::tie_text {other best least} {
+    set tie $::frlevel::select::tie_ps
+    set jitter [dict get $other study jitter_ps]
+    if {$jitter - [dict get $best study jitter_ps] > $tie} {
+        return ""
+    }
+    set name [dict get $other cell]
+    set winner [dict get $best cell]
+    set energy [dict get $other study energy_fj]
+    set theirs [dict get $best study energy_fj]
+    if {$energy > $theirs} {
+        return " Its study jitter is within $tie ps of ${winner}'s, so the two are tied, and the tie goes to the\
+            lower energy at tt in the sweep, ${winner}'s [number $theirs] fJ against [number $energy] fJ."
+    }
+    if {$energy == $theirs} {
+        return " Its study jitter is within $tie ps of ${winner}'s, so the two are tied, and their energies at\
+            tt in the sweep are equal, [number $energy] fJ, so the order of the configurations decides."
+    }
+
+    # within the bound of the recommended cell but not of the least, so its energy did not count
+    return " Its study jitter is within $tie ps of ${winner}'s but more than $tie ps above the least,\
+        [picoseconds [dict get $least study jitter_ps]] ps of [dict get $least cell], so its lower energy at tt in\
+        the sweep, [number $energy] fJ, does not decide."
+}
+
+# the rule and each up-converter's place in it
+proc frlevel::compare::ranking_text {order sweeps} {
+    set ripples $::frlevel::select::ripples
+    set frequencies [join_words [lmap ripple $ripples {ripple_mhz $ripple}]]
+    set lines [list "The up-converters are ranked by the study's rule. The first key is the number of binding\
+        targets missed, and the second the study's jitter of the set that frlevel select chose from the cell's\
+        sweep in [values::shown $sweeps]. That jitter is each edge's ripple peak-to-peak plus its history\
+        spread, the worst over tt and ss and over the ripple at $frequencies MHz. Jitters within\
+        $::frlevel::select::tie_ps ps are tied, and a tie goes to the lower energy at tt in the sweep. The\
+        bench's jitter, with the ripple at [ripple_mhz [lindex $ripples 0]] MHz only, is shown beside the\
+        study's and does not rank." \
+        "" \
+        "| rank | cell | binding targets missed | selected set | study jitter (ps) | worst at |\
+            bench jitter tt / ss (ps) | energy at tt, sweep (fJ) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set index 0
+    foreach entry $order {
+        incr index
+        set study [dict get $entry study]
+        lappend lines "| $index | [dict get $entry cell] | [llength [dict get $entry misses]] | [dict get $study set] |\
+            [picoseconds [dict get $study jitter_ps]] | [study_where $study] |\
+            [number [dict get $entry bench_tt]] / [number [dict get $entry bench_ss]] |\
+            [number [dict get $study energy_fj]] |"
+    }
+    return [join $lines \n]
+}
+
+# the study's figures of an up-converter: those of the set that frlevel select chose from
+# its sweep, which must be the committed cell, so its delays at tt must be the bench's
+proc frlevel::compare::study {sweeps cell figures} {
+    variable delay_agree_ps
+    set file [file join $sweeps $cell.csv]
+    set selection [file join $sweeps $cell.selection.txt]
+    foreach needed [list $file $selection] {
+        if {![file exists $needed]} {
+            fail [values::shown $needed] "is missing, so $cell cannot be ranked by the study's jitter"
+        }
+    }
+
+    set lines [regexp -all -inline -line {^selected:.*$} [read_file $selection]]
+    if {[llength $lines] != 1} {
+        fail [values::shown $selection] "has [llength $lines] lines 'selected: SET', not one"
+    }
+    if {![regexp {^selected: ([^,\s]+)} [lindex $lines 0] -> name] || $name eq "none"} {
+        fail [values::shown $selection] "names no selected set: '[lindex $lines 0]'"
+    }
+    if {$name eq "kit"} {
+        fail [values::shown $selection] "selects the kit's level-up, not a set of $cell"
+    }
+
+    set table [select::table $file]
+    set rows [lmap row [dict get $table rows] {expr {[dict get $row set] eq $name ? $row : [continue]}}]
+    if {[llength $rows] != 1} {
+        fail [values::shown $file] "has [llength $rows] rows of set $name, which [file tail $selection] selects, not one"
+    }
+    set row [lindex $rows 0]
+    if {[dict get $row status] ne "ok"} {
+        fail [values::shown $file] "set $name, which [file tail $selection] selects, did not run\
+            (status [dict get $row status])"
+    }
+    if {[catch {select::derived $row} derived]} {
+        fail [values::shown $file] $derived
+    }
+
+    # the committed cell's delays
+    foreach {column figure} {tt_tplh_ps tplh_ps tt_tphl_ps tphl_ps} {
+        if {[catch {select::value $row $column} swept]} {
+            fail [values::shown $file] $swept
+        }
+        set benched [value $figures $cell $figure tt]
+        if {$benched ne "" && abs($swept - $benched) > $delay_agree_ps} {
+            fail [values::shown $file] "set $name has $column $swept and the bench $cell.$figure $benched at tt,\
+                more than $delay_agree_ps ps apart, so the sweep did not bench the committed cell"
+        }
+    }
+
+    set corner [expr {[dict get $derived jitter_ss_ps] > [dict get $derived jitter_tt_ps] ? "ss" : "tt"}]
+    return [dict merge $derived [dict create set $name corner $corner \
+        ripple [dict get $derived jitter_${corner}_ripple]]]
+}
+
+# a ripple run of the sweep's columns as its frequency in MHz: (n + ratio) / period
+proc frlevel::compare::ripple_mhz {ripple} {
+    set harmonic [expr {[regexp {_n([0-9]+)$} $ripple -> n] ? $n : 0}]
+    return [format %.1f [expr {($harmonic + $::frlevel::bench::ripple_ratio) / $::frlevel::bench::period / 1e6}]]
+}
+
+proc frlevel::compare::study_where {study} {
+    return "[dict get $study corner], [ripple_mhz [dict get $study ripple]] MHz"
+}
+
+proc frlevel::compare::picoseconds {value} {
+    return [format %.3f $value]
 }
 
 # the largest mismatch over tt, ss at both temperatures and tt with VDDL low, and where it
@@ -657,16 +817,18 @@ proc frlevel::compare::worst_mismatch {figures cell} {
 
 # each up-converter that ranks below the recommended one, beside it on the figures of the
 # rule and the area
-proc frlevel::compare::losses {figures best others} {
+proc frlevel::compare::losses {figures best others studies} {
     set lines [list "Each up-converter that ranks below $best is set beside it in the table below. The\
         difference is the cell's value less ${best}'s, so a positive difference is a loss on every figure, and\
-        the worse column names the cell that loses it. The worst mismatch is the largest of tt, ss at both\
+        the worse column names the cell that loses it. The study jitter is that of the cell's selected set, and\
+        the jitter at tt and at ss is the bench's. The worst mismatch is the largest of tt, ss at both\
         temperatures and tt with VDDL low, with the condition that gives it." \
         "" \
         "| cell | figure | cell's value | ${best}'s value | difference | worse |" \
         "|---|---|---|---|---|---|"]
     foreach cell $others {
         foreach {label figure where} {
+            "study jitter (ps)" study {}
             "jitter at tt (ps)" jitter_total_ps tt
             "jitter at ss (ps)" jitter_total_ps ss
             "worst mismatch (%)" {} {}
@@ -675,7 +837,9 @@ proc frlevel::compare::losses {figures best others} {
         } {
             set pair {}
             foreach name [list $cell $best] {
-                if {$figure eq ""} {
+                if {$figure eq "study"} {
+                    lappend pair [dict get $studies $name jitter_ps] ""
+                } elseif {$figure eq ""} {
                     lappend pair {*}[worst_mismatch $figures $name]
                 } else {
                     lappend pair [value $figures $name $figure $where] ""
@@ -692,8 +856,12 @@ proc frlevel::compare::losses {figures best others} {
                 }
                 set worse [expr {$ours > $theirs ? $cell : $ours < $theirs ? $best : "neither"}]
             }
-            lappend lines "| $cell | $label | [placed $ours $our_place] | [placed $theirs $their_place] |\
-                $difference | $worse |"
+            if {$figure eq "study"} {
+                set shown [list [picoseconds $ours] [picoseconds $theirs]]
+            } else {
+                set shown [list [placed $ours $our_place] [placed $theirs $their_place]]
+            }
+            lappend lines "| $cell | $label | [join $shown { | }] | $difference | $worse |"
         }
     }
     return [join $lines \n]

@@ -79,7 +79,8 @@ proc frlevel::select::value {row column} {
 }
 
 # worst mismatch over the four conditions, each edge's history spread at a corner (ss
-# takes the larger of its two temperatures), and the jitter figure of each corner
+# takes the larger of its two temperatures), and the jitter figure of each corner with the
+# ripple run that gives it
 proc frlevel::select::derived {row} {
     variable ripples
     variable corners
@@ -95,10 +96,14 @@ proc frlevel::select::derived {row} {
             set history($edge) [tcl::mathfunc::max {*}[lmap bench $benches {value $row ${bench}_history_${edge}_ps}]]
         }
         set worst_here 0.0
+        dict set figures jitter_${corner}_ripple [lindex $ripples 0]
         foreach ripple $ripples {
             set rise [expr {[value $row ${corner}_${ripple}_rise_ps] + $history(lh)}]
             set fall [expr {[value $row ${corner}_${ripple}_fall_ps] + $history(hl)}]
-            set worst_here [expr {max($worst_here, $rise, $fall)}]
+            if {max($rise, $fall) > $worst_here} {
+                set worst_here [expr {max($rise, $fall)}]
+                dict set figures jitter_${corner}_ripple $ripple
+            }
         }
         dict set figures jitter_${corner}_ps $worst_here
         set jitter [expr {max($jitter, $worst_here)}]

@@ -148,11 +148,17 @@ proc frlevel::values::netlists {figures cell} {
 }
 
 # -values, -configs and -out of a command, each file from the working folder
+# -values and -configs take files, -out a file, and -sweeps a folder where the command's
+# defaults name one
 proc frlevel::values::options {command arguments defaults} {
     set options $defaults
+    set known {-values -configs -out}
+    if {[dict exists $defaults sweeps]} {
+        lappend known -sweeps
+    }
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
-        if {$word ni {-values -configs -out}} {
+        if {$word ni $known} {
             fail $word "is no option of frlevel $command"
         }
         if {$index + 1 >= [llength $arguments]} {
@@ -160,8 +166,11 @@ proc frlevel::values::options {command arguments defaults} {
         }
         set value [lindex $arguments [incr index]]
         set key [string range $word 1 end]
-        if {$key eq "out"} {
-            dict set options out [file normalize $value]
+        if {$key in {out sweeps}} {
+            if {$value eq ""} {
+                fail $word "takes a value"
+            }
+            dict set options $key [file normalize $value]
         } else {
             set files [lmap file [split $value ,] {expr {$file eq "" ? [continue] : [file normalize $file]}}]
             if {![llength $files]} {

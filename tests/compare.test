@@ -1,10 +1,12 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+package require csv
 
 set compare_dir [file join $::cases compare]
 set compare_configs [list [file join $compare_dir central.toml] [file join $compare_dir kit.toml]]
 set compare_kit [file join $compare_dir pdk ihp-sg13g2]
+set compare_sweeps [file join $compare_dir sweep]
 
 # a values file of the cases with some lines changed: each edit is row, condition and
 # value, and an empty value drops the line
@@ -44,8 +46,12 @@ proc targets_text {args} {
 }
 
 proc recommended {args} {
+    return [recommended_from $::compare_sweeps {*}$args]
+}
+
+proc recommended_from {sweeps args} {
     lassign [compared {*}$args] setup figures
-    return [frlevel::compare::recommend $setup $figures]
+    return [frlevel::compare::recommend $setup $figures $sweeps]
 }
 
 # central.toml and library.toml in the given order, then kit.toml, each values file with
@@ -60,9 +66,67 @@ proc with_library {order {central {}} {library {}}} {
     return [list $setup [frlevel::compare::figures $configs $values]]
 }
 
-proc recommended_with {order {central {}} {library {}}} {
+proc recommended_with {order {central {}} {library {}} {sweeps ""}} {
     lassign [with_library $order $central $library] setup figures
-    return [frlevel::compare::recommend $setup $figures]
+    if {$sweeps eq ""} {
+        set sweeps $::compare_sweeps
+    }
+    return [frlevel::compare::recommend $setup $figures $sweeps]
+}
+
+# a copy of the case sweeps with some values changed: each edit is cell, set, column and
+# value
+proc sweeps_with {args} {
+    set folder [file join [scratch] sweep]
+    file copy $::compare_sweeps $folder
+    foreach {cell name column value} $args {
+        set file [file join $folder $cell.csv]
+        set lines [split [string trimright [frlevel::read_file $file] \n] \n]
+        set index [lsearch -exact [csv::split [lindex $lines 1]] $column]
+        if {$index < 0} {
+            error "$file has no column $column"
+        }
+        set found 0
+        set lines [lmap line $lines {
+            set fields [csv::split $line]
+            if {[string index $line 0] eq "#" || [lindex $fields 0] ne $name} {
+                set line
+            } else {
+                incr found
+                csv::join [lreplace $fields $index $index $value]
+            }
+        }]
+        if {!$found} {
+            error "$file has no set $name"
+        }
+        frlevel::write_file $file [join $lines \n]\n
+    }
+    return $folder
+}
+
+# the edit that gives a cell's selected set the study jitter given; the column is the one
+# that sets the jitter of that set in the cases
+proc study_jitter {cell value} {
+    return [list {*}[dict get {
+        frl_up_a {frl_up_a base-02 ss_jitter_n24_rise_ps}
+        frl_up_b {frl_up_b base-01 tt_jitter_n6_rise_ps}
+        frl_up_c {frl_up_c keeper-04 ss_jitter_rise_ps}
+    } $cell] $value]
+}
+
+proc study_energy {cell value} {
+    return [list $cell [dict get {frl_up_a base-02 frl_up_b base-01 frl_up_c keeper-04} $cell] tt_energy_fj $value]
+}
+
+# the cells of the ranking table, in rank order
+proc ranked {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\| ([0-9]+) \| (\w+) \|} $line -> rank cell]} {
+            lappend found $cell
+        }
+    }
+    return $found
 }
 
 # the cells of the rows of a table whose first cells are those given
@@ -138,25 +202,25 @@ test compare-bound-met {a target that every cell meets is named as met} -body {
 
 # recommendation
 
-test compare-recommend-least {of two qualifying up-converters the lesser jitter wins} -body {
+test compare-recommend-least {of two qualifying up-converters the lesser study jitter wins} -body {
     set answer [recommended]
-    list [dict get $answer cell] [string match {*frl_up_b also meets them, with a larger jitter of 80 ps.*} [dict get $answer text]] \
+    list [dict get $answer cell] [string match {*frl_up_b also meets them, with a larger study jitter of 150.000 ps (80 ps on the bench at 15.5 MHz).*} [dict get $answer text]] \
         [string match "*frl_up_a is the top of tests/cases/compare/top.toml.\n*" [dict get $answer text]]
 } -result {frl_up_a 1 1}
 
 test compare-recommend-other-order {with the jitters the other way the other cell wins} -body {
-    set answer [recommended b_jitter_ps tt 30 b_jitter_ps ss 25]
+    set answer [recommended_from [sweeps_with {*}[study_jitter frl_up_b 110]] b_jitter_ps tt 30 b_jitter_ps ss 25]
     list [dict get $answer cell] [string match "*The top of tests/cases/compare/top.toml is frl_up_a, not frl_up_b.\n*" [dict get $answer text]]
 } -result {frl_up_b 1}
 
 test compare-recommend-mismatch {less jitter does not win when the mismatch target is missed} -body {
-    set answer [recommended b_jitter_ps tt 30 b_jitter_ps ss 25 b_mismatch_tt tt 5.01]
-    list [dict get $answer cell] [string match {*frl_up_b, with a jitter of 30 ps, misses mismatch_pct at tt (5.01 %, at most 5 %).*} [dict get $answer text]]
+    set answer [recommended_from [sweeps_with {*}[study_jitter frl_up_b 110]] b_jitter_ps tt 30 b_jitter_ps ss 25 b_mismatch_tt tt 5.01]
+    list [dict get $answer cell] [string match {*frl_up_b, with a study jitter of 110.000 ps (30 ps on the bench at 15.5 MHz), misses mismatch_pct at tt (5.01 %, at most 5 %).*} [dict get $answer text]]
 } -result {frl_up_a 1}
 
 test compare-recommend-kit {an up-converter worse than the kit's level-up in energy does not qualify} -body {
     set answer [recommended a_energy ss 421]
-    list [dict get $answer cell] [string match {*frl_up_a, with a jitter of 50 ps, misses energy_fj at ss (421 against sg13g2_LevelUp's 420).*} [dict get $answer text]]
+    list [dict get $answer cell] [string match {*frl_up_a, with a study jitter of 120.000 ps (50 ps on the bench at 15.5 MHz), misses energy_fj at ss (421 against sg13g2_LevelUp's 420).*} [dict get $answer text]]
 } -result {frl_up_b 1}
 
 test compare-recommend-none {with no qualifying up-converter the nearest is named} -body {
@@ -193,10 +257,11 @@ test compare-library-clash {a row that another configuration repeats with anothe
 } -match glob -result {1 {*library_clash.toml: row kitup_energy is also in tests/cases/compare/central.toml with another figure} 1 {*central.toml: row kitup_energy is also in tests/cases/compare/library_clash.toml with another figure}}
 
 test compare-library-wins {the second configuration's up-converter with the least jitter wins, whichever configuration comes first} -body {
+    set sweeps [sweeps_with {*}[study_jitter frl_up_c 110]]
     lmap order {{central library} {library central}} {
-        set answer [recommended_with $order {} {c_jitter_ps tt 45 c_jitter_ps ss 35}]
+        set answer [recommended_with $order {} {c_jitter_ps tt 45 c_jitter_ps ss 35} $sweeps]
         list [dict get $answer cell] \
-            [string match "*frl_up_a also meets them, with a larger jitter of 50 ps.*The top of tests/cases/compare/top.toml is frl_up_a, not frl_up_c.\n*" [dict get $answer text]]
+            [string match "*frl_up_a also meets them, with a larger study jitter of 120.000 ps (50 ps on the bench at 15.5 MHz).*The top of tests/cases/compare/top.toml is frl_up_a, not frl_up_c.\n*" [dict get $answer text]]
     }
 } -result {{frl_up_c 1} {frl_up_c 1}}
 
@@ -204,18 +269,20 @@ test compare-library-loses {the second configuration's up-converter with more ji
     lmap order {{central library} {library central}} {
         set answer [recommended_with $order]
         list [dict get $answer cell] \
-            [string match {*frl_up_c also meets them, with a larger jitter of 70 ps.*frl_up_b also meets them, with a larger jitter of 80 ps.*} [dict get $answer text]] \
+            [string match {*frl_up_c also meets them, with a larger study jitter of 130.000 ps (70 ps on the bench at 15.5 MHz).*frl_up_b also meets them, with a larger study jitter of 150.000 ps (80 ps on the bench at 15.5 MHz).*} [dict get $answer text]] \
             [llength [rows_of [dict get $answer text] frl_up_c]] [llength [rows_of [dict get $answer text] frl_up_b]]
     }
-} -result {{frl_up_a 1 5 5} {frl_up_a 1 5 5}}
+} -result {{frl_up_a 1 6 6} {frl_up_a 1 6 6}}
 
 test compare-library-tie {with equal jitter the lower energy wins, either way} -body {
-    set first [recommended_with {central library} {} {c_jitter_ps tt 50 c_jitter_ps ss 40}]
-    set second [recommended_with {library central} {} {c_jitter_ps tt 50 c_jitter_ps ss 40 c_energy tt 390}]
+    set first [recommended_with {central library} {} {c_jitter_ps tt 50 c_jitter_ps ss 40} \
+        [sweeps_with {*}[study_jitter frl_up_c 120]]]
+    set second [recommended_with {library central} {} {c_jitter_ps tt 50 c_jitter_ps ss 40 c_energy tt 390} \
+        [sweeps_with {*}[study_jitter frl_up_c 120] {*}[study_energy frl_up_c 390]]]
     list [dict get $first cell] \
-        [string match {*frl_up_c also meets them, with the same jitter and a larger energy of 420 fJ at tt.*} [dict get $first text]] \
+        [string match {*frl_up_c also meets them, with a study jitter of 120.000 ps (50 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_up_a's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_up_a's 400 fJ against 420 fJ.*} [dict get $first text]] \
         [dict get $second cell] \
-        [string match {*frl_up_a also meets them, with the same jitter and a larger energy of 400 fJ at tt.*} [dict get $second text]]
+        [string match {*frl_up_a also meets them, with a study jitter of 120.000 ps (50 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_up_c's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_up_c's 390 fJ against 400 fJ.*} [dict get $second text]]
 } -result {frl_up_a 1 frl_up_c 1}
 
 test compare-library-missing-file {a second values file that is not there fails} -body {
@@ -224,25 +291,135 @@ test compare-library-missing-file {a second values file that is not there fails}
         [file join $compare_dir library_absent.csv] [file join $compare_dir kit.csv]]
 } -returnCodes error -match glob -result {*library_absent.csv: cannot be read}
 
+# the study's rule
+
+test compare-study-lower-wins {a lower study jitter wins although its bench jitter is higher, either way round and whichever configuration comes first} -body {
+    set sweeps [sweeps_with {*}[study_jitter frl_up_c 110]]
+    set second_lower [lmap order {{central library} {library central}} {
+        dict get [recommended_with $order {} {} $sweeps] cell
+    }]
+    set first_lower [lmap order {{central library} {library central}} {
+        dict get [recommended_with $order {a_jitter_ps tt 75 a_jitter_ps ss 60}] cell
+    }]
+    list $second_lower $first_lower
+} -result {{frl_up_c frl_up_c} {frl_up_a frl_up_a}}
+
+test compare-study-tie {study jitters 0.4 ps apart tie and the lower energy wins, either way round and whichever configuration comes first} -body {
+    set higher [sweeps_with {*}[study_jitter frl_up_c 120.4] {*}[study_energy frl_up_c 390]]
+    set lower [sweeps_with {*}[study_jitter frl_up_c 119.6] {*}[study_energy frl_up_c 410]]
+    lmap order {{central library} {library central}} {
+        set first [recommended_with $order {} {} $higher]
+        set second [recommended_with $order {} {} $lower]
+        list [dict get $first cell] \
+            [string match {*frl_up_a also meets them, with a study jitter of 120.000 ps (50 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_up_c's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_up_c's 390 fJ against 400 fJ.*} [dict get $first text]] \
+            [dict get $second cell] \
+            [string match {*frl_up_c also meets them, with a study jitter of 119.600 ps (70 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_up_a's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_up_a's 400 fJ against 410 fJ.*} [dict get $second text]]
+    }
+} -result {{frl_up_c 1 frl_up_a 1} {frl_up_c 1 frl_up_a 1}}
+
+test compare-study-no-tie {study jitters 0.6 ps apart do not tie, so the lower jitter wins against a lower energy, either way round and whichever configuration comes first} -body {
+    set higher [sweeps_with {*}[study_jitter frl_up_c 120.6] {*}[study_energy frl_up_c 390]]
+    set lower [sweeps_with {*}[study_jitter frl_up_c 119.4] {*}[study_energy frl_up_c 410]]
+    lmap order {{central library} {library central}} {
+        set first [recommended_with $order {} {} $higher]
+        set second [recommended_with $order {} {} $lower]
+        list [dict get $first cell] \
+            [string match {*frl_up_c also meets them, with a larger study jitter of 120.600 ps (70 ps on the bench at 15.5 MHz).*} [dict get $first text]] \
+            [dict get $second cell] \
+            [string match {*frl_up_a also meets them, with a larger study jitter of 120.000 ps (50 ps on the bench at 15.5 MHz).*} [dict get $second text]] \
+            [string match "*so the two are tied*" [dict get $first text]$[dict get $second text]]
+    }
+} -result {{frl_up_a 1 frl_up_c 1 0} {frl_up_a 1 frl_up_c 1 0}}
+
+test compare-study-tie-chain {a cell within the bound of the winner but more than the bound above the least jitter ranks below both, whatever its energy} -body {
+    set sweeps [sweeps_with {*}[study_jitter frl_up_a 120.4] {*}[study_jitter frl_up_b 120] \
+        {*}[study_jitter frl_up_c 120.8] {*}[study_energy frl_up_c 350]]
+    set text [dict get [recommended_with {central library} {} {} $sweeps] text]
+    list [ranked $text] \
+        [string match {*frl_up_b also meets them, with a study jitter of 120.000 ps (80 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_up_a's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_up_a's 400 fJ against 450 fJ.*} $text] \
+        [string match {*frl_up_c also meets them, with a study jitter of 120.800 ps (70 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_up_a's but more than 0.5 ps above the least, 120.000 ps of frl_up_b, so its lower energy at tt in the sweep, 350 fJ, does not decide.*} $text]
+} -result {{frl_up_a frl_up_b frl_up_c} 1 1}
+
+test compare-study-table {the ranking gives each up-converter's selected set, study jitter and where it lies, beside the bench's jitter} -body {
+    set text [dict get [recommended_with {central library}] text]
+    list [rows_of $text 1] [rows_of $text 2] [rows_of $text 3] \
+        [string match {*frl_up_a is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 120.000 ps (set base-02, ss, 615.5 MHz),*} $text] \
+        [string match {*over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied,*} $text]
+} -result {{{frl_up_a 0 base-02 120.000 {ss, 615.5 MHz} {50 / 40} 400}} {{frl_up_c 0 keeper-04 130.000 {ss, 15.5 MHz} {70 / 55} 420}} {{frl_up_b 0 base-01 150.000 {tt, 165.5 MHz} {80 / 60} 450}} 1 1}
+
+test compare-study-no-table {an up-converter without a sweep table fails, naming the file} -body {
+    set sweeps [sweeps_with]
+    file delete [file join $sweeps frl_up_b.csv]
+    recommended_from $sweeps
+} -returnCodes error -match glob -result {*/frl_up_b.csv: is missing, so frl_up_b cannot be ranked by the study's jitter}
+
+test compare-study-no-selection {an up-converter without a selection fails, naming the file} -body {
+    set sweeps [sweeps_with]
+    file delete [file join $sweeps frl_up_c.selection.txt]
+    recommended_with {central library} {} {} $sweeps
+} -returnCodes error -match glob -result {*/frl_up_c.selection.txt: is missing, so frl_up_c cannot be ranked by the study's jitter}
+
+test compare-study-unknown-set {a selection naming a set that the table lacks fails} -body {
+    set sweeps [sweeps_with]
+    rewrite [file join $sweeps frl_up_a.selection.txt] "selected: base-02," "selected: base-09,"
+    recommended_from $sweeps
+} -returnCodes error -match glob -result {*/frl_up_a.csv: has 0 rows of set base-09, which frl_up_a.selection.txt selects, not one}
+
+test compare-study-selected-none {a selection that names no set fails, and so does one without a selected line or with two} -body {
+    set none [sweeps_with]
+    rewrite [file join $none frl_up_a.selection.txt] "selected: base-02, if signoff drc passes on it" "selected: none"
+    set without [sweeps_with]
+    rewrite [file join $without frl_up_b.selection.txt] "selected: base-01, if signoff drc passes on it\n" ""
+    set twice [sweeps_with]
+    rewrite [file join $twice frl_up_b.selection.txt] "selected: base-01," "selected: base-02,\nselected: base-01,"
+    lmap sweeps [list $none $without $twice] {
+        list [catch {recommended_from $sweeps} answer] [lindex [split $answer /] end]
+    }
+} -result {{1 {frl_up_a.selection.txt: names no selected set: 'selected: none'}} {1 {frl_up_b.selection.txt: has 0 lines 'selected: SET', not one}} {1 {frl_up_b.selection.txt: has 2 lines 'selected: SET', not one}}}
+
+test compare-study-failed-set {a selected set that did not run fails} -body {
+    set sweeps [sweeps_with]
+    rewrite [file join $sweeps frl_up_a.selection.txt] "selected: base-02," "selected: base-03,"
+    recommended_from $sweeps
+} -returnCodes error -match glob -result {*/frl_up_a.csv: set base-03, which frl_up_a.selection.txt selects, did not run (status failed)}
+
+test compare-study-delay {a selected set whose tpLH or tpHL at tt lies 0.6 ps from the bench's fails, either way, and one 0.4 ps away passes} -body {
+    lmap {column value} {tt_tplh_ps 500.6 tt_tplh_ps 499.4 tt_tphl_ps 490.6 tt_tplh_ps 500.4 tt_tplh_ps 499.6 tt_tphl_ps 489.6} {
+        set failed [catch {recommended_from [sweeps_with frl_up_a base-02 $column $value]} answer]
+        expr {$failed ? [lindex [split $answer /] end] : [dict get $answer cell]}
+    }
+} -result [list \
+    "frl_up_a.csv: set base-02 has tt_tplh_ps 500.6 and the bench frl_up_a.tplh_ps 500 at tt, more than 0.5 ps apart, so the sweep did not bench the committed cell" \
+    "frl_up_a.csv: set base-02 has tt_tplh_ps 499.4 and the bench frl_up_a.tplh_ps 500 at tt, more than 0.5 ps apart, so the sweep did not bench the committed cell" \
+    "frl_up_a.csv: set base-02 has tt_tphl_ps 490.6 and the bench frl_up_a.tphl_ps 490 at tt, more than 0.5 ps apart, so the sweep did not bench the committed cell" \
+    frl_up_a frl_up_a frl_up_a]
+
+test compare-study-garbled {a selected set with a figure that is no number fails, naming the table} -body {
+    recommended_from [sweeps_with frl_up_a base-02 ss_jitter_n6_rise_ps 5O]
+} -returnCodes error -match glob -result {*/frl_up_a.csv: set base-02: ss_jitter_n6_rise_ps is '5O', not a number}
+
 # what a losing up-converter loses by
 
 test compare-loses-by {a losing up-converter is set beside the recommended one, better on some figures and worse on others} -body {
     set text [dict get [recommended b_energy tt 380] text]
-    set swapped [dict get [recommended b_energy tt 380 b_jitter_ps tt 30 b_jitter_ps ss 25] text]
+    set swapped [dict get [recommended_from [sweeps_with {*}[study_jitter frl_up_b 110]] \
+        b_energy tt 380 b_jitter_ps tt 30 b_jitter_ps ss 25] text]
     list [string match "*\n| cell | figure | cell's value | frl_up_a's value | difference | worse |\n*" $text] \
         [rows_of $text frl_up_b] [rows_of $swapped frl_up_a]
 } -result [list 1 \
-    [list {{jitter at tt (ps)} 80 50 +30 frl_up_b} {{jitter at ss (ps)} 60 40 +20 frl_up_b} \
+    [list {{study jitter (ps)} 150.000 120.000 +30 frl_up_b} \
+        {{jitter at tt (ps)} 80 50 +30 frl_up_b} {{jitter at ss (ps)} 60 40 +20 frl_up_b} \
         {{worst mismatch (%)} {3 (tt, VDDL low)} {2.5 (tt, VDDL low)} +0.5 frl_up_b} \
         {{energy at tt (fJ)} 380 400 -20 frl_up_a} {{area (um2)} 200 190 +10 frl_up_b}] \
-    [list {{jitter at tt (ps)} 50 30 +20 frl_up_a} {{jitter at ss (ps)} 40 25 +15 frl_up_a} \
+    [list {{study jitter (ps)} 120.000 110.000 +10 frl_up_a} \
+        {{jitter at tt (ps)} 50 30 +20 frl_up_a} {{jitter at ss (ps)} 40 25 +15 frl_up_a} \
         {{worst mismatch (%)} {2.5 (tt, VDDL low)} {3 (tt, VDDL low)} -0.5 frl_up_b} \
         {{energy at tt (fJ)} 400 380 +20 frl_up_a} {{area (um2)} 190 200 -10 frl_up_b}]]
 
 test compare-loses-by-missing {a losing up-converter without a figure of the table leaves it missing and is noted} -body {
     lassign [compared b_area tt ""] setup figures
     set frlevel::compare::missing {}
-    set text [dict get [frlevel::compare::recommend $setup $figures] text]
+    set text [dict get [frlevel::compare::recommend $setup $figures $compare_sweeps] text]
     list [lindex [rows_of $text frl_up_b {area (um2)}] 0] [lsort -unique $frlevel::compare::missing]
 } -result {{missing 190 missing missing} {{frl_up_b.converter_area_um2 at tt}}}
 
@@ -288,7 +465,7 @@ test compare-command {the document is written from the values, the same text eac
     set pdk [kit_copy]
     set out [file join [scratch] comparison.md]
     set arguments [list compare -values [join [list [file join $compare_dir central.csv] [file join $compare_dir kit.csv]] ,] \
-        -configs [join $compare_configs ,] -out $out]
+        -configs [join $compare_configs ,] -out $out -sweeps $compare_sweeps]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root {*}$arguments] code output
         set first [expr {[file exists $out] ? [frlevel::read_file $out] : ""}]
@@ -306,7 +483,7 @@ test compare-missing-figure {a missing figure shows as missing and fails, and no
     set values [values_with b_tplh tt ""]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root compare -values $values,[file join $compare_dir kit.csv] \
-            -configs [join $compare_configs ,] -out $out] code output
+            -configs [join $compare_configs ,] -sweeps $compare_sweeps -out $out] code output
     }
     list $code [string match {*| frl_up_b | tt | missing | 690 | missing |*} $output] \
         [string match "*not written: the comparison needs frl_up_b.tplh_ps at tt\n*" $output] [file exists $out]
@@ -318,15 +495,18 @@ test compare-library-not-given {with the second configuration read and its value
     set configs [lmap name {central library kit} {file join $compare_dir $name.toml}]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root compare -values [file join $compare_dir central.csv],[file join $compare_dir kit.csv] \
-            -configs [join $configs ,] -out $out] code output
+            -configs [join $configs ,] -out $out -sweeps $compare_sweeps] code output
     }
     list $code [string match "*not written: the comparison needs *frl_up_c.tplh_ps at tt*" $output] [file exists $out]
 } -result {1 1 0}
 
 # a workspace whose signoff folder holds the case configurations under the project's
-# names, with the second configuration's values only when asked for
+# names, with the second configuration's values only when asked for, and the case sweeps
+# in results/sweep
 proc default_workspace {library} {
     set folder [workspace]
+    file mkdir [file join $folder results]
+    file copy $::compare_sweeps [file join $folder results sweep]
     file mkdir [file join $folder signoff]
     file copy [file join $::root signoff frlevel.limits.toml] [file join $folder signoff]
     file copy [file join $::compare_dir top.toml] [file join $folder signoff]
@@ -357,8 +537,23 @@ test compare-defaults {by default the three configurations and their values are 
         [string match "*from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and\
             build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and\
             signoff/kit.toml.*" $text] \
-        [string match "*frl_up_a is the top of signoff/top.toml.*" $text]
-} -match glob -result {1 0 1 0 {*comparison.md: 6 cells, 8 values over a bound, recommended frl_up_a} 1 1}
+        [string match "*frl_up_a is the top of signoff/top.toml.*" $text] \
+        [string match "*chose from the cell's sweep in results/sweep.*" $text]
+} -match glob -result {1 0 1 0 {*comparison.md: 6 cells, 8 values over a bound, recommended frl_up_a} 1 1 1}
+
+test compare-sweeps-option {-sweeps without a folder fails, and a folder without the tables fails naming the first one missing, with nothing written} -body {
+    set pdk [kit_copy]
+    set out [file join [scratch] comparison.md]
+    set arguments [list compare -values [join [list [file join $compare_dir central.csv] [file join $compare_dir kit.csv]] ,] \
+        -configs [join $compare_configs ,] -out $out]
+    with_pdk_root $pdk {
+        lassign [run_frlevel $::root {*}$arguments -sweeps] bare bare_output
+        lassign [run_frlevel $::root {*}$arguments -sweeps [scratch]] empty empty_output
+    }
+    list $bare [string match "*-sweeps: takes a value*" $bare_output] $empty \
+        [string match "*/frl_up_a.csv: is missing, so frl_up_a cannot be ranked by the study's jitter*" $empty_output] \
+        [file exists $out]
+} -result {1 1 1 1 0}
 
 test compare-garbled {a values file with a value that is no number fails} -body {
     set values [values_with a_tplh tt 5O0]

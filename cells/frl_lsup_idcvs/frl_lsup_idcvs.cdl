@@ -1,4 +1,4 @@
-* frl_lsup_idcvs: interrupted dcvs level shifter from VDDL to VDDH, Y follows A
+* frl_lsup_idcvs: dcvs level shifter with interrupted loads from VDDL to VDDH, Y follows A
 * thin-oxide devices are only the input inverter on VDDL; the pull-downs, whose drains see VDDH,
 * are thick-oxide devices driven at VDDL, and MP4 and MP5, whose gates swing to VDDL under a
 * source on VDDH, are thick-oxide devices at 0.5 um

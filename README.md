@@ -62,7 +62,7 @@ binding, is `top` in `signoff/top.toml`, which both configurations include.
 | kit converter | `./frlevel kit CELL` (`sg13g2_LevelUp`, `sg13g2_LevelDown`) | `build/kit/CELL.spice`, flat with the bench's ports, `build/area/CELL.area` |
 | sweep | `./frlevel sweep CELL` | `results/sweep/CELL.csv`, one row a width set of `cells/CELL/sweep.tcl` |
 | selection | `./frlevel select CELL` | the study's choice from the sweep table, `results/sweep/CELL.selection.txt` |
-| comparison | `./frlevel compare` | `results/comparison.md` from signoff's `spec/values.csv` |
+| comparison | `./frlevel compare` | `results/comparison.md` from signoff's `spec/values.csv` and the sweep tables |
 | datasheet | `./frlevel datasheet CELL` | `datasheet/CELL.md` from the same values and the committed Liberty |
 | temperature | `./frlevel temps` | `results/temperature.md` from the benches of `make temps` |
 
@@ -110,7 +110,9 @@ of `signoff/library.toml` through `signoff sim`, as `signoff run` would, and the
 extract. `./frlevel compare` reads the `spec/values.csv`
 that those runs leave: a table of every converter beside the kit's `sg13g2_LevelUp` and
 `sg13g2_LevelDown` at tt, ss and tt with VDDL at 1.08 V, the cells that miss each target,
-the comparison with the kit, the recommendation, the paper's 130 nm figures as context,
+the comparison with the kit, the recommendation, which ranks the up-converters by the
+study's rule on the selected set of each one's sweep table (`results/sweep/`, `-sweeps`
+names another folder), the paper's 130 nm figures as context,
 and a search of the kit's standard-cell and IO netlists for level shifters.
 `./frlevel datasheet CELL` and `./frlevel temps` read the same files. `-values` and
 `-configs` name others. The manual's chapter Comparison with the kit gives the method.
@@ -165,7 +167,9 @@ Each fault is rebuilt with `./frlevel build` alone and must fail the check named
 | guard_ring_contact_removed | no contact on frl_lsup_slc's VDDH n+ ring, its well's only tap | lvs |
 
 The unit tests (`make test`, tcltest) cover the template reader against the kit's LEF,
-the corner settings against signoff's limits file, the build's handling of bad input,
+the corner settings against signoff's limits file, the configuration reader's includes
+(the chosen topology set in `signoff/top.toml` alone, a missing, garbled or self-including
+file and a key set twice), the build's handling of bad input,
 the sizing bench's arithmetic, the wiring sums against a netlist whose sums were worked
 by hand, the characterisation's arithmetic and readers, the Liberty and Verilog writers
 on made-up characterisation (read by OpenSTA, Yosys and Icarus Verilog), the delay
@@ -174,7 +178,10 @@ hand figures, with its second simulation run on the extracted DCVS, and the benc
 arithmetic on made-up runs, its options and failures, and its one-point checks on the
 extracted DCVS (the load's energy against C VDDH squared, the static current against a
 settled transient, the energy against a toggle run, the FO4 delay against a ring of kit
-inverters), and the static pair against the ripple jitter of the extracted DCVS. The
+inverters), and the static levels against the ripple jitter of the extracted DCVS at tt
+and of the extracted interrupted DCVS at tt and ss. Every cell of each committed library
+is held to exactly one sign-off configuration, and the interrupted DCVS's DC deck is run
+against its CDL's widths and against the square and linear laws of its threshold. The
 sweep's tests cover its grids, the committed set, two sets of one cell built and benched
 at once with their own checksums, and a set whose build fails; the selection rule's
 tests cover each of its steps with sets on either side of every limit. The pytest files

@@ -15,7 +15,7 @@ frl_lsup_dcvs is an up-converter slice of the pad ring. Its schematic describes 
 
 ## Measured
 
-The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. VDDL and VDDH are tt 1.20 and 3.30 V, ss 1.08 and 3.00 V, ff 1.32 and 3.60 V. "Not run" marks a figure that the bench does not measure at that corner, and "not recorded" one that it measures but no row of the signoff configuration keeps.
+The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. VDDL and VDDH are tt 1.20 and 3.30 V, ss 1.08 and 3.00 V, ff 1.32 and 3.60 V. "Not run" marks a figure that the bench does not measure at that corner, and "not recorded" one that it measures but no row of the signoff configurations keeps.
 
 | figure | unit | tt, 25 C | ss, 125 C | ff, -40 C | ss, -20 C |
 |---|---|---|---|---|---|
@@ -50,4 +50,4 @@ The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding 
 
 ## Run
 
-The measured figures are signoff's values in build/sim/central/spec/values.csv, kept by the rows of signoff/central.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit 047c53c, without changes.
+The measured figures are signoff's values in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit 9418444, with changes that are not committed.

@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml and signoff/kit.toml. It was written at commit 047c53c with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit 9418444 with changes in the work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -17,6 +17,9 @@ Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The diff
 | frl_lsdn | tt | 853 | 824 | 29.03 | 3.462 | 0 | 0 | 0.5094 | 0 | 48.04 | 149.1 | extracted layout |
 | frl_lsdn | ss | 1314 | 1322 | -8.865 | 0.673 | 0 | 0 | 3.519 | 0 | 38.53 | 149.1 | extracted layout |
 | frl_lsdn | tt, VDDL low | 1042 | 1073 | -31.55 | 2.984 | not run | not run | not run | not run | not run | 149.1 | extracted layout |
+| frl_lsup_idcvs | tt | 548.9 | 558.9 | -9.985 | 1.803 | 45.95 | 8.276 | 0.1023 | 0.0008391 | 441.5 | 224 | extracted layout |
+| frl_lsup_idcvs | ss | 1027 | 996.9 | 29.83 | 2.948 | 20.19 | 1.991 | 1.13 | 0.0727 | 380.8 | 224 | extracted layout |
+| frl_lsup_idcvs | tt, VDDL low | 683.6 | 651.3 | 32.24 | 4.83 | not run | not run | not run | not run | not run | 224 | extracted layout |
 | sg13g2_LevelUp | tt | 607.9 | 690.5 | -82.59 | 12.72 | 51.41 | 7.912 | 0.1584 | 0.000706 | 470.9 | 95.19 | extracted layout |
 | sg13g2_LevelUp | ss | 1472 | 1388 | 84.32 | 5.896 | 166.4 | 11.62 | 1.761 | 0.09136 | 436.6 | 95.19 | extracted layout |
 | sg13g2_LevelUp | tt, VDDL low | 1063 | 930 | 132.8 | 13.33 | not run | not run | not run | not run | not run | 95.19 | extracted layout |
@@ -54,6 +57,7 @@ Every row of the configurations with a bound is a target of the converter it nam
 | jitter_total_pct | at most 5 % | frl_lsup_slc | ss | 36.12 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_idcvs | tt | 8.276 | idcvs_jitter (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelDown | tt | 36.3 | kitdown_vddl_low_change (stretch) |
@@ -62,7 +66,7 @@ Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, sta
 
 ### Against the kit
 
-Each up-converter is compared with the kit's level-up, and each down-converter with its level-down, as the goals of central.toml compute it. Mismatch at ss is the worse of 125 C and -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the others, and delay and area are stretch targets for every cell.
+Each up-converter is compared with the kit's level-up, and each down-converter with its level-down, as the goals of the configurations compute it. Mismatch at ss is the worse of 125 C and -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the others, and delay and area are stretch targets for every cell.
 
 | cell | kit cell | figure | condition | cell's value | kit's value | worse | kind |
 |---|---|---|---|---|---|---|---|
@@ -93,10 +97,34 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 | frl_lsdn | sg13g2_LevelDown | tplh_ps | tt | 853 | 79.43 | frl_lsdn | stretch |
 | frl_lsdn | sg13g2_LevelDown | tphl_ps | tt | 824 | 419.2 | frl_lsdn | stretch |
 | frl_lsdn | sg13g2_LevelDown | converter_area_um2 | tt | 149.1 | 221.4 | sg13g2_LevelDown | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | mismatch_pct | tt | 1.803 | 12.72 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | mismatch_pct | ss | 2.948 | 18.26 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | jitter_total_ps | tt | 45.95 | 51.41 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | jitter_total_ps | ss | 20.19 | 166.4 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | energy_fj | tt | 441.5 | 470.9 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | energy_fj | ss | 380.8 | 436.6 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | tplh_ps | tt | 548.9 | 607.9 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | tphl_ps | tt | 558.9 | 690.5 | sg13g2_LevelUp | stretch |
+| frl_lsup_idcvs | sg13g2_LevelUp | converter_area_um2 | tt | 224 | 95.19 | frl_lsup_idcvs | stretch |
 
 ## Recommendation
 
-frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a jitter of 46.54 ps at tt and 28.61 ps at ss, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_slc, with a jitter of 1233 ps, misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dcvs is the top of central.toml.
+frl_lsup_idcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a worst mismatch of 4.83% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.027 ns at ss, a jitter of 45.95 ps at tt and 20.19 ps at ss, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 441.5 fJ at tt against 470.9 fJ. frl_lsup_dcvs also meets them, with a larger jitter of 46.54 ps. frl_lsup_slc, with a jitter of 1233 ps, misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). The top of signoff/top.toml is frl_lsup_dcvs, not frl_lsup_idcvs.
+
+Each up-converter that ranks below frl_lsup_idcvs is set beside it in the table below. The difference is the cell's value less frl_lsup_idcvs's, so a positive difference is a loss on every figure, and the worse column names the cell that loses it. The worst mismatch is the largest of tt, ss at both temperatures and tt with VDDL low, with the condition that gives it.
+
+| cell | figure | cell's value | frl_lsup_idcvs's value | difference | worse |
+|---|---|---|---|---|---|
+| frl_lsup_dcvs | jitter at tt (ps) | 46.54 | 45.95 | +0.59 | frl_lsup_dcvs |
+| frl_lsup_dcvs | jitter at ss (ps) | 28.61 | 20.19 | +8.42 | frl_lsup_dcvs |
+| frl_lsup_dcvs | worst mismatch (%) | 3.987 (ss at -20 C) | 4.83 (tt, VDDL low) | -0.843 | frl_lsup_idcvs |
+| frl_lsup_dcvs | energy at tt (fJ) | 424.6 | 441.5 | -16.87 | frl_lsup_idcvs |
+| frl_lsup_dcvs | area (um2) | 194.2 | 224 | -29.78 | frl_lsup_idcvs |
+| frl_lsup_slc | jitter at tt (ps) | 758.1 | 45.95 | +712.2 | frl_lsup_slc |
+| frl_lsup_slc | jitter at ss (ps) | 1233 | 20.19 | +1213 | frl_lsup_slc |
+| frl_lsup_slc | worst mismatch (%) | 6.713 (ss) | 4.83 (tt, VDDL low) | +1.883 | frl_lsup_slc |
+| frl_lsup_slc | energy at tt (fJ) | 535.7 | 441.5 | +94.19 | frl_lsup_slc |
+| frl_lsup_slc | area (um2) | 231.8 | 224 | +7.75 | frl_lsup_slc |
 
 ## Published figures
 
@@ -117,6 +145,7 @@ The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDD
 | frl_lsup_dcvs | 6.805 | 6.861 | 25.74 |
 | frl_lsup_slc | 23.46 | 25.09 | 11.4 |
 | frl_lsdn | 10.88 | 10.51 | 30.23 |
+| frl_lsup_idcvs | 6.998 | 7.126 | 24.54 |
 | sg13g2_LevelUp | 7.751 | 8.804 | 74.84 |
 | sg13g2_LevelDown | 1.013 | 5.345 | 36.3 |
 
