@@ -204,8 +204,8 @@ Results
 -------
 
 The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
-commit 047c53c (6 min 48 s on eight cores), which gave the same figures as the first run
-on the sources of commit 83d1f81. ss is 125 C unless -20 C is stated. The converters were
+commit a86954d (8 min 37 s on eight cores), which gave the same figures for the first
+three converters and the kit's cells as the run on a clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
 measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
 signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
 
@@ -233,6 +233,13 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
      - 535.7 / 454.6
      - 0.10 / 1.13
      - 231.8
+   * - frl_lsup_idcvs
+     - 548.9 / 558.9
+     - 4.83 (tt, VDDL low)
+     - 45.9 / 20.2
+     - 441.5 / 380.8
+     - 0.10 / 1.13
+     - 224.0
    * - sg13g2_LevelUp
      - 607.9 / 690.5
      - 18.26 (ss, -20 C)
@@ -259,16 +266,24 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
 of the chosen topology and beats the kit's level-up on mismatch (0.82 % against 12.7 % at
 tt), on jitter (46.5 against 51.4 ps at tt, 28.6 against 166.4 ps at ss) and on energy
 (424.6 against 470.9 fJ at tt), and is faster on both edges. It takes twice the kit
-cell's area, because its rings and wells keep a slice's spacings. ``frl_lsup_slc`` meets
+cell's area, because its rings and wells keep a slice's spacings. ``frl_lsup_idcvs``
+meets every binding target too and ties the DCVS on the study's jitter (137.076 against
+137.064 ps, both at ss with the 615.5 MHz ripple); the tie goes to the DCVS's lower
+energy (424.6 against 441.5 fJ at tt). The interrupted DCVS has less jitter under the
+bench's 15.5 MHz ripple (45.9 against 46.5 ps at tt, 20.2 against 28.6 ps at ss), which
+the chosen topology's goals in ``signoff/library.toml`` hold against it and
+``signoff/pending`` lists, and it is 15 % larger. ``frl_lsup_slc`` meets
 no mismatch target and has sixteen times the jitter of the DCVS at tt, because the high
 level of its inner nodes follows VDDH only through subthreshold current. The kit's
 level-down is fast on the rising edge and slow on the falling one, since its thick-oxide
 input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches its edges
 within 3.5 % at the cost of a slower rising edge.
 
-Over temperature at tt (``results/temperature.md``, from ``make temps`` on the sources of
-commit 897d3c7), the DCVS keeps its edges within 1.6 % of each other from -20 C to
-100 C, and its jitter grows from 43.6 to 52.0 ps, while the kit's level-up stays between
+Over temperature at tt (``results/temperature.md``, from ``make temps`` on a clean clone
+of commit a86954d, the same figures for the first three converters and the kit's cells
+as the run on the sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of
+each other from -20 C to 100 C, and its jitter grows from 43.6 to 52.0 ps; the
+interrupted DCVS keeps them within 2.0 %, and its jitter grows from 43.2 to 51.5 ps, while the kit's level-up stays between
 12.6 and 16.2 % of mismatch and its jitter grows from 43.6 to 60.3 ps. At -20 C the two
 jitters are equal within 0.1 ps. The split-control cell's mismatch grows from 4.4 % at
 -20 C to 10.3 % at 100 C. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C

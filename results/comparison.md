@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit 9418444 with changes in the work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit a86954d with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -109,22 +109,32 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 
 ## Recommendation
 
-frl_lsup_idcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a worst mismatch of 4.83% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.027 ns at ss, a jitter of 45.95 ps at tt and 20.19 ps at ss, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 441.5 fJ at tt against 470.9 fJ. frl_lsup_dcvs also meets them, with a larger jitter of 46.54 ps. frl_lsup_slc, with a jitter of 1233 ps, misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). The top of signoff/top.toml is frl_lsup_dcvs, not frl_lsup_idcvs.
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dcvs is the top of signoff/top.toml.
 
-Each up-converter that ranks below frl_lsup_idcvs is set beside it in the table below. The difference is the cell's value less frl_lsup_idcvs's, so a positive difference is a loss on every figure, and the worse column names the cell that loses it. The worst mismatch is the largest of tt, ss at both temperatures and tt with VDDL low, with the condition that gives it.
+The up-converters are ranked by the study's rule. The first key is the number of binding targets missed, and the second the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
 
-| cell | figure | cell's value | frl_lsup_idcvs's value | difference | worse |
+| rank | cell | binding targets missed | selected set | study jitter (ps) | worst at | bench jitter tt / ss (ps) | energy at tt, sweep (fJ) |
+|---|---|---|---|---|---|---|---|
+| 1 | frl_lsup_dcvs | 0 | base-84 | 137.064 | ss, 615.5 MHz | 46.54 / 28.61 | 424.6 |
+| 2 | frl_lsup_idcvs | 0 | base-59 | 137.076 | ss, 615.5 MHz | 45.95 / 20.19 | 441.5 |
+| 3 | frl_lsup_slc | 9 | base-18 | 1755.365 | ss, 15.5 MHz | 758.1 / 1233 | 535.7 |
+
+Each up-converter that ranks below frl_lsup_dcvs is set beside it in the table below. The difference is the cell's value less frl_lsup_dcvs's, so a positive difference is a loss on every figure, and the worse column names the cell that loses it. The study jitter is that of the cell's selected set, and the jitter at tt and at ss is the bench's. The worst mismatch is the largest of tt, ss at both temperatures and tt with VDDL low, with the condition that gives it.
+
+| cell | figure | cell's value | frl_lsup_dcvs's value | difference | worse |
 |---|---|---|---|---|---|
-| frl_lsup_dcvs | jitter at tt (ps) | 46.54 | 45.95 | +0.59 | frl_lsup_dcvs |
-| frl_lsup_dcvs | jitter at ss (ps) | 28.61 | 20.19 | +8.42 | frl_lsup_dcvs |
-| frl_lsup_dcvs | worst mismatch (%) | 3.987 (ss at -20 C) | 4.83 (tt, VDDL low) | -0.843 | frl_lsup_idcvs |
-| frl_lsup_dcvs | energy at tt (fJ) | 424.6 | 441.5 | -16.87 | frl_lsup_idcvs |
-| frl_lsup_dcvs | area (um2) | 194.2 | 224 | -29.78 | frl_lsup_idcvs |
-| frl_lsup_slc | jitter at tt (ps) | 758.1 | 45.95 | +712.2 | frl_lsup_slc |
-| frl_lsup_slc | jitter at ss (ps) | 1233 | 20.19 | +1213 | frl_lsup_slc |
-| frl_lsup_slc | worst mismatch (%) | 6.713 (ss) | 4.83 (tt, VDDL low) | +1.883 | frl_lsup_slc |
-| frl_lsup_slc | energy at tt (fJ) | 535.7 | 441.5 | +94.19 | frl_lsup_slc |
-| frl_lsup_slc | area (um2) | 231.8 | 224 | +7.75 | frl_lsup_slc |
+| frl_lsup_idcvs | study jitter (ps) | 137.076 | 137.064 | +0.012 | frl_lsup_idcvs |
+| frl_lsup_idcvs | jitter at tt (ps) | 45.95 | 46.54 | -0.59 | frl_lsup_dcvs |
+| frl_lsup_idcvs | jitter at ss (ps) | 20.19 | 28.61 | -8.42 | frl_lsup_dcvs |
+| frl_lsup_idcvs | worst mismatch (%) | 4.83 (tt, VDDL low) | 3.987 (ss at -20 C) | +0.843 | frl_lsup_idcvs |
+| frl_lsup_idcvs | energy at tt (fJ) | 441.5 | 424.6 | +16.87 | frl_lsup_idcvs |
+| frl_lsup_idcvs | area (um2) | 224 | 194.2 | +29.78 | frl_lsup_idcvs |
+| frl_lsup_slc | study jitter (ps) | 1755.365 | 137.064 | +1618 | frl_lsup_slc |
+| frl_lsup_slc | jitter at tt (ps) | 758.1 | 46.54 | +711.6 | frl_lsup_slc |
+| frl_lsup_slc | jitter at ss (ps) | 1233 | 28.61 | +1205 | frl_lsup_slc |
+| frl_lsup_slc | worst mismatch (%) | 6.713 (ss) | 3.987 (ss at -20 C) | +2.726 | frl_lsup_slc |
+| frl_lsup_slc | energy at tt (fJ) | 535.7 | 424.6 | +111.1 | frl_lsup_slc |
+| frl_lsup_slc | area (um2) | 231.8 | 194.2 | +37.53 | frl_lsup_slc |
 
 ## Published figures
 

@@ -30,6 +30,20 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 | 100 | 625.446 | 635.54 | 1.601 | 52.035 | 8.234 | 429.148 | 2.78755 | 0.0790749 |
 | spread | 479.588 (-20 C) to 625.446 (100 C) | 479.997 (-20 C) to 635.54 (100 C) | 0.085 (-20 C) to 1.601 (100 C) | 43.633 (-20 C) to 52.035 (100 C) | 8.234 (100 C) to 9.073 (-20 C) | 420.7869 (-20 C) to 429.148 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 5.24828e-05 (-20 C) to 0.0790749 (100 C) |
 
+## frl_lsup_idcvs
+
+| temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
+|---|---|---|---|---|---|---|---|---|
+| -20 | 492.658 | 500.957 | 1.671 | 43.229 | 8.681 | 437.1662 | 0.0359858 | 5.24867e-05 |
+| 0 | 517.34 | 526.434 | 1.743 | 44.408 | 8.489 | 439.1935 | 0.0443669 | 0.000157583 |
+| 20 | 542.546 | 552.413 | 1.802 | 45.621 | 8.314 | 441.0409 | 0.0791777 | 0.000597523 |
+| 25 | 548.879 | 558.864 | 1.803 | 45.946 | 8.276 | 441.4661 | 0.102335 | 0.000839106 |
+| 40 | 568.013 | 578.498 | 1.829 | 46.944 | 8.17 | 442.6696 | 0.213986 | 0.0022832 |
+| 60 | 593.587 | 604.758 | 1.864 | 48.371 | 8.054 | 444.1527 | 0.535182 | 0.00810759 |
+| 80 | 619.095 | 631.071 | 1.916 | 49.857 | 7.958 | 445.523 | 1.25435 | 0.0263855 |
+| 100 | 644.274 | 657.148 | 1.978 | 51.5 | 7.896 | 446.7955 | 2.78755 | 0.0790749 |
+| spread | 492.658 (-20 C) to 644.274 (100 C) | 500.957 (-20 C) to 657.148 (100 C) | 1.671 (-20 C) to 1.978 (100 C) | 43.229 (-20 C) to 51.5 (100 C) | 7.896 (100 C) to 8.681 (-20 C) | 437.1662 (-20 C) to 446.7955 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 5.24867e-05 (-20 C) to 0.0790749 (100 C) |
+
 ## frl_lsup_slc
 
 | temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
@@ -74,4 +88,4 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 ## Run
 
-The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_slc and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit e214525, without changes.
+The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_idcvs and frl_lsup_slc and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit a86954d, without changes.
