@@ -651,25 +651,12 @@ proc frlevel::compare::recommend {setup figures sweeps} {
 # fewest binding misses first; among as many misses, the least study jitter, ties inside
 # the bound going to the lower energy, then the next in the same way
 proc frlevel::compare::rank {judged} {
-    set tie $::frlevel::select::tie_ps
     set order {}
     foreach count [lsort -integer -unique [lmap entry $judged {llength [dict get $entry misses]}]] {
         set pool [lmap entry $judged {expr {[llength [dict get $entry misses]] == $count ? $entry : [continue]}}]
-        while {[llength $pool]} {
-            set lowest [tcl::mathfunc::min {*}[lmap entry $pool {dict get $entry study jitter_ps}]]
-            set best -1
-            set index -1
-            foreach entry $pool {
-                incr index
-                if {[dict get $entry study jitter_ps] - $lowest > $tie} {
-                    continue
-                }
-                if {$best < 0 || [dict get $entry study energy_fj] < [dict get [lindex $pool $best] study energy_fj]} {
-                    set best $index
-                }
-            }
-            lappend order [lindex $pool $best]
-            set pool [lreplace $pool $best $best]
+        set pairs [lmap entry $pool {list [dict get $entry study jitter_ps] [dict get $entry study energy_fj]}]
+        foreach index [select::order $pairs] {
+            lappend order [lindex $pool $index]
         }
     }
     return $order

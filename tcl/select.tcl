@@ -272,22 +272,35 @@ proc frlevel::select::rank {table gates} {
     set limit [expr {$met ? $mismatch_target : $least + $mismatch_margin}]
     set pool [lmap entry $gated {expr {[dict get $entry worst_mismatch_pct] <= $limit ? $entry : [continue]}}]
 
+    set order [lmap index [order [lmap entry $pool {list [dict get $entry jitter_ps] [dict get $entry energy_fj]}]] {
+        dict get [lindex $pool $index] set
+    }]
+    return [dict create tier $tier order $order sets $sets failed $failed met $met limit $limit]
+}
+
+# the rule's order of a list of {jitter energy} pairs, as their indices: the least jitter,
+# jitters within the bound of the least going to the lower energy, then the next alike;
+# equal energies keep the list's order
+proc frlevel::select::order {pairs} {
+    variable tie_ps
+    set left [lsearch -all $pairs *]
     set order {}
-    while {[llength $pool]} {
-        set lowest [tcl::mathfunc::min {*}[lmap entry $pool {dict get $entry jitter_ps}]]
+    while {[llength $left]} {
+        set lowest [tcl::mathfunc::min {*}[lmap index $left {lindex $pairs $index 0}]]
         set best ""
-        foreach entry $pool {
-            if {[dict get $entry jitter_ps] - $lowest > $tie_ps} {
+        foreach index $left {
+            lassign [lindex $pairs $index] jitter energy
+            if {$jitter - $lowest > $tie_ps} {
                 continue
             }
-            if {$best eq "" || [dict get $entry energy_fj] < [dict get $best energy_fj]} {
-                set best $entry
+            if {$best eq "" || $energy < [lindex $pairs $best 1]} {
+                set best $index
             }
         }
-        lappend order [dict get $best set]
-        set pool [lmap entry $pool {expr {[dict get $entry set] eq [dict get $best set] ? [continue] : $entry}}]
+        lappend order $best
+        set left [lsearch -all -inline -not -exact $left $best]
     }
-    return [dict create tier $tier order $order sets $sets failed $failed met $met limit $limit]
+    return $order
 }
 
 proc frlevel::select {cell args} {

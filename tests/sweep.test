@@ -39,7 +39,7 @@ test sweep-unknown-device {a grid on a device the CDL does not have fails} -body
 test sweep-script-config {a set is extracted through the configuration that lists its cell} -body {
     set entry [dict create name base-01 variant base widths {}]
     lmap cell {frl_lsup_dcvs frl_lsup_idcvs} {
-        regexp -line {signoff extract (\S+) } [frlevel::sweep::script $cell $entry /tmp/unused {tt} ""] -> config
+        regexp -line {signoff extract (\S+) } [frlevel::sweep::script $cell $entry [scratch] {tt} ""] -> config
         set config
     }
 } -result {signoff/central.toml signoff/library.toml}

@@ -86,13 +86,16 @@ test values-13 {a repeated row whose values disagree fails} -body {
 } -returnCodes error -match glob -result {*repeat.csv: line 3: frl_a.tplh_ps at tt is 500.5 in row a_tplh and 500.25 in row a_tplh of *values.csv}
 
 test values-options-sweeps {-sweeps is an option only where the command's defaults name a folder} -body {
-    set defaults [dict create values {} configs {} out /tmp/unused.md]
-    list [dict get [frlevel::values::options compare {-sweeps /tmp/tables} [dict merge $defaults {sweeps /tmp/results}]] sweeps] \
-        [catch {frlevel::values::options datasheet {-sweeps /tmp/tables} $defaults} message] $message
-} -result {/tmp/tables 1 {-sweeps: is no option of frlevel datasheet}}
+    set tables [file join [scratch] tables]
+    set defaults [dict create values {} configs {} out [file join [scratch] unused.md]]
+    list [expr {[dict get [frlevel::values::options compare [list -sweeps $tables] \
+        [dict merge $defaults [list sweeps [scratch]]]] sweeps] eq $tables}] \
+        [catch {frlevel::values::options datasheet [list -sweeps $tables] $defaults} message] $message
+} -result {1 1 {-sweeps: is no option of frlevel datasheet}}
 
 test values-options-sweeps-empty {-sweeps with an empty folder name fails} -body {
-    frlevel::values::options compare {-sweeps {}} [dict create values {} configs {} out /tmp/unused.md sweeps /tmp/results]
+    frlevel::values::options compare {-sweeps {}} [dict create values {} configs {} out [file join [scratch] unused.md] \
+        sweeps [scratch]]
 } -returnCodes error -result {-sweeps: takes a value}
 
 cleanupTests
