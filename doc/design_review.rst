@@ -346,8 +346,10 @@ covers it.
        ``idcvs_versus_kit_*``, which name only rows of that file. ``corners-top-once``
        (top is set in ``signoff/top.toml`` alone and both configurations read it),
        ``corners-include`` and its failing cases. The Makefile's ``check`` target runs
-       ``signoff run signoff/library.toml`` after the central run, which exits 0 with
-       its one 'tool:' row open: CI_RUN_23.
+       ``signoff run signoff/library.toml`` after the central run: in ``.ci/run`` on a
+       clean clone of commit ad140f9 the central run ended SIGNOFF OPEN with its
+       'tool:' rows open and exit 0, and the library run followed and ended SIGNOFF
+       OPEN with the rows that ``signoff/pending`` lists.
    * - 24
      - The guard slice's bench cannot fail: its extraction holds rails only, so a band
        without contacts or off the pads' heights passes drc, lvs, lef and original.

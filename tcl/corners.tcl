@@ -72,11 +72,25 @@ proc frlevel::corners::statement {kind name args} {
 # reads them, and a key that two files set differently stops the reader
 proc frlevel::corners::read_toml {file} {
     package require json
+    variable read_files
     if {![file readable $file]} {
         fail $file "cannot be read"
     }
+
+    # each read starts python, so a file read before is taken again while the text of
+    # every file that it was read from is the same
+    set key [file normalize $file]
+    if {[info exists read_files($key)]} {
+        lassign $read_files($key) stamps data
+        if {[stamps [dict keys $stamps]] eq $stamps} {
+            return $data
+        }
+    }
+
     set script {import json, os, sys, tomllib
+read = []
 def load(path, seen):
+    read.append(path)
     if path in seen:
         raise ValueError(f"{path} includes itself")
     try:
@@ -103,7 +117,8 @@ def merge(into, other, name):
         elif into[key] != value:
             raise ValueError(f"{key} is set here and in the included {name}")
 try:
-    print(json.dumps(load(sys.argv[1], [])))
+    data = load(sys.argv[1], [])
+    print(json.dumps({"data": data, "files": read}))
 except ValueError as error:
     print(error)
     sys.exit(1)}
@@ -111,7 +126,24 @@ except ValueError as error:
         regsub {\n?child process exited abnormally$} $text {} text
         fail $file "cannot be read as TOML: [lindex [split [string trim $text] \n] end]"
     }
-    return [json::json2dict $text]
+    set answer [json::json2dict $text]
+    set data [dict get $answer data]
+    set read_files($key) [list [stamps [lmap path [dict get $answer files] {file normalize $path}]] $data]
+    return $data
+}
+
+# each file with its text, or "missing"; a modification time is too coarse for a file
+# rewritten within the second
+proc frlevel::corners::stamps {files} {
+    set stamps [dict create]
+    foreach path $files {
+        if {[file readable $path]} {
+            dict set stamps $path [list text [read_file $path]]
+        } else {
+            dict set stamps $path missing
+        }
+    }
+    return $stamps
 }
 
 # differences between corners.tcl and the corners of signoff's limits file

@@ -83,3 +83,16 @@ test corners-top-once {the chosen topology is set in signoff/top.toml alone, and
     set own [dict get [frlevel::corners::read_toml [file join $root signoff top.toml]] vars top]
     list $own $tops
 } -result {frl_lsup_dcvs {0 frl_lsup_dcvs 0 frl_lsup_dcvs}}
+
+test corners-read-again {a file read again after its include changed gives the new values} -body {
+    set folder [scratch]
+    set top [file join $folder top.toml]
+    set config [file join $folder config.toml]
+    frlevel::write_file $top "\[vars\]\ntop = \"frl_up_a\"\n"
+    frlevel::write_file $config "include = \"[file join $folder top.toml]\"\n"
+    set first [dict get [frlevel::corners::read_toml $config] vars top]
+    frlevel::write_file $top "\[vars\]\ntop = \"frl_up_b\"\n"
+    set second [dict get [frlevel::corners::read_toml $config] vars top]
+    file delete $top
+    list $first $second [catch {frlevel::corners::read_toml $config}]
+} -result {frl_up_a frl_up_b 1}
