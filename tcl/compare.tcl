@@ -147,33 +147,11 @@ proc frlevel::compare::setup {configs} {
 # the file whose own [vars] sets top, as the page names it: the configuration itself or a
 # file that it includes, however deep
 proc frlevel::compare::top_file {config} {
-    set script {import os, sys, tomllib
-def find(path, seen):
-    if path in seen:
-        return None
-    with open(path, "rb") as f:
-        data = tomllib.load(f)
-    if "top" in data.get("vars", {}):
-        return path
-    names = data.get("include", [])
-    for name in [names] if isinstance(names, str) else names:
-        found = find(os.path.join(sys.argv[2], name), seen + [path])
-        if found:
-            return found
-    return None
-try:
-    print(find(sys.argv[1], []) or "")
-except (OSError, ValueError) as error:
-    print(error)
-    sys.exit(1)}
-    if {[catch {exec python3 -c $script $config [path] 2>@1} found]} {
-        regsub {\n?child process exited abnormally$} $found {} found
-        fail $config "cannot tell which file sets top: [lindex [split [string trim $found] \n] end]"
-    }
+    set found [corners::origin $config top]
     if {$found eq ""} {
         fail $config "has a top, but neither it nor a file that it includes sets one"
     }
-    return [values::shown [file normalize $found]]
+    return [values::shown $found]
 }
 
 # the figures of the values files; a condition at its corner's own temperature is the

@@ -89,6 +89,7 @@ proc frlevel::corners::read_toml {file} {
 
     set script {import json, os, sys, tomllib
 read = []
+origins = {}
 def load(path, seen):
     read.append(path)
     if path in seen:
@@ -100,6 +101,8 @@ def load(path, seen):
         raise ValueError(f"{path} cannot be read ({error.strerror})")
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: {error}")
+    for name in data.get("vars", {}):
+        origins.setdefault(name, path)
     names = data.pop("include", [])
     if isinstance(names, str):
         names = [names]
@@ -118,7 +121,7 @@ def merge(into, other, name):
             raise ValueError(f"{key} is set here and in the included {name}")
 try:
     data = load(sys.argv[1], [])
-    print(json.dumps({"data": data, "files": read}))
+    print(json.dumps({"data": data, "files": read, "origins": origins}))
 except ValueError as error:
     print(error)
     sys.exit(1)}
@@ -128,8 +131,18 @@ except ValueError as error:
     }
     set answer [json::json2dict $text]
     set data [dict get $answer data]
-    set read_files($key) [list [stamps [lmap path [dict get $answer files] {file normalize $path}]] $data]
+    set read_files($key) [list [stamps [lmap path [dict get $answer files] {file normalize $path}]] $data \
+        [dict get $answer origins]]
     return $data
+}
+
+# the file whose own [vars] sets a key, the configuration itself or a file that it
+# includes; "" where none does
+proc frlevel::corners::origin {file name} {
+    variable read_files
+    read_toml $file
+    set origins [lindex $read_files([file normalize $file]) 2]
+    return [expr {[dict exists $origins $name] ? [file normalize [dict get $origins $name]] : ""}]
 }
 
 # each file with its text, or "missing"; a modification time is too coarse for a file

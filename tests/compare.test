@@ -444,7 +444,7 @@ test compare-top-file {the file named as setting top is the one whose own vars s
 
 test compare-top-file-missing {an included file that is not there fails} -body {
     frlevel::compare::top_file [file join $::cases config missing.toml]
-} -returnCodes error -match glob -result {*missing.toml: cannot tell which file sets top: *absent.toml*}
+} -returnCodes error -match glob -result {*missing.toml: cannot be read as TOML: *absent.toml cannot be read*}
 
 # against the kit
 
