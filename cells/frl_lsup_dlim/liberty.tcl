@@ -1,0 +1,5 @@
+pin A input VDDL VSS
+pin Y output VDDH VSS
+level_shifter_type LH
+input_voltage_range 1.08 1.32
+output_voltage_range 3.00 3.60
