@@ -1,8 +1,8 @@
 # the cells that signoff/central.toml lists, and those that signoff/library.toml lists
 CENTRAL := frl_lsup_dcvs frl_lsup_slc frl_lsdn
-LIBRARY := frl_lsup_idcvs
+LIBRARY := frl_lsup_idcvs frl_lsup_dlim
 CELLS := $(CENTRAL) $(LIBRARY)
-UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs
+UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut
 KITS := sg13g2_LevelUp sg13g2_LevelDown
 CORNERS := tt ss ff

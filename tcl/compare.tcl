@@ -614,7 +614,7 @@ proc frlevel::compare::recommend {setup figures sweeps} {
         append text " The top of $config is $top, not $cell."
     }
 
-    set lines [list $text "" [ranking_text $order $sweeps]]
+    set lines [list $text "" [ranking_text $order $sweeps] "" [selected_sets $order $sweeps $setup]]
     set others [lmap other [lrange $order 1 end] {dict get $other cell}]
     if {[llength $others]} {
         set studies [dict create]
@@ -694,6 +694,62 @@ proc frlevel::compare::ranking_text {order sweeps} {
     return [join $lines \n]
 }
 
+# the selected set of each up-converter in the order of the ranking, and the kit's level-up
+# from the sweep table of the first, at tt and ss, all from the sweep tables
+proc frlevel::compare::selected_sets {order sweeps setup} {
+    set ripples $::frlevel::select::ripples
+    set first [dict get [lindex $order 0] cell]
+    set file [file join $sweeps $first.csv]
+    set kits [lmap row [dict get [select::table $file] rows] {
+        expr {[dict get $row set] eq "kit" && [dict get $row status] eq "ok" ? $row : [continue]}
+    }]
+    if {[llength $kits] != 1} {
+        fail [values::shown $file] "has [llength $kits] benched rows of the kit's level-up, not one"
+    }
+    set kit_row [lindex $kits 0]
+    if {[catch {select::derived $kit_row} kit_derived]} {
+        fail [values::shown $file] $kit_derived
+    }
+    set entries [lmap entry $order {
+        list [dict get $entry cell] [dict get $entry study set] [dict get $entry study row] [dict get $entry study]
+    }]
+    lappend entries [list [reference $setup $first] "kit, from [file tail $file]" $kit_row $kit_derived]
+
+    set frequencies [join [lmap ripple $ripples {ripple_mhz $ripple}] " / "]
+    set lines [list "The selected set of each up-converter, in the order of the ranking, and the kit's level-up\
+        from the sweep table of $first, at tt and ss, as the sweep benched them. The mismatch is that after\
+        20 ns and after the DC start and 2 us holds, at ss the worse of 125 C and -20 C. The jitter at each\
+        ripple frequency is the worse edge's peak-to-peak plus its history spread, the study's figure at that\
+        frequency. The static currents are the worse input state's." \
+        "" \
+        "| cell | set | corner | tpLH / tpHL (ps) | mismatch (%) | jitter at $frequencies MHz (ps) |\
+            static VDDL / VDDH (nA) | energy (fJ) | area (um2) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach entry $entries {
+        lassign $entry cell set row derived
+        if {[catch {
+            set area [select::value $row tt_converter_area_um2]
+            foreach corner {tt ss} {
+                set benches [expr {$corner eq "ss" ? {ss ssm20} : {tt}}]
+                set mismatch [tcl::mathfunc::max {*}[lmap bench $benches {
+                    select::value $row ${bench}_mismatch_history_pct
+                }]]
+                set delays [lmap figure {tplh_ps tphl_ps} {number [select::value $row ${corner}_$figure]}]
+                set statics [lmap figure {static_vddl_na static_vddh_na} {
+                    number [select::value $row ${corner}_$figure]
+                }]
+                set energy [select::value $row ${corner}_energy_fj]
+                set jitters [lmap ripple $ripples {number [dict get $derived jitter_${corner}_${ripple}_ps]}]
+                lappend lines "| $cell | $set | $corner | [join $delays { / }] | [number $mismatch] |\
+                    [join $jitters { / }] | [join $statics { / }] | [number $energy] | [number $area] |"
+            }
+        } message]} {
+            fail [values::shown [file join $sweeps [expr {[string match kit* $set] ? $first : $cell}].csv]] $message
+        }
+    }
+    return [join $lines \n]
+}
+
 # the study's figures of an up-converter: those of the set that frlevel select chose from
 # its sweep, which must be the committed cell, so its delays at tt must be the bench's
 proc frlevel::compare::study {sweeps cell figures} {
@@ -745,7 +801,7 @@ proc frlevel::compare::study {sweeps cell figures} {
 
     set corner [expr {[dict get $derived jitter_ss_ps] > [dict get $derived jitter_tt_ps] ? "ss" : "tt"}]
     return [dict merge $derived [dict create set $name corner $corner \
-        ripple [dict get $derived jitter_${corner}_ripple]]]
+        ripple [dict get $derived jitter_${corner}_ripple] row $row]]
 }
 
 # a ripple run of the sweep's columns as its frequency in MHz: (n + ratio) / period

@@ -79,8 +79,8 @@ proc frlevel::select::value {row column} {
 }
 
 # worst mismatch over the four conditions, each edge's history spread at a corner (ss
-# takes the larger of its two temperatures), and the jitter figure of each corner with the
-# ripple run that gives it
+# takes the larger of its two temperatures), the worse edge's jitter at each corner and
+# ripple run, and the jitter figure of each corner with the ripple run that gives it
 proc frlevel::select::derived {row} {
     variable ripples
     variable corners
@@ -100,6 +100,7 @@ proc frlevel::select::derived {row} {
         foreach ripple $ripples {
             set rise [expr {[value $row ${corner}_${ripple}_rise_ps] + $history(lh)}]
             set fall [expr {[value $row ${corner}_${ripple}_fall_ps] + $history(hl)}]
+            dict set figures jitter_${corner}_${ripple}_ps [expr {max($rise, $fall)}]
             if {max($rise, $fall) > $worst_here} {
                 set worst_here [expr {max($rise, $fall)}]
                 dict set figures jitter_${corner}_ripple $ripple

@@ -141,6 +141,16 @@ proc rows_of {text args} {
     return $found
 }
 
+# the rows of the losses table of a cell: five cells after its name
+proc loss_rows {text cell} {
+    lmap row [rows_of $text $cell] {expr {[llength $row] == 5 ? $row : [continue]}}
+}
+
+# the rows of the selected-sets table of a cell: eight cells after its name
+proc set_rows {text cell} {
+    lmap row [rows_of $text $cell] {expr {[llength $row] == 8 ? $row : [continue]}}
+}
+
 # a copy of the case kit with a GDS of some of its cells, under a folder to use as PDK_ROOT
 proc kit_copy {} {
     set pdk [scratch]
@@ -270,7 +280,7 @@ test compare-library-loses {the second configuration's up-converter with more ji
         set answer [recommended_with $order]
         list [dict get $answer cell] \
             [string match {*frl_up_c also meets them, with a larger study jitter of 130.000 ps (70 ps on the bench at 15.5 MHz).*frl_up_b also meets them, with a larger study jitter of 150.000 ps (80 ps on the bench at 15.5 MHz).*} [dict get $answer text]] \
-            [llength [rows_of [dict get $answer text] frl_up_c]] [llength [rows_of [dict get $answer text] frl_up_b]]
+            [llength [loss_rows [dict get $answer text] frl_up_c]] [llength [loss_rows [dict get $answer text] frl_up_b]]
     }
 } -result {{frl_up_a 1 6 6} {frl_up_a 1 6 6}}
 
@@ -398,6 +408,61 @@ test compare-study-garbled {a selected set with a figure that is no number fails
     recommended_from [sweeps_with frl_up_a base-02 ss_jitter_n6_rise_ps 5O]
 } -returnCodes error -match glob -result {*/frl_up_a.csv: set base-02: ss_jitter_n6_rise_ps is '5O', not a number}
 
+# the selected sets side by side
+
+test compare-sets-table {the selected sets follow the ranking, each at tt and ss, with the kit's level-up from the first cell's table last} -body {
+    set text [dict get [recommended_with {central library}] text]
+    set cells {}
+    foreach line [split $text \n] {
+        if {[regexp {^\| (\w+) \| ([^|]+) \| (tt|ss) \|} $line -> cell set corner]} {
+            lappend cells [list $cell [string trim $set] $corner]
+        }
+    }
+    list $cells [set_rows $text frl_up_a] \
+        [string match {*| cell | set | corner | tpLH / tpHL (ps) | mismatch (%) | jitter at 15.5 / 165.5 / 615.5 MHz (ps) | static VDDL / VDDH (nA) | energy (fJ) | area (um2) |*} $text]
+} -result [list \
+    {{frl_up_a base-02 tt} {frl_up_a base-02 ss} {frl_up_c keeper-04 tt} {frl_up_c keeper-04 ss} {frl_up_b base-01 tt} {frl_up_b base-01 ss} {sg13g2_LevelUp {kit, from frl_up_a.csv} tt} {sg13g2_LevelUp {kit, from frl_up_a.csv} ss}} \
+    {{base-02 tt {500 / 490} 2 {40 / 45 / 60} {0.1 / 0.001} 400 190} {base-02 ss {1000 / 980} 1.8 {30 / 55 / 120} {1.1 / 0.07} 350 190}} 1]
+
+test compare-sets-worse {the jitter at each frequency is the worse edge plus its history spread, and the mismatch at ss the worse temperature, either way round} -body {
+    set rise [sweeps_with frl_up_a base-02 tt_history_lh_ps 3 frl_up_a base-02 tt_history_hl_ps 1 \
+        frl_up_a base-02 ss_mismatch_history_pct 2.2 frl_up_a base-02 ss_jitter_n6_fall_ps 70]
+    set fall [sweeps_with frl_up_a base-02 tt_history_lh_ps 1 frl_up_a base-02 tt_history_hl_ps 50 \
+        frl_up_a base-02 ssm20_mismatch_history_pct 2.6]
+    lmap sweeps [list $rise $fall] {
+        set_rows [dict get [recommended_from $sweeps] text] frl_up_a
+    }
+} -result [list \
+    {{base-02 tt {500 / 490} 2 {43 / 48 / 63} {0.1 / 0.001} 400 190} {base-02 ss {1000 / 980} 2.2 {30 / 70 / 120} {1.1 / 0.07} 350 190}} \
+    {{base-02 tt {500 / 490} 2 {55 / 62 / 90} {0.1 / 0.001} 400 190} {base-02 ss {1000 / 980} 2.6 {30 / 55 / 120} {1.1 / 0.07} 350 190}}]
+
+test compare-sets-kit {the kit's level-up takes its worse edge too: at ss and 615.5 MHz its falling edge} -body {
+    set_rows [dict get [recommended_with {central library}] text] sg13g2_LevelUp
+} -result {{{kit, from frl_up_a.csv} tt {608 / 690} 12.7 {50 / 50 / 50} {0.16 / 0.0007} 471 95} {{kit, from frl_up_a.csv} ss {1470 / 1390} 18.3 {50 / 50 / 230} {1.76 / 0.09} 437 95}}
+
+test compare-sets-no-kit {a first cell's table without the kit's level-up, or with it twice, fails} -body {
+    set without [sweeps_with]
+    set file [file join $without frl_up_a.csv]
+    frlevel::write_file $file [join [lmap line [split [frlevel::read_file $file] \n] {expr {[string match kit,* $line] ? [continue] : $line}}] \n]
+    set twice [sweeps_with]
+    set file [file join $twice frl_up_a.csv]
+    set kit [lsearch -inline [split [frlevel::read_file $file] \n] kit,*]
+    frlevel::write_file $file "[string trimright [frlevel::read_file $file] \n]\n$kit\n"
+    lmap sweeps [list $without $twice] {
+        list [catch {recommended_from $sweeps} answer] [lindex [split $answer /] end]
+    }
+} -result {{1 {frl_up_a.csv: has 0 benched rows of the kit's level-up, not one}} {1 {frl_up_a.csv: has 2 benched rows of the kit's level-up, not one}}}
+
+test compare-sets-garbled {a selected set with a static current that is no number, or without the area column, fails, naming its table} -body {
+    set garbled [sweeps_with frl_up_b base-01 ss_static_vddh_na 0.O7]
+    set without [sweeps_with]
+    set file [file join $without frl_up_c.csv]
+    frlevel::write_file $file [string map {,tt_converter_area_um2 ,tt_area_um2} [frlevel::read_file $file]]
+    lmap sweeps [list $garbled $without] {
+        list [catch {recommended_with {central library} {} {} $sweeps} answer] [lindex [split $answer /] end]
+    }
+} -result {{1 {frl_up_b.csv: set base-01: ss_static_vddh_na is '0.O7', not a number}} {1 {frl_up_c.csv: set keeper-04: the table has no column tt_converter_area_um2}}}
+
 # what a losing up-converter loses by
 
 test compare-loses-by {a losing up-converter is set beside the recommended one, better on some figures and worse on others} -body {
@@ -405,7 +470,7 @@ test compare-loses-by {a losing up-converter is set beside the recommended one, 
     set swapped [dict get [recommended_from [sweeps_with {*}[study_jitter frl_up_b 110]] \
         b_energy tt 380 b_jitter_ps tt 30 b_jitter_ps ss 25] text]
     list [string match "*\n| cell | figure | cell's value | frl_up_a's value | difference | worse |\n*" $text] \
-        [rows_of $text frl_up_b] [rows_of $swapped frl_up_a]
+        [loss_rows $text frl_up_b] [loss_rows $swapped frl_up_a]
 } -result [list 1 \
     [list {{study jitter (ps)} 150.000 120.000 +30 frl_up_b} \
         {{jitter at tt (ps)} 80 50 +30 frl_up_b} {{jitter at ss (ps)} 60 40 +20 frl_up_b} \

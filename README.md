@@ -19,6 +19,7 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | frl_lsup_slc | split-control up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsdn | down-converter, A at VDDH to Y at VDDL | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_idcvs | interrupted DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| frl_lsup_dlim | diode-limited up-converter with extra pull-downs, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
 
 The first three converters are the central cells of the first release, signed off by
