@@ -9,7 +9,7 @@ rows of the configurations to tell which cell and figure each row holds.
 
 Three configurations are read. ``signoff/central.toml`` signs off the first release,
 ``signoff/library.toml`` signs off the cells that central.toml does not list
-(``frl_lsup_idcvs``), and ``signoff/kit.toml`` benches the kit's level-down. The chosen
+(``frl_lsup_idcvs`` and ``frl_lsup_dlim``), and ``signoff/kit.toml`` benches the kit's level-down. The chosen
 topology is ``top`` in the ``[vars]`` of ``signoff/top.toml``, which central.toml and
 library.toml both include, and the comparison names that file where it names the top. A
 row that two configurations both hold, such as the kit level-up's rows in central.toml
@@ -54,11 +54,13 @@ delay in FO4 at tt, and the static currents at ff. The kit level-up's own rows o
 floor, reader agreement and function at ss are binding, because the comparison is only
 sound if the bench resolves that cell and the cell switches. Its targets are stretch
 rows, as for a rival. ``sg13g2_LevelDown`` has the same rows in ``signoff/kit.toml``.
-``frl_lsup_idcvs`` has the rows of the DCVS in ``signoff/library.toml``, as stretch rows
-where those of the DCVS bind only because it is the chosen topology.
+``frl_lsup_idcvs`` and ``frl_lsup_dlim`` have the rows of the DCVS in
+``signoff/library.toml``, as stretch rows where those of the DCVS bind only because it is
+the chosen topology.
 
 The ``[[goal]]`` entries compare the chosen topology (``top``) with the kit's level-up
-and with every up-converter, and ``frl_lsup_idcvs`` with the kit's level-up:
+and with every up-converter, and ``frl_lsup_idcvs`` and ``frl_lsup_dlim`` with the kit's
+level-up:
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +90,10 @@ and with every up-converter, and ``frl_lsup_idcvs`` with the kit's level-up:
      - library.toml
      - jitter of ``top`` less that of ``frl_lsup_idcvs``, at tt and ss
      - at most 0
+   * - ``versus_dlim_jitter_tt_ps``, ``_ss_ps``
+     - library.toml
+     - jitter of ``top`` less that of ``frl_lsup_dlim``, at tt and ss
+     - at most 0
    * - ``versus_kit_tplh_tt_ps``, ``versus_kit_tphl_tt_ps``, ``versus_kit_area_um2``
      - central.toml
      - delay and converter area against the kit's level-up, a stretch target
@@ -95,6 +101,11 @@ and with every up-converter, and ``frl_lsup_idcvs`` with the kit's level-up:
    * - ``idcvs_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
      - library.toml
      - mismatch, jitter and energy of ``frl_lsup_idcvs`` less those of
+       ``sg13g2_LevelUp``, at tt and ss, a stretch target
+     - none, recorded
+   * - ``dlim_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
+     - library.toml
+     - mismatch, jitter and energy of ``frl_lsup_dlim`` less those of
        ``sg13g2_LevelUp``, at tt and ss, a stretch target
      - none, recorded
 
@@ -111,8 +122,9 @@ rule, the one that ``frlevel select`` applies to the width sets of a cell, and r
 the first. Each cell is judged against the binding targets of the chosen topology. These
 are the cell's own binding rows, the binding rows written for ``top``, and no more
 mismatch, jitter or energy than the kit's level-up at tt and ss. The cells are ranked by
-the number of targets missed, then by the study's jitter of the set selected from the
-cell's sweep, and then by that set's energy at tt. Jitters within the study's tie bound
+the number of their own binding rows missed, which bind every converter, then by the
+number of targets missed, then by the study's jitter of the set selected from the cell's
+sweep, and then by that set's energy at tt. Jitters within the study's tie bound
 are tied, so the lower energy decides between them. The Level-converter sizing chapter,
 section Study, defines the jitter figure (the worst over tt, ss and the three ripple
 frequencies) and the bound. The bench's own jitter, with the ripple at 15.5 MHz only, is
@@ -130,8 +142,17 @@ reports the recommendation as none. The paragraph gives each cell's study jitter
 bench's, says when the recommended cell and the next are tied and that the tie went to
 the lower energy, and ends by naming the file that sets ``top`` and whether the
 recommended cell is that topology. A table then lists the cells in rank order with the
-selected set, the study's jitter with the corner and ripple frequency that give it, the
-bench's jitter at tt and ss and the energy.
+number of own rows and of targets missed, the selected set, the study's jitter with the
+corner and ripple frequency that give it, the bench's jitter at tt and ss and the energy.
+
+A second table sets each cell's selected set beside the others at tt and ss, in the order
+of the ranking, with the kit's level-up last, all from the sweep tables: tpLH and tpHL,
+the mismatch after 20 ns and after the DC start and 2 us holds (at ss the worse of 125 C
+and -20 C), the jitter at each of the three ripple frequencies (the worse edge's
+peak-to-peak plus its history spread), the static currents from VDDL and VDDH, the energy
+and the converter area. The kit's row is the one benched in the sweep of the first cell.
+A table without exactly one benched row of the kit's level-up, and a selected set without
+one of these columns or with a value that is no number, stop the command.
 
 Each up-converter that ranks below the recommended one is set beside it in a table with
 these figures:

@@ -239,6 +239,10 @@ holds every converter, the later ones too.
      - ``lef/frl_lsup_idcvs.lef``
      - each library in ``lib/``
      - ``verilog/frl_lsup_idcvs.v``
+   * - frl_lsup_dlim
+     - ``lef/frl_lsup_dlim.lef``
+     - each library in ``lib/``
+     - ``verilog/frl_lsup_dlim.v``
    * - frl_abut
      - none
      - none

@@ -500,22 +500,31 @@ proc frlevel::compare::versus {setup figures} {
 # rows, the rows of $top, and no worse than the kit's level-up
 proc frlevel::compare::judge {setup figures cell} {
     set misses {}
+    set own {}
     foreach spec [dict get $setup specs] {
         if {![dict exists $spec bound] || [dict get $spec stretch]} {
             continue
         }
-        if {[dict get $spec top]} {
+        set top [dict get $spec top]
+        if {$top} {
             dict set spec cell $cell
         } elseif {[dict get $spec cell] ne $cell} {
             continue
         }
         foreach where [wheres $setup $spec] {
             set value [value $figures $cell [dict get $spec figure] $where]
+            set miss ""
             if {$value eq ""} {
-                lappend misses "[dict get $spec figure] at [label $where] (missing)"
+                set miss "[dict get $spec figure] at [label $where] (missing)"
             } elseif {[over $spec $value]} {
                 set unit [expr {[dict get $spec unit] eq "" ? "" : " [dict get $spec unit]"}]
-                lappend misses "[dict get $spec figure] at [label $where] ([number $value]$unit, [bound_text $spec])"
+                set miss "[dict get $spec figure] at [label $where] ([number $value]$unit, [bound_text $spec])"
+            }
+            if {$miss ne ""} {
+                lappend misses $miss
+                if {!$top} {
+                    lappend own $miss
+                }
             }
         }
     }
@@ -538,7 +547,7 @@ proc frlevel::compare::judge {setup figures cell} {
     }
     set jitter [worse_of $figures $cell jitter_total_ps {tt ss}]
     set energy [value $figures $cell energy_fj tt]
-    return [dict create cell $cell misses [lsort -unique $misses] jitter $jitter energy $energy \
+    return [dict create cell $cell misses [lsort -unique $misses] own [lsort -unique $own] jitter $jitter energy $energy \
         bench_tt [value $figures $cell jitter_total_ps tt] bench_ss [value $figures $cell jitter_total_ps ss]]
 }
 
@@ -626,15 +635,19 @@ proc frlevel::compare::recommend {setup figures sweeps} {
     return [dict create text [join $lines \n] cell [expr {$qualified ? $cell : "none"}]]
 }
 
-# fewest binding misses first; among as many misses, the least study jitter, ties inside
-# the bound going to the lower energy, then the next in the same way
+# fewest misses of the cell's own binding rows, which bind every converter, first; among
+# as many, the fewest binding misses; among as many of both, the least study jitter, ties
+# inside the bound going to the lower energy, then the next in the same way
 proc frlevel::compare::rank {judged} {
     set order {}
-    foreach count [lsort -integer -unique [lmap entry $judged {llength [dict get $entry misses]}]] {
-        set pool [lmap entry $judged {expr {[llength [dict get $entry misses]] == $count ? $entry : [continue]}}]
-        set pairs [lmap entry $pool {list [dict get $entry study jitter_ps] [dict get $entry study energy_fj]}]
-        foreach index [select::order $pairs] {
-            lappend order [lindex $pool $index]
+    foreach owned [lsort -integer -unique [lmap entry $judged {llength [dict get $entry own]}]] {
+        set group [lmap entry $judged {expr {[llength [dict get $entry own]] == $owned ? $entry : [continue]}}]
+        foreach count [lsort -integer -unique [lmap entry $group {llength [dict get $entry misses]}]] {
+            set pool [lmap entry $group {expr {[llength [dict get $entry misses]] == $count ? $entry : [continue]}}]
+            set pairs [lmap entry $pool {list [dict get $entry study jitter_ps] [dict get $entry study energy_fj]}]
+            foreach index [select::order $pairs] {
+                lappend order [lindex $pool $index]
+            }
         }
     }
     return $order
@@ -671,22 +684,24 @@ proc frlevel::compare::tie_text {other best least} {
 proc frlevel::compare::ranking_text {order sweeps} {
     set ripples $::frlevel::select::ripples
     set frequencies [join_words [lmap ripple $ripples {ripple_mhz $ripple}]]
-    set lines [list "The up-converters are ranked by the study's rule. The first key is the number of binding\
-        targets missed, and the second the study's jitter of the set that frlevel select chose from the cell's\
-        sweep in [values::shown $sweeps]. That jitter is each edge's ripple peak-to-peak plus its history\
+    set lines [list "The up-converters are ranked by the study's rule. The first key is the number of the\
+        cell's own binding rows missed, which bind every converter, the second the number of binding targets\
+        missed, those of the chosen topology included, and the third the study's jitter of the set that\
+        frlevel select chose from the cell's sweep in [values::shown $sweeps]. That jitter is each edge's ripple peak-to-peak plus its history\
         spread, the worst over tt and ss and over the ripple at $frequencies MHz. Jitters within\
         $::frlevel::select::tie_ps ps are tied, and a tie goes to the lower energy at tt in the sweep. The\
         bench's jitter, with the ripple at [ripple_mhz [lindex $ripples 0]] MHz only, is shown beside the\
         study's and does not rank." \
         "" \
-        "| rank | cell | binding targets missed | selected set | study jitter (ps) | worst at |\
+        "| rank | cell | own rows missed | binding targets missed | selected set | study jitter (ps) | worst at |\
             bench jitter tt / ss (ps) | energy at tt, sweep (fJ) |" \
-        "|---|---|---|---|---|---|---|---|"]
+        "|---|---|---|---|---|---|---|---|---|"]
     set index 0
     foreach entry $order {
         incr index
         set study [dict get $entry study]
-        lappend lines "| $index | [dict get $entry cell] | [llength [dict get $entry misses]] | [dict get $study set] |\
+        lappend lines "| $index | [dict get $entry cell] | [llength [dict get $entry own]] |\
+            [llength [dict get $entry misses]] | [dict get $study set] |\
             [picoseconds [dict get $study jitter_ps]] | [study_where $study] |\
             [number [dict get $entry bench_tt]] / [number [dict get $entry bench_ss]] |\
             [number [dict get $study energy_fj]] |"

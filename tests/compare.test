@@ -207,7 +207,7 @@ test compare-bound-rows {a miss names every row that judges it, binding and stre
 } -result 1
 
 test compare-bound-met {a target that every cell meets is named as met} -body {
-    string match {*Every cell meets y_low_share at most 0.1, mismatch_vddl_low_pct at most 5 % and slowest_edge_ns at most 10 ns.*} [targets_text]
+    string match {*Every cell meets y_low_share at most 0.1, mismatch_vddl_low_pct at most 5 %, powerseq_vddl_off_ua at most 1 uA and slowest_edge_ns at most 10 ns.*} [targets_text]
 } -result 1
 
 # recommendation
@@ -355,7 +355,15 @@ test compare-study-table {the ranking gives each up-converter's selected set, st
     list [rows_of $text 1] [rows_of $text 2] [rows_of $text 3] \
         [string match {*frl_up_a is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 120.000 ps (set base-02, ss, 615.5 MHz),*} $text] \
         [string match {*over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied,*} $text]
-} -result {{{frl_up_a 0 base-02 120.000 {ss, 615.5 MHz} {50 / 40} 400}} {{frl_up_c 0 keeper-04 130.000 {ss, 15.5 MHz} {70 / 55} 420}} {{frl_up_b 0 base-01 150.000 {tt, 165.5 MHz} {80 / 60} 450}} 1 1}
+} -result {{{frl_up_a 0 0 base-02 120.000 {ss, 615.5 MHz} {50 / 40} 400}} {{frl_up_c 0 0 keeper-04 130.000 {ss, 15.5 MHz} {70 / 55} 420}} {{frl_up_b 0 0 base-01 150.000 {tt, 165.5 MHz} {80 / 60} 450}} 1 1}
+
+test compare-rank-own {a cell that misses one of its own binding rows ranks below those that miss two targets of the chosen topology or none, either way round} -body {
+    set own_a [recommended_with {central library} {a_powerseq_vddl_off tt 1.01 b_mismatch_tt tt 5.01 b_mismatch_ss {ss temp=-20} 5.01}]
+    set tops {top_mismatch_tt tt 5.01 top_mismatch_ss {ss temp=-20} 5.01}
+    set own_b [recommended_with {central library} \
+        [list b_powerseq_vddl_off tt 1.01 a_mismatch_tt tt 5.01 a_mismatch_ss {ss temp=-20} 5.01 {*}$tops] $tops]
+    list [ranked [dict get $own_a text]] [rows_of [dict get $own_a text] 3] [ranked [dict get $own_b text]] [rows_of [dict get $own_b text] 3]
+} -result {{frl_up_c frl_up_b frl_up_a} {{frl_up_a 1 1 base-02 120.000 {ss, 615.5 MHz} {50 / 40} 400}} {frl_up_c frl_up_a frl_up_b} {{frl_up_b 1 1 base-01 150.000 {tt, 165.5 MHz} {80 / 60} 450}}}
 
 test compare-study-no-table {an up-converter without a sweep table fails, naming the file} -body {
     set sweeps [sweeps_with]

@@ -136,6 +136,13 @@ corners = ["tt", "ss"]
 stretch = true
 
 [[spec]]
+name = "a_powerseq_vddl_off"
+figure = "frl_up_a.powerseq_vddl_off_ua"
+max = 1
+unit = "uA"
+corners = ["tt"]
+
+[[spec]]
 name = "a_energy"
 figure = "frl_up_a.energy_fj"
 unit = "fJ"
@@ -258,6 +265,13 @@ figure = "frl_up_b.static_vddh_na"
 unit = "nA"
 corners = ["tt", "ss"]
 stretch = true
+
+[[spec]]
+name = "b_powerseq_vddl_off"
+figure = "frl_up_b.powerseq_vddl_off_ua"
+max = 1
+unit = "uA"
+corners = ["tt"]
 
 [[spec]]
 name = "b_energy"
