@@ -376,6 +376,176 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+  cell (frl_lsup_dlim) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 121.732;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 177.772;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 6.91178;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 56.4742;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 2.30639;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0349143;
+      rise_capacitance : 0.0349657;
+      fall_capacitance : 0.034863;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.259264, 0.269289, 0.285172, 0.346549, 0.439265, 0.564164", \
+            "0.270093, 0.280115, 0.295985, 0.35736, 0.450066, 0.57494", \
+            "0.288298, 0.298292, 0.314148, 0.375485, 0.468147, 0.592996", \
+            "0.326999, 0.336908, 0.352676, 0.413908, 0.506473, 0.631143", \
+            "0.454039, 0.46358, 0.47899, 0.540007, 0.632253, 0.75621", \
+            "0.655527, 0.66475, 0.679913, 0.740895, 0.833038, 0.956567" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.395898, 0.402308, 0.412113, 0.4442, 0.481755, 0.522987", \
+            "0.403257, 0.409712, 0.419516, 0.451577, 0.489137, 0.53036", \
+            "0.415132, 0.421561, 0.431357, 0.463409, 0.500956, 0.542181", \
+            "0.432859, 0.439356, 0.449127, 0.481144, 0.518662, 0.559899", \
+            "0.462453, 0.46894, 0.478705, 0.510648, 0.548184, 0.589396", \
+            "0.483715, 0.490135, 0.499732, 0.531249, 0.568409, 0.60944" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.135687, 0.152891, 0.182623, 0.304144, 0.492102, 0.748027", \
+            "0.135725, 0.152893, 0.182519, 0.304115, 0.491997, 0.748036", \
+            "0.135369, 0.15261, 0.182341, 0.303877, 0.491953, 0.747914", \
+            "0.134418, 0.151932, 0.18096, 0.302992, 0.49131, 0.747673", \
+            "0.127529, 0.144787, 0.174888, 0.298082, 0.488398, 0.746334", \
+            "0.11906, 0.13721, 0.16733, 0.29266, 0.48519, 0.74458" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.092285, 0.09819, 0.106987, 0.139838, 0.181742, 0.231412", \
+            "0.09245, 0.098386, 0.107236, 0.140075, 0.181815, 0.231437", \
+            "0.09253, 0.098466, 0.107278, 0.140158, 0.181959, 0.231567", \
+            "0.092025, 0.097858, 0.107822, 0.140068, 0.181807, 0.231888", \
+            "0.092296, 0.098253, 0.107487, 0.140166, 0.181669, 0.231628", \
+            "0.09065, 0.09644, 0.10619, 0.13835, 0.18007, 0.23022" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0125197, -0.0125193, -0.0125192, -0.0125185, -0.0125172, -0.012516", \
+            "-0.0130896, -0.0130897, -0.0130899, -0.0130896, -0.0130887, -0.0130879", \
+            "-0.013313, -0.0133132, -0.0133138, -0.0133138, -0.013313, -0.0133123", \
+            "-0.0128385, -0.0128382, -0.0128377, -0.0128368, -0.0128365, -0.0128364", \
+            "-0.00981711, -0.00981697, -0.00981668, -0.00981577, -0.00981523, -0.00981512", \
+            "-0.00302921, -0.00302971, -0.00302993, -0.0030298, -0.00302975, -0.00302992" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0636241, 0.0636326, 0.0636229, 0.0636307, 0.063632, 0.063633", \
+            "0.0631385, 0.0631446, 0.0631512, 0.0631497, 0.0631508, 0.0631513", \
+            "0.063776, 0.0637865, 0.0637741, 0.06378, 0.0637805, 0.0637812", \
+            "0.064641, 0.0646344, 0.0646446, 0.064639, 0.064639, 0.064639", \
+            "0.0687504, 0.0687362, 0.0687384, 0.0687392, 0.0687396, 0.0687397", \
+            "0.0768326, 0.0768228, 0.0768196, 0.0768264, 0.0768204, 0.0768228" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.0379, 1.0366, 1.03483, 1.03037, 1.02768, 1.02758", \
+            "1.03791, 1.03663, 1.03488, 1.03045, 1.02772, 1.02759", \
+            "1.03953, 1.03824, 1.03648, 1.03198, 1.02917, 1.02891", \
+            "1.04615, 1.04489, 1.04316, 1.03864, 1.03563, 1.03499", \
+            "1.08831, 1.08724, 1.08573, 1.08156, 1.07802, 1.07581", \
+            "1.13385, 1.13302, 1.13182, 1.12823, 1.12462, 1.1214" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.91633, 1.91182, 1.90525, 1.88504, 1.8639, 1.8446", \
+            "1.90949, 1.90512, 1.89846, 1.87815, 1.85688, 1.8375", \
+            "1.90329, 1.89874, 1.8921, 1.87167, 1.8503, 1.83087", \
+            "1.90035, 1.8959, 1.88922, 1.86862, 1.84716, 1.82768", \
+            "1.87842, 1.8738, 1.86719, 1.84659, 1.82524, 1.80594", \
+            "1.81669, 1.81214, 1.80561, 1.78528, 1.76423, 1.74534" \
+          );
+        }
+      }
+    }
+  }
   cell (frl_lsup_idcvs) {
     area : 1800;
     is_level_shifter : true;

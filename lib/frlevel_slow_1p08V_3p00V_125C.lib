@@ -376,6 +376,176 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       }
     }
   }
+  cell (frl_lsup_dlim) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 1205.83;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 205.472;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 534.309;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 1220.01;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 451.878;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0317682;
+      rise_capacitance : 0.0318569;
+      fall_capacitance : 0.0316796;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.2646, 1.28893, 1.32686, 1.46606, 1.67161, 1.94752", \
+            "1.27794, 1.30227, 1.3402, 1.4794, 1.68495, 1.96087", \
+            "1.29879, 1.32311, 1.36104, 1.50024, 1.70579, 1.98171", \
+            "1.33972, 1.36404, 1.40197, 1.54115, 1.74671, 2.02264", \
+            "1.46329, 1.48762, 1.52553, 1.66472, 1.87032, 2.14634", \
+            "1.67451, 1.69881, 1.73671, 1.87596, 2.08179, 2.35816" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.32738, 1.34445, 1.37032, 1.45388, 1.54941, 1.65121", \
+            "1.33571, 1.35281, 1.37869, 1.4623, 1.55787, 1.65969", \
+            "1.35017, 1.36733, 1.39319, 1.47685, 1.57243, 1.67429", \
+            "1.3801, 1.3972, 1.42309, 1.50677, 1.6024, 1.70429", \
+            "1.45285, 1.46999, 1.49588, 1.57956, 1.67521, 1.77713", \
+            "1.5334, 1.55055, 1.57641, 1.66009, 1.7557, 1.85763" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.33339, 0.37251, 0.43904, 0.71485, 1.14317, 1.72709", \
+            "0.33328, 0.37259, 0.43903, 0.71481, 1.14319, 1.72708", \
+            "0.33325, 0.37259, 0.43903, 0.71479, 1.14317, 1.72707", \
+            "0.33334, 0.37258, 0.43906, 0.71482, 1.14315, 1.72706", \
+            "0.33315, 0.37227, 0.43878, 0.71469, 1.14303, 1.727", \
+            "0.33234, 0.37151, 0.43805, 0.71408, 1.14253, 1.72665" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.25884, 0.27375, 0.29688, 0.37472, 0.47102, 0.5846", \
+            "0.25906, 0.27399, 0.2971, 0.37493, 0.47124, 0.58479", \
+            "0.25923, 0.27424, 0.29727, 0.37519, 0.47142, 0.58502", \
+            "0.25973, 0.2746, 0.29777, 0.3756, 0.47184, 0.58533", \
+            "0.25989, 0.27518, 0.29813, 0.37608, 0.47235, 0.58579", \
+            "0.26021, 0.27534, 0.29827, 0.37622, 0.47249, 0.58597" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00774175, -0.00774085, -0.00773963, -0.00773699, -0.0077355, -0.00773472", \
+            "-0.0080254, -0.00802501, -0.00802442, -0.00802293, -0.00802188, -0.00802124", \
+            "-0.00828799, -0.0082879, -0.00828774, -0.00828721, -0.00828669, -0.00828628", \
+            "-0.00852693, -0.00852687, -0.00852678, -0.00852663, -0.00852649, -0.00852636", \
+            "-0.00851284, -0.00851283, -0.00851282, -0.0085128, -0.0085128, -0.00851281", \
+            "-0.00791363, -0.00791362, -0.00791362, -0.00791361, -0.00791361, -0.00791363" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0398112, 0.0398124, 0.0398138, 0.0398162, 0.0398175, 0.0398181", \
+            "0.0394964, 0.0394971, 0.0394981, 0.0394998, 0.0395008, 0.0395014", \
+            "0.0393119, 0.0393124, 0.0393131, 0.0393144, 0.0393152, 0.0393157", \
+            "0.0391955, 0.0391957, 0.0391955, 0.0391969, 0.0391976, 0.0391981", \
+            "0.0393346, 0.0393347, 0.0393347, 0.039335, 0.0393352, 0.0393354", \
+            "0.0400298, 0.0400298, 0.0400298, 0.0400298, 0.0400299, 0.04003" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.836889, 0.835815, 0.834273, 0.829596, 0.824427, 0.819114", \
+            "0.837069, 0.835992, 0.83445, 0.82977, 0.824601, 0.819291", \
+            "0.837021, 0.835944, 0.834399, 0.829713, 0.824544, 0.819234", \
+            "0.836559, 0.835479, 0.833931, 0.829233, 0.824058, 0.818751", \
+            "0.835176, 0.834096, 0.832548, 0.827859, 0.822708, 0.817455", \
+            "0.83513, 0.834065, 0.832535, 0.827936, 0.822941, 0.817916" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.34868, 1.34624, 1.34267, 1.33207, 1.3209, 1.31007", \
+            "1.34732, 1.34487, 1.34131, 1.3307, 1.31953, 1.30869", \
+            "1.3454, 1.34296, 1.33939, 1.32877, 1.31757, 1.30672", \
+            "1.34268, 1.34022, 1.33664, 1.32599, 1.31476, 1.30388", \
+            "1.33904, 1.33656, 1.33295, 1.32221, 1.31092, 1.3", \
+            "1.33677, 1.33428, 1.33066, 1.31989, 1.30854, 1.2976" \
+          );
+        }
+      }
+    }
+  }
   cell (frl_lsup_idcvs) {
     area : 1800;
     is_level_shifter : true;

@@ -376,6 +376,176 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       }
     }
   }
+  cell (frl_lsup_dlim) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 106.028;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDL;
+      value : 80.3548;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 4.8051;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDL;
+      value : 122.802;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 4.09382;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      capacitance : 0.0331146;
+      rise_capacitance : 0.0332054;
+      fall_capacitance : 0.0330238;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.53575, 0.550482, 0.573544, 0.660778, 0.792008, 0.969501", \
+            "0.548119, 0.562841, 0.585898, 0.673135, 0.804359, 0.981853", \
+            "0.567891, 0.582605, 0.605658, 0.692896, 0.824127, 1.00162", \
+            "0.607588, 0.622301, 0.645338, 0.732591, 0.863877, 1.0414", \
+            "0.733087, 0.747701, 0.77065, 0.858086, 0.989741, 1.16753", \
+            "0.950308, 0.964712, 0.987534, 1.07571, 1.20851, 1.38726" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.676233, 0.685839, 0.700383, 0.747805, 0.802935, 0.863309", \
+            "0.68424, 0.693854, 0.708426, 0.75586, 0.811005, 0.871391", \
+            "0.698292, 0.707915, 0.722423, 0.769856, 0.825037, 0.885435", \
+            "0.723799, 0.733415, 0.747986, 0.795377, 0.850586, 0.910985", \
+            "0.775635, 0.785236, 0.79979, 0.847197, 0.90234, 0.962753", \
+            "0.826514, 0.83607, 0.850596, 0.89776, 0.952797, 1.01311" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.209794, 0.234714, 0.277068, 0.452614, 0.725098, 1.09678", \
+            "0.209931, 0.234546, 0.276983, 0.452663, 0.725065, 1.09679", \
+            "0.209744, 0.234393, 0.276893, 0.452535, 0.724997, 1.09675", \
+            "0.208849, 0.233809, 0.276241, 0.451999, 0.724712, 1.09659", \
+            "0.20486, 0.22984, 0.27261, 0.44916, 0.72287, 1.09567", \
+            "0.19613, 0.22131, 0.26473, 0.44313, 0.71882, 1.0937" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.136828, 0.145355, 0.158729, 0.206221, 0.267352, 0.339511", \
+            "0.137086, 0.14562, 0.158966, 0.20645, 0.267563, 0.339641", \
+            "0.137091, 0.1458, 0.15946, 0.206826, 0.267627, 0.339857", \
+            "0.137152, 0.146227, 0.159839, 0.20706, 0.26784, 0.33992", \
+            "0.13776, 0.14624, 0.1596, 0.20707, 0.26817, 0.34017", \
+            "0.13709, 0.14569, 0.15919, 0.20654, 0.26751, 0.33939" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0099417, -0.00994129, -0.00994057, -0.00993803, -0.00993604, -0.00993486", \
+            "-0.0103736, -0.0103732, -0.0103726, -0.0103708, -0.0103694, -0.0103684", \
+            "-0.0106901, -0.0106899, -0.0106897, -0.0106893, -0.0106889, -0.0106885", \
+            "-0.0108522, -0.0108522, -0.0108521, -0.0108519, -0.0108518, -0.0108518", \
+            "-0.0102478, -0.0102478, -0.0102478, -0.0102478, -0.0102479, -0.010248", \
+            "-0.00837849, -0.00837858, -0.00837862, -0.00837854, -0.00837847, -0.00837847" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0506144, 0.0506169, 0.0506181, 0.0506211, 0.0506225, 0.0506234", \
+            "0.0500712, 0.0500716, 0.0500722, 0.050075, 0.0500757, 0.050076", \
+            "0.05009, 0.0500915, 0.0500924, 0.0500944, 0.0500955, 0.0500962", \
+            "0.050185, 0.0501861, 0.0501856, 0.0501862, 0.0501867, 0.0501869", \
+            "0.0511178, 0.0511169, 0.0511173, 0.0511173, 0.0511175, 0.0511176", \
+            "0.0534537, 0.0534531, 0.0534532, 0.0534531, 0.0534527, 0.0534527" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.951723, 0.950199, 0.947965, 0.941054, 0.933982, 0.92825", \
+            "0.951997, 0.950476, 0.948245, 0.941328, 0.934246, 0.928501", \
+            "0.952113, 0.950588, 0.948354, 0.941431, 0.934345, 0.9286", \
+            "0.951911, 0.950403, 0.948189, 0.941315, 0.934279, 0.928561", \
+            "0.956574, 0.955172, 0.953109, 0.946707, 0.940127, 0.934702", \
+            "0.971474, 0.970352, 0.968722, 0.963745, 0.958686, 0.954423" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.63526, 1.632, 1.62717, 1.61224, 1.59675, 1.58264", \
+            "1.632, 1.62873, 1.62388, 1.60892, 1.59338, 1.57923", \
+            "1.62773, 1.62444, 1.61958, 1.60456, 1.58897, 1.57479", \
+            "1.62377, 1.62047, 1.61556, 1.60045, 1.58479, 1.57057", \
+            "1.62044, 1.61711, 1.61218, 1.59697, 1.5812, 1.56694", \
+            "1.608, 1.60463, 1.59964, 1.58432, 1.56856, 1.55437" \
+          );
+        }
+      }
+    }
+  }
   cell (frl_lsup_idcvs) {
     area : 1800;
     is_level_shifter : true;

@@ -14,11 +14,11 @@
 .SUBCKT frl_lsup_dlim A Y VDDL VDDH VSS IOVSS
 MN0 A_N A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 MP0 A_N A VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-MN1 N1 A_N VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
-MN2 N2 A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
+MN1 N1 A_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=1
+MN2 N2 A VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=1
 MN3 N3 A_N VSS VSS sg13_hv_nmos w=6.6u l=0.45u ng=2 m=1
 MN4 N4 A VSS VSS sg13_hv_nmos w=6.6u l=0.45u ng=2 m=1
-MP1 N3 N2 VDDH VDDH sg13_hv_pmos w=2.4u l=0.5u ng=2 m=1
+MP1 N3 N2 VDDH VDDH sg13_hv_pmos w=1.6u l=0.5u ng=2 m=1
 MP2 N4 N1 VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
 MP3 N1 N1 N3 VDDH sg13_hv_pmos w=3.5u l=0.5u ng=2 m=1
 MP4 N2 N2 N4 VDDH sg13_hv_pmos w=3.5u l=0.5u ng=2 m=1
