@@ -359,6 +359,30 @@ covers it.
      - *Planned* with frl_slice_guard: band-check tests, one with the band's contacts
        removed, which must fail.
 
+The diode-limited converter on these findings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``frl_lsup_dlim`` (set base-43) was built after these findings were written; its runs
+bear on three of them.
+
+- Finding 20: its thin-oxide gates are only the input inverter's (0.52 um2, as in the
+  other up-converters), so its static current from VDDL is the same 0.102 nA at tt and
+  1.13 nA at ss that the DCVS draws, within the static rows, in the runs of
+  ``./frlevel bench frl_lsup_dlim -only states`` at commit d5aa39e and in the library
+  run named below. Its decoupling question belongs to the fill slice.
+- Finding 21: its Y is a VDDH signal like every up-converter's; its Liberty gives
+  ``output_voltage_range (3, 3.6)`` and its input range 1.08 to 1.32 V, which the level
+  check planned with frl_strip reads, and its bench load of 30 fF stands for thick-oxide
+  gates as for the others.
+- Finding 23: its goals (``versus_dlim_jitter_tt_ps`` and ``_ss_ps``, and
+  ``dlim_versus_kit_*``) name only rows of ``signoff/library.toml``, which benches the
+  kit's level-up and the chosen topology in the same run, and the four up-converter
+  topologies are ranked (``results/comparison.md``) before the stronger output is
+  built.
+
+Findings 22 and 24 concern the strip and the guard slice and were not run for this
+cell.
+
 Cases from the second review
 ----------------------------
 

@@ -784,3 +784,191 @@ selected set's edges follow VDDH as the DCVS's do: at 15.5 MHz tpLH fits VDDH at
 crossing with -140 ps/V (r = -0.995), and at 615.5 MHz the falling edge follows VDDH at
 Y's crossing with -145 ps/V (r = -0.977) against the DCVS's -128 ps/V, so the series
 PMOS changes neither the quasi-static slope nor the dynamic part at tt.
+
+frl_lsup_dlim
+-------------
+
+The diode-limited converter is the project's reading of the converter that the paper
+describes in its section I, with diode current limiters and extra pull-downs; the
+paper's figure is not in its text copy. Each side has a pull-down on its lower node
+(MN1 on n1, gate A_N; MN2 on n2, gate A), a diode-connected PMOS from its upper node
+down to the lower one (MP3 from n3 to n1, MP4 from n4 to n2), a load from VDDH to the
+upper node (MP1 on n3, MP2 on n4) and an extra pull-down on the upper node driven by the
+same input (MN3 on n3, MN4 on n4), so that n3 and n4 discharge fully. The loads take
+the lower nodes crosswise, MP1 the gate n2 and MP2 the gate n1: the paper says that n1
+and n2, which reach only VDDH less a diode drop, cause near-threshold static current,
+which they can only as gates of PMOS whose sources are on VDDH. The output inverter
+(MN5, MP5) takes n4, which swings from 0 to VDDH, since the paper says that the slow
+discharge of the upper nodes causes short-circuit current in the output inverter. The
+thin-oxide devices are only the input inverter on VDDL; the four pull-downs, whose
+drains see VDDH, are thick-oxide devices driven at VDDL. The CDL's comment states the
+same reading.
+
+On a rising A, MN2 pulls n2 down against MP2 and the diode MP4 in series, so MP1 turns
+on and n3 and, through MP3, n1 rise; MN4 pulls n4 down against MP2, which n1 turns off
+as it rises, and Y rises. On a falling A, MN1 pulls n1 down against the diode's current,
+MP2 turns on and charges n4, and Y falls, while MN3 pulls n3 down against MP1 until n2
+has risen through MP4. n1 and n2 reach their high level, VDDH less a diode drop, only
+through the diode's subthreshold current, as the split-control cell's lower nodes do.
+
+.. csv-table:: frl_lsup_dlim devices (W and L in um), set base-43 of the study
+   :header: Device, Type, W / L, First sizing, Role
+
+   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
+   MP0, sg13_lv_pmos, 3 / 0.13, 3 / 0.13, "input inverter, A to A_N"
+   MN1, sg13_hv_nmos, "2 / 0.45, 2 fingers", "3 / 0.45, 2 fingers", "pull-down of n1, gate A_N"
+   MN2, sg13_hv_nmos, "2 / 0.45, 2 fingers", "3 / 0.45, 2 fingers", "pull-down of n2, gate A"
+   MN3, sg13_hv_nmos, "6.6 / 0.45, 2 fingers", "6.6 / 0.45, 2 fingers", "extra pull-down of n3, gate A_N"
+   MN4, sg13_hv_nmos, "6.6 / 0.45, 2 fingers", "6.6 / 0.45, 2 fingers", "extra pull-down of n4, gate A"
+   MP1, sg13_hv_pmos, "1.6 / 0.5, 2 fingers", "2.4 / 0.5, 2 fingers", "load of n3, gate n2"
+   MP2, sg13_hv_pmos, 1.2 / 0.5, 1.2 / 0.5, "load of n4, gate n1"
+   MP3, sg13_hv_pmos, "3.5 / 0.5, 2 fingers", "3.5 / 0.5, 2 fingers", "diode from n3 to n1"
+   MP4, sg13_hv_pmos, "3.5 / 0.5, 2 fingers", "3.5 / 0.5, 2 fingers", "diode from n4 to n2"
+   MN5, sg13_hv_nmos, "4.5 / 0.6, 2 fingers", "4.5 / 0.6, 2 fingers", "output NMOS, gate n4"
+   MP5, sg13_hv_pmos, 2 / 0.5, 2 / 0.5, "output PMOS, gate n4"
+
+The first sizing was found on the extracted netlist with about twenty width sets run by
+a scratch script that is not committed. With the sides alike (MP1 = MP2), the rising
+edge slows more from tt to ss than the falling one (tpLH 2.0 to 2.3 times, tpHL 1.8
+times), because it waits for the VDDL-driven MN4 to overcome MP2, so the signed mismatch
+at tt and at ss lay 20 to 25 points apart, and no output stage brought both within 5 %.
+A stronger MP1, which charges n1 through MP3 and so turns MP2 off sooner on a rising A,
+narrowed the gap to 5 to 10 points: MP1 2.4 um with MN5 4.5 um gave 622/654 ps at tt and
+1254/1255 ps at ss, which became the first sizing (set base-48 of the sweep). The total
+gate area of set base-43 is 16.86 um2 (6.09 um2 in the DCVS), 0.52 um2 of it thin-oxide.
+The converter is 7.52 by 39.76 um (299.0 um2, from ``./frlevel build frl_lsup_dlim``),
+the largest of the four up-converters.
+
+Layout
+~~~~~~
+
+n4, which gates the output stage, takes the leftmost inner column (3.71 um) so that the
+output devices' fingers fit; n1, n2 and n3 follow at 4.12, 4.53 and 5.20 um. n4, n1 and
+n2 each need a second column right of the diffusions that their other gates start
+(5.61, 6.84 and 6.43 um), joined to the first by a bridge under MP2, MP3 and MP4. The
+pull-down group holds MN1, MN3, MN5, MN4 and MN2 from the top, and the load group MP3,
+MP1, MP2, MP4 and MP5, in one VDDH well.
+
+.. csv-table:: frl_lsup_dlim wiring capacitance (fF, sum of C lines of the extracted netlist), set base-43
+   :header: Net, Wiring
+
+   A, 9.75
+   a_n, 4.95
+   n1, 11.08
+   n2, 7.36
+   n3, 5.01
+   n4, 10.47
+   Y, 11.12
+   largest coupling, "n1 to n4, 4.11"
+
+Results
+~~~~~~~
+
+.. csv-table:: frl_lsup_dlim delays, set base-43 (tpLH/tpHL in ps, signed mismatch in %), commit d5aa39e
+   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
+
+   tt, 461/432, +6.6, 669/706, -5.3
+   ss, 901/774, +15.0, 1418/1340, +5.6
+   ff, 281/278, +1.1, 373/434, -15.4
+   tt_vddl_low, 604/512, +16.4, 943/871, +8.0
+   ss_cold, 682/569, +18.0, 1067/966, +9.9
+   sf_wide_cold, 584/480, +19.5, 934/809, +14.4
+   sf_wide_hot, 838/714, +16.0, 1362/1232, +10.0
+
+.. csv-table:: frl_lsup_dlim extracted charge, tpLH history, static currents (nA) and thin-oxide stress (V), set base-43, commit d5aa39e
+   :header: Condition, "Qfall, Qrise over (fC)", tpLH history (ps), "A low I(VDDL), I(VDDH)", "A high I(VDDL), I(VDDH)", lv max
+
+   tt, "458.6, 268.8", 23, "0.067, 0.001", "0.102, 0.001", 1.286
+   ss, "417.2, 258.7", 82, "0.190, 0.178", "1.130, 0.151", 1.169
+   ff, "497.7, 276.8", 3, "0.135, 0.002", "0.043, 0.001", 1.396
+   tt_vddl_low, "467.5, 280.7", 56, "0.052, 0.001", "0.091, 0.001", 1.169
+   ss_cold, "401.8, 241.7", 79, "0.007, 0.000", "0.000, 0.000", 1.175
+   sf_wide_cold, "546.8, 312.9", 56, "0.037, 0.000", "0.008, 0.000", 1.172
+   sf_wide_hot, "569.1, 336.1", 56, "0.611, 0.499", "14.754, 0.357", 1.162
+
+The rows come from ``./frlevel size frl_lsup_dlim -history`` and its ``-schematic``
+form. The charge that VDDH delivers on a falling edge is 458.6 fC at tt, 6.6 times the
+DCVS's 69.2 fC (``./frlevel size frl_lsup_dcvs`` at the same commit), because MN3 and MN4 fight a load that is fully on until the far side's
+lower node has risen through its diode. The static current from VDDH stays at 1.5 pA at
+tt and 0.18 nA at ss: the load whose gate is VDDH less a diode drop conducts no more
+than the diode above the off pull-down, which carries only that pull-down's leakage, so
+the near-threshold current that the paper shows does not appear in a DC state. Both wide
+conditions switch. The CDL misses 5 % at every condition but ff, and the wiring moves
+the mismatch by 12 points at tt.
+
+With VDDL off, A and A_N are both low and all four pull-downs are off, so the cell holds
+no state: the lower nodes can only be pulled up through the diodes and the upper nodes
+only be pulled down by the pull-downs, so no node drives its own side back. In the DC
+runs of ``./frlevel bench frl_lsup_dlim -only states`` one upper node sits at VDDH
+through its load, whose gate, the other side's lower node, leakage pulls low, and the
+other upper node floats where the leakages of its pull-down, its load and its diode
+balance. At tt and ss the floating node of set base-43 is n3 (0.88 V at tt), which gates
+nothing, and VDDH delivers 1.4 pA and 0.15 nA. At ff it is n4, at 1.57 V, which turns
+both output devices on: 170.1 uA from VDDH, over the 1 uA power-sequence limit. Which
+upper node floats follows the widths and the corner, not the circuit's intent: the
+sweep's sets draw from 1.27 pA to 143 uA at tt and 0.13 nA to 42 uA at ss, and only
+base-41 and base-43 stay under 1 uA at both (the first sizing: n4 at 0.82 V and 30.0 uA
+at tt). The miss of ``dlim_powerseq_vddl_off`` at ff stays in ``signoff/pending``.
+
+Study
+~~~~~
+
+The width sets of ``cells/frl_lsup_dlim/sweep.tcl`` span the diodes MP3 = MP4 (1.5, 2.5
+and 3.5 um) against the extra pull-downs MN3 = MN4 (4.5 and 6.6 um), the main
+pull-downs MN1 = MN2 (2 and 3 um), the output NMOS MN5 (3.5 and 4.5 um) and the load
+MP1 (1.6 and 2.4 um). All 48 sets and the kit's level-up were built, extracted and
+benched (``results/sweep/frl_lsup_dlim.csv``, commit 4435a4a, 5275 s on six workers).
+No set meets every binding row of ``signoff/library.toml`` with the comparison with the
+kit's level-up: every set takes more energy than the kit (1201 to 1564 fJ at tt against
+471 fJ) and has more bench jitter at tt, and 37 sets draw more than 1 uA with VDDL off
+at tt (36 at ss). Two sets meet the rows binding for every converter at the sweep's
+benches, and base-43 (MN1 = MN2 2, MP1 1.6, MN5 4.5 um) is the only one within 2 points
+of their least worst mismatch (10.59 %, the history mismatch at tt), so the rule selects
+it (``results/sweep/frl_lsup_dlim.selection.txt``); signoff's drc passed on its layout
+before it was adopted. The cell cannot be the chosen topology.
+
+Its study jitter is 201.3 ps (ss, 165.5 MHz), set by the falling edge's history spread:
+n1's high level, reached through MP3's subthreshold current, depends on how long A was
+held high, so tpHL spreads by 63.8 ps at tt and 136.2 ps at ss over the DC start, 20 ns
+and 2 us (tpLH by 22.8 and 81.5 ps). The ripple alone moves the edges less than the
+DCVS's: 20.3/26.1 ps at tt and 34.9/48.2 ps at ss at 15.5 MHz, against 46.5/4.2 and
+28.6/24.9 ps. The rising edge's change is quasi-static (22.3 ps between the static VDDH
+levels against 20.3 ps under ripple), and the falling edge's is not (4.3 against
+26.1 ps), since n1 follows the ripple through the same subthreshold current that sets
+its history. Over the sweep the history spreads of the falling edge lie between 40.2 and
+71.2 ps at tt and 79.3 and 157.7 ps at ss, so no sizing of this reading removes them.
+
+.. csv-table:: Static slope of tpLH with VDDH (ps/V) of each topology's selected set, VDDH held at the corner's less and plus 5 %, output threshold at half the corner's VDDH, beside the rising edge's ripple peak-to-peak at 15.5 MHz (ps)
+   :header: Cell, Set, tt slope, tt ripple, ss slope, ss ripple
+
+   frl_lsup_dcvs, base-84, -141.6, 46.5, -90.6, 28.6
+   frl_lsup_idcvs, base-59, -139.8, 45.9, -51.7, 20.2
+   frl_lsup_dlim, base-43, +67.6, 20.3, +121.4, 34.9
+   frl_lsup_slc, base-18, -1360, 499.4, -2283, 786.2
+   sg13g2_LevelUp, kit, +156.4, 51.4, +556.9, 166.4
+
+The jitter at 15.5 MHz follows this slope, since the ripple there is slow against every
+delay: the rising edge's peak-to-peak is close to the slope times the ripple's 0.33 V at
+tt and 0.30 V at ss (DCVS 46.7 against 46.5 ps at tt; diode-limited 22.3 against 20.3 ps).
+A higher VDDH speeds the output stage, which gives the DCVS and the interrupted DCVS
+their negative slopes, and strengthens the load against the VDDL-driven pull-down,
+which gives the kit's level-up its positive one. The diode-limited converter has the
+kit's sign at less than half its size at tt and a fifth at ss, because n1 turns its contending load MP2
+off during the edge; its slope ranges from -6.5 to +75.2 ps/V at tt over the sweep, but
+stays between +37.7 and +144.0 ps/V at ss, so, as for the DCVS, no set nulls it at both
+corners. The split-control cell's slope is ten to twenty times the others', because its
+output stage waits for n2 and n4, whose high level follows VDDH only through the
+diodes' subthreshold current. The slopes at tt and ss of the diode-limited converter
+and at tt of the others come from the sweep tables; those at ss of the DCVS, the
+interrupted DCVS and the kit's level-up from the runs named in the section
+frl_lsup_idcvs, and that of the split-control cell from ``./frlevel bench frl_lsup_slc
+-corner ss -only pair_low,pair_high`` on its extracted netlist at commit d5aa39e.
+
+The diode-limited converter does not buy back the split-control cell's slow nodes: its
+extra pull-downs give n3 and n4 a full swing and keep the output stage off the diodes'
+nodes, so its delays (669/706 ps at tt) and its ripple jitter are close to the DCVS's,
+but n1 and n2 still reach their level through subthreshold current, which now sets the
+loads' gates, and so the history spread, and the extra pull-downs fight fully-on loads,
+which costs three times the DCVS's energy. With VDDL off it holds no state. The chosen
+topology stays ``frl_lsup_dcvs``; the comparison's ranking (``results/comparison.md``)
+places the diode-limited converter by its miss of a row that binds every converter.
