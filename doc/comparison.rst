@@ -225,8 +225,9 @@ Results
 -------
 
 The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
-commit a86954d (8 min 37 s on eight cores), which gave the same figures for the first
-three converters and the kit's cells as the run on a clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
+commit 7e02ed5 (12 min 27 s on eight cores), which gave the same figures for the first
+four converters and the kit's cells as the run on a clean clone of commit a86954d, and
+those of the first three as the run on a clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
 measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
 signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
 
@@ -261,6 +262,13 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
      - 441.5 / 380.8
      - 0.10 / 1.13
      - 224.0
+   * - frl_lsup_dlim
+     - 669.4 / 705.8
+     - 10.59 (history, tt)
+     - 89.9 / 184.4
+     - 1382.8 / 1164.0
+     - 0.10 / 1.13
+     - 299.0
    * - sg13g2_LevelUp
      - 607.9 / 690.5
      - 18.26 (ss, -20 C)
@@ -293,7 +301,12 @@ meets every binding target too and ties the DCVS on the study's jitter (137.076 
 energy (424.6 against 441.5 fJ at tt). The interrupted DCVS has less jitter under the
 bench's 15.5 MHz ripple (45.9 against 46.5 ps at tt, 20.2 against 28.6 ps at ss), which
 the chosen topology's goals in ``signoff/library.toml`` hold against it and
-``signoff/pending`` lists, and it is 15 % larger. ``frl_lsup_slc`` meets
+``signoff/pending`` lists, and it is 15 % larger. ``frl_lsup_dlim`` ranks last: it misses a
+row that binds every converter, drawing 170.1 uA from VDDH at ff with VDDL off, because
+with both inputs low no node of it holds a state and n4 floats at 1.57 V; its edges'
+history spread (63.8 ps on tpHL at tt, 136.2 ps at ss) gives it twice the DCVS's jitter
+at tt and six times at ss, its extra pull-downs fighting fully-on loads take 3.3 times
+the DCVS's energy, and it is the largest up-converter (299.0 um2). ``frl_lsup_slc`` meets
 no mismatch target and has sixteen times the jitter of the DCVS at tt, because the high
 level of its inner nodes follows VDDH only through subthreshold current. The kit's
 level-down is fast on the rising edge and slow on the falling one, since its thick-oxide

@@ -593,7 +593,8 @@ dynamic part on its falling edge (5.3 ps at 15.5 MHz, 95.0 ps at 615.5 MHz at tt
 The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs`` with set
 base-84, the only one of these two whose selected set meets every binding row; the
 interrupted DCVS, studied later (section frl_lsup_idcvs), ties it and loses the tie on
-energy. ``top`` in ``signoff/top.toml`` names it. The sweeps are not part of CI, which benches the committed sizes only; the
+energy, and the diode-limited converter (section frl_lsup_dlim) misses a row that binds
+every converter. ``top`` in ``signoff/top.toml`` names it. The sweeps are not part of CI, which benches the committed sizes only; the
 rule's tests run in ``make check``.
 
 frl_lsup_idcvs

@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit a86954d with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit 7e02ed5 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -20,6 +20,9 @@ Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The diff
 | frl_lsup_idcvs | tt | 548.9 | 558.9 | -9.985 | 1.803 | 45.95 | 8.276 | 0.1023 | 0.0008391 | 441.5 | 224 | extracted layout |
 | frl_lsup_idcvs | ss | 1027 | 996.9 | 29.83 | 2.948 | 20.19 | 1.991 | 1.13 | 0.0727 | 380.8 | 224 | extracted layout |
 | frl_lsup_idcvs | tt, VDDL low | 683.6 | 651.3 | 32.24 | 4.83 | not run | not run | not run | not run | not run | 224 | extracted layout |
+| frl_lsup_dlim | tt | 669.4 | 705.8 | -36.38 | 5.29 | 89.93 | 13.05 | 0.1023 | 0.001456 | 1383 | 299 | extracted layout |
+| frl_lsup_dlim | ss | 1418 | 1340 | 77.7 | 5.633 | 184.4 | 13.35 | 1.13 | 0.1781 | 1164 | 299 | extracted layout |
+| frl_lsup_dlim | tt, VDDL low | 942.6 | 870.5 | 72.13 | 7.957 | not run | not run | not run | not run | not run | 299 | extracted layout |
 | sg13g2_LevelUp | tt | 607.9 | 690.5 | -82.59 | 12.72 | 51.41 | 7.912 | 0.1584 | 0.000706 | 470.9 | 95.19 | extracted layout |
 | sg13g2_LevelUp | ss | 1472 | 1388 | 84.32 | 5.896 | 166.4 | 11.62 | 1.761 | 0.09136 | 436.6 | 95.19 | extracted layout |
 | sg13g2_LevelUp | tt, VDDL low | 1063 | 930 | 132.8 | 13.33 | not run | not run | not run | not run | not run | 95.19 | extracted layout |
@@ -38,10 +41,14 @@ Every row of the configurations with a bound is a target of the converter it nam
 | mismatch_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_dlim | tt | 5.29 | dlim_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_ss (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelUp | tt | 13.33 | kitup_mismatch_vddl_low (stretch) |
+| mismatch_vddl_low_pct | at most 5 % | frl_lsup_dlim | tt | 7.957 | dlim_mismatch_vddl_low (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelDown | tt | 147 | kitdown_mismatch_vddl_low (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | ss at -20 C | 9.158 | slc_mismatch_history_ss (stretch) |
@@ -49,20 +56,27 @@ Every row of the configurations with a bound is a target of the converter it nam
 | mismatch_history_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_dlim | tt | 10.59 | dlim_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_history_ss (stretch) |
+| powerseq_vddl_off_ua | at most 1 uA | frl_lsup_dlim | ff | 170.1 | dlim_powerseq_vddl_off (binding) |
 | jitter_total_pct | at most 5 % | frl_lsup_dcvs | tt | 8.663 | dcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | tt | 39.3 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | ss | 36.12 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_idcvs | tt | 8.276 | idcvs_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_dlim | tt | 13.05 | dlim_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_dlim | ss | 13.35 | dlim_jitter (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | frl_lsup_dlim | tt | 40.81 | dlim_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelDown | tt | 36.3 | kitdown_vddl_low_change (stretch) |
 
-Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, static_vddh_na at most 1 nA, static_vddl_na at most 50 nA, static_vddh_na at most 50 nA, powerseq_vddl_off_ua at most 1 uA, powerseq_vddh_off_ua at most 1 uA, lv_transient_max_v at most 1.65 V, lv_dc_max_v at most 1.32 V, jitter_floor_ps at most 0.5 ps and meas_numpy_excess at most 1.
+Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, static_vddh_na at most 1 nA, static_vddl_na at most 50 nA, static_vddh_na at most 50 nA, powerseq_vddh_off_ua at most 1 uA, lv_transient_max_v at most 1.65 V, lv_dc_max_v at most 1.32 V, jitter_floor_ps at most 0.5 ps and meas_numpy_excess at most 1.
 
 ### Against the kit
 
@@ -106,18 +120,43 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 | frl_lsup_idcvs | sg13g2_LevelUp | tplh_ps | tt | 548.9 | 607.9 | sg13g2_LevelUp | stretch |
 | frl_lsup_idcvs | sg13g2_LevelUp | tphl_ps | tt | 558.9 | 690.5 | sg13g2_LevelUp | stretch |
 | frl_lsup_idcvs | sg13g2_LevelUp | converter_area_um2 | tt | 224 | 95.19 | frl_lsup_idcvs | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | mismatch_pct | tt | 5.29 | 12.72 | sg13g2_LevelUp | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | mismatch_pct | ss | 9.941 | 18.26 | sg13g2_LevelUp | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | jitter_total_ps | tt | 89.93 | 51.41 | frl_lsup_dlim | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | jitter_total_ps | ss | 184.4 | 166.4 | frl_lsup_dlim | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | energy_fj | tt | 1383 | 470.9 | frl_lsup_dlim | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | energy_fj | ss | 1164 | 436.6 | frl_lsup_dlim | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | tplh_ps | tt | 669.4 | 607.9 | frl_lsup_dlim | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | tphl_ps | tt | 705.8 | 690.5 | frl_lsup_dlim | stretch |
+| frl_lsup_dlim | sg13g2_LevelUp | converter_area_um2 | tt | 299 | 95.19 | frl_lsup_dlim | stretch |
 
 ## Recommendation
 
-frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dcvs is the top of signoff/top.toml.
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/top.toml.
 
-The up-converters are ranked by the study's rule. The first key is the number of binding targets missed, and the second the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
+The up-converters are ranked by the study's rule. The first key is the number of the cell's own binding rows missed, which bind every converter, the second the number of binding targets missed, those of the chosen topology included, and the third the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
 
-| rank | cell | binding targets missed | selected set | study jitter (ps) | worst at | bench jitter tt / ss (ps) | energy at tt, sweep (fJ) |
-|---|---|---|---|---|---|---|---|
-| 1 | frl_lsup_dcvs | 0 | base-84 | 137.064 | ss, 615.5 MHz | 46.54 / 28.61 | 424.6 |
-| 2 | frl_lsup_idcvs | 0 | base-59 | 137.076 | ss, 615.5 MHz | 45.95 / 20.19 | 441.5 |
-| 3 | frl_lsup_slc | 9 | base-18 | 1755.365 | ss, 15.5 MHz | 758.1 / 1233 | 535.7 |
+| rank | cell | own rows missed | binding targets missed | selected set | study jitter (ps) | worst at | bench jitter tt / ss (ps) | energy at tt, sweep (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | frl_lsup_dcvs | 0 | 0 | base-84 | 137.064 | ss, 615.5 MHz | 46.54 / 28.61 | 424.6 |
+| 2 | frl_lsup_idcvs | 0 | 0 | base-59 | 137.076 | ss, 615.5 MHz | 45.95 / 20.19 | 441.5 |
+| 3 | frl_lsup_slc | 0 | 9 | base-18 | 1755.365 | ss, 15.5 MHz | 758.1 / 1233 | 535.7 |
+| 4 | frl_lsup_dlim | 1 | 12 | base-43 | 201.282 | ss, 165.5 MHz | 89.93 / 184.4 | 1383 |
+
+The selected set of each up-converter, in the order of the ranking, and the kit's level-up from the sweep table of frl_lsup_dcvs, at tt and ss, as the sweep benched them. The mismatch is that after 20 ns and after the DC start and 2 us holds, at ss the worse of 125 C and -20 C. The jitter at each ripple frequency is the worse edge's peak-to-peak plus its history spread, the study's figure at that frequency. The static currents are the worse input state's.
+
+| cell | set | corner | tpLH / tpHL (ps) | mismatch (%) | jitter at 15.5 / 165.5 / 615.5 MHz (ps) | static VDDL / VDDH (nA) | energy (fJ) | area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| frl_lsup_dcvs | base-84 | tt | 533.7 / 538.1 | 0.821 | 46.54 / 48.69 / 63.42 | 0.1023 / 0.0008391 | 424.6 | 194.2 |
+| frl_lsup_dcvs | base-84 | ss | 996.6 / 1023 | 3.987 | 28.61 / 67.21 / 137.1 | 1.13 / 0.0727 | 369.3 | 194.2 |
+| frl_lsup_idcvs | base-59 | tt | 548.9 / 558.9 | 1.803 | 45.95 / 48.67 / 65.89 | 0.1023 / 0.0008391 | 441.5 | 224 |
+| frl_lsup_idcvs | base-59 | ss | 1027 / 996.9 | 2.948 | 20.19 / 67.29 / 137.1 | 1.13 / 0.0727 | 380.8 | 224 |
+| frl_lsup_slc | base-18 | tt | 1840 / 1967 | 6.693 | 758.1 / 771.9 / 403.4 | 0.1023 / 0.0005319 | 535.7 | 231.8 |
+| frl_lsup_slc | base-18 | ss | 3261 / 3487 | 9.158 | 1755 / 1715 / 1202 | 1.13 / 0.09112 | 454.6 | 231.8 |
+| frl_lsup_dlim | base-43 | tt | 669.4 / 705.8 | 10.59 | 89.93 / 98.14 / 107.8 | 0.1023 / 0.001456 | 1383 | 299 |
+| frl_lsup_dlim | base-43 | ss | 1418 / 1340 | 9.941 | 184.4 / 201.3 / 182.9 | 1.13 / 0.1781 | 1164 | 299 |
+| sg13g2_LevelUp | kit, from frl_lsup_dcvs.csv | tt | 607.9 / 690.5 | 12.72 | 51.41 / 52.15 / 95.01 | 0.1584 / 0.000706 | 470.9 | 95.19 |
+| sg13g2_LevelUp | kit, from frl_lsup_dcvs.csv | ss | 1472 / 1388 | 18.26 | 166.4 / 195.6 / 229.9 | 1.761 / 0.09136 | 436.6 | 95.19 |
 
 Each up-converter that ranks below frl_lsup_dcvs is set beside it in the table below. The difference is the cell's value less frl_lsup_dcvs's, so a positive difference is a loss on every figure, and the worse column names the cell that loses it. The study jitter is that of the cell's selected set, and the jitter at tt and at ss is the bench's. The worst mismatch is the largest of tt, ss at both temperatures and tt with VDDL low, with the condition that gives it.
 
@@ -135,6 +174,12 @@ Each up-converter that ranks below frl_lsup_dcvs is set beside it in the table b
 | frl_lsup_slc | worst mismatch (%) | 6.713 (ss) | 3.987 (ss at -20 C) | +2.726 | frl_lsup_slc |
 | frl_lsup_slc | energy at tt (fJ) | 535.7 | 424.6 | +111.1 | frl_lsup_slc |
 | frl_lsup_slc | area (um2) | 231.8 | 194.2 | +37.53 | frl_lsup_slc |
+| frl_lsup_dlim | study jitter (ps) | 201.282 | 137.064 | +64.22 | frl_lsup_dlim |
+| frl_lsup_dlim | jitter at tt (ps) | 89.93 | 46.54 | +43.39 | frl_lsup_dlim |
+| frl_lsup_dlim | jitter at ss (ps) | 184.4 | 28.61 | +155.8 | frl_lsup_dlim |
+| frl_lsup_dlim | worst mismatch (%) | 9.941 (ss at -20 C) | 3.987 (ss at -20 C) | +5.954 | frl_lsup_dlim |
+| frl_lsup_dlim | energy at tt (fJ) | 1383 | 424.6 | +958.2 | frl_lsup_dlim |
+| frl_lsup_dlim | area (um2) | 299 | 194.2 | +104.8 | frl_lsup_dlim |
 
 ## Published figures
 
@@ -156,6 +201,7 @@ The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDD
 | frl_lsup_slc | 23.46 | 25.09 | 11.4 |
 | frl_lsdn | 10.88 | 10.51 | 30.23 |
 | frl_lsup_idcvs | 6.998 | 7.126 | 24.54 |
+| frl_lsup_dlim | 8.536 | 8.999 | 40.81 |
 | sg13g2_LevelUp | 7.751 | 8.804 | 74.84 |
 | sg13g2_LevelDown | 1.013 | 5.345 | 36.3 |
 

@@ -1,0 +1,53 @@
+# frl_lsup_dlim
+
+frl_lsup_dlim is an up-converter slice of the pad ring. Its schematic describes it as a diode-limited level shifter with extra pull-downs from VDDL to VDDH. A is driven from 0 to VDDL, and Y swings from 0 to VDDH, following A.
+
+## Ports
+
+| port | direction | rail or kind | description |
+|---|---|---|---|
+| A | input | VDDL | data input, 0 to VDDL |
+| Y | output | VDDH | output, 0 to VDDH, following A |
+| VDDL | power | primary power | core supply, on the ring's vdd tracks, 1.20 V at tt |
+| VDDH | power | primary power | IO supply, on the ring's iovdd tracks, 3.30 V at tt |
+| VSS | ground | primary ground | core ground, on the ring's vss tracks, the one net that taps the substrate |
+| IOVSS | ground | primary ground | IO ground, on the ring's iovss tracks |
+
+## Measured
+
+The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. VDDL and VDDH are tt 1.20 and 3.30 V, ss 1.08 and 3.00 V, ff 1.32 and 3.60 V. "Not run" marks a figure that the bench does not measure at that corner, and "not recorded" one that it measures but no row of the signoff configurations keeps.
+
+| figure | unit | tt, 25 C | ss, 125 C | ff, -40 C | ss, -20 C |
+|---|---|---|---|---|---|
+| tpLH | ps | 669.436 | 1418.032 | 372.505 | not recorded |
+| tpHL | ps | 705.812 | 1340.336 | 434.486 | not recorded |
+| mismatch, share of the mean delay | % | 5.29 | 5.633 | not recorded | 9.941 |
+| edge jitter with history spread | ps | 89.926 | 184.416 | not run | not recorded |
+| edge jitter, share of the mean delay | % | 13.05 | 13.353 | not run | not recorded |
+| static current from VDDL | nA | 0.102335 | 1.12964 | 0.134676 | not recorded |
+| static current from VDDH | nA | 0.00145599 | 0.178103 | 0.0019199 | not recorded |
+| energy per transition | fJ | 1382.8045 | 1164.0072 | 1613.2926 | not recorded |
+| current from VDDH, VDDL off | uA | 1.3571e-06 | 0.00014785 | 170.107 | not recorded |
+| current from VDDL, VDDH off | uA | 0.000102335 | 0.00112964 | 0.000134676 | not recorded |
+| slowest edge over the three holds | ns | 0.7696 | 1.4996 | 0.463 | 1.1455 |
+
+## Liberty
+
+Delays are those of the arc A to Y at 100 ps input slew and 30 fF load, a point of every table. Leakage is cell_leakage_power, the mean over the input states summed over the supplies.
+
+| figure | unit | tt | ss | ff |
+|---|---|---|---|---|
+| library |  | frlevel_typ_1p20V_3p30V_25C.lib | frlevel_slow_1p08V_3p00V_125C.lib | frlevel_fast_1p32V_3p60V_m40C.lib |
+| area | um2 | 1800 | 1800 | 1800 |
+| A capacitance | fF | 33.11 | 31.77 | 34.91 |
+| A to Y, Y rising | ps | 692.9 | 1500.2 | 375.5 |
+| A to Y, Y falling | ps | 769.9 | 1476.8 | 463.4 |
+| leakage | pW | 106.028 | 1205.83 | 121.732 |
+
+## Area
+
+The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding box of its devices, wells and rings, takes 299.0 um2 of it.
+
+## Run
+
+The measured figures are signoff's values in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit 7e02ed5, without changes.
