@@ -314,11 +314,13 @@ input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches it
 within 3.5 % at the cost of a slower rising edge.
 
 Over temperature at tt (``results/temperature.md``, from ``make temps`` on a clean clone
-of commit a86954d, the same figures for the first three converters and the kit's cells
-as the run on the sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of
+of commit 7e02ed5, 14 min 17 s, the same figures for the first four converters and the
+kit's cells as the run on a clean clone of commit a86954d, and for the first three as
+the run on the sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of
 each other from -20 C to 100 C, and its jitter grows from 43.6 to 52.0 ps; the
 interrupted DCVS keeps them within 2.0 %, and its jitter grows from 43.2 to 51.5 ps, while the kit's level-up stays between
 12.6 and 16.2 % of mismatch and its jitter grows from 43.6 to 60.3 ps. At -20 C the two
 jitters are equal within 0.1 ps. The split-control cell's mismatch grows from 4.4 % at
--20 C to 10.3 % at 100 C. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
+-20 C to 10.3 % at 100 C. The diode-limited converter's mismatch stays between 5.1 and
+6.2 % and its jitter between 81.3 and 91.9 ps. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
 (the up-converters and the kit's cells) upwards; the 1 nA target holds at 25 C only.

@@ -30,6 +30,20 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 | 100 | 625.446 | 635.54 | 1.601 | 52.035 | 8.234 | 429.148 | 2.78755 | 0.0790749 |
 | spread | 479.588 (-20 C) to 625.446 (100 C) | 479.997 (-20 C) to 635.54 (100 C) | 0.085 (-20 C) to 1.601 (100 C) | 43.633 (-20 C) to 52.035 (100 C) | 8.234 (100 C) to 9.073 (-20 C) | 420.7869 (-20 C) to 429.148 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 5.24828e-05 (-20 C) to 0.0790749 (100 C) |
 
+## frl_lsup_dlim
+
+| temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
+|---|---|---|---|---|---|---|---|---|
+| -20 | 592.812 | 624.011 | 5.128 | 81.329 | 13.337 | 1368.4576 | 0.0359858 | 0.000105974 |
+| 0 | 626.556 | 659.9 | 5.184 | 86.501 | 13.418 | 1374.9603 | 0.0443669 | 0.000290276 |
+| 20 | 660.851 | 696.604 | 5.268 | 89.478 | 13.156 | 1381.2317 | 0.0791777 | 0.00104288 |
+| 25 | 669.436 | 705.812 | 5.29 | 89.926 | 13.05 | 1382.8045 | 0.102335 | 0.00145599 |
+| 40 | 695.327 | 733.872 | 5.394 | 91.133 | 12.728 | 1387.6135 | 0.213986 | 0.00394318 |
+| 60 | 729.67 | 771.434 | 5.564 | 91.947 | 12.227 | 1393.9474 | 0.535182 | 0.014162 |
+| 80 | 763.456 | 809.136 | 5.809 | 91.933 | 11.671 | 1400.3893 | 1.25435 | 0.047207 |
+| 100 | 796.111 | 846.82 | 6.173 | 90.924 | 11.049 | 1406.8748 | 2.78755 | 0.146492 |
+| spread | 592.812 (-20 C) to 796.111 (100 C) | 624.011 (-20 C) to 846.82 (100 C) | 5.128 (-20 C) to 6.173 (100 C) | 81.329 (-20 C) to 91.947 (60 C) | 11.049 (100 C) to 13.418 (0 C) | 1368.4576 (-20 C) to 1406.8748 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 0.000105974 (-20 C) to 0.146492 (100 C) |
+
 ## frl_lsup_idcvs
 
 | temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
@@ -88,4 +102,4 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 ## Run
 
-The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_idcvs and frl_lsup_slc and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit a86954d, without changes.
+The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit 7e02ed5, without changes.
