@@ -496,9 +496,7 @@ mismatch of at most 5 %, the least jitter wins, and jitters within 0.5 ps, the
 step-halving bound, tie and go to the lower energy. With no set at 5 %, the same choice
 is made among the gated sets within 2 points of the least worst mismatch. A topology none
 of whose sets meets the rows of the chosen topology is ranked on the rows binding for
-every converter, and cannot be the chosen topology. A topology none of whose sets meets
-even those is ranked on the sets that miss the fewest of them; it cannot be the chosen
-topology either, and its misses stay in ``signoff/pending``. Signoff's drc runs on a set before
+every converter, and cannot be the chosen topology. Signoff's drc runs on a set before
 ``-adopt`` copies its CDL and recipe into the cell.
 
 The tables below come from ``results/sweep/frl_lsup_dcvs.csv`` (96 sets and the kit's

@@ -687,8 +687,9 @@ proc frlevel::compare::ranking_text {order sweeps} {
     set lines [list "The up-converters are ranked by the study's rule. The first key is the number of the\
         cell's own binding rows missed, which bind every converter, the second the number of binding targets\
         missed, those of the chosen topology included, and the third the study's jitter of the set that\
-        frlevel select chose from the cell's sweep in [values::shown $sweeps]. That jitter is each edge's ripple peak-to-peak plus its history\
-        spread, the worst over tt and ss and over the ripple at $frequencies MHz. Jitters within\
+        frlevel select chose from the cell's sweep in [values::shown $sweeps]. That jitter is each edge's\
+        ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at\
+        $frequencies MHz. Jitters within\
         $::frlevel::select::tie_ps ps are tied, and a tie goes to the lower energy at tt in the sweep. The\
         bench's jitter, with the ripple at [ripple_mhz [lindex $ripples 0]] MHz only, is shown beside the\
         study's and does not rank." \

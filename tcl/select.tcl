@@ -256,19 +256,15 @@ proc frlevel::select::rank {table gates} {
         fail [dict get $table file] "has no set that ran"
     }
 
-    # every binding row, or failing that the rows binding for every converter, or failing
-    # those too the sets that miss the fewest of them
+    # every binding row, or failing that the rows binding for every converter
     set gated [lmap entry $sets {expr {![llength [dict get $entry own]] && ![llength [dict get $entry chosen]] ? $entry : [continue]}}]
     set tier all
     if {![llength $gated]} {
         set tier own
         set gated [lmap entry $sets {expr {![llength [dict get $entry own]] ? $entry : [continue]}}]
     }
-    set fewest 0
     if {![llength $gated]} {
-        set tier fewest
-        set fewest [tcl::mathfunc::min {*}[lmap entry $sets {llength [dict get $entry own]}]]
-        set gated [lmap entry $sets {expr {[llength [dict get $entry own]] == $fewest ? $entry : [continue]}}]
+        return [dict create tier none order {} sets $sets failed $failed met 0 limit ""]
     }
 
     # mismatch step
@@ -280,7 +276,7 @@ proc frlevel::select::rank {table gates} {
     set order [lmap index [order [lmap entry $pool {list [dict get $entry jitter_ps] [dict get $entry energy_fj]}]] {
         dict get [lindex $pool $index] set
     }]
-    return [dict create tier $tier order $order sets $sets failed $failed met $met limit $limit fewest $fewest]
+    return [dict create tier $tier order $order sets $sets failed $failed met $met limit $limit]
 }
 
 # the rule's order of a list of {jitter energy} pairs, as their indices: the least jitter,
@@ -330,7 +326,7 @@ proc frlevel::select {cell args} {
     if {$figures ne ""} {
         select::figures $figures $table $ranking
     }
-    if {![llength [dict get $ranking order]]} {
+    if {[dict get $ranking tier] eq "none" || ![llength [dict get $ranking order]]} {
         return 1
     }
     if {!$adopt} {
@@ -371,7 +367,7 @@ proc frlevel::select::report {cell table found ranking {config ""}} {
         [llength [dict get $ranking failed]] failed[expr {[llength [dict get $ranking failed]] ? " ([join [dict get $ranking failed] {, }])" : ""}]"
     switch -- [dict get $ranking tier] {
         all { lappend lines "every binding row: [llength [lmap entry $sets {expr {![llength [dict get $entry own]] && ![llength [dict get $entry chosen]] ? 1 : [continue]}}]] sets meet them all" }
-        own - fewest {
+        own - none {
             set counts [dict create]
             foreach entry $sets {
                 foreach miss [concat [dict get $entry own] [dict get $entry chosen]] {
@@ -384,29 +380,29 @@ proc frlevel::select::report {cell table found ranking {config ""}} {
             if {[dict get $ranking tier] eq "own"} {
                 lappend lines "the choice is made among the sets that meet the rows binding for every converter,\
                     so $cell cannot be the chosen topology"
-            } else {
-                lappend lines "miss: no set meets the rows binding for every converter; the choice is made among the\
-                    sets that miss [dict get $ranking fewest] of them, the fewest, so $cell cannot be the chosen\
-                    topology and its misses stay open"
             }
         }
     }
-    if {[dict get $ranking met]} {
-        lappend lines "mismatch: sets at most $mismatch_target% worst mismatch"
+    if {[dict get $ranking tier] ne "none"} {
+        if {[dict get $ranking met]} {
+            lappend lines "mismatch: sets at most $mismatch_target% worst mismatch"
+        } else {
+            lappend lines "miss: no gated set reaches $mismatch_target% worst mismatch; the choice is made among\
+                the sets at most [format %.3f [dict get $ranking limit]]%, 2 points above the least"
+        }
+        set index 0
+        foreach name [dict get $ranking order] {
+            incr index
+            set entry [lindex [lmap entry $sets {expr {[dict get $entry set] eq $name ? $entry : [continue]}}] 0]
+            lappend lines [format "%2d. %-10s jitter %8.3f ps (tt %8.3f, ss %8.3f)  energy %8.3f fJ  worst mismatch %7.3f%%" \
+                $index $name [dict get $entry jitter_ps] [dict get $entry jitter_tt_ps] [dict get $entry jitter_ss_ps] \
+                [dict get $entry energy_fj] [dict get $entry worst_mismatch_pct]]
+        }
+        if {[llength [dict get $ranking order]]} {
+            lappend lines "selected: [lindex [dict get $ranking order] 0], if signoff drc passes on it"
+        }
     } else {
-        lappend lines "miss: no gated set reaches $mismatch_target% worst mismatch; the choice is made among\
-            the sets at most [format %.3f [dict get $ranking limit]]%, 2 points above the least"
-    }
-    set index 0
-    foreach name [dict get $ranking order] {
-        incr index
-        set entry [lindex [lmap entry $sets {expr {[dict get $entry set] eq $name ? $entry : [continue]}}] 0]
-        lappend lines [format "%2d. %-10s jitter %8.3f ps (tt %8.3f, ss %8.3f)  energy %8.3f fJ  worst mismatch %7.3f%%" \
-            $index $name [dict get $entry jitter_ps] [dict get $entry jitter_tt_ps] [dict get $entry jitter_ss_ps] \
-            [dict get $entry energy_fj] [dict get $entry worst_mismatch_pct]]
-    }
-    if {[llength [dict get $ranking order]]} {
-        lappend lines "selected: [lindex [dict get $ranking order] 0], if signoff drc passes on it"
+        lappend lines "selected: none"
     }
     set text [join $lines \n]
     write_file [file rootname [dict get $table file]].selection.txt "# written by frlevel select $cell\n$text\n"
@@ -463,7 +459,7 @@ proc frlevel::select::figures {file table ranking} {
     foreach entry [dict get $ranking sets] {
         set row [lindex [lmap row [dict get $table rows] {expr {[dict get $row set] eq [dict get $entry set] ? $row : [continue]}}] 0]
         set gated [expr {[dict get $ranking tier] eq "all" ? ![llength [dict get $entry own]] && ![llength [dict get $entry chosen]]
-            : [llength [dict get $entry own]] == [dict get $ranking fewest]}]
+            : ![llength [dict get $entry own]]}]
         set rank [lsearch $order [dict get $entry set]]
         lappend lines [csv::join [list [dict get $entry set] [dict get $row variant] \
             {*}[lmap key {jitter_ps jitter_tt_ps jitter_ss_ps worst_mismatch_pct energy_fj} {format %.3f [dict get $entry $key]}] \

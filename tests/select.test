@@ -186,28 +186,6 @@ test select-own-rows-only {when no set meets the rows of the chosen topology, th
     list [dict get $ranked tier] [dict get $ranked order]
 } -result {own a}
 
-test select-fewest-rows {when no set meets the rows binding for every converter, the sets that miss the fewest of them compete, either way round, and the report says so} -body {
-    set one {tt_static_vddl_na 2}
-    set two {tt_static_vddl_na 2 tt_powerseq_vddl_off_ua 30}
-    set first [ranking [list [good_set a {*}[jitter 60] {*}$one] [good_set b {*}[jitter 20] {*}$two]]]
-    set second [ranking [list [good_set a {*}[jitter 20] {*}$two] [good_set b {*}[jitter 60] {*}$one]]]
-    set file [write_table [list [good_set a {*}[jitter 60] {*}$one] [good_set b {*}[jitter 20] {*}$two] [kit_set]]]
-    set table [frlevel::select::table $file]
-    set found [frlevel::select::gates [frlevel::path signoff central.toml] frl_lsup_dcvs]
-    set report [frlevel::select::report frl_lsup_dcvs $table $found [frlevel::select::rank $table [dict get $found gates]] \
-        [frlevel::path signoff central.toml]]
-    list [dict get $first tier] [dict get $first fewest] [dict get $first order] [dict get $second order] \
-        [string match "*miss: no set meets the rows binding for every converter; the choice is made among the sets that miss 1 of them, the fewest, so frl_lsup_dcvs cannot be the chosen topology*selected: a,*" $report]
-} -cleanup {
-    file delete [file join [temporaryDirectory] sweep.selection.txt]
-} -result {fewest 1 a b 1}
-
-test select-fewest-rows-next {one more miss of a row binding for every converter takes a set out of the fewest, whatever its jitter} -body {
-    set ranked [ranking [list [good_set a {*}[jitter 60] tt_powerseq_vddl_off_ua 1.01] \
-        [good_set b {*}[jitter 20] tt_powerseq_vddl_off_ua 1.01 ss_powerseq_vddl_off_ua 1.01]]]
-    list [dict get $ranked tier] [dict get $ranked order]
-} -result {fewest a}
-
 test select-failed-set {a set that failed is listed, not ranked} -body {
     set bad [good_set b {*}[jitter 5]]
     dict set bad status failed
