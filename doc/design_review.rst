@@ -368,8 +368,10 @@ bear on three of them.
 - Finding 20: its thin-oxide gates are only the input inverter's (0.52 um2, as in the
   other up-converters), so its static current from VDDL is the same 0.102 nA at tt and
   1.13 nA at ss that the DCVS draws, within the static rows, in the runs of
-  ``./frlevel bench frl_lsup_dlim -only states`` at commit d5aa39e and in the library
-  run named below. Its decoupling question belongs to the fill slice.
+  ``./frlevel bench frl_lsup_dlim -only states`` at commit d5aa39e and in ``signoff run
+  signoff/library.toml`` on the same sources, whose only failed item outside the
+  'tool:' rows and the goals that ``signoff/pending`` lists was the power-sequence row at
+  ff. Its decoupling question belongs to the fill slice.
 - Finding 21: its Y is a VDDH signal like every up-converter's; its Liberty gives
   ``output_voltage_range (3, 3.6)`` and its input range 1.08 to 1.32 V, which the level
   check planned with frl_strip reads, and its bench load of 30 fF stands for thick-oxide
