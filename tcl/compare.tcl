@@ -727,9 +727,11 @@ proc frlevel::compare::selected_sets {order sweeps setup} {
         fail [values::shown $file] $kit_derived
     }
     set entries [lmap entry $order {
-        list [dict get $entry cell] [dict get $entry study set] [dict get $entry study row] [dict get $entry study]
+        set cell [dict get $entry cell]
+        list $cell [dict get $entry study set] [dict get $entry study row] [dict get $entry study] \
+            [file join $sweeps $cell.csv]
     }]
-    lappend entries [list [reference $setup $first] "kit, from [file tail $file]" $kit_row $kit_derived]
+    lappend entries [list [reference $setup $first] "kit, from [file tail $file]" $kit_row $kit_derived $file]
 
     set frequencies [join [lmap ripple $ripples {ripple_mhz $ripple}] " / "]
     set lines [list "The selected set of each up-converter, in the order of the ranking, and the kit's level-up\
@@ -742,7 +744,7 @@ proc frlevel::compare::selected_sets {order sweeps setup} {
             static VDDL / VDDH (nA) | energy (fJ) | area (um2) |" \
         "|---|---|---|---|---|---|---|---|---|"]
     foreach entry $entries {
-        lassign $entry cell set row derived
+        lassign $entry cell set row derived table
         if {[catch {
             set area [select::value $row tt_converter_area_um2]
             foreach corner {tt ss} {
@@ -760,7 +762,7 @@ proc frlevel::compare::selected_sets {order sweeps setup} {
                     [join $jitters { / }] | [join $statics { / }] | [number $energy] | [number $area] |"
             }
         } message]} {
-            fail [values::shown [file join $sweeps [expr {[string match kit* $set] ? $first : $cell}].csv]] $message
+            fail [values::shown $table] $message
         }
     }
     return [join $lines \n]
