@@ -67,8 +67,11 @@ Columns
 -------
 
 Every net has one or more Metal2 columns at x positions that the recipe gives, 0.41 um
-apart or more (a 0.20 um column and the 0.21 um Metal2 space). A column's x belongs to its
-net over the whole height of the slice. A gate is contacted under the leftmost column of
+apart or more (a 0.20 um column and the 0.21 um Metal2 space). A column is drawn from its
+lowest via to its highest, so two nets may take the same x where one net's Metal2 ends
+above the other's: the build stops if the two would come closer than the Metal2 space in
+y. ``frl_lsup_slc_iso`` needs this: its input and pull-down groups and its load group take
+different nets at three x positions. A gate is contacted under the leftmost column of
 its net, so the diffusion of a row starts 0.45 um right of that column; a source or drain
 takes its net's first column right of that. A net whose columns are not joined through
 its terminals gets a Metal1 bridge, from its leftmost to its rightmost column, in the gap

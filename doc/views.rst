@@ -13,7 +13,8 @@ Cell settings
 -------------
 
 ``cells/CELL/liberty.tcl`` holds one statement a line, and ``#`` starts a comment. A
-converter has exactly one input and one output pin.
+converter has exactly one data input and one output pin; an isolation cell has one more
+input, its enable.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +23,9 @@ converter has exactly one input and one output pin.
      - meaning
    * - ``pin NAME DIRECTION POWER GROUND``
      - a signal pin, ``input`` or ``output``, and its related power and ground pins
+   * - ``enable NAME``
+     - the isolation enable, an input pin stated here on the data input's power and
+       ground pins; the output is the AND of the data input and the enable
    * - ``level_shifter_type LH``
      - ``LH`` (low to high) or ``HL``
    * - ``input_voltage_range LOW HIGH``
@@ -56,6 +60,12 @@ converter has exactly one input and one output pin.
      - HL
      - 3.00 to 3.60
      - 1.08 to 1.32
+   * - frl_lsup_slc_iso
+     - VDDL, VSS (A and EN, the enable)
+     - VDDH, VSS
+     - LH
+     - 1.08 to 1.32
+     - 3.00 to 3.60
 
 The reader stops on an unknown statement, a number it cannot read, a statement given
 twice or left out, a pin that is not a port of the CDL, and a port of the CDL that is
@@ -119,15 +129,18 @@ input slews) and ``index_2`` (the six loads) from the characterisation.
      - width times height of the SIZE in ``build/lef/CELL.lef``, in um2
    * - ``is_level_shifter``
      - ``true``
+   * - ``is_isolation_cell``
+     - ``true`` on a cell with an enable
    * - ``level_shifter_type``, ``input_voltage_range``, ``output_voltage_range``
      - from ``liberty.tcl``
    * - ``pg_pin``
      - VDDL and VDDH ``primary_power``, VSS ``primary_ground``, IOVSS
        ``primary_ground`` with ``voltage_name : VSS``
    * - ``cell_leakage_power``
-     - the mean over A low and A high of the leakage summed over VDDL and VDDH
+     - the mean over the input states of the leakage summed over VDDL and VDDH
    * - ``leakage_power``
-     - one group per input state (``when : "!A"``, ``"A"``) and per supply
+     - one group per input state (``when : "!A"``, ``"A"``; with an enable
+       ``"!A & EN"``, ``"A & EN"``, ``"!A & !EN"``, ``"A & !EN"``) and per supply
        (``related_pg_pin``)
 
 OpenSTA accepts no ``pg_type`` of plain ``ground``, so IOVSS is a second primary ground.
@@ -140,17 +153,25 @@ OpenSTA accepts no ``pg_type`` of plain ``ground``, so IOVSS is a second primary
    * - A
      - ``direction : input``, ``related_power_pin`` and ``related_ground_pin`` from
        ``liberty.tcl``, ``input_signal_level`` (its rail), ``level_shifter_data_pin :
-       true``, ``rise_capacitance`` and ``fall_capacitance`` from the characterisation
-       and ``capacitance`` their mean
+       true`` (and ``isolation_cell_data_pin : true`` on a cell with an enable),
+       ``rise_capacitance`` and ``fall_capacitance`` from the characterisation and
+       ``capacitance`` their mean
+   * - EN
+     - as A, with ``level_shifter_enable_pin : true`` and ``isolation_cell_enable_pin :
+       true`` in place of the data pin's attributes, and its own capacitance
    * - Y
-     - ``direction : output``, ``function`` from the characterisation (``"A"`` or
-       ``"!A"``), related power and ground pins, ``output_signal_level`` (its rail)
+     - ``direction : output``, ``function`` from the characterisation (``"A"``,
+       ``"!A"`` or ``"A & EN"``), related power and ground pins, ``output_signal_level``
+       (its rail)
 
-Y has one ``timing`` group with ``related_pin : "A"``, ``timing_type : combinational``,
-``timing_sense`` ``positive_unate`` for ``"A"`` and ``negative_unate`` for ``"!A"``, and
-the tables ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. It
-has one ``internal_power`` group per supply (``related_pg_pin``) with ``rise_power`` and
-``fall_power`` tables of the energy drawn from that supply per output edge.
+Y has one ``timing`` group for each input, A's first, with ``related_pin``,
+``timing_type : combinational``, ``timing_sense`` ``positive_unate`` for ``"A"`` and
+``"A & EN"`` and ``negative_unate`` for ``"!A"``, and the tables ``cell_rise``,
+``cell_fall``, ``rise_transition`` and ``fall_transition``. It has one
+``internal_power`` group per input and supply (``related_pg_pin``) with ``rise_power``
+and ``fall_power`` tables of the energy drawn from that supply per output edge. A's arc
+is characterised with EN high, and EN's with A high; the energy of each leaves out the
+leakage of the states before and after the edge.
 
 The characterisation file is read with tcllib's ``json`` package. The writer stops if
 the file is missing or is not a JSON object, if a key is missing or unknown, if a number
@@ -180,11 +201,12 @@ command that wrote it. A converter's model is a ``celldefine`` module with
    * - ``inout``
      - its ``pg_pin`` groups (VDDL, VDDH, VSS, IOVSS), as the kit's IO models give supplies
    * - ``assign``
-     - the output pin's ``function``, ``Y = A`` or ``Y = ~A``
+     - the output pin's ``function``, ``Y = A``, ``Y = ~A`` or ``Y = A & EN``
    * - ``specify``
-     - ``(A => Y) = (RISE, FALL)``, or ``-=>`` for an inverting function
+     - ``(A => Y) = (RISE, FALL)``, or ``-=>`` for an inverting function; with
+       ``A & EN`` one path from each input, A's first
 
-RISE and FALL are ``cell_rise`` and ``cell_fall`` of the arc from A to Y in
+RISE and FALL are ``cell_rise`` and ``cell_fall`` of the arc from that input to Y in
 ``build/lib/frlevel_typ_1p20V_3p30V_25C.lib``, interpolated bilinearly at an input slew
 of 0.1 ns and a load of 0.03 pF, rounded to 1 ps and written in ns with three decimals.
 A point outside a table's index stops the model, as do a missing library, cell, pin, arc

@@ -49,6 +49,20 @@ namespace eval frlevel::bench {
     # inside the ripple's range needs
     variable pair_corners {tt ss}
     variable pair_levels {low -1 low_mid -0.5 mid 0 high_mid 0.5 high 1}
+
+    # the ports of a converter, and of one with an isolation enable EN, which every run
+    # but the power-sequence runs holds high
+    variable port_sets {{A Y VDDL VDDH VSS IOVSS} {A EN Y VDDL VDDH VSS IOVSS}}
+
+    # the isolation cell's power-sequence runs: a settled start, VDDL ramped over 1 us
+    # (A and EN, driven from VDDL, with it), VDDL held off for 10 us; power-up ramps VDDL
+    # back over 1 us after a 2 us hold and runs 2 us more; a 1 ns step resolves the ramps
+    variable sequence_start 1e-6
+    variable sequence_ramp 1e-6
+    variable sequence_hold 10e-6
+    variable sequence_up_hold 2e-6
+    variable sequence_after 2e-6
+    variable sequence_step 1e-9
 }
 
 proc frlevel::bench {cell args} {
@@ -63,8 +77,9 @@ proc frlevel::bench {cell args} {
     }
     set netlist [extracted::read [dict get $settings netlist] $cell]
     set ports [dict get $netlist ports]
-    if {[lsort $ports] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
-        fail [dict get $settings netlist] "ports of $cell are not A Y VDDL VDDH VSS IOVSS"
+    if {[lsort $ports] ni [lmap set $bench::port_sets {lsort $set}]} {
+        fail [dict get $settings netlist] "ports of $cell are neither\
+            [join [lmap set $bench::port_sets {join $set { }}] { nor }]"
     }
     set slice [template::read [path template pad_slice.tcl]]
     set kit [dict get $slice kit]
@@ -276,6 +291,11 @@ proc frlevel::bench::plan {cell settings pins netlist kit} {
     dict set plan fast [fast_run $context]
     dict set plan states [states_run $context]
     dict set plan fo4 [fo4_run $context $kit]
+    if {[dict get $context enable]} {
+        foreach name {down up collapse} {
+            dict set plan sequence_$name [sequence_run $context $name]
+        }
+    }
     return $plan
 }
 
@@ -304,7 +324,7 @@ proc frlevel::bench::context {cell settings pins netlist} {
     return [dict create cell $cell settings $settings values $values \
         models [lsort -unique $models] in_rail $in_rail out_rail $out_rail \
         vin [dict get $values $in_rail] vout [dict get $values $out_rail] \
-        ports [string tolower $ports] vectors $vectors]
+        ports [string tolower $ports] vectors $vectors enable [expr {"EN" in $ports}]]
 }
 
 # signoff's header, or the corner's models and temperature
@@ -341,8 +361,9 @@ proc frlevel::bench::uses {models wanted} {
     return 0
 }
 
-# header, cell, supplies, input source and load; vddh and vddl as given
-proc frlevel::bench::circuit {context title vddl vddh source load} {
+# header, cell, supplies, input source and load; vddh and vddl as given; a cell with EN
+# has it at the input rail unless a source is given
+proc frlevel::bench::circuit {context title vddl vddh source load {enable ""}} {
     set settings [dict get $context settings]
     set lines [list $title {*}[header $context]]
     lappend lines ".include \"[dict get $settings netlist]\"" \
@@ -351,9 +372,11 @@ proc frlevel::bench::circuit {context title vddl vddh source load} {
         "vvddh vddh 0 $vddh" \
         "vvss vss 0 0" \
         "viovss iovss 0 0" \
-        "va a 0 $source" \
-        "vload y load 0" \
-        "cload load 0 [number $load]"
+        "va a 0 $source"
+    if {[dict get $context enable]} {
+        lappend lines "ven en 0 [expr {$enable eq "" ? [dict get $context vin] : $enable}]"
+    }
+    lappend lines "vload y load 0" "cload load 0 [number $load]"
     return $lines
 }
 
@@ -576,14 +599,28 @@ proc frlevel::bench::fast_run {context} {
 }
 
 # DC states: A low and high with both supplies on, then each supply off in turn with A
-# at every level that the supplies still on allow
+# at every level that the supplies still on allow; a cell with EN has each of these with
+# EN high, and again with EN low (the names take _disabled)
 proc frlevel::bench::states {context} {
     set vin [dict get $context vin]
-    set states [list [list static_low "" 0] [list static_high "" $vin]]
+    set enabled [dict get $context enable]
+    set enables [expr {$enabled ? [list $vin 0] : [list $vin]}]
+    set states {}
+    foreach enable $enables {
+        set suffix [expr {$enable == 0 ? "_disabled" : ""}]
+        lappend states [list static_low$suffix "" 0 $enable] [list static_high$suffix "" $vin $enable]
+    }
     foreach off {vddl vddh} {
-        set levels [expr {$off eq [dict get $context in_rail] ? {0} : [list 0 $vin]}]
-        foreach level $levels {
-            lappend states [list off_${off}_[expr {$level == 0 ? "low" : "high"}] $off $level]
+        set supplied [expr {$off ne [dict get $context in_rail]}]
+        foreach enable $enables {
+            # EN is driven from the input rail, so it is low when that rail is off
+            if {$enabled && $enable != 0 && !$supplied} {
+                continue
+            }
+            set suffix [expr {$enable == 0 ? "_disabled" : ""}]
+            foreach level [expr {$supplied ? [list 0 $vin] : {0}}] {
+                lappend states [list off_${off}_[expr {$level == 0 ? "low" : "high"}]$suffix $off $level $enable]
+            }
         }
     }
     return $states
@@ -593,22 +630,77 @@ proc frlevel::bench::states_run {context} {
     variable load
     set values [dict get $context values]
     set lines [circuit $context "[dict get $context cell] states" "dc [dict get $values vddl]" \
-        "dc [dict get $values vddh]" "dc 0" $load]
+        "dc [dict get $values vddh]" "dc 0" $load "dc [dict get $context vin]"]
     lappend lines .control "set numdgt=12"
     set states [states $context]
     foreach state $states {
-        lassign $state name off level
+        lassign $state name off level enable
         foreach supply {vddl vddh} {
             lappend lines "alter v$supply dc=[expr {$supply eq $off ? 0 : [dict get $values $supply]}]"
         }
+        lappend lines "alter va dc=$level"
+        if {[dict get $context enable]} {
+            lappend lines "alter ven dc=$enable"
+        }
         # the whole plot: a list of vectors would repeat the operating point's scale
-        lappend lines "alter va dc=$level" op "write $name.raw"
+        lappend lines op "write $name.raw"
         foreach supply {vddl vddh} {
             lappend lines "let ${name}_$supply = -i(v$supply)" "print ${name}_$supply"
         }
+        lappend lines "let ${name}_y = v(y)" "print ${name}_y"
     }
     lappend lines .endc .end
     return [dict create deck [join $lines \n]\n measures {} stress 1 states $states]
+}
+
+# the isolation cell's power-sequence runs, all from a settled start with A high:
+#   down: EN low, then VDDL, A and EN's rail ramped down and held off: Y and the current
+#     from VDDH over the hold
+#   up: the same with a shorter hold, then VDDL and A ramped up with EN low: Y from the
+#     start of the ramp up
+#   collapse: EN high, so Y high, then VDDL, A and EN down together: Y and the current
+#     from VDDH at the end of the hold
+proc frlevel::bench::sequence_run {context name} {
+    variable load
+    variable sequence_start
+    variable sequence_ramp
+    variable sequence_hold
+    variable sequence_up_hold
+    variable sequence_after
+    variable sequence_step
+    set values [dict get $context values]
+    set vddl [dict get $values vddl]
+    set start $sequence_start
+    set off [expr {$start + $sequence_ramp}]
+    set rail [list 0 $vddl [number $start] $vddl [number $off] 0]
+    if {$name eq "up"} {
+        set up [expr {$off + $sequence_up_hold}]
+        set on [expr {$up + $sequence_ramp}]
+        lappend rail [number $up] 0 [number $on] $vddl
+        set stop [expr {$on + $sequence_after}]
+        set window [list $up $stop]
+    } else {
+        set stop [expr {$off + $sequence_hold}]
+        set window [list $off $stop]
+    }
+    set supply "pwl([join $rail])"
+    set enable [expr {$name eq "collapse" ? $supply : "dc 0"}]
+    set lines [circuit $context "[dict get $context cell] power sequence $name" $supply \
+        [dict get $values vddh] $supply $load $enable]
+    lassign $window from to
+    set step [number $sequence_step]
+    lappend lines .control "set numdgt=12" "save [join [dict get $context vectors]]" \
+        "tran $step [number $stop] 0 $step" \
+        "meas tran ${name}_y_max max v(y) from=[number $from] to=[number $to]" \
+        "meas tran ${name}_y_end find v(y) at=[number $to]" \
+        "meas tran ${name}_vddh_max max i(vvddh) from=[number $from] to=[number $to]" \
+        "meas tran ${name}_vddh_min min i(vvddh) from=[number $from] to=[number $to]" \
+        "meas tran ${name}_vddh_end find i(vvddh) at=[number $to]"
+    foreach label {y_max y_end vddh_max vddh_min vddh_end} {
+        lappend lines "print ${name}_$label"
+    }
+    lappend lines "write sequence_$name.raw [join [dict get $context vectors]]" .endc .end
+    return [dict create deck [join $lines \n]\n measures {} stress 1 window $window]
 }
 
 # the kit's sg13g2_inv_1 at fanout 4, at the corner's VDDL and temperature: the third of
@@ -885,20 +977,46 @@ proc frlevel::bench::figures {settings pins plan values} {
         }
     }
 
-    # static current from the DC states, each supply's worst state
+    # static current from the DC states with both supplies on, each supply's worst state
+    # (A low and high, and with EN low too where the cell has EN)
     set power {}
     if {[dict exists $plan states]} {
+        set supplied [lmap state [dict get $plan states states] {
+            expr {[lindex $state 1] eq "" ? [lindex $state 0] : [continue]}
+        }]
         foreach supply {vddl vddh} {
             set currents {}
-            foreach state {low high} {
-                set key static_${state}_$supply
+            foreach name $supplied {
+                set key ${name}_$supply
                 if {[dict exists $found $key]} {
                     dict set figures ${key}_na [format %.6g [expr {[dict get $found $key] * 1e9}]]
                     lappend currents [dict get $found $key]
                 }
             }
-            if {[llength $currents] == 2} {
+            if {[llength $supplied] && [llength $currents] == [llength $supplied]} {
                 dict set figures static_${supply}_na [format %.6g [expr {abs([worst $currents]) * 1e9}]]
+            }
+        }
+
+        # Y with EN low and both supplies on, and in every state with VDDL off: the highest
+        if {[dict exists $plan sequence_down]} {
+            foreach {figure wanted} {disabled_y_max_v disabled off_vddl_y_max_v off_vddl} {
+                set levels {}
+                set complete 1
+                foreach state [dict get $plan states states] {
+                    lassign $state name off
+                    if {$wanted eq "disabled" ? ($off ne "" || ![string match *_disabled $name]) : $off ne "vddl"} {
+                        continue
+                    }
+                    if {![dict exists $found ${name}_y]} {
+                        set complete 0
+                        continue
+                    }
+                    lappend levels [dict get $found ${name}_y]
+                }
+                if {$complete && [llength $levels]} {
+                    dict set figures $figure [format %.6g [tcl::mathfunc::max {*}$levels]]
+                }
             }
         }
         foreach state {low high} {
@@ -928,6 +1046,27 @@ proc frlevel::bench::figures {settings pins plan values} {
                 dict set figures powerseq_${off}_off_ua [format %.6g [expr {abs([worst $currents]) * 1e6}]]
             }
         }
+    }
+
+    # power sequence of the isolation cell: Y's highest level over the hold (down) or from
+    # the ramp up (up), and at the end of the hold (collapse), also as a share of VDDH;
+    # the current from VDDH, the largest magnitude over the hold and at its end
+    set vddh [dict get $corner_values vddh]
+    foreach name {down up collapse} {
+        if {![dict exists $plan sequence_$name]} {
+            continue
+        }
+        set keys [lmap label {y_max y_end vddh_max vddh_min vddh_end} {list ${name}_$label}]
+        if {![has $found {*}$keys]} {
+            continue
+        }
+        set level [dict get $found ${name}_[expr {$name eq "collapse" ? "y_end" : "y_max"}]]
+        set figure sequence_${name}_y
+        dict set figures ${figure}_v [format %.6g $level]
+        dict set figures ${figure}_pct [format %.3f [expr {$level / $vddh * 100}]]
+        set largest [expr {max(abs([dict get $found ${name}_vddh_max]), abs([dict get $found ${name}_vddh_min]))}]
+        dict set figures sequence_${name}_vddh_ua [format %.6g [expr {$largest * 1e6}]]
+        dict set figures sequence_${name}_vddh_end_ua [format %.6g [expr {abs([dict get $found ${name}_vddh_end]) * 1e6}]]
     }
 
     # energy over the second period, halved, less leakage; crowbar charge of each edge

@@ -40,8 +40,9 @@ proc frlevel::char {cell corner args} {
 
     set source [path build extracted $cell.spice]
     set parsed [extracted::read $source $cell]
-    if {[lsort [dict get $parsed ports]] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
-        fail $source "ports of $cell are not A Y VDDL VDDH VSS IOVSS"
+    set wanted [lsort [concat A Y VDDL VDDH VSS IOVSS [expr {[dict exists $pins enable] ? "EN" : ""}]]]
+    if {[lsort [dict get $parsed ports]] ne $wanted} {
+        fail $source "ports of $cell are not [join $wanted { }]"
     }
     set circuit [size::extracted_elements $parsed]
 
@@ -54,10 +55,14 @@ proc frlevel::char {cell corner args} {
     file delete -force $top
     set decks [dict create states [char::states_deck "$cell $corner states" $values $pins \
         [dict get $circuit lines]]]
-    foreach slew $char::slews {
-        foreach edge {rise fall} {
-            dict set decks ${edge}_$slew [char::edge_deck "$cell $corner $edge $slew ns" $values $pins \
-                [dict get $circuit lines] $edge $slew]
+    foreach driven [char::driven $pins] {
+        set prefix [expr {$driven eq "enable" ? "enable_" : ""}]
+        set name [dict get $pins $driven name]
+        foreach slew $char::slews {
+            foreach edge {rise fall} {
+                dict set decks $prefix${edge}_$slew [char::edge_deck "$cell $corner $name $edge $slew ns" \
+                    $values $pins [dict get $circuit lines] $edge $slew $driven]
+            }
         }
     }
     set folders {}
@@ -89,17 +94,28 @@ proc frlevel::char {cell corner args} {
     return 0
 }
 
-# input and output pins and the supply of each, from the cell's Liberty settings
+# input and output pins and the supply of each, from the cell's Liberty settings; an
+# isolation enable, where the cell has one, on the input's rail
 proc frlevel::char::pins {cell} {
     set settings [liberty::cell_settings $cell]
-    return [dict create \
+    set pins [dict create \
         input [dict create name [dict get $settings input] rail [dict get $settings input_rail]] \
         output [dict create name [dict get $settings output] rail [dict get $settings output_rail]]]
+    if {[dict get $settings enable] ne ""} {
+        dict set pins enable [dict create name [dict get $settings enable] rail [dict get $settings input_rail]]
+    }
+    return $pins
 }
 
-# supplies, input source and load around the extracted cell
-proc frlevel::char::circuit {title values pins elements source} {
-    return [list $title \
+# the inputs whose edges are characterised: the data input, and the enable
+proc frlevel::char::driven {pins} {
+    return [expr {[dict exists $pins enable] ? {input enable} : {input}}]
+}
+
+# supplies, input sources and load around the extracted cell; an enable is held at the
+# given source, high unless one is given
+proc frlevel::char::circuit {title values pins elements source {enable ""}} {
+    set lines [list $title \
         ".lib cornerMOSlv.lib mos_[dict get $values process]" \
         ".lib cornerMOShv.lib mos_[dict get $values process]" \
         ".temp [dict get $values temp]" \
@@ -108,41 +124,64 @@ proc frlevel::char::circuit {title values pins elements source} {
         "vvddh vddh 0 [dict get $values vddh]" \
         "vvss vss 0 0" \
         "viovss iovss 0 0" \
-        "vin [string tolower [dict get $pins input name]] 0 $source" \
-        "cload [string tolower [dict get $pins output name]] 0 2f"]
+        "vin [string tolower [dict get $pins input name]] 0 $source"]
+    if {[dict exists $pins enable]} {
+        if {$enable eq ""} {
+            set enable "dc [rail $values $pins input]"
+        }
+        lappend lines "ven [string tolower [dict get $pins enable name]] 0 $enable"
+    }
+    lappend lines "cload [string tolower [dict get $pins output name]] 0 2f"
+    return $lines
 }
 
 proc frlevel::char::rail {values pins direction} {
     return [dict get $values [string tolower [dict get $pins $direction rail]]]
 }
 
-# output level and supply currents with the input held low and high
-proc frlevel::char::states_deck {title values pins elements} {
+# the DC states: the input low and high, with the enable high, and again with it low
+# (_disabled) where the cell has one: name, input level, enable level
+proc frlevel::char::states {values pins} {
     set vin [rail $values $pins input]
+    set states [list [list low 0 $vin] [list high $vin $vin]]
+    if {[dict exists $pins enable]} {
+        lappend states [list low_disabled 0 0] [list high_disabled $vin 0]
+    }
+    return $states
+}
+
+# output level and supply currents in each DC state
+proc frlevel::char::states_deck {title values pins elements} {
     set output [string tolower [dict get $pins output name]]
     set lines [circuit $title $values $pins $elements "dc 0"]
     lappend lines .control
-    foreach {state level} [list low 0 high $vin] {
-        lappend lines "alter vin dc=$level" op
-        foreach supply {vddl vddh} {
-            lappend lines "let current = -i(v$supply)" "echo frl ${state}_$supply \$&current"
+    foreach state [states $values $pins] {
+        lassign $state name level enable
+        lappend lines "alter vin dc=$level"
+        if {[dict exists $pins enable]} {
+            lappend lines "alter ven dc=$enable"
         }
-        lappend lines "let level = v($output)" "echo frl ${state}_output \$&level"
+        lappend lines op
+        foreach supply {vddl vddh} {
+            lappend lines "let current = -i(v$supply)" "echo frl ${name}_$supply \$&current"
+        }
+        lappend lines "let level = v($output)" "echo frl ${name}_output \$&level"
     }
     lappend lines .endc .end
     return [join $lines \n]\n
 }
 
-# one input edge from a DC state at every load: delay, output slew, charge from each
-# supply and from the input source
-proc frlevel::char::edge_deck {title values pins elements edge slew} {
+# one edge of the driven input (the data input, or the enable with the data input held
+# high) from a DC state at every load: delay, output slew, charge from each supply and
+# from the driven input's source
+proc frlevel::char::edge_deck {title values pins elements edge slew {driven input}} {
     variable loads
     variable start_ns
     variable settle_ns
     variable step_ps
     set vin [rail $values $pins input]
     set vout [rail $values $pins output]
-    set input [string tolower [dict get $pins input name]]
+    set input [string tolower [dict get $pins $driven name]]
     set output [string tolower [dict get $pins output name]]
 
     # a straight ramp whose 10% to 90% time is the slew
@@ -150,7 +189,13 @@ proc frlevel::char::edge_deck {title values pins elements edge slew} {
     lassign [expr {$edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] from to
     set stop [expr {$start_ns + $ramp + $settle_ns}]
     set source [format "dc %g pulse(%g %g %gn %gn %gn 1 2)" $from $from $to $start_ns $ramp $ramp]
-    set lines [circuit $title $values $pins $elements $source]
+    if {$driven eq "enable"} {
+        set lines [circuit $title $values $pins $elements "dc $vin" $source]
+        set charge i(ven)
+    } else {
+        set lines [circuit $title $values $pins $elements $source]
+        set charge i(vin)
+    }
     lappend lines .control "foreach load [lmap load $loads {format %gp $load}]" "alter cload \$load" \
         "tran ${step_ps}p ${stop}n 0 ${step_ps}p" \
         "meas tran delay trig v($input) val=[expr {$vin / 2.0}] cross=1 targ v($output) val=[expr {$vout / 2.0}] cross=1" \
@@ -159,7 +204,7 @@ proc frlevel::char::edge_deck {title values pins elements edge slew} {
         "meas tran settled find v($output) at=[expr {$stop - 0.1}]n" \
         "meas tran q_vddl integ i(vvddl) from=0 to=${stop}n" \
         "meas tran q_vddh integ i(vvddh) from=0 to=${stop}n" \
-        "meas tran q_input integ i(vin) from=0 to=${stop}n" \
+        "meas tran q_input integ $charge from=0 to=${stop}n" \
         "echo frl \$load delay \$&delay low \$&low high \$&high settled \$&settled q_vddl \$&q_vddl q_vddh \$&q_vddh q_input \$&q_input" \
         end .endc .end
     return [join $lines \n]\n
@@ -198,22 +243,19 @@ proc frlevel::char::figures {log} {
     return $figures
 }
 
-# tables from the runs: rows by slew, columns by load
+# tables from the runs: rows by slew, columns by load; with an enable, a second set
+# of tables for its arc, each key prefixed enable_
 proc frlevel::char::tables {results values pins} {
-    variable slews
-    variable loads
-    variable point
-    variable start_ns
-    variable settle_ns
-    set vin [rail $values $pins input]
     set vout [rail $values $pins output]
-    set output_supply [string tolower [dict get $pins output rail]]
 
     # function and leakage from the DC states
     set states [dict get $results states]
-    foreach key {low_output high_output low_vddl low_vddh high_vddl high_vddh} {
-        if {![dict exists $states $key]} {
-            fail states "has no $key"
+    set names [lmap state [states $values $pins] {lindex $state 0}]
+    foreach name $names {
+        foreach key [list ${name}_output ${name}_vddl ${name}_vddh] {
+            if {![dict exists $states $key]} {
+                fail states "has no $key"
+            }
         }
     }
     set low [dict get $states low_output]
@@ -226,26 +268,69 @@ proc frlevel::char::tables {results values pins} {
     } else {
         fail states "output is [format %.3f $low] V with the input low and [format %.3f $high] V with it high, which is no logic level"
     }
+
+    # an enable clamps the output low: the function is the AND of input and enable
+    if {[dict exists $pins enable]} {
+        if {$function ne $input_name} {
+            fail states "output is [format %.3f $low] V with the input low and [format %.3f $high] V with it high\
+                and the enable high: an isolation cell's output follows its input"
+        }
+        foreach name {low_disabled high_disabled} {
+            set level [dict get $states ${name}_output]
+            if {!($level < 0.1 * $vout)} {
+                fail states "output is [format %.3f $level] V in state $name, with the enable low, not low"
+            }
+        }
+        set function "$input_name & [dict get $pins enable name]"
+    }
+
     set leakage [dict create]
     set current [dict create]
-    foreach state {low high} {
+    foreach name $names {
         foreach supply {vddl vddh} {
-            set amps [dict get $states ${state}_$supply]
-            dict set current $state $supply $amps
-            dict set leakage $state [string toupper $supply] [expr {$amps * [dict get $values $supply] * 1e12}]
+            set amps [dict get $states ${name}_$supply]
+            dict set current $name $supply $amps
+            dict set leakage $name [string toupper $supply] [expr {$amps * [dict get $values $supply] * 1e12}]
         }
     }
 
     set tables [dict create function $function leakage_pw $leakage]
+    set tables [dict merge $tables [arc_tables $results $values $pins $current input "" \
+        [expr {$function eq "!$input_name"}]]]
+    if {[dict exists $pins enable]} {
+        set tables [dict merge $tables [arc_tables $results $values $pins $current enable enable_ 0]]
+    }
+    return $tables
+}
+
+# delay, transition and energy tables and the capacitance of one driven input, from the
+# runs named PREFIX(rise|fall)_SLEW; the states before and after each edge give the
+# leakage that the energy leaves out: the data input moves between low and high, the
+# enable between high_disabled and high
+proc frlevel::char::arc_tables {results values pins current driven prefix inverting} {
+    variable slews
+    variable loads
+    variable point
+    variable start_ns
+    variable settle_ns
+    set vin [rail $values $pins input]
+    set vout [rail $values $pins output]
+    set output_supply [string tolower [dict get $pins output rail]]
+    set tables [dict create]
     foreach edge {rise fall} {
-        set initial [expr {$edge eq "rise" ? "low" : "high"}]
-        set final [expr {$edge eq "rise" ? "high" : "low"}]
-        set output_edge [expr {($edge eq "rise") == ([string index $function 0] ne "!") ? "rise" : "fall"}]
+        if {$driven eq "enable"} {
+            set initial [expr {$edge eq "rise" ? "high_disabled" : "high"}]
+            set final [expr {$edge eq "rise" ? "high" : "high_disabled"}]
+        } else {
+            set initial [expr {$edge eq "rise" ? "low" : "high"}]
+            set final [expr {$edge eq "rise" ? "high" : "low"}]
+        }
+        set output_edge [expr {($edge eq "rise") != $inverting ? "rise" : "fall"}]
         set delays {}
         set transitions {}
         set energy [dict create VDDL {} VDDH {}]
         foreach slew $slews {
-            set run ${edge}_$slew
+            set run $prefix${edge}_$slew
             if {![dict exists $results $run]} {
                 fail $run "did not run"
             }
@@ -280,7 +365,7 @@ proc frlevel::char::tables {results values pins} {
                     dict lappend energy_row [string toupper $supply] [expr {$joules * 1e12}]
                 }
                 if {$slew == [lindex $point 0] && $load == [lindex $point 1]} {
-                    dict set tables capacitance_pf $edge [expr {abs([dict get $run_figures q_input]) / $vin * 1e12}]
+                    dict set tables ${prefix}capacitance_pf $edge [expr {abs([dict get $run_figures q_input]) / $vin * 1e12}]
                 }
             }
             lappend delays $delay_row
@@ -289,9 +374,9 @@ proc frlevel::char::tables {results values pins} {
                 dict lappend energy $supply [dict get $energy_row $supply]
             }
         }
-        dict set tables cell_${output_edge}_ns $delays
-        dict set tables ${output_edge}_transition_ns $transitions
-        dict set tables ${output_edge}_energy_pj $energy
+        dict set tables ${prefix}cell_${output_edge}_ns $delays
+        dict set tables ${prefix}${output_edge}_transition_ns $transitions
+        dict set tables ${prefix}${output_edge}_energy_pj $energy
     }
     return $tables
 }
@@ -320,22 +405,29 @@ proc frlevel::char::json {cell corner values pins netlist tables} {
         function [json::write string [dict get $tables function]] \
         slews_ns [json::write array {*}[lmap value $slews {{*}$number $value}]] \
         loads_pf [json::write array {*}[lmap value $loads {{*}$number $value}]]]
-    foreach key {cell_rise_ns cell_fall_ns rise_transition_ns fall_transition_ns} {
-        lappend fields $key [{*}$table [dict get $tables $key]]
+    set prefixes {""}
+    if {[dict exists $pins enable]} {
+        lappend fields enable [json::write string [dict get $pins enable name]]
+        lappend prefixes enable_
     }
-    foreach key {rise_energy_pj fall_energy_pj} {
-        lappend fields $key [json::write object \
-            VDDL [{*}$table [dict get $tables $key VDDL]] \
-            VDDH [{*}$table [dict get $tables $key VDDH]]]
+    foreach prefix $prefixes {
+        foreach key {cell_rise_ns cell_fall_ns rise_transition_ns fall_transition_ns} {
+            lappend fields $prefix$key [{*}$table [dict get $tables $prefix$key]]
+        }
+        foreach key {rise_energy_pj fall_energy_pj} {
+            lappend fields $prefix$key [json::write object \
+                VDDL [{*}$table [dict get $tables $prefix$key VDDL]] \
+                VDDH [{*}$table [dict get $tables $prefix$key VDDH]]]
+        }
+        lappend fields ${prefix}capacitance_pf [json::write object \
+            rise [{*}$number [dict get $tables ${prefix}capacitance_pf rise]] \
+            fall [{*}$number [dict get $tables ${prefix}capacitance_pf fall]]]
     }
-    lappend fields capacitance_pf [json::write object \
-        rise [{*}$number [dict get $tables capacitance_pf rise]] \
-        fall [{*}$number [dict get $tables capacitance_pf fall]]]
     set states {}
-    foreach state {low high} {
+    dict for {state leakage} [dict get $tables leakage_pw] {
         lappend states $state [json::write object \
-            VDDL [{*}$number [dict get $tables leakage_pw $state VDDL]] \
-            VDDH [{*}$number [dict get $tables leakage_pw $state VDDH]]]
+            VDDL [{*}$number [dict get $leakage VDDL]] \
+            VDDH [{*}$number [dict get $leakage VDDH]]]
     }
     lappend fields leakage_pw [json::write object {*}$states]
     return [json::write object {*}$fields]

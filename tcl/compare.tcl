@@ -136,9 +136,16 @@ proc frlevel::compare::setup {configs} {
     if {$top ni $cells || $top in $down} {
         fail [join $configs ,] "top $top is no up-converter with figures"
     }
+    # an up-converter with an isolation enable takes another converter's width set, so it is
+    # compared with the kit's level-up but is not ranked in the study
     set kinds [dict create]
     foreach cell $cells {
-        dict set kinds $cell [expr {$cell in $down ? "down" : "up"}]
+        set kind [expr {$cell in $down ? "down" : "up"}]
+        set file [path cells $cell liberty.tcl]
+        if {$kind eq "up" && [file exists $file] && [dict get [liberty::read_settings $file] enable] ne ""} {
+            set kind isolation
+        }
+        dict set kinds $cell $kind
     }
     return [dict create top $top top_config $top_config cells $cells kit $kit kinds $kinds specs $specs \
         corners [corners::read]]
@@ -411,6 +418,9 @@ proc frlevel::compare::targets {setup figures} {
 # the kit's converter that a cell is measured against
 proc frlevel::compare::reference {setup cell} {
     set kind [dict get $setup kinds $cell]
+    if {$kind eq "isolation"} {
+        set kind up
+    }
     foreach kit [dict get $setup kit] {
         if {[dict get $setup kinds $kit] eq $kind} {
             return $kit

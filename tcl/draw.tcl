@@ -38,8 +38,16 @@ proc frl::column {net args} {
         if {![string is double -strict $x]} {
             stop "column $net: '$x' is not a number"
         }
+        # another net may take the same x, and the drawing then keeps their Metal2 apart
+        # in y (draw_columns); any other place keeps the Metal2 space
         dict for {other places} $columns {
             foreach place $places {
+                if {$other eq $net && abs($place - $x) < 1e-6} {
+                    stop "column $net at $x is given twice"
+                }
+                if {$other ne $net && abs($place - $x) < 1e-6} {
+                    continue
+                }
                 if {abs($place - $x) < [size column] + 0.21 - 1e-6} {
                     stop "column $net at $x is too close to column $other at $place"
                 }
@@ -539,9 +547,12 @@ proc frl::draw_supplies {} {
     }
 }
 
+# each column from its lowest to its highest via; columns of two nets at one x must
+# keep the Metal2 space apart in y
 proc frl::draw_columns {} {
     variable spans
     set half [expr {[size column] / 2.0}]
+    set drawn {}
     dict for {key span} $spans {
         lassign $key net x
         lassign $span low high
@@ -552,6 +563,14 @@ proc frl::draw_columns {} {
             set low [expr {$middle - 0.4}]
             set high [expr {$middle + 0.4}]
         }
+        foreach other $drawn {
+            lassign $other other_net other_x other_low other_high
+            if {abs($other_x - $x) < 1e-6 && $low < $other_high + 0.21 - 1e-6 && $high > $other_low - 0.21 + 1e-6} {
+                stop [format "columns %s and %s at x = %.2f overlap in y (%.2f to %.2f against %.2f to %.2f); give one of them another x" \
+                    $other_net $net $x $other_low $other_high $low $high]
+            }
+        }
+        lappend drawn [list $net $x $low $high]
         paint_box metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
 }

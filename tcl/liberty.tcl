@@ -14,6 +14,10 @@ namespace eval frlevel::liberty {
     variable keys {cell corner process temp vddl vddh netlist input output input_rail output_rail
         function slews_ns loads_pf cell_rise_ns cell_fall_ns rise_transition_ns fall_transition_ns
         rise_energy_pj fall_energy_pj capacitance_pf leakage_pw}
+
+    # a cell with an isolation enable has these too, for the enable's arc
+    variable enable_keys {enable enable_cell_rise_ns enable_cell_fall_ns enable_rise_transition_ns
+        enable_fall_transition_ns enable_rise_energy_pj enable_fall_energy_pj enable_capacitance_pf}
     variable grid 6
 }
 
@@ -61,6 +65,12 @@ proc frlevel::liberty::read_settings {file} {
                 }
                 dict set settings pins $name [dict create direction $direction power $power ground $ground]
             }
+            enable {
+                if {[llength $arguments] != 1} {
+                    fail $file "$where: enable takes the name of one input pin"
+                }
+                dict set settings $statement [lindex $arguments 0]
+            }
             level_shifter_type {
                 if {[llength $arguments] != 1 || $arguments ni {LH HL}} {
                     fail $file "$where: level_shifter_type is LH or HL, not '$arguments'"
@@ -90,20 +100,37 @@ proc frlevel::liberty::read_settings {file} {
             fail $file "states no $statement"
         }
     }
+    # an isolation enable is an input on the data input's rails, and not the data input
+    set enable [expr {[dict exists $settings enable] ? [dict get $settings enable] : ""}]
+    dict set settings enable $enable
+    if {$enable ne ""} {
+        if {![dict exists $settings pins $enable] || [dict get $settings pins $enable direction] ne "input"} {
+            fail $file "enable $enable is not an input pin stated here"
+        }
+    }
     foreach direction {input output} {
         set names {}
         dict for {name pin} [dict get $settings pins] {
-            if {[dict get $pin direction] eq $direction} {
+            if {[dict get $pin direction] eq $direction && $name ne $enable} {
                 lappend names $name
             }
         }
         if {[llength $names] != 1} {
-            fail $file "states [llength $names] ${direction}s; a converter has exactly one"
+            fail $file "states [llength $names] ${direction}s[expr {$enable ne "" && $direction eq "input" ? " besides the enable" : ""}];\
+                a converter has exactly one"
         }
         set pin [dict get $settings pins $names]
         dict set settings $direction $names
         dict set settings ${direction}_rail [dict get $pin power]
         dict set settings ${direction}_ground [dict get $pin ground]
+    }
+    if {$enable ne ""} {
+        foreach key {power ground} {
+            if {[dict get $settings pins $enable $key] ne [dict get $settings pins [dict get $settings input] $key]} {
+                fail $file "enable $enable: its $key pin [dict get $settings pins $enable $key] is not that of\
+                    the input [dict get $settings input]"
+            }
+        }
     }
     return $settings
 }
@@ -238,13 +265,16 @@ proc frlevel::liberty::read_char {file cell name corner settings} {
     }
 
     variable keys
-    foreach key $keys {
+    variable enable_keys
+    set enable [dict get $settings enable]
+    set wanted [concat $keys [expr {$enable ne "" ? $enable_keys : {}}]]
+    foreach key $wanted {
         if {![dict exists $data $key]} {
             fail $file "has no $key"
         }
     }
     foreach key [dict keys $data] {
-        if {$key ni $keys} {
+        if {$key ni $wanted} {
             fail $file "has the unknown key $key"
         }
     }
@@ -266,40 +296,51 @@ proc frlevel::liberty::read_char {file cell name corner settings} {
         }
     }
     set input [dict get $settings input]
-    if {[dict get $data function] ni [list $input !$input]} {
+    if {$enable ne ""} {
+        if {[dict get $data enable] ne $enable} {
+            fail $file "enable is '[dict get $data enable]', but the cell's liberty.tcl gives '$enable'"
+        }
+        if {[dict get $data function] ne "$input & $enable"} {
+            fail $file "function '[dict get $data function]' is not '$input & $enable'"
+        }
+    } elseif {[dict get $data function] ni [list $input !$input]} {
         fail $file "function '[dict get $data function]' is neither $input nor !$input"
     }
 
     set char [dict create function [dict get $data function] netlist [dict get $data netlist]]
     dict set char slews [vector $file slews_ns [dict get $data slews_ns]]
     dict set char loads [vector $file loads_pf [dict get $data loads_pf]]
-    foreach key {cell_rise_ns cell_fall_ns} {
-        dict set char $key [table $file $key [dict get $data $key]]
-    }
-    foreach key {rise_transition_ns fall_transition_ns} {
-        dict set char $key [table $file $key [dict get $data $key] 1]
-    }
 
     variable supplies
     set powers [lmap rail [dict get $settings supplies] {
         expr {[lindex [dict get $supplies $rail] 0] eq "primary_power" ? $rail : [continue]}
     }]
-    foreach key {rise_energy_pj fall_energy_pj} {
-        set energies [object $file $key [dict get $data $key] $powers]
-        foreach rail $powers {
-            dict set char $key $rail [table $file "$key $rail" [dict get $energies $rail]]
+    foreach prefix [expr {$enable ne "" ? {"" enable_} : {""}}] {
+        foreach key {cell_rise_ns cell_fall_ns} {
+            dict set char $prefix$key [table $file $prefix$key [dict get $data $prefix$key]]
+        }
+        foreach key {rise_transition_ns fall_transition_ns} {
+            dict set char $prefix$key [table $file $prefix$key [dict get $data $prefix$key] 1]
+        }
+        foreach key {rise_energy_pj fall_energy_pj} {
+            set energies [object $file $prefix$key [dict get $data $prefix$key] $powers]
+            foreach rail $powers {
+                dict set char $prefix$key $rail [table $file "$prefix$key $rail" [dict get $energies $rail]]
+            }
+        }
+        set key ${prefix}capacitance_pf
+        set capacitance [object $file $key [dict get $data $key] {rise fall}]
+        foreach edge {rise fall} {
+            set value [number $file "$key $edge" [dict get $capacitance $edge]]
+            if {$value <= 0} {
+                fail $file "$key $edge: $value is not above zero"
+            }
+            dict set char ${prefix}capacitance $edge $value
         }
     }
-    set capacitance [object $file capacitance_pf [dict get $data capacitance_pf] {rise fall}]
-    foreach edge {rise fall} {
-        set value [number $file "capacitance_pf $edge" [dict get $capacitance $edge]]
-        if {$value <= 0} {
-            fail $file "capacitance_pf $edge: $value is not above zero"
-        }
-        dict set char capacitance $edge $value
-    }
-    set leakage [object $file leakage_pw [dict get $data leakage_pw] {low high}]
-    foreach state {low high} {
+    set states [expr {$enable ne "" ? {low high low_disabled high_disabled} : {low high}}]
+    set leakage [object $file leakage_pw [dict get $data leakage_pw] $states]
+    foreach state $states {
         set currents [object $file "leakage_pw $state" [dict get $leakage $state] $powers]
         foreach rail $powers {
             dict set char leakage $state $rail [number $file "leakage_pw $state $rail" [dict get $currents $rail]]
@@ -380,6 +421,7 @@ proc frlevel::liberty::header {name corner} {
 proc frlevel::liberty::cell_text {cell settings char area} {
     variable supplies
     set input [dict get $settings input]
+    set enable [dict get $settings enable]
     set output [dict get $settings output]
     set powers [dict get $char powers]
     set low [dict get $settings input_voltage_range]
@@ -389,6 +431,9 @@ proc frlevel::liberty::cell_text {cell settings char area} {
     append text "    area : [figure $area];\n"
     append text "    is_level_shifter : true;\n"
     append text "    level_shifter_type : [dict get $settings level_shifter_type];\n"
+    if {$enable ne ""} {
+        append text "    is_isolation_cell : true;\n"
+    }
     append text "    input_voltage_range ([figure [lindex $low 0]], [figure [lindex $low 1]]);\n"
     append text "    output_voltage_range ([figure [lindex $high 0]], [figure [lindex $high 1]]);\n"
     foreach rail [dict get $settings supplies] {
@@ -399,15 +444,21 @@ proc frlevel::liberty::cell_text {cell settings char area} {
         append text "    \}\n"
     }
 
-    # leakage: the mean of the two input states, then each state on each supply
+    # leakage: the mean of the input states, then each state on each supply
+    if {$enable eq ""} {
+        set states [list low !$input high $input]
+    } else {
+        set states [list low "!$input & $enable" high "$input & $enable" \
+            low_disabled "!$input & !$enable" high_disabled "$input & !$enable"]
+    }
     set total 0.0
-    foreach state {low high} {
+    foreach {state when} $states {
         foreach rail $powers {
-            set total [expr {$total + [dict get $char leakage $state $rail] / 2.0}]
+            set total [expr {$total + [dict get $char leakage $state $rail] / ([llength $states] / 2.0)}]
         }
     }
     append text "    cell_leakage_power : [figure $total];\n"
-    foreach {state when} [list low !$input high $input] {
+    foreach {state when} $states {
         foreach rail $powers {
             append text "    leakage_power () \{\n"
             append text "      when : \"$when\";\n"
@@ -417,18 +468,33 @@ proc frlevel::liberty::cell_text {cell settings char area} {
         }
     }
 
-    set rise [dict get $char capacitance rise]
-    set fall [dict get $char capacitance fall]
-    append text "    pin ($input) \{\n"
-    append text "      direction : input;\n"
-    append text "      related_power_pin : [dict get $settings input_rail];\n"
-    append text "      related_ground_pin : [dict get $settings input_ground];\n"
-    append text "      input_signal_level : [dict get $settings input_rail];\n"
-    append text "      level_shifter_data_pin : true;\n"
-    append text "      capacitance : [figure [expr {($rise + $fall) / 2.0}]];\n"
-    append text "      rise_capacitance : [figure $rise];\n"
-    append text "      fall_capacitance : [figure $fall];\n"
-    append text "    \}\n"
+    # the data input, and the enable
+    set inputs [list $input ""]
+    if {$enable ne ""} {
+        lappend inputs $enable enable_
+    }
+    foreach {pin prefix} $inputs {
+        set rise [dict get $char ${prefix}capacitance rise]
+        set fall [dict get $char ${prefix}capacitance fall]
+        append text "    pin ($pin) \{\n"
+        append text "      direction : input;\n"
+        append text "      related_power_pin : [dict get $settings input_rail];\n"
+        append text "      related_ground_pin : [dict get $settings input_ground];\n"
+        append text "      input_signal_level : [dict get $settings input_rail];\n"
+        if {$prefix eq ""} {
+            append text "      level_shifter_data_pin : true;\n"
+            if {$enable ne ""} {
+                append text "      isolation_cell_data_pin : true;\n"
+            }
+        } else {
+            append text "      level_shifter_enable_pin : true;\n"
+            append text "      isolation_cell_enable_pin : true;\n"
+        }
+        append text "      capacitance : [figure [expr {($rise + $fall) / 2.0}]];\n"
+        append text "      rise_capacitance : [figure $rise];\n"
+        append text "      fall_capacitance : [figure $fall];\n"
+        append text "    \}\n"
+    }
 
     set function [dict get $char function]
     append text "    pin ($output) \{\n"
@@ -437,23 +503,28 @@ proc frlevel::liberty::cell_text {cell settings char area} {
     append text "      related_power_pin : [dict get $settings output_rail];\n"
     append text "      related_ground_pin : [dict get $settings output_ground];\n"
     append text "      output_signal_level : [dict get $settings output_rail];\n"
-    append text "      timing () \{\n"
-    append text "        related_pin : \"$input\";\n"
-    append text "        timing_sense : [expr {$function eq $input ? "positive_unate" : "negative_unate"}];\n"
-    append text "        timing_type : combinational;\n"
-    foreach {kind key} {cell_rise cell_rise_ns cell_fall cell_fall_ns
-            rise_transition rise_transition_ns fall_transition fall_transition_ns} {
-        append text [table_text "        " $kind delay_template_6x6 $char $key]
-    }
-    append text "      \}\n"
-    foreach rail $powers {
-        append text "      internal_power () \{\n"
-        append text "        related_pin : \"$input\";\n"
-        append text "        related_pg_pin : $rail;\n"
-        foreach {kind key} {rise_power rise_energy_pj fall_power fall_energy_pj} {
-            append text [table_text "        " $kind energy_template_6x6 $char [list $key $rail]]
+    foreach {pin prefix} $inputs {
+        set sense [expr {$function eq "!$input" ? "negative_unate" : "positive_unate"}]
+        append text "      timing () \{\n"
+        append text "        related_pin : \"$pin\";\n"
+        append text "        timing_sense : $sense;\n"
+        append text "        timing_type : combinational;\n"
+        foreach {kind key} {cell_rise cell_rise_ns cell_fall cell_fall_ns
+                rise_transition rise_transition_ns fall_transition fall_transition_ns} {
+            append text [table_text "        " $kind delay_template_6x6 $char $prefix$key]
         }
         append text "      \}\n"
+    }
+    foreach {pin prefix} $inputs {
+        foreach rail $powers {
+            append text "      internal_power () \{\n"
+            append text "        related_pin : \"$pin\";\n"
+            append text "        related_pg_pin : $rail;\n"
+            foreach {kind key} {rise_power rise_energy_pj fall_power fall_energy_pj} {
+                append text [table_text "        " $kind energy_template_6x6 $char [list $prefix$key $rail]]
+            }
+            append text "      \}\n"
+        }
     }
     append text "    \}\n"
     append text "  \}\n"

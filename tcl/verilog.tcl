@@ -300,12 +300,47 @@ proc frlevel::verilog::name {text} {
     return "\\$text "
 }
 
-# a converter: ports of the CDL, directions, function and delays of the typical Liberty
-proc frlevel::verilog::converter {cell circuit} {
-    set corners [corners::read]
-    set file [liberty::library_file tt]
-    if {![file exists $file]} {
-        fail $file "is missing: run frlevel liberty tt"
+# an output's function as its inputs in order, their path arrow and the Verilog expression
+proc frlevel::verilog::expression {file cell port function directions} {
+    set what "pin $port of $cell: function '$function'"
+    if {[regexp {^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*('?)\s*$} $function -> bang input prime]
+            && ($bang eq "" || $prime eq "")} {
+        set inputs [list $input]
+        if {$bang ne "" || $prime ne ""} {
+            set arrow -=>
+            set expression "~[name $input]"
+        } else {
+            set arrow =>
+            set expression [name $input]
+        }
+    } elseif {[regexp {^\s*(\(?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*&\s*([A-Za-z_][A-Za-z0-9_]*)\s*(\)?)\s*$} \
+            $function -> open first second close] && ($open eq "") == ($close eq "")} {
+        if {$first eq $second} {
+            fail $file "$what names $first twice"
+        }
+        set inputs [list $first $second]
+        set arrow =>
+        set expression "[name $first] & [name $second]"
+    } else {
+        fail $file "$what is not an input pin, its inverse or the AND of two input pins"
+    }
+
+    foreach input $inputs {
+        if {![dict exists $directions $input] || [dict get $directions $input] ne "input"} {
+            fail $file "$what: $input is not an input pin"
+        }
+    }
+    return [list $inputs $arrow $expression]
+}
+
+# a converter: ports of the CDL, directions, function and delays of the typical Liberty,
+# or of the given file
+proc frlevel::verilog::converter {cell circuit {file ""}} {
+    if {$file eq ""} {
+        set file [liberty::library_file tt]
+        if {![file exists $file]} {
+            fail $file "is missing: run frlevel liberty tt"
+        }
     }
     set library [read_liberty $file]
     set body [lindex [cell_group $file $library $cell] 3]
@@ -342,16 +377,13 @@ proc frlevel::verilog::converter {cell circuit} {
         }
         set pin [lindex [groups $body pin $port] 0]
         set function [attribute [lindex $pin 3] function]
-        if {![regexp {^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*('?)\s*$} $function -> bang input prime]
-                || ($bang ne "" && $prime ne "") || ![dict exists $directions $input]
-                || [dict get $directions $input] ne "input"} {
-            fail $file "pin $port of $cell: function '$function' is not an input pin or its inverse"
+        lassign [expression $file $cell $port $function $directions] inputs arrow expression
+        lappend assigns "assign [name $port] = $expression;"
+        foreach input $inputs {
+            set rise [delay $file $cell $input $port cell_rise $library]
+            set fall [delay $file $cell $input $port cell_fall $library]
+            lappend paths "([name $input] $arrow [name $port]) = ($rise, $fall);"
         }
-        set inverted [expr {$bang ne "" || $prime ne ""}]
-        lappend assigns "assign [name $port] = [expr {$inverted ? "~" : ""}][name $input];"
-        set rise [delay $file $cell $input $port cell_rise $library]
-        set fall [delay $file $cell $input $port cell_fall $library]
-        lappend paths "([name $input] [expr {$inverted ? "-=>" : "=>"}] [name $port]) = ($rise, $fall);"
     }
     if {[llength $assigns] == 0} {
         fail $file "cell $cell has no output"

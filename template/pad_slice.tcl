@@ -24,9 +24,10 @@ layer Metal5 metal5
 layer TopMetal1 metal6
 layer TopMetal2 metal7
 
-# signal pins on the core side: x of the centre line, drawn as a pad's c2p is
+# signal pins on the core side: x of the centre line, drawn as a pad's c2p is; EN keeps
+# the Metal3 space from A's 0.50 um stub (at 3.10 the two stubs touched)
 pin A 2.60
-pin EN 3.10
+pin EN 3.42
 pin Y 6.02
 pinshape metal2 0.29 167.00
 pinstub metal3 0.50 179.71

@@ -534,3 +534,104 @@ test bench-fo4-ring {the FO4 delay within 2% of a ring's period over twice its f
 } -result pass
 
 cleanupTests
+
+# the isolation cell: states with EN low too, and the three power-sequence runs
+proc iso_plan {} {
+    set context {enable 1 vin 1.2 in_rail vddl}
+    return [dict merge [full_plan] [dict create states [list states [frlevel::bench::states $context]] \
+        sequence_down {} sequence_up {} sequence_collapse {}]]
+}
+
+proc iso_values {args} {
+    set values [run_values]
+    dict set values states {static_low_vddl 1e-10 static_low_vddh 2e-12 static_high_vddl 3e-10 static_high_vddh 1e-12
+        static_low_disabled_vddl 2e-10 static_low_disabled_vddh 4e-12 static_high_disabled_vddl 1e-10
+        static_high_disabled_vddh 3e-12 static_low_y 0 static_high_y 3.3 static_low_disabled_y 1e-6
+        static_high_disabled_y 2e-6 off_vddl_low_disabled_vddh 5e-12 off_vddl_low_disabled_y 3e-3
+        off_vddh_low_vddl 2e-8 off_vddh_high_vddl -7e-8 off_vddh_low_disabled_vddl 1e-8
+        off_vddh_high_disabled_vddl 3e-8}
+    dict set values sequence_down {down_y_max 0.03 down_y_end 0.001 down_vddh_max 2e-9 down_vddh_min -5e-7
+        down_vddh_end -1e-9}
+    dict set values sequence_up {up_y_max 0.05 up_y_end 0.002 up_vddh_max 3e-6 up_vddh_min -1e-6 up_vddh_end -2e-9}
+    dict set values sequence_collapse {collapse_y_max 3.3 collapse_y_end 3.29 collapse_vddh_max 1e-9
+        collapse_vddh_min -2e-9 collapse_vddh_end -1.5e-9}
+    foreach {run key value} $args {
+        dict set values $run $key $value
+    }
+    return $values
+}
+
+test bench-iso-states {the isolation cell's states: EN high and low with both supplies on, only EN low with
+    VDDL off, EN high and low with VDDH off} -body {
+    lmap state [frlevel::bench::states {enable 1 vin 1.2 in_rail vddl}] {lrange $state 0 3}
+} -result {{static_low {} 0 1.2} {static_high {} 1.2 1.2} {static_low_disabled {} 0 0} {static_high_disabled {} 1.2 0}\
+    {off_vddl_low_disabled vddl 0 0} {off_vddh_low vddh 0 1.2} {off_vddh_high vddh 1.2 1.2}\
+    {off_vddh_low_disabled vddh 0 0} {off_vddh_high_disabled vddh 1.2 0}}
+
+test bench-iso-plain-states {a converter without EN keeps its five states} -body {
+    lmap state [frlevel::bench::states {enable 0 vin 1.2 in_rail vddl}] {lindex $state 0}
+} -result {static_low static_high off_vddl_low off_vddh_low off_vddh_high}
+
+test bench-iso-static {the worst of the four states with both supplies on, an EN-low state when it is worst} -body {
+    pick [bench_figures [iso_values] [iso_plan]] static_vddl_na static_vddh_na static_high_disabled_vddh_na
+} -result {0.3 0.004 0.003}
+
+test bench-iso-static-enabled-worse {an EN-high state, when worst, gives the figure} -body {
+    pick [bench_figures [iso_values states static_high_vddh 9e-12] [iso_plan]] static_vddh_na
+} -result 0.009
+
+test bench-iso-static-missing {an EN-low state that printed no current leaves the figure out} -body {
+    set values [iso_values]
+    dict unset values states static_low_disabled_vddh
+    pick [bench_figures $values [iso_plan]] static_vddh_na static_vddl_na
+} -result {missing 0.3}
+
+test bench-iso-levels {Y with EN low, the higher of A low and high, and with VDDL off} -body {
+    pick [bench_figures [iso_values] [iso_plan]] disabled_y_max_v off_vddl_y_max_v
+} -result {2e-06 0.003}
+
+test bench-iso-levels-first-higher {A low, when Y is higher there, gives the figure} -body {
+    pick [bench_figures [iso_values states static_low_disabled_y 5e-6] [iso_plan]] disabled_y_max_v
+} -result 5e-06
+
+test bench-iso-powerseq {VDDL off: the current from VDDH in the one state with EN low; VDDH off: the worst of four} -body {
+    pick [bench_figures [iso_values] [iso_plan]] powerseq_vddl_off_ua powerseq_vddh_off_ua
+} -result {5e-06 0.07}
+
+test bench-iso-sequence {Y's highest level over the hold and as a share of 3.3 V; the largest current from VDDH
+    over the hold, negative here, and at its end} -body {
+    pick [bench_figures [iso_values] [iso_plan]] sequence_down_y_v sequence_down_y_pct sequence_down_vddh_ua \
+        sequence_down_vddh_end_ua
+} -result {0.03 0.909 0.5 0.001}
+
+test bench-iso-sequence-positive-larger {a positive current from VDDH, when larger, gives the figure} -body {
+    pick [bench_figures [iso_values] [iso_plan]] sequence_up_y_v sequence_up_vddh_ua
+} -result {0.05 3}
+
+test bench-iso-sequence-collapse {the collapse reads Y at the end of the hold, not its highest level} -body {
+    pick [bench_figures [iso_values sequence_collapse collapse_y_end 0.2] [iso_plan]] sequence_collapse_y_v \
+        sequence_collapse_y_pct
+} -result {0.2 6.061}
+
+test bench-iso-sequence-missing {a run whose current was not measured leaves its figures out} -body {
+    set values [iso_values]
+    dict unset values sequence_up up_vddh_min
+    pick [bench_figures $values [iso_plan]] sequence_up_y_v sequence_down_y_v
+} -result {missing 0.03}
+
+test bench-iso-deck {the power-down deck: EN low throughout; VDDL and A ramped from 1.2 V at 1 us to 0 at 2 us;
+    Y and VDDH's current read from 2 us to 12 us} -body {
+    set context [dict create cell frl_case settings {header /dev/null netlist /dev/null} \
+        values {process tt vddl 1.2 vddh 3.3 temp 25} ports {a en y vddl vddh vss iovss} enable 1 vin 1.2 \
+        vectors {v(y)} models {}]
+    set deck [dict get [frlevel::bench::sequence_run $context down] deck]
+    list [regexp -all -inline -line {^v(?:vddl|a|en) .*$} $deck] [regexp -inline -line {^meas tran down_y_max .*$} $deck]
+} -result {{{vvddl vddl 0 pwl(0 1.2 1e-06 1.2 2e-06 0)} {va a 0 pwl(0 1.2 1e-06 1.2 2e-06 0)}\
+    {ven en 0 dc 0}} {{meas tran down_y_max max v(y) from=2e-06 to=1.2e-05}}}
+
+test bench-iso-deck-collapse {the collapse deck ramps EN with VDDL and A} -body {
+    set context [dict create cell frl_case settings {header /dev/null netlist /dev/null} \
+        values {process tt vddl 1.2 vddh 3.3 temp 25} ports {a en y vddl vddh vss iovss} enable 1 vin 1.2 \
+        vectors {v(y)} models {}]
+    regexp -inline -line {^ven .*$} [dict get [frlevel::bench::sequence_run $context collapse] deck]
+} -result {{ven en 0 pwl(0 1.2 1e-06 1.2 2e-06 0)}}

@@ -79,6 +79,31 @@ test build-bad-recipe {a recipe error inside magic stops the build and names the
         [views_left $folder frl_case_inv]
 } -result {1 1 {}}
 
+test build-shared-column-overlap {two nets at one x whose Metal2 would overlap in y stop the build: VSS
+    runs from the NMOS ring up to its rail, across Y's column from the pin down} -body {
+    set folder [workspace frl_case_inv]
+    rewrite [file join $folder cells frl_case_inv layout.tcl] "column VSS 7.82" "column VSS 6.02"
+    stale_views $folder frl_case_inv
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [string match "*cells/frl_case_inv/layout.tcl: columns * and * at x = 6.02 overlap in y*" $output] \
+        [views_left $folder frl_case_inv]
+} -result {1 1 {}}
+
+test build-shared-column-apart {two nets at one x whose Metal2 lies apart in y build: VDDH runs from the
+    PMOS ring down to its rail, below Y's column} -body {
+    set folder [workspace frl_case_inv]
+    rewrite [file join $folder cells frl_case_inv layout.tcl] "column VDDH 6.50" "column VDDH 6.02"
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [views_left $folder frl_case_inv]
+} -result {0 {mag gds lef}}
+
+test build-column-twice {a net given the same x twice stops the build} -body {
+    set folder [workspace frl_case_inv]
+    rewrite [file join $folder cells frl_case_inv layout.tcl] "column Y 6.02" "column Y 6.02 6.02"
+    lassign [run_frlevel $folder build frl_case_inv] code output
+    list $code [string match "*column Y at 6.02 is given twice*" $output]
+} -result {1 1}
+
 test build-well-not-on-source {a PMOS well on another net than its source stops the build} -body {
     set folder [workspace frl_case_well]
     lassign [run_frlevel $folder build frl_case_well] code output

@@ -134,3 +134,73 @@ test char-no-settings {a cell without Liberty settings has no pins to drive} -bo
 } -match glob -result {1 {*liberty.tcl*}}
 
 cleanupTests
+
+# the isolation cell: EN high in the data input's runs, the enable's own runs with A high
+set iso {input {name A rail VDDL} output {name Y rail VDDH} enable {name EN rail VDDL}}
+
+proc iso_states {args} {
+    return [dict merge [states] {low_disabled_output 0.0 high_disabled_output 0.0
+        low_disabled_vddl 40e-12 low_disabled_vddh 0.5e-9 high_disabled_vddl 60e-12 high_disabled_vddh 3e-9} $args]
+}
+
+proc iso_tables {args} {
+    set results [dict merge [dict create states [iso_states] rise_0.1 [edge] fall_0.1 [edge settled 0.0] \
+        enable_rise_0.1 [edge delay 700e-12] enable_fall_0.1 [edge delay 650e-12 settled 0.0]] $args]
+    return [frlevel::char::tables $results $::tt $::iso]
+}
+
+test char-enable-function {an output that follows A with EN high and stays low with EN low is A & EN} -body {
+    dict get [iso_tables] function
+} -result {A & EN}
+
+test char-enable-arcs {each input's runs give its own arc: A 547 ps both ways, EN 700 ps rising and 650 ps falling} -body {
+    set result [iso_tables]
+    lmap key {cell_rise_ns cell_fall_ns enable_cell_rise_ns enable_cell_fall_ns} {format %.3f [lindex [dict get $result $key] 0 0]}
+} -result {0.547 0.547 0.700 0.650}
+
+test char-enable-energy-hand {EN rising: 400 fC at 3.3 V is 1.32 pJ, less 3 nA (A high, EN low) for 0.2625 ns and
+    2 nA (A high, EN high) for 20.0625 ns at 3.3 V (0.000135 pJ), less 30 fF times 3.3 V squared: 0.99316 pJ} -body {
+    format %.5f [lindex [dict get [iso_tables] enable_rise_energy_pj VDDH] 0 0]
+} -result 0.99316
+
+test char-enable-capacitance {the enable's capacitance comes from its own source's charge: 36 fC over 1.2 V is 30 fF} -body {
+    set result [iso_tables enable_rise_0.1 [edge delay 700e-12 q_input -36e-15]]
+    list [format %.4f [dict get $result enable_capacitance_pf rise]] [format %.4f [dict get $result capacitance_pf rise]]
+} -result {0.0300 0.0219}
+
+test char-enable-leakage {leakage in the four states: 60 pA from VDDL at 1.2 V with A high and EN low is 72 pW} -body {
+    set leakage [dict get [iso_tables] leakage_pw]
+    list [lsort [dict keys $leakage]] [format %.1f [dict get $leakage high_disabled VDDL]]
+} -result {{high high_disabled low low_disabled} 72.0}
+
+test char-enable-not-clamped {an output at 11% of VDDH with A high and EN low is no clamp} -body {
+    iso_tables states [iso_states high_disabled_output 0.363]
+} -returnCodes error -match glob -result {*0.363 V in state high_disabled, with the enable low, not low}
+
+test char-enable-clamped-within {an output at 9% of VDDH with EN low is low} -body {
+    dict get [iso_tables states [iso_states low_disabled_output 0.297]] function
+} -result {A & EN}
+
+test char-enable-inverting {an isolation cell whose output falls as A rises is refused} -body {
+    iso_tables states [iso_states low_output 3.3 high_output 0.0]
+} -returnCodes error -match glob -result {*an isolation cell's output follows its input}
+
+test char-enable-missing-state {DC states without the EN-low states fail} -body {
+    iso_tables states [states]
+} -returnCodes error -match glob -result {*has no low_disabled_output}
+
+test char-enable-missing-run {an enable slew that did not run fails} -body {
+    frlevel::char::tables [dict create states [iso_states] rise_0.1 [edge] fall_0.1 [edge settled 0.0] \
+        enable_rise_0.1 [edge delay 700e-12]] $::tt $::iso
+} -returnCodes error -match glob -result {*enable_fall_0.1*did not run}
+
+test char-enable-decks {the states deck holds EN high then low; the enable's deck drives EN with A high and
+    measures the charge of EN's source} -body {
+    set values {process tt vddl 1.2 vddh 3.3 temp 25}
+    set states [frlevel::char::states_deck t $values $::iso {}]
+    set edge [frlevel::char::edge_deck t $values $::iso {} rise 0.1 enable]
+    list [regexp -all -inline -line {^alter ven dc=\S+$} $states] \
+        [regexp -inline -line {^vin a 0 .*$} $edge] [regexp -inline -line {^ven en 0 .*$} $edge] \
+        [regexp -inline {q_input integ \S+} $edge] [regexp -inline {trig v\(\w+\)} $edge]
+} -result {{{alter ven dc=1.2} {alter ven dc=1.2} {alter ven dc=0} {alter ven dc=0}}\
+    {{vin a 0 dc 1.2}} {{ven en 0 dc 0 pulse(0 1.2 0.2n 0.125n 0.125n 1 2)}} {{q_input integ i(ven)}} {{trig v(en)}}}

@@ -31,7 +31,7 @@ proc refused {file from to} {
 }
 
 # lines of OpenSTA's and Yosys's output on reading the file that warn or fail
-proc readers_complain {file} {
+proc readers_complain {file {cells 2}} {
     set script [file join [scratch] read.tcl]
     set channel [open $script w]
     puts $channel [list read_liberty $file]
@@ -39,8 +39,8 @@ proc readers_complain {file} {
     close $channel
     set complaints {}
     set output [run_tool sta -no_init -no_splash -exit $script]
-    if {![regexp {frl cells 2} $output]} {
-        lappend complaints "sta did not read two cells: $output"
+    if {![regexp "frl cells $cells" $output]} {
+        lappend complaints "sta did not read $cells cells: $output"
     }
     foreach line [split $output \n] {
         if {[regexp -nocase {warning|error} $line]} {
@@ -327,3 +327,163 @@ test liberty-listed-project {every cell of the committed libraries is listed by 
 } -result {}
 
 cleanupTests
+
+# the isolation cell: its settings, and a made-up characterisation at tt taken from the
+# up-converter's, with an enable arc whose tables are the up-converter's plus 1 ns, so that
+# a swapped arc shows, and leakage in four states
+set iso_settings "pin A input VDDL VSS\npin EN input VDDL VSS\npin Y output VDDH VSS\nenable EN\n\
+    level_shifter_type LH\ninput_voltage_range 1.08 1.32\noutput_voltage_range 3.00 3.60\n"
+
+proc iso_workspace {{change {}}} {
+    package require json
+    package require json::write
+    set folder [made_up_workspace frl_lsup_slc_iso]
+    set data [json::json2dict [frlevel::read_file [file join $folder build char tt frl_lsup_dcvs.json]]]
+    dict set data cell frl_lsup_slc_iso
+    dict set data function "A & EN"
+    dict set data enable EN
+    foreach key {cell_rise_ns cell_fall_ns rise_transition_ns fall_transition_ns} {
+        dict set data enable_$key [lmap row [dict get $data $key] {lmap value $row {expr {$value + 1}}}]
+    }
+    foreach key {rise_energy_pj fall_energy_pj} {
+        dict set data enable_$key [dict get $data $key]
+    }
+    dict set data enable_capacitance_pf {rise 0.0031 fall 0.003}
+    dict set data leakage_pw {low {VDDL 12 VDDH 300} high {VDDL 15 VDDH 40}
+        low_disabled {VDDL 20 VDDH 100} high_disabled {VDDL 25 VDDH 8}}
+    set data [dict merge $data $change]
+    set file [file join $folder build char tt frl_lsup_slc_iso.json]
+    frlevel::write_file $file "[iso_json $data]\n"
+    set lef [frlevel::read_file [file join $folder build lef frl_lsup_dcvs.lef]]
+    frlevel::write_file [file join $folder build lef frl_lsup_slc_iso.lef] [string map {frl_lsup_dcvs frl_lsup_slc_iso} $lef]
+    return $folder
+}
+
+# a characterisation dict as JSON: strings, numbers, tables and objects of them
+proc iso_json {data} {
+    set fields {}
+    dict for {key value} $data {
+        if {$key in {cell corner process netlist input output input_rail output_rail function enable}} {
+            lappend fields $key [json::write string $value]
+        } elseif {[string match *energy_pj $key] || $key eq "leakage_pw" || [string match *capacitance_pf $key]} {
+            lappend fields $key [json::write object {*}[iso_json_values $value]]
+        } elseif {[llength [lindex $value 0]] > 1} {
+            lappend fields $key [json::write array {*}[lmap row $value {json::write array {*}$row}]]
+        } elseif {[llength $value] > 1} {
+            lappend fields $key [json::write array {*}$value]
+        } else {
+            lappend fields $key $value
+        }
+    }
+    return [json::write object {*}$fields]
+}
+
+proc iso_json_values {value} {
+    set pairs {}
+    dict for {key inner} $value {
+        if {[llength $inner] == 1} {
+            lappend pairs $key $inner
+        } elseif {[llength [lindex $inner 0]] > 1} {
+            lappend pairs $key [json::write array {*}[lmap row $inner {json::write array {*}$row}]]
+        } else {
+            lappend pairs $key [json::write object {*}[iso_json_values $inner]]
+        }
+    }
+    return $pairs
+}
+
+# the cell of frl_lsup_slc_iso in the typical library of a made-up workspace
+proc iso_cell {folder} {
+    lassign [write_library $folder tt] code output text
+    set start [string first "  cell (frl_lsup_slc_iso)" $text]
+    return [list $code [string trim $output] [string range $text $start end]]
+}
+
+test liberty-settings-enable {the isolation cell's settings: A the data input, EN the enable, both on VDDL} -body {
+    set settings [frlevel::liberty::read_settings [settings_file $iso_settings]]
+    lmap key {input enable input_rail output} {dict get $settings $key}
+} -result {A EN VDDL Y}
+
+test liberty-settings-no-enable {a converter without an enable has an empty one} -body {
+    dict get [frlevel::liberty::read_settings [settings_file $up_settings]] enable
+} -result {}
+
+test liberty-settings-enable-unknown {an enable that is no pin stated here stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {"enable EN" "enable E"} $iso_settings]]
+} -returnCodes error -match glob -result {*enable E is not an input pin stated here}
+
+test liberty-settings-enable-output {an enable that is the output stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {"enable EN" "enable Y"} $iso_settings]]
+} -returnCodes error -match glob -result {*enable Y is not an input pin stated here}
+
+test liberty-settings-enable-rail {an enable on VDDH, while the data input is on VDDL, stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {"pin EN input VDDL" "pin EN input VDDH"} $iso_settings]]
+} -returnCodes error -match glob -result {*enable EN: its power pin VDDH is not that of the input A}
+
+test liberty-settings-two-inputs {two inputs and no enable stop the reader} -body {
+    frlevel::liberty::read_settings [settings_file [string map {"enable EN\n" ""} $iso_settings]]
+} -returnCodes error -match glob -result {*states 2 inputs; a converter has exactly one}
+
+test liberty-enable-cell {the isolation cell: isolation and enable attributes, leakage in four states and
+    their mean, 12 + 300 + 15 + 40 + 20 + 100 + 25 + 8 = 520 pW over 4 is 130 pW} -body {
+    lassign [iso_cell [iso_workspace]] code output cell
+    list $code [regexp -all -inline -line {^    (?:is_\w+|level_shifter_type|cell_leakage_power) .*$} $cell] \
+        [regexp -all -inline -line {^      when : .*$} $cell] \
+        [regexp -all -inline -line {^      (?:\w+_pin|capacitance) : .*$} \
+            [string range $cell [string first "    pin (EN)" $cell] [string first "    pin (Y)" $cell]]] \
+        [regexp -all -inline -line {^      isolation_cell_data_pin .*$} $cell]
+} -result {0 {{    is_level_shifter : true;} {    level_shifter_type : LH;} {    is_isolation_cell : true;}\
+    {    cell_leakage_power : 130;}}\
+    {{      when : "!A & EN";} {      when : "!A & EN";} {      when : "A & EN";} {      when : "A & EN";}\
+    {      when : "!A & !EN";} {      when : "!A & !EN";} {      when : "A & !EN";} {      when : "A & !EN";}}\
+    {{      related_power_pin : VDDL;} {      related_ground_pin : VSS;} {      level_shifter_enable_pin : true;}\
+    {      isolation_cell_enable_pin : true;} {      capacitance : 0.00305;}}\
+    {{      isolation_cell_data_pin : true;}}}
+
+test liberty-enable-arcs {the output's function and one arc from each input, A's tables first and EN's
+    1 ns slower, then internal power from each input on each supply} -body {
+    lassign [iso_cell [iso_workspace]] code output cell
+    set pin [string range $cell [string first "    pin (Y)" $cell] end]
+    list [regexp -inline -line {^      function .*$} $pin] \
+        [regexp -all -inline -line {^        (?:related_pin|related_pg_pin|timing_sense) .*$} $pin] \
+        [regexp -all -line {^            "0.454, 0.4675, 0.49, 0.58, 0.715, 0.895", \\$} $pin] \
+        [regexp -all -line {^            "1.454, 1.4675, 1.49, 1.58, 1.715, 1.895", \\$} $pin] \
+        [expr {[string first {"0.454, 0.4675} $pin] < [string first {"1.454, 1.4675} $pin]}]
+} -result {{{      function : "A & EN";}}\
+    {{        related_pin : "A";} {        timing_sense : positive_unate;}\
+    {        related_pin : "EN";} {        timing_sense : positive_unate;}\
+    {        related_pin : "A";} {        related_pg_pin : VDDL;} {        related_pin : "A";} {        related_pg_pin : VDDH;}\
+    {        related_pin : "EN";} {        related_pg_pin : VDDL;} {        related_pin : "EN";} {        related_pg_pin : VDDH;}}\
+    1 1 1}
+
+test liberty-enable-readers {OpenSTA and Yosys read a library with the isolation cell with no warning} -body {
+    set folder [iso_workspace]
+    write_library $folder tt
+    readers_complain [file join $folder build lib frlevel_typ_1p20V_3p30V_25C.lib] 3
+} -result {}
+
+test liberty-enable-function {a characterisation of the isolation cell whose function is A alone stops the writer} -body {
+    lassign [iso_cell [iso_workspace {function A}]] code output cell
+    list $code $output
+} -match glob -result {1 {*function 'A' is not 'A & EN'*}}
+
+test liberty-enable-key {a characterisation of the isolation cell without the enable's capacitance stops the writer} -body {
+    package require json
+    set folder [iso_workspace]
+    set file [file join $folder build char tt frl_lsup_slc_iso.json]
+    frlevel::write_file $file "[iso_json [dict remove [json::json2dict [frlevel::read_file $file]] enable_capacitance_pf]]\n"
+    lassign [iso_cell $folder] code output cell
+    list $code $output
+} -match glob -result {1 {*has no enable_capacitance_pf*}}
+
+test liberty-enable-states {a characterisation of the isolation cell with leakage in two states stops the writer} -body {
+    lassign [iso_cell [iso_workspace {leakage_pw {low {VDDL 12 VDDH 300} high {VDDL 15 VDDH 40}}}]] code output cell
+    list $code $output
+} -match glob -result {1 {*leakage_pw must hold exactly low, high, low_disabled, high_disabled*}}
+
+test liberty-enable-plain {a converter's characterisation that has an enable arc stops the writer} -body {
+    set folder [made_up_workspace]
+    rewrite [file join $folder build char tt frl_lsup_dcvs.json] {"function": "A",} {"function": "A", "enable": "EN",}
+    lassign [write_library $folder tt] code output text
+    list $code [string trim $output]
+} -match glob -result {1 {*has the unknown key enable*}}

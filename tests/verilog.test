@@ -99,6 +99,71 @@ test verilog-inverting {a library function !A gives an inverting model and path}
     list $code [regexp -all -inline -line {^    assign .*$|^        \(.*$} $text]
 } -result {0 {{    assign Y = ~A;} {        (A -=> Y) = (0.511, 0.494);}}}
 
+# the enabled converter's model from and.lib, its function first replaced when one is given
+set and_library [file join $cases verilog and.lib]
+proc and_model {{function ""} {cell frl_case_and}} {
+    set file $::and_library
+    if {$function ne ""} {
+        set file [file join [scratch] and.lib]
+        file copy $::and_library $file
+        rewrite $file {function : "A & EN";} "function : \"$function\";"
+    }
+    frlevel::verilog::converter $cell {ports {A EN Y VDDL VDDH VSS IOVSS}} $file
+}
+
+test verilog-and {an AND of two inputs gives one path per input in the function's order, each with the
+    delays of its own arc at 0.1 ns and 0.03 pF, on the grid} -body {
+    and_model
+} -result {// written by frlevel: frlevel verilog frl_case_and
+`timescale 1ns/1ps
+`celldefine
+module frl_case_and (A, EN, Y, VDDL, VDDH, VSS, IOVSS);
+    input A;
+    input EN;
+    output Y;
+    inout VDDL;
+    inout VDDH;
+    inout VSS;
+    inout IOVSS;
+
+    assign Y = A & EN;
+
+    specify
+        (A => Y) = (0.512, 0.487);
+        (EN => Y) = (0.634, 0.598);
+    endspecify
+endmodule
+`endcelldefine
+}
+
+test verilog-and-parentheses {outer parentheses and missing blanks give the same model} -body {
+    list [expr {[and_model "(A & EN)"] eq [and_model]}] [expr {[and_model "( A&EN )"] eq [and_model]}]
+} -result {1 1}
+
+test verilog-and-no-arc {an AND without the timing group of its second input stops the model} -body {
+    and_model "" frl_case_and_no_en
+} -returnCodes error -match glob -result "*and.lib: pin Y of frl_case_and_no_en has 0 timing groups from EN"
+
+test verilog-and-or {an OR stops the model} -body {
+    and_model "A | EN"
+} -returnCodes error -match glob -result "*and.lib: pin Y of frl_case_and: function 'A | EN' is not an input pin, its inverse or the AND of two input pins"
+
+test verilog-and-inverted {an inverted input inside the AND stops the model} -body {
+    and_model "A & !EN"
+} -returnCodes error -match glob -result "*and.lib: pin Y of frl_case_and: function 'A & !EN' is not an input pin, its inverse or the AND of two input pins"
+
+test verilog-and-repeated {an AND of a pin with itself stops the model} -body {
+    and_model "A & A"
+} -returnCodes error -match glob -result "*and.lib: pin Y of frl_case_and: function 'A & A' names A twice"
+
+test verilog-and-unknown {an AND with a name that is no pin of the cell stops the model} -body {
+    and_model "A & B"
+} -returnCodes error -match glob -result "*and.lib: pin Y of frl_case_and: function 'A & B': B is not an input pin"
+
+test verilog-and-garbled {an AND without its second input stops the model} -body {
+    and_model "A &"
+} -returnCodes error -match glob -result "*and.lib: pin Y of frl_case_and: function 'A &' is not an input pin, its inverse or the AND of two input pins"
+
 test verilog-no-library {a converter without the typical library has no model} -body {
     set folder [made_up_workspace]
     lassign [run_frlevel $folder verilog frl_lsdn] code output
