@@ -1,6 +1,6 @@
 # the cells that signoff/central.toml lists, and those that signoff/library.toml lists
 CENTRAL := frl_lsup_dcvs frl_lsup_slc frl_lsdn
-LIBRARY := frl_lsup_idcvs frl_lsup_dlim
+LIBRARY := frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso
 CELLS := $(CENTRAL) $(LIBRARY)
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut

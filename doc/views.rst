@@ -265,6 +265,10 @@ holds every converter, the later ones too.
      - ``lef/frl_lsup_dlim.lef``
      - each library in ``lib/``
      - ``verilog/frl_lsup_dlim.v``
+   * - frl_lsup_slc_iso
+     - ``lef/frl_lsup_slc_iso.lef``
+     - each library in ``lib/``
+     - ``verilog/frl_lsup_slc_iso.v``
    * - frl_abut
      - none
      - none

@@ -886,4 +886,316 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+  cell (frl_lsup_slc_iso) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    is_isolation_cell : true;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 236.45;
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDDL;
+      value : 234.247;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDDH;
+      value : 2.8853;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDDL;
+      value : 112.948;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDDH;
+      value : 0.338812;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDDL;
+      value : 355.545;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDDH;
+      value : 2.79145;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDDL;
+      value : 234.247;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDDH;
+      value : 2.79816;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      isolation_cell_data_pin : true;
+      capacitance : 0.0249074;
+      rise_capacitance : 0.0250268;
+      fall_capacitance : 0.0247881;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_enable_pin : true;
+      isolation_cell_enable_pin : true;
+      capacitance : 0.0249005;
+      rise_capacitance : 0.0251051;
+      fall_capacitance : 0.0246958;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A & EN";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.822797, 0.893018, 0.999151, 1.34039, 1.76509, 2.28685", \
+            "0.831666, 0.901888, 1.00802, 1.34927, 1.77399, 2.29575", \
+            "0.846588, 0.916817, 1.02295, 1.36422, 1.78893, 2.31064", \
+            "0.876753, 0.946991, 1.05314, 1.3944, 1.81895, 2.34044", \
+            "0.972138, 1.04233, 1.14838, 1.48888, 1.9121, 2.43239", \
+            "1.14329, 1.21307, 1.31861, 1.65791, 2.07952, 2.59854" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.35955, 1.38042, 1.41132, 1.5081, 1.61592, 1.73016", \
+            "1.36804, 1.3889, 1.41978, 1.51655, 1.62436, 1.73859", \
+            "1.38013, 1.40099, 1.43187, 1.52862, 1.63642, 1.75063", \
+            "1.39633, 1.41718, 1.44807, 1.54477, 1.65258, 1.76679", \
+            "1.39444, 1.41541, 1.44649, 1.54367, 1.65168, 1.76593", \
+            "1.33697, 1.35791, 1.38893, 1.4859, 1.59366, 1.70773" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.600321, 0.675805, 0.791666, 1.21582, 1.81793, 2.61601", \
+            "0.600301, 0.675793, 0.791636, 1.21578, 1.81796, 2.61617", \
+            "0.600312, 0.675808, 0.79152, 1.21574, 1.8179, 2.61613", \
+            "0.600183, 0.675723, 0.791485, 1.21563, 1.81798, 2.61635", \
+            "0.60017, 0.67565, 0.79156, 1.21635, 1.81952, 2.61803", \
+            "0.60265, 0.6786, 0.79515, 1.2213, 1.82481, 2.62232" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.2559, 0.27249, 0.2979, 0.38152, 0.48502, 0.60796", \
+            "0.2559, 0.27248, 0.29789, 0.38152, 0.48502, 0.60797", \
+            "0.25591, 0.27252, 0.29792, 0.38151, 0.48503, 0.60796", \
+            "0.25584, 0.27266, 0.29786, 0.38135, 0.48503, 0.60805", \
+            "0.25582, 0.27266, 0.2978, 0.38142, 0.48509, 0.60817", \
+            "0.25583, 0.27267, 0.29782, 0.38148, 0.48532, 0.60847" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.845863, 0.916074, 1.02218, 1.36332, 1.78798, 2.30992", \
+            "0.856911, 0.927121, 1.03322, 1.37438, 1.79905, 2.32103", \
+            "0.874138, 0.944353, 1.05047, 1.39164, 1.81634, 2.33832", \
+            "0.905188, 0.975406, 1.08153, 1.42271, 1.84734, 2.36923", \
+            "0.99469, 1.06489, 1.17096, 1.51174, 1.93553, 2.45657", \
+            "1.146, 1.21594, 1.3217, 1.66156, 2.08399, 2.6039" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.76597, 1.78692, 1.81791, 1.91489, 2.02323, 2.13818", \
+            "1.77096, 1.79191, 1.82292, 1.91995, 2.0283, 2.14323", \
+            "1.7783, 1.79925, 1.83026, 1.92734, 2.03568, 2.15059", \
+            "1.78781, 1.80878, 1.8398, 1.93685, 2.0452, 2.16011", \
+            "1.74061, 1.76177, 1.79312, 1.8911, 1.99994, 2.11502", \
+            "1.6251, 1.64614, 1.67731, 1.77482, 1.88336, 1.99823" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.600448, 0.675984, 0.791761, 1.21608, 1.81827, 2.61625", \
+            "0.600483, 0.675979, 0.791754, 1.21607, 1.81823, 2.61628", \
+            "0.600365, 0.675936, 0.791768, 1.216, 1.81818, 2.61624", \
+            "0.600392, 0.675875, 0.791756, 1.21597, 1.81819, 2.6163", \
+            "0.60035, 0.67592, 0.79176, 1.21635, 1.81913, 2.61737", \
+            "0.6021, 0.67798, 0.79429, 1.21986, 1.82302, 2.62065" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.2635, 0.2802, 0.30557, 0.38928, 0.49282, 0.61588", \
+            "0.26338, 0.28023, 0.30547, 0.38932, 0.49274, 0.61588", \
+            "0.26355, 0.28033, 0.30553, 0.38915, 0.49283, 0.61591", \
+            "0.26347, 0.28014, 0.30558, 0.3893, 0.49282, 0.61588", \
+            "0.26348, 0.2803, 0.30552, 0.38934, 0.49282, 0.61602", \
+            "0.26342, 0.28019, 0.30545, 0.38939, 0.49301, 0.6163" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.011868, -0.0118674, -0.0118667, -0.0118648, -0.0118637, -0.0118633", \
+            "-0.0122725, -0.0122718, -0.0122708, -0.0122689, -0.0122679, -0.0122675", \
+            "-0.0121911, -0.0121913, -0.0121914, -0.0121915, -0.0121915, -0.0121917", \
+            "-0.0114596, -0.0114599, -0.0114603, -0.0114608, -0.0114612, -0.0114617", \
+            "-0.00795115, -0.00795102, -0.00795087, -0.00795074, -0.00795085, -0.0079512", \
+            "-0.0005913, -0.000591224, -0.000591119, -0.000590977, -0.000591055, -0.000591396" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.04764, 0.0476407, 0.0476413, 0.0476425, 0.0476432, 0.0476433", \
+            "0.0474737, 0.047474, 0.0474741, 0.0474744, 0.0474744, 0.0474745", \
+            "0.0481784, 0.0481787, 0.0481788, 0.0481794, 0.0481796, 0.0481798", \
+            "0.049086, 0.049083, 0.0490837, 0.0490838, 0.0490837, 0.0490837", \
+            "0.0533244, 0.0533245, 0.0533245, 0.0533246, 0.0533246, 0.0533246", \
+            "0.0615246, 0.0615246, 0.0615245, 0.0615244, 0.0615242, 0.0615242" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.576724, 0.581177, 0.586829, 0.599274, 0.608652, 0.616298", \
+            "0.57649, 0.580946, 0.586602, 0.599065, 0.608465, 0.616129", \
+            "0.57659, 0.581047, 0.586706, 0.599173, 0.608558, 0.616194", \
+            "0.576742, 0.581202, 0.586861, 0.599328, 0.60863, 0.616147", \
+            "0.580568, 0.585011, 0.59063, 0.602734, 0.611345, 0.618181", \
+            "0.600995, 0.605232, 0.610546, 0.621713, 0.629327, 0.635328" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.551783, 0.551236, 0.55075, 0.550588, 0.550728, 0.550138", \
+            "0.551408, 0.55085, 0.550354, 0.550177, 0.550303, 0.549706", \
+            "0.550998, 0.550444, 0.54995, 0.549767, 0.549889, 0.549281", \
+            "0.550922, 0.550354, 0.549857, 0.549666, 0.549778, 0.549166", \
+            "0.539244, 0.538733, 0.538308, 0.538286, 0.538398, 0.537703", \
+            "0.509371, 0.508856, 0.50841, 0.508252, 0.508072, 0.507096" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0121235, -0.0121221, -0.0121204, -0.0121172, -0.0121155, -0.0121149", \
+            "-0.0124136, -0.0124133, -0.0124128, -0.0124112, -0.0124099, -0.0124093", \
+            "-0.0121617, -0.0121612, -0.0121605, -0.0121589, -0.0121579, -0.0121575", \
+            "-0.0112802, -0.0112787, -0.0112772, -0.0112749, -0.0112741, -0.011274", \
+            "-0.00756958, -0.00756959, -0.00756968, -0.00757007, -0.00757044, -0.0075709", \
+            "9.91528e-5, 9.91155e-5, 9.91021e-5, 9.90427e-5, 9.88446e-5, 9.84151e-5" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0425055, 0.0425067, 0.0425079, 0.04251, 0.0425109, 0.0425114", \
+            "0.0424357, 0.0424364, 0.0424375, 0.042439, 0.0424399, 0.0424403", \
+            "0.0430902, 0.0430909, 0.043092, 0.0430939, 0.0430953, 0.0430959", \
+            "0.0442464, 0.0442464, 0.0442464, 0.0442465, 0.0442471, 0.0442473", \
+            "0.0487339, 0.0487339, 0.0487338, 0.0487338, 0.0487339, 0.0487341", \
+            "0.0571969, 0.0571969, 0.057197, 0.0571971, 0.0571971, 0.0571974" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.577984, 0.58243, 0.588067, 0.600455, 0.609808, 0.617558", \
+            "0.577764, 0.582214, 0.587855, 0.60026, 0.609631, 0.617407", \
+            "0.577609, 0.582059, 0.5877, 0.600109, 0.609487, 0.61726", \
+            "0.577652, 0.582106, 0.587754, 0.600163, 0.609502, 0.61722", \
+            "0.579499, 0.583942, 0.589561, 0.601776, 0.610675, 0.617926", \
+            "0.591124, 0.595429, 0.600847, 0.612364, 0.620442, 0.626965" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.686448, 0.685811, 0.685199, 0.684785, 0.685192, 0.685282", \
+            "0.684806, 0.684169, 0.683564, 0.683161, 0.683557, 0.683636", \
+            "0.682992, 0.682366, 0.681772, 0.681394, 0.681804, 0.681876", \
+            "0.681347, 0.680713, 0.680119, 0.679738, 0.680141, 0.680195", \
+            "0.654725, 0.654178, 0.653717, 0.653677, 0.654206, 0.654203", \
+            "0.60647, 0.605884, 0.605354, 0.605131, 0.605376, 0.605027" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -886,4 +886,316 @@ library (frlevel_slow_1p08V_3p00V_125C) {
       }
     }
   }
+  cell (frl_lsup_slc_iso) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    is_isolation_cell : true;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 1696.68;
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDDL;
+      value : 1425.48;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDDH;
+      value : 297.618;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDDL;
+      value : 2440.02;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDDH;
+      value : 323.223;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDDL;
+      value : 410.944;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDDH;
+      value : 221.206;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDDL;
+      value : 1425.48;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDDH;
+      value : 242.732;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      isolation_cell_data_pin : true;
+      capacitance : 0.0231157;
+      rise_capacitance : 0.0232651;
+      fall_capacitance : 0.0229662;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_enable_pin : true;
+      isolation_cell_enable_pin : true;
+      capacitance : 0.0230374;
+      rise_capacitance : 0.0232273;
+      fall_capacitance : 0.0228475;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A & EN";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "3.64869, 3.85244, 4.1569, 5.11029, 6.25571, 7.6458", \
+            "3.65755, 3.8613, 4.16576, 5.11913, 6.26458, 7.65467", \
+            "3.6741, 3.87784, 4.18229, 5.13567, 6.28112, 7.67121", \
+            "3.70887, 3.9126, 4.21706, 5.17043, 6.31592, 7.70605", \
+            "3.81608, 4.01981, 4.32426, 5.27766, 6.42319, 7.81334", \
+            "3.99748, 4.20122, 4.50567, 5.45907, 6.6046, 7.99461" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "4.40623, 4.46316, 4.54647, 4.80147, 5.0805, 5.37358", \
+            "4.41615, 4.47308, 4.55639, 4.81138, 5.09044, 5.38353", \
+            "4.43232, 4.48927, 4.57256, 4.82756, 5.1066, 5.39972", \
+            "4.46328, 4.52022, 4.6035, 4.85849, 5.13751, 5.43062", \
+            "4.53227, 4.5892, 4.67246, 4.92744, 5.20644, 5.49952", \
+            "4.60515, 4.66208, 4.74535, 5.00031, 5.27931, 5.57238" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.86569, 2.05593, 2.34717, 3.41607, 4.93556, 6.94171", \
+            "1.86569, 2.05593, 2.34718, 3.41615, 4.93573, 6.9417", \
+            "1.86568, 2.0559, 2.34714, 3.41608, 4.9357, 6.94174", \
+            "1.8656, 2.05582, 2.34708, 3.41598, 4.93558, 6.94171", \
+            "1.86546, 2.05568, 2.34694, 3.41581, 4.93539, 6.94157", \
+            "1.86536, 2.05558, 2.34682, 3.41568, 4.93527, 6.94159" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.69459, 0.7375, 0.80181, 1.01338, 1.27543, 1.58677", \
+            "0.69461, 0.73748, 0.80179, 1.01336, 1.27544, 1.5868", \
+            "0.69462, 0.7375, 0.80178, 1.01338, 1.27545, 1.58684", \
+            "0.69462, 0.73745, 0.80174, 1.01336, 1.27543, 1.58686", \
+            "0.69462, 0.73749, 0.80178, 1.01337, 1.27546, 1.58687", \
+            "0.69461, 0.7375, 0.80178, 1.01339, 1.27546, 1.58687" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "3.73031, 3.93406, 4.23853, 5.19194, 6.33725, 7.72717", \
+            "3.74399, 3.94774, 4.25221, 5.20557, 6.35084, 7.74078", \
+            "3.76529, 3.96905, 4.27351, 5.22686, 6.37215, 7.76212", \
+            "3.8075, 4.01126, 4.31572, 5.26908, 6.41438, 7.80438", \
+            "3.93279, 4.13654, 4.441, 5.39435, 6.53971, 7.92974", \
+            "4.12815, 4.33189, 4.63635, 5.5897, 6.73507, 8.12505" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "5.41768, 5.47517, 5.55922, 5.81618, 6.09717, 6.39234", \
+            "5.42151, 5.47903, 5.56312, 5.82013, 6.10108, 6.39632", \
+            "5.43039, 5.48797, 5.57208, 5.8292, 6.11019, 6.40542", \
+            "5.44982, 5.50737, 5.59156, 5.84885, 6.12989, 6.42514", \
+            "5.49195, 5.54952, 5.63366, 5.89089, 6.17195, 6.4672", \
+            "5.53745, 5.59498, 5.67912, 5.93632, 6.21739, 6.51261" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.86613, 2.05635, 2.34755, 3.41661, 4.93631, 6.94241", \
+            "1.86613, 2.05633, 2.34758, 3.41652, 4.93622, 6.9423", \
+            "1.8661, 2.05631, 2.34754, 3.41649, 4.93619, 6.94228", \
+            "1.86602, 2.05624, 2.34748, 3.41643, 4.93611, 6.94223", \
+            "1.86592, 2.05614, 2.34737, 3.41631, 4.93598, 6.94208", \
+            "1.86585, 2.05607, 2.34732, 3.41624, 4.9359, 6.94204" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.71347, 0.75649, 0.821, 1.0336, 1.2968, 1.60943", \
+            "0.71349, 0.75652, 0.82107, 1.0336, 1.29675, 1.60944", \
+            "0.7135, 0.75649, 0.82104, 1.03362, 1.29676, 1.60946", \
+            "0.71346, 0.75649, 0.82101, 1.03359, 1.29678, 1.60945", \
+            "0.71349, 0.75652, 0.82108, 1.03361, 1.29676, 1.60948", \
+            "0.71343, 0.75651, 0.82106, 1.03359, 1.29679, 1.60947" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00736267, -0.00736216, -0.00736157, -0.00736055, -0.00736023, -0.00736018", \
+            "-0.00757695, -0.00757674, -0.00757649, -0.00757601, -0.0075759, -0.00757595", \
+            "-0.00774564, -0.00774556, -0.00774543, -0.00774516, -0.00774513, -0.0077452", \
+            "-0.00785834, -0.00785831, -0.00785829, -0.00785825, -0.00785836, -0.00785853", \
+            "-0.00766204, -0.00766203, -0.00766201, -0.00766203, -0.00766219, -0.00766241", \
+            "-0.00691983, -0.00691982, -0.00691982, -0.00691984, -0.00692, -0.00692025" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0308347, 0.0308352, 0.0308357, 0.0308367, 0.0308371, 0.0308375", \
+            "0.0306053, 0.0306055, 0.0306056, 0.0306061, 0.0306063, 0.0306064", \
+            "0.0305114, 0.0305114, 0.0305115, 0.0305118, 0.0305119, 0.030512", \
+            "0.0305146, 0.0305148, 0.030515, 0.0305152, 0.0305153, 0.0305154", \
+            "0.0307302, 0.0307302, 0.0307304, 0.0307304, 0.0307305, 0.0307306", \
+            "0.0314835, 0.0314835, 0.0314835, 0.0314835, 0.0314836, 0.0314836" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.502427, 0.505649, 0.509654, 0.517829, 0.52325, 0.527528", \
+            "0.502445, 0.505664, 0.509666, 0.517844, 0.523265, 0.527537", \
+            "0.502397, 0.505616, 0.509621, 0.517799, 0.523223, 0.527498", \
+            "0.502292, 0.505508, 0.509513, 0.517697, 0.523124, 0.527408", \
+            "0.502109, 0.505328, 0.509333, 0.51752, 0.522956, 0.527246", \
+            "0.50204, 0.505259, 0.509264, 0.517454, 0.522893, 0.527168" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.412548, 0.412527, 0.412557, 0.412938, 0.413478, 0.413628", \
+            "0.412593, 0.412572, 0.412596, 0.412977, 0.413517, 0.413664", \
+            "0.412515, 0.412491, 0.412518, 0.412896, 0.413433, 0.41358", \
+            "0.412269, 0.412245, 0.412269, 0.412644, 0.413181, 0.413325", \
+            "0.411891, 0.411864, 0.411888, 0.412257, 0.412788, 0.412926", \
+            "0.411603, 0.411579, 0.4116, 0.411969, 0.412497, 0.412629" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00744343, -0.00744255, -0.00744153, -0.00743966, -0.00743889, -0.00743859", \
+            "-0.00768994, -0.00768946, -0.00768883, -0.00768741, -0.00768667, -0.00768634", \
+            "-0.00783676, -0.00783652, -0.00783616, -0.00783525, -0.0078347, -0.00783441", \
+            "-0.00789273, -0.00789279, -0.00789282, -0.00789276, -0.0078927, -0.00789267", \
+            "-0.00760588, -0.00760588, -0.00760588, -0.00760591, -0.00760608, -0.00760627", \
+            "-0.0067891, -0.0067891, -0.0067891, -0.00678915, -0.00678934, -0.00678958" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0273857, 0.0273862, 0.0273869, 0.0273881, 0.0273886, 0.0273889", \
+            "0.0271083, 0.0271088, 0.0271094, 0.0271105, 0.0271112, 0.0271115", \
+            "0.0270532, 0.0270538, 0.0270546, 0.027056, 0.0270567, 0.0270572", \
+            "0.0271242, 0.0271245, 0.0271253, 0.0271267, 0.0271277, 0.0271281", \
+            "0.0274123, 0.0274124, 0.0274127, 0.0274134, 0.0274139, 0.0274143", \
+            "0.0282584, 0.0282584, 0.0282584, 0.0282586, 0.0282589, 0.0282592" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.503267, 0.506483, 0.510485, 0.518666, 0.524066, 0.528317", \
+            "0.503288, 0.506504, 0.510506, 0.518675, 0.524072, 0.52832", \
+            "0.503225, 0.506441, 0.510446, 0.518615, 0.524015, 0.528269", \
+            "0.503156, 0.506372, 0.510374, 0.518546, 0.523946, 0.528206", \
+            "0.503024, 0.50624, 0.510242, 0.518414, 0.523823, 0.528086", \
+            "0.502958, 0.506174, 0.510179, 0.518351, 0.52376, 0.528023" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.496111, 0.496072, 0.496072, 0.496363, 0.496915, 0.497296", \
+            "0.495511, 0.495472, 0.495472, 0.495769, 0.496315, 0.496699", \
+            "0.494692, 0.494656, 0.494662, 0.494965, 0.495517, 0.495901", \
+            "0.493453, 0.49342, 0.493432, 0.493756, 0.494311, 0.494695", \
+            "0.49135, 0.491314, 0.491323, 0.491641, 0.492202, 0.492577", \
+            "0.489541, 0.489505, 0.489511, 0.489826, 0.490384, 0.490753" \
+          );
+        }
+      }
+    }
+  }
 }

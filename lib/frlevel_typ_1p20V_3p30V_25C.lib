@@ -886,4 +886,316 @@ library (frlevel_typ_1p20V_3p30V_25C) {
       }
     }
   }
+  cell (frl_lsup_slc_iso) {
+    area : 1800;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    is_isolation_cell : true;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (IOVSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 204.927;
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDDL;
+      value : 203.156;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDDH;
+      value : 2.20101;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDDL;
+      value : 245.604;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDDH;
+      value : 2.9197;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDDL;
+      value : 160.71;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDDH;
+      value : 0.860455;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDDL;
+      value : 203.156;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDDH;
+      value : 1.10045;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      isolation_cell_data_pin : true;
+      capacitance : 0.0238886;
+      rise_capacitance : 0.0240296;
+      fall_capacitance : 0.0237476;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      input_signal_level : VDDL;
+      level_shifter_enable_pin : true;
+      isolation_cell_enable_pin : true;
+      capacitance : 0.0238451;
+      rise_capacitance : 0.0240275;
+      fall_capacitance : 0.0236627;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A & EN";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      output_signal_level : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.62571, 1.74674, 1.92798, 2.49884, 3.19735, 4.05289", \
+            "1.63532, 1.75635, 1.93759, 2.50846, 3.20699, 4.06253", \
+            "1.6521, 1.77313, 1.95438, 2.52527, 3.22383, 4.07939", \
+            "1.68604, 1.80708, 1.98835, 2.55928, 3.25786, 4.11338", \
+            "1.78946, 1.9105, 2.09178, 2.66273, 3.36113, 4.21623", \
+            "1.96872, 2.08977, 2.27102, 2.84162, 3.53902, 4.39275" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "2.46708, 2.50052, 2.54966, 2.7012, 2.86827, 3.04467", \
+            "2.47674, 2.51018, 2.55931, 2.71086, 2.87793, 3.05433", \
+            "2.49199, 2.52545, 2.57458, 2.72613, 2.89319, 3.06959", \
+            "2.51717, 2.55063, 2.59976, 2.75129, 2.91835, 3.09475", \
+            "2.56414, 2.59761, 2.64674, 2.79828, 2.96535, 3.14175", \
+            "2.56488, 2.5984, 2.64767, 2.7998, 2.96728, 3.14385" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.05074, 1.17205, 1.35631, 2.02964, 2.98686, 4.25663", \
+            "1.05074, 1.17202, 1.35629, 2.02965, 2.98686, 4.25664", \
+            "1.05076, 1.17203, 1.35627, 2.02956, 2.98684, 4.25669", \
+            "1.0507, 1.17197, 1.35619, 2.02943, 2.98672, 4.25663", \
+            "1.05063, 1.17184, 1.35603, 2.02925, 2.98671, 4.2569", \
+            "1.05049, 1.17174, 1.35598, 2.02951, 2.98772, 4.25837" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.40606, 0.43194, 0.47057, 0.5983, 0.75668, 0.94507", \
+            "0.4061, 0.43197, 0.47054, 0.59828, 0.7567, 0.94506", \
+            "0.40615, 0.43188, 0.4707, 0.59836, 0.75668, 0.94506", \
+            "0.40612, 0.43185, 0.47067, 0.59837, 0.75666, 0.94507", \
+            "0.40612, 0.43185, 0.47069, 0.59838, 0.75668, 0.94507", \
+            "0.40614, 0.43186, 0.47071, 0.59839, 0.75676, 0.94519" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.66647, 1.78749, 1.96871, 2.53946, 3.2378, 4.09337", \
+            "1.67915, 1.80016, 1.98139, 2.55215, 3.25052, 4.1061", \
+            "1.69951, 1.82052, 2.00175, 2.57253, 3.27093, 4.12655", \
+            "1.73892, 1.85995, 2.04118, 2.61198, 3.31041, 4.16605", \
+            "1.84757, 1.96859, 2.14983, 2.72066, 3.41904, 4.27447", \
+            "2.02264, 2.14366, 2.3249, 2.8956, 3.59345, 4.44803" \
+          );
+        }
+        cell_fall (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "3.11996, 3.15366, 3.20313, 3.35554, 3.52355, 3.70111", \
+            "3.12434, 3.15806, 3.20756, 3.36002, 3.52806, 3.70561", \
+            "3.13304, 3.16681, 3.21632, 3.36885, 3.53691, 3.71445", \
+            "3.14685, 3.18061, 3.23015, 3.38273, 3.55082, 3.72835", \
+            "3.1736, 3.20736, 3.2569, 3.4095, 3.57761, 3.75512", \
+            "3.11748, 3.15131, 3.20106, 3.35449, 3.5233, 3.7012" \
+          );
+        }
+        rise_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "1.05092, 1.17222, 1.35653, 2.02999, 2.98733, 4.25699", \
+            "1.05097, 1.17225, 1.35651, 2.02998, 2.98734, 4.25707", \
+            "1.05096, 1.17223, 1.35649, 2.02994, 2.98731, 4.25698", \
+            "1.0509, 1.17219, 1.35648, 2.0299, 2.98721, 4.25696", \
+            "1.05089, 1.17216, 1.35644, 2.02983, 2.9872, 4.25706", \
+            "1.0509, 1.17216, 1.3564, 2.02989, 2.9877, 4.25789" \
+          );
+        }
+        fall_transition (delay_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.41784, 0.44373, 0.48252, 0.61061, 0.76941, 0.95819", \
+            "0.41796, 0.44369, 0.48261, 0.6107, 0.76932, 0.95824", \
+            "0.41795, 0.44377, 0.48254, 0.61065, 0.76939, 0.95821", \
+            "0.41797, 0.44374, 0.48259, 0.61068, 0.76936, 0.95825", \
+            "0.41797, 0.44376, 0.48257, 0.61067, 0.76939, 0.95826", \
+            "0.41797, 0.44372, 0.4826, 0.61071, 0.76941, 0.95839" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00944662, -0.00944615, -0.00944551, -0.00944422, -0.00944363, -0.00944364", \
+            "-0.00975983, -0.00975953, -0.00975913, -0.00975822, -0.00975775, -0.00975779", \
+            "-0.00994782, -0.00994781, -0.00994777, -0.00994758, -0.00994747, -0.00994769", \
+            "-0.0098917, -0.00989163, -0.00989159, -0.00989146, -0.00989148, -0.00989177", \
+            "-0.0090418, -0.0090418, -0.00904179, -0.0090418, -0.00904191, -0.00904227", \
+            "-0.00692542, -0.00692542, -0.00692541, -0.00692542, -0.00692553, -0.0069259" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0386247, 0.0386253, 0.0386258, 0.0386268, 0.0386271, 0.0386274", \
+            "0.0382275, 0.0382275, 0.0382276, 0.0382278, 0.0382278, 0.0382278", \
+            "0.0384685, 0.0384689, 0.0384694, 0.0384704, 0.0384707, 0.038471", \
+            "0.0385906, 0.0385906, 0.0385907, 0.0385908, 0.038591, 0.0385911", \
+            "0.0396046, 0.0396046, 0.0396046, 0.0396046, 0.0396046, 0.0396046", \
+            "0.0420036, 0.0420038, 0.0420039, 0.0420038, 0.0420038, 0.0420038" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.538392, 0.542553, 0.547744, 0.558624, 0.566257, 0.572448", \
+            "0.538329, 0.542494, 0.547681, 0.558565, 0.566201, 0.572401", \
+            "0.538273, 0.542437, 0.547628, 0.558515, 0.566164, 0.572368", \
+            "0.538197, 0.542365, 0.547556, 0.558459, 0.566115, 0.572312", \
+            "0.538253, 0.542421, 0.547618, 0.558528, 0.566135, 0.572217", \
+            "0.540401, 0.544569, 0.549763, 0.560587, 0.567927, 0.573626" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.489901, 0.489868, 0.489901, 0.490423, 0.491103, 0.491218", \
+            "0.489964, 0.489928, 0.489958, 0.490472, 0.491149, 0.491261", \
+            "0.489568, 0.489532, 0.489565, 0.490083, 0.490763, 0.490875", \
+            "0.489449, 0.48941, 0.489439, 0.489958, 0.490634, 0.490743", \
+            "0.489241, 0.489205, 0.489235, 0.48975, 0.490426, 0.490532", \
+            "0.479671, 0.479648, 0.479711, 0.480341, 0.481067, 0.481147" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDDL;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.00955815, -0.00955741, -0.00955632, -0.00955368, -0.00955222, -0.0095517", \
+            "-0.00990246, -0.00990248, -0.0099023, -0.00990133, -0.00990054, -0.00990029", \
+            "-0.010025, -0.0100251, -0.0100252, -0.0100252, -0.0100251, -0.0100251", \
+            "-0.0098693, -0.00986958, -0.00986988, -0.00987039, -0.00987069, -0.0098711", \
+            "-0.00890034, -0.00890028, -0.00890024, -0.00890018, -0.00890027, -0.00890062", \
+            "-0.00664852, -0.00664852, -0.00664852, -0.00664857, -0.00664871, -0.00664909" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.0342486, 0.0342492, 0.0342499, 0.0342511, 0.0342517, 0.034252", \
+            "0.0339468, 0.0339472, 0.0339478, 0.033949, 0.0339496, 0.03395", \
+            "0.034319, 0.0343205, 0.0343219, 0.0343243, 0.0343256, 0.0343263", \
+            "0.0344235, 0.0344237, 0.034424, 0.0344255, 0.0344264, 0.034427", \
+            "0.0356149, 0.0356149, 0.0356149, 0.0356153, 0.0356158, 0.0356161", \
+            "0.0381795, 0.0381795, 0.0381795, 0.0381795, 0.0381796, 0.0381797" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.539345, 0.543503, 0.548684, 0.559528, 0.567115, 0.573316", \
+            "0.539355, 0.543513, 0.548694, 0.559538, 0.567128, 0.573339", \
+            "0.539372, 0.54353, 0.548707, 0.559555, 0.567154, 0.573372", \
+            "0.539273, 0.543431, 0.548615, 0.559469, 0.567075, 0.573299", \
+            "0.539243, 0.543404, 0.548589, 0.559449, 0.567042, 0.57321", \
+            "0.540058, 0.544216, 0.5494, 0.560228, 0.567679, 0.573606" \
+          );
+        }
+        fall_power (energy_template_6x6) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+          index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
+          values ( \
+            "0.600465, 0.600402, 0.600392, 0.600798, 0.60157, 0.602105", \
+            "0.59929, 0.599227, 0.599221, 0.599636, 0.600409, 0.60094", \
+            "0.597627, 0.597574, 0.59758, 0.598016, 0.598798, 0.599326", \
+            "0.595835, 0.595782, 0.595789, 0.596237, 0.597023, 0.597544", \
+            "0.593013, 0.592957, 0.592964, 0.593416, 0.594198, 0.594706", \
+            "0.574414, 0.574378, 0.574428, 0.575045, 0.575946, 0.576464" \
+          );
+        }
+      }
+    }
+  }
 }

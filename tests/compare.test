@@ -714,3 +714,10 @@ test compare-views-missing {a view folder without its files fails} -body {
 } -returnCodes error -match glob -result {*sg13g2_io/lef: holds no .lef file, so the lef view cannot be checked}
 
 cleanupTests
+
+test compare-kinds-isolation {the project's configurations: the isolation cell, whose settings name an enable, is
+    compared with the kit's level-up but kept out of the study; the other up-converters are ranked} -body {
+    set setup [frlevel::compare::setup [list [file join $::root signoff central.toml] [file join $::root signoff library.toml]]]
+    list [dict get $setup kinds frl_lsup_slc_iso] [dict get $setup kinds frl_lsup_dlim] [dict get $setup kinds frl_lsdn] \
+        [frlevel::compare::reference $setup frl_lsup_slc_iso]
+} -result {isolation up down sg13g2_LevelUp}

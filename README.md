@@ -20,6 +20,7 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | frl_lsdn | down-converter, A at VDDH to Y at VDDL | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_idcvs | interrupted DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_dlim | diode-limited up-converter with extra pull-downs, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| frl_lsup_slc_iso | split-control up-converter with an isolation enable, Y = A and EN at VDDH, EN low clamps Y low | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
 
 The first three converters are the central cells of the first release, signed off by
@@ -33,6 +34,7 @@ binding, is `top` in `signoff/top.toml`, which both configurations include.
 | port | direction | level |
 |---|---|---|
 | A | input | 0 to VDDL; 0 to VDDH on frl_lsdn |
+| EN | input | 0 to VDDL, frl_lsup_slc_iso only; low clamps Y low |
 | Y | output | 0 to VDDH; 0 to VDDL on frl_lsdn |
 | VDDL | power | core supply, the ring's `vdd`, 1.2 V |
 | VDDH | power | IO supply, the ring's `iovdd`, 3.3 V |
