@@ -206,7 +206,9 @@ same benches at tt from -20 C to 100 C into ``build/sim/temps``,
        ``CELL.selection.txt``
    * - ``./frlevel datasheet CELL``
      - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
-       Liberty summary and area
+       Liberty summary and area; for a cell with an isolation enable also EN's arc in
+       the Liberty summary and a power-sequence section with the sequencing rule and the
+       three power-sequence runs
      - ``build/sim/central/spec/values.csv``, ``build/sim/library/spec/values.csv``,
        read with central.toml and library.toml, and ``lib/*.lib``
    * - ``./frlevel temps``

@@ -17,8 +17,25 @@ namespace eval frlevel::datasheet {
         slowest_edge_ns {slowest edge over the three holds} every
     }
 
+    # power-sequence table of a cell with an isolation enable, in the same form
+    variable sequence {
+        sequence_down_y_v {power-down, highest Y over the hold} every
+        sequence_down_y_pct {power-down, highest Y, share of VDDH} every
+        sequence_down_vddh_ua {power-down, largest current from VDDH} every
+        sequence_down_vddh_end_ua {power-down, current from VDDH at the end} every
+        sequence_up_y_v {power-up, highest Y} every
+        sequence_up_y_pct {power-up, highest Y, share of VDDH} every
+        sequence_collapse_y_v {collapse, Y at the end} every
+        sequence_collapse_y_pct {collapse, Y at the end, share of VDDH} every
+        sequence_collapse_vddh_end_ua {collapse, current from VDDH at the end} every
+    }
+
+    # Y above this share of VDDH after the collapse run counts as held high, the bound that
+    # the signoff rows set on Y in every power-sequence run
+    variable high_share 10
+
     # a figure's unit from the end of its name
-    variable units {ps ps pct % na nA ua uA fj fJ ns ns um2 um2}
+    variable units {ps ps pct % na nA ua uA fj fJ ns ns um2 um2 v V}
 
     variable supplies {
         VDDL {core supply} VDDH {IO supply} VSS {core ground} IOVSS {IO ground}
@@ -117,13 +134,12 @@ proc frlevel::datasheet::unit {figure} {
     return [expr {[dict exists $units $suffix] ? [dict get $units $suffix] : ""}]
 }
 
-# the measured table's columns: the corners at their own temperatures, then any other
-# temperature at which a row records or the values hold one of the figures
-proc frlevel::datasheet::columns {figures asked cell corners} {
-    variable measured
+# a table's columns: the corners at their own temperatures, then any other temperature
+# at which a row records or the values hold one of the listed figures
+proc frlevel::datasheet::columns {figures asked cell corners listed} {
     set columns [lmap corner [dict keys $corners] {list $corner [temperature [dict get $corners $corner temp]]}]
     set extra {}
-    foreach {figure label runs} $measured {
+    foreach {figure label runs} $listed {
         set keys [expr {[dict exists $asked $cell $figure] ? [dict get $asked $cell $figure] : {}}]
         if {[dict exists $figures $cell $figure]} {
             foreach where [dict keys [dict get $figures $cell $figure]] {
@@ -144,14 +160,13 @@ proc frlevel::datasheet::columns {figures asked cell corners} {
     return [concat $columns $extra]
 }
 
-# rows of the measured table, and the figures that a row of the configurations records
-# but the values lack
-proc frlevel::datasheet::measured_rows {figures asked cell corners columns} {
-    variable measured
+# rows of a table of listed figures, and the figures that a row of the configurations
+# records but the values lack
+proc frlevel::datasheet::table_rows {figures asked cell corners columns listed} {
     set ripple $::frlevel::bench::ripple_corners
     set rows {}
     set missing {}
-    foreach {figure label runs} $measured {
+    foreach {figure label runs} $listed {
         set unit [unit $figure]
         set cells [list $label $unit]
         set keys [expr {[dict exists $asked $cell $figure] ? [dict get $asked $cell $figure] : {}}]
@@ -178,7 +193,8 @@ proc frlevel::datasheet::measured_rows {figures asked cell corners columns} {
 }
 
 # what the Liberty of one corner gives the cell: area, pin capacitance, both delays of the
-# arc at the datasheet point, and leakage
+# arc from the input, and from the enable where the cell has one, at the datasheet point,
+# and leakage
 proc frlevel::datasheet::library {file cell settings} {
     lassign $::frlevel::char::point slew load
     set parsed [verilog::read_liberty $file]
@@ -197,7 +213,9 @@ proc frlevel::datasheet::library {file cell settings} {
     }
 
     set input [dict get $settings input]
+    set enable [dict get $settings enable]
     set output [dict get $settings output]
+    set sources [concat $input $enable]
     dict set summary capacitance {}
     foreach pin [verilog::groups $body pin] {
         set name [lindex $pin 2 0]
@@ -210,26 +228,30 @@ proc frlevel::datasheet::library {file cell settings} {
         }
         dict set summary capacitance $name [verilog::number $file "capacitance of $cell pin $name" $text]
     }
-    if {![dict exists $summary capacitance $input]} {
-        fail $file "cell $cell has no input pin $input"
+    foreach source $sources {
+        if {![dict exists $summary capacitance $source]} {
+            fail $file "cell $cell has no input pin $source"
+        }
     }
 
     set pin [verilog::group $file $body pin $output "cell $cell"]
     dict set summary function [verilog::attribute [lindex $pin 3] function]
-    set timing [lmap group [verilog::groups [lindex $pin 3] timing] {
-        expr {[verilog::attribute [lindex $group 3] related_pin] eq $input ? $group : [continue]}
-    }]
-    if {[llength $timing] != 1} {
-        fail $file "pin $output of $cell has [llength $timing] timing groups from $input"
-    }
-    set arc "the arc $input to $output of $cell"
     set exact 1
-    foreach {kind key} {cell_rise rise cell_fall fall} {
-        set table [verilog::table $file $parsed [lindex $timing 0] $kind $arc]
-        dict set summary $key [verilog::interpolate $file "$kind of $arc" $table $slew $load]
-        foreach index {index_1 index_2} x [list $slew $load] {
-            if {![llength [lmap value [dict get $table $index] {expr {abs($value - $x) < 1e-9 ? 1 : [continue]}}]]} {
-                set exact 0
+    foreach source $sources {
+        set timing [lmap group [verilog::groups [lindex $pin 3] timing] {
+            expr {[verilog::attribute [lindex $group 3] related_pin] eq $source ? $group : [continue]}
+        }]
+        if {[llength $timing] != 1} {
+            fail $file "pin $output of $cell has [llength $timing] timing groups from $source"
+        }
+        set arc "the arc $source to $output of $cell"
+        foreach {kind key} {cell_rise rise cell_fall fall} {
+            set table [verilog::table $file $parsed [lindex $timing 0] $kind $arc]
+            dict set summary delays $source $key [verilog::interpolate $file "$kind of $arc" $table $slew $load]
+            foreach index {index_1 index_2} x [list $slew $load] {
+                if {![llength [lmap value [dict get $table $index] {expr {abs($value - $x) < 1e-9 ? 1 : [continue]}}]]} {
+                    set exact 0
+                }
             }
         }
     }
@@ -249,9 +271,12 @@ proc frlevel::datasheet::rails {file} {
 }
 
 # the function in a sentence, from the Liberty's function of the output
-proc frlevel::datasheet::follows {function input} {
+proc frlevel::datasheet::follows {function input {enable ""}} {
     if {$function eq $input} {
         return "following $input"
+    }
+    if {$enable ne "" && $function eq "$input & $enable"} {
+        return "the AND of $input and $enable"
     }
     return "inverting $input"
 }
@@ -282,6 +307,62 @@ proc frlevel::datasheet::table {header rows} {
     return [join $lines \n]
 }
 
+# a column's key in a sentence: the corner alone at its own temperature
+proc frlevel::datasheet::place {key corners} {
+    lassign $key corner temp
+    if {$temp == [temperature [dict get $corners $corner temp]]} {
+        return $corner
+    }
+    return "$corner at $temp C"
+}
+
+proc frlevel::datasheet::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# the power-sequence section: the rule, the runs, their table, and what the collapse run
+# shows; shares is column key -> Y's share of VDDH after the collapse
+proc frlevel::datasheet::sequence_lines {settings corners columns rows shares} {
+    variable high_share
+    set input [dict get $settings input]
+    set enable [dict get $settings enable]
+    set output [dict get $settings output]
+    set in_rail [dict get $settings input_rail]
+    set out_rail [dict get $settings output_rail]
+    foreach name {ramp hold up_hold after} {
+        set $name [format %g [expr {[set ::frlevel::bench::sequence_$name] * 1e6}]]
+    }
+
+    set lines [list "## Power sequence" ""]
+    lappend lines "$enable must fall before $in_rail goes down, and $in_rail must be up before $enable\
+        rises, so that $output is held low whenever $in_rail is missing." ""
+    lappend lines "The power-down run takes $enable low, then ramps $in_rail and $input down over $ramp us\
+        and holds $in_rail off for $hold us. $output and the current from $out_rail are taken over the\
+        hold. The power-up run, with $enable low throughout, ramps $in_rail and $input down in the\
+        same way, holds $in_rail off for $up_hold us and ramps both up again over $ramp us. $output is\
+        taken from the start of the ramp up until $after us after it. The collapse run starts with\
+        $enable and $output high and ramps $in_rail, $input and $enable down together over $ramp us.\
+        $output and the current from $out_rail are taken $hold us after the ramp." ""
+    set header [list figure unit {*}[lmap key $columns {heading $key}]]
+    lappend lines [table $header $rows] ""
+
+    set high [dict keys [dict filter $shares script {key share} {expr {$share > $high_share}}]]
+    if {[llength $high]} {
+        lappend lines "$output stays high when $in_rail, $input and $enable collapse together, as the\
+            collapse run shows at [series [lmap key $high {place $key $corners}]]. With $enable high,\
+            every pull-down driven at $in_rail is off once $in_rail has gone, so the latch holds\
+            $output high from $out_rail. Clamping $output would take a detector of a missing\
+            $in_rail, and no such detector draws less from $out_rail than the static limit, which\
+            is why the sequencing rule stands." ""
+    } else {
+        lappend lines "$output went low in the collapse run at every corner." ""
+    }
+    return $lines
+}
+
 proc frlevel::datasheet {cell args} {
     set options [values::options datasheet $args [dict create \
         values [list [path build sim central spec values.csv] [path build sim library spec values.csv]] \
@@ -307,12 +388,34 @@ proc frlevel::datasheet::page {cell files configs} {
     set figures [values::read $configs $files]
     set asked [asked $configs $corners]
     set input [dict get $settings input]
+    set enable [dict get $settings enable]
     set output [dict get $settings output]
 
-    # measured figures, all missing ones named at once
-    set columns [columns $figures $asked $cell $corners]
-    set measured [measured_rows $figures $asked $cell $corners $columns]
-    set missing [dict get $measured missing]
+    # measured figures, and the power-sequence ones of a cell with an enable, all missing
+    # ones named at once
+    variable measured
+    variable sequence
+    set columns [columns $figures $asked $cell $corners $measured]
+    set measured_table [table_rows $figures $asked $cell $corners $columns $measured]
+    set missing [dict get $measured_table missing]
+    if {$enable ne ""} {
+        set sequence_columns [columns $figures $asked $cell $corners $sequence]
+        set sequence_table [table_rows $figures $asked $cell $corners $sequence_columns $sequence]
+        lappend missing {*}[dict get $sequence_table missing]
+
+        # the collapse run decides the closing sentence, so it is wanted at every corner
+        # even where no row records it
+        set own [lmap corner [dict keys $corners] {list $corner [temperature [dict get $corners $corner temp]]}]
+        set shares [dict create]
+        foreach key $sequence_columns {
+            set entry [entry $figures $cell sequence_collapse_y_pct $key $corners]
+            if {$entry ne ""} {
+                dict set shares $key [dict get $entry value]
+            } elseif {$key in $own && "sequence_collapse_y_pct at [heading $key]" ni $missing} {
+                lappend missing "sequence_collapse_y_pct at [heading $key]"
+            }
+        }
+    }
     set area ""
     foreach key $columns {
         set entry [entry $figures $cell converter_area_um2 $key $corners]
@@ -336,6 +439,9 @@ proc frlevel::datasheet::page {cell files configs} {
         dict set libraries $name [library $file $cell $settings]
     }
     set function [dict get $libraries tt function]
+    if {$enable ne "" && [string map {" " ""} $function] ne "$input&$enable"} {
+        fail [dict get $libraries tt file] "function of pin $output of $cell is '$function', not '$input & $enable'"
+    }
 
     set type [dict get $settings level_shifter_type]
     set in_rail [dict get $settings input_rail]
@@ -346,7 +452,9 @@ proc frlevel::datasheet::page {cell files configs} {
     if {[regexp "^\\*\\s*$cell:\\s*(\[^,\]+)" $described -> phrase]} {
         append text " Its schematic describes it as a [string trim $phrase]."
     }
-    append text " $input is driven from 0 to $in_rail, and $output swings from 0 to $out_rail, [follows $function $input]."
+    set driven [expr {$enable eq "" ? "$input is" : "$input and $enable are"}]
+    append text " $driven driven from 0 to $in_rail, and $output swings from 0 to $out_rail,\
+        [follows $function $input $enable]."
     lappend lines $text ""
 
     # ports
@@ -356,10 +464,12 @@ proc frlevel::datasheet::page {cell files configs} {
         if {[dict exists $settings pins $port]} {
             set pin [dict get $settings pins $port]
             set rail [dict get $pin power]
-            if {[dict get $pin direction] eq "input"} {
+            if {$port eq $enable} {
+                set description "isolation enable, 0 to $rail, low clamps $output low"
+            } elseif {[dict get $pin direction] eq "input"} {
                 set description "data input, 0 to $rail"
             } else {
-                set description "output, 0 to $rail, [follows $function $input]"
+                set description "output, 0 to $rail, [follows $function $input $enable]"
             }
             lappend rows [list $port [dict get $pin direction] $rail $description]
             continue
@@ -385,20 +495,33 @@ proc frlevel::datasheet::page {cell files configs} {
     set voltages [join [lmap name [dict keys $corners] {
         format "%s %.2f and %.2f V" $name [dict get $corners $name vddl] [dict get $corners $name vddh]
     }] ", "]
+    set held ""
+    if {$enable ne ""} {
+        set held " $enable is held high while $input is driven, and the static currents are the worst\
+            over the states of $input and $enable."
+    }
     lappend lines "## Measured" ""
     lappend lines "The benches drive $input with a [format %.0f [expr {$::frlevel::bench::ramp * 0.8 * 1e12}]] ps ramp\
-        (10% to 90%) and load $output with [format %.0f [expr {$::frlevel::bench::load * 1e15}]] fF.\
+        (10% to 90%) and load $output with [format %.0f [expr {$::frlevel::bench::load * 1e15}]] fF.$held\
         VDDL and VDDH are $voltages. \"Not run\" marks a figure that the\
         bench does not measure at that corner, and \"not recorded\" one that it measures but no\
         row of the signoff configurations keeps." ""
     set header [list figure unit {*}[lmap key $columns {heading $key}]]
-    lappend lines [table $header [dict get $measured rows]] ""
+    lappend lines [table $header [dict get $measured_table rows]] ""
+    if {$enable ne ""} {
+        lappend lines {*}[sequence_lines $settings $corners $sequence_columns [dict get $sequence_table rows] $shares]
+    }
 
     # liberty
     lassign $::frlevel::char::point slew load
     set exact [expr {[llength [lmap name [dict keys $libraries] {expr {[dict get $libraries $name exact] ? [continue] : 0}}]] == 0}]
     lappend lines "## Liberty" ""
-    lappend lines "Delays are those of the arc $input to $output at [format %.0f [expr {$slew * 1000}]] ps\
+    set sources [concat $input $enable]
+    set arcs "the arc $input to $output"
+    if {$enable ne ""} {
+        set arcs "the arcs $input to $output and $enable to $output"
+    }
+    lappend lines "Delays are those of $arcs at [format %.0f [expr {$slew * 1000}]] ps\
         input slew and [format %.0f [expr {$load * 1000}]] fF load,\
         [expr {$exact ? "a point of every table" : "interpolated between the points of the tables"}].\
         Leakage is cell_leakage_power, the mean over the input states summed over the supplies." ""
@@ -413,12 +536,13 @@ proc frlevel::datasheet::page {cell files configs} {
             format %.2f [expr {[dict get $libraries $name capacitance $pin] * 1000}]
         }]]
     }
-    lappend rows [list "$input to $output, $output rising" ps {*}[lmap name $names {
-        format %.1f [expr {[dict get $libraries $name rise] * 1000}]
-    }]]
-    lappend rows [list "$input to $output, $output falling" ps {*}[lmap name $names {
-        format %.1f [expr {[dict get $libraries $name fall] * 1000}]
-    }]]
+    foreach source $sources {
+        foreach {key edge} {rise rising fall falling} {
+            lappend rows [list "$source to $output, $output $edge" ps {*}[lmap name $names {
+                format %.1f [expr {[dict get $libraries $name delays $source $key] * 1000}]
+            }]]
+        }
+    }
     lappend rows [list leakage pW {*}[lmap name $names {format %g [dict get $libraries $name cell_leakage_power]}]]
     lappend lines [table [list figure unit {*}$names] $rows] ""
 

@@ -60,6 +60,45 @@ proc row_of {text label} {
     return "no row $label"
 }
 
+# a workspace of the made-up isolation cell, its libraries, configuration and values
+proc iso_workspace {} {
+    set iso [file join $::sheet_cases iso]
+    set folder [workspace]
+    file copy [file join $iso frl_case_iso] [file join $folder cells frl_case_iso]
+    file copy [file join $iso lib] [file join $folder lib]
+    file mkdir [file join $folder signoff]
+    file copy [file join $iso config.toml] [file join $folder signoff case.toml]
+    file copy [file join $iso values.csv] $folder
+    return [committed $folder]
+}
+
+# exit code, message and page of the isolation cell
+proc iso_sheet {folder} {
+    lassign [sheet $folder values.csv frl_case_iso] code output
+    set file [file join $folder datasheet frl_case_iso.md]
+    return [list $code $output [expr {[file exists $file] ? [frlevel::read_file $file] : ""}]]
+}
+
+# the collapse run's share of VDDH at tt, ss and ff
+proc collapse_shares {folder tt ss ff} {
+    set file [file join $folder values.csv]
+    foreach corner {tt ss ff} old {98.139 97.47 99.742} {
+        rewrite $file "iso_sequence_collapse_y,$corner,$old," "iso_sequence_collapse_y,$corner,[set $corner],"
+    }
+}
+
+# one section of a page, from its heading to the next
+proc section_of {text title} {
+    regexp "## $title\n(.*?)(\n## |\$)" $text -> section
+    return [expr {[info exists section] ? [string trim $section] : ""}]
+}
+
+# a page with the commit that the run names left out
+proc uncommitted {text} {
+    regsub {at commit \w+,} $text {at commit -,} text
+    return $text
+}
+
 test datasheet-1 {the measured table holds each value at its corner, and says where the bench makes no run} -body {
     set folder [sheet_workspace]
     lassign [sheet $folder values.csv frl_lsup_dcvs] code output
@@ -200,6 +239,109 @@ test datasheet-library-5 {a cell of the second configuration without its values 
     lassign [sheet_with $folder library values.csv frl_lsup_idcvs] code output
     list $code $output
 } -match glob -result {1 {frlevel: frl_lsup_idcvs: the values lack tplh_ps at tt, 25 C, *converter_area_um2}}
+
+test datasheet-iso-1 {a cell with an enable: A and EN are driven from VDDL, and Y is their AND} -body {
+    lassign [iso_sheet [iso_workspace]] code output text
+    list $code [row_of $text A] [row_of $text EN] [row_of $text Y] \
+        [string match "*A and EN are driven from 0 to VDDL, and Y swings from 0 to VDDH, the AND of A and EN.*" $text] \
+        [string match "*EN is held high while A is driven*" [section_of $text Measured]]
+} -result {0 {input VDDL {data input, 0 to VDDL}} {input VDDL {isolation enable, 0 to VDDL, low clamps Y low}} {output VDDH {output, 0 to VDDH, the AND of A and EN}} 1 1}
+
+test datasheet-iso-2 {the power sequence follows the measured figures: the rule, the runs, their table and the collapse} -body {
+    lassign [iso_sheet [iso_workspace]] code output text
+    set section [section_of $text "Power sequence"]
+    list $code [regexp {\n## Measured\n.*\n## Power sequence\n.*\n## Liberty\n} $text] \
+        [string match "EN must fall before VDDL goes down, and VDDL must be up before EN rises,*" $section] \
+        [string match "*The power-down run takes EN low, then ramps VDDL and A down over 1 us and holds VDDL off for 10 us.*" $section] \
+        [row_of $section figure] \
+        [row_of $section "power-down, highest Y over the hold"] \
+        [row_of $section "power-down, highest Y, share of VDDH"] \
+        [row_of $section "power-down, current from VDDH at the end"] \
+        [row_of $section "power-up, highest Y, share of VDDH"] \
+        [row_of $section "collapse, Y at the end, share of VDDH"] \
+        [row_of $section "collapse, current from VDDH at the end"] \
+        [string match "*Y stays high when VDDL, A and EN collapse together, as the collapse run shows at tt, ss and ff.*no such detector draws less from VDDH than the static limit*" $section]
+} -result [list 0 1 1 1 {unit {tt, 25 C} {ss, 125 C} {ff, -40 C}} {V 0.0021 0.0187 0.0009} {% 0.064 0.623 0.025} \
+    {uA 1.1e-06 0.000126 5.2e-07} {% 1.312 1.737 1.106} {% 98.139 97.47 99.742} {uA 1.7e-05 0.00183 9.1e-06} 1]
+
+test datasheet-iso-3 {the EN delays are read from EN's own timing group} -body {
+    lassign [iso_sheet [iso_workspace]] code output text
+    list $code [row_of $text "A capacitance"] [row_of $text "EN capacitance"] \
+        [row_of $text "A to Y, Y rising"] [row_of $text "A to Y, Y falling"] \
+        [row_of $text "EN to Y, Y rising"] [row_of $text "EN to Y, Y falling"] \
+        [string match "*Delays are those of the arcs A to Y and EN to Y at 100 ps input slew*" $text]
+} -result {0 {fF 29.20 28.50 30.10} {fF 28.30 27.60 29.00} {ps 612.3 1034.5 401.1} {ps 598.7 1087.6 390.2} {ps 665.5 1123.4 435.6} {ps 701.2 1198.7 456.7} 1}
+
+test datasheet-iso-4 {a collapse share of 10.1% at one corner keeps Y high there} -body {
+    set folder [iso_workspace]
+    collapse_shares $folder 9.9 10.1 9.9
+    lassign [iso_sheet $folder] code output text
+    list $code [string match "*as the collapse run shows at ss. With EN high,*" $text] [string match "*went low*" $text]
+} -result {0 1 0}
+
+test datasheet-iso-5 {a collapse share of 9.9% at every corner says that Y went low} -body {
+    set folder [iso_workspace]
+    collapse_shares $folder 9.9 9.9 9.9
+    lassign [iso_sheet $folder] code output text
+    list $code [string match "*\nY went low in the collapse run at every corner.\n*" $text] [string match "*stays high*" $text]
+} -result {0 1 0}
+
+test datasheet-iso-6 {a power-sequence figure that a row records but the values lack fails, and no page is written} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder values.csv] "iso_sequence_up_y,ss,1.737,%,layout\n" ""
+    iso_sheet $folder
+} -result {1 {frlevel: frl_case_iso: the values lack sequence_up_y_pct at ss, 125 C} {}}
+
+test datasheet-iso-7 {the collapse share is wanted at every corner, also where no row records it} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder signoff case.toml] "figure = \"frl_case_iso.sequence_collapse_y_pct\"\n" \
+        "figure = \"frl_case_iso.sequence_collapse_y_pct\"\ncorners = \[\"tt\"\]\n"
+    rewrite [file join $folder values.csv] "iso_sequence_collapse_y,ss,97.47,%,layout\n" ""
+    iso_sheet $folder
+} -result {1 {frlevel: frl_case_iso: the values lack sequence_collapse_y_pct at ss, 125 C} {}}
+
+test datasheet-iso-8 {a garbled power-sequence value fails, naming the values file} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder values.csv] "iso_sequence_down_y,tt,0.064," "iso_sequence_down_y,tt,0.06.4,"
+    iso_sheet $folder
+} -match glob -result {1 {frlevel: */values.csv: line *: '0.06.4' is not a number} {}}
+
+test datasheet-iso-9 {a power-sequence figure in another unit fails} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder values.csv] "iso_sequence_down_y_v,tt,0.0021,V," "iso_sequence_down_y_v,tt,2.1,mV,"
+    iso_sheet $folder
+} -match glob -result {1 {frlevel: */values.csv: frl_case_iso.sequence_down_y_v at tt, 25 C is in 'mV', not V} {}}
+
+test datasheet-iso-10 {a library without the EN arc fails, and no page is written} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder lib frlevel_slow_1p08V_3p00V_125C.lib] {related_pin : "EN";} {related_pin : "B";}
+    iso_sheet $folder
+} -match glob -result {1 {frlevel: */lib/frlevel_slow_1p08V_3p00V_125C.lib: pin Y of frl_case_iso has 0 timing groups from EN} {}}
+
+test datasheet-iso-11 {a garbled EN table fails, naming the arc} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder lib frlevel_typ_1p20V_3p30V_25C.lib] {"0.56096, 0.7012,} {"0.56096, 0.70.12,}
+    iso_sheet $folder
+} -match glob -result {1 {frlevel: */lib/frlevel_typ_1p20V_3p30V_25C.lib: line *: cell_fall of the arc EN to Y of frl_case_iso, values: cannot read the number '0.70.12'} {}}
+
+test datasheet-iso-12 {a Liberty function other than the AND of A and EN fails} -body {
+    set folder [iso_workspace]
+    rewrite [file join $folder lib frlevel_typ_1p20V_3p30V_25C.lib] {function : "A & EN";} {function : "A";}
+    iso_sheet $folder
+} -match glob -result {1 {frlevel: */lib/frlevel_typ_1p20V_3p30V_25C.lib: function of pin Y of frl_case_iso is 'A', not 'A & EN'} {}}
+
+test datasheet-unchanged {pages of converters without an enable are those written before the enable was added} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
+    lassign [sheet $folder values.csv frl_lsup_dcvs] central
+    lassign [sheet_with $folder library values_library.csv frl_lsup_idcvs] library
+    set pages [file join $::sheet_cases pages]
+    set same {}
+    foreach cell {frl_lsup_dcvs frl_lsup_idcvs} {
+        lappend same [expr {[uncommitted [frlevel::read_file [file join $folder datasheet $cell.md]]]
+            eq [uncommitted [frlevel::read_file [file join $pages $cell.md]]]}]
+    }
+    list $central $library {*}$same
+} -result {0 0 1 1}
 
 test datasheet-defaults {by default the central and library configurations and both values files are read} -body {
     set folder [sheet_workspace 0 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]

@@ -1,0 +1,53 @@
+# frl_lsup_idcvs
+
+frl_lsup_idcvs is an up-converter slice of the pad ring. Its schematic describes it as a dcvs level shifter with interrupted loads from VDDL to VDDH. A is driven from 0 to VDDL, and Y swings from 0 to VDDH, following A.
+
+## Ports
+
+| port | direction | rail or kind | description |
+|---|---|---|---|
+| A | input | VDDL | data input, 0 to VDDL |
+| Y | output | VDDH | output, 0 to VDDH, following A |
+| VDDL | power | primary power | core supply, on the ring's vdd tracks, 1.20 V at tt |
+| VDDH | power | primary power | IO supply, on the ring's iovdd tracks, 3.30 V at tt |
+| VSS | ground | primary ground | core ground, on the ring's vss tracks, the one net that taps the substrate |
+| IOVSS | ground | primary ground | IO ground, on the ring's iovss tracks |
+
+## Measured
+
+The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. VDDL and VDDH are tt 1.20 and 3.30 V, ss 1.08 and 3.00 V, ff 1.32 and 3.60 V. "Not run" marks a figure that the bench does not measure at that corner, and "not recorded" one that it measures but no row of the signoff configurations keeps.
+
+| figure | unit | tt, 25 C | ss, 125 C | ff, -40 C | ss, -20 C |
+|---|---|---|---|---|---|
+| tpLH | ps | 530.5 | 940.25 | 340.75 | not recorded |
+| tpHL | ps | 521.5 | 951 | 322.5 | not recorded |
+| mismatch, share of the mean delay | % | 1.7 | 1.1 | not recorded | 2.9 |
+| edge jitter with history spread | ps | 44.5 | 31.75 | not run | not recorded |
+| edge jitter, share of the mean delay | % | 8.4 | 3.4 | not run | not recorded |
+| static current from VDDL | nA | 0.0985 | 1.09 | not recorded | not recorded |
+| static current from VDDH | nA | 0.00091 | 0.0788 | not recorded | not recorded |
+| energy per transition | fJ | 402.25 | 351.5 | 471 | not recorded |
+| current from VDDH, VDDL off | uA | 1.4e-06 | 0.000119 | 4.9e-07 | not recorded |
+| current from VDDL, VDDH off | uA | 9.8e-05 | 0.00108 | 0.000129 | not recorded |
+| slowest edge over the three holds | ns | not recorded | 1.0456 | not recorded | 0.8123 |
+
+## Liberty
+
+Delays are those of the arc A to Y at 100 ps input slew and 30 fF load, a point of every table. Leakage is cell_leakage_power, the mean over the input states summed over the supplies.
+
+| figure | unit | tt | ss | ff |
+|---|---|---|---|---|
+| library |  | frlevel_typ_1p20V_3p30V_25C.lib | frlevel_slow_1p08V_3p00V_125C.lib | frlevel_fast_1p32V_3p60V_m40C.lib |
+| area | um2 | 1800 | 1800 | 1800 |
+| A capacitance | fF | 24.10 | 23.20 | 25.40 |
+| A to Y, Y rising | ps | 512.3 | 934.5 | 321.1 |
+| A to Y, Y falling | ps | 498.7 | 987.6 | 301.2 |
+| leakage | pW | 50.75 | 440.125 | 58.875 |
+
+## Area
+
+The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding box of its devices, wells and rings, takes 201.5 um2 of it.
+
+## Run
+
+The measured figures are signoff's values in values.csv, values_library.csv, kept by the rows of signoff/case.toml, signoff/library.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit 4637577, without changes.
