@@ -320,22 +320,46 @@ def delay(plot, trig, targ) -> float:
     return edge_time(plot, targ, "targ") - edge_time(plot, trig, "trig")
 
 
+def window(plot, entry, where) -> float:
+    """The largest or least value of a vector from one time to another, or its value at one time,
+    with the values at the window's ends interpolated between samples, as ngspice's .meas takes them."""
+    check_keys(entry, ("vector", "kind", "from", "to"), (), where)
+    name = entry["vector"]
+    if name not in plot.vectors:
+        raise RawError(f"{where}: plot {plot.name} has no vector {name}")
+    if entry["kind"] not in ("max", "min", "at"):
+        raise RawError(f"{where}: kind must be max, min or at, not {entry['kind']!r}")
+    for key in ("from", "to"):
+        number = entry[key]
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+            raise RawError(f"{where}: {key} is not a number: {number!r}")
+    start, stop = float(entry["from"]), float(entry["to"])
+    time = numpy.asarray(plot.vectors[plot.variables[0][0]], dtype=float)
+    values = numpy.asarray(plot.vectors[name], dtype=float)
+    if not (numpy.isfinite(time).all() and numpy.isfinite(values).all()):
+        raise RawError(f"{where}: plot {plot.name} holds a value that is not finite")
+    if start > stop or start < time[0] or stop > time[-1]:
+        raise RawError(f"{where}: the window {start} to {stop} is not within the run, {time[0]} to {time[-1]}")
+    ends = numpy.interp([start, stop], time, values)
+    if entry["kind"] == "at":
+        return float(ends[1])
+    inside = values[(time >= start) & (time <= stop)]
+    both = numpy.concatenate([ends, inside])
+    return float(both.max() if entry["kind"] == "max" else both.min())
+
+
 def measure(spec, folder) -> dict:
-    """Delays and spreads of a measure spec, its raw paths relative to folder; None where an edge is missing."""
-    check_keys(spec, ("measures",), ("spreads",), "the spec")
-    for key in ("measures", "spreads"):
+    """Delays, spreads and windows of a measure spec, its raw paths relative to folder; None where an
+    edge is missing."""
+    check_keys(spec, ("measures",), ("spreads", "windows"), "the spec")
+    for key in ("measures", "spreads", "windows"):
         if not isinstance(spec.get(key, []), list):
             raise RawError(f"the spec's {key} is not a list")
     folder = Path(folder)
     files = {}
     delays = {}
-    for index, entry in enumerate(spec["measures"]):
-        check_keys(entry, ("name", "raw", "trig", "targ"), ("plot",), f"measure {index}")
-        name = entry["name"]
-        if not all(isinstance(item, str) for item in (name, entry["raw"], entry.get("plot", ""))):
-            raise RawError(f"measure {index}: name, raw and plot must be strings")
-        if name in delays:
-            raise RawError(f"measure {name} is given twice")
+
+    def plot_of(entry, name):
         path = (folder / entry["raw"]).resolve()
         if path not in files:
             files[path] = read(path)
@@ -344,8 +368,18 @@ def measure(spec, folder) -> dict:
         if len(found) != 1:
             held = ", ".join(plot.name for plot in files[path])
             raise RawError(f"measure {name}: {path} holds {len(found)} plots named {wanted!r} ({held})")
+        return found[0]
+
+    for index, entry in enumerate(spec["measures"]):
+        check_keys(entry, ("name", "raw", "trig", "targ"), ("plot",), f"measure {index}")
+        name = entry["name"]
+        if not all(isinstance(item, str) for item in (name, entry["raw"], entry.get("plot", ""))):
+            raise RawError(f"measure {index}: name, raw and plot must be strings")
+        if name in delays:
+            raise RawError(f"measure {name} is given twice")
+        plot = plot_of(entry, name)
         try:
-            delays[name] = delay(found[0], entry["trig"], entry["targ"])
+            delays[name] = delay(plot, entry["trig"], entry["targ"])
         except RawError as error:
             raise RawError(f"measure {name} {error}") from None
         except NoCrossing:
@@ -367,7 +401,23 @@ def measure(spec, folder) -> dict:
             raise RawError(f"spread {name} names an unknown measure {unknown[0]!r}")
         values = [delays[measured] for measured in listed]
         spreads[name] = None if None in values else max(values) - min(values)
-    return {"delays": delays, "spreads": spreads}
+
+    windows = {}
+    for index, entry in enumerate(spec.get("windows", [])):
+        if not isinstance(entry, dict):
+            raise RawError(f"window {index} is not an object")
+        name = entry.get("name")
+        if not isinstance(name, str) or not isinstance(entry.get("raw"), str):
+            raise RawError(f"window {index}: name and raw must be strings")
+        if name in windows or name in delays:
+            raise RawError(f"window {name} is given twice")
+        plot = plot_of(entry, name)
+        inner = {key: value for key, value in entry.items() if key not in ("name", "raw", "plot")}
+        windows[name] = window(plot, inner, f"window {name}")
+    result = {"delays": delays, "spreads": spreads}
+    if "windows" in spec:
+        result["windows"] = windows
+    return result
 
 
 def load_spec(path):

@@ -35,9 +35,12 @@ namespace eval frlevel::bench {
     variable low_condition tt_vddl_low
     variable low_corner tt
 
-    # .meas against the numpy reader: 0.05 ps or 0.1%, whichever is larger
+    # .meas against the numpy reader: 0.05 ps or 0.1%, whichever is larger; a window's
+    # level 1 uV and its current 1 pA or 0.1%
     variable agree_ps 0.05
     variable agree_share 0.001
+    variable window_floor_v 1e-6
+    variable window_floor_a 1e-12
 
     # ripple frequencies as (n + ripple_ratio) / period; n = 0 is the bench's own, the
     # study adds faster ones with -ripple
@@ -131,11 +134,17 @@ proc frlevel::bench {cell args} {
             lappend measures [dict merge $measure [dict create run $name]]
         }
     }
+    set windows {}
+    dict for {name run} $plan {
+        if {[dict exists $run windows]} {
+            lappend windows {*}[dict get $run windows]
+        }
+    }
     set figures [bench::figures $settings $pins $plan $values]
     if {[llength $measures]} {
         set spreads [bench::spreads $plan]
-        set second [bench::remeasure $folder $measures $spreads]
-        set figures [dict merge $figures [bench::agreement $measures $values $spreads $second]]
+        set second [bench::remeasure $folder $measures $spreads $windows]
+        set figures [dict merge $figures [bench::agreement $measures $values $spreads $second $windows]]
     }
     set figures [dict merge $figures [bench::area [path build area $cell.area] $slice]]
 
@@ -700,7 +709,15 @@ proc frlevel::bench::sequence_run {context name} {
         lappend lines "print ${name}_$label"
     }
     lappend lines "write sequence_$name.raw [join [dict get $context vectors]]" .endc .end
-    return [dict create deck [join $lines \n]\n measures {} stress 1 window $window]
+
+    # the same figures for the numpy reader
+    set windows {}
+    foreach {label vector kind} {y_max v(y) max y_end v(y) at vddh_max i(vvddh) max vddh_min i(vvddh) min
+            vddh_end i(vvddh) at} {
+        lappend windows [dict create name ${name}_$label raw sequence_$name/sequence_$name.raw \
+            vector $vector kind $kind from $from to $to]
+    }
+    return [dict create deck [join $lines \n]\n measures {} stress 1 window $window windows $windows]
 }
 
 # the kit's sg13g2_inv_1 at fanout 4, at the corner's VDDL and temperature: the third of
@@ -784,8 +801,9 @@ proc frlevel::bench::spreads {plan} {
     return $spreads
 }
 
-# the measures of every run as the numpy reader takes them, and its answer
-proc frlevel::bench::remeasure {folder measures spreads} {
+# the measures of every run as the numpy reader takes them, and its answer; windows are
+# the power-sequence runs' levels and currents over a time window
+proc frlevel::bench::remeasure {folder measures spreads {windows {}}} {
     package require json
     package require json::write
     json::write indented false
@@ -808,15 +826,26 @@ proc frlevel::bench::remeasure {folder measures spreads} {
         json::write object name [json::write string [lindex $spread 0]] \
             of [json::write array {*}[lmap name [lindex $spread 1] {json::write string $name}]]
     }]
+    set spans [lmap entry $windows {
+        json::write object name [json::write string [dict get $entry name]] \
+            raw [json::write string [dict get $entry raw]] \
+            vector [json::write string [dict get $entry vector]] \
+            kind [json::write string [dict get $entry kind]] \
+            from [number [dict get $entry from]] to [number [dict get $entry to]]
+    }]
+    set fields [list measures [json::write array {*}$entries] spreads [json::write array {*}$groups]]
+    if {[llength $windows]} {
+        lappend fields windows [json::write array {*}$spans]
+    }
     set file [file join $folder measures.json]
-    write_file $file "[json::write object measures [json::write array {*}$entries] \
-        spreads [json::write array {*}$groups]]\n"
+    write_file $file "[json::write object {*}$fields]\n"
     set reader [path python raw.py]
     if {[catch {exec python3 $reader measure $file 2>@1} output]} {
         fail $reader "could not measure the raw files again: [string trim $output]"
     }
-    if {[catch {json::json2dict $output} answer] || ![dict exists $answer delays] || ![dict exists $answer spreads]} {
-        fail $reader "gave no delays and spreads: [string range $output 0 200]"
+    if {[catch {json::json2dict $output} answer] || ![dict exists $answer delays] || ![dict exists $answer spreads]
+            || ([llength $windows] && ![dict exists $answer windows])} {
+        fail $reader "gave no delays and spreads[expr {[llength $windows] ? " and windows" : ""}]: [string range $output 0 200]"
     }
     return $answer
 }
@@ -1124,9 +1153,9 @@ proc frlevel::bench::ps {seconds} {
     return [format %.3f [expr {$seconds * 1e12}]]
 }
 
-# .meas against the numpy reader, delay by delay and spread by spread: the largest
-# difference in ps, and the largest as a share of what is allowed
-proc frlevel::bench::agreement {measures values spreads second} {
+# .meas against the numpy reader, delay by delay, spread by spread and window by window:
+# the largest difference of a delay in ps, and the largest as a share of what is allowed
+proc frlevel::bench::agreement {measures values spreads second {windows {}}} {
     set pairs {}
     set found [dict create]
     dict for {name run} $values {
@@ -1152,7 +1181,48 @@ proc frlevel::bench::agreement {measures values spreads second} {
             lappend pairs [list $name [spread $delays] $theirs]
         }
     }
-    return [compare $pairs]
+    set result [compare $pairs]
+
+    # a window's value: a level in V or a current in A, each with its own floor
+    set levels {}
+    foreach entry $windows {
+        set name [dict get $entry name]
+        if {![dict exists $second windows $name]} {
+            fail $name "has no value from the numpy reader"
+        }
+        set theirs [dict get $second windows $name]
+        if {![dict exists $found $name]} {
+            fail $name "is missing by .meas and $theirs by the numpy reader"
+        }
+        lappend levels [list $name [dict get $found $name] $theirs [string match i(* [dict get $entry vector])]]
+    }
+    if {[llength $levels]} {
+        set window [compare_windows $levels]
+        dict set result meas_numpy_excess [format %.6f [expr {max([dict get $result meas_numpy_excess], $window)}]]
+        dict set result meas_numpy_compared [expr {[dict get $result meas_numpy_compared] + [llength $levels]}]
+    }
+    return $result
+}
+
+# windows of name, .meas value, reader value and whether it is a current: the largest ratio
+# of difference to the allowed one, 0.1% or a floor of 1 uV or 1 pA, whichever is larger
+proc frlevel::bench::compare_windows {levels} {
+    variable agree_share
+    variable window_floor_v
+    variable window_floor_a
+    set excess 0.0
+    foreach level $levels {
+        lassign $level name ours theirs current
+        foreach value [list $ours $theirs] {
+            if {![finite $value]} {
+                return -code error -errorcode {FRLEVEL compare} "$name: '$value' is not a number"
+            }
+        }
+        set floor [expr {$current ? $window_floor_a : $window_floor_v}]
+        set allowed [expr {max($floor, $agree_share * abs($ours))}]
+        set excess [expr {max($excess, abs($ours - $theirs) / $allowed)}]
+    }
+    return $excess
 }
 
 # pairs of name, .meas value and reader value, in s: the largest difference in ps and

@@ -635,3 +635,48 @@ test bench-iso-deck-collapse {the collapse deck ramps EN with VDDL and A} -body 
         vectors {v(y)} models {}]
     regexp -inline -line {^ven .*$} [dict get [frlevel::bench::sequence_run $context collapse] deck]
 } -result {{ven en 0 pwl(0 1.2 1e-06 1.2 2e-06 0)}}
+
+# the isolation cell's power-sequence figures against a hand figure and a second
+# simulation, on the extracted frl_lsup_slc_iso at tt: after the collapse the latch holds Y
+# at VDDH with no load current, so Y is 3.3 V; at the end of the power-down hold the cell is
+# in the DC state with VDDL off and A and EN low, whose operating point the states run
+# computes apart, so the two currents from VDDH agree within a factor of 1.6 (they are a
+# few pA: 0.35 against 0.26 pA when written), which a factor of 2 exceeds
+test bench-iso-sequence-hand {Y after the collapse within 1% of VDDH; the current from VDDH at the end of the
+    power-down hold within a factor of 1.6 of the DC state's} -body {
+    set folder [extracted_workspace frl_lsup_slc_iso]
+    lassign [run_frlevel $folder bench frl_lsup_slc_iso -corner tt -only states,sequence_down,sequence_collapse -j 3] code output
+    if {$code} {
+        error $output
+    }
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    set level [expr {[dict get $figures sequence_collapse_y_v] / 3.3}]
+    set ratio [expr {[dict get $figures sequence_down_vddh_end_ua] / [dict get $figures powerseq_vddl_off_ua]}]
+    list [expr {abs($level - 1) <= 0.01 ? "collapse pass" : "collapse fail $level"}] \
+        [expr {$ratio >= 1 / 1.6 && $ratio <= 1.6 ? "down pass" : "down fail $ratio"}]
+} -cleanup {
+    restore_pdk
+} -result {{collapse pass} {down pass}}
+
+# .meas against the numpy reader for the power-sequence windows
+test bench-window-floor {a level 1.01 uV off is just past its floor of 1 uV; a current 0.99 pA off is within 1 pA} -body {
+    list [format %.2f [frlevel::bench::compare_windows {{down_y_max 2e-7 1.212e-6 0}}]] \
+        [format %.2f [frlevel::bench::compare_windows {{down_vddh_min -5e-10 -5.0099e-10 1}}]]
+} -result {1.01 0.99}
+
+test bench-window-share {a level of 3.3 V takes 0.1%: 3.3 mV off is at the limit, the worse of two windows counts, either order} -body {
+    list [format %.3f [frlevel::bench::compare_windows {{a 3.3 3.2967 0} {b 1e-7 1e-7 0}}]] \
+        [format %.3f [frlevel::bench::compare_windows {{b 1e-7 1e-7 0} {a 3.3 3.2967 0}}]]
+} -result {1.000 1.000}
+
+test bench-window-garbled {a window value that is not a number fails} -body {
+    frlevel::bench::compare_windows {{a 3.3 nan 0}}
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test bench-window-missing {a window that .meas did not give fails the agreement} -body {
+    frlevel::bench::agreement {{name lh_20n}} {history {lh_20n 5e-10} sequence_down {}} {} \
+        {delays {lh_20n 5e-10} spreads {} windows {down_y_max 1e-7}} [list [dict create name down_y_max vector v(y)]]
+} -returnCodes error -match glob -result {*down_y_max: is missing by .meas*}

@@ -428,3 +428,63 @@ def test_rc_delays_agree_with_ngspice_meas(tmp_path):
     assert binary.variables == ascii.variables == [("time", "time"), ("v(a)", "voltage"), ("v(y)", "voltage")]
     for name in binary.vectors:
         numpy.testing.assert_allclose(ascii.vectors[name], binary.vectors[name], rtol=1e-15, atol=0)
+
+
+# windows: a level or current over a time window, for the power-sequence runs
+def window_raw(tmp_path):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    write_ascii(tmp_path / "w.raw", time, {"v(y)": [0.0, 0.5, -0.25, 2.0, 1.0], "i(vvddh)": [0.0, -3e-9, 1e-9, -1e-9, 0.0]})
+    return tmp_path
+
+
+def window_spec(**entry):
+    base = dict(name="w", raw="w.raw", vector="v(y)", kind="max", **{"from": 0.5, "to": 2.5})
+    base.update(entry)
+    return {"measures": [], "windows": [base]}
+
+
+def test_window_max_and_min_in_both_orders(tmp_path):
+    folder = window_raw(tmp_path)
+    # from 0.5 to 2.5: the ends interpolate to 0.25 and 0.875, inside are 0.5 and -0.25
+    assert raw.measure(window_spec(), folder)["windows"]["w"] == pytest.approx(0.875)
+    assert raw.measure(window_spec(kind="min"), folder)["windows"]["w"] == pytest.approx(-0.25)
+    # the largest sample inside, when larger than both ends
+    assert raw.measure(window_spec(**{"from": 0.5, "to": 1.5}), folder)["windows"]["w"] == pytest.approx(0.5)
+
+
+def test_window_current_largest_magnitude_is_negative(tmp_path):
+    folder = window_raw(tmp_path)
+    spec = window_spec(vector="i(vvddh)", kind="min", **{"from": 0.0, "to": 4.0})
+    assert raw.measure(spec, folder)["windows"]["w"] == pytest.approx(-3e-9)
+
+
+def test_window_value_at_the_end(tmp_path):
+    folder = window_raw(tmp_path)
+    assert raw.measure(window_spec(kind="at", **{"from": 3.5, "to": 3.5}), folder)["windows"]["w"] == pytest.approx(1.5)
+
+
+def test_window_without_windows_key_gives_no_windows(tmp_path):
+    folder = window_raw(tmp_path)
+    assert "windows" not in raw.measure({"measures": []}, folder)
+
+
+@pytest.mark.parametrize("entry, message", [
+    (dict(kind="mean"), "kind must be max, min or at"),
+    (dict(vector="v(z)"), "has no vector v(z)"),
+    (dict(**{"to": 4.5}), "not within the run"),
+    (dict(**{"from": 3.0, "to": 2.0}), "not within the run"),
+    (dict(**{"from": "0"}), "from is not a number"),
+    (dict(extra=1), "unknown key 'extra'"),
+])
+def test_window_refuses(tmp_path, entry, message):
+    folder = window_raw(tmp_path)
+    with pytest.raises(raw.RawError, match=re.escape(message)):
+        raw.measure(window_spec(**entry), folder)
+
+
+def test_window_given_twice(tmp_path):
+    folder = window_raw(tmp_path)
+    spec = window_spec()
+    spec["windows"].append(dict(spec["windows"][0]))
+    with pytest.raises(raw.RawError, match="given twice"):
+        raw.measure(spec, folder)
