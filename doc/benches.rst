@@ -149,6 +149,38 @@ The ripple and history runs are made at tt and ss only, because 5 % ripple on th
 corner's 3.6 V would exceed the thick-oxide rating. The output threshold stays at half
 of the corner's nominal output rail while VDDH moves.
 
+A cell with an isolation enable, ``frl_lsup_slc_iso``, has EN, an ideal source at VDDL,
+beside A (``xdut a en y ...``). Every run above holds EN high, the ``states`` run takes
+each of its states again with EN low (names ending ``_disabled``; with VDDL at 0 only EN
+low, since EN is driven from VDDL), and three power-sequence runs follow, all from a DC
+state with A high and with a 1 ns maximum step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stimulus
+     - read
+   * - ``sequence_down``
+     - EN low; VDDL, and A with it, held at the corner's VDDL for 1 us, ramped to 0 over
+       1 us and held at 0 for 10 us
+     - Y's highest level and the largest current from VDDH over the 10 us, and both at
+       their end
+   * - ``sequence_up``
+     - the same with 2 us at 0, then VDDL and A ramped back over 1 us with EN low, and 2 us
+       more
+     - Y's highest level from the start of the ramp up to the end
+   * - ``sequence_collapse``
+     - EN high, so Y high; VDDL, A and EN ramped down together over 1 us and held at 0 for
+       10 us
+     - Y and the current from VDDH at the end of the 10 us
+
+The figures are Y in V and as a share of the corner's VDDH
+(``sequence_down_y_pct``, ``sequence_up_y_pct``, ``sequence_collapse_y_pct``) and the
+currents in uA. The static figures with both supplies on are the worst over the four
+states of A and EN, and ``powerseq_vddl_off_ua`` is the one state with VDDL off, A and EN
+low. The stress check reads the three runs too.
+
 Figures
 -------
 
@@ -237,7 +269,14 @@ level as ngspice's ``.meas`` does. The bench writes every measure of its decks t
 and the reader recomputes every delay and every spread (both jitters, the floor and the
 history of each edge). Each pair must agree within 0.05 ps or 0.1 % of the delay,
 whichever is larger. A delay that one reader finds and the other does not stops the
-bench.
+bench. The power-sequence runs' levels and currents are read a second time the same way:
+the reader takes the largest or least sample over the window, with the values at the
+window's ends interpolated, or the value at its end, and each must agree with ``.meas``
+within 0.1 % or 1 uV (a level) or 1 pA (a current), whichever is larger; their excess
+counts in ``meas_numpy_excess``. A test (``bench-iso-sequence-hand``) holds the collapse
+run's Y to VDDH by hand, since the latch holds Y at the rail with no load current, and
+the power-down run's current at the end of its hold to the ``states`` run's operating
+point in the same state, within a factor of 1.6.
 
 The agreement shows only that the two readers take the same points. The resolution of
 the points is bounded by the floor and by the step-halving test, ``tests/test_step.py``,

@@ -9,7 +9,7 @@ rows of the configurations to tell which cell and figure each row holds.
 
 Three configurations are read. ``signoff/central.toml`` signs off the first release,
 ``signoff/library.toml`` signs off the cells that central.toml does not list
-(``frl_lsup_idcvs`` and ``frl_lsup_dlim``), and ``signoff/kit.toml`` benches the kit's level-down. The chosen
+(``frl_lsup_idcvs``, ``frl_lsup_dlim`` and ``frl_lsup_slc_iso``), and ``signoff/kit.toml`` benches the kit's level-down. The chosen
 topology is ``top`` in the ``[vars]`` of ``signoff/top.toml``, which central.toml and
 library.toml both include, and the comparison names that file where it names the top. A
 row that two configurations both hold, such as the kit level-up's rows in central.toml
@@ -54,13 +54,14 @@ delay in FO4 at tt, and the static currents at ff. The kit level-up's own rows o
 floor, reader agreement and function at ss are binding, because the comparison is only
 sound if the bench resolves that cell and the cell switches. Its targets are stretch
 rows, as for a rival. ``sg13g2_LevelDown`` has the same rows in ``signoff/kit.toml``.
-``frl_lsup_idcvs`` and ``frl_lsup_dlim`` have the rows of the DCVS in
+``frl_lsup_idcvs``, ``frl_lsup_dlim`` and ``frl_lsup_slc_iso`` have the rows of the DCVS in
 ``signoff/library.toml``, as stretch rows where those of the DCVS bind only because it is
-the chosen topology.
+the chosen topology. ``frl_lsup_slc_iso`` has, besides, the rows of its three
+power-sequence runs, binding for Y's level and the current from VDDH.
 
 The ``[[goal]]`` entries compare the chosen topology (``top``) with the kit's level-up
-and with every up-converter, and ``frl_lsup_idcvs`` and ``frl_lsup_dlim`` with the kit's
-level-up:
+and with every up-converter, and ``frl_lsup_idcvs``, ``frl_lsup_dlim`` and
+``frl_lsup_slc_iso`` with the kit's level-up:
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +109,11 @@ level-up:
      - mismatch, jitter and energy of ``frl_lsup_dlim`` less those of
        ``sg13g2_LevelUp``, at tt and ss, a stretch target
      - none, recorded
+   * - ``iso_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
+     - library.toml
+     - mismatch, jitter and energy of ``frl_lsup_slc_iso`` less those of
+       ``sg13g2_LevelUp``, at tt and ss, a stretch target
+     - none, recorded
 
 The jitter goals are stricter than the target, which asks for the least jitter only
 among the rivals that meet the mismatch target. Jitter is the bench's edge jitter, with
@@ -119,7 +125,10 @@ Recommendation
 
 ``frlevel compare`` ranks the up-converters that the configurations bench by the study's
 rule, the one that ``frlevel select`` applies to the width sets of a cell, and recommends
-the first. Each cell is judged against the binding targets of the chosen topology. These
+the first. An up-converter whose ``liberty.tcl`` names an isolation enable,
+``frl_lsup_slc_iso``, is a variant of a ranked topology (the split-control cell) at that
+topology's selected set, so it is compared with the kit's level-up in the tables but not
+ranked, and needs no sweep of the study. Each cell is judged against the binding targets of the chosen topology. These
 are the cell's own binding rows, the binding rows written for ``top``, and no more
 mismatch, jitter or energy than the kit's level-up at tt and ss. The cells are ranked by
 the number of their own binding rows missed, which bind every converter, then by the

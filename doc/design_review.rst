@@ -167,7 +167,9 @@ Findings of the first review
 The review also found three things sound: the isolation cell with VDDL off holds Y near
 0 V at every corner, the converters fit a 10 um slice with 1.24 um keep-outs, and the
 kit's level-up and one split-control sizing still switch at ss, 125 C with VDDL 10% low.
-Case 5 below questions the first of these for a cell that starts with Y high.
+Case 5 below questions the first of these for a cell that starts with Y high; the built
+``frl_lsup_slc_iso`` holds it when EN falls first (Y at most 0.2 uV with VDDL off, at tt,
+ss and ff) and fails it when VDDL collapses with EN high.
 
 Findings after the first cells
 ------------------------------
@@ -438,4 +440,14 @@ A second reading of the plan raised five cases. Each is kept here with what was 
      - The isolation cell needs a clamp powered from VDDH that acts at EN = 0 without
        VDDL and meets the static limit. Its bench ramps VDDL, A and EN down from Y high and
        requires Y low.
-     - Not built yet; the rule stands in the pending row of ``frl_lsup_slc_iso``.
+     - ``frl_lsup_slc_iso`` is built without such a clamp, and its rows run the case.
+       The collapse run ramps VDDL, A and EN down together over 1 us from Y high: Y is
+       still at VDDH (100 %) 10 us later at tt, ss and ff, while VDDH delivers 2.2 pA at
+       tt and 85 pA at ss. The row ``iso_sequence_collapse_y`` misses, and
+       ``signoff/pending`` lists the miss with the plan's reason (section Later cells): a
+       detector of a missing VDDL would draw more than the static limit from VDDH. The
+       datasheet states the sequencing rule that avoids the case: EN falls before VDDL goes
+       down, and VDDL is up before EN rises. With EN low first, the power-down run holds Y
+       at 0.2 uV at most over the 10 us with VDDL off, and VDDH delivers at most 0.66 nA
+       (ss); the power-up run with EN low holds Y under 4 uV. ``signoff sim
+       signoff/library.toml frl_lsup_slc_iso`` at commit 214ce05.

@@ -971,3 +971,80 @@ loads' gates, and so the history spread, and the extra pull-downs fight fully-on
 which costs three times the DCVS's energy. With VDDL off it holds no state. The chosen
 topology stays ``frl_lsup_dcvs``; the comparison's ranking (``results/comparison.md``)
 places the diode-limited converter by its miss of a row that binds every converter.
+
+frl_lsup_slc_iso
+----------------
+
+The isolation cell is the split-control cell at its selected set (base-18) with an enable
+EN: Y = A and EN. The pull-down of n1, the side that sets Y low, is two hv NMOS in
+parallel (MN1 on A_N, MN7 on EN_N), and that of n2 two in series (MN2 on A above MN8 on
+EN, joined at n5), so that EN low drives the latch to Y low whatever A is; EN_N comes
+from a second thin-oxide inverter on VDDL (MN6, MP6). Once VDDL is off no pull-down
+conducts, and the latch holds Y low from VDDH alone. MN1 and MP3 take two fingers, where
+the split-control cell's take one, so that their diffusions fit right of the gate
+columns that the three new nets push to the right.
+
+.. csv-table:: frl_lsup_slc_iso devices (W and L in um), set base-03 of its sweep
+   :header: Device, Type, W / L, Role
+
+   "MN0, MP0", "sg13_lv_nmos, sg13_lv_pmos", "1 / 0.13, 3 / 0.13", "input inverter, A to A_N"
+   "MN6, MP6", "sg13_lv_nmos, sg13_lv_pmos", "1 / 0.13, 3 / 0.13", "enable inverter, EN to EN_N"
+   MN1, sg13_hv_nmos, "3.5 / 0.45, 2 fingers", "pull-down of n1, gate A_N"
+   MN7, sg13_hv_nmos, "3.5 / 0.45, 2 fingers", "pull-down of n1, gate EN_N, in parallel with MN1"
+   MN2, sg13_hv_nmos, "4.25 / 0.45, 2 fingers", "pull-down of n2, gate A, above MN8"
+   MN8, sg13_hv_nmos, "4.25 / 0.45, 2 fingers", "pull-down of n2, gate EN, in series with MN2"
+   "MP1, MP2", sg13_hv_pmos, 0.63 / 0.5, "cross-coupled loads of n3 and n4"
+   "MP3, MP4", sg13_hv_pmos, "3 / 0.5, 2 fingers", "diodes from n3 to n1 and n4 to n2"
+   MN5, sg13_hv_nmos, "2.5 / 0.6, 2 fingers", "output NMOS, gate n2"
+   MP5, sg13_hv_pmos, 1.35 / 0.5, "output PMOS, gate n4"
+
+The series pair's width is the cell's own choice. Twice MN2's width would pass about the
+current of the split-control cell's MN2, but n2's larger drain slows the falling edge,
+and MN2's own width halves the pull-down and slows the rising one. The six widths of
+``cells/frl_lsup_slc_iso/sweep.tcl`` were built, extracted and benched
+(``results/sweep/frl_lsup_slc_iso.csv``, ``./frlevel sweep frl_lsup_slc_iso -j 5 -kit
+0``, 1657 s on five workers, on the tree of commit 338a94a with the cell's files that
+commit 214ce05 then added). 4.25 um has the least worst mismatch over tt, ss at 125 C
+and -20 C, tt with VDDL at 1.08 V and the three holds, and the CDL takes it:
+
+.. csv-table:: frl_lsup_slc_iso series pair MN2 = MN8 on the extracted netlist (tpLH/tpHL in ps, mismatch in %), results/sweep/frl_lsup_slc_iso.csv
+   :header: "MN2, MN8 (um)", tt, tt mismatch, ss 125 C, ss mismatch, ss -20 C mismatch, VDDL low mismatch, worst with history
+
+   3.5, 2594/2505, 3.50, 5955/4491, 28.04, 26.67, 18.41, 36.20
+   4, 2412/2516, 4.21, 5067/4515, 11.51, 10.63, 4.77, 12.87
+   4.25, 2345/2523, 7.33, 4779/4529, 5.38, 5.12, 0.37, 8.31
+   4.5, 2292/2529, 9.82, 4572/4541, 0.68, 1.00, 4.33, 10.83
+   5, 2207/2542, 14.13, 4256/4566, 7.03, 5.63, 10.88, 15.19
+   7, 2044/2608, 24.21, 3695/4675, 23.41, 17.84, 24.49, 25.94
+
+tpHL hardly moves with the pair (2505 to 2608 ps at tt), and tpLH falls from 2594 to
+2044 ps, so the pair sets where the two edges cross, and that crossing lies at a smaller
+width at tt than at ss. The cell is slower than the split-control cell (1840/1967 ps at
+tt and 3261/3487 ps at ss for base-18), because its inner nodes carry more wiring: a
+column's x serves two nets where one net's Metal2 ends above the other's (the manual's
+Layout of a slice chapter, section Columns), which the three new nets need, and the
+columns of A_N, n1 and n2 run longer.
+
+.. csv-table:: frl_lsup_slc_iso wiring capacitance (fF, sum of C lines of the extracted netlist) against frl_lsup_slc, commit 214ce05
+   :header: Net, frl_lsup_slc_iso, frl_lsup_slc
+
+   A, 10.16, 7.70
+   EN, 12.08, none
+   a_n, 8.67, 3.24
+   en_n, 5.33, none
+   n1, 8.69, 4.61
+   n2, 8.07, 6.38
+   n3, 4.80, 3.25
+   n4, 4.42, 2.94
+   n5, 2.66, none
+   Y, 11.54, 9.04
+   largest coupling, "a_n to EN, 3.60", ""
+
+The converter is 7.52 by 42.10 um (316.6 um2, from ``./frlevel build
+frl_lsup_slc_iso``). Its three power-sequence runs (the Benches chapter) give Y below
+4 uV when EN falls before VDDL goes down and while VDDL comes back with EN low, and
+VDDH delivers at most 0.66 nA over the 10 us with VDDL off. When VDDL, A and EN collapse
+together from Y high, Y stays at VDDH at every corner: no pull-down is driven once VDDL
+is gone. That miss stands in ``signoff/pending``, and the datasheet gives the
+sequencing rule (EN falls before VDDL goes down; VDDL is up before EN rises).
+``signoff sim signoff/library.toml frl_lsup_slc_iso`` at commit 214ce05.
