@@ -154,7 +154,8 @@ Findings of the first review
        build`` alone: dcvs_inputs_exchanged (logic), slc_gates_one_node (lvs),
        slc_gates_one_node_simulated (arcs) and guard_ring_contact_removed (lvs), whose
        patch leaves every contact out of frl_lsup_slc's VDDH ring, the only tap of the
-       well of MP1 to MP5.
+       well of MP1 to MP5. ``signoff/library.toml``'s iso_clamp_removed (logic) builds
+       the same way.
    * - 12
      - LVS of a strip of slices and pad cells cannot tell VSS from IOVSS: the pad cells tap
        the substrate from both grounds.

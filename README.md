@@ -168,6 +168,7 @@ Each fault is rebuilt with `./frlevel build` alone and must fail the check named
 | slc_gates_one_node | frl_lsup_slc's output PMOS gate on N2 in the layout recipe only | lvs |
 | slc_gates_one_node_simulated | the same in the CDL, and so in the layout | arcs, against the committed Liberty |
 | guard_ring_contact_removed | no contact on frl_lsup_slc's VDDH n+ ring, its well's only tap | lvs |
+| iso_clamp_removed | frl_lsup_slc_iso's clamp of n1 on EN_N (MN7) left out, in CDL and layout (`signoff/library.toml`) | logic |
 
 The unit tests (`make test`, tcltest) cover the template reader against the kit's LEF,
 the corner settings against signoff's limits file, the configuration reader's includes
