@@ -633,6 +633,15 @@ proc frlevel::compare::recommend {setup figures sweeps} {
         append text " The top of $config is $top, not $cell."
     }
 
+    set isolation [lmap cell [dict get $setup cells] {
+        expr {[dict get $setup kinds $cell] eq "isolation" ? $cell : [continue]}
+    }]
+    if {[llength $isolation]} {
+        append text " [join_words $isolation]\
+            [expr {[llength $isolation] == 1 ? "is an isolation cell" : "are isolation cells"}], a ranked\
+            topology with an enable at that topology's selected set, and so [expr {[llength $isolation] == 1 ? "is" : "are"}]\
+            compared with the kit's level-up above but not ranked."
+    }
     set lines [list $text "" [ranking_text $order $sweeps] "" [selected_sets $order $sweeps $setup]]
     set others [lmap other [lrange $order 1 end] {dict get $other cell}]
     if {[llength $others]} {
