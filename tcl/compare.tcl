@@ -633,8 +633,8 @@ proc frlevel::compare::recommend {setup figures sweeps} {
         append text " The top of $config is $top, not $cell."
     }
 
-    set isolation [lmap cell [dict get $setup cells] {
-        expr {[dict get $setup kinds $cell] eq "isolation" ? $cell : [continue]}
+    set isolation [lmap name [dict get $setup cells] {
+        expr {[dict get $setup kinds $name] eq "isolation" ? $name : [continue]}
     }]
     if {[llength $isolation]} {
         append text " [join_words $isolation]\
