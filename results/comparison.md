@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit 7e02ed5 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit 469d485 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -23,6 +23,9 @@ Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The diff
 | frl_lsup_dlim | tt | 669.4 | 705.8 | -36.38 | 5.29 | 89.93 | 13.05 | 0.1023 | 0.001456 | 1383 | 299 | extracted layout |
 | frl_lsup_dlim | ss | 1418 | 1340 | 77.7 | 5.633 | 184.4 | 13.35 | 1.13 | 0.1781 | 1164 | 299 | extracted layout |
 | frl_lsup_dlim | tt, VDDL low | 942.6 | 870.5 | 72.13 | 7.957 | not run | not run | not run | not run | not run | 299 | extracted layout |
+| frl_lsup_slc_iso | tt | 2345 | 2523 | -178.4 | 7.329 | 748.8 | 30.39 | 0.2047 | 0.0008848 | 654.3 | 316.6 | extracted layout |
+| frl_lsup_slc_iso | ss | 4779 | 4529 | 250.1 | 5.375 | 1201 | 25.49 | 2.259 | 0.1077 | 578.3 | 316.6 | extracted layout |
+| frl_lsup_slc_iso | tt, VDDL low | 2709 | 2719 | -9.911 | 0.365 | not run | not run | not run | not run | not run | 316.6 | extracted layout |
 | sg13g2_LevelUp | tt | 607.9 | 690.5 | -82.59 | 12.72 | 51.41 | 7.912 | 0.1584 | 0.000706 | 470.9 | 95.19 | extracted layout |
 | sg13g2_LevelUp | ss | 1472 | 1388 | 84.32 | 5.896 | 166.4 | 11.62 | 1.761 | 0.09136 | 436.6 | 95.19 | extracted layout |
 | sg13g2_LevelUp | tt, VDDL low | 1063 | 930 | 132.8 | 13.33 | not run | not run | not run | not run | not run | 95.19 | extracted layout |
@@ -44,6 +47,9 @@ Every row of the configurations with a bound is a target of the converter it nam
 | mismatch_pct | at most 5 % | frl_lsup_dlim | tt | 5.29 | dlim_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_slc_iso | tt | 7.329 | iso_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_slc_iso | ss at -20 C | 5.118 | iso_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_slc_iso | ss | 5.375 | iso_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_ss (stretch) |
@@ -59,6 +65,9 @@ Every row of the configurations with a bound is a target of the converter it nam
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | tt | 10.59 | dlim_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_slc_iso | tt | 8.308 | iso_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_slc_iso | ss at -20 C | 5.118 | iso_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_slc_iso | ss | 6.178 | iso_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_history_ss (stretch) |
@@ -71,12 +80,17 @@ Every row of the configurations with a bound is a target of the converter it nam
 | jitter_total_pct | at most 5 % | frl_lsup_idcvs | tt | 8.276 | idcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dlim | tt | 13.05 | dlim_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dlim | ss | 13.35 | dlim_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_slc_iso | tt | 30.39 | iso_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_slc_iso | ss | 25.49 | iso_jitter (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsup_dlim | tt | 40.81 | dlim_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelDown | tt | 36.3 | kitdown_vddl_low_change (stretch) |
+| sequence_collapse_y_pct | at most 10 % | frl_lsup_slc_iso | tt | 100 | iso_sequence_collapse_y (binding) |
+| sequence_collapse_y_pct | at most 10 % | frl_lsup_slc_iso | ss | 100 | iso_sequence_collapse_y (binding) |
+| sequence_collapse_y_pct | at most 10 % | frl_lsup_slc_iso | ff | 100 | iso_sequence_collapse_y (binding) |
 
-Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, static_vddh_na at most 1 nA, static_vddl_na at most 50 nA, static_vddh_na at most 50 nA, powerseq_vddh_off_ua at most 1 uA, lv_transient_max_v at most 1.65 V, lv_dc_max_v at most 1.32 V, jitter_floor_ps at most 0.5 ps and meas_numpy_excess at most 1.
+Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, static_vddh_na at most 1 nA, static_vddl_na at most 50 nA, static_vddh_na at most 50 nA, powerseq_vddh_off_ua at most 1 uA, lv_transient_max_v at most 1.65 V, lv_dc_max_v at most 1.32 V, jitter_floor_ps at most 0.5 ps, meas_numpy_excess at most 1, sequence_down_y_pct at most 10 %, sequence_down_vddh_ua at most 1 uA and sequence_up_y_pct at most 10 %.
 
 ### Against the kit
 
@@ -129,10 +143,19 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 | frl_lsup_dlim | sg13g2_LevelUp | tplh_ps | tt | 669.4 | 607.9 | frl_lsup_dlim | stretch |
 | frl_lsup_dlim | sg13g2_LevelUp | tphl_ps | tt | 705.8 | 690.5 | frl_lsup_dlim | stretch |
 | frl_lsup_dlim | sg13g2_LevelUp | converter_area_um2 | tt | 299 | 95.19 | frl_lsup_dlim | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | mismatch_pct | tt | 7.329 | 12.72 | sg13g2_LevelUp | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | mismatch_pct | ss | 5.375 | 18.26 | sg13g2_LevelUp | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | jitter_total_ps | tt | 748.8 | 51.41 | frl_lsup_slc_iso | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | jitter_total_ps | ss | 1201 | 166.4 | frl_lsup_slc_iso | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | energy_fj | tt | 654.3 | 470.9 | frl_lsup_slc_iso | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | energy_fj | ss | 578.3 | 436.6 | frl_lsup_slc_iso | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | tplh_ps | tt | 2345 | 607.9 | frl_lsup_slc_iso | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | tphl_ps | tt | 2523 | 690.5 | frl_lsup_slc_iso | stretch |
+| frl_lsup_slc_iso | sg13g2_LevelUp | converter_area_um2 | tt | 316.6 | 95.19 | frl_lsup_slc_iso | stretch |
 
 ## Recommendation
 
-frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/top.toml.
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/top.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked.
 
 The up-converters are ranked by the study's rule. The first key is the number of the cell's own binding rows missed, which bind every converter, the second the number of binding targets missed, those of the chosen topology included, and the third the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
 
@@ -202,6 +225,7 @@ The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDD
 | frl_lsdn | 10.88 | 10.51 | 30.23 |
 | frl_lsup_idcvs | 6.998 | 7.126 | 24.54 |
 | frl_lsup_dlim | 8.536 | 8.999 | 40.81 |
+| frl_lsup_slc_iso | 29.89 | 32.17 | 15.55 |
 | sg13g2_LevelUp | 7.751 | 8.804 | 74.84 |
 | sg13g2_LevelDown | 1.013 | 5.345 | 36.3 |
 
