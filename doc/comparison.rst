@@ -236,9 +236,10 @@ Results
 -------
 
 The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
-commit 7e02ed5 (12 min 27 s on eight cores), which gave the same figures for the first
-four converters and the kit's cells as the run on a clean clone of commit a86954d, and
-those of the first three as the run on a clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
+commit d1e5a6a (19 min 29 s on eight cores, beside other runs), which gave the same
+figures for the first five converters and the kit's cells as the run on a clean clone of
+commit 7e02ed5, those of the first four as the run on a clean clone of commit a86954d,
+and those of the first three as the run on a clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
 measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
 signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
 
@@ -280,6 +281,13 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
      - 1382.8 / 1164.0
      - 0.10 / 1.13
      - 299.0
+   * - frl_lsup_slc_iso
+     - 2345 / 2523
+     - 8.31 (history, tt)
+     - 748.8 / 1200.7
+     - 654.3 / 578.3
+     - 0.20 / 2.26
+     - 316.6
    * - sg13g2_LevelUp
      - 607.9 / 690.5
      - 18.26 (ss, -20 C)
@@ -317,7 +325,12 @@ row that binds every converter, drawing 170.1 uA from VDDH at ff with VDDL off, 
 with both inputs low no node of it holds a state and n4 floats at 1.57 V; its edges'
 history spread (63.8 ps on tpHL at tt, 136.2 ps at ss) gives it twice the DCVS's jitter
 at tt and six times at ss, its extra pull-downs fighting fully-on loads take 3.3 times
-the DCVS's energy, and it is the largest up-converter (299.0 um2). ``frl_lsup_slc`` meets
+the DCVS's energy, and it is the largest of the four ranked up-converters (299.0 um2).
+``frl_lsup_slc_iso``, the split-control cell with an isolation enable, is not ranked: it
+takes the split-control cell's set with its own series pair, and is 27 % slower than
+that cell at tt (2345/2523 against 1840/1967 ps) through its longer inner wiring; its
+power-sequence rows hold Y low when EN falls before VDDL goes down and miss when VDDL
+collapses with EN high (Y stays at VDDH). ``frl_lsup_slc`` meets
 no mismatch target and has sixteen times the jitter of the DCVS at tt, because the high
 level of its inner nodes follows VDDH only through subthreshold current. The kit's
 level-down is fast on the rising edge and slow on the falling one, since its thick-oxide
@@ -325,13 +338,16 @@ input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches it
 within 3.5 % at the cost of a slower rising edge.
 
 Over temperature at tt (``results/temperature.md``, from ``make temps`` on a clean clone
-of commit 7e02ed5, 14 min 17 s, the same figures for the first four converters and the
-kit's cells as the run on a clean clone of commit a86954d, and for the first three as
-the run on the sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of
+of commit d1e5a6a, 17 min 43 s, whose report was written after the clone moved to
+469d485, which changed no bench input, the same figures for the first five converters and the
+kit's cells as the run on a clean clone of commit 7e02ed5, for the first four as the
+run on a clean clone of commit a86954d, and for the first three as the run on the
+sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of
 each other from -20 C to 100 C, and its jitter grows from 43.6 to 52.0 ps; the
 interrupted DCVS keeps them within 2.0 %, and its jitter grows from 43.2 to 51.5 ps, while the kit's level-up stays between
 12.6 and 16.2 % of mismatch and its jitter grows from 43.6 to 60.3 ps. At -20 C the two
 jitters are equal within 0.1 ps. The split-control cell's mismatch grows from 4.4 % at
 -20 C to 10.3 % at 100 C. The diode-limited converter's mismatch stays between 5.1 and
-6.2 % and its jitter between 81.3 and 91.9 ps. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
+6.2 % and its jitter between 81.3 and 91.9 ps, and the isolation cell's between 6.9 and
+7.8 % and between 647.9 and 774.0 ps. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
 (the up-converters and the kit's cells) upwards; the 1 nA target holds at 25 C only.

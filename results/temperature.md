@@ -72,6 +72,20 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 | 100 | 1997.436 | 2213.743 | 10.273 | 650.755 | 30.59 | 546.9731 | 2.78755 | 0.0594735 |
 | spread | 1728.741 (-20 C) to 1997.436 (100 C) | 1807.29 (-20 C) to 2213.743 (100 C) | 4.443 (-20 C) to 10.273 (100 C) | 650.755 (100 C) to 781.927 (-20 C) | 30.59 (100 C) to 43.549 (-20 C) | 528.8749 (-20 C) to 546.9731 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 3.93929e-05 (-20 C) to 0.0594735 (100 C) |
 
+## frl_lsup_slc_iso
+
+| temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
+|---|---|---|---|---|---|---|---|---|
+| -20 | 2170.881 | 2347.57 | 7.821 | 774.046 | 33.772 | 651.704 | 0.0719716 | 4.56116e-05 |
+| 0 | 2250.053 | 2427.789 | 7.599 | 770.252 | 32.491 | 653.0291 | 0.0887338 | 0.000146536 |
+| 20 | 2326.107 | 2504.365 | 7.381 | 753.931 | 30.824 | 654.1047 | 0.158355 | 0.000618366 |
+| 25 | 2344.523 | 2522.897 | 7.329 | 748.794 | 30.388 | 654.3367 | 0.20467 | 0.000884754 |
+| 40 | 2398.137 | 2576.972 | 7.189 | 731.928 | 29.078 | 654.9419 | 0.427971 | 0.00250788 |
+| 60 | 2465.437 | 2645.372 | 7.041 | 706.569 | 27.346 | 655.5849 | 1.07036 | 0.00922111 |
+| 80 | 2527.504 | 2709.615 | 6.955 | 678.356 | 25.639 | 656.0986 | 2.50871 | 0.0308641 |
+| 100 | 2583.949 | 2769.621 | 6.936 | 647.943 | 23.973 | 656.5393 | 5.5751 | 0.0953858 |
+| spread | 2170.881 (-20 C) to 2583.949 (100 C) | 2347.57 (-20 C) to 2769.621 (100 C) | 6.936 (100 C) to 7.821 (-20 C) | 647.943 (100 C) to 774.046 (-20 C) | 23.973 (100 C) to 33.772 (-20 C) | 651.704 (-20 C) to 656.5393 (100 C) | 0.0719716 (-20 C) to 5.5751 (100 C) | 4.56116e-05 (-20 C) to 0.0953858 (100 C) |
+
 ## sg13g2_LevelUp
 
 | temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
@@ -102,4 +116,4 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 ## Run
 
-The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit 7e02ed5, without changes.
+The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit 469d485, without changes.
