@@ -316,13 +316,6 @@ proc frlevel::datasheet::place {key corners} {
     return "$corner at $temp C"
 }
 
-proc frlevel::datasheet::series {words} {
-    if {[llength $words] < 2} {
-        return [join $words]
-    }
-    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
-}
-
 # the power-sequence section: the rule, the runs, their table, and what the collapse run
 # shows; shares is column key -> Y's share of VDDH after the collapse
 proc frlevel::datasheet::sequence_lines {settings corners columns rows shares} {
@@ -352,7 +345,7 @@ proc frlevel::datasheet::sequence_lines {settings corners columns rows shares} {
     set high [dict keys [dict filter $shares script {key share} {expr {$share > $high_share}}]]
     if {[llength $high]} {
         lappend lines "$output stays high when $in_rail, $input and $enable collapse together, as the\
-            collapse run shows at [series [lmap key $high {place $key $corners}]]. With $enable high,\
+            collapse run shows at [compare::join_words [lmap key $high {place $key $corners}]]. With $enable high,\
             every pull-down driven at $in_rail is off once $in_rail has gone, so the latch holds\
             $output high from $out_rail. Clamping $output would take a detector of a missing\
             $in_rail, and no such detector draws less from $out_rail than the static limit, which\
