@@ -31,10 +31,14 @@ library (frlevel_fast_1p32V_3p60V_m40C) {
   lu_table_template (delay_template_6x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
   }
   power_lut_template (energy_template_6x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");
   }
   cell (frl_lsdn) {
     area : 1800;

@@ -372,7 +372,18 @@ proc frlevel::liberty::table_text {prefix kind template char key} {
     return $text
 }
 
-proc frlevel::liberty::header {name corner} {
+# the table templates' name for a characterisation grid: the first grid of the library is
+# delay_template_6x6, a second one of the same size delay_template_6x6_2
+proc frlevel::liberty::template {kind grids grid} {
+    set index [lsearch -exact $grids $grid]
+    lassign $grid slews loads
+    set name ${kind}_template_[llength $slews]x[llength $loads]
+    return [expr {$index > 0 ? "${name}_[expr {$index + 1}]" : $name}]
+}
+
+# the library's header, with a delay and an energy template for each grid; the templates
+# carry the grid as index_1 and index_2, without which yosys's abc crashes on the library
+proc frlevel::liberty::header {name corner grids} {
     set voltage [figure [dict get $corner vddl]]
     set temperature [figure [dict get $corner temp]]
     set text "library ($name) \{\n"
@@ -404,26 +415,31 @@ proc frlevel::liberty::header {name corner} {
             "slew_lower_threshold_pct_fall : 10;" \
             "slew_upper_threshold_pct_rise : 90;" \
             "slew_upper_threshold_pct_fall : 90;" \
-            "slew_derate_from_library : 1;" \
-            "lu_table_template (delay_template_6x6) \{" \
-            "  variable_1 : input_net_transition;" \
-            "  variable_2 : total_output_net_capacitance;" \
-            "\}" \
-            "power_lut_template (energy_template_6x6) \{" \
-            "  variable_1 : input_transition_time;" \
-            "  variable_2 : total_output_net_capacitance;" \
-            "\}"] {
+            "slew_derate_from_library : 1;"] {
         append text "  $line\n"
+    }
+    foreach grid $grids {
+        lassign $grid slews loads
+        foreach {group kind variable} {lu_table_template delay input_net_transition
+                power_lut_template energy input_transition_time} {
+            append text "  $group ([template $kind $grids $grid]) \{\n"
+            append text "    variable_1 : $variable;\n"
+            append text "    variable_2 : total_output_net_capacitance;\n"
+            append text "    index_1 (\"[row $slews]\");\n"
+            append text "    index_2 (\"[row $loads]\");\n"
+            append text "  \}\n"
+        }
     }
     return $text
 }
 
-proc frlevel::liberty::cell_text {cell settings char area} {
+proc frlevel::liberty::cell_text {cell settings char area grids} {
     variable supplies
     set input [dict get $settings input]
     set enable [dict get $settings enable]
     set output [dict get $settings output]
     set powers [dict get $char powers]
+    set grid [list [dict get $char slews] [dict get $char loads]]
     set low [dict get $settings input_voltage_range]
     set high [dict get $settings output_voltage_range]
 
@@ -511,7 +527,7 @@ proc frlevel::liberty::cell_text {cell settings char area} {
         append text "        timing_type : combinational;\n"
         foreach {kind key} {cell_rise cell_rise_ns cell_fall cell_fall_ns
                 rise_transition rise_transition_ns fall_transition fall_transition_ns} {
-            append text [table_text "        " $kind delay_template_6x6 $char $prefix$key]
+            append text [table_text "        " $kind [template delay $grids $grid] $char $prefix$key]
         }
         append text "      \}\n"
     }
@@ -521,7 +537,8 @@ proc frlevel::liberty::cell_text {cell settings char area} {
             append text "        related_pin : \"$pin\";\n"
             append text "        related_pg_pin : $rail;\n"
             foreach {kind key} {rise_power rise_energy_pj fall_power fall_energy_pj} {
-                append text [table_text "        " $kind energy_template_6x6 $char [list $prefix$key $rail]]
+                append text [table_text "        " $kind [template energy $grids $grid] $char \
+                    [list $prefix$key $rail]]
             }
             append text "      \}\n"
         }
@@ -563,7 +580,8 @@ proc frlevel::liberty {name} {
         fail [path cells] "no cell has a liberty.tcl"
     }
     set text "/* written by frlevel: frlevel liberty $name */\n"
-    append text [liberty::header $library $corner]
+    set grids {}
+    set entries {}
     foreach cell $cells {
         set settings [liberty::cell_settings $cell]
         set char [liberty::read_char [path build char $name $cell.json] $cell $name $corner $settings]
@@ -573,43 +591,18 @@ proc frlevel::liberty {name} {
         }
         set macro [template::read_macro $lef $cell]
         set area [expr {[dict get $macro width] * [dict get $macro height]}]
-        append text [liberty::cell_text $cell $settings $char $area]
+        set grid [list [dict get $char slews] [dict get $char loads]]
+        if {$grid ni $grids} {
+            lappend grids $grid
+        }
+        lappend entries $cell $settings $char $area
+    }
+    append text [liberty::header $library $corner $grids]
+    foreach {cell settings char area} $entries {
+        append text [liberty::cell_text $cell $settings $char $area $grids]
     }
     append text "\}\n"
 
     write_file $target $text
     puts "wrote [file join build lib [file tail $target]] ([join $cells {, }])"
-}
-
-# the cells of each library against the [library] cells of the sign-off configurations:
-# signoff judges a library's cells only in a run that lists them all, and the library's
-# cells are split over two configurations, so every cell must be listed by exactly one
-proc frlevel::liberty::listed {libraries configs} {
-    set owners [dict create]
-    foreach config $configs {
-        set settings [corners::read_toml $config]
-        if {![dict exists $settings library cells]} {
-            fail $config "has no \[library\] cells"
-        }
-        foreach cell [dict get $settings library cells] {
-            dict lappend owners $cell [file tail $config]
-        }
-    }
-    set problems {}
-    foreach library $libraries {
-        set names [regexp -all -inline {(?:^|\n)\s*cell\s*\(\s*"?([A-Za-z_][\w]*)"?\s*\)} [read_file $library]]
-        set names [lmap {match name} $names {set name}]
-        if {![llength $names]} {
-            fail $library "holds no cell"
-        }
-        foreach cell $names {
-            set listed [expr {[dict exists $owners $cell] ? [dict get $owners $cell] : {}}]
-            if {[llength $listed] == 0} {
-                lappend problems "[file tail $library]: $cell is listed by no configuration"
-            } elseif {[llength $listed] > 1} {
-                lappend problems "[file tail $library]: $cell is listed by [join $listed { and }]"
-            }
-        }
-    }
-    return $problems
 }

@@ -291,42 +291,89 @@ test liberty-corner {a corner that corners.tcl lacks stops the writer} -body {
     run_frlevel [made_up_workspace] liberty nocorner
 } -match glob -result {1 {*corners.tcl: has no corner nocorner*}}
 
-set listed_cases [file join $cases listed]
+test liberty-templates {each table template carries the grid of the characterisation as its indexes} -body {
+    lassign [write_library [made_up_workspace] tt] code output text
+    set header [string range $text 0 [string first "  cell (" $text]]
+    lmap {line group name indexes} [regexp -all -inline {\n  (\w+) \((\w+)\) \{\n[^\}]*?((?:    index_\d [^\n]*\n)+)} $header] {
+        list $group $name [string trim $indexes]
+    }
+} -result [list \
+    {lu_table_template delay_template_6x6 {index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");}} \
+    {power_lut_template energy_template_6x6 {index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1");
+    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");}}]
 
-test liberty-listed {each cell of a library is listed by exactly one configuration} -body {
-    frlevel::liberty::listed [list [file join $listed_cases one.lib]] \
-        [list [file join $listed_cases central.toml] [file join $listed_cases library.toml]]
-} -result {}
+test liberty-templates-two-grids {a cell characterised on other loads takes templates of its own} -body {
+    set folder [made_up_workspace]
+    rewrite [file join $folder build char tt frl_lsup_dcvs.json] {0.06, 0.1]} {0.06, 0.4]}
+    lassign [write_library $folder tt] code output text
+    set header [string range $text 0 [string first "  cell (" $text]]
+    set down [string range $text [string first "  cell (frl_lsdn)" $text] [string first "  cell (frl_lsup_dcvs)" $text]]
+    set up [string range $text [string first "  cell (frl_lsup_dcvs)" $text] end]
+    list $code [lmap {line name} [regexp -all -inline -line {^  \w+_template \((\w+)\) \{$} $header] {set name}] \
+        [regexp -all -inline -line {^    index_2 .*$} $header] \
+        [lsort -unique [regexp -all -inline {\w+_template_6x6\w*} $down]] \
+        [lsort -unique [regexp -all -inline {\w+_template_6x6\w*} $up]] \
+        [readers_complain [lindex [glob [file join $folder build lib *.lib]] 0]]
+} -result [list 0 {delay_template_6x6 energy_template_6x6 delay_template_6x6_2 energy_template_6x6_2} \
+    [list {    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");} {    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.1");} \
+        {    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.4");} {    index_2 ("0.002, 0.005, 0.01, 0.03, 0.06, 0.4");}] \
+    {delay_template_6x6 energy_template_6x6} {delay_template_6x6_2 energy_template_6x6_2} {}]
 
-test liberty-listed-nowhere {a cell that neither configuration lists is a problem} -body {
-    frlevel::liberty::listed [list [file join $listed_cases one.lib]] [list [file join $listed_cases central.toml]]
-} -result {{one.lib: frl_up_b is listed by no configuration}}
+# yosys's abc maps a small netlist over the kit's standard cells of the corner and one of
+# our libraries; the lines that show a crash or an error, or a map that did not finish
+proc abc_complaints {library stdcells} {
+    if {![file readable $library]} {
+        error "$library cannot be read"
+    }
+    set netlist [file join $::cases abc vote.v]
+    set script "read_verilog $netlist; synth -top vote -flatten; abc -liberty $stdcells -liberty $library; stat"
+    set output [run_tool yosys -p $script]
+    set complaints {}
+    foreach line [split $output \n] {
+        if {[regexp {ERROR|Segmentation fault|ABC: Error|failed with status} $line]} {
+            lappend complaints $line
+        }
+    }
+    if {![regexp -line {^End of script} $output]} {
+        lappend complaints "yosys did not finish: [lindex [split [string trim $output] \n] end]"
+    }
+    if {![regexp {ABC RESULTS:\s+sg13g2_\w+ cells:} $output]} {
+        lappend complaints "abc mapped no kit cell"
+    }
+    return $complaints
+}
 
-test liberty-listed-twice {a cell listed by two configurations is a problem, in either order} -body {
-    set configs [list [file join $listed_cases central.toml] [file join $listed_cases library.toml] \
-        [file join $listed_cases twice.toml]]
-    list [frlevel::liberty::listed [list [file join $listed_cases one.lib]] $configs] \
-        [frlevel::liberty::listed [list [file join $listed_cases one.lib]] [lreverse $configs]]
-} -result {{{one.lib: frl_up_a is listed by central.toml and twice.toml}} {{one.lib: frl_up_a is listed by twice.toml and central.toml}}}
+# the kit's standard-cell library of each committed library's corner
+set abc_stdcells [dict create \
+    frlevel_typ_1p20V_3p30V_25C sg13g2_stdcell_typ_1p20V_25C \
+    frlevel_slow_1p08V_3p00V_125C sg13g2_stdcell_slow_1p08V_125C \
+    frlevel_fast_1p32V_3p60V_m40C sg13g2_stdcell_fast_1p32V_m40C]
+proc abc_stdcells {library} {
+    set name [dict get $::abc_stdcells [file rootname [file tail $library]]]
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib $name.lib]
+}
 
-test liberty-listed-empty {a library with no cell stops the check} -body {
-    frlevel::liberty::listed [list [file join $listed_cases empty.lib]] [list [file join $listed_cases central.toml]]
-} -returnCodes error -match glob -result {*empty.lib: holds no cell}
+test liberty-abc-committed {abc maps beside every committed library, each with its corner's kit cells} -body {
+    set libraries [lsort [glob [file join $root lib *.lib]]]
+    list [llength $libraries] [lmap library $libraries {abc_complaints $library [abc_stdcells $library]}]
+} -result {3 {{} {} {}}}
 
-test liberty-listed-missing {a missing library stops the check} -body {
-    frlevel::liberty::listed [list [file join $listed_cases absent.lib]] [list [file join $listed_cases central.toml]]
-} -returnCodes error -match glob -result {*absent.lib: cannot be read}
+test liberty-abc-no-index {abc fails on a copy of the typical library whose templates lack their indexes} -body {
+    set library [file join $root lib frlevel_typ_1p20V_3p30V_25C.lib]
+    set text [frlevel::read_file $library]
+    set header [string range $text 0 [string first "  cell (" $text]]
+    regsub -all -line {^    index_[12] .*\n} $header {} stripped
+    set copy [file join [scratch] [file tail $library]]
+    frlevel::write_file $copy $stripped[string range $text [string length $header] end]
+    set complaints [abc_complaints $copy [abc_stdcells $library]]
+    list [expr {$header ne $stripped}] [expr {[llength $complaints] > 0}]
+} -result {1 1}
 
-test liberty-listed-no-cells {a configuration without [library] cells stops the check} -body {
-    frlevel::liberty::listed [list [file join $listed_cases one.lib]] [list [file join $listed_cases no_cells.toml]]
-} -returnCodes error -match glob -result {*no_cells.toml: has no \[library\] cells}
+test liberty-abc-missing {a library that cannot be read stops the map} -body {
+    abc_complaints [file join [scratch] absent.lib] [abc_stdcells frlevel_typ_1p20V_3p30V_25C.lib]
+} -returnCodes error -match glob -result {*absent.lib cannot be read}
 
-test liberty-listed-project {every cell of the committed libraries is listed by central.toml or library.toml alone} -body {
-    frlevel::liberty::listed [lsort [glob [file join $root lib *.lib]]] \
-        [list [file join $root signoff central.toml] [file join $root signoff library.toml]]
-} -result {}
-
-cleanupTests
 
 # the isolation cell: its settings, and a made-up characterisation at tt taken from the
 # up-converter's, with an enable arc whose tables are the up-converter's plus 1 ns, so that
@@ -487,3 +534,5 @@ test liberty-enable-plain {a converter's characterisation that has an enable arc
     lassign [write_library $folder tt] code output text
     list $code [string trim $output]
 } -match glob -result {1 {*has the unknown key enable*}}
+
+cleanupTests

@@ -1,2 +1,0 @@
-[library]
-cells = ["frl_up_a", "frl_array"]

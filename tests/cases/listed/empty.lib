@@ -1,2 +1,0 @@
-library (frlevel_empty) {
-}

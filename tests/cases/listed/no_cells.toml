@@ -1,2 +1,0 @@
-[vars]
-top = "frl_up_a"
