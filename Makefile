@@ -1,7 +1,5 @@
-# the cells that signoff/central.toml lists, and those that signoff/library.toml lists
-CENTRAL := frl_lsup_dcvs frl_lsup_slc frl_lsdn
-LIBRARY := frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso
-CELLS := $(CENTRAL) $(LIBRARY)
+# the converters and the array of signoff/cells.toml
+CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut
 KITS := sg13g2_LevelUp sg13g2_LevelDown
@@ -10,11 +8,15 @@ TEMPS := -20,0,20,25,40,60,80,100
 FRLEVEL := ./frlevel
 JOBS := $(shell nproc)
 
+# the slowest test files first, so that none starts last
+SLOW_TESTS := tests/bench.test tests/onepoint.test tests/size.test
+TESTS := $(SLOW_TESTS) $(filter-out $(SLOW_TESTS),$(wildcard tests/*.test)) $(wildcard tests/test_*.py)
+
 # for example CHARFLAGS="-j 2"; char runs as many ngspice processes as nproc by default
 CHARFLAGS :=
 SWEEPFLAGS :=
 
-.PHONY: all build extract kit char views bench compare datasheets temps interrupt onepoint update test check sweeps plots clean
+.PHONY: FORCE all build extract kit char views bench compare datasheets temps interrupt onepoint update test check sweeps plots clean
 
 all: views compare datasheets
 
@@ -22,8 +24,7 @@ build:
 	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) build $$cell || exit 1; done
 
 extract: build
-	signoff extract signoff/central.toml $(CENTRAL)
-	signoff extract signoff/library.toml $(LIBRARY)
+	signoff extract signoff/cells.toml $(CELLS)
 
 char: extract
 	@for corner in $(CORNERS); do \
@@ -38,14 +39,13 @@ views: char
 kit:
 	@for cell in $(KITS); do $(FRLEVEL) kit $$cell || exit 1; done
 
-# the [[bench]] entries of signoff's configurations, run as signoff run would run them; the
+# the [[bench]] entries of signoff/cells.toml, run as signoff run would run them, and the
 # kit's down-converter on its schematic, which signoff cannot extract. signoff sim exits 1
-# when a row misses its bound, and library.toml holds a binding row that frl_lsup_dlim
-# misses (signoff/pending), so its 1 passes here; the reports fail on any figure that a
-# bench did not give
+# when a row misses its bound, and frl_lsup_dlim and frl_lsup_slc_iso miss binding rows
+# (signoff/pending), so its 1 passes here; the reports fail on any figure that a bench did
+# not give
 bench: extract kit
-	signoff sim signoff/central.toml $(CENTRAL) sg13g2_LevelUp -j $(JOBS) --out build/sim/central
-	signoff sim signoff/library.toml $(LIBRARY) -j $(JOBS) --out build/sim/library || test $$? -eq 1
+	signoff sim signoff/cells.toml $(CELLS) sg13g2_LevelUp -j $(JOBS) --out build/sim/cells || test $$? -eq 1
 	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic -j $(JOBS) --out build/sim/kit
 
 compare: bench
@@ -58,10 +58,8 @@ datasheets: bench
 # bound at a temperature that the row is not written for (the static current at 100 C),
 # so its 1 passes here, and frlevel temps fails on any figure that a bench did not give
 temps: extract kit
-	signoff sim signoff/central.toml $(CENTRAL) sg13g2_LevelUp --corner tt --at temp=$(TEMPS) -j $(JOBS) \
+	signoff sim signoff/cells.toml $(CELLS) sg13g2_LevelUp --corner tt --at temp=$(TEMPS) -j $(JOBS) \
 		--out build/sim/temps || test $$? -eq 1
-	signoff sim signoff/library.toml $(LIBRARY) --corner tt --at temp=$(TEMPS) -j $(JOBS) \
-		--out build/sim/temps_library || test $$? -eq 1
 	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic --corner tt --at temp=$(TEMPS) -j $(JOBS) \
 		--out build/sim/temps_kit || test $$? -eq 1
 	$(FRLEVEL) temps
@@ -84,14 +82,25 @@ update: views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# one process a test file, as many at once as nproc gives; each file's output is printed
+# when it ends, and the counts of every file last
 test:
-	tclsh tests/all.tcl
-	python3 -m pytest -q -p no:cacheprovider tests
+	rm -rf build/tests
+	mkdir -p build/tests
+	status=0; $(MAKE) --no-print-directory -k -j $(JOBS) --output-sync=target \
+		$(patsubst tests/%,build/tests/%.out,$(TESTS)) || status=$$?; \
+	tclsh tests/counts.tcl $(patsubst tests/%,build/tests/%.out,$(TESTS)) && exit $$status
 
-# the library's run follows only when the central run exits 0 (SIGNOFF PASS or OPEN)
+build/tests/%.test.out: tests/%.test FORCE
+	@tclsh tests/all.tcl -file $*.test > $@ 2>&1; status=$$?; cat $@; exit $$status
+
+build/tests/%.py.out: tests/%.py FORCE
+	@python3 -m pytest -q -p no:cacheprovider $< > $@ 2>&1; status=$$?; cat $@; exit $$status
+
+FORCE:
+
 check: test views onepoint kit
-	signoff run signoff/central.toml
-	signoff run signoff/library.toml
+	signoff run signoff/cells.toml
 
 # the study: every width set of each up-converter, with the kit's level-up, then the rule;
 # hours of ngspice, so not part of check

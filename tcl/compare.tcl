@@ -1,9 +1,8 @@
 namespace eval frlevel::compare {
     namespace path ::frlevel
 
-    variable values_files {build/sim/central/spec/values.csv build/sim/library/spec/values.csv
-        build/sim/kit/spec/values.csv}
-    variable config_files {signoff/central.toml signoff/library.toml signoff/kit.toml}
+    variable values_files {build/sim/cells/spec/values.csv build/sim/kit/spec/values.csv}
+    variable config_files {signoff/cells.toml signoff/kit.toml}
     variable out_file results/comparison.md
     variable sweeps_dir results/sweep
 

@@ -358,8 +358,8 @@ proc frlevel::datasheet::sequence_lines {settings corners columns rows shares} {
 
 proc frlevel::datasheet {cell args} {
     set options [values::options datasheet $args [dict create \
-        values [list [path build sim central spec values.csv] [path build sim library spec values.csv]] \
-        configs [list [path signoff central.toml] [path signoff library.toml]] \
+        values [list [path build sim cells spec values.csv]] \
+        configs [list [path signoff cells.toml]] \
         out [path datasheet $cell.md]]]
     set cells [liberty::cells]
     if {$cell ni $cells} {

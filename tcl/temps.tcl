@@ -20,9 +20,8 @@ namespace eval frlevel::temps {
 
 proc frlevel::temps {args} {
     set options [values::options temps $args [dict create \
-        values [list [path build sim temps spec values.csv] [path build sim temps_library spec values.csv] \
-            [path build sim temps_kit spec values.csv]] \
-        configs [list [path signoff central.toml] [path signoff library.toml] [path signoff kit.toml]] \
+        values [list [path build sim temps spec values.csv] [path build sim temps_kit spec values.csv]] \
+        configs [list [path signoff cells.toml] [path signoff kit.toml]] \
         out [path results temperature.md]]]
     set page [temps::page [dict get $options values] [dict get $options configs]]
     write_file [dict get $options out] $page

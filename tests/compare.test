@@ -576,19 +576,18 @@ test compare-library-not-given {with the second configuration read and its value
 # a workspace whose signoff folder holds the case configurations under the project's
 # names, with the second configuration's values only when asked for, and the case sweeps
 # in results/sweep
-proc default_workspace {library} {
+# a workspace with the project's two configurations, made of the cases, and the values of
+# the kit's run, with those of the cells' run where asked
+proc default_workspace {cells} {
     set folder [workspace]
     file mkdir [file join $folder results]
     file copy $::compare_sweeps [file join $folder results sweep]
     file mkdir [file join $folder signoff]
     file copy [file join $::root signoff frlevel.limits.toml] [file join $folder signoff]
-    file copy [file join $::compare_dir top.toml] [file join $folder signoff]
-    file copy [file join $::compare_dir kit.toml] [file join $folder signoff]
-    foreach name {central library} {
-        set text [frlevel::read_file [file join $::compare_dir $name.toml]]
-        frlevel::write_file [file join $folder signoff $name.toml] [string map {tests/cases/compare/ signoff/} $text]
+    foreach name {cells kit} {
+        file copy [file join $::compare_dir $name.toml] [file join $folder signoff]
     }
-    foreach name [expr {$library ? {central library kit} : {central kit}}] {
+    foreach name [expr {$cells ? {cells kit} : {kit}}] {
         set target [file join $folder build sim $name spec values.csv]
         file mkdir [file dirname $target]
         file copy [file join $::compare_dir $name.csv] $target
@@ -596,7 +595,7 @@ proc default_workspace {library} {
     return [committed $folder]
 }
 
-test compare-defaults {by default the three configurations and their values are read, and the file that sets top is named} -body {
+test compare-defaults {by default the configurations of the cells and of the kit and their values are read, and the file that sets top is named} -body {
     set pdk [kit_copy]
     with_pdk_root $pdk {
         set folder [default_workspace 0]
@@ -606,11 +605,10 @@ test compare-defaults {by default the three configurations and their values are 
         lassign [run_frlevel $folder compare] again summary
     }
     set text [expr {[file exists [file join $folder results comparison.md]] ? [frlevel::read_file [file join $folder results comparison.md]] : ""}]
-    list $code $written [string match "*build/sim/library/spec/values.csv: cannot be read*" $output] $again $summary \
-        [string match "*from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and\
-            build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and\
-            signoff/kit.toml.*" $text] \
-        [string match "*frl_up_a is the top of signoff/top.toml.*" $text] \
+    list $code $written [string match "*build/sim/cells/spec/values.csv: cannot be read*" $output] $again $summary \
+        [string match "*from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv,\
+            judged by the rows of signoff/cells.toml and signoff/kit.toml.*" $text] \
+        [string match "*frl_up_a is the top of signoff/cells.toml.*" $text] \
         [string match "*chose from the cell's sweep in results/sweep.*" $text]
 } -match glob -result {1 0 1 0 {*comparison.md: 6 cells, 8 values over a bound, recommended frl_up_a} 1 1 1}
 
@@ -715,9 +713,9 @@ test compare-views-missing {a view folder without its files fails} -body {
 
 cleanupTests
 
-test compare-kinds-isolation {the project's configurations: the isolation cell, whose settings name an enable, is
+test compare-kinds-isolation {the project's configuration: the isolation cell, whose settings name an enable, is
     compared with the kit's level-up but kept out of the study; the other up-converters are ranked} -body {
-    set setup [frlevel::compare::setup [list [file join $::root signoff central.toml] [file join $::root signoff library.toml]]]
+    set setup [frlevel::compare::setup [list [file join $::root signoff cells.toml]]]
     list [dict get $setup kinds frl_lsup_slc_iso] [dict get $setup kinds frl_lsup_dlim] [dict get $setup kinds frl_lsdn] \
         [frlevel::compare::reference $setup frl_lsup_slc_iso]
 } -result {isolation up down sg13g2_LevelUp}

@@ -36,14 +36,14 @@ test corners-garbled {a limits file that is not TOML stops the comparison} -body
     frlevel::corners::read_toml [file join $cases garbled.toml]
 } -returnCodes error -match glob -result "*garbled.toml: cannot be read as TOML*"
 
-test corners-bias {the bias of corners.tcl is the library's bias in central.toml} -body {
-    set library [dict get [frlevel::corners::read_toml [file join $root signoff central.toml]] library bias]
+test corners-bias {the bias of corners.tcl is the library's bias in cells.toml} -body {
+    set library [dict get [frlevel::corners::read_toml [file join $root signoff cells.toml]] library bias]
     set ours [dict get $corners bias]
     set differences {}
     dict for {port value} $ours {
         set theirs [expr {[dict exists $library $port] ? [dict get $library $port] : "0"}]
         if {$theirs ne $value} {
-            lappend differences "$port: $value here, $theirs in central.toml"
+            lappend differences "$port: $value here, $theirs in cells.toml"
         }
     }
     set differences
@@ -73,16 +73,17 @@ test corners-include-itself {a file that includes itself stops the reader} -body
     frlevel::corners::read_toml [file join $cases config itself.toml]
 } -returnCodes error -match glob -result "*itself.toml: cannot be read as TOML: *includes itself"
 
-test corners-top-once {the chosen topology is set in signoff/top.toml alone, and both sign-off configurations read it} -body {
-    set tops {}
-    foreach name {central library} {
-        set file [file join $root signoff $name.toml]
-        set text [frlevel::read_file $file]
-        lappend tops [regexp -line {^top\s*=} $text] [dict get [frlevel::corners::read_toml $file] vars top]
+test corners-top-once {the chosen topology is set in the [vars] of signoff/cells.toml and in no other configuration} -body {
+    set setting {}
+    foreach file [lsort [glob [file join $root signoff *.toml]]] {
+        if {[regexp -line {^top\s*=} [frlevel::read_file $file]]} {
+            lappend setting [file tail $file]
+        }
     }
-    set own [dict get [frlevel::corners::read_toml [file join $root signoff top.toml]] vars top]
-    list $own $tops
-} -result {frl_lsup_dcvs {0 frl_lsup_dcvs 0 frl_lsup_dcvs}}
+    set config [file join $root signoff cells.toml]
+    list $setting [dict get [frlevel::corners::read_toml $config] vars top] \
+        [expr {[frlevel::corners::origin $config top] eq [file normalize $config]}]
+} -result {cells.toml frl_lsup_dcvs 1}
 
 test corners-read-again {a file read again after its include changed gives the new values} -body {
     set folder [scratch]

@@ -343,20 +343,18 @@ test datasheet-unchanged {pages of converters without an enable are those writte
     list $central $library {*}$same
 } -result {0 0 1 1}
 
-test datasheet-defaults {by default the central and library configurations and both values files are read} -body {
-    set folder [sheet_workspace 0 {frl_lsup_dcvs frl_lsdn frl_lsup_idcvs}]
-    file rename [file join $folder signoff case.toml] [file join $folder signoff central.toml]
-    file mkdir [file join $folder build sim central spec]
-    file copy [file join $folder values.csv] [file join $folder build sim central spec values.csv]
+test datasheet-defaults {by default the configuration of every cell and the values of its run are read} -body {
+    set folder [sheet_workspace 0]
+    file rename [file join $folder signoff case.toml] [file join $folder signoff cells.toml]
     committed $folder
-    lassign [frlevel_run $folder datasheet frl_lsup_idcvs] code output
-    file mkdir [file join $folder build sim library spec]
-    file copy [file join $folder values_library.csv] [file join $folder build sim library spec values.csv]
-    lassign [frlevel_run $folder datasheet frl_lsup_idcvs] again
-    set text [frlevel::read_file [file join $folder datasheet frl_lsup_idcvs.md]]
-    list $code $output $again [string match "*values in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv,\
-        kept by the rows of signoff/central.toml, signoff/library.toml, and*" $text]
-} -match glob -result {1 {frlevel: */build/sim/library/spec/values.csv: cannot be read} 0 1}
+    lassign [frlevel_run $folder datasheet frl_lsup_dcvs] code output
+    file mkdir [file join $folder build sim cells spec]
+    file copy [file join $folder values.csv] [file join $folder build sim cells spec values.csv]
+    lassign [frlevel_run $folder datasheet frl_lsup_dcvs] again
+    set text [frlevel::read_file [file join $folder datasheet frl_lsup_dcvs.md]]
+    list $code $output $again [string match "*values in build/sim/cells/spec/values.csv,\
+        kept by the rows of signoff/cells.toml, and*" $text]
+} -match glob -result {1 {frlevel: */build/sim/cells/spec/values.csv: cannot be read} 0 1}
 
 test datasheet-no-git {a folder that is no git work tree names no run, so no page is written} -body {
     set folder [sheet_workspace 0]

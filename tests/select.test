@@ -70,7 +70,7 @@ proc write_table {rows {file ""}} {
 
 proc ranking {rows} {
     set table [frlevel::select::table [write_table [concat $rows [list [kit_set]]]]]
-    set gates [dict get [frlevel::select::gates [frlevel::path signoff central.toml] frl_lsup_dcvs] gates]
+    set gates [dict get [frlevel::select::gates [frlevel::path signoff cells.toml] frl_lsup_dcvs] gates]
     return [frlevel::select::rank $table $gates]
 }
 
@@ -90,19 +90,19 @@ proc jitter {value} {
 }
 
 test select-gates {binding rows of the configuration reach the sweep's benches; ff is left out} -body {
-    set found [frlevel::select::gates [frlevel::path signoff central.toml] frl_lsup_dcvs]
+    set found [frlevel::select::gates [frlevel::path signoff cells.toml] frl_lsup_dcvs]
     set columns [lsort -unique [lmap gate [dict get $found gates] {dict get $gate column}]]
     list [expr {"ssm20_slowest_edge_ns" in $columns}] [expr {"tt_static_vddh_na" in $columns}] \
         [expr {"ss_jitter_floor_ps" in $columns}] [llength [lsearch -all -glob $columns *mismatch*]] \
         [expr {[llength [lsearch -all -glob [dict get $found left] {* at ff}]] > 0}]
 } -result {1 1 1 0 1}
 
-test select-gates-library {a cell of library.toml takes that configuration's binding rows, the chosen topology's among them, and none of its stretch rows} -body {
+test select-gates-later {a later up-converter takes the binding rows of cells.toml that judge it, none of its stretch rows, and no mismatch row, which the rule's own step takes} -body {
     set config [frlevel::size::config frl_lsup_idcvs]
     set found [frlevel::select::gates $config frl_lsup_idcvs]
     set names [lsort -unique [lmap gate [dict get $found gates] {dict get $gate name}]]
     list [file tail $config] [file tail [frlevel::size::config frl_lsup_dcvs]] $names
-} -result {library.toml central.toml {idcvs_function_ss idcvs_jitter_floor idcvs_meas_numpy idcvs_powerseq_vddh_off idcvs_powerseq_vddl_off idcvs_static_ss idcvs_static_tt idcvs_static_vddh_ss idcvs_static_vddh_tt idcvs_stress_dc idcvs_stress_transient top_function_ss top_stress_transient}}
+} -result {cells.toml cells.toml {idcvs_function_ss idcvs_jitter_floor idcvs_meas_numpy idcvs_powerseq_vddh_off idcvs_powerseq_vddl_off idcvs_static_ss idcvs_static_tt idcvs_static_vddh_ss idcvs_static_vddh_tt idcvs_stress_dc idcvs_stress_transient}}
 
 test select-jitter-first-lower {the lower jitter wins, first in the table} -body {
     order [list [good_set a {*}[jitter 10]] [good_set b {*}[jitter 30]]]
@@ -165,7 +165,7 @@ proc kit_ranking {rows} {
         dict set kit ${bench}_jitter_n6_rise_ps 100
     }
     set table [frlevel::select::table [write_table [concat $rows [list $kit]]]]
-    set gates [dict get [frlevel::select::gates [frlevel::path signoff central.toml] frl_lsup_dcvs] gates]
+    set gates [dict get [frlevel::select::gates [frlevel::path signoff cells.toml] frl_lsup_dcvs] gates]
     return [dict get [frlevel::select::rank $table $gates] order]
 }
 

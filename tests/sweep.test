@@ -42,7 +42,7 @@ test sweep-script-config {a set is extracted through the configuration that list
         regexp -line {signoff extract (\S+) } [frlevel::sweep::script $cell $entry [scratch] {tt} ""] -> config
         set config
     }
-} -result {signoff/central.toml signoff/library.toml}
+} -result {signoff/cells.toml signoff/cells.toml}
 
 test sweep-sized-cdl {a set's CDL changes the widths it names and nothing else} -body {
     set cdl [frlevel::path cells frl_lsup_dcvs frl_lsup_dcvs.cdl]

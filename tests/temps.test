@@ -160,26 +160,23 @@ test temps-library-5 {a cell of the second configuration without its values fail
     temps_run_with $folder library {values.csv values_kit.csv}
 } -match glob -result {1 {frlevel: */values.csv, */values_kit.csv: hold no figure of frl_lsup_idcvs}}
 
-test temps-defaults {by default the three configurations and the three values files are read} -body {
-    set folder [workspace frl_lsup_dcvs frl_lsup_idcvs]
+test temps-defaults {by default the configurations of the cells and of the kit and the values of both runs are read} -body {
+    set folder [workspace frl_lsup_dcvs]
     file mkdir [file join $folder signoff]
-    foreach {from to} {config central library library kit kit top top} {
+    foreach {from to} {config cells kit kit} {
         file copy [file join $::temps_cases $from.toml] [file join $folder signoff $to.toml]
     }
-    foreach {from to} {values temps values_kit temps_kit} {
-        file mkdir [file join $folder build sim $to spec]
-        file copy [file join $::temps_cases $from.csv] [file join $folder build sim $to spec values.csv]
-    }
+    file mkdir [file join $folder build sim temps spec]
+    file copy [file join $::temps_cases values.csv] [file join $folder build sim temps spec values.csv]
     committed $folder
     lassign [run_frlevel $folder temps] code output
-    file mkdir [file join $folder build sim temps_library spec]
-    file copy [file join $::temps_cases values_library.csv] [file join $folder build sim temps_library spec values.csv]
+    file mkdir [file join $folder build sim temps_kit spec]
+    file copy [file join $::temps_cases values_kit.csv] [file join $folder build sim temps_kit spec values.csv]
     lassign [run_frlevel $folder temps] again
     set text [frlevel::read_file [file join $folder results temperature.md]]
-    list $code [string match "*build/sim/temps_library/spec/values.csv: cannot be read*" $output] $again \
-        [string match "*values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv,\
-            build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml,\
-            signoff/kit.toml.*" $text]
+    list $code [string match "*build/sim/temps_kit/spec/values.csv: cannot be read*" $output] $again \
+        [string match "*values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv,\
+            kept by the rows of signoff/cells.toml, signoff/kit.toml.*" $text]
 } -result {1 1 0 1}
 
 cleanupTests
