@@ -3,8 +3,8 @@ Benches
 
 ``frlevel bench CELL`` measures the figures that the topology study rests on, on the
 netlist that ``signoff extract`` writes. Signoff runs it as a ``[[bench]]`` command of
-``signoff/central.toml`` and ``signoff/library.toml``, once for each converter at every
-corner and condition that a ``[[spec]]`` row names: tt, ss at 125 C and at -20 C, and ff. The command reads the
+``signoff/cells.toml``, once for each converter at every corner and condition that a
+``[[spec]]`` row names: tt, ss at 125 C and at -20 C, and ff. The command reads the
 extracted netlist from ``$SIGNOFF_NETLIST`` and the models, temperature and parameters
 from ``$SIGNOFF_HEADER``, takes VDDL from ``$SIGNOFF_VDD`` and VDDH from
 ``$SIGNOFF_VDDH``, works in ``$SIGNOFF_DIR/bench`` and prints every figure as
@@ -488,14 +488,14 @@ steps after each breakpoint.
 Rows
 ----
 
-``signoff/top.toml``, which both configurations include, names the chosen topology as
-``top`` in ``[vars]``. The rows of ``signoff/central.toml`` on its mismatch (after 20 ns at tt and at ss, -20 C and 125 C; with VDDL at 1.08 V; the worst
-over the three holds) are binding. Function at ss, -20 C and 125 C, static current,
-power sequence, thin-oxide stress, jitter floor and the agreement of the two readers are
-binding for every converter. Mismatch, jitter with the history spread, and the delay
+``signoff/cells.toml`` names the chosen topology as ``top`` in its ``[vars]``. The rows
+on the mismatch of ``top`` (after 20 ns at tt and at ss, -20 C and 125 C; with VDDL at
+1.08 V; the worst over the three holds) are binding. Function at ss, -20 C and 125 C,
+static current, power sequence, thin-oxide stress, jitter floor and the agreement of the
+two readers are binding for every converter. Mismatch, jitter with the history spread, and the delay
 change at VDDL 1.08 V are stretch rows of every cell. A stretch row that a cell misses is
-listed in ``signoff/pending`` with its figure. ``signoff/library.toml`` gives each of its
-converters the same rows and benches the kit's level-up and the chosen topology again,
-because its goals see only the figures of its own run: the chosen topology's jitter at
-tt and ss must be no greater than the later up-converter's, and the later converter's
-mismatch, jitter and energy against the kit's level-up are computed and recorded.
+listed in ``signoff/pending`` with its figure. The later converters have the same rows as
+the DCVS, and the kit's level-up is benched in the same run, so the goals see the figures
+of every cell. The chosen topology's jitter at tt and ss must be no greater than that of
+each up-converter of the topology study, and the later converters' mismatch, jitter and
+energy against the kit's level-up are computed and recorded.

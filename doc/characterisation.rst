@@ -6,8 +6,8 @@ Characterisation
 ``build/char/CORNER/CELL.json``. The Liberty writer reads that file (doc/views.rst).
 The input and output pins and their rails come from ``cells/CELL/liberty.tcl``, so
 frl_lsdn's A is driven at VDDH and every other input at VDDL. ``make`` extracts and
-characterises the three central cells, frl_lsup_dcvs, frl_lsup_slc and frl_lsdn, at tt,
-ss and ff before it writes the views.
+characterises every converter of ``signoff/cells.toml`` at tt, ss and ff before it writes
+the views.
 
 Runs
 ----

@@ -7,15 +7,13 @@ the only source: ``frlevel compare``, ``frlevel datasheet`` and ``frlevel temps`
 ``spec/values.csv`` that ``signoff run`` or ``signoff sim`` leaves, with the ``[[spec]]``
 rows of the configurations to tell which cell and figure each row holds.
 
-Three configurations are read. ``signoff/central.toml`` signs off the first release,
-``signoff/library.toml`` signs off the cells that central.toml does not list
-(``frl_lsup_idcvs``, ``frl_lsup_dlim`` and ``frl_lsup_slc_iso``), and ``signoff/kit.toml`` benches the kit's level-down. The chosen
-topology is ``top`` in the ``[vars]`` of ``signoff/top.toml``, which central.toml and
-library.toml both include, and the comparison names that file where it names the top. A
-row that two configurations both hold, such as the kit level-up's rows in central.toml
-and library.toml, is one row in every table and count. It must have the same figure,
-bounds, unit, corners, temperatures and stretch mark in each, and its values must agree,
-or the report stops.
+Two configurations are read. ``signoff/cells.toml`` signs off every cell of the library
+and benches the kit's level-up beside the converters, and ``signoff/kit.toml`` benches the
+kit's level-down. The chosen topology is ``top`` in the ``[vars]`` of
+``signoff/cells.toml``, and the comparison names that file where it names the top. A row
+that two configurations both hold, as can happen when ``-configs`` names others, is one
+row in every table and count. It must have the same figure, bounds, unit, corners,
+temperatures and stretch mark in each, and its values must agree, or the report stops.
 
 Kit cells
 ---------
@@ -28,14 +26,14 @@ only, with no LEF, Liberty or Verilog. ``sg13g2_GateLevelUpInv``, ``sg13g2_GateD
 and the IO pads hold them as instances. The standard cells hold none. The report gives
 the whole list.
 
-``sg13g2_LevelUp`` is a ``[[cell]]`` of ``signoff/central.toml`` with the kit's layout
+``sg13g2_LevelUp`` is a ``[[cell]]`` of ``signoff/cells.toml`` with the kit's layout
 and schematic, so that signoff extracts it and its ``[[bench]]`` runs on the extracted
 netlist in every sign-off run, because signoff gives a bench the extracted netlist only
 of a cell that the configuration lists. Signoff judges it with the library's cells: it
 passes drc, lvs, pex and original, its ``[[cell]]`` names no LEF and no Verilog (the kit
 ships neither), and its bench stands in for the logic and arcs checks, as signoff's
-notes of every run say. ``signoff/library.toml`` lists and benches it too, with the chosen
-topology, because a goal sees only the figures of its own run.
+notes of every run say. It is benched in the same run as every converter, because a goal
+sees only the figures of its own run.
 
 ``sg13g2_LevelDown`` cannot be extracted by signoff, which finds vss and iovss shorted
 through the substrate in the kit's layout. It is listed in ``signoff/kit.toml`` with no
@@ -54,63 +52,52 @@ delay in FO4 at tt, and the static currents at ff. The kit level-up's own rows o
 floor, reader agreement and function at ss are binding, because the comparison is only
 sound if the bench resolves that cell and the cell switches. Its targets are stretch
 rows, as for a rival. ``sg13g2_LevelDown`` has the same rows in ``signoff/kit.toml``.
-``frl_lsup_idcvs``, ``frl_lsup_dlim`` and ``frl_lsup_slc_iso`` have the rows of the DCVS in
-``signoff/library.toml``, as stretch rows where those of the DCVS bind only because it is
-the chosen topology. ``frl_lsup_slc_iso`` has, besides, the rows of its three
-power-sequence runs, binding for Y's level and the current from VDDH.
+``frl_lsup_idcvs``, ``frl_lsup_dlim`` and ``frl_lsup_slc_iso`` have the rows of the DCVS,
+as stretch rows where those of the DCVS bind only because it is the chosen topology.
+``frl_lsup_slc_iso`` has, besides, the rows of its three power-sequence runs, binding for
+Y's level and the current from VDDH.
 
-The ``[[goal]]`` entries compare the chosen topology (``top``) with the kit's level-up
-and with every up-converter, and ``frl_lsup_idcvs``, ``frl_lsup_dlim`` and
-``frl_lsup_slc_iso`` with the kit's level-up:
+The ``[[goal]]`` entries of ``signoff/cells.toml`` compare the chosen topology (``top``)
+with the kit's level-up and with every up-converter, and ``frl_lsup_idcvs``,
+``frl_lsup_dlim`` and ``frl_lsup_slc_iso`` with the kit's level-up:
 
 .. list-table::
    :header-rows: 1
 
    * - goal
-     - configuration
      - formula
      - bound
    * - ``versus_kit_mismatch_tt_pct``, ``_ss_pct``
-     - central.toml
      - mismatch of ``top`` less that of ``sg13g2_LevelUp``; at ss the worse of -20 C and
        125 C on each side
      - at most 0
    * - ``versus_kit_jitter_tt_ps``, ``_ss_ps``
-     - central.toml
      - jitter with the history spread, in ps
      - at most 0
    * - ``versus_kit_energy_tt_fj``, ``_ss_fj``
-     - central.toml
      - energy per transition
      - at most 0
    * - ``versus_dcvs_jitter_*``, ``versus_slc_jitter_*``
-     - central.toml
      - jitter of ``top`` less that of each up-converter, at tt and ss
      - at most 0
    * - ``versus_idcvs_jitter_tt_ps``, ``_ss_ps``
-     - library.toml
      - jitter of ``top`` less that of ``frl_lsup_idcvs``, at tt and ss
      - at most 0
    * - ``versus_dlim_jitter_tt_ps``, ``_ss_ps``
-     - library.toml
      - jitter of ``top`` less that of ``frl_lsup_dlim``, at tt and ss
      - at most 0
    * - ``versus_kit_tplh_tt_ps``, ``versus_kit_tphl_tt_ps``, ``versus_kit_area_um2``
-     - central.toml
      - delay and converter area against the kit's level-up, a stretch target
      - none, recorded
    * - ``idcvs_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
-     - library.toml
      - mismatch, jitter and energy of ``frl_lsup_idcvs`` less those of
        ``sg13g2_LevelUp``, at tt and ss, a stretch target
      - none, recorded
    * - ``dlim_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
-     - library.toml
      - mismatch, jitter and energy of ``frl_lsup_dlim`` less those of
        ``sg13g2_LevelUp``, at tt and ss, a stretch target
      - none, recorded
    * - ``iso_versus_kit_mismatch_*``, ``_jitter_*``, ``_energy_*``
-     - library.toml
      - mismatch, jitter and energy of ``frl_lsup_slc_iso`` less those of
        ``sg13g2_LevelUp``, at tt and ss, a stretch target
      - none, recorded
@@ -191,12 +178,11 @@ Reports
 -------
 
 ``make`` runs the whole main job: it builds, extracts and characterises every cell,
-writes the views, runs the ``[[bench]]`` entries of the three configurations through
-``signoff sim`` into ``build/sim/central``, ``build/sim/library`` and ``build/sim/kit``,
-and writes ``results/comparison.md`` and ``datasheet/CELL.md``. ``make temps`` runs the
-same benches at tt from -20 C to 100 C into ``build/sim/temps``,
-``build/sim/temps_library`` and ``build/sim/temps_kit`` and writes
-``results/temperature.md``.
+writes the views, runs the ``[[bench]]`` entries of ``signoff/cells.toml`` and
+``signoff/kit.toml`` through ``signoff sim`` into ``build/sim/cells`` and
+``build/sim/kit``, and writes ``results/comparison.md`` and ``datasheet/CELL.md``.
+``make temps`` runs the same benches at tt from -20 C to 100 C into ``build/sim/temps``
+and ``build/sim/temps_kit`` and writes ``results/temperature.md``.
 
 .. list-table::
    :header-rows: 1
@@ -209,21 +195,19 @@ same benches at tt from -20 C to 100 C into ``build/sim/temps``,
        and tt with VDDL at 1.08 V, the cells that miss each target, the comparison with
        the kit, the recommendation with what each other up-converter loses by, the
        paper's figures as context and the kit search
-     - ``build/sim/central/spec/values.csv``, ``build/sim/library/spec/values.csv``,
-       ``build/sim/kit/spec/values.csv``, read with central.toml, library.toml and
-       kit.toml, and each up-converter's ``results/sweep/CELL.csv`` and
+     - ``build/sim/cells/spec/values.csv`` and ``build/sim/kit/spec/values.csv``, read
+       with cells.toml and kit.toml, and each up-converter's ``results/sweep/CELL.csv`` and
        ``CELL.selection.txt``
    * - ``./frlevel datasheet CELL``
      - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
        Liberty summary and area; for a cell with an isolation enable also EN's arc in
        the Liberty summary and a power-sequence section with the sequencing rule and the
        three power-sequence runs
-     - ``build/sim/central/spec/values.csv``, ``build/sim/library/spec/values.csv``,
-       read with central.toml and library.toml, and ``lib/*.lib``
+     - ``build/sim/cells/spec/values.csv``, read with cells.toml, and ``lib/*.lib``
    * - ``./frlevel temps``
      - ``results/temperature.md``: each figure over temperature and its spread
-     - ``build/sim/temps/spec/values.csv``, ``build/sim/temps_library/spec/values.csv``,
-       ``build/sim/temps_kit/spec/values.csv``, read with the three configurations
+     - ``build/sim/temps/spec/values.csv`` and ``build/sim/temps_kit/spec/values.csv``,
+       read with cells.toml and kit.toml
 
 ``-values`` and ``-configs`` name other files, each a list with commas between the
 files, ``-out`` another report, and ``-sweeps`` another folder of sweep tables for
@@ -319,7 +303,7 @@ meets every binding target too and ties the DCVS on the study's jitter (137.076 
 137.064 ps, both at ss with the 615.5 MHz ripple); the tie goes to the DCVS's lower
 energy (424.6 against 441.5 fJ at tt). The interrupted DCVS has less jitter under the
 bench's 15.5 MHz ripple (45.9 against 46.5 ps at tt, 20.2 against 28.6 ps at ss), which
-the chosen topology's goals in ``signoff/library.toml`` hold against it and
+the chosen topology's goals in ``signoff/cells.toml`` hold against it and
 ``signoff/pending`` lists, and it is 15 % larger. ``frl_lsup_dlim`` ranks last: it misses a
 row that binds every converter, drawing 170.1 uA from VDDH at ff with VDDL off, because
 with both inputs low no node of it holds a state and n4 floats at 1.57 V; its edges'

@@ -485,8 +485,7 @@ The rule is ``frlevel select CELL``. A set's jitter is the worst over tt and ss 
 the three ripple frequencies of each edge's peak-to-peak plus its history spread (at ss
 the larger of 125 C and -20 C), in ps. Its worst mismatch is the largest of the history
 mismatch at tt, ss and ss at -20 C and the mismatch at VDDL 1.08 V. The gate is every
-binding ``[[spec]]`` row of the configuration that lists the cell (``signoff/central.toml``
-or ``signoff/library.toml``) that judges the cell or ``$top``, at
+binding ``[[spec]]`` row of ``signoff/cells.toml`` that judges the cell or ``$top``, at
 the sweep's benches (the rows at ff are not run in the sweep), and mismatch, jitter and
 energy at tt and ss no worse than the kit's level-up. Jitter is compared twice: as the
 set's jitter figure at each corner, and as the bench's own edge jitter (15.5 MHz ripple
@@ -592,8 +591,9 @@ The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs`` with 
 base-84, the only one of these two whose selected set meets every binding row; the
 interrupted DCVS, studied later (section frl_lsup_idcvs), ties it and loses the tie on
 energy, and the diode-limited converter (section frl_lsup_dlim) misses a row that binds
-every converter. ``top`` in ``signoff/top.toml`` names it. The sweeps are not part of CI, which benches the committed sizes only; the
-rule's tests run in ``make check``.
+every converter. ``top`` in the ``[vars]`` of ``signoff/cells.toml`` names it. The
+sweeps are not part of CI, which benches the committed sizes only; the rule's tests run
+in ``make check``.
 
 frl_lsup_idcvs
 --------------
@@ -775,7 +775,7 @@ energy (424.6 against 441.5 fJ at tt). The interrupted DCVS is 15 % larger,
 takes 4 % more energy and has a worse worst mismatch (4.83 against 3.99 %). Under
 the bench's 15.5 MHz ripple it has 0.6 ps less jitter at tt and 8.4 ps less at
 ss, which the goals ``versus_idcvs_jitter_tt_ps`` and ``_ss_ps`` of
-``signoff/library.toml`` hold against the chosen topology and which
+``signoff/cells.toml`` hold against the chosen topology and which
 ``signoff/pending`` lists. The chosen topology stays ``frl_lsup_dcvs``.
 
 Read from the raw files of ``make plots`` by ``python3 python/plots.py ripple``, the

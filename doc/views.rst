@@ -113,12 +113,20 @@ temperature are the corner's. The header follows the kit's IO library.
    * - slew thresholds
      - 10 % and 90 %, with ``slew_derate_from_library : 1``
    * - ``lu_table_template (delay_template_6x6)``
-     - ``input_net_transition`` by ``total_output_net_capacitance``
+     - ``input_net_transition`` by ``total_output_net_capacitance``, ``index_1`` the six
+       input slews and ``index_2`` the six loads of the characterisation
    * - ``power_lut_template (energy_template_6x6)``
-     - ``input_transition_time`` by ``total_output_net_capacitance``
+     - ``input_transition_time`` by ``total_output_net_capacitance``, with the same
+       ``index_1`` and ``index_2``
 
-The templates give only the variables. Every table carries its own ``index_1`` (the six
-input slews) and ``index_2`` (the six loads) from the characterisation.
+The templates carry the characterisation grid as ``index_1`` and ``index_2``, as the
+kit's libraries do, and every table repeats its template's indexes. With templates that
+gave only the variables, Yosys's ``abc -liberty`` crashed with a segmentation fault on
+every committed library given beside the kit's standard-cell library, which stopped
+synthesis in an OpenROAD-flow-scripts run that lists the library among its additional
+libraries. Each grid of a library has its own pair of templates. The first is named as
+above, and a second grid of the same size takes ``delay_template_6x6_2`` and
+``energy_template_6x6_2``.
 
 .. list-table:: Cell attributes
    :header-rows: 1
@@ -228,15 +236,18 @@ comment line of the model states.
 The tests read every corner's library of made-up characterisation with OpenSTA's
 ``read_liberty`` (no warning allowed) and Yosys's ``read_liberty -lib``, elaborate the
 array over the kit's and the converters' models in Yosys, and compile them with Icarus
-Verilog.
+Verilog. Yosys maps a small netlist (``tests/cases/abc/vote.v``) with ``abc`` over the
+kit's standard-cell library of the corner beside each committed library, and the test
+fails on a crash, an error or a map with no kit cell. The same map on a copy of the typical library
+whose templates lack their indexes must fail.
 
 Committed views
 ---------------
 
 ``lef/``, ``lib/`` and ``verilog/`` hold the views that the library ships. They are
 generated: ``make`` writes them under ``build/`` and ``make update`` copies them. The
-first three converters are the central cells of the first release, and each library
-holds every converter, the later ones too.
+first three converters are the cells of the first release, and each library holds every
+converter, the later ones too.
 
 .. list-table::
    :header-rows: 1
@@ -274,11 +285,11 @@ holds every converter, the later ones too.
      - none
      - ``verilog/frl_abut.v``, a netlist
 
-Signoff judges the committed files (``signoff/central.toml`` and ``signoff/library.toml``
-name each corner's library and each cell's model) and its rebuilt check compares them with the ones just built, with
-Liberty figures allowed to differ by 1 % or 0.5 ps. A change to a layout, a CDL or the
-characterisation is therefore followed by ``make update`` and a commit of the three
-folders.
+Signoff judges the committed files (``signoff/cells.toml`` names each corner's library and
+each cell's model), and its rebuilt check compares ``lef/*.lef``, ``lib/*.lib`` and
+``verilog/*.v`` with the files just built, with Liberty figures allowed to differ by 1 %
+or 0.5 ps. A change to a layout, a CDL or the characterisation is therefore followed by
+``make update`` and a commit of the three folders.
 
 ``frl_abut``'s model names the kit's IO Verilog and the converters' models beside its
 own. Its logic vectors hold the pad low and switch each converter both ways. With a pad
