@@ -220,10 +220,12 @@ Results
 -------
 
 The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
-commit d1e5a6a (19 min 29 s on eight cores, beside other runs), which gave the same
-figures for the first five converters and the kit's cells as the run on a clean clone of
-commit 7e02ed5, those of the first four as the run on a clean clone of commit a86954d,
-and those of the first three as the run on a clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
+commit 623527b (20 min 17 s on eight cores, beside ``make temps``), the first run with one
+configuration, which gave the same figures for every cell as the run on a clean clone of
+commit d1e5a6a with two. That run gave the same figures for the first five converters and
+the kit's cells as the run on a clean clone of commit 7e02ed5, those of the first four as
+the run on a clean clone of commit a86954d, and those of the first three as the run on a
+clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
 measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
 signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
 
@@ -322,8 +324,10 @@ input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches it
 within 3.5 % at the cost of a slower rising edge.
 
 Over temperature at tt (``results/temperature.md``, from ``make temps`` on a clean clone
-of commit d1e5a6a, 17 min 43 s, whose report was written after the clone moved to
-469d485, which changed no bench input, the same figures for the first five converters and the
+of commit 623527b, 23 min 18 s beside ``make``, the first run with one configuration,
+which gave the same figures for every cell as the run on a clean clone of commit d1e5a6a,
+17 min 43 s, whose report was written after the clone moved to 469d485, which changed no
+bench input; that run gave the same figures for the first five converters and the
 kit's cells as the run on a clean clone of commit 7e02ed5, for the first four as the
 run on a clean clone of commit a86954d, and for the first three as the run on the
 sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of

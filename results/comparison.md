@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/central/spec/values.csv, build/sim/library/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/central.toml, signoff/library.toml and signoff/kit.toml. It was written at commit 469d485 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit 623527b with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -41,33 +41,33 @@ Every row of the configurations with a bound is a target of the converter it nam
 |---|---|---|---|---|---|
 | mismatch_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_slc | ss | 6.713 | slc_mismatch_ss (stretch) |
-| mismatch_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_tt (stretch) |
-| mismatch_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_ss (stretch) |
-| mismatch_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | tt | 5.29 | dlim_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_slc_iso | tt | 7.329 | iso_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_slc_iso | ss at -20 C | 5.118 | iso_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_slc_iso | ss | 5.375 | iso_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_ss (stretch) |
-| mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelUp | tt | 13.33 | kitup_mismatch_vddl_low (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | frl_lsup_dlim | tt | 7.957 | dlim_mismatch_vddl_low (stretch) |
+| mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelUp | tt | 13.33 | kitup_mismatch_vddl_low (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelDown | tt | 147 | kitdown_mismatch_vddl_low (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | ss at -20 C | 9.158 | slc_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | ss | 6.713 | slc_mismatch_history_ss (stretch) |
-| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_history_tt (stretch) |
-| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_history_ss (stretch) |
-| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | tt | 10.59 | dlim_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc_iso | tt | 8.308 | iso_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc_iso | ss at -20 C | 5.118 | iso_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc_iso | ss | 6.178 | iso_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | tt | 12.72 | kitup_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss at -20 C | 18.26 | kitup_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | sg13g2_LevelUp | ss | 5.896 | kitup_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_history_ss (stretch) |
@@ -75,16 +75,16 @@ Every row of the configurations with a bound is a target of the converter it nam
 | jitter_total_pct | at most 5 % | frl_lsup_dcvs | tt | 8.663 | dcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | tt | 39.3 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | ss | 36.12 | slc_jitter (stretch) |
-| jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
-| jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_idcvs | tt | 8.276 | idcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dlim | tt | 13.05 | dlim_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dlim | ss | 13.35 | dlim_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc_iso | tt | 30.39 | iso_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc_iso | ss | 25.49 | iso_jitter (stretch) |
+| jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
+| jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
-| delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsup_dlim | tt | 40.81 | dlim_vddl_low_change (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelDown | tt | 36.3 | kitdown_vddl_low_change (stretch) |
 | sequence_collapse_y_pct | at most 10 % | frl_lsup_slc_iso | tt | 100 | iso_sequence_collapse_y (binding) |
 | sequence_collapse_y_pct | at most 10 % | frl_lsup_slc_iso | ss | 100 | iso_sequence_collapse_y (binding) |
@@ -155,7 +155,7 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 
 ## Recommendation
 
-frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/top.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked.
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/cells.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked.
 
 The up-converters are ranked by the study's rule. The first key is the number of the cell's own binding rows missed, which bind every converter, the second the number of binding targets missed, those of the chosen topology included, and the third the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
 

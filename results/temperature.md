@@ -116,4 +116,4 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 ## Run
 
-The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_library/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/central.toml, signoff/library.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit 469d485, without changes.
+The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/cells.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit 623527b, without changes.
