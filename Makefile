@@ -9,8 +9,8 @@ FRLEVEL := ./frlevel
 JOBS := $(shell nproc)
 
 # the slowest test files first, so that none starts last
-SLOW_TESTS := tests/bench.test tests/onepoint.test tests/size.test
-TESTS := $(SLOW_TESTS) $(filter-out $(SLOW_TESTS),$(wildcard tests/*.test)) $(wildcard tests/test_*.py)
+SLOW_TESTS := tests/bench.test tests/sweep.test tests/test_step.py
+TESTS := $(SLOW_TESTS) $(filter-out $(SLOW_TESTS),$(wildcard tests/*.test) $(wildcard tests/test_*.py))
 
 # for example CHARFLAGS="-j 2"; char runs as many ngspice processes as nproc by default
 CHARFLAGS :=

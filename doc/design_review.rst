@@ -28,7 +28,7 @@ Findings of the first review
        VDDL wells; VDDH passes through it on the rails.
      - The CDL gives both PMOS of frl_lsdn their bulk on VDDL; ``frlevel build`` stops on
        a well that is not on its PMOS's source, and the lvs item of
-       ``signoff run signoff/central.toml`` matches the extracted wells to the CDL. Its
+       ``signoff run signoff/cells.toml`` matches the extracted wells to the CDL. Its
        logic check switches frl_lsdn at tt, ss and ff. The ``states`` run of
        ``frlevel bench`` holds VDDH at 0 with VDDL on, and ``lsdn_powerseq_vddh_off``
        bounds the current from VDDL at 1 uA: 0.0019 uA at ff in the CI run of commit
@@ -40,7 +40,7 @@ Findings of the first review
      - serious
      - The fault is planted in both CDL and layout, rebuilt as layout only, and caught by
        the arcs check against the committed Liberty.
-     - ``[[fault]]`` slc_gates_one_node_simulated in ``signoff/central.toml``, with
+     - ``[[fault]]`` slc_gates_one_node_simulated in ``signoff/cells.toml``, with
        ``fails = "arcs"``. On the extracted netlist (``./frlevel size frl_lsup_slc`` on
        the patched copy) tpLH falls from 1875 to 602 ps at tt, the falling edge's VDDH
        charge rises from 109.7 to 183.8 fC, and the VDDH current with A low stays at
@@ -57,7 +57,7 @@ Findings of the first review
      - The CDL lengths of both cells, held by lvs. ``python/stress.py`` checks every run
        of ``frlevel bench``; ``tests/test_stress.py`` has transient cases at 1.64 V and
        1.66 V and DC cases at 1.31 V and 1.33 V. The rows ``*_stress_transient`` and
-       ``*_stress_dc`` of ``signoff/central.toml`` hold every converter at tt, ss and ff;
+       ``*_stress_dc`` of ``signoff/cells.toml`` hold every converter at tt, ss and ff;
        the CI run of commit e1ca88b gave at most 1.504 V in a transient
        (frl_lsdn, ff) and 1.32 V, the fast corner's VDDL, in DC states. Ripple runs are
        made at tt and ss only.
@@ -115,6 +115,8 @@ Findings of the first review
      - moderate
      - Comparison and datasheets read signoff's ``spec/values.csv``, so every bench runs
        once, and ``library.toml`` lists only the cells that ``central.toml`` does not.
+       The second configuration benched the kit's level-up and the DCVS again, and
+       finding 25 replaced both files by one.
      - The CI log of each landing, which records the wall time.
    * - 9
      - Agreement of ``.meas`` with a second reader of the same points says nothing about
@@ -150,12 +152,11 @@ Findings of the first review
      - moderate
      - Fault builds regenerate the layout only. "Guard-ring contact removed" removes every
        contact of the ring, the only tap of its well.
-     - Each ``[[fault]]`` entry of ``signoff/central.toml`` builds with ``./frlevel
+     - Each ``[[fault]]`` entry of ``signoff/cells.toml`` builds with ``./frlevel
        build`` alone: dcvs_inputs_exchanged (logic), slc_gates_one_node (lvs),
-       slc_gates_one_node_simulated (arcs) and guard_ring_contact_removed (lvs), whose
+       slc_gates_one_node_simulated (arcs), guard_ring_contact_removed (lvs), whose
        patch leaves every contact out of frl_lsup_slc's VDDH ring, the only tap of the
-       well of MP1 to MP5. ``signoff/library.toml``'s iso_clamp_removed (logic) builds
-       the same way.
+       well of MP1 to MP5, and iso_clamp_removed (logic).
    * - 12
      - LVS of a strip of slices and pad cells cannot tell VSS from IOVSS: the pad cells tap
        the substrate from both grounds.
@@ -210,9 +211,10 @@ Findings after the split-control cell
 -------------------------------------
 
 The three central cells were extracted and run through a second bench with VDDH ripple,
-which is finding 14; findings 15 to 19 came from a reading of the study that it led to,
-and finding 25 from the first sign-off run with the kit's level-up benched beside it. It
-is numbered after the plan's review of the later cells, whose findings are 20 to 24.
+which is finding 14; findings 15 to 19 came from a reading of the study that it led to.
+Finding P1 came from the first sign-off run with the kit's level-up benched beside it.
+It is the project's own and has no number in the plan's review, whose findings 20 to 24
+concern the later cells and 25 the sign-off configurations.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +266,7 @@ is numbered after the plan's review of the later cells, whose findings are 20 to
      - The gate left out binding rows, including those against the kit's level-up, and the
        sweep ran no DRC, so a set that breaks a keep-out could be adopted.
      - serious
-     - The gate reads every binding ``[[spec]]`` row of ``signoff/central.toml`` that judges
+     - The gate reads every binding ``[[spec]]`` row of ``signoff/cells.toml`` that judges
        the cell or ``$top``, at the sweep's benches, and compares mismatch, jitter and
        energy at tt and ss with the kit's level-up, benched in the same sweep. Signoff's
        drc runs on a set before it is adopted.
@@ -279,7 +281,7 @@ is numbered after the plan's review of the later cells, whose findings are 20 to
        goes to the lower energy.
      - ``select-jitter-worst-frequency``, ``select-tie-first-cheaper``,
        ``select-tie-second-cheaper``, ``select-tie-just-outside``.
-   * - 25
+   * - P1
      - The rule compared the kit's level-up with a set on the study's jitter figure only,
        while the goal of the sign-off run compares the bench's own edge jitter (15.5 MHz
        ripple and history spread). The first selected DCVS set, base-87, moves 57.0 ps on
@@ -331,7 +333,7 @@ covers it.
        EXTBlock.
      - serious for the strip
      - Kit cells are read with ``gds readonly true``, as the array builder already does.
-     - The drc item of frl_abut in every sign-off run of ``signoff/central.toml``.
+     - The drc item of frl_abut in every sign-off run of ``signoff/cells.toml``.
        *Planned* with frl_strip: a test that each kit cell in the strip's GDS equals the
        kit's.
    * - 23
@@ -344,15 +346,16 @@ covers it.
        own run, the chosen topology is set once in ``signoff/top.toml``, which both
        configurations include, the stronger output is built after the ranking, and
        ``make check`` runs ``library.toml`` when the central run exits 0.
-     - ``signoff/library.toml``: its ``[[bench]]`` entries of ``sg13g2_LevelUp`` and
-       ``$top``, and the goals ``versus_idcvs_jitter_tt_ps`` and ``_ss_ps`` and
-       ``idcvs_versus_kit_*``, which name only rows of that file. ``corners-top-once``
-       (top is set in ``signoff/top.toml`` alone and both configurations read it),
-       ``corners-include`` and its failing cases. The Makefile's ``check`` target runs
-       ``signoff run signoff/library.toml`` after the central run: in ``.ci/run`` on a
-       clean clone of commit ad140f9 the central run ended SIGNOFF OPEN with its
-       'tool:' rows open and exit 0, and the library run followed and ended SIGNOFF
-       OPEN with the rows that ``signoff/pending`` lists.
+     - Replaced by the fix of finding 25. ``signoff/cells.toml`` benches the kit's
+       level-up and every converter once, so the goals ``versus_idcvs_jitter_tt_ps`` and
+       ``_ss_ps`` and ``idcvs_versus_kit_*`` see their figures in the run that judges
+       them. ``top`` is set in its ``[vars]`` and in no other configuration
+       (``corners-top-once``), and ``corners-include`` with its failing cases still
+       covers the reader's includes. The stronger output follows the ranking of four
+       topologies in ``results/comparison.md``. Up to commit 6a46363 the fix stood as
+       written, and in ``.ci/run`` on a clean clone of commit ad140f9 the central run
+       ended SIGNOFF OPEN with its 'tool:' rows open and exit 0, and the library run
+       followed and ended SIGNOFF OPEN with the rows that ``signoff/pending`` listed.
    * - 24
      - The guard slice's bench cannot fail: its extraction holds rails only, so a band
        without contacts or off the pads' heights passes drc, lvs, lef and original.
@@ -380,13 +383,52 @@ bear on three of them.
   check planned with frl_strip reads, and its bench load of 30 fF stands for thick-oxide
   gates as for the others.
 - Finding 23: its goals (``versus_dlim_jitter_tt_ps`` and ``_ss_ps``, and
-  ``dlim_versus_kit_*``) name only rows of ``signoff/library.toml``, which benches the
-  kit's level-up and the chosen topology in the same run, and the four up-converter
-  topologies are ranked (``results/comparison.md``) before the stronger output is
-  built.
+  ``dlim_versus_kit_*``) named only rows of ``signoff/library.toml``, which benched the
+  kit's level-up and the chosen topology in the same run. They are now goals of
+  ``signoff/cells.toml`` (finding 25), and the four up-converter topologies are ranked
+  (``results/comparison.md``) before the stronger output is built.
 
 Findings 22 and 24 concern the strip and the guard slice and were not run for this
 cell.
+
+Finding on the sign-off configurations
+--------------------------------------
+
+Once the interrupted DCVS, the diode-limited converter and the isolation cell were
+signed off by a second configuration, that configuration showed a fault of its own. It
+was found by reading the two configurations, signoff's manual and a CI run on a clean
+clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Two configurations over one library leave its ``listed`` item open in both runs.
+       Signoff judges a library only in a configuration that lists every cell it holds
+       (its manual, section models, the ``[library]`` key ``cells``), and each corner's
+       one library held the cells of ``signoff/central.toml`` and of
+       ``signoff/library.toml``, so each run reported the other's cells unchecked at tt,
+       ss and ff. The item stood as a 'tool:' row, though signoff works as its manual
+       says. The second run also benched the kit's level-up and the DCVS again, 11.4 of
+       CI's 32.9 min at commit 6a46363.
+     - serious
+     - One configuration, ``signoff/cells.toml``, lists every cell of the library with
+       every bench, row, goal, fault and rebuilt view of the two. Each converter and the
+       kit's level-up are benched once, every goal sees them in the same run, and the
+       chosen topology is a ``[vars]`` entry of that file. ``signoff/kit.toml`` still
+       benches the kit's level-down on its schematic. The two 'tool:' rows and the test
+       that stood in for them (``liberty-listed-project``) went.
+     - The liberty group's ``listed`` items at tt, ss and ff, which passed (liberty 108
+       of 108 items) in ``signoff run signoff/cells.toml`` of ``.ci/run`` on a clean
+       clone of commit ab44281 with an empty HOME. That run ended SIGNOFF OPEN on the
+       rows that ``signoff/pending`` lists, none of them a 'tool:' row of the libraries,
+       and CI took 21 min 57 s on eight cores against 32 min 53 s at commit 6a46363.
 
 Cases from the second review
 ----------------------------
