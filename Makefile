@@ -1,4 +1,4 @@
-# the converters and the array of signoff/cells.toml
+# the converters of signoff/cells.toml, which lists the array of ARRAYS too
 CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut

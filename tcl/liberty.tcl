@@ -433,13 +433,13 @@ proc frlevel::liberty::header {name corner grids} {
     return $text
 }
 
-proc frlevel::liberty::cell_text {cell settings char area grids} {
+# the cell's group; templates names the delay and energy templates of its grid
+proc frlevel::liberty::cell_text {cell settings char area templates} {
     variable supplies
     set input [dict get $settings input]
     set enable [dict get $settings enable]
     set output [dict get $settings output]
     set powers [dict get $char powers]
-    set grid [list [dict get $char slews] [dict get $char loads]]
     set low [dict get $settings input_voltage_range]
     set high [dict get $settings output_voltage_range]
 
@@ -527,7 +527,7 @@ proc frlevel::liberty::cell_text {cell settings char area grids} {
         append text "        timing_type : combinational;\n"
         foreach {kind key} {cell_rise cell_rise_ns cell_fall cell_fall_ns
                 rise_transition rise_transition_ns fall_transition fall_transition_ns} {
-            append text [table_text "        " $kind [template delay $grids $grid] $char $prefix$key]
+            append text [table_text "        " $kind [dict get $templates delay] $char $prefix$key]
         }
         append text "      \}\n"
     }
@@ -537,7 +537,7 @@ proc frlevel::liberty::cell_text {cell settings char area grids} {
             append text "        related_pin : \"$pin\";\n"
             append text "        related_pg_pin : $rail;\n"
             foreach {kind key} {rise_power rise_energy_pj fall_power fall_energy_pj} {
-                append text [table_text "        " $kind [template energy $grids $grid] $char \
+                append text [table_text "        " $kind [dict get $templates energy] $char \
                     [list $prefix$key $rail]]
             }
             append text "      \}\n"
@@ -595,11 +595,13 @@ proc frlevel::liberty {name} {
         if {$grid ni $grids} {
             lappend grids $grid
         }
-        lappend entries $cell $settings $char $area
+        lappend entries $cell $settings $char $area $grid
     }
     append text [liberty::header $library $corner $grids]
-    foreach {cell settings char area} $entries {
-        append text [liberty::cell_text $cell $settings $char $area $grids]
+    foreach {cell settings char area grid} $entries {
+        set templates [dict create delay [liberty::template delay $grids $grid] \
+            energy [liberty::template energy $grids $grid]]
+        append text [liberty::cell_text $cell $settings $char $area $templates]
     }
     append text "\}\n"
 

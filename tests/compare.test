@@ -574,10 +574,8 @@ test compare-library-not-given {with the second configuration read and its value
 } -result {1 1 0}
 
 # a workspace whose signoff folder holds the case configurations under the project's
-# names, with the second configuration's values only when asked for, and the case sweeps
-# in results/sweep
-# a workspace with the project's two configurations, made of the cases, and the values of
-# the kit's run, with those of the cells' run where asked
+# names, with the values of the kit's run, those of the cells' run only when asked for, and
+# the case sweeps in results/sweep
 proc default_workspace {cells} {
     set folder [workspace]
     file mkdir [file join $folder results]

@@ -374,7 +374,6 @@ test liberty-abc-missing {a library that cannot be read stops the map} -body {
     abc_complaints [file join [scratch] absent.lib] [abc_stdcells frlevel_typ_1p20V_3p30V_25C.lib]
 } -returnCodes error -match glob -result {*absent.lib cannot be read}
 
-
 # the isolation cell: its settings, and a made-up characterisation at tt taken from the
 # up-converter's, with an enable arc whose tables are the up-converter's plus 1 ns, so that
 # a swapped arc shows, and leakage in four states

@@ -1,3 +1,5 @@
+# the rows of central.toml and library.toml of this folder in one configuration, as the
+# project signs off its cells
 include = "signoff/frlevel.limits.toml"
 
 [vars]
