@@ -1,5 +1,8 @@
 # the converters of signoff/cells.toml, which lists the array of ARRAYS too
-CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso
+CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso frl_lsup_dcvs_x4
+# the benches of signoff/cells.toml: one a converter, the stronger output's at 120 fF too, and
+# the kit's level-up
+BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 sg13g2_LevelUp
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut
 KITS := sg13g2_LevelUp sg13g2_LevelDown
@@ -45,7 +48,7 @@ kit:
 # (signoff/pending), so its 1 passes here; the reports fail on any figure that a bench did
 # not give
 bench: extract kit
-	signoff sim signoff/cells.toml $(CELLS) sg13g2_LevelUp -j $(JOBS) --out build/sim/cells || test $$? -eq 1
+	signoff sim signoff/cells.toml $(BENCHES) -j $(JOBS) --out build/sim/cells || test $$? -eq 1
 	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic -j $(JOBS) --out build/sim/kit
 
 compare: bench
@@ -71,9 +74,11 @@ interrupt:
 	cd build/interrupt && PDK=ihp-sg13g2 ngspice -b ../../benches/idcvs_interrupt.sp > ngspice.log 2>&1
 	grep -E '^\w+ = ' build/interrupt/ngspice.log
 
-# leakage and energy split and input capacitance against a second run and a hand figure
-onepoint: char
+# leakage and energy split and input capacitance against a second run and a hand figure,
+# and the Liberty timing at the heaviest load of the grid against a second run
+onepoint: views
 	$(FRLEVEL) onepoint frl_lsup_dcvs tt
+	$(FRLEVEL) onepoint frl_lsup_dcvs_x4 tt
 
 # the committed views, equal to the ones just built
 update: views

@@ -19,7 +19,10 @@ Outside signoff, ``-corner CORNER`` takes the corner of ``corners.tcl``, the net
 maximum step and ``-j N`` runs N decks at once. ``-temp C`` sets another temperature,
 ``-ripple N,...`` adds ripple runs at (N + 0.618034) times 25 MHz, which the study uses
 with N = 0, 6 and 24, and a kit converter is benched from the file that ``frlevel kit``
-has written in ``build/kit`` (see Kit converters below). Under signoff the runs are made
+has written in ``build/kit`` (see Kit converters below). ``-load FF`` puts another load
+on Y, in fF, in every run that has the bench's 30 fF, signoff included:
+``signoff/cells.toml`` benches ``frl_lsup_dcvs_x4`` a second time with ``-load 120``, the
+load of its target. Under signoff the runs are made
 one after another, because signoff gives each bench command one core.
 
 Kit converters

@@ -46,7 +46,10 @@ The 20 ps figure was 4.4 % above signoff's arcs run of the same point (94.65 ps)
 
 The grid is the six input slews 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns (10 % to 90 % of the
 input rail) by the six loads 2, 5, 10, 30, 60 and 100 fF. It holds the datasheet point
-of 0.1 ns and 30 fF, so the Verilog delays are table entries.
+of 0.1 ns and 30 fF, so the Verilog delays are table entries. ``frl_lsup_dcvs_x4``, whose
+output is four times as strong, states its own loads in its ``liberty.tcl``: 2, 10, 30,
+120, 250 and 400 fF, with 120 fF, the load of its target, as a point. Its tables take
+templates of their own in each library (the manual's Views chapter).
 
 Figures
 -------
@@ -248,10 +251,14 @@ supplies within a factor of 1.35. It does not check how leakage and internal ene
 are split between VDDL and VDDH. ``./frlevel onepoint CELL CORNER`` checks these figures in
 ``build/char/CORNER/CELL.json`` at one point of the table, an input slew of 0.1 ns and a
 load of 0.03 pF. The leakage and the energy are compared with a second ngspice
-simulation of the same extracted netlist. The input capacitance is compared with a hand
-figure from gate areas and wiring. ``-json FILE`` reads another file and ``-j N`` limits
-the number of concurrent runs. The command prints one row per figure and exits with 1 if
-any row fails.
+simulation of the same extracted netlist. The library that ``./frlevel liberty CORNER``
+wrote (``build/lib/LIBRARY.lib``, named by ``corners.tcl``) is checked at the heaviest
+load of the cell's grid, the last entry of ``loads_pf``: its ``cell_rise``,
+``cell_fall``, ``rise_transition`` and ``fall_transition`` of the arc A to Y at an input
+slew of 0.1 ns are compared with a timing run on the same netlist. The input capacitance
+is compared with a hand figure from gate areas and wiring. ``-json FILE`` reads another
+file and ``-j N`` limits the number of concurrent runs. The command prints one row per
+figure and exits with 1 if any row fails.
 
 The supply voltages, process and temperature come from ``corners.tcl``. A file whose
 ``process``, ``vddl``, ``vddh`` or ``temp`` differs from the corner fails before any run,
@@ -260,9 +267,10 @@ as does a file for another cell or corner than the one asked for.
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
-Three single-threaded runs are written under ``build/onepoint/CORNER/CELL/``. The
+Four single-threaded runs are written under ``build/onepoint/CORNER/CELL/``. The
 extracted transistors and capacitors are flattened into each deck, as for
-``frlevel size``, and Y is loaded with 0.03 pF.
+``frlevel size``. Y is loaded with 0.03 pF, and in the timing run with the heaviest load
+of the grid (0.1 pF for most cells, 0.4 pF for frl_lsup_dcvs_x4).
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +289,11 @@ extracted transistors and capacitors are flattened into each deck, as for
        10 to 90%); trapezoidal integration, 5 ps maximum step
      - charge from each supply over one whole period (11 to 21 ns), and charge from the
        A source over its rising half (11 to 16 ns) and falling half (16 to 21 ns)
+   * - ``timing``
+     - A rises at 1 ns from the operating point with A low, ramps of 0.125 ns, and falls
+       20 ns later; trapezoidal integration, 5 ps maximum step
+     - delay from 50% of A to 50% of Y and the 10% to 90% transition of Y, for each edge
+       of Y
 
 A supply current is ``-i(source)``, because ngspice gives a source's current as
 positive when it flows into the source. The internal energy per supply over one period
@@ -348,6 +361,14 @@ hand-written deck with the same stimulus and gear integration at 20 ps gave 16.8
 4.5% low, which is most of the 5% tolerance, so a characterisation run at 20 ps must not
 use gear integration.
 
+The timing run starts from an operating point, as every edge of the characterisation
+does, and the 20 ns that A is held high equal the characterisation's settle time, so the
+falling edge also starts from a settled cell. When ``function`` is ``!A``, Y rises on the
+falling edge of A. With its step set to the characterisation's 10 ps, the timing deck of
+``./frlevel onepoint frl_lsup_dcvs tt`` (commit 994e1dd with changes) gave the library's
+four figures at 0.1 pF to within one unit in the sixth digit. At a 5 ps step they lie within 0.03% of the library's, at 20 ps within
+0.14%.
+
 Comparison
 ~~~~~~~~~~
 
@@ -365,6 +386,9 @@ Comparison
      - Y at the end of the two leakage runs gives the file's ``function``
    * - toggled as
      - Y at the end of each half period of the toggle run gives the same function
+   * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+     - the library's figure at 0.1 ns and the heaviest load lies within 1% of the timing
+       run's
    * - input capacitance, rise and fall, from the file and from the second run
      - 0.6 to 1.4 times the hand figure
 
@@ -375,7 +399,17 @@ a missing file or key, invalid JSON, a garbled or non-finite number, a table of 
 shape, or a cell, corner or rail that disagrees with ``corners.tcl`` and
 ``liberty.tcl``. The check also fails when the grid has no 0.1 ns slew or 0.03 pF load,
 and when a run fails, leaves out a figure, prints one that is not a number or has not
-settled.
+settled. The library is read with the reader of ``frlevel verilog`` and fails when it is
+missing or lacks the cell, a single timing group from A on pin Y or one of the four
+tables, when a table has no 0.1 ns slew or no point at the heaviest load (a load inside
+the table is not interpolated), and on a number that cannot be read.
+
+The timing tolerance of 1% is far above the step effect and still fails a table
+read from the wrong slew. For ``frl_lsup_dcvs`` at tt and 0.1 pF, the rows for 0.05 and
+0.2 ns lie 1.7% and 3.6% from the 0.1 ns row in ``cell_rise`` and 1.3% and 2.4% in
+``cell_fall``, while the transitions barely depend on the input slew. Rise and fall
+differ by a factor of 1.6 in delay and 4.1 in transition, so exchanged edges fail every
+row by 37% or more.
 
 Input capacitance by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -531,6 +565,38 @@ the load's :math:`C V^2`. The input capacitance of A was 21.911 fF rising and 21
 falling in the characterisation and 21.919 and 21.922 fF in the second run, 0.85 of the
 hand figure of 25.865 fF. With a 20 ps step the characterisation's VDDL energy was
 1.0 % below the second run's (17.428 fJ), the step effect that the study above shows.
+
+``./frlevel onepoint frl_lsup_dcvs tt`` at commit 994e1dd with changes, on the
+characterisation and the library of ``make views`` (ngspice-45), gave these timing rows:
+
+.. list-table:: frl_lsup_dcvs at tt, extracted, slew 0.1 ns, load 0.1 pF
+   :header-rows: 1
+
+   * - figure
+     - library
+     - timing run
+     - difference
+   * - ``cell_rise``
+     - 1.1077 ns
+     - 1.1078 ns
+     - -0.01 %
+   * - ``cell_fall``
+     - 0.6903 ns
+     - 0.6902 ns
+     - +0.01 %
+   * - ``rise_transition``
+     - 1.8389 ns
+     - 1.8388 ns
+     - +0.00 %
+   * - ``fall_transition``
+     - 0.4496 ns
+     - 0.4495 ns
+     - +0.03 %
+
+The same command at the same commit, run in a copy of the tree on the characterisation
+of ``make views`` and the libraries that ``frlevel liberty`` wrote from it, gave timing
+differences of at most 0.06% for frl_lsup_dcvs at ss and ff, frl_lsup_idcvs at tt and ss
+and frl_lsdn at tt.
 
 At ss and ff the same netlist gave 21.029 and 21.016 fF (0.837 of 25.123 fF) and
 23.088 and 23.054 fF (0.866 and 0.864 of 26.670 fF) in the second run, on placeholder

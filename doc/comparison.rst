@@ -126,6 +126,11 @@ section Study, defines the jitter figure (the worst over tt, ss and the three ri
 frequencies) and the bound. The bench's own jitter, with the ripple at 15.5 MHz only, is
 reported beside the study's and does not rank.
 
+A cell named after ``top`` with ``_x`` and a number, ``frl_lsup_dcvs_x4``, is a stronger
+drive of the chosen topology. It is built after the ranking and sized for a heavier load,
+so it is compared with the kit's level-up in the tables but not ranked, and its sweep
+table is not read.
+
 Each cell's selected set is read from its sweep table ``results/sweep/CELL.csv`` and the
 ``selected:`` line of ``results/sweep/CELL.selection.txt``, and ``-sweeps`` names another
 folder. The selected set must be the committed cell, so its tpLH and tpHL at tt must be
@@ -174,6 +179,21 @@ The difference is the cell's value less that of the recommended cell, so a posit
 difference is a loss on every figure, and a last column names the cell that is worse.
 A figure missing on either side is shown as missing, and the comparison is not written.
 
+Stronger output
+---------------
+
+The section Stronger output sets each stronger drive beside ``top`` at tt and ss: tpLH,
+tpHL, mismatch, jitter and energy of ``top`` at the bench's 30 fF, of the drive at 30 fF
+and at every other load that a ``[[bench]]`` of the configurations gives it with
+``-load``, with the drive's delays and energy at that load over those of ``top`` at
+30 fF, and both converters' areas. Its last lines give, for the typical and the slow
+library in ``lib/``, the load from which each edge of the drive's arc A to Y is faster
+than that of ``top`` at the datasheet's 100 ps input slew. Between the load points of the
+two tables each delay is linear in the load, so the difference of the two is found at
+the points of both grids up to the heavier load of the lighter grid, and the last
+crossing from slower to faster is placed on its straight line. A drive faster at 2 fF is
+faster at every load, and one still slower at the end of the range is named as such.
+
 Reports
 -------
 
@@ -202,7 +222,8 @@ and ``build/sim/temps_kit`` and writes ``results/temperature.md``.
      - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
        Liberty summary and area; for a cell with an isolation enable also EN's arc in
        the Liberty summary and a power-sequence section with the sequencing rule and the
-       three power-sequence runs
+       three power-sequence runs; for a cell that a bench loads with ``-load`` a measured
+       table at that load too, and the Liberty delays at it
      - ``build/sim/cells/spec/values.csv``, read with cells.toml, and ``lib/*.lib``
    * - ``./frlevel temps``
      - ``results/temperature.md``: each figure over temperature and its spread

@@ -1048,3 +1048,102 @@ together from Y high, Y stays at VDDH at every corner: no pull-down is driven on
 is gone. That miss stands in ``signoff/pending``, and the datasheet gives the
 sequencing rule (EN falls before VDDL goes down; VDDL is up before EN rises).
 ``signoff sim signoff/library.toml frl_lsup_slc_iso`` at commit 214ce05.
+
+frl_lsup_dcvs_x4
+----------------
+
+The stronger output is the DCVS of ``frl_lsup_dcvs`` with MN3 and MP3 four times as wide,
+each folded in four fingers of the x1's width, for loads up to 400 fF. The four times
+larger gate load on H_N slows both of its edges, so the inner devices are widened on the
+extracted netlist until the delays at 120 fF come within 15 % of the x1's at 30 fF with
+the chosen topology's 5 % mismatch target at tt and ss. That target is set at 120 fF
+only, for the reason below.
+
+.. csv-table:: frl_lsup_dcvs_x4 devices (W and L in um), set base-10 of its sweep
+   :header: Device, Type, W / L, frl_lsup_dcvs, Role
+
+   MN0, sg13_lv_nmos, 2 / 0.13, 1 / 0.13, "input inverter, A to A_N"
+   MP0, sg13_lv_pmos, "6 / 0.13, 2 fingers", 3 / 0.13, "input inverter, A to A_N"
+   MN1, sg13_hv_nmos, "19.5 / 0.45, 6 fingers", "5.5 / 0.45, 2 fingers", "pull-down of H_N, gate A"
+   MN2, sg13_hv_nmos, "6.3 / 0.45, 3 fingers", 2.35 / 0.45, "pull-down of H, gate A_N"
+   MP1, sg13_hv_pmos, 2.25 / 0.5, 0.65 / 0.5, "load of H_N, gate H"
+   MP2, sg13_hv_pmos, 0.9 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
+   MN3, sg13_hv_nmos, "8.4 / 0.6, 4 fingers", 2.1 / 0.6, "output NMOS, gate H_N"
+   MP3, sg13_hv_pmos, "4.4 / 0.5, 4 fingers", 1.1 / 0.5, "output PMOS, gate H_N"
+
+The layout takes the x1's recipe unchanged. Its rows are longer with the fingers, and the
+converter is 7.52 by 36.90 um (277.5 um2, from ``./frlevel build frl_lsup_dcvs_x4``)
+against the x1's 194.2 um2. The total gate area is 21.47 um2 against 6.09 um2. A drives
+0.26 um2 of thin-oxide gate and 8.78 um2 of thick-oxide gate (MN1), so the pin
+capacitance of A is about 53 fF at tt, more than twice the x1's 22.9 fF.
+
+.. csv-table:: frl_lsup_dcvs_x4 wiring capacitance against frl_lsup_dcvs (fF, sum of the C lines of the extracted netlist that touch the net), extracted at set base-10
+   :header: Net, frl_lsup_dcvs_x4, frl_lsup_dcvs
+
+   A, 9.45, 6.61
+   A_N, 6.24, 3.98
+   H, 4.07, 2.91
+   H_N, 8.74, 3.58
+   Y, 9.75, 7.38
+   largest coupling, "H_N to Y, 1.31", "A to A_N, 0.92"
+
+Load of the target
+~~~~~~~~~~~~~~~~~~
+
+The first sizing scaled the inner devices by three (MN1 16.5, MP1 1.95, MN2 7.05, MP2
+0.9, MN0 2 and MP0 6 um). On its extracted netlist at tt, ``./frlevel bench
+frl_lsup_dcvs_x4 -corner tt -load 120`` gave 503.9/501.4 ps (0.51 % mismatch), and the
+same bench without ``-load``, at 30 fF, gave 321.8/419.5 ps (26.4 %), on the tree of
+commit 994e1dd with changes. Between the two loads tpLH grows by 2.02 ps per fF and tpHL by 0.91 ps per fF:
+with MN3 and MP3 held at four times the x1's, the output PMOS charges Y more slowly than
+the output NMOS discharges it, as in the x1, whose edges match at 30 fF for the same
+reason. No inner sizing changes these slopes, and 90 fF of them move the difference of the
+edges by about 100 ps, five times the 5 % of the mean delay. The mismatch target of the
+x4 is therefore held at 120 fF, the load it is built for, by goals of
+``signoff/cells.toml``, and its rows at 30 fF record mismatch as a stretch.
+
+Sweep
+~~~~~
+
+Two passes of the history run alone at tt, ss and ss at -20 C, over 27 sets each, found
+the valley where the edges match at tt and ss. Their tables were written under
+``build/`` and are not committed. The committed table, ``results/sweep/frl_lsup_dcvs_x4.csv``,
+holds 17 sets along that valley with every bench of the study at 120 fF (``./frlevel
+sweep frl_lsup_dcvs_x4 -j 7 -kit 0``, 1710 s on seven workers, on the tree of commit
+994e1dd with changes). The set taken is the one with the least study jitter (section
+Study) among those whose mismatch over the DC start, 20 ns and 2 us holds is at most 5 %
+at tt, at ss at 125 C and at ss at -20 C, and whose delays at tt and ss lie within 15 % of
+the x1's at 30 fF (533.7/538.1 ps at tt, 996.6/1023.0 ps at ss), ties inside 0.5 ps going
+to the lower energy. That is base-10, with a study jitter of 121.1 ps against the x1's
+137.064 ps at base-84. base-14 has 112.4 ps but misses 5 % at ss at -20 C with 5.11 %.
+The netlist that ``signoff extract`` writes from the committed cell has the checksum of
+base-10's row.
+
+.. csv-table:: frl_lsup_dcvs_x4 sets at 120 fF (tpLH/tpHL in ps, mismatch with the holds in %, study jitter in ps, energy at tt in fJ), results/sweep/frl_lsup_dcvs_x4.csv
+   :header: Set, MN1, MP1, MN2, tt, tt mismatch, ss 125 C, ss mismatch, ss -20 C mismatch, study jitter, energy
+
+   base-01, 16.5, 1.95, 5.4, 502.9/539.3, 6.98, 950.4/1060.9, 10.99, 10.94, 126.5, 1340.8
+   base-02, 16.5, 1.95, 5.85, 503.2/525.1, 4.25, 952.0/997.6, 4.68, 4.50, 126.3, 1340.9
+   base-03, 16.5, 1.95, 6.3, 503.5/514.4, 2.15, 953.4/951.9, 0.16, 0.32, 126.1, 1341.7
+   base-04, 16.5, 2.1, 5.4, 509.7/525.3, 3.02, 979.7/1035.8, 5.57, 5.96, 134.6, 1353.8
+   base-05, 16.5, 2.1, 5.85, 510.0/511.1, 0.21, 981.6/973.5, 0.83, 0.57, 134.2, 1354.0
+   base-06, 16.5, 2.1, 6.3, 510.3/500.2, 2.01, 983.3/928.2, 5.77, 5.51, 133.9, 1354.9
+   base-07, 16.5, 2.25, 5.4, 517.0/513.4, 0.71, 1012.4/1014.2, 0.18, 0.97, 143.6, 1368.5
+   base-08, 16.5, 2.25, 5.85, 517.4/498.9, 3.64, 1014.7/952.7, 6.31, 5.64, 143.4, 1368.8
+   base-09, 16.5, 2.25, 6.3, 517.7/487.9, 5.93, 1016.9/907.8, 11.33, 10.67, 143.3, 1370.0
+   base-10, 19.5, 2.25, 6.3, 487.7/497.4, 1.96, 907.7/927.4, 2.16, 0.50, 121.1, 1365.3
+   base-11, 19.5, 2.25, 7.05, 488.1/483.8, 0.87, 909.5/873.8, 4.00, 6.58, 120.6, 1367.8
+   base-12, 19.5, 2.4, 6.3, 493.1/486.2, 1.41, 931.4/909.0, 2.43, 4.95, 128.1, 1379.4
+   base-13, 19.5, 2.4, 7.05, 493.5/472.7, 4.32, 933.5/855.5, 8.72, 11.16, 127.8, 1382.1
+   base-14, 22.5, 2.4, 7.2, 474.1/479.0, 1.04, 861.7/863.7, 0.23, 5.11, 112.4, 1381.7
+   base-15, 22.5, 2.4, 8.1, 474.4/468.6, 1.24, 863.1/824.1, 4.62, 9.81, 112.0, 1385.7
+   base-16, 22.5, 2.55, 7.2, 478.4/468.7, 2.06, 880.1/847.0, 3.84, 9.27, 117.6, 1395.6
+   base-17, 22.5, 2.55, 8.1, 478.8/458.0, 4.42, 881.7/807.2, 8.82, 14.08, 117.1, 1399.7
+
+A wider MN1 speeds tpLH at ss most, where the pull-down of H_N has the least overdrive
+against MP1, and slows tpHL a little through its drain on H_N. A wider MP1 speeds tpHL
+and slows tpLH, both most at ss. A wider MN2 speeds tpHL at ss far more than at tt,
+because it fights MP2 with the same small overdrive. Along the valley a wider MN1 takes a
+wider MP1 and MN2, and lowers the study jitter, which the ripple at 615.5 MHz sets at ss.
+The figures of the committed cell at 30 and 120 fF at every corner are in its datasheet,
+and beside the x1's in ``results/comparison.md``, section Stronger output.

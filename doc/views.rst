@@ -32,6 +32,10 @@ input, its enable.
      - volts, must hold the input pin's rail at every corner
    * - ``output_voltage_range LOW HIGH``
      - volts, must hold the output pin's rail at every corner
+   * - ``loads L1 ... L6``
+     - optional, six loads in pF, rising from above 0, for a cell whose output is
+       characterised on other loads than the other converters'; the grid must still hold
+       the datasheet point's 0.03 pF
 
 .. list-table:: Settings of the converters
    :header-rows: 1
@@ -62,6 +66,12 @@ input, its enable.
      - 1.08 to 1.32
    * - frl_lsup_slc_iso
      - VDDL, VSS (A and EN, the enable)
+     - VDDH, VSS
+     - LH
+     - 1.08 to 1.32
+     - 3.00 to 3.60
+   * - frl_lsup_dcvs_x4
+     - VDDL, VSS
      - VDDH, VSS
      - LH
      - 1.08 to 1.32

@@ -148,7 +148,8 @@ proc frlevel::bench {cell args} {
     }
     set figures [dict merge $figures [bench::area [path build area $cell.area] $slice]]
 
-    puts "bench $cell at [dict get $settings corner]: [dict get $settings description]"
+    puts "bench $cell at [dict get $settings corner]: [dict get $settings description],\
+        [bench::number [expr {[dict get $settings load] * 1e15}]] fF on Y"
     dict for {name value} $figures {
         puts "$name = $value"
     }
@@ -168,8 +169,9 @@ proc frlevel::bench {cell args} {
 
 proc frlevel::bench::options {arguments} {
     variable harmonics
+    variable load
     set options [dict create jobs 1 corner "" netlist "" header "" dir "" step "" only {} \
-        temp "" harmonics $harmonics]
+        temp "" harmonics $harmonics load $load]
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
         set value [lindex $arguments [incr index]]
@@ -186,6 +188,12 @@ proc frlevel::bench::options {arguments} {
                 dict set options step [expr {$value * 1e-12}]
             }
             -only { dict set options only [split $value ,] }
+            -load {
+                if {![finite $value] || $value <= 0 || $value > 1000} {
+                    fail -load "takes the load on Y in fF, above 0 and at most 1000, not '$value'"
+                }
+                dict set options load [expr {$value / 1e15}]
+            }
             -temp {
                 if {![finite $value]} {
                     fail -temp "takes a temperature in C, not '$value'"
@@ -210,7 +218,8 @@ proc frlevel::bench::options {arguments} {
 # corner, supplies, files and folder: signoff's where it runs the bench, else -corner
 proc frlevel::bench::settings {cell options} {
     variable step
-    set settings [dict create step $step harmonics [dict get $options harmonics]]
+    set settings [dict create step $step harmonics [dict get $options harmonics] \
+        load [dict get $options load]]
     if {[dict get $options step] ne ""} {
         dict set settings step [dict get $options step]
     }
@@ -332,7 +341,7 @@ proc frlevel::bench::context {cell settings pins netlist} {
     lappend vectors i(vvddl) i(vvddh) i(vload)
     return [dict create cell $cell settings $settings values $values \
         models [lsort -unique $models] in_rail $in_rail out_rail $out_rail \
-        vin [dict get $values $in_rail] vout [dict get $values $out_rail] \
+        vin [dict get $values $in_rail] vout [dict get $values $out_rail] load [dict get $settings load] \
         ports [string tolower $ports] vectors $vectors enable [expr {"EN" in $ports}]]
 }
 
@@ -455,7 +464,7 @@ proc frlevel::bench::toggles {} {
 # held low and then high for 2 us; the second period gives energy and supply charge
 proc frlevel::bench::history_run {context history} {
     variable ramp
-    variable load
+    set load [dict get $context load]
     variable period
     variable hold
     set half [expr {$period / 2}]
@@ -498,7 +507,7 @@ proc frlevel::bench::history_run {context history} {
 # one falling edge from a DC state with A high
 proc frlevel::bench::high_start_run {context} {
     variable ramp
-    variable load
+    set load [dict get $context load]
     set settings [dict get $context settings]
     set values [dict get $context values]
     set measures [list [delay hl_dc 1e-9 fall $context]]
@@ -518,7 +527,7 @@ proc frlevel::bench::ripple_name {harmonic} {
 # jitter floor; the output threshold stays at half of the corner's output rail
 proc frlevel::bench::ripple_run {context ripple {harmonic 0}} {
     variable ramp
-    variable load
+    set load [dict get $context load]
     variable period
     variable ripple_ratio
     variable ripple_share
@@ -552,7 +561,7 @@ proc frlevel::bench::ripple_run {context ripple {harmonic 0}} {
 # to 1), and the output threshold at half of nominal VDDH, as in the ripple run
 proc frlevel::bench::pair_run {context level share} {
     variable ramp
-    variable load
+    set load [dict get $context load]
     variable period
     variable ripple_share
     set settings [dict get $context settings]
@@ -574,7 +583,7 @@ proc frlevel::bench::pair_run {context level share} {
 # down-converter Y's rail is
 proc frlevel::bench::low_run {context vddl} {
     variable ramp
-    variable load
+    set load [dict get $context load]
     variable period
     set settings [dict get $context settings]
     set values [dict get $context values]
@@ -636,7 +645,7 @@ proc frlevel::bench::states {context} {
 }
 
 proc frlevel::bench::states_run {context} {
-    variable load
+    set load [dict get $context load]
     set values [dict get $context values]
     set lines [circuit $context "[dict get $context cell] states" "dc [dict get $values vddl]" \
         "dc [dict get $values vddh]" "dc 0" $load "dc [dict get $context vin]"]
@@ -670,7 +679,7 @@ proc frlevel::bench::states_run {context} {
 #   collapse: EN high, so Y high, then VDDL, A and EN down together: Y and the current
 #     from VDDH at the end of the hold
 proc frlevel::bench::sequence_run {context name} {
-    variable load
+    set load [dict get $context load]
     variable sequence_start
     variable sequence_ramp
     variable sequence_hold
@@ -886,7 +895,7 @@ proc frlevel::bench::worst {values} {
 # the figures of the runs, each rounded for printing; a figure whose measures failed is
 # left out, so that a row that needs it fails
 proc frlevel::bench::figures {settings pins plan values} {
-    variable load
+    set load [dict get $settings load]
     variable settle
     variable count
     set figures [dict create]

@@ -4,9 +4,11 @@
 namespace eval frlevel::char {
     namespace path ::frlevel
 
-    # 10% to 90% input slews in ns and loads in pF
+    # 10% to 90% input slews in ns and loads in pF; a cell whose liberty.tcl states loads
+    # takes those instead
     variable slews {0.02 0.05 0.1 0.2 0.5 1.0}
-    variable loads {0.002 0.005 0.01 0.03 0.06 0.1}
+    variable default_loads {0.002 0.005 0.01 0.03 0.06 0.1}
+    variable loads $default_loads
 
     # the datasheet point, where the pin capacitance is taken
     variable point {0.1 0.03}
@@ -37,6 +39,7 @@ proc frlevel::char {cell corner args} {
     }
     set values [dict get $settings corners $corner]
     set pins [char::pins $cell]
+    set char::loads [char::loads_of $cell]
 
     set source [path build extracted $cell.spice]
     set parsed [extracted::read $source $cell]
@@ -105,6 +108,24 @@ proc frlevel::char::pins {cell} {
         dict set pins enable [dict create name [dict get $settings enable] rail [dict get $settings input_rail]]
     }
     return $pins
+}
+
+# the loads of the cell's grid: its own where its liberty.tcl states them; every grid
+# holds the datasheet point's load, where the pin capacitance is taken
+proc frlevel::char::loads_of {cell} {
+    return [grid_loads [path cells $cell liberty.tcl] [dict get [liberty::cell_settings $cell] loads]]
+}
+
+proc frlevel::char::grid_loads {file loads} {
+    variable default_loads
+    variable point
+    if {![llength $loads]} {
+        set loads $default_loads
+    }
+    if {![llength [lmap load $loads {expr {abs($load - [lindex $point 1]) < 1e-12 ? 1 : [continue]}}]]} {
+        fail $file "loads do not hold the datasheet point's [lindex $point 1] pF"
+    }
+    return $loads
 }
 
 # the inputs whose edges are characterised: the data input, and the enable

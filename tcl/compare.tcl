@@ -36,7 +36,11 @@ proc frlevel::compare {args} {
     set search [compare::views $search]
     set run [compare::run $values $configs]
 
-    set document [compare::document $setup $figures $search $run $sweeps]
+    set libraries [dict create]
+    foreach corner {tt ss} {
+        dict set libraries $corner [path lib [dict get $setup corners corners $corner library].lib]
+    }
+    set document [compare::document $setup $figures $search $run $sweeps $libraries]
     set missing [dict get $document missing]
     if {[llength $missing]} {
         puts [dict get $document text]
@@ -135,8 +139,9 @@ proc frlevel::compare::setup {configs} {
     if {$top ni $cells || $top in $down} {
         fail [join $configs ,] "top $top is no up-converter with figures"
     }
-    # an up-converter with an isolation enable takes another converter's width set, so it is
-    # compared with the kit's level-up but is not ranked in the study
+    # an up-converter with an isolation enable takes another converter's width set, and a
+    # stronger drive of the chosen topology (named after it, _x and its strength) is built
+    # after the ranking, so both are compared with the kit's level-up but not ranked
     set kinds [dict create]
     foreach cell $cells {
         set kind [expr {$cell in $down ? "down" : "up"}]
@@ -144,10 +149,13 @@ proc frlevel::compare::setup {configs} {
         if {$kind eq "up" && [file exists $file] && [dict get [liberty::read_settings $file] enable] ne ""} {
             set kind isolation
         }
+        if {$kind eq "up" && [regexp "^${top}_x\[0-9\]+\$" $cell]} {
+            set kind drive
+        }
         dict set kinds $cell $kind
     }
     return [dict create top $top top_config $top_config cells $cells kit $kit kinds $kinds specs $specs \
-        corners [corners::read]]
+        loaded [values::loaded $configs] corners [corners::read]]
 }
 
 # the file whose own [vars] sets top, as the page names it: the configuration itself or a
@@ -273,7 +281,7 @@ proc frlevel::compare::join_words {words {last and}} {
 
 # the whole document as text, the figures it lacked, the count of values over a bound
 # and the recommended up-converter
-proc frlevel::compare::document {setup figures search run sweeps} {
+proc frlevel::compare::document {setup figures search run sweeps {libraries {}}} {
     variable missing
     set missing {}
     set targets [targets $setup $figures]
@@ -290,12 +298,138 @@ proc frlevel::compare::document {setup figures search run sweeps} {
         [dict get $versus text] \
         "## Recommendation" \
         [dict get $recommendation text] \
+        "## Stronger output" \
+        [drives $setup $figures $libraries] \
         "## Published figures" \
         [paper $setup $figures] \
         "## Level shifters in the kit" \
         [kit_text $search]]
     return [dict create text [join $sections \n\n]\n missing [lsort -unique $missing] \
         misses [dict get $targets count] recommended [dict get $recommendation cell]]
+}
+
+# the stronger drives of the chosen topology against it: each at the bench's load and at
+# every other load that a bench of the configurations gives it, and the load from which
+# each of its edges is faster in the libraries
+proc frlevel::compare::drives {setup figures libraries} {
+    set top [dict get $setup top]
+    set load [format %g [expr {$::frlevel::bench::load * 1e15}]]
+    set lines {}
+    foreach cell [dict get $setup cells] {
+        if {[dict get $setup kinds $cell] ne "drive"} {
+            continue
+        }
+        set heavy [dict filter [dict get $setup loaded] script {name entry} {expr {[dict get $entry cell] eq $cell}}]
+        set header "| figure | condition | $top at $load fF | $cell at $load fF |"
+        set rule "|---|---|---|---|"
+        dict for {name entry} $heavy {
+            append header " $cell at [dict get $entry load] fF | over $top at $load fF |"
+            append rule "---|---|"
+        }
+        lappend lines "$cell is $top with a stronger output. Its delays at every load that a bench gives it\
+            are set against those of $top at $load fF, which its target bounds to within 15% at tt and ss." "" \
+            $header $rule
+        foreach {figure label} {tplh_ps {tpLH (ps)} tphl_ps {tpHL (ps)} mismatch_pct {mismatch (%)}
+                jitter_total_ps {jitter (ps)} energy_fj {energy (fJ)}} {
+            foreach condition {tt ss} {
+                set reference [value $figures $top $figure $condition]
+                set row [list $label $condition [number $reference] [number [value $figures $cell $figure $condition]]]
+                dict for {name entry} $heavy {
+                    set ours [value $figures $name $figure $condition]
+                    set ratio ""
+                    if {$figure in {tplh_ps tphl_ps energy_fj} && $ours ne "" && $reference ne "" && $reference != 0} {
+                        set ratio [format %.3f [expr {double($ours) / $reference}]]
+                    }
+                    lappend row [number $ours] $ratio
+                }
+                lappend lines "| [join $row { | }] |"
+            }
+        }
+        set row [list "area (um2)" tt [number [value $figures $top converter_area_um2 tt]] \
+            [number [value $figures $cell converter_area_um2 tt]] {*}[lrepeat [expr {2 * [dict size $heavy]}] ""]]
+        lappend lines "| [join $row { | }] |" ""
+        dict for {corner file} $libraries {
+            lappend lines [crossing_text $file $top $cell $corner]
+        }
+    }
+    if {![llength $lines]} {
+        return "No configuration lists a stronger drive of $top."
+    }
+    return [join [lrange $lines 0 end] \n]
+}
+
+# the load from which the stronger drive is faster on each edge of the arc A to Y at the
+# datasheet's input slew; between the load points of both tables each delay is linear in
+# the load, so the difference crosses zero once at most in each segment
+proc frlevel::compare::crossing {file top cell} {
+    set slew [lindex $::frlevel::char::point 0]
+    set parsed [verilog::read_liberty $file]
+    set tables [dict create]
+    foreach name [list $top $cell] {
+        set body [lindex [verilog::cell_group $file $parsed $name] 3]
+        set pin [verilog::group $file $body pin Y "cell $name"]
+        set timing [lmap group [verilog::groups [lindex $pin 3] timing] {
+            expr {[verilog::attribute [lindex $group 3] related_pin] eq "A" ? $group : [continue]}
+        }]
+        if {[llength $timing] != 1} {
+            fail $file "pin Y of $name has [llength $timing] timing groups from A"
+        }
+        foreach kind {cell_rise cell_fall} {
+            dict set tables $name $kind [verilog::table $file $parsed [lindex $timing 0] $kind "the arc A to Y of $name"]
+        }
+    }
+    set result [dict create]
+    foreach kind {cell_rise cell_fall} {
+        set first [dict get $tables $top $kind]
+        set second [dict get $tables $cell $kind]
+        set low [expr {max([lindex [dict get $first index_2] 0], [lindex [dict get $second index_2] 0])}]
+        set high [expr {min([lindex [dict get $first index_2] end], [lindex [dict get $second index_2] end])}]
+        set points [lsort -real -unique [lmap load [concat [dict get $first index_2] [dict get $second index_2]] {
+            expr {$load >= $low - 1e-12 && $load <= $high + 1e-12 ? $load : [continue]}
+        }]]
+        set differences [lmap load $points {
+            expr {[verilog::interpolate $file "$kind of $cell" $second $slew $load]
+                - [verilog::interpolate $file "$kind of $top" $first $slew $load]}
+        }]
+
+        # the last load from which the difference stays below zero
+        set from ""
+        if {[lindex $differences end] < 0} {
+            set from [lindex $points 0]
+            for {set index [expr {[llength $points] - 1}]} {$index > 0} {incr index -1} {
+                set before [lindex $differences $index-1]
+                if {$before >= 0} {
+                    set after [lindex $differences $index]
+                    set left [lindex $points $index-1]
+                    set right [lindex $points $index]
+                    set from [expr {$left + ($right - $left) * $before / ($before - $after)}]
+                    break
+                }
+            }
+        }
+        dict set result $kind [dict create from $from low $low high $high]
+    }
+    return $result
+}
+
+proc frlevel::compare::crossing_text {file top cell corner} {
+    set slew [format %g [expr {[lindex $::frlevel::char::point 0] * 1000}]]
+    set parts {}
+    dict for {kind entry} [crossing $file $top $cell] {
+        set edge [expr {$kind eq "cell_rise" ? "Y rising" : "Y falling"}]
+        set from [dict get $entry from]
+        set low [format %g [expr {[dict get $entry low] * 1000}]]
+        set high [format %g [expr {[dict get $entry high] * 1000}]]
+        if {$from eq ""} {
+            lappend parts "on $edge at no load up to $high fF"
+        } elseif {abs($from - [dict get $entry low]) < 1e-12} {
+            lappend parts "on $edge at every load from $low fF"
+        } else {
+            lappend parts "on $edge from [format %.1f [expr {$from * 1000}]] fF"
+        }
+    }
+    return "In [values::shown $file] ($corner, $slew ps input slew, loads from $low to $high fF, the range\
+        of both grids), $cell is faster than $top [join $parts { and }]."
 }
 
 proc frlevel::compare::introduction {setup figures run} {
@@ -417,7 +551,7 @@ proc frlevel::compare::targets {setup figures} {
 # the kit's converter that a cell is measured against
 proc frlevel::compare::reference {setup cell} {
     set kind [dict get $setup kinds $cell]
-    if {$kind eq "isolation"} {
+    if {$kind in {isolation drive}} {
         set kind up
     }
     foreach kit [dict get $setup kit] {
@@ -640,6 +774,14 @@ proc frlevel::compare::recommend {setup figures sweeps} {
             [expr {[llength $isolation] == 1 ? "is an isolation cell" : "are isolation cells"}], a ranked\
             topology with an enable at that topology's selected set, and so [expr {[llength $isolation] == 1 ? "is" : "are"}]\
             compared with the kit's level-up above but not ranked."
+    }
+    set drives [lmap name [dict get $setup cells] {
+        expr {[dict get $setup kinds $name] eq "drive" ? $name : [continue]}
+    }]
+    if {[llength $drives]} {
+        append text " [join_words $drives] [expr {[llength $drives] == 1 ? "is a stronger drive" : "are stronger drives"}]\
+            of the chosen topology, built after the ranking, and so [expr {[llength $drives] == 1 ? "is" : "are"}]\
+            compared with the kit's level-up above and with $top under Stronger output, but not ranked."
     }
     set lines [list $text "" [ranking_text $order $sweeps] "" [selected_sets $order $sweeps $setup]]
     set others [lmap other [lrange $order 1 end] {dict get $other cell}]

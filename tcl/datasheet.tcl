@@ -195,8 +195,11 @@ proc frlevel::datasheet::table_rows {figures asked cell corners columns listed} 
 # what the Liberty of one corner gives the cell: area, pin capacitance, both delays of the
 # arc from the input, and from the enable where the cell has one, at the datasheet point,
 # and leakage
-proc frlevel::datasheet::library {file cell settings} {
-    lassign $::frlevel::char::point slew load
+proc frlevel::datasheet::library {file cell settings {loads {}}} {
+    lassign $::frlevel::char::point slew point_load
+    if {![llength $loads]} {
+        set loads [list $point_load]
+    }
     set parsed [verilog::read_liberty $file]
     if {[verilog::attribute [lindex $parsed 3] leakage_power_unit] ne "1pW"} {
         fail $file "leakage_power_unit is not 1pW"
@@ -247,10 +250,12 @@ proc frlevel::datasheet::library {file cell settings} {
         set arc "the arc $source to $output of $cell"
         foreach {kind key} {cell_rise rise cell_fall fall} {
             set table [verilog::table $file $parsed [lindex $timing 0] $kind $arc]
-            dict set summary delays $source $key [verilog::interpolate $file "$kind of $arc" $table $slew $load]
-            foreach index {index_1 index_2} x [list $slew $load] {
-                if {![llength [lmap value [dict get $table $index] {expr {abs($value - $x) < 1e-9 ? 1 : [continue]}}]]} {
-                    set exact 0
+            foreach load $loads {
+                dict set summary delays $load $source $key [verilog::interpolate $file "$kind of $arc" $table $slew $load]
+                foreach index {index_1 index_2} x [list $slew $load] {
+                    if {![llength [lmap value [dict get $table $index] {expr {abs($value - $x) < 1e-9 ? 1 : [continue]}}]]} {
+                        set exact 0
+                    }
                 }
             }
         }
@@ -409,6 +414,15 @@ proc frlevel::datasheet::page {cell files configs} {
             }
         }
     }
+    # the same figures from each bench that loads the output more heavily
+    set heavy [dict filter [values::loaded $configs] script {name entry} {expr {[dict get $entry cell] eq $cell}}]
+    set heavy_tables [dict create]
+    dict for {name entry} $heavy {
+        set heavy_columns [columns $figures $asked $name $corners $measured]
+        set heavy_table [table_rows $figures $asked $name $corners $heavy_columns $measured]
+        lappend missing {*}[lmap item [dict get $heavy_table missing] {string cat "$name.$item"}]
+        dict set heavy_tables $name [dict create columns $heavy_columns rows [dict get $heavy_table rows]]
+    }
     set area ""
     foreach key $columns {
         set entry [entry $figures $cell converter_area_um2 $key $corners]
@@ -425,11 +439,19 @@ proc frlevel::datasheet::page {cell files configs} {
     }
     set kinds [values::netlists $figures $cell]
 
-    # Liberty of every corner
+    # Liberty of every corner, at the datasheet point and at each heavier bench's load
+    lassign $::frlevel::char::point slew point_load
+    set loads [list $point_load]
+    dict for {name entry} $heavy {
+        set load [expr {[dict get $entry load] / 1000.0}]
+        if {abs($load - $point_load) > 1e-12 && $load ni $loads} {
+            lappend loads $load
+        }
+    }
     set libraries [dict create]
     dict for {name corner} $corners {
         set file [path lib [dict get $corner library].lib]
-        dict set libraries $name [library $file $cell $settings]
+        dict set libraries $name [library $file $cell $settings $loads]
     }
     set function [dict get $libraries tt function]
     if {$enable ne "" && [string map {" " ""} $function] ne "$input&$enable"} {
@@ -501,12 +523,18 @@ proc frlevel::datasheet::page {cell files configs} {
         row of the signoff configurations keeps." ""
     set header [list figure unit {*}[lmap key $columns {heading $key}]]
     lappend lines [table $header [dict get $measured_table rows]] ""
+    dict for {name entry} $heavy {
+        set load [format %g [dict get $entry load]]
+        lappend lines "## Measured at $load fF" ""
+        lappend lines "The same benches with $output loaded by $load fF." ""
+        set header [list figure unit {*}[lmap key [dict get $heavy_tables $name columns] {heading $key}]]
+        lappend lines [table $header [dict get $heavy_tables $name rows]] ""
+    }
     if {$enable ne ""} {
         lappend lines {*}[sequence_lines $settings $corners $sequence_columns [dict get $sequence_table rows] $shares]
     }
 
     # liberty
-    lassign $::frlevel::char::point slew load
     set exact [expr {[llength [lmap name [dict keys $libraries] {expr {[dict get $libraries $name exact] ? [continue] : 0}}]] == 0}]
     lappend lines "## Liberty" ""
     set sources [concat $input $enable]
@@ -515,7 +543,7 @@ proc frlevel::datasheet::page {cell files configs} {
         set arcs "the arcs $input to $output and $enable to $output"
     }
     lappend lines "Delays are those of $arcs at [format %.0f [expr {$slew * 1000}]] ps\
-        input slew and [format %.0f [expr {$load * 1000}]] fF load,\
+        input slew and [compare::join_words [lmap load $loads {format %.0f [expr {$load * 1000}]}]] fF load,\
         [expr {$exact ? "a point of every table" : "interpolated between the points of the tables"}].\
         Leakage is cell_leakage_power, the mean over the input states summed over the supplies." ""
     set names [dict keys $libraries]
@@ -529,11 +557,14 @@ proc frlevel::datasheet::page {cell files configs} {
             format %.2f [expr {[dict get $libraries $name capacitance $pin] * 1000}]
         }]]
     }
-    foreach source $sources {
-        foreach {key edge} {rise rising fall falling} {
-            lappend rows [list "$source to $output, $output $edge" ps {*}[lmap name $names {
-                format %.1f [expr {[dict get $libraries $name delays $source $key] * 1000}]
-            }]]
+    foreach load $loads {
+        set at [expr {$load == $point_load ? "" : " at [format %.0f [expr {$load * 1000}]] fF"}]
+        foreach source $sources {
+            foreach {key edge} {rise rising fall falling} {
+                lappend rows [list "$source to $output, $output $edge$at" ps {*}[lmap name $names {
+                    format %.1f [expr {[dict get $libraries $name delays $load $source $key] * 1000}]
+                }]]
+            }
         }
     }
     lappend rows [list leakage pW {*}[lmap name $names {format %g [dict get $libraries $name cell_leakage_power]}]]

@@ -68,7 +68,7 @@ proc frlevel::usage {} {
         "       frlevel liberty CORNER"
         "       frlevel verilog CELL"
         "       frlevel onepoint CELL CORNER ?-json FILE? ?-j JOBS?"
-        "       frlevel bench CELL ?-corner CORNER? ?-temp C? ?-ripple N,...? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-only RUN,...? ?-j JOBS?"
+        "       frlevel bench CELL ?-corner CORNER? ?-temp C? ?-ripple N,...? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-step PS? ?-load FF? ?-only RUN,...? ?-j JOBS?"
         "       frlevel kit CELL"
         "       frlevel sweep CELL ?-file SWEEP? ?-j JOBS? ?-sets SET,...? ?-benches BENCH,...? ?-only RUN,...? ?-kit BOOLEAN? ?-keep BOOLEAN? ?-out FILE? ?-dir DIR?"
         "       frlevel select CELL ?-table FILE? ?-figures FILE? ?-adopt?"

@@ -77,6 +77,19 @@ proc frlevel::liberty::read_settings {file} {
                 }
                 dict set settings $statement $arguments
             }
+            loads {
+                variable grid
+                if {[llength $arguments] != $grid} {
+                    fail $file "$where: loads takes $grid loads on the output in pF"
+                }
+                set values [lmap text $arguments {number $file "$where: loads" $text}]
+                foreach value $values previous [concat 0 [lrange $values 0 end-1]] {
+                    if {$value <= $previous} {
+                        fail $file "$where: loads must rise from above 0, not [join $arguments { }]"
+                    }
+                }
+                dict set settings $statement $values
+            }
             input_voltage_range - output_voltage_range {
                 if {[llength $arguments] != 2} {
                     fail $file "$where: $statement takes a lowest and a highest voltage"
@@ -99,6 +112,10 @@ proc frlevel::liberty::read_settings {file} {
         if {![dict exists $settings $statement]} {
             fail $file "states no $statement"
         }
+    }
+    # the characterisation's loads, where the cell states its own
+    if {![dict exists $settings loads]} {
+        dict set settings loads {}
     }
     # an isolation enable is an input on the data input's rails, and not the data input
     set enable [expr {[dict exists $settings enable] ? [dict get $settings enable] : ""}]

@@ -1,5 +1,6 @@
 # frlevel onepoint CELL CORNER: figures of the characterisation that signoff does not
-# simulate again, checked at one table point (doc/characterisation.rst)
+# simulate again, checked at one table point, and the Liberty timing of the arc at the
+# grid's heaviest load (doc/characterisation.rst)
 
 namespace eval frlevel::onepoint {
     namespace path ::frlevel
@@ -15,6 +16,12 @@ namespace eval frlevel::onepoint {
     # toggle run: period and maximum step, in s
     variable period 10e-9
     variable step 5e-12
+
+    # timing run: A high for width, the characterisation's settle time. The Liberty's
+    # delays and transitions agree with this run within 0.1%, so 1% still fails the
+    # neighbouring slew row of frl_lsup_dcvs (1.3 to 3.6% away at tt) as well as a swapped edge
+    variable width 20e-9
+    variable timing_tolerance 0.01
 
     # leakage run: supplies and A ramp up over the first ns; the current is averaged
     # over the second half, whose two quarters must agree within settle
@@ -41,8 +48,9 @@ proc frlevel::onepoint {cell corner args} {
     return [onepoint::check $cell $corner $file $jobs]
 }
 
-# the characterisation at the table point against the second simulation, and the input
-# capacitance against the hand figure; prints a table and returns 1 if any row fails
+# the characterisation at the table point and the Liberty timing at the heaviest load
+# against the second simulation, and the input capacitance against the hand figure;
+# prints a table and returns 1 if any row fails
 proc frlevel::onepoint::check {cell corner file {jobs 2} {out stdout}} {
     variable slew
     variable load
@@ -53,6 +61,11 @@ proc frlevel::onepoint::check {cell corner file {jobs 2} {out stdout}} {
         fail $file "input and output are not A and Y"
     }
 
+    set heaviest [dict get $char heaviest]
+    set library [liberty::library_file $corner]
+    dict set char library $library
+    dict set char timing [read_library $library $cell $corner $heaviest]
+
     set netlist [extracted::read [path [dict get $char netlist]] $cell]
     if {[lsort [dict get $netlist ports]] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
         fail [path [dict get $char netlist]] "ports of $cell are not A Y VDDL VDDH VSS IOVSS"
@@ -61,7 +74,7 @@ proc frlevel::onepoint::check {cell corner file {jobs 2} {out stdout}} {
     set hand [hand [path cells $cell $cell.cdl] $cell A $netlist $kit [dict get $values process]]
 
     set folder [path build onepoint $corner $cell]
-    set second [simulate $netlist $kit $values $rails $folder $jobs]
+    set second [simulate $netlist $kit $values $rails $folder $jobs [list [dict get $char function] $heaviest]]
 
     puts $out "one-point check of $cell at $corner: slew $slew ns, load $load pF"
     puts $out "netlist: [dict get $char netlist], characterisation: [string map [list [path]/ {}] $file]"
@@ -88,6 +101,7 @@ proc frlevel::onepoint::read_char {file cell corner} {
     }
     set row [grid_index $file slews_ns [dict get $tables slews] $slew]
     set column [grid_index $file loads_pf [dict get $tables loads] $load]
+    dict set char heaviest [lindex [dict get $tables loads] end]
     foreach supply {VDDL VDDH} {
         set sum 0.0
         foreach edge {rise fall} {
@@ -108,6 +122,42 @@ proc frlevel::onepoint::grid_index {file key values wanted} {
     set index [lsearch -exact -real $values $wanted]
     if {$index < 0} {
         fail $file "$key has no point at $wanted"
+    }
+    return $index
+}
+
+# the Liberty's cell_rise, cell_fall, rise_transition and fall_transition of the arc A to
+# Y at the slew and the given load (pF), in s; both must be points of the tables
+proc frlevel::onepoint::read_library {file cell corner load} {
+    variable slew
+    if {![file exists $file]} {
+        fail $file "is missing: run frlevel liberty $corner"
+    }
+    set parsed [verilog::read_liberty $file]
+    set group [verilog::cell_group $file $parsed $cell]
+    set pin [verilog::group $file [lindex $group 3] pin Y "cell $cell"]
+    set timing [lmap group [verilog::groups [lindex $pin 3] timing] {
+        expr {[verilog::attribute [lindex $group 3] related_pin] eq "A" ? $group : [continue]}
+    }]
+    if {[llength $timing] != 1} {
+        fail $file "pin Y of $cell has [llength $timing] timing groups from A"
+    }
+
+    set arc "the arc A to Y of $cell"
+    set figures [dict create]
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        set table [verilog::table $file $parsed [lindex $timing 0] $kind $arc]
+        set row [table_index $file "$kind of $arc" index_1 [dict get $table index_1] $slew ns]
+        set column [table_index $file "$kind of $arc" index_2 [dict get $table index_2] $load pF]
+        dict set figures $kind [expr {[lindex [dict get $table values] $row $column] * 1e-9}]
+    }
+    return $figures
+}
+
+proc frlevel::onepoint::table_index {file what key values wanted unit} {
+    set index [lsearch -exact [lmap value $values {expr {abs($value - $wanted) < 1e-9}}] 1]
+    if {$index < 0} {
+        fail $file "$what: $key has no point at $wanted $unit"
     }
     return $index
 }
@@ -190,13 +240,19 @@ proc frlevel::onepoint::hand {cdl cell net netlist kit process} {
 
 # the second simulation
 
-proc frlevel::onepoint::simulate {netlist kit values rails folder jobs} {
+# the runs of the check; the timing run takes Y's function of A and the load in pF, and is
+# left out without them
+proc frlevel::onepoint::simulate {netlist kit values rails folder jobs {timing {}}} {
     set elements [dict get [size::extracted_elements $netlist] lines]
+    set decks [list \
+        leakage_low [leakage_deck $elements $values $rails 0] \
+        leakage_high [leakage_deck $elements $values $rails 1] \
+        toggle [toggle_deck $elements $values $rails]]
+    if {[llength $timing]} {
+        lappend decks timing [timing_deck $elements $values $rails {*}$timing]
+    }
     set folders [dict create]
-    foreach {name body} [list \
-            leakage_low [leakage_deck $elements $values $rails 0] \
-            leakage_high [leakage_deck $elements $values $rails 1] \
-            toggle [toggle_deck $elements $values $rails]] {
+    foreach {name body} $decks {
         set run [file join $folder $name]
         file delete -force $run
         file mkdir $run
@@ -208,17 +264,24 @@ proc frlevel::onepoint::simulate {netlist kit values rails folder jobs} {
     foreach run $failed {
         fail [file join $run ngspice.log] "ngspice failed"
     }
-    return [measure $folders $values $rails]
+    set result [measure $folders $values $rails]
+    if {[dict exists $folders timing]} {
+        dict set result timing [timing_figures [dict get $folders timing]]
+    }
+    return $result
 }
 
-proc frlevel::onepoint::header {title elements values} {
+proc frlevel::onepoint::header {title elements values {output_load ""}} {
     variable load
+    if {$output_load eq ""} {
+        set output_load $load
+    }
     return [list $title \
         ".lib cornerMOSlv.lib mos_[dict get $values process]" \
         ".lib cornerMOShv.lib mos_[dict get $values process]" \
         ".temp [dict get $values temp]" \
         {*}$elements \
-        "cl y 0 [format %g [expr {$load * 1e-12}]]" \
+        "cl y 0 [format %g [expr {$output_load * 1e-12}]]" \
         "vss vss 0 0" \
         "viovss iovss 0 0"]
 }
@@ -280,6 +343,43 @@ proc frlevel::onepoint::toggle_deck {elements values rails} {
     return [join $lines \n]\n
 }
 
+# A rises from the operating point with A low, as every edge of the characterisation
+# starts from an operating point, and falls after width; Y and the latch have settled by
+# then, so the falling edge starts from the same state as the characterisation's
+proc frlevel::onepoint::timing_deck {elements values rails function load} {
+    variable slew
+    variable step
+    variable width
+    set in [dict get $values [string tolower [lindex $rails 0]]]
+    set out [dict get $values [string tolower [lindex $rails 1]]]
+    set ramp [expr {$slew * 1e-9 / 0.8}]
+    set start 1e-9
+    set stop [expr {$start + 2 * ($ramp + $width)}]
+    set lines [header "one-point timing, A pulsed" $elements $values $load]
+    foreach supply {vddl vddh} {
+        lappend lines "$supply $supply 0 [dict get $values $supply]"
+    }
+    lappend lines [format "va a 0 dc 0 pulse(0 %g %g %g %g %g 1)" $in $start $ramp $ramp $width] \
+        .control [format "tran %g %g 0 %g" $step $stop $step]
+
+    # Y rises on the rising edge of A, or on its falling edge when Y is !A
+    lassign [expr {$function eq "!A" ? {fall rise} : {rise fall}}] rising falling
+    set half_in [format %g [expr {$in / 2.0}]]
+    set half_out [format %g [expr {$out / 2.0}]]
+    set low [format %g [expr {0.1 * $out}]]
+    set high [format %g [expr {0.9 * $out}]]
+    lappend lines \
+        "meas tran cell_rise trig v(a) val=$half_in $rising=1 targ v(y) val=$half_out rise=1" \
+        "meas tran cell_fall trig v(a) val=$half_in $falling=1 targ v(y) val=$half_out fall=1" \
+        "meas tran rise_transition trig v(y) val=$low rise=1 targ v(y) val=$high rise=1" \
+        "meas tran fall_transition trig v(y) val=$high fall=1 targ v(y) val=$low fall=1"
+    foreach key {cell_rise cell_fall rise_transition fall_transition} {
+        lappend lines "echo frl $key \$&$key"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
 # figures of the three runs: a supply current is -i(source); energies less leakage and,
 # on the output's rail, less C V^2 of the load
 proc frlevel::onepoint::measure {folders values rails} {
@@ -328,6 +428,12 @@ proc frlevel::onepoint::measure {folders values rails} {
     return $result
 }
 
+proc frlevel::onepoint::timing_figures {folder} {
+    set keys {cell_rise cell_fall rise_transition fall_transition}
+    set figures [figures $folder $keys]
+    return [dict filter $figures script {key value} {expr {$key in $keys}}]
+}
+
 # the wanted figures of a run's log, each a finite number
 proc frlevel::onepoint::figures {folder keys} {
     set figures [size::figures $folder]
@@ -359,21 +465,31 @@ proc frlevel::onepoint::logic {low high} {
 
 # comparison and report
 
-# rows of figure, supply, characterisation, second run, difference and verdict; the
+# a row of figure, supply, characterisation, second run, difference and verdict; the
 # difference is taken over the second run's figure
+proc frlevel::onepoint::row {label supply theirs ours tolerance} {
+    set difference [expr {$ours == 0 ? "" : ($theirs - $ours) / abs($ours)}]
+    set verdict [expr {$difference ne "" && abs($difference) <= $tolerance ? "pass" : "fail"}]
+    return [list $label $supply $theirs $ours $difference $verdict]
+}
+
 proc frlevel::onepoint::compare {char second} {
     variable tolerance
     set rows {}
     foreach {label key} {"leakage, A low" {leakage low} "leakage, A high" {leakage high} "energy, rise + fall" energy} {
         foreach supply {VDDL VDDH} {
-            set theirs [dict get $char {*}$key $supply]
-            set ours [dict get $second {*}$key $supply]
-            set difference [expr {$ours == 0 ? "" : ($theirs - $ours) / abs($ours)}]
-            set verdict [expr {$difference ne "" && abs($difference) <= $tolerance ? "pass" : "fail"}]
-            lappend rows [list $label $supply $theirs $ours $difference $verdict]
+            lappend rows [row $label $supply [dict get $char {*}$key $supply] [dict get $second {*}$key $supply] $tolerance]
         }
     }
     return $rows
+}
+
+# the Liberty's timing figures against the timing run's
+proc frlevel::onepoint::compare_timing {library second} {
+    variable timing_tolerance
+    return [lmap kind {cell_rise cell_fall rise_transition fall_transition} {
+        row $kind "" [dict get $library $kind] [dict get $second $kind] $timing_tolerance
+    }]
 }
 
 # the row whose difference is largest in magnitude, or the first that has none
@@ -408,7 +524,9 @@ proc frlevel::onepoint::ratios {char second hand} {
 }
 
 proc frlevel::onepoint::report {char second hand out} {
+    variable slew
     variable tolerance
+    variable timing_tolerance
     variable band
     set status 0
     puts $out [format "%-20s %-6s %14s %14s %11s  %s" figure supply characterisation "second run" difference verdict]
@@ -433,6 +551,20 @@ proc frlevel::onepoint::report {char second hand out} {
             set status 1
         }
     }
+
+    puts $out "Liberty [string map [list [path]/ {}] [dict get $char library]], A to Y at slew $slew ns,\
+        load [dict get $char heaviest] pF (the grid's heaviest):"
+    set rows [compare_timing [dict get $char timing] [dict get $second timing]]
+    foreach row $rows {
+        lassign $row label supply theirs ours difference verdict
+        puts $out [format "%-20s %-6s %11.4f ns %11.4f ns %10s  %s" $label "" [expr {$theirs * 1e9}] \
+            [expr {$ours * 1e9}] [percent $difference] $verdict]
+        if {$verdict ne "pass"} {
+            set status 1
+        }
+    }
+    lassign [worst $rows] label supply theirs ours difference
+    puts $out "largest difference: [percent $difference] ($label), limit [format %g [expr {$timing_tolerance * 100}]]%"
 
     puts $out "input capacitance of A by hand (fF):"
     foreach device [dict get $hand devices] {

@@ -57,12 +57,13 @@ proc frlevel::sweep::load {cell {file ""}} {
     if {$file eq ""} {
         set file [path cells $cell sweep.tcl]
     }
-    variable current [dict create cell $cell file $file variants {} sets {}]
+    variable current [dict create cell $cell file $file variants {} sets {} load ""]
     dict set current variants base [dict create cdl [path cells $cell $cell.cdl] \
         layout [path cells $cell layout.tcl]]
     set child [interp create -safe]
     $child alias variant frlevel::sweep::variant
     $child alias grid frlevel::sweep::grid
+    $child alias load frlevel::sweep::bench_load
     set failed [catch {$child eval [read_file $file]} message]
     interp delete $child
     if {$failed} {
@@ -96,6 +97,22 @@ proc frlevel::sweep::variant {name args} {
         dict set variant $key $file
     }
     dict set current variants $name $variant
+}
+
+# load FF: the load on Y of every bench of the cell's sets, in fF, instead of the bench's own
+proc frlevel::sweep::bench_load {args} {
+    variable current
+    if {[llength $args] != 1} {
+        return -code error "load takes one value, the load on Y in fF"
+    }
+    set value [lindex $args 0]
+    if {[dict get $current load] ne ""} {
+        return -code error "load is given twice"
+    }
+    if {![finite $value] || $value <= 0 || $value > 1000} {
+        return -code error "load takes the load on Y in fF, above 0 and at most 1000, not '$value'"
+    }
+    dict set current load $value
 }
 
 # grid VARIANT DEVICES WIDTHS ...: DEVICES is a device or several joined by commas, which
@@ -263,7 +280,7 @@ proc frlevel::sweep {cell args} {
     foreach entry $sets {
         set folder [file join $root [dict get $entry name]]
         sweep::prepare $sweep $entry $folder
-        set script [sweep::script $cell $entry $folder $chosen_benches $only]
+        set script [sweep::script $cell $entry $folder $chosen_benches $only [dict get $sweep load]]
         write_file [file join $folder run.sh] $script
         lappend scripts $folder
     }
@@ -280,6 +297,9 @@ proc frlevel::sweep {cell args} {
     set rows [sweep::order $sweep [concat $kept $rows]]
     set failures [llength [lmap row $rows {expr {[dict get $row status] eq "ok" ? [continue] : 1}}]]
     set note "[llength $sets] sets at $commit on $jobs workers in [format %.0f $seconds] s"
+    if {[dict get $sweep load] ne ""} {
+        append note "; Y loaded by [dict get $sweep load] fF"
+    }
     if {[llength $kept]} {
         append note "; [llength $kept] rows kept from $earlier"
     }
@@ -316,7 +336,7 @@ proc frlevel::sweep::prepare {sweep entry folder} {
 }
 
 # the steps of a set, each logged; the first that fails names itself in "failed"
-proc frlevel::sweep::script {cell entry folder chosen only} {
+proc frlevel::sweep::script {cell entry folder chosen only {load ""}} {
     variable benches
     variable kit_cell
     set lines [list "#!/bin/sh" "# written by frlevel sweep" "cd [list [file join $folder tree]] || exit 1" \
@@ -342,6 +362,9 @@ proc frlevel::sweep::script {cell entry folder chosen only} {
                 set options [lreplace $options $position [expr {$position + 1}]]
             }
             lappend options -only $only
+        }
+        if {$load ne "" && [dict get $entry variant] ne "kit"} {
+            lappend options -load $load
         }
         lappend lines "step $bench ./frlevel bench $target $options -netlist $netlist -dir ../bench/$bench"
     }

@@ -203,3 +203,24 @@ proc frlevel::values::commit {} {
     }
     return [dict create commit $commit changed [expr {[string trim $changes] ne ""}]]
 }
+
+# the benches that load their cell's output with other than the bench's own load, from
+# their commands' -load: bench -> cell and load in fF
+proc frlevel::values::loaded {configs} {
+    set loaded [dict create]
+    foreach config $configs {
+        set settings [corners::read_toml $config]
+        foreach entry [expr {[dict exists $settings bench] ? [dict get $settings bench] : {}}] {
+            if {![dict exists $entry command] || ![dict exists $entry cell]} {
+                continue
+            }
+            if {[regexp {(?:^|\s)-load\s+(\S+)} [dict get $entry command] -> load]} {
+                if {![string is double -strict $load] || $load <= 0} {
+                    fail $config "bench [dict get $entry name]: -load '$load' is no load in fF"
+                }
+                dict set loaded [dict get $entry name] [dict create cell [dict get $entry cell] load $load]
+            }
+        }
+    }
+    return $loaded
+}

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set pins {input {name A rail VDDL} output {name Y rail VDDH}}
-set settings {corner tt values {process tt vddl 1.2 vddh 3.3 temp 25}}
+set settings {corner tt values {process tt vddl 1.2 vddh 3.3 temp 25} load 30e-15}
 
 # a plan with every run, and the states of an up-converter
 proc full_plan {} {
@@ -220,6 +220,30 @@ test bench-ripple-option-bad {-ripple refuses a number that is not whole} -body 
     frlevel::bench::options {-ripple 0,6.5}
 } -returnCodes error -match glob -result {*takes whole numbers*}
 
+test bench-load-option {-load takes the load on Y in fF, 30 fF without it} -body {
+    lmap arguments {{-load 120} {} {-load 1000}} {
+        format %g [dict get [frlevel::bench::options $arguments] load]
+    }
+} -result {1.2e-13 3e-14 1e-12}
+
+test bench-load-option-bad {-load refuses 0, a load past 1000 fF and a word} -body {
+    lmap value {0 1000.1 heavy} {
+        catch {frlevel::bench::options [list -load $value]} message
+        set message
+    }
+} -match glob -result {{*-load: takes the load on Y in fF*'0'} {*-load: takes the load on Y in fF*'1000.1'} {*-load: takes the load on Y in fF*'heavy'}}
+
+test bench-load-deck {the load of -load is the capacitor on Y of every run, and the energy takes it out} -body {
+    set folder [extracted_workspace]
+    set netlist [frlevel::extracted::read [file join $folder build extracted frl_lsup_dcvs.spice] frl_lsup_dcvs]
+    set heavy [dict create cell frl_lsup_dcvs corner tt step 20e-12 harmonics 0 load 1.2e-13 \
+        values [dict get [frlevel::corners::read] corners tt] header "" netlist x]
+    set plan [frlevel::bench::plan frl_lsup_dcvs $heavy [frlevel::kit::pins frl_lsup_dcvs] $netlist ihp-sg13g2]
+    lsort -unique [lmap {name run} $plan {
+        regexp -line -inline {^cload .*$} [dict get $run deck]
+    }]
+} -result {{} {{cload load 0 1.2e-13}} {{cload load 0 2e-15}}}
+
 test bench-temp-option-bad {-temp refuses a word} -body {
     frlevel::bench::options {-temp warm}
 } -returnCodes error -match glob -result {*takes a temperature*}
@@ -323,7 +347,7 @@ test bench-context-kit-devices {the nets of the resistor and diodes are saved, t
 } -result {{v(a) v(y) v(vddl) v(vddh) v(vss) v(iovss) v(xdut.padres) v(xdut.padres_n) i(vvddl) i(vvddh) i(vload)} {dantenna dpantenna rppd sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos} 3.3 1.2}
 
 test bench-header-kit-devices {with -corner the corner's resistor and diode libraries are added only for a cell that has such devices} -body {
-    set context [leveldown_context {corner ss header "" values {process ss vddl 1.08 vddh 3.0 temp 125 res wcs}}]
+    set context [leveldown_context {corner ss header "" values {process ss vddl 1.08 vddh 3.0 temp 125 res wcs} load 30e-15}]
     list [frlevel::bench::header $context] [frlevel::bench::header [dict replace $context models {sg13_lv_nmos}]]
 } -result {{{.lib cornerMOSlv.lib mos_ss} {.lib cornerMOShv.lib mos_ss} {.lib cornerRES.lib res_wcs} {.lib cornerDIO.lib dio_ss} {.temp 125}} {{.lib cornerMOSlv.lib mos_ss} {.lib cornerMOShv.lib mos_ss} {.temp 125}}}
 
@@ -623,7 +647,7 @@ test bench-iso-deck {the power-down deck: EN low throughout; VDDL and A ramped f
     Y and VDDH's current read from 2 us to 12 us} -body {
     set context [dict create cell frl_case settings {header /dev/null netlist /dev/null} \
         values {process tt vddl 1.2 vddh 3.3 temp 25} ports {a en y vddl vddh vss iovss} enable 1 vin 1.2 \
-        vectors {v(y)} models {}]
+        load 30e-15 vectors {v(y)} models {}]
     set deck [dict get [frlevel::bench::sequence_run $context down] deck]
     list [regexp -all -inline -line {^v(?:vddl|a|en) .*$} $deck] [regexp -inline -line {^meas tran down_y_max .*$} $deck]
 } -result {{{vvddl vddl 0 pwl(0 1.2 1e-06 1.2 2e-06 0)} {va a 0 pwl(0 1.2 1e-06 1.2 2e-06 0)}\
@@ -632,7 +656,7 @@ test bench-iso-deck {the power-down deck: EN low throughout; VDDL and A ramped f
 test bench-iso-deck-collapse {the collapse deck ramps EN with VDDL and A} -body {
     set context [dict create cell frl_case settings {header /dev/null netlist /dev/null} \
         values {process tt vddl 1.2 vddh 3.3 temp 25} ports {a en y vddl vddh vss iovss} enable 1 vin 1.2 \
-        vectors {v(y)} models {}]
+        load 30e-15 vectors {v(y)} models {}]
     regexp -inline -line {^ven .*$} [dict get [frlevel::bench::sequence_run $context collapse] deck]
 } -result {{ven en 0 pwl(0 1.2 1e-06 1.2 2e-06 0)}}
 

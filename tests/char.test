@@ -117,6 +117,14 @@ test char-figures-missing {a missing log fails} -body {
     frlevel::char::figures [file join [scratch] ngspice.log]
 } -returnCodes error -match glob -result {*cannot be read}
 
+test char-loads {a cell's own loads make its grid, and a cell without them takes the six of every converter} -body {
+    list [frlevel::char::loads_of frl_lsup_dcvs_x4] [frlevel::char::loads_of frl_lsup_dcvs]
+} -result {{0.002 0.01 0.03 0.12 0.25 0.4} {0.002 0.005 0.01 0.03 0.06 0.1}}
+
+test char-loads-no-point {loads without the datasheet point's 30 fF fail} -body {
+    frlevel::char::grid_loads liberty.tcl {0.002 0.01 0.031 0.12 0.25 0.4}
+} -returnCodes error -match glob -result {*liberty.tcl: loads do not hold the datasheet point's 0.03 pF}
+
 test char-no-netlist {a cell that was never extracted is not characterised} -body {
     set folder [workspace frl_lsup_dcvs]
     run_frlevel $folder char frl_lsup_dcvs tt

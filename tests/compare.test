@@ -509,6 +509,61 @@ test compare-worst-mismatch {the worst mismatch is the largest of the four condi
     }
 } -result {{2.5 {tt, VDDL low}} {2.6 {ss at -20 C}} {2.7 ss} {2.9 tt} {2.5 tt}}
 
+test compare-crossing {the load from which the stronger drive is faster: inside a segment, at every load, never, and after a second crossing} -body {
+    set file [file join $::compare_dir crossing.lib]
+    set rows {}
+    foreach cell {frl_case_top_x4 frl_case_top_x2} {
+        dict for {kind entry} [frlevel::compare::crossing $file frl_case_top $cell] {
+            set from [dict get $entry from]
+            lappend rows [list $cell $kind [expr {$from eq "" ? "none" : [format %.4f $from]}] [dict get $entry high]]
+        }
+    }
+    set rows
+} -result {{frl_case_top_x4 cell_rise 0.016 0.1} {frl_case_top_x4 cell_fall 0.002 0.1} {frl_case_top_x2 cell_rise none 0.1} {frl_case_top_x2 cell_fall 0.045 0.1}}
+
+test compare-crossing-text {each edge in a sentence, with the library, its corner and the slew} -body {
+    frlevel::compare::crossing_text [file join $::compare_dir crossing.lib] frl_case_top frl_case_top_x4 tt
+} -match glob -result {*crossing.lib (tt, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_case_top_x4 is faster than frl_case_top on Y rising from 16.0 fF and on Y falling at every load from 2 fF.}
+
+test compare-crossing-text-never {an edge that is never faster is named with the end of the range} -body {
+    frlevel::compare::crossing_text [file join $::compare_dir crossing.lib] frl_case_top frl_case_top_x2 ss
+} -match glob -result {*crossing.lib (ss, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_case_top_x2 is faster than frl_case_top on Y rising at no load up to 100 fF and on Y falling from 45.0 fF.}
+
+test compare-crossing-bad {a garbled table, a cell that the library lacks and a missing library fail} -body {
+    set file [file join $::compare_dir crossing.lib]
+    lmap arguments [list [list $file frl_case_top frl_case_top_x3] [list $file frl_case_top frl_case_none] \
+            [list [file join [scratch] none.lib] frl_case_top frl_case_top_x4]] {
+        expr {[catch {frlevel::compare::crossing {*}$arguments} message] ? [regsub {^.*/} $message {}] : "passed"}
+    }
+} -match glob -result {{crossing.lib: *0.2x*} {crossing.lib: library frl_case_crossing has no cell (frl_case_none)} {none.lib: *}}
+
+test compare-drive-kind {a cell named after the chosen topology with _x and a number is a stronger drive, with the load of each bench that gives one} -body {
+    set setup [frlevel::compare::setup [list [file join $::compare_dir drive.toml]]]
+    list [dict get $setup kinds] [dict get $setup loaded]
+} -result {{frl_up_a up frl_up_a_x4 drive} {frl_up_a_x4_120 {cell frl_up_a_x4 load 120}}}
+
+test compare-drive-table {the stronger drive at each load beside the chosen topology at the bench's load, with the ratios of delay and energy} -body {
+    set configs [list [file join $::compare_dir drive.toml]]
+    set setup [frlevel::compare::setup $configs]
+    set figures [frlevel::compare::figures $configs [list [file join $::compare_dir drive.csv]]]
+    set frlevel::compare::missing {}
+    set text [frlevel::compare::drives $setup $figures {}]
+    list [regexp -all -line -inline {^\| (tpLH|tpHL|energy|area).*$} $text] $frlevel::compare::missing
+} -result {{{| tpLH (ps) | tt | 500 | 300 | 520 | 1.040 |} tpLH {| tpLH (ps) | ss | 1000 | 600 | 1100 | 1.100 |} tpLH {| tpHL (ps) | tt | 510 | 310 | 505 | 0.990 |} tpHL {| tpHL (ps) | ss | 990 | 590 | 1000 | 1.010 |} tpHL {| energy (fJ) | tt | 400 | 900 | 1600 | 4.000 |} energy {| energy (fJ) | ss | 350 | 800 | 1400 | 4.000 |} energy {| area (um2) | tt | 194.2 | 277.5 |  |  |} area} {}}
+
+test compare-drive-missing {a figure that the heavier bench lacks shows as missing and is noted} -body {
+    set configs [list [file join $::compare_dir drive.toml]]
+    set setup [frlevel::compare::setup $configs]
+    set figures [frlevel::compare::figures $configs [list [edited drive.csv x4_120_tplh_ps_ss ss ""]]]
+    set frlevel::compare::missing {}
+    set text [frlevel::compare::drives $setup $figures {}]
+    list [regexp -line -inline {^\| tpLH \(ps\) \| ss .*$} $text] $frlevel::compare::missing
+} -result {{{| tpLH (ps) | ss | 1000 | 600 | missing |  |}} {{frl_up_a_x4_120.tplh_ps at ss}}}
+
+test compare-drive-bad-load {a bench whose -load is no number fails} -body {
+    frlevel::compare::setup [list [file join $::compare_dir drive_bad_load.toml]]
+} -returnCodes error -match glob -result {*drive_bad_load.toml: bench frl_up_a_x4_120: -load 'heavy' is no load in fF}
+
 test compare-top-file {the file named as setting top is the one whose own vars set it} -body {
     list [frlevel::compare::top_file [file join $::cases config including.toml]] \
         [frlevel::compare::top_file [file join $::cases values config.toml]] \

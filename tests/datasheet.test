@@ -10,7 +10,7 @@ proc sheet_workspace {{git 1} {cells {frl_lsup_dcvs frl_lsdn}}} {
     file copy [file join $::sheet_cases lib] [file join $folder lib]
     file mkdir [file join $folder signoff]
     file copy [file join $::sheet_cases config.toml] [file join $folder signoff case.toml]
-    foreach name {library library_clash top} {
+    foreach name {library library_clash top heavy} {
         file copy [file join $::sheet_cases $name.toml] [file join $folder signoff]
     }
     foreach file [glob -directory $::sheet_cases *.csv] {
@@ -363,5 +363,26 @@ test datasheet-no-git {a folder that is no git work tree names no run, so no pag
     unset ::env(GIT_CEILING_DIRECTORIES)
     list $code [string match "*git cannot name the commit*" $output] [file exists [file join $folder datasheet frl_lsup_dcvs.md]]
 } -result {1 1 0}
+
+
+# rising delay at 100 ps and 60 fF, between the case library's 30 and 100 fF at tt:
+# 512.3 + (973.37 - 512.3) * 30 / 70 = 709.9 ps
+test datasheet-heavy {a bench with a heavier load gives a section of its own, and the Liberty its delays at that load} -body {
+    set folder [sheet_workspace]
+    lassign [sheet_with $folder heavy values_heavy.csv frl_lsup_dcvs] code output text
+    regexp {## Measured at 60 fF\n(.*?)\n## } $text -> section
+    list $code [row_of $section tpLH] [row_of $section "mismatch, share of the mean delay"] [lindex [row_of $text "A to Y, Y rising at 60 fF"] 1] \
+        [regexp {and 30 and 60 fF load, interpolated between the points of the tables} $text] \
+        [row_of [measured_of $text] tpLH]
+} -result {0 {ps 611.1 1022.2 433.3} {% 1.935 {not recorded} {not recorded}} 709.9 1 {ps 511.1 922.2 333.3 {not recorded}}}
+
+test datasheet-heavy-missing {a figure of the heavier bench that a row records but the values lack fails, naming the bench} -body {
+    set folder [sheet_workspace]
+    set lines [lmap line [split [frlevel::read_file [file join $folder values_heavy.csv]] \n] {
+        expr {[string match dcvs_60_tphl,ss,* $line] ? [continue] : $line}
+    }]
+    frlevel::write_file [file join $folder values_heavy.csv] [join $lines \n]
+    lrange [sheet_with $folder heavy values_heavy.csv frl_lsup_dcvs] 0 1
+} -match glob -result {1 {*the values lack frl_lsup_dcvs_60.tphl_ps at ss, 125 C*}}
 
 cleanupTests

@@ -89,6 +89,31 @@ test liberty-settings-missing {a settings file without an output range stops the
     frlevel::liberty::read_settings [settings_file [string map {"output_voltage_range 3.00 3.60" ""} $up_settings]]
 } -returnCodes error -match glob -result "*liberty.tcl: states no output_voltage_range"
 
+test liberty-settings-loads {a cell's own loads are read as numbers, and a cell without them has none} -body {
+    list [dict get [frlevel::liberty::read_settings [settings_file "$up_settings\nloads 0.002 0.01 0.03 0.12 0.25 0.4\n"]] loads] \
+        [dict get [frlevel::liberty::read_settings [settings_file $up_settings]] loads]
+} -result {{0.002 0.01 0.03 0.12 0.25 0.4} {}}
+
+test liberty-settings-loads-count {five loads stop the reader} -body {
+    frlevel::liberty::read_settings [settings_file "$up_settings\nloads 0.002 0.01 0.03 0.12 0.4\n"]
+} -returnCodes error -match glob -result "*liberty.tcl: line 7: loads takes 6 loads on the output in pF"
+
+test liberty-settings-loads-equal {two equal loads stop the reader} -body {
+    frlevel::liberty::read_settings [settings_file "$up_settings\nloads 0.002 0.01 0.03 0.12 0.12 0.4\n"]
+} -returnCodes error -match glob -result "*liberty.tcl: line 7: loads must rise from above 0*"
+
+test liberty-settings-loads-falling {loads in falling order stop the reader} -body {
+    frlevel::liberty::read_settings [settings_file "$up_settings\nloads 0.4 0.25 0.12 0.03 0.01 0.002\n"]
+} -returnCodes error -match glob -result "*liberty.tcl: line 7: loads must rise from above 0*"
+
+test liberty-settings-loads-zero {a first load of 0 stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file "$up_settings\nloads 0 0.01 0.03 0.12 0.25 0.4\n"]
+} -returnCodes error -match glob -result "*liberty.tcl: line 7: loads must rise from above 0*"
+
+test liberty-settings-loads-garbled {a load that is no number stops the reader} -body {
+    frlevel::liberty::read_settings [settings_file "$up_settings\nloads 0.002 0.01 0.03 0.12 0.25 0.4p\n"]
+} -returnCodes error -match glob -result "*liberty.tcl: line 7: loads: '0.4p' is not a number"
+
 test liberty-settings-type {a type other than LH and HL stops the reader} -body {
     frlevel::liberty::read_settings [settings_file [string map {"type LH" "type LL"} $up_settings]]
 } -returnCodes error -match glob -result "*liberty.tcl: line 3: level_shifter_type is LH or HL, not 'LL'"

@@ -13,11 +13,14 @@ proc char_with {from to} {
     return [frlevel::onepoint::read_char $file frl_lsup_dcvs tt]
 }
 
-# second-run figures equal to the base case's, with some scaled: key path, then factor
+# second-run figures equal to the base case's and to the case library's timing at 0.1 ns
+# and 0.1 pF, with some scaled: key path, then factor
 set base_char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
+set base_library [file join $onepoint frlevel_typ_1p20V_3p30V_25C.lib]
+set base_timing [frlevel::onepoint::read_library $base_library frl_lsup_dcvs tt 0.1]
 proc second {args} {
     set char $::base_char
-    set second [dict create function A toggled A]
+    set second [dict create function A toggled A timing $::base_timing]
     foreach key {leakage energy capacitance} {
         dict set second $key [dict get $char $key]
     }
@@ -128,6 +131,142 @@ test onepoint-corner-differs {a characterisation whose VDDL is not the corner's 
     frlevel::onepoint::check frl_lsup_dcvs tt $file
 } -returnCodes error -match glob -result "*frl_lsup_dcvs_tt.json: vddl is 1.32, but corner tt of corners.tcl has 1.20"
 
+# the Liberty timing of the arc A to Y
+
+# the case library with some texts replaced
+proc library_with {args} {
+    set file [file join [scratch] frlevel_typ_1p20V_3p30V_25C.lib]
+    file copy $::base_library $file
+    foreach {from to} $args {
+        rewrite $file $from $to
+    }
+    return $file
+}
+
+proc timing_ns {timing} {
+    return [lmap kind {cell_rise cell_fall rise_transition fall_transition} {format %.4f [expr {[dict get $timing $kind] * 1e9}]}]
+}
+
+test onepoint-heaviest {the heaviest load is the grid's last: 0.1 pF, and 0.4 pF on the grid of frl_lsup_dcvs_x4} -body {
+    list [dict get $base_char heaviest] \
+        [dict get [char_with {[0.002, 0.005, 0.01, 0.03, 0.06, 0.1]} {[0.002, 0.01, 0.03, 0.12, 0.25, 0.4]}] heaviest]
+} -result {0.1 0.4}
+
+test onepoint-library {the case library at 0.1 ns and 0.1 pF: the last value of the second row of each table} -body {
+    timing_ns $base_timing
+} -result {1.1077 0.6903 1.8389 0.4496}
+
+test onepoint-library-grid {on loads of 0.03, 0.12 and 0.4 pF the heaviest is read at 0.4 pF} -body {
+    timing_ns [frlevel::onepoint::read_library [library_with {0.03, 0.06, 0.1} {0.03, 0.12, 0.4}] frl_lsup_dcvs tt 0.4]
+} -result {1.1077 0.6903 1.8389 0.4496}
+
+test onepoint-library-no-load {tables without the heaviest load fail, although 0.1 pF lies inside them} -body {
+    frlevel::onepoint::read_library [library_with {0.03, 0.06, 0.1} {0.03, 0.06, 0.12}] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*: cell_rise of the arc A to Y of frl_lsup_dcvs: index_2 has no point at 0.1 pF"
+
+test onepoint-library-no-slew {tables without the 0.1 ns slew fail} -body {
+    frlevel::onepoint::read_library [library_with {"0.05, 0.1"} {"0.05, 0.2"}] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*: cell_rise of the arc A to Y of frl_lsup_dcvs: index_1 has no point at 0.1 ns"
+
+test onepoint-library-no-cell {a library without the cell fails} -body {
+    frlevel::onepoint::read_library [library_with {cell (frl_lsup_dcvs)} {cell (frl_lsdn)}] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*.lib: library frlevel_typ_1p20V_3p30V_25C has no cell (frl_lsup_dcvs)"
+
+test onepoint-library-no-table {an arc without fall_transition fails} -body {
+    frlevel::onepoint::read_library [library_with {fall_transition (delay} {fall_slew (delay}] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*.lib: the arc A to Y of frl_lsup_dcvs has no fall_transition"
+
+test onepoint-library-no-arc {a pin Y with no timing group from A fails} -body {
+    frlevel::onepoint::read_library [library_with {related_pin : "A";} {related_pin : "B";}] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*.lib: pin Y of frl_lsup_dcvs has 0 timing groups from A"
+
+test onepoint-library-garbled {a garbled number in a table fails} -body {
+    frlevel::onepoint::read_library [library_with 1.1077 1.10.77] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*: line 25: cell_rise of the arc A to Y of frl_lsup_dcvs, values: cannot read the number '1.10.77'"
+
+test onepoint-library-short-row {a row short of a value fails} -body {
+    frlevel::onepoint::read_library [library_with {0.2223, 0.3203, 0.4496} {0.2223, 0.4496}] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*: fall_transition of the arc A to Y of frl_lsup_dcvs: a row of 2 values for 3 loads"
+
+test onepoint-library-missing {a library that does not exist fails} -body {
+    frlevel::onepoint::read_library [file join $onepoint nothing.lib] frl_lsup_dcvs tt 0.1
+} -returnCodes error -match glob -result "*nothing.lib: is missing: run frlevel liberty tt"
+
+# the Liberty 1.01% over and under the timing run fails, 0.99% passes
+foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+    foreach {name factor result} {over 1.0101 fail under 0.9899 fail within-over 1.0099 pass within-under 0.9901 pass} {
+        test onepoint-timing-$kind-$name "the Liberty's $kind at $factor times the timing run's: $result" -body {
+            set library [dict replace $base_timing $kind [expr {[dict get $base_timing $kind] * $factor}]]
+            set rows [frlevel::onepoint::compare_timing $library [dict get [second] timing]]
+            list [lindex [lsearch -inline -index 0 $rows $kind] 5] \
+                [lsort -unique [lmap row $rows {expr {[lindex $row 0] eq $kind ? [continue] : [lindex $row 5]}}]]
+        } -result [list $result pass]
+    }
+}
+
+test onepoint-timing-swapped {the Liberty's rise and fall exchanged fails every row at 0.1 pF} -body {
+    set swapped [dict create]
+    foreach {kind other} {cell_rise cell_fall cell_fall cell_rise rise_transition fall_transition fall_transition rise_transition} {
+        dict set swapped $kind [dict get $base_timing $other]
+    }
+    lmap row [frlevel::onepoint::compare_timing $swapped [dict get [second] timing]] {lindex $row 5}
+} -result {fail fail fail fail}
+
+test onepoint-timing-worst-transition {cell_rise 0.5% and fall_transition 0.8% apart: fall_transition is the largest difference} -body {
+    set rows [frlevel::onepoint::compare_timing $base_timing [dict get [second {timing cell_rise} 1.005 {timing fall_transition} 0.992] timing]]
+    lindex [frlevel::onepoint::worst $rows] 0
+} -result fall_transition
+
+test onepoint-timing-worst-delay {cell_rise 0.8% and fall_transition 0.5% apart: cell_rise is the largest difference} -body {
+    set rows [frlevel::onepoint::compare_timing $base_timing [dict get [second {timing cell_rise} 0.992 {timing fall_transition} 1.005] timing]]
+    lindex [frlevel::onepoint::worst $rows] 0
+} -result cell_rise
+
+test onepoint-timing-zero {a timing-run figure of zero fails and is the worst} -body {
+    set rows [frlevel::onepoint::compare_timing $base_timing [dict get [second {timing cell_rise} 1.005 {timing rise_transition} 0] timing]]
+    list [lmap row $rows {lindex $row 5}] [lindex [frlevel::onepoint::worst $rows] 0]
+} -result {{pass pass fail pass} rise_transition}
+
+test onepoint-timing-deck {A pulses from a DC low with 0.125 ns ramps and 20 ns high, Y carries the load, and the edges
+        are measured 50% to 50% and 10% to 90%} -body {
+    set deck [frlevel::onepoint::timing_deck {} {process tt vddl 1.20 vddh 3.30 temp 25} {VDDL VDDH} A 0.1]
+    lmap line [split $deck \n] {expr {[regexp {^(cl|va|tran|meas) } $line] ? $line : [continue]}}
+} -result {{cl y 0 1e-13} {va a 0 dc 0 pulse(0 1.2 1e-09 1.25e-10 1.25e-10 2e-08 1)} {tran 5e-12 4.125e-08 0 5e-12}\
+    {meas tran cell_rise trig v(a) val=0.6 rise=1 targ v(y) val=1.65 rise=1}\
+    {meas tran cell_fall trig v(a) val=0.6 fall=1 targ v(y) val=1.65 fall=1}\
+    {meas tran rise_transition trig v(y) val=0.33 rise=1 targ v(y) val=2.97 rise=1}\
+    {meas tran fall_transition trig v(y) val=2.97 fall=1 targ v(y) val=0.33 fall=1}}
+
+test onepoint-timing-deck-inverted {when Y is !A, Y rises on the falling edge of A} -body {
+    set deck [frlevel::onepoint::timing_deck {} {process tt vddl 1.20 vddh 3.30 temp 25} {VDDL VDDH} !A 0.4]
+    lmap line [split $deck \n] {expr {[regexp {^(cl|meas tran cell_)} $line] ? $line : [continue]}}
+} -result {{cl y 0 4e-13} {meas tran cell_rise trig v(a) val=0.6 fall=1 targ v(y) val=1.65 rise=1}\
+    {meas tran cell_fall trig v(a) val=0.6 rise=1 targ v(y) val=1.65 fall=1}}
+
+# a timing run's log with the given figures
+proc timing_log {figures} {
+    set folder [scratch]
+    set channel [open [file join $folder ngspice.log] w]
+    puts $channel "Note: no compatibility mode selected!"
+    dict for {key value} $figures {
+        puts $channel "frl $key $value"
+    }
+    close $channel
+    return [frlevel::onepoint::timing_figures $folder]
+}
+
+test onepoint-timing-figures {the four figures of the log, and nothing else} -body {
+    timing_log {cell_rise 1.1e-09 cell_fall 6.9e-10 rise_transition 1.84e-09 fall_transition 4.5e-10 other 1}
+} -result {cell_rise 1.1e-09 cell_fall 6.9e-10 rise_transition 1.84e-09 fall_transition 4.5e-10}
+
+test onepoint-timing-missing {a run whose Y never falls gives no fall figures and fails} -body {
+    timing_log {cell_rise 1.1e-09 rise_transition 1.84e-09}
+} -returnCodes error -match glob -result "*/ngspice.log: gives no number for cell_fall, fall_transition"
+
+test onepoint-timing-garbled {a figure that is not a number fails} -body {
+    timing_log {cell_rise 1.1e-09 cell_fall 6.9e-10 rise_transition 1.84e-0.9 fall_transition 4.5e-10}
+} -returnCodes error -match glob -result "*/ngspice.log: gives no number for rise_transition"
+
 # the input capacitance band, against a hand figure of 20 fF
 foreach {name value result} {low-past 11.99 fail low-within 12.01 pass high-within 27.99 pass high-past 28.01 fail} {
     test onepoint-band-$name "an input capacitance of $value fF is [expr {$value / 20}] of a 20 fF hand figure: $result" -body {
@@ -230,17 +369,20 @@ test onepoint-nan-figure {a run that prints nan for a figure fails} -body {
     logs toggle charge_rise nan
 } -returnCodes error -match glob -result "*toggle/ngspice.log: gives no number for charge_rise"
 
-test onepoint-report {equal figures pass, and a second run that reads Y as !A fails the report} -body {
+test onepoint-report {equal figures pass; a second run that reads Y as !A, or whose cell_fall is 2% off, fails the report} -body {
     set char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
+    dict set char library $base_library
+    dict set char timing $base_timing
     set hand [dict create devices {} wiring 6e-15 total 25e-15]
     set out [open [file join [scratch] report.txt] w]
     set first [frlevel::onepoint::report $char [second] $hand $out]
     set inverted [second]
     dict set inverted function !A
     set failed [frlevel::onepoint::report $char $inverted $hand $out]
+    set slow [frlevel::onepoint::report $char [second {timing cell_fall} 1.02] $hand $out]
     close $out
-    list $first $failed
-} -result {0 1}
+    list $first $failed $slow
+} -result {0 1 1}
 
 # a characterisation file in the workspace with the given figures, rise and fall split 3 to 2
 proc write_char {folder figures} {
@@ -263,21 +405,38 @@ proc write_char {folder figures} {
     return $file
 }
 
-test onepoint-simulated {the second run on the extracted cell: Y follows A and both edges' input capacitance lie in the band} -body {
+test onepoint-simulated {the second run on the extracted cell: Y follows A, both edges' input capacitance lie in the band,
+        and the figures of all four runs are above zero} -body {
     set folder [extracted_workspace]
     set netlist [frlevel::extracted::read [file join $folder build extracted frl_lsup_dcvs.spice] frl_lsup_dcvs]
     set values [dict get [frlevel::corners::read] corners tt]
-    set ::simulated [frlevel::onepoint::simulate $netlist ihp-sg13g2 $values {VDDL VDDH} [scratch] 2]
+    set ::simulated [frlevel::onepoint::simulate $netlist ihp-sg13g2 $values {VDDL VDDH} [scratch] 2 {A 0.1}]
     set hand [frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A $netlist ihp-sg13g2 tt]
     set positive [lsort -unique [lmap value [list {*}[dict values [dict get $::simulated leakage low]] \
-        {*}[dict values [dict get $::simulated leakage high]] {*}[dict values [dict get $::simulated energy]]] {expr {$value > 0}}]]
+        {*}[dict values [dict get $::simulated leakage high]] {*}[dict values [dict get $::simulated energy]] \
+        {*}[dict values [dict get $::simulated timing]]] {expr {$value > 0}}]]
     list [dict get $::simulated function] [dict get $::simulated toggled] $positive \
         [lsort -unique [lmap row [frlevel::onepoint::ratios $::simulated $::simulated $hand] {lindex $row 4}]]
 } -cleanup {
     restore_pdk
 } -result {A A 1 pass}
 
-test onepoint-command {frlevel onepoint on the workspace: figures 2% off pass, the VDDH energy 6% off fails alone} -body {
+# the case library in the workspace, with the given timing figures at 0.1 ns and 0.1 pF
+proc write_library {folder timing} {
+    set map {}
+    foreach {old kind} {1.1077 cell_rise 0.6903 cell_fall 1.8389 rise_transition 0.4496 fall_transition} {
+        lappend map $old [format %.8g [expr {[dict get $timing $kind] * 1e9}]]
+    }
+    set file [file join $folder build lib frlevel_typ_1p20V_3p30V_25C.lib]
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel [string map $map [frlevel::read_file $::base_library]]
+    close $channel
+    return $file
+}
+
+test onepoint-command {frlevel onepoint on the workspace: figures 2% and cell_rise 0.5% off pass, the VDDH energy 6% and
+        fall_transition 1.5% off fail} -body {
     set folder [extracted_workspace]
     if {![info exists ::simulated]} {
         error "onepoint-simulated gave no figures"
@@ -288,9 +447,24 @@ test onepoint-command {frlevel onepoint on the workspace: figures 2% off pass, t
     }
     dict set figures energy VDDH [expr {[dict get $figures energy VDDH] * 1.06}]
     write_char $folder $figures
+    set timing [dict get $::simulated timing]
+    dict set timing cell_rise [expr {[dict get $timing cell_rise] * 1.005}]
+    dict set timing fall_transition [expr {[dict get $timing fall_transition] * 1.015}]
+    write_library $folder $timing
     lassign [run_frlevel $folder onepoint frl_lsup_dcvs tt -j 2] code output
     list $code [lsort [regexp -all -inline -line {^\S.* (?:pass|fail)$} $output]]
-} -match glob -result {1 {{Y toggled as * A * A * pass} {energy, rise + fall  VDDH * fail} {energy, rise + fall  VDDL * pass} {function * A * A * pass} {leakage, A high * VDDH * pass} {leakage, A high * VDDL * pass} {leakage, A low * VDDH * pass} {leakage, A low * VDDL * pass}}}
+} -match glob -result {1 {{Y toggled as * A * A * pass} {cell_fall * +0.00%  pass} {cell_rise * +0.50%  pass}\
+    {energy, rise + fall  VDDH * fail} {energy, rise + fall  VDDL * pass} {fall_transition * +1.50%  fail} {function * A * A * pass}\
+    {leakage, A high * VDDH * pass} {leakage, A high * VDDL * pass} {leakage, A low * VDDH * pass} {leakage, A low * VDDL * pass}\
+    {rise_transition * +0.00%  pass}}}
+
+test onepoint-no-library {a corner whose library has not been written fails before any run} -body {
+    set folder [workspace frl_lsup_dcvs]
+    set file [file join $folder build char tt frl_lsup_dcvs.json]
+    file mkdir [file dirname $file]
+    file copy $base $file
+    run_frlevel $folder onepoint frl_lsup_dcvs tt
+} -match glob -result "1 {*build/lib/frlevel_typ_1p20V_3p30V_25C.lib: is missing: run frlevel liberty tt*}"
 
 test onepoint-wrong-cell {a characterisation of another corner than the one asked for fails} -body {
     set folder [workspace frl_lsup_dcvs]

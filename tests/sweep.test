@@ -44,6 +44,26 @@ test sweep-script-config {a set is extracted through the configuration that list
     }
 } -result {signoff/cells.toml signoff/cells.toml}
 
+test sweep-load {every bench of a set takes the list's load on Y, and the kit's bench its own} -body {
+    set sweep [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep load.tcl]]
+    set set_script [frlevel::sweep::script frl_lsup_dcvs [lindex [dict get $sweep sets] 0] [scratch] {tt ss} "" [dict get $sweep load]]
+    set kit_script [frlevel::sweep::script frl_lsup_dcvs [dict create name kit variant kit widths {}] [scratch] {tt ss} "" [dict get $sweep load]]
+    list [dict get $sweep load] [regexp -all -line {^step (tt|ss) .* -load 120 } $set_script] \
+        [regexp -- {-load} $kit_script]
+} -result {120 2 0}
+
+test sweep-load-none {without a load the benches take their own} -body {
+    set sweep [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep two_sets.tcl]]
+    list [dict get $sweep load] [regexp -- {-load} [frlevel::sweep::script frl_lsup_dcvs [lindex [dict get $sweep sets] 0] [scratch] {tt} ""]]
+} -result {{} 0}
+
+test sweep-load-bad {a load given twice, of 0, past 1000 fF or garbled fails} -body {
+    lmap name {load_twice load_zero load_past load_garbled} {
+        catch {frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep $name.tcl]} message
+        regsub {^.*\.tcl: } $message {}
+    }
+} -result {{load is given twice} {load takes the load on Y in fF, above 0 and at most 1000, not '0'} {load takes the load on Y in fF, above 0 and at most 1000, not '1000.5'} {load takes the load on Y in fF, above 0 and at most 1000, not 'heavy'}}
+
 test sweep-sized-cdl {a set's CDL changes the widths it names and nothing else} -body {
     set cdl [frlevel::path cells frl_lsup_dcvs frl_lsup_dcvs.cdl]
     set sized [frlevel::sweep::sized_cdl $cdl {MP2 0.45 MN0 1.5}]

@@ -1,0 +1,2 @@
+load heavy
+grid base MP2 {0.3 0.45}

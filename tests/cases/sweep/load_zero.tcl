@@ -1,0 +1,2 @@
+load 0
+grid base MP2 {0.3 0.45}

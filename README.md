@@ -21,6 +21,7 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | frl_lsup_idcvs | interrupted DCVS up-converter, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_dlim | diode-limited up-converter with extra pull-downs, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_slc_iso | split-control up-converter with an isolation enable, Y = A and EN at VDDH, EN low clamps Y low | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| frl_lsup_dcvs_x4 | frl_lsup_dcvs with a four times stronger output, for loads up to 400 fF | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
 
 The first three converters are the cells of the first release, and the cells of the plan
@@ -81,8 +82,9 @@ corner, named by `corners.tcl`, from the characterisation and the LEF. `./frleve
 verilog CELL` writes a converter's model with `specify` delays from the typical library,
 or an array's netlist of kit cells and converters (doc/views.rst). `./frlevel onepoint
 CELL CORNER` compares the split of leakage and internal energy between VDDL and VDDH with
-a second simulation, within 5%, and the input capacitance of A with a hand figure from
-gate areas and wiring.
+a second simulation, within 5%, the library's delays and output transitions at the
+heaviest load of the grid with a timing run, within 1%, and the input capacitance of A
+with a hand figure from gate areas and wiring.
 
 `./frlevel bench CELL` runs the benches of the topology study on the extracted netlist:
 delays and mismatch, edge jitter under 5% VDDH ripple, VDDL at 1.08 V, the history of
@@ -106,9 +108,9 @@ waveforms of one edge and the jitter histogram of each converter into `build/plo
 (it installs matplotlib if missing). The manual's Level-converter sizing chapter, section
 Study, gives the result.
 
-`make bench` runs the `[[bench]]` entries of `signoff/cells.toml` for the six converters
-and the kit's `sg13g2_LevelUp` in one `signoff sim` into `build/sim/cells`, as `signoff run`
-would, and the kit's `sg13g2_LevelDown` through `signoff/kit.toml` on its schematic, which
+`make bench` runs the `[[bench]]` entries of `signoff/cells.toml` for the seven converters,
+`frl_lsup_dcvs_x4` once more with 120 fF on Y, and the kit's `sg13g2_LevelUp` in one
+`signoff sim` into `build/sim/cells`, as `signoff run` would, and the kit's `sg13g2_LevelDown` through `signoff/kit.toml` on its schematic, which
 signoff cannot extract, into `build/sim/kit`. Exit status 1 of the `signoff/cells.toml`
 run is accepted, because frl_lsup_dlim and frl_lsup_slc_iso miss binding rows that
 `signoff/pending` lists. The reports fail on any figure that a bench did not give.
@@ -155,8 +157,9 @@ every cell's logic against its Verilog and Liberty function, reads the libraries
 OpenSTA and Yosys, re-simulates points of the delay and slew tables, the pin
 capacitance, leakage and energy, runs the benches of the converters and of the
 kit's `sg13g2_LevelUp` at tt, ss (125 C and -20 C) and ff, judges their figures by the
-`[[spec]]` rows and the chosen topology against the kit's level-up and every other
-up-converter by `[[goal]]` formulas, and plants the faults of `tests/faults/` in a copy.
+`[[spec]]` rows, the chosen topology against the kit's level-up and every other
+up-converter by `[[goal]]` formulas and `frl_lsup_dcvs_x4` at 120 fF against the chosen
+topology at 30 fF by more of them, and plants the faults of `tests/faults/` in a copy.
 All of this is one run of `signoff/cells.toml`, in which every goal sees the figures of
 every cell and of the kit's level-up. Each fault is rebuilt with `./frlevel build` alone
 and must fail the check named:
@@ -198,7 +201,8 @@ from cases of both kinds, and the level-down without its antenna diodes is run a
 the whole schematic at ff. The reader of signoff's values, the comparison, the
 datasheet and the temperature report are tested on small configurations and values
 with a value on either side of each bound, winners in both orders, and missing or
-garbled files, and the kit search on a made-up kit.
+garbled files, the load from which a stronger drive is faster on tables worked by hand,
+and the kit search on a made-up kit.
 
 `make test` runs one process a test file (tcltest or pytest), as many at once as `nproc`
 gives, the slowest files first. Each file's output is kept in `build/tests/` and printed
