@@ -1075,7 +1075,7 @@ The layout takes the x1's recipe unchanged. Its rows are longer with the fingers
 converter is 7.52 by 36.90 um (277.5 um2, from ``./frlevel build frl_lsup_dcvs_x4``)
 against the x1's 194.2 um2. The total gate area is 21.47 um2 against 6.09 um2. A drives
 0.26 um2 of thin-oxide gate and 8.78 um2 of thick-oxide gate (MN1), so the pin
-capacitance of A is about 53 fF at tt, more than twice the x1's 22.9 fF.
+capacitance of A is 59.1 fF in the typical library, more than twice the x1's 22.9 fF.
 
 .. csv-table:: frl_lsup_dcvs_x4 wiring capacitance against frl_lsup_dcvs (fF, sum of the C lines of the extracted netlist that touch the net), extracted at set base-10
    :header: Net, frl_lsup_dcvs_x4, frl_lsup_dcvs
@@ -1115,7 +1115,7 @@ Study) among those whose mismatch over the DC start, 20 ns and 2 us holds is at 
 at tt, at ss at 125 C and at ss at -20 C, and whose delays at tt and ss lie within 15 % of
 the x1's at 30 fF (533.7/538.1 ps at tt, 996.6/1023.0 ps at ss), ties inside 0.5 ps going
 to the lower energy. That is base-10, with a study jitter of 121.1 ps against the x1's
-137.064 ps at base-84. base-14 has 112.4 ps but misses 5 % at ss at -20 C with 5.11 %.
+137.064 ps at base-84, and 0.46 % mismatch at tt with VDDL at 1.08 V. base-14 has 112.4 ps but misses 5 % at ss at -20 C with 5.11 %.
 The netlist that ``signoff extract`` writes from the committed cell has the checksum of
 base-10's row.
 

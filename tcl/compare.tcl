@@ -349,13 +349,13 @@ proc frlevel::compare::drives {setup figures libraries} {
             [number [value $figures $cell converter_area_um2 tt]] {*}[lrepeat [expr {2 * [dict size $heavy]}] ""]]
         lappend lines "| [join $row { | }] |" ""
         dict for {corner file} $libraries {
-            lappend lines [crossing_text $file $top $cell $corner]
+            lappend lines [crossing_text $file $top $cell $corner] ""
         }
     }
     if {![llength $lines]} {
         return "No configuration lists a stronger drive of $top."
     }
-    return [join [lrange $lines 0 end] \n]
+    return [string trimright [join $lines \n] \n]
 }
 
 # the load from which the stronger drive is faster on each edge of the arc A to Y at the

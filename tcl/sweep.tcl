@@ -509,6 +509,12 @@ proc frlevel::sweep::earlier {file sweep names} {
     if {![regexp {^# written by frlevel sweep \S+ from \S+: (.*); not edited by hand$} $comment -> earlier]} {
         fail $file "does not begin with the sweep's comment line"
     }
+    set earlier_load [expr {[regexp {; Y loaded by (\S+) fF} $earlier -> value] ? $value : ""}]
+    if {$earlier_load ne [dict get $sweep load]} {
+        fail $file "was benched with [expr {$earlier_load eq "" ? "the bench's own load" : "$earlier_load fF"}] on Y,\
+            and this sweep with [expr {[dict get $sweep load] eq "" ? "the bench's own" : "[dict get $sweep load] fF"}],\
+            so no row can be kept"
+    }
     set header [csv::split [lindex $lines 1]]
     if {$header ne [list set variant status committed checksum {*}[lsearch -all -inline $header w_*] {*}[columns] message]} {
         fail $file "has other columns than this sweep writes"

@@ -125,6 +125,30 @@ test sweep-keep {-keep carries the rows of sets not run again, where their width
         [string match {*1 rows kept from 2 sets at *} [lindex $second 0]] $third
 } -result {1 1 1 base-02}
 
+# a table of no rows, written with or without a load on Y
+proc empty_table {load} {
+    set note "2 sets at 0000000 on 2 workers in 9 s[expr {$load eq "" ? "" : "; Y loaded by $load fF"}]"
+    set header [list set variant status committed checksum w_MP2 {*}[frlevel::sweep::columns] message]
+    set file [file join [scratch] table.csv]
+    frlevel::write_file $file "# written by frlevel sweep frl_lsup_dcvs from sweep.tcl: $note; not edited by hand\n[join $header ,]\n"
+    return $file
+}
+
+test sweep-keep-load {rows are kept only from a table benched with the same load on Y, either way round} -body {
+    set plain [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep two_sets.tcl]]
+    set loaded [frlevel::sweep::load frl_lsup_dcvs [file join $::cases sweep load.tcl]]
+    set results {}
+    foreach {table sweep} [list [empty_table 120] $loaded [empty_table ""] $plain [empty_table 120] $plain \
+            [empty_table ""] $loaded [empty_table 30] $loaded] {
+        if {[catch {frlevel::sweep::earlier $table $sweep base-01} message]} {
+            lappend results [regsub {^.*table.csv: } $message {}]
+        } else {
+            lappend results kept
+        }
+    }
+    set results
+} -result {kept kept {was benched with 120 fF on Y, and this sweep with the bench's own, so no row can be kept} {was benched with the bench's own load on Y, and this sweep with 120 fF, so no row can be kept} {was benched with 30 fF on Y, and this sweep with 120 fF, so no row can be kept}}
+
 test sweep-keep-needs-sets {-keep without -sets fails} -body {
     frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep two_sets.tcl] -keep 1 -dir [scratch] \
         -out [file join [scratch] none.csv]

@@ -1,4 +1,4 @@
-* frl_lsup_dcvs_x4: the dcvs level shifter of frl_lsup_dcvs with a four times stronger output, Y follows A
+* frl_lsup_dcvs_x4: dcvs level shifter from VDDL to VDDH with four times the output of frl_lsup_dcvs, Y follows A
 * MN3 and MP3 are four times the widths of frl_lsup_dcvs's, folded in four fingers; the inner devices are
 * scaled for the larger gate load on H_N, at the set of cells/frl_lsup_dcvs_x4/sweep.tcl that doc/sizing.rst names
 * thin-oxide devices are only the input inverter on VDDL, and the pull-downs whose drains see VDDH are thick-oxide devices driven at VDDL
