@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit 623527b with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit d136983 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso, frl_lsup_dcvs_x4 and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -26,6 +26,9 @@ Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The diff
 | frl_lsup_slc_iso | tt | 2345 | 2523 | -178.4 | 7.329 | 748.8 | 30.39 | 0.2047 | 0.0008848 | 654.3 | 316.6 | extracted layout |
 | frl_lsup_slc_iso | ss | 4779 | 4529 | 250.1 | 5.375 | 1201 | 25.49 | 2.259 | 0.1077 | 578.3 | 316.6 | extracted layout |
 | frl_lsup_slc_iso | tt, VDDL low | 2709 | 2719 | -9.911 | 0.365 | not run | not run | not run | not run | not run | 316.6 | extracted layout |
+| frl_lsup_dcvs_x4 | tt | 304.3 | 418.9 | -114.7 | 31.71 | 6.351 | 1.753 | 0.2047 | 0.002679 | 882.1 | 277.5 | extracted layout |
+| frl_lsup_dcvs_x4 | ss | 627.4 | 804.9 | -177.5 | 24.78 | 40.54 | 5.652 | 2.259 | 0.2447 | 785 | 277.5 | extracted layout |
+| frl_lsup_dcvs_x4 | tt, VDDL low | 438.6 | 532.7 | -94.07 | 19.37 | not run | not run | not run | not run | not run | 277.5 | extracted layout |
 | sg13g2_LevelUp | tt | 607.9 | 690.5 | -82.59 | 12.72 | 51.41 | 7.912 | 0.1584 | 0.000706 | 470.9 | 95.19 | extracted layout |
 | sg13g2_LevelUp | ss | 1472 | 1388 | 84.32 | 5.896 | 166.4 | 11.62 | 1.761 | 0.09136 | 436.6 | 95.19 | extracted layout |
 | sg13g2_LevelUp | tt, VDDL low | 1063 | 930 | 132.8 | 13.33 | not run | not run | not run | not run | not run | 95.19 | extracted layout |
@@ -41,6 +44,9 @@ Every row of the configurations with a bound is a target of the converter it nam
 |---|---|---|---|---|---|
 | mismatch_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_slc | ss | 6.713 | slc_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_dcvs_x4 | tt | 31.71 | dcvs_x4_mismatch_tt (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_dcvs_x4 | ss at -20 C | 22.23 | dcvs_x4_mismatch_ss (stretch) |
+| mismatch_pct | at most 5 % | frl_lsup_dcvs_x4 | ss | 24.78 | dcvs_x4_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | tt | 5.29 | dlim_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_ss (stretch) |
@@ -53,12 +59,16 @@ Every row of the configurations with a bound is a target of the converter it nam
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | tt | 136.3 | kitdown_mismatch_tt (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_ss (stretch) |
 | mismatch_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_ss (stretch) |
+| mismatch_vddl_low_pct | at most 5 % | frl_lsup_dcvs_x4 | tt | 19.37 | dcvs_x4_mismatch_vddl_low (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | frl_lsup_dlim | tt | 7.957 | dlim_mismatch_vddl_low (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelUp | tt | 13.33 | kitup_mismatch_vddl_low (stretch) |
 | mismatch_vddl_low_pct | at most 5 % | sg13g2_LevelDown | tt | 147 | kitdown_mismatch_vddl_low (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | tt | 6.693 | slc_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | ss at -20 C | 9.158 | slc_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_slc | ss | 6.713 | slc_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_dcvs_x4 | tt | 31.71 | dcvs_x4_mismatch_history_tt (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_dcvs_x4 | ss at -20 C | 22.23 | dcvs_x4_mismatch_history_ss (stretch) |
+| mismatch_history_pct | at most 5 % | frl_lsup_dcvs_x4 | ss | 24.78 | dcvs_x4_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | tt | 10.59 | dlim_mismatch_history_tt (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss at -20 C | 9.941 | dlim_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | frl_lsup_dlim | ss | 5.633 | dlim_mismatch_history_ss (stretch) |
@@ -75,6 +85,7 @@ Every row of the configurations with a bound is a target of the converter it nam
 | jitter_total_pct | at most 5 % | frl_lsup_dcvs | tt | 8.663 | dcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | tt | 39.3 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | ss | 36.12 | slc_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_dcvs_x4 | ss | 5.652 | dcvs_x4_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_idcvs | tt | 8.276 | idcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dlim | tt | 13.05 | dlim_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dlim | ss | 13.35 | dlim_jitter (stretch) |
@@ -83,6 +94,7 @@ Every row of the configurations with a bound is a target of the converter it nam
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | frl_lsup_dcvs_x4 | tt | 44.15 | dcvs_x4_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsup_dlim | tt | 40.81 | dlim_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelUp | tt | 74.84 | kitup_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | sg13g2_LevelDown | tt | 36.3 | kitdown_vddl_low_change (stretch) |
@@ -152,10 +164,19 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 | frl_lsup_slc_iso | sg13g2_LevelUp | tplh_ps | tt | 2345 | 607.9 | frl_lsup_slc_iso | stretch |
 | frl_lsup_slc_iso | sg13g2_LevelUp | tphl_ps | tt | 2523 | 690.5 | frl_lsup_slc_iso | stretch |
 | frl_lsup_slc_iso | sg13g2_LevelUp | converter_area_um2 | tt | 316.6 | 95.19 | frl_lsup_slc_iso | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | mismatch_pct | tt | 31.71 | 12.72 | frl_lsup_dcvs_x4 | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | mismatch_pct | ss | 24.78 | 18.26 | frl_lsup_dcvs_x4 | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | jitter_total_ps | tt | 6.351 | 51.41 | sg13g2_LevelUp | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | jitter_total_ps | ss | 40.54 | 166.4 | sg13g2_LevelUp | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | energy_fj | tt | 882.1 | 470.9 | frl_lsup_dcvs_x4 | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | energy_fj | ss | 785 | 436.6 | frl_lsup_dcvs_x4 | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | tplh_ps | tt | 304.3 | 607.9 | sg13g2_LevelUp | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | tphl_ps | tt | 418.9 | 690.5 | sg13g2_LevelUp | stretch |
+| frl_lsup_dcvs_x4 | sg13g2_LevelUp | converter_area_um2 | tt | 277.5 | 95.19 | frl_lsup_dcvs_x4 | stretch |
 
 ## Recommendation
 
-frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/cells.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked.
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/cells.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked. frl_lsup_dcvs_x4 is a stronger drive of the chosen topology, built after the ranking, and so is compared with the kit's level-up above and with frl_lsup_dcvs under Stronger output, but not ranked.
 
 The up-converters are ranked by the study's rule. The first key is the number of the cell's own binding rows missed, which bind every converter, the second the number of binding targets missed, those of the chosen topology included, and the third the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
 
@@ -204,6 +225,28 @@ Each up-converter that ranks below frl_lsup_dcvs is set beside it in the table b
 | frl_lsup_dlim | energy at tt (fJ) | 1383 | 424.6 | +958.2 | frl_lsup_dlim |
 | frl_lsup_dlim | area (um2) | 299 | 194.2 | +104.8 | frl_lsup_dlim |
 
+## Stronger output
+
+frl_lsup_dcvs_x4 is frl_lsup_dcvs with a stronger output. Its delays at every load that a bench gives it are set against those of frl_lsup_dcvs at 30 fF, which its target bounds to within 15% at tt and ss.
+
+| figure | condition | frl_lsup_dcvs at 30 fF | frl_lsup_dcvs_x4 at 30 fF | frl_lsup_dcvs_x4 at 120 fF | over frl_lsup_dcvs at 30 fF |
+|---|---|---|---|---|---|
+| tpLH (ps) | tt | 533.7 | 304.3 | 487.7 | 0.914 |
+| tpLH (ps) | ss | 996.6 | 627.4 | 907.7 | 0.911 |
+| tpHL (ps) | tt | 538.1 | 418.9 | 497.4 | 0.924 |
+| tpHL (ps) | ss | 1023 | 804.9 | 927.4 | 0.907 |
+| mismatch (%) | tt | 0.821 | 31.71 | 1.959 |  |
+| mismatch (%) | ss | 2.618 | 24.78 | 2.157 |  |
+| jitter (ps) | tt | 46.54 | 6.351 | 39.03 |  |
+| jitter (ps) | ss | 28.61 | 40.54 | 25.04 |  |
+| energy (fJ) | tt | 424.6 | 882.1 | 1365 | 3.216 |
+| energy (fJ) | ss | 369.3 | 785 | 1179 | 3.192 |
+| area (um2) | tt | 194.2 | 277.5 |  |  |
+
+In lib/frlevel_typ_1p20V_3p30V_25C.lib (tt, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_lsup_dcvs_x4 is faster than frl_lsup_dcvs on Y rising at every load from 2 fF and on Y falling at every load from 2 fF.
+
+In lib/frlevel_slow_1p08V_3p00V_125C.lib (ss, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_lsup_dcvs_x4 is faster than frl_lsup_dcvs on Y rising at every load from 2 fF and on Y falling at every load from 2 fF.
+
 ## Published figures
 
 The paper "SLC: Split-Control Level Converter for Dense and Stable Wide-Range Voltage Conversion" (Kim, Lee, Sylvester and Blaauw) gives these figures in Table I of section III, Measurements and Comparisons, for a conversion from 0.3 V to 2.5 V in 130 nm CMOS. They are context and no pass marks, because the conversion here is from 1.2 V to 3.3 V in SG13G2.
@@ -226,6 +269,7 @@ The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDD
 | frl_lsup_idcvs | 6.998 | 7.126 | 24.54 |
 | frl_lsup_dlim | 8.536 | 8.999 | 40.81 |
 | frl_lsup_slc_iso | 29.89 | 32.17 | 15.55 |
+| frl_lsup_dcvs_x4 | 3.879 | 5.341 | 44.15 |
 | sg13g2_LevelUp | 7.751 | 8.804 | 74.84 |
 | sg13g2_LevelDown | 1.013 | 5.345 | 36.3 |
 
