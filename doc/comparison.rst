@@ -241,9 +241,11 @@ Results
 -------
 
 The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
-commit 623527b (20 min 17 s on eight cores, beside ``make temps``), the first run with one
-configuration, which gave the same figures for every cell as the run on a clean clone of
-commit d1e5a6a with two. That run gave the same figures for the first five converters and
+commit ce53ebc (37 min 11 s on eight cores, beside ``make temps``), the first run with
+``frl_lsup_dcvs_x4``, whose report was written after the clone moved to d136983, which
+changed no bench input. It gave the same figures for every other cell as the run on a clean
+clone of commit 623527b, the first run with one configuration, which gave the same figures
+for every cell as the run on a clean clone of commit d1e5a6a with two. That run gave the same figures for the first five converters and
 the kit's cells as the run on a clean clone of commit 7e02ed5, those of the first four as
 the run on a clean clone of commit a86954d, and those of the first three as the run on a
 clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
@@ -295,6 +297,20 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
      - 654.3 / 578.3
      - 0.20 / 2.26
      - 316.6
+   * - frl_lsup_dcvs_x4, 30 fF
+     - 304.3 / 418.9
+     - 31.71 (tt)
+     - 6.4 / 40.5
+     - 882.1 / 785.0
+     - 0.20 / 2.26
+     - 277.5
+   * - frl_lsup_dcvs_x4, 120 fF
+     - 487.7 / 497.4
+     - 2.16 (ss)
+     - 39.0 / 25.0
+     - 1365.3 / 1179.0
+     - not recorded
+     - 277.5
    * - sg13g2_LevelUp
      - 607.9 / 690.5
      - 18.26 (ss, -20 C)
@@ -344,9 +360,21 @@ level-down is fast on the rising edge and slow on the falling one, since its thi
 input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches its edges
 within 3.5 % at the cost of a slower rising edge.
 
+``frl_lsup_dcvs_x4``, the DCVS with four times the output, is faster than the DCVS on both
+edges at every load from 2 to 100 fF in the typical and the slow library. At 120 fF its
+delays are 487.7/497.4 ps at tt and 907.7/927.4 ps at ss, 0.91 to 0.92 of the DCVS's at
+30 fF, with 1.96 % and 2.16 % mismatch, and its jitter under the bench's ripple is 39.0 ps
+at tt and 25.0 ps at ss against the DCVS's 46.5 and 28.6 ps at 30 fF, for 3.2 times the
+energy (1365.3 against 424.6 fJ at tt) and 1.43 times the area. At 30 fF its edges are
+31.7 % apart, because the output devices at four times the DCVS's set how each edge grows
+with the load (the manual's Level-converter sizing chapter, section frl_lsup_dcvs_x4), so
+it belongs where a slice drives 100 fF or more.
+
 Over temperature at tt (``results/temperature.md``, from ``make temps`` on a clean clone
-of commit 623527b, 23 min 18 s beside ``make``, the first run with one configuration,
-which gave the same figures for every cell as the run on a clean clone of commit d1e5a6a,
+of commit ce53ebc, 40 min 6 s beside ``make``, the first run with ``frl_lsup_dcvs_x4``,
+which gave the same figures for every other cell as the run on a clean clone of commit
+623527b, the first run with one configuration, which gave the same figures for every cell
+as the run on a clean clone of commit d1e5a6a,
 17 min 43 s, whose report was written after the clone moved to 469d485, which changed no
 bench input; that run gave the same figures for the first five converters and the
 kit's cells as the run on a clean clone of commit 7e02ed5, for the first four as the
@@ -358,5 +386,6 @@ interrupted DCVS keeps them within 2.0 %, and its jitter grows from 43.2 to 51.5
 jitters are equal within 0.1 ps. The split-control cell's mismatch grows from 4.4 % at
 -20 C to 10.3 % at 100 C. The diode-limited converter's mismatch stays between 5.1 and
 6.2 % and its jitter between 81.3 and 91.9 ps, and the isolation cell's between 6.9 and
-7.8 % and between 647.9 and 774.0 ps. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
+7.8 % and between 647.9 and 774.0 ps, and the stronger output's at 30 fF between 31.6
+and 32.2 % and between 6.3 and 6.7 ps. The static currents pass 1 nA from 60 C (frl_lsdn) or 80 C
 (the up-converters and the kit's cells) upwards; the 1 nA target holds at 25 C only.

@@ -30,6 +30,20 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 | 100 | 625.446 | 635.54 | 1.601 | 52.035 | 8.234 | 429.148 | 2.78755 | 0.0790749 |
 | spread | 479.588 (-20 C) to 625.446 (100 C) | 479.997 (-20 C) to 635.54 (100 C) | 0.085 (-20 C) to 1.601 (100 C) | 43.633 (-20 C) to 52.035 (100 C) | 8.234 (100 C) to 9.073 (-20 C) | 420.7869 (-20 C) to 429.148 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 5.24828e-05 (-20 C) to 0.0790749 (100 C) |
 
+## frl_lsup_dcvs_x4
+
+| temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
+|---|---|---|---|---|---|---|---|---|
+| -20 | 272.998 | 375.316 | 31.564 | 6.318 | 1.946 | 870.9713 | 0.0728492 | 0.000170655 |
+| 0 | 286.747 | 394.63 | 31.666 | 6.308 | 1.849 | 875.6637 | 0.0916271 | 0.000507627 |
+| 20 | 300.786 | 414.183 | 31.721 | 6.33 | 1.768 | 880.8265 | 0.158355 | 0.00190894 |
+| 25 | 304.259 | 418.921 | 31.71 | 6.351 | 1.753 | 882.0788 | 0.20467 | 0.00267884 |
+| 40 | 314.692 | 433.832 | 31.833 | 6.332 | 1.689 | 885.5627 | 0.427971 | 0.00729562 |
+| 60 | 328.594 | 453.42 | 31.924 | 6.382 | 1.63 | 889.4501 | 1.07036 | 0.0260176 |
+| 80 | 342.231 | 472.811 | 32.042 | 6.498 | 1.592 | 893.1279 | 2.50871 | 0.0851435 |
+| 100 | 355.316 | 491.745 | 32.212 | 6.713 | 1.582 | 896.3745 | 5.5751 | 0.256756 |
+| spread | 272.998 (-20 C) to 355.316 (100 C) | 375.316 (-20 C) to 491.745 (100 C) | 31.564 (-20 C) to 32.212 (100 C) | 6.308 (0 C) to 6.713 (100 C) | 1.582 (100 C) to 1.946 (-20 C) | 870.9713 (-20 C) to 896.3745 (100 C) | 0.0728492 (-20 C) to 5.5751 (100 C) | 0.000170655 (-20 C) to 0.256756 (100 C) |
+
 ## frl_lsup_dlim
 
 | temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
@@ -116,4 +130,4 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 ## Run
 
-The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/cells.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit 623527b, without changes.
+The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/cells.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dcvs_x4 and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit ce53ebc, without changes.
