@@ -1,10 +1,14 @@
-# the converters of signoff/cells.toml, which lists the array of ARRAYS too
+# the converters of signoff/cells.toml, which lists the slices without signals and the
+# arrays too
 CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso frl_lsup_dcvs_x4
-# the benches of signoff/cells.toml: one a converter, the stronger output's at 120 fF too, and
-# the kit's level-up
-BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 sg13g2_LevelUp
+SLICES := frl_slice_guard frl_slice_fill
+# the benches of signoff/cells.toml: one a converter, the stronger output's at 120 fF too, the
+# fill slice's and the kit's level-up
+BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 fill sg13g2_LevelUp
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
-ARRAYS := frl_abut
+ARRAYS := frl_abut frl_strip
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds
+BAND_PADS := sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_Filler2000
 KITS := sg13g2_LevelUp sg13g2_LevelDown
 CORNERS := tt ss ff
 TEMPS := -20,0,20,25,40,60,80,100
@@ -12,19 +16,19 @@ FRLEVEL := ./frlevel
 JOBS := $(shell nproc)
 
 # the slowest test files first, so that none starts last
-SLOW_TESTS := tests/bench.test tests/sweep.test tests/test_step.py
+SLOW_TESTS := tests/bench.test tests/test_strip.py tests/sweep.test tests/test_step.py
 TESTS := $(SLOW_TESTS) $(filter-out $(SLOW_TESTS),$(wildcard tests/*.test) $(wildcard tests/test_*.py))
 
 # for example CHARFLAGS="-j 2"; char runs as many ngspice processes as nproc by default
 CHARFLAGS :=
 SWEEPFLAGS :=
 
-.PHONY: FORCE all build extract kit char views bench compare datasheets temps interrupt onepoint update test check sweeps plots clean
+.PHONY: FORCE all build extract kit char views bench compare datasheets temps interrupt onepoint bands levels update test check sweeps plots clean
 
 all: views compare datasheets
 
 build:
-	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) build $$cell || exit 1; done
+	@for cell in $(CELLS) $(SLICES) $(ARRAYS); do $(FRLEVEL) build $$cell || exit 1; done
 
 extract: build
 	signoff extract signoff/cells.toml $(CELLS)
@@ -36,7 +40,7 @@ char: extract
 
 views: char
 	@for corner in $(CORNERS); do $(FRLEVEL) liberty $$corner || exit 1; done
-	@for cell in $(CELLS) $(ARRAYS); do $(FRLEVEL) verilog $$cell || exit 1; done
+	@for cell in $(CELLS) $(SLICES) $(ARRAYS); do $(FRLEVEL) verilog $$cell || exit 1; done
 
 # the kit's converters with the bench's ports, and their bounding boxes
 kit:
@@ -80,10 +84,18 @@ onepoint: views
 	$(FRLEVEL) onepoint frl_lsup_dcvs tt
 	$(FRLEVEL) onepoint frl_lsup_dcvs_x4 tt
 
+# the guard slice's tap bands at both edges against the kit's pads
+bands: build
+	python3 python/bands.py build/gds/frl_slice_guard.gds frl_slice_guard 10 $(KIT_GDS) $(BAND_PADS)
+
+# the levels of the strip's chain from pad to pad, against each cell's Liberty
+levels: views
+	$(FRLEVEL) levels frl_strip
+
 # the committed views, equal to the ones just built
 update: views
 	mkdir -p lef lib verilog
-	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp $(foreach cell,$(CELLS) $(SLICES),build/lef/$(cell).lef) lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
@@ -104,7 +116,7 @@ build/tests/%.py.out: tests/%.py FORCE
 
 FORCE:
 
-check: test views onepoint kit
+check: test views onepoint bands levels kit
 	signoff run signoff/cells.toml
 
 # the study: every width set of each up-converter, with the kit's level-up, then the rule;

@@ -25,6 +25,24 @@ on Y, in fF, in every run that has the bench's 30 fF, signoff included:
 load of its target. Under signoff the runs are made
 one after another, because signoff gives each bench command one core.
 
+Fill slice
+----------
+
+``benches/fill.sp`` is a plain deck that signoff runs on the extracted ``frl_slice_fill``
+at every corner. With both supplies at the corner, it takes the static current of each
+at 0.9 us, then steps VDDH up by 50 mV over 1 us and VDDL likewise 2 us later. The charge
+that each supply delivers over its step and the 0.9 us after it, over 50 mV, is its
+capacitance. Only the gates of the two MOS capacitors and the junctions that the
+extracted netlist holds draw current, and the kit's thick-oxide models have no gate
+current, so the static rows read the numerical floor of the run. The NWell's junction to
+the substrate is not in the extracted netlist.
+
+On ``signoff sim signoff/cells.toml fill`` (the tree after commit 6a2e47d with changes),
+VDDH gave 1187.2 fF at tt and VDDL 318.6 fF, against 1190.4 fF and 297.6 fF from the
+gate areas (256 and 64 um2) times the thick oxide's 4.650 fF per um2 at tt (``toxo`` of
+the kit's model card). ``tests/fill.test`` runs the same bench and holds each supply
+within 20 % of its hand figure.
+
 Kit converters
 --------------
 

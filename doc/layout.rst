@@ -106,6 +106,37 @@ this gave 2.91 fF of wiring on H, 3.53 fF on H_N and 0.20 fF between them, again
 5.12, 6.97 and 2.99 fF for the first recipe, whose two columns of each net ran side by
 side through both groups (``doc/sizing.rst``).
 
+Slices without devices
+----------------------
+
+``frl_slice_guard`` carries the pad ring's two tap bands across its whole width at the
+pads' heights, so that they run on through a row of slices:
+
+.. code-block:: tcl
+
+   band VDDH ntap 6 61 1.5 4.5 7.5
+   band IOVSS ptap 65 140.17 3 6 9
+
+``band NET KIND Y0 Y1 X ...`` draws diffusion and Metal1 from edge to edge, a contact strip
+0.32 um in from each edge and one at each X, an NWell 0.62 um past an n-tap band's
+diffusion on every side, and a Metal2 column at each X from the band to the nearest
+Metal3 rail of its net. The wells and implants reach past the side edges as the pads'
+do. Magic writes pSD only 0.03 um past a p-tap's diffusion, so a mask hint
+(``MASKHINTS_PSD``) gives the band the pads' 0.18 um. The p-tap band is the slice's only
+substrate tap, and it is on IOVSS. No front-end shape of this slice keeps the 1.24 um
+from the side edges that a converter slice keeps.
+
+``frl_slice_fill`` holds two thick-oxide MOS capacitors in the groups of a converter
+slice: an NMOS with its gate on VDDL and its source, drain and bulk on VSS, and a PMOS in
+a VDDH well with its gate on IOVSS. ``rail NET`` runs every column of a net that no ring
+carries, here the gates' VDDL and IOVSS, on to the nearest Metal3 rail of that net.
+
+.. csv-table:: Slices without devices, from ./frlevel build (bands or rings and wells)
+   :header: Cell, Drawn box, Contents
+
+   frl_slice_guard, "10 by 134.79 um", "n-tap band in NWell on VDDH, p-tap band on IOVSS"
+   frl_slice_fill, "7.52 by 94.80 um", "MC1 16/4 um in 4 fingers, VDDL to VSS; MC2 64/4 um in 16 fingers, VDDH to IOVSS"
+
 Arrays
 ------
 
@@ -117,6 +148,12 @@ right at y = 0, each by its abutment box, optionally mirrored:
    place Xpad
    place X1
    place X2 mirrored
+
+``join NET`` routes a net between the pins of the placed instances that it reaches: a
+0.5 um Metal3 column up from each pin's stub at the top edge, a Via3 and a Metal4 track
+over all of them, 1.5 um above the edge for the first joined net and 1.5 um higher for
+each next. ``frl_strip`` joins the chain from the input pad's ``p2c`` through
+``frl_lsup_dcvs`` and ``frl_lsdn`` to the output pad's ``c2p``.
 
 Kit cells are read from the kit's GDS as read-only cells and written back unchanged.
 Each port of the array is labelled on a small patch of metal inside the pin of the first

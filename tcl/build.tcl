@@ -51,7 +51,11 @@ proc frlevel::build {cell} {
     set folder [path build work build $cell]
     file delete -force $folder
     file mkdir $folder
-    if {[dict size [dict get $circuit instances]] > 0} {
+    # tap ties state a connection, not a cell to place
+    set placed [dict filter [dict get $circuit instances] script {name instance} {
+        expr {[dict get $instance master] ni {ptap1 ntap1}}
+    }]
+    if {[dict size $placed] > 0} {
         set plan [build::plan_array $cell $slice $circuit $recipe]
         set views [list [path build gds $cell.gds]]
         set body {
@@ -131,13 +135,22 @@ proc frlevel::build::plan_array {cell slice circuit recipe} {
         }
         lappend order [list $name [expr {$args eq "mirrored"}]]
     }} ::frlevel::build::placing
+    $child alias join apply {{joinsVar net args} {
+        upvar #0 $joinsVar joins
+        if {[llength $args] || $net in $joins} {
+            return -code error "join takes one net, once"
+        }
+        lappend joins $net
+    }} ::frlevel::build::joining
     variable placing {}
+    variable joining {}
     set failed [catch {$child invokehidden source $recipe} message]
     interp delete $child
     if {$failed} {
         fail $recipe $message
     }
     variable placing
+    variable joining
     set order $placing
 
     set instances [dict get $circuit instances]
@@ -200,8 +213,48 @@ proc frlevel::build::plan_array {cell slice circuit recipe} {
         }
         lappend labels $patch
     }
+
+    # a joined net runs from the top-edge stub of each of its pins up a Metal3 column to a
+    # Metal4 track of its own above the cells
+    set routes {}
+    set track_index 0
+    foreach net $joining {
+        incr track_index
+        set track [expr {[dict get $slice height] + [dict get $slice sizes join_pitch] * $track_index}]
+        set stubs {}
+        foreach instance $placed {
+            set nets [dict get $instances [dict get $instance name] nets]
+            set info [dict get $masters [dict get $instance master]]
+            foreach position [lsearch -all -exact $nets $net] {
+                set pin [lindex [dict get $info ports] $position]
+                if {![dict exists $info pins $pin]} {
+                    continue
+                }
+                set stub ""
+                foreach shape [dict get $info pins $pin] {
+                    lassign $shape layer x0 y0 x1 y1
+                    if {$layer eq "Metal3" && abs($y1 - [dict get $slice height]) < 1e-6} {
+                        set stub [list $x0 $x1]
+                    }
+                }
+                if {$stub eq ""} {
+                    fail $recipe "join $net: pin $pin of [dict get $instance name] has no Metal3 stub at the top edge"
+                }
+                lassign $stub x0 x1
+                if {[dict get $instance mirrored]} {
+                    set width [dict get $instance width]
+                    lassign [list [expr {$width - $x1}] [expr {$width - $x0}]] x0 x1
+                }
+                lappend stubs [expr {[dict get $instance x] + ($x0 + $x1) / 2.0}]
+            }
+        }
+        if {[llength $stubs] < 2} {
+            fail $recipe "join $net: the net reaches [llength $stubs] pin of a placed instance, and a join needs two"
+        }
+        lappend routes [dict create net $net y $track stubs [lsort -real $stubs]]
+    }
     return [dict create instances $placed labels $labels width $x \
-        height [dict get $slice height] masters [dict keys $masters]]
+        height [dict get $slice height] masters [dict keys $masters] routes $routes]
 }
 
 # size, port order and pin shapes of a kit pad cell or of a built slice

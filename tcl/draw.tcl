@@ -8,6 +8,8 @@ namespace eval frl {
     variable groups {}
     variable bridges {}
     variable links {}
+    variable bands {}
+    variable rails {}
 }
 
 # um to magic's internal units (0.005 um)
@@ -97,6 +99,38 @@ proc frl::group {name kind devices args} {
     }
     dict set group oxide $oxide
     lappend groups $group
+}
+
+# band NET KIND Y0 Y1 X ...: a tap band across the whole slice width, ntap in NWell or
+# ptap, under Metal1, joined to the nearest Metal3 rail of NET by a Metal2 column at
+# each X
+proc frl::band {net kind y0 y1 args} {
+    variable bands
+    variable slice
+    if {$kind ni {ntap ptap}} {
+        stop "band $net: kind must be ntap or ptap"
+    }
+    if {![dict exists $slice rails $net]} {
+        stop "band $net: $net is no rail of the slice"
+    }
+    if {!($y0 < $y1)} {
+        stop "band $net: $y0 is not below $y1"
+    }
+    if {![llength $args]} {
+        stop "band $net: give the x of at least one column to its rail"
+    }
+    lappend bands [dict create net $net kind $kind y0 $y0 y1 $y1 columns $args]
+}
+
+# rail NET: every column of NET reaches the nearest Metal3 rail of NET, for a net that
+# no ring carries there, such as the gates of a MOS capacitor
+proc frl::rail {net} {
+    variable rails
+    variable slice
+    if {![dict exists $slice rails $net]} {
+        stop "rail $net: $net is no rail of the slice"
+    }
+    lappend rails $net
 }
 
 proc frl::bridge {net below} {
@@ -636,9 +670,146 @@ proc frl::draw_frame {} {
     }
 }
 
-# converter area: bounding box of the groups' rings and wells
+# each column of a railed net runs on from its span to a via inside the nearest Metal3
+# rail of its net
+proc frl::draw_rails {} {
+    variable rails
+    variable spans
+    variable slice
+    foreach net $rails {
+        set found 0
+        dict for {key span} $spans {
+            lassign $key column_net x
+            if {$column_net ne $net} {
+                continue
+            }
+            set found 1
+            lassign $span low high
+            set best ""
+            foreach shape [dict get $slice rails $net] {
+                lassign $shape layer a b c d
+                if {$layer ne "metal3"} {
+                    continue
+                }
+                set distance [expr {$b > $high ? $b - $high : ($d < $low ? $low - $d : 0)}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $b $d]
+                }
+            }
+            if {$best eq ""} {
+                stop "rail $net: $net has no Metal3 rail"
+            }
+            lassign $best distance rail_y0 rail_y1
+            set inset [size rail_via_inset]
+            set rail_y [expr {$rail_y0 >= $high ? $rail_y0 + $inset : ($rail_y1 <= $low ? $rail_y1 - $inset : ($rail_y0 + $rail_y1) / 2.0)}]
+            via2 $x $rail_y
+            on_column $net $x $rail_y
+        }
+        if {!$found} {
+            stop "rail $net: $net has no column to run to its rail"
+        }
+    }
+}
+
+# bands: diffusion and Metal1 from edge to edge, contact strips in from each edge and at
+# every column, the well of an n-tap band reaching its margin past the diffusion on every
+# side, past the side edges too as on the kit's pads, and
+# each column from a via inside the band to a via inside the nearest Metal3 rail of its net
+proc frl::draw_bands {} {
+    variable bands
+    variable slice
+    set width [dict get $slice width]
+    set cut [size cut]
+    set edge_contact [size band_contact]
+    foreach band $bands {
+        set y0 [dict get $band y0]
+        set y1 [dict get $band y1]
+        set net [dict get $band net]
+        if {[dict get $band kind] eq "ntap"} {
+            set margin [size band_well]
+            paint_box nwell [expr {-$margin}] [expr {$y0 - $margin}] [expr {$width + $margin}] [expr {$y1 + $margin}]
+            set diffusion nsd
+            set contact nsc
+        } else {
+            set diffusion psd
+            set contact psc
+        }
+        paint_box $diffusion 0 $y0 $width $y1
+        paint_box metal1 0 $y0 $width $y1
+        set inset [expr {$cut / 2.0 + 0.08}]
+        set strips [list $edge_contact [expr {$width - $edge_contact}] {*}[dict get $band columns]]
+        foreach x $strips {
+            paint_box $contact [expr {$x - $cut / 2.0}] [expr {$y0 + $inset}] [expr {$x + $cut / 2.0}] [expr {$y1 - $inset}]
+        }
+
+        set best ""
+        foreach shape [dict get $slice rails $net] {
+            lassign $shape layer a b c d
+            if {$layer ne "metal3"} {
+                continue
+            }
+            set distance [expr {$b > $y1 ? $b - $y1 : ($d < $y0 ? $y0 - $d : 0)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $b $d]
+            }
+        }
+        if {$best eq ""} {
+            stop "band $net: $net has no Metal3 rail"
+        }
+        lassign $best distance rail_y0 rail_y1
+        set inset [size rail_via_inset]
+        if {$rail_y0 >= $y1} {
+            set band_y [expr {$y1 - $inset}]
+            set rail_y [expr {$rail_y0 + $inset}]
+        } elseif {$rail_y1 <= $y0} {
+            set band_y [expr {$y0 + $inset}]
+            set rail_y [expr {$rail_y1 - $inset}]
+        } else {
+            set rail_y [expr {(max($y0, $rail_y0) + min($y1, $rail_y1)) / 2.0}]
+            set band_y [expr {$rail_y - 0.5}]
+        }
+        foreach x [dict get $band columns] {
+            via1 $x $band_y
+            via2 $x $rail_y
+            on_column $net $x $band_y
+            on_column $net $x $rail_y
+        }
+    }
+}
+
+# magic writes pSD 0.03 um past a p-tap's diffusion, and the pads' p-tap band has it
+# band_implant past the diffusion and past the side edges; a mask hint adds the rest
+proc frl::implant_hints {} {
+    variable bands
+    variable slice
+    set margin [size band_implant]
+    set boxes {}
+    foreach band $bands {
+        if {[dict get $band kind] eq "ptap"} {
+            lappend boxes [i [expr {-$margin}]] [i [expr {[dict get $band y0] - $margin}]] \
+                [i [expr {[dict get $slice width] + $margin}]] [i [expr {[dict get $band y1] + $margin}]]
+        }
+    }
+    if {[llength $boxes]} {
+        property MASKHINTS_PSD [join $boxes " "]
+    }
+}
+
+# converter area: bounding box of the groups' rings and wells, or of the bands where the
+# slice has no devices
 proc frl::converter_box {} {
     variable groups
+    variable bands
+    variable slice
+    if {![llength $groups] && [llength $bands]} {
+        set low [tcl::mathfunc::min {*}[lmap band $bands {
+            expr {[dict get $band y0] - ([dict get $band kind] eq "ntap" ? [size band_well] : 0)}
+        }]]
+        set high [tcl::mathfunc::max {*}[lmap band $bands {
+            expr {[dict get $band y1] + ([dict get $band kind] eq "ntap" ? [size band_well] : 0)}
+        }]]
+        return [list 0 $low [dict get $slice width] $high]
+    }
     set box ""
     foreach group $groups {
         lassign [dict get $group outer] x0 y0 x1 y1
@@ -669,6 +840,8 @@ proc frl::draw_cell {name slice_dict circuit_dict recipe} {
     }
     draw_bridges
     draw_supplies
+    draw_rails
+    draw_bands
     draw_frame
     draw_columns
     check_nets
@@ -683,6 +856,7 @@ proc frl::write_views {name folder} {
     foreach entry $labels {
         port_label {*}$entry
     }
+    implant_hints
     set width [i [dict get $slice width]]
     set height [i [dict get $slice height]]
     property FIXED_BBOX "0 0 $width $height"
@@ -732,6 +906,19 @@ proc frl::draw_array {name slice_dict plan folder} {
         }
         identify [dict get $instance name]
         select clear
+    }
+
+    # joins: a Metal3 column up from each pin's stub, a via and a Metal4 track over them
+    set half [expr {[size join_width] / 2.0}]
+    set stub_bottom [dict get $slice pinstub bottom]
+    foreach route [dict get $plan routes] {
+        set y [dict get $route y]
+        set stubs [dict get $route stubs]
+        foreach x $stubs {
+            paint_box metal3 [expr {$x - $half}] $stub_bottom [expr {$x + $half}] [expr {$y + $half}]
+            paint_box via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+        paint_box metal4 [expr {[lindex $stubs 0] - $half}] [expr {$y - $half}] [expr {[lindex $stubs end] + $half}] [expr {$y + $half}]
     }
 
     # labels sit on small patches wholly inside a placed cell's metal

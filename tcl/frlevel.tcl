@@ -74,7 +74,8 @@ proc frlevel::usage {} {
         "       frlevel select CELL ?-table FILE? ?-figures FILE? ?-adopt?"
         "       frlevel compare ?-values FILE,...? ?-configs FILE,...? ?-sweeps DIR? ?-out FILE?"
         "       frlevel datasheet CELL ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"
-        "       frlevel temps ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"} \n]
+        "       frlevel temps ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"
+        "       frlevel levels CELL"} \n]
 }
 
 proc frlevel::main {argv} {
@@ -88,7 +89,7 @@ proc frlevel::main {argv} {
             }
             set action [list build [lindex $arguments 0]]
         }
-        liberty - verilog - kit {
+        liberty - verilog - kit - levels {
             if {[llength $arguments] != 1} {
                 puts stderr [usage]
                 return 2

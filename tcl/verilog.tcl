@@ -335,6 +335,18 @@ proc frlevel::verilog::expression {file cell port function directions} {
 
 # a converter: ports of the CDL, directions, function and delays of the typical Liberty,
 # or of the given file
+# a slice with supply ports only, as the kit models its filler
+proc frlevel::verilog::supplies {cell circuit} {
+    set ports [dict get $circuit ports]
+    set lines [list "// written by frlevel: frlevel verilog $cell" "`celldefine" \
+        "module $cell ([join $ports {, }]);"]
+    foreach port $ports {
+        lappend lines "    inout $port;"
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return [join $lines \n]\n
+}
+
 proc frlevel::verilog::converter {cell circuit {file ""}} {
     if {$file eq ""} {
         set file [liberty::library_file tt]
@@ -521,7 +533,15 @@ proc frlevel::verilog::structural {cell circuit cdl} {
             lappend ties $instance
             continue
         }
-        if {[file exists [path cells $master $master.cdl]]} {
+        if {[file exists [path cells $master $master.cdl]] && ![file exists [path cells $master liberty.tcl]]} {
+            # a slice of supplies alone
+            set order [dict get [cdl::read [path cells $master $master.cdl] $master] ports]
+            set verilog_ports $order
+            set directions [dict create]
+            foreach port $order {
+                dict set directions $port inout
+            }
+        } elseif {[file exists [path cells $master $master.cdl]]} {
             set settings [liberty::cell_settings $master]
             set order [dict get $settings ports]
             set verilog_ports $order
@@ -614,8 +634,15 @@ proc frlevel::verilog {cell} {
     if {$devices && $instances} {
         fail $cdl "$cell holds both transistors and instances"
     }
+    # tap ties state connections, not cells
+    set instances [dict size [dict filter [dict get $circuit instances] script {name instance} {
+        expr {[dict get $instance master] ni {ptap1 ntap1}}
+    }]]
+    set rails [dict get [template::read [path template pad_slice.tcl]] rails]
     if {$instances} {
         set text [verilog::structural $cell $circuit $cdl]
+    } elseif {[llength [lmap port [dict get $circuit ports] {expr {[dict exists $rails $port] ? [continue] : $port}}]] == 0} {
+        set text [verilog::supplies $cell $circuit]
     } else {
         set text [verilog::converter $cell $circuit]
     }

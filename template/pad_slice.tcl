@@ -69,3 +69,13 @@ size margin_nmos_hv 0.30
 size margin_pmos_lv 0.31
 size margin_pmos_hv 0.62
 size edge_well_clear 2.20
+
+# tap bands of a guard slice: the contact strip in from each side edge, as on the kit's
+# filler, and the NWell of an n-tap band past its diffusion, as on the pads
+size band_contact 0.32
+size band_well 0.62
+size band_implant 0.18
+
+# joins of an array: Metal3 columns and Metal4 tracks above the top edge, one track a net
+size join_width 0.50
+size join_pitch 1.50

@@ -1,0 +1,61 @@
+// written by frlevel: frlevel verilog frl_strip
+`timescale 1ns/1ps
+module frl_strip (pad_in, pad_out, A1m, Y1m, A2, Y2, A2m, Y2m, A3, Y3, A3m, Y3m, A4, Y4, A4m, Y4m, A5, EN5, Y5, A5m, EN5m, Y5m, A6, Y6, A6m, Y6m, A7m, Y7m, VDDL, VDDH, VSS, IOVSS);
+    input pad_in;
+    output pad_out;
+    input A1m;
+    output Y1m;
+    input A2;
+    output Y2;
+    input A2m;
+    output Y2m;
+    input A3;
+    output Y3;
+    input A3m;
+    output Y3m;
+    input A4;
+    output Y4;
+    input A4m;
+    output Y4m;
+    input A5;
+    input EN5;
+    output Y5;
+    input A5m;
+    input EN5m;
+    output Y5m;
+    input A6;
+    output Y6;
+    input A6m;
+    output Y6m;
+    input A7m;
+    output Y7m;
+    inout VDDL;
+    inout VDDH;
+    inout VSS;
+    inout IOVSS;
+    wire p2c;
+    wire h1;
+    wire c2p;
+
+    // the substrate ties Xtap_vss, Xtap_iovss of the CDL have no Verilog model and are left out
+    sg13g2_IOPadIn Xin (.iovdd(VDDH), .iovss(IOVSS), .vdd(VDDL), .vss(VSS), .pad(pad_in), .p2c(p2c));
+    frl_slice_guard Xguard_in (.VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_dcvs X1 (.A(p2c), .Y(h1), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_dcvs X1m (.A(A1m), .Y(Y1m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_slc X2 (.A(A2), .Y(Y2), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_slc X2m (.A(A2m), .Y(Y2m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_idcvs X3 (.A(A3), .Y(Y3), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_idcvs X3m (.A(A3m), .Y(Y3m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_dlim X4 (.A(A4), .Y(Y4), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_dlim X4m (.A(A4m), .Y(Y4m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_slc_iso X5 (.A(A5), .EN(EN5), .Y(Y5), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_slc_iso X5m (.A(A5m), .EN(EN5m), .Y(Y5m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_dcvs_x4 X6 (.A(A6), .Y(Y6), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsup_dcvs_x4 X6m (.A(A6m), .Y(Y6m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsdn X7 (.A(h1), .Y(c2p), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_lsdn X7m (.A(A7m), .Y(Y7m), .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_slice_fill Xfill (.VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    frl_slice_guard Xguard_out (.VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .IOVSS(IOVSS));
+    sg13g2_IOPadOut4mA Xout (.iovdd(VDDH), .iovss(IOVSS), .vdd(VDDL), .vss(VSS), .pad(pad_out), .c2p(c2p));
+    sg13g2_Filler2000 Xend (.iovdd(VDDH), .iovss(IOVSS), .vdd(VDDL), .vss(VSS));
+endmodule

@@ -22,7 +22,10 @@ Its signal pins reach the core-side edge on Metal2 as a pad's `c2p` does.
 | frl_lsup_dlim | diode-limited up-converter with extra pull-downs, A at VDDL to Y at VDDH | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_slc_iso | split-control up-converter with an isolation enable, Y = A and EN at VDDH, EN low clamps Y low | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | frl_lsup_dcvs_x4 | frl_lsup_dcvs with a four times stronger output, for loads up to 400 fF | layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| frl_slice_guard | the pads' iovdd n-tap and iovss p-tap bands across a slice, no devices | layout, LEF, Verilog of its supplies |
+| frl_slice_fill | thick-oxide MOS decoupling, VDDH to IOVSS and VDDL to VSS | layout, LEF, Verilog of its supplies |
 | frl_abut | abutment array: kit input pad, frl_lsup_dcvs and frl_lsdn each way round, kit filler | layout, structural Verilog |
+| frl_strip | every slice beside the kit's input and output pads, each converter both ways round, the chain from pad to pad joined above the cells | layout, structural Verilog |
 
 The first three converters are the cells of the first release, and the cells of the plan
 not built yet are listed in `signoff/pending`. Every converter is in the same Liberty
@@ -52,6 +55,8 @@ kit's own level converters and gives the recommendation for the pad-ring slices,
     make check      # unit tests, the views, then one sign-off run of signoff/cells.toml
     make interrupt  # the interrupted DCVS's load path with MP4's gate at VDDL and at VSS
     make extract    # only the layouts and the extracted netlists
+    make levels     # the strip's levels from pad to pad against each cell's Liberty
+    make bands      # the guard slice's tap bands against the kit's pads
 
 | step | command | writes |
 |---|---|---|
@@ -68,6 +73,8 @@ kit's own level converters and gives the recommendation for the pad-ring slices,
 | comparison | `./frlevel compare` | `results/comparison.md` from signoff's `spec/values.csv` and the sweep tables |
 | datasheet | `./frlevel datasheet CELL` | `datasheet/CELL.md` from the same values and the committed Liberty |
 | temperature | `./frlevel temps` | `results/temperature.md` from the benches of `make temps` |
+| level check | `./frlevel levels CELL` | the levels of an array's nets, exit 1 on a miss (doc/checks.rst) |
+| band check | `python3 python/bands.py GDS CELL WIDTH KIT_GDS PAD ...` | the tap bands at both edges against the pads', exit 1 on a miss |
 
 `./frlevel build CELL` builds one cell from `cells/CELL/CELL.cdl` and the layout recipe
 `cells/CELL/layout.tcl` (doc/layout.rst). `./frlevel size CELL` builds the cell, extracts
