@@ -3,8 +3,8 @@
 CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso frl_lsup_dcvs_x4
 SLICES := frl_slice_guard frl_slice_fill
 # the benches of signoff/cells.toml: one a converter, the stronger output's at 120 fF too, the
-# fill slice's and the kit's level-up
-BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 fill sg13g2_LevelUp
+# fill slice's, the abutment array's and the kit's level-up
+BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 fill abut_pad sg13g2_LevelUp
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut frl_strip
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds
@@ -23,7 +23,7 @@ TESTS := $(SLOW_TESTS) $(filter-out $(SLOW_TESTS),$(wildcard tests/*.test) $(wil
 CHARFLAGS :=
 SWEEPFLAGS :=
 
-.PHONY: FORCE all build extract kit char views bench compare datasheets temps interrupt onepoint bands levels update test check sweeps plots clean
+.PHONY: FORCE all build extract kit char views bench drawn compare datasheets temps interrupt onepoint bands levels update test check sweeps plots clean
 
 all: views compare datasheets
 
@@ -55,11 +55,15 @@ bench: extract kit
 	signoff sim signoff/cells.toml $(BENCHES) -j $(JOBS) --out build/sim/cells || test $$? -eq 1
 	signoff sim signoff/kit.toml sg13g2_LevelDown --schematic -j $(JOBS) --out build/sim/kit
 
-compare: bench
+# the drawn checks whose strip items the comparison names
+drawn: build
+	signoff run signoff/cells.toml --only drc,lvs
+
+compare: bench drawn
 	$(FRLEVEL) compare
 
 datasheets: bench
-	@for cell in $(CELLS); do $(FRLEVEL) datasheet $$cell || exit 1; done
+	@for cell in $(CELLS) $(SLICES) $(ARRAYS); do $(FRLEVEL) datasheet $$cell || exit 1; done
 
 # the same benches at tt from -20 C to 100 C; signoff sim exits 1 when a row misses its
 # bound at a temperature that the row is not written for (the static current at 100 C),
@@ -84,9 +88,11 @@ onepoint: views
 	$(FRLEVEL) onepoint frl_lsup_dcvs tt
 	$(FRLEVEL) onepoint frl_lsup_dcvs_x4 tt
 
-# the guard slice's tap bands at both edges against the kit's pads
+# the guard slice's tap bands at both edges against the kit's pads, and on VDDH and IOVSS
+# wherever the strip places it
 bands: build
 	python3 python/bands.py build/gds/frl_slice_guard.gds frl_slice_guard 10 $(KIT_GDS) $(BAND_PADS)
+	python3 python/bands.py build/gds/frl_strip.gds frl_slice_guard 10 $(KIT_GDS) $(BAND_PADS) --top frl_strip
 
 # the levels of the strip's chain from pad to pad, against each cell's Liberty
 levels: views

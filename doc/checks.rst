@@ -38,7 +38,7 @@ pad's ``c2p`` fails at every corner (``tests/levels.test``).
 Band check
 ----------
 
-``python3 python/bands.py GDS CELL WIDTH KIT_GDS PAD ...`` compares the tap bands of a
+``python3 python/bands.py GDS CELL WIDTH KIT_GDS PAD ... [--top TOP]`` compares the tap bands of a
 guard slice with those of the kit's pad cells at both side edges. The slice's left edge
 meets a pad's right edge, and its right edge a pad's left. In a window 0.5 um wide at
 each edge, below y = 141 um, the NWell and pSD shapes of the pad give each band and its
@@ -48,6 +48,11 @@ pad in the band and stay inside the band's extent, within 5 nm, and its contacts
 leave no more than 1 um of a band's diffusion bare. ``make check`` runs it on
 ``frl_slice_guard`` against ``sg13g2_IOPadIn``, ``sg13g2_IOPadOut4mA`` and
 ``sg13g2_Filler2000``. The slice as built passes, and copies without the p-tap band's
-contacts or with every band 1 um higher fail (``tests/bands.test``). The second half of
-the check, each band on VDDH or IOVSS in the strip's extraction, is not written yet and
-stands in ``signoff/pending``.
+contacts or with every band 1 um higher fail (``tests/bands.test``).
+
+The check also extracts the connectivity of Metal1 to Metal3 with KLayout, the rails named
+by their labels, and probes each band's Metal1 in the middle of the slice: the n-tap band
+must be on VDDH and the p-tap band on IOVSS. It does so on the slice itself, and with
+``--top frl_strip`` on every guard slice that the strip places, in the strip's own
+connectivity. A copy of the slice whose n-tap band has no via to its columns fails
+(``tests/bands.test``), and the strip as built passes (``tests/test_strip.py``).

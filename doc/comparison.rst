@@ -214,10 +214,12 @@ and ``build/sim/temps_kit`` and writes ``results/temperature.md``.
      - ``results/comparison.md``: the table of every converter beside the kit's at tt, ss
        and tt with VDDL at 1.08 V, the cells that miss each target, the comparison with
        the kit, the recommendation with what each other up-converter loses by, the
-       paper's figures as context and the kit search
+       paper's figures as context, the strip's drc and lvs items and the kit search
      - ``build/sim/cells/spec/values.csv`` and ``build/sim/kit/spec/values.csv``, read
-       with cells.toml and kit.toml, and each up-converter's ``results/sweep/CELL.csv`` and
-       ``CELL.selection.txt``
+       with cells.toml and kit.toml, each up-converter's ``results/sweep/CELL.csv`` and
+       ``CELL.selection.txt``, and the report of ``signoff run signoff/cells.toml --only
+       drc,lvs`` (``make drawn``) in ``build/signoff/cells/report.json``, whose drc and lvs
+       items of ``frl_strip`` it names with each check's time; ``-report`` names another
    * - ``./frlevel datasheet CELL``
      - ``datasheet/CELL.md``: function, ports, the measured table at each corner, the
        Liberty summary and area; for a cell with an isolation enable also EN's arc in

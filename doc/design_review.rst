@@ -316,8 +316,13 @@ covers it.
      - serious
      - All decoupling is thick-oxide, only VSS taps the substrate, and the fill slice has
        static rows at tt and ss.
-     - *Planned* with frl_slice_fill: its stated bench of static current at tt and ss and
-       of capacitance per supply against a hand figure.
+     - frl_slice_fill holds two thick-oxide MOS capacitors and no thin-oxide device, and
+       only its NMOS group's ring on VSS taps the substrate. Its bench (``fill``) bounds
+       the static current of each supply at 1 nA at tt and 50 nA at ss
+       (``fill_static_*``), and ``tests/fill.test`` holds the capacitance of each supply
+       within 20 % of the gate area times the thick oxide's Cox: 1187.2 fF against
+       1190.4 fF on VDDH and 318.6 fF against 297.6 fF on VDDL at tt, in
+       ``signoff sim signoff/cells.toml fill`` on the tree after commit 6a2e47d.
    * - 21
      - An up-converter's Y has no legal sink among the kit's pads: ``c2p`` of
        ``sg13g2_IOPadOut4mA`` drives thin-oxide devices on vdd, and no check judges
@@ -326,16 +331,21 @@ covers it.
      - The strip chains ``p2c``, an up-converter, frl_lsdn and ``c2p``; other
        up-converter outputs are labelled pins. A level check reads the Liberty ranges and
        the strip's netlist. The bench load of 30 fF stands for thick-oxide gates.
-     - *Planned* with frl_strip: the level check and its tests, among them Y on ``c2p``,
-       which must fail.
+     - ``frlevel levels frl_strip`` in ``make check``: the strip's chain passes at tt, ss
+       and ff, and in ``tests/levels.test`` a copy with frl_lsup_dcvs's Y on ``c2p``
+       fails at every corner, as do a driver 2 uV above its sink's rail, a missing
+       library and an input with no range. The kit's ``input_voltage`` groups state
+       1.2 V at every corner, so a kit pin's range is taken from the rail of its
+       ``related_power_pin`` (the manual's Checks of the project chapter).
    * - 22
      - Magic's rewrite of ``sg13g2_IOPadIn`` gives 3 pSD.a errors at its edge and drops
        EXTBlock.
      - serious for the strip
      - Kit cells are read with ``gds readonly true``, as the array builder already does.
-     - The drc item of frl_abut in every sign-off run of ``signoff/cells.toml``.
-       *Planned* with frl_strip: a test that each kit cell in the strip's GDS equals the
-       kit's.
+     - The drc items of frl_abut and frl_strip in every sign-off run of
+       ``signoff/cells.toml``, and ``tests/test_strip.py``, which builds the strip and
+       compares each kit cell of its GDS with the kit's on every layer, and finds a
+       Metal1 box added to the filler.
    * - 23
      - Goals in a second configuration would name figures that only the central run
        produces, the stronger output would be fixed to the DCVS before the four
@@ -362,8 +372,11 @@ covers it.
      - moderate
      - The guard slice's stated check is the project's own band check on its GDS and on
        the strip's extraction.
-     - *Planned* with frl_slice_guard: band-check tests, one with the band's contacts
-       removed, which must fail.
+     - ``python/bands.py`` in ``make check``, on the guard slice's GDS against the kit's
+       input pad, output pad and filler at both edges, and on the strip's connectivity,
+       each band on VDDH or IOVSS. In ``tests/bands.test`` copies without the p-tap
+       band's contacts, with every band 1 um higher and with the n-tap band's vias
+       removed fail; ``tests/test_bands.py`` holds each limit.
 
 The diode-limited converter on these findings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -164,6 +164,66 @@ def check(slice_gds, slice_cell, width, kit_gds, pads):
     return misses
 
 
+# the wiring from a band's Metal1 up to the rails, and the text layers of the rails' labels
+WIRING = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0)]
+LABELS = {(30, 0): (30, 25)}
+
+# the net each band's Metal1 must be on
+BAND_NETS = {"ntap": "VDDH", "ptap": "IOVSS"}
+
+
+def band_nets(gds, top_name, slice_name, width, reference):
+    """The net of each band of every placed guard slice, probed on its Metal1 in the
+    middle of the slice, in the connectivity of the whole layout below the top cell."""
+    layout, top = read_cell(gds, top_name)
+    if layout.cell(slice_name) is None:
+        raise BandError(f"{gds}: no cell {slice_name}")
+    placements = []
+    if top_name == slice_name:
+        placements.append(("", db.DCplxTrans()))
+    else:
+        for instance in top.each_inst():
+            if instance.cell.name == slice_name:
+                placements.append((f"at x = {instance.dcplx_trans.disp.x:g}", instance.dcplx_trans))
+    if not placements:
+        raise BandError(f"{gds}: {top_name} places no {slice_name}")
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = []
+    for pair in WIRING:
+        index = layout.find_layer(*pair)
+        if index is None:
+            raise BandError(f"{gds}: no shapes on layer {pair[0]}/{pair[1]}")
+        regions.append(netlist.make_layer(index, f"layer_{pair[0]}_{pair[1]}"))
+    for region in regions:
+        netlist.connect(region)
+    for lower, upper in zip(regions, regions[1:]):
+        netlist.connect(lower, upper)
+    for pair, text in LABELS.items():
+        index = layout.find_layer(*text)
+        if index is None:
+            raise BandError(f"{gds}: no labels on layer {text[0]}/{text[1]}")
+        labels = netlist.make_text_layer(index, f"text_{text[0]}_{text[1]}")
+        netlist.connect(regions[WIRING.index(pair)], labels)
+    netlist.extract_netlist()
+    found = []
+    for where, trans in placements:
+        for kind, low, high in bands(reference):
+            point = trans * db.DPoint(width / 2.0, (low + high) / 2.0)
+            net = netlist.probe_net(regions[0], point)
+            name = "" if net is None else (net.name or net.expanded_name())
+            found.append((where, kind, low, high, name))
+    return found
+
+
+def net_misses(found):
+    misses = []
+    for where, kind, low, high, name in found:
+        if name != BAND_NETS[kind]:
+            place = f" {where}" if where else ""
+            misses.append(f"{kind} band {low:g} to {high:g}{place} is on {name or 'no net'}, not {BAND_NETS[kind]}")
+    return misses
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="tap bands of a guard slice against the kit's pads")
     parser.add_argument("gds")
@@ -171,9 +231,20 @@ def main(argv):
     parser.add_argument("width", type=float, help="the slice's abutment width in um")
     parser.add_argument("kit_gds")
     parser.add_argument("pads", nargs="+")
+    parser.add_argument("--top", help="a cell of GDS that places the slice, whose bands' nets are checked instead")
     arguments = parser.parse_args(argv[1:])
     try:
-        misses = check(arguments.gds, arguments.cell, arguments.width, arguments.kit_gds, arguments.pads)
+        if arguments.top:
+            kit, pad = read_cell(arguments.kit_gds, arguments.pads[0])
+            reference = edges(kit, pad)["left"]
+            found = band_nets(arguments.gds, arguments.top, arguments.cell, arguments.width, reference)
+            misses = net_misses(found)
+            what = f"every band of {len(found) // 2} placed {arguments.cell} on VDDH or IOVSS in {arguments.top}"
+        else:
+            misses = check(arguments.gds, arguments.cell, arguments.width, arguments.kit_gds, arguments.pads)
+            misses += net_misses(band_nets(arguments.gds, arguments.cell, arguments.cell, arguments.width,
+                                           edges(*read_cell(arguments.kit_gds, arguments.pads[0]))["left"]))
+            what = f"both tap bands at both edges match {', '.join(arguments.pads)}, on VDDH and IOVSS"
     except BandError as error:
         print(f"band check: {error}", file=sys.stderr)
         return 2
@@ -181,7 +252,7 @@ def main(argv):
         print(f"FAIL {arguments.cell}: {miss}")
     if misses:
         return 1
-    print(f"PASS {arguments.cell}: both tap bands at both edges match {', '.join(arguments.pads)}")
+    print(f"PASS {arguments.cell}: {what}")
     return 0
 
 

@@ -5,6 +5,10 @@ namespace eval frlevel::compare {
     variable config_files {signoff/cells.toml signoff/kit.toml}
     variable out_file results/comparison.md
     variable sweeps_dir results/sweep
+    variable report_file build/signoff/cells/report.json
+
+    # the array whose drawn checks the report names
+    variable strip frl_strip
 
     # a sweep's selected set is taken for the committed cell only if its delays at tt are
     # this close to the bench's
@@ -23,7 +27,8 @@ proc frlevel::compare {args} {
     set options [values::options compare $args [dict create \
         values [lmap file $compare::values_files {path $file}] \
         configs [lmap file $compare::config_files {path $file}] \
-        out [path $compare::out_file] sweeps [path $compare::sweeps_dir]]]
+        out [path $compare::out_file] sweeps [path $compare::sweeps_dir] \
+        report [path $compare::report_file]]]
     set sweeps [dict get $options sweeps]
     set values [dict get $options values]
     set configs [dict get $options configs]
@@ -40,7 +45,8 @@ proc frlevel::compare {args} {
     foreach corner {tt ss} {
         dict set libraries $corner [path lib [dict get $setup corners corners $corner library].lib]
     }
-    set document [compare::document $setup $figures $search $run $sweeps $libraries]
+    set strip [compare::strip_text [dict get $options report] $setup]
+    set document [compare::document $setup $figures $search $run $sweeps $libraries $strip]
     set missing [dict get $document missing]
     if {[llength $missing]} {
         puts [dict get $document text]
@@ -281,7 +287,7 @@ proc frlevel::compare::join_words {words {last and}} {
 
 # the whole document as text, the figures it lacked, the count of values over a bound
 # and the recommended up-converter
-proc frlevel::compare::document {setup figures search run sweeps {libraries {}}} {
+proc frlevel::compare::document {setup figures search run sweeps {libraries {}} {strip ""}} {
     variable missing
     set missing {}
     set targets [targets $setup $figures]
@@ -300,6 +306,8 @@ proc frlevel::compare::document {setup figures search run sweeps {libraries {}}}
         [dict get $recommendation text] \
         "## Stronger output" \
         [drives $setup $figures $libraries] \
+        "## Strip" \
+        [expr {$strip eq "" ? "No signoff report was read for the strip." : $strip}] \
         "## Published figures" \
         [paper $setup $figures] \
         "## Level shifters in the kit" \
@@ -430,6 +438,35 @@ proc frlevel::compare::crossing_text {file top cell corner} {
     }
     return "In [values::shown $file] ($corner, $slew ps input slew, loads from $low to $high fF, the range\
         of both grids), $cell is faster than $top [join $parts { and }]."
+}
+
+# the strip's drc and lvs items in a signoff report, with the time of each check
+proc frlevel::compare::strip_text {file setup} {
+    variable strip
+    if {![file readable $file]} {
+        fail $file "cannot be read: run signoff run signoff/cells.toml --only drc,lvs"
+    }
+    package require json
+    if {[catch {json::json2dict [read_file $file]} report] || ![dict exists $report checks]} {
+        fail $file "is no signoff report"
+    }
+    set lines [list "The strip's drc and lvs, from [values::shown $file]:" "" \
+        "| check | item | status | text | check's time (s) |" "|---|---|---|---|---|"]
+    foreach check {drc lvs} {
+        if {![dict exists $report checks $check items]} {
+            fail $file "has no $check check"
+        }
+        set items [lmap item [dict get $report checks $check items] {
+            expr {[dict get $item name] eq $strip ? $item : [continue]}
+        }]
+        if {[llength $items] != 1} {
+            fail $file "has [llength $items] $check items of $strip, not one"
+        }
+        set item [lindex $items 0]
+        set text [string map {| /} [dict get $item text]]
+        lappend lines "| $check | $strip | [dict get $item status] | $text | [dict get $report checks $check seconds] |"
+    }
+    return [join $lines \n]
 }
 
 proc frlevel::compare::introduction {setup figures run} {

@@ -35,7 +35,7 @@ namespace eval frlevel::datasheet {
     variable high_share 10
 
     # a figure's unit from the end of its name
-    variable units {ps ps pct % na nA ua uA fj fJ ns ns um2 um2 v V}
+    variable units {ps ps pct % na nA ua uA fj fJ ff fF ns ns um2 um2 v V}
 
     variable supplies {
         VDDL {core supply} VDDH {IO supply} VSS {core ground} IOVSS {IO ground}
@@ -367,10 +367,13 @@ proc frlevel::datasheet {cell args} {
         configs [list [path signoff cells.toml]] \
         out [path datasheet $cell.md]]]
     set cells [liberty::cells]
-    if {$cell ni $cells} {
-        fail $cell "is no cell of the library; there are [join $cells {, }]"
+    if {$cell in $cells} {
+        set page [datasheet::page $cell [dict get $options values] [dict get $options configs]]
+    } elseif {[file exists [path cells $cell $cell.cdl]]} {
+        set page [datasheet::plain_page $cell [dict get $options values] [dict get $options configs]]
+    } else {
+        fail $cell "is no cell of the library; there are [join $cells {, }] and the cells without Liberty"
     }
-    set page [datasheet::page $cell [dict get $options values] [dict get $options configs]]
     write_file [dict get $options out] $page
     puts "wrote [values::shown [dict get $options out]]"
     return 0
@@ -584,5 +587,123 @@ proc frlevel::datasheet::page {cell files configs} {
         kept by the rows of [join [lmap file $configs {values::shown $file}] {, }], and were simulated on\
         [netlist_text $kinds]. The Liberty figures are read\
         from [join [lmap name $names {values::shown [dict get $libraries $name file]}] {, }]. [commit]"
+    return [join $lines \n]\n
+}
+
+# a cell without Liberty: a slice of supplies alone or an array; its ports, what it
+# holds, the figures of its benches that rows record, and its size
+proc frlevel::datasheet::plain_page {cell files configs} {
+    variable supplies
+    set corners [dict get [corners::read] corners]
+    set cdl [path cells $cell $cell.cdl]
+    set circuit [cdl::read $cdl $cell]
+    set template [path template pad_slice.tcl]
+    set slice [template::read $template]
+    set rails [rails $template]
+    set figures [values::read $configs $files]
+    set asked [asked $configs $corners]
+
+    set lines [list "# $cell" ""]
+    set described [lindex [split [read_file $cdl] \n] 0]
+    if {![regexp "^\\*\\s*$cell:\\s*(.*)$" $described -> phrase]} {
+        fail $cdl "does not begin with a line that describes $cell"
+    }
+    set instances [dict filter [dict get $circuit instances] script {name instance} {
+        expr {[dict get $instance master] ni {ptap1 ntap1}}
+    }]
+    set kind [expr {[dict size $instances] ? "an array of the pad ring" : "a slice of the pad ring"}]
+    lappend lines "$cell is $kind: [string trim $phrase]." ""
+    set notes {}
+    foreach line [lrange [split [read_file $cdl] \n] 1 end] {
+        if {![regexp {^\*\s+(.*)$} $line -> text]} {
+            break
+        }
+        lappend notes [string trim $text]
+    }
+    if {[llength $notes] && ![dict size $instances]} {
+        set text [join $notes " "]
+        lappend lines "[string toupper [string index $text 0]][string range $text 1 end]." ""
+    }
+
+    # ports
+    set rows {}
+    foreach port [dict get $circuit ports] {
+        if {[dict exists $::frlevel::liberty::supplies $port]} {
+            lassign [dict get $::frlevel::liberty::supplies $port] pg_type
+            set description [dict get $supplies $port]
+            if {[dict exists $rails $port]} {
+                append description ", on the ring's [dict get $rails $port] tracks"
+            }
+            lappend rows [list $port [expr {$pg_type eq "primary_power" ? "power" : "ground"}] $description]
+        } else {
+            set reached {}
+            dict for {name instance} $instances {
+                set master [dict get $instance master]
+                set own [path cells $master $master.cdl]
+                set order [expr {[file exists $own] ? [dict get [cdl::read $own $master] ports]
+                    : [cdl::ports [file join [kit_dir [dict get $slice kit]] [dict get $slice netlist]] $master]}]
+                foreach position [lsearch -all -exact [dict get $instance nets] $port] {
+                    lappend reached "$name.[lindex $order $position] ($master)"
+                }
+            }
+            lappend rows [list $port signal [join $reached {, }]]
+        }
+    }
+    lappend lines "## Ports" "" [table {port kind description} $rows] ""
+
+    # instances, in the order of the recipe
+    if {[dict size $instances]} {
+        set rows {}
+        foreach line [split [read_file [path cells $cell layout.tcl]] \n] {
+            if {[regexp {^\s*place\s+(\S+)(\s+mirrored)?\s*$} $line -> name mirrored]} {
+                lappend rows [list $name [dict get $instances $name master] [expr {$mirrored ne "" ? "yes" : "no"}]]
+            }
+        }
+        lappend lines "## Instances" "" "Left to right, each by its abutment box." "" \
+            [table {instance cell mirrored} $rows] ""
+    }
+
+    # the figures of each bench of the cell that a row records
+    set missing {}
+    foreach config $configs {
+        set settings [corners::read_toml $config]
+        foreach bench [expr {[dict exists $settings bench] ? [dict get $settings bench] : {}}] {
+            if {![dict exists $bench cell] || [dict get $bench cell] ne $cell} {
+                continue
+            }
+            set name [dict get $bench name]
+            if {![dict exists $asked $name]} {
+                continue
+            }
+            set listed {}
+            foreach figure [lsort [dict keys [dict get $asked $name]]] {
+                lappend listed $figure [string map {_ " "} $figure] every
+            }
+            set columns [columns $figures $asked $name $corners $listed]
+            set measured [table_rows $figures $asked $name $corners $columns $listed]
+            lappend missing {*}[lmap item [dict get $measured missing] {string cat "$name.$item"}]
+            set header [list figure unit {*}[lmap key $columns {heading $key}]]
+            lappend lines "## Bench $name" "" "The figures of [file tail [dict get $bench deck]], which signoff runs\
+                on the extracted netlist." "" [table $header [dict get $measured rows]] ""
+        }
+    }
+    if {[llength $missing]} {
+        fail $cell "the values lack [join $missing {, }]"
+    }
+
+    lappend lines "## Area" ""
+    if {[dict size $instances]} {
+        set width 0.0
+        foreach instance [dict values $instances] {
+            set width [expr {$width + [dict get [build::master [dict get $instance master] $slice] width]}]
+        }
+        lappend lines "The array is [format %g $width] um wide and [format %g [dict get $slice height]] um tall." ""
+    } else {
+        lappend lines "The slice is [format %g [dict get $slice width]] um wide and\
+            [format %g [dict get $slice height]] um tall." ""
+    }
+    lappend lines "## Run" ""
+    lappend lines "The figures are signoff's values in [join [lmap file $files {values::shown $file}] {, }], kept by\
+        the rows of [join [lmap file $configs {values::shown $file}] {, }]. [commit]"
     return [join $lines \n]\n
 }

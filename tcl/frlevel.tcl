@@ -72,7 +72,7 @@ proc frlevel::usage {} {
         "       frlevel kit CELL"
         "       frlevel sweep CELL ?-file SWEEP? ?-j JOBS? ?-sets SET,...? ?-benches BENCH,...? ?-only RUN,...? ?-kit BOOLEAN? ?-keep BOOLEAN? ?-out FILE? ?-dir DIR?"
         "       frlevel select CELL ?-table FILE? ?-figures FILE? ?-adopt?"
-        "       frlevel compare ?-values FILE,...? ?-configs FILE,...? ?-sweeps DIR? ?-out FILE?"
+        "       frlevel compare ?-values FILE,...? ?-configs FILE,...? ?-sweeps DIR? ?-report FILE? ?-out FILE?"
         "       frlevel datasheet CELL ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"
         "       frlevel temps ?-values FILE,...? ?-configs FILE,...? ?-out FILE?"
         "       frlevel levels CELL"} \n]

@@ -153,8 +153,10 @@ proc frlevel::values::netlists {figures cell} {
 proc frlevel::values::options {command arguments defaults} {
     set options $defaults
     set known {-values -configs -out}
-    if {[dict exists $defaults sweeps]} {
-        lappend known -sweeps
+    foreach key {sweeps report} {
+        if {[dict exists $defaults $key]} {
+            lappend known -$key
+        }
     }
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
@@ -166,7 +168,7 @@ proc frlevel::values::options {command arguments defaults} {
         }
         set value [lindex $arguments [incr index]]
         set key [string range $word 1 end]
-        if {$key in {out sweeps}} {
+        if {$key in {out sweeps report}} {
             if {$value eq ""} {
                 fail $word "takes a value"
             }

@@ -35,7 +35,7 @@ proc edited_guard {change} {
 
 test bands-built {the guard slice as built matches the bands of both pads and the filler at both edges} -body {
     bands [guard_gds]
-} -result {0 {PASS frl_slice_guard: both tap bands at both edges match sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_Filler2000}}
+} -result {0 {PASS frl_slice_guard: both tap bands at both edges match sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_Filler2000, on VDDH and IOVSS}}
 
 test bands-no-contacts {a copy without the p-tap band's contacts fails at both edges} -body {
     lassign [bands [edited_guard contacts]] code output
@@ -63,5 +63,12 @@ test bands-garbled-gds {a file that is no GDS stops the check} -body {
 test bands-missing-cell {a GDS without the cell stops the check} -body {
     bands [guard_gds] frl_slice_none
 } -match glob -result {2 {band check: *frl_slice_guard.gds: no cell frl_slice_none*}}
+
+
+test bands-no-vias {a copy whose n-tap band has no via to its column is on no rail's net} -body {
+    lassign [bands [edited_guard vias]] code output
+    list $code [regexp -line {^FAIL frl_slice_guard: ntap band 5.38 to 61.62 is on \S+, not VDDH$} $output] \
+        [regexp -line {ptap band.* not IOVSS} $output]
+} -result {1 1 0}
 
 cleanupTests

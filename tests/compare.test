@@ -7,6 +7,7 @@ set compare_dir [file join $::cases compare]
 set compare_configs [list [file join $compare_dir central.toml] [file join $compare_dir kit.toml]]
 set compare_kit [file join $compare_dir pdk ihp-sg13g2]
 set compare_sweeps [file join $compare_dir sweep]
+set compare_report [file join $compare_dir report.json]
 
 # a values file of the cases with some lines changed: each edit is row, condition and
 # value, and an empty value drops the line
@@ -564,6 +565,23 @@ test compare-drive-bad-load {a bench whose -load is no number fails} -body {
     frlevel::compare::setup [list [file join $::compare_dir drive_bad_load.toml]]
 } -returnCodes error -match glob -result {*drive_bad_load.toml: bench frl_up_a_x4_120: -load 'heavy' is no load in fF}
 
+test compare-strip {the strip's drc and lvs items with each check's time, a bar in a text kept out of the table} -body {
+    split [frlevel::compare::strip_text $compare_report {}] \n
+} -match glob -result {{The strip's drc and lvs, from *report.json:} {} {| check | item | status | text | check's time (s) |} |---|---|---|---|---| {| drc | frl_strip | pass | no violation | 95.0 |} {| lvs | frl_strip | fail | Xout/Xnclamp/XDGATE is dantenna area=0.3072 in the schematic / area=0.6084 in the layout | 32.5 |}}
+
+test compare-strip-bad {a missing or garbled report, one without lvs and one with the strip twice fail} -body {
+    set garbled [file join [scratch] garbled.json]
+    frlevel::write_file $garbled "\{\"checks\": \[\n"
+    set no_lvs [file join [scratch] no_lvs.json]
+    frlevel::write_file $no_lvs [string map {"\"lvs\"" "\"pex\""} [frlevel::read_file $compare_report]]
+    set twice [file join [scratch] twice.json]
+    frlevel::write_file $twice [string map {frl_abut frl_strip} [frlevel::read_file $compare_report]]
+    lmap file [list [file join [scratch] none.json] $garbled $no_lvs $twice] {
+        catch {frlevel::compare::strip_text $file {}} message
+        regsub {^.*/([^/]+\.json: )} $message {\1}
+    }
+} -result {{none.json: cannot be read: run signoff run signoff/cells.toml --only drc,lvs} {garbled.json: is no signoff report} {no_lvs.json: has no lvs check} {twice.json: has 2 drc items of frl_strip, not one}}
+
 test compare-top-file {the file named as setting top is the one whose own vars set it} -body {
     list [frlevel::compare::top_file [file join $::cases config including.toml]] \
         [frlevel::compare::top_file [file join $::cases values config.toml]] \
@@ -593,7 +611,7 @@ test compare-command {the document is written from the values, the same text eac
     set pdk [kit_copy]
     set out [file join [scratch] comparison.md]
     set arguments [list compare -values [join [list [file join $compare_dir central.csv] [file join $compare_dir kit.csv]] ,] \
-        -configs [join $compare_configs ,] -out $out -sweeps $compare_sweeps]
+        -configs [join $compare_configs ,] -out $out -sweeps $compare_sweeps -report $compare_report]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root {*}$arguments] code output
         set first [expr {[file exists $out] ? [frlevel::read_file $out] : ""}]
@@ -611,7 +629,7 @@ test compare-missing-figure {a missing figure shows as missing and fails, and no
     set values [values_with b_tplh tt ""]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root compare -values $values,[file join $compare_dir kit.csv] \
-            -configs [join $compare_configs ,] -sweeps $compare_sweeps -out $out] code output
+            -configs [join $compare_configs ,] -sweeps $compare_sweeps -report $compare_report -out $out] code output
     }
     list $code [string match {*| frl_up_b | tt | missing | 690 | missing |*} $output] \
         [string match "*not written: the comparison needs frl_up_b.tplh_ps at tt\n*" $output] [file exists $out]
@@ -623,7 +641,7 @@ test compare-library-not-given {with the second configuration read and its value
     set configs [lmap name {central library kit} {file join $compare_dir $name.toml}]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root compare -values [file join $compare_dir central.csv],[file join $compare_dir kit.csv] \
-            -configs [join $configs ,] -out $out -sweeps $compare_sweeps] code output
+            -configs [join $configs ,] -out $out -sweeps $compare_sweeps -report $compare_report] code output
     }
     list $code [string match "*not written: the comparison needs *frl_up_c.tplh_ps at tt*" $output] [file exists $out]
 } -result {1 1 0}
@@ -645,6 +663,8 @@ proc default_workspace {cells} {
         file mkdir [file dirname $target]
         file copy [file join $::compare_dir $name.csv] $target
     }
+    file mkdir [file join $folder build signoff cells]
+    file copy $::compare_report [file join $folder build signoff cells report.json]
     return [committed $folder]
 }
 
@@ -669,7 +689,7 @@ test compare-sweeps-option {-sweeps without a folder fails, and a folder without
     set pdk [kit_copy]
     set out [file join [scratch] comparison.md]
     set arguments [list compare -values [join [list [file join $compare_dir central.csv] [file join $compare_dir kit.csv]] ,] \
-        -configs [join $compare_configs ,] -out $out]
+        -configs [join $compare_configs ,] -out $out -report $compare_report]
     with_pdk_root $pdk {
         lassign [run_frlevel $::root {*}$arguments -sweeps] bare bare_output
         lassign [run_frlevel $::root {*}$arguments -sweeps [scratch]] empty empty_output

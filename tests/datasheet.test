@@ -10,7 +10,7 @@ proc sheet_workspace {{git 1} {cells {frl_lsup_dcvs frl_lsdn}}} {
     file copy [file join $::sheet_cases lib] [file join $folder lib]
     file mkdir [file join $folder signoff]
     file copy [file join $::sheet_cases config.toml] [file join $folder signoff case.toml]
-    foreach name {library library_clash top heavy} {
+    foreach name {library library_clash top heavy fill} {
         file copy [file join $::sheet_cases $name.toml] [file join $folder signoff]
     }
     foreach file [glob -directory $::sheet_cases *.csv] {
@@ -384,5 +384,25 @@ test datasheet-heavy-missing {a figure of the heavier bench that a row records b
     frlevel::write_file [file join $folder values_heavy.csv] [join $lines \n]
     lrange [sheet_with $folder heavy values_heavy.csv frl_lsup_dcvs] 0 1
 } -match glob -result {1 {*the values lack frl_lsup_dcvs_60.tphl_ps at ss, 125 C*}}
+
+
+test datasheet-slice {a slice without Liberty: its description, supplies and the figures of its bench that rows record} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_slice_fill}]
+    lassign [sheet_with $folder fill values_fill.csv frl_slice_fill] code output text
+    list $code [lindex [split $text \n] 2] [row_of $text "cap vddh ff"] [row_of $text "static vddl na"] [row_of $text VDDH]
+} -result {0 {frl_slice_fill is a slice of the pad ring: decoupling on both supplies, all of it thick-oxide MOS capacitance.} {fF 1187.2 1143.1 {not recorded}} {nA 1.5e-08 {not recorded} {not recorded}} {power {IO supply, on the ring's iovdd tracks}}}
+
+test datasheet-slice-missing {a figure that a row records and the values lack fails} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_slice_fill}]
+    frlevel::write_file [file join $folder values_fill.csv] "row,where,value,unit,netlist\nfill_cap_vddh,tt,1187.2,fF,layout\n"
+    lrange [sheet_with $folder fill values_fill.csv frl_slice_fill] 0 1
+} -match glob -result {1 {*the values lack fill.cap_vddh_ff at ss, 125 C, fill.static_vddl_na at tt, 25 C*}}
+
+test datasheet-slice-undescribed {a cell whose CDL does not begin by describing it fails} -body {
+    set folder [sheet_workspace 1 {frl_lsup_dcvs frl_lsdn frl_slice_fill}]
+    set cdl [file join $folder cells frl_slice_fill frl_slice_fill.cdl]
+    frlevel::write_file $cdl [string map {"* frl_slice_fill: " "* "} [frlevel::read_file $cdl]]
+    lrange [sheet_with $folder fill values_fill.csv frl_slice_fill] 0 1
+} -match glob -result {1 {*frl_slice_fill.cdl: does not begin with a line that describes frl_slice_fill*}}
 
 cleanupTests

@@ -80,3 +80,17 @@ def test_split_band_is_one_band_up_to_the_gap():
 def test_reference_without_a_band_fails():
     with pytest.raises(bands.BandError):
         bands.bands(dict(PAD, pSD=[]))
+
+
+def test_each_band_on_its_own_net():
+    found = [("", "ntap", 5.38, 61.62, "VDDH"), ("", "ptap", 64.82, 140.35, "IOVSS")]
+    assert bands.net_misses(found) == []
+
+
+@pytest.mark.parametrize("wrong", [0, 1])
+def test_a_band_on_another_net_fails_whichever_it_is(wrong):
+    found = [("", "ntap", 5.38, 61.62, "VDDH"), ("", "ptap", 64.82, 140.35, "IOVSS")]
+    where, kind, low, high, name = found[wrong]
+    found[wrong] = (where, kind, low, high, "VSS")
+    misses = bands.net_misses(found)
+    assert len(misses) == 1 and kind in misses[0] and "is on VSS" in misses[0]

@@ -71,3 +71,10 @@ def test_a_changed_kit_cell_is_found(strip_gds, tmp_path):
     theirs = db.Layout()
     theirs.read(str(KIT_GDS))
     assert differences(ours, theirs, "sg13g2_Filler2000") == [(8, 0)]
+
+
+def test_guard_bands_on_their_rails_in_the_strip(strip_gds):
+    result = subprocess.run([sys.executable, str(ROOT / "python" / "bands.py"), str(strip_gds), "frl_slice_guard", "10",
+                             str(KIT_GDS), "sg13g2_IOPadIn", "--top", "frl_strip"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "every band of 2 placed frl_slice_guard on VDDH or IOVSS in frl_strip" in result.stdout

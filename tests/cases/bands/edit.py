@@ -2,6 +2,7 @@
 
     edit.py IN OUT CELL contacts   no contact in the p-tap band
     edit.py IN OUT CELL shift      every band shape 1 um higher
+    edit.py IN OUT CELL vias       no Via1 over the n-tap band, so it reaches no rail
 """
 
 import sys
@@ -33,6 +34,12 @@ def main(argv):
             for shape in list(cell.shapes(index).each()):
                 if shape.bbox().inside(band):
                     shape.transform(up)
+    elif change == "vias":
+        index = layout.find_layer(19, 0)
+        band = db.Box(round(-1 / dbu), round(-1 / dbu), round(11 / dbu), round(62 / dbu))
+        doomed = [shape for shape in cell.shapes(index).each() if shape.bbox().inside(band)]
+        for shape in doomed:
+            cell.shapes(index).erase(shape)
     else:
         raise SystemExit(f"unknown change {change}")
     layout.write(target)
