@@ -535,6 +535,26 @@ proc frl::draw_bridges {} {
 }
 
 # each ring reaches the nearest Metal3 shape of its net's rail through its net's column
+# the y range of the Metal3 rail of a net nearest to a span in y
+proc frl::nearest_rail {net low high} {
+    variable slice
+    set best ""
+    foreach shape [dict get $slice rails $net] {
+        lassign $shape layer a b c d
+        if {$layer ne "metal3"} {
+            continue
+        }
+        set distance [expr {$b > $high ? $b - $high : ($d < $low ? $low - $d : 0)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $b $d]
+        }
+    }
+    if {$best eq ""} {
+        stop "net $net has no Metal3 rail"
+    }
+    return [lrange $best 1 2]
+}
+
 proc frl::draw_supplies {} {
     variable groups
     variable slice
@@ -545,21 +565,7 @@ proc frl::draw_supplies {} {
         if {$x eq ""} {
             stop "group [dict get $group name]: net $net has no column over its ring"
         }
-        set best ""
-        foreach shape [dict get $slice rails $net] {
-            lassign $shape layer a b c d
-            if {$layer ne "metal3"} {
-                continue
-            }
-            set distance [expr {$b > $y1 ? $b - $y1 : ($d < $y0 ? $y0 - $d : 0)}]
-            if {$best eq "" || $distance < [lindex $best 0]} {
-                set best [list $distance $b $d]
-            }
-        }
-        if {$best eq ""} {
-            stop "net $net has no Metal3 rail"
-        }
-        lassign $best distance rail_y0 rail_y1
+        lassign [nearest_rail $net $y0 $y1] rail_y0 rail_y1
         set inset [size rail_via_inset]
         set half [expr {[size ring] / 2.0}]
         if {$rail_y0 >= $y1 - $half} {
@@ -685,21 +691,7 @@ proc frl::draw_rails {} {
             }
             set found 1
             lassign $span low high
-            set best ""
-            foreach shape [dict get $slice rails $net] {
-                lassign $shape layer a b c d
-                if {$layer ne "metal3"} {
-                    continue
-                }
-                set distance [expr {$b > $high ? $b - $high : ($d < $low ? $low - $d : 0)}]
-                if {$best eq "" || $distance < [lindex $best 0]} {
-                    set best [list $distance $b $d]
-                }
-            }
-            if {$best eq ""} {
-                stop "rail $net: $net has no Metal3 rail"
-            }
-            lassign $best distance rail_y0 rail_y1
+            lassign [nearest_rail $net $low $high] rail_y0 rail_y1
             set inset [size rail_via_inset]
             set rail_y [expr {$rail_y0 >= $high ? $rail_y0 + $inset : ($rail_y1 <= $low ? $rail_y1 - $inset : ($rail_y0 + $rail_y1) / 2.0)}]
             via2 $x $rail_y
@@ -742,21 +734,7 @@ proc frl::draw_bands {} {
             paint_box $contact [expr {$x - $cut / 2.0}] [expr {$y0 + $inset}] [expr {$x + $cut / 2.0}] [expr {$y1 - $inset}]
         }
 
-        set best ""
-        foreach shape [dict get $slice rails $net] {
-            lassign $shape layer a b c d
-            if {$layer ne "metal3"} {
-                continue
-            }
-            set distance [expr {$b > $y1 ? $b - $y1 : ($d < $y0 ? $y0 - $d : 0)}]
-            if {$best eq "" || $distance < [lindex $best 0]} {
-                set best [list $distance $b $d]
-            }
-        }
-        if {$best eq ""} {
-            stop "band $net: $net has no Metal3 rail"
-        }
-        lassign $best distance rail_y0 rail_y1
+        lassign [nearest_rail $net $y0 $y1] rail_y0 rail_y1
         set inset [size rail_via_inset]
         if {$rail_y0 >= $y1} {
             set band_y [expr {$y1 - $inset}]

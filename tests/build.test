@@ -187,4 +187,48 @@ test build-no-cell {an unknown cell stops the build} -body {
     list $code [string match "*cells/frl_none: no such cell*" $output]
 } -result {1 1}
 
+
+# the slices without devices and the arrays' joins
+
+proc guard_recipe {text} {
+    set folder [workspace frl_slice_guard]
+    frlevel::write_file [file join $folder cells frl_slice_guard layout.tcl] $text
+    lassign [run_frlevel $folder build frl_slice_guard] code output
+    return [list $code [lindex [split [string trim $output] \n] 0]]
+}
+
+test build-band-kind {a band of a kind other than ntap and ptap stops the build} -body {
+    guard_recipe "band VDDH xtap 6 61 1.5\n"
+} -match glob -result {1 {*layout.tcl: band VDDH: kind must be ntap or ptap}}
+
+test build-band-no-rail {a band on a net that is no rail of the slice stops the build} -body {
+    guard_recipe "band A ntap 6 61 1.5\n"
+} -match glob -result {1 {*layout.tcl: band A: A is no rail of the slice}}
+
+test build-band-upside-down {a band whose top is below its bottom stops the build} -body {
+    guard_recipe "band VDDH ntap 61 6 1.5\n"
+} -match glob -result {1 {*layout.tcl: band VDDH: 61 is not below 6}}
+
+test build-band-no-column {a band without a column to its rail stops the build} -body {
+    guard_recipe "band VDDH ntap 6 61\n"
+} -match glob -result {1 {*layout.tcl: band VDDH: give the x of at least one column to its rail}}
+
+test build-rail-no-column {a railed net without a column stops the build} -body {
+    guard_recipe "band IOVSS ptap 65 140.17 3\nrail VDDL\n"
+} -match glob -result {1 {*layout.tcl: rail VDDL: VDDL has no column to run to its rail}}
+
+test build-join-one-pin {a join of a net that reaches one pin stops the build} -body {
+    set folder [workspace frl_slice_guard frl_lsup_dcvs frl_abut]
+    foreach cell {frl_lsup_dcvs frl_lsdn} {
+        if {![file isdirectory [file join $folder cells $cell]]} {
+            file copy [file join $::root cells $cell] [file join $folder cells $cell]
+        }
+        lassign [run_frlevel $folder build $cell] code output
+    }
+    set recipe [file join $folder cells frl_abut layout.tcl]
+    frlevel::write_file $recipe "[frlevel::read_file $recipe]\njoin A1\n"
+    lassign [run_frlevel $folder build frl_abut] code output
+    list $code [string match "*join A1: the net reaches 1 pin of a placed instance, and a join needs two*" $output]
+} -result {1 1}
+
 cleanupTests
