@@ -1,4 +1,4 @@
-* abutment array: the kit's input pad, each converter both ways round, the kit's filler
+* frl_abut: the kit's input pad, each converter both ways round and the kit's filler, abutted
 * the pad is the array's input, although the kit models it as inout
 * the kit's pad cells tap the substrate from vss and from iovss, which their netlist leaves
 * out; the two ptap1 ties state it, so VSS and IOVSS are one net here
