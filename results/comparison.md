@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit d136983 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso, frl_lsup_dcvs_x4 and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit f4aa903 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso, frl_lsup_dcvs_x4 and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -246,6 +246,15 @@ frl_lsup_dcvs_x4 is frl_lsup_dcvs with a stronger output. Its delays at every lo
 In lib/frlevel_typ_1p20V_3p30V_25C.lib (tt, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_lsup_dcvs_x4 is faster than frl_lsup_dcvs on Y rising at every load from 2 fF and on Y falling at every load from 2 fF.
 
 In lib/frlevel_slow_1p08V_3p00V_125C.lib (ss, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_lsup_dcvs_x4 is faster than frl_lsup_dcvs on Y rising at every load from 2 fF and on Y falling at every load from 2 fF.
+
+## Strip
+
+The strip's drc and lvs, from build/signoff/cells/report.json:
+
+| check | item | status | text | check's time (s) |
+|---|---|---|---|---|
+| drc | frl_strip | pass | no violation | 107.1 |
+| lvs | frl_strip | fail | Xout/Xnclamp/XDGATE is dantenna area=0.3072 in the schematic and area=0.6084 in the layout; Xout/Xpclamp/XDGATE is dpantenna area=0.3072 in the schematic and area=0.2304 in the layout | 27.6 |
 
 ## Published figures
 
