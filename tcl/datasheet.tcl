@@ -372,7 +372,7 @@ proc frlevel::datasheet {cell args} {
     } elseif {[file exists [path cells $cell $cell.cdl]]} {
         set page [datasheet::plain_page $cell [dict get $options values] [dict get $options configs]]
     } else {
-        fail $cell "is no cell of the library; there are [join $cells {, }] and the cells without Liberty"
+        fail $cell "is no cell of the library; there are [join $cells {, }]"
     }
     write_file [dict get $options out] $page
     puts "wrote [values::shown [dict get $options out]]"
