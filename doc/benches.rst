@@ -43,6 +43,37 @@ gate areas (256 and 64 um2) times the thick oxide's 4.650 fF per um2 at tt (``to
 the kit's model card). ``tests/fill.test`` runs the same bench and holds each supply
 within 20 % of its hand figure.
 
+The chosen converter in the strip
+---------------------------------
+
+``benches/dcvs_strip.sp`` is a plain deck that signoff runs at tt, at ss at 125 C and
+-20 C, and at tt with VDDL at 1.08 V, the conditions of the chosen topology's mismatch
+target. It benches ``frl_lsup_dcvs`` as ``frl_strip`` wires its X1: A (the strip's p2c)
+is driven by the kit input pad's receiver, and Y (h1) drives ``frl_lsdn``, both cells on
+the netlists that ``signoff extract`` writes. The receiver is ``sg13g2_IOPadIn`` without
+its two ESD diodes, which is its ``sg13g2_LevelDown``: the secondary protection's rppd
+resistor and the thick-oxide and thin-oxide inverters on VDDL. The two antenna diodes of
+that protection are left out as well, as for the kit's level-down in Kit converters below;
+all four diodes are reverse biased while the pad stays within its rails. The deck holds
+the receiver's devices as the kit's netlist gives them, in a subcircuit of its own name,
+because signoff looks up every instantiated cell name in its configuration.
+
+Two chains run in one transient, one with pad edges of 125 ps and one with 1.25 ns, each
+from 0 to VDDH. The pad starts low from a DC state and toggles at 1, 21, 41 and 61 ns, and
+each chain gives tpLH and tpHL of the cell, from p2c at half VDDL to h1 at half VDDH,
+after 20 ns low and 20 ns high. ``mismatch_pct`` is the worse chain's mismatch, which the
+rows ``top_strip_mismatch_*`` hold to 5%. The maximum step is 10 ps: at 20 ps ngspice 45
+stopped the transient with "timestep too small" at its last point.
+
+Two capacitors add the wiring that the strip puts on the two nets beyond what the
+extracted cells hold: 8.9 fF on p2c and 7.4 fF on h1. They come from a flat Magic
+extraction of ``build/gds/frl_strip.gds`` as ``make build`` wrote it at commit fd27a9c
+(the kit's Magic rc file, ``flatten``, ``extract all``, ``ext2spice cthresh 0``): p2c
+carries 15.46 fF there, of which the extracted ``frl_lsup_dcvs`` holds 6.61 fF on A, and
+h1 carries 20.10 fF, of which 7.38 fF lie on the converter's Y and 5.32 fF on
+``frl_lsdn``'s A. The p2c figure includes the wiring inside the kit's pad, which the
+receiver's netlist does not hold.
+
 Kit converters
 --------------
 
