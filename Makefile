@@ -83,10 +83,13 @@ interrupt:
 	grep -E '^\w+ = ' build/interrupt/ngspice.log
 
 # leakage and energy split and input capacitance against a second run and a hand figure,
-# and the Liberty timing at the heaviest load of the grid against a second run
+# and the Liberty timing at the heaviest load and at the fastest slew and lightest load of
+# the grid against a second run; frl_lsdn at ss is where a bump coupled onto Y at the
+# fastest slew and lightest load reaches 10% of VDDL before the edge
 onepoint: views
 	$(FRLEVEL) onepoint frl_lsup_dcvs tt
 	$(FRLEVEL) onepoint frl_lsup_dcvs_x4 tt
+	$(FRLEVEL) onepoint frl_lsdn ss
 
 # the guard slice's tap bands at both edges against the kit's pads, and on VDDH and IOVSS
 # wherever the strip places it

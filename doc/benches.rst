@@ -72,7 +72,10 @@ extraction of ``build/gds/frl_strip.gds`` as ``make build`` wrote it at commit f
 carries 15.46 fF there, of which the extracted ``frl_lsup_dcvs`` holds 6.61 fF on A, and
 h1 carries 20.10 fF, of which 7.38 fF lie on the converter's Y and 5.32 fF on
 ``frl_lsdn``'s A. The p2c figure includes the wiring inside the kit's pad, which the
-receiver's netlist does not hold.
+receiver's netlist does not hold. The same extraction of the strip with the present
+``frl_lsup_dcvs``, whose A now drives one inverter, gives 8.80 fF and 7.39 fF (13.19 fF on
+p2c less 4.39 fF on A; 20.59 fF on h1 less 7.88 fF and 5.32 fF), within 0.1 fF of the
+capacitors.
 
 Kit converters
 --------------
@@ -295,7 +298,10 @@ the supply. Energies and charges come from ``.meas ... integ`` over the second p
      - the output rail times the load's charge on the rising edge, over 2, from the
        current of the load's source
    * - ``powerseq_vddl_off_ua``, ``powerseq_vddh_off_ua``
-     - the largest current from the supply still on, with VDDL or VDDH at 0
+     - the largest current from the supply still on, with VDDL or VDDH at 0, in the DC
+       state: the figure holds after the supply now off has been up. With VDDH up first and
+       VDDL still off, an up-converter without an enable draws far more than 1 uA from VDDH,
+       and Y is undefined until VDDL comes up; no bench runs that start
    * - ``fo4_ps``, ``tplh_fo4``, ``tphl_fo4``
      - the mean of the kit inverter's two FO4 delays, and tpLH and tpHL over it
    * - ``converter_width_um``, ``converter_height_um``, ``converter_area_um2``

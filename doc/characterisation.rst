@@ -39,6 +39,15 @@ two runs at once.
 Each edge starts from the DC state with the input at its starting level, and the input
 is a straight ramp. This is the start and the driver waveform of signoff's arcs check.
 
+The delay runs from the input's first 50% crossing to the output's. The output slew runs
+between the output's 10% and 90% crossings nearest its first 50% crossing, in the edge's
+own direction: for a rising output the last rising crossing of 10% before it and the first
+rising crossing of 90% after it, and the mirror for a falling one, whose direction the
+output's level at time 0 gives. A fast input edge couples onto a lightly loaded output
+before the edge itself: for frl_lsdn at ss, 20 ps and 2 fF, Y rises to 0.118 V, above 10%
+of 1.08 V, some 20 ps after A's edge, and falls back before its real edge, so the first
+crossings of each level after time 0 gave 0.965 ns where the edge takes 0.375 ns.
+
 The step is finer than the benches' 20 ps because the output slew is read from two
 crossings. On frl_lsup_dcvs at ff, with a 20 ps input slew and 5 fF, the falling output
 slew was 98.8 ps at a 20 ps step, 95.4 ps at 10 ps, 94.5 ps at 5 ps and 94.4 ps at 2 ps.
@@ -255,7 +264,9 @@ simulation of the same extracted netlist. The library that ``./frlevel liberty C
 wrote (``build/lib/LIBRARY.lib``, named by ``corners.tcl``) is checked at the heaviest
 load of the cell's grid, the last entry of ``loads_pf``: its ``cell_rise``,
 ``cell_fall``, ``rise_transition`` and ``fall_transition`` of the arc A to Y at an input
-slew of 0.1 ns are compared with a timing run on the same netlist. The input capacitance
+slew of 0.1 ns are compared with a timing run on the same netlist, and the same four
+figures at the grid's fastest slew and lightest load (0.02 ns and 2 fF) with a second timing
+run, where the input edge couples most onto the output. The input capacitance
 is compared with a hand figure from gate areas and wiring. ``-json FILE`` reads another
 file and ``-j N`` limits the number of concurrent runs. The command prints one row per
 figure and exits with 1 if any row fails.
@@ -289,11 +300,15 @@ of the grid (0.1 pF for most cells, 0.4 pF for frl_lsup_dcvs_x4).
        10 to 90%); trapezoidal integration, 5 ps maximum step
      - charge from each supply over one whole period (11 to 21 ns), and charge from the
        A source over its rising half (11 to 16 ns) and falling half (16 to 21 ns)
-   * - ``timing``
-     - A rises at 1 ns from the operating point with A low, ramps of 0.125 ns, and falls
-       20 ns later; trapezoidal integration, 5 ps maximum step
+   * - ``timing``, ``timing_light``
+     - A rises at 1 ns from the operating point with A low, ramps of 0.125 ns (0.025 ns in
+       ``timing_light``), and falls 20 ns later; trapezoidal integration, 5 ps maximum step
+       (10 ps in ``timing_light``, the characterisation's own, so that it checks how the
+       tables read an edge: 10 ps reads the fastest output edges up to 1.2% slow against
+       5 ps, frl_lsup_dcvs_x4's falling edge at 2 fF at tt 87.7 against 86.6 ps)
      - delay from 50% of A to 50% of Y and the 10% to 90% transition of Y, for each edge
-       of Y
+       of Y, from the crossings of 10% and 90% nearest that edge's 50% crossing in its own
+       direction
 
 A supply current is ``-i(source)``, because ngspice gives a source's current as
 positive when it flows into the source. The internal energy per supply over one period
@@ -388,12 +403,16 @@ Comparison
      - Y at the end of each half period of the toggle run gives the same function
    * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
      - the library's figure at 0.1 ns and the heaviest load lies within 1% of the timing
+       run's, and at the fastest slew and lightest load within 1% of the second timing
        run's
    * - input capacitance, rise and fall, from the file and from the second run
      - 0.6 to 1.4 times the hand figure
 
 The difference is taken over the second run's figure, and the largest is printed. A
-second-run figure of zero cannot be compared and fails. The file is read through the
+second-run figure of zero cannot be compared and fails, except that two figures both
+within 1e-21 (W or J) of zero agree: frl_lsdn draws nothing from VDDH, which passes
+through it, and ngspice gives its VDDH leakage and energy as 1e-25 or less, while any
+figure that a device draws is ten orders of magnitude above that bound. The file is read through the
 Liberty writer's reader, so it is refused for the same faults as there (doc/views.rst):
 a missing file or key, invalid JSON, a garbled or non-finite number, a table of the wrong
 shape, or a cell, corner or rail that disagrees with ``corners.tcl`` and

@@ -84,6 +84,7 @@ The recipe of the DCVS up-converter reads:
 
    column A 2.60
    column A_N 3.30
+   column A_B 2.60 5.30
    column H 3.72 6.92
    column H_N 4.60
    column Y 6.02
@@ -91,20 +92,27 @@ The recipe of the DCVS up-converter reads:
    column VDDL 7.40
    column VSS 7.82
 
-   group input_p pmos {MP0} -top 158.3
-   group input_n nmos {MN0}
+   group input_p pmos {MP0 MP4} -top 163.0
+   group input_n nmos {MN0 MN4}
    group pulldown nmos {MN1 MN3 MN2}
    group load pmos {MP1 MP2 MP3}
 
    bridge H MP1
+   bridge A_B MN1
 
-The pull-down MN2 and the cross-coupled loads MP1 and MP2 are adjacent rows, so H spans
-three rows, and the one column of H_N keeps at least 0.88 um from both columns of H. The
-stack starts at 158.3 um so that the load rows lie between the Metal3 rails of VSS and
-IOVSS (y = 134 to 140 um), where H and H_N pass under no rail. On the extracted netlist
-this gave 2.91 fF of wiring on H, 3.53 fF on H_N and 0.20 fF between them, against
-5.12, 6.97 and 2.99 fF for the first recipe, whose two columns of each net ran side by
-side through both groups (``doc/sizing.rst``).
+A_B, the output of the second input inverter, gates MN1, whose two fingers of 2.3 um fit
+only right of the leftmost column. Its first column therefore shares x = 2.60 um with A,
+whose Metal2 ends at the input rows, and its second column, at 5.30 um, takes the drains
+of MN4 and MP4 and meets the first through a bridge below MN1. The pull-down MN2 and the
+cross-coupled loads MP1 and MP2 are adjacent rows, so H spans three rows, and the one
+column of H_N keeps at least 0.88 um from both columns of H. The stack starts at 163.0 um
+so that the load rows lie between y = 133.95 and 139.97 um, within the gap between the
+Metal3 rails of VSS and IOVSS (y = 134 to 140 um), where H and H_N pass under no rail. On
+the extracted netlist of the committed cell (``signoff extract signoff/cells.toml
+frl_lsup_dcvs`` on the tree of this recipe) this gives 3.01 fF of wiring on H, 3.87 fF on
+H_N and 0.19 fF between them. An earlier recipe of the cell, whose two columns of each net
+ran side by side through both groups, gave 5.12, 6.97 and 2.99 fF (the Level-converter
+sizing chapter).
 
 Slices without devices
 ----------------------

@@ -125,115 +125,69 @@ that swing only to VDDL and use 0.45 um.
 frl_lsup_dcvs
 -------------
 
-A thin-oxide inverter on VDDL makes A_N. Two thick-oxide pull-downs, gated by
-A and A_N, pull down H_N and H against two cross-coupled thick-oxide PMOS
-loads on VDDH. H_N drives the output inverter on VDDH. The rising output
-follows one pull-down fight (MN1 against MP1) and the output PMOS. The falling
-output follows the input inverter, the other fight (MN2 against MP2), the
-load MP1 charging H_N, and the output NMOS. MN1 is wider than MN2 because
-H_N also carries the output inverter's gate.
+A drives only a thin-oxide inverter on VDDL (MN0, MP0), which makes A_N, and a second
+thin-oxide inverter (MN4, MP4) makes A_B from A_N. Two thick-oxide pull-downs, MN1 gated
+by A_B and MN2 gated by A_N, pull down H_N and H against two cross-coupled thick-oxide
+PMOS loads on VDDH. H_N drives the output inverter on VDDH. The rising output follows
+both input inverters, one pull-down fight (MN1 against MP1) and the output PMOS. The
+falling output follows the first inverter, the other fight (MN2 against MP2), the load
+MP1 charging H_N, and the output NMOS.
+
+Three choices make the edges match beyond one load and one input edge:
+
+* The output PMOS MP3 and NMOS MN3 are matched in drive, so that both delays grow alike
+  with the load on Y. With MP3 at 1.1 um against MN3 at 2.1 / 0.6 um, tpLH grew by about
+  8 ps per fF at tt and tpHL by about 2.5 ps, so the edges met at 30 fF alone.
+* Both pull-downs take edges that the cell regenerates, so the edge on A moves both
+  delays alike: A drove MN1 directly and the falling output only through the inverter.
+* MP4 is weak. It delays the rising output by as much as MP1's charge of H_N delays the
+  falling one, and MN4 is strong, so that MN1 lets go of H_N early on a falling edge.
+  MN2 against MP2 sets how far the falling output moves with VDDL and temperature
+  against the rising one.
 
 .. csv-table:: frl_lsup_dcvs devices (W and L in um)
-   :header: Device, Type, W / L, Before the study, First sizing, Role
+   :header: Device, Type, W / L, Role
 
-   MN0, sg13_lv_nmos, 1 / 0.13, 1 / 0.13, 1 / 0.13, "input inverter, A to A_N"
-   MP0, sg13_lv_pmos, 3 / 0.13, 3 / 0.13, 2 / 0.13, "input inverter, A to A_N"
-   MN1, sg13_hv_nmos, "5.5 / 0.45, 2 fingers", "5 / 0.45, 2 fingers", 3 / 0.45, "pull-down of H_N, gate A"
-   MN2, sg13_hv_nmos, 2.35 / 0.45, 2.35 / 0.45, 2 / 0.45, "pull-down of H, gate A_N"
-   MP1, sg13_hv_pmos, 0.65 / 0.5, 0.6 / 0.5, 0.4 / 0.5, "load of H_N, gate H"
-   MP2, sg13_hv_pmos, 0.3 / 0.5, 0.3 / 0.5, 0.3 / 0.5, "load of H, gate H_N"
-   MN3, sg13_hv_nmos, 2.1 / 0.6, 2.1 / 0.6, 0.8 / 0.6, "output inverter, H_N to Y"
-   MP3, sg13_hv_pmos, 1.1 / 0.5, 1.1 / 0.5, 0.8 / 0.5, "output inverter, H_N to Y"
+   MN0, sg13_lv_nmos, 1.3 / 0.13, "first input inverter, A to A_N"
+   MP0, sg13_lv_pmos, 3 / 0.13, "first input inverter, A to A_N"
+   MN4, sg13_lv_nmos, 2 / 0.13, "second input inverter, A_N to A_B"
+   MP4, sg13_lv_pmos, 0.2 / 0.13, "second input inverter, A_N to A_B"
+   MN1, sg13_hv_nmos, "4.6 / 0.45, 2 fingers", "pull-down of H_N, gate A_B"
+   MN2, sg13_hv_nmos, "1.5 / 0.45, 2 fingers", "pull-down of H, gate A_N"
+   MP1, sg13_hv_pmos, 0.5 / 0.5, "load of H_N, gate H"
+   MP2, sg13_hv_pmos, 0.22 / 0.5, "load of H, gate H_N"
+   MN3, sg13_hv_nmos, 0.8 / 0.6, "output inverter, H_N to Y"
+   MP3, sg13_hv_pmos, "1.8 / 0.5, 2 fingers", "output inverter, H_N to Y"
 
-The widths are set base-84 of the study (section Study below). The rest of this section
-describes the sizing before the study, whose figures it gives.
-
-The total gate area is 6.09 um2 (3.87 um2 in the first sizing), against
-5.57 um2 in the kit's ``sg13g2_LevelUp``. A drives 0.52 um2 of thin-oxide gate
-and 2.25 um2 of thick-oxide gate (MN1), where the kit's level-up input drives
-0.98 um2 and 0.86 um2, so the source of A sees a larger load than the kit's.
-The converter, measured over its rings and wells, is 7.52 by 25.83 um
-(194.2 um2, from ``./frlevel build frl_lsup_dcvs``); the first layout was
-7.52 by 26.76 um (201.2 um2) and the kit's level-up cell is 4.75 by 20.04 um
+The widths were chosen on the netlist that ``signoff extract`` writes, by benching each
+candidate at tt, at ss at 125 C and -20 C and at tt with VDDL at 1.08 V, with Y at 2 to
+120 fF and A's edge from 25 ps to 1 ns, and with ``benches/dcvs_strip.sp``. The study's
+sweep then benched MP4 and MN2 around them, and its rule chose MP4 at 0.2 um, set base-08
+(section Study below). A drives 0.56 um2 of
+thin-oxide gate and no thick-oxide gate, against 0.98 um2 and 0.86 um2 for the kit's
+level-up input. The converter, over its rings and wells, is 7.52 by 30.76 um (231.3 um2,
+from ``./frlevel build frl_lsup_dcvs``), and the kit's level-up cell is 4.75 by 20.04 um
 (95.2 um2, its bounding box in the kit's IO GDS).
 
-Layout and wiring
-~~~~~~~~~~~~~~~~~
+.. csv-table:: frl_lsup_dcvs on signoff's benches, extracted (signoff sim signoff/cells.toml frl_lsup_dcvs dcvs_strip on the tree of commit 6640ffd with the widths above)
+   :header: Condition, "tpLH/tpHL at 30 fF (ps)", "Mismatch at 30 fF (%)", "Mismatch in frl_strip's chain (%)", "Energy (fJ)", "Jitter at 15.5 MHz (ps)"
 
-In the first layout the two Metal2 columns of H and the two of H_N ran side by
-side through the pull-down and load groups, and the load group sat apart from
-the pull-downs, below the clearance that its well keeps from the pad wells. The present recipe
-(``doc/layout.rst``) puts MN2 next to the cross-coupled pair, gives H_N one
-column clear of both columns of H, and starts the stack at 158.3 um so that
-the load rows lie between the VSS and IOVSS rails on Metal3, where H and H_N
-pass under no rail. MN1 is folded in two fingers, which shares its drain and
-halves the junction on H_N.
+   tt, 854.3/848.3, 0.700, 1.426, 432.3, 13.1
+   "ss, 125 C", 1604.6/1635.8, 1.926, 4.443, 372.8, 84.9
+   "ss, -20 C", 1404.7/1384.7, 1.437, 3.264, 385.4, 134.0
+   "tt, VDDL 1.08 V", 1146.4/1139.9, 0.566, 2.599, not run, not run
 
-.. csv-table:: frl_lsup_dcvs wiring capacitance (fF, sum of C lines of the extracted netlist)
-   :header: Net, First layout and sizing, Present
-
-   h, 5.12, 2.91
-   h_n, 6.97, 3.53
-   a_n, 3.52, 3.98
-   A, 5.23, 6.56
-   Y, 6.92, 7.38
-   h to h_n, 2.99, 0.20
-   largest coupling, "h to h_n, 2.99", "A to a_n, 0.92"
-
-A and A_N grew because they now run from the input inverter down to the
-lowered pull-downs, and MP0 is wider.
-
-Results
-~~~~~~~
-
-.. csv-table:: frl_lsup_dcvs delays (tpLH/tpHL in ps, signed mismatch in %)
-   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
-
-   tt, 487/458, +6.2, 547/548, -0.1
-   ss, 926/843, +9.4, 1035/1039, -0.4
-   ff, 312/292, +6.6, 351/343, +2.2
-   tt_vddl_low, 626/558, +11.4, 693/686, +1.1
-   ss_cold, 709/641, +10.1, 781/791, -1.2
-   sf_wide_cold, 661/606, +8.6, 722/739, -2.3
-   sf_wide_hot, 936/812, +14.2, 1053/999, +5.3
-
-.. csv-table:: frl_lsup_dcvs extracted static currents (nA) and thin-oxide stress (V)
-   :header: Condition, "A low I(VDDL), I(VDDH)", "A high I(VDDL), I(VDDH)", Switched, lv max
-
-   tt, "0.067, 0.001", "0.102, 0.000", yes, 1.318
-   ss, "0.190, 0.069", "1.130, 0.039", yes, 1.214
-   ff, "0.135, 0.001", "0.043, 0.000", yes, 1.403
-   tt_vddl_low, "0.052, 0.001", "0.091, 0.000", yes, 1.205
-   ss_cold, "0.007, 0.000", "0.000, 0.000", yes, 1.229
-   sf_wide_cold, "0.037, 0.000", "0.008, 0.000", yes, 1.210
-   sf_wide_hot, "0.611, 0.236", "14.754, 0.121", yes, 1.199
-
-Every target is met on the extracted netlist: the worst mismatch of the four
-target conditions is 1.2 % (ss_cold), the static currents are at most 0.10 nA
-at tt and 1.13 nA at ss, and the largest thin-oxide voltage is 1.403 V. The
-mismatch at sf_wide_cold and sf_wide_hot has no target. The sizes were
-balanced on the extracted netlist, so the CDL alone shows 6 to 14 % and must
-not be used to re-balance them.
-
-With the first layout and sizing the same bench gave the following, which
-was the starting point of the present sizing.
-
-.. csv-table:: frl_lsup_dcvs first layout and sizing (tpLH/tpHL in ps, signed mismatch in %), run on 2026-12-19 and again on 2026-12-20
-   :header: Condition, CDL, CDL mismatch, Extracted, Extracted mismatch
-
-   tt, 566/577, -1.8, 784/1069, -30.8
-   ss, 1065/1081, -1.5, 1701/2221, -26.5
-   ff, 363/370, -2.1, 468/643, -31.5
-   tt_vddl_low, 715/718, -0.3, 1167/1485, -24.0
-   ss_cold, 832/821, +1.3, 1356/1729, -24.2
-   sf_wide_cold, 774/891, -14.1, 1530/1984, -25.9
-   sf_wide_hot, 1033/1134, -9.3, 2002/2468, -20.9
+The mismatch in frl_strip's chain is the worse of the 125 ps and 1.25 ns pad edges. The
+datasheet gives the input slews and loads over which the Liberty's delays keep the
+mismatch within 5%. With VDDL at 1.08 V tpLH slows by 34.4% at tt, over the stretch
+target of 30%, because both pull-downs and the weak MP4 are driven from VDDL while the
+output stage, matched in drive, adds no VDDH-driven share to one edge alone.
 
 The kit's level-up on the same bench (``./frlevel size sg13g2_LevelUp``, its
 wiring from signoff's extraction of the kit's layout: 1.17 fF on lvld and
-2.24 fF on lvld_n) is faster on one edge only, tpLH at ff (324 against
-351 ps). At every condition the slower edge of ``frl_lsup_dcvs`` is faster
-than the slower edge of the kit's cell.
+2.24 fF on lvld_n) gives the figures below. On signoff's bench at tt it takes
+607.9/690.5 ps, against 866.4/848.3 ps for ``frl_lsup_dcvs``, whose matched output
+stage and second input inverter make both edges slower than the kit's.
 
 .. csv-table:: sg13g2_LevelUp on the same bench (tpLH/tpHL in ps, signed mismatch in %)
    :header: Condition, Kit netlist, Mismatch, Extracted, Mismatch
@@ -246,7 +200,8 @@ than the slower edge of the kit's cell.
    sf_wide_cold, 1535/1504, +2.1, 1603/1511, +5.9
    sf_wide_hot, 1700/1906, -11.4, 1798/1905, -5.8
 
-Earlier runs, which chose the sizes above, are in the chapter Earlier sizing runs.
+Earlier runs, for sizes and a schematic of this cell before the present ones, are in the
+chapter Earlier sizing runs.
 
 
 frl_lsup_slc
@@ -468,13 +423,13 @@ line.
 .. csv-table:: Width sets (um; devices not named keep the cell's widths)
    :header: Cell, Variant, Widths, Sets
 
-   frl_lsup_dcvs, base, "MP1 0.6, 0.8, 1.0, 1.2; MN1 4, 5, 6; MP3 0.9, 1.1, 1.4, 1.8", 48
-   frl_lsup_dcvs, base, "MP1 0.55, 0.6, 0.65; MN1 5.5, 6, 6.5, 7; MP3 0.8, 0.9, 1.0, 1.1", 48
+   frl_lsup_dcvs, base, "MP4 0.17, 0.18, 0.2; MN2 1.45, 1.5, 1.55", 9
    frl_lsup_slc, base, "MP3 = MP4 1.5, 2.25, 3; MN5 2.5, 3.25, 4.5, 5.5; MN1 = MN2 2.5, 3.5", 24
    frl_lsup_slc, keeper, "MK1 = MK2 0.6, 1.2, 2.0; MP3 = MP4 1.5, 3; MN5 2.5, 3.25, 4.5, 5.5", 24
 
-The DCVS sets span the cross-coupled load MP1 against its pull-down MN1, which sets the
-sign of tpLH's change with VDDH, against the output PMOS MP3, which balances the edges.
+The DCVS sets span the two widths that balance its edges at every corner: MP4, the weak
+pull-up of the second input inverter, which delays the rising output alone, and MN2,
+which sets how far the falling output moves with VDDL and temperature.
 The split-control sets span the diodes against the output NMOS with the pull-downs, and
 a variant with a cross-coupled keeper (``cells/frl_lsup_slc/sweep/keeper.cdl`` and its
 recipe): MK1 ties N1 to N3 while N2 is low and MK2 ties N2 to N4 while N1 is low, so
@@ -498,22 +453,19 @@ of whose sets meets the rows of the chosen topology is ranked on the rows bindin
 every converter, and cannot be the chosen topology. Signoff's drc runs on a set before
 ``-adopt`` copies its CDL and recipe into the cell.
 
-The tables below come from ``results/sweep/frl_lsup_dcvs.csv`` (96 sets and the kit's
-level-up, from commit 9ceb51a, 3880 s on eight workers) and
+The tables below come from ``results/sweep/frl_lsup_dcvs.csv`` (9 sets and the kit's
+level-up, from the tree of commit 6640ffd with the present schematic and recipe, 356 s on
+six workers) and
 ``results/sweep/frl_lsup_slc.csv`` (48 sets and the kit's level-up, from the tree of
 commit 30d8b2a with the sweep's present column list, 3088 s on eight workers, six of
-them from the 7th to the 24th minute), with their selection reports beside them. The 49 sets
-that the DCVS table shares with an earlier run of the first grid, from commit 56982f0,
-gave the same checksums and figures to the last digit, and so did the sets that the two
-DCVS grids share. Jitter is ripple peak-to-peak plus history spread, the worse edge, in
-ps and in % of the mean delay.
+them from the 7th to the 24th minute), with their selection reports beside them. Jitter is
+ripple peak-to-peak plus history spread, the worse edge, in ps and in % of the mean delay.
 
 .. csv-table:: Selected sets beside the sizing before the study and the kit's level-up (widths in um, extracted)
    :header: Cell, Set, Widths, tt tpLH/tpHL (ps), Worst mismatch (%), "Jitter tt, ps (%)", "Jitter ss, ps (%)", "Energy tt, ss (fJ)", Area (um2)
 
-   frl_lsup_dcvs, "base-84, selected", "MP1 0.65, MN1 5.5, MP3 1.1", 534/538, 3.99, 63.4 (11.8), 137.1 (13.5), "424.6, 369.3", 194.24
-   frl_lsup_dcvs, "base-87, first selected", "MP1 0.65, MN1 6, MP3 1.0", 549/540, 4.45, 69.0 (12.7), 133.0 (13.1), "422.0, 364.8", 194.24
-   frl_lsup_dcvs, "base-06, before", "MP1 0.6, MN1 5, MP3 1.1", 547/548, 1.24, 64.6 (11.8), 141.4 (13.6), "421.1, 366.5", 194.24
+   frl_lsup_dcvs, "base-08, selected", "MP4 0.2, MN2 1.5", 854/848, 1.93, 76.1 (9.0), 136.8 (8.4), "432.3, 372.8", 231.32
+   frl_lsup_dcvs, "base-05, before", "MP4 0.18, MN2 1.5", 866/848, 2.90, 76.2 (9.0), 136.8 (8.4), "432.9, 373.9", 231.32
    frl_lsup_slc, "base-18, selected", "MP3 = MP4 3, MN5 2.5, MN1 = MN2 3.5", 1840/1967, 9.16, 771.9 (40.0), 1755.4 (51.4), "535.7, 454.6", 231.77
    frl_lsup_slc, "base-20, before", "MP3 = MP4 3, MN5 3.25, MN1 = MN2 3.5", 1875/1958, 11.29, 782.1 (40.3), 1770.2 (51.4), "548.4, 465.0", 231.77
    frl_lsup_slc, "keeper-21, least jitter", "MK1 = MK2 2.0, MP3 = MP4 3, MN5 2.5", 1814/2398, 28.26, 564.3 (26.5), 1118.5 (29.4), "821.3, 697.6", 261.55
@@ -522,12 +474,10 @@ ps and in % of the mean delay.
 .. csv-table:: Ripple peak-to-peak rise/fall (ps) at each frequency, and with the history spread over the mean delay (%)
    :header: Cell, Set, Corner, 15.5 MHz, 165.5 MHz, 615.5 MHz
 
-   frl_lsup_dcvs, base-84, tt, "46.5/4.2 (8.7)", "48.7/14.5 (9.1)", "63.4/42.5 (11.8)"
-   frl_lsup_dcvs, base-84, ss, "28.6/24.9 (2.8)", "67.2/53.8 (6.6)", "137.1/100.5 (13.5)"
-   frl_lsup_dcvs, base-87, tt, "57.0/4.4 (10.4)", "58.6/14.7 (10.7)", "69.0/42.6 (12.7)"
-   frl_lsup_dcvs, base-87, ss, "53.4/25.0 (5.3)", "78.1/53.9 (7.7)", "133.0/100.5 (13.1)"
-   frl_lsup_dcvs, base-06, tt, "43.7/5.2 (8.0)", "46.4/15.6 (8.5)", "64.6/44.7 (11.8)"
-   frl_lsup_dcvs, base-06, ss, "22.0/23.9 (2.3)", "69.7/55.6 (6.7)", "141.4/103.7 (13.6)"
+   frl_lsup_dcvs, base-08, tt, "10.2/13.1 (1.5)", "24.0/29.8 (3.5)", "58.0/76.1 (9.0)"
+   frl_lsup_dcvs, base-08, ss, "19.8/84.9 (5.2)", "76.3/136.8 (8.4)", "60.9/108.7 (6.6)"
+   frl_lsup_dcvs, base-05, tt, "9.6/13.1 (1.5)", "24.3/29.8 (3.5)", "58.5/76.2 (9.0)"
+   frl_lsup_dcvs, base-05, ss, "21.1/84.9 (5.2)", "79.1/136.8 (8.4)", "55.2/108.8 (6.6)"
    frl_lsup_slc, base-18, tt, "499.4/428.9 (39.3)", "513.2/480.4 (40.0)", "113.5/170.2 (20.9)"
    frl_lsup_slc, base-18, ss, "786.2/726.6 (51.4)", "745.6/750.5 (50.2)", "233.1/239.7 (35.2)"
    frl_lsup_slc, base-20, tt, "498.0/432.6 (39.3)", "515.8/485.2 (40.3)", "112.7/168.7 (20.7)"
@@ -538,27 +488,20 @@ ps and in % of the mean delay.
 .. csv-table:: Static pair at tt: tpLH/tpHL (ps) with VDDH held at 3.135 and 3.465 V, threshold 1.65 V, beside the ripple peak-to-peak at 15.5 MHz
    :header: Cell, Set, VDDH 3.135 V, VDDH 3.465 V, Change rise/fall, Ripple rise/fall, tpLH slope (ps/V)
 
-   frl_lsup_dcvs, base-84, 560.7/541.0, 514.0/537.3, 46.7/3.7, 46.5/4.2, -142
-   frl_lsup_dcvs, base-87, 581.2/542.6, 524.0/538.7, 57.2/3.9, 57.0/4.4, -173
-   frl_lsup_dcvs, base-06, 572.6/551.4, 528.8/546.6, 43.8/4.8, 43.7/5.2, -133
+   frl_lsup_dcvs, base-08, 861.2/843.7, 851.4/856.4, 9.8/12.7, 10.2/13.1, -30
+   frl_lsup_dcvs, base-05, 873.0/843.6, 863.7/856.4, 9.2/12.7, 9.6/13.1, -28
    frl_lsup_slc, base-18, 2096.5/2169.3, 1647.7/1808.8, 448.8/360.5, 499.4/428.9, -1360
    frl_lsup_slc, base-20, 2130.8/2162.0, 1684.3/1797.8, 446.5/364.2, 498.0/432.6, -1353
    sg13g2_LevelUp, kit, 582.9/694.0, 634.5/691.7, 51.6/2.3, 51.4/5.3, +156
 
-frl_lsup_dcvs. All 96 sets were built, extracted and benched. The rule first compared
-only the jitter figure with the kit's and chose base-87 (MP1 0.65, MN1 6, MP3 1.0 um),
-whose jitter of 133.0 ps is set by the rising edge at ss under the 615.5 MHz ripple. Its
-rising edge at tt moves 57.0 ps under the bench's 15.5 MHz ripple, more than the kit's
-51.4 ps, and the goal that compares the two in the sign-off run failed. With the bench's
-own jitter in the comparison, five sets meet every binding row and two of them have a
-worst mismatch of at most 5 %. The rule chose base-84 (MP1 0.65, MN1 5.5, MP3 1.1 um):
-137.1 ps of jitter, 4.1 ps more than base-87 and 4.3 ps less than the sizing before the
-study, 46.5 ps at 15.5 MHz at tt, a worst mismatch of 3.99 % and 424.6 fJ at tt.
-The static slope of tpLH crosses zero in
-the sweep where MP1 is strong against MN1 and MP3 is wide (+4.8 ps/V for MP1 0.6, MN1 4,
-MP3 1.8 um; -5.6 ps/V for MP1 0.8, MN1 5, MP3 1.8 um), but those sets have a worst
-mismatch of 9 to 11 % and 145 to 158 ps of jitter at ss and 615.5 MHz, so a rising edge
-that barely moves with a static VDDH does not make a set with less jitter.
+frl_lsup_dcvs. All 9 sets were built, extracted and benched, and all meet every binding
+row at the sweep's benches. Three sets, those with MN2 at 1.5 um, share the least jitter,
+136.8 ps, set by the falling edge at ss under the 165.5 MHz ripple, within 0.5 ps of each
+other, so the tie goes to the lowest energy: base-08 (MP4 0.2, MN2 1.5 um), with 432.3 fJ
+at tt, a worst mismatch of 1.93 % and 13.1 ps at 15.5 MHz at tt. MN2 moves the jitter
+more than MP4 does, because the falling edge's change with VDDH comes from MN2, gated at
+VDDL, fighting MP2 on VDDH: MN2 at 1.45 um gives 147.9 ps and at 1.55 um a worst mismatch
+of 6.5 to 8.0 %.
 
 frl_lsup_slc. All 48 sets ran. No set meets the rows of the chosen topology: every set
 has more jitter and more energy than the kit's level-up at tt and ss, and four base sets
@@ -587,8 +530,9 @@ than the 1.62 ns period at 615.5 MHz, so each edge averages the ripple and its j
 falls from 499/429 ps at 15.5 MHz to 114/170 ps. The kit's level-up shows the same
 dynamic part on its falling edge (5.3 ps at 15.5 MHz, 95.0 ps at 615.5 MHz at tt).
 
-The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs`` with set
-base-84, the only one of these two whose selected set meets every binding row; the
+The topology chosen for the pad-ring slices is therefore ``frl_lsup_dcvs``, now with set
+base-08 of its present sweep, the only one of these two whose selected set meets every
+binding row; the
 interrupted DCVS, studied later (section frl_lsup_idcvs), ties it and loses the tie on
 energy, and the diode-limited converter (section frl_lsup_dlim) misses a row that binds
 every converter. ``top`` in the ``[vars]`` of ``signoff/cells.toml`` names it. The
@@ -730,7 +674,7 @@ and signoff's drc passed on its layout before it was adopted.
    :header: Cell, Set, Widths, tt tpLH/tpHL (ps), Worst mismatch (%), "Jitter tt, ps (%)", "Jitter ss, ps (%)", "Energy tt, ss (fJ)", Area (um2)
 
    frl_lsup_idcvs, base-59, "MP4 3, MP1 0.8, MN1 5.5, MP3 1.1", 549/559, 4.83, 65.9 (11.9), 137.1 (13.5), "441.5, 380.8", 224.02
-   frl_lsup_dcvs, base-84, "MP1 0.65, MN1 5.5, MP3 1.1", 534/538, 3.99, 63.4 (11.8), 137.1 (13.5), "424.6, 369.3", 194.24
+   frl_lsup_dcvs, base-08, "MP4 0.2, MN2 1.5", 854/848, 1.93, 76.1 (9.0), 136.8 (8.4), "432.3, 372.8", 231.32
    sg13g2_LevelUp, kit, extracted from the kit's layout, 608/690, 18.26, 95.0 (14.6), 229.9 (16.1), "470.9, 436.6", 95.19
 
 .. csv-table:: Ripple peak-to-peak rise/fall (ps) at each frequency, and with the history spread over the mean delay (%)
@@ -738,8 +682,8 @@ and signoff's drc passed on its layout before it was adopted.
 
    frl_lsup_idcvs, base-59, tt, "45.9/12.7 (8.3)", "48.7/20.1 (8.8)", "65.9/48.5 (11.9)"
    frl_lsup_idcvs, base-59, ss, "20.2/8.3 (2.0)", "67.3/48.2 (6.6)", "137.1/99.0 (13.5)"
-   frl_lsup_dcvs, base-84, tt, "46.5/4.2 (8.7)", "48.7/14.5 (9.1)", "63.4/42.5 (11.8)"
-   frl_lsup_dcvs, base-84, ss, "28.6/24.9 (2.8)", "67.2/53.8 (6.6)", "137.1/100.5 (13.5)"
+   frl_lsup_dcvs, base-08, tt, "10.2/13.1 (1.5)", "24.0/29.8 (3.5)", "58.0/76.1 (9.0)"
+   frl_lsup_dcvs, base-08, ss, "19.8/84.9 (5.2)", "76.3/136.8 (8.4)", "60.9/108.7 (6.6)"
    sg13g2_LevelUp, kit, tt, "51.4/5.3 (7.9)", "52.1/31.7 (8.0)", "54.8/95.0 (14.6)"
    sg13g2_LevelUp, kit, ss, "166.4/118.1 (11.6)", "170.2/195.6 (13.7)", "112.8/229.9 (16.1)"
 
@@ -747,13 +691,14 @@ and signoff's drc passed on its layout before it was adopted.
    :header: Cell, Set, tt (3.135 and 3.465 V), ss (2.85 and 3.15 V)
 
    frl_lsup_idcvs, base-59, -139.8, -51.7
-   frl_lsup_dcvs, base-84, -141.6, -90.6
+   frl_lsup_dcvs, base-08, -29.8, +57.7
    sg13g2_LevelUp, kit, +156.4, +556.9
 
 The slopes at tt come from the sweep tables; those at ss from
 ``./frlevel bench CELL -corner ss -only pair_low,pair_high`` on the extracted
-netlists of commit cf33fdf (frl_lsup_dcvs and the kit's level-up at commit ebdfc01,
-with the same netlists). The static peak-to-peak over five VDDH levels, the second
+netlists of commit cf33fdf (the kit's level-up at commit ebdfc01, with the same netlist;
+frl_lsup_dcvs from its bench's pair runs in signoff sim on the tree of commit 6640ffd
+with the widths of base-08). The static peak-to-peak over five VDDH levels, the second
 simulation of the 15.5 MHz jitter, gives 46.1/12.6 ps at tt and 17.2/6.1 ps at ss
 for base-59, against 45.9/12.7 and 20.2/8.3 ps under ripple
 (``bench-static-pair-idcvs``). At ss the delay turns with VDDH inside the ripple's
@@ -940,7 +885,7 @@ its history. Over the sweep the history spreads of the falling edge lie between 
 .. csv-table:: Static slope of tpLH with VDDH (ps/V) of each topology's selected set, VDDH held at the corner's less and plus 5 %, output threshold at half the corner's VDDH, beside the rising edge's ripple peak-to-peak at 15.5 MHz (ps)
    :header: Cell, Set, tt slope, tt ripple, ss slope, ss ripple
 
-   frl_lsup_dcvs, base-84, -141.6, 46.5, -90.6, 28.6
+   frl_lsup_dcvs, base-08, -29.8, 10.2, +57.7, 19.8
    frl_lsup_idcvs, base-59, -139.8, 45.9, -51.7, 20.2
    frl_lsup_dlim, base-43, +67.6, 20.3, +121.4, 34.9
    frl_lsup_slc, base-18, -1360, 499.4, -2283, 786.2

@@ -220,8 +220,7 @@ proc frlevel::char::edge_deck {title values pins elements edge slew {driven inpu
     lappend lines .control "foreach load [lmap load $loads {format %gp $load}]" "alter cload \$load" \
         "tran ${step_ps}p ${stop}n 0 ${step_ps}p" \
         "meas tran delay trig v($input) val=[expr {$vin / 2.0}] cross=1 targ v($output) val=[expr {$vout / 2.0}] cross=1" \
-        "meas tran low trig at=0 targ v($output) val=[expr {0.1 * $vout}] cross=1" \
-        "meas tran high trig at=0 targ v($output) val=[expr {0.9 * $vout}] cross=1" \
+        {*}[edge_levels $output $vout] \
         "meas tran settled find v($output) at=[expr {$stop - 0.1}]n" \
         "meas tran q_vddl integ i(vvddl) from=0 to=${stop}n" \
         "meas tran q_vddh integ i(vvddh) from=0 to=${stop}n" \
@@ -229,6 +228,27 @@ proc frlevel::char::edge_deck {title values pins elements edge slew {driven inpu
         "echo frl \$load delay \$&delay low \$&low high \$&high settled \$&settled q_vddl \$&q_vddl q_vddh \$&q_vddh q_input \$&q_input" \
         end .endc .end
     return [join $lines \n]\n
+}
+
+# the times of the output's 10% (low) and 90% (high) crossings nearest its first 50%
+# crossing, in the edge's own direction: the last crossing before it and the first after.
+# A bump that the input edge couples onto a lightly loaded output before the edge itself
+# can cross 10% and fall back (frl_lsdn at ss, 0.02 ns and 2 fF), and a first crossing
+# after time 0 would start the transition there. The output's level at time 0, below or
+# above its middle, gives the edge's direction
+proc frlevel::char::edge_levels {output vout} {
+    set half [expr {$vout / 2.0}]
+    set low [expr {0.1 * $vout}]
+    set high [expr {0.9 * $vout}]
+    return [list \
+        "meas tran middle when v($output)=$half cross=1" \
+        "if v($output)\[0\] < $half" \
+        "meas tran low when v($output)=$low rise=last to=\$&middle" \
+        "meas tran high when v($output)=$high rise=1 td=\$&middle" \
+        else \
+        "meas tran high when v($output)=$high fall=last to=\$&middle" \
+        "meas tran low when v($output)=$low fall=1 td=\$&middle" \
+        end]
 }
 
 # the frl lines of a run: states give key value pairs, edges one line per load

@@ -645,7 +645,11 @@ proc frlevel::compare::versus {setup figures} {
     set lines [list "Each up-converter is compared with the kit's level-up, and each down-converter with its\
         level-down, as the goals of the configurations compute it. Mismatch at ss is the worse of 125 C and\
         -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets\
-        for the others, and delay and area are stretch targets for every cell." \
+        for the others, and delay and area are stretch targets for every cell. Every mismatch here is that of\
+        the benches' drive, a ramp of [format %.0f [expr {$::frlevel::bench::ramp * 0.8 * 1e12}]] ps (10% to\
+        90%) on the input: a slower edge, from a weaker driver, moves the delays apart, and each datasheet's\
+        Liberty section gives the input slews and loads over which its cell's mismatch stays within the\
+        target." \
         "" \
         "| cell | kit cell | figure | condition | cell's value | kit's value | worse | kind |" \
         "|---|---|---|---|---|---|---|---|"]

@@ -12,7 +12,7 @@ namespace eval frlevel::datasheet {
         static_vddl_na {static current from VDDL} every
         static_vddh_na {static current from VDDH} every
         energy_fj {energy per transition} every
-        powerseq_vddl_off_ua {current from VDDH, VDDL off} every
+        powerseq_vddl_off_ua {current from VDDH, VDDL off after it was up (DC)} every
         powerseq_vddh_off_ua {current from VDDL, VDDH off} every
         slowest_edge_ns {slowest edge over the three holds} every
     }
@@ -40,6 +40,9 @@ namespace eval frlevel::datasheet {
     variable supplies {
         VDDL {core supply} VDDH {IO supply} VSS {core ground} IOVSS {IO ground}
     }
+
+    # the corners of the libraries in which the datasheet reads the mismatch target's range
+    variable matched_corners {tt ss}
 }
 
 proc frlevel::datasheet::temperature {value} {
@@ -250,6 +253,7 @@ proc frlevel::datasheet::library {file cell settings {loads {}}} {
         set arc "the arc $source to $output of $cell"
         foreach {kind key} {cell_rise rise cell_fall fall} {
             set table [verilog::table $file $parsed [lindex $timing 0] $kind $arc]
+            dict set summary tables $source $key $table
             foreach load $loads {
                 dict set summary delays $load $source $key [verilog::interpolate $file "$kind of $arc" $table $slew $load]
                 foreach index {index_1 index_2} x [list $slew $load] {
@@ -262,6 +266,124 @@ proc frlevel::datasheet::library {file cell settings {loads {}}} {
     }
     dict set summary exact $exact
     return $summary
+}
+
+# the mismatch of cell_rise and cell_fall of an arc at each point of its tables, in %
+# of their mean: rows by input slew, columns by load; both tables must share their grid
+proc frlevel::datasheet::mismatch_grid {summary source} {
+    set rise [dict get $summary tables $source rise]
+    set fall [dict get $summary tables $source fall]
+    foreach key {index_1 index_2} {
+        if {[dict get $rise $key] ne [dict get $fall $key]} {
+            fail [dict get $summary file] "cell_rise and cell_fall from $source have different $key"
+        }
+    }
+    set grid {}
+    foreach rise_row [dict get $rise values] fall_row [dict get $fall values] {
+        lappend grid [lmap r $rise_row f $fall_row {expr {abs($r - $f) / (($r + $f) / 2.0) * 100}}]
+    }
+    return [dict create slews [dict get $rise index_1] loads [dict get $rise index_2] grid $grid]
+}
+
+# the points of one index, given by a list of flags, around the one at index at: the
+# first and last of the unbroken run of set flags that holds it, or {} if its own is unset
+proc frlevel::datasheet::run_around {flags at} {
+    if {![lindex $flags $at]} {
+        return {}
+    }
+    set first $at
+    while {$first > 0 && [lindex $flags [expr {$first - 1}]]} {
+        incr first -1
+    }
+    set last $at
+    while {$last < [llength $flags] - 1 && [lindex $flags [expr {$last + 1}]]} {
+        incr last
+    }
+    return [list $first $last]
+}
+
+# whether a slew and a load are a point of the rise table of an arc in every summary
+proc frlevel::datasheet::on_grid {summaries source slew load} {
+    foreach summary $summaries {
+        set table [dict get $summary tables $source rise]
+        foreach key {index_1 index_2} x [list $slew $load] {
+            if {![llength [lmap value [dict get $table $key] {expr {abs($value - $x) < 1e-9 ? 1 : [continue]}}]]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# the unbroken ranges of input slew (at the load) and of load (at the slew) around a
+# table point over which the mismatch of every given library is at most the limit:
+# {slew_first slew_last} and {load_first load_last} in ns and pF, each {} where the point
+# itself misses; the point must be a grid point of every library
+proc frlevel::datasheet::matched_range {summaries source slew load limit} {
+    set slew_flags {}
+    set load_flags {}
+    set slews {}
+    set loads {}
+    foreach summary $summaries {
+        set table [mismatch_grid $summary $source]
+        if {![llength $slews]} {
+            set slews [dict get $table slews]
+            set loads [dict get $table loads]
+        } elseif {$slews ne [dict get $table slews] || $loads ne [dict get $table loads]} {
+            fail [dict get $summary file] "the grid of the arc from $source differs between the libraries"
+        }
+        set row [lsearch -exact [lmap value $slews {expr {abs($value - $slew) < 1e-9}}] 1]
+        set column [lsearch -exact [lmap value $loads {expr {abs($value - $load) < 1e-9}}] 1]
+        if {$row < 0 || $column < 0} {
+            fail [dict get $summary file] "the arc from $source has no point at $slew ns and $load pF"
+        }
+        set grid [dict get $table grid]
+        set by_slew [lmap values $grid {expr {[lindex $values $column] <= $limit}}]
+        set by_load [lmap value [lindex $grid $row] {expr {$value <= $limit}}]
+        if {![llength $slew_flags]} {
+            set slew_flags $by_slew
+            set load_flags $by_load
+        } else {
+            set slew_flags [lmap a $slew_flags b $by_slew {expr {$a && $b}}]
+            set load_flags [lmap a $load_flags b $by_load {expr {$a && $b}}]
+        }
+    }
+    set slew_run [run_around $slew_flags $row]
+    set load_run [run_around $load_flags $column]
+    return [list [lmap index $slew_run {lindex $slews $index}] [lmap index $load_run {lindex $loads $index}]]
+}
+
+# where the Liberty of the mismatch target's corners meets the target, at each load that a
+# bench uses: the input slews at that load and the loads at the datasheet's slew
+proc frlevel::datasheet::matched_lines {libraries input output slew loads} {
+    variable matched_corners
+    set limit $::frlevel::select::mismatch_target
+    set summaries [lmap name $matched_corners {dict get $libraries $name}]
+    set files [lmap summary $summaries {file tail [dict get $summary file]}]
+    set sentences {}
+    foreach load $loads {
+        set fF [format %.0f [expr {$load * 1000}]]
+        set ps [format %.0f [expr {$slew * 1000}]]
+        if {![on_grid $summaries $input $slew $load]} {
+            lappend sentences "$fF fF and $ps ps are no point of the tables, so no range is given there."
+            continue
+        }
+        lassign [matched_range $summaries $input $slew $load $limit] slew_range load_range
+        if {![llength $slew_range]} {
+            lappend sentences "At $fF fF and $ps ps the tables miss it."
+            continue
+        }
+        lassign $slew_range first last
+        lassign $load_range low high
+        lappend sentences "At $fF fF it holds for input slews from [format %g [expr {$first * 1000}]] to\
+            [format %g [expr {$last * 1000}]] ps, and at $ps ps for loads from [format %g [expr {$low * 1000}]] to\
+            [format %g [expr {$high * 1000}]] fF."
+    }
+    return [list "The rise and fall delays of $input to $output in [compare::join_words $files] differ by at most\
+        [format %g $limit]% of their mean, the mismatch target, over the unbroken run of table points around each\
+        bench's point. [join $sentences " "] An input slew is the 10% to 90% time of a straight ramp on $input,\
+        so the measured mismatch above holds for a driver whose edge on $input lies in that range; a slower\
+        edge, from a weaker driver or a longer wire, moves the delays apart." ""]
 }
 
 # slice port -> the ring pin whose tracks it takes, as the template states them
@@ -526,6 +648,14 @@ proc frlevel::datasheet::page {cell files configs} {
         row of the signoff configurations keeps." ""
     set header [list figure unit {*}[lmap key $columns {heading $key}]]
     lappend lines [table $header [dict get $measured_table rows]] ""
+    if {$type eq "LH" && $enable eq ""} {
+        lappend lines "The current from VDDH with VDDL off is the DC state after VDDL has been up. A start with\
+            VDDH up first and VDDL still off is not that state: every pull-down is driven from VDDL and so is\
+            off, nothing sets the cell's state, it draws far more than 1 uA from VDDH, and $output is undefined\
+            until VDDL comes up.\
+            Bring VDDL up before or with VDDH, or use frl_lsup_slc_iso with EN low where $output must stay\
+            defined while VDDL is missing." ""
+    }
     dict for {name entry} $heavy {
         set load [format %g [dict get $entry load]]
         lappend lines "## Measured at $load fF" ""
@@ -572,6 +702,7 @@ proc frlevel::datasheet::page {cell files configs} {
     }
     lappend rows [list leakage pW {*}[lmap name $names {format %g [dict get $libraries $name cell_leakage_power]}]]
     lappend lines [table [list figure unit {*}$names] $rows] ""
+    lappend lines {*}[matched_lines $libraries $input $output $slew $loads]
 
     # area
     set width [dict get $slice width]

@@ -23,10 +23,21 @@ namespace eval frlevel::onepoint {
     variable width 20e-9
     variable timing_tolerance 0.01
 
+    # the second timing run is made at the grid's fastest slew and lightest load, where the
+    # input edge couples most onto Y, with the characterisation's own step: its 10 ps
+    # reads the fastest output edges up to 1.2% slow against 5 ps (frl_lsup_dcvs_x4's
+    # falling edge at 2 fF, 87.7 against 86.6 ps), so this run checks how the tables read
+    # an edge, and the run at the heaviest load how far the step moves it
+
     # leakage run: supplies and A ramp up over the first ns; the current is averaged
     # over the second half, whose two quarters must agree within settle
     variable hold 1e-6
     variable settle 0.01
+
+    # a supply that no device draws from, as VDDH passes through frl_lsdn, gives leakage
+    # and energy of 1e-25 or less (W, J), ngspice's rounding; figures both within this of
+    # zero agree, and any figure that a device draws is ten orders of magnitude above it
+    variable nil 1e-21
 
     variable epsilon0 8.854e-12
     variable oxide_permittivity 3.9
@@ -62,9 +73,12 @@ proc frlevel::onepoint::check {cell corner file {jobs 2} {out stdout}} {
     }
 
     set heaviest [dict get $char heaviest]
+    set lightest [dict get $char lightest]
+    set light_slew [dict get $char fastest]
     set library [liberty::library_file $corner]
     dict set char library $library
     dict set char timing [read_library $library $cell $corner $heaviest]
+    dict set char timing_light [read_library $library $cell $corner $lightest $light_slew]
 
     set netlist [extracted::read [path [dict get $char netlist]] $cell]
     if {[lsort [dict get $netlist ports]] ne [lsort {A Y VDDL VDDH VSS IOVSS}]} {
@@ -74,7 +88,8 @@ proc frlevel::onepoint::check {cell corner file {jobs 2} {out stdout}} {
     set hand [hand [path cells $cell $cell.cdl] $cell A $netlist $kit [dict get $values process]]
 
     set folder [path build onepoint $corner $cell]
-    set second [simulate $netlist $kit $values $rails $folder $jobs [list [dict get $char function] $heaviest]]
+    set second [simulate $netlist $kit $values $rails $folder $jobs [list [dict get $char function] $heaviest] \
+        [list [dict get $char function] $lightest $light_slew [expr {$::frlevel::char::step_ps * 1e-12}]]]
 
     puts $out "one-point check of $cell at $corner: slew $slew ns, load $load pF"
     puts $out "netlist: [dict get $char netlist], characterisation: [string map [list [path]/ {}] $file]"
@@ -102,6 +117,8 @@ proc frlevel::onepoint::read_char {file cell corner} {
     set row [grid_index $file slews_ns [dict get $tables slews] $slew]
     set column [grid_index $file loads_pf [dict get $tables loads] $load]
     dict set char heaviest [lindex [dict get $tables loads] end]
+    dict set char lightest [lindex [dict get $tables loads] 0]
+    dict set char fastest [lindex [dict get $tables slews] 0]
     foreach supply {VDDL VDDH} {
         set sum 0.0
         foreach edge {rise fall} {
@@ -127,9 +144,12 @@ proc frlevel::onepoint::grid_index {file key values wanted} {
 }
 
 # the Liberty's cell_rise, cell_fall, rise_transition and fall_transition of the arc A to
-# Y at the slew and the given load (pF), in s; both must be points of the tables
-proc frlevel::onepoint::read_library {file cell corner load} {
-    variable slew
+# Y at the given load (pF) and slew (ns, the table point's by default), in s; both must be
+# points of the tables
+proc frlevel::onepoint::read_library {file cell corner load {slew ""}} {
+    if {$slew eq ""} {
+        set slew [set [namespace current]::slew]
+    }
     if {![file exists $file]} {
         fail $file "is missing: run frlevel liberty $corner"
     }
@@ -242,7 +262,7 @@ proc frlevel::onepoint::hand {cdl cell net netlist kit process} {
 
 # the runs of the check; the timing run takes Y's function of A and the load in pF, and is
 # left out without them
-proc frlevel::onepoint::simulate {netlist kit values rails folder jobs {timing {}}} {
+proc frlevel::onepoint::simulate {netlist kit values rails folder jobs {timing {}} {light {}}} {
     set elements [dict get [size::extracted_elements $netlist] lines]
     set decks [list \
         leakage_low [leakage_deck $elements $values $rails 0] \
@@ -250,6 +270,9 @@ proc frlevel::onepoint::simulate {netlist kit values rails folder jobs {timing {
         toggle [toggle_deck $elements $values $rails]]
     if {[llength $timing]} {
         lappend decks timing [timing_deck $elements $values $rails {*}$timing]
+    }
+    if {[llength $light]} {
+        lappend decks timing_light [timing_deck $elements $values $rails {*}$light]
     }
     set folders [dict create]
     foreach {name body} $decks {
@@ -267,6 +290,9 @@ proc frlevel::onepoint::simulate {netlist kit values rails folder jobs {timing {
     set result [measure $folders $values $rails]
     if {[dict exists $folders timing]} {
         dict set result timing [timing_figures [dict get $folders timing]]
+    }
+    if {[dict exists $folders timing_light]} {
+        dict set result timing_light [timing_figures [dict get $folders timing_light]]
     }
     return $result
 }
@@ -346,9 +372,13 @@ proc frlevel::onepoint::toggle_deck {elements values rails} {
 # A rises from the operating point with A low, as every edge of the characterisation
 # starts from an operating point, and falls after width; Y and the latch have settled by
 # then, so the falling edge starts from the same state as the characterisation's
-proc frlevel::onepoint::timing_deck {elements values rails function load} {
-    variable slew
-    variable step
+proc frlevel::onepoint::timing_deck {elements values rails function load {slew ""} {step ""}} {
+    if {$slew eq ""} {
+        set slew [set [namespace current]::slew]
+    }
+    if {$step eq ""} {
+        set step [set [namespace current]::step]
+    }
     variable width
     set in [dict get $values [string tolower [lindex $rails 0]]]
     set out [dict get $values [string tolower [lindex $rails 1]]]
@@ -368,11 +398,19 @@ proc frlevel::onepoint::timing_deck {elements values rails function load} {
     set half_out [format %g [expr {$out / 2.0}]]
     set low [format %g [expr {0.1 * $out}]]
     set high [format %g [expr {0.9 * $out}]]
+    # each transition from the 10% and 90% crossings nearest the edge's 50% crossing, in
+    # its own direction, so that a bump coupled onto Y before the edge is not counted
     lappend lines \
         "meas tran cell_rise trig v(a) val=$half_in $rising=1 targ v(y) val=$half_out rise=1" \
         "meas tran cell_fall trig v(a) val=$half_in $falling=1 targ v(y) val=$half_out fall=1" \
-        "meas tran rise_transition trig v(y) val=$low rise=1 targ v(y) val=$high rise=1" \
-        "meas tran fall_transition trig v(y) val=$high fall=1 targ v(y) val=$low fall=1"
+        "meas tran middle_rise when v(y)=$half_out rise=1" \
+        "meas tran middle_fall when v(y)=$half_out fall=1" \
+        "meas tran rise_low when v(y)=$low rise=last to=\$&middle_rise" \
+        "meas tran rise_high when v(y)=$high rise=1 td=\$&middle_rise" \
+        "meas tran fall_high when v(y)=$high fall=last to=\$&middle_fall" \
+        "meas tran fall_low when v(y)=$low fall=1 td=\$&middle_fall" \
+        "let rise_transition = rise_high - rise_low" \
+        "let fall_transition = fall_low - fall_high"
     foreach key {cell_rise cell_fall rise_transition fall_transition} {
         lappend lines "echo frl $key \$&$key"
     }
@@ -468,6 +506,10 @@ proc frlevel::onepoint::logic {low high} {
 # a row of figure, supply, characterisation, second run, difference and verdict; the
 # difference is taken over the second run's figure
 proc frlevel::onepoint::row {label supply theirs ours tolerance} {
+    variable nil
+    if {abs($theirs) <= $nil && abs($ours) <= $nil} {
+        return [list $label $supply $theirs $ours 0.0 pass]
+    }
     set difference [expr {$ours == 0 ? "" : ($theirs - $ours) / abs($ours)}]
     set verdict [expr {$difference ne "" && abs($difference) <= $tolerance ? "pass" : "fail"}]
     return [list $label $supply $theirs $ours $difference $verdict]
@@ -552,19 +594,22 @@ proc frlevel::onepoint::report {char second hand out} {
         }
     }
 
-    puts $out "Liberty [string map [list [path]/ {}] [dict get $char library]], A to Y at slew $slew ns,\
-        load [dict get $char heaviest] pF (the grid's heaviest):"
-    set rows [compare_timing [dict get $char timing] [dict get $second timing]]
-    foreach row $rows {
-        lassign $row label supply theirs ours difference verdict
-        puts $out [format "%-20s %-6s %11.4f ns %11.4f ns %10s  %s" $label "" [expr {$theirs * 1e9}] \
-            [expr {$ours * 1e9}] [percent $difference] $verdict]
-        if {$verdict ne "pass"} {
-            set status 1
+    foreach {key point_slew load note} [list timing $slew [dict get $char heaviest] "the grid's heaviest" \
+            timing_light [dict get $char fastest] [dict get $char lightest] "the grid's fastest slew and lightest load"] {
+        puts $out "Liberty [string map [list [path]/ {}] [dict get $char library]], A to Y at slew $point_slew ns,\
+            load $load pF ($note):"
+        set rows [compare_timing [dict get $char $key] [dict get $second $key]]
+        foreach row $rows {
+            lassign $row label supply theirs ours difference verdict
+            puts $out [format "%-20s %-6s %11.4f ns %11.4f ns %10s  %s" $label "" [expr {$theirs * 1e9}] \
+                [expr {$ours * 1e9}] [percent $difference] $verdict]
+            if {$verdict ne "pass"} {
+                set status 1
+            }
         }
+        lassign [worst $rows] label supply theirs ours difference
+        puts $out "largest difference: [percent $difference] ($label), limit [format %g [expr {$timing_tolerance * 100}]]%"
     }
-    lassign [worst $rows] label supply theirs ours difference
-    puts $out "largest difference: [percent $difference] ($label), limit [format %g [expr {$timing_tolerance * 100}]]%"
 
     puts $out "input capacitance of A by hand (fF):"
     foreach device [dict get $hand devices] {

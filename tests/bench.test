@@ -467,7 +467,8 @@ test bench-onepoint {load energy within 1% of C VDDH^2 / 2; static current and e
     }
     set figures $::onepoint_figures
     set hand [expr {30e-15 * 3.3 * 3.3 / 2 * 1e15}]
-    set rows [list [format "load %.4f" [expr {[dict get $figures load_energy_fj] / $hand}]]]
+    set load_ratio [expr {[dict get $figures load_energy_fj] / $hand}]
+    set rows [list [expr {abs($load_ratio - 1) <= 0.01 ? "load pass" : "load fail $load_ratio"}]]
 
     set netlist [frlevel::extracted::read [file join $folder build extracted frl_lsup_dcvs.spice] frl_lsup_dcvs]
     set values [dict get [frlevel::corners::read] corners tt]
@@ -485,12 +486,12 @@ test bench-onepoint {load energy within 1% of C VDDH^2 / 2; static current and e
     lappend rows [format "energy %s" [expr {abs($ratio - 1) <= 0.05 ? "pass" : "fail $ratio"}]]
 } -cleanup {
     restore_pdk
-} -match glob -result {{load 1.00*} {low VDDL pass} {low VDDH pass} {high VDDL pass} {high VDDH pass} {energy pass}}
+} -result {{load pass} {low VDDL pass} {low VDDH pass} {high VDDL pass} {high VDDH pass} {energy pass}}
 
 # the static pair is the jitter figure's second simulation: at 15.5 MHz the ripple is slow
 # against the delays, so each edge's peak-to-peak is close to its change between VDDH
 # 3.135 and 3.465 V; 15% and 1 ps apart at most, which a factor of 2 or a swapped edge
-# exceeds (about 43.8 and 5 ps, rise and fall, on frl_lsup_dcvs)
+# exceeds (about 20 and 85 ps, rise and fall, on frl_lsup_dcvs at ss)
 # the static levels as the second simulation of the ripple jitter: at 15.5 MHz the ripple
 # is slow against the delays, so each edge's peak-to-peak is close to its peak-to-peak over
 # five VDDH levels held still
@@ -515,12 +516,13 @@ proc static_pair {cell corner} {
     return [list $rows $figures]
 }
 
-test bench-static-pair {the static peak-to-peak within 15% and 1 ps of the ripple jitter, edge by edge} -body {
-    lassign [static_pair frl_lsup_dcvs tt] rows figures
-    lappend rows [expr {[dict get $figures jitter_rise_ps] > 4 * [dict get $figures jitter_fall_ps] ? "rise larger" : "rise not larger"}]
+test bench-static-pair {the static peak-to-peak within 15% and 1 ps of the ripple jitter, edge by edge, at ss, where
+        the falling edge moves over three times as far as the rising one, so a swapped edge fails} -body {
+    lassign [static_pair frl_lsup_dcvs ss] rows figures
+    lappend rows [expr {[dict get $figures jitter_fall_ps] > 3 * [dict get $figures jitter_rise_ps] ? "fall larger" : "fall not larger"}]
 } -cleanup {
     restore_pdk
-} -result {{rise pass} {fall pass} {rise larger}}
+} -result {{rise pass} {fall pass} {fall larger}}
 
 test bench-static-pair-idcvs {the interrupted DCVS's static peak-to-peak within 15% and 1 ps of its ripple jitter at tt and ss} -body {
     concat [lindex [static_pair frl_lsup_idcvs tt] 0] [lindex [static_pair frl_lsup_idcvs ss] 0]

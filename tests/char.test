@@ -65,6 +65,27 @@ test char-transition-either-order {the 10% to 90% time of a falling output, whos
     lindex [dict get $result fall_transition_ns] 0 0
 } -result 0.3
 
+# the slew lines of an edge deck on a Y that bumps to 0.15 V at 0.2 ns and falls back before
+# its edge from 1 to 2 ns, and on a Y that dips to 0.93 V before falling from 1 to 2 ns: both
+# read 0.8 ns, where the first crossing of 10% (or 90%) after time 0 would read 1.7 ns
+proc edge_levels_run {source} {
+    set folder [scratch]
+    set lines [list "edge levels" "vy y 0 $source" .control "tran 5p 3n"]
+    lappend lines {*}[frlevel::char::edge_levels y 1.08] "echo frl low \$&low high \$&high" .endc .end
+    frlevel::write_file [file join $folder deck.sp] [join $lines \n]\n
+    exec sh -c "cd '$folder' && ngspice -b deck.sp > ngspice.log 2>&1"
+    set figures [frlevel::char::figures [file join $folder ngspice.log]]
+    format %.3f [expr {abs([dict get $figures high] - [dict get $figures low]) * 1e9}]
+}
+
+test char-transition-bump-rising {a bump over 10% before a rising edge is not its start} -body {
+    edge_levels_run "pwl(0 0 0.2n 0.15 0.3n 0 1n 0 2n 1.08)"
+} -result 0.800
+
+test char-transition-bump-falling {a dip under 90% before a falling edge is not its start} -body {
+    edge_levels_run "pwl(0 1.08 0.2n 0.93 0.3n 1.08 1n 1.08 2n 0)"
+} -result 0.800
+
 test char-no-logic-level {an output at 11% of VDDH with the input low is no logic level} -body {
     tables states [states low_output 0.363]
 } -returnCodes error -match glob -result {*no logic level}

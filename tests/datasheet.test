@@ -406,3 +406,51 @@ test datasheet-slice-undescribed {a cell whose CDL does not begin by describing 
 } -match glob -result {1 {*frl_slice_fill.cdl: does not begin with a line that describes frl_slice_fill*}}
 
 cleanupTests
+
+# the range of the mismatch target: summaries of two libraries whose rise and fall tables
+# share a 3 by 4 grid (slews 0.02, 0.1, 0.5 ns by loads 0.002, 0.01, 0.03, 0.1 pF); fall
+# is 1.0 ns everywhere and rise gives the mismatch: 1.05 ns is 4.88%, 1.06 ns 5.83%
+proc matched_summary {name rise_rows} {
+    set index [dict create index_1 {0.02 0.1 0.5} index_2 {0.002 0.01 0.03 0.1}]
+    set fall [dict merge $index [dict create values [lrepeat 3 [lrepeat 4 1.0]]]]
+    set rise [dict merge $index [dict create values $rise_rows]]
+    return [dict create file $name tables [dict create A [dict create rise $rise fall $fall]]]
+}
+set matched_even {{1.0 1.0 1.0 1.0} {1.0 1.0 1.0 1.0} {1.0 1.0 1.0 1.0}}
+
+test datasheet-matched-all {every point within the target: the whole grid both ways} -body {
+    frlevel::datasheet::matched_range [list [matched_summary tt $matched_even]] A 0.1 0.03 5.0
+} -result {{0.02 0.5} {0.002 0.1}}
+
+test datasheet-matched-just-past {a point at 5.83% ends the run before it, one at 4.88% does not} -body {
+    set rows {{1.0 1.0 1.0 1.0} {1.06 1.05 1.0 1.0} {1.0 1.0 1.06 1.0}}
+    frlevel::datasheet::matched_range [list [matched_summary tt $rows]] A 0.1 0.03 5.0
+} -result {{0.02 0.1} {0.01 0.1}}
+
+test datasheet-matched-either-library {the worse library ends each run, in either order} -body {
+    set worse {{1.0 1.0 1.0 1.0} {1.0 1.0 1.0 1.06} {1.0 1.0 1.06 1.0}}
+    list [frlevel::datasheet::matched_range [list [matched_summary tt $::matched_even] [matched_summary ss $worse]] A 0.1 0.03 5.0] \
+        [frlevel::datasheet::matched_range [list [matched_summary ss $worse] [matched_summary tt $::matched_even]] A 0.1 0.03 5.0]
+} -result {{{0.02 0.1} {0.002 0.03}} {{0.02 0.1} {0.002 0.03}}}
+
+test datasheet-matched-point-misses {a point that misses the target itself has no range} -body {
+    set rows {{1.0 1.0 1.0 1.0} {1.0 1.0 1.06 1.0} {1.0 1.0 1.0 1.0}}
+    frlevel::datasheet::matched_range [list [matched_summary tt $rows]] A 0.1 0.03 5.0
+} -result {{} {}}
+
+test datasheet-matched-off-grid {a point that is not on the grid fails} -body {
+    frlevel::datasheet::matched_range [list [matched_summary tt $matched_even]] A 0.2 0.03 5.0
+} -returnCodes error -result {tt: the arc from A has no point at 0.2 ns and 0.03 pF}
+
+test datasheet-matched-grids-differ {two libraries with different grids fail} -body {
+    set other [matched_summary ss $matched_even]
+    dict set other tables A rise index_2 {0.002 0.01 0.03 0.2}
+    dict set other tables A fall index_2 {0.002 0.01 0.03 0.2}
+    frlevel::datasheet::matched_range [list [matched_summary tt $matched_even] $other] A 0.1 0.03 5.0
+} -returnCodes error -result {ss: the grid of the arc from A differs between the libraries}
+
+test datasheet-matched-tables-differ {rise and fall tables on different grids fail} -body {
+    set summary [matched_summary tt $matched_even]
+    dict set summary tables A rise index_1 {0.02 0.1 0.6}
+    frlevel::datasheet::mismatch_grid $summary A
+} -returnCodes error -result {tt: cell_rise and cell_fall from A have different index_1}

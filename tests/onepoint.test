@@ -18,9 +18,11 @@ proc char_with {from to} {
 set base_char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
 set base_library [file join $onepoint frlevel_typ_1p20V_3p30V_25C.lib]
 set base_timing [frlevel::onepoint::read_library $base_library frl_lsup_dcvs tt 0.1]
+# and at the case grid's fastest slew and lightest load, 0.05 ns and 0.03 pF
+set base_light [frlevel::onepoint::read_library $base_library frl_lsup_dcvs tt 0.03 0.05]
 proc second {args} {
     set char $::base_char
-    set second [dict create function A toggled A timing $::base_timing]
+    set second [dict create function A toggled A timing $::base_timing timing_light $::base_light]
     foreach key {leakage energy capacitance} {
         dict set second $key [dict get $char $key]
     }
@@ -234,8 +236,42 @@ test onepoint-timing-deck {A pulses from a DC low with 0.125 ns ramps and 20 ns 
 } -result {{cl y 0 1e-13} {va a 0 dc 0 pulse(0 1.2 1e-09 1.25e-10 1.25e-10 2e-08 1)} {tran 5e-12 4.125e-08 0 5e-12}\
     {meas tran cell_rise trig v(a) val=0.6 rise=1 targ v(y) val=1.65 rise=1}\
     {meas tran cell_fall trig v(a) val=0.6 fall=1 targ v(y) val=1.65 fall=1}\
-    {meas tran rise_transition trig v(y) val=0.33 rise=1 targ v(y) val=2.97 rise=1}\
-    {meas tran fall_transition trig v(y) val=2.97 fall=1 targ v(y) val=0.33 fall=1}}
+    {meas tran middle_rise when v(y)=1.65 rise=1} {meas tran middle_fall when v(y)=1.65 fall=1}\
+    {meas tran rise_low when v(y)=0.33 rise=last to=$&middle_rise} {meas tran rise_high when v(y)=2.97 rise=1 td=$&middle_rise}\
+    {meas tran fall_high when v(y)=2.97 fall=last to=$&middle_fall} {meas tran fall_low when v(y)=0.33 fall=1 td=$&middle_fall}}
+
+test onepoint-timing-deck-light {the second point's deck takes its own slew, load and step} -body {
+    set deck [frlevel::onepoint::timing_deck {} {process tt vddl 1.20 vddh 3.30 temp 25} {VDDL VDDH} A 0.002 0.02 1e-11]
+    lmap line [split $deck \n] {expr {[regexp {^(cl|va|tran) } $line] ? $line : [continue]}}
+} -result {{cl y 0 2e-15} {va a 0 dc 0 pulse(0 1.2 1e-09 2.5e-11 2.5e-11 2e-08 1)} {tran 1e-11 4.105e-08 0 1e-11}}
+
+# a Y that bumps to 0.15 V at 0.2 ns and falls back before its edge from 1 to 2 ns, then
+# falls from 22 to 23 ns after a bump down to 3.15 V: the deck's transition lines read
+# 0.8 ns on both edges, where the first crossings of 10% and 90% would read 1.7 ns
+test onepoint-timing-bump {the transitions start at the crossings nearest each edge's middle, not at a bump before it} -body {
+    set folder [scratch]
+    set deck [frlevel::onepoint::timing_deck {} {process tt vddl 1.20 vddh 3.30 temp 25} {VDDL VDDH} A 0.1]
+    set lines [list "bump" "vy y 0 pwl(0 0 0.2n 0.5 0.3n 0 1n 0 2n 3.3 20n 3.3 20.2n 2.8 20.3n 3.3 22n 3.3 23n 0)" \
+        .control "tran 5p 25n"]
+    foreach line [split $deck \n] {
+        if {[regexp {^(meas tran (middle|rise_|fall_)|let |echo frl (rise|fall)_transition)} $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines .endc .end
+    frlevel::write_file [file join $folder deck.sp] [join $lines \n]\n
+    exec sh -c "cd '$folder' && ngspice -b deck.sp > ngspice.log 2>&1"
+    set figures [frlevel::onepoint::figures $folder {rise_transition fall_transition}]
+    lmap key {rise_transition fall_transition} {format %.3f [expr {[dict get $figures $key] * 1e9}]}
+} -result {0.800 0.800}
+
+test onepoint-nil-both {VDDH figures of 1e-25 and -1e-30, below the nil of 1e-21, agree} -body {
+    frlevel::onepoint::row "leakage, A low" VDDH 1e-25 -1e-30 0.05
+} -result {{leakage, A low} VDDH 1e-25 -1e-30 0.0 pass}
+
+test onepoint-nil-one-above {a figure of 2e-21 against 0 fails, in both orders} -body {
+    list [lindex [frlevel::onepoint::row x VDDH 2e-21 0 0.05] 5] [lindex [frlevel::onepoint::row x VDDH 0 2e-21 0.05] 5]
+} -result {fail fail}
 
 test onepoint-timing-deck-inverted {when Y is !A, Y rises on the falling edge of A} -body {
     set deck [frlevel::onepoint::timing_deck {} {process tt vddl 1.20 vddh 3.30 temp 25} {VDDL VDDH} !A 0.4]
@@ -290,13 +326,13 @@ test onepoint-oxide-process {a process the corner file lacks fails} -body {
     frlevel::onepoint::oxide ihp-sg13g2 sg13_hv_pmos xx
 } -returnCodes error -match glob -result "*cornerMOShv.lib: section mos_xx has no sg13g2_hv_pmos_toxo"
 
-test onepoint-hand {gates on A: MN0 1 x 0.13 um2 x 3.4531e-11 / 2.2404e-9 = 2.004 fF, MP0 3 x 0.13 x 3.4531e-11 / 1.9704e-9 = 6.835 fF,
-        MN1 5.5 x 0.45 x 3.4531e-11 / 7.4256e-9 = 11.509 fF; with the wiring case's 7.00 fF on A, 27.348 fF} -body {
+test onepoint-hand {gates on A: MN0 1.3 x 0.13 um2 x 3.4531e-11 / 2.2404e-9 = 2.605 fF, MP0 3 x 0.13 x 3.4531e-11 / 1.9704e-9
+        = 6.835 fF; with the wiring case's 7.00 fF on A, 16.439 fF} -body {
     set netlist [frlevel::extracted::read [file join $::cases wiring frl_case_wiring.spice] frl_case_wiring]
     set hand [frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A $netlist ihp-sg13g2 tt]
     list [lmap device [dict get $hand devices] {format "%s %.2f %.3f" [dict get $device name] [dict get $device area] \
         [expr {[dict get $device capacitance] * 1e15}]}] [format %.3f [expr {[dict get $hand total] * 1e15}]]
-} -result {{{MN0 0.13 2.004} {MP0 0.39 6.835} {MN1 2.47 11.509}} 27.348}
+} -result {{{MN0 0.17 2.605} {MP0 0.39 6.835}} 16.439}
 
 test onepoint-hand-no-wiring {an input with no capacitor in the extracted netlist fails} -body {
     set netlist [frlevel::extracted::read [file join $::cases wiring frl_case_wiring.spice] frl_case_wiring]
@@ -373,6 +409,7 @@ test onepoint-report {equal figures pass; a second run that reads Y as !A, or wh
     set char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
     dict set char library $base_library
     dict set char timing $base_timing
+    dict set char timing_light $base_light
     set hand [dict create devices {} wiring 6e-15 total 25e-15]
     set out [open [file join [scratch] report.txt] w]
     set first [frlevel::onepoint::report $char [second] $hand $out]
@@ -380,9 +417,26 @@ test onepoint-report {equal figures pass; a second run that reads Y as !A, or wh
     dict set inverted function !A
     set failed [frlevel::onepoint::report $char $inverted $hand $out]
     set slow [frlevel::onepoint::report $char [second {timing cell_fall} 1.02] $hand $out]
+    set light [frlevel::onepoint::report $char [second {timing_light rise_transition} 1.02] $hand $out]
     close $out
-    list $first $failed $slow
-} -result {0 1 1}
+    list $first $failed $slow $light
+} -result {0 1 1 1}
+
+test onepoint-report-light {the second point's block names its slew and load, the case grid's fastest and lightest} -body {
+    set char [frlevel::onepoint::read_char $base frl_lsup_dcvs tt]
+    dict set char library $base_library
+    dict set char timing $base_timing
+    dict set char timing_light $base_light
+    dict set char fastest 0.05
+    dict set char lightest 0.03
+    set hand [dict create devices {} wiring 6e-15 total 25e-15]
+    set file [file join [scratch] report.txt]
+    set out [open $file w]
+    frlevel::onepoint::report $char [second] $hand $out
+    close $out
+    regexp -all -inline -line {^Liberty .*$} [frlevel::read_file $file]
+} -match glob -result {{Liberty * A to Y at slew 0.1 ns, load 0.1 pF (the grid's heaviest):}\
+    {Liberty * A to Y at slew 0.05 ns, load 0.03 pF (the grid's fastest slew and lightest load):}}
 
 # a characterisation file in the workspace with the given figures, rise and fall split 3 to 2
 proc write_char {folder figures} {
@@ -410,22 +464,27 @@ test onepoint-simulated {the second run on the extracted cell: Y follows A, both
     set folder [extracted_workspace]
     set netlist [frlevel::extracted::read [file join $folder build extracted frl_lsup_dcvs.spice] frl_lsup_dcvs]
     set values [dict get [frlevel::corners::read] corners tt]
-    set ::simulated [frlevel::onepoint::simulate $netlist ihp-sg13g2 $values {VDDL VDDH} [scratch] 2 {A 0.1}]
+    set ::simulated [frlevel::onepoint::simulate $netlist ihp-sg13g2 $values {VDDL VDDH} [scratch] 2 {A 0.1} {A 0.002 0.02 1e-11}]
     set hand [frlevel::onepoint::hand [file join $::root cells frl_lsup_dcvs frl_lsup_dcvs.cdl] frl_lsup_dcvs A $netlist ihp-sg13g2 tt]
     set positive [lsort -unique [lmap value [list {*}[dict values [dict get $::simulated leakage low]] \
         {*}[dict values [dict get $::simulated leakage high]] {*}[dict values [dict get $::simulated energy]] \
-        {*}[dict values [dict get $::simulated timing]]] {expr {$value > 0}}]]
+        {*}[dict values [dict get $::simulated timing]] {*}[dict values [dict get $::simulated timing_light]]] {expr {$value > 0}}]]
     list [dict get $::simulated function] [dict get $::simulated toggled] $positive \
         [lsort -unique [lmap row [frlevel::onepoint::ratios $::simulated $::simulated $hand] {lindex $row 4}]]
 } -cleanup {
     restore_pdk
 } -result {A A 1 pass}
 
-# the case library in the workspace, with the given timing figures at 0.1 ns and 0.1 pF
-proc write_library {folder timing} {
-    set map {}
+# the case library in the workspace, with the given timing figures at 0.1 ns and 0.1 pF,
+# and at 0.02 ns and 0.002 pF, the case characterisation's fastest slew and lightest load,
+# which take the places of 0.05 ns and 0.03 pF in the grid
+proc write_library {folder timing light} {
+    set map [list {"0.05, 0.1"} {"0.02, 0.1"} {"0.03, 0.06, 0.1"} {"0.002, 0.06, 0.1"}]
     foreach {old kind} {1.1077 cell_rise 0.6903 cell_fall 1.8389 rise_transition 0.4496 fall_transition} {
         lappend map $old [format %.8g [expr {[dict get $timing $kind] * 1e9}]]
+    }
+    foreach {old kind} {0.5148 cell_rise 0.5293 cell_fall 0.6582 rise_transition 0.2222 fall_transition} {
+        lappend map $old [format %.8g [expr {[dict get $light $kind] * 1e9}]]
     }
     set file [file join $folder build lib frlevel_typ_1p20V_3p30V_25C.lib]
     file mkdir [file dirname $file]
@@ -435,8 +494,8 @@ proc write_library {folder timing} {
     return $file
 }
 
-test onepoint-command {frlevel onepoint on the workspace: figures 2% and cell_rise 0.5% off pass, the VDDH energy 6% and
-        fall_transition 1.5% off fail} -body {
+test onepoint-command {frlevel onepoint on the workspace: figures 2% and cell_rise 0.5% off pass, the VDDH energy 6%,
+        fall_transition 1.5% and the second point's rise_transition 2.5 times off fail} -body {
     set folder [extracted_workspace]
     if {![info exists ::simulated]} {
         error "onepoint-simulated gave no figures"
@@ -450,13 +509,16 @@ test onepoint-command {frlevel onepoint on the workspace: figures 2% and cell_ri
     set timing [dict get $::simulated timing]
     dict set timing cell_rise [expr {[dict get $timing cell_rise] * 1.005}]
     dict set timing fall_transition [expr {[dict get $timing fall_transition] * 1.015}]
-    write_library $folder $timing
+    set light [dict get $::simulated timing_light]
+    dict set light rise_transition [expr {[dict get $light rise_transition] * 2.5}]
+    write_library $folder $timing $light
     lassign [run_frlevel $folder onepoint frl_lsup_dcvs tt -j 2] code output
-    list $code [lsort [regexp -all -inline -line {^\S.* (?:pass|fail)$} $output]]
-} -match glob -result {1 {{Y toggled as * A * A * pass} {cell_fall * +0.00%  pass} {cell_rise * +0.50%  pass}\
-    {energy, rise + fall  VDDH * fail} {energy, rise + fall  VDDL * pass} {fall_transition * +1.50%  fail} {function * A * A * pass}\
-    {leakage, A high * VDDH * pass} {leakage, A high * VDDL * pass} {leakage, A low * VDDH * pass} {leakage, A low * VDDL * pass}\
-    {rise_transition * +0.00%  pass}}}
+    list $code [regexp -all -inline -line {^\S.* (?:pass|fail)$} $output]
+} -match glob -result {1 {{leakage, A low * VDDL * pass} {leakage, A low * VDDH * pass} {leakage, A high * VDDL * pass}\
+    {leakage, A high * VDDH * pass} {energy, rise + fall  VDDL * pass} {energy, rise + fall  VDDH * fail} {function * A * A * pass}\
+    {Y toggled as * A * A * pass} {cell_rise * +0.50%  pass} {cell_fall * +0.00%  pass} {rise_transition * +0.00%  pass}\
+    {fall_transition * +1.50%  fail} {cell_rise * +0.00%  pass} {cell_fall * +0.00%  pass} {rise_transition * +150.00%  fail}\
+    {fall_transition * +0.00%  pass}}}
 
 test onepoint-no-library {a corner whose library has not been written fails before any run} -body {
     set folder [workspace frl_lsup_dcvs]

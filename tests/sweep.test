@@ -85,7 +85,7 @@ test sweep-parallel {two sets of one cell benched in parallel keep their own net
     set status [frlevel::sweep frl_lsup_dcvs -file [file join $::cases sweep two_sets.tcl] -kit 0 \
         -benches tt -only states,pair_low -j 2 -dir $folder -out $out]
     set result [list $status]
-    foreach row [sweep_rows $out] width {0.3 0.45} {
+    foreach row [sweep_rows $out] width {0.22 0.45} {
         set netlist [file join $folder [dict get $row set] tree build extracted frl_lsup_dcvs.spice]
         set text [frlevel::read_file $netlist]
         lappend result [dict get $row status] \

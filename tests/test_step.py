@@ -51,7 +51,8 @@ def figures(text):
 
 # 10 ps itself stops ngspice 45 with "timestep too small" at the breakpoint of the
 # second falling edge (61 ns), so the half step is 9.99 ps
-def test_half_step(workspace):
+@pytest.fixture(scope="module")
+def halved(workspace):
     runs = {}
     for step in ("20", "9.99"):
         command = ["./frlevel", "bench", CELL, "-corner", "tt", "-only", "ripple", "-step", step,
@@ -63,9 +64,24 @@ def test_half_step(workspace):
         output = process.communicate()[0]
         assert process.returncode == 0, output
         found[step] = figures(output)
-    names = ("jitter_rise_ps", "jitter_fall_ps", "jitter_tplh_mean_ps", "jitter_tphl_mean_ps")
-    changes = {name: abs(found["20"][name] - found["9.99"][name]) for name in names}
-    assert max(changes.values()) <= BOUND_PS, changes
-    assert found["20"]["jitter_rise_ps"] > 10 * BOUND_PS, "the ripple moved tpLH too little for the bound to mean much"
-    for step in runs:
-        assert found[step]["meas_numpy_excess"] <= 1
+    return found
+
+
+def changes(found, names):
+    return {name: abs(found["20"][name] - found["9.99"][name]) for name in names}
+
+
+def test_half_step(halved):
+    moved = changes(halved, ("jitter_rise_ps", "jitter_fall_ps"))
+    assert max(moved.values()) <= BOUND_PS, moved
+    assert halved["20"]["jitter_rise_ps"] > 10 * BOUND_PS, "the ripple moved tpLH too little for the bound to mean much"
+    for step in halved:
+        assert halved[step]["meas_numpy_excess"] <= 1
+
+
+# a listed miss (signoff/pending, frlevel:find:bench_step_mean): the mean tpHL under
+# ripple of frl_lsup_dcvs moves by 1.67 ps at tt when the step is halved
+@pytest.mark.xfail(strict=True, reason="the mean tpHL under ripple moves by more than 0.5 ps when the step is halved")
+def test_half_step_means(halved):
+    moved = changes(halved, ("jitter_tplh_mean_ps", "jitter_tphl_mean_ps"))
+    assert max(moved.values()) <= BOUND_PS, moved

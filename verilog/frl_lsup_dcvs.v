@@ -12,7 +12,7 @@ module frl_lsup_dcvs (A, Y, VDDL, VDDH, VSS, IOVSS);
     assign Y = A;
 
     specify
-        (A => Y) = (0.534, 0.539);
+        (A => Y) = (0.855, 0.850);
     endspecify
 endmodule
 `endcelldefine

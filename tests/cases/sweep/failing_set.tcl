@@ -1,1 +1,1 @@
-grid base MP2 {0.3 0.05}
+grid base MP2 {0.22 0.05}

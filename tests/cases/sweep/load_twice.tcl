@@ -1,3 +1,3 @@
 load 120
 load 30
-grid base MP2 {0.3 0.45}
+grid base MP2 {0.22 0.45}

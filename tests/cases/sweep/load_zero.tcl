@@ -1,2 +1,2 @@
 load 0
-grid base MP2 {0.3 0.45}
+grid base MP2 {0.22 0.45}

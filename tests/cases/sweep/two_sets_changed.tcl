@@ -1,1 +1,1 @@
-grid base MP2 {0.45 0.3}
+grid base MP2 {0.45 0.22}

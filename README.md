@@ -90,8 +90,9 @@ verilog CELL` writes a converter's model with `specify` delays from the typical 
 or an array's netlist of kit cells and converters (doc/views.rst). `./frlevel onepoint
 CELL CORNER` compares the split of leakage and internal energy between VDDL and VDDH with
 a second simulation, within 5%, the library's delays and output transitions at the
-heaviest load of the grid with a timing run, within 1%, and the input capacitance of A
-with a hand figure from gate areas and wiring.
+heaviest load of the grid and at its fastest slew and lightest load with two timing runs,
+within 1%, and the input capacitance of A with a hand figure from gate areas and wiring.
+`make check` runs it on frl_lsup_dcvs and frl_lsup_dcvs_x4 at tt and on frl_lsdn at ss.
 
 `./frlevel bench CELL` runs the benches of the topology study on the extracted netlist:
 delays and mismatch, edge jitter under 5% VDDH ripple, VDDL at 1.08 V, the history of
@@ -173,7 +174,7 @@ and must fail the check named:
 
 | fault | what the patch changes | caught by |
 |---|---|---|
-| dcvs_inputs_exchanged | A and A_N exchanged on frl_lsup_dcvs's pull-downs, in CDL and so layout | logic |
+| dcvs_inputs_exchanged | A_B and A_N, the regenerated edges of A, exchanged on frl_lsup_dcvs's pull-downs, in CDL and so layout | logic |
 | slc_gates_one_node | frl_lsup_slc's output PMOS gate on N2 in the layout recipe only | lvs |
 | slc_gates_one_node_simulated | the same in the CDL, and so in the layout | arcs, against the committed Liberty |
 | guard_ring_contact_removed | no contact on frl_lsup_slc's VDDH n+ ring, its well's only tap | lvs |
