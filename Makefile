@@ -3,8 +3,9 @@
 CELLS := frl_lsup_dcvs frl_lsup_slc frl_lsdn frl_lsup_idcvs frl_lsup_dlim frl_lsup_slc_iso frl_lsup_dcvs_x4
 SLICES := frl_slice_guard frl_slice_fill
 # the benches of signoff/cells.toml: one a converter, the stronger output's at 120 fF too, the
-# fill slice's, the abutment array's and the kit's level-up
-BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 fill abut_pad sg13g2_LevelUp
+# chosen converter as frl_strip uses it, the fill slice's, the abutment array's and the kit's
+# level-up
+BENCHES := $(CELLS) frl_lsup_dcvs_x4_120 dcvs_strip fill abut_pad sg13g2_LevelUp
 UPS := frl_lsup_dcvs frl_lsup_slc frl_lsup_idcvs frl_lsup_dlim
 ARRAYS := frl_abut frl_strip
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds

@@ -242,15 +242,11 @@ written.
 Results
 -------
 
-The figures below are those of ``results/comparison.md``, from ``make`` on a clean clone of
-commit ce53ebc (37 min 11 s on eight cores, beside ``make temps``), the first run with
-``frl_lsup_dcvs_x4``, whose report was written after the clone moved to d136983, which
-changed no bench input. It gave the same figures for every other cell as the run on a clean
-clone of commit 623527b, the first run with one configuration, which gave the same figures
-for every cell as the run on a clean clone of commit d1e5a6a with two. That run gave the same figures for the first five converters and
-the kit's cells as the run on a clean clone of commit 7e02ed5, those of the first four as
-the run on a clean clone of commit a86954d, and those of the first three as the run on a
-clean clone of commit 047c53c. ss is 125 C unless -20 C is stated. The converters were
+The figures below are those of ``results/comparison.md``, from ``make compare datasheets``
+in the work tree at commit eb3c3b9, whose cells ``make views`` had built, extracted and
+characterised (11 min 29 s on eight cores, beside ``make temps``), the first run with the
+present ``frl_lsup_dcvs``; the changes not yet committed then touched no bench input. It
+gave the same figures for every other cell as the run on a clean clone of commit ce53ebc. ss is 125 C unless -20 C is stated. The converters were
 measured on their extracted layouts, ``sg13g2_LevelUp`` on its layout extracted by
 signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna diodes.
 
@@ -265,12 +261,12 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
      - static VDDL tt / ss, nA
      - area, um2
    * - frl_lsup_dcvs
-     - 533.7 / 538.1
-     - 3.99 (ss, -20 C)
-     - 46.5 / 28.6
-     - 424.6 / 369.3
-     - 0.10 / 1.13
-     - 194.2
+     - 854.3 / 848.3
+     - 1.93 (ss)
+     - 13.1 / 84.9
+     - 432.3 / 372.8
+     - 0.16 / 1.58
+     - 231.3
    * - frl_lsup_slc
      - 1840 / 1967
      - 9.16 (history, ss, -20 C)
@@ -336,21 +332,27 @@ signoff, and ``sg13g2_LevelDown`` on the kit's schematic without its antenna dio
      - 221.4
 
 ``frl_lsup_dcvs`` is the converter for the pad-ring slices. It meets every binding target
-of the chosen topology and beats the kit's level-up on mismatch (0.82 % against 12.7 % at
-tt), on jitter (46.5 against 51.4 ps at tt, 28.6 against 166.4 ps at ss) and on energy
-(424.6 against 470.9 fJ at tt), and is faster on both edges. It takes twice the kit
-cell's area, because its rings and wells keep a slice's spacings. ``frl_lsup_idcvs``
-meets every binding target too and ties the DCVS on the study's jitter (137.076 against
-137.064 ps, both at ss with the 615.5 MHz ripple); the tie goes to the DCVS's lower
-energy (424.6 against 441.5 fJ at tt). The interrupted DCVS has less jitter under the
-bench's 15.5 MHz ripple (45.9 against 46.5 ps at tt, 20.2 against 28.6 ps at ss), which
+of the chosen topology, its mismatch among them where ``frl_strip`` drives it from the kit's
+input pad and loads it with ``frl_lsdn`` (1.43 % at tt, 4.44 % at ss, 3.26 % at ss at -20 C
+and 2.60 % with VDDL low), and beats the kit's level-up on mismatch (0.70 % against 12.7 %
+at tt), on jitter (13.1 against 51.4 ps at tt, 84.9 against 166.4 ps at ss) and on energy
+(432.3 against 470.9 fJ at tt). It is slower than the kit's cell (854.3/848.3 against
+607.9/690.5 ps at tt), because its output stage is matched in drive and A passes two
+inverters, and it takes 2.4 times the kit cell's area, because its rings and wells keep a
+slice's spacings. ``frl_lsup_idcvs`` meets every binding target on the benches too and ties
+the DCVS on the study's jitter (137.076 against 136.847 ps, both at ss); the tie goes to the
+DCVS's lower energy (432.3 against 441.5 fJ at tt). No bench drives the interrupted DCVS as
+the strip would, and it keeps the output stage whose edges the DCVS's matched only at 30 fF.
+It has less jitter under the bench's 15.5 MHz ripple at ss (20.2 against 84.9 ps), which
 the chosen topology's goals in ``signoff/cells.toml`` hold against it and
-``signoff/pending`` lists, and it is 15 % larger. ``frl_lsup_dlim`` ranks last: it misses a
+``signoff/pending`` lists, and more at tt (45.9 against 13.1 ps).
+``frl_lsup_dlim`` ranks last: it misses a
 row that binds every converter, drawing 170.1 uA from VDDH at ff with VDDL off, because
 with both inputs low no node of it holds a state and n4 floats at 1.57 V; its edges'
-history spread (63.8 ps on tpHL at tt, 136.2 ps at ss) gives it twice the DCVS's jitter
-at tt and six times at ss, its extra pull-downs fighting fully-on loads take 3.3 times
-the DCVS's energy, and it is the largest of the four ranked up-converters (299.0 um2).
+history spread (63.8 ps on tpHL at tt, 136.2 ps at ss) gives it 6.9 times the DCVS's
+jitter at tt and 2.2 times at ss, its extra pull-downs
+fighting fully-on loads take 3.2 times the DCVS's energy, and it is the largest of the
+four ranked up-converters (299.0 um2).
 ``frl_lsup_slc_iso``, the split-control cell with an isolation enable, is not ranked: it
 takes the split-control cell's set with its own series pair, and is 27 % slower than
 that cell at tt (2345/2523 against 1840/1967 ps) through its longer inner wiring; its
@@ -362,30 +364,26 @@ level-down is fast on the rising edge and slow on the falling one, since its thi
 input stage pulls up from VDDL with 1.2 V of gate drive; ``frl_lsdn`` matches its edges
 within 3.5 % at the cost of a slower rising edge.
 
-``frl_lsup_dcvs_x4``, the DCVS with four times the output, is faster than the DCVS on both
-edges at every load from 2 to 100 fF in the typical and the slow library. At 120 fF its
-delays are 487.7/497.4 ps at tt and 907.7/927.4 ps at ss, 0.91 to 0.92 of the DCVS's at
-30 fF, with 1.96 % and 2.16 % mismatch, and its jitter under the bench's ripple is 39.0 ps
-at tt and 25.0 ps at ss against the DCVS's 46.5 and 28.6 ps at 30 fF, for 3.2 times the
-energy (1365.3 against 424.6 fJ at tt) and 1.43 times the area. At 30 fF its edges are
-31.7 % apart, because the output devices at four times the DCVS's set how each edge grows
-with the load (the manual's Level-converter sizing chapter, section frl_lsup_dcvs_x4), so
-it belongs where a slice drives 100 fF or more.
+``frl_lsup_dcvs_x4``, the DCVS with four times the output, keeps the DCVS's earlier
+schematic, before its input was regenerated and its output stage matched. It is faster
+than the DCVS on both edges at every load of the grids in the typical and the slow library.
+At 120 fF its delays are 487.7/497.4 ps at tt and 907.7/927.4 ps at ss, 0.57 to 0.59 of the
+DCVS's at 30 fF, under the 0.85 that its goals ask (``signoff/pending``), with 1.96 % and
+2.16 % mismatch, and its jitter under the bench's ripple is 39.0 ps at tt and 25.0 ps at ss
+against the DCVS's 13.1 and 84.9 ps at 30 fF, for 3.2 times the energy (1365.3 against
+432.3 fJ at tt) and 1.20 times the area. At 30 fF its edges are 31.7 % apart, because the
+output devices at four times the earlier DCVS's set how each edge grows with the load (the
+manual's Level-converter sizing chapter, section frl_lsup_dcvs_x4), so it belongs where a
+slice drives 100 fF or more.
 
-Over temperature at tt (``results/temperature.md``, from ``make temps`` on a clean clone
-of commit ce53ebc, 40 min 6 s beside ``make``, the first run with ``frl_lsup_dcvs_x4``,
-which gave the same figures for every other cell as the run on a clean clone of commit
-623527b, the first run with one configuration, which gave the same figures for every cell
-as the run on a clean clone of commit d1e5a6a,
-17 min 43 s, whose report was written after the clone moved to 469d485, which changed no
-bench input; that run gave the same figures for the first five converters and the
-kit's cells as the run on a clean clone of commit 7e02ed5, for the first four as the
-run on a clean clone of commit a86954d, and for the first three as the run on the
-sources of commit 897d3c7), the DCVS keeps its edges within 1.6 % of
-each other from -20 C to 100 C, and its jitter grows from 43.6 to 52.0 ps; the
-interrupted DCVS keeps them within 2.0 %, and its jitter grows from 43.2 to 51.5 ps, while the kit's level-up stays between
-12.6 and 16.2 % of mismatch and its jitter grows from 43.6 to 60.3 ps. At -20 C the two
-jitters are equal within 0.1 ps. The split-control cell's mismatch grows from 4.4 % at
+Over temperature at tt (``results/temperature.md``, from ``make temps`` in the work tree at
+commit eb3c3b9, 13 min 58 s beside ``make compare datasheets``, the first run with the
+present ``frl_lsup_dcvs``, which gave the same figures for every other cell as the run on a
+clean clone of commit ce53ebc), the DCVS keeps its edges within 4.8 % of each other from
+-20 C to 100 C (0.4 % at 40 C, 4.1 % at -20 C and 4.8 % at 100 C), and its jitter stays
+between 11.0 and 13.6 ps; the interrupted DCVS keeps them within 2.0 %, and its jitter
+grows from 43.2 to 51.5 ps, while the kit's level-up stays between 12.6 and 16.2 % of
+mismatch and its jitter grows from 43.6 to 60.3 ps. The split-control cell's mismatch grows from 4.4 % at
 -20 C to 10.3 % at 100 C. The diode-limited converter's mismatch stays between 5.1 and
 6.2 % and its jitter between 81.3 and 91.9 ps, and the isolation cell's between 6.9 and
 7.8 % and between 647.9 and 774.0 ps, and the stronger output's at 30 fF between 31.6

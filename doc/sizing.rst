@@ -997,8 +997,14 @@ sequencing rule (EN falls before VDDL goes down; VDDL is up before EN rises).
 frl_lsup_dcvs_x4
 ----------------
 
-The stronger output is the DCVS of ``frl_lsup_dcvs`` with MN3 and MP3 four times as wide,
-each folded in four fingers of the x1's width, for loads up to 400 fF. The four times
+The stronger output keeps the earlier schematic of ``frl_lsup_dcvs``, from before its input
+was regenerated and its output stage matched (section frl_lsup_dcvs), and every figure of
+the x1 in this section is that of the earlier schematic, against which the x4 was sized. The
+x4 does not have the mend yet, and its goals against the present x1 miss
+(``signoff/pending``).
+
+The stronger output is that earlier DCVS with MN3 and MP3 four times as wide as its
+2.1 / 0.6 and 1.1 / 0.5 um, each folded in four fingers of those widths, for loads up to 400 fF. The four times
 larger gate load on H_N slows both of its edges, so the inner devices are widened on the
 extracted netlist until the delays at 120 fF come within 15 % of the x1's at 30 fF with
 the chosen topology's 5 % mismatch target at tt and ss. That target is set at 120 fF

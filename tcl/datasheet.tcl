@@ -302,6 +302,17 @@ proc frlevel::datasheet::run_around {flags at} {
     return [list $first $last]
 }
 
+# a range of grid points in words, from values in ns or pF: "loads from 2 to 100 fF", or
+# "the load of 30 fF alone" where the range is one point
+proc frlevel::datasheet::span {what first last unit} {
+    set from [format %g [expr {$first * 1000}]]
+    set to [format %g [expr {$last * 1000}]]
+    if {$from eq $to} {
+        return "the [string range $what 0 end-1] of $from $unit alone"
+    }
+    return "$what from $from to $to $unit"
+}
+
 # whether a slew and a load are a point of the rise table of an arc in every summary
 proc frlevel::datasheet::on_grid {summaries source slew load} {
     foreach summary $summaries {
@@ -375,9 +386,8 @@ proc frlevel::datasheet::matched_lines {libraries input output slew loads} {
         }
         lassign $slew_range first last
         lassign $load_range low high
-        lappend sentences "At $fF fF it holds for input slews from [format %g [expr {$first * 1000}]] to\
-            [format %g [expr {$last * 1000}]] ps, and at $ps ps for loads from [format %g [expr {$low * 1000}]] to\
-            [format %g [expr {$high * 1000}]] fF."
+        lappend sentences "At $fF fF it holds for [span "input slews" $first $last ps],\
+            and at $ps ps for [span loads $low $high fF]."
     }
     return [list "The rise and fall delays of $input to $output in [compare::join_words $files] differ by at most\
         [format %g $limit]% of their mean, the mismatch target, over the unbroken run of table points around each\

@@ -454,3 +454,8 @@ test datasheet-matched-tables-differ {rise and fall tables on different grids fa
     dict set summary tables A rise index_1 {0.02 0.1 0.6}
     frlevel::datasheet::mismatch_grid $summary A
 } -returnCodes error -result {tt: cell_rise and cell_fall from A have different index_1}
+
+test datasheet-span {a range of grid points in words, and one point alone} -body {
+    list [frlevel::datasheet::span loads 0.002 0.1 fF] [frlevel::datasheet::span loads 0.03 0.03 fF] \
+        [frlevel::datasheet::span "input slews" 0.02 1.0 ps]
+} -result {{loads from 2 to 100 fF} {the load of 30 fF alone} {input slews from 20 to 1000 ps}}

@@ -117,7 +117,9 @@ waveforms of one edge and the jitter histogram of each converter into `build/plo
 Study, gives the result.
 
 `make bench` runs the `[[bench]]` entries of `signoff/cells.toml` for the seven converters,
-`frl_lsup_dcvs_x4` once more with 120 fF on Y, and the kit's `sg13g2_LevelUp` in one
+`frl_lsup_dcvs_x4` once more with 120 fF on Y, `frl_lsup_dcvs` as `frl_strip` uses it
+(`benches/dcvs_strip.sp`: A from the kit input pad's receiver, Y on `frl_lsdn`), the fill
+slice, the abutment array and the kit's `sg13g2_LevelUp` in one
 `signoff sim` into `build/sim/cells`, as `signoff run` would, and the kit's `sg13g2_LevelDown` through `signoff/kit.toml` on its schematic, which
 signoff cannot extract, into `build/sim/kit`. Exit status 1 of the `signoff/cells.toml`
 run is accepted, because frl_lsup_dlim and frl_lsup_slc_iso miss binding rows that

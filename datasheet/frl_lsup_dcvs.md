@@ -19,17 +19,19 @@ The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. VDDL 
 
 | figure | unit | tt, 25 C | ss, 125 C | ff, -40 C | ss, -20 C |
 |---|---|---|---|---|---|
-| tpLH | ps | 533.711 | 996.604 | 344.454 | not recorded |
-| tpHL | ps | 538.112 | 1023.042 | 336.313 | not recorded |
-| mismatch, share of the mean delay | % | 0.821 | 2.618 | not recorded | 3.987 |
-| edge jitter with history spread | ps | 46.536 | 28.614 | not run | not recorded |
-| edge jitter, share of the mean delay | % | 8.663 | 2.827 | not run | not recorded |
-| static current from VDDL | nA | 0.102335 | 1.12964 | 0.134676 | not recorded |
-| static current from VDDH | nA | 0.000839088 | 0.0727006 | 0.000811728 | not recorded |
-| energy per transition | fJ | 424.5917 | 369.3261 | 500.3375 | not recorded |
-| current from VDDH, VDDL off | uA | 1.58157e-06 | 0.000129183 | 5.75947e-07 | not recorded |
-| current from VDDL, VDDH off | uA | 0.000102335 | 0.00112964 | 0.000134676 | not recorded |
-| slowest edge over the three holds | ns | 0.5381 | 1.023 | 0.3445 | 0.7811 |
+| tpLH | ps | 854.282 | 1604.633 | 506.238 | not recorded |
+| tpHL | ps | 848.321 | 1635.839 | 524.994 | not recorded |
+| mismatch, share of the mean delay | % | 0.7 | 1.926 | not recorded | 1.437 |
+| edge jitter with history spread | ps | 13.086 | 84.897 | not run | not recorded |
+| edge jitter, share of the mean delay | % | 1.536 | 5.235 | not run | not recorded |
+| static current from VDDL | nA | 0.161689 | 1.57681 | 0.442349 | not recorded |
+| static current from VDDH | nA | 0.000816324 | 0.0778162 | 0.00114639 | not recorded |
+| energy per transition | fJ | 432.2783 | 372.8225 | 506.5437 | not recorded |
+| current from VDDH, VDDL off after it was up (DC) | uA | 1.38206e-06 | 0.00013624 | 9.06918e-07 | not recorded |
+| current from VDDL, VDDH off | uA | 0.000161689 | 0.00157681 | 0.000442349 | not recorded |
+| slowest edge over the three holds | ns | 0.8543 | 1.6358 | 0.525 | 1.4047 |
+
+The current from VDDH with VDDL off is the DC state after VDDL has been up. A start with VDDH up first and VDDL still off is not that state: every pull-down is driven from VDDL and so is off, nothing sets the cell's state, it draws far more than 1 uA from VDDH, and Y is undefined until VDDL comes up. Bring VDDL up before or with VDDH, or use frl_lsup_slc_iso with EN low where Y must stay defined while VDDL is missing.
 
 ## Liberty
 
@@ -39,15 +41,17 @@ Delays are those of the arc A to Y at 100 ps input slew and 30 fF load, a point 
 |---|---|---|---|---|
 | library |  | frlevel_typ_1p20V_3p30V_25C.lib | frlevel_slow_1p08V_3p00V_125C.lib | frlevel_fast_1p32V_3p60V_m40C.lib |
 | area | um2 | 1800 | 1800 | 1800 |
-| A capacitance | fF | 22.94 | 21.97 | 24.16 |
-| A to Y, Y rising | ps | 534.0 | 997.4 | 344.4 |
-| A to Y, Y falling | ps | 538.5 | 1023.7 | 335.1 |
-| leakage | pW | 103.64 | 881.663 | 119.269 |
+| A capacitance | fF | 10.26 | 9.98 | 10.57 |
+| A to Y, Y rising | ps | 854.6 | 1604.6 | 504.8 |
+| A to Y, Y falling | ps | 850.0 | 1638.6 | 525.1 |
+| leakage | pW | 186.418 | 1184.9 | 335.995 |
+
+The rise and fall delays of A to Y in frlevel_typ_1p20V_3p30V_25C.lib and frlevel_slow_1p08V_3p00V_125C.lib differ by at most 5% of their mean, the mismatch target, over the unbroken run of table points around each bench's point. At 30 fF it holds for input slews from 20 to 1000 ps, and at 100 ps for loads from 2 to 100 fF. An input slew is the 10% to 90% time of a straight ramp on A, so the measured mismatch above holds for a driver whose edge on A lies in that range; a slower edge, from a weaker driver or a longer wire, moves the delays apart.
 
 ## Area
 
-The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding box of its devices, wells and rings, takes 194.24 um2 of it.
+The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding box of its devices, wells and rings, takes 231.32 um2 of it.
 
 ## Run
 
-The measured figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit f4aa903, without changes.
+The measured figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit eb3c3b9, with changes that are not committed.

@@ -1,6 +1,6 @@
 # Converter comparison
 
-This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit f4aa903 with a clean work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso, frl_lsup_dcvs_x4 and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
+This document compares the project's level converters with the kit's, from the bench figures in build/sim/cells/spec/values.csv and build/sim/kit/spec/values.csv, judged by the rows of signoff/cells.toml and signoff/kit.toml. It was written at commit eb3c3b9 with changes in the work tree. The figures of frl_lsup_dcvs, frl_lsup_slc, frl_lsdn, frl_lsup_idcvs, frl_lsup_dlim, frl_lsup_slc_iso, frl_lsup_dcvs_x4 and sg13g2_LevelUp were measured on the extracted layout, and those of sg13g2_LevelDown on the kit schematic.
 
 ## Figures
 
@@ -8,9 +8,9 @@ Conditions are tt (25 C), ss (125 C) and tt with VDDL 10% low (1.08 V). The diff
 
 | cell | condition | tpLH (ps) | tpHL (ps) | difference (ps) | mismatch (%) | jitter (ps) | jitter (%) | static VDDL (nA) | static VDDH (nA) | energy (fJ) | area (um2) | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| frl_lsup_dcvs | tt | 533.7 | 538.1 | -4.401 | 0.821 | 46.54 | 8.663 | 0.1023 | 0.0008391 | 424.6 | 194.2 | extracted layout |
-| frl_lsup_dcvs | ss | 996.6 | 1023 | -26.44 | 2.618 | 28.61 | 2.827 | 1.13 | 0.0727 | 369.3 | 194.2 | extracted layout |
-| frl_lsup_dcvs | tt, VDDL low | 665.9 | 676.6 | -10.7 | 1.594 | not run | not run | not run | not run | not run | 194.2 | extracted layout |
+| frl_lsup_dcvs | tt | 854.3 | 848.3 | 5.961 | 0.7 | 13.09 | 1.536 | 0.1617 | 0.0008163 | 432.3 | 231.3 | extracted layout |
+| frl_lsup_dcvs | ss | 1605 | 1636 | -31.21 | 1.926 | 84.9 | 5.235 | 1.577 | 0.07782 | 372.8 | 231.3 | extracted layout |
+| frl_lsup_dcvs | tt, VDDL low | 1146 | 1140 | 6.475 | 0.566 | not run | not run | not run | not run | not run | 231.3 | extracted layout |
 | frl_lsup_slc | tt | 1840 | 1967 | -127.4 | 6.693 | 758.1 | 39.3 | 0.1023 | 0.0005319 | 535.7 | 231.8 | extracted layout |
 | frl_lsup_slc | ss | 3261 | 3487 | -226.5 | 6.713 | 1233 | 36.12 | 1.13 | 0.09112 | 454.6 | 231.8 | extracted layout |
 | frl_lsup_slc | tt, VDDL low | 2050 | 2088 | -38.58 | 1.865 | not run | not run | not run | not run | not run | 231.8 | extracted layout |
@@ -82,7 +82,7 @@ Every row of the configurations with a bound is a target of the converter it nam
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss at -20 C | 155.1 | kitdown_mismatch_history_ss (stretch) |
 | mismatch_history_pct | at most 5 % | sg13g2_LevelDown | ss | 136.3 | kitdown_mismatch_history_ss (stretch) |
 | powerseq_vddl_off_ua | at most 1 uA | frl_lsup_dlim | ff | 170.1 | dlim_powerseq_vddl_off (binding) |
-| jitter_total_pct | at most 5 % | frl_lsup_dcvs | tt | 8.663 | dcvs_jitter (stretch) |
+| jitter_total_pct | at most 5 % | frl_lsup_dcvs | ss | 5.235 | dcvs_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | tt | 39.3 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_slc | ss | 36.12 | slc_jitter (stretch) |
 | jitter_total_pct | at most 5 % | frl_lsup_dcvs_x4 | ss | 5.652 | dcvs_x4_jitter (stretch) |
@@ -93,6 +93,7 @@ Every row of the configurations with a bound is a target of the converter it nam
 | jitter_total_pct | at most 5 % | frl_lsup_slc_iso | ss | 25.49 | iso_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | tt | 7.912 | kitup_jitter (stretch) |
 | jitter_total_pct | at most 5 % | sg13g2_LevelUp | ss | 11.62 | kitup_jitter (stretch) |
+| delay_change_vddl_low_pct | at most 30 % | frl_lsup_dcvs | tt | 34.37 | dcvs_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsdn | tt | 30.23 | lsdn_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsup_dcvs_x4 | tt | 44.15 | dcvs_x4_vddl_low_change (stretch) |
 | delay_change_vddl_low_pct | at most 30 % | frl_lsup_dlim | tt | 40.81 | dlim_vddl_low_change (stretch) |
@@ -106,19 +107,19 @@ Every cell meets slowest_edge_ns at most 10 ns, static_vddl_na at most 1 nA, sta
 
 ### Against the kit
 
-Each up-converter is compared with the kit's level-up, and each down-converter with its level-down, as the goals of the configurations compute it. Mismatch at ss is the worse of 125 C and -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the others, and delay and area are stretch targets for every cell.
+Each up-converter is compared with the kit's level-up, and each down-converter with its level-down, as the goals of the configurations compute it. Mismatch at ss is the worse of 125 C and -20 C on both sides. Mismatch, jitter and energy are binding for the chosen topology and stretch targets for the others, and delay and area are stretch targets for every cell. Every mismatch here is that of the benches' drive, a ramp of 100 ps (10% to 90%) on the input: a slower edge, from a weaker driver, moves the delays apart, and each datasheet's Liberty section gives the input slews and loads over which its cell's mismatch stays within the target.
 
 | cell | kit cell | figure | condition | cell's value | kit's value | worse | kind |
 |---|---|---|---|---|---|---|---|
-| frl_lsup_dcvs | sg13g2_LevelUp | mismatch_pct | tt | 0.821 | 12.72 | sg13g2_LevelUp | binding |
-| frl_lsup_dcvs | sg13g2_LevelUp | mismatch_pct | ss | 3.987 | 18.26 | sg13g2_LevelUp | binding |
-| frl_lsup_dcvs | sg13g2_LevelUp | jitter_total_ps | tt | 46.54 | 51.41 | sg13g2_LevelUp | binding |
-| frl_lsup_dcvs | sg13g2_LevelUp | jitter_total_ps | ss | 28.61 | 166.4 | sg13g2_LevelUp | binding |
-| frl_lsup_dcvs | sg13g2_LevelUp | energy_fj | tt | 424.6 | 470.9 | sg13g2_LevelUp | binding |
-| frl_lsup_dcvs | sg13g2_LevelUp | energy_fj | ss | 369.3 | 436.6 | sg13g2_LevelUp | binding |
-| frl_lsup_dcvs | sg13g2_LevelUp | tplh_ps | tt | 533.7 | 607.9 | sg13g2_LevelUp | stretch |
-| frl_lsup_dcvs | sg13g2_LevelUp | tphl_ps | tt | 538.1 | 690.5 | sg13g2_LevelUp | stretch |
-| frl_lsup_dcvs | sg13g2_LevelUp | converter_area_um2 | tt | 194.2 | 95.19 | frl_lsup_dcvs | stretch |
+| frl_lsup_dcvs | sg13g2_LevelUp | mismatch_pct | tt | 0.7 | 12.72 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | mismatch_pct | ss | 1.926 | 18.26 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | jitter_total_ps | tt | 13.09 | 51.41 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | jitter_total_ps | ss | 84.9 | 166.4 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | energy_fj | tt | 432.3 | 470.9 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | energy_fj | ss | 372.8 | 436.6 | sg13g2_LevelUp | binding |
+| frl_lsup_dcvs | sg13g2_LevelUp | tplh_ps | tt | 854.3 | 607.9 | frl_lsup_dcvs | stretch |
+| frl_lsup_dcvs | sg13g2_LevelUp | tphl_ps | tt | 848.3 | 690.5 | frl_lsup_dcvs | stretch |
+| frl_lsup_dcvs | sg13g2_LevelUp | converter_area_um2 | tt | 231.3 | 95.19 | frl_lsup_dcvs | stretch |
 | frl_lsup_slc | sg13g2_LevelUp | mismatch_pct | tt | 6.693 | 12.72 | sg13g2_LevelUp | stretch |
 | frl_lsup_slc | sg13g2_LevelUp | mismatch_pct | ss | 6.713 | 18.26 | sg13g2_LevelUp | stretch |
 | frl_lsup_slc | sg13g2_LevelUp | jitter_total_ps | tt | 758.1 | 51.41 | frl_lsup_slc | stretch |
@@ -176,13 +177,13 @@ Each up-converter is compared with the kit's level-up, and each down-converter w
 
 ## Recommendation
 
-frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 137.064 ps (set base-84, ss, 615.5 MHz), a worst mismatch of 3.987% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.023 ns at ss, a bench jitter of 46.54 ps at tt and 28.61 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 424.6 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 424.6 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/cells.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked. frl_lsup_dcvs_x4 is a stronger drive of the chosen topology, built after the ranking, and so is compared with the kit's level-up above and with frl_lsup_dcvs under Stronger output, but not ranked.
+frl_lsup_dcvs is recommended for the pad-ring slices. It meets every binding target of the chosen topology, with a study jitter of 136.847 ps (set base-08, ss, 165.5 MHz), a worst mismatch of 1.926% over tt, ss at both temperatures and tt with VDDL low, a slowest edge of 1.636 ns at ss, a bench jitter of 13.09 ps at tt and 84.9 ps at ss with the ripple at 15.5 MHz, against 51.41 ps and 166.4 ps for sg13g2_LevelUp, and an energy of 432.3 fJ at tt against 470.9 fJ. frl_lsup_idcvs also meets them, with a study jitter of 137.076 ps (45.95 ps on the bench at 15.5 MHz). Its study jitter is within 0.5 ps of frl_lsup_dcvs's, so the two are tied, and the tie goes to the lower energy at tt in the sweep, frl_lsup_dcvs's 432.3 fJ against 441.5 fJ. frl_lsup_slc, with a study jitter of 1755.365 ps (1233 ps on the bench at 15.5 MHz), misses energy_fj at ss (454.6 against sg13g2_LevelUp's 436.6), energy_fj at tt (535.7 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (1233 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (758.1 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (6.713 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.158 %, at most 5 %), mismatch_history_pct at tt (6.693 %, at most 5 %), mismatch_pct at ss (6.713 %, at most 5 %) and mismatch_pct at tt (6.693 %, at most 5 %). frl_lsup_dlim, with a study jitter of 201.282 ps (184.4 ps on the bench at 15.5 MHz), misses energy_fj at ss (1164 against sg13g2_LevelUp's 436.6), energy_fj at tt (1383 against sg13g2_LevelUp's 470.9), jitter_total_ps at ss (184.4 against sg13g2_LevelUp's 166.4), jitter_total_ps at tt (89.93 against sg13g2_LevelUp's 51.41), mismatch_history_pct at ss (5.633 %, at most 5 %), mismatch_history_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_history_pct at tt (10.59 %, at most 5 %), mismatch_pct at ss (5.633 %, at most 5 %), mismatch_pct at ss at -20 C (9.941 %, at most 5 %), mismatch_pct at tt (5.29 %, at most 5 %), mismatch_vddl_low_pct at tt (7.957 %, at most 5 %) and powerseq_vddl_off_ua at ff (170.1 uA, at most 1 uA). frl_lsup_dcvs is the top of signoff/cells.toml. frl_lsup_slc_iso is an isolation cell, a ranked topology with an enable at that topology's selected set, and so is compared with the kit's level-up above but not ranked. frl_lsup_dcvs_x4 is a stronger drive of the chosen topology, built after the ranking, and so is compared with the kit's level-up above and with frl_lsup_dcvs under Stronger output, but not ranked.
 
 The up-converters are ranked by the study's rule. The first key is the number of the cell's own binding rows missed, which bind every converter, the second the number of binding targets missed, those of the chosen topology included, and the third the study's jitter of the set that frlevel select chose from the cell's sweep in results/sweep. That jitter is each edge's ripple peak-to-peak plus its history spread, the worst over tt and ss and over the ripple at 15.5, 165.5 and 615.5 MHz. Jitters within 0.5 ps are tied, and a tie goes to the lower energy at tt in the sweep. The bench's jitter, with the ripple at 15.5 MHz only, is shown beside the study's and does not rank.
 
 | rank | cell | own rows missed | binding targets missed | selected set | study jitter (ps) | worst at | bench jitter tt / ss (ps) | energy at tt, sweep (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | frl_lsup_dcvs | 0 | 0 | base-84 | 137.064 | ss, 615.5 MHz | 46.54 / 28.61 | 424.6 |
+| 1 | frl_lsup_dcvs | 0 | 0 | base-08 | 136.847 | ss, 165.5 MHz | 13.09 / 84.9 | 432.3 |
 | 2 | frl_lsup_idcvs | 0 | 0 | base-59 | 137.076 | ss, 615.5 MHz | 45.95 / 20.19 | 441.5 |
 | 3 | frl_lsup_slc | 0 | 9 | base-18 | 1755.365 | ss, 15.5 MHz | 758.1 / 1233 | 535.7 |
 | 4 | frl_lsup_dlim | 1 | 12 | base-43 | 201.282 | ss, 165.5 MHz | 89.93 / 184.4 | 1383 |
@@ -191,8 +192,8 @@ The selected set of each up-converter, in the order of the ranking, and the kit'
 
 | cell | set | corner | tpLH / tpHL (ps) | mismatch (%) | jitter at 15.5 / 165.5 / 615.5 MHz (ps) | static VDDL / VDDH (nA) | energy (fJ) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| frl_lsup_dcvs | base-84 | tt | 533.7 / 538.1 | 0.821 | 46.54 / 48.69 / 63.42 | 0.1023 / 0.0008391 | 424.6 | 194.2 |
-| frl_lsup_dcvs | base-84 | ss | 996.6 / 1023 | 3.987 | 28.61 / 67.21 / 137.1 | 1.13 / 0.0727 | 369.3 | 194.2 |
+| frl_lsup_dcvs | base-08 | tt | 854.3 / 848.3 | 0.7 | 13.09 / 29.84 / 76.15 | 0.1617 / 0.0008163 | 432.3 | 231.3 |
+| frl_lsup_dcvs | base-08 | ss | 1605 / 1636 | 1.926 | 84.9 / 136.8 / 108.7 | 1.577 / 0.07782 | 372.8 | 231.3 |
 | frl_lsup_idcvs | base-59 | tt | 548.9 / 558.9 | 1.803 | 45.95 / 48.67 / 65.89 | 0.1023 / 0.0008391 | 441.5 | 224 |
 | frl_lsup_idcvs | base-59 | ss | 1027 / 996.9 | 2.948 | 20.19 / 67.29 / 137.1 | 1.13 / 0.0727 | 380.8 | 224 |
 | frl_lsup_slc | base-18 | tt | 1840 / 1967 | 6.693 | 758.1 / 771.9 / 403.4 | 0.1023 / 0.0005319 | 535.7 | 231.8 |
@@ -206,24 +207,24 @@ Each up-converter that ranks below frl_lsup_dcvs is set beside it in the table b
 
 | cell | figure | cell's value | frl_lsup_dcvs's value | difference | worse |
 |---|---|---|---|---|---|
-| frl_lsup_idcvs | study jitter (ps) | 137.076 | 137.064 | +0.012 | frl_lsup_idcvs |
-| frl_lsup_idcvs | jitter at tt (ps) | 45.95 | 46.54 | -0.59 | frl_lsup_dcvs |
-| frl_lsup_idcvs | jitter at ss (ps) | 20.19 | 28.61 | -8.42 | frl_lsup_dcvs |
-| frl_lsup_idcvs | worst mismatch (%) | 4.83 (tt, VDDL low) | 3.987 (ss at -20 C) | +0.843 | frl_lsup_idcvs |
-| frl_lsup_idcvs | energy at tt (fJ) | 441.5 | 424.6 | +16.87 | frl_lsup_idcvs |
-| frl_lsup_idcvs | area (um2) | 224 | 194.2 | +29.78 | frl_lsup_idcvs |
-| frl_lsup_slc | study jitter (ps) | 1755.365 | 137.064 | +1618 | frl_lsup_slc |
-| frl_lsup_slc | jitter at tt (ps) | 758.1 | 46.54 | +711.6 | frl_lsup_slc |
-| frl_lsup_slc | jitter at ss (ps) | 1233 | 28.61 | +1205 | frl_lsup_slc |
-| frl_lsup_slc | worst mismatch (%) | 6.713 (ss) | 3.987 (ss at -20 C) | +2.726 | frl_lsup_slc |
-| frl_lsup_slc | energy at tt (fJ) | 535.7 | 424.6 | +111.1 | frl_lsup_slc |
-| frl_lsup_slc | area (um2) | 231.8 | 194.2 | +37.53 | frl_lsup_slc |
-| frl_lsup_dlim | study jitter (ps) | 201.282 | 137.064 | +64.22 | frl_lsup_dlim |
-| frl_lsup_dlim | jitter at tt (ps) | 89.93 | 46.54 | +43.39 | frl_lsup_dlim |
-| frl_lsup_dlim | jitter at ss (ps) | 184.4 | 28.61 | +155.8 | frl_lsup_dlim |
-| frl_lsup_dlim | worst mismatch (%) | 9.941 (ss at -20 C) | 3.987 (ss at -20 C) | +5.954 | frl_lsup_dlim |
-| frl_lsup_dlim | energy at tt (fJ) | 1383 | 424.6 | +958.2 | frl_lsup_dlim |
-| frl_lsup_dlim | area (um2) | 299 | 194.2 | +104.8 | frl_lsup_dlim |
+| frl_lsup_idcvs | study jitter (ps) | 137.076 | 136.847 | +0.229 | frl_lsup_idcvs |
+| frl_lsup_idcvs | jitter at tt (ps) | 45.95 | 13.09 | +32.86 | frl_lsup_idcvs |
+| frl_lsup_idcvs | jitter at ss (ps) | 20.19 | 84.9 | -64.7 | frl_lsup_dcvs |
+| frl_lsup_idcvs | worst mismatch (%) | 4.83 (tt, VDDL low) | 1.926 (ss) | +2.904 | frl_lsup_idcvs |
+| frl_lsup_idcvs | energy at tt (fJ) | 441.5 | 432.3 | +9.188 | frl_lsup_idcvs |
+| frl_lsup_idcvs | area (um2) | 224 | 231.3 | -7.3 | frl_lsup_dcvs |
+| frl_lsup_slc | study jitter (ps) | 1755.365 | 136.847 | +1619 | frl_lsup_slc |
+| frl_lsup_slc | jitter at tt (ps) | 758.1 | 13.09 | +745 | frl_lsup_slc |
+| frl_lsup_slc | jitter at ss (ps) | 1233 | 84.9 | +1148 | frl_lsup_slc |
+| frl_lsup_slc | worst mismatch (%) | 6.713 (ss) | 1.926 (ss) | +4.787 | frl_lsup_slc |
+| frl_lsup_slc | energy at tt (fJ) | 535.7 | 432.3 | +103.4 | frl_lsup_slc |
+| frl_lsup_slc | area (um2) | 231.8 | 231.3 | +0.45 | frl_lsup_slc |
+| frl_lsup_dlim | study jitter (ps) | 201.282 | 136.847 | +64.43 | frl_lsup_dlim |
+| frl_lsup_dlim | jitter at tt (ps) | 89.93 | 13.09 | +76.84 | frl_lsup_dlim |
+| frl_lsup_dlim | jitter at ss (ps) | 184.4 | 84.9 | +99.52 | frl_lsup_dlim |
+| frl_lsup_dlim | worst mismatch (%) | 9.941 (ss at -20 C) | 1.926 (ss) | +8.015 | frl_lsup_dlim |
+| frl_lsup_dlim | energy at tt (fJ) | 1383 | 432.3 | +950.5 | frl_lsup_dlim |
+| frl_lsup_dlim | area (um2) | 299 | 231.3 | +67.68 | frl_lsup_dlim |
 
 ## Stronger output
 
@@ -231,17 +232,17 @@ frl_lsup_dcvs_x4 is frl_lsup_dcvs with a stronger output. Its delays at every lo
 
 | figure | condition | frl_lsup_dcvs at 30 fF | frl_lsup_dcvs_x4 at 30 fF | frl_lsup_dcvs_x4 at 120 fF | over frl_lsup_dcvs at 30 fF |
 |---|---|---|---|---|---|
-| tpLH (ps) | tt | 533.7 | 304.3 | 487.7 | 0.914 |
-| tpLH (ps) | ss | 996.6 | 627.4 | 907.7 | 0.911 |
-| tpHL (ps) | tt | 538.1 | 418.9 | 497.4 | 0.924 |
-| tpHL (ps) | ss | 1023 | 804.9 | 927.4 | 0.907 |
-| mismatch (%) | tt | 0.821 | 31.71 | 1.959 |  |
-| mismatch (%) | ss | 2.618 | 24.78 | 2.157 |  |
-| jitter (ps) | tt | 46.54 | 6.351 | 39.03 |  |
-| jitter (ps) | ss | 28.61 | 40.54 | 25.04 |  |
-| energy (fJ) | tt | 424.6 | 882.1 | 1365 | 3.216 |
-| energy (fJ) | ss | 369.3 | 785 | 1179 | 3.192 |
-| area (um2) | tt | 194.2 | 277.5 |  |  |
+| tpLH (ps) | tt | 854.3 | 304.3 | 487.7 | 0.571 |
+| tpLH (ps) | ss | 1605 | 627.4 | 907.7 | 0.566 |
+| tpHL (ps) | tt | 848.3 | 418.9 | 497.4 | 0.586 |
+| tpHL (ps) | ss | 1636 | 804.9 | 927.4 | 0.567 |
+| mismatch (%) | tt | 0.7 | 31.71 | 1.959 |  |
+| mismatch (%) | ss | 1.926 | 24.78 | 2.157 |  |
+| jitter (ps) | tt | 13.09 | 6.351 | 39.03 |  |
+| jitter (ps) | ss | 84.9 | 40.54 | 25.04 |  |
+| energy (fJ) | tt | 432.3 | 882.1 | 1365 | 3.158 |
+| energy (fJ) | ss | 372.8 | 785 | 1179 | 3.162 |
+| area (um2) | tt | 231.3 | 277.5 |  |  |
 
 In lib/frlevel_typ_1p20V_3p30V_25C.lib (tt, 100 ps input slew, loads from 2 to 100 fF, the range of both grids), frl_lsup_dcvs_x4 is faster than frl_lsup_dcvs on Y rising at every load from 2 fF and on Y falling at every load from 2 fF.
 
@@ -253,8 +254,8 @@ The strip's drc and lvs, from build/signoff/cells/report.json:
 
 | check | item | status | text | check's time (s) |
 |---|---|---|---|---|
-| drc | frl_strip | pass | no violation | 107.1 |
-| lvs | frl_strip | fail | Xout/Xnclamp/XDGATE is dantenna area=0.3072 in the schematic and area=0.6084 in the layout; Xout/Xpclamp/XDGATE is dpantenna area=0.3072 in the schematic and area=0.2304 in the layout | 27.6 |
+| drc | frl_strip | pass | no violation | 60.8 |
+| lvs | frl_strip | fail | Xout/Xnclamp/XDGATE is dantenna area=0.3072 in the schematic and area=0.6084 in the layout; Xout/Xpclamp/XDGATE is dpantenna area=0.3072 in the schematic and area=0.2304 in the layout | 22.7 |
 
 ## Published figures
 
@@ -272,7 +273,7 @@ The delays measured here at tt, in FO4 of the kit's sg13g2_inv_1 at the same VDD
 
 | cell | tpLH (FO4) | tpHL (FO4) | delay change, VDDL low (%) |
 |---|---|---|---|
-| frl_lsup_dcvs | 6.805 | 6.861 | 25.74 |
+| frl_lsup_dcvs | 10.89 | 10.82 | 34.37 |
 | frl_lsup_slc | 23.46 | 25.09 | 11.4 |
 | frl_lsdn | 10.88 | 10.51 | 30.23 |
 | frl_lsup_idcvs | 6.998 | 7.126 | 24.54 |

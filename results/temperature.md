@@ -20,15 +20,15 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 | temperature (C) | tpLH (ps) | tpHL (ps) | mismatch (%) | jitter (ps) | jitter (%) | energy (fJ) | static VDDL (nA) | static VDDH (nA) |
 |---|---|---|---|---|---|---|---|---|
-| -20 | 479.588 | 479.997 | 0.085 | 43.633 | 9.073 | 420.7869 | 0.0359858 | 5.24828e-05 |
-| 0 | 503.373 | 505.582 | 0.438 | 44.866 | 8.873 | 422.5075 | 0.0443669 | 0.000157663 |
-| 20 | 527.612 | 531.626 | 0.758 | 46.156 | 8.694 | 424.1987 | 0.0791777 | 0.000597537 |
-| 25 | 533.711 | 538.112 | 0.821 | 46.536 | 8.663 | 424.5917 | 0.102335 | 0.000839088 |
-| 40 | 552.133 | 557.74 | 1.01 | 47.513 | 8.541 | 425.682 | 0.213986 | 0.00228314 |
-| 60 | 576.792 | 583.864 | 1.219 | 48.906 | 8.407 | 426.9871 | 0.535182 | 0.0081081 |
-| 80 | 601.292 | 609.892 | 1.42 | 50.374 | 8.299 | 428.1369 | 1.25435 | 0.0263855 |
-| 100 | 625.446 | 635.54 | 1.601 | 52.035 | 8.234 | 429.148 | 2.78755 | 0.0790749 |
-| spread | 479.588 (-20 C) to 625.446 (100 C) | 479.997 (-20 C) to 635.54 (100 C) | 0.085 (-20 C) to 1.601 (100 C) | 43.633 (-20 C) to 52.035 (100 C) | 8.234 (100 C) to 9.073 (-20 C) | 420.7869 (-20 C) to 429.148 (100 C) | 0.0359858 (-20 C) to 2.78755 (100 C) | 5.24828e-05 (-20 C) to 0.0790749 (100 C) |
+| -20 | 789.979 | 758.425 | 4.076 | 13.566 | 1.75 | 431.18 | 0.0853485 | 6.20932e-05 |
+| 0 | 819.223 | 798.458 | 2.567 | 13.513 | 1.669 | 431.7638 | 0.103355 | 0.00016513 |
+| 20 | 847.435 | 838.392 | 1.073 | 13.207 | 1.565 | 432.2048 | 0.134422 | 0.000585767 |
+| 25 | 854.282 | 848.321 | 0.7 | 13.086 | 1.536 | 432.2783 | 0.161689 | 0.000816324 |
+| 40 | 874.417 | 877.967 | 0.405 | 12.631 | 1.44 | 432.4428 | 0.33632 | 0.00220194 |
+| 60 | 900.049 | 916.991 | 1.865 | 11.795 | 1.297 | 432.5397 | 0.838356 | 0.0078562 |
+| 80 | 924.087 | 955.335 | 3.325 | 11.046 | 1.174 | 432.5041 | 1.95832 | 0.0258577 |
+| 100 | 946.329 | 992.837 | 4.797 | 11.673 | 1.203 | 432.3309 | 4.32626 | 0.0785269 |
+| spread | 789.979 (-20 C) to 946.329 (100 C) | 758.425 (-20 C) to 992.837 (100 C) | 0.405 (40 C) to 4.797 (100 C) | 11.046 (80 C) to 13.566 (-20 C) | 1.174 (80 C) to 1.75 (-20 C) | 431.18 (-20 C) to 432.5397 (60 C) | 0.0853485 (-20 C) to 4.32626 (100 C) | 6.20932e-05 (-20 C) to 0.0785269 (100 C) |
 
 ## frl_lsup_dcvs_x4
 
@@ -130,4 +130,4 @@ Every cell was benched at tt (process tt, VDDL 1.20 V, VDDH 3.30 V) at each temp
 
 ## Run
 
-The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/cells.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dcvs_x4 and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit ce53ebc, without changes.
+The figures are signoff's values in build/sim/temps/spec/values.csv, build/sim/temps_kit/spec/values.csv, kept by the rows of signoff/cells.toml, signoff/kit.toml. Their netlist column gives layout for frl_lsdn and frl_lsup_dcvs and frl_lsup_dcvs_x4 and frl_lsup_dlim and frl_lsup_idcvs and frl_lsup_slc and frl_lsup_slc_iso and sg13g2_LevelUp, and schematic for sg13g2_LevelDown. The tree was at commit eb3c3b9, with changes that are not committed.
