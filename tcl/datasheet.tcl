@@ -392,8 +392,8 @@ proc frlevel::datasheet::matched_lines {libraries input output slew loads} {
     return [list "The rise and fall delays of $input to $output in [compare::join_words $files] differ by at most\
         [format %g $limit]% of their mean, the mismatch target, over the unbroken run of table points around each\
         bench's point. [join $sentences " "] An input slew is the 10% to 90% time of a straight ramp on $input,\
-        so the measured mismatch above holds for a driver whose edge on $input lies in that range; a slower\
-        edge, from a weaker driver or a longer wire, moves the delays apart." ""]
+        so the measured mismatch, from the benches' ramp, holds for a driver whose edge on $input lies in\
+        that range; a slower edge, from a weaker driver or a longer wire, moves the delays apart." ""]
 }
 
 # slice port -> the ring pin whose tracks it takes, as the template states them
@@ -658,6 +658,7 @@ proc frlevel::datasheet::page {cell files configs} {
         row of the signoff configurations keeps." ""
     set header [list figure unit {*}[lmap key $columns {heading $key}]]
     lappend lines [table $header [dict get $measured_table rows]] ""
+    lappend lines {*}[matched_lines $libraries $input $output $slew $loads]
     if {$type eq "LH" && $enable eq ""} {
         lappend lines "The current from VDDH with VDDL off is the DC state after VDDL has been up. A start with\
             VDDH up first and VDDL still off is not that state: every pull-down is driven from VDDL and so is\
@@ -712,7 +713,6 @@ proc frlevel::datasheet::page {cell files configs} {
     }
     lappend rows [list leakage pW {*}[lmap name $names {format %g [dict get $libraries $name cell_leakage_power]}]]
     lappend lines [table [list figure unit {*}$names] $rows] ""
-    lappend lines {*}[matched_lines $libraries $input $output $slew $loads]
 
     # area
     set width [dict get $slice width]

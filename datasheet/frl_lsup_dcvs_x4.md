@@ -31,6 +31,8 @@ The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. VDDL 
 | current from VDDL, VDDH off | uA | 0.00020467 | 0.00225924 | 0.000271262 | not recorded |
 | slowest edge over the three holds | ns | 0.4189 | 0.8049 | 0.2623 | 0.6099 |
 
+The rise and fall delays of A to Y in frlevel_typ_1p20V_3p30V_25C.lib and frlevel_slow_1p08V_3p00V_125C.lib differ by at most 5% of their mean, the mismatch target, over the unbroken run of table points around each bench's point. At 30 fF and 100 ps the tables miss it. At 120 fF it holds for input slews from 50 to 200 ps, and at 100 ps for the load of 120 fF alone. An input slew is the 10% to 90% time of a straight ramp on A, so the measured mismatch, from the benches' ramp, holds for a driver whose edge on A lies in that range; a slower edge, from a weaker driver or a longer wire, moves the delays apart.
+
 The current from VDDH with VDDL off is the DC state after VDDL has been up. A start with VDDH up first and VDDL still off is not that state: every pull-down is driven from VDDL and so is off, nothing sets the cell's state, it draws far more than 1 uA from VDDH, and Y is undefined until VDDL comes up. Bring VDDL up before or with VDDH, or use frl_lsup_slc_iso with EN low where Y must stay defined while VDDL is missing.
 
 ## Measured at 120 fF
@@ -66,12 +68,10 @@ Delays are those of the arc A to Y at 100 ps input slew and 30 and 120 fF load, 
 | A to Y, Y falling at 120 fF | ps | 497.7 | 928.2 | 316.4 |
 | leakage | pW | 215.979 | 2022.9 | 243.283 |
 
-The rise and fall delays of A to Y in frlevel_typ_1p20V_3p30V_25C.lib and frlevel_slow_1p08V_3p00V_125C.lib differ by at most 5% of their mean, the mismatch target, over the unbroken run of table points around each bench's point. At 30 fF and 100 ps the tables miss it. At 120 fF it holds for input slews from 50 to 200 ps, and at 100 ps for the load of 120 fF alone. An input slew is the 10% to 90% time of a straight ramp on A, so the measured mismatch above holds for a driver whose edge on A lies in that range; a slower edge, from a weaker driver or a longer wire, moves the delays apart.
-
 ## Area
 
 The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding box of its devices, wells and rings, takes 277.49 um2 of it.
 
 ## Run
 
-The measured figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit eb3c3b9, with changes that are not committed.
+The measured figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit cec3e7f, with changes that are not committed.

@@ -32,6 +32,8 @@ The benches drive A with a 100 ps ramp (10% to 90%) and load Y with 30 fF. EN is
 | current from VDDL, VDDH off | uA | 0.00020467 | 0.00225928 | 0.000269352 | not recorded |
 | slowest edge over the three holds | ns | 2.7258 | 5.135 | 1.5283 | 5.0761 |
 
+The rise and fall delays of A to Y in frlevel_typ_1p20V_3p30V_25C.lib and frlevel_slow_1p08V_3p00V_125C.lib differ by at most 5% of their mean, the mismatch target, over the unbroken run of table points around each bench's point. At 30 fF and 100 ps the tables miss it. An input slew is the 10% to 90% time of a straight ramp on A, so the measured mismatch, from the benches' ramp, holds for a driver whose edge on A lies in that range; a slower edge, from a weaker driver or a longer wire, moves the delays apart.
+
 ## Power sequence
 
 EN must fall before VDDL goes down, and VDDL must be up before EN rises, so that Y is held low whenever VDDL is missing.
@@ -68,12 +70,10 @@ Delays are those of the arcs A to Y and EN to Y at 100 ps input slew and 30 fF l
 | EN to Y, Y falling | ps | 3368.8 | 5829.2 | 1927.3 |
 | leakage | pW | 204.927 | 1696.68 | 236.45 |
 
-The rise and fall delays of A to Y in frlevel_typ_1p20V_3p30V_25C.lib and frlevel_slow_1p08V_3p00V_125C.lib differ by at most 5% of their mean, the mismatch target, over the unbroken run of table points around each bench's point. At 30 fF and 100 ps the tables miss it. An input slew is the 10% to 90% time of a straight ramp on A, so the measured mismatch above holds for a driver whose edge on A lies in that range; a slower edge, from a weaker driver or a longer wire, moves the delays apart.
-
 ## Area
 
 The slice is 10 um wide and 180 um tall (1800 um2). The converter, the bounding box of its devices, wells and rings, takes 316.59 um2 of it.
 
 ## Run
 
-The measured figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit eb3c3b9, with changes that are not committed.
+The measured figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml, and were simulated on the netlist extracted from the layout. The Liberty figures are read from lib/frlevel_typ_1p20V_3p30V_25C.lib, lib/frlevel_slow_1p08V_3p00V_125C.lib, lib/frlevel_fast_1p32V_3p60V_m40C.lib. The tree was at commit cec3e7f, with changes that are not committed.

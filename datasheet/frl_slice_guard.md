@@ -19,4 +19,4 @@ The slice is 10 um wide and 180 um tall.
 
 ## Run
 
-The figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml. The tree was at commit eb3c3b9, with changes that are not committed.
+The figures are signoff's values in build/sim/cells/spec/values.csv, kept by the rows of signoff/cells.toml. The tree was at commit cec3e7f, with changes that are not committed.
