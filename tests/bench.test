@@ -516,13 +516,15 @@ proc static_pair {cell corner} {
     return [list $rows $figures]
 }
 
-test bench-static-pair {the static peak-to-peak within 15% and 1 ps of the ripple jitter, edge by edge, at ss, where
-        the falling edge moves over three times as far as the rising one, so a swapped edge fails} -body {
-    lassign [static_pair frl_lsup_dcvs ss] rows figures
+test bench-static-pair {the static peak-to-peak within 15% and 1 ps of the ripple jitter, edge by edge, at tt and at
+        ss, where the falling edge moves over three times as far as the rising one, so a swapped edge fails} -body {
+    set rows [lindex [static_pair frl_lsup_dcvs tt] 0]
+    lassign [static_pair frl_lsup_dcvs ss] ss_rows figures
+    lappend rows {*}$ss_rows
     lappend rows [expr {[dict get $figures jitter_fall_ps] > 3 * [dict get $figures jitter_rise_ps] ? "fall larger" : "fall not larger"}]
 } -cleanup {
     restore_pdk
-} -result {{rise pass} {fall pass} {fall larger}}
+} -result {{rise pass} {fall pass} {rise pass} {fall pass} {fall larger}}
 
 test bench-static-pair-idcvs {the interrupted DCVS's static peak-to-peak within 15% and 1 ps of its ripple jitter at tt and ss} -body {
     concat [lindex [static_pair frl_lsup_idcvs tt] 0] [lindex [static_pair frl_lsup_idcvs ss] 0]
